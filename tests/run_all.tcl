@@ -1,0 +1,104 @@
+#!/usr/bin/env tclsh
+# Test and sign-off runner
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set unitOnly 0
+set configs {}
+foreach arg $argv {
+    if {$arg eq "--unit-only"} {
+        set unitOnly 1
+    } else {
+        lappend configs $arg
+    }
+}
+
+set stageTimes {}
+set failedStages {}
+set passed 0
+set failed 0
+
+# Run one command, echo its output and keep it
+proc run {name command} {
+    global stageTimes
+    puts "== $name: $command"
+    flush stdout
+    set start [clock milliseconds]
+    set pipe [open "|$command 2>@1" r]
+    set output ""
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        flush stdout
+        append output $line "\n"
+    }
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    lappend stageTimes [list $name $seconds $status]
+    return [list $status $output]
+}
+
+# Count a stage's own cases
+proc tally {name status passedHere failedHere} {
+    global passed failed failedStages
+    incr passed $passedHere
+    incr failed $failedHere
+    if {$status != 0 || $failedHere > 0} {
+        lappend failedStages $name
+    }
+}
+
+# Build from source
+lassign [run build "tclsh tests/build.tcl build/make"] status output
+tally build $status 0 0
+
+# Python measurement tests
+lassign [run python "python3 -m unittest discover -s tests -p test_*.py -v"] status output
+set ran 0
+regexp {Ran (\d+) test} $output -> ran
+set bad 0
+foreach kind {failures errors unexpected\ successes} {
+    if {[regexp "$kind=(\\d+)" $output -> count]} {
+        incr bad $count
+    }
+}
+if {$ran == 0} {
+    puts "python: no test ran"
+    set status 1
+}
+tally python $status [expr {$ran - $bad}] $bad
+
+# Modulator bench in Icarus
+lassign [run rtl "tclsh tests/rtl/run.tcl build/make/rtl"] status output
+set rtlPassed 0
+set rtlFailed 0
+if {![regexp -line {^(\d+) passed, (\d+) failed} $output -> rtlPassed rtlFailed]} {
+    puts "rtl: no closing count"
+    set status 1
+}
+tally rtl $status $rtlPassed $rtlFailed
+
+# Sign-off on every configuration
+if {!$unitOnly} {
+    foreach config $configs {
+        lassign [run "signoff $config" "signoff run $config"] status output
+        tally "signoff $config" $status 0 0
+    }
+}
+
+# Report
+puts ""
+puts "Stage times"
+foreach stage $stageTimes {
+    lassign $stage name seconds status
+    puts [format "  %-40s %8.1f s  %s" $name $seconds [expr {$status == 0 ? "ok" : "exit $status"}]]
+}
+puts "tests: $passed passed, $failed failed"
+if {[llength $failedStages] > 0} {
+    puts "failed stages: [join $failedStages {, }]"
+    exit 1
+}
