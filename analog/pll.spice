@@ -9,12 +9,16 @@ Xbias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp bias
 Xvco vdd vss tank_p tank_n vtune band2 band1 band0 ib_vco vco
 Xdiv2 vdd vss tank_p tank_n i_p i_n q_p q_n ib_div div2_cml
 Xbuf vdd vss i_p i_n clk_p clk_n fb mon_p mon_n ib_buf clkbuf
+Xq_p q_p vss cap_cmim w=2.9u l=2.9u $ matches the buffer's 13 fF on the in-phase outputs
+Xq_n q_n vss cap_cmim w=2.9u l=2.9u $ matches the buffer's 13 fF on the in-phase outputs
 
 * Feedback divider
 Xmmd vdd vss fb p2 p1 p0 div_clk mmd
 
 * Phase detector, pump and filter
-Xpfd vdd vss ref_clk div_clk up upb dn dnb pfd
+* Feed the reference to the detector's div input, because the oscillator's gain is negative
+* and a late divider must then pull vtune down.
+Xpfd vdd vss div_clk ref_clk up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 cp_out hold vset ib_cp cp
 Xlpf vss cp_out vtune lpf3
 .ends pll

@@ -1,0 +1,177 @@
+* Bias bench
+
+* supplies
+vdd vdd 0 pwl(0 {vdd} 1 {vdd})
+vdl vdl 0 pwl(0 {vdd} 1 {vdd})
+vlg vlg 0 pwl(0 {vdd} 1 {vdd})
+
+* logic drivers
+ven_s ens 0 pwl(0 {vdd} 0.5u {vdd} 0.50005u 0)
+vs1_s s1s 0 pwl(0 {vdd} 2.5u {vdd} 2.50005u 0 3.5u 0 3.50005u {vdd})
+vs0_s s0s 0 pwl(0 {vdd} 4.5u {vdd} 4.50005u 0)
+xen_p en ens vlg vlg sg13_lv_pmos w=1u l=0.13u
+xen_n en ens 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xs1_p vsel1 s1s vlg vlg sg13_lv_pmos w=1u l=0.13u
+xs1_n vsel1 s1s 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xs0_p vsel0 s0s vlg vlg sg13_lv_pmos w=1u l=0.13u
+xs0_n vsel0 s0s 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+* block
+xdut vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp bias
+cready ready 0 5f
+
+* current receivers
+vm_vco lvco ib_vco 0
+xl_vco lvco lvco vdl vdl sg13_lv_pmos w=8u l=1u ng=4
+vm_div ib_div ldiv 0
+xl_div ldiv ldiv 0 0 sg13_lv_nmos w=4u l=1u ng=2
+vm_buf ib_buf lbuf 0
+xl_buf lbuf lbuf 0 0 sg13_lv_nmos w=4u l=1u ng=2
+vm_cp ib_cp lcp 0
+xl_cp lcp lcp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+
+* hold switch and loop filter
+xr_hold vset vhold 0 rppd w=2u l=2.1u
+xc_hold vhold 0 cap_cmim w=58u l=58u m=14
+
+* initial rails, set to the zero-current state or to 0 V by the runs below
+.param pg0={vdd}
+.ic v(xdut.ngate)=0 v(xdut.pgate)={pg0}
+
+.options method=trap
+
+.control
+set num_threads=1
+echo "bias: en rises at 0.5 us, vsel 00, 10, 00, 01"
+tran 0.5n 5.5u
+let vs = v(vdd)[0]
+let half = vs/2
+
+* enable to ready
+let en_t = vecmin(time + (v(en) lt half))
+let rdy_t = vecmin(time + (v(ready) lt half))
+let ready_us = (rdy_t - en_t)*1e6
+
+* output currents
+let wq = (time ge 2.0u) and (time le 2.4u)
+let i_vco = i(vm_vco)
+let i_div = i(vm_div)
+let i_buf = i(vm_buf)
+let i_cp = i(vm_cp)
+let ib_vco_ua = mean(i_vco*wq)/mean(wq)*1e6
+let ib_div_ua = mean(i_div*wq)/mean(wq)*1e6
+let ib_buf_ua = mean(i_buf*wq)/mean(wq)*1e6
+let ib_cp_ua = mean(i_cp*wq)/mean(wq)*1e6
+
+* output level when ready asserts, against its settled value
+let wr = (time ge rdy_t) and (time le rdy_t + 2n)
+let lvl_vco = mean(i_vco*wr)/mean(wr)*1e6/ib_vco_ua
+let lvl_div = mean(i_div*wr)/mean(wr)*1e6/ib_div_ua
+let ready_level_pct = 50*(lvl_vco + lvl_div - abs(lvl_vco - lvl_div))
+
+* supply power, disabled and running
+let woff = (time ge 0.2u) and (time le 0.45u)
+let power_off_uw = -mean(i(vdd)*woff)/mean(woff)*vs*1e6
+let power_mw = -mean(i(vdd)*wq)/mean(wq)*vs*1e3
+
+* preset levels
+let w1 = (time ge 2.3u) and (time le 2.5u)
+let w2 = (time ge 3.3u) and (time le 3.5u)
+let w3 = (time ge 4.3u) and (time le 4.5u)
+let w4 = (time ge 5.3u) and (time le 5.5u)
+let vset_030_v = mean(v(vset)*w1)/mean(w1)
+let vset_085_v = mean(v(vset)*w2)/mean(w2)
+let vset_057_v = mean(v(vset)*w4)/mean(w4)
+
+* settling of the filter node to 5 mV after each step
+let f2 = mean(v(vhold)*w2)/mean(w2)
+let f3 = mean(v(vhold)*w3)/mean(w3)
+let f4 = mean(v(vhold)*w4)/mean(w4)
+let s2 = (time gt 2.5u) and (time lt 3.5u)
+let s3 = (time gt 3.5u) and (time lt 4.5u)
+let s4 = (time gt 4.5u) and (time lt 5.5u)
+let t2 = vecmax(time*s2*(abs(v(vhold) - f2) gt 5m)) - 2.5u
+let t3 = vecmax(time*s3*(abs(v(vhold) - f3) gt 5m)) - 3.5u
+let t4 = vecmax(time*s4*(abs(v(vhold) - f4) gt 5m)) - 4.5u
+let t23 = (t2 + t3 + abs(t2 - t3))/2
+let vset_settle_us = (t23 + t4 + abs(t23 - t4))/2*1e6
+echo "bias: settling after the steps to 0.85, 0.30 and 0.57 V (s)" $&t2 $&t3 $&t4
+
+* reference state for the start-up runs
+set vsup = $&vs
+let rdn_end = v(xdut.rdn)[length(time) - 1]
+echo "bias: ready comparator node at the end (V)" $&rdn_end
+set r_vset = $&vset_030_v
+set r_vco = $&ib_vco_ua
+set r_div = $&ib_div_ua
+set r_buf = $&ib_buf_ua
+set r_cp = $&ib_cp_ua
+set run_a = $curplot
+
+* start-up from all nodes at 0 V with en high
+echo "bias: start-up from all nodes at 0 V"
+alterparam pg0 = 0
+reset
+alter @ven_s[pwl] = [ 0 0 2u 0 ]
+alter @vs1_s[pwl] = [ 0 $vsup 2u $vsup ]
+alter @vs0_s[pwl] = [ 0 $vsup 2u $vsup ]
+tran 0.5n 2u uic
+let we = time ge 1.8u
+let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
+let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
+let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)
+let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)
+let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)
+let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.1) and (e_cp lt 0.1) and (v(ready)[length(time) - 1] gt $vsup/2)
+set ok_b = $&ok
+echo "bias: all-zero start passes" $ok_b
+
+* start-up on a 2 us supply ramp with en high
+echo "bias: start-up on a supply ramp"
+alter @vdd[pwl] = [ 0 0 2u $vsup ]
+alter @vdl[pwl] = [ 0 0 2u $vsup ]
+alter @vlg[pwl] = [ 0 0 2u $vsup ]
+alter @vs1_s[pwl] = [ 0 0 2u $vsup ]
+alter @vs0_s[pwl] = [ 0 0 2u $vsup ]
+tran 0.5n 4u uic
+let we = time ge 3.8u
+let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
+let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
+let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)
+let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)
+let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)
+let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.1) and (e_cp lt 0.1) and (v(ready)[length(time) - 1] gt $vsup/2)
+set ok_d = $&ok
+echo "bias: ramp start passes" $ok_d
+
+* start-up from the zero-current state with en high
+echo "bias: start-up from the zero-current state"
+alterparam pg0 = $vsup
+reset
+alter @vdd[pwl] = [ 0 $vsup 2u $vsup ]
+alter @vdl[pwl] = [ 0 $vsup 2u $vsup ]
+alter @vlg[pwl] = [ 0 $vsup 2u $vsup ]
+alter @ven_s[pwl] = [ 0 0 2u 0 ]
+alter @vs1_s[pwl] = [ 0 $vsup 2u $vsup ]
+alter @vs0_s[pwl] = [ 0 $vsup 2u $vsup ]
+tran 0.5n 4u
+let pgate_0 = v(xdut.pgate)[0]
+let ngate_0 = v(xdut.ngate)[0]
+echo "bias: rails at the start (V)" $&pgate_0 $&ngate_0
+let we = time ge 3.8u
+let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
+let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
+let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)
+let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)
+let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)
+let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.1) and (e_cp lt 0.1) and (v(ready)[length(time) - 1] gt $vsup/2)
+set ok_c = $&ok
+echo "bias: zero-current start passes" $ok_c
+
+* figures
+setplot $run_a
+let startup_ok = $ok_b * $ok_c * $ok_d
+print ready_us ready_level_pct ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua startup_ok
+print vset_030_v vset_057_v vset_085_v vset_settle_us power_mw power_off_uw
+.endc
+.end

@@ -1,0 +1,88 @@
+* Loop filter bench
+
+* pump output into the filter
+ipa 0 cpa dc 0 ac 1
+rpa cpa vbias 1g
+vbias vbias 0 0.57
+xa 0 cpa vta lpf3
+
+* copy of the oscillator's varactors on vtune, tank held at its common mode
+vdd vdd 0 {vdd}
+vtank tank 0 {vdd/2}
+xvar_p vta tank vta vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=140 rfmode=1
+xvar_n vta tank vta vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=140 rfmode=1
+
+* second copy with vtune held, so that R3 can be taken out of the input admittance
+ipb 0 cpb dc 0 ac 1
+xb 0 cpb vtb lpf3
+vm3 vtb vbias 0
+
+.options method=trap
+
+.control
+set num_threads=1
+echo "lpf3: input admittance at 1 kHz, 100 MHz and 1 MHz"
+
+* total capacitance at low frequency
+ac lin 1 1k 1k
+let w = 2*pi*frequency
+let r3 = real(v(cpb)/i(vm3))
+let y12 = (1 - i(vm3))/v(cpb)
+let c12 = imag(y12)/w
+set c12 = $&c12
+set r3 = $&r3
+
+* C2 from the high-frequency susceptance
+ac lin 1 100meg 100meg
+let w = 2*pi*frequency
+let y12 = (1 - i(vm3))/v(cpb)
+let c2 = imag(y12)/w
+set c2 = $&c2
+
+* R1 and C1 from the series branch at 1 MHz
+ac lin 1 1meg 1meg
+let w = 2*pi*frequency
+let y12 = (1 - i(vm3))/v(cpb)
+let z1 = 1/(y12 - j(w*$c2))
+let r1 = real(z1)
+let c1s = -1/(w*imag(z1))
+set r1 = $&r1
+set c1s = $&c1s
+echo "lpf3: C1 from the series branch (F)" $c1s
+
+* open loop from the measured transimpedance
+echo "lpf3: open loop from 10 kHz to 1 GHz"
+ac dec 200 10k 1g
+let icp = 100e-6
+let kvco = 500e6
+let ndiv = 4e9/150e6
+let tdelay = 1/150e6 + 0.5e-9
+let s = j(2*pi*frequency)
+let g = icp*kvco*v(vta)/(s*ndiv)*exp(-s*tdelay)
+let gm = mag(g)
+
+* crossover, interpolated on a log scale
+let k = mean(gm gt 1)*length(frequency) - 1
+let f0 = real(frequency[k])
+let f1 = real(frequency[k + 1])
+let a0 = ln(gm[k])
+let a1 = ln(gm[k + 1])
+let x = a0/(a0 - a1)
+let fc_mhz = f0*exp(x*ln(f1/f0))/1e6
+
+* phase margin is the phase of -G at the crossover
+let pneg = cph(-1*g)*180/pi
+let pm_deg = pneg[k] + x*(pneg[k + 1] - pneg[k])
+
+* closed-loop peaking
+let h = g/(1 + g)
+let peaking_db = vecmax(db(h))
+
+* figures
+let r1_kohm = $r1/1e3
+let c1_pf = ($c12 - $c2)*1e12
+let c2_pf = $c2*1e12
+let r3_kohm = $r3/1e3
+print r1_kohm c1_pf c2_pf r3_kohm fc_mhz pm_deg peaking_db
+.endc
+.end

@@ -1,0 +1,13 @@
+* Window open-loop gain bench
+.include "${header}"
+.include "${cells}"
+.include "${fixtures}"
+vdd vdd 0 dc {vdd}
+vbias vbias 0 dc {vdd}
+vhigh high 0 dc {vdd}
+${instances}
+.control
+ac lin ${points} ${f_start} ${f_stop}
+wrdata ${out}/open.txt ${ac_vectors}
+.endc
+.end

@@ -1,0 +1,270 @@
+"""Loop bench"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+REF_FREQUENCY = 150e6
+REF_PERIOD = 1 / REF_FREQUENCY
+RATIO = 13 + 1 / 3
+START_ERROR = 0.5e-9
+PUMP_CODE = 8
+TRANSISTOR_CYCLES = 10
+SETTLE_TIME = 12e-9
+
+TRANSISTOR_DECK = """Transistor loop, {title}
+.include {header}
+.include {netlist}
+.include {root}/analog/pll.spice
+
+* supplies: the IP's own and the bench's drivers
+Vdd vdd 0 {{vdd}}
+Vbench bench 0 {{vdd}}
+
+* reference with real edges through a CMOS driver and 50 ohm
+Vclock clock 0 PULSE(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {ref_period})
+Xdrive1n clock_b clock 0 0 sg13_lv_nmos w=2u l=0.13u
+Xdrive1p clock_b clock bench bench sg13_lv_pmos w=4u l=0.13u
+Xdrive2n ref_drive clock_b 0 0 sg13_lv_nmos w=4u l=0.13u
+Xdrive2p ref_drive clock_b bench bench sg13_lv_pmos w=8u l=0.13u
+Rref ref_drive ref 50
+
+* modulator in the logic, through bridges with set delays
+Vrst rst_src 0 PWL(0 0 1n 0 1.05n {{vdd}})
+Asense [ref rst_src] [ref_d rst_d] sense
+.model sense adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p
+Alogic [ref_d rst_d] [p2_d p1_d p0_d] null modulator
+.model modulator d_cosim simulation="{mash_library}" delay=1p
+Awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
+.model word dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p
+Rp2 p2_a p2 1k
+Rp1 p1_a p1 1k
+Rp0 p0_a p0 1k
+
+* preset codes through the logic's output impedance
+Ven en_src 0 {{vdd}}
+Ren en_src en 1k
+Vsel1 vsel1_src 0 0
+Rsel1 vsel1_src vsel1 1k
+Vsel0 vsel0_src 0 {{vdd}}
+Rsel0 vsel0_src vsel0 1k
+Vhold hold_src 0 0
+Rhold hold_src hold 1k
+Vband2 band2_src 0 {band2}
+Rband2 band2_src band2 1k
+Vband1 band1_src 0 {band1}
+Rband1 band1_src band1 1k
+Vband0 band0_src 0 {band0}
+Rband0 band0_src band0 1k
+{pump_code}
+
+* the loop and its loads
+Xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
++ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune pll
+Xload_p clk_p 0 cap_cmim w=8.1u l=8.1u
+Xload_n clk_n 0 cap_cmim w=8.1u l=8.1u
+Xmon_p 0 mon_p 0 0 sg13_lv_nmos w=4u l=0.13u
+Xmon_n 0 mon_n 0 0 sg13_lv_nmos w=4u l=0.13u
+
+.ic v(xpll.cp_out)={vlock} v(vtune)={vlock} v(xpll.tank_p)={kick_p} v(xpll.tank_n)={kick_n}
+
+* Shunt every node with 10 GOhm, because the divider's dynamic nodes leave the operating point singular.
+.options method=trap rshunt=1e10
+.control
+set num_threads=1
+tran 5p {stop} 0 5p
+wrdata {name}.txt v(ref) v(div_clk) v(clk_p) v(vtune) v(xpll.cp_out) v(p2) v(p1) v(p0) i(vdd)
++ v(xpll.tank_p) v(xpll.tank_n)
+.endc
+.end
+"""
+
+
+def pump_sources(code, switch_on=None):
+    """Sources for the pump code, constant or switched on from zero at a time."""
+    lines = []
+    for bit in (3, 2, 1, 0):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        if switch_on is None or level == "0":
+            lines.append(f"Vicp{bit} icp{bit}_src 0 {level}")
+        else:
+            lines.append(f"Vicp{bit} icp{bit}_src 0 PWL(0 0 {switch_on:.6e} 0 {switch_on + 50e-12:.6e} {{vdd}})")
+        lines.append(f"Ricp{bit} icp{bit}_src icp{bit} 1k")
+    return "\n".join(lines)
+
+
+def build_logic(folder):
+    """Build the modulator's d_cosim library from source into the run folder."""
+    script = os.path.join(spice.ROOT, "model", "cosim", "build.tcl")
+    result = subprocess.run(["tclsh", script, folder, "mash2_cosim"], stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    print(result.stdout.strip(), flush=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("the modulator library did not build")
+    return os.path.join(folder, "mash2_cosim.so")
+
+
+def transistor_run(corner, oscillator, library, name, title, stop, ref_delay, switch_on):
+    """One run of the whole loop in transistors."""
+    levels = fit.band_levels(oscillator["band"], corner.vdd)
+    code = 0 if switch_on is None else PUMP_CODE
+    deck = TRANSISTOR_DECK.format(
+        title=title, header=corner.header, netlist=corner.netlist, root=spice.ROOT,
+        ref_delay=f"{ref_delay:.6e}", ref_high=f"{REF_PERIOD / 2 - 50e-12:.6e}",
+        ref_period=f"{REF_PERIOD:.6e}", mash_library=library, band2=levels[0], band1=levels[1],
+        band0=levels[2], pump_code=pump_sources(code, switch_on), vlock=f"{oscillator['vlock']:.4f}",
+        kick_p=0.5 * corner.vdd + 0.1, kick_n=0.5 * corner.vdd - 0.1, stop=f"{stop:.6e}", name=name)
+    log, seconds = spice.run(corner.folder, name, deck)
+    data = measure.read_wrdata(os.path.join(corner.folder, name + ".txt"),
+                               ["v(ref)", "v(div_clk)", "v(clk_p)", "v(vtune)", "v(xpll.cp_out)",
+                                "v(p2)", "v(p1)", "v(p0)", "i(vdd)", "v(xpll.tank_p)",
+                                "v(xpll.tank_n)"])
+    data["seconds"] = seconds
+    return data
+
+
+def edges(data, signal, vdd):
+    return measure.crossings(data["time"], data[signal], 0.5 * vdd)
+
+
+def aligned_delay(free_run, vdd):
+    """Reference delay that puts a reference edge START_ERROR ahead of a divider edge after settling."""
+    divider = edges(free_run, "v(div_clk)", vdd)
+    divider = divider[divider > SETTLE_TIME]
+    if len(divider) == 0:
+        raise measure.MeasureError("the free-running loop gave no divider edge after settling")
+    target = divider[0] - START_ERROR
+    delay = target % REF_PERIOD
+    return delay, target
+
+
+def check_counts(data, vdd):
+    """Divider periods whose core-clock count differs from the modulator's word."""
+    divider = edges(data, "v(div_clk)", vdd)
+    divider = divider[divider > SETTLE_TIME]
+    counts = measure.cycle_counts(edges(data, "v(clk_p)", vdd), divider)
+    words = []
+    for start in divider[:-1]:
+        bits = [np.interp(start, data["time"], data[f"v(p{bit})"]) > 0.5 * vdd for bit in (2, 1, 0)]
+        words.append(8 + 4 * bits[0] + 2 * bits[1] + bits[2])
+    words = np.array(words)
+
+    # The divider takes its word at its own load point, one period late at most
+    errors = min(int(np.sum(counts != words)), int(np.sum(counts[1:] != words[:-1])))
+    return errors, len(counts), counts
+
+
+def divider_delay(data, vdd, start):
+    """Delay from the tank's edge to the divider's edge, as the behavioural divider takes it."""
+    keep = data["time"] >= start
+    time = data["time"][keep]
+    tank = measure.crossings(time, (data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"])[keep], 0.0)
+    clock = measure.crossings(time, data["v(clk_p)"][keep], 0.5 * vdd)
+    divider = measure.crossings(time, data["v(div_clk)"][keep], 0.5 * vdd)
+    if len(tank) < 2 or len(clock) < 2 or len(divider) < 2:
+        raise measure.MeasureError("too few edges to measure the divider delay")
+
+    # Add the buffer's delay from the tank and the retimer's from the core clock
+    buffer = [edge - tank[tank < edge][-1] for edge in clock[1:] if np.any(tank < edge)]
+    retimer = [edge - clock[clock < edge][-1] for edge in divider if np.any(clock < edge)]
+    return float(np.median(buffer) + np.median(retimer))
+
+
+def settling_run(corner, oscillator, transistors):
+    """Settle the loop with the fitted oscillator and dividers around the transistor detector, pump, filter and bias."""
+    poly = np.poly1d(oscillator["coefficients"])
+    reference = 0.57
+    slope = poly.deriv()
+    curve = slope.deriv()
+    band = oscillator["band"]
+    settings = os.path.join(corner.folder, "settling.tcl")
+    with open(settings, "w") as handle:
+        handle.write(f"set band {band}\n")
+        handle.write(f"set vset {reference}\n")
+        handle.write(f"set fit({band}) [list {poly(reference):.6e} {slope(reference):.6e} "
+                     f"{curve(reference) / 2:.6e} {curve.deriv()(reference) / 6:.6e}]\n")
+        handle.write(f"set delay {transistors['delay']:.4e}\n")
+        handle.write("set blocks(bias) bias\nset blocks(pfd) pfd\nset blocks(cp) cp\n")
+    print(f"loop: settling run with the oscillator fitted in band {band} and a divider delay of "
+          f"{transistors['delay'] * 1e12:.0f} ps", flush=True)
+    script = os.path.join(spice.ROOT, "model", "behav_loop.tcl")
+    result = subprocess.run(["tclsh", script, settings], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True)
+    print(result.stdout.strip(), flush=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("the settling run failed")
+
+
+def transistor_loop(corner, oscillator, library):
+    """Ten reference cycles on transistors, started in lock with a phase error."""
+    free_stop = SETTLE_TIME + 2 * REF_PERIOD
+    free_run = transistor_run(corner, oscillator, library, "free_run", "pump off", free_stop, 1e-9, None)
+    delay, first = aligned_delay(free_run, corner.vdd)
+    switch_on = first - 2e-9
+    stop = switch_on + TRANSISTOR_CYCLES * REF_PERIOD
+    closed = transistor_run(corner, oscillator, library, "closed", "started in lock", stop, delay, switch_on)
+
+    # Starting phase error, positive where the reference leads
+    reference = edges(closed, "v(ref)", corner.vdd)
+    divider = edges(closed, "v(div_clk)", corner.vdd)
+    ref_first = reference[reference > switch_on][0]
+    div_first = divider[divider > switch_on - 1e-9][0]
+    start_error = div_first - ref_first
+
+    # Correction sign over the first two cycles: a late divider must speed the oscillator up
+    window = (closed["time"] >= switch_on) & (closed["time"] <= ref_first + 2 * REF_PERIOD)
+    cp_out = closed["v(xpll.cp_out)"][window]
+    moved = cp_out[-1] - cp_out[0]
+    speeding = np.sign(moved * oscillator["kvco"])
+    correction_ok = int(speeding == np.sign(start_error) and abs(moved) > 1e-4)
+
+    count_errors, periods, counts = check_counts(closed, corner.vdd)
+    delay = divider_delay(closed, corner.vdd, switch_on)
+    power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, switch_on, stop)
+    print(f"loop: transistor run took {closed['seconds']:.0f} s for {stop * 1e9:.0f} ns; "
+          f"start error {start_error * 1e12:.0f} ps, cp_out moved {moved * 1e3:.2f} mV, "
+          f"counts {' '.join(str(count) for count in counts)}", flush=True)
+    return {"start_error_ps": start_error * 1e12, "correction_ok": correction_ok,
+            "count_errors": count_errors, "periods": periods, "power_mw": power * 1e3,
+            "delay": delay}
+
+
+def main(mode):
+    corner = spice.Corner()
+    spice.write_spiceinit(corner.folder)
+    print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+
+    # Fit the oscillator to its transistors at this corner
+    oscillator = fit.fit_oscillator(corner)
+    library = build_logic(corner.folder)
+
+    # Ten cycles on transistors
+    transistors = transistor_loop(corner, oscillator, library)
+    print("loop: figures below from the transistor run (every block in transistors, ten reference cycles)")
+    print(f"count_errors = {transistors['count_errors']}")
+    print(f"periods_checked = {transistors['periods']}")
+    print(f"correction_ok = {transistors['correction_ok']}")
+    print(f"start_error_ps = {transistors['start_error_ps']:.1f}")
+    print(f"power_mw = {transistors['power_mw']:.3f}")
+    print(f"kvco_mhz_v = {oscillator['kvco'] / 1e6:.1f}")
+    print(f"band = {oscillator['band']}")
+
+    # Settle with fitted oscillator and dividers
+    print("loop: figures below from the settling run (fitted oscillator and dividers, transistor "
+          "detector, pump, filter and bias)")
+    settling_run(corner, oscillator, transistors)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "loop")
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"loop: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,222 @@
+# Tank equations of the design window
+
+import math
+
+import numpy as np
+
+SWING_ITERATIONS = 6
+
+
+# Worst cases
+
+def worst_low(cases, key):
+    """The case with the smallest value of key, whatever order the cases come in."""
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no cases to pick a worst from")
+    return min(cases, key=lambda case: (key(case), repr(case)))
+
+
+def worst_high(cases, key):
+    cases = list(cases)
+    if not cases:
+        raise ValueError("no cases to pick a worst from")
+    return max(cases, key=lambda case: (key(case), repr(case)))
+
+
+# Coil
+
+def coil_from_ports(omega, y11, y21):
+    """Half-circuit coil (Ls, Rs, C_L, Rp) from the two-port admittances of a pi model, port 2 grounded."""
+    series = -y21
+    shunt = y11 + y21
+    impedance = 1 / series
+    if impedance.real <= 0 or impedance.imag <= 0 or shunt.real <= 0:
+        raise ValueError(f"coil admittances make no pi model: y11={y11}, y21={y21}")
+    return {"Ls": impedance.imag / omega / 2, "Rs": impedance.real / 2,
+            "CL": shunt.imag / omega, "Rp": 1 / shunt.real}
+
+
+def coil_conductance(coil, omega):
+    """Equation 17 for one side."""
+    return 1 / coil["Rp"] + coil["Rs"] / (coil["Ls"] * omega) ** 2
+
+
+# Cross-coupled devices
+
+def fit_mucox(widths, gm, current, length):
+    """Equations 21 and 22 solved for muCox by least squares over the widths."""
+    widths, gm, current = map(np.asarray, (widths, gm, current))
+    basis = np.sqrt(2 * widths / length * current)
+    scale = float(basis @ gm / (basis @ basis))
+    return scale ** 2
+
+
+def transconductance(mucox, width, current, length):
+    return math.sqrt(2 * mucox * width / length * current)
+
+
+def fit_lambda(widths, gds, current, length):
+    """Equations 18 and 19 solved for lambda by least squares over the widths."""
+    widths, gds, current = map(np.asarray, (widths, gds, current))
+    basis = current ** 0.6 / length * widths ** 0.4
+    return float(basis @ gds / (basis @ basis))
+
+
+def output_conductance(lam, width, current, length):
+    return lam * current ** 0.6 / length * width ** 0.4
+
+
+def fit_line(x, y):
+    slope, offset = np.polyfit(np.asarray(x, float), np.asarray(y, float), 1)
+    return float(offset), float(slope)
+
+
+def rms_error(model, measured):
+    model, measured = np.asarray(model, float), np.asarray(measured, float)
+    return float(np.sqrt(np.mean(((model - measured) / measured) ** 2)))
+
+
+# Varactor
+
+def large_signal_capacitance(volts, capacitance, centre, amplitude, points=64):
+    """Capacitance at the fundamental for a sine of this amplitude about centre, from a small-signal C(V) table."""
+    theta = (np.arange(points) + 0.5) * math.pi / points
+    swing = np.clip(centre + amplitude * np.cos(theta), volts[0], volts[-1])
+    return float(np.mean(np.interp(swing, volts, capacitance) * np.sin(theta) ** 2) * 2)
+
+
+def varactor_branch(varactor, end, wvar, amplitude):
+    """Fundamental capacitance of the coupling capacitor in series with the varactor, for a tank swing.
+
+    The gate rests at the bias that its resistor holds and swings by the coupling divider's share of
+    the tank swing, so the varactor's own C(V) is averaged over the gate swing, not the tank's."""
+    table = varactor["table"][end]
+    gate = table["cv0"] + table["cv1"] * wvar
+    coupling = table["cc0"] + table["cc1"] * wvar
+    rest = float(np.interp(varactor["rest"], varactor["vgate"], gate))
+    if not math.isfinite(coupling):
+        return large_signal_capacitance(varactor["vgate"], gate, varactor["rest"], amplitude)
+    share = coupling / (coupling + rest)
+    for _ in range(SWING_ITERATIONS):
+        cv = large_signal_capacitance(varactor["vgate"], gate, varactor["rest"], amplitude * share)
+        share = coupling / (coupling + cv)
+    return coupling * cv / (coupling + cv)
+
+
+# Half circuit at one band code and tune end
+
+def evaluate(fit, width, cvmax, code, end):
+    """Frequency, conductance, swing and loop gain of one side of the tank.
+
+    The swing is iterated because the varactor's large-signal capacitance and the losses that
+    set the swing depend on each other and on the frequency."""
+    pair, varactor, coil, rest = fit["pair"], fit["varactor"], fit["coil"], fit["rest"]
+    current = float(np.interp(width, pair["widths"], pair["current"]))
+    wvar = varactor_width(fit, cvmax)
+    cpair = pair["c0"] + pair["c1"] * width
+    gon = output_conductance(pair["lambda_n"], width, current, pair["length_n"])
+    gop = output_conductance(pair["lambda_p"], width, current, pair["length_p"])
+    gmn = transconductance(pair["mucox_n"], width, current, pair["length_n"])
+    gmp = transconductance(pair["mucox_p"], width, current, pair["length_p"])
+    q = varactor["table"][end]["q"]
+    amplitude = 0.3
+    for _ in range(SWING_ITERATIONS):
+        cv = varactor_branch(varactor, end, wvar, amplitude)
+        capacitance = cpair + cv + coil["CL"] + rest["load"] + rest["c"][code]
+        omega = 1 / math.sqrt(coil["Ls"] * capacitance)
+        gv = cv * omega / q
+        conductance = gon + gop + gv + coil_conductance(coil, omega) + rest["g"][code]
+        # The pn pair commutates the whole tail current, so the tank sees its 4/pi fundamental.
+        swing = 4 / math.pi * 2 * current / conductance
+        amplitude = min(swing, fit["vdd"] / 2)
+    return {"f": omega / 2 / math.pi, "c": capacitance, "g": conductance, "cv": cv,
+            "swing": swing, "gain": (gmn + gmp) / conductance, "gm": gmn + gmp, "go": gon + gop}
+
+
+def varactor_width(fit, cvmax):
+    """Varactor width per side whose branch has this small-signal capacitance at the high-capacitance tune end."""
+    top = fit["varactor"]["table"][fit["varactor"]["high_c"]]
+    return (cvmax - top["c0"]) / top["c1"]
+
+
+def varactor_cvmax(fit, wvar):
+    top = fit["varactor"]["table"][fit["varactor"]["high_c"]]
+    return top["c0"] + top["c1"] * wvar
+
+
+# Constraint lines
+
+def lines(fit, width, cvmax, targets):
+    """Margin to every line at one point, each relative to its own limit (positive inside).
+
+    The high line (5) is the top of band 7 at the low-capacitance tune end, the low line (6) the
+    bottom of band 0 at the high-capacitance end. The fine line holds the tune range of the
+    narrowest band. Conductance, swing and loop gain take the worst of every band and tune end."""
+    varactor = fit["varactor"]
+    low_c, high_c = varactor["low_c"], varactor["high_c"]
+    codes = sorted(fit["rest"]["c"])
+    cases = {(code, end): evaluate(fit, width, cvmax, code, end) for code in codes for end in (low_c, high_c)}
+    top = cases[(codes[-1], low_c)]["f"]
+    bottom = cases[(codes[0], high_c)]["f"]
+    fine = worst_low(codes, lambda code: tune_range(cases[(code, low_c)]["f"], cases[(code, high_c)]["f"]))
+    fine_range = tune_range(cases[(fine, low_c)]["f"], cases[(fine, high_c)]["f"])
+    lossy = worst_high(cases, lambda case: cases[case]["g"])
+    light = worst_low(cases, lambda case: cases[case]["g"])
+    weak = worst_low(cases, lambda case: cases[case]["gain"])
+    vmax = tank_voltage_max(fit, width)
+    margins = {
+        "high": top / targets["f_high"] - 1,
+        "low": 1 - bottom / targets["f_low"],
+        "fine": fine_range / targets["fine"] - 1,
+        "vmin": cases[lossy]["swing"] / targets["swing_min"] - 1,
+        "vmax": 1 - 2 * cases[light]["swing"] / vmax if vmax > 0 else -1.0,
+        "startup": cases[weak]["gain"] / targets["gain"] - 1,
+    }
+    figures = {"f_top": top, "f_bottom": bottom, "fine": fine_range, "fine_code": fine,
+               "swing_min": cases[lossy]["swing"], "swing_max": cases[light]["swing"], "vtank_max": vmax,
+               "gain": cases[weak]["gain"], "wvar": varactor_width(fit, cvmax)}
+    return margins, figures
+
+
+def tune_range(f_one, f_other):
+    """Tune range as a share of the band's centre frequency (equation 7)."""
+    if f_one <= 0 or f_other <= 0:
+        raise ValueError("a tune range needs two positive frequencies")
+    return abs(f_one - f_other) / ((f_one + f_other) / 2)
+
+
+def tank_voltage_max(fit, width):
+    """Largest differential peak swing that keeps the tail in saturation.
+
+    The tank nodes swing between the rail and the tail node at the current-limited edge, so the
+    swing may reach vdd less the tail's saturation voltage. A pair too narrow to carry the tail
+    current at balance has the tail out of saturation before it swings, and gets no room."""
+    tail, pair = fit["tail"], fit["pair"]
+    ceiling = fit["vdd"] - tail["vsat"]
+    balance = float(np.interp(width, pair["widths"], pair["vtail"]))
+    return ceiling if balance <= ceiling else 0.0
+
+
+def window_map(fit, widths, cvmaxes, targets):
+    """Margins over the whole plane, as arrays indexed [cvmax, width]."""
+    names = ("high", "low", "fine", "vmin", "vmax", "startup")
+    margins = {name: np.zeros((len(cvmaxes), len(widths))) for name in names}
+    for row, cvmax in enumerate(cvmaxes):
+        for column, width in enumerate(widths):
+            point, _ = lines(fit, width, cvmax, targets)
+            for name in names:
+                margins[name][row, column] = point[name]
+    return margins
+
+
+def choose(margins, widths, cvmaxes):
+    """Point with the largest least margin, and that margin; it is negative when the window is empty."""
+    least = np.min(np.stack(list(margins.values())), axis=0)
+    row, column = np.unravel_index(int(np.argmax(least)), least.shape)
+    return float(widths[column]), float(cvmaxes[row]), float(least[row, column])
+
+
+def verdict(margins):
+    failed = sorted(name for name, margin in margins.items() if margin <= 0)
+    return not failed, failed

@@ -1,0 +1,808 @@
+# Oscillator design window
+
+import json
+import math
+import os
+import re
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tank  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "window"
+PORTS = ("vdd", "vss", "tank_p", "tank_n", "vtune", "band2", "band1", "band0", "ib")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+FREQUENCY = 4e9
+CODES = range(8)
+LOAD_FARADS = 40e-15
+CMIM_DENSITY = 1.5e-15
+SINK_AMPS = 50e-6
+
+# Core widths for the fits and the plane that the window covers
+CORE_WIDTHS = (20, 40, 60, 80, 110, 140, 180, 220, 260)
+VARACTOR_WIDTHS = (200, 800)
+VARACTOR_GATE = np.round(np.linspace(-0.8, 0.8, 33), 4)
+PLANE_WIDTHS = np.arange(20.0, 261.0, 10.0)
+PLANE_WVAR = np.arange(40.0, 521.0, 20.0)
+LINES = ("high", "low", "fine", "vmin", "vmax", "startup")
+
+# Grid of checked points, four widths by four maximum varactor capacitances
+GRID_WIDTHS = (60, 120, 180, 240)
+GRID_CVMAX = (0.4e-12, 0.7e-12, 1.0e-12, 1.3e-12)
+
+# Transient of a grid point
+TRAN_STEP = 5e-12
+TRAN_STOP = 10e-9
+TRAN_SETTLED = 5e-9
+STARTED_VOLTS = 0.1
+
+# Targets of the lines. At tt the range is the one designed to leave room for the corners, and at
+# every other corner it is the specification's 3.90 to 4.10 GHz, widened by 1 % to clear the ratio
+# ends with spreading (3.863 and 4.101 GHz).
+TARGETS_TT = {"f_low": 3.62e9, "f_high": 4.40e9}
+TARGETS_CORNER = {"f_low": 3.86e9, "f_high": 4.14e9}
+TARGETS_COMMON = {"fine": 0.06, "swing_min": 0.25, "gain": 3.0}
+SATURATED_SHARE = 0.95
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"window: {text}", flush=True)
+
+
+# Netlist reading
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def tokens(line):
+    """Split a card into words, keeping braced and quoted expressions whole."""
+    words, depth, current = [], 0, ""
+    for char in line:
+        if char in "{'" and not (char == "'" and depth):
+            depth += 1
+        elif char == "}" or (char == "'" and depth):
+            depth -= 1
+        if char.isspace() and depth == 0:
+            if current:
+                words.append(current)
+            current = ""
+        else:
+            current += char
+    if current:
+        words.append(current)
+    return [re.sub(r"\s*=\s*", "=", word) for word in words]
+
+
+def element(line):
+    words = tokens(re.sub(r"\s*=\s*", "=", line))
+    name = words[0]
+    if name[0].lower() == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        return {"line": line, "name": name, "nodes": [node.lower() for node in plain[:-1]], "model": plain[-1].lower()}
+    if name[0].lower() in "rclvi":
+        return {"line": line, "name": name, "nodes": [node.lower() for node in words[1:3]], "model": name[0].lower()}
+    if name[0].lower() == "m":
+        return {"line": line, "name": name, "nodes": [node.lower() for node in words[1:5]], "model": words[5].lower()}
+    raise BenchError(f"vco: cannot read the card '{line}'")
+
+
+def read_vco(text):
+    """Split the vco subcircuit into the groups that the device benches take apart."""
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+vco\s", line)), None)
+    if start is None:
+        raise BenchError("the netlist holds no subcircuit vco")
+    end = next((index for index in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
+    if end is None:
+        raise BenchError("subcircuit vco has no .ends")
+    head = tokens(lines[start])[2:]
+    ports = [word.lower() for word in head if "=" not in word]
+    params = " ".join(word for word in head if "=" in word)
+    if len(ports) != len(PORTS):
+        raise BenchError(f"vco has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    role = dict(zip(PORTS, ports))
+    directives = [line for line in lines[start + 1:end] if line.startswith(".")]
+    elements = [element(line) for line in lines[start + 1:end] if not line.startswith(".")]
+    tank_nodes = {role["tank_p"], role["tank_n"]}
+
+    # Find the cross-coupled pair and its tail node
+    cross = [item for item in elements if item["model"] in MOS_MODELS and len(item["nodes"]) == 4
+             and {item["nodes"][0], item["nodes"][1]} == tank_nodes]
+    kinds = {"n": [item for item in cross if "nmos" in item["model"]], "p": [item for item in cross if "pmos" in item["model"]]}
+    if len(kinds["n"]) != 2 or len(kinds["p"]) != 2:
+        raise BenchError(f"vco: expected two NMOS and two PMOS cross-coupled devices, found {[item['name'] for item in cross]}")
+    tails = {item["nodes"][2] for item in kinds["p"]}
+    if len(tails) != 1:
+        raise BenchError("vco: the cross-coupled PMOS devices do not share a source")
+    tail = tails.pop()
+
+    # Group what hangs on the bias input and on the tune input
+    rails = {role["vdd"], role["vss"], "0"}
+    bands = {role["band2"], role["band1"], role["band0"]}
+    coil = [item for item in elements if "coil" in item["model"]]
+    if len(coil) != 1:
+        raise BenchError("vco: expected one coil instance")
+    remaining = [item for item in elements if item not in cross and item not in coil]
+    bias = closure(remaining, {role["ib"]}, rails | tank_nodes | bands | {role["vtune"], tail})
+    if not any(tail in item["nodes"] for item in bias):
+        raise BenchError("vco: no device from the bias input drives the tail node")
+    remaining = [item for item in remaining if item not in bias]
+    varactor = closure(remaining, {role["vtune"]}, rails | tank_nodes | bands | {role["ib"], tail})
+    if not varactor:
+        raise BenchError("vco: nothing is connected to the tune input")
+    rest = [item for item in remaining if item not in varactor]
+    return {"role": role, "params": params, "directives": directives, "cross": cross, "kinds": kinds, "tail": tail,
+            "coil": coil[0], "bias": bias, "varactor": varactor, "rest": rest, "elements": elements}
+
+
+def closure(elements, start, blocked):
+    group, frontier = [], set(start)
+    for _ in range(len(elements) + 1):
+        found = [item for item in elements if item not in group and frontier & set(item["nodes"])]
+        if not found:
+            break
+        group += found
+        frontier = {node for item in found for node in item["nodes"]} - blocked
+    return group
+
+
+def subcircuits(vco):
+    """Cards of the generated subcircuits, each a piece of the real vco with its own parameters."""
+    role, params, directives = vco["role"], vco["params"], vco["directives"]
+
+    def block(name, ports, items):
+        body = directives + [item["line"] for item in items]
+        return "\n".join([f".subckt {name} {' '.join(ports)} {params}", *body, f".ends {name}"])
+
+    open_lines = []
+    for item in vco["elements"]:
+        if item in vco["cross"]:
+            words = tokens(item["line"])
+            gate = "gate_p" if item["nodes"][1] == role["tank_p"] else "gate_n"
+            words[2] = gate
+            open_lines.append({"line": " ".join(words)})
+        else:
+            open_lines.append(item)
+    ports = [role[name] for name in PORTS]
+    return "\n\n".join([
+        block("vco_core", [role["vdd"], role["vss"], role["tank_p"], role["tank_n"], role["ib"]], vco["cross"] + vco["bias"]),
+        block("vco_tail", [role["vdd"], role["vss"], vco["tail"], role["ib"]], vco["bias"]),
+        block("vco_varactor", [role["vdd"], role["vss"], role["tank_p"], role["tank_n"], role["vtune"]], vco["varactor"]),
+        block("vco_rest", ports, vco["rest"]),
+        block("vco_open", ports + ["gate_p", "gate_n"], open_lines),
+    ]) + "\n"
+
+
+def device_length(item):
+    match = re.search(r"(?i)\bl=([0-9.eE+-]+)(u?)\b", item["line"])
+    if not match:
+        raise BenchError(f"vco: {item['name']} has no plain length")
+    return float(match[1]) * (1 if match[2] else 1e6)
+
+
+# Running ngspice
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.runs = 0
+
+    def deck(self, template, **values):
+        text = (BENCHES / template).read_text()
+        values = {"header": self.header, "out": self.folder, **values}
+        return string.Template(text).substitute(values)
+
+    def run(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=900)
+        log.write_text(done.stdout + done.stderr)
+        self.runs += 1
+        trouble = [line for line in (done.stdout + done.stderr).splitlines() if LOG_ERROR.search(line)]
+        if done.returncode != 0 or trouble:
+            raise BenchError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(trouble[:3])}")
+
+
+LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                       r"no such command|^Undefined parameter|Unable to open input file|singular matrix|"
+                       r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.I)
+
+
+def read_table(path, columns, rows=None):
+    """Numbers of a wrdata file, which must exist and hold exactly this many columns of finite values."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: no bench output")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path.name}: garbled bench output ({error})") from None
+    if data.ndim != 2 or data.shape[0] == 0 or data.shape[1] != columns:
+        raise BenchError(f"{path.name}: expected {columns} columns, found shape {data.shape}")
+    if rows is not None and data.shape[0] != rows:
+        raise BenchError(f"{path.name}: expected {rows} rows, found {data.shape[0]}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: bench output holds a value that is not finite")
+    return data
+
+
+def complex_columns(row, count):
+    """wrdata writes an AC vector as scale, real and imaginary parts."""
+    return np.array([complex(row[3 * index + 1], row[3 * index + 2]) for index in range(count)])
+
+
+def real_columns(row, count):
+    return np.array([row[2 * index + 1] for index in range(count)])
+
+
+# Device benches
+
+def coil_bench(runner, vco, header_text):
+    model = vco["coil"]["model"]
+    coil_file = ROOT / "models" / "coil_1n5_q10.spice"
+    include = "" if "coil_1n5_q10" in header_text else f'.include "{coil_file}"'
+    runner.run("coil", runner.deck("coil.sp", coil_include=include, coil_model=model, frequency=FREQUENCY))
+    return read_coil(runner.folder / "coil.txt")
+
+
+def read_coil(path):
+    currents = complex_columns(read_table(path, 6, rows=1)[0], 2)
+    return tank.coil_from_ports(2 * math.pi * FREQUENCY, -currents[0], -currents[1])
+
+
+def core_bench(runner, vco):
+    lines, op_vectors, ac_vectors = [], [], []
+    for index, width in enumerate(CORE_WIDTHS):
+        lines += [f"xsink{index} ib{index} vbias 0 window_sink",
+                  f"xcore{index} vdd 0 p{index} n{index} ib{index} vco_core wn={width}",
+                  f"lshort{index} p{index} n{index} 1",
+                  f"idrive{index}p 0 p{index} dc 0 ac 1",
+                  f"idrive{index}n n{index} 0 dc 0 ac 1"]
+        for item in vco["kinds"]["n"] + vco["kinds"]["p"]:
+            device = "nsg13_lv_nmos" if "nmos" in item["model"] else "nsg13_lv_pmos"
+            for quantity in ("gm", "gds", "ids"):
+                op_vectors.append(f"@n.xcore{index}.{item['name'].lower()}.{device}[{quantity}]")
+        op_vectors += [f"v(p{index})", f"v(xcore{index}.{vco['tail']})"]
+        ac_vectors.append(f"v(p{index})-v(n{index})")
+    runner.run("core", runner.deck("core.sp", cells=runner.folder / "window_cells.spice",
+                                   fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
+                                   op_vectors=" ".join(op_vectors), ac_vectors=" ".join(ac_vectors), frequency=FREQUENCY))
+    count = len(CORE_WIDTHS)
+    per_width = 12 + 2
+    op = real_columns(read_table(runner.folder / "core_op.txt", 2 * per_width * count, rows=1)[0], per_width * count)
+    ac = complex_columns(read_table(runner.folder / "core_ac.txt", 3 * count, rows=1)[0], count)
+    return core_fit(op.reshape(count, per_width), ac, vco)
+
+
+def core_fit(op, ac, vco):
+    """Fits of equations 18, 19, 21 and 22 and the pair's capacitance from the core bench.
+
+    Columns of op hold gm, gds and ids of the two NMOS then the two PMOS devices, the tank node
+    and the tail node. The PMOS width is a fixed multiple of wn, so the multiple folds into the
+    PMOS fits and w is the NMOS width throughout."""
+    widths = np.array(CORE_WIDTHS, float)
+    gm = op[:, 0:12:3].reshape(len(widths), 4)
+    gds = op[:, 1:12:3].reshape(len(widths), 4)
+    ids = np.abs(op[:, 2:12:3].reshape(len(widths), 4))
+    current = ids.mean(axis=1)
+    gm_n, gm_p = gm[:, :2].mean(axis=1), gm[:, 2:].mean(axis=1)
+    gds_n, gds_p = gds[:, :2].mean(axis=1), gds[:, 2:].mean(axis=1)
+    length_n = device_length(vco["kinds"]["n"][0])
+    length_p = device_length(vco["kinds"]["p"][0])
+    omega = 2 * math.pi * FREQUENCY
+    side = 2 / ac
+    c0, c1 = tank.fit_line(widths, side.imag / omega)
+    fit = {"widths": widths, "current": current, "vcm": op[:, 12], "vtail": op[:, 13],
+           "mucox_n": tank.fit_mucox(widths, gm_n, current, length_n),
+           "mucox_p": tank.fit_mucox(widths, gm_p, current, length_p),
+           "lambda_n": tank.fit_lambda(widths, gds_n, current, length_n),
+           "lambda_p": tank.fit_lambda(widths, gds_p, current, length_p),
+           "length_n": length_n, "length_p": length_p, "c0": c0, "c1": c1,
+           "measured": {"gm": gm_n + gm_p, "go": gds_n + gds_p, "c": side.imag / omega, "g": side.real}}
+    model_gm = [tank.transconductance(fit["mucox_n"], w, i, length_n) + tank.transconductance(fit["mucox_p"], w, i, length_p)
+                for w, i in zip(widths, current)]
+    model_go = [tank.output_conductance(fit["lambda_n"], w, i, length_n) + tank.output_conductance(fit["lambda_p"], w, i, length_p)
+                for w, i in zip(widths, current)]
+    fit["error"] = {"gm": tank.rms_error(model_gm, gm_n + gm_p), "go": tank.rms_error(model_go, gds_n + gds_p),
+                    "c": tank.rms_error(c0 + c1 * widths, side.imag / omega)}
+    return fit
+
+
+def tail_bench(runner, vdd):
+    step = 0.01
+    runner.run("tail", runner.deck("tail.sp", cells=runner.folder / "window_cells.spice",
+                                   fixtures=runner.folder / "fixtures.spice", vdd=vdd, step=step))
+    data = read_table(runner.folder / "tail.txt", 2)
+    return tail_fit(data[:, 0], data[:, 1], vdd)
+
+
+def tail_fit(drain, current, vdd):
+    """Saturated line of the tail and the source-drain voltage where the current falls 5 % below it.
+
+    The line is fitted between 40 and 60 % of vdd across the tail, so channel-length modulation
+    is not taken for the loss of saturation."""
+    drain, current = np.asarray(drain, float), np.abs(np.asarray(current, float))
+    if drain.size < 10 or np.any(np.diff(drain) <= 0):
+        raise BenchError("tail: sweep is not a rising drain voltage")
+    headroom = vdd - drain
+    deep = (headroom >= 0.4 * vdd) & (headroom <= 0.6 * vdd)
+    if np.count_nonzero(deep) < 3:
+        raise BenchError("tail: sweep holds too few points in saturation")
+    offset, slope = tank.fit_line(headroom[deep], current[deep])
+    share = current / (offset + slope * headroom)
+    if offset <= 0 or not np.all(share[deep] > SATURATED_SHARE):
+        raise BenchError("tail: no saturated current")
+    order = np.argsort(headroom)[::-1]
+    below = [index for index in order if headroom[index] < 0.4 * vdd and share[index] < SATURATED_SHARE]
+    if not below:
+        raise BenchError("tail: current never leaves saturation over the sweep")
+    last = below[0]
+    previous = order[list(order).index(last) - 1]
+    fraction = (share[previous] - SATURATED_SHARE) / (share[previous] - share[last])
+    vsat = headroom[previous] + fraction * (headroom[last] - headroom[previous])
+    return {"current": offset + slope * vdd / 2, "offset": offset, "slope": slope, "vsat": float(vsat), "vmax": float(vdd - vsat)}
+
+
+def saturated_current(tail, headroom):
+    return tail["offset"] + tail["slope"] * headroom
+
+
+def varactor_gate(vco):
+    """Internal gate node of the varactor on the tank_p side and the capacitor that couples it."""
+    role = vco["role"]
+    group = vco["varactor"]
+    gates = {item["nodes"][1] for item in group if item["model"] in MOS_MODELS}
+    coupling = [item for item in group if item["model"] not in MOS_MODELS and role["tank_p"] in item["nodes"]
+                and set(item["nodes"]) & gates]
+    if len(coupling) != 1:
+        raise BenchError("vco: the tank_p varactor is not coupled to the tank through one capacitor")
+    return next(node for node in coupling[0]["nodes"] if node in gates)
+
+
+def varactor_bench(runner, vco, vcm):
+    """Admittance of the varactor branch and of its gate with the gate's rest bias moved over VARACTOR_GATE.
+
+    The rest bias is moved by lifting the branch's vss, which is where its gate resistor returns."""
+    gate = varactor_gate(vco)
+    ends = (0.30, 0.85)
+    lines, vectors = [], []
+    index = 0
+    for width in VARACTOR_WIDTHS:
+        for vtune in ends:
+            for volts in VARACTOR_GATE:
+                lines += [f"xvar{index} vdd g{index} p{index} n{index} t{index} vco_varactor wvar={width}",
+                          f"vg{index} g{index} 0 dc {volts:.4f}",
+                          f"vp{index} p{index} 0 dc {vcm:.4f} ac 1",
+                          f"vn{index} n{index} 0 dc {vcm:.4f} ac 1 180",
+                          f"vt{index} t{index} 0 dc {vtune}"]
+                vectors += [f"i(vp{index})", f"v(xvar{index}.{gate})"]
+                index += 1
+    runner.run("varactor", runner.deck("varactor.sp", cells=runner.folder / "window_cells.spice",
+                                       instances="\n".join(lines), ac_vectors=" ".join(vectors), frequency=FREQUENCY))
+    data = complex_columns(read_table(runner.folder / "varactor.txt", 6 * index, rows=1)[0], 2 * index)
+    shape = (len(VARACTOR_WIDTHS), len(ends), len(VARACTOR_GATE))
+    return varactor_fit(-data[0::2].reshape(shape), data[1::2].reshape(shape), VARACTOR_GATE, ends)
+
+
+def varactor_fit(admittance, gate, vgate, ends, rest=0.0):
+    """Fits over the width of the branch at rest, of the coupling capacitor, and of the gate's C(V) at both tune ends.
+
+    admittance is the branch current for 1 V on the tank and gate the gate's voltage, both indexed
+    [width, tune end, gate bias]. Q is the branch's at rest on the wider varactor."""
+    omega = 2 * math.pi * FREQUENCY
+    vgate = np.asarray(vgate, float)
+    if np.any(np.diff(vgate) <= 0) or not vgate[0] < rest < vgate[-1]:
+        raise BenchError("varactor: gate biases must rise and span the rest bias")
+    low, high = VARACTOR_WIDTHS
+    table = {}
+    for column, vtune in enumerate(ends):
+        branch = admittance[:, column].imag / omega
+        coupling = (admittance[:, column] / (1 - gate[:, column])).imag.mean(axis=1) / omega
+        own = (admittance[:, column] / gate[:, column]).imag / omega
+        at_rest = [float(np.interp(rest, vgate, branch[row])) for row in range(2)]
+        c1 = (at_rest[1] - at_rest[0]) / (high - low)
+        cc1 = (coupling[1] - coupling[0]) / (high - low)
+        cv1 = (own[1] - own[0]) / (high - low)
+        if c1 <= 0 or cc1 <= 0 or np.any(cv1 <= 0):
+            raise BenchError(f"varactor: capacitance does not grow with width at vtune {vtune}")
+        y = np.interp(rest, vgate, admittance[1, column].real) + 1j * np.interp(rest, vgate, admittance[1, column].imag)
+        if y.real <= 0:
+            raise BenchError(f"varactor: no loss at vtune {vtune}, so no Q")
+        table[vtune] = {"c0": at_rest[0] - c1 * low, "c1": c1, "cc0": float(coupling[0] - cc1 * low), "cc1": float(cc1),
+                        "cv0": own[0] - cv1 * low, "cv1": cv1, "q": float(y.imag / y.real)}
+    high_c = tank.worst_high(ends, lambda vtune: table[vtune]["c1"])
+    low_c = tank.worst_low(ends, lambda vtune: table[vtune]["c1"])
+    if high_c == low_c:
+        raise BenchError("varactor: both tune ends give the same capacitance")
+    return {"vgate": vgate, "table": table, "rest": float(rest), "high_c": high_c, "low_c": low_c,
+            "ratio": table[high_c]["c1"] / table[low_c]["c1"]}
+
+
+def rest_bench(runner, vco, vcm, vdd):
+    lines, vectors = [], []
+    for code in CODES:
+        bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
+        levels = ["high" if bit else "0" for bit in bits]
+        lines += [f"xrest{code} vdd 0 p{code} n{code} tune {' '.join(levels)} high vco_rest",
+                  f"vp{code} p{code} 0 dc {vcm} ac 1",
+                  f"vn{code} n{code} 0 dc {vcm} ac 1 180"]
+        vectors.append(f"i(vp{code})")
+    side = math.sqrt(LOAD_FARADS / CMIM_DENSITY)
+    runner.run("rest", runner.deck("rest.sp", cells=runner.folder / "window_cells.spice", vtune=0.57,
+                                   vcm=round(vcm, 4), load_side=round(side, 3), instances="\n".join(lines),
+                                   ac_vectors=" ".join(vectors), frequency=FREQUENCY))
+    currents = -complex_columns(read_table(runner.folder / "rest.txt", 3 * (len(CODES) + 1), rows=1)[0], len(CODES) + 1)
+    return rest_fit(currents[0], currents[1:])
+
+
+def rest_fit(load, codes):
+    omega = 2 * math.pi * FREQUENCY
+    rest = {"load": load.imag / omega, "c": {}, "g": {}}
+    for code, admittance in zip(CODES, codes):
+        rest["c"][code] = admittance.imag / omega
+        rest["g"][code] = max(admittance.real, 0.0)
+    if rest["c"][0] <= rest["c"][7]:
+        raise BenchError("bank: code 0 does not hold more capacitance than code 7")
+    return rest
+
+
+# Grid simulation
+
+def grid_instances(width, cvmax, wvar, cases, prefix, fit, open_loop=False):
+    lines = []
+    for index, (code, vtune) in enumerate(cases):
+        name = f"{prefix}{index}"
+        bits = ["high" if (code >> bit) & 1 else "0" for bit in (2, 1, 0)]
+        lines += [f"xsink{name} ib{name} vbias 0 window_sink",
+                  f"vt{name} t{name} 0 dc {vtune}",
+                  f"xload{name} p{name} n{name} window_load"]
+        if open_loop:
+            lines += [f"xdut{name} vdd 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} gp{name} gn{name} vco_open "
+                      f"wn={width:g} wvar={wvar:.4g}",
+                      f"lgp{name} bp{name} p{name} 1", f"cgp{name} bp{name} 0 1",
+                      f"lgn{name} bn{name} n{name} 1", f"cgn{name} bn{name} 0 1",
+                      f"vgp{name} gp{name} bp{name} dc 0 ac 0.5",
+                      f"vgn{name} gn{name} bn{name} dc 0 ac 0.5 180"]
+        else:
+            lines += [f"vdd{name} s{name} 0 dc {{vdd}}",
+                      f"xdut{name} s{name} 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} vco wn={width:g} wvar={wvar:.4g}",
+                      f"ikick{name} p{name} 0 pulse(0 100u 0.1n 20p 20p 50p 1)"]
+    return lines
+
+
+def grid_cases(fit):
+    varactor = fit["varactor"]
+    return [(0, varactor["high_c"]), (0, varactor["low_c"]), (7, varactor["low_c"]), (7, varactor["high_c"])]
+
+
+def open_loop_bench(runner, fit, points):
+    lines, vectors, cases = [], [], grid_cases(fit)
+    for number, (width, cvmax, wvar) in enumerate(points):
+        lines += grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit, open_loop=True)
+        vectors += [f"v(pg{number}c{index})-v(ng{number}c{index})" for index in range(len(cases))]
+    f_start, f_stop, count = 2.5e9, 6.5e9, 401
+    runner.run("open", runner.deck("open.sp", cells=runner.folder / "window_cells.spice",
+                                   fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
+                                   ac_vectors=" ".join(vectors), points=count, f_start=f_start, f_stop=f_stop))
+    data = read_table(runner.folder / "open.txt", 3 * len(vectors), rows=count)
+    frequency = data[:, 0]
+    gains = []
+    for number in range(len(points)):
+        per_case = [open_loop_gain(frequency, data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2])
+                    for column in range(number * len(cases), (number + 1) * len(cases))]
+        gains.append(per_case)
+    return gains
+
+
+def open_loop_gain(frequency, loop):
+    """Loop gain where the open loop's phase crosses zero with a positive real part; 0 if it never does."""
+    crossings = np.nonzero((np.sign(loop.imag[:-1]) != np.sign(loop.imag[1:])) & (loop.real[:-1] > 0))[0]
+    if crossings.size == 0:
+        return 0.0
+    best = 0.0
+    for index in crossings:
+        share = loop.imag[index] / (loop.imag[index] - loop.imag[index + 1])
+        best = max(best, float(loop.real[index] + share * (loop.real[index + 1] - loop.real[index])))
+    return best
+
+
+def waveform_figures(time, positive, negative, supply, settled):
+    """Frequency, single-ended peak swing and mean supply current after the settling time."""
+    time, positive, negative, supply = map(np.asarray, (time, positive, negative, supply))
+    keep = time >= settled
+    if np.count_nonzero(keep) < 20:
+        raise BenchError("grid: transient too short to measure")
+    t, difference = time[keep], (positive - negative)[keep]
+    rising = np.nonzero((difference[:-1] < 0) & (difference[1:] >= 0))[0]
+    crossings = t[rising] - difference[rising] * (t[rising + 1] - t[rising]) / (difference[rising + 1] - difference[rising])
+    current = float(np.trapezoid(np.abs(supply[keep]), t) / (t[-1] - t[0]))
+    swing = float(np.max(positive[keep]) - np.min(positive[keep])) / 2
+    if crossings.size < 5 or np.max(np.abs(difference)) < STARTED_VOLTS:
+        return {"started": False, "f": 0.0, "swing": swing, "current": current}
+    return {"started": True, "f": float((crossings.size - 1) / (crossings[-1] - crossings[0])), "swing": swing, "current": current}
+
+
+def transient_bench(runner, fit, number, width, cvmax, wvar):
+    cases = grid_cases(fit)
+    lines = grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit)
+    vectors = []
+    for index in range(len(cases)):
+        name = f"g{number}c{index}"
+        vectors += [f"v(p{name})", f"v(n{name})", f"i(vdd{name})"]
+    name = f"grid{number}"
+    runner.run(name, runner.deck("grid.sp", cells=runner.folder / "window_cells.spice",
+                                 fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
+                                 tran_vectors=" ".join(vectors), step=TRAN_STEP, stop=TRAN_STOP, name=name))
+    data = read_table(runner.folder / f"{name}.txt", 2 * len(vectors))
+    figures = []
+    for index in range(len(cases)):
+        column = 6 * index
+        figures.append(waveform_figures(data[:, 0], data[:, column + 1], data[:, column + 3], data[:, column + 5], TRAN_SETTLED))
+    return figures
+
+
+def simulated_margins(figures, gains, fit, targets, width):
+    """The same lines as the window, read from the transistor-level runs of one grid point.
+
+    The tail counts as saturated while the oscillator draws at least 95 % of the tail's
+    saturated line at the pair's balanced tail voltage."""
+    balance = float(np.interp(width, fit["pair"]["widths"], fit["pair"]["vtail"]))
+    saturated = SATURATED_SHARE * saturated_current(fit["tail"], fit["vdd"] - balance)
+    bottom, _, top, _ = figures
+    started = all(case["started"] for case in figures)
+    least_swing = tank.worst_low(figures, lambda case: case["swing"])["swing"]
+    least_current = tank.worst_low(figures, lambda case: case["current"])["current"]
+    gain = min(gains)
+    if not started:
+        return {"high": -1.0, "low": -1.0, "fine": -1.0, "vmin": -1.0,
+                "vmax": least_current / saturated - 1,
+                "startup": min(gain / targets["gain"] - 1, -1e-3)}
+    band_ranges = [tank.tune_range(figures[0]["f"], figures[1]["f"]), tank.tune_range(figures[2]["f"], figures[3]["f"])]
+    return {"high": top["f"] / targets["f_high"] - 1,
+            "low": 1 - bottom["f"] / targets["f_low"],
+            "fine": min(band_ranges) / targets["fine"] - 1,
+            "vmin": least_swing / targets["swing_min"] - 1,
+            "vmax": least_current / saturated - 1,
+            "startup": gain / targets["gain"] - 1}
+
+
+def compare(point, predicted, simulated):
+    """A disagreement line for a point whose window verdict and simulated verdict differ, else None."""
+    inside, failed = tank.verdict(predicted)
+    passed, missed = tank.verdict(simulated)
+    if inside == passed:
+        return None
+    width, cvmax = point
+    told = "inside" if inside else "outside (" + ", ".join(failed) + ")"
+    found = "meets every line" if passed else "misses " + ", ".join(missed)
+    return f"miss wn={width:g} cvmax={cvmax * 1e12:.2f}p predicted {told}, simulated {found}"
+
+
+# Window
+
+def targets_for(corner):
+    return {**(TARGETS_TT if corner == "tt" else TARGETS_CORNER), **TARGETS_COMMON}
+
+
+def ascii_map(margins, cvmaxes):
+    """Text picture of the plane: '#' inside, else the letter of the first line missed."""
+    letters = {"high": "H", "low": "L", "fine": "F", "vmin": "m", "vmax": "M", "startup": "S"}
+    rows = []
+    for row in range(len(PLANE_WVAR) - 1, -1, -1):
+        text = ""
+        for column in range(len(PLANE_WIDTHS)):
+            missed = [letters[name] for name in letters if margins[name][row, column] <= 0]
+            text += missed[0] if missed else "#"
+        rows.append(f"wvar {PLANE_WVAR[row]:3.0f} ({cvmaxes[row] * 1e12:4.2f}p) {text}")
+    rows.append(f"wn {PLANE_WIDTHS[0]:g} to {PLANE_WIDTHS[-1]:g} um")
+    return rows
+
+
+# Corner files and the common point
+
+def write_corner(path, corner, margins):
+    record = {"corner": corner, "widths": PLANE_WIDTHS.tolist(), "wvar": PLANE_WVAR.tolist(),
+              "margins": {name: margins[name].tolist() for name in LINES}}
+    Path(path).write_text(json.dumps(record) + "\n")
+
+
+def read_corner(path):
+    """One corner's margins over the plane; a missing, garbled or foreign file is refused."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no corner file")
+    try:
+        record = json.loads(path.read_text())
+        corner = record["corner"]
+        widths = np.array(record["widths"], float)
+        wvar = np.array(record["wvar"], float)
+        margins = {name: np.array(record["margins"][name], float) for name in LINES}
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: garbled corner file ({error!r})") from None
+    if not isinstance(corner, str) or not corner:
+        raise BenchError(f"{path}: corner file names no corner")
+    for name, values in margins.items():
+        if values.shape != (len(wvar), len(widths)) or not np.all(np.isfinite(values)):
+            raise BenchError(f"{path}: line {name} does not cover the plane with finite margins")
+    return {"corner": corner, "widths": widths, "wvar": wvar, "margins": margins, "path": str(path)}
+
+
+def choose_common(records):
+    """Point of the plane with the largest least margin over every line at every corner.
+
+    The corners are sorted by name first, so the order of the files cannot change the answer."""
+    if not records:
+        raise BenchError("no corner files")
+    records = sorted(records, key=lambda record: record["corner"])
+    names = [record["corner"] for record in records]
+    if len(set(names)) != len(names):
+        raise BenchError(f"a corner is given twice: {' '.join(names)}")
+    widths, wvar = records[0]["widths"], records[0]["wvar"]
+    for record in records[1:]:
+        if not (np.array_equal(record["widths"], widths) and np.array_equal(record["wvar"], wvar)):
+            raise BenchError(f"{record['path']}: plane differs from {records[0]['path']}")
+    least = np.min(np.stack([margin for record in records for margin in record["margins"].values()]), axis=0)
+    row, column = np.unravel_index(int(np.argmax(least)), least.shape)
+    worst = {}
+    for record in records:
+        name = min(LINES, key=lambda line: (record["margins"][line][row, column], line))
+        worst[record["corner"]] = (name, float(record["margins"][name][row, column]))
+    inside = np.count_nonzero(least > 0)
+    return {"wn": float(widths[column]), "wvar": float(wvar[row]), "least": float(least[row, column]),
+            "worst": worst, "inside": int(inside)}
+
+
+def choose_main(paths):
+    say(f"reading {len(paths)} corner files")
+    records = [read_corner(path) for path in paths]
+    point = choose_common(records)
+    say(f"{point['inside']} plane points lie inside the window at every corner")
+    for corner, (name, margin) in point["worst"].items():
+        say(f"{corner}: least margin {margin:.1%} on the {name} line")
+    if point["least"] <= 0:
+        say(f"the common window is empty; the point below misses its worst line by {-point['least']:.1%}")
+    print(f"wn_um = {point['wn']:g}")
+    print(f"wvar_um = {point['wvar']:g}")
+    print(f"least_margin_pct = {point['least'] * 100:.2f}")
+
+
+def design_point(vco):
+    """Default wn and wvar of the committed oscillator."""
+    values = dict(word.split("=", 1) for word in vco["params"].split())
+    try:
+        return float(values["wn"]), float(values["wvar"])
+    except (KeyError, ValueError):
+        raise BenchError(f"vco: defaults '{vco['params']}' hold no plain wn and wvar") from None
+
+
+def main():
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise SystemExit(f"window: {missing} is not set; run through signoff") from None
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = [f"osdi {pdk / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
+    targets = targets_for(corner)
+    header_text = header.read_text()
+
+    # Read the oscillator
+    say(f"reading vco at {corner}")
+    vco = read_vco(netlist.read_text())
+    (folder / "window_cells.spice").write_text(netlist.read_text() + "\n" + subcircuits(vco))
+    side = math.sqrt(LOAD_FARADS / CMIM_DENSITY)
+    fixtures = string.Template((BENCHES / "fixtures.sp").read_text()).substitute(load_side=round(side, 3))
+    (folder / "fixtures.spice").write_text(fixtures)
+    runner = Runner(folder, header, folder / "window_cells.spice")
+
+    # Measure the devices
+    say("coil bench")
+    coil = coil_bench(runner, vco, header_text)
+    say(f"coil Ls {coil['Ls'] * 1e9:.3f} nH, Rs {coil['Rs']:.3f} ohm, C_L {coil['CL'] * 1e15:.1f} fF, Rp {coil['Rp']:.0f} ohm per side")
+    say("tail bench")
+    tail = tail_bench(runner, vdd)
+    say(f"tail {tail['current'] * 1e3:.3f} mA, leaves saturation below {tail['vsat'] * 1e3:.0f} mV, swing limit {tail['vmax']:.3f} V")
+    say("cross-coupled pair bench")
+    pair = core_bench(runner, vco)
+    say(f"pair muCox n {pair['mucox_n'] * 1e6:.1f} uA/V2, p {pair['mucox_p'] * 1e6:.1f} uA/V2, lambda n {pair['lambda_n']:.3g}, "
+        f"p {pair['lambda_p']:.3g}, C {pair['c0'] * 1e15:.1f} fF + {pair['c1'] * 1e15:.2f} fF/um")
+    say(f"pair fit error gm {pair['error']['gm']:.1%}, go {pair['error']['go']:.1%}, C {pair['error']['c']:.1%}")
+    vcm = float(np.interp(80, pair["widths"], pair["vcm"]))
+    say(f"tank bias {vcm:.3f} V")
+    say("varactor bench")
+    varactor = varactor_bench(runner, vco, vcm)
+    ends = varactor["table"]
+    say(f"varactor {varactor['ratio']:.2f} between tune ends, high capacitance at vtune {varactor['high_c']} V, "
+        f"coupling {ends[varactor['high_c']]['cc1'] * 1e15:.2f} fF/um")
+    say("bank bench")
+    rest = rest_bench(runner, vco, vcm, vdd)
+    say("bank " + " ".join(f"{code}:{rest['c'][code] * 1e15:.0f}fF" for code in CODES) + f", load {rest['load'] * 1e15:.1f} fF")
+    fit = {"coil": coil, "tail": tail, "pair": pair, "varactor": varactor, "rest": rest, "vdd": vdd}
+
+    # Map the window
+    cvmaxes = np.array([tank.varactor_cvmax(fit, wvar) for wvar in PLANE_WVAR])
+    say(f"mapping {len(PLANE_WIDTHS)} x {len(PLANE_WVAR)} points, targets {targets['f_low'] / 1e9:.2f} to {targets['f_high'] / 1e9:.2f} GHz")
+    margins = tank.window_map(fit, PLANE_WIDTHS, cvmaxes, targets)
+    for row in ascii_map(margins, cvmaxes):
+        say(row)
+    write_corner(folder / "window.json", corner, margins)
+    say(f"corner lines written to {folder / 'window.json'}")
+    width, cvmax, least = tank.choose(margins, PLANE_WIDTHS, cvmaxes)
+    if least > 0:
+        say(f"best point of this corner has {least:.1%} least margin")
+    else:
+        say(f"the window is empty at this corner; the point below misses its worst line by {-least:.1%}")
+    print(f"corner_wn_um = {width:g}")
+    print(f"corner_wvar_um = {tank.varactor_width(fit, cvmax):.0f}")
+    print(f"corner_cvmax_ff = {cvmax * 1e15:.0f}")
+
+    # Place the committed point
+    design_wn, design_wvar = design_point(vco)
+    design, figures = tank.lines(fit, design_wn, tank.varactor_cvmax(fit, design_wvar), targets)
+    name = min(LINES, key=lambda line: (design[line], line))
+    say(f"committed wn={design_wn:g} wvar={design_wvar:g} (cvmax {tank.varactor_cvmax(fit, design_wvar) * 1e15:.0f} fF): "
+        f"f {figures['f_bottom'] / 1e9:.3f}-{figures['f_top'] / 1e9:.3f} GHz fine {figures['fine']:.1%} "
+        f"swing {figures['swing_min']:.2f}-{figures['swing_max']:.2f} V gain {figures['gain']:.2f}, least margin on {name}")
+    print(f"design_margin_pct = {design[name] * 100:.2f}")
+    print(f"design_inside = {1 if design[name] > 0 else 0}")
+
+    # Simulate the grid
+    points = [(width, cvmax) for cvmax in GRID_CVMAX for width in GRID_WIDTHS]
+    sized = [(width, cvmax, tank.varactor_width(fit, cvmax)) for width, cvmax in points]
+    say(f"open-loop gain of {len(points)} grid points")
+    gains = open_loop_bench(runner, fit, sized)
+    misses = 0
+    for number, ((width, cvmax, wvar), gain) in enumerate(zip(sized, gains)):
+        say(f"grid point {number + 1} of {len(points)}: wn={width:g} cvmax={cvmax * 1e12:.2f}p wvar={wvar:.1f}")
+        predicted, model = tank.lines(fit, width, cvmax, targets)
+        figures = transient_bench(runner, fit, number, width, cvmax, wvar)
+        simulated = simulated_margins(figures, gain, fit, targets, width)
+        say(f"  window f {model['f_bottom'] / 1e9:.3f}-{model['f_top'] / 1e9:.3f} GHz fine {model['fine']:.1%} "
+            f"swing {model['swing_min']:.2f}-{model['swing_max']:.2f} V gain {model['gain']:.2f}; "
+            f"simulated f {figures[0]['f'] / 1e9:.3f}-{figures[2]['f'] / 1e9:.3f} GHz "
+            f"swing {min(case['swing'] for case in figures):.2f}-{max(case['swing'] for case in figures):.2f} V "
+            f"gain {min(gain):.2f}")
+        say(f"  window misses {', '.join(tank.verdict(predicted)[1]) or 'nothing'}; "
+            f"simulation misses {', '.join(tank.verdict(simulated)[1]) or 'nothing'}")
+        line = compare((width, cvmax), predicted, simulated)
+        if line:
+            misses += 1
+            say(line)
+    print(f"grid_points = {len(points)}")
+    print(f"disagreements = {misses}")
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["--choose"]:
+            choose_main(sys.argv[2:])
+        else:
+            main()
+    except (BenchError, ValueError) as error:
+        print(f"window: failed: {error}", file=sys.stderr)
+        sys.exit(1)

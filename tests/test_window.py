@@ -1,0 +1,332 @@
+# Design window tests
+
+import itertools
+import json
+import math
+import os
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "window"
+sys.path.insert(0, str(ROOT / "model"))
+import tank  # noqa: E402
+import window  # noqa: E402
+
+OMEGA = 2 * math.pi * 4e9
+
+
+def ideal_fit(bank=None, ends=(0.30, 0.85)):
+    """A lossless tank: no pair capacitance, a directly driven varactor of fixed C per um at each end, a bank of plain capacitors."""
+    vgate = np.linspace(-0.8, 0.8, 17)
+    per_um = {0.30: 1e-15, 0.85: 2e-15}
+    table = {end: {"c0": 0.0, "c1": per_um[end], "cc0": math.inf, "cc1": 0.0,
+                   "cv0": np.zeros_like(vgate), "cv1": np.full_like(vgate, per_um[end]), "q": 1e12} for end in ends}
+    bank = bank if bank is not None else {code: (7 - code) * 50e-15 for code in range(8)}
+    return {
+        "coil": {"Ls": 0.75e-9, "Rs": 1e-9, "CL": 20e-15, "Rp": 1e15},
+        "tail": {"current": 2.5e-3, "vsat": 0.2, "vmax": 1.0},
+        "pair": {"widths": np.array([10.0, 100.0]), "current": np.array([1.25e-3, 1.25e-3]),
+                 "vcm": np.array([0.5, 0.5]), "vtail": np.array([0.9, 0.9]),
+                 "mucox_n": 300e-6, "mucox_p": 100e-6, "lambda_n": 1e-9, "lambda_p": 1e-9,
+                 "length_n": 0.13, "length_p": 0.13, "c0": 0.0, "c1": 0.0},
+        "varactor": {"vgate": vgate, "table": table, "rest": 0.0, "high_c": 0.85, "low_c": 0.30, "ratio": 2.0},
+        "rest": {"load": 40e-15, "c": dict(bank), "g": {code: 0.0 for code in bank}},
+        "vdd": 1.2,
+    }
+
+
+TARGETS = {"f_low": 3.62e9, "f_high": 4.40e9, "fine": 0.06, "swing_min": 0.25, "gain": 3.0}
+
+
+class IdealTank(unittest.TestCase):
+    def test_resonance_is_closed_form(self):
+        print("window test: ideal tank resonance", flush=True)
+        fit = ideal_fit()
+        cvmax = 0.6e-12
+        wvar = tank.varactor_width(fit, cvmax)
+        self.assertAlmostEqual(wvar, 300.0, places=6)
+        for code, end, cv in ((0, 0.85, 0.6e-12), (7, 0.30, 0.3e-12)):
+            side = cv + 20e-15 + 40e-15 + (7 - code) * 50e-15
+            # Differential inductance 2 Ls against half the capacitance of one side
+            expected = 1 / (2 * math.pi * math.sqrt(2 * 0.75e-9 * side / 2))
+            case = tank.evaluate(fit, 50.0, cvmax, code, end)
+            self.assertAlmostEqual(case["f"] / expected, 1.0, places=6)
+
+    def test_frequency_lines_use_band_ends(self):
+        print("window test: frequency lines on the ideal tank", flush=True)
+        fit = ideal_fit()
+        margins, figures = tank.lines(fit, 50.0, 0.6e-12, TARGETS)
+        top = 1 / (2 * math.pi * math.sqrt(0.75e-9 * (0.3e-12 + 60e-15)))
+        bottom = 1 / (2 * math.pi * math.sqrt(0.75e-9 * (0.6e-12 + 60e-15 + 350e-15)))
+        self.assertAlmostEqual(figures["f_top"] / top, 1.0, places=6)
+        self.assertAlmostEqual(figures["f_bottom"] / bottom, 1.0, places=6)
+        self.assertAlmostEqual(margins["high"], top / 4.40e9 - 1, places=9)
+        self.assertAlmostEqual(margins["low"], 1 - bottom / 3.62e9, places=9)
+
+    def test_swing_and_gain(self):
+        print("window test: swing and loop gain of a lossy ideal tank", flush=True)
+        fit = ideal_fit()
+        fit["coil"]["Rp"] = 500.0
+        case = tank.evaluate(fit, 40.0, 0.6e-12, 0, 0.85)
+        self.assertAlmostEqual(case["g"], 1 / 500.0, delta=1e-8)
+        self.assertAlmostEqual(case["swing"] / (4 / math.pi * 2.5e-3 * 500.0), 1.0, places=5)
+        gm = math.sqrt(2 * 300e-6 * 40 / 0.13 * 1.25e-3) + math.sqrt(2 * 100e-6 * 40 / 0.13 * 1.25e-3)
+        self.assertAlmostEqual(case["gain"] / (gm * 500.0), 1.0, places=5)
+
+
+class Coil(unittest.TestCase):
+    def test_coil_from_file(self):
+        print("window test: coil bench output of a known pi network", flush=True)
+        coil = window.read_coil(CASES / "coil_ideal.txt")
+        self.assertAlmostEqual(coil["Ls"] * 1e9, 0.75, places=6)
+        self.assertAlmostEqual(coil["Rs"], 1.0, places=6)
+        self.assertAlmostEqual(coil["CL"] * 1e15, 20.0, places=4)
+        self.assertAlmostEqual(coil["Rp"], 1e4, places=1)
+
+    def test_coil_conductance(self):
+        print("window test: coil conductance of equation 17", flush=True)
+        coil = {"Ls": 0.75e-9, "Rs": 1.0, "CL": 0.0, "Rp": 2000.0}
+        exact = 1 / 2000.0 + (1 / complex(1.0, OMEGA * 0.75e-9)).real
+        self.assertAlmostEqual(tank.coil_conductance(coil, OMEGA) / exact, 1.0, delta=0.01)
+
+    def test_swapped_port_sign_fails(self):
+        print("window test: a swapped port sign is refused", flush=True)
+        series = 1 / complex(2.0, OMEGA * 1.5e-9)
+        with self.assertRaises(ValueError):
+            tank.coil_from_ports(OMEGA, series, series)
+
+
+class WorstCases(unittest.TestCase):
+    def test_picks_in_both_orders(self):
+        print("window test: worst case in both orders", flush=True)
+        cases = [("a", 3.0), ("b", 1.0), ("c", 2.0)]
+        for order in (cases, cases[::-1]):
+            self.assertEqual(tank.worst_low(order, lambda case: case[1])[0], "b")
+            self.assertEqual(tank.worst_high(order, lambda case: case[1])[0], "a")
+
+    def test_band_order_does_not_matter(self):
+        print("window test: bank codes and tune ends fed in both orders", flush=True)
+        forward = ideal_fit()
+        bank = {code: (7 - code) * 50e-15 for code in reversed(range(8))}
+        backward = ideal_fit(bank=bank, ends=(0.85, 0.30))
+        forward["coil"]["Rp"] = backward["coil"]["Rp"] = 800.0
+        one, _ = tank.lines(forward, 60.0, 0.5e-12, TARGETS)
+        other, _ = tank.lines(backward, 60.0, 0.5e-12, TARGETS)
+        for name in one:
+            self.assertAlmostEqual(one[name], other[name], places=12)
+
+    def test_varactor_ends_in_both_orders(self):
+        print("window test: varactor ends in both orders", flush=True)
+        vgate = np.linspace(-0.8, 0.8, 5)
+        widths = np.array(window.VARACTOR_WIDTHS, float)[:, None]
+        low, high = widths * 1e-15 * np.ones(5), widths * 2e-15 * np.ones(5)
+        for ends, columns in (((0.30, 0.85), (low, high)), ((0.85, 0.30), (high, low))):
+            admittance = 1e-5 + 1j * OMEGA * np.stack(columns, axis=1)
+            fit = window.varactor_fit(admittance, np.full(admittance.shape, 0.5 + 0j), vgate, ends)
+            self.assertEqual(fit["high_c"], 0.85)
+            self.assertEqual(fit["low_c"], 0.30)
+
+    def test_coupled_varactor_fit(self):
+        print("window test: coupling capacitor and gate C(V) taken apart", flush=True)
+        vgate = np.linspace(-0.8, 0.8, 17)
+        widths = np.array(window.VARACTOR_WIDTHS, float)[:, None, None]
+        own = np.where(vgate < 0, 4e-15, 2e-15)[None, None, :] * widths * np.ones((1, 2, 1))
+        coupling = 12e-15 * widths
+        admittance = 1j * OMEGA * own * coupling / (own + coupling) + 1e-6
+        gate = coupling / (own + coupling) + 0j
+        fit = window.varactor_fit(admittance, gate, vgate, (0.30, 0.85))
+        table = fit["table"][0.30]
+        self.assertAlmostEqual(table["cc1"] / 12e-15, 1.0, places=3)
+        self.assertAlmostEqual(table["cv1"][0] / 4e-15, 1.0, places=3)
+        self.assertAlmostEqual(table["cv1"][-1] / 2e-15, 1.0, places=3)
+        self.assertAlmostEqual(table["c1"] / (2 * 12 / 14 * 1e-15), 1.0, places=3)
+
+    def test_large_signal_branch(self):
+        print("window test: large-signal capacitance of a coupled step varactor", flush=True)
+        vgate = np.linspace(-0.8, 0.8, 1601)
+        step = np.where(vgate < 0, 4e-15, 2e-15)
+        varactor = {"vgate": vgate, "rest": 0.0,
+                    "table": {0.3: {"cv0": np.zeros_like(vgate), "cv1": step, "cc0": 0.0, "cc1": 12e-15}}}
+        # Average both sides of a step that sits at the rest bias
+        average = 3e-15 * 100
+        series = 1200e-15 * average / (1200e-15 + average)
+        self.assertAlmostEqual(tank.varactor_branch(varactor, 0.3, 100.0, 0.6) / series, 1.0, places=2)
+        small = 1200e-15 * 200e-15 / 1400e-15
+        self.assertGreater(tank.varactor_branch(varactor, 0.3, 100.0, 0.6), 1.2 * small)
+
+    def test_choose_takes_largest_least_margin(self):
+        print("window test: design point choice", flush=True)
+        margins = {"one": np.array([[0.1, 0.5], [0.3, -0.2]]), "two": np.array([[0.4, 0.2], [0.35, 0.9]])}
+        self.assertEqual(tank.choose(margins, [1.0, 2.0], [10.0, 20.0]), (1.0, 20.0, 0.3))
+
+
+class CommonPoint(unittest.TestCase):
+    FILES = [CASES / f"corner_{corner}.json" for corner in ("tt", "ss_hot", "ff_cold")]
+
+    def test_corners_in_every_order(self):
+        print("window test: common point of unequal corners in every order", flush=True)
+        for order in itertools.permutations(self.FILES):
+            point = window.choose_common([window.read_corner(path) for path in order])
+            self.assertEqual((point["wn"], point["wvar"]), (40.0, 200.0))
+            self.assertAlmostEqual(point["least"], 0.12, places=12)
+            self.assertEqual(point["worst"]["ff_cold"], ("high", 0.12))
+            self.assertEqual(point["worst"]["tt"][0], "startup")
+
+    def test_single_corner_differs(self):
+        print("window test: each corner alone picks its own point", flush=True)
+        alone = {window.choose_common([window.read_corner(path)])["wn"] for path in self.FILES}
+        self.assertEqual(alone, {20.0, 40.0, 60.0})
+
+    def test_missing_corner_fails(self):
+        print("window test: a missing corner file", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_corner(CASES / "corner_slow.json")
+        done = self.choose(self.FILES[:2] + [CASES / "corner_slow.json"])
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("wn_um", done.stdout)
+
+    def test_garbled_corner_fails(self):
+        print("window test: a garbled corner file", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_corner(CASES / "corner_garbled.json")
+        done = self.choose([self.FILES[0], CASES / "corner_garbled.json", self.FILES[2]])
+        self.assertNotEqual(done.returncode, 0)
+
+    def test_short_plane_fails(self):
+        print("window test: a corner file whose line misses part of the plane", flush=True)
+        record = json.loads(self.FILES[1].read_text())
+        record["margins"]["vmin"] = record["margins"]["vmin"][:1]
+        with self.assertRaises(window.BenchError):
+            window.read_corner(self.write(record))
+
+    def test_repeated_corner_fails(self):
+        print("window test: a corner given twice", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.choose_common([window.read_corner(self.FILES[0])] * 2)
+
+    def test_choose_command(self):
+        print("window test: the choice as a command", flush=True)
+        done = self.choose(self.FILES[::-1])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("wn_um = 40\n", done.stdout)
+        self.assertIn("wvar_um = 200\n", done.stdout)
+        self.assertIn("least_margin_pct = 12.00\n", done.stdout)
+
+    def test_design_point(self):
+        print("window test: the committed defaults", flush=True)
+        vco = window.read_vco((CASES / "vco_small.spice").read_text())
+        self.assertEqual(window.design_point(vco), (20.0, 40.0))
+
+    def choose(self, paths):
+        return subprocess.run([sys.executable, str(ROOT / "model" / "window.py"), "--choose", *map(str, paths)],
+                              capture_output=True, text=True, timeout=60)
+
+    def write(self, record):
+        folder = Path(os.environ.get("TMPDIR", "/tmp")) / f"window_test_{os.getpid()}"
+        folder.mkdir(exist_ok=True)
+        path = folder / "corner.json"
+        path.write_text(json.dumps(record))
+        return path
+
+
+class Measurements(unittest.TestCase):
+    def test_sine_waveform(self):
+        print("window test: frequency, swing and current of a known sine", flush=True)
+        time = np.arange(0, 10e-9, 2e-12)
+        positive = 0.5 + 0.3 * np.sin(2 * math.pi * 4.0e9 * time)
+        negative = 0.5 - 0.3 * np.sin(2 * math.pi * 4.0e9 * time)
+        supply = np.full_like(time, -2.5e-3)
+        figures = window.waveform_figures(time, positive, negative, supply, 5e-9)
+        self.assertTrue(figures["started"])
+        self.assertAlmostEqual(figures["f"] / 4.0e9, 1.0, places=4)
+        self.assertAlmostEqual(figures["swing"], 0.3, places=3)
+        self.assertAlmostEqual(figures["current"], 2.5e-3, places=9)
+
+    def test_flat_waveform_did_not_start(self):
+        print("window test: a flat waveform has not started", flush=True)
+        time = np.arange(0, 10e-9, 5e-12)
+        flat = np.full_like(time, 0.5) + 1e-4 * np.sin(2 * math.pi * 4e9 * time)
+        figures = window.waveform_figures(time, flat, np.full_like(time, 0.5), -np.ones_like(time) * 1e-3, 5e-9)
+        self.assertFalse(figures["started"])
+
+    def test_open_loop_gain(self):
+        print("window test: open-loop gain of a resonator", flush=True)
+        frequency = np.linspace(3e9, 5e9, 401)
+        loop = 3.2 / (1 + 1j * 8 * (frequency / 4.1e9 - 4.1e9 / frequency))
+        self.assertAlmostEqual(window.open_loop_gain(frequency, loop), 3.2, places=3)
+        self.assertEqual(window.open_loop_gain(frequency, -loop), 0.0)
+
+    def test_tail_saturation(self):
+        print("window test: tail saturation voltage", flush=True)
+        drain = np.linspace(0, 1.2, 121)
+        current = 2.5e-3 * np.minimum(1.0, (1.2 - drain) / 0.3)
+        tail = window.tail_fit(drain, -current, 1.2)
+        self.assertAlmostEqual(tail["current"], 2.5e-3, places=9)
+        self.assertAlmostEqual(tail["vsat"], 0.285, places=6)
+        self.assertAlmostEqual(tail["vmax"], 0.915, places=6)
+
+    def test_disagreement_is_listed(self):
+        print("window test: a disagreement is listed", flush=True)
+        inside = {"high": 0.1, "startup": 0.2}
+        line = window.compare((30, 0.31e-12), inside, {"high": 0.1, "startup": -0.1})
+        self.assertEqual(line, "miss wn=30 cvmax=0.31p predicted inside, simulated misses startup")
+        self.assertIsNone(window.compare((30, 0.31e-12), inside, inside))
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_output_fails(self):
+        print("window test: missing bench output", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_coil(CASES / "no_such_output.txt")
+
+    def test_garbled_output_fails(self):
+        print("window test: garbled bench output", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_coil(CASES / "coil_garbled.txt")
+
+    def test_short_output_fails(self):
+        print("window test: bench output with too few columns", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_coil(CASES / "coil_short.txt")
+
+    def test_netlist_without_pair_fails(self):
+        print("window test: a netlist without the whole pair", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_vco((CASES / "vco_no_pair.spice").read_text())
+
+    def test_script_without_bench_exits_nonzero(self):
+        print("window test: the script outside a bench exits non-zero", flush=True)
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "window.py")], env=environment,
+                              capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(done.returncode, 0)
+
+
+class Netlist(unittest.TestCase):
+    def test_groups(self):
+        print("window test: netlist groups", flush=True)
+        vco = window.read_vco((CASES / "vco_small.spice").read_text())
+        names = lambda group: sorted(item["name"] for item in group)  # noqa: E731
+        self.assertEqual(names(vco["cross"]), ["Xn1", "Xn2", "Xp1", "Xp2"])
+        self.assertEqual(vco["tail"], "tail")
+        self.assertEqual(names(vco["bias"]), ["Xdiode", "Xtail"])
+        self.assertEqual(names(vco["varactor"]), ["Xcvp", "Xrvp", "Xvarn", "Xvarp"])
+        self.assertEqual(names(vco["rest"]), ["Cwirep", "Xb0p", "Xinv0n", "Xsw0"])
+        self.assertEqual(window.device_length(vco["kinds"]["p"][0]), 0.13)
+
+    def test_open_loop_moves_gates(self):
+        print("window test: open-loop copy moves the pair's gates", flush=True)
+        vco = window.read_vco((CASES / "vco_small.spice").read_text())
+        text = window.subcircuits(vco)
+        opened = text[text.index(".subckt vco_open"):]
+        self.assertIn("Xn1 tank_p gate_n vss vss", opened)
+        self.assertIn("Xp2 tank_n gate_p tail vdd", opened)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
