@@ -109,12 +109,14 @@ def varactor_branch(varactor, end, wvar, amplitude):
 def evaluate(fit, width, cvmax, code, end):
     """Frequency, conductance, swing and loop gain of one side of the tank.
 
+    The loop gain is the start-up row's: the pair's net negative conductance over the loss of
+    everything else on the tank.
+
     The swing is iterated because the varactor's large-signal capacitance and the losses that
     set the swing depend on each other and on the frequency."""
     pair, varactor, coil, rest = fit["pair"], fit["varactor"], fit["coil"], fit["rest"]
     current = float(np.interp(width, pair["widths"], pair["current"]))
     wvar = varactor_width(fit, cvmax)
-    cpair = pair["c0"] + pair["c1"] * width
     gon = output_conductance(pair["lambda_n"], width, current, pair["length_n"])
     gop = output_conductance(pair["lambda_p"], width, current, pair["length_p"])
     gmn = transconductance(pair["mucox_n"], width, current, pair["length_n"])
@@ -123,15 +125,44 @@ def evaluate(fit, width, cvmax, code, end):
     amplitude = 0.3
     for _ in range(SWING_ITERATIONS):
         cv = varactor_branch(varactor, end, wvar, amplitude)
+        cpair = pair_capacitance(pair, width, amplitude)
         capacitance = cpair + cv + coil["CL"] + rest["load"] + rest["c"][code]
         omega = 1 / math.sqrt(coil["Ls"] * capacitance)
         gv = cv * omega / q
         conductance = gon + gop + gv + coil_conductance(coil, omega) + rest["g"][code]
         # The pn pair commutates the whole tail current, so the tank sees its 4/pi fundamental.
         swing = 4 / math.pi * 2 * current / conductance
-        amplitude = min(swing, fit["vdd"] / 2)
+        amplitude = running_amplitude(pair, width, conductance - gon - gop, fallback=min(swing, fit["vdd"] / 2))
     return {"f": omega / 2 / math.pi, "c": capacitance, "g": conductance, "cv": cv,
-            "swing": swing, "gain": (gmn + gmp) / conductance, "gm": gmn + gmp, "go": gon + gop}
+            "swing": swing, "gain": (gmn + gmp - gon - gop) / (conductance - gon - gop), "gm": gmn + gmp, "go": gon + gop}
+
+
+def pair_capacitance(pair, width, amplitude):
+    """Pair capacitance per side at this swing when a driven-swing fit is there, else the balanced one."""
+    if "swing" not in pair:
+        return pair["c0"] + pair["c1"] * width
+    swing = pair["swing"]
+    return float(np.interp(amplitude, swing["amplitudes"], swing["c0"]) + np.interp(amplitude, swing["amplitudes"], swing["c1"]) * width)
+
+
+def running_amplitude(pair, width, load, fallback):
+    """Swing where the pair's driven large-signal conductance just cancels the rest of the tank's loss.
+
+    This amplitude only sets the large-signal capacitances. The tank-voltage lines keep the swing of
+    equation 15, which they are defined on."""
+    if "swing" not in pair:
+        return fallback
+    swing = pair["swing"]
+    own = np.array([np.interp(width, swing["widths"], swing["g"][:, step]) for step in range(len(swing["amplitudes"]))])
+    net = own + load
+    if net[0] >= 0:
+        return float(swing["amplitudes"][0])
+    for step in range(1, len(net)):
+        if net[step] >= 0:
+            share = -net[step - 1] / (net[step] - net[step - 1])
+            low, high = swing["amplitudes"][step - 1], swing["amplitudes"][step]
+            return float(low + share * (high - low))
+    return float(swing["amplitudes"][-1])
 
 
 def varactor_width(fit, cvmax):

@@ -27,6 +27,9 @@ SINK_AMPS = 50e-6
 # Core widths for the fits and the plane that the window covers
 CORE_WIDTHS = (20, 40, 60, 80, 110, 140, 180, 220, 260)
 VARACTOR_WIDTHS = (200, 800)
+SWING_AMPLITUDES = (0.05, 0.2, 0.35, 0.5, 0.65)
+SWING_STEP = 2.5e-12
+SWING_CYCLES = (8, 12)
 VARACTOR_GATE = np.round(np.linspace(-0.8, 0.8, 33), 4)
 PLANE_WIDTHS = np.arange(20.0, 261.0, 10.0)
 PLANE_WVAR = np.arange(40.0, 521.0, 20.0)
@@ -42,11 +45,10 @@ TRAN_STOP = 10e-9
 TRAN_SETTLED = 5e-9
 STARTED_VOLTS = 0.1
 
-# Targets of the lines. At tt the range is the one designed to leave room for the corners, and at
-# every other corner it is the specification's 3.90 to 4.10 GHz, widened by 1 % to clear the ratio
-# ends with spreading (3.863 and 4.101 GHz).
-TARGETS_TT = {"f_low": 3.62e9, "f_high": 4.40e9}
-TARGETS_CORNER = {"f_low": 3.86e9, "f_high": 4.14e9}
+# Targets of the lines, the specification's 3.90 to 4.10 GHz widened by 1 % to clear the ratio ends
+# with spreading (3.863 and 4.101 GHz). Every corner has the same targets because the common point is
+# chosen over all corners together.
+TARGETS = {"f_low": 3.86e9, "f_high": 4.14e9}
 TARGETS_COMMON = {"fine": 0.06, "swing_min": 0.25, "gain": 3.0}
 SATURATED_SHARE = 0.95
 
@@ -174,22 +176,12 @@ def subcircuits(vco):
         body = directives + [item["line"] for item in items]
         return "\n".join([f".subckt {name} {' '.join(ports)} {params}", *body, f".ends {name}"])
 
-    open_lines = []
-    for item in vco["elements"]:
-        if item in vco["cross"]:
-            words = tokens(item["line"])
-            gate = "gate_p" if item["nodes"][1] == role["tank_p"] else "gate_n"
-            words[2] = gate
-            open_lines.append({"line": " ".join(words)})
-        else:
-            open_lines.append(item)
     ports = [role[name] for name in PORTS]
     return "\n\n".join([
         block("vco_core", [role["vdd"], role["vss"], role["tank_p"], role["tank_n"], role["ib"]], vco["cross"] + vco["bias"]),
         block("vco_tail", [role["vdd"], role["vss"], vco["tail"], role["ib"]], vco["bias"]),
         block("vco_varactor", [role["vdd"], role["vss"], role["tank_p"], role["tank_n"], role["vtune"]], vco["varactor"]),
         block("vco_rest", ports, vco["rest"]),
-        block("vco_open", ports + ["gate_p", "gate_n"], open_lines),
     ]) + "\n"
 
 
@@ -327,6 +319,54 @@ def core_fit(op, ac, vco):
     fit["error"] = {"gm": tank.rms_error(model_gm, gm_n + gm_p), "go": tank.rms_error(model_go, gds_n + gds_p),
                     "c": tank.rms_error(c0 + c1 * widths, side.imag / omega)}
     return fit
+
+
+def swing_bench(runner, pair):
+    """Fundamental capacitance of the pair per side while both tank nodes are driven with a sine of each amplitude.
+
+    The pair's capacitance at balance reads low once the devices swing into triode and cut-off, so the
+    tank uses this large-signal value at its own swing."""
+    lines, vectors = [], []
+    period = 1 / FREQUENCY
+    for index, width in enumerate(CORE_WIDTHS):
+        vcm = float(pair["vcm"][index])
+        for step, amplitude in enumerate(SWING_AMPLITUDES):
+            name = f"{index}a{step}"
+            lines += [f"xsink{name} ib{name} vbias 0 window_sink",
+                      f"xcore{name} vdd 0 p{name} n{name} ib{name} vco_core wn={width}",
+                      f"vp{name} p{name} 0 dc {vcm:.4f} sin({vcm:.4f} {amplitude} {FREQUENCY:g})",
+                      f"vn{name} n{name} 0 dc {vcm:.4f} sin({vcm:.4f} {-amplitude} {FREQUENCY:g})"]
+            vectors.append(f"i(vp{name})")
+    runner.run("swing", runner.deck("swing.sp", cells=runner.folder / "window_cells.spice",
+                                    fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
+                                    tran_vectors=" ".join(vectors), step=SWING_STEP, stop=SWING_CYCLES[1] * period))
+    data = read_table(runner.folder / "swing.txt", 2 * len(vectors))
+    time = data[:, 0]
+    currents = -data[:, 1::2].T.reshape(len(CORE_WIDTHS), len(SWING_AMPLITUDES), -1)
+    return swing_fit(time, currents)
+
+
+def swing_fit(time, currents):
+    """Capacitance per side against width at each drive amplitude, from the quadrature fundamental."""
+    omega = 2 * math.pi * FREQUENCY
+    start, stop = (cycles / FREQUENCY for cycles in SWING_CYCLES)
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if np.count_nonzero(keep) < 40:
+        raise BenchError("swing: transient too short to measure")
+    t = time[keep]
+    widths = np.array(CORE_WIDTHS, float)
+    c0, c1, conductance = [], [], []
+    for step, amplitude in enumerate(SWING_AMPLITUDES):
+        quadrature = np.trapezoid(currents[:, step, keep] * np.cos(omega * t), t, axis=1) * 2 / (stop - start)
+        in_phase = np.trapezoid(currents[:, step, keep] * np.sin(omega * t), t, axis=1) * 2 / (stop - start)
+        offset, slope = tank.fit_line(widths, quadrature / (amplitude * omega))
+        c0.append(offset)
+        c1.append(slope)
+        conductance.append(in_phase / amplitude)
+    if min(c1) <= 0:
+        raise BenchError("swing: pair capacitance does not grow with width")
+    return {"amplitudes": np.array(SWING_AMPLITUDES, float), "c0": np.array(c0), "c1": np.array(c1),
+            "widths": widths, "g": np.array(conductance).T}
 
 
 def tail_bench(runner, vdd):
@@ -469,7 +509,7 @@ def rest_fit(load, codes):
 
 # Grid simulation
 
-def grid_instances(width, cvmax, wvar, cases, prefix, fit, open_loop=False):
+def grid_instances(width, cvmax, wvar, cases, prefix, fit, probe=False):
     lines = []
     for index, (code, vtune) in enumerate(cases):
         name = f"{prefix}{index}"
@@ -477,13 +517,15 @@ def grid_instances(width, cvmax, wvar, cases, prefix, fit, open_loop=False):
         lines += [f"xsink{name} ib{name} vbias 0 window_sink",
                   f"vt{name} t{name} 0 dc {vtune}",
                   f"xload{name} p{name} n{name} window_load"]
-        if open_loop:
-            lines += [f"xdut{name} vdd 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} gp{name} gn{name} vco_open "
-                      f"wn={width:g} wvar={wvar:.4g}",
-                      f"lgp{name} bp{name} p{name} 1", f"cgp{name} bp{name} 0 1",
-                      f"lgn{name} bn{name} n{name} 1", f"cgn{name} bn{name} 0 1",
-                      f"vgp{name} gp{name} bp{name} dc 0 ac 0.5",
-                      f"vgn{name} gn{name} bn{name} dc 0 ac 0.5 180"]
+        if probe:
+            lines += [f"xdut{name} vdd 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} vco wn={width:g} wvar={wvar:.4g}",
+                      f"ip{name} 0 p{name} dc 0 ac 0.5",
+                      f"in{name} 0 n{name} dc 0 ac 0.5 180",
+                      f"ridle{name} vdd bi{name} 10k",
+                      f"xidle{name} vdd 0 pi{name} ni{name} t{name} {' '.join(bits)} bi{name} vco wn={width:g} wvar={wvar:.4g}",
+                      f"xloadi{name} pi{name} ni{name} window_load",
+                      f"iip{name} 0 pi{name} dc 0 ac 0.5",
+                      f"iin{name} 0 ni{name} dc 0 ac 0.5 180"]
         else:
             lines += [f"vdd{name} s{name} 0 dc {{vdd}}",
                       f"xdut{name} s{name} 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} vco wn={width:g} wvar={wvar:.4g}",
@@ -496,35 +538,47 @@ def grid_cases(fit):
     return [(0, varactor["high_c"]), (0, varactor["low_c"]), (7, varactor["low_c"]), (7, varactor["high_c"])]
 
 
-def open_loop_bench(runner, fit, points):
+def startup_bench(runner, fit, points):
+    """Start-up loop gain of every grid case, read as the start-up row reads it.
+
+    The biased tank's differential admittance is compared at its resonance with that of a copy whose
+    tail is off, so the pair's own output conductance counts against its gain and not as tank loss."""
     lines, vectors, cases = [], [], grid_cases(fit)
     for number, (width, cvmax, wvar) in enumerate(points):
-        lines += grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit, open_loop=True)
-        vectors += [f"v(pg{number}c{index})-v(ng{number}c{index})" for index in range(len(cases))]
+        lines += grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit, probe=True)
+        for index in range(len(cases)):
+            name = f"g{number}c{index}"
+            vectors += [f"v(p{name})-v(n{name})", f"v(pi{name})-v(ni{name})"]
     f_start, f_stop, count = 2.5e9, 6.5e9, 401
-    runner.run("open", runner.deck("open.sp", cells=runner.folder / "window_cells.spice",
+    runner.run("startup", runner.deck("startup.sp", cells=runner.folder / "window_cells.spice",
                                    fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
                                    ac_vectors=" ".join(vectors), points=count, f_start=f_start, f_stop=f_stop))
-    data = read_table(runner.folder / "open.txt", 3 * len(vectors), rows=count)
+    data = read_table(runner.folder / "startup.txt", 3 * len(vectors), rows=count)
     frequency = data[:, 0]
     gains = []
     for number in range(len(points)):
-        per_case = [open_loop_gain(frequency, data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2])
-                    for column in range(number * len(cases), (number + 1) * len(cases))]
+        per_case = []
+        for index in range(len(cases)):
+            column = 2 * (number * len(cases) + index)
+            biased = 0.5 / (data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2])
+            idle = 0.5 / (data[:, 3 * column + 4] + 1j * data[:, 3 * column + 5])
+            per_case.append(tank_gain(frequency, biased, idle))
         gains.append(per_case)
     return gains
 
 
-def open_loop_gain(frequency, loop):
-    """Loop gain where the open loop's phase crosses zero with a positive real part; 0 if it never does."""
-    crossings = np.nonzero((np.sign(loop.imag[:-1]) != np.sign(loop.imag[1:])) & (loop.real[:-1] > 0))[0]
-    if crossings.size == 0:
+def tank_gain(frequency, biased, idle):
+    """Net negative conductance of the biased tank over the idle tank's loss, where the biased susceptance rises through zero; 0 without one."""
+    rising = np.nonzero((biased.imag[:-1] < 0) & (biased.imag[1:] >= 0))[0]
+    if rising.size != 1:
         return 0.0
-    best = 0.0
-    for index in crossings:
-        share = loop.imag[index] / (loop.imag[index] - loop.imag[index + 1])
-        best = max(best, float(loop.real[index] + share * (loop.real[index + 1] - loop.real[index])))
-    return best
+    index = rising[0]
+    share = -biased.imag[index] / (biased.imag[index + 1] - biased.imag[index])
+    active = biased.real[index] + share * (biased.real[index + 1] - biased.real[index])
+    loss = idle.real[index] + share * (idle.real[index + 1] - idle.real[index])
+    if loss <= 0:
+        raise BenchError("grid: the idle tank shows no loss at the resonance")
+    return float((loss - active) / loss)
 
 
 def waveform_figures(time, positive, negative, supply, settled):
@@ -600,10 +654,6 @@ def compare(point, predicted, simulated):
 
 
 # Window
-
-def targets_for(corner):
-    return {**(TARGETS_TT if corner == "tt" else TARGETS_CORNER), **TARGETS_COMMON}
-
 
 def ascii_map(margins, cvmaxes):
     """Text picture of the plane: '#' inside, else the letter of the first line missed."""
@@ -708,7 +758,7 @@ def main():
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi = [f"osdi {pdk / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
-    targets = targets_for(corner)
+    targets = {**TARGETS, **TARGETS_COMMON}
     header_text = header.read_text()
 
     # Read the oscillator
@@ -732,6 +782,10 @@ def main():
     say(f"pair muCox n {pair['mucox_n'] * 1e6:.1f} uA/V2, p {pair['mucox_p'] * 1e6:.1f} uA/V2, lambda n {pair['lambda_n']:.3g}, "
         f"p {pair['lambda_p']:.3g}, C {pair['c0'] * 1e15:.1f} fF + {pair['c1'] * 1e15:.2f} fF/um")
     say(f"pair fit error gm {pair['error']['gm']:.1%}, go {pair['error']['go']:.1%}, C {pair['error']['c']:.1%}")
+    say("driven swing bench")
+    pair["swing"] = swing_bench(runner, pair)
+    say("pair C per um at " + ", ".join(f"{amplitude:g} V {c1 * 1e15:.2f} fF" for amplitude, c1
+                                        in zip(pair["swing"]["amplitudes"], pair["swing"]["c1"])))
     vcm = float(np.interp(80, pair["widths"], pair["vcm"]))
     say(f"tank bias {vcm:.3f} V")
     say("varactor bench")
@@ -774,8 +828,8 @@ def main():
     # Simulate the grid
     points = [(width, cvmax) for cvmax in GRID_CVMAX for width in GRID_WIDTHS]
     sized = [(width, cvmax, tank.varactor_width(fit, cvmax)) for width, cvmax in points]
-    say(f"open-loop gain of {len(points)} grid points")
-    gains = open_loop_bench(runner, fit, sized)
+    say(f"start-up gain of {len(points)} grid points")
+    gains = startup_bench(runner, fit, sized)
     misses = 0
     for number, ((width, cvmax, wvar), gain) in enumerate(zip(sized, gains)):
         say(f"grid point {number + 1} of {len(points)}: wn={width:g} cvmax={cvmax * 1e12:.2f}p wvar={wvar:.1f}")

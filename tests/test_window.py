@@ -254,12 +254,14 @@ class Measurements(unittest.TestCase):
         figures = window.waveform_figures(time, flat, np.full_like(time, 0.5), -np.ones_like(time) * 1e-3, 5e-9)
         self.assertFalse(figures["started"])
 
-    def test_open_loop_gain(self):
-        print("window test: open-loop gain of a resonator", flush=True)
+    def test_tank_gain(self):
+        print("window test: start-up gain of a biased tank against its idle copy", flush=True)
         frequency = np.linspace(3e9, 5e9, 401)
-        loop = 3.2 / (1 + 1j * 8 * (frequency / 4.1e9 - 4.1e9 / frequency))
-        self.assertAlmostEqual(window.open_loop_gain(frequency, loop), 3.2, places=3)
-        self.assertEqual(window.open_loop_gain(frequency, -loop), 0.0)
+        susceptance = 2 * math.pi * frequency * 1e-12 - 1 / (2 * math.pi * frequency * 1.6e-9)
+        idle = 5e-3 + 1j * susceptance
+        biased = -10e-3 + 1j * susceptance
+        self.assertAlmostEqual(window.tank_gain(frequency, biased, idle), 3.0, places=6)
+        self.assertEqual(window.tank_gain(frequency, biased.conjugate(), idle), 0.0)
 
     def test_tail_saturation(self):
         print("window test: tail saturation voltage", flush=True)
@@ -318,14 +320,6 @@ class Netlist(unittest.TestCase):
         self.assertEqual(names(vco["varactor"]), ["Xcvp", "Xrvp", "Xvarn", "Xvarp"])
         self.assertEqual(names(vco["rest"]), ["Cwirep", "Xb0p", "Xinv0n", "Xsw0"])
         self.assertEqual(window.device_length(vco["kinds"]["p"][0]), 0.13)
-
-    def test_open_loop_moves_gates(self):
-        print("window test: open-loop copy moves the pair's gates", flush=True)
-        vco = window.read_vco((CASES / "vco_small.spice").read_text())
-        text = window.subcircuits(vco)
-        opened = text[text.index(".subckt vco_open"):]
-        self.assertIn("Xn1 tank_p gate_n vss vss", opened)
-        self.assertIn("Xp2 tank_n gate_p tail vdd", opened)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ xout ib ref vss vss sg13_lv_nmos w=2u l=1u
 .ends window_sink
 
 * divider input load, 40 fF per side
+* The divider is kept as a capacitor because this bench's netlist holds the vco cell alone.
 .subckt window_load p n
 xcp p 0 cap_cmim w=${load_side}u l=${load_side}u
 xcn n 0 cap_cmim w=${load_side}u l=${load_side}u

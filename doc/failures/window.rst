@@ -44,8 +44,7 @@ high and the swing 20 to 30 % low, while the bottom of band 0 agrees within
 2 %. The pair's capacitance is taken at the balanced bias point and the
 varactor is averaged over the predicted swing, so a low swing prediction also
 leaves the varactor's large-signal capacitance low at the low-capacitance tune
-end. This is a known limit of the equations and is left visible in the grid
-printout. It has not changed a verdict at tt.
+end. The grid printout keeps both figures visible.
 
 Points predicted inside miss the band top in simulation
 -------------------------------------------------------
@@ -54,8 +53,8 @@ At ss_hot (wn 180 µm, Cv,max 0.70 pF) and at ff_cold (wn 120 µm, 1.30 pF and
 wn 180 µm, 0.70 pF) the window predicted points inside that the transistor grid
 places outside. Every one of them misses the high line, and some also miss the
 fine line or the start-up line. This is the band-top error of the entry above,
-and these three points are listed as misses by the bench. The equations have
-not been corrected for it yet.
+and these three points were listed as misses by the bench. The entries on the
+varactor gate and the pair capacitance below give its cause and fix.
 
 Tail saturation read from channel-length modulation
 ---------------------------------------------------
@@ -65,3 +64,71 @@ For the 0.26 µm tail this drop comes from channel-length modulation alone at
 0.4 V, so every point failed the maximum tank-voltage line. The limit is now a
 drop of 5 % below a line fitted to the saturated current, and the simulated
 check uses the same line at the pair's balanced tail voltage.
+
+Varactor gate taken for a tank node
+-----------------------------------
+
+The varactor bench moved the DC level of the tank nodes and read a flat C(V),
+because the varactor gate is coupled through ``cap_cmim`` and held at vss by its
+``rppd``. The large-signal average therefore did nothing, and the window missed
+how far the gate swings into inversion at the low-capacitance tune end. The band
+tops read 4 to 7 % high at tt. The bench now moves the gate's rest bias by
+lifting the branch's vss, reads the gate node as well as the branch current, and
+splits the coupling capacitor from the varactor. The tank takes the varactor's
+own C(V) averaged over the gate swing, which is the tank swing scaled by the
+coupling divider, in series with the coupling capacitor.
+
+Pair capacitance and swing taken at balance
+-------------------------------------------
+
+With the varactor corrected, both band ends still read 2 to 4.5 % high, growing
+with the pair width. The pair's capacitance was fitted at the balanced bias,
+while the running devices swing into triode and cut-off. A driven-swing bench now
+drives the tank nodes of the pair with a 4 GHz sine of 0.05 to 0.65 V and takes
+the fundamental of the current. Its quadrature part gives the pair capacitance
+at each amplitude, and its in-phase part gives the pair's large-signal
+conductance. The amplitude that the large-signal capacitances use is where that
+conductance cancels the rest of the tank's loss. The tank-voltage lines keep
+the swing of equation 15, which reads 20 to 30 % low against the grid.
+
+Frequency targets widened at tt
+-------------------------------
+
+The first window used 3.62 to 4.40 GHz at tt to leave room for the other
+corners, and 3.86 to 4.14 GHz elsewhere. Once the point is chosen over all
+corners together, the wider tt range counted the corners twice and left almost
+no window at tt. Every corner now uses 3.86 to 4.14 GHz.
+
+Maximum tank-voltage line is a step at narrow pairs
+---------------------------------------------------
+
+A pair too narrow to carry the tail current at balance leaves the tail out of
+saturation, so the vmax line gives it a margin of −100 % rather than a graded
+one. The oscillator's earlier hand-set width of 112 µm falls on that side at tt.
+
+Simulated start-up gain read on an opened loop
+----------------------------------------------
+
+The grid's start-up check opened the loop by driving the pair's gates from the
+bench behind 1 H and 1 F, so the gates of the opposite side no longer loaded the
+tank. Its phase crossed zero 20 to 25 % above the running frequency, and for the
+top band of a narrow pair above the 6.5 GHz end of the sweep, where the gain read
+0. The window's line also counted the pair's output conductance as tank loss,
+which put its gain about 20 % under the ``vco_startup`` bench at the same point
+(2.51 against 3.18 at ss_hot, wn 112 µm). Both now read the gain as the
+``vco_startup`` bench does. The grid compares the biased tank's admittance at its
+resonance with a copy whose tail is off, and the line divides the pair's net
+negative conductance by the rest of the tank's loss.
+
+Common window empty, tank-voltage step too strict
+-------------------------------------------------
+
+This one is open. Chosen over tt, ss_hot and ff_cold together, no point of the
+plane meets every line. The best point (wn 170 µm, wvar 240 µm) misses the high
+line by 3.7 % at ff_cold, 1.7 % at tt and 0.0 % at ss_hot, and the fine line by
+1.9 % at ss_hot. The step of the vmax line keeps the pair at 150 µm or wider at
+ss_hot, and a wide pair's capacitance pulls the band top down. The grid shows
+that step to be too strict. Points at wn 120 µm (ss_hot) and wn 60 µm (ff_cold)
+are predicted outside on vmax and meet every line in simulation. The vmax line
+should be graded by the tail's measured current against the swing instead of
+the balanced tail voltage alone.

@@ -1,4 +1,4 @@
-* Window open-loop gain bench
+* Window start-up gain bench
 .include "${header}"
 .include "${cells}"
 .include "${fixtures}"
@@ -8,6 +8,6 @@ vhigh high 0 dc {vdd}
 ${instances}
 .control
 ac lin ${points} ${f_start} ${f_stop}
-wrdata ${out}/open.txt ${ac_vectors}
+wrdata ${out}/startup.txt ${ac_vectors}
 .endc
 .end
