@@ -4,14 +4,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build/make
 
-.PHONY: all loop build test unit signoff plots clean
+SIM := build/signoff
+
+.PHONY: all loop tuning build test unit signoff plotting clean
 
 # Run the main job
 all: loop
 
-loop: build
+loop: build plotting
 	signoff sim signoff/sscg.toml loop --corner tt
-	$(MAKE) plots
+	$(PYTHON) model/plots.py lock $(SIM)/sscg.sim.loop/spec/loop/tt/lock.txt doc/lock_tt.png
+
+# Draw the tuning curves at tt
+tuning: plotting
+	signoff sim signoff/sscg.toml vco --corner tt
+	$(PYTHON) model/plots.py tuning $(SIM)/sscg.sim.vco/spec/vco/tt/run.log doc/tuning_tt.png
 
 # Build the logic and model from source
 build:
@@ -27,10 +34,9 @@ unit: build
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Draw the committed plots
-plots:
+# Install the plotting package when it is missing
+plotting:
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) model/plots.py
 
 clean:
 	rm -rf build

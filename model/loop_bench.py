@@ -16,13 +16,14 @@ REF_PERIOD = 1 / REF_FREQUENCY
 RATIO = 13 + 1 / 3
 START_ERROR = 0.5e-9
 PUMP_CODE = 8
+KVCO_PLAN = 500e6
 TRANSISTOR_CYCLES = 10
 SETTLE_TIME = 12e-9
 
 TRANSISTOR_DECK = """Transistor loop, {title}
 .include {header}
 .include {netlist}
-.include {root}/analog/pll.spice
+.include {top}
 
 * supplies: the IP's own and the bench's drivers
 Vdd vdd 0 {{vdd}}
@@ -37,7 +38,7 @@ Xdrive2p ref_drive clock_b bench bench sg13_lv_pmos w=8u l=0.13u
 Rref ref_drive ref 50
 
 * modulator in the logic, through bridges with set delays
-Vrst rst_src 0 PWL(0 0 1n 0 1.05n {{vdd}})
+{reset}
 Asense [ref rst_src] [ref_d rst_d] sense
 .model sense adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p
 Alogic [ref_d rst_d] [p2_d p1_d p0_d] null modulator
@@ -55,7 +56,7 @@ Vsel1 vsel1_src 0 0
 Rsel1 vsel1_src vsel1 1k
 Vsel0 vsel0_src 0 {{vdd}}
 Rsel0 vsel0_src vsel0 1k
-Vhold hold_src 0 0
+{hold}
 Rhold hold_src hold 1k
 Vband2 band2_src 0 {band2}
 Rband2 band2_src band2 1k
@@ -67,37 +68,107 @@ Rband0 band0_src band0 1k
 
 * the loop and its loads
 Xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
-+ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune pll
++ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune {top_name}
 Xload_p clk_p 0 cap_cmim w=8.1u l=8.1u
 Xload_n clk_n 0 cap_cmim w=8.1u l=8.1u
 Xmon_p 0 mon_p 0 0 sg13_lv_nmos w=4u l=0.13u
 Xmon_n 0 mon_n 0 0 sg13_lv_nmos w=4u l=0.13u
 
-.ic v(xpll.cp_out)={vlock} v(vtune)={vlock} v(xpll.tank_p)={kick_p} v(xpll.tank_n)={kick_n}
+.ic v(xpll.tank_p)={kick_p} v(xpll.tank_n)={kick_n}
+
+{initial}
 
 * Shunt every node with 10 GOhm, because the divider's dynamic nodes leave the operating point singular.
 .options method=trap rshunt=1e10
 .control
 set num_threads=1
-tran 5p {stop} 0 5p
-wrdata {name}.txt v(ref) v(div_clk) v(clk_p) v(vtune) v(xpll.cp_out) v(p2) v(p1) v(p0) i(vdd)
-+ v(xpll.tank_p) v(xpll.tank_n)
+{analysis}
 .endc
 .end
 """
 
+TRANSIENT = """tran 5p {stop} 0 5p
+wrdata {name}.txt v(ref) v(div_clk) v(clk_p) v(vtune) v(xpll.cp_out) v(p2) v(p1) v(p0) i(vdd)
++ v(xpll.tank_p) v(xpll.tank_n)"""
 
-def pump_sources(code, switch_on=None):
-    """Sources for the pump code, constant or switched on from zero at a time."""
+# The whole loop has no operating point that Newton finds reliably, because the detector's
+# reset loop and the divider's dynamic nodes form rings at DC. The loop is first solved with
+# the divider's clock and the detector's inputs cut to ground. Those node voltages hold the
+# logic's nodes during the whole loop's operating point and seed every other node, and the
+# cut resolves within picoseconds of the start.
+LOGIC_NODES = ("xpll.xmmd.", "xpll.xpfd.")
+CUTS = (("Xmmd vdd vss fb ", "Xmmd vdd vss vss "),
+        ("Xpfd vdd vss div_clk ref_clk ", "Xpfd vdd vss vss vss "))
+
+
+def cut_top(folder):
+    """Write a copy of the loop top with the divider's clock and the detector's inputs cut."""
+    with open(os.path.join(spice.ROOT, "analog", "pll.spice")) as handle:
+        text = handle.read()
+    for line, cut in CUTS:
+        if text.count(line) != 1:
+            raise spice.SimulationError(f"the loop top has no single line starting {line.strip()!r}")
+        text = text.replace(line, cut)
+    text = text.replace(".subckt pll ", ".subckt pll_cut ").replace(".ends pll", ".ends pll_cut")
+    path = os.path.join(folder, "pll_cut.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def initial_conditions(path):
+    """.ic lines for the logic's nodes and .nodeset lines for the rest, from an ngspice `print all` listing."""
+    forced, guessed = [], []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split("=")
+                if len(fields) != 2:
+                    continue
+                name = fields[0].strip()
+                if "#" in name or name.startswith(("i(", "l.", "n.")) or "_src" in name:
+                    continue
+                if name in ("xpll.tank_p", "xpll.tank_n"):
+                    continue
+                value = f"v({name})={float(fields[1]):.6g}"
+                logic = name.startswith(LOGIC_NODES) or name in ("xpll.fb", "div_clk")
+                (forced if logic else guessed).append(value)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read the cut operating point {path}: {error}") from None
+    if len(forced) < 10 or len(guessed) < 50:
+        raise measure.MeasureError(f"the cut operating point {path} holds too few nodes")
+    lines = [".ic " + " ".join(forced[index:index + 8]) for index in range(0, len(forced), 8)]
+    lines += [".nodeset " + " ".join(guessed[index:index + 8]) for index in range(0, len(guessed), 8)]
+    return "\n".join(lines)
+
+
+def pump_sources(code):
+    """Sources for the pump code."""
     lines = []
     for bit in (3, 2, 1, 0):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        if switch_on is None or level == "0":
-            lines.append(f"Vicp{bit} icp{bit}_src 0 {level}")
-        else:
-            lines.append(f"Vicp{bit} icp{bit}_src 0 PWL(0 0 {switch_on:.6e} 0 {switch_on + 50e-12:.6e} {{vdd}})")
+        lines.append(f"Vicp{bit} icp{bit}_src 0 {'{vdd}' if code >> bit & 1 else '0'}")
         lines.append(f"Ricp{bit} icp{bit}_src icp{bit} 1k")
     return "\n".join(lines)
+
+
+def hold_source(release):
+    """Hold asserted from the start, released at a time or never."""
+    if release is None:
+        return "Vhold hold_src 0 {vdd}"
+    return f"Vhold hold_src 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)"
+
+
+def reset_source(release):
+    """Modulator reset asserted by a falling edge at 0.1 ns, released with hold or never.
+
+    The two-state logic loads its reset values only on a falling edge of rst_n. Until the release
+    the modulator holds N = 13, whatever the reference's phase, so a held run and a released run
+    give the same divider edges up to the release.
+    """
+    edges = "PWL(0 {vdd} 0.1n {vdd} 0.15n 0"
+    if release is not None:
+        edges += f" {release:.6e} 0 {release + 50e-12:.6e} {{vdd}}"
+    return f"Vrst rst_src 0 {edges})"
 
 
 def build_logic(folder):
@@ -111,16 +182,25 @@ def build_logic(folder):
     return os.path.join(folder, "mash2_cosim.so")
 
 
-def transistor_run(corner, oscillator, library, name, title, stop, ref_delay, switch_on):
-    """One run of the whole loop in transistors."""
+def transistor_run(corner, oscillator, library, name, title, stop, ref_delay, release):
+    """One run of the whole loop in transistors, preset through hold and released at a time."""
     levels = fit.band_levels(oscillator["band"], corner.vdd)
-    code = 0 if switch_on is None else PUMP_CODE
-    deck = TRANSISTOR_DECK.format(
-        title=title, header=corner.header, netlist=corner.netlist, root=spice.ROOT,
+    values = dict(
+        title=title, header=corner.header, netlist=corner.netlist,
         ref_delay=f"{ref_delay:.6e}", ref_high=f"{REF_PERIOD / 2 - 50e-12:.6e}",
         ref_period=f"{REF_PERIOD:.6e}", mash_library=library, band2=levels[0], band1=levels[1],
-        band0=levels[2], pump_code=pump_sources(code, switch_on), vlock=f"{oscillator['vlock']:.4f}",
-        kick_p=0.5 * corner.vdd + 0.1, kick_n=0.5 * corner.vdd - 0.1, stop=f"{stop:.6e}", name=name)
+        band0=levels[2], pump_code=pump_sources(oscillator["pump_code"]), hold=hold_source(release),
+        reset=reset_source(release),
+        kick_p=0.5 * corner.vdd + 0.1, kick_n=0.5 * corner.vdd - 0.1)
+
+    # Solve the cut loop, then the whole loop from its node voltages
+    listing = os.path.join(corner.folder, name + "_cut.txt")
+    cut = TRANSISTOR_DECK.format(**values, top=cut_top(corner.folder), top_name="pll_cut", initial="",
+                                 analysis=f"op\nprint all > {listing}")
+    spice.run(corner.folder, name + "_cut", cut)
+    deck = TRANSISTOR_DECK.format(**values, top=os.path.join(spice.ROOT, "analog", "pll.spice"), top_name="pll",
+                                  initial=initial_conditions(listing),
+                                  analysis=TRANSIENT.format(stop=f"{stop:.6e}", name=name))
     log, seconds = spice.run(corner.folder, name, deck)
     data = measure.read_wrdata(os.path.join(corner.folder, name + ".txt"),
                                ["v(ref)", "v(div_clk)", "v(clk_p)", "v(vtune)", "v(xpll.cp_out)",
@@ -191,6 +271,7 @@ def settling_run(corner, oscillator, transistors):
         handle.write(f"set fit({band}) [list {poly(reference):.6e} {slope(reference):.6e} "
                      f"{curve(reference) / 2:.6e} {curve.deriv()(reference) / 6:.6e}]\n")
         handle.write(f"set delay {transistors['delay']:.4e}\n")
+        handle.write(f"set icp_code {oscillator['pump_code']}\n")
         handle.write("set blocks(bias) bias\nset blocks(pfd) pfd\nset blocks(cp) cp\n")
     print(f"loop: settling run with the oscillator fitted in band {band} and a divider delay of "
           f"{transistors['delay'] * 1e12:.0f} ps", flush=True)
@@ -205,29 +286,31 @@ def settling_run(corner, oscillator, transistors):
 def transistor_loop(corner, oscillator, library):
     """Ten reference cycles on transistors, started in lock with a phase error."""
     free_stop = SETTLE_TIME + 2 * REF_PERIOD
-    free_run = transistor_run(corner, oscillator, library, "free_run", "pump off", free_stop, 1e-9, None)
+    free_run = transistor_run(corner, oscillator, library, "free_run", "held", free_stop, 1e-9, None)
     delay, first = aligned_delay(free_run, corner.vdd)
-    switch_on = first - 2e-9
-    stop = switch_on + TRANSISTOR_CYCLES * REF_PERIOD
-    closed = transistor_run(corner, oscillator, library, "closed", "started in lock", stop, delay, switch_on)
+
+    # Release hold between two detector cycles, ahead of the first aligned edge
+    release = first - 2e-9
+    stop = release + TRANSISTOR_CYCLES * REF_PERIOD
+    closed = transistor_run(corner, oscillator, library, "closed", "released", stop, delay, release)
 
     # Starting phase error, positive where the reference leads
     reference = edges(closed, "v(ref)", corner.vdd)
     divider = edges(closed, "v(div_clk)", corner.vdd)
-    ref_first = reference[reference > switch_on][0]
-    div_first = divider[divider > switch_on - 1e-9][0]
+    ref_first = reference[reference > release][0]
+    div_first = divider[divider > release - 1e-9][0]
     start_error = div_first - ref_first
 
     # Correction sign over the first two cycles: a late divider must speed the oscillator up
-    window = (closed["time"] >= switch_on) & (closed["time"] <= ref_first + 2 * REF_PERIOD)
+    window = (closed["time"] >= release) & (closed["time"] <= ref_first + 2 * REF_PERIOD)
     cp_out = closed["v(xpll.cp_out)"][window]
     moved = cp_out[-1] - cp_out[0]
     speeding = np.sign(moved * oscillator["kvco"])
     correction_ok = int(speeding == np.sign(start_error) and abs(moved) > 1e-4)
 
     count_errors, periods, counts = check_counts(closed, corner.vdd)
-    delay = divider_delay(closed, corner.vdd, switch_on)
-    power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, switch_on, stop)
+    delay = divider_delay(closed, corner.vdd, release)
+    power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, release, stop)
     print(f"loop: transistor run took {closed['seconds']:.0f} s for {stop * 1e9:.0f} ns; "
           f"start error {start_error * 1e12:.0f} ps, cp_out moved {moved * 1e3:.2f} mV, "
           f"counts {' '.join(str(count) for count in counts)}", flush=True)
@@ -243,6 +326,10 @@ def main(mode):
 
     # Fit the oscillator to its transistors at this corner
     oscillator = fit.fit_oscillator(corner)
+
+    # Set the pump code as calibration does, holding Icp times Kvco at the filter's design value
+    oscillator["pump_code"] = int(np.clip(round(PUMP_CODE * KVCO_PLAN / abs(oscillator["kvco"])), 1, 15))
+    print(f"loop: pump code {oscillator['pump_code']} for Kvco {oscillator['kvco'] / 1e6:.0f} MHz/V", flush=True)
     library = build_logic(corner.folder)
 
     # Ten cycles on transistors

@@ -56,6 +56,17 @@ def transconductance(mucox, width, current, length):
     return math.sqrt(2 * mucox * width / length * current)
 
 
+def mucox_at(pair, kind, width):
+    """muCox of equation 21 or 22 at this width, from the per-width fit when the core bench gave one.
+
+    The lv devices leave the square law, so one muCox over every width reads gm up to 14 % low at
+    narrow pairs and 8 % high at the widest."""
+    table = pair.get(f"mucox_{kind}_width")
+    if table is None:
+        return pair[f"mucox_{kind}"]
+    return float(np.interp(width, pair["widths"], table))
+
+
 def fit_lambda(widths, gds, current, length):
     """Equations 18 and 19 solved for lambda by least squares over the widths."""
     widths, gds, current = map(np.asarray, (widths, gds, current))
@@ -119,8 +130,8 @@ def evaluate(fit, width, cvmax, code, end):
     wvar = varactor_width(fit, cvmax)
     gon = output_conductance(pair["lambda_n"], width, current, pair["length_n"])
     gop = output_conductance(pair["lambda_p"], width, current, pair["length_p"])
-    gmn = transconductance(pair["mucox_n"], width, current, pair["length_n"])
-    gmp = transconductance(pair["mucox_p"], width, current, pair["length_p"])
+    gmn = transconductance(mucox_at(pair, "n", width), width, current, pair["length_n"])
+    gmp = transconductance(mucox_at(pair, "p", width), width, current, pair["length_p"])
     q = varactor["table"][end]["q"]
     amplitude = 0.3
     for _ in range(SWING_ITERATIONS):
@@ -134,7 +145,7 @@ def evaluate(fit, width, cvmax, code, end):
         swing = 4 / math.pi * 2 * current / conductance
         amplitude = running_amplitude(pair, width, conductance - gon - gop, fallback=min(swing, fit["vdd"] / 2))
     return {"f": omega / 2 / math.pi, "c": capacitance, "g": conductance, "cv": cv,
-            "swing": swing, "gain": (gmn + gmp - gon - gop) / (conductance - gon - gop), "gm": gmn + gmp, "go": gon + gop}
+            "swing": swing, "amplitude": amplitude, "gain": (gmn + gmp - gon - gop) / (conductance - gon - gop), "gm": gmn + gmp, "go": gon + gop}
 
 
 def pair_capacitance(pair, width, amplitude):
@@ -148,8 +159,8 @@ def pair_capacitance(pair, width, amplitude):
 def running_amplitude(pair, width, load, fallback):
     """Swing where the pair's driven large-signal conductance just cancels the rest of the tank's loss.
 
-    This amplitude only sets the large-signal capacitances. The tank-voltage lines keep the swing of
-    equation 15, which they are defined on."""
+    This amplitude sets the large-signal capacitances and the tail's headroom on the maximum
+    tank-voltage line. The minimum line keeps the swing of equation 15, which reads low."""
     if "swing" not in pair:
         return fallback
     swing = pair["swing"]
@@ -195,17 +206,18 @@ def lines(fit, width, cvmax, targets):
     lossy = worst_high(cases, lambda case: cases[case]["g"])
     light = worst_low(cases, lambda case: cases[case]["g"])
     weak = worst_low(cases, lambda case: cases[case]["gain"])
-    vmax = tank_voltage_max(fit, width)
+    squeezed = worst_low(cases, lambda case: tail_margin(fit, width, cases[case]["amplitude"]))
     margins = {
         "high": top / targets["f_high"] - 1,
         "low": 1 - bottom / targets["f_low"],
         "fine": fine_range / targets["fine"] - 1,
         "vmin": cases[lossy]["swing"] / targets["swing_min"] - 1,
-        "vmax": 1 - 2 * cases[light]["swing"] / vmax if vmax > 0 else -1.0,
+        "vmax": tail_margin(fit, width, cases[squeezed]["amplitude"]),
         "startup": cases[weak]["gain"] / targets["gain"] - 1,
     }
     figures = {"f_top": top, "f_bottom": bottom, "fine": fine_range, "fine_code": fine,
-               "swing_min": cases[lossy]["swing"], "swing_max": cases[light]["swing"], "vtank_max": vmax,
+               "swing_min": cases[lossy]["swing"], "swing_max": cases[light]["swing"],
+               "amplitude": cases[squeezed]["amplitude"], "tail_peak": tail_peak(fit, width, cases[squeezed]["amplitude"]),
                "gain": cases[weak]["gain"], "wvar": varactor_width(fit, cvmax)}
     return margins, figures
 
@@ -217,16 +229,44 @@ def tune_range(f_one, f_other):
     return abs(f_one - f_other) / ((f_one + f_other) / 2)
 
 
-def tank_voltage_max(fit, width):
-    """Largest differential peak swing that keeps the tail in saturation.
+def tail_peak(fit, width, amplitude):
+    """Highest tail node voltage over a cycle at this single-ended swing.
 
-    The tank nodes swing between the rail and the tail node at the current-limited edge, so the
-    swing may reach vdd less the tail's saturation voltage. A pair too narrow to carry the tail
-    current at balance has the tail out of saturation before it swings, and gets no room."""
-    tail, pair = fit["tail"], fit["pair"]
-    ceiling = fit["vdd"] - tail["vsat"]
+    The driven-swing bench measures it at each width and amplitude. Without that bench the tail is
+    taken to sit at its balanced voltage until the high tank node's peak lifts it."""
+    pair = fit["pair"]
+    swing = pair.get("swing", {})
+    if "tail_peak" in swing:
+        peaks = [np.interp(amplitude, swing["amplitudes"], row) for row in swing["tail_peak"]]
+        return float(np.interp(width, swing["widths"], peaks))
     balance = float(np.interp(width, pair["widths"], pair["vtail"]))
-    return ceiling if balance <= ceiling else 0.0
+    return max(balance, float(np.interp(width, pair["widths"], pair["vcm"])) + amplitude)
+
+
+def tail_margin(fit, width, amplitude):
+    """Tail headroom at the swing's extremes over the tail's saturation voltage, less one.
+
+    It is positive while the tail stays saturated through the whole cycle, zero at the largest
+    swing that equation 15 allows, and falls to -1 as the tail node reaches the supply."""
+    headroom = fit["vdd"] - tail_peak(fit, width, amplitude)
+    return headroom / fit["tail"]["vsat"] - 1
+
+
+def tank_voltage_max(fit, width, top=None, steps=261):
+    """Largest single-ended swing with the tail saturated at its extremes, 0 if there is none."""
+    swing = fit["pair"].get("swing", {})
+    if top is None:
+        top = float(swing["amplitudes"][-1]) if "amplitudes" in swing else fit["vdd"] / 2
+    amplitudes = np.linspace(0.0, top, steps)
+    kept = [amplitude for amplitude in amplitudes if tail_margin(fit, width, amplitude) >= 0]
+    if not kept:
+        return 0.0
+    index = int(np.searchsorted(amplitudes, kept[-1]))
+    if index + 1 >= steps:
+        return float(top)
+    low, high = amplitudes[index], amplitudes[index + 1]
+    above, below = tail_margin(fit, width, low), tail_margin(fit, width, high)
+    return float(low + (high - low) * above / (above - below))
 
 
 def window_map(fit, widths, cvmaxes, targets):

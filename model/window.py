@@ -27,9 +27,15 @@ SINK_AMPS = 50e-6
 # Core widths for the fits and the plane that the window covers
 CORE_WIDTHS = (20, 40, 60, 80, 110, 140, 180, 220, 260)
 VARACTOR_WIDTHS = (200, 800)
-SWING_AMPLITUDES = (0.05, 0.2, 0.35, 0.5, 0.65)
+SWING_AMPLITUDES = (0.05, 0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65)
 SWING_STEP = 2.5e-12
 SWING_CYCLES = (8, 12)
+COMMON_MODE_FARADS = 1e-12
+
+# Hold the tail gate at its bias point in the transients. Start-up pulls it down through the tail's
+# gate-drain capacitance and it recovers with a time constant near 20 ns, so a 10 ns run would read
+# the tail current about 15 % high and the swing and tail peak with it.
+HOLD_FARADS = 1e-6
 VARACTOR_GATE = np.round(np.linspace(-0.8, 0.8, 33), 4)
 PLANE_WIDTHS = np.arange(20.0, 261.0, 10.0)
 PLANE_WVAR = np.arange(40.0, 521.0, 20.0)
@@ -305,9 +311,11 @@ def core_fit(op, ac, vco):
     omega = 2 * math.pi * FREQUENCY
     side = 2 / ac
     c0, c1 = tank.fit_line(widths, side.imag / omega)
-    fit = {"widths": widths, "current": current, "vcm": op[:, 12], "vtail": op[:, 13],
+    fit = {"widths": widths, "current": current, "vcm": op[:, 12], "vtail": op[:, 13], "tail_node": vco["tail"],
            "mucox_n": tank.fit_mucox(widths, gm_n, current, length_n),
            "mucox_p": tank.fit_mucox(widths, gm_p, current, length_p),
+           "mucox_n_width": gm_n ** 2 * length_n / (2 * widths * current),
+           "mucox_p_width": gm_p ** 2 * length_p / (2 * widths * current),
            "lambda_n": tank.fit_lambda(widths, gds_n, current, length_n),
            "lambda_p": tank.fit_lambda(widths, gds_p, current, length_p),
            "length_n": length_n, "length_p": length_p, "c0": c0, "c1": c1,
@@ -325,29 +333,38 @@ def swing_bench(runner, pair):
     """Fundamental capacitance of the pair per side while both tank nodes are driven with a sine of each amplitude.
 
     The pair's capacitance at balance reads low once the devices swing into triode and cut-off, so the
-    tank uses this large-signal value at its own swing."""
-    lines, vectors = [], []
+    tank uses this large-signal value at its own swing. The drive floats on a capacitor so that the
+    common mode settles near where it does in the running oscillator, 0.05 to 0.1 V under the
+    balanced bias, because a common mode held at balance puts the tail node up to 0.05 V too high."""
+    lines, vectors, tails = [], [], []
     period = 1 / FREQUENCY
+    pair_tail = pair["tail_node"]
     for index, width in enumerate(CORE_WIDTHS):
-        vcm = float(pair["vcm"][index])
         for step, amplitude in enumerate(SWING_AMPLITUDES):
             name = f"{index}a{step}"
             lines += [f"xsink{name} ib{name} vbias 0 window_sink",
+                      f"chold{name} ib{name} 0 {HOLD_FARADS:g}",
                       f"xcore{name} vdd 0 p{name} n{name} ib{name} vco_core wn={width}",
-                      f"vp{name} p{name} 0 dc {vcm:.4f} sin({vcm:.4f} {amplitude} {FREQUENCY:g})",
-                      f"vn{name} n{name} 0 dc {vcm:.4f} sin({vcm:.4f} {-amplitude} {FREQUENCY:g})"]
+                      f"vp{name} p{name} c{name} dc 0 sin(0 {amplitude} {FREQUENCY:g})",
+                      f"vn{name} n{name} c{name} dc 0 sin(0 {-amplitude} {FREQUENCY:g})",
+                      f"cc{name} c{name} 0 {COMMON_MODE_FARADS:g}"]
             vectors.append(f"i(vp{name})")
+            tails.append(f"v(xcore{name}.{pair_tail})")
     runner.run("swing", runner.deck("swing.sp", cells=runner.folder / "window_cells.spice",
                                     fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
-                                    tran_vectors=" ".join(vectors), step=SWING_STEP, stop=SWING_CYCLES[1] * period))
-    data = read_table(runner.folder / "swing.txt", 2 * len(vectors))
+                                    tran_vectors=" ".join(vectors + tails), step=SWING_STEP, stop=SWING_CYCLES[1] * period))
+    data = read_table(runner.folder / "swing.txt", 2 * (len(vectors) + len(tails)))
     time = data[:, 0]
-    currents = -data[:, 1::2].T.reshape(len(CORE_WIDTHS), len(SWING_AMPLITUDES), -1)
-    return swing_fit(time, currents)
+    shape = (len(CORE_WIDTHS), len(SWING_AMPLITUDES), -1)
+    currents = -data[:, 1:2 * len(vectors):2].T.reshape(shape)
+    tail_volts = data[:, 2 * len(vectors) + 1::2].T.reshape(shape)
+    return swing_fit(time, currents, tail_volts)
 
 
-def swing_fit(time, currents):
-    """Capacitance per side against width at each drive amplitude, from the quadrature fundamental."""
+def swing_fit(time, currents, tail_volts=None):
+    """Capacitance per side against width at each drive amplitude, from the quadrature fundamental.
+
+    The highest tail voltage over the measured cycles is kept for the maximum tank-voltage line."""
     omega = 2 * math.pi * FREQUENCY
     start, stop = (cycles / FREQUENCY for cycles in SWING_CYCLES)
     keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
@@ -365,8 +382,11 @@ def swing_fit(time, currents):
         conductance.append(in_phase / amplitude)
     if min(c1) <= 0:
         raise BenchError("swing: pair capacitance does not grow with width")
-    return {"amplitudes": np.array(SWING_AMPLITUDES, float), "c0": np.array(c0), "c1": np.array(c1),
-            "widths": widths, "g": np.array(conductance).T}
+    fit = {"amplitudes": np.array(SWING_AMPLITUDES, float), "c0": np.array(c0), "c1": np.array(c1),
+           "widths": widths, "g": np.array(conductance).T}
+    if tail_volts is not None:
+        fit["tail_peak"] = np.max(tail_volts[:, :, keep], axis=2)
+    return fit
 
 
 def tail_bench(runner, vdd):
@@ -402,10 +422,6 @@ def tail_fit(drain, current, vdd):
     fraction = (share[previous] - SATURATED_SHARE) / (share[previous] - share[last])
     vsat = headroom[previous] + fraction * (headroom[last] - headroom[previous])
     return {"current": offset + slope * vdd / 2, "offset": offset, "slope": slope, "vsat": float(vsat), "vmax": float(vdd - vsat)}
-
-
-def saturated_current(tail, headroom):
-    return tail["offset"] + tail["slope"] * headroom
 
 
 def varactor_gate(vco):
@@ -528,6 +544,7 @@ def grid_instances(width, cvmax, wvar, cases, prefix, fit, probe=False):
                       f"iin{name} 0 ni{name} dc 0 ac 0.5 180"]
         else:
             lines += [f"vdd{name} s{name} 0 dc {{vdd}}",
+                      f"chold{name} ib{name} 0 {HOLD_FARADS:g}",
                       f"xdut{name} s{name} 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} vco wn={width:g} wvar={wvar:.4g}",
                       f"ikick{name} p{name} 0 pulse(0 100u 0.1n 20p 20p 50p 1)"]
     return lines
@@ -581,8 +598,8 @@ def tank_gain(frequency, biased, idle):
     return float((loss - active) / loss)
 
 
-def waveform_figures(time, positive, negative, supply, settled):
-    """Frequency, single-ended peak swing and mean supply current after the settling time."""
+def waveform_figures(time, positive, negative, supply, settled, tail=None):
+    """Frequency, single-ended peak swing, mean supply current and tail peak after the settling time."""
     time, positive, negative, supply = map(np.asarray, (time, positive, negative, supply))
     keep = time >= settled
     if np.count_nonzero(keep) < 20:
@@ -592,9 +609,11 @@ def waveform_figures(time, positive, negative, supply, settled):
     crossings = t[rising] - difference[rising] * (t[rising + 1] - t[rising]) / (difference[rising + 1] - difference[rising])
     current = float(np.trapezoid(np.abs(supply[keep]), t) / (t[-1] - t[0]))
     swing = float(np.max(positive[keep]) - np.min(positive[keep])) / 2
+    figures = {"started": True, "f": 0.0, "swing": swing, "current": current,
+               "tail_peak": float(np.max(np.asarray(tail)[keep])) if tail is not None else None}
     if crossings.size < 5 or np.max(np.abs(difference)) < STARTED_VOLTS:
-        return {"started": False, "f": 0.0, "swing": swing, "current": current}
-    return {"started": True, "f": float((crossings.size - 1) / (crossings[-1] - crossings[0])), "swing": swing, "current": current}
+        return {**figures, "started": False}
+    return {**figures, "f": float((crossings.size - 1) / (crossings[-1] - crossings[0]))}
 
 
 def transient_bench(runner, fit, number, width, cvmax, wvar):
@@ -603,7 +622,7 @@ def transient_bench(runner, fit, number, width, cvmax, wvar):
     vectors = []
     for index in range(len(cases)):
         name = f"g{number}c{index}"
-        vectors += [f"v(p{name})", f"v(n{name})", f"i(vdd{name})"]
+        vectors += [f"v(p{name})", f"v(n{name})", f"i(vdd{name})", f"v(xdut{name}.{fit['pair']['tail_node']})"]
     name = f"grid{number}"
     runner.run(name, runner.deck("grid.sp", cells=runner.folder / "window_cells.spice",
                                  fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
@@ -611,33 +630,32 @@ def transient_bench(runner, fit, number, width, cvmax, wvar):
     data = read_table(runner.folder / f"{name}.txt", 2 * len(vectors))
     figures = []
     for index in range(len(cases)):
-        column = 6 * index
-        figures.append(waveform_figures(data[:, 0], data[:, column + 1], data[:, column + 3], data[:, column + 5], TRAN_SETTLED))
+        column = 8 * index
+        figures.append(waveform_figures(data[:, 0], data[:, column + 1], data[:, column + 3], data[:, column + 5],
+                                        TRAN_SETTLED, data[:, column + 7]))
     return figures
 
 
 def simulated_margins(figures, gains, fit, targets, width):
     """The same lines as the window, read from the transistor-level runs of one grid point.
 
-    The tail counts as saturated while the oscillator draws at least 95 % of the tail's
-    saturated line at the pair's balanced tail voltage."""
-    balance = float(np.interp(width, fit["pair"]["widths"], fit["pair"]["vtail"]))
-    saturated = SATURATED_SHARE * saturated_current(fit["tail"], fit["vdd"] - balance)
+    The maximum tank-voltage line reads the tail node's peak in each run against the tail's
+    saturation voltage, as the window does."""
     bottom, _, top, _ = figures
     started = all(case["started"] for case in figures)
     least_swing = tank.worst_low(figures, lambda case: case["swing"])["swing"]
-    least_current = tank.worst_low(figures, lambda case: case["current"])["current"]
+    highest_tail = tank.worst_high(figures, lambda case: case["tail_peak"])["tail_peak"]
+    vmax = (fit["vdd"] - highest_tail) / fit["tail"]["vsat"] - 1
     gain = min(gains)
     if not started:
-        return {"high": -1.0, "low": -1.0, "fine": -1.0, "vmin": -1.0,
-                "vmax": least_current / saturated - 1,
+        return {"high": -1.0, "low": -1.0, "fine": -1.0, "vmin": -1.0, "vmax": vmax,
                 "startup": min(gain / targets["gain"] - 1, -1e-3)}
     band_ranges = [tank.tune_range(figures[0]["f"], figures[1]["f"]), tank.tune_range(figures[2]["f"], figures[3]["f"])]
     return {"high": top["f"] / targets["f_high"] - 1,
             "low": 1 - bottom["f"] / targets["f_low"],
             "fine": min(band_ranges) / targets["fine"] - 1,
             "vmin": least_swing / targets["swing_min"] - 1,
-            "vmax": least_current / saturated - 1,
+            "vmax": vmax,
             "startup": gain / targets["gain"] - 1}
 
 
@@ -776,7 +794,7 @@ def main():
     say(f"coil Ls {coil['Ls'] * 1e9:.3f} nH, Rs {coil['Rs']:.3f} ohm, C_L {coil['CL'] * 1e15:.1f} fF, Rp {coil['Rp']:.0f} ohm per side")
     say("tail bench")
     tail = tail_bench(runner, vdd)
-    say(f"tail {tail['current'] * 1e3:.3f} mA, leaves saturation below {tail['vsat'] * 1e3:.0f} mV, swing limit {tail['vmax']:.3f} V")
+    say(f"tail {tail['current'] * 1e3:.3f} mA, leaves saturation below {tail['vsat'] * 1e3:.0f} mV, so its node must stay under {tail['vmax']:.3f} V")
     say("cross-coupled pair bench")
     pair = core_bench(runner, vco)
     say(f"pair muCox n {pair['mucox_n'] * 1e6:.1f} uA/V2, p {pair['mucox_p'] * 1e6:.1f} uA/V2, lambda n {pair['lambda_n']:.3g}, "
@@ -786,6 +804,8 @@ def main():
     pair["swing"] = swing_bench(runner, pair)
     say("pair C per um at " + ", ".join(f"{amplitude:g} V {c1 * 1e15:.2f} fF" for amplitude, c1
                                         in zip(pair["swing"]["amplitudes"], pair["swing"]["c1"])))
+    say("tail peak at 0.5 V swing " + ", ".join(f"wn {width:g} {peak:.3f} V" for width, peak
+                                                 in zip(pair["widths"], pair["swing"]["tail_peak"][:, SWING_AMPLITUDES.index(0.5)])))
     vcm = float(np.interp(80, pair["widths"], pair["vcm"]))
     say(f"tank bias {vcm:.3f} V")
     say("varactor bench")
@@ -797,6 +817,8 @@ def main():
     rest = rest_bench(runner, vco, vcm, vdd)
     say("bank " + " ".join(f"{code}:{rest['c'][code] * 1e15:.0f}fF" for code in CODES) + f", load {rest['load'] * 1e15:.1f} fF")
     fit = {"coil": coil, "tail": tail, "pair": pair, "varactor": varactor, "rest": rest, "vdd": vdd}
+    say("largest swing with the tail saturated " + ", ".join(f"wn {width:g} {tank.tank_voltage_max(fit, width):.3f} V"
+                                                             for width in (60, 90, 120, 150, 180)))
 
     # Map the window
     cvmaxes = np.array([tank.varactor_cvmax(fit, wvar) for wvar in PLANE_WVAR])
@@ -821,7 +843,8 @@ def main():
     name = min(LINES, key=lambda line: (design[line], line))
     say(f"committed wn={design_wn:g} wvar={design_wvar:g} (cvmax {tank.varactor_cvmax(fit, design_wvar) * 1e15:.0f} fF): "
         f"f {figures['f_bottom'] / 1e9:.3f}-{figures['f_top'] / 1e9:.3f} GHz fine {figures['fine']:.1%} "
-        f"swing {figures['swing_min']:.2f}-{figures['swing_max']:.2f} V gain {figures['gain']:.2f}, least margin on {name}")
+        f"swing {figures['swing_min']:.2f}-{figures['swing_max']:.2f} V gain {figures['gain']:.2f} "
+        f"tail peak {figures['tail_peak']:.3f} V at {figures['amplitude']:.2f} V, least margin on {name}")
     print(f"design_margin_pct = {design[name] * 100:.2f}")
     print(f"design_inside = {1 if design[name] > 0 else 0}")
 
@@ -837,10 +860,11 @@ def main():
         figures = transient_bench(runner, fit, number, width, cvmax, wvar)
         simulated = simulated_margins(figures, gain, fit, targets, width)
         say(f"  window f {model['f_bottom'] / 1e9:.3f}-{model['f_top'] / 1e9:.3f} GHz fine {model['fine']:.1%} "
-            f"swing {model['swing_min']:.2f}-{model['swing_max']:.2f} V gain {model['gain']:.2f}; "
+            f"swing {model['swing_min']:.2f}-{model['swing_max']:.2f} V gain {model['gain']:.2f} "
+            f"tail peak {model['tail_peak']:.3f} V; "
             f"simulated f {figures[0]['f'] / 1e9:.3f}-{figures[2]['f'] / 1e9:.3f} GHz "
             f"swing {min(case['swing'] for case in figures):.2f}-{max(case['swing'] for case in figures):.2f} V "
-            f"gain {min(gain):.2f}")
+            f"gain {min(gain):.2f} tail peak {max(case['tail_peak'] for case in figures):.3f} V")
         say(f"  window misses {', '.join(tank.verdict(predicted)[1]) or 'nothing'}; "
             f"simulation misses {', '.join(tank.verdict(simulated)[1]) or 'nothing'}")
         line = compare((width, cvmax), predicted, simulated)

@@ -68,6 +68,15 @@ class IdealTank(unittest.TestCase):
         self.assertAlmostEqual(margins["high"], top / 4.40e9 - 1, places=9)
         self.assertAlmostEqual(margins["low"], 1 - bottom / 3.62e9, places=9)
 
+    def test_mucox_per_width(self):
+        print("window test: muCox taken per width where the core bench gives it", flush=True)
+        fit = ideal_fit()
+        self.assertEqual(tank.mucox_at(fit["pair"], "n", 40.0), 300e-6)
+        fit["pair"]["mucox_n_width"] = np.array([200e-6, 400e-6])
+        self.assertAlmostEqual(tank.mucox_at(fit["pair"], "n", 55.0) / 300e-6, 1.0, places=9)
+        self.assertAlmostEqual(tank.mucox_at(fit["pair"], "n", 100.0) / 400e-6, 1.0, places=9)
+        self.assertEqual(tank.mucox_at(fit["pair"], "p", 55.0), 100e-6)
+
     def test_swing_and_gain(self):
         print("window test: swing and loop gain of a lossy ideal tank", flush=True)
         fit = ideal_fit()
@@ -77,6 +86,63 @@ class IdealTank(unittest.TestCase):
         self.assertAlmostEqual(case["swing"] / (4 / math.pi * 2.5e-3 * 500.0), 1.0, places=5)
         gm = math.sqrt(2 * 300e-6 * 40 / 0.13 * 1.25e-3) + math.sqrt(2 * 100e-6 * 40 / 0.13 * 1.25e-3)
         self.assertAlmostEqual(case["gain"] / (gm * 500.0), 1.0, places=5)
+
+
+class TankVoltageMax(unittest.TestCase):
+    """The tail node follows 0.5 V plus the swing, so with 1.2 V and a 0.2 V saturation voltage the limit is 0.5 V."""
+
+    def driven_fit(self):
+        fit = ideal_fit()
+        amplitudes = np.array([0.05, 0.35, 0.5, 0.65])
+        fit["pair"]["swing"] = {"amplitudes": amplitudes, "widths": np.array([10.0, 100.0]),
+                                "tail_peak": np.array([0.5 + amplitudes, 0.5 + amplitudes])}
+        return fit
+
+    def test_graded_against_swing(self):
+        print("window test: maximum tank-voltage line below, at and above the tail's limit", flush=True)
+        fit = self.driven_fit()
+        for amplitude, expected in ((0.4, 0.5), (0.5, 0.0), (0.6, -0.5), (0.65, -0.75)):
+            self.assertAlmostEqual(tank.tail_margin(fit, 50.0, amplitude), expected, places=9)
+        self.assertAlmostEqual(tank.tank_voltage_max(fit, 50.0), 0.5, places=6)
+        self.assertGreater(tank.tail_margin(fit, 50.0, 0.499), 0)
+        self.assertLess(tank.tail_margin(fit, 50.0, 0.501), 0)
+
+    def test_no_saturated_swing(self):
+        print("window test: a tail out of saturation at every swing", flush=True)
+        fit = self.driven_fit()
+        fit["pair"]["swing"]["tail_peak"] = fit["pair"]["swing"]["tail_peak"] + 0.6
+        self.assertEqual(tank.tank_voltage_max(fit, 50.0), 0.0)
+        self.assertAlmostEqual(tank.tail_margin(fit, 50.0, 0.05), -0.75, places=9)
+
+    def lossy_fit(self, amplitude, reverse):
+        """Bank codes lose more toward code 0, so code 7 swings widest at this amplitude."""
+        bank = {code: (7 - code) * 50e-15 for code in range(8)}
+        if reverse:
+            bank = dict(reversed(list(bank.items())))
+        fit = ideal_fit(bank=bank, ends=(0.85, 0.30) if reverse else (0.30, 0.85))
+        fit["coil"]["Rp"] = amplitude / (4 / math.pi * 2.5e-3)
+        fit["rest"]["g"] = {code: (7 - code) * 2e-4 for code in bank}
+        return fit
+
+    def test_widest_swing_sets_the_line_in_both_orders(self):
+        print("window test: maximum tank-voltage line takes the widest swing in both orders", flush=True)
+        for amplitude, expected in ((0.4, 0.5), (0.5, 0.0), (0.6, -0.5)):
+            for reverse in (False, True):
+                margins, figures = tank.lines(self.lossy_fit(amplitude, reverse), 50.0, 0.6e-12, TARGETS)
+                self.assertAlmostEqual(margins["vmax"], expected, places=5)
+                self.assertAlmostEqual(figures["swing_max"], amplitude, places=6)
+
+    def test_simulated_line_takes_highest_tail(self):
+        print("window test: simulated tail peak, highest case in either position", flush=True)
+        fit = ideal_fit()
+        base = [{"started": True, "f": f, "swing": 0.45, "current": 2.5e-3, "tail_peak": 0.9} for f in (3.8e9, 3.9e9, 4.2e9, 4.1e9)]
+        for position in range(4):
+            figures = [dict(case) for case in base]
+            figures[position]["tail_peak"] = 1.1
+            margins = window.simulated_margins(figures, [3.5] * 4, fit, TARGETS, 50.0)
+            self.assertAlmostEqual(margins["vmax"], -0.5, places=9)
+        margins = window.simulated_margins(base, [3.5] * 4, fit, TARGETS, 50.0)
+        self.assertAlmostEqual(margins["vmax"], 0.5, places=9)
 
 
 class Coil(unittest.TestCase):
@@ -241,7 +307,9 @@ class Measurements(unittest.TestCase):
         positive = 0.5 + 0.3 * np.sin(2 * math.pi * 4.0e9 * time)
         negative = 0.5 - 0.3 * np.sin(2 * math.pi * 4.0e9 * time)
         supply = np.full_like(time, -2.5e-3)
-        figures = window.waveform_figures(time, positive, negative, supply, 5e-9)
+        tail = 0.9 + 0.05 * np.cos(2 * math.pi * 8.0e9 * time)
+        figures = window.waveform_figures(time, positive, negative, supply, 5e-9, tail)
+        self.assertAlmostEqual(figures["tail_peak"], 0.95, places=4)
         self.assertTrue(figures["started"])
         self.assertAlmostEqual(figures["f"] / 4.0e9, 1.0, places=4)
         self.assertAlmostEqual(figures["swing"], 0.3, places=3)

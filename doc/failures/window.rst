@@ -102,9 +102,10 @@ no window at tt. Every corner now uses 3.86 to 4.14 GHz.
 Maximum tank-voltage line is a step at narrow pairs
 ---------------------------------------------------
 
-A pair too narrow to carry the tail current at balance leaves the tail out of
-saturation, so the vmax line gives it a margin of −100 % rather than a graded
-one. The oscillator's earlier hand-set width of 112 µm falls on that side at tt.
+A pair too narrow to carry the tail current at balance left the tail out of
+saturation, so the vmax line gave it a margin of −100 % rather than a graded
+one. The oscillator's hand-set width of 112 µm fell on that side at tt and
+ss_hot. The entry on the graded line below replaces this rule.
 
 Simulated start-up gain read on an opened loop
 ----------------------------------------------
@@ -123,12 +124,72 @@ negative conductance by the rest of the tank's loss.
 Common window empty, tank-voltage step too strict
 -------------------------------------------------
 
-This one is open. Chosen over tt, ss_hot and ff_cold together, no point of the
-plane meets every line. The best point (wn 170 µm, wvar 240 µm) misses the high
-line by 3.7 % at ff_cold, 1.7 % at tt and 0.0 % at ss_hot, and the fine line by
-1.9 % at ss_hot. The step of the vmax line keeps the pair at 150 µm or wider at
-ss_hot, and a wide pair's capacitance pulls the band top down. The grid shows
-that step to be too strict. Points at wn 120 µm (ss_hot) and wn 60 µm (ff_cold)
-are predicted outside on vmax and meet every line in simulation. The vmax line
-should be graded by the tail's measured current against the swing instead of
-the balanced tail voltage alone.
+Chosen over tt, ss_hot and ff_cold together, no point of the plane met every
+line. The best point (wn 170 µm, wvar 240 µm) missed the high line by 3.7 % at
+ff_cold, 1.7 % at tt and 0.0 % at ss_hot, and the fine line by 1.9 % at ss_hot.
+In the oscillator bench it missed f_high at every corner (3.988 GHz at tt) and
+fine tuning (5.95 % at tt). The step of the vmax line kept the pair at 150 µm or
+wider at ss_hot, and a wide pair's capacitance pulls the band top down. Points
+at wn 120 µm (tt and ss_hot) and wn 60 µm (ff_cold) were predicted outside on
+vmax and met every line in simulation. The two entries below give the cause and
+the fix.
+
+Maximum tank-voltage line graded by the tail's peak
+---------------------------------------------------
+
+In a pn pair the conducting PMOS pulls the tail node up behind the high tank
+node, so the tail loses its headroom at the peaks of the swing, not at balance.
+The balanced tail voltage therefore says little about a running point, and the
+comparison of the peak-to-peak swing with vdd less the tail's saturation
+voltage ignored where the swing sits.
+
+The driven-swing bench now records the tail node at every width and amplitude,
+and the amplitudes were refined to 0.05, 0.2, 0.35, 0.45, 0.5, 0.55, 0.6 and
+0.65 V around the limit. Its drive floats on a 1 pF capacitor, so that the
+common mode settles where it does in the running oscillator (0.05 to 0.1 V under
+the balanced bias). With the common mode held at balance the tail read up to
+0.05 V too high. The line takes the tail's headroom at the highest point of the
+cycle, at the swing where the pair's large-signal conductance cancels the tank's
+loss, and divides it by the tail's saturation voltage. The margin is that ratio
+less one, so it is zero at the largest swing that equation 15 allows (V_tank,max),
+varies continuously with the swing, and falls to −100 % as the tail node reaches
+the supply. The worst band code and tune end sets it. The swing of equation 15
+(I_bias/g_tank) reads 20 to 40 % under the grid, so it is kept for the minimum
+line only.
+
+The grid now reads the same quantity, the tail node's peak after settling at
+each of its four cases, in place of the supply current against the tail's
+saturated line. That current check passed every grid point, because the runs
+ended while the tail still carried the surplus described in the next entry.
+
+Grid runs ended before the tail gate settled
+--------------------------------------------
+
+The start-up kick pulls the tail gate down through the tail's gate-drain
+capacitance, and the gate recovers with a time constant near 20 ns. The 10 ns
+grid runs and the 3 ns driven-swing runs therefore read the tail current about
+15 % high (3.04 mA against 2.64 mA settled at tt, wn 120 µm, 1.30 pF), with the
+swing and the tail's peak high by 0.04 to 0.06 V. Both benches now hold the tail
+gate at its bias point with 1 µF. The held 10 ns run reads 3.468 and 4.175 GHz
+at that point, against 3.467 and 4.180 GHz from a 30 ns run without the hold.
+
+Start-up line read low at ss_hot
+--------------------------------
+
+With the vmax line graded, the start-up line bounded the window at ss_hot and
+called wn 120 µm, 1.00 pF outside (gain 2.85) while the grid read 3.11. The
+hand-set point read 2.84 against 3.18 in ``vco_startup``. One muCox fitted over
+every width puts equations 21 and 22 6 to 7 % under the core bench's gm at 110
+to 140 µm, 12 to 14 % under at 20 µm and 7 to 8 % over at 260 µm, because the lv
+devices leave the square law. muCox is now fitted at each width of the core
+bench and interpolated, which brings the line within 3 % of the grid.
+
+Divider load kept as a capacitor
+--------------------------------
+
+The window's netlist now holds ``div2_cml``, but the grid still loads each tank
+node with the 40 fF ``cap_cmim`` of the oscillator bench's budget. Four divider
+copies take a grid transient from 7.8 s to 13.6 s at tt, which puts the window
+bench near 5.9 minutes a corner at ss_hot, against a limit of 6. The real divider
+loads the tank with about 30 fF per side and raises the grid frequencies by 0.3
+to 0.4 %, so the capacitor errs toward a lower band top.

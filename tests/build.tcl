@@ -1,0 +1,34 @@
+#!/usr/bin/env tclsh
+# Build from source
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build make]}]]
+cd $root
+file mkdir $out
+
+proc step {message args} {
+    puts "build: $message"
+    flush stdout
+    if {[catch {exec {*}$args 2>@1} output]} {
+        puts $output
+        puts "build: failed: $message"
+        exit 1
+    }
+}
+
+# Compile the oscillator model
+step "compiling model/vco.va" openvaf model/vco.va -o [file join $out vco.osdi]
+
+# Build both co-simulated logic tops
+step "building mash2_cosim" tclsh model/cosim/build.tcl [file join $out cosim] mash2_cosim
+step "building the behavioural divider logic" tclsh model/cosim/build.tcl [file join $out cosim] \
+    model/behav/divider_logic.sv -GINTEGER=13 -GFRACTION=5592405 -GDITHER=1
+
+# Elaborate the logic for synthesis
+set sources [lsort [glob rtl/*.sv]]
+step "reading the logic in Yosys" yosys -q -p "read_slang $sources --top mash2; hierarchy -check; proc; check -assert"
+
+# Lint the logic in Verilator
+step "linting the logic" verilator --lint-only -Wall -Wno-DECLFILENAME --top-module mash2 {*}$sources
+
+puts "build: done in $out"

@@ -1,0 +1,74 @@
+# motive-spread
+
+motive-spread is a spread-spectrum core-clock generator for IHP SG13G2 at 1.2 V. A 4 GHz pn-complementary
+LC oscillator is divided by two into two 2 GHz core-clock phases and locked to a 150 MHz reference by a
+type-II charge-pump loop of 1.5 MHz bandwidth. A multi-modulus divider set every reference cycle by a MASH 1-1
+modulator gives the fractional ratio 13 + 1/3, and the same modulator will spread the clock 0.5 % down at
+32 kHz. The oscillator is sized by a design window fitted to device simulations at each corner. Logic
+clocked by the reference calibrates the loop, and an on-chip monitor reads the core clock's frequency and
+duty cycle.
+
+```
+                 +------------------------- logic, ref_clk domain (SystemVerilog) -------------------------+
+                 | MASH 1-1 (built)   sequencer, band search, lock detector, monitor, registers (to come)   |
+                 +---+-----------------------+-------------------+------------------+---------------------+
+                     | p[2:0] = N - 8        | icp[3:0]          | band[2:0]        | hold, vsel[1:0], en
+                     v                       v                   v                  v
+ ref 150 MHz --> PFD --up/dn--> CP --cp_out--> LPF3 --vtune--> VCO 4 GHz --> CML /2 --> CLKBUF --> clk_p, clk_n
+                  ^                 ^                            ^  (LC tank)  (I, Q)      |  |      (2 GHz, 100 fF)
+                  |                 +-- vset, ib --- BIAS -------+                         |  +--> mon_p, mon_n
+                  +------------------ div_clk <--- MMD /11..15 <----------- fb ------------+       (monitor, to come)
+```
+
+## Results
+
+Every figure below comes from the run named in its row, on schematics with junction areas and estimated
+wire loads (nothing is drawn yet). The loop figures come from the two-run form that the specification allows
+when the whole transistor loop would take over 30 minutes a corner (see the run-time note in
+`doc/runtime.rst`).
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
+
+## Commands
+
+You run the main job, the loop at the typical corner with its lock-transient plot, with:
+
+```
+make loop
+```
+
+You run the project's tests and the sign-off with:
+
+```
+make test
+```
+
+`.ci/run` installs what the project needs and calls `make test`. The test command builds the model and the
+logic from source, runs the project's own tests, and then runs `signoff run` on every configuration in
+`signoff/`, printing the time of each stage.
+
+## Tools
+
+The project needs the machine's sign-off command, `signoff`. It judges every row of the specification on the
+project's benches, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
+has failed only on rows listed in `signoff/pending`.
+
+The benches and the model use ngspice 45 with the PDK's compiled PSP models, OpenVAF for the oscillator
+model, Verilator for the co-simulated logic (through ngspice's `d_cosim`), Icarus Verilog for the logic's
+testbench, Yosys for elaboration, Python 3 with NumPy for the window, the fits and the measurements, and Tcl
+for the glue. The plots need matplotlib, which `make plots` installs from PyPI when it is missing.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one SPICE subcircuit per block, and the loop top `pll.spice` |
+| `models/` | the coil's pi model |
+| `benches/` | ngspice testbenches of the blocks and the window's device benches |
+| `model/` | the design window, the oscillator fit, the behavioural loop and the loop bench |
+| `rtl/` | the logic |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+| `doc/` | the design review, the datasheet, the run-time note, the design-failure notes and the plots |
