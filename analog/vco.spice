@@ -1,6 +1,7 @@
 * LC oscillator
 
-.subckt vco vdd vss tank_p tank_n vtune band2 band1 band0 ib wn=112 wvar=280
+* wn and wvar are the design window's common point
+.subckt vco vdd vss tank_p tank_n vtune band2 band1 band0 ib wn=130 wvar=260
 
 * Place the tank coil
 Xcoil tank_p tank_n coil_1n5_q10 $ 1.5 nH and Q 10 as specified

@@ -30,7 +30,10 @@ Vdd vdd 0 {{vdd}}
 Vbench bench 0 {{vdd}}
 
 * reference with real edges through a CMOS driver and 50 ohm
-Vclock clock 0 PULSE(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {ref_period})
+* Start it high with a falling edge at 0.2 ns, because the two-state modulator loads its reset
+* word only on a reference edge, and the divider takes p at its first edge near 5 ns.
+Vclock clock wake PULSE(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {ref_period})
+Vwake wake 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.25n 0)
 Xdrive1n clock_b clock 0 0 sg13_lv_nmos w=2u l=0.13u
 Xdrive1p clock_b clock bench bench sg13_lv_pmos w=4u l=0.13u
 Xdrive2n ref_drive clock_b 0 0 sg13_lv_nmos w=4u l=0.13u
@@ -222,6 +225,8 @@ def aligned_delay(free_run, vdd):
         raise measure.MeasureError("the free-running loop gave no divider edge after settling")
     target = divider[0] - START_ERROR
     delay = target % REF_PERIOD
+    if delay < 0.5e-9:
+        delay += REF_PERIOD
     return delay, target
 
 
@@ -301,8 +306,8 @@ def transistor_loop(corner, oscillator, library):
     div_first = divider[divider > release - 1e-9][0]
     start_error = div_first - ref_first
 
-    # Correction sign over the first two cycles: a late divider must speed the oscillator up
-    window = (closed["time"] >= release) & (closed["time"] <= ref_first + 2 * REF_PERIOD)
+    # Correction sign of the first comparison: a late divider must speed the oscillator up
+    window = (closed["time"] >= release) & (closed["time"] <= max(ref_first, div_first) + 1e-9)
     cp_out = closed["v(xpll.cp_out)"][window]
     moved = cp_out[-1] - cp_out[0]
     speeding = np.sign(moved * oscillator["kvco"])

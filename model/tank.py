@@ -194,7 +194,8 @@ def lines(fit, width, cvmax, targets):
 
     The high line (5) is the top of band 7 at the low-capacitance tune end, the low line (6) the
     bottom of band 0 at the high-capacitance end. The fine line holds the tune range of the
-    narrowest band. Conductance, swing and loop gain take the worst of every band and tune end."""
+    narrowest band. Conductance, swing, tail headroom and loop gain take the worst of every band and
+    tune end."""
     varactor = fit["varactor"]
     low_c, high_c = varactor["low_c"], varactor["high_c"]
     codes = sorted(fit["rest"]["c"])

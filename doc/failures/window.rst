@@ -131,8 +131,8 @@ In the oscillator bench it missed f_high at every corner (3.988 GHz at tt) and
 fine tuning (5.95 % at tt). The step of the vmax line kept the pair at 150 µm or
 wider at ss_hot, and a wide pair's capacitance pulls the band top down. Points
 at wn 120 µm (tt and ss_hot) and wn 60 µm (ff_cold) were predicted outside on
-vmax and met every line in simulation. The two entries below give the cause and
-the fix.
+vmax and met every line in simulation. The entries below give the causes and
+the fixes.
 
 Maximum tank-voltage line graded by the tail's peak
 ---------------------------------------------------
@@ -193,3 +193,32 @@ copies take a grid transient from 7.8 s to 13.6 s at tt, which puts the window
 bench near 5.9 minutes a corner at ss_hot, against a limit of 6. The real divider
 loads the tank with about 30 fF per side and raises the grid frequencies by 0.3
 to 0.4 %, so the capacitor errs toward a lower band top.
+
+Band top still read high
+------------------------
+
+This one is open. After the corrections above the window reads the top of
+band 7 1.2 to 3 % above the grid, more for wider pairs, and the bottom of band 0
+about 1 % above it. The grid point at wn 120 µm, 1.30 pF is predicted inside at
+ff_cold and misses the high line there in simulation (4.14 GHz target), and it
+stays listed as a miss. At the chosen point the window's band top is 1.4 to
+3.4 % above the ``vco`` bench, so the 1 % between the window's 4.14 GHz target and
+the specification's 4.10 GHz does not cover it on its own. The point still
+passes, because its least margin is over 3.5 % at every corner.
+
+Chosen point
+------------
+
+Chosen over tt, ss_hot and ff_cold together, 16 points of the plane meet every
+line at every corner. The point with the largest least margin is wn 130 µm,
+wvar 260 µm, and it is the default of ``analog/vco.spice``. Its least margins
+are 3.9 % (low line) at tt, 3.6 % (low line) at ss_hot and 4.1 % (high line)
+at ff_cold. The oscillator benches give the following at that point.
+
+=========  ==========  ==========  ===========  ========  =========
+Corner     f_low GHz   f_high GHz  overlap MHz  fine %    loop gain
+=========  ==========  ==========  ===========  ========  =========
+tt         3.649       4.297       233.7        7.20
+ss_hot     3.680       4.396       229.1        7.17      3.42
+ff_cold    3.600       4.169       226.5        6.95
+=========  ==========  ==========  ===========  ========  =========
