@@ -33,7 +33,7 @@ the test or run that covers it. The last column says whether that test exists in
      - The filter values are computed for PM ≥ 45° and peaking ≤ 3 dB after gain calibration.
      - ``lpf3`` bench prints crossover, margin and peaking from the kit devices; the model bench repeats it
        per band and corner
-     - partly (``lpf3`` bench)
+     - partly (``lpf3`` bench: 55.8°, 49.9° and 52.7° at tt, ss_hot and ff_cold)
    * - R3
      - With a 2 % band step and a 4 % fine range, the residual, the count and the down-spread leave
        0.1–0.16 % for drift, while the varactor moves the band 0.9 % from −40 to 125 °C.
@@ -76,8 +76,11 @@ the test or run that covers it. The last column says whether that test exists in
        take 2.3 µs to charge the filter.
      - moderate
      - The bias block supplies a buffered vset (0.30, 0.57, 0.85 V) that settles the filter within 0.2 µs.
-     - the loop decks have no outside source on vset and print vtune at the release of hold; ``bias`` bench
-       prints ``vset_settle_us``
+       The buffer meets this into 70 pF (``vset_settle_us`` 0.12–0.15 µs), but C1 behind R1 needs
+       0.55–0.83 µs to come within 5 mV (``hold_settle_ns`` of the ``pfd_cp`` bench), which the sequencer
+       must allow for.
+     - the loop decks have no outside source on vset and print ``vtune_release_v``; ``bias`` bench prints
+       ``vset_settle_us``
      - yes
    * - R9
      - The plan's runs add up to 228 CPU-minutes, and the transistor loop is near 35 minutes a corner.

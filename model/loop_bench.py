@@ -288,8 +288,20 @@ def settling_run(corner, oscillator, transistors):
         raise spice.SimulationError("the settling run failed")
 
 
+def first_comparison(data, vdd, release):
+    """Starting phase error, positive where the reference leads, and cp_out's step over the first comparison."""
+    reference = edges(data, "v(ref)", vdd)
+    divider = edges(data, "v(div_clk)", vdd)
+    ref_first = reference[reference > release][0]
+    div_first = divider[divider > release - 1e-9][0]
+    stop = max(ref_first, div_first) + 1e-9
+    step = np.interp(stop, data["time"], data["v(xpll.cp_out)"]) - np.interp(release, data["time"],
+                                                                             data["v(xpll.cp_out)"])
+    return div_first - ref_first, float(step)
+
+
 def transistor_loop(corner, oscillator, library):
-    """Ten reference cycles on transistors, started in lock with a phase error."""
+    """Ten reference cycles on transistors, started in lock with a phase error of either sign."""
     free_stop = SETTLE_TIME + 2 * REF_PERIOD
     free_run = transistor_run(corner, oscillator, library, "free_run", "held", free_stop, 1e-9, None)
     delay, first = aligned_delay(free_run, corner.vdd)
@@ -297,31 +309,29 @@ def transistor_loop(corner, oscillator, library):
     # Release hold between two detector cycles, ahead of the first aligned edge
     release = first - 2e-9
     stop = release + TRANSISTOR_CYCLES * REF_PERIOD
-    closed = transistor_run(corner, oscillator, library, "closed", "released", stop, delay, release)
+    closed = transistor_run(corner, oscillator, library, "closed", "reference leading", stop, delay, release)
 
-    # Starting phase error, positive where the reference leads
-    reference = edges(closed, "v(ref)", corner.vdd)
-    divider = edges(closed, "v(div_clk)", corner.vdd)
-    ref_first = reference[reference > release][0]
-    div_first = divider[divider > release - 1e-9][0]
-    start_error = div_first - ref_first
+    # Repeat the first comparison with the reference lagging by as much
+    lagging = transistor_run(corner, oscillator, library, "lagging", "reference lagging", release + 2 * REF_PERIOD,
+                             delay + 2 * START_ERROR, release)
 
-    # Correction sign of the first comparison: a late divider must speed the oscillator up
-    window = (closed["time"] >= release) & (closed["time"] <= max(ref_first, div_first) + 1e-9)
-    cp_out = closed["v(xpll.cp_out)"][window]
-    moved = cp_out[-1] - cp_out[0]
-    speeding = np.sign(moved * oscillator["kvco"])
-    correction_ok = int(speeding == np.sign(start_error) and abs(moved) > 1e-4)
+    # Compare the two, because releasing hold moves cp_out by itself at some corners
+    lead_error, lead_step = first_comparison(closed, corner.vdd, release)
+    lag_error, lag_step = first_comparison(lagging, corner.vdd, release)
+    speeding = np.sign((lead_step - lag_step) * oscillator["kvco"])
+    correction_ok = int(lead_error > 0 > lag_error and speeding > 0 and abs(lead_step - lag_step) > 1e-4)
 
+    vtune_release = float(np.interp(release, closed["time"], closed["v(vtune)"]))
     count_errors, periods, counts = check_counts(closed, corner.vdd)
     delay = divider_delay(closed, corner.vdd, release)
     power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, release, stop)
-    print(f"loop: transistor run took {closed['seconds']:.0f} s for {stop * 1e9:.0f} ns; "
-          f"start error {start_error * 1e12:.0f} ps, cp_out moved {moved * 1e3:.2f} mV, "
+    print(f"loop: transistor runs took {closed['seconds']:.0f} s for {stop * 1e9:.0f} ns and "
+          f"{lagging['seconds']:.0f} s; starting errors {lead_error * 1e12:.0f} and {lag_error * 1e12:.0f} ps, "
+          f"cp_out stepped {lead_step * 1e3:.2f} and {lag_step * 1e3:.2f} mV, "
           f"counts {' '.join(str(count) for count in counts)}", flush=True)
-    return {"start_error_ps": start_error * 1e12, "correction_ok": correction_ok,
+    return {"start_error_ps": lead_error * 1e12, "correction_ok": correction_ok,
             "count_errors": count_errors, "periods": periods, "power_mw": power * 1e3,
-            "delay": delay}
+            "delay": delay, "vtune_release": vtune_release}
 
 
 def main(mode):
@@ -345,6 +355,7 @@ def main(mode):
     print(f"correction_ok = {transistors['correction_ok']}")
     print(f"start_error_ps = {transistors['start_error_ps']:.1f}")
     print(f"power_mw = {transistors['power_mw']:.3f}")
+    print(f"vtune_release_v = {transistors['vtune_release']:.4f}")
     print(f"kvco_mhz_v = {oscillator['kvco'] / 1e6:.1f}")
     print(f"band = {oscillator['band']}")
 
