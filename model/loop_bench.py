@@ -31,9 +31,10 @@ Vbench bench 0 {{vdd}}
 
 * reference with real edges through a CMOS driver and 50 ohm
 * Start it high with a falling edge at 0.2 ns, because the two-state modulator loads its reset
-* word only on a reference edge, and the divider takes p at its first edge near 5 ns.
+* word only on a reference edge, and the divider takes p at its first edge near 5 ns. An early
+* extra edge, where needed, pairs the detector's edges as they are paired at the release.
 Vclock clock wake PULSE(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {ref_period})
-Vwake wake 0 PWL(0 {{vdd}} 0.2n {{vdd}} 0.25n 0)
+Vwake wake 0 PWL({wake})
 Xdrive1n clock_b clock 0 0 sg13_lv_nmos w=2u l=0.13u
 Xdrive1p clock_b clock bench bench sg13_lv_pmos w=4u l=0.13u
 Xdrive2n ref_drive clock_b 0 0 sg13_lv_nmos w=4u l=0.13u
@@ -185,11 +186,35 @@ def build_logic(folder):
     return os.path.join(folder, "mash2_cosim.so")
 
 
-def transistor_run(corner, oscillator, library, name, title, stop, ref_delay, release):
+def pending_edge(reference, divider, release):
+    """Input of the detector left waiting at the release (ref, div or none), pairing edges as it does."""
+    waiting = None
+    for _, source in sorted([(edge, "ref") for edge in reference if edge < release]
+                            + [(edge, "div") for edge in divider if edge < release]):
+        if waiting is None:
+            waiting = source
+        elif waiting != source:
+            waiting = None
+    return waiting
+
+
+def wake_edges(ref_delay, divider, release):
+    """Wake waveform: the reset edge at 0.2 ns, and an extra rising edge at 0.3 ns if it leaves the detector idle at release."""
+    regular = ref_delay + REF_PERIOD * np.arange(0, int(release / REF_PERIOD) + 2)
+    reset = "0 {vdd} 0.2n {vdd} 0.25n 0"
+    if pending_edge(regular, divider, release) is None:
+        return reset
+    if pending_edge(np.concatenate(([0.3e-9], regular)), divider, release) is None and ref_delay > 1.4e-9:
+        return reset + " 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0"
+    raise measure.MeasureError("no start of the reference leaves the detector idle at the release")
+
+
+def transistor_run(corner, oscillator, library, name, title, stop, ref_delay, release, divider=None):
     """One run of the whole loop in transistors, preset through hold and released at a time."""
     levels = fit.band_levels(oscillator["band"], corner.vdd)
+    wake = "0 {vdd} 0.2n {vdd} 0.25n 0" if release is None else wake_edges(ref_delay, divider, release)
     values = dict(
-        title=title, header=corner.header, netlist=corner.netlist,
+        wake=wake, title=title, header=corner.header, netlist=corner.netlist,
         ref_delay=f"{ref_delay:.6e}", ref_high=f"{REF_PERIOD / 2 - 50e-12:.6e}",
         ref_period=f"{REF_PERIOD:.6e}", mash_library=library, band2=levels[0], band1=levels[1],
         band0=levels[2], pump_code=pump_sources(oscillator["pump_code"]), hold=hold_source(release),
@@ -309,11 +334,13 @@ def transistor_loop(corner, oscillator, library):
     # Release hold between two detector cycles, ahead of the first aligned edge
     release = first - 2e-9
     stop = release + TRANSISTOR_CYCLES * REF_PERIOD
-    closed = transistor_run(corner, oscillator, library, "closed", "reference leading", stop, delay, release)
+    divider = edges(free_run, "v(div_clk)", corner.vdd)
+    closed = transistor_run(corner, oscillator, library, "closed", "reference leading", stop, delay, release,
+                            divider)
 
     # Repeat the first comparison with the reference lagging by as much
     lagging = transistor_run(corner, oscillator, library, "lagging", "reference lagging", release + 2 * REF_PERIOD,
-                             delay + 2 * START_ERROR, release)
+                             delay + 2 * START_ERROR, release, divider)
 
     # Compare the two, because releasing hold moves cp_out by itself at some corners
     lead_error, lead_step = first_comparison(closed, corner.vdd, release)
@@ -324,7 +351,7 @@ def transistor_loop(corner, oscillator, library):
     vtune_release = float(np.interp(release, closed["time"], closed["v(vtune)"]))
     count_errors, periods, counts = check_counts(closed, corner.vdd)
     delay = divider_delay(closed, corner.vdd, release)
-    power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, release, stop)
+    power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, release, closed["time"][-1])
     print(f"loop: transistor runs took {closed['seconds']:.0f} s for {stop * 1e9:.0f} ns and "
           f"{lagging['seconds']:.0f} s; starting errors {lead_error * 1e12:.0f} and {lag_error * 1e12:.0f} ps, "
           f"cp_out stepped {lead_step * 1e3:.2f} and {lag_step * 1e3:.2f} mV, "

@@ -90,6 +90,18 @@ if {!$unitOnly} {
     }
 }
 
+# Print the open items
+if {[file exists signoff/pending]} {
+    puts ""
+    puts "Open items (signoff/pending)"
+    set handle [open signoff/pending]
+    puts -nonewline [read $handle]
+    close $handle
+} else {
+    puts "signoff/pending is missing"
+    lappend failedStages pending
+}
+
 # Report
 puts ""
 puts "Stage times"

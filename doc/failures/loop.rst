@@ -40,3 +40,14 @@ it to 6. The replica amplifier needs up to 0.25 µs to follow a code change, so 
 imbalance that was larger than the 0.42 ns phase error, and cp_out rose by 7.6 mV where it had to fall.
 The code is now set from the start, and the run is held through ``hold`` (pump parked on its replica
 node, vtune tied to vset) until 2 ns before the first aligned edge, as calibration leaves it.
+
+Release of hold moves cp_out
+----------------------------
+
+At ff_cold, cp_out rose by about 0.1 V within 2 ns of the release of hold, before the detector's first
+comparison, and at tt it wandered by ±15 mV while hold was asserted. A single released run therefore read
+a correction of the wrong sign at ff_cold (cp_out up by 55 mV with the reference 0.43 ns ahead). The
+bench now makes a second short run with the reference 0.5 ns behind, and judges the sign of the
+difference between the two first comparisons, which the release transient does not enter. The transient
+itself is still open: the pump's hold switch and its parked source need a look before the sequencer
+closes the loop after calibration.
