@@ -93,7 +93,114 @@ The loop top is ``analog/pll.spice``.
 Performance
 -----------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+     - Source
+   * - `osc_low` lowest frequency (GHz)
+     - ≤ 3.90
+     - 3.649
+     - 3.680
+     - 3.600
+     - `vco` bench
+     - schematic
+   * - `osc_high` highest frequency (GHz)
+     - ≥ 4.10
+     - 4.297
+     - 4.396
+     - 4.169
+     - `vco` bench
+     - schematic
+   * - `band_overlap` least overlap (MHz)
+     - ≥ 1
+     - 233.7
+     - 229.1
+     - 226.5
+     - `vco` bench
+     - schematic
+   * - `osc_fine` least fine range (%)
+     - ≥ 6
+     - 7.20
+     - 7.17
+     - 6.95
+     - `vco` bench
+     - schematic
+   * - `startup_gain` start-up loop gain
+     - ≥ 3
+     -  
+     - 3.42
+     -  
+     - `vco_startup` bench
+     - schematic
+   * - `loop_lock_tt`, `loop_lock` frequency error (ppm)
+     - ≤ 100
+     - 4.44
+     - 3.57
+     - 5.07
+     - `loop` bench, settling run
+     - fitted oscillator and dividers, transistor PFD, pump, filter, bias
+   * - `loop_vtune` tune voltage at lock (V)
+     - 0.30–0.85
+     - 0.566
+     - 0.567
+     - 0.537
+     - `loop` bench, settling run
+     - as above
+   * - `power` whole loop (mW)
+     - ≤ 24
+     - 7.20
+     -  
+     -  
+     - `loop` bench, ten-cycle run
+     - schematic, every block in transistors
+   * - divider counts wrong / correction sign right
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - `loop` bench, ten-cycle runs
+     - schematic, every block in transistors
+   * - `duty_low` least duty cycle, 20 samples (%)
+     - ≥ 48
+     - 49.30
+     - 49.15
+     - 49.39
+     - `duty` bench
+     - schematic (row asks for extracted)
+   * - `duty_high` greatest duty cycle, 20 samples (%)
+     - ≤ 52
+     - 50.65
+     - 50.68
+     - 50.65
+     - `duty` bench
+     - schematic (row asks for extracted)
+   * - `phase_skew` (stretch) worst skew (ps)
+     - ≤ 5
+     - 5.73
+     - 6.07
+     - 5.20
+     - `duty` bench
+     - schematic, unmet
+   * - `window_grid` grid points
+     - ≥ 16
+     - 16
+     - 16
+     - 16
+     - `window` bench
+     - schematic
+   * - `window_disagree` (stretch) disagreements
+     - ≤ 0
+     - 0
+     - 0
+     - 1
+     - `window` bench
+     - schematic, unmet
 
 Blocks
 ------
@@ -186,6 +293,5 @@ Known limitations
 - Random jitter, phase noise and the reference spur are not estimated yet.
 - The phase skew of the two core-clock phases reaches 5.2–6.1 ps over mismatch against the 5 ps stretch
   bar (``duty`` bench).
-- Releasing hold moves cp_out by up to 0.1 V at ff_cold before the first comparison, and C1 needs
-  0.55–0.83 µs to reach the preset voltage through R1.
+- C1 needs 0.55–0.83 µs to reach the preset voltage through R1 while hold is asserted (``pfd_cp`` bench).
 - The vset levels follow the supply, so they move ±5 % with vdd.

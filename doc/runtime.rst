@@ -63,4 +63,5 @@ its run.
    measured in step 2. It runs 3 µs and prints ``freq_error_ppm`` over the last 64 reference cycles,
    ``vtune_v`` and ``settle_us``. At tt it takes about 12 minutes.
 
-The whole bench takes about 22 minutes a corner, and signoff runs the three corners in parallel.
+The whole bench takes 22 to 27 minutes a corner, and signoff runs the three corners in parallel. In the
+sign-off run of this commit the whole ``signoff run`` took 27 minutes, and CI's ``make test`` about 29.

@@ -4,8 +4,10 @@ import itertools
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -232,6 +234,12 @@ class WorstCases(unittest.TestCase):
 
 
 class CommonPoint(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="window_test_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
     FILES = [CASES / f"corner_{corner}.json" for corner in ("tt", "ss_hot", "ff_cold")]
 
     def test_corners_in_every_order(self):
@@ -293,9 +301,7 @@ class CommonPoint(unittest.TestCase):
                               capture_output=True, text=True, timeout=60)
 
     def write(self, record):
-        folder = Path(os.environ.get("TMPDIR", "/tmp")) / f"window_test_{os.getpid()}"
-        folder.mkdir(exist_ok=True)
-        path = folder / "corner.json"
+        path = self.folder / "corner.json"
         path.write_text(json.dumps(record))
         return path
 

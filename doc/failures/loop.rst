@@ -41,13 +41,15 @@ imbalance that was larger than the 0.42 ns phase error, and cp_out rose by 7.6 m
 The code is now set from the start, and the run is held through ``hold`` (pump parked on its replica
 node, vtune tied to vset) until 2 ns before the first aligned edge, as calibration leaves it.
 
-Release of hold moves cp_out
-----------------------------
+Detector paired the wrong edges at the release
+----------------------------------------------
 
-At ff_cold, cp_out rose by about 0.1 V within 2 ns of the release of hold, before the detector's first
-comparison, and at tt it wandered by ±15 mV while hold was asserted. A single released run therefore read
-a correction of the wrong sign at ff_cold (cp_out up by 55 mV with the reference 0.43 ns ahead). The
-bench now makes a second short run with the reference 0.5 ns behind, and judges the sign of the
-difference between the two first comparisons, which the release transient does not enter. The transient
-itself is still open: the pump's hold switch and its parked source need a look before the sequencer
-closes the loop after calibration.
+At ff_cold, cp_out rose by about 0.1 V within 2 ns of the release of hold, before the aligned pair of
+edges arrived, and the run read a correction of the wrong sign (cp_out up by 55 mV with the reference
+0.43 ns ahead). The multi-modulus divider gave its first edge at 1.6 ns, before the reference's first
+rising edge, so the detector paired every reference edge with the divider edge before it. An up state
+was then pending through the release and pumped for 2 ns. Where the bench's reference would leave the
+detector waiting at the release, it now gives one extra rising edge at 0.3 ns, ahead of the divider's
+first edge. The bench also makes a second short run with the reference 0.5 ns behind and judges the sign
+of the difference between the two first comparisons. After the fix cp_out stepped −20.7 mV with the
+reference ahead and +25.1 mV with it behind at ff_cold.

@@ -22,12 +22,28 @@ duty cycle.
 
 ## Results
 
-Every figure below comes from the run named in its row, on schematics with junction areas and estimated
-wire loads (nothing is drawn yet). The loop figures come from the two-run form that the specification allows
+Every figure below comes from the sign-off run of this commit (`signoff run signoff/sscg.toml`, as CI runs
+it), from the bench named in its row, on schematics with junction areas and estimated wire loads (nothing
+is drawn yet). The loop figures come from the two-run form that the specification allows
 when the whole transistor loop would take over 30 minutes a corner (see the run-time note in
 `doc/runtime.rst`).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ff_cold | Run | Source |
+|---|---|---|---|---|---|---|
+| `osc_low` lowest frequency (GHz) | ≤ 3.90 | 3.649 | 3.680 | 3.600 | `vco` bench | schematic |
+| `osc_high` highest frequency (GHz) | ≥ 4.10 | 4.297 | 4.396 | 4.169 | `vco` bench | schematic |
+| `band_overlap` least overlap (MHz) | ≥ 1 | 233.7 | 229.1 | 226.5 | `vco` bench | schematic |
+| `osc_fine` least fine range (%) | ≥ 6 | 7.20 | 7.17 | 6.95 | `vco` bench | schematic |
+| `startup_gain` start-up loop gain | ≥ 3 | | 3.42 | | `vco_startup` bench | schematic |
+| `loop_lock_tt`, `loop_lock` frequency error (ppm) | ≤ 100 | 4.44 | 3.57 | 5.07 | `loop` bench, settling run | fitted oscillator and dividers, transistor PFD, pump, filter, bias |
+| `loop_vtune` tune voltage at lock (V) | 0.30–0.85 | 0.566 | 0.567 | 0.537 | `loop` bench, settling run | as above |
+| `power` whole loop (mW) | ≤ 24 | 7.20 | | | `loop` bench, ten-cycle run | schematic, every block in transistors |
+| divider counts wrong / correction sign right | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | `loop` bench, ten-cycle runs | schematic, every block in transistors |
+| `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 49.30 | 49.15 | 49.39 | `duty` bench | schematic (row asks for extracted) |
+| `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.65 | 50.68 | 50.65 | `duty` bench | schematic (row asks for extracted) |
+| `phase_skew` (stretch) worst skew (ps) | ≤ 5 | 5.73 | 6.07 | 5.20 | `duty` bench | schematic, unmet |
+| `window_grid` grid points | ≥ 16 | 16 | 16 | 16 | `window` bench | schematic |
+| `window_disagree` (stretch) disagreements | ≤ 0 | 0 | 0 | 1 | `window` bench | schematic, unmet |
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which CI prints.
 
