@@ -74,7 +74,7 @@ has failed only on rows listed in `signoff/pending`.
 The benches and the model use ngspice 45 with the PDK's compiled PSP models, OpenVAF for the oscillator
 model, Verilator for the co-simulated logic (through ngspice's `d_cosim`), Icarus Verilog for the logic's
 testbench, Yosys for elaboration, Python 3 with NumPy for the window, the fits and the measurements, and Tcl
-for the glue. The plots need matplotlib, which `make plots` installs from PyPI when it is missing.
+for the glue. The plots need matplotlib, which `make loop` and `make tuning` install from PyPI when it is missing.
 
 ## Repository
 
