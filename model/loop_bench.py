@@ -13,7 +13,6 @@ import spice  # noqa: E402
 
 REF_FREQUENCY = 150e6
 REF_PERIOD = 1 / REF_FREQUENCY
-RATIO = 13 + 1 / 3
 START_ERROR = 0.5e-9
 PUMP_CODE = 8
 KVCO_PLAN = 500e6
@@ -31,7 +30,7 @@ Vbench bench 0 {{vdd}}
 
 * reference with real edges through a CMOS driver and 50 ohm
 * Start it high with a falling edge at 0.2 ns, because the two-state modulator loads its reset
-* word only on a reference edge, and the divider takes p at its first edge near 5 ns. An early
+* word only on a reference edge, and the divider takes p from its first edge on. An early
 * extra edge, where needed, pairs the detector's edges as they are paired at the release.
 Vclock clock wake PULSE(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {ref_period})
 Vwake wake 0 PWL({wake})
@@ -361,7 +360,7 @@ def transistor_loop(corner, oscillator, library):
             "delay": delay, "vtune_release": vtune_release}
 
 
-def main(mode):
+def main():
     corner = spice.Corner()
     spice.write_spiceinit(corner.folder)
     print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
@@ -393,8 +392,11 @@ def main(mode):
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] != ["loop"]:
+        print("usage: loop_bench.py loop", file=sys.stderr)
+        sys.exit(2)
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "loop")
+        main()
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"loop: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -67,21 +67,6 @@ def mean_frequency(edges, cycles=None):
     return cycles / (edges[-1] - edges[-1 - cycles])
 
 
-def frequency_error_ppm(frequency, target):
-    """Error of a frequency from its target, in ppm."""
-    if target <= 0:
-        raise MeasureError("the target frequency must be positive")
-    return (frequency / target - 1.0) * 1e6
-
-
-def phase_frequency(time, phase, start, stop):
-    """Mean frequency of a phase signal in cycles between two times."""
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.4g}..{stop:.4g} s lies outside the run")
-    begin, end = np.interp([start, stop], time, phase)
-    return (end - begin) / (stop - start)
-
-
 def cycle_counts(clock_edges, divider_edges):
     """Clock edges that fall in each divider period."""
     clock_edges = np.sort(np.asarray(clock_edges, dtype=float))

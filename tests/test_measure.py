@@ -31,11 +31,6 @@ class Crossings(unittest.TestCase):
         high = np.mean(following - rising[:-1])
         self.assertAlmostEqual(high * 1e9, 0.3, places=2)
 
-    def test_error_sign(self):
-        print("measure: a fast clock reads a positive error")
-        self.assertAlmostEqual(measure.frequency_error_ppm(2.0002e9, 2.0e9), 100.0, places=6)
-        self.assertAlmostEqual(measure.frequency_error_ppm(1.9998e9, 2.0e9), -100.0, places=6)
-
     def test_too_few_edges(self):
         print("measure: one edge gives no frequency")
         with self.assertRaises(measure.MeasureError):
