@@ -205,7 +205,8 @@ Performance
 Blocks
 ------
 
-The figures are from each block's own bench at tt unless a corner is named.
+The figures are from each block's own bench on its schematic (``signoff sim signoff/sscg.toml BENCH``), at tt
+unless a corner is named, as last run on the schematics of this edition.
 
 .. list-table::
    :header-rows: 1

@@ -53,3 +53,20 @@ detector waiting at the release, it now gives one extra rising edge at 0.3 ns, a
 first edge. The bench also makes a second short run with the reference 0.5 ns behind and judges the sign
 of the difference between the two first comparisons. After the fix cp_out stepped −20.7 mV with the
 reference ahead and +25.1 mV with it behind at ff_cold.
+
+Modulator word undefined at the start
+-------------------------------------
+
+At ss_hot the released run's starting error came out as −2.1 ns where the held run promised +0.43 ns.
+Verilator starts the modulator's registers at zero, and it loads the reset word only on a clock edge, so
+p read 0 (N = 8) until the first falling reference edge. That edge fell after the divider's first load
+point in one run and before it in the other, and the two runs' divider edges drifted apart by five core
+cycles. The bench now starts the reference high with a falling edge at 0.2 ns and holds the modulator in
+reset (N = 13) until hold is released, so both runs give the same divider edges up to the release.
+
+Power window past the last time point
+-------------------------------------
+
+The ten-cycle run at tt and ss_hot stopped with "window lies outside the run", because ngspice's last time
+point fell a few femtoseconds short of the stop time computed in Python. The mean power is now taken up to
+the run's own last time point.
