@@ -25,9 +25,17 @@ proc run {name command} {
     puts "== $name: $command"
     flush stdout
     set start [clock milliseconds]
-    set pipe [open "|$command 2>@1" r]
+    # Run under bash, whose times builtin gives the stage's CPU time with its children. The builtin is
+    # redirected to a file, because in a pipe or a command substitution it would report a subshell's times.
+    set script "$command; status=\$?; times > /tmp/stage-times.\$\$; echo \"stage-cpu: \$(tail -n 1 /tmp/stage-times.\$\$)\"; rm -f /tmp/stage-times.\$\$; exit \$status"
+    set pipe [open [list | bash -c $script 2>@1] r]
     set output ""
+    set cpu 0.0
     while {[gets $pipe line] >= 0} {
+        if {[regexp {^stage-cpu: (\d+)m([\d.]+)s (\d+)m([\d.]+)s} $line -> um us sm ss]} {
+            set cpu [expr {60.0 * ($um + $sm) + $us + $ss}]
+            continue
+        }
         puts $line
         flush stdout
         append output $line "\n"
@@ -38,7 +46,7 @@ proc run {name command} {
         set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    lappend stageTimes [list $name $seconds $status]
+    lappend stageTimes [list $name $seconds $cpu $status]
     return [list $status $output]
 }
 
@@ -104,11 +112,17 @@ if {[file exists signoff/pending]} {
 
 # Report
 puts ""
-puts "Stage times"
+puts "Stage times (wall and CPU, children included)"
+set wallTotal 0.0
+set cpuTotal 0.0
 foreach stage $stageTimes {
-    lassign $stage name seconds status
-    puts [format "  %-40s %8.1f s  %s" $name $seconds [expr {$status == 0 ? "ok" : "exit $status"}]]
+    lassign $stage name seconds cpu status
+    set wallTotal [expr {$wallTotal + $seconds}]
+    set cpuTotal [expr {$cpuTotal + $cpu}]
+    puts [format "  %-40s %8.1f s wall %8.1f min CPU  %s" $name $seconds [expr {$cpu / 60.0}] \
+        [expr {$status == 0 ? "ok" : "exit $status"}]]
 }
+puts [format "  %-40s %8.1f s wall %8.1f min CPU" total $wallTotal [expr {$cpuTotal / 60.0}]]
 puts "tests: $passed passed, $failed failed"
 if {[llength $failedStages] > 0} {
     puts "failed stages: [join $failedStages {, }]"
