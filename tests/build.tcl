@@ -26,9 +26,9 @@ step "building the behavioural divider logic" tclsh model/cosim/build.tcl [file 
 
 # Elaborate the logic for synthesis
 set sources [lsort [glob rtl/*.sv]]
-step "reading the logic in Yosys" yosys -q -p "read_slang $sources --top mash2; hierarchy -check; proc; check -assert"
+step "reading the logic in Yosys" yosys -q -p "read_slang $sources --top sscg_logic; hierarchy -check; proc; check -assert"
 
 # Lint the logic in Verilator
-step "linting the logic" verilator --lint-only -Wall -Wno-DECLFILENAME --top-module mash2 {*}$sources
+step "linting the logic" verilator --lint-only -Wall -Wno-DECLFILENAME --top-module sscg_logic {*}$sources
 
 puts "build: done in $out"

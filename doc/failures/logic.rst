@@ -61,3 +61,74 @@ near-period of 3, so the check failed with dither on. The cause is that
 period of 2^24 cycles, and a one-LSB dither changes little over 65,536
 cycles. An exact limit cycle appears at fractions with few set bits. The
 check now uses 1/2 (exactly periodic without dither, broken with it) and 1/4.
+
+Stale frequency reading after a window change
+---------------------------------------------
+
+The first top-level testbench read +4,710 ppm from ``FREQ_ERROR`` in lock,
+and +39,695 ppm where +76,923 ppm was due. A new window length took effect only
+at the next window boundary, so the reading still came from the first window
+after reset, whose pipeline was not yet filled, and then from a window that
+straddled the change. A write to ``MONITOR`` now restarts the window and
+clears ``STATUS.FREQ_VALID`` until a whole window has been read.
+
+Phase window judged on N = 12 alone
+-----------------------------------
+
+The lock detector first sampled div_clk at the falling reference edge only in
+cycles with N = 12, whose pulse is 2 ns high. With a static offset of 1.6 ns
+late the detector kept lock in the behavioural loop, because at 13 + 1/3 the
+modulator gives N = 12 in rare clusters, and none came in thousands of
+cycles. The window now judges N = 12 and 13 (p1 low), which covers about half
+of all cycles at every ratio from 12.94 to 13.67. The late edge is then
+0.83 ns for N = 13, against at most 0.42 ns of rise in those cycles in the
+behavioural loop, so one late sample a run is allowed and the second fails
+it.
+
+Chained arithmetic at 150 MHz
+-----------------------------
+
+A first synthesis of the top with Yosys and ABC on the slow Liberty, timed by
+OpenSTA with a 5 % derate, had paths up to 5.6 ns over the 6.67 ns period.
+Each was two or three wide adders in series in one cycle:
+
+* ``band_search`` subtracted the reference sum from the count, took both
+  magnitudes and compared them (4.6 ns over). It now accumulates the
+  difference directly, to 14 fractional bits, and picks the nearer band from
+  the sign of the two differences' sum, registered a cycle earlier.
+* ``ssc_tri`` added the error, compared it and added the step with the carry
+  (4.1 ns over). The carry now comes from one compare of the error register
+  against half the period less the remainder, and the offset takes it a cycle
+  later.
+* ``freq_mon`` multiplied by 10^6 in 41 bits before a binary division (1.7 ns
+  over). It now divides in decimal, six digits of a 25-bit non-restoring step
+  whose add or subtract is chosen by the register's own sign.
+* ``seq`` compared 16-bit timers in its next-state logic, which fanned out
+  into the search's start and clear (2.8 ns over). The timers now count down
+  with a registered expiry flag, and start and clear are registered.
+
+The worst path is now 0.44 ns positive before any buffering, and it is an
+unbuffered net of fanout 68 that the flow will repair.
+
+Enumerations in a conditional operator in Icarus
+------------------------------------------------
+
+``phase <= (position == 1) ? IDLE : RISE;`` is an error in Icarus 13 ("This
+assignment requires an explicit cast"), while Verilator accepts it. The state
+assignments use ``if`` and ``else`` instead.
+
+Automatic variables in a forked block in Icarus
+-----------------------------------------------
+
+Icarus 13 rejects an ``automatic`` declaration inside ``fork ... join_none``
+("Overriding the default variable lifetime is not yet supported"). The
+prescaler model in the counter testbench delivers each state with a delayed
+non-blocking assignment instead.
+
+Testbench inputs changed on the clock edge
+------------------------------------------
+
+The first ``ssc_tri`` testbench set ``clear`` and ``run`` right after
+``@(posedge ref_clk)``, in the same time step as the edge, and the triangle
+started from the old depth in some cases. Every testbench now waits 0.1 ns
+after the edge before it drives an input.

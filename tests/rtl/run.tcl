@@ -1,42 +1,88 @@
 #!/usr/bin/env tclsh
-# Modulator testbench runner
+# Logic testbench runner
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set out  [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build tests rtl]}]]
 file mkdir $out
 
-set sources [list \
-    [file join $root rtl reset_sync.sv] \
-    [file join $root rtl mash2.sv] \
-    [file join $root tests rtl mash2_tb.sv]]
-set image [file join $out mash2_tb.vvp]
-
-# Compile
-puts "compiling mash2_tb into $out"
-if {[catch {exec iverilog -g2012 -Wall -o $image -s mash2_tb {*}$sources 2>@1} message]} {
-    puts stderr $message
-    puts stderr "iverilog failed"
-    exit 1
+proc rtl {args} {
+    global root
+    set files {}
+    foreach name $args {
+        lappend files [file join $root rtl $name.sv]
+    }
+    return $files
 }
 
-# Run and keep the log
-puts "running mash2_tb"
-set log [file join $out mash2_tb.log]
-set status [catch {exec vvp -n $image | tee $log >@stdout 2>@1} message]
-if {$status} {
-    puts stderr $message
+proc bench {args} {
+    global root
+    set files {}
+    foreach name $args {
+        lappend files [file join $root tests rtl $name.sv]
+    }
+    return $files
 }
 
-# Judge by the summary line as well as the exit code
-set handle [open $log]
-set text [read $handle]
-close $handle
-if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed failed]} {
-    puts stderr "no summary line in $log"
+# Each testbench with the sources it needs, testbench first
+set benches [list \
+    mash2_tb       [concat [bench mash2_tb] [rtl reset_sync mash2]] \
+    fmon_count_tb  [concat [bench fmon_count_tb] [rtl sync2 fmon_count]] \
+    ssc_tri_tb     [concat [bench ssc_tri_tb] [rtl serial_divide ssc_tri]] \
+    freq_mon_tb    [concat [bench freq_mon_tb] [rtl freq_mon]] \
+    band_search_tb [concat [bench band_search_tb analog_model] [rtl sync2 fmon_count band_search]] \
+    regs_tb        [concat [bench regs_tb] [rtl regs]] \
+    sscg_logic_tb  [concat [bench sscg_logic_tb analog_model] \
+                        [lsort [glob -directory [file join $root rtl] *.sv]]]]
+
+set total_passed 0
+set total_failed 0
+set broken {}
+
+foreach {name sources} $benches {
+    set image [file join $out $name.vvp]
+    set log [file join $out $name.log]
+
+    # Compile
+    puts "compiling $name"
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -I [file join $root tests rtl] \
+                    -o $image -s $name {*}$sources 2>@1} message]} {
+        puts stderr $message
+        puts stderr "$name: iverilog failed"
+        lappend broken $name
+        continue
+    }
+
+    # Run and keep the log
+    puts "running $name"
+    set status [catch {exec vvp -n $image > $log 2>@1} message]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[string match "FAIL*" $line] || [string match "----*" $line]} {
+            puts "  $line"
+        }
+    }
+
+    # Judge by the summary line as well as the exit code
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $text -> passed failed]} {
+        puts stderr "$name: no summary line in $log"
+        lappend broken $name
+        continue
+    }
+    puts "$name: $passed passed, $failed failed"
+    incr total_passed $passed
+    incr total_failed $failed
+    if {($status && $failed == 0) || $passed == 0} {
+        puts stderr "$name: exited with an error"
+        lappend broken $name
+    }
+}
+
+if {[llength $broken] > 0} {
+    puts stderr "did not finish: [join $broken {, }]"
+}
+puts "$total_passed passed, $total_failed failed"
+if {$total_failed != 0 || [llength $broken] > 0} {
     exit 1
 }
-if {$status || $failed != 0 || $passed == 0} {
-    puts stderr "mash2_tb failed"
-    exit 1
-}
-puts "mash2_tb passed"

@@ -1,0 +1,567 @@
+motive-spread logic and registers
+=================================
+
+The logic (``rtl/sscg_logic.sv``) runs on the 150 MHz reference alone. It starts the bias, presets
+the tune voltage, picks the oscillator band and the pump current, closes the loop, watches lock,
+spreads the clock and measures its frequency. The MASH 1-1 modulator that drives the divider sits
+inside it. From reset it does all of this with no register write: the part comes up enabled at the
+ratio 13 + 1/3 (2.000 GHz), dither on and spreading off, with the spreading depth and period set
+for 0.5 % down at 31.997 kHz. You reach it through an APB-style slave in the reference domain.
+
+A reference cycle is 6.667 ns. Every time below is given in reference cycles at the reset values.
+
+Start-up sequence
+-----------------
+
+The sequencer moves through the states below. ``STATUS.STATE`` shows the present one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Outputs
+     - Leaves when
+     - Time at reset values
+   * - 0
+     - OFF
+     - en low, hold low
+     - ``CONTROL.ENABLE`` is set
+     - 1 cycle
+   * - 1
+     - BIAS
+     - en high, hold low
+     - ready, through two flops (to FAULT after ``BIAS_TIMEOUT``)
+     - ready's delay plus 3 cycles, at most 150 (1.0 µs)
+   * - 2
+     - VCO
+     - hold high at 0.57 V (vsel 01)
+     - ``VCO_WAIT`` + 1 cycles
+     - 135 (0.90 µs)
+   * - 3
+     - CAL
+     - hold high, band and vsel from the search
+     - the search and the gain and reach check end
+     - 562 (3.75 µs): search 261, gain and reach 299
+   * - 4
+     - SETTLE
+     - hold high at 0.57 V, calibrated band and code
+     - ``RETURN_WAIT`` + 1 cycles
+     - 135 (0.90 µs)
+   * - 5
+     - CLOSE
+     - hold low
+     - the lock detector asserts (to FAULT after ``CLOSE_TIMEOUT``)
+     - settling plus one clean run of 256, at most 1200 (8.0 µs)
+   * - 6
+     - LOCK
+     - lock follows the detector
+     - ``CONTROL.SPREAD`` is set
+     -
+   * - 7
+     - SPREAD
+     - the triangle runs on the word
+     - spreading is cleared and the triangle is back at the word
+     -
+   * - 8
+     - FAULT
+     - cal_err high, hold high at 0.57 V
+     - a recalibration request, or ENABLE cleared
+     -
+
+With ready 0.2 µs after en, hold is released about 870 cycles (5.8 µs) after reset is released. The
+loop then has 4.2 µs to settle within 100 ppm of the 10 µs lock time. VCO gives the oscillator its
+amplitude and the filter's C1 its charge to 0.57 V. SETTLE returns C1 to 0.57 V after the reach
+counts have pulled it to 0.30 and 0.85 V, so that the loop closes from the preset.
+
+Clearing ``CONTROL.ENABLE`` goes to OFF from any state. Writing 1 to ``CONTROL.RECAL`` restarts the
+sequence at BIAS from any state but OFF. Recalibration never starts by itself, and you must not
+request it while the cores run on the clock, because the loop is opened.
+
+Manual mode
+~~~~~~~~~~~
+
+With ``CONTROL.MANUAL`` set, band and icp come from ``CONTROL.MANUAL_BAND`` and
+``CONTROL.MANUAL_ICP``, and the sequencer goes from BIAS straight to CLOSE with hold low. Setting
+MANUAL in VCO, CAL or SETTLE abandons the calibration and closes the loop at once. A loop that is
+started near lock with preset codes takes this path. Write the whole CONTROL word (for example
+``0x0000_8219`` for band 2 and code 8) in the first cycles after reset, before ready is seen.
+Set ``CLOSE_TIMEOUT`` to 0 if the loop may take longer than 1200 cycles to lock.
+
+Calibration
+-----------
+
+Every count comes from the prescaler's Johnson state, sampled at each reference edge through two
+flops and unwrapped into core-clock cycles (``fmon_count``). The advance in one reference cycle is
+taken as the one of the eight values from ``INTEGER`` − 3 to ``INTEGER`` + 4 that matches the state
+change, so a core clock of 11 to 16 cycles a reference cycle (at ``INTEGER`` = 13) is counted
+exactly, with room for a sample one state off. A sample
+that is not a Johnson code sets ``IRQ_FLAGS.NON_JOHNSON`` and fails any calibration or lock run it
+falls in.
+
+The search holds vtune at 0.57 V and looks for the band whose count is nearest the spread's centre,
+the word less half the depth, whether or not spreading is on:
+
+1. Bits 2 and 1 are decided on counts of 16 cycles. A bit is kept while its band counts at or below
+   the centre.
+2. Bit 0 is decided on a count of 96 cycles (1,280 counts, 0.08 % resolution), and the neighbour
+   across the centre is counted for 96 cycles too. The nearer of the two is kept. A short count
+   can decide a bit the wrong way only when its band is within one count (0.5 %) of the centre.
+   That band is then one of the two finalists, provided adjacent bands are more than 1 % apart.
+3. The chosen band is counted for 192 cycles on the lock side of 0.57 V, the side where the loop
+   will pull vtune (0.85 V when the band is above the centre, because raising vtune lowers the
+   frequency), and for 32 cycles on the far side.
+
+The programmed word (the spread's top) must count at or below the count at 0.30 V, and the
+spread's bottom at or above the count at 0.85 V. Otherwise the part goes to FAULT with the cause
+in ``STATUS.CAUSE``. Each band is let settle for ``BAND_SETTLE`` cycles and each level for
+``LEVEL_SETTLE`` cycles before it is counted. Both include the four-cycle pipeline of the
+prescaler counter.
+
+The gain comes from the lock-side count and the search's 0.57 V count:
+Δ = C\ :sub:`192` − 2 C\ :sub:`96`, made positive for the side. The pump code is
+round(K / Δ), with K = 691.2 on the 0.30 V side and 716.8 on the 0.85 V side, clipped to 1 to 15.
+This holds Icp · Kvco at 100 µA × 500 MHz/V for the nominal level steps of 0.27 and 0.28 V. The
+code is found by stepping through the codes, one a cycle, while the far side is counted. The
+quantisation of both counts is under 3 counts of a Δ of at least 76 at 440 MHz/V, so the gain
+is known within 3.9 %.
+
+Lock detector
+-------------
+
+The detector judges runs of 256 reference cycles, back to back, from CLOSE on. A run passes when
+both hold:
+
+* The core-clock count over the run equals the sum of the MASH ratios N over the same divider
+  cycles within ±4 counts. This is the phase drift over the run, ±2 ns. N is delayed five cycles to
+  line it up with the count. The sum includes the modulator's pattern, so the rule holds at every
+  ratio and through spreading.
+* div_clk, sampled at the reference's falling edge through two flops, is low in every cycle with
+  N = 12 or 13, but for one sample a run. Those pulses are 4 and 5 core cycles high, so the rising
+  edge must lie between half a period early and 1.33 ns (N = 12) or 0.83 ns (N = 13) late at
+  2 GHz. The other ratios hold div_clk high for 3.0 to 3.5 ns and are not judged.
+
+lock rises at the end of the first passing run. It falls, with ``IRQ_FLAGS.LOSS_OF_LOCK``, after
+two failed runs in a row. A second late pulse or a non-Johnson sample ends a run as failed at
+once, so a gross loss of lock is seen within a few cycles. A frequency error above about 1,500 ppm
+always fails the count. The 100 ppm of the lock-time specification is measured by the model, not
+by this detector. ``MONITOR.LOCK_DIFFERENCE`` holds the last run's count difference.
+
+Loss of lock does not change the state, and the loop keeps running. lock rises again after the next
+passing run.
+
+Spreading
+---------
+
+In SPREAD the fraction word falls linearly from the programmed word by ``SPREAD_DEPTH`` over half
+of ``SPREAD_PERIOD`` and rises back over the other half. The step per cycle and its remainder come
+from a serial division when spreading starts, and the remainder is spread by an error term, so the
+bottom is exactly the word less the depth and the top exactly the word. When you clear
+``CONTROL.SPREAD`` the word turns round at once if it is falling, rises to the programmed word at
+the same slope and stays there. The sequencer then returns to LOCK. Depth and period take effect
+the next time spreading starts. A change of ``RATIO`` moves the whole triangle at once.
+
+The reset depth 0x111111 is 1/15 of a ratio unit, 0.500 % of 13 + 1/3, and the reset period
+is 4688 cycles (31.997 kHz).
+
+Frequency monitor
+-----------------
+
+The monitor counts the core clock and sums the MASH ratios over windows of 2\ :sup:`WINDOW`
+reference cycles, back to back, and reports (count − sum) / sum in ppm in ``FREQ_ERROR``. It reads
+0 ppm in lock, with or without spreading, and about +76,900 ppm if the divider divides by N + 1
+(the core clock then runs 1/13 fast). The resolution is one count, 9 ppm at the reset window of
+8192 cycles and 73 ppm at 1024. ``STATUS.FREQ_VALID`` is low until a whole window has been read
+without a non-Johnson sample. Writing ``MONITOR`` restarts the window. The reading saturates at
+±999,999 ppm.
+
+When the reference stops, returns or jumps
+------------------------------------------
+
+The logic has no clock of its own, so it stops with the reference. Every output then holds its last
+value. In LOCK this means lock stays high although the loop has lost its reference, and the pump
+drives vtune to a rail. You must watch the reference by other means if that matters.
+
+When the reference returns, the detector sees the phase and count error in the first run and
+drops lock within two runs, with ``IRQ_FLAGS.LOSS_OF_LOCK``. The loop reacquires by itself if the
+band still reaches the target, and lock rises again. The calibration is kept. If the reference
+stopped during CAL, the count in progress is wrong, so request a recalibration.
+
+If the reference jumps in frequency, the target moves with it, because every ratio is relative to
+the reference. A jump that the band can still reach is followed by the loop, lock may drop and
+rise again, and the monitor reads 0 ppm against the new reference. A jump beyond the band's reach
+leaves the loop at a rail with lock low. Request a recalibration to pick a new band.
+
+Register map
+------------
+
+Registers are 32 bits at word addresses. A transfer takes one setup and one access cycle, with no
+wait state and no error response. Read data is registered at the end of the setup cycle.
+Addresses that are not word-aligned read 0 and ignore writes. Unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Reset
+   * - 0x00
+     - CONTROL
+     - read-write
+     - 0x0000_8411
+   * - 0x04
+     - RATIO
+     - read-write
+     - 0x0D55_5555
+   * - 0x08
+     - SPREAD_DEPTH
+     - read-write
+     - 0x0011_1111
+   * - 0x0C
+     - SPREAD_PERIOD
+     - read-write
+     - 0x0000_1250
+   * - 0x10
+     - STATUS
+     - read-only
+     - 0x0000_0000
+   * - 0x14
+     - IRQ_FLAGS
+     - write 1 to clear
+     - 0x0000_0000
+   * - 0x18
+     - IRQ_ENABLE
+     - read-write
+     - 0x0000_0007
+   * - 0x1C
+     - CODES
+     - read-only
+     - 0x0000_8484
+   * - 0x20
+     - TIMING
+     - read-write
+     - 0x8686_2408
+   * - 0x24
+     - TIMEOUT
+     - read-write
+     - 0x04B0_0096
+   * - 0x28
+     - SEARCH_COUNT
+     - read-only
+     - 0x0000_0000
+   * - 0x2C
+     - REACH_COUNT
+     - read-only
+     - 0x0000_0000
+   * - 0x30
+     - FREQ_ERROR
+     - read-only
+     - 0x0000_0000
+   * - 0x34
+     - MONITOR
+     - read-write, read-only
+     - 0x0000_000D
+   * - 0x38
+     - DUTY_CONTROL
+     - reserved
+     - 0x0000_0000
+   * - 0x3C
+     - DUTY_RESULT
+     - reserved
+     - 0x0000_0000
+
+The duty-cycle search is not built yet. DUTY_CONTROL and DUTY_RESULT read 0 and ignore writes,
+and mon_sel, mon_swap, mon_code and cmp_clk are held at 0, 0, 32 and 0.
+
+CONTROL (0x00)
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - 0
+     - ENABLE
+     - 1
+     - run the sequence; 0 turns the bias off (OFF)
+   * - 1
+     - RECAL
+     - 0
+     - write 1 to recalibrate; reads 0
+   * - 2
+     - SPREAD
+     - 0
+     - spread once locked
+   * - 3
+     - MANUAL
+     - 0
+     - skip calibration and use the manual codes
+   * - 4
+     - DITHER
+     - 1
+     - LSB dither of the modulator
+   * - 10:8
+     - MANUAL_BAND
+     - 4
+     - band in manual mode
+   * - 15:12
+     - MANUAL_ICP
+     - 8
+     - pump code in manual mode (12.5 µA a step)
+
+RATIO (0x04)
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - 23:0
+     - FRACTION
+     - 0x555555
+     - fraction of the ratio, in 2\ :sup:`−24`
+   * - 27:24
+     - INTEGER
+     - 13
+     - integer part of the ratio; the MASH output spans INTEGER − 1 to INTEGER + 2
+
+SPREAD_DEPTH (0x08) and SPREAD_PERIOD (0x0C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - SPREAD_DEPTH
+     - 23:0
+     - DEPTH
+     - 0x111111
+     - fall of the word, in 2\ :sup:`−24` of a ratio unit
+   * - SPREAD_PERIOD
+     - 15:1
+     - HALF
+     - 2344
+     - half the period in reference cycles; the register reads the period, 4688
+   * - SPREAD_PERIOD
+     - 0
+     -
+     - 0
+     - reads 0, so the period is always even
+
+STATUS (0x10)
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 3:0
+     - STATE
+     - sequencer state (table above)
+   * - 4
+     - LOCK
+     - the lock output
+   * - 5
+     - CAL_ERR
+     - the cal_err output (FAULT)
+   * - 6
+     - SPREADING
+     - the triangle is away from the word
+   * - 7
+     - FREQ_VALID
+     - FREQ_ERROR holds a whole clean window
+   * - 8
+     - COMPARATOR
+     - cmp_out through two flops
+   * - 16
+     - CAUSE bias
+     - ready did not come within BIAS_TIMEOUT
+   * - 17
+     - CAUSE above reach
+     - the word counts above the band at 0.30 V
+   * - 18
+     - CAUSE below reach
+     - the spread's bottom counts below the band at 0.85 V
+   * - 19
+     - CAUSE gain
+     - the lock-side count moved the wrong way or not at all
+   * - 20
+     - CAUSE non-Johnson
+     - a prescaler sample in a calibration count was not a Johnson code
+   * - 21
+     - CAUSE no lock
+     - no lock within CLOSE_TIMEOUT
+
+CAUSE is cleared when the sequence restarts.
+
+IRQ_FLAGS (0x14) and IRQ_ENABLE (0x18)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each flag is set by its event and cleared by writing 1 to it. An event in the cycle of the clear
+keeps the flag set. irq is high while any flag is set whose enable bit is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Flag
+     - Set when
+     - Enabled at reset
+   * - 0
+     - LOSS_OF_LOCK
+     - lock falls in LOCK or SPREAD
+     - yes
+   * - 1
+     - CAL_ERR
+     - the sequencer enters FAULT
+     - yes
+   * - 2
+     - NON_JOHNSON
+     - a prescaler sample is not a Johnson code in CAL, CLOSE, LOCK or SPREAD
+     - yes
+   * - 3
+     - LOCKED
+     - lock rises
+     - no
+
+CODES (0x1C)
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - 2:0
+     - CAL_BAND
+     - 4
+     - band chosen by the last calibration
+   * - 7:4
+     - CAL_ICP
+     - 8
+     - pump code set by the last calibration
+   * - 10:8
+     - BAND
+     - 4
+     - band on the band output
+   * - 15:12
+     - ICP
+     - 8
+     - code on the icp output
+
+TIMING (0x20) and TIMEOUT (0x24)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - TIMING
+     - 7:0
+     - BAND_SETTLE
+     - 8
+     - cycles from a band change to its count
+   * - TIMING
+     - 15:8
+     - LEVEL_SETTLE
+     - 36
+     - cycles from a vsel change to its count (0.24 µs)
+   * - TIMING
+     - 23:16
+     - VCO_WAIT
+     - 134
+     - VCO lasts VCO_WAIT + 1 cycles
+   * - TIMING
+     - 31:24
+     - RETURN_WAIT
+     - 134
+     - SETTLE lasts RETURN_WAIT + 1 cycles
+   * - TIMEOUT
+     - 7:0
+     - BIAS_TIMEOUT
+     - 150
+     - cycles in BIAS before FAULT
+   * - TIMEOUT
+     - 31:16
+     - CLOSE_TIMEOUT
+     - 1200
+     - cycles in CLOSE before FAULT; 0 waits for ever
+
+SEARCH_COUNT (0x28) and REACH_COUNT (0x2C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Field
+     - Meaning
+   * - SEARCH_COUNT
+     - 11:0
+     - CHOSEN
+     - chosen band at 0.57 V, 96 cycles
+   * - SEARCH_COUNT
+     - 27:16
+     - OTHER
+     - the other finalist at 0.57 V, 96 cycles; 0 when band 7 was kept without it
+   * - REACH_COUNT
+     - 11:0
+     - LOCK_SIDE
+     - chosen band on the lock side, 192 cycles
+   * - REACH_COUNT
+     - 27:16
+     - FAR_SIDE
+     - chosen band on the far side, 32 cycles
+   * - REACH_COUNT
+     - 31
+     - HIGH_SIDE
+     - the lock side is 0.85 V
+
+A count of 96 cycles at 13 + 1/3 is 1,280.
+
+FREQ_ERROR (0x30) and MONITOR (0x34)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - FREQ_ERROR
+     - 31:0
+     - PPM
+     - 0
+     - core-clock error against the MASH sum, signed
+   * - MONITOR
+     - 4:0
+     - WINDOW
+     - 13
+     - window of 2\ :sup:`WINDOW` cycles, clipped to 8 to 16; a write restarts it
+   * - MONITOR
+     - 23:16
+     - LOCK_DIFFERENCE
+     - 0
+     - read-only: count less the N sum over the last lock run, signed

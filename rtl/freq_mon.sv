@@ -1,0 +1,159 @@
+// Core-clock frequency monitor
+
+module freq_mon (
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic [4:0]         advance,
+  input  logic               advance_bad,
+  input  logic [3:0]         divide,
+  input  logic [4:0]         window_log2,
+  input  logic               restart,
+  output logic signed [31:0] error_ppm,
+  output logic               valid
+);
+
+  localparam logic [19:0] FULL_SCALE = 20'd999999;
+
+  typedef enum logic [2:0] {WAIT, SIGN, SATURATE, CHECK, SCALE, DIGIT, ACCUMULATE} phase_t;
+
+  phase_t       phase;
+  logic [4:0]   window_used;
+  logic [15:0]  left;
+  logic [20:0]  count;
+  logic [19:0]  ratio_sum;
+  logic         bad_seen, primed;
+  logic signed [21:0] difference, window_difference;
+  logic         window_bad;
+  logic [19:0]  divisor;
+  logic         negative;
+  logic [24:0]  residue;
+  logic [3:0]   digit;
+  logic [2:0]   digits_left;
+  logic [19:0]  result;
+  logic [24:0]  trial;
+
+  // Clip the window to 2^8 .. 2^16 reference cycles
+  always_comb begin
+    if (window_log2 < 5'd8)
+      window_used = 5'd8;
+    else if (window_log2 > 5'd16)
+      window_used = 5'd16;
+    else
+      window_used = window_log2;
+  end
+
+  assign difference = $signed({1'b0, count}) - $signed({2'b00, ratio_sum});
+
+  // Count the core clock and the MASH ratios over the same cycles
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      left              <= 16'd255;
+      count             <= 21'd0;
+      ratio_sum         <= 20'd0;
+      bad_seen          <= 1'b0;
+      primed            <= 1'b0;
+      window_difference <= 22'sd0;
+      window_bad        <= 1'b1;
+      divisor           <= 20'd1;
+    end else if (restart) begin
+      left      <= 16'((17'd1 << window_used) - 17'd1);
+      count     <= 21'd0;
+      ratio_sum <= 20'd0;
+      bad_seen  <= 1'b0;
+      primed    <= 1'b1;
+    end else if (left == 16'd0) begin
+      left              <= 16'((17'd1 << window_used) - 17'd1);
+      count             <= {16'd0, advance};
+      ratio_sum         <= {16'd0, divide};
+      bad_seen          <= advance_bad;
+      primed            <= 1'b1;
+      window_difference <= difference;
+      window_bad        <= bad_seen || !primed;
+      divisor           <= ratio_sum;
+    end else begin
+      left      <= left - 16'd1;
+      count     <= count + {16'd0, advance};
+      ratio_sum <= ratio_sum + {16'd0, divide};
+      bad_seen  <= bad_seen | advance_bad;
+    end
+  end
+
+  // Divide in decimal, one of six digits at a time, so that every step is one narrow add
+  // Each digit multiplies the residue by ten and subtracts the ratio sum until the residue goes
+  // negative, then adds one back. The sign comes from the register, so no compare sits ahead of
+  // the adder.
+  assign trial = residue[24] ? residue + {5'd0, divisor} : residue - {5'd0, divisor};
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase       <= WAIT;
+      negative    <= 1'b0;
+      residue     <= 25'd0;
+      digit       <= 4'd0;
+      digits_left <= 3'd0;
+      result      <= 20'd0;
+      error_ppm   <= 32'sd0;
+      valid       <= 1'b0;
+    end else if (restart) begin
+      phase <= WAIT;
+      valid <= 1'b0;
+    end else begin
+      case (phase)
+        WAIT:
+          if (left == 16'd0)
+            phase <= SIGN;
+
+        SIGN: begin
+          negative    <= window_difference < 0;
+          residue     <= window_difference < 0 ? 25'(-window_difference) : 25'(window_difference);
+          digits_left <= 3'd6;
+          result      <= 20'd0;
+          phase       <= SATURATE;
+        end
+
+        // Saturate at 100 %, which no oscillator of this loop can reach
+        SATURATE: begin
+          residue <= trial;
+          phase   <= CHECK;
+        end
+
+        CHECK: begin
+          residue <= trial;
+          if (residue[24]) begin
+            phase <= SCALE;
+          end else begin
+            result <= FULL_SCALE;
+            phase  <= ACCUMULATE;
+          end
+        end
+
+        SCALE: begin
+          residue <= {residue[21:0], 3'd0} + {residue[23:0], 1'b0};
+          digit   <= 4'd15;
+          phase   <= DIGIT;
+        end
+
+        DIGIT: begin
+          residue <= trial;
+          if (!residue[24]) begin
+            digit <= digit + 4'd1;
+          end else begin
+            result      <= {result[16:0], 3'd0} + {result[18:0], 1'b0} + {16'd0, digit};
+            digits_left <= digits_left - 3'd1;
+            if (digits_left == 3'd1)
+              phase <= ACCUMULATE;
+            else
+              phase <= SCALE;
+          end
+        end
+
+        default: begin
+          error_ppm <= negative ? -$signed({12'd0, result}) : $signed({12'd0, result});
+          valid     <= !window_bad;
+          phase     <= WAIT;
+        end
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,188 @@
+// Register block
+
+module regs (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+
+  output logic        enable,
+  output logic        recal,
+  output logic        spread_en,
+  output logic        manual,
+  output logic        dither_en,
+  output logic [2:0]  manual_band,
+  output logic [3:0]  manual_icp,
+  output logic [27:0] word,
+  output logic [23:0] depth,
+  output logic [14:0] half_period,
+  output logic [7:0]  band_settle,
+  output logic [7:0]  level_settle,
+  output logic [7:0]  vco_wait,
+  output logic [7:0]  return_wait,
+  output logic [7:0]  bias_timeout,
+  output logic [15:0] close_timeout,
+  output logic [4:0]  window_log2,
+  output logic        monitor_restart,
+  output logic        irq,
+
+  input  logic [3:0]  state,
+  input  logic        lock,
+  input  logic        cal_err,
+  input  logic        spreading,
+  input  logic        freq_valid,
+  input  logic        comparator,
+  input  logic [5:0]  cause,
+  input  logic [2:0]  cal_band,
+  input  logic [3:0]  cal_icp,
+  input  logic [2:0]  band,
+  input  logic [3:0]  icp,
+  input  logic [11:0] final_count,
+  input  logic [11:0] other_count,
+  input  logic [11:0] gain_count,
+  input  logic [11:0] far_count,
+  input  logic        high_side,
+  input  logic [31:0] error_ppm,
+  input  logic [7:0]  lock_difference,
+  input  logic        lock_lost_event,
+  input  logic        cal_err_event,
+  input  logic        johnson_event,
+  input  logic        lock_event
+);
+
+  localparam logic [3:0] CONTROL       = 4'h0;
+  localparam logic [3:0] RATIO         = 4'h1;
+  localparam logic [3:0] SPREAD_DEPTH  = 4'h2;
+  localparam logic [3:0] SPREAD_PERIOD = 4'h3;
+  localparam logic [3:0] STATUS        = 4'h4;
+  localparam logic [3:0] IRQ_FLAGS     = 4'h5;
+  localparam logic [3:0] IRQ_ENABLE    = 4'h6;
+  localparam logic [3:0] CODES         = 4'h7;
+  localparam logic [3:0] TIMING        = 4'h8;
+  localparam logic [3:0] TIMEOUT       = 4'h9;
+  localparam logic [3:0] SEARCH_COUNT  = 4'hA;
+  localparam logic [3:0] REACH_COUNT   = 4'hB;
+  localparam logic [3:0] FREQ_ERROR    = 4'hC;
+  localparam logic [3:0] MONITOR       = 4'hD;
+
+  logic [3:0]  index;
+  logic        write, read;
+  logic [3:0]  flags, flags_enable, events;
+  logic [31:0] read_value;
+
+  // Decode word addresses only
+  assign index = paddr[5:2];
+  assign write = psel && penable && pwrite && paddr[1:0] == 2'b00;
+  assign read  = psel && !penable && !pwrite;
+  assign events = {lock_event, johnson_event, cal_err_event, lock_lost_event};
+
+  // Write the control fields
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable          <= 1'b1;
+      recal           <= 1'b0;
+      monitor_restart <= 1'b0;
+      spread_en       <= 1'b0;
+      manual          <= 1'b0;
+      dither_en       <= 1'b1;
+      manual_band     <= 3'd4;
+      manual_icp      <= 4'd8;
+      word            <= {4'd13, 24'h555555};
+      depth           <= 24'h111111;
+      half_period     <= 15'd2344;
+      band_settle     <= 8'd8;
+      level_settle    <= 8'd36;
+      vco_wait        <= 8'd134;
+      return_wait     <= 8'd134;
+      bias_timeout    <= 8'd150;
+      close_timeout   <= 16'd1200;
+      window_log2     <= 5'd13;
+      flags_enable    <= 4'b0111;
+    end else begin
+      recal           <= 1'b0;
+      monitor_restart <= 1'b0;
+      if (write) begin
+        case (index)
+          CONTROL: begin
+            enable      <= pwdata[0];
+            recal       <= pwdata[1];
+            spread_en   <= pwdata[2];
+            manual      <= pwdata[3];
+            dither_en   <= pwdata[4];
+            manual_band <= pwdata[10:8];
+            manual_icp  <= pwdata[15:12];
+          end
+          RATIO:         word <= pwdata[27:0];
+          SPREAD_DEPTH:  depth <= pwdata[23:0];
+          SPREAD_PERIOD: half_period <= pwdata[15:1];
+          IRQ_ENABLE:    flags_enable <= pwdata[3:0];
+          TIMING: begin
+            band_settle  <= pwdata[7:0];
+            level_settle <= pwdata[15:8];
+            vco_wait     <= pwdata[23:16];
+            return_wait  <= pwdata[31:24];
+          end
+          TIMEOUT: begin
+            bias_timeout  <= pwdata[7:0];
+            close_timeout <= pwdata[31:16];
+          end
+          MONITOR: begin
+            window_log2     <= pwdata[4:0];
+            monitor_restart <= 1'b1;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Set flags on events and clear them by writing ones; a new event wins
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      flags <= 4'd0;
+      irq   <= 1'b0;
+    end else begin
+      if (write && index == IRQ_FLAGS)
+        flags <= (flags & ~pwdata[3:0]) | events;
+      else
+        flags <= flags | events;
+      irq <= |(flags & flags_enable);
+    end
+  end
+
+  // Read back
+  always_comb begin
+    case (index)
+      CONTROL:       read_value = {16'd0, manual_icp, 1'b0, manual_band, 3'd0, dither_en, manual,
+                                   spread_en, 1'b0, enable};
+      RATIO:         read_value = {4'd0, word};
+      SPREAD_DEPTH:  read_value = {8'd0, depth};
+      SPREAD_PERIOD: read_value = {16'd0, half_period, 1'b0};
+      STATUS:        read_value = {10'd0, cause, 7'd0, comparator, freq_valid, spreading, cal_err,
+                                   lock, state};
+      IRQ_FLAGS:     read_value = {28'd0, flags};
+      IRQ_ENABLE:    read_value = {28'd0, flags_enable};
+      CODES:         read_value = {16'd0, icp, 1'b0, band, cal_icp, 1'b0, cal_band};
+      TIMING:        read_value = {return_wait, vco_wait, level_settle, band_settle};
+      TIMEOUT:       read_value = {close_timeout, 8'd0, bias_timeout};
+      SEARCH_COUNT:  read_value = {4'd0, other_count, 4'd0, final_count};
+      REACH_COUNT:   read_value = {high_side, 3'd0, far_count, 4'd0, gain_count};
+      FREQ_ERROR:    read_value = error_ppm;
+      MONITOR:       read_value = {8'd0, lock_difference, 11'd0, window_log2};
+      default:       read_value = 32'd0;
+    endcase
+  end
+
+  // Present read data in the access phase
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      prdata <= 32'd0;
+    else if (read)
+      prdata <= paddr[1:0] == 2'b00 ? read_value : 32'd0;
+  end
+
+endmodule

@@ -1,0 +1,204 @@
+// Register block testbench
+
+`timescale 1ns / 1ps
+
+module regs_tb;
+
+  localparam realtime REF_PERIOD = 1000.0 / 150.0;
+
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = 6'd0;
+  logic [31:0] pwdata = 32'd0;
+  logic [31:0] prdata;
+
+  logic        enable, recal, spread_en, manual, dither_en;
+  logic [2:0]  manual_band;
+  logic [3:0]  manual_icp;
+  logic [27:0] word;
+  logic [23:0] depth;
+  logic [14:0] half_period;
+  logic [7:0]  band_settle, level_settle, vco_wait, return_wait, bias_timeout;
+  logic [15:0] close_timeout;
+  logic [4:0]  window_log2;
+  logic        monitor_restart;
+  logic        irq;
+
+  logic [3:0]  state = 4'd6;
+  logic        lock = 1'b1;
+  logic        cal_err = 1'b0;
+  logic        spreading = 1'b1;
+  logic        freq_valid = 1'b1;
+  logic        comparator = 1'b1;
+  logic [5:0]  cause = 6'b100100;
+  logic [2:0]  cal_band = 3'd5;
+  logic [3:0]  cal_icp = 4'd9;
+  logic [2:0]  band = 3'd6;
+  logic [3:0]  icp = 4'd7;
+  logic [11:0] final_count = 12'd1293;
+  logic [11:0] other_count = 12'd1268;
+  logic [11:0] gain_count = 12'd2611;
+  logic [11:0] far_count = 12'd450;
+  logic        high_side = 1'b1;
+  logic [31:0] error_ppm = -32'sd1234;
+  logic [7:0]  lock_difference = -8'sd2;
+  logic        lock_lost_event = 1'b0;
+  logic        cal_err_event = 1'b0;
+  logic        johnson_event = 1'b0;
+  logic        lock_event = 1'b0;
+
+  `include "check.svh"
+
+  regs dut (.*);
+
+  always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+
+  `include "apb.svh"
+
+  task automatic expect_read(input string name, input logic [5:0] address, input logic [31:0] value);
+    logic [31:0] data;
+    apb_read(address, data);
+    check(name, data === value, $sformatf("0x%02h reads 0x%08h, expected 0x%08h", address, data, value));
+  endtask
+
+  task automatic pulse_event(input int which);
+    @(posedge ref_clk);
+    #0.1;
+    case (which)
+      0: lock_lost_event = 1'b1;
+      1: cal_err_event = 1'b1;
+      2: johnson_event = 1'b1;
+      default: lock_event = 1'b1;
+    endcase
+    @(posedge ref_clk);
+    #0.1;
+    {lock_event, johnson_event, cal_err_event, lock_lost_event} = 4'd0;
+  endtask
+
+  initial begin
+    logic [31:0] data;
+    int          recal_pulses;
+
+    $display("regs testbench");
+    #(2.0 * REF_PERIOD);
+    rst_n = 1'b1;
+
+    // Reset values
+    expect_read("reset: CONTROL", 6'h00, 32'h0000_8411);
+    expect_read("reset: RATIO", 6'h04, 32'h0D55_5555);
+    expect_read("reset: SPREAD_DEPTH", 6'h08, 32'h0011_1111);
+    expect_read("reset: SPREAD_PERIOD", 6'h0C, 32'd4688);
+    expect_read("reset: IRQ_FLAGS", 6'h14, 32'h0);
+    expect_read("reset: IRQ_ENABLE", 6'h18, 32'h7);
+    expect_read("reset: TIMING", 6'h20, {8'd134, 8'd134, 8'd36, 8'd8});
+    expect_read("reset: TIMEOUT", 6'h24, {16'd1200, 8'd0, 8'd150});
+    expect_read("reset: MONITOR window", 6'h34, {8'd0, 8'hFE, 11'd0, 5'd13});
+    expect_read("reserved: DUTY_CONTROL", 6'h38, 32'h0);
+    expect_read("reserved: DUTY_RESULT", 6'h3C, 32'h0);
+    check("reset: outputs", enable && !spread_en && !manual && dither_en && word == 28'hD555555 &&
+          depth == 24'h111111 && half_period == 15'd2344 && !irq, "");
+
+    // Read-only registers show their inputs
+    expect_read("STATUS", 6'h10, {10'd0, 6'b100100, 7'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 4'd6});
+    expect_read("CODES", 6'h1C, {16'd0, 4'd7, 1'b0, 3'd6, 4'd9, 1'b0, 3'd5});
+    expect_read("SEARCH_COUNT", 6'h28, {4'd0, 12'd1268, 4'd0, 12'd1293});
+    expect_read("REACH_COUNT", 6'h2C, {1'b1, 3'd0, 12'd450, 4'd0, 12'd2611});
+    expect_read("FREQ_ERROR", 6'h30, 32'hFFFF_FB2E);
+
+    // Writes and read-back
+    apb_write(6'h04, 32'hFDAB_851F);
+    expect_read("RATIO: write 13.67", 6'h04, 32'h0DAB_851F);
+    apb_write(6'h08, 32'h0022_2222);
+    expect_read("SPREAD_DEPTH: write", 6'h08, 32'h0022_2222);
+    apb_write(6'h0C, 32'd1001);
+    expect_read("SPREAD_PERIOD: odd period rounds down", 6'h0C, 32'd1000);
+    check("SPREAD_PERIOD: half period out", half_period == 15'd500, $sformatf("%0d", half_period));
+    apb_write(6'h20, 32'h0102_0304);
+    expect_read("TIMING: write", 6'h20, 32'h0102_0304);
+    apb_write(6'h24, 32'h0000_00FF);
+    expect_read("TIMEOUT: no lock timeout", 6'h24, 32'h0000_00FF);
+    apb_write(6'h34, 32'hFFFF_FFEA);
+    expect_read("MONITOR: window field only", 6'h34, {8'd0, 8'hFE, 11'd0, 5'h0A});
+    apb_write(6'h00, 32'h0000_7D0C);
+    expect_read("CONTROL: manual 5 and 7, spreading on", 6'h00, 32'h0000_750C);
+    check("CONTROL: outputs", !enable && spread_en && manual && !dither_en && manual_band == 3'd5 &&
+          manual_icp == 4'd7, "");
+
+    // Writes to read-only and reserved addresses change nothing
+    apb_write(6'h10, 32'hFFFF_FFFF);
+    apb_write(6'h1C, 32'hFFFF_FFFF);
+    apb_write(6'h38, 32'hFFFF_FFFF);
+    expect_read("read-only: STATUS unchanged", 6'h10, {10'd0, 6'b100100, 7'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 4'd6});
+    expect_read("reserved: still zero", 6'h38, 32'h0);
+
+    // Misaligned addresses read zero and write nothing
+    apb_write(6'h05, 32'h0C00_0000);
+    expect_read("misaligned: write ignored", 6'h04, 32'h0DAB_851F);
+    expect_read("misaligned: reads zero", 6'h06, 32'h0);
+
+    // Recalibration is a single-cycle pulse
+    recal_pulses = 0;
+    fork
+      apb_write(6'h00, 32'h0000_8413);
+      repeat (6) begin
+        @(posedge ref_clk);
+        #0.2;
+        if (recal) recal_pulses++;
+      end
+    join
+    check("recal: one pulse", recal_pulses == 1, $sformatf("%0d cycles high", recal_pulses));
+    expect_read("recal: reads zero", 6'h00, 32'h0000_8411);
+
+    // Flags set on events, clear by writing ones, and drive irq through the enables
+    pulse_event(0);
+    pulse_event(2);
+    pulse_event(3);
+    expect_read("flags: loss of lock, non-Johnson, lock", 6'h14, 32'hD);
+    check("irq: raised by enabled flags", irq === 1'b1, "");
+    apb_write(6'h14, 32'h1);
+    expect_read("flags: clear loss of lock", 6'h14, 32'hC);
+    apb_write(6'h14, 32'h4);
+    expect_read("flags: clear non-Johnson", 6'h14, 32'h8);
+    repeat (2) @(posedge ref_clk);
+    #0.1;
+    check("irq: lock flag alone is masked", irq === 1'b0, "");
+    apb_write(6'h18, 32'h8);
+    repeat (2) @(posedge ref_clk);
+    #0.1;
+    check("irq: lock flag once enabled", irq === 1'b1, "");
+    apb_write(6'h14, 32'hF);
+    repeat (2) @(posedge ref_clk);
+    #0.1;
+    check("irq: low after clear", irq === 1'b0, "");
+
+    // An event in the cycle of its clear keeps the flag
+    fork
+      apb_write(6'h14, 32'h2);
+      begin
+        @(posedge ref_clk);
+        @(posedge ref_clk);
+        #0.1;
+        cal_err_event = 1'b1;
+        @(posedge ref_clk);
+        #0.1;
+        cal_err_event = 1'b0;
+      end
+    join
+    expect_read("flags: event wins over clear", 6'h14, 32'h2);
+
+    // Asynchronous reset restores the defaults
+    #1.3;
+    rst_n = 1'b0;
+    #0.5;
+    check("reset: asynchronous", enable && word == 28'hD555555 && !irq && prdata == 32'd0, "");
+    #(2.0 * REF_PERIOD);
+    rst_n = 1'b1;
+    expect_read("reset: RATIO again", 6'h04, 32'h0D55_5555);
+
+    finish_bench();
+  end
+
+endmodule
