@@ -6,11 +6,12 @@ rpa cpa vbias 1g
 vbias vbias 0 0.57
 xa 0 cpa vta lpf3
 
-* copy of the oscillator's varactors on vtune, tank held at its common mode
+* copy of the oscillator's varactors on vtune, gates held at ground through their bias rppd
 vdd vdd 0 {vdd}
-vtank tank 0 {vdd/2}
-xvar_p vta tank vta vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=140 rfmode=1
-xvar_n vta tank vta vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=140 rfmode=1
+xvar_p vta gate_p vta vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=130 rfmode=1
+xvar_n vta gate_n vta vdd sg13_lv_pmos w=2u l=0.26u ng=1 m=130 rfmode=1
+xbias_p gate_p 0 0 rppd w=1u l=10u
+xbias_n gate_n 0 0 rppd w=1u l=10u
 
 * second copy with vtune held, so that R3 can be taken out of the input admittance
 ipb 0 cpb dc 0 ac 1
@@ -56,7 +57,7 @@ ac dec 200 10k 1g
 let icp = 100e-6
 let kvco = 500e6
 let ndiv = 4e9/150e6
-let tdelay = 1/150e6 + 0.5e-9
+let tdelay = 0.5e-9
 let s = j(2*pi*frequency)
 let g = icp*kvco*v(vta)/(s*ndiv)*exp(-s*tdelay)
 let gm = mag(g)

@@ -203,9 +203,36 @@ module mash2_tb;
     return lowest;
   endfunction
 
+  // Write the divide values of one word, one a line, for the filter's design script
+  task automatic dump_divides(input string path);
+    int          handle, cycles, whole;
+    logic [23:0] frac;
+    if (!$value$plusargs("integer=%d", whole) || !$value$plusargs("fraction=%h", frac)
+        || !$value$plusargs("cycles=%d", cycles))
+      $fatal(1, "dump needs +integer, +fraction and +cycles");
+    handle = $fopen(path, "w");
+    if (handle == 0)
+      $fatal(1, "cannot write %s", path);
+    #0.2;
+    rst_n_async = 1'b0;
+    restart(whole[3:0], frac, 1'b1);
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      #0.1;
+      $fdisplay(handle, "%0d", divide);
+    end
+    $fclose(handle);
+  endtask
+
   initial begin
     real     share;
     realtime released, first_high;
+    string   dump_path;
+
+    if ($value$plusargs("dump=%s", dump_path)) begin
+      dump_divides(dump_path);
+      $finish(0);
+    end
 
     $display("mash2 testbench, %0d cycles a case", CYCLES);
 
