@@ -1,64 +1,105 @@
 * LC oscillator
 
-* wn and wvar are the design window's common point
-.subckt vco vdd vss tank_p tank_n vtune band2 band1 band0 ib wn=130 wvar=260
+* Port     Dir    Meaning
+* vdd      in     supply, 1.2 V
+* vss      in     ground
+* tank_p   out    tank node, to the divider
+* tank_n   out    tank node, to the divider
+* vtune    in     fine tuning, 0.30 to 0.85 V, frequency falls as it rises
+* band2    in     bank code, most significant bit, a set bit removes capacitance
+* band1    in     bank code
+* band0    in     bank code, least significant bit
+* ib       in     50 uA drawn out of the tail mirror by the bias block
+*
+* wn is the NMOS pair width and wvar the varactor width per side, both in um.
+* The design window maps the plane of these two, so every varactor size below
+* scales with wvar and every gate resistor with 1/wvar.
+.subckt vco vdd vss tank_p tank_n vtune band2 band1 band0 ib wn=100 wvar=364
 
 * Place the tank coil
-Xcoil tank_p tank_n coil_1n5_q10 $ 1.5 nH and Q 10 as specified
-Cwirep tank_p vss 10f $ wire load estimate
-Cwiren tank_n vss 10f $ wire load estimate
+xcoil tank_p tank_n coil_1n5_q10 $ 1.5 nH and Q 10 as specified
+cwire_p tank_p vss 10f $ wire load estimate
+cwire_n tank_n vss 10f $ wire load estimate
 
 * Cross-couple both pairs
 * The PMOS wells sit on the tail node, which takes the body effect off the
 * pair and leaves the starved tail a little more drop.
-Xn1 tank_p tank_n vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=24 $ wn sets the start-up gm at ss_hot
-Xn2 tank_n tank_p vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=24 $ matched to Xn1
-Xp1 tank_p tank_n tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=48 $ twice wn for a gm and drop near the NMOS
-Xp2 tank_n tank_p tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=48 $ matched to Xp1
+xpair_n_p tank_p tank_n vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=20 $ wn sets the start-up gm at ss_hot, kept small because the pair is most of the band-7 capacitance
+xpair_n_n tank_n tank_p vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=20 $ matched to xpair_n_p
+xpair_p_p tank_p tank_n tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=40 $ twice wn for a gm and drop near the NMOS
+xpair_p_n tank_n tank_p tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=40 $ matched to xpair_p_p
 
 * Mirror the tail from ib
-Xdiode ib ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 $ wide so the starved tail stays near saturation
-Xtail tail ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 m=50 $ 50 to 1, 2.5 mA at tt before start-up and 2.7 mA running
+xdiode ib ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 $ wide so the starved tail stays near saturation
+xtail tail ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 m=64 $ 64 to 1 buys back the gm of the narrower pair, 3.6 mA at ff_cold against the 4 mA limit
 
-* Couple the varactors
-* The gates are coupled through cmim and held at vss, because with the gate
-* on the 0.5 V tank common mode the C-V centre would sit near 1.0 V. With the
-* wells on vdd the centre falls near 0.5 V.
-Xcvp tank_p varactor_p cap_cmim w={sqrt(9.3*wvar)*1u} l={sqrt(9.3*wvar)*1u} $ about 3 times Cv,max, a balance of range against area
-Xcvn tank_n varactor_n cap_cmim w={sqrt(9.3*wvar)*1u} l={sqrt(9.3*wvar)*1u} $ matched to Xcvp
-Xrvp varactor_p vss vss rppd w=1u l=10u $ 2.6 kOhm puts the gate bias corner near 12 MHz, well above the loop, for 3 % more tank loss
-Xrvn varactor_n vss vss rppd w=1u l=10u $ matched to Xrvp
-Xvarp vtune varactor_p vtune vdd sg13_lv_pmos w=2u l=0.26u ng=1 m={wvar/2} rfmode=1 $ single 2 um fingers, because the RF model's well resistance grows with ng
-Xvarn vtune varactor_n vtune vdd sg13_lv_pmos w=2u l=0.26u ng=1 m={wvar/2} rfmode=1 $ matched to Xvarp
+* Couple the low varactor section
+* Its wells are on vtune, so it leaves inversion about 0.1 V below the high
+* section and holds the slope up at the bottom of the window. Both sections
+* use L = 0.22 um, because at 0.26 um their channel loss in the transition
+* took the start-up gain at 0.57 V and ss_hot below 3.
+xcouple_low_p tank_p gate_low_p cap_cmim w={sqrt(6.78*wvar)*1u} l={sqrt(6.78*wvar)*1u} $ 3.7 pF, about 6 times the section's inverted capacitance, so the gate swings nearly the whole tank swing
+xcouple_low_n tank_n gate_low_n cap_cmim w={sqrt(6.78*wvar)*1u} l={sqrt(6.78*wvar)*1u} $ matched to xcouple_low_p
+xbias_low_p gate_low_p vss vss rppd w=1u l={11.25u*364/wvar} $ 3.0 kOhm, see the noise note below
+xbias_low_n gate_low_n vss vss rppd w=1u l={11.25u*364/wvar} $ matched to xbias_low_p
+xvaractor_low_p vtune gate_low_p vtune vtune sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*3/14} rfmode=1 $ 3/7 of the width in single 2 um fingers, because the RF model's well resistance grows with ng
+xvaractor_low_n vtune gate_low_n vtune vtune sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*3/14} rfmode=1 $ matched to xvaractor_low_p
+
+* Couple the high varactor section
+* Its wells are on vdd and its gates rest on the 0.1 V tap, which moves its
+* C-V about 0.2 V above the low section and holds the slope up at the top.
+xcouple_high_p tank_p gate_high_p cap_cmim w={sqrt(5.953*wvar)*1u} l={sqrt(5.953*wvar)*1u} $ 3.25 pF, about 4 times the section's inverted capacitance
+xcouple_high_n tank_n gate_high_n cap_cmim w={sqrt(5.953*wvar)*1u} l={sqrt(5.953*wvar)*1u} $ matched to xcouple_high_p
+xbias_high_p gate_high_p gate_tap vss rppd w=1u l={15.1u*364/wvar} $ 4.0 kOhm, see the noise note below
+xbias_high_n gate_high_n gate_tap vss rppd w=1u l={15.1u*364/wvar} $ matched to xbias_high_p
+xvaractor_high_p vtune gate_high_p vtune vdd sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*4/14} rfmode=1 $ 4/7 of the width
+xvaractor_high_n vtune gate_high_n vtune vdd sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*4/14} rfmode=1 $ matched to xvaractor_high_p
+
+* Divide the high section's gate bias from the supply
+* The tap is common to both sides, so its noise moves both high sections
+* together and counts twice against a gate resistor of the same value. It is
+* therefore kept near 0.5 kOhm for 0.18 mA.
+xdivider_top vdd gate_tap vss rppd w=1u l=23u $ 6.05 kOhm
+xdivider_bottom gate_tap vss vss rppd w=4u l=8.2u $ 0.54 kOhm, 0.101 V at 1.2 V
+xdivider_cap gate_tap vss cap_cmim w=25.8u l=25.8u $ 1 pF returns the gates' common-mode ripple to ground
+
+* Noise of the gate bias, by hand at 1 MHz from 4 GHz
+* Each resistor modulates its section's capacitance like noise on vtune, and
+* L(fm) = kT/fm^2 * (Klow^2*Rlow + Khigh^2*(Rhigh + 2*Rtap)). At the lock
+* point 0.57 V the two sections share a 700 MHz/V slope about 44 to 56 %, so
+* Klow = 310 and Khigh = 390 MHz/V. With 3.0, 4.0 and 0.5 kOhm this gives
+* -113.6 dBc/Hz, no worse than the single 2.6 kOhm pair that it replaces at a
+* lower slope. Lower resistors would cost start-up gain at ss_hot, where each
+* one's loss on the tank is (Cc/(Cc+Cv))^2/R.
 
 * Invert the band bits
-Xinv0n sw0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size
-Xinv0p sw0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, minimum size
-Xinv1n sw1 band1 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size
-Xinv1p sw1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, minimum size
-Xinv2n sw2 band2 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size
-Xinv2p sw2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, minimum size
+xinvert0_n sw0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size
+xinvert0_p sw0 band0 vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, minimum size
+xinvert1_n sw1 band1 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size
+xinvert1_p sw1 band1 vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, minimum size
+xinvert2_n sw2 band2 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size
+xinvert2_p sw2 band2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ static, minimum size
 
 * Switch the capacitor bank
 * A cleared band bit closes its switch and adds its capacitors. The bias
 * resistors return to the band input itself, so an open switch has its
 * junctions reverse biased at vdd and a closed one draws no static current.
-Xb0p tank_p bank0_p cap_cmim w=6.7u l=6.7u $ unit step, about 1.5 % at the top band
-Xb0n tank_n bank0_n cap_cmim w=6.7u l=6.7u $ matched to Xb0p
-Xsw0 bank0_p sw0 bank0_n vss sg13_lv_nmos w=17u l=0.13u ng=4 $ on resistance keeps the branch Q near 30
-Xr0p bank0_p band0 vss rppd w=0.5u l=80u $ 40 kOhm bias
-Xr0n bank0_n band0 vss rppd w=0.5u l=80u $ 40 kOhm bias
+xbank0_p tank_p bank0_p cap_cmim w=5.36u l=6.7u $ unit step, about 1.1 % at the top band, because the wider fine range overlaps the bands
+xbank0_n tank_n bank0_n cap_cmim w=5.36u l=6.7u $ matched to xbank0_p
+xswitch0 bank0_p sw0 bank0_n vss sg13_lv_nmos w=17u l=0.13u ng=4 $ on resistance keeps the branch Q above 30
+xbank_bias0_p bank0_p band0 vss rppd w=0.5u l=80u $ 40 kOhm bias
+xbank_bias0_n bank0_n band0 vss rppd w=0.5u l=80u $ 40 kOhm bias
 
-Xb1p tank_p bank1_p cap_cmim w=13.4u l=6.7u $ twice the unit
-Xb1n tank_n bank1_n cap_cmim w=13.4u l=6.7u $ matched to Xb1p
-Xsw1 bank1_p sw1 bank1_n vss sg13_lv_nmos w=34u l=0.13u ng=8 $ twice the unit
-Xr1p bank1_p band1 vss rppd w=0.5u l=80u $ 40 kOhm bias
-Xr1n bank1_n band1 vss rppd w=0.5u l=80u $ 40 kOhm bias
+xbank1_p tank_p bank1_p cap_cmim w=10.72u l=6.7u $ twice the unit
+xbank1_n tank_n bank1_n cap_cmim w=10.72u l=6.7u $ matched to xbank1_p
+xswitch1 bank1_p sw1 bank1_n vss sg13_lv_nmos w=34u l=0.13u ng=8 $ twice the unit
+xbank_bias1_p bank1_p band1 vss rppd w=0.5u l=80u $ 40 kOhm bias
+xbank_bias1_n bank1_n band1 vss rppd w=0.5u l=80u $ 40 kOhm bias
 
-Xb2p tank_p bank2_p cap_cmim w=26.8u l=6.7u $ four times the unit
-Xb2n tank_n bank2_n cap_cmim w=26.8u l=6.7u $ matched to Xb2p
-Xsw2 bank2_p sw2 bank2_n vss sg13_lv_nmos w=68u l=0.13u ng=16 $ four times the unit
-Xr2p bank2_p band2 vss rppd w=0.5u l=80u $ 40 kOhm bias
-Xr2n bank2_n band2 vss rppd w=0.5u l=80u $ 40 kOhm bias
+xbank2_p tank_p bank2_p cap_cmim w=21.44u l=6.7u $ four times the unit
+xbank2_n tank_n bank2_n cap_cmim w=21.44u l=6.7u $ matched to xbank2_p
+xswitch2 bank2_p sw2 bank2_n vss sg13_lv_nmos w=68u l=0.13u ng=16 $ four times the unit
+xbank_bias2_p bank2_p band2 vss rppd w=0.5u l=80u $ 40 kOhm bias
+xbank_bias2_n bank2_n band2 vss rppd w=0.5u l=80u $ 40 kOhm bias
 
 .ends vco

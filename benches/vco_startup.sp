@@ -41,8 +41,12 @@ Iidlen 0 idle_n dc 0 ac 0.5 180
 
 .control
 set num_threads=1
-let gains = vector(16) * 0
-let freqs = vector(16) * 0
+let tunes = vector(3)
+let tunes[0] = 0.30
+let tunes[1] = 0.57
+let tunes[2] = 0.85
+let gains = vector(24) * 0
+let freqs = vector(24) * 0
 let fails = 0
 let run = 0
 let supply = 0
@@ -52,18 +56,20 @@ op
 let const.supply = v(vdd)
 destroy all
 
-* Visit every band at both tune ends
-while const.run < 16
-  let band = floor(const.run / 2)
+* Visit every band at both tune ends and the lock point
+* The middle point is kept because the varactor sections lose most in their
+* transitions, which lie inside the window.
+while const.run < 24
+  let band = floor(const.run / 3)
   let bit2 = floor(band / 4)
   let bit1 = floor((band - 4 * bit2) / 2)
   let bit0 = band - 4 * bit2 - 2 * bit1
-  let tune = 0.30 + 0.55 * (const.run - 2 * band)
+  let tune = const.tunes[const.run - 3 * band]
   alter Vband2 dc = bit2 * const.supply
   alter Vband1 dc = bit1 * const.supply
   alter Vband0 dc = bit0 * const.supply
   alter Vtune dc = tune
-  ac lin 401 3e9 5e9
+  ac lin 701 3e9 6.5e9
 
   * Form the differential admittances
   let y_dut = 0.5 / (v(tank_p) - v(tank_n))

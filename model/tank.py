@@ -6,6 +6,9 @@ import numpy as np
 
 SWING_ITERATIONS = 6
 
+# Equation numbers below are those of A Highly Efficient Design Window Technique for LC-VCO
+# Realization, section 2 (the design window technique), whose half circuit this module follows.
+
 
 # Worst cases
 
@@ -38,7 +41,7 @@ def coil_from_ports(omega, y11, y21):
 
 
 def coil_conductance(coil, omega):
-    """Equation 17 for one side."""
+    """Equation 17 of section 2.3 for one side, g_L = 1/R_p + R_s/(L omega)^2."""
     return 1 / coil["Rp"] + coil["Rs"] / (coil["Ls"] * omega) ** 2
 
 
@@ -53,6 +56,7 @@ def fit_mucox(widths, gm, current, length):
 
 
 def transconductance(mucox, width, current, length):
+    """Equations 21 and 22 of section 2.4, g_m = sqrt(2 muCox (w/L) I)."""
     return math.sqrt(2 * mucox * width / length * current)
 
 
@@ -75,6 +79,7 @@ def fit_lambda(widths, gds, current, length):
 
 
 def output_conductance(lam, width, current, length):
+    """Equations 18 and 19 of section 2.3, g_o = lambda I^0.6 L^-1 w^0.4."""
     return lam * current ** 0.6 / length * width ** 0.4
 
 
@@ -90,29 +95,24 @@ def rms_error(model, measured):
 
 # Varactor
 
-def large_signal_capacitance(volts, capacitance, centre, amplitude, points=64):
-    """Capacitance at the fundamental for a sine of this amplitude about centre, from a small-signal C(V) table."""
-    theta = (np.arange(points) + 0.5) * math.pi / points
-    swing = np.clip(centre + amplitude * np.cos(theta), volts[0], volts[-1])
-    return float(np.mean(np.interp(swing, volts, capacitance) * np.sin(theta) ** 2) * 2)
-
-
 def varactor_branch(varactor, end, wvar, amplitude):
-    """Fundamental capacitance of the coupling capacitor in series with the varactor, for a tank swing.
+    """Fundamental capacitance per side of the varactor network at this tune end, width and tank swing.
 
-    The gate rests at the bias that its resistor holds and swings by the coupling divider's share of
-    the tank swing, so the varactor's own C(V) is averaged over the gate swing, not the tank's."""
-    table = varactor["table"][end]
-    gate = table["cv0"] + table["cv1"] * wvar
-    coupling = table["cc0"] + table["cc1"] * wvar
-    rest = float(np.interp(varactor["rest"], varactor["vgate"], gate))
-    if not math.isfinite(coupling):
-        return large_signal_capacitance(varactor["vgate"], gate, varactor["rest"], amplitude)
-    share = coupling / (coupling + rest)
-    for _ in range(SWING_ITERATIONS):
-        cv = large_signal_capacitance(varactor["vgate"], gate, varactor["rest"], amplitude * share)
-        share = coupling / (coupling + cv)
-    return coupling * cv / (coupling + cv)
+    The driven-swing bench gives it as a line over the width at each amplitude. Without that bench
+    the small-signal line at rest stands in, as for an ideal varactor."""
+    swing = varactor.get("swing", {}).get(end)
+    if swing is None:
+        table = varactor["table"][end]
+        return table["c0"] + table["c1"] * wvar
+    return float(np.interp(amplitude, swing["amplitudes"], swing["c0"]) + np.interp(amplitude, swing["amplitudes"], swing["c1"]) * wvar)
+
+
+def varactor_conductance(varactor, end, wvar, amplitude, capacitance, omega):
+    """Equation 16 of section 2.3, g_v = C_v omega / Q_v, or the driven-swing bench's own conductance."""
+    swing = varactor.get("swing", {}).get(end)
+    if swing is None:
+        return capacitance * omega / varactor["table"][end]["q"]
+    return max(float(np.interp(amplitude, swing["amplitudes"], swing["g0"]) + np.interp(amplitude, swing["amplitudes"], swing["g1"]) * wvar), 0.0)
 
 
 # Half circuit at one band code and tune end
@@ -132,20 +132,26 @@ def evaluate(fit, width, cvmax, code, end):
     gop = output_conductance(pair["lambda_p"], width, current, pair["length_p"])
     gmn = transconductance(mucox_at(pair, "n", width), width, current, pair["length_n"])
     gmp = transconductance(mucox_at(pair, "p", width), width, current, pair["length_p"])
-    q = varactor["table"][end]["q"]
     amplitude = 0.3
     for _ in range(SWING_ITERATIONS):
+        # Equation 4 of section 2, C_tank = C_PMOS + C_NMOS + C_L + C_v + C_load per side, with
+        # the bank and wiring in C_load and omega = 1/sqrt(L_s C_tank) for the half circuit
         cv = varactor_branch(varactor, end, wvar, amplitude)
         cpair = pair_capacitance(pair, width, amplitude)
         capacitance = cpair + cv + coil["CL"] + rest["load"] + rest["c"][code]
         omega = 1 / math.sqrt(coil["Ls"] * capacitance)
-        gv = cv * omega / q
+
+        # Equation 1 of section 2, g_tank = g_on + g_op + g_v + g_L per side, with the bank's loss
+        gv = varactor_conductance(varactor, end, wvar, amplitude, cv, omega)
         conductance = gon + gop + gv + coil_conductance(coil, omega) + rest["g"][code]
-        # The pn pair commutates the whole tail current, so the tank sees its 4/pi fundamental.
+        # Equation 15 of section 2.3, V_tank = I_bias/g_tank. The pn pair commutates the whole
+        # tail current, so the tank sees its 4/pi fundamental.
         swing = 4 / math.pi * 2 * current / conductance
         amplitude = running_amplitude(pair, width, conductance - gon - gop, fallback=min(swing, fit["vdd"] / 2))
+    # Equation 20 of section 2.4, g_active >= alpha_min g_tank, read as the start-up row reads it
+    gain = (gmn + gmp - gon - gop) / (conductance - gon - gop)
     return {"f": omega / 2 / math.pi, "c": capacitance, "g": conductance, "cv": cv,
-            "swing": swing, "amplitude": amplitude, "gain": (gmn + gmp - gon - gop) / (conductance - gon - gop), "gm": gmn + gmp, "go": gon + gop}
+            "swing": swing, "amplitude": amplitude, "gain": gain, "gm": gmn + gmp, "go": gon + gop}
 
 
 def pair_capacitance(pair, width, amplitude):
@@ -192,10 +198,14 @@ def varactor_cvmax(fit, wvar):
 def lines(fit, width, cvmax, targets):
     """Margin to every line at one point, each relative to its own limit (positive inside).
 
-    The high line (5) is the top of band 7 at the low-capacitance tune end, the low line (6) the
-    bottom of band 0 at the high-capacitance end. The fine line holds the tune range of the
-    narrowest band. Conductance, swing, tail headroom and loop gain take the worst of every band and
-    tune end."""
+    The high line is equation 5 of section 2.2, L_tank C_tank,min <= 1/omega_max^2, taken at the
+    top of band 7 at the low-capacitance tune end, and the low line is equation 6,
+    L_tank C_tank,max >= 1/omega_min^2, at the bottom of band 0 at the high-capacitance end. Both
+    use the varactor's large-signal capacitance at the running swing in place of C_v,max and
+    C_v,max/k of equations 12 and 13. The fine line holds the tune range of equation 7 in the
+    narrowest band. The tank-voltage lines follow equation 15 of section 2.3 and the start-up line
+    equation 20 of section 2.4. Conductance, swing, tail headroom and loop gain take the worst of
+    every band and tune end."""
     varactor = fit["varactor"]
     low_c, high_c = varactor["low_c"], varactor["high_c"]
     codes = sorted(fit["rest"]["c"])
@@ -224,7 +234,7 @@ def lines(fit, width, cvmax, targets):
 
 
 def tune_range(f_one, f_other):
-    """Tune range as a share of the band's centre frequency (equation 7)."""
+    """Tune range as a share of the band's centre frequency, omega_center = (omega_max + omega_min)/2 (equation 7 of section 2.2)."""
     if f_one <= 0 or f_other <= 0:
         raise ValueError("a tune range needs two positive frequencies")
     return abs(f_one - f_other) / ((f_one + f_other) / 2)

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
 import tank  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,7 +37,14 @@ COMMON_MODE_FARADS = 1e-12
 # gate-drain capacitance and it recovers with a time constant near 20 ns, so a 10 ns run would read
 # the tail current about 15 % high and the swing and tail peak with it.
 HOLD_FARADS = 1e-6
-VARACTOR_GATE = np.round(np.linspace(-0.8, 0.8, 33), 4)
+VARACTOR_ENDS = (0.30, 0.85)
+VARACTOR_AMPLITUDES = (0.3, 0.4, 0.5, 0.6)
+
+# Run the driven varactor long enough for its gates to settle. The gate resistors and coupling
+# capacitors hold a time constant near 12 ns, and the swing moves the gates' mean by rectification.
+VARACTOR_STEP = 5e-12
+VARACTOR_STOP = 60e-9
+VARACTOR_CYCLES = 16
 PLANE_WIDTHS = np.arange(20.0, 261.0, 10.0)
 PLANE_WVAR = np.arange(40.0, 521.0, 20.0)
 LINES = ("high", "low", "fine", "vmin", "vmax", "startup")
@@ -228,12 +236,19 @@ LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simula
 
 
 def read_table(path, columns, rows=None):
-    """Numbers of a wrdata file, which must exist and hold exactly this many columns of finite values."""
+    """Numbers of a wrdata file, which must exist and hold a header and exactly this many columns of finite values.
+
+    The run folder's .spiceinit sets wr_singlescale and wr_vecnames, so the file starts with the
+    vector names and each row holds the scale followed by one column per real vector, or two
+    (real and imaginary) per complex vector."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name}: no bench output")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or len(lines[0].split()) != columns:
+        raise BenchError(f"{path.name}: expected a header of {columns} names")
     try:
-        data = np.array([[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()])
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise BenchError(f"{path.name}: garbled bench output ({error})") from None
     if data.ndim != 2 or data.shape[0] == 0 or data.shape[1] != columns:
@@ -246,12 +261,12 @@ def read_table(path, columns, rows=None):
 
 
 def complex_columns(row, count):
-    """wrdata writes an AC vector as scale, real and imaginary parts."""
-    return np.array([complex(row[3 * index + 1], row[3 * index + 2]) for index in range(count)])
+    """After the scale, wrdata writes each AC vector as its real and imaginary parts."""
+    return np.array([complex(row[2 * index + 1], row[2 * index + 2]) for index in range(count)])
 
 
 def real_columns(row, count):
-    return np.array([row[2 * index + 1] for index in range(count)])
+    return np.array([row[index + 1] for index in range(count)])
 
 
 # Device benches
@@ -265,7 +280,7 @@ def coil_bench(runner, vco, header_text):
 
 
 def read_coil(path):
-    currents = complex_columns(read_table(path, 6, rows=1)[0], 2)
+    currents = complex_columns(read_table(path, 5, rows=1)[0], 2)
     return tank.coil_from_ports(2 * math.pi * FREQUENCY, -currents[0], -currents[1])
 
 
@@ -288,8 +303,8 @@ def core_bench(runner, vco):
                                    op_vectors=" ".join(op_vectors), ac_vectors=" ".join(ac_vectors), frequency=FREQUENCY))
     count = len(CORE_WIDTHS)
     per_width = 12 + 2
-    op = real_columns(read_table(runner.folder / "core_op.txt", 2 * per_width * count, rows=1)[0], per_width * count)
-    ac = complex_columns(read_table(runner.folder / "core_ac.txt", 3 * count, rows=1)[0], count)
+    op = real_columns(read_table(runner.folder / "core_op.txt", 1 + per_width * count, rows=1)[0], per_width * count)
+    ac = complex_columns(read_table(runner.folder / "core_ac.txt", 1 + 2 * count, rows=1)[0], count)
     return core_fit(op.reshape(count, per_width), ac, vco)
 
 
@@ -353,11 +368,11 @@ def swing_bench(runner, pair):
     runner.run("swing", runner.deck("swing.sp", cells=runner.folder / "window_cells.spice",
                                     fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
                                     tran_vectors=" ".join(vectors + tails), step=SWING_STEP, stop=SWING_CYCLES[1] * period))
-    data = read_table(runner.folder / "swing.txt", 2 * (len(vectors) + len(tails)))
+    data = read_table(runner.folder / "swing.txt", 1 + len(vectors) + len(tails))
     time = data[:, 0]
     shape = (len(CORE_WIDTHS), len(SWING_AMPLITUDES), -1)
-    currents = -data[:, 1:2 * len(vectors):2].T.reshape(shape)
-    tail_volts = data[:, 2 * len(vectors) + 1::2].T.reshape(shape)
+    currents = -data[:, 1:1 + len(vectors)].T.reshape(shape)
+    tail_volts = data[:, 1 + len(vectors):].T.reshape(shape)
     return swing_fit(time, currents, tail_volts)
 
 
@@ -424,75 +439,107 @@ def tail_fit(drain, current, vdd):
     return {"current": offset + slope * vdd / 2, "offset": offset, "slope": slope, "vsat": float(vsat), "vmax": float(vdd - vsat)}
 
 
-def varactor_gate(vco):
-    """Internal gate node of the varactor on the tank_p side and the capacitor that couples it."""
-    role = vco["role"]
-    group = vco["varactor"]
-    gates = {item["nodes"][1] for item in group if item["model"] in MOS_MODELS}
-    coupling = [item for item in group if item["model"] not in MOS_MODELS and role["tank_p"] in item["nodes"]
-                and set(item["nodes"]) & gates]
-    if len(coupling) != 1:
-        raise BenchError("vco: the tank_p varactor is not coupled to the tank through one capacitor")
-    return next(node for node in coupling[0]["nodes"] if node in gates)
-
-
 def varactor_bench(runner, vco, vcm):
-    """Admittance of the varactor branch and of its gate with the gate's rest bias moved over VARACTOR_GATE.
+    """Small-signal admittance of the whole varactor network per side at both tune ends and two widths.
 
-    The rest bias is moved by lifting the branch's vss, which is where its gate resistor returns."""
-    gate = varactor_gate(vco)
-    ends = (0.30, 0.85)
+    The network holds every section with its coupling capacitor, gate resistor and gate bias, so the
+    width scales all sections together and their ratio stays fixed (section 2.1, item 3)."""
     lines, vectors = [], []
     index = 0
     for width in VARACTOR_WIDTHS:
-        for vtune in ends:
-            for volts in VARACTOR_GATE:
-                lines += [f"xvar{index} vdd g{index} p{index} n{index} t{index} vco_varactor wvar={width}",
-                          f"vg{index} g{index} 0 dc {volts:.4f}",
-                          f"vp{index} p{index} 0 dc {vcm:.4f} ac 1",
-                          f"vn{index} n{index} 0 dc {vcm:.4f} ac 1 180",
-                          f"vt{index} t{index} 0 dc {vtune}"]
-                vectors += [f"i(vp{index})", f"v(xvar{index}.{gate})"]
-                index += 1
+        for vtune in VARACTOR_ENDS:
+            lines += [f"xvar{index} vdd 0 p{index} n{index} t{index} vco_varactor wvar={width}",
+                      f"vp{index} p{index} 0 dc {vcm:.4f} ac 1",
+                      f"vn{index} n{index} 0 dc {vcm:.4f} ac 1 180",
+                      f"vt{index} t{index} 0 dc {vtune}"]
+            vectors.append(f"i(vp{index})")
+            index += 1
     runner.run("varactor", runner.deck("varactor.sp", cells=runner.folder / "window_cells.spice",
                                        instances="\n".join(lines), ac_vectors=" ".join(vectors), frequency=FREQUENCY))
-    data = complex_columns(read_table(runner.folder / "varactor.txt", 6 * index, rows=1)[0], 2 * index)
-    shape = (len(VARACTOR_WIDTHS), len(ends), len(VARACTOR_GATE))
-    return varactor_fit(-data[0::2].reshape(shape), data[1::2].reshape(shape), VARACTOR_GATE, ends)
+    data = complex_columns(read_table(runner.folder / "varactor.txt", 1 + 2 * index, rows=1)[0], index)
+    return varactor_fit(-data.reshape(len(VARACTOR_WIDTHS), len(VARACTOR_ENDS)), VARACTOR_ENDS)
 
 
-def varactor_fit(admittance, gate, vgate, ends, rest=0.0):
-    """Fits over the width of the branch at rest, of the coupling capacitor, and of the gate's C(V) at both tune ends.
+def varactor_fit(admittance, ends):
+    """Lines over the width of the branch capacitance per side at each tune end, and its Q.
 
-    admittance is the branch current for 1 V on the tank and gate the gate's voltage, both indexed
-    [width, tune end, gate bias]. Q is the branch's at rest on the wider varactor."""
+    admittance is the branch current for 1 V on the tank, indexed [width, tune end]. Q is the
+    wider branch's, for the conductance of equation 16 when no driven-swing fit is there."""
     omega = 2 * math.pi * FREQUENCY
-    vgate = np.asarray(vgate, float)
-    if np.any(np.diff(vgate) <= 0) or not vgate[0] < rest < vgate[-1]:
-        raise BenchError("varactor: gate biases must rise and span the rest bias")
     low, high = VARACTOR_WIDTHS
     table = {}
     for column, vtune in enumerate(ends):
-        branch = admittance[:, column].imag / omega
-        coupling = (admittance[:, column] / (1 - gate[:, column])).imag.mean(axis=1) / omega
-        own = (admittance[:, column] / gate[:, column]).imag / omega
-        at_rest = [float(np.interp(rest, vgate, branch[row])) for row in range(2)]
-        c1 = (at_rest[1] - at_rest[0]) / (high - low)
-        cc1 = (coupling[1] - coupling[0]) / (high - low)
-        cv1 = (own[1] - own[0]) / (high - low)
-        if c1 <= 0 or cc1 <= 0 or np.any(cv1 <= 0):
+        c1 = (admittance[1, column].imag - admittance[0, column].imag) / omega / (high - low)
+        if c1 <= 0:
             raise BenchError(f"varactor: capacitance does not grow with width at vtune {vtune}")
-        y = np.interp(rest, vgate, admittance[1, column].real) + 1j * np.interp(rest, vgate, admittance[1, column].imag)
-        if y.real <= 0:
+        if admittance[1, column].real <= 0:
             raise BenchError(f"varactor: no loss at vtune {vtune}, so no Q")
-        table[vtune] = {"c0": at_rest[0] - c1 * low, "c1": c1, "cc0": float(coupling[0] - cc1 * low), "cc1": float(cc1),
-                        "cv0": own[0] - cv1 * low, "cv1": cv1, "q": float(y.imag / y.real)}
+        table[vtune] = {"c0": float(admittance[0, column].imag / omega - c1 * low), "c1": float(c1),
+                        "q": float(admittance[1, column].imag / admittance[1, column].real)}
     high_c = tank.worst_high(ends, lambda vtune: table[vtune]["c1"])
     low_c = tank.worst_low(ends, lambda vtune: table[vtune]["c1"])
     if high_c == low_c:
         raise BenchError("varactor: both tune ends give the same capacitance")
-    return {"vgate": vgate, "table": table, "rest": float(rest), "high_c": high_c, "low_c": low_c,
-            "ratio": table[high_c]["c1"] / table[low_c]["c1"]}
+    return {"table": table, "high_c": high_c, "low_c": low_c, "ratio": table[high_c]["c1"] / table[low_c]["c1"]}
+
+
+def varactor_swing_bench(runner, vcm):
+    """Fundamental capacitance and conductance of the varactor network per side under a tank swing.
+
+    Both tank nodes are driven in antiphase at each amplitude, at both tune ends and two widths. The
+    staggered sections leave and enter inversion at different points of the cycle, so the tank takes
+    this large-signal value at its own swing rather than the small-signal one."""
+    lines, vectors = [], []
+    index = 0
+    for width in VARACTOR_WIDTHS:
+        for vtune in VARACTOR_ENDS:
+            for amplitude in VARACTOR_AMPLITUDES:
+                lines += [f"xvar{index} vdd 0 p{index} n{index} t{index} vco_varactor wvar={width}",
+                          f"vp{index} p{index} 0 dc {vcm:.4f} sin({vcm:.4f} {amplitude} {FREQUENCY:g})",
+                          f"vn{index} n{index} 0 dc {vcm:.4f} sin({vcm:.4f} {-amplitude} {FREQUENCY:g})",
+                          f"vt{index} t{index} 0 dc {vtune}"]
+                vectors.append(f"i(vp{index})")
+                index += 1
+    runner.run("varactor_swing", runner.deck("varactor_swing.sp", cells=runner.folder / "window_cells.spice",
+                                             instances="\n".join(lines), tran_vectors=" ".join(vectors),
+                                             step=VARACTOR_STEP, stop=VARACTOR_STOP))
+    data = read_table(runner.folder / "varactor_swing.txt", 1 + index)
+    shape = (len(VARACTOR_WIDTHS), len(VARACTOR_ENDS), len(VARACTOR_AMPLITUDES), -1)
+    return varactor_swing_fit(data[:, 0], -data[:, 1:].T.reshape(shape), VARACTOR_ENDS, VARACTOR_AMPLITUDES)
+
+
+def varactor_swing_fit(time, currents, ends, amplitudes):
+    """Lines over the width of the fundamental capacitance and conductance at each tune end and amplitude.
+
+    currents is the current into the tank_p side, indexed [width, tune end, amplitude, sample], for a
+    drive of amplitude * sin(omega t). Its quadrature part over the last VARACTOR_CYCLES periods gives
+    the capacitance and its in-phase part the conductance of equation 16."""
+    omega = 2 * math.pi * FREQUENCY
+    stop = time[-1]
+    start = stop - VARACTOR_CYCLES / FREQUENCY
+    keep = time >= start - 1e-15
+    if start <= 0 or np.count_nonzero(keep) < 8 * VARACTOR_CYCLES:
+        raise BenchError("varactor swing: transient too short to measure")
+    t = time[keep]
+    span = t[-1] - t[0]
+    low, high = VARACTOR_WIDTHS
+    fit = {}
+    for column, vtune in enumerate(ends):
+        rows = {"amplitudes": np.array(amplitudes, float), "c0": [], "c1": [], "g0": [], "g1": []}
+        for step, amplitude in enumerate(amplitudes):
+            wave = currents[:, column, step, keep]
+            capacitance = np.trapezoid(wave * np.cos(omega * t), t, axis=-1) * 2 / span / (amplitude * omega)
+            conductance = np.trapezoid(wave * np.sin(omega * t), t, axis=-1) * 2 / span / amplitude
+            c1 = (capacitance[1] - capacitance[0]) / (high - low)
+            g1 = (conductance[1] - conductance[0]) / (high - low)
+            if c1 <= 0:
+                raise BenchError(f"varactor swing: capacitance does not grow with width at vtune {vtune}")
+            rows["c0"].append(capacitance[0] - c1 * low)
+            rows["c1"].append(c1)
+            rows["g0"].append(conductance[0] - g1 * low)
+            rows["g1"].append(g1)
+        fit[vtune] = {name: np.array(values, float) for name, values in rows.items()}
+    return fit
 
 
 def rest_bench(runner, vco, vcm, vdd):
@@ -508,7 +555,7 @@ def rest_bench(runner, vco, vcm, vdd):
     runner.run("rest", runner.deck("rest.sp", cells=runner.folder / "window_cells.spice", vtune=0.57,
                                    vcm=round(vcm, 4), load_side=round(side, 3), instances="\n".join(lines),
                                    ac_vectors=" ".join(vectors), frequency=FREQUENCY))
-    currents = -complex_columns(read_table(runner.folder / "rest.txt", 3 * (len(CODES) + 1), rows=1)[0], len(CODES) + 1)
+    currents = -complex_columns(read_table(runner.folder / "rest.txt", 1 + 2 * (len(CODES) + 1), rows=1)[0], len(CODES) + 1)
     return rest_fit(currents[0], currents[1:])
 
 
@@ -570,15 +617,15 @@ def startup_bench(runner, fit, points):
     runner.run("startup", runner.deck("startup.sp", cells=runner.folder / "window_cells.spice",
                                    fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
                                    ac_vectors=" ".join(vectors), points=count, f_start=f_start, f_stop=f_stop))
-    data = read_table(runner.folder / "startup.txt", 3 * len(vectors), rows=count)
+    data = read_table(runner.folder / "startup.txt", 1 + 2 * len(vectors), rows=count)
     frequency = data[:, 0]
     gains = []
     for number in range(len(points)):
         per_case = []
         for index in range(len(cases)):
             column = 2 * (number * len(cases) + index)
-            biased = 0.5 / (data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2])
-            idle = 0.5 / (data[:, 3 * column + 4] + 1j * data[:, 3 * column + 5])
+            biased = 0.5 / (data[:, 2 * column + 1] + 1j * data[:, 2 * column + 2])
+            idle = 0.5 / (data[:, 2 * column + 3] + 1j * data[:, 2 * column + 4])
             per_case.append(tank_gain(frequency, biased, idle))
         gains.append(per_case)
     return gains
@@ -627,12 +674,12 @@ def transient_bench(runner, fit, number, width, cvmax, wvar):
     runner.run(name, runner.deck("grid.sp", cells=runner.folder / "window_cells.spice",
                                  fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
                                  tran_vectors=" ".join(vectors), step=TRAN_STEP, stop=TRAN_STOP, name=name))
-    data = read_table(runner.folder / f"{name}.txt", 2 * len(vectors))
+    data = read_table(runner.folder / f"{name}.txt", 1 + len(vectors))
     figures = []
     for index in range(len(cases)):
-        column = 8 * index
-        figures.append(waveform_figures(data[:, 0], data[:, column + 1], data[:, column + 3], data[:, column + 5],
-                                        TRAN_SETTLED, data[:, column + 7]))
+        column = 4 * index
+        figures.append(waveform_figures(data[:, 0], data[:, column + 1], data[:, column + 2], data[:, column + 3],
+                                        TRAN_SETTLED, data[:, column + 4]))
     return figures
 
 
@@ -773,9 +820,10 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise SystemExit(f"window: {missing} is not set; run through signoff") from None
-    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi = [f"osdi {pdk / name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *osdi]) + "\n")
+    try:
+        spice.write_spiceinit(str(folder))
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     targets = {**TARGETS, **TARGETS_COMMON}
     header_text = header.read_text()
 
@@ -812,7 +860,13 @@ def main():
     varactor = varactor_bench(runner, vco, vcm)
     ends = varactor["table"]
     say(f"varactor {varactor['ratio']:.2f} between tune ends, high capacitance at vtune {varactor['high_c']} V, "
-        f"coupling {ends[varactor['high_c']]['cc1'] * 1e15:.2f} fF/um")
+        f"{ends[varactor['high_c']]['c1'] * 1e15:.2f} fF/um small-signal")
+    say("driven varactor bench")
+    varactor["swing"] = varactor_swing_bench(runner, vcm)
+    for end in VARACTOR_ENDS:
+        swing = varactor["swing"][end]
+        say(f"varactor at {end} V per um " + ", ".join(f"{amplitude:g} V {c1 * 1e15:.2f} fF"
+                                                     for amplitude, c1 in zip(swing["amplitudes"], swing["c1"])))
     say("bank bench")
     rest = rest_bench(runner, vco, vcm, vdd)
     say("bank " + " ".join(f"{code}:{rest['c'][code] * 1e15:.0f}fF" for code in CODES) + f", load {rest['load'] * 1e15:.1f} fF")
@@ -839,12 +893,12 @@ def main():
 
     # Place the committed point
     design_wn, design_wvar = design_point(vco)
-    design, figures = tank.lines(fit, design_wn, tank.varactor_cvmax(fit, design_wvar), targets)
+    design, design_figures = tank.lines(fit, design_wn, tank.varactor_cvmax(fit, design_wvar), targets)
     name = min(LINES, key=lambda line: (design[line], line))
     say(f"committed wn={design_wn:g} wvar={design_wvar:g} (cvmax {tank.varactor_cvmax(fit, design_wvar) * 1e15:.0f} fF): "
-        f"f {figures['f_bottom'] / 1e9:.3f}-{figures['f_top'] / 1e9:.3f} GHz fine {figures['fine']:.1%} "
-        f"swing {figures['swing_min']:.2f}-{figures['swing_max']:.2f} V gain {figures['gain']:.2f} "
-        f"tail peak {figures['tail_peak']:.3f} V at {figures['amplitude']:.2f} V, least margin on {name}")
+        f"f {design_figures['f_bottom'] / 1e9:.3f}-{design_figures['f_top'] / 1e9:.3f} GHz fine {design_figures['fine']:.1%} "
+        f"swing {design_figures['swing_min']:.2f}-{design_figures['swing_max']:.2f} V gain {design_figures['gain']:.2f} "
+        f"tail peak {design_figures['tail_peak']:.3f} V at {design_figures['amplitude']:.2f} V, least margin on {name}")
     print(f"design_margin_pct = {design[name] * 100:.2f}")
     print(f"design_inside = {1 if design[name] > 0 else 0}")
 
@@ -871,8 +925,17 @@ def main():
         if line:
             misses += 1
             say(line)
+    # Simulate the committed point for the frequency lines' error
+    say(f"committed point transient: wn={design_wn:g} wvar={design_wvar:g}")
+    committed = transient_bench(runner, fit, len(points), design_wn, tank.varactor_cvmax(fit, design_wvar), design_wvar)
+    if not all(case["started"] for case in committed):
+        raise BenchError("the committed point did not start in its transient")
+    errors = {"top": design_figures["f_top"] / committed[2]["f"] - 1, "bottom": design_figures["f_bottom"] / committed[0]["f"] - 1}
+    say(f"committed point simulated f {committed[0]['f'] / 1e9:.3f}-{committed[2]['f'] / 1e9:.3f} GHz, "
+        f"window reads the band top {errors['top']:+.1%} and the band bottom {errors['bottom']:+.1%} off")
     print(f"grid_points = {len(points)}")
     print(f"disagreements = {misses}")
+    print(f"line_error_pct = {max(abs(value) for value in errors.values()) * 100:.2f}")
 
 
 if __name__ == "__main__":

@@ -23,11 +23,9 @@ OMEGA = 2 * math.pi * 4e9
 
 
 def ideal_fit(bank=None, ends=(0.30, 0.85)):
-    """A lossless tank: no pair capacitance, a directly driven varactor of fixed C per um at each end, a bank of plain capacitors."""
-    vgate = np.linspace(-0.8, 0.8, 17)
+    """A lossless tank: no pair capacitance, a varactor of fixed C per um at each end, a bank of plain capacitors."""
     per_um = {0.30: 1e-15, 0.85: 2e-15}
-    table = {end: {"c0": 0.0, "c1": per_um[end], "cc0": math.inf, "cc1": 0.0,
-                   "cv0": np.zeros_like(vgate), "cv1": np.full_like(vgate, per_um[end]), "q": 1e12} for end in ends}
+    table = {end: {"c0": 0.0, "c1": per_um[end], "q": 1e12} for end in ends}
     bank = bank if bank is not None else {code: (7 - code) * 50e-15 for code in range(8)}
     return {
         "coil": {"Ls": 0.75e-9, "Rs": 1e-9, "CL": 20e-15, "Rp": 1e15},
@@ -36,7 +34,7 @@ def ideal_fit(bank=None, ends=(0.30, 0.85)):
                  "vcm": np.array([0.5, 0.5]), "vtail": np.array([0.9, 0.9]),
                  "mucox_n": 300e-6, "mucox_p": 100e-6, "lambda_n": 1e-9, "lambda_p": 1e-9,
                  "length_n": 0.13, "length_p": 0.13, "c0": 0.0, "c1": 0.0},
-        "varactor": {"vgate": vgate, "table": table, "rest": 0.0, "high_c": 0.85, "low_c": 0.30, "ratio": 2.0},
+        "varactor": {"table": table, "high_c": 0.85, "low_c": 0.30, "ratio": 2.0},
         "rest": {"load": 40e-15, "c": dict(bank), "g": {code: 0.0 for code in bank}},
         "vdd": 1.2,
     }
@@ -190,42 +188,72 @@ class WorstCases(unittest.TestCase):
 
     def test_varactor_ends_in_both_orders(self):
         print("window test: varactor ends in both orders", flush=True)
-        vgate = np.linspace(-0.8, 0.8, 5)
-        widths = np.array(window.VARACTOR_WIDTHS, float)[:, None]
-        low, high = widths * 1e-15 * np.ones(5), widths * 2e-15 * np.ones(5)
+        widths = np.array(window.VARACTOR_WIDTHS, float)
+        low, high = 1j * OMEGA * 1e-15 * widths + 1e-5, 1j * OMEGA * 2e-15 * widths + 1e-5
         for ends, columns in (((0.30, 0.85), (low, high)), ((0.85, 0.30), (high, low))):
-            admittance = 1e-5 + 1j * OMEGA * np.stack(columns, axis=1)
-            fit = window.varactor_fit(admittance, np.full(admittance.shape, 0.5 + 0j), vgate, ends)
+            fit = window.varactor_fit(np.stack(columns, axis=1), ends)
             self.assertEqual(fit["high_c"], 0.85)
             self.assertEqual(fit["low_c"], 0.30)
+            self.assertAlmostEqual(fit["ratio"], 2.0, places=9)
 
-    def test_coupled_varactor_fit(self):
-        print("window test: coupling capacitor and gate C(V) taken apart", flush=True)
-        vgate = np.linspace(-0.8, 0.8, 17)
-        widths = np.array(window.VARACTOR_WIDTHS, float)[:, None, None]
-        own = np.where(vgate < 0, 4e-15, 2e-15)[None, None, :] * widths * np.ones((1, 2, 1))
-        coupling = 12e-15 * widths
-        admittance = 1j * OMEGA * own * coupling / (own + coupling) + 1e-6
-        gate = coupling / (own + coupling) + 0j
-        fit = window.varactor_fit(admittance, gate, vgate, (0.30, 0.85))
-        table = fit["table"][0.30]
-        self.assertAlmostEqual(table["cc1"] / 12e-15, 1.0, places=3)
-        self.assertAlmostEqual(table["cv1"][0] / 4e-15, 1.0, places=3)
-        self.assertAlmostEqual(table["cv1"][-1] / 2e-15, 1.0, places=3)
-        self.assertAlmostEqual(table["c1"] / (2 * 12 / 14 * 1e-15), 1.0, places=3)
+    def test_varactor_line_over_width(self):
+        print("window test: varactor line and Q of a known network", flush=True)
+        widths = np.array(window.VARACTOR_WIDTHS, float)[:, None]
+        capacitance = 30e-15 + np.array([[1.2e-15, 3.0e-15]]) * widths
+        admittance = 1j * OMEGA * capacitance + OMEGA * capacitance / 20
+        fit = window.varactor_fit(admittance, (0.30, 0.85))
+        self.assertAlmostEqual(fit["table"][0.85]["c1"] / 3.0e-15, 1.0, places=9)
+        self.assertAlmostEqual(fit["table"][0.30]["c0"] / 30e-15, 1.0, places=6)
+        self.assertAlmostEqual(fit["table"][0.85]["q"], 20.0, places=6)
+        with self.assertRaises(window.BenchError):
+            window.varactor_fit(admittance[::-1], (0.30, 0.85))
 
-    def test_large_signal_branch(self):
-        print("window test: large-signal capacitance of a coupled step varactor", flush=True)
-        vgate = np.linspace(-0.8, 0.8, 1601)
-        step = np.where(vgate < 0, 4e-15, 2e-15)
-        varactor = {"vgate": vgate, "rest": 0.0,
-                    "table": {0.3: {"cv0": np.zeros_like(vgate), "cv1": step, "cc0": 0.0, "cc1": 12e-15}}}
-        # Average both sides of a step that sits at the rest bias
-        average = 3e-15 * 100
-        series = 1200e-15 * average / (1200e-15 + average)
-        self.assertAlmostEqual(tank.varactor_branch(varactor, 0.3, 100.0, 0.6) / series, 1.0, places=2)
-        small = 1200e-15 * 200e-15 / 1400e-15
-        self.assertGreater(tank.varactor_branch(varactor, 0.3, 100.0, 0.6), 1.2 * small)
+    def swing_currents(self, per_um, loss_per_um, ends_order):
+        """Current into a linear capacitor and conductor of the given size per um under each drive."""
+        time = np.arange(0, window.VARACTOR_STOP + 1e-15, 2.5e-12)
+        widths = np.array(window.VARACTOR_WIDTHS, float)
+        amplitudes = np.array(window.VARACTOR_AMPLITUDES, float)
+        currents = np.zeros((len(widths), len(ends_order), len(amplitudes), len(time)))
+        for row, width in enumerate(widths):
+            for column, end in enumerate(ends_order):
+                for step, amplitude in enumerate(amplitudes):
+                    capacitance = per_um[end](amplitude) * width
+                    conductance = loss_per_um * width
+                    currents[row, column, step] = amplitude * (capacitance * OMEGA * np.cos(OMEGA * time)
+                                                               + conductance * np.sin(OMEGA * time))
+        return time, currents
+
+    def test_swing_fit_of_known_branch(self):
+        print("window test: driven varactor of a known capacitance per amplitude, ends in both orders", flush=True)
+        per_um = {0.30: lambda amplitude: (1.0 + amplitude) * 1e-15, 0.85: lambda amplitude: (3.0 - amplitude) * 1e-15}
+        for ends in ((0.30, 0.85), (0.85, 0.30)):
+            time, currents = self.swing_currents(per_um, 2e-6, ends)
+            fit = window.varactor_swing_fit(time, currents, ends, window.VARACTOR_AMPLITUDES)
+            for end in ends:
+                for amplitude, c1, g1, c0 in zip(fit[end]["amplitudes"], fit[end]["c1"], fit[end]["g1"], fit[end]["c0"]):
+                    self.assertAlmostEqual(c1 / per_um[end](amplitude), 1.0, places=3)
+                    self.assertAlmostEqual(g1 / 2e-6, 1.0, places=3)
+                    self.assertLess(abs(c0), 1e-18)
+
+    def test_swing_fit_too_short_fails(self):
+        print("window test: a driven varactor run too short to measure", flush=True)
+        per_um = {0.30: lambda amplitude: 1e-15, 0.85: lambda amplitude: 2e-15}
+        time, currents = self.swing_currents(per_um, 0.0, (0.30, 0.85))
+        keep = time < 2e-9
+        with self.assertRaises(window.BenchError):
+            window.varactor_swing_fit(time[keep], currents[..., keep], (0.30, 0.85), window.VARACTOR_AMPLITUDES)
+
+    def test_branch_follows_the_swing(self):
+        print("window test: varactor capacitance and loss taken at the running swing", flush=True)
+        varactor = {"table": {0.30: {"c0": 0.0, "c1": 1e-15, "q": 10.0}},
+                    "swing": {0.30: {"amplitudes": np.array([0.3, 0.5]), "c0": np.array([10e-15, 20e-15]),
+                                     "c1": np.array([1e-15, 2e-15]), "g0": np.zeros(2), "g1": np.array([1e-6, 3e-6])}}}
+        self.assertAlmostEqual(tank.varactor_branch(varactor, 0.30, 100.0, 0.4) / 165e-15, 1.0, places=9)
+        self.assertAlmostEqual(tank.varactor_conductance(varactor, 0.30, 100.0, 0.4, 0.0, OMEGA) / 2e-4, 1.0, places=9)
+        self.assertAlmostEqual(tank.varactor_branch(varactor, 0.30, 100.0, 0.9) / 220e-15, 1.0, places=9)
+        del varactor["swing"]
+        self.assertAlmostEqual(tank.varactor_branch(varactor, 0.30, 100.0, 0.4) / 100e-15, 1.0, places=9)
+        self.assertAlmostEqual(tank.varactor_conductance(varactor, 0.30, 100.0, 0.4, 100e-15, OMEGA) / (100e-15 * OMEGA / 10), 1.0, places=9)
 
     def test_choose_takes_largest_least_margin(self):
         print("window test: design point choice", flush=True)
@@ -369,6 +397,11 @@ class BadInput(unittest.TestCase):
         print("window test: bench output with too few columns", flush=True)
         with self.assertRaises(window.BenchError):
             window.read_coil(CASES / "coil_short.txt")
+
+    def test_output_without_header_fails(self):
+        print("window test: bench output written without vector names", flush=True)
+        with self.assertRaises(window.BenchError):
+            window.read_coil(CASES / "coil_no_header.txt")
 
     def test_netlist_without_pair_fails(self):
         print("window test: a netlist without the whole pair", flush=True)

@@ -74,9 +74,9 @@ with 20 kOhm it was near 90 ns. That resistor is now 2.6 kOhm, which moves the
 corner to about 12 MHz, well above the loop bandwidth, and costs 3 % of tank
 loss.
 
-The bench now runs every point from its own operating point for 30 ns and
-reads the last 5 ns. Frequencies still read about 0.3 % low, which the margins
-cover.
+The bench then ran every point from its own operating point for 30 ns and
+read the last 5 ns, which still read about 0.3 % low. The entry on the running
+bias below replaces this.
 
 Tail current above the mirror ratio while running
 -------------------------------------------------
@@ -86,3 +86,83 @@ oscillator runs, against 2.5 mA from the 50 to 1 mirror. The tail swings at
 twice the oscillation frequency, and drain-induced barrier lowering in the weak
 inversion tail raises its average current. This is not fixed. The current
 stays below the 4 mA limit at every corner (2.94 mA at ff_cold).
+
+Tuning gain peaked in the middle of the window
+----------------------------------------------
+
+With one varactor section the local tuning gain of band 5 at tt rose from
+about 400 MHz/V at 0.30 V to 700 MHz/V near 0.6 V and fell to 270 MHz/V at
+0.85 V, 53 % away from its mean. The gate swings with nearly the whole tank
+swing, so the fundamental capacitance follows the C-V curve averaged over a
+window about 0.8 V wide, which gives a rounded peak rather than a plateau.
+The pair's capacitance also grows with the swing (about 1.6 fF per mV), and
+the swing falls as the varactor enters inversion, which takes slope away at
+the bottom of the window.
+
+Gate bias staggering alone could not reach the bottom of the window, because
+no gate can sit below ground. The varactor is now two sections. The low one
+has its wells on vtune, which lowers its threshold by about 0.1 V, and the
+high one has its wells on vdd and its gates on a 0.1 V tap. The local gain
+between adjacent tune points now stays within about 21 % of its mean.
+
+Band top lost to the second section
+-----------------------------------
+
+A section that is still depleted at 0.30 V adds its capacitance to the band
+top without adding tuning. The first two-section netlists put the top of
+band 7 near 4.15 GHz at tt, against 4.30 GHz before. The pair is most of the
+fixed capacitance, so wn was cut from 130 to 100 um and the tail mirror raised
+from 50 to 64 units to keep its gm, and the bank unit was cut from 6.7 to
+5.36 um because the wider fine range overlaps the bands well.
+
+Start-up gain below 3 at the lock point
+---------------------------------------
+
+The start-up bench checked only the ends of the window, where both sections
+are either depleted or inverted. At 0.57 V both sections are in their
+transition, where the channel resistance makes them lossiest, and the
+loop gain at ss_hot fell to 2.95 in band 0 (3.16 for the single section
+before). The bench now checks 0.57 V as well. The varactor length was cut
+from 0.26 to 0.22 um, which cuts the transition loss by about a third for
+about 10 % less capacitance ratio, and the gate resistors were raised by a
+quarter.
+
+Running bias far from the operating point
+-----------------------------------------
+
+Once the tank swings, the tail gate moves up by about 9 mV, the tail node
+down by about 50 mV and the tank common mode down by about 70 mV. The tail
+gate settles with a time constant near 17 ns and the frequency moves about
+4 MHz per mV on it, so a band started from its operating point is still
+1 to 2 MHz low after 60 ns. Each band of the oscillator and drift benches
+now starts from the running values of the band before (an ``.ic`` set by
+``alterparam``), which settles its first point to about 0.05 MHz in 40 ns.
+
+Each tune step also moves the gates of both sections through their 12 ns
+bias networks, so a step is held 25 ns (30 ns for the drift bench's larger
+steps) and read from its last two 2 ns windows. The benches stop without
+figures if the two windows differ by more than 1 MHz. The benches take about
+7 minutes of CPU a corner, over the 2 minutes planned. Shorter steps read the
+curve 1 to 2 MHz off.
+
+Tune ramps read the curve off
+-----------------------------
+
+Sweeping vtune up and down at 15 to 30 mV/ns and averaging the two ramps was
+tried to save time. The two ramps differed by up to 50 MHz, and their average
+was still 5 to 15 MHz off the stepped curve near 0.85 V. The tail gate's slow
+response to the swing does not act as a plain delay, so it does not cancel
+between the two directions. Ramps were not kept.
+
+Tail out of saturation at the peaks at ss_hot
+---------------------------------------------
+
+This one is open. With the tail raised to 64 units the design window places
+the committed point outside its maximum tank-voltage line at ss_hot. The
+window's driven-swing bench puts the tail node at 1.032 V on the peaks of a
+0.53 V swing, which leaves less than the tail's saturation voltage under the
+1.14 V supply (margin -33 %). At tt the point is inside by 1.6 %. The start-up,
+range and tail-current rows are met at ss_hot, because the swing is then
+limited by the supply rather than by the tail. A larger tail device, or a
+lower ratio with a wider pair, would restore the headroom at the cost of band
+top or start-up gain.

@@ -222,3 +222,38 @@ tt         3.649       4.297       233.7        7.20
 ss_hot     3.680       4.396       229.1        7.17      3.42
 ff_cold    3.600       4.169       226.5        6.95
 =========  ==========  ==========  ===========  ========  =========
+
+Varactor model with one gate
+----------------------------
+
+The varactor bench took the network apart into one coupling capacitor and
+one gate, and moved the gate's rest bias by lifting the branch's vss. With two
+sections, two gates and a divider from vdd, there is no single gate to take
+apart, and lifting vss moves the divider as well. The bench now measures the
+whole network per side. A small-signal run at both tune ends gives the
+capacitance lines that set wvar and Cv,max, and a driven run at 0.3 to
+0.6 V of swing gives the fundamental capacitance and conductance at each
+amplitude, which the tank interpolates at its running swing. All sections
+scale together with wvar, so the paper's fixed Cv,max/Cv,min ratio still
+holds across the plane.
+
+Bench output read in the wrong columns
+--------------------------------------
+
+The window now writes its run folder's ``.spiceinit`` with the project's own
+writer, which sets ``wr_singlescale`` and ``wr_vecnames``. Every table then
+starts with a line of names and holds one scale column, so the readers that
+skipped a scale column per vector read the wrong numbers. The readers now
+require the header and index one scale column, and a table without the
+header is refused.
+
+Band top still read high with the sectioned varactor
+----------------------------------------------------
+
+This one stays open. With the driven varactor network the window reads the
+committed point's band top 2.3 % (tt), 1.6 % (ss_hot) and 3.0 % (ff_cold)
+above its own grid transient, and the band bottom 1.3 to 2.2 % above, within
+the range the first varactor model gave. The bench prints the larger of the
+two as ``line_error_pct``. The grid points at wn 120 um with 1.30 pF (tt) and
+with 1.00 pF (ff_cold) are predicted inside and miss the high line in
+simulation, and they stay listed as misses.
