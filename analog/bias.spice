@@ -1,81 +1,120 @@
 * Bias generator
+
+* Ports
+* | name        | dir | meaning                                                  |
+* | vdd, vss    | in  | supply                                                   |
+* | en          | in  | enable, high runs the block                              |
+* | ready       | out | high once the core current has settled                   |
+* | vsel1,vsel0 | in  | preset level: 00 0.30 V, 10 0.85 V, x1 0.57 V            |
+* | vset        | out | buffered preset voltage for the pump's hold switch       |
+* | ib_vco      | out | 50 uA sunk from the oscillator's tail mirror             |
+* | ib_div      | out | 50 uA sourced into the divider's bias diode              |
+* | ib_buf      | out | 50 uA sourced into the buffer's bias diode               |
+* | ib_cp       | out | 50 uA sourced into the pump, a fraction of vdd over rppd |
 .subckt bias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp
 
-* enable
-xinv_enp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ logic inverter
-xinv_enn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic inverter
-xoff_p pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds the PMOS rail off when disabled
-xoff_n ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds the NMOS rail off when disabled
+* Enable
+xenable_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xenable_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpark_p pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds the PMOS rail off when disabled
+xpark_n ngate enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds the NMOS rail off when disabled
 
-* beta multiplier core
-xm1 ngate ngate vss vss sg13_lv_nmos w=2u l=2u $ unit NMOS, 10 uA in moderate inversion
-xm2 pgate ngate nsrc vss sg13_lv_nmos w=2u l=2u m=4 $ K = 4 against xm1
-xr0 nsrc vss vss rppd w=1u l=48u b=0 $ sets the core current
-xm3 pgate pgate vdd vdd sg13_lv_pmos w=6u l=1u $ unit PMOS, 10 uA
-xm4 ngate pgate vdd vdd sg13_lv_pmos w=6u l=1u $ mirror into xm1
+* Beta multiplier core
+xcore_diode_n ngate ngate vss vss sg13_lv_nmos w=2u l=2u $ unit NMOS, 10 uA in moderate inversion
+xcore_n pgate ngate nsrc vss sg13_lv_nmos w=2u l=2u m=4 $ K = 4 against xcore_diode_n
+xcore_r nsrc vss vss rppd w=1u l=48u b=0 $ sets the core current
+xcore_diode_p pgate pgate vdd vdd sg13_lv_pmos w=6u l=1u $ unit PMOS, 10 uA
+xcore_p ngate pgate vdd vdd sg13_lv_pmos w=6u l=1u $ mirror into xcore_diode_n
 
-* start-up
-xsu_off st en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeps the kick off while disabled
-xsu_pull st en vss vss sg13_lv_nmos w=0.15u l=8u $ weak pull-down, a fraction of a microampere
-xsu_sense st pgate vdd vdd sg13_lv_pmos w=6u l=1u $ copy of xm3 outruns the pull-down once the core runs
-xsu_kick ngate st vdd vdd sg13_lv_pmos w=0.15u l=1u $ lifts the NMOS rail first, so the ready comparator starts on the safe side
+* Start-up
+xstart_off st en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ keeps the kick off while disabled
+xstart_pull st en vss vss sg13_lv_nmos w=0.15u l=8u $ weak pull-down, a fraction of a microampere
+xstart_sense st pgate vdd vdd sg13_lv_pmos w=6u l=1u $ copy of xcore_diode_p outruns the pull-down once the core runs
+xstart_kick ngate st vdd vdd sg13_lv_pmos w=0.15u l=1u $ lifts the NMOS rail first, so the ready comparator starts on the safe side
 
-* ready flag
-xrd_pre rdn enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ clears the comparator node while disabled
-xrd_p rdn pgate vdd vdd sg13_lv_pmos w=6.24u l=1u $ 1.04 x xm3, which puts the flag at about 90 percent of the final current
-xrd_n rdn ngate rdsrc vss sg13_lv_nmos w=2u l=2u m=4 $ copy of xm2
-xrd_r rdsrc vss vss rppd w=1u l=48u b=0 $ copy of xr0
-xrd_i1p rdb rdn vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ logic inverter
-xrd_i1n rdb rdn vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic inverter
-xrd_i2p ready rdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ logic inverter
-xrd_i2n ready rdb vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic inverter
+* Ready flag
+xready_clear rdn enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ clears the comparator node while disabled
+xready_p rdn pgate vdd vdd sg13_lv_pmos w=6.24u l=1u $ 1.04 x xcore_diode_p, which puts the flag at about 90 percent of the final current
+xready_n rdn ngate rdsrc vss sg13_lv_nmos w=2u l=2u m=4 $ copy of xcore_n
+xready_r rdsrc vss vss rppd w=1u l=48u b=0 $ copy of xcore_r
+xready_inv1_p rdb rdn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xready_inv1_n rdb rdn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xready_inv2_p ready rdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xready_inv2_n ready rdb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* output currents
-xo_vco ib_vco ngate vss vss sg13_lv_nmos w=2u l=2u m=5 $ 5 x xm1
-xo_div ib_div pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xm3
-xo_buf ib_buf pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xm3
-xo_cp ib_cp pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xm3
+* Core outputs
+xout_vco ib_vco ngate vss vss sg13_lv_nmos w=2u l=2u m=5 $ 5 x xcore_diode_n
+xout_div ib_div pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xcore_diode_p
+xout_buf ib_buf pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xcore_diode_p
 
-* preset string
-xs_d vdd t085 vss rppd w=0.5u l=67.23u b=0 $ 35/120 of vdd, lengths trimmed for the contact heads and xs_bot
-xs_c t085 t057 vss rppd w=0.5u l=53.73u b=0 $ 28/120 of vdd
-xs_b t057 t030 vss rppd w=0.5u l=51.80u b=0 $ 27/120 of vdd
-xs_a t030 sbot vss rppd w=0.5u l=56.94u b=0 $ 30/120 of vdd
-xs_bot sbot en vss vss sg13_lv_nmos w=2u l=0.13u $ opens the string when disabled, which also parks the buffer inputs at vdd
+* Preset string
+* The 0.57-0.30 V segment is split at tpump, 0.4206 of vdd, for the pump reference.
+xstring4 vdd t085 vss rppd w=0.5u l=67.23u b=0 $ 35/120 of vdd, lengths trimmed for the contact heads and the bottom switch
+xstring3 t085 t057 vss rppd w=0.5u l=53.73u b=0 $ 28/120 of vdd
+xstring2 t057 tpump vss rppd w=0.5u l=11.95u b=0 $ 6.36/120 of vdd, sets Icp to 100 uA at code 8 at tt
+xstring1 tpump t030 vss rppd w=0.5u l=39.57u b=0 $ 20.71/120 of vdd, xstring1 and xstring2 allow for their extra pair of heads
+xstring0 t030 sbot vss rppd w=0.5u l=56.94u b=0 $ 30/120 of vdd
+xstring_switch sbot en vss vss sg13_lv_nmos w=2u l=0.13u $ opens the string when disabled, which also parks the buffer inputs at vdd
 
-* preset select
-xsel1_p sel1b vsel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ logic inverter
-xsel1_n sel1b vsel1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic inverter
-xsel0_p sel0b vsel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ logic inverter
-xsel0_n sel0b vsel0 vss vss sg13_lv_nmos w=0.3u l=0.13u $ logic inverter
-xmx_lo t030 sel1b mlo vss sg13_lv_nmos w=0.5u l=0.13u $ passes the low tap
-xmx_hi t085 sel1b mlo vdd sg13_lv_pmos w=0.5u l=0.13u $ passes the high tap
-xmx_an mlo sel0b vref vss sg13_lv_nmos w=0.5u l=0.13u $ transmission gate
-xmx_ap mlo vsel0 vref vdd sg13_lv_pmos w=0.5u l=0.13u $ transmission gate
-xmx_bn t057 vsel0 vref vss sg13_lv_nmos w=0.5u l=0.13u $ transmission gate
-xmx_bp t057 sel0b vref vdd sg13_lv_pmos w=0.5u l=0.13u $ transmission gate
+* Preset select
+xselect1_p sel1b vsel1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xselect1_n sel1b vsel1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xselect0_p sel0b vsel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xselect0_n sel0b vsel0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmux_low t030 sel1b mlo vss sg13_lv_nmos w=0.5u l=0.13u $ passes the low tap
+xmux_high t085 sel1b mlo vdd sg13_lv_pmos w=0.5u l=0.13u $ passes the high tap
+xmux_a_n mlo sel0b vref vss sg13_lv_nmos w=0.5u l=0.13u
+xmux_a_p mlo vsel0 vref vdd sg13_lv_pmos w=0.5u l=0.13u
+xmux_b_n t057 vsel0 vref vss sg13_lv_nmos w=0.5u l=0.13u
+xmux_b_p t057 sel0b vref vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* buffer input, NMOS pair
-xbn_tail ntail ngate vss vss sg13_lv_nmos w=2u l=2u m=2 $ 20 uA tail
-xbn_fb na vset ntail vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion keeps the pair on down to 0.5 V
-xbn_in ox vref ntail vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion keeps the pair on down to 0.5 V
-xbn_ld na na vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ mirror load, long for gain
-xbn_lo ox na vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ mirror load, long for gain
+* Preset buffer, NMOS input pair
+xbuffer_ntail ntail ngate vss vss sg13_lv_nmos w=2u l=2u m=2 $ 20 uA tail
+xbuffer_nfb na vset ntail vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion keeps the pair on down to 0.5 V
+xbuffer_nin ox vref ntail vss sg13_lv_nmos w=8u l=1u ng=2 $ weak inversion keeps the pair on down to 0.5 V
+xbuffer_nload na na vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ mirror load, long for gain
+xbuffer_nmirror ox na vdd vdd sg13_lv_pmos w=16u l=2u ng=4 $ mirror load, long for gain
 
-* buffer input, PMOS pair
-xbp_tail ptail pgate vdd vdd sg13_lv_pmos w=6u l=1u m=2 $ 20 uA tail
-xbp_fb pa vset ptail vdd sg13_lv_pmos w=4u l=2u $ strong inversion lifts the tail above the output node
-xbp_in ox vref ptail vdd sg13_lv_pmos w=4u l=2u $ strong inversion lifts the tail above the output node
-xbp_ld pa pa vss vss sg13_lv_nmos w=1.2u l=4u $ mirror load, long for gain
-xbp_lo ox pa vss vss sg13_lv_nmos w=1.2u l=4u $ mirror load, long for gain
+* Preset buffer, PMOS input pair
+xbuffer_ptail ptail pgate vdd vdd sg13_lv_pmos w=6u l=1u m=2 $ 20 uA tail
+xbuffer_pfb pa vset ptail vdd sg13_lv_pmos w=4u l=2u $ strong inversion lifts the tail above the output node
+xbuffer_pin ox vref ptail vdd sg13_lv_pmos w=4u l=2u $ strong inversion lifts the tail above the output node
+xbuffer_pload pa pa vss vss sg13_lv_nmos w=1.2u l=4u $ mirror load, long for gain
+xbuffer_pmirror ox pa vss vss sg13_lv_nmos w=1.2u l=4u $ mirror load, long for gain
 
-* buffer output, class AB
-xbo_off ox en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ turns the pull-up off when disabled
-xbo_p vset ox vdd vdd sg13_lv_pmos w=32u l=0.25u ng=8 $ 60 uA at rest with its gate near 0.7 V, above 1 mA when driven; 4 um fingers, as a wide single finger has a higher threshold
-xbo_n vset oy vss vss sg13_lv_nmos w=2u l=0.25u m=6 $ 6 x xbo_yd, 60 uA at rest
-xbo_yf yb pgate vdd vdd sg13_lv_pmos w=6u l=1u $ 10 uA into the gate bias
-xbo_yd yb yb vss vss sg13_lv_nmos w=2u l=0.25u $ sets the pull-down rest current
-xbo_ry oy yb vss rppd w=0.5u l=400u b=0 $ slow enough to hold the coupled gate through a step
-xbo_cy ox oy cap_cmim w=36u l=36u $ 2 pF couples both output gates
+* Preset buffer, class AB output
+xdrive_off ox en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ turns the pull-up off when disabled
+xdrive_p vset ox vdd vdd sg13_lv_pmos w=32u l=0.25u ng=8 $ 60 uA at rest with its gate near 0.7 V, above 1 mA when driven; 4 um fingers, as a wide single finger has a higher threshold
+xdrive_n vset oy vss vss sg13_lv_nmos w=2u l=0.25u m=6 $ 6 x xgate_diode, 60 uA at rest
+xgate_feed yb pgate vdd vdd sg13_lv_pmos w=6u l=1u $ 10 uA into the gate bias
+xgate_diode yb yb vss vss sg13_lv_nmos w=2u l=0.25u $ sets the pull-down rest current
+xgate_r oy yb vss rppd w=0.5u l=400u b=0 $ slow enough to hold the coupled gate through a step
+xgate_c ox oy cap_cmim w=36u l=36u $ 2 pF couples both output gates
+xdrive_comp ox vdd cap_cmim w=26u l=26u $ 1 pF dominant pole, so the buffer stays stable with only C2 at the hold switch
 
+* Pump reference
+* Force tpump across two resistors of the filter's R1 device and width (rppd, w = 2 um) so that
+* Icp x R1 holds over temperature and over the rppd spread. tpump is a fixed fraction of vdd, like
+* the vset presets over which calibration measures Kvco, so the supply cancels out of the
+* calibrated bandwidth.
+xpump_start ptl pgate vdd vdd sg13_lv_pmos w=4.8u l=1u $ 8 uA from the core starts the amplifier within 0.35 us
+xpump_tail ptl pd vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 10 uA that follows the reference, so the loads roughly track xpump_gain
+xpump_in pa1 tpump ptl vdd sg13_lv_pmos w=8u l=1u ng=2 $ weak inversion leaves the tail 0.12 V at ss_hot and -40 C
+xpump_fb po px ptl vdd sg13_lv_pmos w=8u l=1u ng=2 $ matches xpump_in
+xpump_load pa1 pa1 vss vss sg13_lv_nmos w=2u l=2u $ a third of xpump_gain, so that po rests at the diode voltage
+xpump_mirror po pa1 vss vss sg13_lv_nmos w=2u l=2u $ matches xpump_load
+xpump_off po enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ turns the reference off when disabled
+xpump_comp pz vss cap_cmim w=52u l=52u $ 4 pF dominant pole, 70 to 90 degrees of margin
+xpump_zero po pz vss rppd w=0.5u l=6u b=0 $ 3.2 kOhm, its zero near the mirror pole at pd
+xpump_gain pd po vss vss sg13_lv_nmos w=2u l=2u m=3 $ 25 uA into the mirror diode, at the loads' 9 uA a unit with the start current
+xpump_park pd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds the mirror off when disabled
+xpump_diode pd pd vdd vdd sg13_lv_pmos w=4u l=2u m=5 $ 25 uA, mirror reference for the tail, the drive and the output
+xpump_drive px pd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ 50 uA into the resistors
+xpump_r1 px pmid vss rppd w=2u l=39u b=0 $ R1's width, so that heads and body track whatever R1's length
+xpump_r0 pmid vss vss rppd w=2u l=39u b=0 $ 0.50 V across both gives 50 uA
+xpump_out ib_cp pd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ copy of xpump_drive, its drain near the pump's reference
+
+* Wire loads
+cwire_ib_cp ib_cp vss 10f $ wire-load estimate, route to the pump
+cwire_tpump tpump vss 2f $ wire-load estimate, tap to the amplifier
 .ends bias

@@ -1,47 +1,68 @@
 * Phase-frequency detector
 
-* Resettable edge flop with complementary outputs
+* Parameters wp and wn size the output inverters, whose ratio sets where the steering pair crosses.
+
+* Ports
+* | name | dir | meaning                                       |
+* | vdd  | in  | supply                                        |
+* | vss  | in  | ground                                        |
+* | clk  | in  | rising edge sets the flop                     |
+* | rst  | in  | high clears the flop                          |
+* | q    | out | raw state, for the coincidence gate           |
+* | qo   | out | buffered state to the pump                    |
+* | qob  | out | buffered inverse to the pump, aligned with qo |
 .subckt pfd_flop vdd vss clk rst q qo qob wp=1u wn=1u
-XMP1 pre rst vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge series, off during reset so it cannot fight XMN1
-XMP2 x clk pre vdd sg13_lv_pmos w=1u l=0.13u $ precharge while clk is low
-XMN1 x rst vss vss sg13_lv_nmos w=1u l=0.13u $ reset pull-down of x, wins alone
-XMP3 qb x vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores qb high on reset
-XMN2 qb clk mid vss sg13_lv_nmos w=1u l=0.13u $ evaluates on the rising clock edge
-XMN3 mid x vss vss sg13_lv_nmos w=1u l=0.13u $ evaluate foot
-XMP4 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u $ static restore of the dynamic node
-XMN4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u $ static restore of the dynamic node
-XMP5 qob q vdd vdd sg13_lv_pmos w={wp} l=0.13u $ ratio with XMN5 sets where the steering pair crosses
-XMN5 qob q vss vss sg13_lv_nmos w={wn} l=0.13u $ ratio with XMP5 sets where the steering pair crosses
-XMP6 qt vss qb vdd sg13_lv_pmos w=1u l=0.13u $ always-on pass gate matches the delay of XMP4/XMN4
-XMN6 qt vdd qb vss sg13_lv_nmos w=0.5u l=0.13u $ always-on pass gate matches the delay of XMP4/XMN4
-XMP7 qo qt vdd vdd sg13_lv_pmos w={wp} l=0.13u $ as XMP5
-XMN7 qo qt vss vss sg13_lv_nmos w={wn} l=0.13u $ as XMN5
+xpre_reset pre rst vdd vdd sg13_lv_pmos w=1u l=0.13u $ precharge series, off during reset so it cannot fight xreset
+xpre_clock x clk pre vdd sg13_lv_pmos w=1u l=0.13u $ precharge while clk is low
+xreset x rst vss vss sg13_lv_nmos w=1u l=0.13u $ reset pull-down of x, wins alone
+xrestore qb x vdd vdd sg13_lv_pmos w=1u l=0.13u $ restores qb high on reset
+xeval qb clk mid vss sg13_lv_nmos w=1u l=0.13u $ evaluates on the rising clock edge
+xeval_foot mid x vss vss sg13_lv_nmos w=1u l=0.13u
+xstate_p q qb vdd vdd sg13_lv_pmos w=1u l=0.13u $ static restore of the dynamic node
+xstate_n q qb vss vss sg13_lv_nmos w=0.5u l=0.13u $ static restore of the dynamic node
+xinverse_p qob q vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xinverse_n qob q vss vss sg13_lv_nmos w={wn} l=0.13u
+xpass_p qt vss qb vdd sg13_lv_pmos w=1u l=0.13u $ always-on pass gate matches the delay of xstate_p and xstate_n
+xpass_n qt vdd qb vss sg13_lv_nmos w=0.5u l=0.13u $ always-on pass gate matches the delay of xstate_p and xstate_n
+xout_p qo qt vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xout_n qo qt vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends pfd_flop
 
+* Ports
+* | name     | dir | meaning                                            |
+* | vdd, vss | in  | supply                                             |
+* | ref      | in  | rising edge starts up                              |
+* | div      | in  | rising edge starts dn                              |
+* | up, upb  | out | source pulse to the pump, active high, and inverse |
+* | dn, dnb  | out | sink pulse to the pump, active high, and inverse   |
 .subckt pfd vdd vss ref div up upb dn dnb
 
 * Flops
-Xref vdd vss ref rst qup up upb pfd_flop wp=0.5u wn=1.5u
-Xdiv vdd vss div rst qdn dn dnb pfd_flop wp=3u wn=0.4u
+* The up outputs fall fast and rise slowly and the dn outputs the opposite, so each PMOS and each
+* NMOS steering pair of the pump makes before it breaks.
+xref vdd vss ref rst qup up upb pfd_flop wp=0.5u wn=1.5u
+xdiv vdd vss div rst qdn dn dnb pfd_flop wp=3u wn=0.4u
 
 * Coincidence gate
-XMP1 both qup vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum NAND
-XMP2 both qdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum NAND
-XMN1 both qup nand vss sg13_lv_nmos w=0.5u l=0.13u $ minimum NAND
-XMN2 nand qdn vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum NAND
+xboth_p0 both qup vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xboth_p1 both qdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xboth_n0 both qup nand vss sg13_lv_nmos w=0.5u l=0.13u
+xboth_n1 nand qdn vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Reset delay
-XMP3 d1 both vdd vdd sg13_lv_pmos w=0.5u l=0.18u $ long channel sets the reset delay
-XMN3 d1 both vss vss sg13_lv_nmos w=0.5u l=0.18u $ long channel sets the reset delay
-XMP4 d2 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.18u $ long channel sets the reset delay
-XMN4 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.18u $ long channel sets the reset delay
-XMP5 rst d2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives both flop resets
-XMN5 rst d2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives both flop resets
+* The two inverters at L = 0.18 um give 225 ps of reset pulse at ff_cold, above the 120 ps that
+* both pump currents need to turn fully on, and 438 ps at ss_hot.
+xdelay0_p d1 both vdd vdd sg13_lv_pmos w=0.5u l=0.18u
+xdelay0_n d1 both vss vss sg13_lv_nmos w=0.5u l=0.18u
+xdelay1_p d2 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.18u
+xdelay1_n d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.18u
+xreset_p rst d2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives both flop resets
+xreset_n rst d2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives both flop resets
 
 * Wire loads
-Cwup up vss 5f $ wire-load estimate, route to the pump
-Cwupb upb vss 5f $ wire-load estimate, route to the pump
-Cwdn dn vss 5f $ wire-load estimate, route to the pump
-Cwdnb dnb vss 5f $ wire-load estimate, route to the pump
-Cwrst rst vss 3f $ wire-load estimate, reset spans both flops
+cwire_up up vss 5f $ wire-load estimate, route to the pump
+cwire_upb upb vss 5f $ wire-load estimate, route to the pump
+cwire_dn dn vss 5f $ wire-load estimate, route to the pump
+cwire_dnb dnb vss 5f $ wire-load estimate, route to the pump
+cwire_rst rst vss 3f $ wire-load estimate, reset spans both flops
 .ends pfd

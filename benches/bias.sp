@@ -27,12 +27,21 @@ vm_div ib_div ldiv 0
 xl_div ldiv ldiv 0 0 sg13_lv_nmos w=4u l=1u ng=2
 vm_buf ib_buf lbuf 0
 xl_buf lbuf lbuf 0 0 sg13_lv_nmos w=4u l=1u ng=2
+* The pump's reference device and its enable copy are diode-connected here. In the pump its
+* amplifier holds the drain at the sink node, within 0.1 V of this gate voltage.
 vm_cp ib_cp lcp 0
-xl_cp lcp lcp 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xl_cp lcp lcp lcps 0 sg13_lv_nmos w=6u l=1u ng=2 m=4
+xl_cpe lcps vdl 0 0 sg13_lv_nmos w=2u l=0.13u m=4
 
-* hold switch and loop filter
+* second filter for its own R1, read in an AC run at 50 MHz with vtune held, where C1 is short
+vprobe probe_in 0 dc 0.57 ac 1
+xprobe 0 probe_in probe_tune lpf3
+vprobe_tune probe_tune 0 dc 0.57
+
+* pump's hold switch, about 300 ohm, and the loop filter with the oscillator's varactors
 xr_hold vset vhold 0 rppd w=2u l=2.1u
-xc_hold vhold 0 cap_cmim w=58u l=58u m=14
+xfilter 0 vhold vtf lpf3
+xc_var vtf 0 cap_cmim w=28u l=28u
 
 * initial rails, set to the zero-current state or to 0 V by the runs below
 .param pg0={vdd}
@@ -68,6 +77,11 @@ let wr = (time ge rdy_t) and (time le rdy_t + 2n)
 let lvl_vco = mean(i_vco*wr)/mean(wr)*1e6/ib_vco_ua
 let lvl_div = mean(i_div*wr)/mean(wr)*1e6/ib_div_ua
 let ready_level_pct = 50*(lvl_vco + lvl_div - abs(lvl_vco - lvl_div))
+
+* pump reference within 1 percent, which the loop needs only at CLOSE
+let wc = time lt 2.0u
+let cp_off = wc*(abs(i_cp*1e6/ib_cp_ua - 1) gt 0.01)
+let ib_cp_settle_us = (vecmax(time*cp_off) - en_t)*1e6
 
 * supply power, disabled and running
 let woff = (time ge 0.2u) and (time le 0.45u)
@@ -168,10 +182,49 @@ let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.
 set ok_c = $&ok
 echo "bias: zero-current start passes" $ok_c
 
+* pump reference at both ends of the temperature range, en high and vsel 01
+echo "bias: pump reference at -40 and 125 C"
+alter @vdd[pwl] = [ 0 $vsup 1 $vsup ]
+alter @vdl[pwl] = [ 0 $vsup 1 $vsup ]
+alter @vlg[pwl] = [ 0 $vsup 1 $vsup ]
+alter @ven_s[pwl] = [ 0 0 1 0 ]
+alter @vs1_s[pwl] = [ 0 $vsup 1 $vsup ]
+alter @vs0_s[pwl] = [ 0 0 1 0 ]
+set ok_t = 1
+option temp = -40
+op
+let icp = i(vm_cp)
+if i(vm_vco) < 20u or icp < 20u
+  echo "bias: the core did not start at -40 C"
+  set ok_t = 0
+end
+set icp_cold = "$&icp"
+ac lin 1 50meg 50meg
+let r1 = 1/real(-i(vprobe) - i(vprobe_tune))
+set r1_cold = "$&r1"
+option temp = 125
+op
+let icp = i(vm_cp)
+if i(vm_vco) < 20u or icp < 20u
+  echo "bias: the core did not start at 125 C"
+  set ok_t = 0
+end
+set icp_hot = "$&icp"
+ac lin 1 50meg 50meg
+let r1 = 1/real(-i(vprobe) - i(vprobe_tune))
+set r1_hot = "$&r1"
+
 * figures
 setplot $run_a
-let startup_ok = $ok_b * $ok_c * $ok_d
-print ready_us ready_level_pct ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua startup_ok
+let startup_ok = $ok_b * $ok_c * $ok_d * $ok_t
+let ib_cp_cold_ua = $icp_cold*1e6
+let ib_cp_hot_ua = $icp_hot*1e6
+let ib_cp_drift_pct = 50*abs($icp_hot - $icp_cold)/(($icp_hot + $icp_cold)/2)
+let ir_cold = $icp_cold*$r1_cold
+let ir_hot = $icp_hot*$r1_hot
+let ib_cp_r1_drift_pct = 50*abs(ir_hot - ir_cold)/((ir_hot + ir_cold)/2)
+print ready_us ready_level_pct ib_cp_settle_us ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua startup_ok
+print ib_cp_cold_ua ib_cp_hot_ua ib_cp_drift_pct ib_cp_r1_drift_pct
 print vset_030_v vset_057_v vset_085_v vset_settle_us power_mw power_off_uw
 .endc
 .end

@@ -56,3 +56,53 @@ femtofarads. The oscillator's two varactor banks (280 µm of sg13_lv_pmos at 0.2
 1.1 to 1.25 pF at vtune over the tune window, which would have halved the R3C3 pole frequency. The
 varactor load is now part of the calculation in model/filter.py and the lpf3 bench loads vtune with a
 copy of the varactors. C2 dropped to 0.9 pF and R3 to 2.89 kohm to keep 55 degrees at tt.
+
+Pump reference moved with temperature
+-------------------------------------
+
+The pump took its reference from the beta multiplier, whose current is set by a K = 4 pair over an
+rppd and moves with the devices' thresholds and mobility. Its current times the filter's R1 went from
+217 mV at -40 °C to 428 mV at 125 °C at tt (plain ngspice, a DC run of the old cell into the pump's
+reference diode), a drift of 33 % where the gain budget allows 3 %. The pump reference is now a
+fraction of vdd from the preset string (tpump, 0.4206 of vdd) forced across two rppd resistors of
+R1's width. Icp x R1 then depends only on the string ratio, so it holds over temperature and the rppd
+spread, and scales with vdd like the vset steps over which calibration measures Kvco.
+
+First pump reference amplifiers carried a drifting offset
+---------------------------------------------------------
+
+The first version forced the tap across the resistors with an NMOS sink and a one-stage amplifier
+whose output drove the sink gate. The amplifier's output sat near an NMOS gate voltage while its
+mirror diode sat near vdd less a PMOS gate voltage, so the input pair's drains were up to 0.1 V apart.
+Its own gain at L = 1 µm was about 20, and the offset moved from +2.6 mV to -4.5 mV over temperature
+at tt, 1.4 % of the 0.5 V across the resistors. A second version with the resistors to ground and an
+NMOS pair at 0.5 V common mode latched with 1 V across the resistors at 125 °C, because its tail was
+drawn four times too wide and the loads ran out of headroom. The reference is now a PMOS pair with
+NMOS loads into an NMOS gain stage and a PMOS mirror. The gain stage runs at the loads' current
+density, so its input rests at the loads' diode voltage, and the offset stays between -0.6 and
++1.6 mV at every corner from -40 to 125 °C.
+
+Pump reference started slowly and rang
+--------------------------------------
+
+The amplifier's tail follows the reference it sets, so at enable only a 1 µA start current charged
+its 2 pF compensation. ib_cp needed 0.6 µs after enable to reach 90 % and then overshot by 20 to
+28 %, and an AC loop-gain run showed 27 to 40 degrees of margin against the mirror pole at pd. The
+start current is now 8 µA and the compensation 4 pF with a 3.2 kΩ zero, which gives 69 to 89 degrees.
+ib_cp comes within 1 % 0.26 to 0.38 µs after enable (``ib_cp_settle_us``), without overshoot. The
+larger start current raised the loads' current density, which took the offset to 3.4 mV, so the gain
+stage was cut from five units to three to match it again. Note that ready asserts 0.09 to 0.21 µs
+after enable, before ib_cp has settled. The loop uses the pump current only at CLOSE, several
+microseconds later.
+
+Preset buffer oscillated into the real filter
+---------------------------------------------
+
+The bias bench loaded vset with 70 pF behind the hold switch, and the buffer was stable there. With
+the real filter behind the pump's hold gate, only C2 sits at the switch at high frequency, and at the
+0.30 V preset, where the PMOS input pair works alone, the buffer oscillated at 88 MHz with an
+amplitude that grew to ±25 mV within 4 µs at tt. More capacitance on vset made it worse, because it
+pulled the output pole down towards the first stage's. A 1 pF capacitor from the first stage's output
+(ox) to vdd now sets the dominant pole there, and the buffer settles at every preset and corner. The
+bias bench now loads vset with the lpf3 cell behind the hold-switch stand-in, and ``vset_settle_us``
+is the filter input's settling to 5 mV, 0.51 to 0.54 µs.

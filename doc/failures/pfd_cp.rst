@@ -65,11 +65,96 @@ The first ``signoff sim`` run listed ``q``, ``wrst``, ``isup`` and ``tset`` amon
 because ``meas`` prints its result as ``name = value``. Every ``meas`` in the bench is now sent to
 ``/dev/null`` and only the figures are printed in that form.
 
+Pump ratio moved with temperature
+---------------------------------
+
+With the reference from the bias block's rppd, Icp x R1 still drifted 2.5 % at tt and 3.5 % at ss_hot
+from -40 to 125 °C, against a 3 % budget. The units sit on the sink node, two series switches below
+vtune, while the reference diode sat at its own gate voltage. At ss_hot the sink node was 0.31 V cold
+and 0.33 V hot, and the diode 0.41 V and 0.34 V, so the units lost 6.7 % of their current to channel
+length modulation at -40 °C (82.2 against 85.4 µA in a DC run at those drain voltages). An amplifier
+now holds the reference device's drain at the sink node, averaged over a few cycles through 40 kΩ and
+0.5 pF, and drives the common gate. The drift is 0.15 to 0.58 %, the current no longer falls at
+0.30 V, and code n gives n eighths of the code-8 current to within 1 % from code 2 up (2 % at
+code 1).
+
+Sink node collapsed at code 15 and 0.30 V
+-----------------------------------------
+
+With the reference held at the sink node, code 15 at 0.30 V and ss_hot read 207 µA up and 277 µA down.
+The two 3 µm switches between vtune and the sink node dropped 0.27 V at 160 µA, so the units ran in
+triode. The amplifier then raised the common gate to 0.65 V, and the replica amplifier, whose tail
+copies that gate, carried far more than its 0.5 µA and let the replica node settle 0.11 V below
+vtune. The always-on switches in each path (xup_hold, xup_replica_hold, xdown_hold,
+xdown_replica_hold) are now 18 µm PMOS and 12 µm NMOS, which keeps the sink node at 0.20 V there. The
+switching pairs keep their sizes, so the edges and the make-before-break timing are unchanged.
+
+Matching amplifier latched in one operating point
+-------------------------------------------------
+
+In one ``signoff sim`` run at tt, code 15 at 0.30 V started from an operating point with ib at 26 mV,
+the common gate at 0.53 V and the pump delivering 504 µA up and 525 µA down. The matching amplifier's
+tail was a copy of the replica amplifier's PMOS bias, which the common gate itself sets, so a high
+gate gave the amplifier more tail current and held the gate high. The tail is now set by a PMOS diode
+into a 400 kΩ rppd, independent of the gate line, which breaks that loop. The whole bench at the three
+corners, and a DC run started from the latched voltages, now find the intended operating point.
+
+Offset devices lost in the cell copy
+------------------------------------
+
+The first offset current was a group of devices under ``.if (offset > 0)`` and ``.elseif``. Plain
+ngspice built it, but ``signoff sim`` stopped with "device already exists", because the cell copy that
+it writes moves the ``.if``, ``.elseif`` and ``.endif`` lines to the top of the subcircuit. A device
+with m = 0 leaves a singular node in the kit's MOS model, so a count cannot simply go to zero either.
+The offset is now a source group and a sink group that are each one step larger than the count asks
+for and cancel at offset = 0. What remains at offset = 0 is their difference in output conductance,
++140 nA at 0.30 V to -66 nA at 0.85 V at tt and +217 to -43 nA at ff_cold (DC runs with the detector
+replaced by static inputs), at most 0.2 % of Icp at code 8.
+
+Operating point of the detector
+-------------------------------
+
+An ``op`` of the bench left up and upb both low and dn and dnb both high, with rst at 0.53 V, because
+the flops' dynamic nodes have no DC path. Offset currents read from such an operating point were off
+by 1 to 5 µA. The bench now sets the flops' qb nodes high with ``.ic``, as a reset leaves them, and
+takes every current from the charge of a clocked cycle. The first cycle after the operating point still
+carried -0.38 fC where later aligned cycles carried +0.42 fC at 0.30 V, which moved currents taken
+against it by 1.6 µA, so every run keeps one lead cycle before the cycles that it reads.
+
+Bench runs leaned on each other
+-------------------------------
+
+Each run of the first bench changed only the parameters in which it differed from the run before, so
+a run's code or tune voltage depended on the order of the runs. Every run now sets every parameter.
+ngspice's ``reset`` restores the corner's temperature from the netlist and drops an ``option temp``
+given before it, so the drift runs set their temperature after ``reset``, and every run checks the
+temperature it ran at. Vectors made after an analysis also vanish with the next one, so the results
+are kept in the constants plot.
+
+Hold run crawled at 130 ps a step
+---------------------------------
+
+The preset run took 380 s of CPU time for 12 µs. The divider's pattern repeated (``r=0``) and the
+stopped reference pulse kept its period, so both set a breakpoint every 3.3 ns. The pattern now plays
+once and the reference period becomes 1 s when the clocks stop. The run takes about 12 s.
+
+Step size spoiled the mismatch
+------------------------------
+
+With a 40 ps time step the same run read 104.2 µA up and 100.2 µA down where 10 and 20 ps steps read
+102.4 and 102.0 µA. The short runs now use ``trtol=1`` and a 100 ps step, which stays within 0.1 to
+0.3 µA of the 20 ps result and takes 5.6 s instead of 9.2 s. The run that gives the charge curve,
+the widths and the reset pulse keeps 20 ps.
+
 Preset settling is set by the filter, not the gate
 --------------------------------------------------
 
-``hold_settle_ns`` is 679 ns at tt, 832 ns at ss_hot and 545 ns at ff_cold, against the 0.2 µs asked
-for. The load is 70 pF behind a 5.5 kΩ rppd, whose own time constant is 385 ns at tt, so vtune cannot
-come within 5 mV of 0.85 V in 0.2 µs through any gate. Widening the PMOS of the preset gate to
-80 µm brought the figure at tt to 679 ns, and the rest is the time constant of the filter itself.
-This target is unmet.
+With the real filter on the pump, the pump output comes within 1 mV of each new preset
+(``vset_settle_us``) 0.72 µs after the step at ff_cold, 0.84 µs at tt and 1.14 µs at ss_hot, and C1
+(``c1_settle_us``) 1.76, 2.19 and 2.68 µs after it, against the 0.2 µs asked for. C1 charges through
+R1, whose time constant is 0.34 µs at tt, so no gate on the pump's side can do better. This target
+is unmet. A transmission gate across R1 under hold (10 µm NMOS, 40 µm PMOS), tried in a scratch
+copy of the filter with two more ports, brings both nodes within 1 mV in 0.06 to 0.30 µs at every
+corner. It adds 0.36 to 0.44 mV to the step that vtune takes when hold is released (0.03 to 1.3 mV
+without it) and raises the peak of that kick at cp_out from 48 to 63 mV at tt. The gate needs hold,
+holdb and vdd at the filter, so it waits for a change of the filter's ports.
