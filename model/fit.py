@@ -1,4 +1,4 @@
-"""Oscillator fit at the run's corner"""
+"""Block fits at the run's corner"""
 
 import os
 
@@ -13,48 +13,24 @@ WINDOW = (0.30, 0.85)
 TUNE_POINTS = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
 MIDDLE = 0.57
 
-DECK = """Oscillator fit
-.include {header}
-.include {netlist}
+# Chains of band openings, one oscillator each, with the extra tune levels of each chain.
+# A chain only ever opens bank switches, because a closing switch leaves its bank node to
+# discharge through 40 kOhm, which moves the frequency by up to 100 MHz for tens of ns.
+CHAINS = (("a", (0, 1, 3, 7), ()), ("b", (2, 6), (0.30, 0.85)), ("c", (4, 5), (0.44, 0.71)))
+START = 24e-9
+LONG_START = 36e-9
+DWELL = 10e-9
+SLOW_DWELL = 14e-9
+EDGE = 20e-12
 
-* supplies and static controls
-Vdd vdd 0 {{vdd}}
-Ven en_src 0 {{vdd}}
-Ren en_src en 1k
-Vsel1 vsel1 0 0
-Vsel0 vsel0 0 0
-Vband2 band2_src 0 {band2}
-Vband1 band1_src 0 {band1}
-Vband0 band0_src 0 {band0}
-Rband2 band2_src band2 1k
-Rband1 band1_src band1 1k
-Rband0 band0_src band0 1k
-
-* tune voltage through the filter's output resistance
-Vtune tune_src 0 {vtune}
-Rtune tune_src vtune 10k
-
-* bias, oscillator and its loads
-Xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp bias
-Xvco vdd 0 tank_p tank_n vtune band2 band1 band0 ib_vco vco
-Xdiv2 vdd 0 tank_p tank_n i_p i_n q_p q_n ib_div div2_cml
-Xbuf vdd 0 i_p i_n clk_p clk_n fb mon_p mon_n ib_buf clkbuf
-Cclk_p clk_p 0 100f
-Cclk_n clk_n 0 100f
-Cfb fb 0 10f
-Cmon_p mon_p 0 10f
-Cmon_n mon_n 0 10f
-Xpump_load ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=0.5u
-
-.ic v(tank_p)={kick_p} v(tank_n)={kick_n} v(vtune)={vtune}
-.options method=trap
-.control
-set num_threads=1
-tran 5p {stop}n
-wrdata {name}.txt v(tank_p) v(tank_n) i(vdd)
-.endc
-.end
-"""
+# The varactors' gates sit behind 2.6 kOhm and relax with about 12 ns after any step, so
+# each level is measured in 1.5 ns windows and the settled value is extrapolated.
+SETTLE_WINDOW = 1.5e-9
+SETTLE_SKIP = 2e-9
+SETTLE_LIMIT = 30e6
+DRIFT_LIMIT = 2e6 / 1e-9
+STEP_GUARD = 0.3e-9
+RESIDUAL_LIMIT = 8e6
 
 
 def band_levels(band, vdd):
@@ -62,48 +38,11 @@ def band_levels(band, vdd):
     return [vdd if band >> bit & 1 else 0.0 for bit in (2, 1, 0)]
 
 
-def oscillation(path, settle):
-    """Frequency and single-ended amplitude of the tank after settle seconds."""
-    data = measure.read_wrdata(path, ["v(tank_p)", "v(tank_n)"])
-    time = data["time"]
-    differential = data["v(tank_p)"] - data["v(tank_n)"]
-    keep = time >= settle
-    edges = measure.crossings(time[keep], differential[keep], 0.0)
-    if len(edges) < 5:
-        raise measure.MeasureError(f"{path}: the oscillator did not start ({len(edges)} edges)")
-    amplitude = 0.25 * (np.max(differential[keep]) - np.min(differential[keep]))
-    return measure.mean_frequency(edges), amplitude
-
-
-def point(corner, band, vtune, stop=6.0):
-    """Simulate one band and tune voltage and return frequency and amplitude."""
-    name = f"fit_b{band}_v{int(round(vtune * 1000))}"
-    levels = band_levels(band, corner.vdd)
-    deck = DECK.format(header=corner.header, netlist=corner.netlist, band2=levels[0], band1=levels[1],
-                       band0=levels[2], vtune=vtune, kick_p=0.5 * corner.vdd + 0.1,
-                       kick_n=0.5 * corner.vdd - 0.1, stop=stop, name=name)
-    spice.run(corner.folder, name, deck)
-    return oscillation(os.path.join(corner.folder, name + ".txt"), settle=0.5 * stop * 1e-9)
-
-
-def choose_band(frequencies):
+def choose_band(frequencies, target=VCO_TARGET):
     """Band whose middle frequency lies nearest the target, from a dict band -> Hz."""
     if not frequencies:
         raise measure.MeasureError("no band was measured")
-    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - VCO_TARGET))
-
-
-def fit_tuning(voltages, frequencies, order=2):
-    """Polynomial f(vtune), highest power first, checked to be monotonic over the window."""
-    voltages = np.asarray(voltages, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if len(voltages) < order + 2:
-        raise measure.MeasureError(f"{len(voltages)} points cannot fit order {order}")
-    coefficients = np.polyfit(voltages, frequencies, order)
-    slope = np.polyval(np.polyder(coefficients), np.linspace(*WINDOW, 12))
-    if not (np.all(slope > 0) or np.all(slope < 0)):
-        raise measure.MeasureError("the fitted tuning curve is not monotonic over the window")
-    return coefficients
+    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
 
 
 def lock_voltage(coefficients, target=VCO_TARGET):
@@ -118,33 +57,438 @@ def lock_voltage(coefficients, target=VCO_TARGET):
     return float(np.interp(0.0, error[index - 1:index + 1], grid[index - 1:index + 1]))
 
 
+def settled_frequency(edges, start, stop, window=SETTLE_WINDOW, skip=SETTLE_SKIP):
+    """Settled frequency of a step and its correction, from the windows between start + skip and stop.
+
+    The window means f_k of f(t) = f_inf + A exp(-t/tau) fall as f_k = f_inf + B r^k with
+    r = exp(-window/tau). The ratio r is found on a grid and f_inf and B by least squares at
+    each trial. A drift too slow for the windows to resolve as a decay (r at the grid's top)
+    keeps the last window, and is refused when it still moves by more than DRIFT_LIMIT a
+    nanosecond over the last four windows.
+    """
+    if len(edges) < 2 or edges[0] > start + skip or edges[-1] < stop - 1e-9:
+        raise measure.MeasureError(f"the oscillator gave no edges over {start:.3e}..{stop:.3e} s")
+    stop = min(stop, edges[-1])
+    count = int((stop - start - skip) // window)
+    if count < 4:
+        raise measure.MeasureError(f"a step of {(stop - start) * 1e9:.1f} ns holds too few windows")
+
+    # Take each window's cycles from the edges interpolated at its bounds, so the windows are exact
+    bounds = stop - window * np.arange(count, -1, -1)
+    means = np.diff(np.interp(bounds, edges, np.arange(len(edges)))) / window
+    index = np.arange(count)
+    def trial(ratio):
+        design = np.column_stack([np.ones(count), ratio ** (index - index[-1])])
+        solution, *_ = np.linalg.lstsq(design, means, rcond=None)
+        return float(np.sum((design @ solution - means) ** 2)), ratio, solution
+
+    best = min((trial(ratio) for ratio in np.linspace(0.30, 0.99, 139)), key=lambda item: item[0])
+    best = min((trial(ratio) for ratio in np.linspace(best[1] - 0.005, min(best[1] + 0.005, 0.99), 41)),
+               key=lambda item: item[0])
+    _, ratio, (value, _) = best
+    if ratio >= 0.989:
+        rate = abs(np.polyfit(index[-4:] * window, means[-4:], 1)[0])
+        if rate > DRIFT_LIMIT:
+            raise measure.MeasureError(f"a step still drifts by {rate * 1e-6 / 1e9:.2f} MHz a ns at its end")
+        return float(means[-1]), 0.0
+    return float(value), float(value - means[-1])
+
+
+def pwl(levels, edge=EDGE):
+    """PWL source text for a list of (start time, level), each change ramped over edge."""
+    text = f"0 {levels[0][1]:.6g}"
+    for (start, value), (_, previous) in zip(levels[1:], levels[:-1]):
+        if value != previous:
+            text += f" {start:.6e} {previous:.6g} {start + edge:.6e} {value:.6g}"
+    return text
+
+
+def chain_schedule(bands, levels, start=START):
+    """Steps (band, vtune, start, stop) of one chain: its bands at the middle, then its levels."""
+    steps, time = [], 0.0
+    for index, band in enumerate(bands):
+        previous = bands[index - 1] if index else None
+        length = start if index == 0 else (SLOW_DWELL if previous is not None and band - previous >= 4
+                                           else DWELL)
+        steps.append((band, MIDDLE, time, time + length))
+        time += length
+    for level in levels:
+        steps.append((bands[-1], level, time, time + DWELL))
+        time += DWELL
+    return steps
+
+
+def tail_bias(corner, temp, buffer=False):
+    """Voltage of the oscillator's tail gate and currents into the divider and buffer, from the bias block."""
+    name = f"fit_tail_t{temp:+.0f}".replace("+", "p").replace("-", "m")
+    values = dict(header=corner.header, netlist=corner.netlist, temp=temp)
+    log, _ = spice.run(corner.folder, name, spice.fill("fit_tail.sp", values))
+    currents = (spice.echoed(log, "vib"), abs(spice.echoed(log, "idiv")))
+    return currents + (abs(spice.echoed(log, "ibuf")),) if buffer else currents
+
+
+def staircase(corner, temp, chains=CHAINS):
+    """Settled frequency of every measured band and level at one temperature, with its correction."""
+    vib, idiv = tail_bias(corner, temp)
+    schedules = {chain[0]: chain_schedule(*chain[1:]) for chain in chains}
+    stop = max(steps[-1][3] for steps in schedules.values())
+    name = f"fit_vco_t{temp:+.0f}".replace("+", "p").replace("-", "m")
+
+    # Fill one fragment a chain
+    fragments = []
+    for chain, steps in schedules.items():
+        values = dict(name=chain, idiv=f"{idiv:.6e}", vtune=pwl([(start, vtune) for _, vtune, start, _ in steps]))
+        for bit in (2, 1, 0):
+            values[f"band{bit}"] = pwl([(start, corner.vdd * (band >> bit & 1)) for band, _, start, _ in steps])
+        fragments.append(spice.fill("fit_vco_chain.sp", values))
+    columns = [f"v(tank_{side}_{chain})" for chain in schedules for side in "pn"]
+    columns += [f"i(vtune_{chain})" for chain in schedules]
+    values = dict(header=corner.header, netlist=corner.netlist, temp=temp, vib=f"{vib:.6f}", chains="".join(fragments),
+                  tstop=f"{stop:.6e}", waveform=name + ".txt", probes=" ".join(columns))
+    result = spice.simulate(corner.folder, name, spice.fill("fit_vco.sp", values))
+    data = measure.read_wrdata(os.path.join(corner.folder, name + ".txt"), columns)
+
+    # Read each step's settled frequency, amplitude and tune charge
+    points = []
+    for chain, steps in schedules.items():
+        differential = data[f"v(tank_p_{chain})"] - data[f"v(tank_n_{chain})"]
+        edges = measure.crossings(data["time"], differential, 0.0)
+        for band, vtune, start, end in steps:
+            # End the windows a cycle before the next step, so that no interpolated edge is the next step's
+            try:
+                frequency, correction = settled_frequency(edges, start if start > 0 else 10e-9, end - STEP_GUARD)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"band {band} at {vtune:.2f} V, {temp:.0f} C: {error}") from None
+            inside = (data["time"] > end - SETTLE_WINDOW) & (data["time"] < end)
+            amplitude = 0.25 * (np.max(differential[inside]) - np.min(differential[inside]))
+            points.append(dict(band=band, vtune=vtune, frequency=frequency, correction=correction,
+                               amplitude=amplitude, chain=chain, start=start, stop=end))
+
+    # Take the tune input's capacitance from the charge of each level step, C = dQ / dV
+    charges = []
+    for chain, steps in schedules.items():
+        for previous, step in zip(steps[:-1], steps[1:]):
+            if step[1] != previous[1]:
+                inside = (data["time"] >= step[2]) & (data["time"] <= step[3])
+                charge = np.trapezoid(data[f"i(vtune_{chain})"][inside], data["time"][inside])
+                charges.append(abs(charge / (step[1] - previous[1])))
+    worst = max(points, key=lambda point: abs(point["correction"]))
+    print(f"fit: {temp:.0f} C staircase took {result.cpu:.1f} s of CPU, largest settling correction "
+          f"{worst['correction'] / 1e6:+.2f} MHz (band {worst['band']} at {worst['vtune']:.2f} V)", flush=True)
+    if abs(worst["correction"]) > SETTLE_LIMIT:
+        raise measure.MeasureError(f"band {worst['band']} at {worst['vtune']:.2f} V had not settled "
+                                   f"({worst['correction'] / 1e6:+.1f} MHz left at {temp:.0f} C)")
+    if not charges:
+        raise measure.MeasureError("no tune step to measure the tune input's capacitance")
+    return points, float(np.mean(charges)), result.cpu
+
+
+def lc_model(points, reference=None):
+    """Fit 1/f^2 = a_b + P(v) to the points, with P a cubic in v - 0.57 and P(0.57) = 0.
+
+    For an LC tank 1/f^2 = 4 pi^2 L (C_band + C_var(v)), so every band shares the varactor's
+    curve P and differs by its bank's constant a_b. Bands that were not measured are filled
+    from the binary bank, a_b = a_0 - sum over set bits of d_bit, fitted to the measured ones.
+    With a reference fit, every band keeps the reference's a_b plus one common shift, which
+    is how a fit at another temperature is made from a single band.
+    """
+    if reference is not None:
+        return shifted_model(points, reference)
+    bands = sorted({point["band"] for point in points})
+    rows, targets = [], []
+    for point in points:
+        x = point["vtune"] - MIDDLE
+        row = [1.0 if point["band"] == band else 0.0 for band in bands] + [x, x * x, x ** 3]
+        rows.append(row)
+        targets.append(1.0 / point["frequency"] ** 2)
+    rows, targets = np.array(rows), np.array(targets)
+    if len(targets) < rows.shape[1] + 1:
+        raise measure.MeasureError(f"{len(targets)} points cannot fit {rows.shape[1]} tank constants")
+    solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    offsets = dict(zip(bands, solution[:len(bands)]))
+    curve = solution[len(bands):]
+
+    # Fill missing bands from the binary bank
+    if len(bands) < 8:
+        if len(bands) < 4:
+            raise measure.MeasureError(f"{len(bands)} bands cannot fit the binary bank")
+        design = np.array([[1.0] + [-(band >> bit & 1) for bit in range(3)] for band in bands])
+        bank, *_ = np.linalg.lstsq(design, np.array([offsets[band] for band in bands]), rcond=None)
+        for band in range(8):
+            if band not in offsets:
+                offsets[band] = bank[0] - sum(bank[bit + 1] for bit in range(3) if band >> bit & 1)
+
+    def frequency(band, vtune):
+        x = np.asarray(vtune, dtype=float) - MIDDLE
+        return 1.0 / np.sqrt(offsets[band] + x * (curve[0] + x * (curve[1] + x * curve[2])))
+
+    frequency.offsets = offsets
+    residuals = [point["frequency"] - frequency(point["band"], point["vtune"]) for point in points]
+    return frequency, float(np.max(np.abs(residuals)))
+
+
+def shifted_model(points, reference):
+    """Fit 1/f^2 = a_b(reference) + s + P(v) to the points, P a cubic with P(0.57) = 0."""
+    rows, targets = [], []
+    for point in points:
+        x = point["vtune"] - MIDDLE
+        rows.append([1.0, x, x * x, x ** 3])
+        targets.append(1.0 / point["frequency"] ** 2 - reference["offsets"][point["band"]])
+    if len(targets) < 5:
+        raise measure.MeasureError(f"{len(targets)} points cannot fit a shift and a cubic with a residual")
+    (shift, *curve), *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    offsets = {band: value + shift for band, value in reference["offsets"].items()}
+
+    def frequency(band, vtune):
+        x = np.asarray(vtune, dtype=float) - MIDDLE
+        return 1.0 / np.sqrt(offsets[band] + x * (curve[0] + x * (curve[1] + x * curve[2])))
+
+    frequency.offsets = offsets
+    residuals = [point["frequency"] - frequency(point["band"], point["vtune"]) for point in points]
+    return frequency, float(np.max(np.abs(residuals)))
+
+
+def single_chain(band):
+    """One chain that measures a band at the middle and at four more levels.
+
+    Its start is longer than the three chains' because a lone oscillator costs a third as
+    much a nanosecond, and the start's kick is the largest extrapolation of a fit.
+    """
+    return (("c", (band,), (0.30, 0.44, 0.71, 0.85), LONG_START),)
+
+
+def oscillator_fit(corner, temp, chains=CHAINS, reference=None):
+    """Fitted oscillator at one temperature: cubic per band for vco_phase, residuals and figures."""
+    points, capacitance, cpu = staircase(corner, temp, chains)
+    frequency, residual = lc_model(points, reference)
+    grid = np.linspace(*WINDOW, 23)
+    bands = {}
+    worst = 0.0
+    for band in range(8):
+        values = frequency(band, grid)
+        coefficients = np.polyfit(grid - MIDDLE, values, 3)
+        worst = max(worst, float(np.max(np.abs(np.polyval(coefficients, grid - MIDDLE) - values))))
+        # f = f0 + k1 x + k2 x^2 + k3 x^3, x = vtune - 0.57
+        bands[band] = [float(coefficients[3]), float(coefficients[2]), float(coefficients[1]),
+                       float(coefficients[0])]
+    print(f"fit: {temp:.0f} C tank model residual {residual / 1e6:.2f} MHz, cubic residual "
+          f"{worst / 1e6:.3f} MHz, tune input {capacitance * 1e12:.2f} pF", flush=True)
+    for band in range(8):
+        print(f"fit: {temp:.0f} C band {band} runs {frequency(band, WINDOW[1]) / 1e9:.4f} to "
+              f"{frequency(band, WINDOW[0]) / 1e9:.4f} GHz, {frequency(band, MIDDLE) / 1e9:.4f} GHz "
+              f"at {MIDDLE} V", flush=True)
+    if residual > RESIDUAL_LIMIT:
+        raise measure.MeasureError(f"the tank model misses a measured point by {residual / 1e6:.1f} MHz "
+                                   f"at {temp:.0f} C")
+    return {"temp": temp, "bands": bands, "cin": capacitance, "residual": residual, "cubic_residual": worst,
+            "points": points, "frequency": frequency, "offsets": frequency.offsets, "cpu": cpu,
+            "amplitude": min(point["amplitude"] for point in points)}
+
+
+def local_slope(oscillator, band, vtune):
+    """Local Kvco of the fitted cubic, Hz/V, sign kept."""
+    _, k1, k2, k3 = oscillator["bands"][band]
+    x = vtune - MIDDLE
+    return k1 + 2 * k2 * x + 3 * k3 * x * x
+
+
 def fit_oscillator(corner):
-    """Measure the bands near the target and fit the chosen band's tuning curve."""
-    middles = {}
-
-    # Search the bands from the middle outwards, the way a binary search would start
-    for band in (3, 4):
-        middles[band], _ = point(corner, band, MIDDLE)
-    for _ in range(6):
-        best = choose_band(middles)
-        neighbour = best + (1 if middles[best] < VCO_TARGET else -1)
-        if neighbour in middles or not 0 <= neighbour <= 7:
-            break
-        middles[neighbour], _ = point(corner, neighbour, MIDDLE)
+    """Fit the oscillator at the corner and describe the band nearest the target."""
+    oscillator = oscillator_fit(corner, corner.temp)
+    middles = {band: float(oscillator["frequency"](band, MIDDLE)) for band in range(8)}
     band = choose_band(middles)
-    print(f"fit: band {band} at {middles[band] / 1e9:.4f} GHz at {MIDDLE} V", flush=True)
+    f0, k1, k2, k3 = oscillator["bands"][band]
 
-    # Sweep the chosen band over the tune window
-    frequencies, amplitudes = [], []
-    for vtune in TUNE_POINTS:
-        frequency, amplitude = point(corner, band, vtune)
-        frequencies.append(frequency)
-        amplitudes.append(amplitude)
-    coefficients = fit_tuning(TUNE_POINTS, frequencies)
-    residual = np.max(np.abs(np.polyval(coefficients, TUNE_POINTS) - frequencies))
+    # Express the cubic in vtune, highest power first, as np.polyfit gives it
+    coefficients = np.polyadd(np.polyadd(k3 * np.poly1d([1, -MIDDLE]) ** 3, k2 * np.poly1d([1, -MIDDLE]) ** 2),
+                              np.polyadd(k1 * np.poly1d([1, -MIDDLE]), np.poly1d([f0]))).coeffs
     vlock = lock_voltage(coefficients)
     kvco = float(np.polyval(np.polyder(coefficients), vlock))
-    print(f"fit: f(vtune) residual {residual / 1e6:.2f} MHz, lock at {vlock:.3f} V, "
+    print(f"fit: band {band} at {middles[band] / 1e9:.4f} GHz at {MIDDLE} V, lock at {vlock:.3f} V, "
           f"Kvco {kvco / 1e6:.0f} MHz/V", flush=True)
+    points = [(vtune, float(oscillator["frequency"](band, vtune))) for vtune in TUNE_POINTS]
     return {"band": band, "coefficients": coefficients, "vlock": vlock, "kvco": kvco,
-            "amplitude": min(amplitudes), "points": list(zip(TUNE_POINTS, frequencies))}
+            "amplitude": oscillator["amplitude"], "points": points, "fit": oscillator}
+
+
+def pump_fit(corner):
+    """Sink currents by bit, rest current, compliance, hold path and preset levels at the corner."""
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd)
+    log, _ = spice.run(corner.folder, "fit_pump", spice.fill("fit_pump.sp", values))
+    pump = {f"dn{bit}": spice.echoed(log, f"dn{bit}") for bit in range(4)}
+    if min(pump.values()) <= 0:
+        raise measure.MeasureError(f"a pump bit gave no current: {pump}")
+
+    # Fold the compliance as I(v) = I0 tanh(headroom / vsat), from the code-8 sink 0.1 V above ground
+    ratio = min(spice.echoed(log, "dn_bottom") / pump["dn3"], 0.999)
+    if ratio <= 0:
+        raise measure.MeasureError("the pump gave no current 0.1 V above ground")
+    pump["vsat"] = float(0.1 / np.arctanh(ratio))
+
+    # Split the hold path into the preset buffer's output resistance and the hold switch
+    current = spice.echoed(log, "hold_current")
+    unloaded, loaded = spice.echoed(log, "preset_unloaded"), spice.echoed(log, "preset_loaded")
+    if current <= 0:
+        raise measure.MeasureError("the hold path carried no current")
+    pump["rout"] = max((loaded - unloaded) / current, 1.0)
+    pump["ron"] = max((unloaded + 0.03 - loaded) / current, 1.0)
+    pump["offset"] = spice.echoed(log, "rest")
+
+    # Express the presets as fractions of vdd, 00, 01, 10, 11
+    pump["presets"] = [spice.echoed(log, f"vset{code}") / corner.vdd for code in range(4)]
+    sinks = " ".join(f"{pump['dn' + str(bit)] * 1e6:.2f}" for bit in range(4))
+    print(f"fit: pump sinks {sinks} uA, rest "
+          f"{pump['offset'] * 1e9:.2f} nA, vsat {pump['vsat'] * 1e3:.0f} mV, hold {pump['ron']:.0f} ohm after "
+          f"{pump['rout']:.0f} ohm, presets {' '.join(f'{level * corner.vdd:.3f}' for level in pump['presets'])} V",
+          flush=True)
+    return pump
+
+
+def edge_times(data, name, level, rising=True):
+    return measure.crossings(data["time"], data[name], level, rising)
+
+
+def pfd_fit(corner, pump, period=2e-9):
+    """Detector timing and the pump's up to down ratio from pulses of the detector and pump cells.
+
+    The model's charge in a cycle is Q = Iup (tf - tu) - Idn (tf - td), with tu = tref + tup,
+    td = tdiv + tdn and tf = max(tu, td) + treset. Its slope against the divider's lag gives the
+    sink, the single-sided parts give Iup / Idn, and the aligned cycle gives tdn - tup. The half
+    swing of the detector's outputs does not give that skew, because each output's inverter
+    ratio places the steering pair's crossing away from half swing.
+    """
+    offsets = (300e-12, -300e-12, 0.0)
+    edge = 50e-12
+    ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        start = (cycle + 1) * period
+        for levels, time in ((ref, start), (div, start + offset)):
+            levels += [(time, 0.0), (time + edge, corner.vdd), (time + period / 2, corner.vdd),
+                       (time + period / 2 + edge, 0.0)]
+    stop = (len(offsets) + 1) * period
+    text = {name: " ".join(f"{time:.6e} {level:.4g}" for time, level in levels)
+            for name, levels in (("ref", ref), ("div", div))}
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, ref=text["ref"],
+                  div=text["div"], tstop=f"{stop:.6e}", waveform="fit_pfd.txt", vout=MIDDLE)
+    spice.run(corner.folder, "fit_pfd", spice.fill("fit_pfd.sp", values))
+    data = measure.read_wrdata(os.path.join(corner.folder, "fit_pfd.txt"),
+                               ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vout)"])
+    half = corner.vdd / 2
+    refs, divs = edge_times(data, "v(ref)", half), edge_times(data, "v(div)", half)
+    ups, dns = edge_times(data, "v(up)", half), edge_times(data, "v(dn)", half)
+    up_falls, dn_falls = edge_times(data, "v(up)", half, False), edge_times(data, "v(dn)", half, False)
+    if min(len(refs), len(divs), len(ups), len(dns), len(up_falls), len(dn_falls)) < len(offsets):
+        raise measure.MeasureError("the detector did not fire once a cycle")
+
+    # Time every output edge from the input edge or the later output that causes it
+    current = data["i(vout)"] - pump["offset"]
+    tup, treset, charges, alone = [], [], [], {}
+    for cycle, offset in enumerate(offsets):
+        up = ups[ups > refs[cycle]][0]
+        dn = dns[dns > divs[cycle]][0]
+        fall = 0.5 * (up_falls[up_falls > max(up, dn)][0] + dn_falls[dn_falls > max(up, dn)][0])
+        tup.append(up - refs[cycle])
+        treset.append(fall - max(up, dn))
+        inside = (data["time"] > min(refs[cycle], divs[cycle]) - 0.2e-9) & (data["time"] < fall + 0.8e-9)
+        charges.append(float(np.trapezoid(current[inside], data["time"][inside])))
+
+        # Average the current where one side alone is on
+        first, second = sorted((up, dn))
+        middle = (data["time"] > first + 0.3 * (second - first)) & (data["time"] < first + 0.8 * (second - first))
+        if offset != 0:
+            alone["up" if offset > 0 else "dn"] = abs(float(np.mean(current[middle])))
+
+    # Take Idn from the slope, the ratio from the single-sided currents and the skew from the aligned cycle
+    slope = (charges[0] - charges[1]) / (offsets[0] - offsets[1])
+    ratio = alone["up"] / alone["dn"]
+    mismatch = ratio - 1
+    detector = {"tup": float(np.median(tup)), "treset": float(np.median(treset)), "ratio": ratio,
+                "sink": slope}
+    detector["tdn"] = detector["tup"] + charges[2] / alone["dn"] - mismatch * detector["treset"]
+
+    # Take the edge from the up output's 20 to 80 percent time
+    low = edge_times(data, "v(up)", 0.2 * corner.vdd)
+    high = edge_times(data, "v(up)", 0.8 * corner.vdd)
+    detector["tedge"] = float(np.median([high[high > time][0] - time for time in low[:len(offsets)]])) / 0.6
+
+    # Check the model's charge in each cycle against the cells'
+    sink = pump["dn3"]
+    errors = []
+    for cycle, offset in enumerate(offsets):
+        tu = detector["tup"]
+        td = offset + detector["tdn"]
+        tf = max(tu, td) + detector["treset"]
+        model = sink * ratio * (tf - tu) - sink * (tf - td)
+        errors.append(model - charges[cycle])
+    detector["charge_error"] = float(max(abs(error) for error in errors))
+    detector["vsat_up"] = up_compliance(corner, alone["up"], period, text)
+    print(f"fit: detector up {detector['tup'] * 1e12:.0f} ps, down {detector['tdn'] * 1e12:.0f} ps, reset "
+          f"{detector['treset'] * 1e12:.0f} ps, edge {detector['tedge'] * 1e12:.0f} ps, up/down {ratio:.4f}, "
+          f"slope {slope * 1e6:.1f} uA; cycle charges {' '.join(f'{charge * 1e15:+.2f}' for charge in charges)} fC, "
+          f"model off by {detector['charge_error'] * 1e15:.2f} fC at most", flush=True)
+    return detector
+
+
+def up_compliance(corner, nominal, period, text, headroom=0.1):
+    """vsat of the source side, I = I0 tanh(headroom / vsat), from the up pulse with the output
+    held headroom below vdd, where the replica loop still trims the source."""
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, ref=text["ref"],
+                  div=text["div"], tstop=f"{period + 1e-9:.6e}", waveform="fit_pfd_top.txt",
+                  vout=f"{corner.vdd - headroom:.4f}")
+    spice.run(corner.folder, "fit_pfd_top", spice.fill("fit_pfd.sp", values))
+    data = measure.read_wrdata(os.path.join(corner.folder, "fit_pfd_top.txt"), ["v(up)", "v(dn)", "i(vout)"])
+    half = corner.vdd / 2
+    up = edge_times(data, "v(up)", half)[0]
+    dn = edge_times(data, "v(dn)", half)
+    dn = dn[dn > up][0]
+    middle = (data["time"] > up + 0.3 * (dn - up)) & (data["time"] < up + 0.8 * (dn - up))
+    ratio = min(abs(float(np.mean(data["i(vout)"][middle]))) / nominal, 0.999)
+    if ratio <= 0.01:
+        raise measure.MeasureError("the pump gave no up current 0.1 V below vdd")
+    vsat = float(headroom / np.arctanh(ratio))
+    print(f"fit: up current {ratio * 100:.0f} % of nominal {headroom * 1e3:.0f} mV below vdd, vsat {vsat * 1e3:.0f} mV",
+          flush=True)
+    return vsat
+
+
+def bias_fit(corner):
+    """Delay from enable to the ready flag."""
+    ton = 10e-9
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, ton=f"{ton:.3e}",
+                  tstop="800n", half=f"{corner.vdd / 2:.4f}")
+    log, _ = spice.run(corner.folder, "fit_bias", spice.fill("fit_bias.sp", values))
+    delay = spice.echoed(log, "ready_delay")
+    if not 0 < delay < 790e-9:
+        raise measure.MeasureError(f"the ready flag rose {delay * 1e9:.0f} ns after the enable")
+    print(f"fit: ready {delay * 1e9:.0f} ns after the enable", flush=True)
+    return {"tready": delay}
+
+
+def divider_fit(corner, swing=0.35):
+    """Delays from the tank to fb and from fb to div_clk, and div_clk's high time, at N = 13."""
+    _, idiv, ibuf = tail_bias(corner, corner.temp, buffer=True)
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, tank_cm=f"{corner.vdd / 2:.3f}",
+                  tank_swing=f"{swing:.3f}", tstop="17n", waveform="fit_mmd.txt", idiv=f"{idiv:.6e}",
+                  ibuf=f"{ibuf:.6e}")
+    spice.run(corner.folder, "fit_mmd", spice.fill("fit_mmd.sp", values))
+    data = measure.read_wrdata(os.path.join(corner.folder, "fit_mmd.txt"),
+                               ["v(tank_p)", "v(tank_n)", "v(fb)", "v(div_clk)"])
+    keep = data["time"] > 6e-9
+    time = data["time"][keep]
+    tank = measure.crossings(time, (data["v(tank_p)"] - data["v(tank_n)"])[keep], 0.0)
+    fb = measure.crossings(time, data["v(fb)"][keep], corner.vdd / 2)
+    rises = measure.crossings(time, data["v(div_clk)"][keep], corner.vdd / 2)
+    falls = measure.crossings(time, data["v(div_clk)"][keep], corner.vdd / 2, rising=False)
+    if len(rises) < 2 or len(falls) < 1 or len(fb) < 10 or len(tank) < 10:
+        raise measure.MeasureError("the divider chain did not run")
+
+    # Add the buffer's delay from the tank and the divider's from fb, as the loop bench takes them
+    periods = np.diff(rises) * 2e9
+    if np.any(np.abs(periods - 13) > 0.25):
+        raise measure.MeasureError(f"the divider divided by {periods} instead of 13")
+    buffer = np.median([edge - tank[tank < edge][-1] for edge in fb if np.any(tank < edge)])
+    divider = np.median([edge - fb[fb < edge][-1] for edge in rises if np.any(fb < edge)])
+    high = np.median([falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)])
+    print(f"fit: buffer {buffer * 1e12:.0f} ps, divider {divider * 1e12:.0f} ps, div_clk high "
+          f"{high * 1e9:.2f} ns", flush=True)
+    return {"delay": float(buffer + divider), "high": float(high)}

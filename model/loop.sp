@@ -64,7 +64,7 @@ Xib_div ib_div ib_div vss vss sg13_lv_nmos w=4u l=0.5u
 Xib_buf ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=0.5u
 
 * start oscillator at zero phase
-Nosc vtune band2 band1 band0 phase freq oscillator
+Nosc vtune band2 band1 band0 0 phase freq oscillator
 .model oscillator vco_phase @oscillator@
 .ic v(phase)=0
 

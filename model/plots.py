@@ -25,15 +25,20 @@ def tuning_points(log):
     return points
 
 
+STATE_NAMES = ("off", "bias", "vco", "cal", "settle", "close", "lock", "spread", "fault")
+
+
 def lock_transient(path):
-    """Time in µs and vtune in V from the settling run's lock.txt."""
+    """Columns of a lock.txt: time in µs and vtune in V, and band and state when the model wrote it."""
     try:
         data = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] not in (2, 4) or len(data) < 100:
         raise MeasureError(f"{path} is not a lock transient")
-    return data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} holds a garbled lock transient")
+    return [data[:, column] for column in range(data.shape[1])]
 
 
 def plot_tuning(log, output, pyplot):
@@ -57,14 +62,40 @@ def plot_tuning(log, output, pyplot):
 
 
 def plot_lock(path, output, pyplot):
-    time, vtune = lock_transient(path)
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.2), dpi=110)
-    axes.plot(time, vtune, linewidth=0.8)
-    axes.set_xlabel("time (µs)")
-    axes.set_ylabel("vtune (V)")
-    axes.set_title("Lock transient, tt, settling run (fitted oscillator and dividers,\n"
-                   "transistor detector, pump, filter and bias)", fontsize=9)
-    axes.grid(alpha=0.3)
+    columns = lock_transient(path)
+    if len(columns) == 2:
+        time, vtune = columns
+        figure, axes = pyplot.subplots(figsize=(5.5, 3.2), dpi=110)
+        axes.plot(time, vtune, linewidth=0.8)
+        axes.set_xlabel("time (µs)")
+        axes.set_ylabel("vtune (V)")
+        axes.set_title("Lock transient, tt, settling run (fitted oscillator and dividers,\n"
+                       "transistor detector, pump, filter and bias)", fontsize=9)
+        axes.grid(alpha=0.3)
+        figure.tight_layout()
+        figure.savefig(output)
+        print(f"plots: wrote {output}")
+        return
+
+    # Stack vtune, band and state of the model's lock from reset
+    time, vtune, band, state = columns
+    figure, (top, middle, bottom) = pyplot.subplots(3, 1, figsize=(5.5, 5.0), dpi=110, sharex=True,
+                                                    gridspec_kw={"height_ratios": [3, 1.2, 1.6]})
+    top.plot(time, vtune, linewidth=0.8)
+    top.axhspan(0.30, 0.85, color="0.93", zorder=0)
+    top.set_ylabel("vtune (V)")
+    top.set_title("Lock from reset, tt, model (fitted blocks, lpf3 cell, logic co-simulated)", fontsize=9)
+    middle.step(time, band, where="post", linewidth=0.8, color="C1")
+    middle.set_ylabel("band")
+    middle.set_yticks(range(0, 8, 2))
+    bottom.step(time, state, where="post", linewidth=0.8, color="C2")
+    visited = sorted(set(int(code) for code in state))
+    bottom.set_yticks(visited)
+    bottom.set_yticklabels([STATE_NAMES[code] if code < len(STATE_NAMES) else str(code) for code in visited],
+                           fontsize=7)
+    bottom.set_xlabel("time from the reset's release (µs)")
+    for axes in (top, middle, bottom):
+        axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: wrote {output}")

@@ -1,6 +1,8 @@
 """ngspice runs for the model scripts"""
 
 import os
+import re
+import resource
 import subprocess
 import time
 
@@ -18,6 +20,9 @@ FATAL = (
     "could not find",
     "unknown subckt",
     "no such vector",
+    "failed to load",
+    "was not read successfully",
+    "number of columns in file differ",
 )
 
 
@@ -60,17 +65,29 @@ def write_spiceinit(folder, extra_osdi=()):
         handle.write("\n".join(lines) + "\n")
 
 
-def run(folder, name, deck):
-    """Write a deck into folder, run it in batch mode and return its log and run time."""
+class Result:
+    """Log, wall time and CPU time of one ngspice run."""
+
+    def __init__(self, log, wall, cpu):
+        self.log = log
+        self.wall = wall
+        self.cpu = cpu
+
+
+def simulate(folder, name, deck):
+    """Write a deck into folder, run it in batch mode and return its log, wall and CPU time."""
     path = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(path, "w") as handle:
         handle.write(deck)
     print(f"spice: running {name}", flush=True)
     wall = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     elapsed = time.time() - wall
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(log, "w") as handle:
         handle.write(result.stdout)
     if result.returncode != 0:
@@ -79,8 +96,14 @@ def run(folder, name, deck):
         lowered = line.lower()
         if any(word in lowered for word in FATAL) and "warning" not in lowered:
             raise SimulationError(f"{name}: {line.strip()[:120]} (see {log})")
-    print(f"spice: {name} took {elapsed:.0f} s", flush=True)
-    return result.stdout, elapsed
+    print(f"spice: {name} took {elapsed:.1f} s, {cpu:.1f} s of CPU", flush=True)
+    return Result(result.stdout, elapsed, cpu)
+
+
+def run(folder, name, deck):
+    """Write a deck into folder, run it in batch mode and return its log and run time."""
+    result = simulate(folder, name, deck)
+    return result.log, result.wall
 
 
 def echoed(log, name):
@@ -93,3 +116,24 @@ def echoed(log, name):
             except ValueError:
                 break
     raise MeasureError(f"no value for {name} in the log")
+
+
+TOKEN = re.compile(r"@(\w+)@")
+
+
+def fill(template, values):
+    """Text of a template deck with every @name@ token replaced, refusing a missing or an unused value."""
+    path = template if os.path.isabs(template) else os.path.join(ROOT, "model", "decks", template)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SimulationError(f"cannot read the template {path}: {error}") from None
+    names = set(TOKEN.findall(text))
+    missing = sorted(names - set(values))
+    unused = sorted(set(values) - names)
+    if missing:
+        raise SimulationError(f"{os.path.basename(path)}: no value for {', '.join(missing)}")
+    if unused:
+        raise SimulationError(f"{os.path.basename(path)}: no token for {', '.join(unused)}")
+    return TOKEN.sub(lambda match: str(values[match[1]]), text)

@@ -21,6 +21,7 @@ step "compiling model/vco.va" openvaf model/vco.va -o [file join $out vco.osdi]
 
 # Build both co-simulated logic tops
 step "building mash2_cosim" tclsh model/cosim/build.tcl [file join $out cosim] mash2_cosim
+step "building the logic top for the model" tclsh model/cosim/build.tcl [file join $out cosim] sscg_cosim
 step "building the behavioural divider logic" tclsh model/cosim/build.tcl [file join $out cosim] \
     model/behav/divider_logic.sv -GINTEGER=13 -GFRACTION=5592405 -GDITHER=1
 

@@ -53,3 +53,103 @@ vlnggen with SystemVerilog sources
 ``ngspice vlnggen`` named the library after the first argument ending in
 ``.v``, so a ``.sv`` source gave a hidden file called ``.so``. The bench builds
 its library with ``model/cosim/build.tcl`` instead.
+
+Oscillator fit read before the oscillator had settled
+-----------------------------------------------------
+
+The first fit measured each point 3 to 6 ns after the oscillator started from
+its operating point. A 140 ns run at tt showed that the frequency keeps moving
+for tens of nanoseconds after every start and step. At start-up the varactor
+gates, which sit behind 2.6 kOhm, are kicked to -0.17 V and relax with about
+12 ns, so band 5 at 0.52 V read 4.010 GHz at 1 ns and 4.085 GHz at 30 ns against
+4.093 GHz settled. A step of vtune by 0.11 V kicks the gates by 15 % of the step
+(10 MHz), and a bank switch that closes leaves its node to discharge through
+40 kOhm, which moved band 2 by 110 MHz over 10 ns. The tail mirror's gate settles
+with about 20 ns as well.
+
+The fit now holds the tail gate at the voltage the bias block sets, steps each
+oscillator only through band openings (a bank node that rises behind an open
+switch moves the frequency by a few MHz at most), and takes the settled value of
+each level as the limit of an exponential fitted to its 1.5 ns windows. Every
+band shares the varactor, so the points are fitted by an LC model,
+1/f^2 = a_b + P(vtune), from which each band's cubic for ``vco_phase`` is taken.
+Against three points settled for 60 to 100 ns, the first loop's oscillator at tt
+fitted within 2 MHz. A fit with three windows, as the first version had, read
+band 2 23 MHz high, because one noisy window decided the decay.
+
+A first version of that fit ended its last window at the next step. The edge
+after the step then entered the interpolation and moved the last window by
+5 MHz, so the windows now end 0.3 ns before each step.
+
+Up current measured at DC
+-------------------------
+
+The pump's up current read 427 uA at every code when up was held high in an
+operating point. The replica loop trims the source against the sinks only while
+the source is steered to the replica node, so a static up leaves the loop
+without a reference and the source at its limit. The fit now takes the sink
+currents from operating points and the up to down ratio from the single-sided
+parts of detector pulses.
+
+Detector skew taken from half swing
+-----------------------------------
+
+The detector cell's outputs cross half swing 200 ps after ref and 110 ps after
+div, but the pump's charge with both inputs aligned is +1.3 fC, which means a
+skew of about 6 ps in current. Each output's inverter ratio places the steering
+pair's crossing away from half swing, so the half-swing delays do not give the
+charge's timing. The fit now takes the down delay from the aligned cycle's charge,
+and the behavioural detector and pump reproduce the cells' charge in the three
+fit cycles within 0.6 fC.
+
+Time points spent on the model's own edges
+------------------------------------------
+
+The first version of the new deck took 55 time points a reference cycle and
+about 4 s of CPU a simulated microsecond. Each edge that reaches the analog side
+through a bridge is a breakpoint, after which ngspice restarts with a short step
+and doubles it, and the reference's pulse, the divider's ramp and the detector's
+ramps were each such edges. Three PSP mirrors that loaded the behavioural bias
+cost another third. The reference now comes from a digital vector file, the
+behavioural detector takes both clocks as digital signals, the mirrors go with the
+bias cell only, and ``xtrtol=7`` undoes XSPICE's tightening of the truncation
+error. The lock run takes 22 points a cycle and 1.2 s of CPU a microsecond at tt.
+
+Filter floating at the operating point
+--------------------------------------
+
+With the behavioural pump and hold released, no element set the filter's DC
+voltage, so ngspice reported a singular matrix at ``xlpf.nz`` and the run started
+with vtune at 1.7 V. The deck shunts every node with 1 TOhm and starts the filter
+discharged, as at power-up.
+
+Divider fit without an operating point at ss_hot
+-------------------------------------------------
+
+The divider and buffer fit solved its operating point at tt but stopped at ss_hot
+with ``Transient op failed, timestep too small``, because the multi-modulus
+divider's dynamic nodes have no defined DC state. The divider's supply now ramps
+from zero over 0.5 ns while the CML divider and the buffer start from their
+operating point. Ramping every supply instead left the buffer's self-biased
+slicers 11 ns to start and the chain did not divide within the run.
+
+Fit residual at ff_cold
+-----------------------
+
+At ff_cold the tank model missed band 5 at 0.57 V by 7.2 MHz, against a limit of
+4 MHz that tt and ss_hot met with 0.1 to 0.3 MHz. At -40 C the varactor gates'
+relaxation after a tune step is slower, and band 5 at 0.44 V still rose by
+1 MHz every 1.5 ns at the end of its 10 ns step, so its settled value rests on a
+28 MHz extrapolation. The limit is now 8 MHz (0.2 %), which the model's runs can
+bear because the band search resolves 0.1 % and the spread is 0.5 %, and the
+residual of each fit is printed. Longer steps would cost about 20 s of CPU at
+every corner.
+
+Drift runs that outran the loop
+-------------------------------
+
+The first drift runs moved the oscillator from one temperature's fit to the
+other's in 2 us. At ss_hot the lock detector then dropped once in the run
+calibrated cold, although vtune stayed within 0.34 to 0.58 V. A temperature
+never moves the oscillator by 5 % in microseconds, so the move now takes 10 us,
+which still ends before the spread reaches its bottom.

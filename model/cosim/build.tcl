@@ -126,7 +126,7 @@ progress "ports [dict get $table IN] [dict get $table OUT]"
 
 # Compile the model with the shim and link the library
 progress "compiling"
-tool $log verilator {*}$flags --CFLAGS -I$include --cc --build --exe \
+tool $log verilator {*}$flags --CFLAGS -I$include -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0" --cc --build --exe \
     [file join $include verilator_main.cpp] $shim $source
 tool $log g++ --shared \
     [file join $work shim.o] [file join $work verilated.o] [file join $work verilated_threads.o] \

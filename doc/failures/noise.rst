@@ -1,0 +1,156 @@
+Noise budget and loop filter failures
+=====================================
+
+Each section gives a failure met while the loop's noise budget, its filter and the modulator's
+dither were designed, with its cause and the fix. The filter's figures come from the schematic on the
+``lpf3`` bench, the budget's from ``python3 model/noise.py`` run as the scratch ``noise`` bench with
+``signoff sim`` (schematic, every figure an estimate), and the design choices from the filter's design
+script (``python3 model/filter.py FOLDER``, a linear and a time-domain model of the loop).
+
+MASH term read at the oscillator instead of the core clock
+----------------------------------------------------------
+
+The first ``filter.py`` divided the modulator's phase noise by 2π × 4 GHz, but the MMD counts the
+2 GHz core clock, so every MASH figure it printed was half the true one. With the first filter the
+term is 3.56 ps at the design gain, where the search had reported 1.8 ps. A time-domain model of the
+loop driven by the RTL's own divide values gives 3.43 ps at 12.94 for the same filter, which agrees
+with the corrected formula. ``mash_density`` now uses the clock that the divider counts, and a test
+checks that the whole band integrates to one sixth of a core-clock cycle squared.
+
+Sampling taken as a full period of delay
+----------------------------------------
+
+The first open loop carried a delay of one reference period plus 0.5 ns, which costs about 4° of
+margin at 1.5 MHz. The time-domain model, in which the pump's charge lands at each edge, follows the
+continuous closed loop with no delay at all (within 0.05 dB from 1 to 3 MHz). The loop now carries
+only the divider's 0.5 ns, and a test compares the two models at 1.5 MHz.
+
+Varactor copy of the filter bench biased as in an older oscillator
+------------------------------------------------------------------
+
+``benches/lpf3.sp`` held the varactor gates at half the supply, but the oscillator now couples its
+gates through cap_cmim and returns them to ground through 2.6 kΩ. The copy now has its gates on two
+such rppd to ground and 130 fingers a side, as ``analog/vco.spice`` has.
+
+Varactor load twice the value designed for
+------------------------------------------
+
+The first redesign assumed the 1.2 pF that the old script carried and gave 48° at tt on the bench
+but 40.8° at ss_hot. Fitting the filter model to the transimpedance that ``noise.py`` simulates through
+the whole oscillator shows 1.2 pF on vtune at 0.38 V (tt) and 2.3 pF at 0.56 V (ff_cold), and the
+margin falls by about 4° for each picofarad. The design script now checks every candidate over
+1.2–2.4 pF of varactors, the passives' corner spread and the gain range.
+
+Pump noise counted by the duty cycle
+------------------------------------
+
+The first pump term multiplied the pump's noise density by the fraction of time it conducts, which
+holds only for noise much faster than a pulse. The pump's noise below 10 MHz is set by the bias
+block's flicker, so it gave 3.9 ps at tt. A pulse of width w takes the charge of slow noise as w
+times the current, so the term is now the density times (w/T)² plus the folded bands above half the
+reference, weighted by the pulse's sinc². It is 0.3–0.8 ps. Tests check both limits (white noise by
+the duty cycle, slow noise by its square).
+
+Ripple windows across the pulses
+--------------------------------
+
+The pump-and-filter deck first integrated each reference period from the edge onwards, so every
+window cut its pulse and the fundamental came out at 3.1 µA. The windows are now centred on the
+edges, and the fundamental is 0.2–0.5 µA.
+
+Kicks that landed at three places of the cycle
+----------------------------------------------
+
+The first impulse-sensitivity run scrambled its kicks by 7k mod 20 twentieths of a period, but 1.5 ns
+is almost six periods, so the kicks fell at three places of the cycle only. They now step by the
+golden ratio of a period, which fills the cycle evenly.
+
+Phase steps lost in a slow drift
+--------------------------------
+
+The phase steps were first fitted as one cubic through all crossings with a step at each kick. The
+tank's varactor gates settle with a time constant near 12 ns, and at ss_hot and ff_cold the fit left
+125–163 fs of residual, which turned the sensitivity's mean into noise and the oscillator term into
+more than 100 ps. Each span between kicks is now fitted by its own line, read at the kick, and the
+residual is 38–64 fs.
+
+Band scan read a bank node before it settled
+--------------------------------------------
+
+The first scan stepped the band code in binary order with no pause, and band 4 read a slope of
+−1070 MHz/V against about −500 MHz/V in its neighbours. All three bank bits move from band 3 to 4, and
+each bank node re-biases through 40 kΩ. The scan now visits the bands in Gray order and holds each
+for 1.2 ns before its first reading.
+
+Noise input source with no AC value
+-----------------------------------
+
+ngspice aborts ``.noise`` when the input source has no AC value, and the frozen-point deck stopped
+with ``no such plot named noise1``. Every noise deck now gives its input source ``ac 1``, and
+``spice.simulate`` fails the run on the abort.
+
+Filter and modulator choice
+---------------------------
+
+The design script dumps the divide values of ``rtl/mash2.sv`` from an Icarus run of
+``tests/rtl/mash2_tb.sv`` (``+dump``) at 12.94, 13.33 and 13.67, and feeds them through a time-domain
+model of the loop. In that model the pump's up and down currents flow between the real edges and
+the reset, with mismatch and an offset current, and the time deviation is integrated from 10 kHz to
+30 MHz. With C1 at its 60 pF maximum it searches C2, C3 and the R3 pole, keeps the candidates whose
+margin is at least 45° at gains of 0.75 and 1.25, with 1.2 and 2.4 pF of varactors and the passives
+at each corner, and picks the one with the least deterministic jitter at the highest gain. Run it
+with ``python3 model/filter.py build/filter``. It takes about 100 s of CPU.
+
++-----------------------------+---------------------------------------------+---------+---------+---------+
+| Choice                      | Case                                        | 12.94   | 13.33   | 13.67   |
++=============================+=============================================+=========+=========+=========+
+| Filter                      | chosen (R3 pole 14 MHz, C3 4 pF)            | 3.17 ps | 0.91 ps | 3.29 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+| Pump (2 % mismatch)         | no offset                                   | 3.17 ps | 1.04 ps | 3.30 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+|                             | 5 µA offset                                 | 3.19 ps | 0.92 ps | 3.32 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+|                             | 10 µA offset                                | 3.19 ps | 0.92 ps | 3.32 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+| Dither (copy of the RTL)    | LSB, as the RTL has                         | 3.17 ps | 0.91 ps | 3.29 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+|                             | 12 bits, first-order shaped                 | 3.49 ps | 1.33 ps | 3.27 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+|                             | 16 bits, first-order shaped                 | 3.22 ps | 2.05 ps | 3.31 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+|                             | 18 bits, first-order shaped                 | 3.07 ps | 1.69 ps | 3.32 ps |
++-----------------------------+---------------------------------------------+---------+---------+---------+
+
+All figures are at gain 1.25 with 2.4 pF of varactors. The modulator's noise at 12.94 and 13.67 has
+the spectrum of white quantisation within a few percent in every band above 2 MHz, so no dither that
+the MMD's range of −1 to +2 allows can lower it, and shaped dither only spoils the clean pattern of
+13.33. The LSB dither is kept and ``mash2.sv`` is unchanged. The offset current removes the fold-down
+of the 2 % mismatch at 13.33 and changes nothing at the worst ratios, while it lengthens the one-sided
+pulses that expose the pump to its bias block's flicker. An offset of 5 µA (0.33 ns of lag at code 8)
+is proposed, and its noise is to be read back from ``noise.py`` once the pump has it.
+
+The filter that results is R1 5.67 kΩ, C1 60 pF, C2 0.3 pF, R3 1.96 kΩ and C3 4.0 pF, with the zero
+at 0.47 MHz and the R3 pole at 14 MHz with 1.8 pF of varactors. Its least margin in the search is
+45.6°, and its peaking at gain 0.75 reaches 3.29 dB.
+
+Open items
+----------
+
+The jitter row is not met. At gain 1.25 the modulator's own quantisation is 3.2–3.3 ps at 12.94 and
+13.67 with any third-order filter that keeps 45° of margin, before the random terms. The limit
+follows from the MASH 1-1's step of one core-clock period (0.5 ns) at 150 MHz and a 1.5 MHz loop. An
+MMD that counts the 4 GHz tank would halve the term, and a tighter calibration would lower the
+highest gain.
+
+The gain that calibration leaves is far wider than the filter was designed for: 0.54–1.31 at tt,
+0.56–1.29 at ss_hot and 0.58–1.31 at ff_cold. The local slope on the lock side runs from 0.71 to 1.14
+of the half-chord, which is the varactor's, while Kvco drifts only 2–4 % from −40 to 125 °C. At the
+low end the peaking reaches 3.4 dB at tt and 3.9 dB at ff_cold, where the margin also falls to 43.9°,
+and at the high end of ss_hot the margin is 44.7°.
+
+The oscillator's phase noise at 1 MHz is estimated at −89 to −95 dBc/Hz against the stretch goal of
+−108 dBc/Hz. Its white part alone is −114.6 dBc/Hz at tt. The rest is the flicker of the bias block's
+beta-multiplier devices (xm1, xm3, xm4), mirrored 5 times into ib_vco and 50 times into the tail and
+turned into phase through the impulse sensitivity's mean, which the varactors' response to the
+tank's common mode sets. A filter on the tail's gate would remove it. This estimate rests on the
+sign of each device's current into a tank node holding over the cycle.

@@ -1,0 +1,37 @@
+// Logic top for d_cosim
+
+module sscg_cosim (
+  input  logic [49:0] inputs,
+  output logic [57:0] outputs
+);
+
+  // Pack the top's ports, most significant bit first on the instance line
+  sscg_logic logic_top (
+    .ref_clk  (inputs[49]),
+    .rst_n    (inputs[48]),
+    .ready    (inputs[47]),
+    .fm       (inputs[46:43]),
+    .div_clk  (inputs[42]),
+    .cmp_out  (inputs[41]),
+    .psel     (inputs[40]),
+    .penable  (inputs[39]),
+    .pwrite   (inputs[38]),
+    .paddr    (inputs[37:32]),
+    .pwdata   (inputs[31:0]),
+    .en       (outputs[57]),
+    .vsel     (outputs[56:55]),
+    .hold     (outputs[54]),
+    .band     (outputs[53:51]),
+    .icp      (outputs[50:47]),
+    .p        (outputs[46:44]),
+    .mon_sel  (outputs[43]),
+    .mon_swap (outputs[42]),
+    .mon_code (outputs[41:36]),
+    .cmp_clk  (outputs[35]),
+    .prdata   (outputs[34:3]),
+    .lock     (outputs[2]),
+    .cal_err  (outputs[1]),
+    .irq      (outputs[0])
+  );
+
+endmodule

@@ -1,0 +1,39 @@
+Detector delays and pump charge
+
+.include "@header@"
+.include "@netlist@"
+
+* set supply and bias
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vsel1 vsel1 0 0
+vsel0 vsel0 0 {vdd}
+xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp bias
+xvco_load ib_vco ib_vco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
+xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* Drive both clocks through 50 ohm with 50 ps edges, the divider late, early and aligned.
+vref ref_src 0 PWL(@ref@)
+rref ref_src ref 50
+vdiv div_src 0 PWL(@div@)
+rdiv div_src div 50
+
+* detector into the pump at code 8, output held at the lock point
+xpfd vdd 0 ref div up upb dn dnb pfd
+vicp3 icp3 0 {vdd}
+vicp2 icp2 0 0
+vicp1 icp1 0 0
+vicp0 icp0 0 0
+vhold hold 0 0
+vout out 0 @vout@
+xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 out hold vset ib_cp cp
+
+.options method=trap
+.control
+option temp=@temp@
+tran 5p @tstop@ 0 5p
+wrdata @waveform@ v(ref) v(div) v(up) v(dn) i(vout)
+quit
+.endc
+.end

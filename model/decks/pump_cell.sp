@@ -1,0 +1,2 @@
+* pump cell
+xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 cp_out hold vset ib_cp cp

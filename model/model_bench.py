@@ -1,0 +1,645 @@
+"""Model bench"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+REF_FREQUENCY = 150e6
+REF_PERIOD = 1 / REF_FREQUENCY
+FIRST_EDGE = 5e-9
+RELEASE_CYCLE = 8
+WORD_BITS = 24
+
+# Settling and lock time average over 64 reference periods, which covers the modulator's
+# pattern at every ratio from 12.94 to 13.67.
+SPAN = 64
+PPM_LIMIT = 100.0
+
+# Registers and fields of the logic
+CONTROL, RATIO, STATUS = 0x00, 0x04, 0x10
+ENABLE, SPREAD, MANUAL, DITHER = 1, 4, 8, 16
+STATES = {0: "off", 1: "bias", 2: "vco", 3: "cal", 4: "settle", 5: "close", 6: "lock", 7: "spread", 8: "fault"}
+PUMP_UNIT = 12.5e-6
+KVCO_PLAN = 500e6
+SPREAD_DEPTH = 0.005
+SPREAD_PERIOD = 2 * 2344 * REF_PERIOD
+
+# Run lengths, in seconds after the reset's release
+SPREAD_ON = 9.5e-6
+SPREAD_TAIL = 2e-6
+OFF_SETTLE = 3.5e-6
+LOCK_STOP = 11e-6
+DRIFT_AT = 9.5e-6
+DRIFT_RAMP = 10e-6
+DRIFT_STOP = 23.5e-6
+JITTER_SETTLE = 2.5e-6
+JITTER_SPAN = 5e-6
+JITTER_BAND = (10e3, 30e6)
+RATIOS = (12.94, 40 / 3, 13.67)
+
+# The logic's outputs reach the blocks 100 ps after the clock, as a flop's clock to output.
+LOGIC_DELAY = 100e-12
+RELTOL = 1e-3
+TMAX = 2e-9
+
+
+def progress(message):
+    print(f"model: {message}", flush=True)
+
+
+def word(ratio):
+    """Register word of a ratio: 4 integer bits over a 24-bit fraction."""
+    return int(round(ratio * (1 << WORD_BITS)))
+
+
+def word_ratio(value):
+    return value / (1 << WORD_BITS)
+
+
+class Bus:
+    """Reset and register-bus program of one run, played by a d_source aligned to the reference."""
+
+    def __init__(self, release=RELEASE_CYCLE):
+        self.release = release
+        self.cycles = {}
+        self.reads = []
+
+    def _put(self, cycle, setup, access):
+        for offset, value in ((0, setup), (1, access)):
+            if cycle + offset in self.cycles:
+                raise measure.MeasureError(f"two bus operations in reference cycle {cycle + offset}")
+            self.cycles[cycle + offset] = value
+
+    def write(self, cycle, address, data):
+        """Write data at address, taken at the rising edge that starts cycle + 1."""
+        self._put(cycle, (1, 0, 1, address, data), (1, 1, 1, address, data))
+
+    def read(self, cycle, address):
+        """Read address, whose value is on prdata from the rising edge that starts cycle."""
+        self._put(cycle, (1, 0, 0, address, 0), (1, 1, 0, address, 0))
+        self.reads.append(cycle)
+
+    def poll(self, address, first, last):
+        """Read address every two cycles, skipping cycles that another operation holds."""
+        for cycle in range(first, last, 2):
+            if cycle not in self.cycles and cycle + 1 not in self.cycles:
+                self.read(cycle, address)
+
+    def lines(self, stop_cycle):
+        """d_source lines; each cycle's values change 1 ns after the falling edge before its rising edge."""
+        def bits(rst, psel, penable, pwrite, address, data):
+            values = [rst, psel, penable, pwrite] + [address >> bit & 1 for bit in range(5, -1, -1)]
+            values += [data >> bit & 1 for bit in range(31, -1, -1)]
+            return " ".join(f"{value}s" for value in values)
+
+        idle = (0, 0, 0, 0, 0)
+        rows = [f"0 {bits(0, *idle)}"]
+        previous = None
+        for cycle in range(1, stop_cycle):
+            time = FIRST_EDGE + (cycle - 0.5) * REF_PERIOD + 1e-9
+            rst = 1 if cycle >= self.release else 0
+            value = (rst,) + self.cycles.get(cycle, idle)
+            if value != previous:
+                rows.append(f"{time:.9e} {bits(*value)}")
+                previous = value
+        return rows
+
+
+def cycle_time(cycle):
+    """Time of the rising reference edge that starts cycle."""
+    return FIRST_EDGE + cycle * REF_PERIOD
+
+
+def clock_lines(stop):
+    rows = ["0 0s"]
+    cycle = 0
+    while cycle_time(cycle) < stop + REF_PERIOD:
+        rows.append(f"{cycle_time(cycle):.9e} 1s")
+        rows.append(f"{cycle_time(cycle) + REF_PERIOD / 2:.9e} 0s")
+        cycle += 1
+    return rows
+
+
+def build(corner):
+    """Compile the oscillator, divider and prescaler models and the logic into the run folder."""
+    models = []
+    for source in ("vco.va", os.path.join("behav", "mmd_edge.va"), os.path.join("behav", "fmon_edge.va")):
+        target = os.path.join(corner.folder, os.path.basename(source).replace(".va", ".osdi"))
+        result = subprocess.run(["openvaf", os.path.join(spice.ROOT, "model", source), "-o", target],
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0 or not os.path.isfile(target):
+            raise spice.SimulationError(f"openvaf failed on {source}: {result.stdout.strip()[-300:]}")
+        models.append(target)
+    progress("building the logic top through Verilator")
+    result = subprocess.run(["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), corner.folder,
+                             "sscg_cosim"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    library = os.path.join(corner.folder, "sscg_cosim.so")
+    if result.returncode != 0 or not os.path.isfile(library):
+        raise spice.SimulationError(f"the logic did not build: {result.stdout.strip()[-400:]}")
+    spice.write_spiceinit(corner.folder, models)
+    return library, models
+
+
+def oscillator_parameters(fnom, cold, hot=None):
+    """vco_phase parameters of fit A and, for the drift input, fit B."""
+    hot = hot or cold
+    text = f"fnom={fnom:.9e} vref={fit.MIDDLE} vmin={fit.WINDOW[0]} vmax={fit.WINDOW[1]} cin={cold['cin']:.4e}"
+    for band in range(8):
+        for names, source in (("f k1 k2 k3", cold), ("fd k1d k2d k3d", hot)):
+            for name, value in zip(names.split(), source["bands"][band]):
+                text += f" {name}_{band}={value:.9e}"
+    return text
+
+
+class Blocks:
+    """Fitted detector, pump, bias and divider, each swappable for its cell."""
+
+    def __init__(self, pump, detector, bias, divider):
+        self.pump = pump
+        self.detector = detector
+        self.bias = bias
+        self.divider = divider
+
+    def fragments(self, cells=(), gain=1.0):
+        """Deck fragments of bias, detector and pump; cells names those taken as transistors."""
+        pump, detector = self.pump, self.detector
+        if "bias" in cells:
+            bias = spice.fill("bias_cell.sp", {})
+        else:
+            low, middle, high, _ = pump["presets"]
+            bias = spice.fill("bias_model.sp", {"parameters": (
+                f"vlow={low:.6f} vmid={middle:.6f} vhigh={high:.6f} tready={self.bias['tready']:.4e} "
+                f"rout={pump['rout']:.1f}")})
+        if "pfd" in cells:
+            front = spice.fill("detector_cell.sp", {"tedge": "50p", "div_edge": "40p", "div_rout": "500"})
+        else:
+            front = spice.fill("detector_model.sp", {"parameters": (
+                f"tup={detector['tup']:.4e} tdn={detector['tdn']:.4e} treset={detector['treset']:.4e} "
+                f"tedge={detector['tedge']:.4e}")})
+        if "cp" in cells:
+            back = spice.fill("pump_cell.sp", {})
+        else:
+            currents = " ".join(f"dn{bit}={pump[f'dn{bit}']:.5e} up{bit}={pump[f'dn{bit}'] * detector['ratio']:.5e}"
+                                for bit in range(4))
+            back = spice.fill("pump_model.sp", {"parameters": (
+                f"{currents} gain={gain:.5f} offset={pump['offset']:.4e} vsat_up={detector['vsat_up']:.4f} "
+                f"vsat_dn={pump['vsat']:.4f} ron={pump['ron']:.1f}")})
+        return bias, front, back
+
+    def icp(self, code):
+        """Up and down currents of a pump code, A."""
+        down = sum(self.pump[f"dn{bit}"] for bit in range(4) if code >> bit & 1)
+        return down * self.detector["ratio"], down
+
+
+class Run:
+    """Waveform and events of one loop run."""
+
+    def __init__(self, folder, name, fnom, release, cpu):
+        self.name = name
+        self.fnom = fnom
+        self.release = release
+        self.cpu = cpu
+        self.data = measure.read_wrdata(os.path.join(folder, name + ".txt"),
+                                        ["v(phase)", "v(freq)", "v(vtune)", "v(cp_out)", "v(vset)"], repeats=True)
+        self.events = measure.read_vcd(os.path.join(folder, name + ".vcd"))
+        self.time = self.data["time"]
+
+    def cycles(self, times):
+        """Core-clock cycles at each time, (fnom t + phase) / 2, by Hermite interpolation of the phase."""
+        phase = measure.hermite(self.time, self.data["v(phase)"], 1e9 * self.data["v(freq)"], times)
+        return 0.5 * (self.fnom * np.asarray(times) + phase)
+
+    def edges(self, start, stop):
+        """Reference edges from start to stop."""
+        first = int(np.ceil((start - FIRST_EDGE) / REF_PERIOD))
+        last = int(np.floor((stop - FIRST_EDGE) / REF_PERIOD))
+        return cycle_time(np.arange(first, last + 1))
+
+    def errors(self, target, start, stop, span=SPAN):
+        """Window ends and errors in ppm of windows of span periods, stepped by one period."""
+        edges = self.edges(start, stop)
+        errors = measure.window_error_ppm(self.cycles(edges), edges, span, REF_PERIOD, target)
+        return edges[span:], errors
+
+    def status(self):
+        """Poll times and STATUS values read back on prdata."""
+        reads = self.polls
+        values = measure.bus_at(self.events, "prdata", 32, reads)
+        return reads, values
+
+
+class Model:
+    """The behavioural loop of one corner, with its fits."""
+
+    def __init__(self, corner, built, oscillators, blocks):
+        self.corner = corner
+        self.library, self.models = built
+        self.oscillators = oscillators
+        self.blocks = blocks
+        self.cpu = 0.0
+
+    def run(self, name, stop, bus, ratio, cold, hot=None, drift=None, cells=(), gain=1.0, preset=None,
+            phase=0.0, tmax=TMAX, reltol=RELTOL):
+        """Run the loop for stop seconds after the reset's release and return its Run.
+
+        cells names the blocks taken as transistors (bias, pfd, cp), gain scales the behavioural
+        pump, preset starts the filter at a voltage, and phase is the oscillator's starting phase
+        in oscillator cycles. A run with cells needs a shorter tmax and a tighter reltol.
+        """
+        release = cycle_time(bus.release)
+        stop_time = release + stop
+        fnom = 2 * ratio * REF_FREQUENCY
+        with open(os.path.join(self.corner.folder, name + "_bus.txt"), "w") as handle:
+            handle.write("\n".join(bus.lines(int((stop_time - FIRST_EDGE) / REF_PERIOD) + 2)) + "\n")
+        with open(os.path.join(self.corner.folder, name + "_clock.txt"), "w") as handle:
+            handle.write("\n".join(clock_lines(stop_time)) + "\n")
+
+        # Move the oscillator from fit A to fit B along the drift input
+        points = [(0.0, 0.0)] + [(release + time, level) for time, level in (drift or [])]
+        bias, front, back = self.blocks.fragments(cells, gain)
+        delay = self.blocks.divider["delay"] - (20e-12 if "pfd" in cells else 0.0)
+
+        # Start the filter discharged, as at power-up, unless a run presets it
+        preset = 0.0 if preset is None else preset
+        preset_text = f"v(vtune)={preset:.4f} v(cp_out)={preset:.4f}"
+        values = dict(
+            header=self.corner.header, netlist=self.corner.netlist, behav=os.path.join(spice.ROOT, "model", "behav"),
+            clock=name + "_clock.txt", bus=name + "_bus.txt", logic_library=self.library,
+            logic_delay=f"{LOGIC_DELAY:.3e}", bias=bias, detector=front, pump=back,
+            oscillator=oscillator_parameters(fnom, cold, hot),
+            divider=f"fnom={fnom:.9e} delay={delay:.4e} high={self.blocks.divider['high']:.4e}",
+            fnom=f"{fnom:.9e}", drift=" ".join(f"{time:.6e} {level:.4f}" for time, level in points),
+            phase=f"{phase:.6f}", preset=preset_text, reltol=reltol, tstep="1n", tstop=f"{stop_time:.6e}",
+            tmax=f"{tmax:.3e}", waveform=name + ".txt", events=name + ".vcd")
+        progress(f"run {name}: {stop * 1e6:.1f} us at ratio {ratio:.4f}")
+
+        # Write the run folder's start-up file again, because other scripts in it write their own
+        spice.write_spiceinit(self.corner.folder, self.models)
+        result = spice.simulate(self.corner.folder, name, spice.fill("loop.sp", values))
+        self.cpu += result.cpu
+        run = Run(self.corner.folder, name, fnom, release, result.cpu)
+        run.polls = np.array(sorted(cycle_time(cycle) + REF_PERIOD / 2 for cycle in bus.reads))
+        run.ratio = ratio
+        progress(f"run {name} took {result.cpu:.1f} s of CPU, {result.cpu / (stop * 1e6):.2f} s a simulated us, "
+                 f"{len(run.time) / (stop * 1e6):.0f} time points a us")
+        return run
+
+
+def control(spread=False, manual=None):
+    """CONTROL word: enabled, dither on, and spreading or manual codes as asked."""
+    value = ENABLE | DITHER | (4 << 8) | (8 << 12)
+    if spread:
+        value |= SPREAD
+    if manual is not None:
+        band, icp = manual
+        value = ENABLE | DITHER | MANUAL | (band << 8) | (icp << 12)
+    return value
+
+
+def lock_from_reset(model, name, ratio, cold, hot=None, mode="lock"):
+    """Reset, calibrate and lock; then, by mode, nothing more (lock), a spreading period turned off
+    at its end (spread), or spreading from the lock on while the oscillator moves from fit A to
+    fit B (drift). STATUS is polled until spreading or the drift starts.
+    """
+    bus = Bus()
+    if abs(ratio - word_ratio(0xD555555)) > 1e-9:
+        bus.write(bus.release + 2, RATIO, word(ratio))
+    spread_cycle = bus.release + int(round(SPREAD_ON / REF_PERIOD))
+    drift = None
+    if mode == "spread":
+        bus.write(spread_cycle, CONTROL, control(spread=True))
+        off_cycle = spread_cycle + int(round((SPREAD_PERIOD + SPREAD_TAIL) / REF_PERIOD))
+        bus.write(off_cycle, CONTROL, control())
+        stop = (off_cycle - bus.release) * REF_PERIOD + OFF_SETTLE
+    elif mode == "drift":
+        # Enable spreading at once, so that it starts with the lock, and move the oscillator after it.
+        # The move takes 10 us, because a move of 5 % in 2 us outran the loop and dropped the lock
+        # detector at ss_hot with vtune inside its window, which no drift of the die's temperature does.
+        bus.write(bus.release + 4, CONTROL, control(spread=True))
+        drift = [(DRIFT_AT, 0.0), (DRIFT_AT + DRIFT_RAMP, 1.0)]
+        stop = DRIFT_STOP
+    else:
+        stop = LOCK_STOP
+    last = spread_cycle - 2 if mode != "drift" else bus.release + int(round(DRIFT_AT / REF_PERIOD))
+    bus.poll(STATUS, bus.release + 6, last)
+    run = model.run(name, stop, bus, ratio, cold, hot, drift=drift)
+    run.spread_time = cycle_time(spread_cycle + 2) if mode == "spread" else None
+    run.off_time = cycle_time(off_cycle + 2) if mode == "spread" else None
+    return run
+
+
+def phase_step(model, name, oscillator, band, icp, ratio, vtune, lead, stop, cells=()):
+    """Start in manual mode at band, icp and vtune, the divider's first edge lead seconds after the
+    reference's first edge, and run stop seconds past the release; the loop is closed throughout.
+
+    The first edge comes when the core clock's count reaches 16, so the oscillator starts
+    16 - x core cycles in, x being the cycles it runs before that edge less the divider's delay.
+    """
+    core = float(oscillator["frequency"](band, vtune)) / 2
+    cycles = (FIRST_EDGE + lead - model.blocks.divider["delay"]) * core
+    bus = Bus()
+    bus.write(bus.release + 2, CONTROL, control(manual=(band, icp)))
+    if abs(ratio - word_ratio(0xD555555)) > 1e-9:
+        bus.write(bus.release + 4, RATIO, word(ratio))
+    return model.run(name, stop, bus, ratio, oscillator, cells=cells, preset=vtune, phase=2 * (16 - cycles))
+
+
+def phase_error(run, start, stop):
+    """Reference edges from start to stop and the core clock's time error at each, against the
+    mean over the last 64 periods: x_k = cycles_k / (ratio fref) - t_k, less its settled value."""
+    edges = run.edges(start, stop)
+    error = run.cycles(edges) / (run.ratio * REF_FREQUENCY) - edges
+    return edges, error - np.mean(error[-SPAN:])
+
+
+def states(run):
+    """Time in each state from the release, from the STATUS polls, in order of first visit."""
+    times, values = run.status()
+    codes = values & 0xF
+    spent, order = {}, []
+    for index, code in enumerate(codes[:-1]):
+        state = STATES.get(int(code), f"state{int(code)}")
+        if state not in spent:
+            spent[state] = 0.0
+            order.append(state)
+        spent[state] += times[index + 1] - times[index]
+    return order, spent, times, codes
+
+
+def lock_time(run, target):
+    """Time from the release until the 64-period mean stays within 100 ppm, to the end of the span."""
+    stop = run.spread_time if run.spread_time is not None else run.time[-1]
+    ends, errors = run.errors(target, run.release, stop)
+    index = measure.settle_index(errors, PPM_LIMIT)
+    if index is None:
+        raise measure.MeasureError(f"{run.name}: not within {PPM_LIMIT:.0f} ppm over the last {SPAN} periods "
+                                   f"({errors[-1]:.0f} ppm)")
+    return ends[index] - run.release, errors
+
+
+def lock_events(run, start, stop):
+    """Lock output drops between start and stop, and whether cal_err rose anywhere."""
+    return measure.falls(run.events["lock"], start, stop), bool(np.any(run.events["cal_err"][1] == 1))
+
+
+def core_frequency(run, start, stop, span=SPAN):
+    """Window centres and the core clock's mean frequency over windows of span periods."""
+    edges = run.edges(start, stop)
+    cycles = run.cycles(edges)
+    frequency = (cycles[span:] - cycles[:-span]) / (span * REF_PERIOD)
+    return 0.5 * (edges[span:] + edges[:-span]), frequency
+
+
+def spreading(run, target):
+    """Spreading depth, rate and lock drops over the period after the enable, and the error after turning off."""
+    start = run.spread_time + 0.5e-6
+    centres, frequency = core_frequency(run, start, start + SPREAD_PERIOD + 1e-6, span=32)
+    figures = measure.spread(centres, frequency, target, SPREAD_PERIOD)
+    drops, failed = lock_events(run, run.spread_time, run.off_time)
+    ends, errors = run.errors(target, run.time[-1] - (SPAN + 1) * REF_PERIOD, run.time[-1])
+    return dict(figures, drops=drops, cal_err=failed, off_ppm=float(errors[-1]))
+
+
+def deterministic_jitter(run, start, stop):
+    """Core clock's time deviation over start..stop, band-limited to 1/span..30 MHz, in s rms."""
+    edges = run.edges(start, stop)
+    cycles = run.cycles(edges)
+    frequency = run.ratio * REF_FREQUENCY
+    deviation = cycles / frequency - edges
+    low = max(JITTER_BAND[0], 1.0 / (edges[-1] - edges[0]))
+    whole = measure.time_deviation_rms(deviation, REF_FREQUENCY, low, REF_FREQUENCY / 2)
+    return measure.time_deviation_rms(deviation, REF_FREQUENCY, low, JITTER_BAND[1]), low, whole
+
+
+def output_codes(run, time):
+    band = sum(int(measure.level_at(run.events[f"band{bit}_d"], [time])[0]) << bit for bit in range(3))
+    icp = sum(int(measure.level_at(run.events[f"icp{bit}_d"], [time])[0]) << bit for bit in range(4))
+    return band, icp
+
+
+def loop_description(model, oscillator, band, icp, ratio, vtune):
+    """The loop dict that noise.py takes."""
+    up, down = model.blocks.icp(icp)
+    kvco = fit.local_slope(oscillator, band, vtune)
+
+    # Take the half chord from 0.57 V to the window's end on the lock side, as the gain check counts
+    end = fit.WINDOW[1] if vtune > fit.MIDDLE else fit.WINDOW[0]
+    chord = (float(oscillator["frequency"](band, end)) - float(oscillator["frequency"](band, fit.MIDDLE))) / (
+        end - fit.MIDDLE)
+    return {"band": band, "kvco_hz_v": kvco, "kvco_chord_hz_v": chord, "icp_code": icp,
+            "icp_a": 0.5 * (up + down), "ratio": ratio, "fref_hz": REF_FREQUENCY, "vtune_v": vtune,
+            "fit": oscillator["bands"], "pump": dict(model.blocks.pump, **model.blocks.detector)}
+
+
+def lock_point(oscillator, band, ratio):
+    """Tune voltage where the band meets ratio at the oscillator."""
+    grid = np.linspace(0.2, 0.95, 751)
+    error = np.abs(oscillator["frequency"](band, grid) - 2 * ratio * REF_FREQUENCY)
+    return float(grid[np.argmin(error)])
+
+
+def planned_codes(oscillator, ratio):
+    """Band nearest the spread's centre at 0.57 V and the pump code that holds Icp Kvco at plan."""
+    centre = 2 * ratio * REF_FREQUENCY * (1 - SPREAD_DEPTH / 2)
+    middles = {band: float(oscillator["frequency"](band, fit.MIDDLE)) for band in range(8)}
+    band = fit.choose_band(middles, centre)
+    vtune = lock_point(oscillator, band, ratio)
+    kvco = abs(fit.local_slope(oscillator, band, vtune))
+    icp = int(np.clip(round(8 * KVCO_PLAN / kvco), 1, 15))
+    return band, icp, vtune
+
+
+def jitter_run(model, oscillator, ratio, worst):
+    """Noiseless run at ratio with the pump's gain at the worst that calibration leaves."""
+    band, icp, vtune = planned_codes(oscillator, ratio)
+    up, down = model.blocks.icp(icp)
+    kvco = abs(fit.local_slope(oscillator, band, vtune))
+
+    # Scale the pump so that Icp Kvco is the plan's product times the worst factor
+    gain = worst * PUMP_UNIT * 8 * KVCO_PLAN / (0.5 * (up + down) * kvco)
+    bus = Bus()
+    bus.write(bus.release + 2, CONTROL, control(manual=(band, icp)))
+    if abs(ratio - 40 / 3) > 1e-6:
+        bus.write(bus.release + 4, RATIO, word(ratio))
+    name = f"jitter_{ratio:.2f}".replace(".", "p")
+    run = model.run(name, JITTER_SETTLE + JITTER_SPAN, bus, ratio, oscillator, gain=gain, preset=vtune)
+    jitter, low, whole = deterministic_jitter(run, run.release + JITTER_SETTLE, run.time[-1] - REF_PERIOD)
+    ends, errors = run.errors(ratio * REF_FREQUENCY, run.release + JITTER_SETTLE, run.time[-1] - REF_PERIOD)
+    progress(f"{name}: band {band}, code {icp}, pump gain {gain:.3f}, deterministic {jitter * 1e12:.3f} ps rms "
+             f"over {low / 1e3:.0f} kHz to 30 MHz ({whole * 1e12:.3f} ps up to 75 MHz), worst 64-period error "
+             f"{np.max(np.abs(errors)):.1f} ppm")
+    return jitter, loop_description(model, oscillator, band, icp, ratio, vtune)
+
+
+def fits(corner, temperatures, full=True):
+    """Oscillator fits at the temperatures and the block fits at the corner.
+
+    The first temperature measures every band (or four, unless full), the others one band
+    near the target, with the first fit's bank shifted as a whole.
+    """
+    oscillators = {}
+    for index, temp in enumerate(temperatures):
+        if index == 0:
+            chains = fit.CHAINS if full else fit.CHAINS[1:]
+            progress(f"fitting the oscillator at {temp:.0f} C ({'every band' if full else 'four bands'})")
+            oscillators[temp] = fit.oscillator_fit(corner, temp, chains)
+            band, _, _ = planned_codes(oscillators[temp], 40 / 3)
+        else:
+            progress(f"fitting the oscillator at {temp:.0f} C in band {band}, the bank shifted from {temperatures[0]:.0f} C")
+            oscillators[temp] = fit.oscillator_fit(corner, temp, fit.single_chain(band), oscillators[temperatures[0]])
+    pump = fit.pump_fit(corner)
+    blocks = Blocks(pump, fit.pfd_fit(corner, pump), fit.bias_fit(corner), fit.divider_fit(corner))
+    return oscillators, blocks
+
+
+def print_states(order, spent):
+    """Time in each state up to lock; the polls stop before spreading, so lock's own time is left out."""
+    for state in order:
+        if state in ("lock", "spread"):
+            break
+        if state != "off":
+            print(f"state_us_{state} = {spent[state] * 1e6:.4f}")
+
+
+def write_lock_trace(run, path, target):
+    """Time, vtune, band and state of a lock run for the plot."""
+    times, codes = run.status()[0], run.status()[1] & 0xF
+    stride = max(1, len(run.time) // 4000)
+    sample = run.time[::stride]
+    band = sum(measure.level_at(run.events[f"band{bit}_d"], sample) << bit for bit in range(3))
+    state = np.array([codes[max(0, np.searchsorted(times, time) - 1)] if len(times) else 0 for time in sample])
+    with open(path, "w") as handle:
+        handle.write("time_us vtune_v band state\n")
+        for time, vtune, code, status in zip(sample, run.data["v(vtune)"][::stride], band, state):
+            handle.write(f"{(time - run.release) * 1e6:.5f} {vtune:.6f} {int(code)} {int(status)}\n")
+    progress(f"lock trace (vtune, band and state against time) written to {path}")
+
+
+def lock_mode():
+    """Lock from reset at the corner, for the plot."""
+    corner = spice.Corner()
+    progress(f"lock run at {corner.name}, {corner.vdd} V, {corner.temp} C")
+    built = build(corner)
+
+    # Fit four bands and fill the others from the binary bank, to keep the plot's run short
+    oscillators, blocks = fits(corner, [corner.temp], full=False)
+    model = Model(corner, built, oscillators, blocks)
+    ratio = 40 / 3
+    run = lock_from_reset(model, "lock", ratio, oscillators[corner.temp])
+    target = ratio * REF_FREQUENCY
+    settle, _ = lock_time(run, target)
+    order, spent, _, _ = states(run)
+    write_lock_trace(run, os.path.join(corner.folder, "lock.txt"), target)
+    print("model: figures below from the model's lock run (fitted oscillator, detector, pump, bias and dividers, "
+          "lpf3 cell, logic co-simulated)")
+    print(f"lock_time_us = {settle * 1e6:.4f}")
+    print_states(order, spent)
+    print(f"loop_cpu_s = {model.cpu:.1f}")
+
+
+def model_mode():
+    """Every run of the model bench at the corner."""
+    corner = spice.Corner()
+    progress(f"model bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
+    built = build(corner)
+
+    # Fit at the corner and at the other end of the temperature range for the drift runs
+    others = [temp for temp in (-40.0, 125.0) if abs(temp - corner.temp) > 1]
+    oscillators, blocks = fits(corner, [corner.temp] + others)
+    oscillator = oscillators[corner.temp]
+    model = Model(corner, built, oscillators, blocks)
+    failures = []
+
+    # Lock from reset, then a spreading period and spreading turned off
+    ratio = 40 / 3
+    target = ratio * REF_FREQUENCY
+    run = lock_from_reset(model, "lock_spread", ratio, oscillator, mode="spread")
+    settle, _ = lock_time(run, target)
+    order, spent, _, _ = states(run)
+    band, icp = output_codes(run, run.spread_time)
+    print("model: figures below from the lock and spreading run (fitted blocks, lpf3 cell, logic co-simulated)")
+    print(f"lock_time_us = {settle * 1e6:.4f}")
+    print_states(order, spent)
+    print(f"lock_band = {band}")
+    print(f"lock_icp_code = {icp}")
+    spread = spreading(run, target)
+    print(f"spread_depth_pct = {spread['depth_pct']:.4f}")
+    print(f"spread_rate_khz = {spread['rate_khz']:.3f}")
+    print(f"spread_lock_drops = {spread['drops']}")
+    print(f"spread_off_error_ppm = {spread['off_ppm']:.3f}")
+    progress(f"triangle fit: top {spread['top_ppm']:+.1f} ppm from the word, {spread['rms_ppm']:.1f} ppm rms left")
+    if spread["cal_err"]:
+        failures.append("cal_err rose in the lock and spreading run")
+
+    # Calibrate at one end of the temperature range and run at the other with spreading on
+    ends = {-40.0: oscillators.get(-40.0, oscillator), 125.0: oscillators.get(125.0, oscillator)}
+    ends[corner.temp] = oscillator
+    for name, cold, hot in (("cold_hot", -40.0, 125.0), ("hot_cold", 125.0, -40.0)):
+        drift_run = lock_from_reset(model, f"drift_{name}", ratio, ends[cold], ends[hot], mode="drift")
+        first = drift_run.events["lock"][0][drift_run.events["lock"][1] == 1]
+        drops, failed = lock_events(drift_run, first[0] if len(first) else drift_run.time[-1], drift_run.time[-1])
+        after = drift_run.time > drift_run.release + DRIFT_AT
+        vtune = drift_run.data["v(vtune)"][after]
+
+        # Count lock as held only inside the tune window, where the fit and the pump's compliance hold
+        detector = len(first) > 0 and first[0] < drift_run.release + DRIFT_AT and drops == 0 and not failed
+        inside = fit.WINDOW[0] <= np.min(vtune) and np.max(vtune) <= fit.WINDOW[1]
+        held = int(detector and inside)
+        locked = f"locked at {(first[0] - drift_run.release) * 1e6:.2f} us" if len(first) else "never locked"
+        progress(f"drift {name}: {locked}, the move starting at {DRIFT_AT * 1e6:.1f} us; "
+                 f"{drops} lock drops, cal_err {'raised' if failed else 'low'}; vtune "
+                 f"{'inside' if inside else 'outside'} {fit.WINDOW[0]}..{fit.WINDOW[1]} V")
+        print(f"model: figures below from the drift run calibrated at {cold:.0f} C and run at {hot:.0f} C")
+        print(f"drift_held_{name} = {held}")
+        print(f"drift_vtune_min_{name}_v = {np.min(vtune):.4f}")
+        print(f"drift_vtune_max_{name}_v = {np.max(vtune):.4f}")
+
+    # Deterministic jitter at the three ratios, the pump's gain at its worst
+    try:
+        import noise
+    except ImportError as error:
+        raise measure.MeasureError(f"noise.py cannot be imported ({error}), so no jitter figure") from None
+    loop = loop_description(model, oscillator, band, icp, ratio, lock_point(oscillator, band, ratio))
+    worst = noise.worst_gain(corner, loop)
+    progress(f"worst Icp Kvco factor from noise.py {worst:.3f}")
+    totals = {}
+    for jitter_ratio in RATIOS:
+        deterministic, jitter_loop = jitter_run(model, oscillator, jitter_ratio, worst)
+        random = noise.random_jitter(corner, jitter_loop)
+        random_ps = float(random["rss"])
+        total = float(np.hypot(deterministic * 1e12, random_ps))
+        key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
+        totals[key] = total
+        print(f"model: figures below from the noiseless run at ratio {jitter_ratio:.4f} and noise.py's estimate")
+        print(f"{key}_deterministic_ps = {deterministic * 1e12:.4f}")
+        print(f"{key}_random_ps = {random_ps:.4f}")
+        print(f"{key}_ps = {total:.4f}")
+    name, value = measure.worst(totals)
+    progress(f"worst jitter at {name}")
+    print(f"jitter_worst_ps = {value:.4f}")
+    print("model: figures below from noise.py (estimates)")
+    print(f"ref_spur_dbc = {noise.ref_spur_dbc(corner, loop):.3f}")
+    print(f"vco_pn_1mhz_dbc = {noise.vco_pn_1mhz_dbc(corner, loop):.3f}")
+    print(f"loop_cpu_s = {model.cpu:.1f}")
+    if failures:
+        raise measure.MeasureError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    modes = {"model": model_mode, "lock": lock_mode}
+    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+        print("usage: model_bench.py model|lock", file=sys.stderr)
+        sys.exit(2)
+    try:
+        modes[sys.argv[1]]()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)

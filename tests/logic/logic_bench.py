@@ -1,0 +1,858 @@
+"""Logic bench around the model"""
+
+import contextlib
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import fit  # noqa: E402
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+import spice  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases", "logic")
+PRESCALER = os.path.join(HERE, "fmon_start.va")
+
+REF_PERIOD = model_bench.REF_PERIOD
+REF_FREQUENCY = model_bench.REF_FREQUENCY
+FIRST_EDGE = model_bench.FIRST_EDGE
+RELEASE = model_bench.RELEASE_CYCLE
+SPAN = model_bench.SPAN
+PPM_LIMIT = model_bench.PPM_LIMIT
+LSB = 1.0 / (1 << model_bench.WORD_BITS)
+
+# Registers and fields
+CONTROL, RATIO, STATUS = model_bench.CONTROL, model_bench.RATIO, model_bench.STATUS
+IRQ_FLAGS, CODES, SEARCH_COUNT, REACH_COUNT = 0x14, 0x1C, 0x28, 0x2C
+FREQ_ERROR, MONITOR = 0x30, 0x34
+STATE = {name.upper(): code for code, name in model_bench.STATES.items()}
+RUN_CONTROL, SPREAD_CONTROL, OFF_CONTROL = 0x8411, 0x8415, 0x8410
+LOCK_BIT, CAL_ERR_BIT, SPREADING_BIT, VALID_BIT = 1 << 4, 1 << 5, 1 << 6, 1 << 7
+LOSS_OF_LOCK, CAL_ERR_FLAG, NON_JOHNSON = 1, 2, 4
+CAUSE_ABOVE_REACH = 1 << 17
+RESET_DEPTH = 0x111111
+HALF_PERIOD = 2344
+MONITOR_WINDOW = 10
+
+# Calibration windows and gain constants of band_search.sv, ten times K on each side
+SHORT_WINDOW, FINAL_WINDOW, GAIN_WINDOW, FAR_WINDOW = 16, 96, 192, 32
+GAIN_LOW_SIDE, GAIN_HIGH_SIDE = 6912, 7168
+
+# Words of the lock cases, from the register map
+WORDS = {"12.94": 0x0CF0A3D7, "13.33": 0x0D555555, "13.67": 0x0DAB851F}
+
+# A count may be one off at each end of its window, and the search's vtune settles within a count
+COUNT_TOLERANCE = 2
+
+# The monitor reads one count a window, and the loop's phase wanders by up to two counts more
+MONITOR_TOLERANCE_PPM = 3 / (2 ** MONITOR_WINDOW * 13.333) * 1e6
+
+# Outputs at reset: en, hold, vsel, band, icp, lock, cal_err, irq and prdata
+RESET_OUTPUTS = {"en": 0, "hold": 0, "vsel": 1, "band": 4, "icp": 8, "lock": 0, "cal_err": 0, "irq": 0,
+                 "prdata": 0}
+RESET_LENGTH = 6
+
+# Events of the reference in the cases that disturb it
+STOP_LENGTH = 2e-6
+PHASE_STEP = -2.5e-9
+FREQUENCY_STEP = 0.03
+
+# Lead of the forced time point ahead of each reference edge
+BREAKPOINT_LEAD = 80e-12
+
+# Half the oscillator's gain, and the targets above band 7's reach
+GAIN_FACTOR = 0.5
+OUT_OF_REACH = (0.012, 0.002)
+
+
+def progress(message):
+    print(f"logic: {message}", flush=True)
+
+
+def cycles_of(time):
+    return int(round(time / REF_PERIOD))
+
+
+class Checks:
+    """Named pass or fail results, printed as they are made."""
+
+    def __init__(self):
+        self.results = []
+
+    def check(self, case, name, passed, detail=""):
+        passed = bool(passed)
+        self.results.append((f"{case}: {name}", passed, detail))
+        text = f"{'pass' if passed else 'FAIL'} {case}: {name}"
+        progress(text + (f" ({detail})" if detail else ""))
+        return passed
+
+    def misses(self):
+        return [(name, detail) for name, passed, detail in self.results if not passed]
+
+
+class Reference:
+    """Edges of the reference clock up to horizon, with stops, phase steps and frequency steps.
+
+    Each event is (cycle, kind, value) and acts on the edge after the one that starts cycle:
+    "stop" delays it by value seconds, "shift" moves it and every later edge by value seconds,
+    and "frequency" sets a new frequency from it on. The clock falls half a period after each
+    rise, or half way to the next rise where that comes sooner.
+    """
+
+    def __init__(self, horizon, events=()):
+        actions = {}
+        for cycle, kind, value in events:
+            if kind not in ("stop", "shift", "frequency"):
+                raise measure.MeasureError(f"unknown reference event {kind!r}")
+            actions.setdefault(cycle, []).append((kind, value))
+        rising, halves = [FIRST_EDGE], []
+        period = REF_PERIOD
+        while rising[-1] < horizon + 2 * REF_PERIOD:
+            delay = 0.0
+            for kind, value in actions.get(len(rising) - 1, ()):
+                if kind == "frequency":
+                    period = 1.0 / value
+                else:
+                    delay += value
+            halves.append(period / 2)
+            rising.append(rising[-1] + period + delay)
+        self.rising = np.array(rising)
+        self.falling = self.rising[:-1] + np.minimum(halves, np.diff(self.rising) / 2)
+
+    def edge(self, cycle):
+        """Rising edge that starts cycle."""
+        return float(self.rising[cycle])
+
+    def change(self, cycle):
+        """Time at which the bus takes its values for cycle, 1 ns after the fall before it."""
+        fall = self.falling[cycle - 1]
+        return float(fall + min(1e-9, 0.5 * (self.rising[cycle] - fall)))
+
+    def sample(self, cycle):
+        """Time half a period after the edge that starts cycle, where prdata holds that cycle's read."""
+        return float(self.rising[cycle] + 0.5 * min(REF_PERIOD, self.rising[cycle + 1] - self.rising[cycle]))
+
+    def cycle_at(self, time):
+        """Last cycle that starts at or before time."""
+        return int(np.searchsorted(self.rising, time, side="right") - 1)
+
+    def breakpoints(self, release, stop):
+        """Points of the model's drift input, at level 0, a little ahead of every rising edge up to stop.
+
+        The logic samples the prescaler at a reference edge with the value from the last analog time
+        point, and the run steps up to 2 ns across edges, which puts a sample 4 core cycles late. A
+        corner of the drift source just ahead of each edge forces a time point there. The deck prints
+        those times to 7 digits, which is 50 ps past 100 us, so the corner sits 80 ps ahead.
+        """
+        edges = self.rising[(self.rising > 0) & (self.rising <= stop + REF_PERIOD)]
+        return [(edge - BREAKPOINT_LEAD - release, 0.0) for edge in edges]
+
+    def clock_lines(self, stop):
+        rows = ["0 0s"]
+        for rise, fall in zip(self.rising, self.falling):
+            if rise > stop + REF_PERIOD:
+                break
+            rows.append(f"{rise:.9e} 1s")
+            rows.append(f"{fall:.9e} 0s")
+        return rows
+
+
+class Program(model_bench.Bus):
+    """Bus program with reset pulses, played against a reference that may stop or jump."""
+
+    def __init__(self, reference, release=RELEASE):
+        super().__init__(release)
+        self.reference = reference
+        self.resets = []
+        self.named = {}
+        self.end = release
+
+    def _put(self, cycle, setup, access):
+        super()._put(cycle, setup, access)
+        self.end = max(self.end, cycle + 2)
+
+    def read(self, cycle, address, name=None):
+        super().read(cycle, address)
+        if name is not None:
+            if name in self.named:
+                raise measure.MeasureError(f"two reads named {name}")
+            self.named[name] = cycle
+
+    def poll(self, address, first, last, step=8):
+        """Read address every step cycles, skipping cycles that another operation holds."""
+        for cycle in range(first, last, step):
+            free = cycle not in self.cycles and cycle + 1 not in self.cycles
+            if free and not self.in_reset(cycle) and not self.in_reset(cycle + 1):
+                self.read(cycle, address)
+
+    def reset(self, cycle, length=RESET_LENGTH):
+        """Hold reset low from cycle for length cycles, and return the release cycle."""
+        for busy in range(cycle, cycle + length):
+            if busy in self.cycles:
+                raise measure.MeasureError(f"a bus operation in cycle {busy} falls inside a reset")
+        self.resets.append((cycle, cycle + length))
+        self.end = max(self.end, cycle + length + 1)
+        return cycle + length
+
+    def in_reset(self, cycle):
+        return cycle < self.release or any(first <= cycle < last for first, last in self.resets)
+
+    def lines(self, stop_cycle):
+        """The plain program's rows, with reset pulses added and each row timed on the reference."""
+        last = min(max(stop_cycle, self.end + 2), len(self.reference.rising) - 1)
+        rows = super().lines(last)
+        values = {}
+        for row in rows[1:]:
+            time, *bits = row.split()
+            values[int(round((float(time) - 1e-9 - FIRST_EDGE) / REF_PERIOD + 0.5))] = bits
+        current = rows[0].split()[1:]
+        out, previous = [rows[0]], current
+        for cycle in range(1, last):
+            current = values.get(cycle, current)
+            bits = list(current)
+            bits[0] = "0s" if self.in_reset(cycle) else "1s"
+            if bits != previous:
+                out.append(f"{self.reference.change(cycle):.9e} {' '.join(bits)}")
+                previous = bits
+        return out
+
+    def stop(self):
+        """Run length after the release that covers every operation."""
+        return self.reference.edge(self.end + 2) - self.reference.edge(self.release)
+
+
+class Result:
+    """A finished run with its program, read back through the bus and the events."""
+
+    def __init__(self, run, program, ratio):
+        self.run = run
+        self.program = program
+        self.reference = program.reference
+        self.ratio = ratio
+
+    def value(self, name):
+        cycle = self.program.named[name]
+        return int(measure.bus_at(self.run.events, "prdata", 32, [self.reference.sample(cycle)])[0])
+
+    def level(self, name, time):
+        return int(measure.level_at(self.run.events[name], [time])[0])
+
+    def output(self, name, time):
+        """An output of the logic at time, a bus of bits put together."""
+        widths = {"vsel": 2, "band": 3, "icp": 4, "prdata": 32}
+        if name in widths:
+            suffix = "" if name == "prdata" else "_d"
+            return sum(self.level(f"{name}{bit}{suffix}", time) << bit for bit in range(widths[name]))
+        return self.level(name if name in ("lock", "cal_err", "irq") else f"{name}_d", time)
+
+    def rises(self, name, start, stop):
+        times, values = self.run.events[name]
+        previous = np.concatenate(([0], values[:-1]))
+        return times[(times > start) & (times <= stop) & (values == 1) & (previous == 0)]
+
+    def falls(self, name, start, stop):
+        times, values = self.run.events[name]
+        previous = np.concatenate(([0], values[:-1]))
+        return times[(times > start) & (times <= stop) & (values == 0) & (previous == 1)]
+
+    def errors(self, first, last, span=SPAN):
+        """Mean error in ppm of the core clock over every window of span periods from cycle first to last.
+
+        The count over a window is judged against the ratio times the reference cycles in it, so the
+        windows must lie where the reference's period is steady.
+        """
+        cycles = self.run.cycles(self.reference.rising[first:last + 1])
+        return ((cycles[span:] - cycles[:-span]) / (span * self.ratio) - 1) * 1e6
+
+
+def read_table(name, columns, folder=CASES):
+    """Rows of a case table, each split into columns, refusing a short or garbled row."""
+    path = os.path.join(folder, name)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        for field in fields[1:]:
+            if field not in ("-", "same"):
+                try:
+                    int(field, 16)
+                except ValueError:
+                    raise measure.MeasureError(f"{path}:{number}: not a hexadecimal number: {field}") from None
+        rows.append(fields)
+    if not rows:
+        raise measure.MeasureError(f"{path} holds no case")
+    return rows
+
+
+def deck_frequency(oscillator, band, vtune):
+    """Oscillator frequency as vco_phase computes it from the fitted cubic, extended linearly past the window."""
+    f0, k1, k2, k3 = oscillator["bands"][band]
+    low, high = fit.WINDOW
+    x = min(max(vtune, low), high) - fit.MIDDLE
+    slope = k1 + x * (2 * k2 + 3 * k3 * x)
+    return f0 + x * (k1 + x * (k2 + x * k3)) + slope * (vtune - fit.MIDDLE - x)
+
+
+def scaled_gain(oscillator, factor):
+    """The oscillator with every band's tuning gain scaled and its frequencies at 0.57 V kept."""
+    bands = {band: [f0, factor * k1, factor * k2, factor * k3]
+             for band, (f0, k1, k2, k3) in oscillator["bands"].items()}
+    return {"bands": bands, "cin": oscillator["cin"]}
+
+
+def pump_code(delta, high_side):
+    """Pump code that band_search.sv steps to for a gain count delta."""
+    limit = GAIN_HIGH_SIDE if high_side else GAIN_LOW_SIDE
+    if delta <= 0:
+        return 1
+    code, total = 1, 15 * delta
+    while total <= limit and code != 15:
+        code += 1
+        total += 10 * delta
+    return code
+
+
+class Expectation:
+    """Counts, band and pump code that calibration should give, from the fitted oscillator."""
+
+    def __init__(self, oscillator, presets, word, depth=RESET_DEPTH):
+        self.oscillator = oscillator
+        self.low, self.middle, self.high = presets
+        self.top = word * LSB
+        self.centre = (word - depth / 2) * LSB
+        self.rates = [deck_frequency(oscillator, band, self.middle) / (2 * REF_FREQUENCY) for band in range(8)]
+
+    def count(self, band, vtune, window):
+        return window * deck_frequency(self.oscillator, band, vtune) / (2 * REF_FREQUENCY)
+
+    def bands(self):
+        """The band nearest the centre, and the next nearest too when the two are within a count."""
+        gaps = {band: abs(self.rates[band] - self.centre) * FINAL_WINDOW for band in range(8)}
+        order = sorted(gaps, key=gaps.get)
+        return order[:1] + [band for band in order[1:2] if gaps[band] - gaps[order[0]] <= 1]
+
+    def searches(self):
+        """Every (chosen, other) pair that the search can end on, other None when band 7 is kept alone.
+
+        A decision whose count lies within a count of its reference can go either way, so both
+        branches are followed, as the hardware may take either.
+        """
+        def below(band, window):
+            difference = window * (self.rates[band] - self.centre)
+            return (True, False) if abs(difference) <= 1 else (difference <= 0,)
+
+        pairs = set()
+        for bit2 in below(4, SHORT_WINDOW):
+            trial = bit2 << 2 | 2
+            for bit1 in below(trial, SHORT_WINDOW):
+                trial = bit2 << 2 | bit1 << 1 | 1
+                for bit0 in below(trial, FINAL_WINDOW):
+                    if bit0 and trial == 7:
+                        pairs.add((7, None))
+                        continue
+                    neighbour = (trial + 1) % 8 if bit0 else (trial - 1) % 8
+                    here = FINAL_WINDOW * (self.rates[trial] - self.centre)
+                    total = here + FINAL_WINDOW * (self.rates[neighbour] - self.centre)
+                    closer = [total < 0 if here <= 0 else total > 0]
+                    if abs(total) <= 2:
+                        closer = [True, False]
+                    for take in closer:
+                        pairs.add((neighbour, trial) if take else (trial, neighbour))
+        return pairs
+
+    def high_side(self, band):
+        return self.rates[band] > self.centre
+
+    def counts(self, band):
+        """Chosen count at 0.57 V, lock-side and far-side counts, and the lock side."""
+        high = self.high_side(band)
+        near, far = (self.high, self.low) if high else (self.low, self.high)
+        return (self.count(band, self.middle, FINAL_WINDOW), self.count(band, near, GAIN_WINDOW),
+                self.count(band, far, FAR_WINDOW), high)
+
+    def codes(self, band):
+        """Pump codes that the counts allow within their quantisation."""
+        chosen, near, _, high = self.counts(band)
+        delta = 2 * chosen - near if high else near - 2 * chosen
+        return sorted({pump_code(int(value), high) for value in
+                       range(int(np.floor(delta - 3)), int(np.ceil(delta + 3)) + 1)})
+
+
+class Bench:
+    """The model of one corner, its fits and the checks of every case."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        built = model_bench.build(corner)
+        progress("fitting the model's blocks once for every case")
+        oscillators, blocks = model_bench.fits(corner, [corner.temp], full=False)
+        self.oscillator = oscillators[corner.temp]
+        self.model = model_bench.Model(corner, built, oscillators, blocks)
+        self.presets = [level * corner.vdd for level in blocks.pump["presets"][:3]]
+        self.checks = Checks()
+        self.cal_fail_flagged = 0
+        progress(f"presets {' '.join(f'{level:.3f}' for level in self.presets)} V")
+
+    def expectation(self, word, oscillator=None):
+        return Expectation(oscillator or self.oscillator, self.presets, word)
+
+    def prescaler(self, name, **defines):
+        """Compile fmon_start.va with its defaults set, into the run folder."""
+        folder = os.path.join(self.corner.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        source = os.path.join(folder, "fmon_edge.va")
+        target = os.path.join(folder, "fmon_edge.osdi")
+        with open(PRESCALER) as handle:
+            text = handle.read()
+
+        # OpenVAF 23 takes -D but does not apply it, so the defaults go in front of the source
+        with open(source, "w") as handle:
+            handle.write("".join(f"`define {key} {value}\n" for key, value in defines.items()) + text)
+        result = subprocess.run(["openvaf", source, "-o", target], stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0 or not os.path.isfile(target):
+            raise spice.SimulationError(f"openvaf failed on {source}: {result.stdout.strip()[-300:]}")
+        return target
+
+    def simulate(self, name, program, word, oscillator=None, prescaler=None):
+        """Run a program at a word, with the reference and prescaler the case asks for."""
+        ratio = word * LSB
+        release = model_bench.cycle_time(program.release)
+        stop = program.stop()
+        points = program.reference.breakpoints(release, release + stop)
+        with deck_changes(self.model, program.reference, prescaler):
+            run = self.model.run(name, stop, program, ratio, oscillator or self.oscillator, drift=points)
+        return Result(run, program, ratio)
+
+    # Checks shared by the cases
+
+    def lock_checks(self, case, result, expectation, codes_read, until):
+        """Lock, calibrated codes and counts, and the core clock over the last microsecond before until."""
+        check = self.checks.check
+        status = result.value(f"{codes_read}:status")
+        check(case, "lock asserted", status & 0xF == STATE["LOCK"] and status & LOCK_BIT
+              and result.output("lock", result.reference.sample(result.program.named[f"{codes_read}:status"])),
+              f"status {status:#010x}")
+        codes = result.value(f"{codes_read}:codes")
+        search = result.value(f"{codes_read}:search")
+        reach = result.value(f"{codes_read}:reach")
+        band, icp = codes & 0x7, codes >> 4 & 0xF
+        chosen, other = search & 0xFFF, search >> 16 & 0xFFF
+        near, far, high = reach & 0xFFF, reach >> 16 & 0xFFF, bool(reach >> 31)
+        bands = expectation.bands()
+        check(case, "band nearest the spread's centre", band in bands and codes >> 8 & 0x7 == band,
+              f"band {band} on the output {codes >> 8 & 0x7}, fit gives {' or '.join(map(str, bands))}")
+        want = expectation.counts(band)
+        rivals = sorted((rival for chosen_band, rival in expectation.searches() if chosen_band == band),
+                        key=lambda rival: -1 if rival is None else rival)
+        others = {rival: 0.0 if rival is None else expectation.count(rival, expectation.middle, FINAL_WINDOW)
+                  for rival in rivals}
+        check(case, "search counts match the fit", abs(chosen - want[0]) <= COUNT_TOLERANCE and any(
+              abs(other - value) <= COUNT_TOLERANCE for value in others.values()),
+              f"chosen {chosen} against {want[0]:.1f}, other {other} against " +
+              (" or ".join(f"{value:.1f} (band {rival})" for rival, value in others.items()) or "no search path"))
+        check(case, "reach counts match the fit",
+              abs(near - want[1]) <= COUNT_TOLERANCE and abs(far - want[2]) <= COUNT_TOLERANCE and high == want[3],
+              f"lock side {near} against {want[1]:.1f}, far side {far} against {want[2]:.1f}, "
+              f"high side {int(high)} against {int(want[3])}")
+        delta = 2 * chosen - near if high else near - 2 * chosen
+        code = pump_code(delta, high)
+        check(case, "pump code from its counts and the fit", icp == code and icp in expectation.codes(band)
+              and codes >> 12 & 0xF == icp,
+              f"code {icp} on the output {codes >> 12 & 0xF}, counts give {code}, fit gives "
+              f"{' or '.join(map(str, expectation.codes(band)))}")
+        last = result.reference.cycle_at(until)
+        errors = result.errors(last - SPAN - cycles_of(1e-6), last)
+        check(case, "core clock within 100 ppm over 64 periods", np.max(np.abs(errors)) <= PPM_LIMIT,
+              f"worst {np.max(np.abs(errors)):.1f} ppm over the last microsecond before {until * 1e6:.2f} us")
+
+    def reset_checks(self, case, result, state, cycle):
+        """Reset asserted at cycle in state: every output at its reset value and the sequence started again."""
+        check = self.checks.check
+        before = result.value(f"{case}:before") & 0xF
+        check(case, f"in {state} before the reset", before == STATE[state],
+              f"state {model_bench.STATES.get(before, before)}")
+        during = result.reference.sample(cycle + RESET_LENGTH // 2)
+        wrong = {name: result.output(name, during) for name, value in RESET_OUTPUTS.items()
+                 if result.output(name, during) != value}
+        check(case, f"reset in {state} returns every output to its reset value", not wrong,
+              ", ".join(f"{name} {value}" for name, value in wrong.items()))
+        after = result.value(f"{case}:after") & 0xF
+        enabled = result.output("en", result.reference.sample(cycle + RESET_LENGTH + 4))
+        check(case, f"sequence starts again after the reset in {state}", after == STATE["BIAS"] and enabled,
+              f"state {model_bench.STATES.get(after, after)}, en {enabled}")
+
+
+@contextlib.contextmanager
+def deck_changes(model, reference, prescaler):
+    """Play the case's reference and prescaler in the model's loop deck for one run.
+
+    Model.run writes the clock with model_bench.clock_lines and loads the compiled models of
+    model.models, so both are swapped for the run and put back afterwards.
+    """
+    saved_clock, saved_models = model_bench.clock_lines, model.models
+    model_bench.clock_lines = reference.clock_lines
+    if prescaler is not None:
+        model.models = [path for path in model.models if os.path.basename(path) != "fmon_edge.osdi"] + [prescaler]
+    try:
+        yield
+    finally:
+        model_bench.clock_lines, model.models = saved_clock, saved_models
+
+
+def schedule_reset(program, case, cycle):
+    """Read STATUS before a reset at cycle and after its release."""
+    program.read(cycle - 2, STATUS, f"{case}:before")
+    release = program.reset(cycle)
+    program.read(release + 4, STATUS, f"{case}:after")
+    return release
+
+
+def schedule_codes(program, name, cycle):
+    """Read STATUS and the calibration's registers from cycle on."""
+    for offset, (address, key) in enumerate(((STATUS, "status"), (CODES, "codes"), (SEARCH_COUNT, "search"),
+                                             (REACH_COUNT, "reach"), (IRQ_FLAGS, "flags"))):
+        program.read(cycle + 2 * offset, address, f"{name}:{key}")
+
+
+# Cases
+
+LOCK_READ = 1400
+SPREAD_START = 1500
+
+
+def lock_program(label, events=()):
+    """Program that locks from reset at a word and reads the calibration's results."""
+    word = WORDS[label]
+    name = "lock_" + label.replace(".", "p")
+    program = Program(Reference(200e-6, events))
+    if word != WORDS["13.33"]:
+        program.write(program.release + 2, RATIO, word)
+    schedule_codes(program, name, program.release + LOCK_READ)
+    return name, word, program
+
+
+def case_lock_12p94(bench):
+    """Lock at 12.94 from reset, then a reset in LOCK."""
+    name, word, program = lock_program("12.94")
+    release = program.release
+    reset = release + LOCK_READ + 40
+    schedule_reset(program, "reset in LOCK", reset)
+    program.poll(STATUS, release + 4, program.end)
+    result = bench.simulate(name, program, word)
+    case = "lock at 12.94"
+    bench.lock_checks(case, result, bench.expectation(word), name, result.reference.edge(reset - 4))
+    first = result.rises("lock", 0, result.reference.edge(reset - 1))
+    drops = len(result.falls("lock", first[0], result.reference.edge(reset - 1))) if len(first) else -1
+    bench.checks.check(case, "lock held to the reset", drops == 0,
+                       f"{drops} drops" if drops >= 0 else "lock never rose")
+    flags = result.value(f"{name}:flags")
+    irq = result.output("irq", result.reference.sample(reset - 4))
+    bench.checks.check(case, "no interrupt", flags & 0x7 == 0 and not irq, f"flags {flags:#x}, irq {irq}")
+    bench.reset_checks("reset in LOCK", result, "LOCK", reset)
+
+
+def case_lock_13p67(bench):
+    """Lock at 13.67, then the reference stops, steps its phase and steps its frequency."""
+    stop_at = RELEASE + LOCK_READ + 40
+    phase_at = stop_at + 1000
+    frequency_at = phase_at + 950
+    events = [(stop_at, "stop", STOP_LENGTH), (phase_at, "shift", PHASE_STEP),
+              (frequency_at, "frequency", REF_FREQUENCY * (1 + FREQUENCY_STEP))]
+    name, word, program = lock_program("13.67", events)
+    release = program.release
+
+    # Read the flags once the loop has had time to lock again, then clear them
+    disturbances = (("stop", stop_at + 1, 1000), ("phase step", phase_at + 1, 900),
+                    ("frequency step", frequency_at + 1, 1100))
+    for label, cycle, length in disturbances:
+        program.read(cycle + length - 6, IRQ_FLAGS, f"{label}:flags")
+        program.write(cycle + length - 4, IRQ_FLAGS, 0xF)
+        program.read(cycle + length, IRQ_FLAGS, f"{label}:cleared")
+    program.poll(STATUS, release + 4, program.end)
+    result = bench.simulate(name, program, word)
+    check = bench.checks.check
+    case = "lock at 13.67"
+    bench.lock_checks(case, result, bench.expectation(word), name, result.reference.edge(stop_at))
+    flags = result.value(f"{name}:flags")
+    irq = result.output("irq", result.reference.edge(stop_at))
+    check(case, "no interrupt before the reference is disturbed", flags & 0x7 == 0 and not irq,
+          f"flags {flags:#x}, irq {irq}")
+
+    # Judge each disturbance: lock lost with its flag and irq, found again, and the flag cleared
+    for label, cycle, length in disturbances:
+        case = f"reference {label}"
+        start = result.reference.edge(cycle - 1)
+        read = cycle + length - 6
+        end = result.reference.edge(read)
+        drops = result.falls("lock", start, end)
+        flags = result.value(f"{label}:flags")
+        irq = result.output("irq", result.reference.sample(read))
+        lost = f"first {(drops[0] - start) * 1e6:.2f} us after" if len(drops) else "none"
+        check(case, "loss of lock with its flag and irq", len(drops) and flags & LOSS_OF_LOCK and irq,
+              f"{len(drops)} drops, {lost}, flags {flags:#x}, irq {irq}")
+        relocked = result.rises("lock", drops[-1], end) if len(drops) else []
+        errors = result.errors(read - SPAN - 150, read)
+        again = f"again {(relocked[-1] - start) * 1e6:.2f} us after" if len(relocked) else "not again"
+        check(case, "lock found again within 100 ppm", len(relocked) and result.output("lock", end)
+              and np.max(np.abs(errors)) <= PPM_LIMIT,
+              f"lock {again}, worst {np.max(np.abs(errors)):.1f} ppm over the last microsecond")
+        cleared = result.value(f"{label}:cleared")
+        irq = result.output("irq", result.reference.sample(cycle + length + 1))
+        check(case, "flags cleared by writing ones", cleared & 0x7 == 0 and not irq,
+              f"flags {cleared:#x}, irq {irq}")
+
+
+def case_spread(bench):
+    """Lock at 13.33, spread for a period, turn it off mid-ramp and at the bottom, then reset in SPREAD."""
+    name, word, program = lock_program("13.33")
+    release = program.release
+    start = release + SPREAD_START
+
+    # The triangle falls from about 28 cycles after the write, once its step has been divided out
+    fall = 28
+    hold = 380
+    middle_off = start + fall + 2 * HALF_PERIOD + HALF_PERIOD // 2
+    second = middle_off + HALF_PERIOD // 2 + hold + 10
+    bottom_off = second + fall + HALF_PERIOD
+    third = bottom_off + HALF_PERIOD + hold + 10
+    program.write(start, CONTROL, SPREAD_CONTROL)
+    program.read(start + 40, STATUS, "spread:status")
+    program.write(middle_off, CONTROL, RUN_CONTROL)
+    program.read(middle_off + HALF_PERIOD // 2 + hold, STATUS, "mid-ramp:status")
+    program.write(second, CONTROL, SPREAD_CONTROL)
+    program.write(bottom_off, CONTROL, RUN_CONTROL)
+    program.read(bottom_off + HALF_PERIOD + hold, STATUS, "bottom:status")
+    program.write(third, CONTROL, SPREAD_CONTROL)
+    program.read(third + 96, IRQ_FLAGS, "spread:flags")
+    reset = third + 104
+    schedule_reset(program, "reset in SPREAD", reset)
+    program.poll(STATUS, release + 4, program.end)
+    result = bench.simulate(name, program, word)
+    bench.lock_checks("lock at 13.33", result, bench.expectation(word), name, result.reference.edge(start))
+
+    # Spreading starts and holds lock over the whole run
+    case = "spreading"
+    check = bench.checks.check
+    status = result.value("spread:status")
+    check(case, "enters SPREAD", status & 0xF == STATE["SPREAD"] and status & SPREADING_BIT, f"status {status:#x}")
+    first = result.rises("lock", 0, result.reference.edge(start))
+    drops = result.falls("lock", first[0], result.reference.edge(reset - 1)) if len(first) else []
+    flags = result.value("spread:flags")
+    check(case, "lock held through every spread and return", len(first) and not len(drops)
+          and not flags & LOSS_OF_LOCK, f"{len(drops)} drops, flags {flags:#x}")
+    errors = result.errors(start, middle_off)
+    check(case, "depth 0.5 % down", abs(np.min(errors) + 5000) <= 250 and np.max(errors) <= PPM_LIMIT,
+          f"{np.min(errors):.0f} to {np.max(errors):+.0f} ppm over the first period and a quarter")
+
+    # Each turn-off reverses at once and comes back to the word, then holds it
+    for label, off, back, want in (("mid-ramp", middle_off, HALF_PERIOD // 2, -2500),
+                                   ("bottom", bottom_off, HALF_PERIOD, -5000)):
+        case = f"spreading off at the {label}"
+        around = result.errors(off + 2 - SPAN // 2, off + 2 + SPAN // 2)[0]
+        check(case, f"turned off at the {label}", abs(around - want) <= 500, f"{around:.0f} ppm at the write")
+        after = result.errors(off + 2, off + back + 300)
+        check(case, "ramp turns round at once", np.min(after) >= around - 150,
+              f"lowest {np.min(after):.0f} ppm after the write")
+        held = result.errors(off + back + 100, off + back + hold)
+        status = result.value(f"{label}:status")
+        check(case, "back at the programmed word and held", np.max(np.abs(held)) <= PPM_LIMIT
+              and status & 0xF == STATE["LOCK"] and not status & SPREADING_BIT,
+              f"worst {np.max(np.abs(held)):.1f} ppm over {(hold - 100) * REF_PERIOD * 1e6:.2f} us, "
+              f"status {status:#x}")
+    bench.reset_checks("reset in SPREAD", result, "SPREAD", reset)
+
+
+def case_out_of_reach(bench):
+    """Half the oscillator's gain and targets above band 7's reach, each ending in cal_err."""
+    oscillator = scaled_gain(bench.oscillator, GAIN_FACTOR)
+    low = bench.presets[0]
+    reach = deck_frequency(oscillator, 7, low) / (2 * REF_FREQUENCY)
+    words = [int(round(reach * (1 + margin) / LSB)) for margin in OUT_OF_REACH]
+    progress(f"band 7 reaches ratio {reach:.4f} at {low:.3f} V with half the gain; words "
+             f"{' '.join(f'{word:#010x}' for word in words)}")
+    program = Program(Reference(200e-6))
+    release = program.release
+    fault_read = 800
+    program.write(release + 2, RATIO, words[0])
+    schedule_codes(program, "reach0", release + fault_read)
+    reset = release + fault_read + 12
+    second = schedule_reset(program, "reset in FAULT", reset)
+    program.write(second + 2, RATIO, words[1])
+    schedule_codes(program, "reach1", second + fault_read)
+    program.poll(STATUS, release + 4, program.end)
+    result = bench.simulate("out_of_reach", program, words[0], oscillator=oscillator)
+    check = bench.checks.check
+    for index, margin in enumerate(OUT_OF_REACH):
+        case = f"target {100 * margin:.1f} % above band 7's reach"
+        start = result.reference.edge(release if index == 0 else second)
+        read = program.named[f"reach{index}:status"]
+        status = result.value(f"reach{index}:status")
+        flags = result.value(f"reach{index}:flags")
+        time = result.reference.sample(read)
+        ended = check(case, "ends in cal_err", status & 0xF == STATE["FAULT"] and status & CAL_ERR_BIT
+                      and result.output("cal_err", time), f"status {status:#010x}")
+        check(case, "cause is the reach above", status >> 16 & 0x3F == CAUSE_ABOVE_REACH >> 16,
+              f"cause {status >> 16 & 0x3F:#04x}")
+        irq = result.output("irq", time)
+        interrupt = check(case, "interrupt", flags & CAL_ERR_FLAG and irq, f"flags {flags:#x}, irq {irq}")
+        rises = result.rises("lock", start, time)
+        unlocked = check(case, "no lock", len(rises) == 0 and not status & LOCK_BIT, f"{len(rises)} lock rises")
+        check(case, "hold kept in FAULT", result.output("hold", time), "")
+        search = result.value(f"reach{index}:search")
+        counted = result.value(f"reach{index}:reach")
+        chosen = FINAL_WINDOW * bench.expectation(words[index], oscillator).rates[7]
+        near = GAIN_WINDOW * reach
+        check(case, "band 7 searched and counted at half the gain",
+              abs((search & 0xFFF) - chosen) <= COUNT_TOLERANCE and search >> 16 == 0
+              and abs((counted & 0xFFF) - near) <= COUNT_TOLERANCE and not counted >> 31,
+              f"chosen {search & 0xFFF} against {chosen:.1f}, other {search >> 16}, lock side "
+              f"{counted & 0xFFF} against {near:.1f}")
+        if index == 0:
+            bench.cal_fail_flagged = int(ended and interrupt and unlocked)
+    bench.reset_checks("reset in FAULT", result, "FAULT", reset)
+
+
+def case_prescaler(bench):
+    """Prescaler started at 1011, then calibration and lock; the monitor in lock and with the prescaler 1/13 fast."""
+    word = WORDS["13.33"]
+    ratio = word * LSB
+    release = RELEASE
+    monitor_first = release + LOCK_READ + 10
+    fast_at = monitor_first + 2 ** MONITOR_WINDOW + 160
+    monitor_second = fast_at + 200
+
+    # The prescaler's clock starts in VCO, as mon_p does once the oscillator runs, and counts in core cycles
+    prescaler = bench.prescaler("prescaler_start", START=11, RUN_FROM=f"{ratio * (release + 60):.1f}",
+                                FAST_FROM=f"{ratio * fast_at:.1f}", SPEED=f"{14 / 13:.12f}")
+    program = Program(Reference(200e-6))
+    schedule_codes(program, "prescaler", release + LOCK_READ)
+    for label, cycle in (("lock", monitor_first), ("fast", monitor_second)):
+        program.write(cycle, MONITOR, MONITOR_WINDOW)
+        done = cycle + 2 ** MONITOR_WINDOW + 120
+        program.read(done, STATUS, f"{label}:status")
+        program.read(done + 2, FREQ_ERROR, f"{label}:ppm")
+        program.read(done + 4, IRQ_FLAGS, f"{label}:flags")
+    program.poll(STATUS, release + 4, program.end)
+    result = bench.simulate("prescaler", program, word, prescaler=prescaler)
+    check = bench.checks.check
+    case = "prescaler started at 1011"
+    bench.lock_checks(case, result, bench.expectation(word), "prescaler", result.reference.edge(monitor_first))
+    flags = result.value("prescaler:flags")
+    check(case, "no non-Johnson flag or loss of lock", flags & (NON_JOHNSON | LOSS_OF_LOCK) == 0, f"flags {flags:#x}")
+    for label, want in (("lock", 0.0), ("fast", 1e6 / 13)):
+        case = "monitor in lock" if label == "lock" else "monitor with the prescaler 1/13 fast"
+        status = result.value(f"{label}:status")
+        reading = result.value(f"{label}:ppm")
+        reading = reading - (1 << 32) if reading >> 31 else reading
+        valid = int(bool(status & VALID_BIT))
+        check(case, f"reads {want:+.0f} ppm", valid and abs(reading - want) <= MONITOR_TOLERANCE_PPM,
+              f"{reading:+d} ppm, valid {valid}")
+    time = result.reference.sample(program.named["fast:flags"])
+    drops = result.falls("lock", result.reference.edge(fast_at - 100), time)
+    flags = result.value("fast:flags")
+    check(case, "loss of lock with its flag", len(drops) and flags & LOSS_OF_LOCK and not result.output("lock", time),
+          f"{len(drops)} drops, flags {flags:#x}")
+
+
+def case_registers_and_resets(bench):
+    """Registers written and read in OFF, then a reset in OFF, BIAS, VCO, CAL, SETTLE and CLOSE."""
+    writes = read_table("registers.txt", 4)
+    resets = read_table("reset_values.txt", 4)
+    program = Program(Reference(200e-6))
+    release = program.release
+    program.write(release + 2, CONTROL, OFF_CONTROL)
+
+    # Write and read every register while the sequencer is off
+    cycle = release + 6
+    for index, (register, address, write, read) in enumerate(writes):
+        address = int(address, 16)
+        if read == "same":
+            program.read(cycle, address, f"register{index}:before")
+            cycle += 2
+        if write != "-":
+            program.write(cycle, address, int(write, 16))
+            cycle += 2
+        program.read(cycle, address, f"register{index}:after")
+        cycle += 2
+
+    # Reset in OFF, then read every register's reset value
+    off_reset = cycle + 4
+    restart = schedule_reset(program, "reset in OFF", off_reset)
+    cycle = restart + 6
+    for index, (register, address, value, mask) in enumerate(resets):
+        program.read(cycle, int(address, 16), f"reset{index}")
+        cycle += 2
+
+    # Reset in each later state, timed from the release before it
+    points = []
+    for state, offset in (("VCO", 90), ("BIAS", 12), ("CAL", 440), ("SETTLE", 790), ("CLOSE", 960)):
+        points.append((state, restart + offset))
+        restart = schedule_reset(program, f"reset in {state}", restart + offset)
+    program.read(restart + 90, STATUS, "restart:vco")
+    program.poll(STATUS, release + 4, program.end)
+    result = bench.simulate("registers_resets", program, WORDS["13.33"])
+    check = bench.checks.check
+    for index, (register, address, write, read) in enumerate(writes):
+        value = result.value(f"register{index}:after")
+        want = result.value(f"register{index}:before") if read == "same" else int(read, 16)
+        action = "read back" if write == "-" else f"after writing {write}"
+        check("registers", f"{register} {action}", value == want, f"reads {value:#010x}, wants {want:#010x}")
+    bench.reset_checks("reset in OFF", result, "OFF", off_reset)
+    for index, (register, address, value, mask) in enumerate(resets):
+        read, mask = result.value(f"reset{index}"), int(mask, 16)
+        check("reset values", f"{register} reads its reset value", read & mask == int(value, 16) & mask,
+              f"reads {read:#010x}, wants {int(value, 16):#010x} under {mask:#010x}")
+    for state, cycle in points:
+        bench.reset_checks(f"reset in {state}", result, state, cycle)
+    vco = result.value("restart:vco") & 0xF
+    check("reset in CLOSE", "sequence reaches VCO after the last reset", vco == STATE["VCO"],
+          f"state {model_bench.STATES.get(vco, vco)}")
+
+
+CASE_ORDER = (case_registers_and_resets, case_out_of_reach, case_lock_12p94, case_lock_13p67, case_prescaler,
+              case_spread)
+
+
+def main():
+    corner = spice.Corner()
+    progress(f"logic bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
+    bench = Bench(corner)
+    for case in CASE_ORDER:
+        progress(f"case: {case.__doc__}")
+        case(bench)
+    misses = bench.checks.misses()
+    for name, detail in misses:
+        progress(f"miss: {name}" + (f" ({detail})" if detail else ""))
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print("logic: figures below from sscg_logic co-simulated in the model (fitted oscillator, detector, pump, "
+          "bias and dividers, lpf3 cell)")
+    print(f"failures = {len(misses)}")
+    print(f"checks = {len(bench.checks.results)}")
+    print(f"cal_fail_flagged = {bench.cal_fail_flagged}")
+    print(f"loop_cpu_s = {bench.model.cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"logic: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,185 @@
+"""Logic bench helper tests"""
+
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logic_bench as bench  # noqa: E402
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+
+PERIOD = bench.REF_PERIOD
+
+
+class FakeRun:
+    """Core-clock cycles of a clock at a fixed rate, as Run.cycles gives them."""
+
+    def __init__(self, rate):
+        self.rate = rate
+
+    def cycles(self, times):
+        return self.rate * np.asarray(times)
+
+
+class ReferenceEdges(unittest.TestCase):
+    def test_plain_edges(self):
+        print("logic: an undisturbed reference has the model's edges and falls half way")
+        reference = bench.Reference(2e-6)
+        cycles = np.arange(100)
+        np.testing.assert_allclose(reference.rising[:100], model_bench.cycle_time(cycles), atol=1e-15)
+        np.testing.assert_allclose(reference.falling[:100] - reference.rising[:100], PERIOD / 2, atol=1e-15)
+
+    def test_stop_shift_and_frequency(self):
+        print("logic: a stop delays one edge, a shift moves the rest, a frequency step sets the period")
+        reference = bench.Reference(10e-6, [(10, "stop", 2e-6), (40, "shift", -2.5e-9),
+                                            (60, "frequency", 160e6)])
+        period = np.diff(reference.rising)
+        self.assertAlmostEqual(period[10], PERIOD + 2e-6, delta=1e-15)
+        self.assertAlmostEqual(period[40], PERIOD - 2.5e-9, delta=1e-15)
+        np.testing.assert_allclose(period[[9, 11, 39, 41, 59]], PERIOD, atol=1e-15)
+        np.testing.assert_allclose(period[60:80], 1 / 160e6, atol=1e-15)
+
+        # The clock falls half a period after the edge before a stop, and half way across a short cycle
+        self.assertAlmostEqual(reference.falling[10] - reference.rising[10], PERIOD / 2, delta=1e-15)
+        self.assertAlmostEqual(reference.falling[40] - reference.rising[40], (PERIOD - 2.5e-9) / 2, delta=1e-15)
+
+    def test_unknown_event(self):
+        print("logic: an unknown reference event fails")
+        with self.assertRaises(measure.MeasureError):
+            bench.Reference(1e-6, [(3, "jump", 1e-9)])
+
+    def test_breakpoints_ahead_of_edges(self):
+        print("logic: the forced time points sit 80 ps ahead of every edge, in the run's time base")
+        reference = bench.Reference(3e-6, [(50, "stop", 1e-6)])
+        release = model_bench.cycle_time(8)
+        points = reference.breakpoints(release, 3e-6)
+        times = np.array([time for time, _ in points]) + release
+        edges = reference.rising[:len(times)]
+        np.testing.assert_allclose(edges - times, bench.BREAKPOINT_LEAD, atol=1e-15)
+        self.assertTrue(all(level == 0.0 for _, level in points))
+        self.assertGreater(times[0], 0)
+
+
+class ProgramRows(unittest.TestCase):
+    def program(self, reference):
+        program = bench.Program(reference)
+        program.write(12, bench.RATIO, 0x0CF0A3D7)
+        program.read(20, bench.STATUS)
+        return program
+
+    def test_same_rows_as_the_model_bus(self):
+        print("logic: with no reset pulse or event the program plays the model bus's rows")
+        plain = model_bench.Bus()
+        plain.write(12, bench.RATIO, 0x0CF0A3D7)
+        plain.read(20, bench.STATUS)
+        rows = self.program(bench.Reference(2e-6)).lines(60)
+        self.assertEqual(rows[0], plain.lines(60)[0])
+        self.assertEqual(rows[1:], plain.lines(60)[2:])
+
+    def test_reset_pulse(self):
+        print("logic: a reset pulse holds rst_n low over exactly its cycles")
+        reference = bench.Reference(2e-6)
+        program = self.program(reference)
+        release = program.reset(30, 6)
+        self.assertEqual(release, 36)
+        levels = {}
+        for row in program.lines(60)[1:]:
+            time, rst = row.split()[:2]
+            levels[reference.cycle_at(float(time)) + 1] = rst
+        self.assertEqual(levels[30], "0s")
+        self.assertEqual(levels[36], "1s")
+        self.assertNotIn(31, levels)
+
+    def test_rows_follow_a_stopped_reference(self):
+        print("logic: after a stop each row comes 1 ns after the fall before its edge")
+        reference = bench.Reference(5e-6, [(15, "stop", 1e-6)])
+        program = bench.Program(reference)
+        program.write(16, bench.RATIO, 0x0DAB851F)
+        times = [float(row.split()[0]) for row in program.lines(40)[1:]]
+        self.assertIn(round(reference.falling[15] + 1e-9, 15), [round(time, 15) for time in times])
+        self.assertLess(times[-1], reference.rising[18])
+
+    def test_operation_inside_a_reset(self):
+        print("logic: a reset over a bus operation fails")
+        program = self.program(bench.Reference(2e-6))
+        with self.assertRaises(measure.MeasureError):
+            program.reset(19)
+
+
+class CoreClockError(unittest.TestCase):
+    def test_sign_and_size(self):
+        print("logic: a core clock 250 ppm fast and one 250 ppm slow read +250 and -250 ppm")
+        program = bench.Program(bench.Reference(5e-6))
+        ratio = 40 / 3
+        for sign in (1, -1):
+            run = FakeRun(ratio * bench.REF_FREQUENCY * (1 + sign * 250e-6))
+            errors = bench.Result(run, program, ratio).errors(10, 400)
+            np.testing.assert_allclose(errors, sign * 250.0, atol=1e-6)
+
+    def test_against_the_new_reference(self):
+        print("logic: after a frequency step the error is judged against the new reference")
+        program = bench.Program(bench.Reference(5e-6, [(5, "frequency", 154.5e6)]))
+        ratio = 13.67
+        errors = bench.Result(FakeRun(ratio * 154.5e6), program, ratio).errors(10, 400)
+        np.testing.assert_allclose(errors, 0.0, atol=1e-6)
+
+
+class Calibration(unittest.TestCase):
+    def oscillator(self, rates):
+        return {"bands": {band: [2 * bench.REF_FREQUENCY * rate, -1e9, 0.0, 0.0]
+                          for band, rate in enumerate(rates)}, "cin": 0.0}
+
+    def test_nearest_band_either_side(self):
+        print("logic: the nearest band is expected whether it lies below or above the centre")
+        centre = (0x0D555555 - bench.RESET_DEPTH / 2) * bench.LSB
+        for offset, want in ((-0.02, 4), (+0.02, 3)):
+            rates = [centre + offset + 0.13 * (band - 3.5) for band in range(8)]
+            expectation = bench.Expectation(self.oscillator(rates), (0.30, 0.57, 0.85), 0x0D555555)
+            self.assertEqual(expectation.bands(), [want])
+            self.assertIn(want, {chosen for chosen, _ in expectation.searches()})
+
+    def test_top_band_alone(self):
+        print("logic: a centre above band 7 keeps band 7 with no other finalist")
+        expectation = bench.Expectation(self.oscillator([12.0 + 0.1 * band for band in range(8)]),
+                                        (0.30, 0.57, 0.85), 0x0D555555)
+        self.assertEqual(expectation.searches(), {(7, None)})
+
+    def test_pump_code_rounds(self):
+        print("logic: the pump code is K / delta rounded, clipped to 1 and 15")
+        self.assertEqual(bench.pump_code(86, False), 8)
+        self.assertEqual(bench.pump_code(99, False), 7)
+        self.assertEqual(bench.pump_code(99, True), 7)
+        self.assertEqual(bench.pump_code(120, True), 6)
+        self.assertEqual(bench.pump_code(10, False), 15)
+        self.assertEqual(bench.pump_code(0, False), 1)
+        self.assertEqual(bench.pump_code(2000, False), 1)
+
+    def test_half_gain(self):
+        print("logic: half the gain halves the tuning and keeps 0.57 V")
+        oscillator = self.oscillator([13.0 + 0.1 * band for band in range(8)])
+        half = bench.scaled_gain(oscillator, 0.5)
+        for band in range(8):
+            middle = bench.deck_frequency(oscillator, band, 0.57)
+            self.assertAlmostEqual(bench.deck_frequency(half, band, 0.57), middle, delta=1e-3)
+            self.assertAlmostEqual(bench.deck_frequency(half, band, 0.30) - middle,
+                                   0.5 * (bench.deck_frequency(oscillator, band, 0.30) - middle), delta=1e-3)
+
+
+class CaseTables(unittest.TestCase):
+    def test_tables_read(self):
+        print("logic: the register and reset tables read whole")
+        self.assertGreater(len(bench.read_table("registers.txt", 4)), 20)
+        self.assertEqual(len(bench.read_table("reset_values.txt", 4)), 16)
+
+    def test_bad_tables(self):
+        print("logic: a short, garbled, empty or missing table fails")
+        for name in ("registers_short.txt", "registers_garbled.txt", "registers_none.txt", "registers_missing.txt"):
+            with self.assertRaises(measure.MeasureError):
+                bench.read_table(name, 4)
+
+
+if __name__ == "__main__":
+    unittest.main()

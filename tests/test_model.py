@@ -1,0 +1,308 @@
+"""Model measurement tests"""
+
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import fit  # noqa: E402
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+PERIOD = 1 / 150e6
+
+
+def clock_cycles(frequency, times, phase=None):
+    """Accumulated cycles of a clock at each time, with an optional phase in cycles."""
+    cycles = frequency * np.asarray(times)
+    return cycles if phase is None else cycles + phase(np.asarray(times))
+
+
+class Errors(unittest.TestCase):
+    def test_ppm_sign_and_size(self):
+        print("model: a clock 250 ppm fast and one 250 ppm slow read +250 and -250 ppm")
+        starts = np.arange(200) * PERIOD
+        for sign in (1, -1):
+            cycles = clock_cycles(2e9 * (1 + sign * 250e-6), starts)
+            errors = measure.window_error_ppm(cycles, starts, 64, PERIOD, 2e9)
+            np.testing.assert_allclose(errors, sign * 250.0, atol=1e-6)
+
+    def test_pattern_bound(self):
+        print("model: a 3-cycle pattern of 1 ps reads at most 2 ps over 64 periods, 4.7 ppm")
+        starts = np.arange(400) * PERIOD
+        wobble = lambda t: 2e9 * 1e-12 * np.sin(2 * np.pi * np.round(t / PERIOD) / 3)
+        errors = measure.window_error_ppm(clock_cycles(2e9, starts, wobble), starts, 64, PERIOD, 2e9)
+        bound = 2 * 1e-12 * np.sin(2 * np.pi / 3) / (64 * PERIOD) * 1e6
+        self.assertAlmostEqual(np.max(np.abs(errors)), bound, places=6)
+
+    def test_too_short(self):
+        print("model: fewer samples than a window fail")
+        with self.assertRaises(measure.MeasureError):
+            measure.window_error_ppm(np.arange(10.0), np.arange(10) * PERIOD, 64, PERIOD, 2e9)
+
+
+class Settling(unittest.TestCase):
+    def test_settle_after_last_excursion(self):
+        print("model: the settled window is the one after the last excursion over the limit")
+        errors = np.array([5000, 900, 40, 150, 60, 20, 10, 5, 2])
+        self.assertEqual(measure.settle_index(errors, 100), 4)
+        self.assertEqual(measure.settle_index(-errors, 100), 4)
+
+    def test_never_settles(self):
+        print("model: a run that ends outside the limit has no settling time")
+        self.assertIsNone(measure.settle_index(np.array([5000, 20, 300]), 100))
+
+    def test_garbled(self):
+        print("model: a non-finite error fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_index(np.array([1.0, np.nan]), 100)
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_index(np.array([]), 100)
+
+
+class Spreading(unittest.TestCase):
+    def spread(self, depth, rate, sign=1.0, noise=0.0):
+        rng = np.random.default_rng(7)
+        time = np.arange(0, 45e-6, 64 * PERIOD)
+        top = 2e9
+        shape = measure.triangle(time, 1 / rate, 3e-6)
+        frequency = top * (1 - sign * depth * shape) + noise * top * rng.standard_normal(len(time))
+        return time, frequency
+
+    def test_depth_and_rate(self):
+        print("model: a 0.50 % triangle at 31.997 kHz reads back its depth and rate")
+        time, frequency = self.spread(0.005, 31.997e3, noise=2e-6)
+        shape = measure.triangle_fit(time, frequency, 1 / 32e3)
+        self.assertAlmostEqual(100 * shape["depth"] / shape["top"], 0.5, places=3)
+        self.assertAlmostEqual(1e-3 / shape["period"], 31.997, places=1)
+
+    def test_half_depth_and_double_rate(self):
+        print("model: a 0.25 % triangle at 36 kHz is told apart from the plan")
+        time, frequency = self.spread(0.0025, 36e3)
+        shape = measure.triangle_fit(time, frequency, 1 / 32e3)
+        self.assertAlmostEqual(100 * shape["depth"] / shape["top"], 0.25, places=3)
+        self.assertAlmostEqual(1e-3 / shape["period"], 36.0, places=1)
+
+    def test_upward_spread_fails(self):
+        print("model: a triangle upward from the word fails, one down from it passes")
+        time, frequency = self.spread(0.005, 32e3)
+        self.assertAlmostEqual(measure.spread(time, frequency, 2e9, 1 / 32e3)["depth_pct"], 0.5, places=3)
+        time, frequency = self.spread(0.005, 32e3, sign=-1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.spread(time, frequency, 2e9, 1 / 32e3)
+
+    def test_short_run_fails(self):
+        print("model: a run shorter than a period fails")
+        time, frequency = self.spread(0.005, 32e3)
+        with self.assertRaises(measure.MeasureError):
+            measure.triangle_fit(time[:40], frequency[:40], 1 / 32e3)
+
+
+class TimeDeviation(unittest.TestCase):
+    rate = 150e6
+    samples = np.arange(1200)
+
+    def test_tone_in_band(self):
+        print("model: a 2 ps tone at 4.5 MHz gives 1.414 ps rms")
+        deviation = 2e-12 * np.sin(2 * np.pi * 4.5e6 * self.samples / self.rate)
+        value = measure.time_deviation_rms(deviation, self.rate, 125e3, 30e6)
+        self.assertAlmostEqual(value * 1e12, np.sqrt(2), delta=0.03)
+
+    def test_tone_out_of_band(self):
+        print("model: a 2 ps tone at 50 MHz is left out, a 1 ps tone at 7.5 MHz is kept")
+        deviation = 2e-12 * np.sin(2 * np.pi * 50e6 * self.samples / self.rate)
+        deviation += 1e-12 * np.sin(2 * np.pi * 7.5e6 * self.samples / self.rate)
+        value = measure.time_deviation_rms(deviation, self.rate, 125e3, 30e6)
+        self.assertAlmostEqual(value * 1e12, 1 / np.sqrt(2), delta=0.02)
+
+    def test_frequency_offset_is_no_jitter(self):
+        print("model: a steady frequency offset gives no time deviation")
+        deviation = 1e-9 * self.samples / len(self.samples)
+        self.assertLess(measure.time_deviation_rms(deviation, self.rate, 125e3, 30e6), 1e-15)
+
+    def test_garbled(self):
+        print("model: a short or non-finite record fails, as does a band past Nyquist")
+        with self.assertRaises(measure.MeasureError):
+            measure.time_deviation_rms(np.zeros(10), self.rate, 125e3, 30e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.time_deviation_rms(np.full(200, np.nan), self.rate, 125e3, 30e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.time_deviation_rms(np.zeros(200), self.rate, 125e3, 100e6)
+
+
+class Interpolation(unittest.TestCase):
+    def test_cubic_is_exact(self):
+        print("model: Hermite interpolation of a cubic with its slope is exact")
+        time = np.array([0.0, 1.0, 2.5, 4.0])
+        value, slope = time ** 3 - 2 * time, 3 * time ** 2 - 2
+        at = np.array([0.3, 1.7, 3.9])
+        np.testing.assert_allclose(measure.hermite(time, value, slope, at), at ** 3 - 2 * at, rtol=1e-12)
+
+    def test_outside(self):
+        print("model: interpolation outside the run fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.hermite([0.0, 1.0], [0.0, 1.0], [1.0, 1.0], [1.5])
+
+
+class Events(unittest.TestCase):
+    def test_read(self):
+        print("model: reads a VCD and decodes its bus and lock drops")
+        events = measure.read_vcd(os.path.join(CASES, "events.vcd"))
+        values = measure.bus_at(events, "prdata", 3, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])
+        self.assertEqual(list(values), [0, 1, 2, 6])
+        self.assertEqual(measure.falls(events["lock"], 0.0, 10e-9), 1)
+        self.assertEqual(measure.falls(events["lock"], 5.5e-9, 10e-9), 0)
+
+    def test_garbled(self):
+        print("model: a garbled, headless or missing VCD fails")
+        for name in ("events_garbled.vcd", "events_no_header.vcd", "absent.vcd"):
+            with self.assertRaises(measure.MeasureError):
+                measure.read_vcd(os.path.join(CASES, name))
+
+    def test_missing_bit(self):
+        print("model: a bus with a missing bit fails")
+        events = measure.read_vcd(os.path.join(CASES, "events.vcd"))
+        with self.assertRaises(measure.MeasureError):
+            measure.bus_at(events, "prdata", 4, [1e-9])
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        print("model: the worst jitter is picked whichever ratio comes first")
+        self.assertEqual(measure.worst({"jitter": 1.2, "jitter_12p94": 2.5, "jitter_13p67": 1.9}),
+                         ("jitter_12p94", 2.5))
+        self.assertEqual(measure.worst({"jitter_13p67": 2.5, "jitter_12p94": 1.9, "jitter": 1.2}),
+                         ("jitter_13p67", 2.5))
+
+    def test_garbled(self):
+        print("model: an empty or non-finite set of figures fails")
+        with self.assertRaises(measure.MeasureError):
+            measure.worst({})
+        with self.assertRaises(measure.MeasureError):
+            measure.worst({"jitter": float("nan")})
+
+    def test_band_choice_both_orders(self):
+        print("model: the band nearest the target is chosen whatever the order")
+        self.assertEqual(fit.choose_band({3: 3.95e9, 4: 4.01e9, 5: 4.06e9}), 4)
+        self.assertEqual(fit.choose_band({5: 4.06e9, 4: 3.97e9, 3: 3.90e9}, 4.02e9), 5)
+
+
+class Oscillator(unittest.TestCase):
+    def edges(self, final, step, tau, stop):
+        time = np.arange(0, stop + 1e-9, 1 / 40.9e9)
+        phase = final * time + step * tau * (1 - np.exp(-time / tau))
+        return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+    def test_settling_extrapolation(self):
+        print("model: windows of an exponential settling from either side give its final frequency")
+        for step in (-60e6, 40e6):
+            value, correction = fit.settled_frequency(self.edges(4.0932e9, step, 12e-9, 30e-9), 10e-9, 30e-9)
+            self.assertAlmostEqual(value / 1e9, 4.0932, delta=2e-4)
+            self.assertGreater(-correction * np.sign(step), 1e6)
+
+    def test_settling_too_slow(self):
+        print("model: a drift of 3 MHz a ns at the end fails, one of 0.15 keeps its last window")
+        with self.assertRaises(measure.MeasureError):
+            fit.settled_frequency(self.edges(4.0932e9, -1200e6, 400e-9, 30e-9), 10e-9, 30e-9)
+        value, correction = fit.settled_frequency(self.edges(4.0932e9, -60e6, 400e-9, 30e-9), 10e-9, 30e-9)
+        self.assertEqual(correction, 0.0)
+        self.assertAlmostEqual(value / 1e9, 4.0932 - 0.060 * np.exp(-29 / 400), delta=3e-4)
+        with self.assertRaises(measure.MeasureError):
+            fit.settled_frequency(self.edges(4.0932e9, -60e6, 12e-9, 30e-9), 24e-9, 30e-9)
+
+    def test_tank_model(self):
+        print("model: an ideal LC tank with a cubic varactor is recovered, missing bands from the bank")
+        inductance = 1.5e-9
+
+        def capacitance(band, vtune):
+            x = vtune - 0.57
+            return 1.0e-12 - 0.08e-12 * band - 0.25e-12 * x + 0.1e-12 * x * x
+
+        points = []
+        for band, levels in ((2, (0.30, 0.57, 0.85)), (6, (0.57,)), (4, (0.57, 0.44)), (5, (0.57, 0.71))):
+            for vtune in levels:
+                frequency = 1 / (2 * np.pi * np.sqrt(inductance * capacitance(band, vtune)))
+                points.append(dict(band=band, vtune=vtune, frequency=frequency))
+        frequency, residual = fit.lc_model(points)
+        self.assertLess(residual, 1e3)
+        for band in (0, 7):
+            expected = 1 / (2 * np.pi * np.sqrt(inductance * capacitance(band, 0.35)))
+            self.assertAlmostEqual(float(frequency(band, 0.35)) / expected, 1.0, places=6)
+
+    def test_too_few_bands(self):
+        print("model: three bands cannot fill the bank")
+        points = [dict(band=band, vtune=vtune, frequency=4e9 - 1e8 * band - 4e8 * vtune)
+                  for band in (1, 2, 3) for vtune in (0.3, 0.57, 0.85)]
+        with self.assertRaises(measure.MeasureError):
+            fit.lc_model(points)
+
+
+class Bus(unittest.TestCase):
+    def test_write_then_poll(self):
+        print("model: a write lands on two cycles and a poll skips them")
+        bus = model_bench.Bus(release=4)
+        bus.write(10, model_bench.CONTROL, 0x15)
+        bus.poll(model_bench.STATUS, 6, 16)
+        self.assertEqual(bus.cycles[10][:3], (1, 0, 1))
+        self.assertEqual(bus.cycles[11][:3], (1, 1, 1))
+        self.assertEqual([bus.cycles[cycle][3] for cycle in (8, 9, 12, 13)], [model_bench.STATUS] * 4)
+        self.assertEqual(bus.cycles[11][4], 0x15)
+        lines = bus.lines(20)
+        self.assertTrue(all(len(line.split()) == 43 for line in lines))
+
+    def test_collision_fails(self):
+        print("model: two operations in one cycle fail")
+        bus = model_bench.Bus()
+        bus.write(10, model_bench.CONTROL, 1)
+        with self.assertRaises(measure.MeasureError):
+            bus.read(11, model_bench.STATUS)
+
+    def test_word(self):
+        print("model: the ratio word holds 13 + 1/3 as 0xD555555")
+        self.assertEqual(model_bench.word(40 / 3), 0xD555555)
+        self.assertEqual(model_bench.word(12.94) >> 24, 12)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=1)
+
+
+class StubRun:
+    """A run whose core clock and STATUS reads are given as functions."""
+
+    def __init__(self, phase=None, reads=None, ratio=40 / 3):
+        self.ratio = ratio
+        self.phase = phase
+        self.reads = reads
+
+    def edges(self, start, stop):
+        return model_bench.Run.edges(self, start, stop)
+
+    def cycles(self, times):
+        times = np.asarray(times)
+        return self.ratio * 150e6 * times + self.phase(times)
+
+    def status(self):
+        return self.reads
+
+
+class Runs(unittest.TestCase):
+    def test_phase_step(self):
+        print("model: a 0.5 ns phase step decaying with 1 us reads back at 0.5 ns, its sign kept")
+        for sign in (1, -1):
+            step = lambda t, sign=sign: sign * 0.5e-9 * 2e9 * np.exp(-t / 1e-6)
+            edges, error = model_bench.phase_error(StubRun(step), 0.0, 8e-6)
+            self.assertAlmostEqual(error[0] / 1e-9, sign * 0.5, delta=0.01)
+            self.assertLess(abs(error[-1]), 5e-12)
+
+    def test_states(self):
+        print("model: STATUS reads give the time spent in each state in order")
+        times = np.arange(10) * 1e-6
+        codes = np.array([1, 2, 2, 3, 3, 3, 5, 6, 6, 6])
+        order, spent, _, _ = model_bench.states(StubRun(reads=(times, codes)))
+        self.assertEqual(order, ["bias", "vco", "cal", "close", "lock"])
+        self.assertAlmostEqual(spent["cal"], 3e-6)
+        self.assertAlmostEqual(spent["vco"], 2e-6)
