@@ -6,19 +6,27 @@ BUILD := build/make
 
 SIM := build/signoff
 
-.PHONY: all loop tuning build test unit signoff plotting clean
+.PHONY: all loop transistor-loop tuning filter build test unit signoff plotting clean
 
-# Run the main job
+# Run the main job: the model's lock from reset at tt, with its plot
 all: loop
 
 loop: build plotting
+	signoff sim signoff/sscg.toml lock --corner tt
+	$(PYTHON) model/plots.py lock $(SIM)/sscg.sim.lock/spec/lock/tt/lock.txt doc/lock_tt.png
+
+# Run the loop bench at tt: the model, the transistor runs and their comparison
+transistor-loop: build
 	signoff sim signoff/sscg.toml loop --corner tt
-	$(PYTHON) model/plots.py lock $(SIM)/sscg.sim.loop/spec/loop/tt/lock.txt doc/lock_tt.png
 
 # Draw the tuning curves at tt
 tuning: plotting
 	signoff sim signoff/sscg.toml vco --corner tt
 	$(PYTHON) model/plots.py tuning $(SIM)/sscg.sim.vco/spec/vco/tt/run.log doc/tuning_tt.png
+
+# Search the loop filter against the modulator's own sequence
+filter:
+	$(PYTHON) model/filter.py build/filter
 
 # Build the logic and model from source
 build:
