@@ -1,6 +1,7 @@
 """Loop bench"""
 
 import os
+import resource
 import subprocess
 import sys
 
@@ -11,229 +12,182 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
+DECKS = os.path.join(spice.ROOT, "model", "loop_decks")
+TOP = os.path.join(spice.ROOT, "analog", "pll.spice")
+
 REF_FREQUENCY = 150e6
 REF_PERIOD = 1 / REF_FREQUENCY
+RATIO = 40 / 3
+HELD_RATIO = 13
 START_ERROR = 0.5e-9
 PUMP_CODE = 8
 KVCO_PLAN = 500e6
-TRANSISTOR_CYCLES = 10
-SETTLE_TIME = 12e-9
+SPREAD_DEPTH = 0.005
 
-TRANSISTOR_DECK = """Transistor loop, {title}
-.include {header}
-.include {netlist}
-.include {top}
+# ten-cycle run
+CYCLES = 10
+LEAD_CYCLES = 5
+STEP = 5e-12
+PROBE = 9e-9
+CORE_FROM = PROBE - 4.5e-9
+CORE_EDGES = 7
+ROOM = 4e-9
+WAKE_AFTER = 0.5e-9
+WAKE_HIGH = 0.4e-9
+RELEASE_AHEAD = 2e-9
+MIDDLE_AFTER = 2.5e-9
+CORE_SPAN = 4.5e-9
+REF_EDGE = 50e-12
 
-* supplies: the IP's own and the bench's drivers
-Vdd vdd 0 {{vdd}}
-Vbench bench 0 {{vdd}}
+# settling run
+SETTLE_STOP = 1.8e-6
+SETTLE_RELTOL = "1e-3"
+SETTLE_STEP = "0.1n"
+SETTLE_MAX_STEP = "0.5n"
+SETTLE_FNOM = 4.0e9
+SETTLE_START = 40
+SETTLE_RELEASED = 5
+SETTLE_EDGE = 50e-12
+WINDOW_PERIODS = 64
 
-* reference with real edges through a CMOS driver and 50 ohm
-* Start it high with a falling edge at 0.2 ns, because the two-state modulator loads its reset
-* word only on a reference edge, and the divider takes p from its first edge on. An early
-* extra edge, where needed, pairs the detector's edges as they are paired at the release.
-Vclock clock wake PULSE(0 {{vdd}} {ref_delay} 50p 50p {ref_high} {ref_period})
-Vwake wake 0 PWL({wake})
-Xdrive1n clock_b clock 0 0 sg13_lv_nmos w=2u l=0.13u
-Xdrive1p clock_b clock bench bench sg13_lv_pmos w=4u l=0.13u
-Xdrive2n ref_drive clock_b 0 0 sg13_lv_nmos w=4u l=0.13u
-Xdrive2p ref_drive clock_b bench bench sg13_lv_pmos w=8u l=0.13u
-Rref ref_drive ref 50
-
-* modulator in the logic, through bridges with set delays
-{reset}
-Asense [ref rst_src] [ref_d rst_d] sense
-.model sense adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p
-Alogic [ref_d rst_d] [p2_d p1_d p0_d] null modulator
-.model modulator d_cosim simulation="{mash_library}" delay=1p
-Awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
-.model word dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=50p t_fall=50p
-Rp2 p2_a p2 1k
-Rp1 p1_a p1 1k
-Rp0 p0_a p0 1k
-
-* preset codes through the logic's output impedance
-Ven en_src 0 {{vdd}}
-Ren en_src en 1k
-Vsel1 vsel1_src 0 0
-Rsel1 vsel1_src vsel1 1k
-Vsel0 vsel0_src 0 {{vdd}}
-Rsel0 vsel0_src vsel0 1k
-{hold}
-Rhold hold_src hold 1k
-Vband2 band2_src 0 {band2}
-Rband2 band2_src band2 1k
-Vband1 band1_src 0 {band1}
-Rband1 band1_src band1 1k
-Vband0 band0_src 0 {band0}
-Rband0 band0_src band0 1k
-{pump_code}
-
-* the loop and its loads
-Xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
-+ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune {top_name}
-Xload_p clk_p 0 cap_cmim w=8.1u l=8.1u
-Xload_n clk_n 0 cap_cmim w=8.1u l=8.1u
-Xmon_p 0 mon_p 0 0 sg13_lv_nmos w=4u l=0.13u
-Xmon_n 0 mon_n 0 0 sg13_lv_nmos w=4u l=0.13u
-
-.ic v(xpll.tank_p)={kick_p} v(xpll.tank_n)={kick_n}
-
-{initial}
-
-* Shunt every node with 10 GOhm, because the divider's dynamic nodes leave the operating point singular.
-.options method=trap rshunt=1e10
-.control
-set num_threads=1
-{analysis}
-.endc
-.end
-"""
-
-TRANSIENT = """tran 5p {stop} 0 5p
-wrdata {name}.txt v(ref) v(div_clk) v(clk_p) v(vtune) v(xpll.cp_out) v(p2) v(p1) v(p0) i(vdd)
-+ v(xpll.tank_p) v(xpll.tank_n)"""
-
-# The whole loop has no operating point that Newton finds reliably, because the detector's
-# reset loop and the divider's dynamic nodes form rings at DC. The loop is first solved with
-# the divider's clock and the detector's inputs cut to ground. Those node voltages hold the
-# logic's nodes during the whole loop's operating point and seed every other node, and the
-# cut resolves within picoseconds of the start.
-LOGIC_NODES = ("xpll.xmmd.", "xpll.xpfd.")
-CUTS = (("Xmmd vdd vss fb ", "Xmmd vdd vss vss "),
-        ("Xpfd vdd vss div_clk ref_clk ", "Xpfd vdd vss vss vss "))
+WAVEFORM = ["v(ref)", "v(div_clk)", "v(clk_p)", "v(vtune)", "v(xpll.cp_out)", "v(p2)", "v(p1)", "v(p0)",
+            "i(vsupply)", "v(xpll.tank_p)", "v(xpll.tank_n)"]
 
 
-def cut_top(folder):
-    """Write a copy of the loop top with the divider's clock and the detector's inputs cut."""
-    with open(os.path.join(spice.ROOT, "analog", "pll.spice")) as handle:
-        text = handle.read()
-    for line, cut in CUTS:
-        if text.count(line) != 1:
-            raise spice.SimulationError(f"the loop top has no single line starting {line.strip()!r}")
-        text = text.replace(line, cut)
-    text = text.replace(".subckt pll ", ".subckt pll_cut ").replace(".ends pll", ".ends pll_cut")
-    path = os.path.join(folder, "pll_cut.spice")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+class Costs:
+    """CPU time of every run the bench makes, children included."""
+
+    def __init__(self):
+        self.rows = []
+
+    def start(self):
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def stop(self, name, started, simulated=None):
+        seconds = self.start() - started
+        self.rows.append((name, seconds, simulated))
+        return seconds
+
+    def report(self):
+        print("loop: CPU time of each run", flush=True)
+        for name, seconds, simulated in self.rows:
+            span = "" if simulated is None else f" for {simulated * 1e9:.1f} ns"
+            print(f"loop:   {name:<24} {seconds:7.1f} s{span}", flush=True)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = self.start()
+        print(f"loop: CPU time in all {children + own.ru_utime + own.ru_stime:.0f} s "
+              f"({own.ru_utime + own.ru_stime:.0f} s in the bench itself)", flush=True)
 
 
-def initial_conditions(path):
-    """.ic lines for the logic's nodes and .nodeset lines for the rest, from an ngspice `print all` listing."""
-    forced, guessed = [], []
+def simulate(corner, costs, name, template, values, simulated=None):
+    """Fill a template, run it in the corner's folder and book its CPU time."""
+    deck = spice.fill(os.path.join(DECKS, template), values)
+    started = costs.start()
+    log, _ = spice.run(corner.folder, name, deck)
+    seconds = costs.stop(name, started, simulated)
+    print(f"loop: {name} took {seconds:.1f} s of CPU", flush=True)
+    return log
+
+
+def fit_oscillator(corner, costs):
+    """Fit four bands of the oscillator, fill the others from the bank, and pick the band and pump code.
+
+    The band is the one nearest the spread's centre at 0.57 V, as the band search takes it, and the
+    pump code holds Icp times the local Kvco at the lock point at the filter's design value.
+    """
+    started = costs.start()
+    tank = fit.oscillator_fit(corner, corner.temp, fit.CHAINS[1:])
+    costs.stop("oscillator fit", started)
+    centre = fit.VCO_TARGET * (1 - SPREAD_DEPTH / 2)
+    middles = {band: float(tank["frequency"](band, fit.MIDDLE)) for band in range(8)}
+    band = fit.choose_band(middles, centre)
+
+    # Write the band's cubic in vtune, highest power first
+    f0, k1, k2, k3 = tank["bands"][band]
+    x = np.poly1d([1, -fit.MIDDLE])
+    coefficients = (k3 * x ** 3 + k2 * x ** 2 + k1 * x + f0).coeffs
+    vlock = fit.lock_voltage(coefficients)
+    kvco = float(np.polyval(np.polyder(coefficients), vlock))
+    code = int(np.clip(round(PUMP_CODE * KVCO_PLAN / abs(kvco)), 1, 15))
+    print(f"loop: band {band} at {middles[band] / 1e9:.4f} GHz at {fit.MIDDLE} V, lock at {vlock:.3f} V, "
+          f"Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}", flush=True)
+    return {"band": band, "coefficients": coefficients, "vlock": vlock, "kvco": kvco, "pump_code": code}
+
+
+def build_logic(corner, costs):
+    """Build the modulator's d_cosim library from source into the run folder."""
+    script = os.path.join(spice.ROOT, "model", "cosim", "build.tcl")
+    started = costs.start()
+    result = subprocess.run(["tclsh", script, corner.folder, "mash2_cosim"], stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    costs.stop("modulator build", started)
+    print(result.stdout.strip(), flush=True)
+    if result.returncode != 0:
+        raise spice.SimulationError("the modulator library did not build")
+    return os.path.join(corner.folder, "mash2_cosim.so")
+
+
+def cut_operating_point(corner, costs):
+    """Solve the clocked blocks with their inputs cut and write .ic lines that hold them."""
+    listing = os.path.join(corner.folder, "logic_cut.txt")
+    simulate(corner, costs, "logic_cut", "logic_cut.sp",
+             {"header": corner.header, "netlist": corner.netlist, "listing": listing})
+    forced = []
     try:
-        with open(path) as handle:
+        with open(listing) as handle:
             for line in handle:
                 fields = line.split("=")
                 if len(fields) != 2:
                     continue
                 name = fields[0].strip()
-                if "#" in name or name.startswith(("i(", "l.", "n.")) or "_src" in name:
-                    continue
-                if name in ("xpll.tank_p", "xpll.tank_n"):
-                    continue
-                value = f"v({name})={float(fields[1]):.6g}"
-                logic = name.startswith(LOGIC_NODES) or name in ("xpll.fb", "div_clk")
-                (forced if logic else guessed).append(value)
+                if "#" not in name and not name.startswith(("n.", "l.", "i(")) and name != "vdd":
+                    forced.append(f"v({name})={float(fields[1]):.6g}")
     except (OSError, ValueError) as error:
-        raise measure.MeasureError(f"cannot read the cut operating point {path}: {error}") from None
-    if len(forced) < 10 or len(guessed) < 50:
-        raise measure.MeasureError(f"the cut operating point {path} holds too few nodes")
-    lines = [".ic " + " ".join(forced[index:index + 8]) for index in range(0, len(forced), 8)]
-    lines += [".nodeset " + " ".join(guessed[index:index + 8]) for index in range(0, len(guessed), 8)]
-    return "\n".join(lines)
+        raise measure.MeasureError(f"cannot read the cut operating point {listing}: {error}") from None
+    if len(forced) < 20:
+        raise measure.MeasureError(f"the cut operating point {listing} holds only {len(forced)} nodes")
+    path = os.path.join(corner.folder, "logic_cut.ic")
+    with open(path, "w") as handle:
+        for index in range(0, len(forced), 8):
+            handle.write(".ic " + " ".join(forced[index:index + 8]) + "\n")
+    return path
 
 
-def pump_sources(code):
-    """Sources for the pump code."""
-    lines = []
-    for bit in (3, 2, 1, 0):
-        lines.append(f"Vicp{bit} icp{bit}_src 0 {'{vdd}' if code >> bit & 1 else '0'}")
-        lines.append(f"Ricp{bit} icp{bit}_src icp{bit} 1k")
-    return "\n".join(lines)
+def bits(code, count):
+    """Bits of a code, most significant first, as 0 and 1."""
+    return [code >> bit & 1 for bit in reversed(range(count))]
 
 
-def hold_source(release):
-    """Hold asserted from the start, released at a time or never."""
-    if release is None:
-        return "Vhold hold_src 0 {vdd}"
-    return f"Vhold hold_src 0 PWL(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)"
-
-
-def reset_source(release):
-    """Modulator reset asserted by a falling edge at 0.1 ns, released with hold or never.
-
-    The two-state logic loads its reset values only on a falling edge of rst_n. Until the release
-    the modulator holds N = 13, whatever the reference's phase, so a held run and a released run
-    give the same divider edges up to the release.
-    """
-    edges = "PWL(0 {vdd} 0.1n {vdd} 0.15n 0"
-    if release is not None:
-        edges += f" {release:.6e} 0 {release + 50e-12:.6e} {{vdd}}"
-    return f"Vrst rst_src 0 {edges})"
-
-
-def build_logic(folder):
-    """Build the modulator's d_cosim library from source into the run folder."""
-    script = os.path.join(spice.ROOT, "model", "cosim", "build.tcl")
-    result = subprocess.run(["tclsh", script, folder, "mash2_cosim"], stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    print(result.stdout.strip(), flush=True)
-    if result.returncode != 0:
-        raise spice.SimulationError("the modulator library did not build")
-    return os.path.join(folder, "mash2_cosim.so")
-
-
-def pending_edge(reference, divider, release):
-    """Input of the detector left waiting at the release (ref, div or none), pairing edges as it does."""
-    waiting = None
-    for _, source in sorted([(edge, "ref") for edge in reference if edge < release]
-                            + [(edge, "div") for edge in divider if edge < release]):
-        if waiting is None:
-            waiting = source
-        elif waiting != source:
-            waiting = None
-    return waiting
-
-
-def wake_edges(ref_delay, divider, release):
-    """Wake waveform: the reset edge at 0.2 ns, and an extra rising edge at 0.3 ns if it leaves the detector idle at release."""
-    regular = ref_delay + REF_PERIOD * np.arange(0, int(release / REF_PERIOD) + 2)
-    reset = "0 {vdd} 0.2n {vdd} 0.25n 0"
-    if pending_edge(regular, divider, release) is None:
-        return reset
-    if pending_edge(np.concatenate(([0.3e-9], regular)), divider, release) is None and ref_delay > 1.4e-9:
-        return reset + " 0.3n 0 0.35n {vdd} 1.3n {vdd} 1.35n 0"
-    raise measure.MeasureError("no start of the reference leaves the detector idle at the release")
-
-
-def transistor_run(corner, oscillator, library, name, title, stop, ref_delay, release, divider=None):
-    """One run of the whole loop in transistors, preset through hold and released at a time."""
-    levels = fit.band_levels(oscillator["band"], corner.vdd)
-    wake = "0 {vdd} 0.2n {vdd} 0.25n 0" if release is None else wake_edges(ref_delay, divider, release)
-    values = dict(
-        wake=wake, title=title, header=corner.header, netlist=corner.netlist,
-        ref_delay=f"{ref_delay:.6e}", ref_high=f"{REF_PERIOD / 2 - 50e-12:.6e}",
-        ref_period=f"{REF_PERIOD:.6e}", mash_library=library, band2=levels[0], band1=levels[1],
-        band0=levels[2], pump_code=pump_sources(oscillator["pump_code"]), hold=hold_source(release),
-        reset=reset_source(release),
-        kick_p=0.5 * corner.vdd + 0.1, kick_n=0.5 * corner.vdd - 0.1)
-
-    # Solve the cut loop, then the whole loop from its node voltages
-    listing = os.path.join(corner.folder, name + "_cut.txt")
-    cut = TRANSISTOR_DECK.format(**values, top=cut_top(corner.folder), top_name="pll_cut", initial="",
-                                 analysis=f"op\nprint all > {listing}")
-    spice.run(corner.folder, name + "_cut", cut)
-    deck = TRANSISTOR_DECK.format(**values, top=os.path.join(spice.ROOT, "analog", "pll.spice"), top_name="pll",
-                                  initial=initial_conditions(listing),
-                                  analysis=TRANSIENT.format(stop=f"{stop:.6e}", name=name))
-    log, seconds = spice.run(corner.folder, name, deck)
-    data = measure.read_wrdata(os.path.join(corner.folder, name + ".txt"),
-                               ["v(ref)", "v(div_clk)", "v(clk_p)", "v(vtune)", "v(xpll.cp_out)",
-                                "v(p2)", "v(p1)", "v(p0)", "i(vdd)", "v(xpll.tank_p)",
-                                "v(xpll.tank_n)"])
-    data["seconds"] = seconds
+def transistor_run(corner, oscillator, library, initial, costs):
+    """Ten reference cycles on transistors, held to a settled divider, then leading and lagging."""
+    band = bits(oscillator["band"], 3)
+    icp = bits(oscillator["pump_code"], 4)
+    limit = PROBE + ROOM + 2 * (HELD_RATIO + 3) * 0.5e-9 + CYCLES * REF_PERIOD
+    waveform = os.path.join(corner.folder, "transistor.txt")
+    values = {
+        "header": corner.header, "netlist": corner.netlist, "top": TOP, "initial": initial,
+        "logic_library": library, "waveform": waveform,
+        "edge": f"{REF_EDGE:.4g}", "wake_high": f"{WAKE_HIGH:.3e}", "high": f"{REF_PERIOD / 2 - REF_EDGE:.6e}",
+        "period": f"{REF_PERIOD:.6e}",
+        "lead_cycles": LEAD_CYCLES, "lag_cycles": CYCLES - LEAD_CYCLES, "cycles": CYCLES,
+        "band2": band[0], "band1": band[1], "band0": band[2],
+        "icp3": icp[0], "icp2": icp[1], "icp1": icp[2], "icp0": icp[3],
+        "kick_p": f"{0.5 * corner.vdd + 0.1:.4f}", "kick_n": f"{0.5 * corner.vdd - 0.1:.4f}",
+        "probe": f"{PROBE:.4e}", "step": f"{STEP:.3g}", "limit": f"{limit:.4e}", "half": f"{0.5 * corner.vdd:.4f}",
+        "core_from": f"{CORE_FROM:.3e}", "core_edges": CORE_EDGES, "held_ratio": HELD_RATIO,
+        "room": f"{ROOM:.3e}", "wake_after": f"{WAKE_AFTER:.3e}", "error": f"{START_ERROR:.3e}",
+        "release_ahead": f"{RELEASE_AHEAD:.3e}", "middle_after": f"{MIDDLE_AFTER:.3e}",
+        "core_span": f"{CORE_SPAN:.3e}", "vdd": f"{corner.vdd:.4f}",
+    }
+    log = simulate(corner, costs, "transistor", "transistor.sp", values)
+    data = measure.read_wrdata(waveform, WAVEFORM)
+    for name in ("divider_period", "wake", "first", "release", "shifted", "finish"):
+        data[name] = spice.echoed(log, name + "_s")
+    if data["time"][-1] < data["finish"] - 1e-12:
+        raise measure.MeasureError(f"the transistor run stopped at {data['time'][-1] * 1e9:.3f} ns, "
+                                   f"short of {data['finish'] * 1e9:.3f} ns")
+    costs.rows[-1] = costs.rows[-1][:2] + (data["time"][-1],)
     return data
 
 
@@ -241,33 +195,40 @@ def edges(data, signal, vdd):
     return measure.crossings(data["time"], data[signal], 0.5 * vdd)
 
 
-def aligned_delay(free_run, vdd):
-    """Reference delay that puts a reference edge START_ERROR ahead of a divider edge after settling."""
-    divider = edges(free_run, "v(div_clk)", vdd)
-    divider = divider[divider > SETTLE_TIME]
-    if len(divider) == 0:
-        raise measure.MeasureError("the free-running loop gave no divider edge after settling")
-    target = divider[0] - START_ERROR
-    delay = target % REF_PERIOD
-    if delay < 0.5e-9:
-        delay += REF_PERIOD
-    return delay, target
-
-
 def check_counts(data, vdd):
-    """Divider periods whose core-clock count differs from the modulator's word."""
+    """Divider periods from the probe on whose core-clock count differs from the modulator's word."""
     divider = edges(data, "v(div_clk)", vdd)
-    divider = divider[divider > SETTLE_TIME]
+    divider = divider[divider > PROBE]
     counts = measure.cycle_counts(edges(data, "v(clk_p)", vdd), divider)
     words = []
     for start in divider[:-1]:
-        bits = [np.interp(start, data["time"], data[f"v(p{bit})"]) > 0.5 * vdd for bit in (2, 1, 0)]
-        words.append(8 + 4 * bits[0] + 2 * bits[1] + bits[2])
+        word = [np.interp(start, data["time"], data[f"v(p{bit})"]) > 0.5 * vdd for bit in (2, 1, 0)]
+        words.append(8 + 4 * word[0] + 2 * word[1] + word[2])
     words = np.array(words)
 
     # The divider takes its word at its own load point, one period late at most
     errors = min(int(np.sum(counts != words)), int(np.sum(counts[1:] != words[:-1])))
     return errors, len(counts), counts
+
+
+def comparisons(data, vdd):
+    """Phase error of each comparison after the release (reference leading is positive) and cp_out's step."""
+    reference = edges(data, "v(ref)", vdd)
+    divider = edges(data, "v(div_clk)", vdd)
+    reference = reference[reference > data["release"]]
+    if len(reference) != CYCLES:
+        raise measure.MeasureError(f"{len(reference)} reference edges after the release, expected {CYCLES}")
+    errors, steps = [], []
+    for edge in reference:
+        paired = divider[np.argmin(np.abs(divider - edge))]
+        start = min(edge, paired) - 0.1e-9
+        stop = max(edge, paired) + 1e-9
+        if abs(paired - edge) > 0.5 * REF_PERIOD or stop > data["time"][-1]:
+            raise measure.MeasureError(f"no divider edge pairs the reference edge at {edge * 1e9:.3f} ns")
+        errors.append(paired - edge)
+        steps.append(np.interp(stop, data["time"], data["v(xpll.cp_out)"])
+                     - np.interp(start, data["time"], data["v(xpll.cp_out)"]))
+    return np.array(errors), np.array(steps)
 
 
 def divider_delay(data, vdd, start):
@@ -286,109 +247,219 @@ def divider_delay(data, vdd, start):
     return float(np.median(buffer) + np.median(retimer))
 
 
-def settling_run(corner, oscillator, transistors):
-    """Settle the loop with the fitted oscillator and dividers around the transistor detector, pump, filter and bias."""
+def transistor_loop(corner, oscillator, library, costs):
+    """Ten reference cycles on transistors, started in lock, the reference leading and then lagging."""
+    initial = cut_operating_point(corner, costs)
+    data = transistor_run(corner, oscillator, library, initial, costs)
+    errors, steps = comparisons(data, corner.vdd)
+
+    # Fit cp_out's step against the phase error over all ten comparisons, because releasing hold
+    # moves cp_out by itself at some corners and the loop moves the phase between comparisons
+    slope = np.polyfit(errors, steps, 1)[0]
+    correction_ok = int(errors[0] > 0 > errors[LEAD_CYCLES] and slope * oscillator["kvco"] > 0
+                        and abs(slope) > 1e5)
+
+    count_errors, periods, counts = check_counts(data, corner.vdd)
+    release = data["release"]
+    power = measure.mean_power(data["time"], -data["i(vsupply)"], corner.vdd, release, data["time"][-1])
+    print(f"loop: released at {release * 1e9:.3f} ns, held divider period {data['divider_period'] * 1e9:.4f} ns",
+          flush=True)
+    print("loop: phase errors " + " ".join(f"{error * 1e12:.0f}" for error in errors) + " ps", flush=True)
+    print("loop: cp_out steps " + " ".join(f"{step * 1e3:.2f}" for step in steps) + " mV", flush=True)
+    print("loop: counts " + " ".join(str(count) for count in counts), flush=True)
+    return {"start_error_ps": errors[0] * 1e12, "lag_error_ps": errors[LEAD_CYCLES] * 1e12,
+            "pump_slope_mv_ns": slope * 1e-6, "correction_ok": correction_ok,
+            "count_errors": count_errors, "periods": periods, "power_mw": power * 1e3,
+            "delay": divider_delay(data, corner.vdd, release),
+            "vtune_release": float(np.interp(release, data["time"], data["v(vtune)"]))}
+
+
+def core_time_error(time, phase, fnom):
+    """Core clock's time error against the 2.000 GHz target, from the oscillator's excess phase in cycles.
+
+    The core clock has run (fnom t + phase) / 2 cycles, and the target RATIO fref t, so the core clock
+    is ahead of the target by the difference divided by the target frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    cycles = (fnom * time + np.asarray(phase, dtype=float)) / 2
+    return cycles / (RATIO * REF_FREQUENCY) - time
+
+
+def step_response(time, error, release, span, window=WINDOW_PERIODS * REF_PERIOD):
+    """Mean time error over each reference period from the release on, less its mean over the run's last window."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    periods = int(np.floor(span / REF_PERIOD + 1e-6))
+    if len(time) < 2 or periods < 8:
+        raise measure.MeasureError(f"a step response needs 8 periods and a waveform, got {periods} periods")
+    if release < time[0] or release + periods * REF_PERIOD > time[-1] - window:
+        raise measure.MeasureError(f"the span of {periods} periods from {release * 1e9:.2f} ns runs into "
+                                   "the settled window or past the run")
+
+    # Average over whole periods, because the pump's ripple repeats once a period
+    points = 16
+    fine = release + REF_PERIOD * np.arange(periods * points) / points
+    means = np.interp(fine, time, error).reshape(periods, points).mean(axis=1)
+    settled_grid = np.linspace(time[-1] - window, time[-1], 64 * points)
+    return means - np.mean(np.interp(settled_grid, time, error))
+
+
+def step_error_pct(model, transistor, step):
+    """RMS difference of two step responses sampled alike, as a percentage of the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or len(model) < 8:
+        raise measure.MeasureError(f"step responses of {len(model)} and {len(transistor)} periods cannot be compared")
+    if not step:
+        raise measure.MeasureError("a step of zero cannot scale the comparison")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
+
+
+def build_divider(corner, costs):
+    """Compile the fitted oscillator and build the phase-domain divider's logic into the run folder."""
+    osdi = os.path.join(corner.folder, "vco.osdi")
+    logic = os.path.join(corner.folder, "logic")
+    fraction = round((RATIO - int(RATIO)) * (1 << 24))
+    started = costs.start()
+    steps = [["openvaf", os.path.join(spice.ROOT, "model", "vco.va"), "-o", osdi],
+             ["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), logic,
+              os.path.join(spice.ROOT, "model", "behav", "divider_logic.sv"),
+              f"-GINTEGER={int(RATIO)}", f"-GFRACTION={fraction}", "-GDITHER=1"]]
+    for command in steps:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0:
+            print(result.stdout.strip(), flush=True)
+            raise spice.SimulationError(f"{os.path.basename(command[1])} did not build")
+    costs.stop("divider build", started)
+    library = os.path.join(logic, "divider_logic.so")
+    if not os.path.isfile(library):
+        raise spice.SimulationError(f"the divider build left no {library}")
+    return osdi, os.path.relpath(library, corner.folder)
+
+
+def oscillator_values(oscillator, vset):
+    """Parameters of the fitted oscillator, the fitted band as a cubic about vset and the others nominal."""
     poly = np.poly1d(oscillator["coefficients"])
-    reference = 0.57
     slope = poly.deriv()
     curve = slope.deriv()
+    terms = [poly(vset), slope(vset), curve(vset) / 2, curve.deriv()(vset) / 6]
+    text = f"fnom={SETTLE_FNOM:.6e} vref={vset}"
+    for band in range(8):
+        f, k1, k2, k3 = terms if band == oscillator["band"] else (SETTLE_FNOM, -500e6, 0, 0)
+        text += f" f_{band}={f:.6e} k1_{band}={k1:.6e} k2_{band}={k2:.6e} k3_{band}={k3:.6e}"
+    return text, terms[0]
+
+
+def settling_run(corner, oscillator, transistors, library, costs):
+    """Settle the loop with the fitted oscillator and dividers around the transistor detector, pump, filter and bias."""
+    vset = 0.57
+    parameters, fhold = oscillator_values(oscillator, vset)
+    delay = transistors["delay"]
+    tstop = SETTLE_STOP
+    twindow = tstop - WINDOW_PERIODS * REF_PERIOD
+
+    # Place the reference so that the divider's mean edge over the three before the release lags it
+    # by the starting error. The modulator leaves reset with N = 13 for its first four edges, so that
+    # mean falls one core cycle early.
+    tdiv = (SETTLE_START + SETTLE_RELEASED * RATIO - 1.0) * 2.0 / fhold + delay
+    tfirst = tdiv - START_ERROR - SETTLE_EDGE / 2 - SETTLE_RELEASED * REF_PERIOD
+    trelease = tfirst + (SETTLE_RELEASED + 0.5) * REF_PERIOD
+    code = oscillator["pump_code"]
     band = oscillator["band"]
-    settings = os.path.join(corner.folder, "settling.tcl")
-    with open(settings, "w") as handle:
-        handle.write(f"set band {band}\n")
-        handle.write(f"set vset {reference}\n")
-        handle.write(f"set fit({band}) [list {poly(reference):.6e} {slope(reference):.6e} "
-                     f"{curve(reference) / 2:.6e} {curve.deriv()(reference) / 6:.6e}]\n")
-        handle.write(f"set delay {transistors['delay']:.4e}\n")
-        handle.write(f"set icp_code {oscillator['pump_code']}\n")
-        handle.write("set blocks(bias) bias\nset blocks(pfd) pfd\nset blocks(cp) cp\n")
+    waveform = os.path.join(corner.folder, "settling.txt")
+    values = {
+        "header": corner.header, "netlist": corner.netlist, "behav": os.path.join(spice.ROOT, "model", "behav"),
+        "trelease": f"{trelease:.6e}", "tfirst": f"{tfirst:.6e}", "tedge": f"{SETTLE_EDGE:.3e}",
+        "vsel1": 0, "vsel0": 1,
+        "icp3": code >> 3 & 1, "icp2": code >> 2 & 1, "icp1": code >> 1 & 1, "icp0": code & 1,
+        "band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1,
+        "bias": "bias", "pfd": "pfd", "cp": "cp", "lpf": "lpf3",
+        "oscillator": parameters, "divider": f"fnom={SETTLE_FNOM:.6e} start={SETTLE_START} delay={delay:.4e}",
+        "logic_library": library, "width": "1e-9",
+        "reltol": SETTLE_RELTOL, "tstep": SETTLE_STEP, "tmax": SETTLE_MAX_STEP, "tstop": f"{tstop:.6e}",
+        "twindow": f"{twindow:.6e}", "waveform": waveform,
+    }
     print(f"loop: settling run with the oscillator fitted in band {band} and a divider delay of "
-          f"{transistors['delay'] * 1e12:.0f} ps", flush=True)
-    script = os.path.join(spice.ROOT, "model", "behav_loop.tcl")
-    result = subprocess.run(["tclsh", script, settings], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True)
-    print(result.stdout.strip(), flush=True)
-    if result.returncode != 0:
-        raise spice.SimulationError("the settling run failed")
+          f"{delay * 1e12:.0f} ps, {tstop * 1e6:.2f} us at reltol {SETTLE_RELTOL} and steps of "
+          f"{SETTLE_MAX_STEP}", flush=True)
+    started = costs.start()
+    log, _ = spice.run(corner.folder, "settling", spice.fill(os.path.join(spice.ROOT, "model", "loop.sp"), values))
+    costs.stop("settling", started, tstop)
+    return settling_figures(log, waveform, trelease, tstop)
 
 
-def first_comparison(data, vdd, release):
-    """Starting phase error, positive where the reference leads, and cp_out's step over the first comparison."""
-    reference = edges(data, "v(ref)", vdd)
-    divider = edges(data, "v(div_clk)", vdd)
-    ref_first = reference[reference > release][0]
-    div_first = divider[divider > release - 1e-9][0]
-    stop = max(ref_first, div_first) + 1e-9
-    step = np.interp(stop, data["time"], data["v(xpll.cp_out)"]) - np.interp(release, data["time"],
-                                                                             data["v(xpll.cp_out)"])
-    return div_first - ref_first, float(step)
+def settling_figures(log, waveform, release, stop):
+    """Frequency error and tune voltage over the last 64 periods, settling time and step response of a settling run."""
+    window = stop - WINDOW_PERIODS * REF_PERIOD
+    cycles = spice.echoed(log, "phase_last") - spice.echoed(log, "phase_first")
+    fcore = (SETTLE_FNOM + cycles / (stop - window)) / 2
+    lag = np.mean([spice.echoed(log, f"div{n}") - spice.echoed(log, f"ref{n}") for n in (4, 5, 6)])
+    data = measure.read_wrdata(waveform, ["v(phase)", "v(vtune)"])
+    if data["time"][-1] < 0.999 * stop:
+        raise measure.MeasureError(f"the settling run stopped at {data['time'][-1] * 1e6:.3f} us")
+    inside = data["time"] >= window
+    vtune = np.trapezoid(data["v(vtune)"][inside], data["time"][inside]) / (data["time"][-1] - data["time"][inside][0])
+    error = core_time_error(data["time"], data["v(phase)"], SETTLE_FNOM)
+    settle = settling_time(data["time"], error, release)
+    response = step_response(data["time"], error, release, window - release)
+    print(f"loop: divider lagged the reference by {lag * 1e9:.3f} ns at the release, "
+          f"response {response[0] * 1e12:.0f} ps in the first period", flush=True)
+    with open(os.path.splitext(waveform)[0] + "_response.txt", "w") as handle:
+        handle.write("period error_ps\n")
+        for index, value in enumerate(response):
+            handle.write(f"{index} {value * 1e12:.4f}\n")
+    return {"freq_error_ppm": (fcore / (RATIO * REF_FREQUENCY) - 1) * 1e6, "vtune_v": float(vtune),
+            "settle_us": settle * 1e6, "release": release, "response": response,
+            "settled": settle + WINDOW_PERIODS * REF_PERIOD <= stop - release}
 
 
-def transistor_loop(corner, oscillator, library):
-    """Ten reference cycles on transistors, started in lock with a phase error of either sign."""
-    free_stop = SETTLE_TIME + 2 * REF_PERIOD
-    free_run = transistor_run(corner, oscillator, library, "free_run", "held", free_stop, 1e-9, None)
-    delay, first = aligned_delay(free_run, corner.vdd)
+def settling_time(time, error, release, span=WINDOW_PERIODS * REF_PERIOD, limit=100e-6):
+    """Time from the release after which the error over every span of whole reference periods stays within limit.
 
-    # Release hold between two detector cycles, ahead of the first aligned edge
-    release = first - 2e-9
-    stop = release + TRANSISTOR_CYCLES * REF_PERIOD
-    divider = edges(free_run, "v(div_clk)", corner.vdd)
-    closed = transistor_run(corner, oscillator, library, "closed", "reference leading", stop, delay, release,
-                            divider)
-
-    # Repeat the first comparison with the reference lagging by as much
-    lagging = transistor_run(corner, oscillator, library, "lagging", "reference lagging", release + 2 * REF_PERIOD,
-                             delay + 2 * START_ERROR, release, divider)
-
-    # Compare the two, because releasing hold moves cp_out by itself at some corners
-    lead_error, lead_step = first_comparison(closed, corner.vdd, release)
-    lag_error, lag_step = first_comparison(lagging, corner.vdd, release)
-    speeding = np.sign((lead_step - lag_step) * oscillator["kvco"])
-    correction_ok = int(lead_error > 0 > lag_error and speeding > 0 and abs(lead_step - lag_step) > 1e-4)
-
-    vtune_release = float(np.interp(release, closed["time"], closed["v(vtune)"]))
-    count_errors, periods, counts = check_counts(closed, corner.vdd)
-    delay = divider_delay(closed, corner.vdd, release)
-    power = measure.mean_power(closed["time"], -closed["i(vdd)"], corner.vdd, release, closed["time"][-1])
-    print(f"loop: transistor runs took {closed['seconds']:.0f} s for {stop * 1e9:.0f} ns and "
-          f"{lagging['seconds']:.0f} s; starting errors {lead_error * 1e12:.0f} and {lag_error * 1e12:.0f} ps, "
-          f"cp_out stepped {lead_step * 1e3:.2f} and {lag_step * 1e3:.2f} mV, "
-          f"counts {' '.join(str(count) for count in counts)}", flush=True)
-    return {"start_error_ps": lead_error * 1e12, "correction_ok": correction_ok,
-            "count_errors": count_errors, "periods": periods, "power_mw": power * 1e3,
-            "delay": delay, "vtune_release": vtune_release}
+    The span is the lock row's 64 periods, because a span of eight sees up to 66 ppm of the modulator's
+    pattern at ratio 13.33 and more at the ends of the range.
+    """
+    starts = release + REF_PERIOD * np.arange(int((time[-1] - release - span) / REF_PERIOD) + 1)
+    drift = (np.interp(starts + span, time, error) - np.interp(starts, time, error)) / span
+    outside = np.nonzero(np.abs(drift) > limit)[0]
+    return float(starts[outside[-1]] + span - release) if len(outside) else 0.0
 
 
 def main():
     corner = spice.Corner()
-    spice.write_spiceinit(corner.folder)
+    costs = Costs()
     print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
+    osdi, divider_library = build_divider(corner, costs)
+    spice.write_spiceinit(corner.folder, extra_osdi=[osdi])
 
-    # Fit the oscillator to its transistors at this corner
-    oscillator = fit.fit_oscillator(corner)
+    # Fit the oscillator and pick the band and pump code as calibration does
+    oscillator = fit_oscillator(corner, costs)
+    library = build_logic(corner, costs)
 
-    # Set the pump code as calibration does, holding Icp times Kvco at the filter's design value
-    oscillator["pump_code"] = int(np.clip(round(PUMP_CODE * KVCO_PLAN / abs(oscillator["kvco"])), 1, 15))
-    print(f"loop: pump code {oscillator['pump_code']} for Kvco {oscillator['kvco'] / 1e6:.0f} MHz/V", flush=True)
-    library = build_logic(corner.folder)
-
-    # Ten cycles on transistors
-    transistors = transistor_loop(corner, oscillator, library)
+    # Run ten cycles on transistors
+    transistors = transistor_loop(corner, oscillator, library, costs)
     print("loop: figures below from the transistor run (every block in transistors, ten reference cycles)")
     print(f"count_errors = {transistors['count_errors']}")
     print(f"periods_checked = {transistors['periods']}")
     print(f"correction_ok = {transistors['correction_ok']}")
     print(f"start_error_ps = {transistors['start_error_ps']:.1f}")
+    print(f"lag_error_ps = {transistors['lag_error_ps']:.1f}")
+    print(f"pump_slope_mv_ns = {transistors['pump_slope_mv_ns']:.3f}")
     print(f"power_mw = {transistors['power_mw']:.3f}")
     print(f"vtune_release_v = {transistors['vtune_release']:.4f}")
     print(f"kvco_mhz_v = {oscillator['kvco'] / 1e6:.1f}")
-    print(f"band = {oscillator['band']}")
+    print(f"band = {oscillator['band']}", flush=True)
 
-    # Settle with fitted oscillator and dividers
+    # Settle with the fitted oscillator and dividers
+    settling = settling_run(corner, oscillator, transistors, divider_library, costs)
     print("loop: figures below from the settling run (fitted oscillator and dividers, transistor "
           "detector, pump, filter and bias)")
-    settling_run(corner, oscillator, transistors)
+    print(f"freq_error_ppm = {settling['freq_error_ppm']:.3f}")
+    print(f"vtune_v = {settling['vtune_v']:.5f}")
+    print(f"settle_us = {settling['settle_us']:.4f}", flush=True)
+    costs.report()
+    if not settling["settled"]:
+        raise measure.MeasureError("the settling run ended less than 64 periods after it settled")
 
 
 if __name__ == "__main__":

@@ -15,13 +15,15 @@ makes the matrix regular pulls it low, and the reset loop then sits at a mid-rai
 0.53 V). The multi-modulus divider, clocked by the buffer's self-biased mid-rail output, adds its own
 rings.
 
-The loop bench now solves the loop first with the divider's clock and the detector's inputs cut to ground,
-where every node is defined. The whole loop's operating point then holds the detector's and the
-multi-modulus divider's nodes at those values and starts Newton from them everywhere else, and the cut
-resolves within picoseconds of the start. Every node is also shunted by 10 GΩ, which leaks 0.1 nA at
-1.2 V. Seeding every node with ``.nodeset`` converged at tt but not at ss_hot, and forcing every node with
-``.ic`` stopped the first time step at ss_hot in a varactor, whose coupling no longer matched the tank's
-kick.
+The loop bench now solves the clocked blocks alone first (``model/loop_decks/logic_cut.sp``). That deck
+places the multi-modulus divider and the detector under the loop top's own instance names, with the
+divider's clock and the detector's inputs on ground, where every node is defined. The whole loop's
+operating point holds those nodes at the values found and solves the rest by Newton from scratch,
+which converged at tt, ss_hot and ff_cold, and the cut resolves within picoseconds of the start. The
+loop top itself is included unchanged. Every node is
+also shunted by 10 GΩ, which leaks 0.1 nA at 1.2 V. Seeding every node with ``.nodeset`` converged at
+tt but not at ss_hot, and forcing every node with ``.ic`` stopped the first time step at ss_hot in a
+varactor, whose coupling no longer matched the tank's kick.
 
 Oscillator gain of the wrong sign
 ---------------------------------
@@ -70,3 +72,62 @@ Power window past the last time point
 The ten-cycle run at tt and ss_hot stopped with "window lies outside the run", because ngspice's last time
 point fell a few femtoseconds short of the stop time computed in Python. The mean power is now taken up to
 the run's own last time point.
+
+Wake edge swallowed the first aligned edge
+------------------------------------------
+
+The first ten-cycle run in one transient gave nine reference edges after the release instead of ten,
+and the bench stopped. The reference is the sum of four pulse sources in series, and the wake pulse
+had the reference's full high time of 3.28 ns. It was still high when the first aligned pulse rose
+0.5 ns before its divider edge, so the sum never fell and the first aligned rising edge was lost.
+The wake pulse is now 0.4 ns wide and ends before the earliest release.
+
+Phase error drifted through the leading cycles
+----------------------------------------------
+
+With the reference placed 0.5 ns ahead at the release, the phase errors at tt ran 404, 222, 12,
+−214 and −448 ps over the five leading comparisons, so the reference no longer led by the fifth. The
+modulator leaves reset through its synchroniser and gives N = 13 for five periods before its first
+14, and the held oscillator ran 0.5 % slow (1.9896 GHz), so the divider gained about 200 ps a
+period on the reference. A lagging train placed from the start by a fixed 1 ns shift then lagged by
+1.7 to 1.9 ns. The bench now stops the run after the fifth comparison, predicts the next divider
+edge from the last one, the word loaded for it and the core clock's period, and starts the lagging
+train 0.5 ns after it (−499 ps measured at tt). The sign of the correction is judged by the slope of
+cp_out's step against the phase error over all ten comparisons, which the drift does not bias
+(−55 mV/ns at tt, the sign that speeds the oscillator when the reference leads).
+
+Tune voltage missing from the settling log
+------------------------------------------
+
+The first settling run driven from ``model/loop.sp`` by the loop bench itself stopped after 144 s
+with no value for ``vtune_mean``. ngspice prints an ``avg`` measure with its ``from`` and ``to``
+bounds on the same line, so a reader that takes exactly one ``=`` a line finds none. The bench now
+averages vtune over the last 64 reference periods from the waveform.
+
+Core-clock window too short at ff_cold
+--------------------------------------
+
+At ff_cold the ten-cycle run stopped at its middle with ``core_late`` out of interval. The core
+clock's period was measured over six periods from the first rising edge after a point 3.5 ns before
+the stop, and that edge came 0.48 ns after the point, so the seventh edge fell past the stop. Both
+measures of the core clock now start 4.5 ns before their stop.
+
+Settling run too short at ss_hot
+--------------------------------
+
+A 1.5 µs settling run ended unsettled at ss_hot, with −73 ppm over its last 64 periods and the
+eight-period error inside 100 ppm only from 1.22 µs after the release. The chosen band ran 2600 ppm
+fast at the 0.57 V preset (4.0104 GHz), so the loop first pulls vtune to 0.584 V, where tt needed
+0.82 µs from a band 1200 ppm fast. The run now stops at 1.8 µs, which leaves the 64 periods after
+the slowest corner's settling.
+
+Eight-period settling gate tripped at ff_cold
+---------------------------------------------
+
+A ff_cold run whose inputs differed from a passing one only in the divider delay's last digit
+exited non-zero, with 1.48 µs to settle where the passing run had 0.79 µs. The bench then called
+the loop settled once every span of eight reference periods stayed within 100 ppm, and at 13.33 such
+a span sees up to 66 ppm of the modulator's pattern, so a late span at 101 ppm decided the gate. The
+gate now uses the lock row's 64 periods and requires the loop to stay within 100 ppm for 64 periods
+before the last window. The same runs settle in 1.15 µs (tt), 1.21 µs (ss_hot) and 0.99 µs
+(ff_cold) by that measure.

@@ -1,0 +1,31 @@
+Clocked blocks of the loop with their inputs cut
+.include "@header@"
+.include "@netlist@"
+
+* supply
+vsupply vdd 0 {vdd}
+
+* Place the blocks under the loop top's own instance and net names, so that every node listed here
+* is the node of the same name in the whole loop. The divider's clock and the detector's inputs sit on
+* ground, where every dynamic node has a defined value.
+* name      dir  meaning
+* vdd       in   supply
+* vss       in   ground
+* p2..p0    in   divider word, as the modulator's bridges hold it at the operating point
+* div_clk   out  divider output
+* fm3..fm0  out  prescaler state
+.subckt loop_logic vdd vss p2 p1 p0 div_clk fm3 fm2 fm1 fm0
+xmmd vdd vss vss p2 p1 p0 div_clk mmd
+xpfd vdd vss vss vss up upb dn dnb pfd
+xfmon vdd vss vss fm3 fm2 fm1 fm0 fmon_div
+.ends loop_logic
+
+xpll vdd 0 0 0 0 div_clk fm3 fm2 fm1 fm0 loop_logic
+
+.options rshunt=1e10
+.control
+set num_threads=1
+op
+print all > @listing@
+.endc
+.end

@@ -1,0 +1,156 @@
+Transistor loop, ten reference cycles from lock
+.include "@header@"
+.include "@netlist@"
+.include "@top@"
+
+* supplies of the IP and of the bench's drivers
+vsupply vdd 0 {vdd}
+vbench bench 0 {vdd}
+
+* reference segments in series
+* The reference starts high and falls at 0.2 ns, because the modulator loads its reset word only on a
+* reference edge. It then stays low until the control script below has measured the held divider and
+* moved the wake edge and the leading and lagging trains onto it.
+vstart clock wake PWL(0 {vdd} 0.2n {vdd} 0.25n 0)
+vwake wake lead PULSE(0 {vdd} 1 @edge@ @edge@ @wake_high@ @period@ 1)
+vlead lead lag PULSE(0 {vdd} 1 @edge@ @edge@ @high@ @period@ @lead_cycles@)
+vlag lag 0 PULSE(0 {vdd} 1 @edge@ @edge@ @high@ @period@ @lag_cycles@)
+
+* reference driver, two CMOS stages into 50 ohm
+xdrive_n0 clock_b clock 0 0 sg13_lv_nmos w=2u l=0.13u $ first stage, half the second
+xdrive_p0 clock_b clock bench bench sg13_lv_pmos w=4u l=0.13u $ twice the nmos for equal edges
+xdrive_n1 ref_drive clock_b 0 0 sg13_lv_nmos w=4u l=0.13u $ 15 ps edges (20 to 80 %) through the source resistor
+xdrive_p1 ref_drive clock_b bench bench sg13_lv_pmos w=8u l=0.13u $ twice the nmos for equal edges
+rsource ref_drive ref 50
+
+* modulator reset, asserted by a falling edge at 0.1 ns and released with hold
+vreset_on reset_src reset_off PWL(0 {vdd} 0.1n {vdd} 0.15n 0)
+vreset_off reset_off 0 PULSE(0 {vdd} 1 50p 50p 1 2)
+
+* modulator in the logic, through bridges with set delays
+asense [ref reset_src] [ref_d reset_d] sense
+.model sense adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p
+alogic [ref_d reset_d] [p2_d p1_d p0_d] null modulator
+.model modulator d_cosim simulation="@logic_library@" delay=1p
+awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
+.model word dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
+rword2 p2_a p2 1k
+rword1 p1_a p1 1k
+rword0 p0_a p0 1k
+
+* hold, released by the control script
+vhold hold_src 0 PULSE({vdd} 0 1 50p 50p 1 2)
+rhold hold_src hold 1k
+
+* preset codes through the logic's output impedance
+ven en_src 0 {vdd}
+ren en_src en 1k
+vsel1 vsel1_src 0 0
+rsel1 vsel1_src vsel1 1k
+vsel0 vsel0_src 0 {vdd}
+rsel0 vsel0_src vsel0 1k
+vband2 band2_src 0 {vdd*@band2@}
+rband2 band2_src band2 1k
+vband1 band1_src 0 {vdd*@band1@}
+rband1 band1_src band1 1k
+vband0 band0_src 0 {vdd*@band0@}
+rband0 band0_src band0 1k
+vicp3 icp3_src 0 {vdd*@icp3@}
+ricp3 icp3_src icp3 1k
+vicp2 icp2_src 0 {vdd*@icp2@}
+ricp2 icp2_src icp2 1k
+vicp1 icp1_src 0 {vdd*@icp1@}
+ricp1 icp1_src icp1 1k
+vicp0 icp0_src 0 {vdd*@icp0@}
+ricp0 icp0_src icp0 1k
+
+* loop and its loads
+xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
++ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 pll
+xload_p clk_p 0 cap_cmim w=8.1u l=8.1u $ 100 fF of core-clock load a phase
+xload_n clk_n 0 cap_cmim w=8.1u l=8.1u $ 100 fF of core-clock load a phase
+xmonitor_p 0 mon_p 0 0 sg13_lv_nmos w=4u l=0.13u $ input gate of the monitor
+xmonitor_n 0 mon_n 0 0 sg13_lv_nmos w=4u l=0.13u $ input gate of the monitor
+xsync3 0 fm3 0 0 sg13_lv_nmos w=2u l=0.13u $ synchroniser input of the logic, about 2 fF
+xsync2 0 fm2 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
+xsync1 0 fm1 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
+xsync0 0 fm0 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
+
+* kick the tank and hold the clocked blocks at their cut operating point
+.ic v(xpll.tank_p)=@kick_p@ v(xpll.tank_n)=@kick_n@
+.include "@initial@"
+
+* Shunt every node with 10 GOhm, because the divider's dynamic nodes leave the operating point singular.
+* Relax reltol to 5e-3, which takes 39 % of the Newton iterations off and at tt moves no phase error
+* by more than 15 ps, the pump's slope by 0.2 % or the power by 0.02 %.
+.options method=trap rshunt=1e10 reltol=5e-3
+.control
+set num_threads=1
+
+* run held until the divider has settled
+stop when time > @probe@
+tran @step@ @limit@ 0 @step@
+
+* measure the held divider
+meas tran divider_last when v(div_clk)=@half@ rise=last
+meas tran core_first when v(clk_p)=@half@ rise=1 td=@core_from@
+meas tran core_last when v(clk_p)=@half@ rise=@core_edges@ td=@core_from@
+let divider_period = @held_ratio@ * (core_last - core_first) / (@core_edges@ - 1)
+
+* pick the divider edge that leaves room for a wake edge and the release
+let aligned = divider_last + divider_period
+while aligned lt @probe@ + @room@
+  let aligned = aligned + divider_period
+end
+
+* Give one wake edge after the last held divider edge, because the detector's divider side has been
+* set since then and would otherwise pair every reference edge with the divider edge before it.
+let wake = aligned - divider_period + @wake_after@
+if wake lt @probe@ + @wake_after@
+  let wake = @probe@ + @wake_after@
+end
+let first = aligned - @error@
+let release = first - @release_ahead@
+let middle = first + (@lead_cycles@ - 1) * @period@ + @middle_after@
+let finish = release + @cycles@ * @period@
+echo "divider_period_s = $&divider_period"
+echo "wake_s = $&wake"
+echo "first_s = $&first"
+echo "release_s = $&release"
+echo "finish_s = $&finish"
+
+* place the reference, hold and reset, then run the leading cycles
+alter @vwake[pulse] = [ 0 @vdd@ $&wake @edge@ @edge@ @wake_high@ @period@ 1 ]
+alter @vlead[pulse] = [ 0 @vdd@ $&first @edge@ @edge@ @high@ @period@ @lead_cycles@ ]
+alter @vhold[pulse] = [ @vdd@ 0 $&release 50p 50p 1 2 ]
+alter @vreset_off[pulse] = [ 0 @vdd@ $&release 50p 50p 1 2 ]
+delete all
+stop when time > $&middle
+resume
+
+* Predict the next divider edge from the last one, the word it loaded and the core clock's period,
+* because the loop has moved the phase since the start.
+meas tran reference_last when v(ref)=@half@ rise=last
+meas tran divider_edge when v(div_clk)=@half@ rise=last
+let core_from = middle - @core_span@
+meas tran core_early when v(clk_p)=@half@ rise=1 td=$&core_from
+meas tran core_late when v(clk_p)=@half@ rise=@core_edges@ td=$&core_from
+let last = length(time) - 1
+let word = 8 + 4 * (v(p2)[last] gt @half@) + 2 * (v(p1)[last] gt @half@) + (v(p0)[last] gt @half@)
+let divider_next = divider_edge + word * (core_late - core_early) / (@core_edges@ - 1)
+let driver_delay = reference_last - (first + (@lead_cycles@ - 1) * @period@)
+let shifted = divider_next + @error@ - driver_delay
+echo "word_next = $&word"
+echo "shifted_s = $&shifted"
+
+* place the lagging cycles and run to the end
+alter @vlag[pulse] = [ 0 @vdd@ $&shifted @edge@ @edge@ @high@ @period@ @lag_cycles@ ]
+delete all
+stop when time > $&finish
+resume
+
+wrdata @waveform@ v(ref) v(div_clk) v(clk_p) v(vtune) v(xpll.cp_out) v(p2) v(p1) v(p0) i(vsupply)
++ v(xpll.tank_p) v(xpll.tank_n)
+rusage all
+.endc
+.end
