@@ -9,7 +9,7 @@
 * band2    in     bank code, most significant bit, a set bit removes capacitance
 * band1    in     bank code
 * band0    in     bank code, least significant bit
-* ib       in     50 uA drawn out of the tail mirror by the bias block
+* ib       in     55 uA drawn out of the tail mirror by the bias block
 *
 * wn is the NMOS pair width and wvar the varactor width per side, both in um.
 * The design window maps the plane of these two, so every varactor size below
@@ -31,7 +31,25 @@ xpair_p_n tank_n tank_p tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=40 $ match
 
 * Mirror the tail from ib
 xdiode ib ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 $ wide so the starved tail stays near saturation
-xtail tail ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 m=64 $ 64 to 1 buys back the gm of the narrower pair, 3.6 mA at ff_cold against the 4 mA limit
+xtail tail tail_gate vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 m=64 $ 64 to 1 buys back the gm of the narrower pair, 3.6 mA at ff_cold against the 4 mA limit
+
+* Filter the tail gate
+* The bias block's flicker noise, mirrored 250 times into the tail, set the phase
+* noise through the tail current's pull on the swing. The gate is filtered at about
+* 8 kHz, far below the loop's 1.5 MHz. The gate's own leakage, near 2 nA, leaves
+* it about 1 mV above ib through the resistor.
+xfilter ib tail_gate vss rppd w=0.5u l=97u b=9 $ 0.5 MOhm, the largest whose leakage offset stays near 1 mV
+xfilter_cap tail_gate vdd cap_cmim w=129u l=129u $ 25 pF beside the tail's own 13 pF, so the resistor's noise at 1 MHz stays below the tail's
+*
+* Bypass the filter while the bias comes up
+* The filter's 19 us would hold the tail off for tens of microseconds, so a PMOS
+* shorts it until a timer lets go. The timer ramps slowly, so the switch's channel
+* charge leaves while it still conducts and does not step the gate. After a disable
+* the timer needs about 15 us to reset, and an enable within that starts slowly.
+xbypass tail_gate release ib vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ under 0.5 kOhm at ss_hot, below the diode's 1/gm, so the gate settles by 0.55 us after ready
+xtimer release ib vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 $ one finger of the diode, 3 uA
+xtimer_cap release vss cap_cmim w=100u l=100u $ 15 pF, which holds the switch on for about 1 us after ready
+xtimer_bleed release vss vss rppd w=0.5u l=200u b=9 $ 1 MOhm, so the timer's 3 uA holds the node at vdd and the switch off
 
 * Couple the low varactor section
 * Its wells are on vtune, so it leaves inversion about 0.1 V below the high
@@ -66,10 +84,10 @@ xdivider_cap gate_tap vss cap_cmim w=25.8u l=25.8u $ 1 pF returns the gates' com
 * Noise of the gate bias, by hand at 1 MHz from 4 GHz
 * Each resistor modulates its section's capacitance like noise on vtune, and
 * L(fm) = kT/fm^2 * (Klow^2*Rlow + Khigh^2*(Rhigh + 2*Rtap)). At the lock
-* point 0.57 V the two sections share a 700 MHz/V slope about 44 to 56 %, so
-* Klow = 310 and Khigh = 390 MHz/V. With 3.0, 4.0 and 0.5 kOhm this gives
-* -113.6 dBc/Hz, no worse than the single 2.6 kOhm pair that it replaces at a
-* lower slope. Lower resistors would cost start-up gain at ss_hot, where each
+* point 0.57 V the noise budget's sensitivity run measures Klow = 303 and
+* Khigh = 329 MHz/V (band 4, tt), a 48 to 52 % share. With 3.0, 4.0 and
+* 0.5 kOhm this gives -114.7 dBc/Hz, no worse than the single 2.6 kOhm pair
+* that it replaces at a lower slope. Lower resistors would cost start-up gain at ss_hot, where each
 * one's loss on the tank is (Cc/(Cc+Cv))^2/R.
 
 * Invert the band bits

@@ -3,11 +3,13 @@
 * Power the oscillator
 Vdd vdd 0 {vdd}
 
-* Step the tune input through the filter's last stage
-* Each band holds 0.30 V for start_time, then 0.57 V and 0.85 V for 30 ns each.
-.param start_time=100n
-Vtune tune_src 0 pwl(0 0.30 {start_time} 0.30 {start_time+0.1n} 0.57 {start_time+30n} 0.57 {start_time+30.1n} 0.85)
-Rtune tune_src vtune 1k
+* Drive the tune input through the filter's last stage
+* The 2 pF holds the 8 GHz ripple as the filter's last capacitor does. The source
+* resistance is kept at 100 ohm, because a new tune point would otherwise take the
+* 1 kOhm, 3 pF time constant to reach its mean, and nothing in the loop moves vtune
+* during a point.
+Vtune tune_src 0 dc 0.30
+Rtune tune_src vtune 100
 Ctune vtune 0 2p
 
 * Drive the band code as logic would
@@ -30,225 +32,390 @@ Xdut vdd 0 tank_p tank_n vtune band2 band1 band0 ib vco
 Xloadp 0 tank_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 Xloadn 0 tank_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 
-* Kick the tank for start-up
-Ikick tank_p tank_n pulse(0 1m 0 10p 10p 50p 1)
+* Kick the tank from its zero crossing to its peak
+* Every run starts with the tank differential at zero, because .ic cannot set the
+* coil current and a start at the peak would leave the coil with the DC current of
+* the forced voltage across it. The 20 ps kick charges the tank to the peak, and the
+* capacitively coupled nodes follow it as they do in the running cycle.
+.param kick=50m
+Ikick tank_n tank_p pwl(0 0 5p {kick} 15p {kick} 20p 0)
 
-* Start every band from the running bias of the band before
-* The first band at each temperature starts from the operating point and
-* holds 100 ns, the others start from the running values and hold 40 ns.
-.param ib_start=0.8 tail_start=1.0 common_start=0.5
-.ic v(ib)={ib_start} v(xdut.tail)={tail_start} v(tank_p)={common_start} v(tank_n)={common_start}
+* Start every run from the state that the run before left
+* The nodes are those with a time constant above a cycle. Their values are taken at
+* the last rising zero crossing of the run before, with the mean of each coupled node
+* moved to its own DC level where a probe run shows it off.
+.param st0=0.5 st1=0.5 st2=1.0 st3=0 st4=0 st5=0.1 st6=0.1 st7=0.1 st8=0.3
+.param st9=0 st10=0 st11=0 st12=0 st13=0 st14=0 st15=0.8
+.ic v(tank_p)={st0} v(tank_n)={st1} v(xdut.tail)={st2}
+.ic v(xdut.gate_low_p)={st3} v(xdut.gate_low_n)={st4} v(xdut.gate_high_p)={st5}
+.ic v(xdut.gate_high_n)={st6} v(xdut.gate_tap)={st7} v(vtune)={st8}
+.ic v(xdut.bank0_p)={st9} v(xdut.bank0_n)={st10} v(xdut.bank1_p)={st11}
+.ic v(xdut.bank1_n)={st12} v(xdut.bank2_p)={st13} v(xdut.bank2_n)={st14}
+.ic v(xdut.tail_gate)={st15}
 
 .options method=trap
 .control
 set num_threads=1
+
+* Temperatures, tune points and the band order
+* Adjacent bands in Gray order differ in one bank bit, so a band starts from the
+* state of the band before at the same tune point. The middle tune point runs the
+* order backwards, so each tune point starts in the band where the one before ended.
+let temps = vector(2)
+let temps[0] = -40
+let temps[1] = 125
 let tunes = vector(3)
 let tunes[0] = 0.30
 let tunes[1] = 0.57
 let tunes[2] = 0.85
-let temps = vector(2)
-let temps[0] = -40
-let temps[1] = 125
-let freq = vector(48) * 0
-let settle = vector(48) * 0
-let fails = 0
+let gray = vector(8)
+let gray[0] = 0
+let gray[1] = 1
+let gray[2] = 3
+let gray[3] = 2
+let gray[4] = 6
+let gray[5] = 7
+let gray[6] = 5
+let gray[7] = 4
+
+* Results, one row a point, in temperature, band and tune order
+let point_temp = vector(48) * 0
+let point_band = vector(48) * 0
+let point_tune = vector(48) * 0
+let f_early = vector(48) * 0
+let f_late = vector(48) * 0
+let tries = vector(48) * 0
+
+* Running state and its DC targets
+let state = vector(16) * 0
+let rest = vector(16) * 0
+let level = vector(16) * 0
+let target = vector(16) * 0
+let early_level = vector(16) * 0
+let handoff = vector(16) * 0
+let open_p = vector(3) * 0
+let open_n = vector(3) * 0
+let closed_p = vector(3) * 0
+let closed_n = vector(3) * 0
+let have_open = vector(3) * 0
+let have_closed = vector(3) * 0
+let bits = vector(3) * 0
+let new_bits = vector(3) * 0
 let supply = 0
-let dwell = 30e-9
-let start = 100e-9
-let hot = 0
-let band = 0
-let temp_now = 0
+let temp_now = -40
+let gate_rest = 0
+let vd_peak = 1
+let period = 250p
+let failures = 0
+
+* Timing of the runs
+let skip = 0.5n
+let window = 2n
+let measure_stop = 4.5n
+let probe_stop = 1.2n
+let settle_stop = 3n
+let settle_tolerance = 0.25e6
+let retries = 3
 
 * Read the corner's supply
 op
 let const.supply = v(vdd)
 destroy all
 
-* Run both temperatures at the corner's own process and supply
-while const.hot < 2
-  let temp_now = const.temps[const.hot]
-  let temp_set = temp_now
-  reset
-  option temp=$&temp_set
-  op
-  let ib_rest = v(ib)
-  let tail_rest = v(xdut.tail)
-  let common_rest = v(tank_p)
-  alterparam ib_start=$&ib_rest
-  alterparam tail_start=$&tail_rest
-  alterparam common_start=$&common_rest
-  alterparam start_time=100n
-  let const.start = 100e-9
-  destroy all
+* Visit every point
+* A run settles (mode 2), probes (mode 1) or measures (mode 0). The first point at
+* each temperature settles, every new point probes first, and a measuring run whose
+* windows disagree is repeated from its own end.
+let visit = 0
+let mode = 2
+let attempt = 0
+let last_tune = const.tunes[0]
+let last_hot = -1
+while visit < 48
+  let hot = floor(visit / 24)
+  let p = floor((visit - 24 * hot) / 8)
+  let slot = visit - 24 * hot - 8 * p
+  if p eq 1
+    let slot = 7 - slot
+  end
 
-  * Hold each band at the three tune points
-  let const.band = 0
-  while const.band < 8
+  * Start each temperature from its own operating point
+  if hot ne last_hot
+    let const.temp_now = const.temps[hot]
     let temp_set = const.temp_now
     reset
     option temp=$&temp_set
-    let bit2 = floor(const.band / 4)
-    let bit1 = floor((const.band - 4 * bit2) / 2)
-    let bit0 = const.band - 4 * bit2 - 2 * bit1
-    alter Vband2 dc = bit2 * const.supply
-    alter Vband1 dc = bit1 * const.supply
-    alter Vband0 dc = bit0 * const.supply
-    let stop = const.start + 2 * const.dwell
-    tran 5p $&stop 0 5p
-    linearize v(tank_p) v(tank_n) v(ib) v(xdut.tail)
+    op
+    let const.gate_rest = v(xdut.tail_gate)
+    let k = 0
+    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+      let const.state[k] = v($node)
+      let const.rest[k] = v($node)
+      let const.handoff[k] = 0
+      let k = k + 1
+    end
+    destroy all
+    let k = 0
+    while k < 3
+      let const.bits[k] = 0
+      let const.have_open[k] = 0
+      let const.have_closed[k] = 0
+      let k = k + 1
+    end
+    let last_tune = const.tunes[0]
+    let last_hot = hot
+    let mode = 2
+    let attempt = 0
+  end
+  let band = const.gray[slot]
+  let tune = const.tunes[p]
+  let const.new_bits[2] = floor(band / 4)
+  let const.new_bits[1] = floor((band - 4 * const.new_bits[2]) / 2)
+  let const.new_bits[0] = band - 4 * const.new_bits[2] - 2 * const.new_bits[1]
 
-    * Find rising zero crossings
-    let vd = v(tank_p) - v(tank_n)
-    let n = length(vd)
-    let before = vd[0, n - 2]
-    let after = vd[1, n - 1]
-    let tb = time[0, n - 2]
-    let rise = (before lt 0) * (after ge 0)
-    let tc = tb + 5p * (-before) / (after - before + (1 - rise))
+  * Step vtune with its ripple and probe the new point first
+  if tune ne last_tune
+    let const.state[8] = const.state[8] + tune - last_tune
+    let mode = 1
+  end
 
-    * Read each point from the last two 2 ns of its step
-    let point = 0
-    while point < 3
-      let index = 24 * const.hot + 3 * const.band + point
-      let finish = const.start + point * const.dwell
-      let early = rise * (tc ge finish - 4n) * (tc lt finish - 2n)
-      let late = rise * (tc ge finish - 2n) * (tc lt finish)
-      let count_early = mean(early) * length(early)
-      let count_late = mean(late) * length(late)
-      if (count_early gt 4) * (count_late gt 4)
-        let f_early = (count_early - 1) / (vecmax(early * tc) - vecmin(early * tc + (1 - early)))
-        let f_late = (count_late - 1) / (vecmax(late * tc) - vecmin(late * tc + (1 - late)))
-        let const.freq[index] = f_late
-        let const.settle[index] = abs(f_late - f_early)
-      else
-        let const.fails = const.fails + 1
+  * Give a toggled bank bit the nodes of a bit in the same state
+  let bit = 0
+  while bit < 3
+    if const.new_bits[bit] ne const.bits[bit]
+      let found = 0
+      let other = 0
+      while other < 3
+        if (other ne bit) * (const.bits[other] eq const.new_bits[bit]) * (found eq 0)
+          let const.state[9 + 2 * bit] = const.state[9 + 2 * other]
+          let const.state[10 + 2 * bit] = const.state[10 + 2 * other]
+          let found = 1
+        end
+        let other = other + 1
       end
-      let f_now = const.freq[index] / 1e9
-      let v_now = const.tunes[point]
-      let s_now = const.settle[index] / 1e6
-      let band_now = const.band
-      let t_now = const.temp_now
-      echo band $&band_now at $&v_now V and $&t_now C runs at $&f_now GHz, settled to $&s_now MHz
-      let point = point + 1
+      if (found eq 0) * (const.new_bits[bit] eq 1) * (const.have_open[bit] eq 1)
+        let const.state[9 + 2 * bit] = const.open_p[bit]
+        let const.state[10 + 2 * bit] = const.open_n[bit]
+        let found = 1
+      end
+      if (found eq 0) * (const.new_bits[bit] eq 0) * (const.have_closed[bit] eq 1)
+        let const.state[9 + 2 * bit] = const.closed_p[bit]
+        let const.state[10 + 2 * bit] = const.closed_n[bit]
+        let found = 1
+      end
+      if mode eq 0
+        let mode = 1
+      end
+    end
+    let bit = bit + 1
+  end
+
+  * Hand the state over to this run, less the offset that a handover adds
+  let same_point = (tune eq last_tune) * (const.new_bits[0] eq const.bits[0]) * (const.new_bits[1] eq const.bits[1]) * (const.new_bits[2] eq const.bits[2])
+  let k = 0
+  while k < 16
+    let value = const.state[k] - const.handoff[k]
+    alterparam st$&k=$&value
+    let k = k + 1
+  end
+  let charge = const.vd_peak * const.period ^ 2 / (4 * pi ^ 2 * 1.5n)
+  let kick_amps = charge / 15p
+  alterparam kick=$&kick_amps
+  reset
+  let temp_set = const.temp_now
+  option temp=$&temp_set
+  let level2 = const.new_bits[2] * const.supply
+  let level1 = const.new_bits[1] * const.supply
+  let level0 = const.new_bits[0] * const.supply
+  alter Vband2 dc = level2
+  alter Vband1 dc = level1
+  alter Vband0 dc = level0
+  alter Vtune dc = tune
+  let stop = const.measure_stop
+  if mode = 1
+    let stop = const.probe_stop
+  end
+  if mode = 2
+    let stop = const.settle_stop
+  end
+  tran 5p $&stop 0 5p
+  linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate)
+  let last_tune = tune
+  let bit = 0
+  while bit < 3
+    let const.bits[bit] = const.new_bits[bit]
+    let bit = bit + 1
+  end
+
+  * Find rising zero crossings
+  let vd = v(tank_p) - v(tank_n)
+  let n = length(vd)
+  let before = vd[0, n - 2]
+  let after = vd[1, n - 1]
+  let rise = (before lt 0) * (after ge 0)
+  let share = -before / (after - before + (1 - rise))
+  let crossing = time[0, n - 2] + 5p * share
+  let count = mean(rise) * (n - 1)
+  let settled = 0
+
+  if count lt 4
+    * Restart a point that did not oscillate from rest, and give it up after the retries
+    echo point $&visit of 48: band $&band at $&tune V and $&temp_set C did not oscillate
+    if attempt ge const.retries
+      let const.failures = const.failures + 1
+      let row = 24 * hot + 3 * band + p
+      let const.point_temp[row] = const.temp_now
+      let const.point_band[row] = band
+      let const.point_tune[row] = tune
+      let const.tries[row] = attempt + 1
+      let visit = visit + 1
+      let attempt = 0
+    else
+      let attempt = attempt + 1
+    end
+    let k = 0
+    while k < 16
+      let const.state[k] = const.rest[k]
+      let k = k + 1
+    end
+    let mode = 2
+  else
+    * Take the state at the last crossing and each node's mean over the last cycles
+    let last = vecmax(rise * crossing)
+    let earliest = vecmin(rise * crossing + (1 - rise))
+    let const.period = (last - earliest) / (count - 1)
+    let start_at = vecmax(rise * crossing * (crossing le last - 2.5 * const.period))
+    let at_last = rise * (crossing ge last)
+    let cycles = (time ge start_at) * (time lt last)
+    let early_from = vecmin(rise * crossing + (1 - rise * (crossing gt earliest + 0.5 * const.period)))
+    let early_to = vecmin(rise * crossing + (1 - rise * (crossing gt early_from + 2.5 * const.period)))
+    let first_cycles = (time ge early_from) * (time lt early_to)
+    let k = 0
+    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+      let x = v($node)
+      let x_at = x[0, n - 2] + share * (x[1, n - 1] - x[0, n - 2])
+      let const.state[k] = mean(at_last * x_at) * (n - 1)
+      let const.level[k] = mean(cycles * x) / mean(cycles)
+      let const.early_level[k] = mean(first_cycles * x) / mean(first_cycles)
+      let k = k + 1
+    end
+    let const.vd_peak = vecmax(cycles * abs(vd))
+
+    * Read the two windows of a measuring run
+    if mode = 0
+      let first_window = rise * (crossing ge const.skip) * (crossing lt const.skip + const.window)
+      let second_window = rise * (crossing ge const.skip + const.window) * (crossing lt const.skip + 2 * const.window)
+      let count_early = mean(first_window) * length(first_window)
+      let count_late = mean(second_window) * length(second_window)
+      let frequency_early = (count_early - 1) / (vecmax(first_window * crossing) - vecmin(first_window * crossing + (1 - first_window)))
+      let frequency_late = (count_late - 1) / (vecmax(second_window * crossing) - vecmin(second_window * crossing + (1 - second_window)))
+      if (abs(frequency_late - frequency_early) le const.settle_tolerance) + (attempt ge const.retries)
+        let settled = 1
+      end
     end
 
-    * Start the next band from this band's running bias at 0.30 V
-    let window = (time ge const.start - 2n) * (time lt const.start)
-    let ib_run = mean(window * v(ib)) / mean(window)
-    let tail_run = mean(window * v(xdut.tail)) / mean(window)
-    let common_run = mean(window * (v(tank_p) + v(tank_n))) / mean(window) / 2
-    alterparam ib_start=$&ib_run
-    alterparam tail_start=$&tail_run
-    alterparam common_start=$&common_run
-    alterparam start_time=40n
-    let const.start = 40e-9
-    destroy all
-    let const.band = const.band + 1
+    * Record a settled point
+    if settled = 1
+      let row = 24 * hot + 3 * band + p
+      let const.point_temp[row] = const.temp_now
+      let const.point_band[row] = band
+      let const.point_tune[row] = tune
+      let const.f_early[row] = frequency_early
+      let const.f_late[row] = frequency_late
+      let const.tries[row] = attempt + 1
+      let f_now = frequency_late / 1e9
+      let s_now = abs(frequency_late - frequency_early) / 1e6
+      let tries_now = attempt + 1
+      echo point $&visit of 48: band $&band at $&tune V and $&temp_set C runs at $&f_now GHz, windows $&s_now MHz apart after $&tries_now runs
+    end
+
+    * Move the coupled nodes' means to their DC levels
+    * Gates sit at their bias, bank nodes at their band input and vtune at its
+    * source. The tail gate keeps its operating point at this temperature, because
+    * its filter holds it for microseconds.
+    let const.target[3] = 0
+    let const.target[4] = 0
+    let const.target[5] = const.level[7]
+    let const.target[6] = const.level[7]
+    let const.target[8] = tune
+    let const.target[9] = const.new_bits[0] * const.supply
+    let const.target[10] = const.new_bits[0] * const.supply
+    let const.target[11] = const.new_bits[1] * const.supply
+    let const.target[12] = const.new_bits[1] * const.supply
+    let const.target[13] = const.new_bits[2] * const.supply
+    let const.target[14] = const.new_bits[2] * const.supply
+    let const.target[15] = const.gate_rest
+    * Learn the offset that a handover adds from a measuring run at its own point
+    * The coupled nodes' first cycles after the kick sit a few millivolts off their
+    * means, mostly in opposite directions on the two sides, because the devices'
+    * inner nodes are not handed over. Starting each run that much off cancels it.
+    let k = 3
+    while k < 16
+      if k ne 7
+        let const.state[k] = const.state[k] + const.target[k] - const.level[k]
+        if (same_point eq 1) * (mode eq 0)
+          let const.handoff[k] = const.handoff[k] + const.early_level[k] - const.target[k]
+          if abs(const.handoff[k]) > 0.02
+            let const.handoff[k] = 0
+          end
+        end
+      end
+      let k = k + 1
+    end
+
+    * Keep each bank bit's nodes as a template for a later toggle
+    let bit = 0
+    while bit < 3
+      if const.new_bits[bit] = 1
+        let const.open_p[bit] = const.state[9 + 2 * bit]
+        let const.open_n[bit] = const.state[10 + 2 * bit]
+        let const.have_open[bit] = 1
+      else
+        let const.closed_p[bit] = const.state[9 + 2 * bit]
+        let const.closed_n[bit] = const.state[10 + 2 * bit]
+        let const.have_closed[bit] = 1
+      end
+      let bit = bit + 1
+    end
+
+    * Choose the next run
+    if mode = 0
+      if settled = 1
+        let visit = visit + 1
+        let attempt = 0
+      else
+        let attempt = attempt + 1
+      end
+    else
+      let mode = mode - 1
+    end
   end
-  let const.hot = const.hot + 1
+  destroy all
 end
 setplot const
-let fails = fails + mean(freq eq 0) * length(freq)
 
-* Compare the two temperatures band by band
-let cold = freq[0, 23]
-let warm = freq[24, 47]
-let shift = (warm / cold - 1) * 100
-let gain_cold = vector(16)
-let gain_warm = vector(16)
-let b = 0
-while b < 8
-  let gain_cold[2 * b] = (cold[3 * b] - cold[3 * b + 1]) / 0.27
-  let gain_cold[2 * b + 1] = (cold[3 * b + 1] - cold[3 * b + 2]) / 0.28
-  let gain_warm[2 * b] = (warm[3 * b] - warm[3 * b + 1]) / 0.27
-  let gain_warm[2 * b + 1] = (warm[3 * b + 1] - warm[3 * b + 2]) / 0.28
-  let b = b + 1
+* Print each point and write the points for the post script
+let row = 0
+while row < 48
+  let band_now = point_band[row]
+  let v_now = point_tune[row]
+  let t_now = point_temp[row]
+  let f_now = f_late[row] / 1e9
+  let s_now = abs(f_late[row] - f_early[row]) / 1e6
+  echo band $&band_now at $&v_now V and $&t_now C runs at $&f_now GHz, settled to $&s_now MHz
+  let row = row + 1
 end
-let gain_shift = (gain_warm / gain_cold - 1) * 100
-
-* Calibrate at one temperature and run at the other over every ratio
-* The search picks the band whose 0.57 V frequency is nearest the spread's
-* centre, and the margin is how far that band reaches past either end of
-* the spread within the tune window, in % of the centre.
-let room_min = 100
-let room_ratio = 0
-let room_way = 0
-let room_side = 0
-let way = 0
-while way < 2
-  let ratio_step = 0
-  while ratio_step < 74
-    let ratio = 12.94 + 0.01 * ratio_step
-    let centre = 2 * 150e6 * ratio * (1 - 0.0025)
-    let best = 0
-    let best_error = 1e12
-    let b = 0
-    while b < 8
-      let miss = abs(freq[24 * way + 3 * b + 1] - centre)
-      if miss < best_error
-        let best_error = miss
-        let best = b
-      end
-      let b = b + 1
-    end
-    let run = 24 * (1 - way) + 3 * best
-    let high_room = (freq[run] - centre * (1 + 0.0025)) / centre * 100
-    let low_room = (centre * (1 - 0.0025) - freq[run + 2]) / centre * 100
-    if high_room < room_min
-      let room_min = high_room
-      let room_ratio = ratio
-      let room_way = way
-      let room_side = 1
-    end
-    if low_room < room_min
-      let room_min = low_room
-      let room_ratio = ratio
-      let room_way = way
-      let room_side = -1
-    end
-    let ratio_step = ratio_step + 1
-  end
-  let way = way + 1
-end
-
-* Print figures unless a run failed to oscillate or to settle
-if fails > 0
-  echo $&fails points did not oscillate, no figures
-else
-  let settle_max_mhz = vecmax(settle) / 1e6
-  if settle_max_mhz > 1
-    echo a point was still moving by $&settle_max_mhz MHz, no figures
-  else
-    let b = 0
-    while b < 8
-      let low_shift = shift[3 * b + 2]
-      let mid_shift = shift[3 * b + 1]
-      let high_shift = shift[3 * b]
-      let lower_gain = gain_shift[2 * b]
-      let upper_gain = gain_shift[2 * b + 1]
-      echo band $&b shifts $&high_shift, $&mid_shift, $&low_shift % at 0.30, 0.57, 0.85 V and its gain $&lower_gain, $&upper_gain % below and above 0.57 V
-      let b = b + 1
-    end
-    if room_way = 0
-      echo least room when calibrated at -40 C and run at 125 C
-    else
-      echo least room when calibrated at 125 C and run at -40 C
-    end
-    if room_side > 0
-      echo least room above the spread, toward 0.30 V, at ratio $&room_ratio
-    else
-      echo least room below the spread, toward 0.85 V, at ratio $&room_ratio
-    end
-    let shift_max_pct = vecmax(abs(shift))
-    let kvco_shift_max_pct = vecmax(abs(gain_shift))
-    let room_min_pct = room_min
-    let room_ratio_at = room_ratio
-    echo "shift_max_pct = $&shift_max_pct"
-    echo "kvco_shift_max_pct = $&kvco_shift_max_pct"
-    echo "room_min_pct = $&room_min_pct"
-    echo "room_ratio = $&room_ratio_at"
-    echo "settle_max_mhz = $&settle_max_mhz"
-  end
-end
+set wr_singlescale
+set wr_vecnames
+setplot new
+let index_row = vector(48)
+let temp_c = const.point_temp
+let band_code = const.point_band
+let tune_v = const.point_tune
+let early_hz = const.f_early
+let late_hz = const.f_late
+let runs = const.tries
+setscale index_row
+wrdata drift_points.txt temp_c band_code tune_v early_hz late_hz runs
 .endc
 .end

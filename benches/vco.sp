@@ -3,13 +3,8 @@
 * Power the oscillator
 Vdd vdd 0 {vdd}
 
-* Step the tune input through the filter's last stage
-* Each band holds 0.30 V for start_time and then steps through the other six
-* tune points, one every 25 ns.
-.param start_time=100n
-Vtune tune_src 0 pwl(0 0.30 {start_time} 0.30 {start_time+0.1n} 0.39 {start_time+25n} 0.39 {start_time+25.1n} 0.48
-+ {start_time+50n} 0.48 {start_time+50.1n} 0.57 {start_time+75n} 0.57 {start_time+75.1n} 0.665
-+ {start_time+100n} 0.665 {start_time+100.1n} 0.76 {start_time+125n} 0.76 {start_time+125.1n} 0.85)
+* Drive the tune input through the filter's last stage
+Vtune tune_src 0 dc 0.30
 Rtune tune_src vtune 1k
 Ctune vtune 0 2p
 
@@ -34,20 +29,36 @@ Xdut vdd 0 tank_p tank_n vtune band2 band1 band0 ib vco
 Xloadp 0 tank_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 Xloadn 0 tank_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 
-* Kick the tank for start-up
-Ikick tank_p tank_n pulse(0 1m 0 10p 10p 50p 1)
+* Kick the tank from its zero crossing to its peak
+* Every run starts with the tank differential at zero, because .ic cannot set the
+* coil current and a start at the peak would leave the coil with the DC current of
+* the forced voltage across it. The 20 ps kick charges the tank to the peak, and the
+* capacitively coupled nodes follow it as they do in the running cycle.
+.param kick=50m
+Ikick tank_n tank_p pwl(0 0 5p {kick} 15p {kick} 20p 0)
 
-* Start every band from the running bias of the band before
-* The tail gate, the tail node and the tank common mode move by 10 to 70 mV
-* once the tank swings, and the tail gate settles with a time constant near
-* 20 ns. Starting from the last band's running values shortens the start to
-* 40 ns. The first band starts from the operating point and holds 100 ns.
-.param ib_start=0.8 tail_start=1.0 common_start=0.5
-.ic v(ib)={ib_start} v(xdut.tail)={tail_start} v(tank_p)={common_start} v(tank_n)={common_start}
+* Start every run from the state that the run before left
+* The nodes are those that hold their charge for more than a cycle, taken at the
+* last rising zero crossing of the run before. Each coupled node's mean is moved to
+* its own DC level, because a new point shifts it and its bias network takes
+* 12 to 19 ns to restore it.
+.param st0=0.5 st1=0.5 st2=1.0 st3=0 st4=0 st5=0.1 st6=0.1 st7=0.1 st8=0.3
+.param st9=0 st10=0 st11=0 st12=0 st13=0 st14=0 st15=0.8
+.ic v(tank_p)={st0} v(tank_n)={st1} v(xdut.tail)={st2}
+.ic v(xdut.gate_low_p)={st3} v(xdut.gate_low_n)={st4} v(xdut.gate_high_p)={st5}
+.ic v(xdut.gate_high_n)={st6} v(xdut.gate_tap)={st7} v(vtune)={st8}
+.ic v(xdut.bank0_p)={st9} v(xdut.bank0_n)={st10} v(xdut.bank1_p)={st11}
+.ic v(xdut.bank1_n)={st12} v(xdut.bank2_p)={st13} v(xdut.bank2_n)={st14}
+.ic v(xdut.tail_gate)={st15}
 
 .options method=trap
 .control
 set num_threads=1
+
+* Tune points and the band order
+* Adjacent bands in Gray order differ in one bank bit, so a band starts from the
+* state of the band before at the same tune point. Odd tune points run the order
+* backwards, so each tune point starts in the band where the one before ended.
 let tunes = vector(7)
 let tunes[0] = 0.30
 let tunes[1] = 0.39
@@ -56,27 +67,65 @@ let tunes[3] = 0.57
 let tunes[4] = 0.665
 let tunes[5] = 0.76
 let tunes[6] = 0.85
-let freq = vector(56) * 0
-let amp = vector(56) * 0
-let cm = vector(56) * 0
-let tail = vector(56) * 0
-let settle = vector(56) * 0
-let fails = 0
-let band = 0
+let gray = vector(8)
+let gray[0] = 0
+let gray[1] = 1
+let gray[2] = 3
+let gray[3] = 2
+let gray[4] = 6
+let gray[5] = 7
+let gray[6] = 5
+let gray[7] = 4
+
+* Results, one row a point, in band and tune order
+let point_band = vector(56) * 0
+let point_tune = vector(56) * 0
+let f_early = vector(56) * 0
+let f_late = vector(56) * 0
+let amplitude = vector(56) * 0
+let common = vector(56) * 0
+let tail_current = vector(56) * 0
+let tries = vector(56) * 0
+
+* Running state at the zero crossing and at the peak, the nodes' means and their DC levels
+let crossing_state = vector(16) * 0
+let rest = vector(16) * 0
+let level = vector(16) * 0
+let target = vector(16) * 0
+let early_level = vector(16) * 0
+let handoff = vector(16) * 0
+let open_crossing = vector(6) * 0
+let closed_crossing = vector(6) * 0
+let have_open = vector(3) * 0
+let have_closed = vector(3) * 0
+let bits = vector(3) * 0
+let new_bits = vector(3) * 0
 let supply = 0
 let idle = 0
-let start = 100e-9
-let dwell = 25e-9
+let gate_rest = 0
+let vd_peak = 1
+let first_peak = 1
+let period = 250p
+let failures = 0
 
-* Read the corner's supply and the bias at rest
+* Timing of the runs
+let skip = 0.4n
+let window = 1.5n
+let measure_stop = 3.4n
+let probe_stop = 0.95n
+let settle_stop = 3n
+let settle_tolerance = 0.35e6
+let retries = 3
+
+* Read the supply, the rest state and the tail gate's own DC level
 op
 let const.supply = v(vdd)
-let ib_rest = v(ib)
-let tail_rest = v(xdut.tail)
-let common_rest = v(tank_p)
-alterparam ib_start=$&ib_rest
-alterparam tail_start=$&tail_rest
-alterparam common_start=$&common_rest
+let const.gate_rest = v(xdut.tail_gate)
+let k = 0
+foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+  let const.rest[k] = v($node)
+  let k = k + 1
+end
 destroy all
 
 * Read the supply current with the tail off
@@ -85,153 +134,282 @@ alter Iref dc = 0
 op
 let const.idle = -i(Vdd)
 destroy all
+alter Iref dc = 50u
 
-* Step every band through the seven tune points
-while const.band < 8
+* Visit every point
+* A run settles (mode 2), probes (mode 1) or measures (mode 0). The first point
+* settles, every new point probes first, and a measuring run whose windows disagree
+* is repeated from its own end.
+let crossing_state = rest
+let visit = 0
+let mode = 2
+let attempt = 0
+let last_tune = const.tunes[0]
+while visit < 56
+  let p = floor(visit / 8)
+  let slot = visit - 8 * p
+  if p - 2 * floor(p / 2) > 0
+    let slot = 7 - slot
+  end
+  let band = const.gray[slot]
+  let tune = const.tunes[p]
+  let const.new_bits[2] = floor(band / 4)
+  let const.new_bits[1] = floor((band - 4 * const.new_bits[2]) / 2)
+  let const.new_bits[0] = band - 4 * const.new_bits[2] - 2 * const.new_bits[1]
+  let same_point = (tune eq last_tune) * (const.new_bits[0] eq const.bits[0]) * (const.new_bits[1] eq const.bits[1]) * (const.new_bits[2] eq const.bits[2])
+
+  * Step vtune with its ripple and probe the new point first
+  if tune ne last_tune
+    let const.crossing_state[8] = const.crossing_state[8] + tune - last_tune
+    let mode = 1
+  end
+
+  * Give a toggled bank bit the nodes of a bit in the same state, and probe first
+  let bit = 0
+  while bit < 3
+    if const.new_bits[bit] ne const.bits[bit]
+      let found = 0
+      let other = 0
+      while other < 3
+        if (other ne bit) * (const.bits[other] eq const.new_bits[bit]) * (found eq 0)
+          let side = 0
+          while side < 2
+            let const.crossing_state[9 + 2 * bit + side] = const.crossing_state[9 + 2 * other + side]
+            let side = side + 1
+          end
+          let found = 1
+        end
+        let other = other + 1
+      end
+      let side = 0
+      while side < 2
+        if (found eq 0) * (const.new_bits[bit] eq 1) * (const.have_open[bit] eq 1)
+          let const.crossing_state[9 + 2 * bit + side] = const.open_crossing[2 * bit + side]
+        end
+        if (found eq 0) * (const.new_bits[bit] eq 0) * (const.have_closed[bit] eq 1)
+          let const.crossing_state[9 + 2 * bit + side] = const.closed_crossing[2 * bit + side]
+        end
+        let side = side + 1
+      end
+      if mode eq 0
+        let mode = 1
+      end
+    end
+    let bit = bit + 1
+  end
+
+  * Hand the state over to this run
+  let k = 0
+  while k < 16
+    let value = const.crossing_state[k] - const.handoff[k]
+    alterparam st$&k=$&value
+    let k = k + 1
+  end
+  let charge = const.vd_peak * const.period ^ 2 / (4 * pi ^ 2 * 1.5n)
+  let kick_amps = charge / 15p
+  alterparam kick=$&kick_amps
   reset
-  let bit2 = floor(const.band / 4)
-  let bit1 = floor((const.band - 4 * bit2) / 2)
-  let bit0 = const.band - 4 * bit2 - 2 * bit1
-  alter Vband2 dc = bit2 * const.supply
-  alter Vband1 dc = bit1 * const.supply
-  alter Vband0 dc = bit0 * const.supply
-  let stop = const.start + 6 * const.dwell
+  let level2 = const.new_bits[2] * const.supply
+  let level1 = const.new_bits[1] * const.supply
+  let level0 = const.new_bits[0] * const.supply
+  alter Vband2 dc = level2
+  alter Vband1 dc = level1
+  alter Vband0 dc = level0
+  alter Vtune dc = tune
+  let stop = const.measure_stop
+  if mode = 1
+    let stop = const.probe_stop
+  end
+  if mode = 2
+    let stop = const.settle_stop
+  end
   tran 5p $&stop 0 5p
-  linearize v(tank_p) v(tank_n) v(ib) v(xdut.tail) i(Vdd) i(Vib)
+  linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate) i(Vdd) i(Vib)
+  let last_tune = tune
+  let bit = 0
+  while bit < 3
+    let const.bits[bit] = const.new_bits[bit]
+    let bit = bit + 1
+  end
 
   * Find rising zero crossings
   let vd = v(tank_p) - v(tank_n)
   let n = length(vd)
   let before = vd[0, n - 2]
   let after = vd[1, n - 1]
-  let tb = time[0, n - 2]
   let rise = (before lt 0) * (after ge 0)
-  let tc = tb + 5p * (-before) / (after - before + (1 - rise))
+  let share = -before / (after - before + (1 - rise))
+  let crossing = time[0, n - 2] + 5p * share
+  let count = mean(rise) * (n - 1)
+  let settled = 0
 
-  * Read each point from the last two 2 ns of its step
-  let point = 0
-  while point < 7
-    let index = 7 * const.band + point
-    let finish = const.start + point * const.dwell
-    let early = rise * (tc ge finish - 4n) * (tc lt finish - 2n)
-    let late = rise * (tc ge finish - 2n) * (tc lt finish)
-    let count_early = mean(early) * length(early)
-    let count_late = mean(late) * length(late)
-    if (count_early gt 4) * (count_late gt 4)
-      let f_early = (count_early - 1) / (vecmax(early * tc) - vecmin(early * tc + (1 - early)))
-      let f_late = (count_late - 1) / (vecmax(late * tc) - vecmin(late * tc + (1 - late)))
-      let const.freq[index] = f_late
-      let const.settle[index] = abs(f_late - f_early)
+  if count lt 3
+    * Restart a point that did not oscillate from rest, and give it up after the retries
+    echo point $&visit of 56: band $&band at $&tune V did not oscillate
+    if attempt ge const.retries
+      let const.failures = const.failures + 1
+      let row = 7 * band + p
+      let const.point_band[row] = band
+      let const.point_tune[row] = tune
+      let const.tries[row] = attempt + 1
+      let visit = visit + 1
+      let attempt = 0
     else
-      let const.fails = const.fails + 1
+      let attempt = attempt + 1
     end
-    let window = (time ge finish - 2n) * (time lt finish)
-    let top = vecmax(window * v(tank_p))
-    let bottom = -vecmax(-window * v(tank_p) - (1 - window) * 10)
-    let const.amp[index] = (top - bottom) / 2
-    let const.cm[index] = (top + bottom) / 2
-    let const.tail[index] = -mean(window * (i(Vdd) + i(Vib))) / mean(window) - const.idle
-    let f_now = const.freq[index] / 1e9
-    let v_now = const.tunes[point]
-    let a_now = const.amp[index]
-    let s_now = const.settle[index] / 1e6
-    let band_now = const.band
-    echo band $&band_now at $&v_now V runs at $&f_now GHz with $&a_now V peak, settled to $&s_now MHz
-    let point = point + 1
-  end
+    let const.crossing_state = const.rest
+    let mode = 2
+  else
+    * Take the state at the last crossing and at the peak before it, and the means
+    let last = vecmax(rise * crossing)
+    let earliest = vecmin(rise * crossing + (1 - rise))
+    let const.period = (last - earliest) / (count - 1)
+    let start_at = vecmax(rise * crossing * (crossing le last - 1.5 * const.period))
+    let before_last = vecmax(rise * crossing * (crossing le last - 0.5 * const.period))
+    let at_last = rise * (crossing ge last)
+    let cycles = (time ge start_at) * (time lt last)
+    let last_cycle = (time ge before_last) * (time lt last)
+    let early_from = vecmin(rise * crossing + (1 - rise * (crossing gt earliest + 0.5 * const.period)))
+    let early_to = vecmin(rise * crossing + (1 - rise * (crossing gt early_from + 2.5 * const.period)))
+    let first_cycles = (time ge early_from) * (time lt early_to)
+    let top = vecmax(last_cycle * vd)
+    let at_top = last_cycle * (vd ge top)
+    let k = 0
+    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+      let x = v($node)
+      let x_at = x[0, n - 2] + share * (x[1, n - 1] - x[0, n - 2])
+      let const.crossing_state[k] = mean(at_last * x_at) * (n - 1)
+      let const.level[k] = mean(cycles * x) / mean(cycles)
+      let const.early_level[k] = mean(first_cycles * x) / mean(first_cycles)
+      let k = k + 1
+    end
+    let natural_peak = top
 
-  * Start the next band from this band's running bias at 0.30 V
-  let window = (time ge const.start - 2n) * (time lt const.start)
-  let ib_run = mean(window * v(ib)) / mean(window)
-  let tail_run = mean(window * v(xdut.tail)) / mean(window)
-  let common_run = mean(window * (v(tank_p) + v(tank_n))) / mean(window) / 2
-  alterparam ib_start=$&ib_run
-  alterparam tail_start=$&tail_run
-  alterparam common_start=$&common_run
-  alterparam start_time=40n
-  let const.start = 40e-9
+    * Read the two windows of a measuring run
+    if mode = 0
+      let first_window = rise * (crossing ge const.skip) * (crossing lt const.skip + const.window)
+      let second_window = rise * (crossing ge const.skip + const.window) * (crossing lt const.skip + 2 * const.window)
+      let count_early = mean(first_window) * length(first_window)
+      let count_late = mean(second_window) * length(second_window)
+      let frequency_early = (count_early - 1) / (vecmax(first_window * crossing) - vecmin(first_window * crossing + (1 - first_window)))
+      let frequency_late = (count_late - 1) / (vecmax(second_window * crossing) - vecmin(second_window * crossing + (1 - second_window)))
+      if (abs(frequency_late - frequency_early) le const.settle_tolerance) + (attempt ge const.retries)
+        let settled = 1
+      end
+    end
+
+    * Record a settled point
+    if settled = 1
+      let row = 7 * band + p
+      let const.point_band[row] = band
+      let const.point_tune[row] = tune
+      let const.f_early[row] = frequency_early
+      let const.f_late[row] = frequency_late
+      let in_late = (time ge const.skip + const.window) * (time lt const.skip + 2 * const.window)
+      let high = vecmax(in_late * v(tank_p))
+      let low = -vecmax(-in_late * v(tank_p) - (1 - in_late) * 10)
+      let const.amplitude[row] = (high - low) / 2
+      let const.common[row] = (high + low) / 2
+      let const.tail_current[row] = -mean(in_late * (i(Vdd) + i(Vib))) / mean(in_late) - const.idle
+      let const.tries[row] = attempt + 1
+      let f_now = frequency_late / 1e9
+      let s_now = abs(frequency_late - frequency_early) / 1e6
+      let tries_now = attempt + 1
+      echo point $&visit of 56: band $&band at $&tune V runs at $&f_now GHz, windows $&s_now MHz apart after $&tries_now runs
+    end
+
+    * Move the coupled nodes' means to their DC levels, and learn the handover's offset
+    * A handover leaves the coupled nodes' first cycles a few millivolts off, because
+    * the devices' inner nodes and the coil current are not handed over. A measuring
+    * run at its own point shows the offset, and later runs start that much off.
+    * Gates sit at their bias, bank nodes at their band input and vtune at its
+    * source. The tail gate keeps its operating point, because its filter holds it
+    * for microseconds and a start would leave it where the first swing pushed it.
+    let const.target[3] = 0
+    let const.target[4] = 0
+    let const.target[5] = const.level[7]
+    let const.target[6] = const.level[7]
+    let const.target[8] = tune
+    let const.target[9] = const.new_bits[0] * const.supply
+    let const.target[10] = const.new_bits[0] * const.supply
+    let const.target[11] = const.new_bits[1] * const.supply
+    let const.target[12] = const.new_bits[1] * const.supply
+    let const.target[13] = const.new_bits[2] * const.supply
+    let const.target[14] = const.new_bits[2] * const.supply
+    let const.target[15] = const.gate_rest
+    let k = 3
+    while k < 16
+      if k ne 7
+        let const.crossing_state[k] = const.crossing_state[k] + const.target[k] - const.level[k]
+        if (same_point eq 1) * (mode eq 0)
+          let const.handoff[k] = const.handoff[k] + const.early_level[k] - const.target[k]
+          if abs(const.handoff[k]) > 0.02
+            let const.handoff[k] = 0
+          end
+        end
+      end
+      let k = k + 1
+    end
+
+    * Keep each bank bit's nodes as a template for a later toggle
+    let bit = 0
+    while bit < 3
+      let side = 0
+      while side < 2
+        if const.new_bits[bit] = 1
+          let const.open_crossing[2 * bit + side] = const.crossing_state[9 + 2 * bit + side]
+          let const.have_open[bit] = 1
+        else
+          let const.closed_crossing[2 * bit + side] = const.crossing_state[9 + 2 * bit + side]
+          let const.have_closed[bit] = 1
+        end
+        let side = side + 1
+      end
+      let bit = bit + 1
+    end
+
+    let const.vd_peak = natural_peak
+
+    * Choose the next run
+    if mode = 0
+      if settled = 1
+        let visit = visit + 1
+        let attempt = 0
+      else
+        let attempt = attempt + 1
+      end
+    else
+      let mode = mode - 1
+    end
+  end
   destroy all
-  let const.band = const.band + 1
 end
 setplot const
-let fails = fails + mean(freq eq 0) * length(freq)
 
-* Find the band edges and the local slopes
-let fmin = vector(8)
-let fmax = vector(8)
-let mid = vector(8)
-let mean = vector(8)
-let slope = vector(48)
-let spread = vector(8)
-let b = 0
-while b < 8
-  let fmax[b] = freq[7 * b]
-  let mid[b] = freq[7 * b + 3]
-  let fmin[b] = freq[7 * b + 6]
-  let mean[b] = (fmax[b] - fmin[b]) / 0.55
-  let worst = 0
-  let p = 0
-  while p < 6
-    let k = (freq[7 * b + p] - freq[7 * b + p + 1]) / (tunes[p + 1] - tunes[p])
-    let slope[6 * b + p] = k
-    if abs(k / mean[b] - 1) > worst
-      let worst = abs(k / mean[b] - 1)
-    end
-    let p = p + 1
-  end
-  let spread[b] = worst
-  let b = b + 1
+* Print each band's tuning and write the points for the post script
+let row = 0
+while row < 56
+  let band_now = point_band[row]
+  let v_now = point_tune[row]
+  let f_now = f_late[row] / 1e9
+  let a_now = amplitude[row]
+  let s_now = abs(f_late[row] - f_early[row]) / 1e6
+  echo band $&band_now at $&v_now V runs at $&f_now GHz with $&a_now V peak, settled to $&s_now MHz
+  let row = row + 1
 end
-let fine = (fmax - fmin) / ((fmax + fmin) / 2) * 100
-let overlap = (fmax[0, 6] - fmin[1, 7]) / 1e6
-let steps = (freq[7, 55] / freq[0, 48] - 1) * 100
-let below = (fmax / mid - 1) * 100
-let above = (1 - fmin / mid) * 100
-
-* Print figures unless a run failed to oscillate or to settle
-if fails > 0
-  echo $&fails points did not oscillate, no figures
-else
-  let settle_max_mhz = vecmax(settle) / 1e6
-  if settle_max_mhz > 1
-    echo a point was still moving by $&settle_max_mhz MHz, no figures
-  else
-    let f_low_ghz = fmin[0] / 1e9
-    let f_high_ghz = fmax[7] / 1e9
-    let overlap_min_mhz = vecmin(overlap)
-    let step_max_pct = vecmax(steps)
-    let fine_min_pct = vecmin(fine)
-    let kvco_min_mhz_v = vecmin(slope) / 1e6
-    let kvco_max_mhz_v = vecmax(slope) / 1e6
-    let kvco_spread_pct = vecmax(spread) * 100
-    let room_below_pct = vecmin(below)
-    let room_above_pct = vecmin(above)
-    let margin_low_mhz = 3863 - fmin[0] / 1e6
-    let margin_high_mhz = fmax[7] / 1e6 - 4101
-    let tail_ma = vecmax(tail) * 1e3
-    let amp_min_v = vecmin(amp)
-    let amp_max_v = vecmax(amp)
-    let cm_min_v = vecmin(cm)
-    let cm_max_v = vecmax(cm)
-    echo "f_low_ghz = $&f_low_ghz"
-    echo "f_high_ghz = $&f_high_ghz"
-    echo "overlap_min_mhz = $&overlap_min_mhz"
-    echo "step_max_pct = $&step_max_pct"
-    echo "fine_min_pct = $&fine_min_pct"
-    echo "kvco_min_mhz_v = $&kvco_min_mhz_v"
-    echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
-    echo "kvco_spread_pct = $&kvco_spread_pct"
-    echo "room_below_pct = $&room_below_pct"
-    echo "room_above_pct = $&room_above_pct"
-    echo "margin_low_mhz = $&margin_low_mhz"
-    echo "margin_high_mhz = $&margin_high_mhz"
-    echo "tail_ma = $&tail_ma"
-    echo "amp_min_v = $&amp_min_v"
-    echo "amp_max_v = $&amp_max_v"
-    echo "cm_min_v = $&cm_min_v"
-    echo "cm_max_v = $&cm_max_v"
-    echo "settle_max_mhz = $&settle_max_mhz"
-  end
-end
+set wr_singlescale
+set wr_vecnames
+setplot new
+let index_row = vector(56)
+let band_code = const.point_band
+let tune_v = const.point_tune
+let early_hz = const.f_early
+let late_hz = const.f_late
+let amplitude_v = const.amplitude
+let common_v = const.common
+let tail_a = const.tail_current
+let runs = const.tries
+setscale index_row
+wrdata vco_points.txt band_code tune_v early_hz late_hz amplitude_v common_v tail_a runs
 .endc
 .end

@@ -10,6 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError  # noqa: E402
 
 BAND_LINE = re.compile(r"^band (\d) at ([0-9.]+) V runs at ([0-9.]+) GHz")
+BANDS = 8
+TUNE_POINTS = 7
 
 
 def tuning_points(log):
@@ -20,8 +22,9 @@ def tuning_points(log):
             match = BAND_LINE.match(line.strip())
             if match:
                 points.append((int(match[1]), float(match[2]), float(match[3])))
-    if len(points) != 24:
-        raise MeasureError(f"{log} holds {len(points)} tuning points, expected 24")
+    expected = BANDS * TUNE_POINTS
+    if len(points) != expected:
+        raise MeasureError(f"{log} holds {len(points)} tuning points, expected {expected}")
     return points
 
 

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import string
 import subprocess
 import sys
@@ -212,6 +213,7 @@ class Runner:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
         self.runs = 0
+        self.cpu = 0.0
 
     def deck(self, template, **values):
         text = (BENCHES / template).read_text()
@@ -222,7 +224,12 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True, timeout=900)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.cpu += cpu
+        say(f"{name} took {cpu:.1f} s of CPU")
         log.write_text(done.stdout + done.stderr)
         self.runs += 1
         trouble = [line for line in (done.stdout + done.stderr).splitlines() if LOG_ERROR.search(line)]
@@ -933,6 +940,7 @@ def main():
     errors = {"top": design_figures["f_top"] / committed[2]["f"] - 1, "bottom": design_figures["f_bottom"] / committed[0]["f"] - 1}
     say(f"committed point simulated f {committed[0]['f'] / 1e9:.3f}-{committed[2]['f'] / 1e9:.3f} GHz, "
         f"window reads the band top {errors['top']:+.1%} and the band bottom {errors['bottom']:+.1%} off")
+    say(f"{runner.runs} ngspice runs took {runner.cpu:.0f} s of CPU")
     print(f"grid_points = {len(points)}")
     print(f"disagreements = {misses}")
     print(f"line_error_pct = {max(abs(value) for value in errors.values()) * 100:.2f}")
