@@ -4,12 +4,13 @@
 * | name        | dir | meaning                                                  |
 * | vdd, vss    | in  | supply                                                   |
 * | en          | in  | enable, high runs the block                              |
-* | ready       | out | high once the core current has settled                   |
+* | ready       | out | high once every output current has settled              |
 * | vsel1,vsel0 | in  | preset level: 00 0.30 V, 10 0.85 V, x1 0.57 V            |
 * | vset        | out | buffered preset voltage for the pump's hold switch       |
-* | ib_vco      | out | 50 uA sunk from the oscillator's tail mirror             |
-* | ib_div      | out | 50 uA sourced into the divider's bias diode              |
-* | ib_buf      | out | 50 uA sourced into the buffer's bias diode               |
+* | ib_vco      | out | 55 uA sunk from the oscillator's tail mirror, held over  |
+* |             |     | temperature                                              |
+* | ib_div      | out | 50 uA sourced into the divider's bias diode, as ib_vco   |
+* | ib_buf      | out | 50 uA sourced into the buffer's bias diode, as ib_vco    |
 * | ib_cp       | out | 50 uA sourced into the pump, a fraction of vdd over rppd |
 .subckt bias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp
 
@@ -32,20 +33,45 @@ xstart_pull st en vss vss sg13_lv_nmos w=0.15u l=8u $ weak pull-down, a fraction
 xstart_sense st pgate vdd vdd sg13_lv_pmos w=6u l=1u $ copy of xcore_diode_p outruns the pull-down once the core runs
 xstart_kick ngate st vdd vdd sg13_lv_pmos w=0.15u l=1u $ lifts the NMOS rail first, so the ready comparator starts on the safe side
 
-* Ready flag
+* Core ready comparator
 xready_clear rdn enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ clears the comparator node while disabled
-xready_p rdn pgate vdd vdd sg13_lv_pmos w=6.24u l=1u $ 1.04 x xcore_diode_p, which puts the flag at about 90 percent of the final current
+xready_p rdn pgate vdd vdd sg13_lv_pmos w=6.24u l=1u $ 1.04 x xcore_diode_p, which trips at about 90 percent of the final core current
 xready_n rdn ngate rdsrc vss sg13_lv_nmos w=2u l=2u m=4 $ copy of xcore_n
 xready_r rdsrc vss vss rppd w=1u l=48u b=0 $ copy of xcore_r
 xready_inv1_p rdb rdn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xready_inv1_n rdb rdn vss vss sg13_lv_nmos w=0.3u l=0.13u
-xready_inv2_p ready rdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xready_inv2_n ready rdb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* Core outputs
-xout_vco ib_vco ngate vss vss sg13_lv_nmos w=2u l=2u m=5 $ 5 x xcore_diode_n
-xout_div ib_div pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xcore_diode_p
-xout_buf ib_buf pgate vdd vdd sg13_lv_pmos w=6u l=1u m=5 $ 5 x xcore_diode_p
+* Hold before ready
+* The core and both references must stay settled for about 55 ns before ready rises, because
+* the detectors release within 2 % and the pump reference still rings at ff_cold.
+xhold_charge hold zd vdd vdd sg13_lv_pmos w=4u l=2u $ 5 uA from the output reference, flat over temperature
+xhold_c hold vss cap_cmim w=18.4u l=18.4u $ 0.5 pF, 55 ns to the inverter's threshold
+xhold_clear hold enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xhold_core hold rdb vss vss sg13_lv_nmos w=0.5u l=0.5u
+xhold_wait_ztc hold wait_ztc vss vss sg13_lv_nmos w=0.5u l=0.5u $ long, so that a low wait leaks nothing at ff and 125 C
+xhold_wait_pump hold wait_pump vss vss sg13_lv_nmos w=0.5u l=0.5u $ as xhold_wait_ztc
+xready_inv2_p hb hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xready_inv2_n hb hold vss vss sg13_lv_nmos w=0.3u l=0.13u
+xready_inv3_p ready hb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xready_inv3_n ready hb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Settling detectors
+* Each pair compares a reference's resistor voltage with its target, and its target side is
+* 1.2 times as wide. wait_* therefore stays high until the resistor voltage is within
+* nVt ln 1.2 (about 1.5 %) of the target. The pairs are small, because 40 um2 of gate on px
+* made the pump reference overshoot by 7 %.
+xsettle_ztc_tail wtz pgate vdd vdd sg13_lv_pmos w=3u l=1u $ 5 uA from the core
+xsettle_ztc_target wza zg wtz wtz sg13_lv_pmos w=1u l=2u m=12 $ weak inversion, so the width ratio sets the threshold
+xsettle_ztc_sense wait_ztc zr wtz wtz sg13_lv_pmos w=1u l=2u m=10
+xsettle_ztc_load wza wza vss vss sg13_lv_nmos w=4u l=2u $ weak inversion, so a settled wait sits far below the pull-down's threshold
+xsettle_ztc_mirror wait_ztc wza vss vss sg13_lv_nmos w=4u l=2u $ matches xsettle_ztc_load
+xsettle_ztc_clear wait_ztc enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the gate low when disabled
+xsettle_pump_tail wtp pgate vdd vdd sg13_lv_pmos w=3u l=1u $ 5 uA from the core
+xsettle_pump_target wpa tpump wtp wtp sg13_lv_pmos w=1u l=2u m=12 $ as xsettle_ztc_target
+xsettle_pump_sense wait_pump px wtp wtp sg13_lv_pmos w=1u l=2u m=10
+xsettle_pump_load wpa wpa vss vss sg13_lv_nmos w=4u l=2u $ as xsettle_ztc_load
+xsettle_pump_mirror wait_pump wpa vss vss sg13_lv_nmos w=4u l=2u $ matches xsettle_pump_load
+xsettle_pump_clear wait_pump enb vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the gate low when disabled
 
 * Preset string
 * The 0.57-0.30 V segment is split at tpump, 0.4206 of vdd, for the pump reference.
@@ -90,7 +116,8 @@ xgate_feed yb pgate vdd vdd sg13_lv_pmos w=6u l=1u $ 10 uA into the gate bias
 xgate_diode yb yb vss vss sg13_lv_nmos w=2u l=0.25u $ sets the pull-down rest current
 xgate_r oy yb vss rppd w=0.5u l=400u b=0 $ slow enough to hold the coupled gate through a step
 xgate_c ox oy cap_cmim w=36u l=36u $ 2 pF couples both output gates
-xdrive_comp ox vdd cap_cmim w=26u l=26u $ 1 pF dominant pole, so the buffer stays stable with only C2 at the hold switch
+xmiller_c ox mz cap_cmim w=26u l=26u $ 1 pF Miller capacitor, so the output pole splits away from ox at every load from the open pump to the filter
+xmiller_r mz vset vss rppd w=0.5u l=4u b=0 $ 2.2 kOhm, above 1/gm of the output stage, puts the zero in the left half-plane
 
 * Pump reference
 * Force tpump across two resistors of the filter's R1 device and width (rppd, w = 2 um) so that
@@ -114,7 +141,47 @@ xpump_r1 px pmid vss rppd w=2u l=39u b=0 $ R1's width, so that heads and body tr
 xpump_r0 pmid vss vss rppd w=2u l=39u b=0 $ 0.50 V across both gives 50 uA
 xpump_out ib_cp pd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ copy of xpump_drive, its drain near the pump's reference
 
+* Output reference
+* ib_vco, ib_div and ib_buf follow the gate voltage of an NMOS diode near its zero-temperature-
+* coefficient current, forced across rppd. The oscillator's frequency moves with its tail current,
+* and calibration runs once at whatever temperature the die has, so these currents must not move
+* with temperature as the core's does. The gate voltage also moves with process about as the
+* rppd sheet does (+9 % at ss_hot, -8 % at ff_cold), which holds the currents within 3 % over the corners.
+* A fraction of vdd over rppd, as the pump has, moves 15 % down at ss_hot and 18 % up at
+* ff_cold, too wide to hold both the oscillator's start-up gain at ss_hot and its tail limit.
+xztc_start ztail pgate vdd vdd sg13_lv_pmos w=4.8u l=1u $ 8 uA from the core, as xpump_start
+xztc_tail ztail zd vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 10 uA that follows the reference
+xztc_in za zg ztail ztail sg13_lv_pmos w=8u l=1u ng=2 $ wells on the tail, so the pair keeps its tail drop with 0.49 V inputs at ss_hot
+xztc_fb zo zr ztail ztail sg13_lv_pmos w=8u l=1u ng=2 $ matches xztc_in
+xztc_load za za vss vss sg13_lv_nmos w=2u l=2u $ a third of xztc_gain, so that zo rests at the diode voltage
+xztc_mirror zo za vss vss sg13_lv_nmos w=2u l=2u $ matches xztc_load
+xztc_off zo enb vss vss sg13_lv_nmos w=0.5u l=0.13u $ turns the reference off when disabled
+xztc_comp zz vss cap_cmim w=45u l=45u $ 3 pF dominant pole, 70 to 85 degrees of margin from ff_cold to ss_hot
+xztc_zero zo zz vss rppd w=0.5u l=12u b=0 $ 6.4 kOhm, twice xpump_zero, because 3.2 kOhm overshot by 6 % at start-up
+xztc_gain zd zo vss vss sg13_lv_nmos w=2u l=2u m=3 $ 25 uA into the mirror diode, at the loads' density
+xztc_park zd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds the mirror off when disabled
+xztc_diode_p zd zd vdd vdd sg13_lv_pmos w=4u l=2u m=5 $ 25 uA, mirror reference for the tail, the feeds, the hold and the outputs
+xztc_drive zr zd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ 50 uA into the resistors
+xztc_r1 zr zmid vss rppd w=2u l=33.6u b=0 $ w as xpump_r1, where heads add little
+xztc_r0 zmid vss vss rppd w=2u l=33.6u b=0 $ 0.45 V across both gives 50 uA at tt
+xztc_feed zg zd vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 10 uA into the diode, a fifth of the resistor current
+xztc_diode zg zg vss vss sg13_lv_nmos w=4.2u l=4u $ width set so that zg rises 2 % from -40 to 125 C, as rppd does, and the current holds
+xztc_kick zg pgate vdd vdd sg13_lv_pmos w=0.5u l=2.5u $ 0.3 uA from the core lifts zg above zr, so the zero-current state cannot hold
+cwire_zg zg vss 2f $ wire-load estimate
+
+* Outputs
+xout_div ib_div zd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ copy of xztc_drive
+xout_buf ib_buf zd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ copy of xztc_drive
+xout_feed vc zd vdd vdd sg13_lv_pmos w=4u l=2u m=11 $ 1.1 x xztc_drive, 55 uA
+xout_cascode_diode vc vc vn vss sg13_lv_nmos w=8u l=1u m=11 $ wide for a low gate voltage, so the feed keeps over 0.3 V of drop at ss and 1.14 V
+xout_diode vn vn vss vss sg13_lv_nmos w=4u l=4u m=11 $ 1 to 1 with xout_vco, so the sink's gate line settles as fast as the reference
+xout_cascode ib_vco vc vsink vss sg13_lv_nmos w=8u l=1u m=11 $ holds the sink's drain at the diode's voltage, because the bare sink ran 10 % high at ff_cold
+xout_vco vsink vn vss vss sg13_lv_nmos w=4u l=4u m=11 $ 55 uA, what the oscillator's benches sink through their 0.5 um mirror at tt
+
 * Wire loads
+cwire_ib_vco ib_vco vss 10f $ wire-load estimate, route to the oscillator
+cwire_ib_div ib_div vss 10f $ wire-load estimate, route to the divider
+cwire_ib_buf ib_buf vss 10f $ wire-load estimate, route to the buffer
 cwire_ib_cp ib_cp vss 10f $ wire-load estimate, route to the pump
 cwire_tpump tpump vss 2f $ wire-load estimate, tap to the amplifier
 .ends bias

@@ -20,13 +20,16 @@ xs0_n vsel0 s0s 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xdut vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp bias
 cready ready 0 5f
 
-* current receivers
+* current receivers, copies of the input devices of the blocks they feed
+* The oscillator's tail diode, the divider's rebias resistor and diode, and the buffer's diode set
+* the output nodes' voltages as the blocks do.
 vm_vco lvco ib_vco 0
-xl_vco lvco lvco vdl vdl sg13_lv_pmos w=8u l=1u ng=4
+xl_vco lvco lvco vdl vdl sg13_lv_pmos w=64u l=0.26u ng=16
 vm_div ib_div ldiv 0
-xl_div ldiv ldiv 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xl_div_r ldiv ldivn 0 rppd w=0.5u l=13u b=0
+xl_div ldivn ldivn 0 0 sg13_lv_nmos w=6.6u l=0.5u
 vm_buf ib_buf lbuf 0
-xl_buf lbuf lbuf 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xl_buf lbuf lbuf 0 0 sg13_lv_nmos w=6.6u l=0.5u
 * The pump's reference device and its enable copy are diode-connected here. In the pump its
 * amplifier holds the drain at the sink node, within 0.1 V of this gate voltage.
 vm_cp ib_cp lcp 0
@@ -39,20 +42,31 @@ xprobe 0 probe_in probe_tune lpf3
 vprobe_tune probe_tune 0 dc 0.57
 
 * pump's hold switch, about 300 ohm, and the loop filter with the oscillator's varactors
-xr_hold vset vhold 0 rppd w=2u l=2.1u
+* The ideal switch stays closed except in the open-pump run, where it opens as hold falls.
+vhold_ctl hold_ctl 0 pwl(0 {vdd} 1 {vdd})
+shold vset vsw hold_ctl 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1m roff=1t
+xr_hold vsw vhold 0 rppd w=2u l=2.1u
 xfilter 0 vhold vtf lpf3
 xc_var vtf 0 cap_cmim w=28u l=28u
+
+* pump's preset gates, copies of xpreset_n and xpreset_p with hold low
+* With hold low they are vset's only load, about 50 fF as the kit models them.
+xopen_n vhold 0 vset 0 sg13_lv_nmos w=10u l=0.13u
+xopen_p vhold vdd vset vdd sg13_lv_pmos w=80u l=0.13u ng=8
 
 * initial rails, set to the zero-current state or to 0 V by the runs below
 .param pg0={vdd}
 .ic v(xdut.ngate)=0 v(xdut.pgate)={pg0}
 
-.options method=trap
+* Damp the trapezoidal rule slightly, because plain trap alternated i(vm_vco) by 1 % from step to
+* step at ff_cold while every node voltage was still, which read as an unsettled output.
+.options method=trap xmu=0.49
 
 .control
 set num_threads=1
 echo "bias: en rises at 0.5 us, vsel 00, 10, 00, 01"
-tran 0.5n 5.5u
+tran 1n 5.5u
 let vs = v(vdd)[0]
 let half = vs/2
 
@@ -72,16 +86,30 @@ let ib_div_ua = mean(i_div*wq)/mean(wq)*1e6
 let ib_buf_ua = mean(i_buf*wq)/mean(wq)*1e6
 let ib_cp_ua = mean(i_cp*wq)/mean(wq)*1e6
 
-* output level when ready asserts, against its settled value
+* lowest output level when ready asserts, against its settled value
 let wr = (time ge rdy_t) and (time le rdy_t + 2n)
 let lvl_vco = mean(i_vco*wr)/mean(wr)*1e6/ib_vco_ua
 let lvl_div = mean(i_div*wr)/mean(wr)*1e6/ib_div_ua
-let ready_level_pct = 50*(lvl_vco + lvl_div - abs(lvl_vco - lvl_div))
+let lvl_buf = mean(i_buf*wr)/mean(wr)*1e6/ib_buf_ua
+let lvl_cp = mean(i_cp*wr)/mean(wr)*1e6/ib_cp_ua
+let lvl_a = (lvl_vco + lvl_div - abs(lvl_vco - lvl_div))/2
+let lvl_b = (lvl_buf + lvl_cp - abs(lvl_buf - lvl_cp))/2
+let ready_level_pct = 50*(lvl_a + lvl_b - abs(lvl_a - lvl_b))
 
-* pump reference within 1 percent, which the loop needs only at CLOSE
+* last time each output is more than 1 percent off, from enable
 let wc = time lt 2.0u
+let vco_off = wc*(abs(i_vco*1e6/ib_vco_ua - 1) gt 0.01)
+let div_off = wc*(abs(i_div*1e6/ib_div_ua - 1) gt 0.01)
+let buf_off = wc*(abs(i_buf*1e6/ib_buf_ua - 1) gt 0.01)
 let cp_off = wc*(abs(i_cp*1e6/ib_cp_ua - 1) gt 0.01)
+let ib_vco_settle_us = (vecmax(time*vco_off) - en_t)*1e6
+let ib_div_settle_us = (vecmax(time*div_off) - en_t)*1e6
+let ib_buf_settle_us = (vecmax(time*buf_off) - en_t)*1e6
 let ib_cp_settle_us = (vecmax(time*cp_off) - en_t)*1e6
+let s_a = (ib_vco_settle_us + ib_div_settle_us + abs(ib_vco_settle_us - ib_div_settle_us))/2
+let s_b = (ib_buf_settle_us + ib_cp_settle_us + abs(ib_buf_settle_us - ib_cp_settle_us))/2
+let ib_settle_us = (s_a + s_b + abs(s_a - s_b))/2
+let ready_margin_us = ready_us - ib_settle_us
 
 * supply power, disabled and running
 let woff = (time ge 0.2u) and (time le 0.45u)
@@ -110,6 +138,7 @@ let t4 = vecmax(time*s4*(abs(v(vhold) - f4) gt 5m)) - 4.5u
 let t23 = (t2 + t3 + abs(t2 - t3))/2
 let vset_settle_us = (t23 + t4 + abs(t23 - t4))/2*1e6
 echo "bias: settling after the steps to 0.85, 0.30 and 0.57 V (s)" $&t2 $&t3 $&t4
+echo "bias: outputs within 1 % after enable (us), oscillator, divider, buffer, pump" $&ib_vco_settle_us $&ib_div_settle_us $&ib_buf_settle_us $&ib_cp_settle_us
 
 * reference state for the start-up runs
 set vsup = $&vs
@@ -122,6 +151,26 @@ set r_buf = $&ib_buf_ua
 set r_cp = $&ib_cp_ua
 set run_a = $curplot
 
+* open pump on vset, the same presets with hold low from 2 us
+echo "bias: hold opens at 2 us, vset loaded by the open pump alone"
+alter @vhold_ctl[pwl] = [ 0 $vsup 2u $vsup 2.00005u 0 ]
+tran 1n 5.5u
+* peak to peak in each window, the samples outside it set to the window's mean
+let o2 = (time ge 3.2u) and (time le 3.5u)
+let o3 = (time ge 4.2u) and (time le 4.5u)
+let o4 = (time ge 5.2u) and (time le 5.5u)
+let x2 = v(vset)*o2 + mean(v(vset)*o2)/mean(o2)*(1 - o2)
+let x3 = v(vset)*o3 + mean(v(vset)*o3)/mean(o3)*(1 - o3)
+let x4 = v(vset)*o4 + mean(v(vset)*o4)/mean(o4)*(1 - o4)
+let ripple_085 = vecmax(x2) - vecmin(x2)
+let ripple_030 = vecmax(x3) - vecmin(x3)
+let ripple_057 = vecmax(x4) - vecmin(x4)
+echo "bias: open-pump vset ripple from 0.7 to 1 us after each step to 0.85, 0.30 and 0.57 V (V)" $&ripple_085 $&ripple_030 $&ripple_057
+let r_ab = (ripple_085 + ripple_030 + abs(ripple_085 - ripple_030))/2
+let r_max = (r_ab + ripple_057 + abs(r_ab - ripple_057))/2
+set r_ripple = $&r_max
+alter @vhold_ctl[pwl] = [ 0 $vsup 1 $vsup ]
+
 * start-up from all nodes at 0 V with en high
 echo "bias: start-up from all nodes at 0 V"
 alterparam pg0 = 0
@@ -129,7 +178,7 @@ reset
 alter @ven_s[pwl] = [ 0 0 2u 0 ]
 alter @vs1_s[pwl] = [ 0 $vsup 2u $vsup ]
 alter @vs0_s[pwl] = [ 0 $vsup 2u $vsup ]
-tran 0.5n 2u uic
+tran 4n 2u uic
 let we = time ge 1.8u
 let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
 let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
@@ -147,7 +196,7 @@ alter @vdl[pwl] = [ 0 0 2u $vsup ]
 alter @vlg[pwl] = [ 0 0 2u $vsup ]
 alter @vs1_s[pwl] = [ 0 0 2u $vsup ]
 alter @vs0_s[pwl] = [ 0 0 2u $vsup ]
-tran 0.5n 4u uic
+tran 4n 4u uic
 let we = time ge 3.8u
 let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
 let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
@@ -168,7 +217,7 @@ alter @vlg[pwl] = [ 0 $vsup 2u $vsup ]
 alter @ven_s[pwl] = [ 0 0 2u 0 ]
 alter @vs1_s[pwl] = [ 0 $vsup 2u $vsup ]
 alter @vs0_s[pwl] = [ 0 $vsup 2u $vsup ]
-tran 0.5n 4u
+tran 4n 4u
 let pgate_0 = v(xdut.pgate)[0]
 let ngate_0 = v(xdut.ngate)[0]
 echo "bias: rails at the start (V)" $&pgate_0 $&ngate_0
@@ -182,8 +231,8 @@ let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.
 set ok_c = $&ok
 echo "bias: zero-current start passes" $ok_c
 
-* pump reference at both ends of the temperature range, en high and vsel 01
-echo "bias: pump reference at -40 and 125 C"
+* every output at -40 and 125 C, en high and vsel 01
+echo "bias: outputs at -40 and 125 C"
 alter @vdd[pwl] = [ 0 $vsup 1 $vsup ]
 alter @vdl[pwl] = [ 0 $vsup 1 $vsup ]
 alter @vlg[pwl] = [ 0 $vsup 1 $vsup ]
@@ -193,38 +242,53 @@ alter @vs0_s[pwl] = [ 0 0 1 0 ]
 set ok_t = 1
 option temp = -40
 op
-let icp = i(vm_cp)
-if i(vm_vco) < 20u or icp < 20u
-  echo "bias: the core did not start at -40 C"
+if i(vm_vco) < 20u or i(vm_cp) < 20u
+  echo "bias: the references did not start at -40 C"
   set ok_t = 0
 end
-set icp_cold = "$&icp"
+set vco_cold = "$&i(vm_vco)"
+set div_cold = "$&i(vm_div)"
+set buf_cold = "$&i(vm_buf)"
+set cp_cold = "$&i(vm_cp)"
 ac lin 1 50meg 50meg
 let r1 = 1/real(-i(vprobe) - i(vprobe_tune))
 set r1_cold = "$&r1"
 option temp = 125
 op
-let icp = i(vm_cp)
-if i(vm_vco) < 20u or icp < 20u
-  echo "bias: the core did not start at 125 C"
+if i(vm_vco) < 20u or i(vm_cp) < 20u
+  echo "bias: the references did not start at 125 C"
   set ok_t = 0
 end
-set icp_hot = "$&icp"
+set vco_hot = "$&i(vm_vco)"
+set div_hot = "$&i(vm_div)"
+set buf_hot = "$&i(vm_buf)"
+set cp_hot = "$&i(vm_cp)"
 ac lin 1 50meg 50meg
 let r1 = 1/real(-i(vprobe) - i(vprobe_tune))
 set r1_hot = "$&r1"
 
 * figures
+* A drift is half the change from -40 to 125 C, against the mean of the two ends.
 setplot $run_a
 let startup_ok = $ok_b * $ok_c * $ok_d * $ok_t
-let ib_cp_cold_ua = $icp_cold*1e6
-let ib_cp_hot_ua = $icp_hot*1e6
-let ib_cp_drift_pct = 50*abs($icp_hot - $icp_cold)/(($icp_hot + $icp_cold)/2)
-let ir_cold = $icp_cold*$r1_cold
-let ir_hot = $icp_hot*$r1_hot
+let vset_ripple_mv = $r_ripple*1e3
+let ib_vco_cold_ua = $vco_cold*1e6
+let ib_vco_hot_ua = $vco_hot*1e6
+let ib_vco_drift_pct = 50*abs($vco_hot - $vco_cold)/(($vco_hot + $vco_cold)/2)
+let ib_div_cold_ua = $div_cold*1e6
+let ib_div_hot_ua = $div_hot*1e6
+let ib_div_drift_pct = 50*abs($div_hot - $div_cold)/(($div_hot + $div_cold)/2)
+let ib_buf_drift_pct = 50*abs($buf_hot - $buf_cold)/(($buf_hot + $buf_cold)/2)
+let ib_cp_cold_ua = $cp_cold*1e6
+let ib_cp_hot_ua = $cp_hot*1e6
+let ib_cp_drift_pct = 50*abs($cp_hot - $cp_cold)/(($cp_hot + $cp_cold)/2)
+let ir_cold = $cp_cold*$r1_cold
+let ir_hot = $cp_hot*$r1_hot
 let ib_cp_r1_drift_pct = 50*abs(ir_hot - ir_cold)/((ir_hot + ir_cold)/2)
-print ready_us ready_level_pct ib_cp_settle_us ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua startup_ok
+print ready_us ready_level_pct ready_margin_us ib_settle_us ib_vco_settle_us ib_cp_settle_us startup_ok
+print ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua
+print ib_vco_cold_ua ib_vco_hot_ua ib_vco_drift_pct ib_div_cold_ua ib_div_hot_ua ib_div_drift_pct ib_buf_drift_pct
 print ib_cp_cold_ua ib_cp_hot_ua ib_cp_drift_pct ib_cp_r1_drift_pct
-print vset_030_v vset_057_v vset_085_v vset_settle_us power_mw power_off_uw
+print vset_030_v vset_057_v vset_085_v vset_settle_us vset_ripple_mv power_mw power_off_uw
 .endc
 .end

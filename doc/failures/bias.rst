@@ -91,9 +91,8 @@ its 2 pF compensation. ib_cp needed 0.6 µs after enable to reach 90 % and then 
 start current is now 8 µA and the compensation 4 pF with a 3.2 kΩ zero, which gives 69 to 89 degrees.
 ib_cp comes within 1 % 0.26 to 0.38 µs after enable (``ib_cp_settle_us``), without overshoot. The
 larger start current raised the loads' current density, which took the offset to 3.4 mV, so the gain
-stage was cut from five units to three to match it again. Note that ready asserts 0.09 to 0.21 µs
-after enable, before ib_cp has settled. The loop uses the pump current only at CLOSE, several
-microseconds later.
+stage was cut from five units to three to match it again. Ready then asserted 0.09 to 0.21 µs
+after enable, before ib_cp had settled, which the section on the ready flag below corrects.
 
 Preset buffer oscillated into the real filter
 ---------------------------------------------
@@ -106,3 +105,137 @@ pulled the output pole down towards the first stage's. A 1 pF capacitor from the
 (ox) to vdd now sets the dominant pole there, and the buffer settles at every preset and corner. The
 bias bench now loads vset with the lpf3 cell behind the hold-switch stand-in, and ``vset_settle_us``
 is the filter input's settling to 5 mV, 0.51 to 0.54 µs.
+
+Oscillator followed the core current over temperature
+-----------------------------------------------------
+
+ib_vco, ib_div and ib_buf were mirrored from the beta multiplier, whose current rises about as the
+absolute temperature. The oscillator's tail is 64 times ib_vco, so at a held band and vtune the
+oscillator moved with the core. A scratch deck of the committed bias block, oscillator and CML
+divider, run at each corner's process and supply at -40 and 125 °C, gave these shifts of bands 0, 3
+and 7 at 0.57 V. The same deck with the oscillator benches' own source shows what the tank alone
+does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - Core-fed bias
+     - ib_vco, -40 and 125 °C
+     - Benches' 50 µA source
+   * - tt, 1.20 V
+     - -3.8 to -4.5 %
+     - 41 and 76 µA
+     - -1.3 %
+   * - ss, 1.14 V
+     - -3.0 to -3.9 %
+     - 33 and 63 µA
+     - -1.4 %
+   * - ff, 1.26 V
+     - -4.3 to -4.9 %
+     - 52 and 93 µA
+     - -1.0 %
+
+Calibration runs once and the fine range past the spread is 1 to 2 %, so a part calibrated cold
+lost lock hot. The tail also reached 5.6 mA with ff process at 125 °C. The three outputs now come
+from a second reference (``xztc_*``) that forces the gate voltage of an NMOS diode near its
+zero-temperature-coefficient current across rppd. The same deck gives -1.20 to -1.21 % at tt,
+-1.27 to -1.32 % at ss and -1.04 to -1.05 % at ff, and the outputs move by 0.02 to 0.8 % (half the
+change from -40 to 125 °C, ``ib_*_drift_pct``).
+
+The first choice, a fraction of vdd over rppd as the pump has, is flat over temperature but moves
+with the supply and the sheet. ib_cp reads 42.5 µA at ss_hot and 59.1 µA at ff_cold for 50.2 µA at
+tt. The oscillator's start-up gain at ss_hot is 2.95 with 43.8 µA into its tail diode and 3.05 with
+48.7 µA, so that reference would have had to run near 55 µA at tt and 65 µA at ff_cold, where the
+tail already carries 3.8 mA at 125 °C with 58 µA. The diode's gate voltage moves with process about
+as rppd does, so ib_vco now stays between 54.1 µA (ss_hot) and 57.4 µA (ff_cold).
+
+ib_vco is 55 µA rather than 50 µA, because the oscillator benches' ideal 50 µA passes through an
+NMOS mirror of L = 0.5 µm whose output sits 0.3 V above its diode. It sinks 52 to 58 µA, and the
+oscillator's start-up gain and tail limit were met at that current.
+
+Oscillator sink ran above its feed
+----------------------------------
+
+The first ib_vco sink was a plain NMOS mirror. Its diode sat at 0.41 V and its output at the
+oscillator's tail diode, 0.85 V at ff_cold, so the sink carried 10.5 % more than its feed at ff_cold
+and 7.5 % at tt. Doubling the length to 4 µm cut this only to 9.6 %. The mirror is now cascoded on
+both sides, which holds the sink's drain within 17 mV of the diode. The first cascoded mirror was
+fed with 10 µA and lagged the reference by 40 ns at start-up, so ready rose while ib_vco was still
+at 91 %. The feed is now the full 55 µA into a 1 to 1 mirror.
+
+Detector gates slowed the pump reference
+----------------------------------------
+
+The first settling detectors used pairs of 4/2 µm units, 40 µm² of gate on px and on tpump. That
+capacitance added a pole to the pump reference's loop, and ib_cp overshot by 7.4 % at start-up at tt,
+where it had risen without overshoot before. Pairs of 1/2 µm units, 10 to 12 µm² a side, took the
+overshoot back to 0.9 %.
+
+Detector output held ready low at ff and 125 °C
+-----------------------------------------------
+
+With mirror loads of 1/4 µm the detectors' settled output sat at 0.29 V at ff and 125 °C, because
+the loads ran in strong inversion and needed that drop to shed a tenth of their current. The
+minimum-length pull-down on the flag conducted enough at that gate voltage to hold ready low in an
+operating point at ff, 1.26 V and 125 °C. The loads are now 4/2 µm, in weak inversion, and the
+settled output stays at 0.12 to 0.15 V at ff. The pull-downs act on the hold node, which is charged
+with 5 µA, and are 0.5 µm long.
+
+Output reference overshot or crept at start-up
+----------------------------------------------
+
+The output reference first took the pump reference's compensation, 4 pF and 3.2 kΩ. Its outputs
+then overshot by 5.8 % at start-up at tt, because the amplifier's compensation charges while the
+start current slews it and the target zg rises with the current. A 6.4 kΩ zero removed the
+overshoot, but left a slow pole near the zero: at ss_hot ib_vco needed 0.44 µs to come within 1 %
+and 0.48 µs to come within 0.5 %. An AC run of the broken loop gave 77 to 94 degrees of margin. With
+3 pF and 6.4 kΩ the margin is 70 (ff_cold) to 85 degrees (ss_hot), ib_vco is within 1 % 0.24 to
+0.30 µs after enable, and the start still overshoots by up to 13 % at ff_cold for about 20 ns.
+
+Ready asserted before the outputs settled
+-----------------------------------------
+
+The core's flag rose at 90 % of the core current, 0.09 to 0.21 µs after enable, while ib_cp came
+within 1 % only 0.26 to 0.38 µs after enable. The flag now also waits for two settling detectors,
+one for each rppd reference, which compare the resistor voltage with its target through a pair with
+a designed offset of about 1.5 %. Detectors alone released 6 to 38 ns before the last output was
+within 1 %, during the overshoot at ff_cold and the last approach at ss_hot. A tighter offset would
+leave too little room for the pairs' mismatch, which would hold ready low for good. The detectors,
+the core flag and the enable now discharge a 0.5 pF hold node that 5 µA from the output reference
+charges, so every condition must hold for about 55 ns before ready rises. Ready now rises 0.29 to
+0.37 µs after enable, 38 to 48 ns after every output is within 1 % (``ready_margin_us``).
+
+Preset buffer oscillated with the pump open
+-------------------------------------------
+
+With hold low the pump's preset gates are open, and vset is loaded by their off capacitance alone,
+about 50 fF. The output stage then has a high gain and a low pole of its own, so both poles fell
+below the crossover with only the 1 pF capacitor at ox. An AC run of the broken loop gave -4 to
+28 degrees of margin at tt, and vset swung by 0.3 to 0.9 V peak to peak at the 0.30 and 0.57 V
+presets at every corner. The bias bench had not shown it, because it kept vset on the filter. The
+bench now opens an ideal switch in series with the hold-switch stand-in at 2 µs, which leaves
+copies of ``xpreset_n`` and ``xpreset_p`` as the only load. ``vset_ripple_mv`` is the largest
+peak-to-peak vset from 0.7 to 1 µs after each preset step, and it read 796 mV at tt and 858 mV at
+ff_cold with the old buffer.
+
+The capacitor at ox was replaced with a 1 pF Miller capacitor from ox to vset through 2.2 kΩ of
+rppd, which splits the output pole away from ox whatever the load. The resistor is larger than the
+output stage's 1/gm, so the zero lies in the left half-plane. The broken loop now has 71 to 83
+degrees of margin with the open pump and with the filter at every preset from ff_cold to ss_hot,
+and 72 to 84 degrees with 1 kΩ to 300 kΩ between vset and the filter, the range that the hold
+switch passes through. ``vset_ripple_mv`` is 0.10 mV at tt, 0.32 mV at ss_hot and 0.11 mV at
+ff_cold. The filter's settling after each step (``vset_settle_us``) grew by 5 to 8 ns.
+
+Note that vset still rings if hold is already low at enable, because the coupled pull-down gate
+starts below its bias and recovers through xgate_r. The ringing has died out 1 µs after enable at
+every corner, and a drift of a few millivolts follows for another microsecond.
+
+Oscillator bias read unsettled at ff_cold
+-----------------------------------------
+
+At ff_cold the bench's i(vm_vco) alternated by ±1 % from one time step to the next while every node
+voltage was still, so ``ib_vco_settle_us`` read 1.18 µs and ``ready_margin_us`` read -0.89 µs. This
+is the point-to-point ringing of the trapezoidal rule. The bench now runs trap with ``xmu=0.49``, and
+the same run reads 0.23 µs and +0.039 µs. Ready, the currents, the vset levels and the power move
+by less than 0.1 %.
