@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 import spice  # noqa: E402
 
 DECKS = os.path.join(spice.ROOT, "model", "loop_decks")
@@ -20,9 +21,6 @@ REF_PERIOD = 1 / REF_FREQUENCY
 RATIO = 40 / 3
 HELD_RATIO = 13
 START_ERROR = 0.5e-9
-PUMP_CODE = 8
-KVCO_PLAN = 500e6
-SPREAD_DEPTH = 0.005
 
 # ten-cycle run
 CYCLES = 10
@@ -39,16 +37,15 @@ MIDDLE_AFTER = 2.5e-9
 CORE_SPAN = 4.5e-9
 REF_EDGE = 50e-12
 
-# settling run
-SETTLE_STOP = 1.8e-6
-SETTLE_RELTOL = "1e-3"
-SETTLE_STEP = "0.1n"
-SETTLE_MAX_STEP = "0.5n"
-SETTLE_FNOM = 4.0e9
-SETTLE_START = 40
-SETTLE_RELEASED = 5
-SETTLE_EDGE = 50e-12
+# settling run and its model, in the model's deck
+SETTLE_STOP = 2.6e-6
+SETTLE_CELLS = ("bias", "pfd", "cp")
+
+# Both step runs limit the step to 1 ns, because the logic samples the prescaler with the value of
+# the last time point, and the model's default 2 ns step can leave a sample four counts old.
+SETTLE_TMAX = 1e-9
 WINDOW_PERIODS = 64
+PPM_LIMIT = 100.0
 
 WAVEFORM = ["v(ref)", "v(div_clk)", "v(clk_p)", "v(vtune)", "v(xpll.cp_out)", "v(p2)", "v(p1)", "v(p0)",
             "i(vsupply)", "v(xpll.tank_p)", "v(xpll.tank_n)"]
@@ -90,29 +87,27 @@ def simulate(corner, costs, name, template, values, simulated=None):
     return log
 
 
-def fit_oscillator(corner, costs):
-    """Fit four bands of the oscillator, fill the others from the bank, and pick the band and pump code.
+def model_fits(corner, costs):
+    """Build the model and fit it at the corner, and pick the band and pump code as calibration does.
 
-    The band is the one nearest the spread's centre at 0.57 V, as the band search takes it, and the
-    pump code holds Icp times the local Kvco at the lock point at the filter's design value.
+    Four bands of the oscillator are measured and the others filled from the bank. The band is the
+    one nearest the spread's centre at 0.57 V, and the pump code holds Icp times the local Kvco at
+    the lock point at the filter's design value.
     """
     started = costs.start()
-    tank = fit.oscillator_fit(corner, corner.temp, fit.CHAINS[1:])
-    costs.stop("oscillator fit", started)
-    centre = fit.VCO_TARGET * (1 - SPREAD_DEPTH / 2)
-    middles = {band: float(tank["frequency"](band, fit.MIDDLE)) for band in range(8)}
-    band = fit.choose_band(middles, centre)
-
-    # Write the band's cubic in vtune, highest power first
-    f0, k1, k2, k3 = tank["bands"][band]
-    x = np.poly1d([1, -fit.MIDDLE])
-    coefficients = (k3 * x ** 3 + k2 * x ** 2 + k1 * x + f0).coeffs
-    vlock = fit.lock_voltage(coefficients)
-    kvco = float(np.polyval(np.polyder(coefficients), vlock))
-    code = int(np.clip(round(PUMP_CODE * KVCO_PLAN / abs(kvco)), 1, 15))
-    print(f"loop: band {band} at {middles[band] / 1e9:.4f} GHz at {fit.MIDDLE} V, lock at {vlock:.3f} V, "
+    built = model_bench.build(corner)
+    costs.stop("model build", started)
+    started = costs.start()
+    oscillators, blocks = model_bench.fits(corner, [corner.temp], full=False)
+    costs.stop("model fits", started)
+    oscillator = oscillators[corner.temp]
+    band, code, vlock = model_bench.planned_codes(oscillator, RATIO)
+    kvco = fit.local_slope(oscillator, band, vlock)
+    middle = float(oscillator["frequency"](band, fit.MIDDLE))
+    print(f"loop: band {band} at {middle / 1e9:.4f} GHz at {fit.MIDDLE} V, lock at {vlock:.3f} V, "
           f"Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}", flush=True)
-    return {"band": band, "coefficients": coefficients, "vlock": vlock, "kvco": kvco, "pump_code": code}
+    model = model_bench.Model(corner, built, oscillators, blocks)
+    return model, {"band": band, "pump_code": code, "vlock": vlock, "kvco": kvco, "fit": oscillator}
 
 
 def build_logic(corner, costs):
@@ -274,170 +269,132 @@ def transistor_loop(corner, oscillator, library, costs):
             "vtune_release": float(np.interp(release, data["time"], data["v(vtune)"]))}
 
 
-def core_time_error(time, phase, fnom):
-    """Core clock's time error against the 2.000 GHz target, from the oscillator's excess phase in cycles.
+def lock_held(events, start, stop):
+    """1 when lock first rose after start and stayed high to stop with cal_err low, else 0."""
+    times, values = (np.asarray(item) for item in events["lock"])
+    if len(times) != len(values) or len(times) == 0 or not np.all(np.isin(values, (0, 1))):
+        raise measure.MeasureError("the lock output's events are unreadable")
+    if np.any(np.diff(times) < 0):
+        raise measure.MeasureError("the lock output's events are out of order")
+    rises = times[(values == 1) & (times > start) & (times <= stop)]
+    if len(rises) == 0:
+        return 0
+    failed = np.any(np.asarray(events["cal_err"][1]) == 1)
+    held = measure.falls((times, values), rises[0], stop) == 0 and measure.level_at((times, values), [stop])[0] == 1
+    return int(held and not failed)
 
-    The core clock has run (fnom t + phase) / 2 cycles, and the target RATIO fref t, so the core clock
-    is ahead of the target by the difference divided by the target frequency.
-    """
-    time = np.asarray(time, dtype=float)
-    cycles = (fnom * time + np.asarray(phase, dtype=float)) / 2
-    return cycles / (RATIO * REF_FREQUENCY) - time
+
+def first_lock(events, start):
+    """Time of the lock output's first rise after start, or None."""
+    times, values = events["lock"]
+    rises = times[(values == 1) & (times > start)]
+    return float(rises[0]) if len(rises) else None
 
 
-def step_response(time, error, release, span, window=WINDOW_PERIODS * REF_PERIOD):
-    """Mean time error over each reference period from the release on, less its mean over the run's last window."""
-    time = np.asarray(time, dtype=float)
-    error = np.asarray(error, dtype=float)
-    periods = int(np.floor(span / REF_PERIOD + 1e-6))
-    if len(time) < 2 or periods < 8:
-        raise measure.MeasureError(f"a step response needs 8 periods and a waveform, got {periods} periods")
-    if release < time[0] or release + periods * REF_PERIOD > time[-1] - window:
-        raise measure.MeasureError(f"the span of {periods} periods from {release * 1e9:.2f} ns runs into "
-                                   "the settled window or past the run")
-
-    # Average over whole periods, because the pump's ripple repeats once a period
-    points = 16
-    fine = release + REF_PERIOD * np.arange(periods * points) / points
-    means = np.interp(fine, time, error).reshape(periods, points).mean(axis=1)
-    settled_grid = np.linspace(time[-1] - window, time[-1], 64 * points)
-    return means - np.mean(np.interp(settled_grid, time, error))
+def step_errors(model, transistor, start, stop, end):
+    """Reference edges from start to stop and both runs' phase errors there, each less its mean over
+    the 64 periods before end."""
+    edges, error = model_bench.phase_error(transistor, start, end)
+    model_edges, model_error = model_bench.phase_error(model, start, end)
+    if len(edges) != len(model_edges) or np.max(np.abs(edges - model_edges)) > 1e-12:
+        raise measure.MeasureError("the model and transistor runs do not share their reference edges")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(model_error))):
+        raise measure.MeasureError("a phase error is not finite")
+    inside = edges <= stop
+    return edges[inside], model_error[inside], error[inside]
 
 
 def step_error_pct(model, transistor, step):
-    """RMS difference of two step responses sampled alike, as a percentage of the step."""
+    """RMS difference of two phase-error trajectories sampled alike, as a percentage of the step."""
     model = np.asarray(model, dtype=float)
     transistor = np.asarray(transistor, dtype=float)
     if model.shape != transistor.shape or len(model) < 8:
-        raise measure.MeasureError(f"step responses of {len(model)} and {len(transistor)} periods cannot be compared")
+        raise measure.MeasureError(f"trajectories of {len(model)} and {len(transistor)} periods cannot be compared")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasureError("a trajectory holds a value that is not finite")
     if not step:
         raise measure.MeasureError("a step of zero cannot scale the comparison")
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
 
 
-def build_divider(corner, costs):
-    """Compile the fitted oscillator and build the phase-domain divider's logic into the run folder."""
-    osdi = os.path.join(corner.folder, "vco.osdi")
-    logic = os.path.join(corner.folder, "logic")
-    fraction = round((RATIO - int(RATIO)) * (1 << 24))
+def settling_time(ends, errors, release, limit=PPM_LIMIT):
+    """Time from the release to the end of the first 64-period window after which every window is within limit."""
+    index = measure.settle_index(errors, limit)
+    return None if index is None else float(ends[index] - release)
+
+
+def settling_figures(run):
+    """Frequency error and tune voltage over the last 64 periods and the settling time of a step run."""
+    target = RATIO * REF_FREQUENCY
+    stop = run.time[-1] - 1e-12
+    ends, errors = run.errors(target, run.handover, stop, WINDOW_PERIODS)
+    window = (run.time >= ends[-1] - WINDOW_PERIODS * REF_PERIOD) & (run.time <= ends[-1])
+    vtune = np.trapezoid(run.data["v(vtune)"][window], run.time[window]) / (
+        run.time[window][-1] - run.time[window][0])
+    return {"freq_error_ppm": float(errors[-1]), "vtune_v": float(vtune),
+            "settle": settling_time(ends, errors, run.handover), "end": float(ends[-1])}
+
+
+def settling_runs(model, codes, costs):
+    """The phase step on the transistor bias, detector and pump and on their models, from the same start."""
+    band, code, oscillator = codes["band"], codes["pump_code"], codes["fit"]
+
+    # Place the reference so that the divider lags it by the starting error at the handover
     started = costs.start()
-    steps = [["openvaf", os.path.join(spice.ROOT, "model", "vco.va"), "-o", osdi],
-             ["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), logic,
-              os.path.join(spice.ROOT, "model", "behav", "divider_logic.sv"),
-              f"-GINTEGER={int(RATIO)}", f"-GFRACTION={fraction}", "-GDITHER=1"]]
-    for command in steps:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        if result.returncode != 0:
-            print(result.stdout.strip(), flush=True)
-            raise spice.SimulationError(f"{os.path.basename(command[1])} did not build")
-    costs.stop("divider build", started)
-    library = os.path.join(logic, "divider_logic.so")
-    if not os.path.isfile(library):
-        raise spice.SimulationError(f"the divider build left no {library}")
-    return osdi, os.path.relpath(library, corner.folder)
+    delay = model_bench.place_step(model, oscillator, band, code, RATIO, START_ERROR)
+    costs.stop("placement", started)
+    print(f"loop: reference moved by {delay * 1e12:.0f} ps during the hold", flush=True)
 
+    runs = {}
+    for name, cells in (("step_model", ()), ("settling", SETTLE_CELLS)):
+        started = costs.start()
+        runs[name] = model_bench.phase_step(model, name, oscillator, band, code, RATIO, SETTLE_STOP, cells=cells,
+                                            delay=delay, tmax=SETTLE_TMAX)
+        costs.stop(name, started, SETTLE_STOP)
+    transistor, behavioural = runs["settling"], runs["step_model"]
+    release = transistor.handover
+    figures = settling_figures(transistor)
+    model_figures = settling_figures(behavioural)
+    for run in (transistor, behavioural):
+        lock = first_lock(run.events, release)
+        lock_text = "never asserted" if lock is None else f"first asserted {(lock - release) * 1e6:.3f} us after the release"
+        print(f"loop: {run.name}: divider lag {model_bench.divider_lag(run, release) * 1e12:.1f} ps at the release, "
+              f"lock {lock_text}", flush=True)
 
-def oscillator_values(oscillator, vset):
-    """Parameters of the fitted oscillator, the fitted band as a cubic about vset and the others nominal."""
-    poly = np.poly1d(oscillator["coefficients"])
-    slope = poly.deriv()
-    curve = slope.deriv()
-    terms = [poly(vset), slope(vset), curve(vset) / 2, curve.deriv()(vset) / 6]
-    text = f"fnom={SETTLE_FNOM:.6e} vref={vset}"
-    for band in range(8):
-        f, k1, k2, k3 = terms if band == oscillator["band"] else (SETTLE_FNOM, -500e6, 0, 0)
-        text += f" f_{band}={f:.6e} k1_{band}={k1:.6e} k2_{band}={k2:.6e} k3_{band}={k3:.6e}"
-    return text, terms[0]
-
-
-def settling_run(corner, oscillator, transistors, library, costs):
-    """Settle the loop with the fitted oscillator and dividers around the transistor detector, pump, filter and bias."""
-    vset = 0.57
-    parameters, fhold = oscillator_values(oscillator, vset)
-    delay = transistors["delay"]
-    tstop = SETTLE_STOP
-    twindow = tstop - WINDOW_PERIODS * REF_PERIOD
-
-    # Place the reference so that the divider's mean edge over the three before the release lags it
-    # by the starting error. The modulator leaves reset with N = 13 for its first four edges, so that
-    # mean falls one core cycle early.
-    tdiv = (SETTLE_START + SETTLE_RELEASED * RATIO - 1.0) * 2.0 / fhold + delay
-    tfirst = tdiv - START_ERROR - SETTLE_EDGE / 2 - SETTLE_RELEASED * REF_PERIOD
-    trelease = tfirst + (SETTLE_RELEASED + 0.5) * REF_PERIOD
-    code = oscillator["pump_code"]
-    band = oscillator["band"]
-    waveform = os.path.join(corner.folder, "settling.txt")
-    values = {
-        "header": corner.header, "netlist": corner.netlist, "behav": os.path.join(spice.ROOT, "model", "behav"),
-        "trelease": f"{trelease:.6e}", "tfirst": f"{tfirst:.6e}", "tedge": f"{SETTLE_EDGE:.3e}",
-        "vsel1": 0, "vsel0": 1,
-        "icp3": code >> 3 & 1, "icp2": code >> 2 & 1, "icp1": code >> 1 & 1, "icp0": code & 1,
-        "band2": band >> 2 & 1, "band1": band >> 1 & 1, "band0": band & 1,
-        "bias": "bias", "pfd": "pfd", "cp": "cp", "lpf": "lpf3",
-        "oscillator": parameters, "divider": f"fnom={SETTLE_FNOM:.6e} start={SETTLE_START} delay={delay:.4e}",
-        "logic_library": library, "width": "1e-9",
-        "reltol": SETTLE_RELTOL, "tstep": SETTLE_STEP, "tmax": SETTLE_MAX_STEP, "tstop": f"{tstop:.6e}",
-        "twindow": f"{twindow:.6e}", "waveform": waveform,
-    }
-    print(f"loop: settling run with the oscillator fitted in band {band} and a divider delay of "
-          f"{delay * 1e12:.0f} ps, {tstop * 1e6:.2f} us at reltol {SETTLE_RELTOL} and steps of "
-          f"{SETTLE_MAX_STEP}", flush=True)
-    started = costs.start()
-    log, _ = spice.run(corner.folder, "settling", spice.fill(os.path.join(spice.ROOT, "model", "loop.sp"), values))
-    costs.stop("settling", started, tstop)
-    return settling_figures(log, waveform, trelease, tstop)
-
-
-def settling_figures(log, waveform, release, stop):
-    """Frequency error and tune voltage over the last 64 periods, settling time and step response of a settling run."""
-    window = stop - WINDOW_PERIODS * REF_PERIOD
-    cycles = spice.echoed(log, "phase_last") - spice.echoed(log, "phase_first")
-    fcore = (SETTLE_FNOM + cycles / (stop - window)) / 2
-    lag = np.mean([spice.echoed(log, f"div{n}") - spice.echoed(log, f"ref{n}") for n in (4, 5, 6)])
-    data = measure.read_wrdata(waveform, ["v(phase)", "v(vtune)"])
-    if data["time"][-1] < 0.999 * stop:
-        raise measure.MeasureError(f"the settling run stopped at {data['time'][-1] * 1e6:.3f} us")
-    inside = data["time"] >= window
-    vtune = np.trapezoid(data["v(vtune)"][inside], data["time"][inside]) / (data["time"][-1] - data["time"][inside][0])
-    error = core_time_error(data["time"], data["v(phase)"], SETTLE_FNOM)
-    settle = settling_time(data["time"], error, release)
-    response = step_response(data["time"], error, release, window - release)
-    print(f"loop: divider lagged the reference by {lag * 1e9:.3f} ns at the release, "
-          f"response {response[0] * 1e12:.0f} ps in the first period", flush=True)
-    with open(os.path.splitext(waveform)[0] + "_response.txt", "w") as handle:
-        handle.write("period error_ps\n")
-        for index, value in enumerate(response):
-            handle.write(f"{index} {value * 1e12:.4f}\n")
-    return {"freq_error_ppm": (fcore / (RATIO * REF_FREQUENCY) - 1) * 1e6, "vtune_v": float(vtune),
-            "settle_us": settle * 1e6, "release": release, "response": response,
-            "settled": settle + WINDOW_PERIODS * REF_PERIOD <= stop - release}
-
-
-def settling_time(time, error, release, span=WINDOW_PERIODS * REF_PERIOD, limit=100e-6):
-    """Time from the release after which the error over every span of whole reference periods stays within limit.
-
-    The span is the lock row's 64 periods, because a span of eight sees up to 66 ppm of the modulator's
-    pattern at ratio 13.33 and more at the ends of the range.
-    """
-    starts = release + REF_PERIOD * np.arange(int((time[-1] - release - span) / REF_PERIOD) + 1)
-    drift = (np.interp(starts + span, time, error) - np.interp(starts, time, error)) / span
-    outside = np.nonzero(np.abs(drift) > limit)[0]
-    return float(starts[outside[-1]] + span - release) if len(outside) else 0.0
+    # Compare over the settling span, from the release until the later run has settled
+    figures["step_error_pct"] = None
+    if figures["settle"] is not None and model_figures["settle"] is not None:
+        span = max(figures["settle"], model_figures["settle"])
+        edges, model_error, error = step_errors(behavioural, transistor, release, release + span, figures["end"])
+        print(f"loop: trajectories compared over {len(edges)} periods ({span * 1e6:.3f} us), worst difference "
+              f"{np.max(np.abs(model_error - error)) * 1e12:.1f} ps", flush=True)
+        with open(os.path.join(model.corner.folder, "step_response.txt"), "w") as handle:
+            handle.write("time_us model_ps transistor_ps\n")
+            for edge, value, other in zip(edges, model_error, error):
+                handle.write(f"{(edge - release) * 1e6:.5f} {value * 1e12:.3f} {other * 1e12:.3f}\n")
+        figures["step_error_pct"] = step_error_pct(model_error, error, START_ERROR)
+    figures["lock_held"] = lock_held(transistor.events, release, transistor.time[-1])
+    lock = first_lock(transistor.events, release)
+    figures["lock_us"] = None if lock is None else (lock - release) * 1e6
+    figures["model_settle"] = model_figures["settle"]
+    figures["settled"] = figures["settle"] is not None and (
+        release + figures["settle"] + WINDOW_PERIODS * REF_PERIOD <= figures["end"] + 1e-12)
+    return figures
 
 
 def main():
     corner = spice.Corner()
     costs = Costs()
     print(f"loop: corner {corner.name}, {corner.vdd} V, {corner.temp} C", flush=True)
-    osdi, divider_library = build_divider(corner, costs)
-    spice.write_spiceinit(corner.folder, extra_osdi=[osdi])
 
-    # Fit the oscillator and pick the band and pump code as calibration does
-    oscillator = fit_oscillator(corner, costs)
+    # Fit the model and pick the band and pump code as calibration does
+    model, codes = model_fits(corner, costs)
     library = build_logic(corner, costs)
 
     # Run ten cycles on transistors
-    transistors = transistor_loop(corner, oscillator, library, costs)
+    transistors = transistor_loop(corner, codes, library, costs)
+    print(f"loop: divider delay {transistors['delay'] * 1e12:.0f} ps in the ten-cycle run, "
+          f"{model.blocks.divider['delay'] * 1e12:.0f} ps in the model's fit", flush=True)
     print("loop: figures below from the transistor run (every block in transistors, ten reference cycles)")
     print(f"count_errors = {transistors['count_errors']}")
     print(f"periods_checked = {transistors['periods']}")
@@ -447,19 +404,29 @@ def main():
     print(f"pump_slope_mv_ns = {transistors['pump_slope_mv_ns']:.3f}")
     print(f"power_mw = {transistors['power_mw']:.3f}")
     print(f"vtune_release_v = {transistors['vtune_release']:.4f}")
-    print(f"kvco_mhz_v = {oscillator['kvco'] / 1e6:.1f}")
-    print(f"band = {oscillator['band']}", flush=True)
+    print(f"kvco_mhz_v = {codes['kvco'] / 1e6:.1f}")
+    print(f"band = {codes['band']}", flush=True)
 
-    # Settle with the fitted oscillator and dividers
-    settling = settling_run(corner, oscillator, transistors, divider_library, costs)
-    print("loop: figures below from the settling run (fitted oscillator and dividers, transistor "
-          "detector, pump, filter and bias)")
+    # Settle in the model's deck on the transistor bias, detector, pump and filter, then on the model
+    settling = settling_runs(model, codes, costs)
+    print("loop: figures below from the settling run (model's deck: fitted oscillator and dividers, transistor "
+          "bias, detector, pump and filter, logic co-simulated)")
     print(f"freq_error_ppm = {settling['freq_error_ppm']:.3f}")
     print(f"vtune_v = {settling['vtune_v']:.5f}")
-    print(f"settle_us = {settling['settle_us']:.4f}", flush=True)
+    if settling["settle"] is not None:
+        print(f"settle_us = {settling['settle'] * 1e6:.4f}")
+    print(f"lock_held = {settling['lock_held']}")
+    if settling["lock_us"] is not None:
+        print(f"lock_us = {settling['lock_us']:.4f}")
+    if settling["step_error_pct"] is not None:
+        print("loop: figure below from the settling run against the model's run from the same start (RMS "
+              "difference of the phase errors over the settling span, as a percentage of the 0.5 ns step)")
+        print(f"step_error_pct = {settling['step_error_pct']:.3f}")
     costs.report()
     if not settling["settled"]:
         raise measure.MeasureError("the settling run ended less than 64 periods after it settled")
+    if settling["step_error_pct"] is None:
+        raise measure.MeasureError("the model's phase-step run did not settle within 100 ppm")
 
 
 if __name__ == "__main__":

@@ -9,98 +9,170 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import loop_bench  # noqa: E402
 import measure  # noqa: E402
+import model_bench  # noqa: E402
 
 PERIOD = loop_bench.REF_PERIOD
+STEP = 0.5e-9
 
 
-def decaying(time, release, step, tau):
-    """A time error that starts at -step at the release and decays with tau."""
-    return np.where(time < release, -step, -step * np.exp(-(time - release) / tau))
+class StubRun:
+    """A run whose core clock runs at the ratio with a time error given as a function."""
+
+    def __init__(self, error, ratio=40 / 3, shift=None):
+        self.error = error
+        self.ratio = ratio
+        self.shift = shift
+
+    def edges(self, start, stop):
+        return model_bench.Run.edges(self, start, stop)
+
+    def cycles(self, times):
+        times = np.asarray(times, dtype=float)
+        return self.ratio * 150e6 * (times + self.error(times))
 
 
-class CoreTimeError(unittest.TestCase):
-
-    def test_on_target_clock_has_no_error(self):
-        time = np.linspace(0, 1e-6, 101)
-        error = loop_bench.core_time_error(time, np.zeros_like(time), 4.0e9)
-        self.assertLess(np.max(np.abs(error)), 1e-18)
-
-    def test_fast_clock_gains_time(self):
-        # 100 ppm fast gains 100 fs every ns, positive
-        time = np.linspace(0, 1e-6, 101)
-        phase = 4.0e9 * 100e-6 * time
-        error = loop_bench.core_time_error(time, phase, 4.0e9)
-        self.assertAlmostEqual(error[-1] / 1e-10, 1.0, places=6)
-
-    def test_half_cycle_of_phase_is_a_quarter_core_period(self):
-        error = loop_bench.core_time_error([0.0], [0.5], 4.0e9)
-        self.assertAlmostEqual(error[0] / 125e-12, 1.0, places=9)
+RELEASE = model_bench.cycle_time(30)
 
 
-class StepResponse(unittest.TestCase):
+def decay(tau, scale=1.0, release=RELEASE):
+    """A time error that starts at -scale x 0.5 ns at the release and decays with tau."""
+    return lambda t: np.where(t < release, -scale * STEP, -scale * STEP * np.exp(-(t - release) / tau))
 
-    def setUp(self):
-        self.time = np.linspace(0, 3e-6, 30001)
-        self.release = 40e-9
 
-    def test_starts_at_the_step_and_ends_at_zero(self):
-        error = decaying(self.time, self.release, 0.5e-9, 100e-9) + 7e-12
-        response = loop_bench.step_response(self.time, error, self.release, 1e-6)
-        self.assertEqual(len(response), 150)
-        self.assertAlmostEqual(response[0] / -0.5e-9, 0.968, places=2)
-        self.assertLess(abs(response[-1]), 0.5e-9 * np.exp(-9))
-
-    def test_removes_the_settled_offset(self):
-        error = np.full_like(self.time, 40e-12)
-        response = loop_bench.step_response(self.time, error, self.release, 1e-6)
-        self.assertLess(np.max(np.abs(response)), 1e-18)
-
-    def test_span_into_the_settled_window_fails(self):
-        error = decaying(self.time, self.release, 0.5e-9, 100e-9)
-        with self.assertRaises(measure.MeasureError):
-            loop_bench.step_response(self.time, error, self.release, 2.6e-6)
-
-    def test_short_span_fails(self):
-        error = decaying(self.time, self.release, 0.5e-9, 100e-9)
-        with self.assertRaises(measure.MeasureError):
-            loop_bench.step_response(self.time, error, self.release, 5 * PERIOD)
+def geometric_rms(ratio, count):
+    """RMS of ratio**k for k = 0 .. count - 1, from the geometric series."""
+    return np.sqrt((1 - ratio ** (2 * count)) / (1 - ratio ** 2) / count)
 
 
 class StepError(unittest.TestCase):
 
-    def setUp(self):
-        time = np.linspace(0, 3e-6, 30001)
-        self.slow = loop_bench.step_response(time, decaying(time, 40e-9, 0.5e-9, 120e-9), 40e-9, 1e-6)
-        self.fast = loop_bench.step_response(time, decaying(time, 40e-9, 0.5e-9, 100e-9), 40e-9, 1e-6)
-        self.double = loop_bench.step_response(time, decaying(time, 40e-9, 1.0e-9, 100e-9), 40e-9, 1e-6)
+    def test_equal_trajectories_agree(self):
+        print("loop: equal trajectories differ by 0 %")
+        trajectory = -STEP * np.exp(-np.arange(150) * PERIOD / 100e-9)
+        self.assertEqual(loop_bench.step_error_pct(trajectory, trajectory, STEP), 0.0)
 
-    def test_equal_responses_agree(self):
-        self.assertEqual(loop_bench.step_error_pct(self.fast, self.fast, 0.5e-9), 0.0)
+    def test_known_offset_and_sine(self):
+        print("loop: 25 ps apart reads 5 %, a 50 ps sine over whole periods 7.07 %")
+        base = -STEP * np.exp(-np.arange(160) * PERIOD / 100e-9)
+        self.assertAlmostEqual(loop_bench.step_error_pct(base + 25e-12, base, STEP), 5.0, places=9)
+        sine = 50e-12 * np.sin(2 * np.pi * np.arange(160) / 16)
+        self.assertAlmostEqual(loop_bench.step_error_pct(base + sine, base, STEP), 100 * 50 / np.sqrt(2) / 500,
+                               places=9)
 
-    def test_order_does_not_matter(self):
-        self.assertAlmostEqual(loop_bench.step_error_pct(self.fast, self.slow, 0.5e-9),
-                               loop_bench.step_error_pct(self.slow, self.fast, 0.5e-9))
+    def test_both_orders(self):
+        print("loop: the comparison reads the same in both orders")
+        fast = -STEP * np.exp(-np.arange(150) * PERIOD / 100e-9)
+        slow = -STEP * np.exp(-np.arange(150) * PERIOD / 130e-9)
+        self.assertGreater(loop_bench.step_error_pct(fast, slow, STEP), 1.0)
+        self.assertEqual(loop_bench.step_error_pct(fast, slow, STEP), loop_bench.step_error_pct(slow, fast, STEP))
 
-    def test_known_difference(self):
-        # exp(-t/100n) against exp(-t/120n), RMS over 1 us, is 3.05 % of the step
-        error = loop_bench.step_error_pct(self.fast, self.slow, 0.5e-9)
-        expected = 100 * np.sqrt(np.mean((np.exp(-np.arange(150) * PERIOD / 100e-9)
-                                          - np.exp(-np.arange(150) * PERIOD / 120e-9)) ** 2))
-        self.assertAlmostEqual(error, expected, delta=0.3)
-
-    def test_factor_of_two_is_caught(self):
-        self.assertGreater(loop_bench.step_error_pct(self.double, self.fast, 0.5e-9), 20)
-
-    def test_swapped_sign_is_caught(self):
-        self.assertGreater(loop_bench.step_error_pct(-self.fast, self.fast, 0.5e-9), 40)
-
-    def test_unequal_lengths_fail(self):
-        with self.assertRaises(measure.MeasureError):
-            loop_bench.step_error_pct(self.fast[:-1], self.fast, 0.5e-9)
+    def test_factor_of_two_and_sign_are_caught(self):
+        print("loop: a response twice as large or of the other sign is far past 20 %")
+        fast = -STEP * np.exp(-np.arange(150) * PERIOD / 100e-9)
+        self.assertGreater(loop_bench.step_error_pct(2 * fast, fast, STEP), 20)
+        self.assertGreater(loop_bench.step_error_pct(-fast, fast, STEP), 40)
 
     def test_garbled_input_fails(self):
+        print("loop: unequal lengths, a NaN, text or a zero step fail")
+        fast = -STEP * np.exp(-np.arange(150) * PERIOD / 100e-9)
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.step_error_pct(fast[:-1], fast, STEP)
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.step_error_pct(np.where(np.arange(150) == 7, np.nan, fast), fast, STEP)
         with self.assertRaises((measure.MeasureError, ValueError)):
-            loop_bench.step_error_pct(["a"] * 150, self.fast, 0.5e-9)
+            loop_bench.step_error_pct(["a"] * 150, fast, STEP)
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.step_error_pct(fast, fast, 0.0)
+
+
+class StepErrors(unittest.TestCase):
+
+    def setUp(self):
+        self.release = RELEASE - 1e-12
+        self.stop = self.release + 1.0e-6
+        self.end = 2.5e-6
+
+    def test_known_gain_error(self):
+        print("loop: a response 20 % larger reads 20 % of its own RMS, in both orders")
+        transistor, model = StubRun(decay(100e-9)), StubRun(decay(100e-9, 1.2))
+        edges, first, second = loop_bench.step_errors(model, transistor, self.release, self.stop, self.end)
+        count = len(edges)
+        expected = 100 * 0.2 * geometric_rms(np.exp(-PERIOD / 100e-9), count)
+        self.assertAlmostEqual(loop_bench.step_error_pct(first, second, STEP), expected, places=3)
+        edges, first, second = loop_bench.step_errors(transistor, model, self.release, self.stop, self.end)
+        self.assertAlmostEqual(loop_bench.step_error_pct(first, second, STEP), expected, places=3)
+
+    def test_each_run_is_taken_from_its_own_settled_value(self):
+        print("loop: a run that settles 40 ps away matches one that settles on target")
+        transistor = StubRun(decay(100e-9))
+        model = StubRun(lambda t: decay(100e-9)(t) + 40e-12)
+        _, first, second = loop_bench.step_errors(model, transistor, self.release, self.stop, self.end)
+        self.assertLess(loop_bench.step_error_pct(first, second, STEP), 1e-6)
+
+    def test_step_of_the_wrong_sign_is_caught(self):
+        print("loop: a model that moves the phase the other way is far past 20 %")
+        transistor, model = StubRun(decay(100e-9)), StubRun(decay(100e-9, -1.0))
+        _, first, second = loop_bench.step_errors(model, transistor, self.release, self.stop, self.end)
+        self.assertGreater(loop_bench.step_error_pct(first, second, STEP), 40)
+
+    def test_different_references_fail(self):
+        print("loop: runs whose references differ cannot be compared")
+        transistor, model = StubRun(decay(100e-9)), StubRun(decay(100e-9), shift=(13, 1e-9, 4))
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.step_errors(model, transistor, self.release, self.stop, self.end)
+
+    def test_garbled_run_fails(self):
+        print("loop: a run whose phase is not finite fails")
+        transistor = StubRun(decay(100e-9))
+        model = StubRun(lambda t: np.where(t > 0.5e-6, np.nan, 0.0))
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.step_errors(model, transistor, self.release, self.stop, self.end)
+
+
+class LockHeld(unittest.TestCase):
+
+    def events(self, lock, cal_err=((0.0,), (0,))):
+        return {"lock": tuple(np.array(item, dtype=float) for item in lock),
+                "cal_err": tuple(np.array(item, dtype=float) for item in cal_err)}
+
+    def test_asserted_and_held(self):
+        print("loop: lock that rises after the release and stays high is held")
+        events = self.events(((0.0, 2.0e-6), (0, 1)))
+        self.assertEqual(loop_bench.lock_held(events, 0.15e-6, 2.6e-6), 1)
+        self.assertAlmostEqual(loop_bench.first_lock(events, 0.15e-6), 2.0e-6)
+
+    def test_drop_or_no_lock_is_not_held(self):
+        print("loop: a drop, a drop and a new rise, no rise, or cal_err give 0")
+        cases = [((0.0, 2.0e-6, 2.3e-6), (0, 1, 0)), ((0.0, 1.0e-6, 1.2e-6, 2.0e-6), (0, 1, 0, 1)),
+                 ((0.0,), (0,))]
+        for lock in cases:
+            self.assertEqual(loop_bench.lock_held(self.events(lock), 0.15e-6, 2.6e-6), 0)
+        failed = self.events(((0.0, 2.0e-6), (0, 1)), ((0.0, 0.5e-6), (0, 1)))
+        self.assertEqual(loop_bench.lock_held(failed, 0.15e-6, 2.6e-6), 0)
+        self.assertIsNone(loop_bench.first_lock(self.events(((0.0,), (0,))), 0.15e-6))
+
+    def test_garbled_events_fail(self):
+        print("loop: unreadable or unordered lock events fail")
+        for lock in (((0.0, 2.0e-6), (0, 2)), ((2.0e-6, 1.0e-6), (1, 0)), ((), ())):
+            with self.assertRaises(measure.MeasureError):
+                loop_bench.lock_held(self.events(lock), 0.15e-6, 2.6e-6)
+
+
+class SettlingTime(unittest.TestCase):
+
+    def test_end_of_first_window_that_stays_inside(self):
+        print("loop: settling ends with the first window after the last one over 100 ppm, either sign")
+        ends = 1e-6 + PERIOD * np.arange(6)
+        for sign in (1, -1):
+            errors = sign * np.array([500, 300, 150, 80, 50, 20])
+            self.assertAlmostEqual(loop_bench.settling_time(ends, errors, 0.2e-6), ends[3] - 0.2e-6)
+
+    def test_unsettled_and_garbled(self):
+        print("loop: a run that ends outside 100 ppm has no settling time, a NaN fails")
+        ends = 1e-6 + PERIOD * np.arange(3)
+        self.assertIsNone(loop_bench.settling_time(ends, np.array([20, 50, 150]), 0.2e-6))
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.settling_time(ends, np.array([20, np.nan, 50]), 0.2e-6)
 
 
 if __name__ == "__main__":

@@ -131,3 +131,54 @@ a span sees up to 66 ppm of the modulator's pattern, so a late span at 101 ppm d
 gate now uses the lock row's 64 periods and requires the loop to stay within 100 ppm for 64 periods
 before the last window. The same runs settle in 1.15 µs (tt), 1.21 µs (ss_hot) and 0.99 µs
 (ff_cold) by that measure.
+
+Settling run moved the tune voltage the wrong way
+-------------------------------------------------
+
+The first settling run in the model's deck, with the detector and pump cells and the rest of the
+model, pulled vtune from 0.577 to 0.30 V within 1.2 µs (39,342 ppm at its end), while the same deck
+with the behavioural detector and pump locked from the same start. The detector fired the right
+way (up stayed high for half of each period, because the divider ran fast), but the pump's
+reference node ``ib_cp`` sank from 0.80 to 0.07 V and its source gave almost nothing. The logic's
+outputs are low at the operating point, so the pump cell was solved with code 0 and hold low. The
+codes then came from the logic (8 at the reset, the manual code three cycles later), and the
+pump's matching and replica loops, whose 8 pF nodes are slewed by microamperes, needed more than a
+microsecond to follow while the loop was already closed. The behavioural pump follows a code at
+once, which is why the two forms moved apart. The deck now holds every control at its preset
+level until a handover (``model/decks/controls_preset.sp``): the bias enabled, vsel 01, hold high
+and the fitted band and code. The operating point is then solved where calibration leaves the
+loop, and the logic in manual mode drives the controls from the handover on, with the same codes
+and hold low. The same start then gave a step error of 1.7 % at tt with the detector and pump
+cells.
+
+Oscillator phase could not place the divider
+--------------------------------------------
+
+The starting phase error was first set by the oscillator's starting phase. The divider divides by
+8 until the modulator leaves reset, so a move of the phase changed the number of those short
+periods, and the lag at the release jumped by 2.5 ns. Three placements at tt gave −0.50, +3.02 and
+−2.02 ns for a target of +0.5 ns. The reference is now moved instead, during the hold and after
+the modulator runs, by the lag that a short behavioural run finds. The lag then lands within 1 ps.
+
+Reference move read as a lost count
+-----------------------------------
+
+At ss_hot the settling run with the cells never asserted lock, although its phase error stayed
+within 0.25 ns from 0.8 µs on. The lock detector's first run ended with a count difference of 11
+against at most 4. The reference had been moved by −2.17 ns in a single period, which then held 9
+core-clock cycles, and the prescaler count, which takes the advance of a period as one of 10 to 17,
+read it as 17. The move now takes four periods (cycles 13 to 16), each shorter or longer by at most
+0.84 ns, and ends before the logic is put in manual mode (cycle 18) and enters CLOSE (cycle 20), so
+the lock detector's first run never sees it. The loop is released half a period into cycle 22.
+
+Preset buffer oscillating once hold opens
+-----------------------------------------
+
+With the bias cell in the settling run, vset swings between 0.24 and 1.0 V at about 2.2 MHz from
+the moment hold opens, at every corner. A deck with the bias cell, the pump cell and the filter
+alone, all inputs static, shows the same swing, so it comes from the bias block's preset buffer
+once only the open hold switches load it. The loop still locks, because the hold switches are off,
+and the step error is unchanged (1.77 % against 1.70 % at tt with the behavioural bias), but the
+swing is a fault of the bias block and is reported there. The bias cell also doubles the cost of
+each Newton iteration of the settling run (2.1 ms against 1.0 ms with the detector and pump
+alone), which the bench's run time carries.

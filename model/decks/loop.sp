@@ -48,7 +48,7 @@ alogic [ref_d rst_n ready_d fm3_d fm2_d fm1_d fm0_d div cmp_out psel penable pwr
 .model sscg d_cosim simulation="@logic_library@" delay=@logic_delay@
 
 * drive the analog controls through the logic's output resistance and a gate's load
-acontrols [en_d vsel1_d vsel0_d hold_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d]
+@controls@
 + [en_a vsel1_a vsel0_a hold_a band2_a band1_a band0_a icp3_a icp2_a icp1_a icp0_a] controls
 .model controls dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 ren en_a en 1k
@@ -96,7 +96,7 @@ afm [fm3 fm2 fm1 fm0] [fm3_d fm2_d fm1_d fm0_d] fm_sense
 .control
 tran @tstep@ @tstop@ 0 @tmax@
 wrdata @waveform@ v(phase) v(freq) v(vtune) v(cp_out) v(vset)
-eprvcd rst_n en_d hold_d vsel1_d vsel0_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d
+eprvcd rst_n div en_d hold_d vsel1_d vsel0_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d
 + lock cal_err irq psel penable pwrite
 + prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
 + prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
