@@ -36,6 +36,22 @@ KICK_SPACING = 1.5e-9
 KICK_SETTLE = 0.5e-9
 POINTS = 12
 
+# Gate pulls of the sensitivity run, its windows and the agreement they must reach
+PULL = 5e-6
+SENSE_WINDOWS = ((6e-9, 9e-9), (9e-9, 12e-9))
+SENSE_AGREEMENT = 0.1
+SECTIONS = ("low", "high")
+
+# Sources at vtune's equivalent, by device prefix. The oscillator's transistors and its tail
+# filter reach the phase through the impulse sensitivity instead.
+GATE_GROUPS = ("low gate resistors", "high gate resistors", "gate tap divider")
+VTUNE_GROUPS = {"filter resistors": ("xlpf.",), "low gate resistors": ("xvco.xbias_low_",),
+                "high gate resistors": ("xvco.xbias_high_",), "gate tap divider": ("xvco.xdivider_",),
+                "pump offset pair": ("xcp.xoffset_",), "bias": ("xbias.", "xcp.")}
+
+# Sources of the oscillator's own term, through the impulse sensitivity, first match first
+OSCILLATOR_GROUPS = {"tail filter": ("xvco.xfilter",), "bias reference": ("xbias.",), "oscillator": ("xvco.",)}
+
 # Reference edges of the pump deck, as divider offsets from the reference (s)
 PUMP_OFFSETS = (0.0, -60e-12, -15e-12, 15e-12, 60e-12)
 
@@ -130,14 +146,18 @@ def device_spectra(path):
     return frequency, total, devices, flicker
 
 
+def group_of(device, groups):
+    """First group whose prefix the device name starts with, or None."""
+    return next((name for name, prefixes in groups.items() if device.startswith(prefixes)), None)
+
+
 def grouped(devices, groups):
     """Sum device densities by the first group whose prefix a device name starts with."""
     sums = {name: 0.0 for name in groups}
     for device, density in devices.items():
-        for name, prefixes in groups.items():
-            if device.startswith(prefixes):
-                sums[name] = sums[name] + density
-                break
+        name = group_of(device, groups)
+        if name is not None:
+            sums[name] = sums[name] + density
     return sums
 
 
@@ -172,8 +192,23 @@ def window_frequencies(data, windows, skip):
     return np.array(result)
 
 
+def tail_voltage(corner, temperature):
+    """Voltage that the bias block holds on the oscillator's tail mirror input at a temperature."""
+    work = budget(corner)
+    key = ("tail", temperature)
+    if key not in work.results:
+        name = f"noise_tail_t{temperature:+.0f}".replace("+", "p").replace("-", "m")
+        deck = spice.fill("fit_tail.sp", {"header": corner.header, "netlist": corner.netlist,
+                                          "temp": f"{temperature:g}"})
+        result = spice.simulate(corner.folder, name, deck)
+        work.cpu += result.cpu
+        work.results[key] = spice.echoed(result.log, "vib")
+    return work.results[key]
+
+
 def oscillator_run(corner, name, bands, vtune, kicks, stop, step, temperature=None):
-    values = {"header": corner.header, "netlist": corner.netlist,
+    vib = tail_voltage(corner, corner.temp if temperature is None else temperature)
+    values = {"header": corner.header, "netlist": corner.netlist, "vib": f"{vib:.6f}",
               "temperature": "" if temperature is None else f".temp {temperature:g}",
               "band2": pwl(bands[2]), "band1": pwl(bands[1]), "band0": pwl(bands[0]),
               "vtune": pwl(vtune), "kicks": pwl(kicks), "stop": f"{stop:.6e}", "step": f"{step:.3e}",
@@ -219,10 +254,14 @@ def band_scan(corner):
     return {band: dict(zip(SCAN, frequency[k])) for k, band in enumerate(order)}
 
 
-def lock_run(corner, band, vlock):
-    """Tuning sweep up and down, then charge kicks at the lock point, in one run."""
+def lock_run(corner, band, vlock, sweep=True):
+    """Tuning sweep up and down, then charge kicks at the lock point, in one run.
+
+    Without the sweep the oscillator settles at the lock point for as long as the sweep's
+    last level would hold it, and no tuning is returned.
+    """
     start, width = 3e-9, 2e-9
-    levels = list(SWEEP) + list(SWEEP[::-1]) + [vlock]
+    levels = (list(SWEEP) + list(SWEEP[::-1]) if sweep else []) + [vlock]
     sweep_end = start + (len(levels) - 1) * width
     kick_start = sweep_end + 2e-9
     period = 1 / loop_filter.FVCO
@@ -238,12 +277,104 @@ def lock_run(corner, band, vlock):
     stop = kick_start + KICKS * KICK_SPACING
     vtune = steps(levels, start, width)
     data = oscillator_run(corner, "noise_lock", band_bits(band, corner.vdd), vtune, kicks, stop, 2.5e-12)
+    if not sweep:
+        return data, None, np.array(centres), (sweep_end, kick_start)
 
     windows = [(start + k * width, start + (k + 1) * width) for k in range(len(levels) - 1)]
     frequency = window_frequencies(data, windows, 0.7e-9)
     half = len(SWEEP)
     tuning = dict(zip(SWEEP, 0.5 * (frequency[:half] + frequency[half:][::-1])))
     return data, tuning, np.array(centres), (sweep_end, kick_start)
+
+
+def fitted_tuning(fit):
+    """Band scan and the cubic f(vtune) of every band from the loop's own fit of the oscillator.
+
+    The fit gives f = f0 + k1 x + k2 x^2 + k3 x^3 with x = vtune - 0.57.
+    """
+    scan, cubics = {}, {}
+    for band, (f0, k1, k2, k3) in fit.items():
+        band = int(band)
+        cubics[band] = np.poly1d([k3, k2, k1, f0])(np.poly1d([1.0, -MIDDLE])).coeffs
+        scan[band] = {level: float(np.polyval(cubics[band], level)) for level in SCAN}
+    if sorted(scan) != list(range(8)):
+        raise measure.MeasureError(f"the loop's fit holds bands {sorted(scan)}, not all eight")
+    return scan, cubics
+
+
+def gate_sensitivity(corner, band, vlock):
+    """Frequency change (Hz/V) of each varactor section against its gates' mean, both sides together.
+
+    Three copies of the oscillator run side by side, one as it is and one with PULL into each
+    gate of a section, so that the start-up drift is common to all three. Each window gives
+    the frequencies and the gate means over whole cycles, and the pair of differences is solved
+    for both sections at once, because a pull on one section moves the other's gates a little.
+    """
+    work = budget(corner)
+    vib = tail_voltage(corner, corner.temp)
+    rest = {"low": 0.05, "high": 0.084 * corner.vdd + 0.05}
+
+    # Start a pulled section where its resistors will hold it: 3.0 kOhm low, 4.0 and 2 x 0.5 kOhm high
+    shift = {"low": PULL * 3.0e3, "high": PULL * 5.0e3}
+    copies = (("base", "low", 0.0), ("low", "low", PULL), ("high", "high", PULL))
+    fragments, probes = [], []
+    for name, section, current in copies:
+        starts = {side: rest[side] + (shift[side] if current and side == section else 0.0) for side in SECTIONS}
+        fragments.append(spice.fill(os.path.join(DECKS, "sensitivity_copy.sp"), {
+            "name": name, "section": section, "current": f"{current:.3e}",
+            "low_start": f"{starts['low']:.4f}", "high_start": f"{starts['high']:.4f}"}))
+        probes += [f"v(tank_p_{name})", f"v(tank_n_{name})"]
+        probes += [f"v(x{name}.gate_{side}_{end})" for side in SECTIONS for end in "pn"]
+    levels = [corner.vdd if band >> bit & 1 else 0.0 for bit in (2, 1, 0)]
+    stop = SENSE_WINDOWS[-1][1]
+    values = {"header": corner.header, "netlist": corner.netlist, "vib": f"{vib:.6f}", "band2": levels[0],
+              "band1": levels[1], "band0": levels[2], "vtune": f"{vlock:.4f}", "copies": "".join(fragments),
+              "step": "5e-12", "stop": f"{stop:.6e}", "waveform": "noise_sensitivity.txt", "probes": " ".join(probes)}
+    work.run("noise_sensitivity", "sensitivity.sp", values)
+    data = measure.read_wrdata(work.path("noise_sensitivity.txt"), probes)
+    time = data["time"]
+
+    # Measure each copy over whole cycles of its own
+    estimates = []
+    for start, stop in SENSE_WINDOWS:
+        figures = {}
+        for name, _, _ in copies:
+            gates = {side: 0.5 * (data[f"v(x{name}.gate_{side}_p)"] + data[f"v(x{name}.gate_{side}_n)"])
+                     for side in SECTIONS}
+            figures[name] = copy_figures(time, data[f"v(tank_p_{name})"] - data[f"v(tank_n_{name})"], gates,
+                                         start, stop)
+        gains, moves = section_gains(figures)
+        estimates.append(gains)
+        print(f"noise: gate sensitivity {start * 1e9:.0f}-{stop * 1e9:.0f} ns: low gates moved "
+              f"{moves[0, 0] * 1e3:.1f} mV, high gates {moves[1, 1] * 1e3:.1f} mV; "
+              f"{gains[0] / 1e6:.0f} and {gains[1] / 1e6:.0f} MHz/V", flush=True)
+    first, last = estimates
+    if np.any(np.abs(first - last) > SENSE_AGREEMENT * np.abs(last)):
+        raise measure.MeasureError(f"the gate sensitivities of the two windows differ: {first / 1e6} and "
+                                   f"{last / 1e6} MHz/V")
+    return dict(zip(SECTIONS, 0.5 * (first + last)))
+
+
+def copy_figures(time, differential, gates, start, stop):
+    """Frequency and the mean of each gate over the whole cycles of one copy inside (start, stop)."""
+    edges = measure.crossings(time, differential, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 4:
+        raise measure.MeasureError(f"{len(edges)} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    fine = np.linspace(edges[0], edges[-1], 40 * (len(edges) - 1) + 1)
+    means = [float(np.mean(np.interp(fine[:-1], time, gates[side]))) for side in SECTIONS]
+    return measure.mean_frequency(edges), means
+
+
+def section_gains(figures):
+    """Hz/V of each section's gates from the base copy and one pulled copy a section.
+
+    Every pulled copy moves both sections' gates a little, so the two differences are solved
+    together.
+    """
+    moves = np.array([np.subtract(figures[name][1], figures["base"][1]) for name in SECTIONS])
+    changes = np.array([figures[name][0] - figures["base"][0] for name in SECTIONS])
+    return np.linalg.solve(moves, changes), moves
 
 
 def tuning_fit(tuning):
@@ -357,39 +488,39 @@ def frozen_noise(corner, band, vlock, tank_p, tank_n):
 
 
 def oscillator_noise(points, places, isf_p, offsets):
-    """Phase noise L(f) of the free-running oscillator from the ISF and the frozen points' densities.
+    """Phase noise L(f) of the free-running oscillator, by source group, from the ISF and the frozen points.
 
-    With h the phase step per coulomb, a white current of density S gives L = mean(h^2 S) / (2 w^2).
-    Both nodes act together: the density of h_p i_p + h_n i_n is h_p^2 S_pp + h_n^2 S_nn + 2 h_p h_n S_pn,
-    where S_pn = (S_sum - S_pp - S_nn) / 2 and h_n(x) = h_p(x + 1/2). Flicker reaches the phase
-    through the cycle's mean of h_p a_p + h_n a_n alone, where a device's one generator gives a_p^2 = S_pp
-    and a_n = sign(S_pn) sqrt(S_nn); the sign of a device's current into tank_p is taken to hold over
-    the cycle.
+    With h the phase step per coulomb, a device's current into the two tank nodes is taken as one
+    generator, a_p = sqrt(S_pp) into tank_p and a_n = sign(S_pn) sqrt(S_nn) into tank_n, where
+    S_pn = (S_sum - S_pp - S_nn) / 2 and h_n(x) = h_p(x + 1/2). Its noise near the offset reaches the
+    phase through the cycle's mean of h_p a_p + h_n a_n, with the densities read at the offset, so
+    that flicker and any filtered noise (the tail gate's) count as they are there. Its noise near
+    the harmonics reaches it through the rest of mean(h^2 S), read at the top frequency, where
+    h^2 S is h_p^2 S_pp + h_n^2 S_nn + 2 h_p h_n S_pn. L = (mean + rest) / (2 w^2).
     """
     h_p = isf_p(places)
     h_n = isf_p(places + 0.5)
-    white = []
-    flicker_root = {}
     frequency = points[0][0][0]
+    square, mean = {}, {}
     for k, spectra in enumerate(points):
-        (_, _, pp, fpp), (_, _, nn, fnn), (_, _, ss, fss) = spectra
-        total = 0.0
+        (_, _, pp, _), (_, _, nn, _), (_, _, ss, _) = spectra
         for device in pp:
-            if not device.startswith(("xvco.", "xbias.")):
+            if group_of(device, OSCILLATOR_GROUPS) is None:
                 continue
             cross = (ss[device] - pp[device] - nn[device]) / 2
             density = h_p[k] ** 2 * pp[device] + h_n[k] ** 2 * nn[device] + 2 * h_p[k] * h_n[k] * cross
-            total = total + density[-1]
-            if device in fpp:
-                cross_f = (fss.get(device, 0) - fpp[device] - fnn.get(device, 0)) / 2
-                signed = h_p[k] * np.sqrt(fpp[device]) + h_n[k] * np.sign(cross_f) * np.sqrt(fnn.get(device, 0))
-                flicker_root[device] = flicker_root.get(device, 0) + signed / len(points)
-        white.append(total)
-    white_mean = float(np.mean(white))
-    flicker = sum(root ** 2 for root in flicker_root.values())
-    flicker_at = np.interp(np.log(offsets), np.log(frequency), flicker) if len(flicker_root) else 0 * offsets
+            root = h_p[k] * np.sqrt(pp[device]) + h_n[k] * np.sign(cross) * np.sqrt(nn[device])
+            square[device] = square.get(device, 0) + density[-1] / len(points)
+            mean[device] = mean.get(device, 0) + root / len(points)
+
+    # Sum each group over its own devices
     omega = 2 * np.pi * np.asarray(offsets)
-    return (white_mean + flicker_at) / (2 * omega ** 2), frequency[-1]
+    parts = {group: np.zeros(len(omega)) for group in OSCILLATOR_GROUPS}
+    for device, root in mean.items():
+        rest = max(square[device] - root[-1] ** 2, 0.0)
+        near = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(root ** 2, 1e-60))))
+        parts[group_of(device, OSCILLATOR_GROUPS)] += (rest + near) / (2 * omega ** 2)
+    return parts, frequency[-1]
 
 
 def oscillator(corner, loop):
@@ -403,7 +534,13 @@ def oscillator(corner, loop):
                   f"where this loop asks for band {loop.get('band')} at {loop.get('vtune_v')} V", flush=True)
         return held
     target = 2 * loop["ratio"] * loop["fref_hz"]
-    scan = band_scan(corner)
+
+    # Take the bands from the loop's own fit where it has one, which saves the scan and the sweep
+    fitted = bool(loop.get("fit")) and loop.get("band") is not None and loop.get("vtune_v") is not None
+    if fitted:
+        scan, cubics = fitted_tuning(loop["fit"])
+    else:
+        scan = band_scan(corner)
     band = loop.get("band")
     if band is None:
         band = nearest_band(scan, target)
@@ -411,21 +548,30 @@ def oscillator(corner, loop):
     if vlock is None:
         local = np.polyfit(SCAN, [scan[band][v] for v in SCAN], 2)
         vlock = lock_point(local, target)
-    data, tuning, centres, (sweep_end, kick_start) = lock_run(corner, band, vlock)
-    coefficients = tuning_fit(tuning)
+    data, tuning, centres, (sweep_end, kick_start) = lock_run(corner, band, vlock, sweep=not fitted)
+    coefficients = cubics[band] if fitted else tuning_fit(tuning)
     places, steps_rad, period, residual = impulse_sensitivity(data, centres, kick_start - 1e-9)
     isf = fourier_fit(places, steps_rad / KICK_CHARGE)
     cycle_places, tank_p, tank_n = cycle_points(data, sweep_end, kick_start, period)
     frozen = frozen_noise(corner, band, vlock, tank_p, tank_n)
     offsets = np.logspace(4, np.log10(30e6), 200)
-    phase_noise, f_top = oscillator_noise(frozen, cycle_places, isf, offsets)
+    parts, f_top = oscillator_noise(frozen, cycle_places, isf, offsets)
+    gate_gain = gate_sensitivity(corner, band, vlock)
+    kvco = slope(coefficients, vlock)
     result = {"scan": scan, "band": band, "vlock": vlock, "tuning": tuning, "coefficients": coefficients,
               "places": places, "steps": steps_rad, "isf": isf, "period": period, "residual": residual,
-              "offsets": offsets, "phase_noise": phase_noise, "f_top": f_top}
+              "offsets": offsets, "phase_parts": parts, "phase_noise": sum(parts.values()), "f_top": f_top,
+              "gate_gain": gate_gain}
     work.results["oscillator"] = result
+    source = "the loop's fit" if fitted else "the sweep"
     print(f"noise: band {band}, lock at {vlock:.3f} V, {1 / period / 1e9:.4f} GHz; ISF from {KICKS} kicks of "
           f"{KICK_CHARGE * 1e15:.0f} fC, fit residual {residual * 1e15:.1f} fs; white density read at "
-          f"{f_top / 1e9:.2f} GHz", flush=True)
+          f"{f_top / 1e9:.2f} GHz; tuning from {source}",
+          flush=True)
+    share = gate_gain["low"] / (gate_gain["low"] + gate_gain["high"])
+    print(f"noise: local Kvco {kvco / 1e6:.0f} MHz/V; gates move it by {gate_gain['low'] / 1e6:.0f} MHz/V (low) and "
+          f"{gate_gain['high'] / 1e6:.0f} MHz/V (high), a {share * 100:.0f} to {(1 - share) * 100:.0f} % share",
+          flush=True)
     return result
 
 
@@ -510,8 +656,12 @@ def vtune_noise(corner, loop, vlock):
     work = budget(corner)
     if "vtune" in work.results:
         return work.results["vtune"]
+    osc = oscillator(corner, loop)
+    kvco = slope(osc["coefficients"], vlock)
+    weights = {section: osc["gate_gain"][section] / (2 * kvco) for section in SECTIONS}
     values = {"header": corner.header, "netlist": corner.netlist, "codes": code_sources(loop, corner.vdd),
-              "vtune": f"{vlock:.4f}", "transimpedance": "noise_transimpedance.raw", "noise": "noise_vtune.raw"}
+              "vtune": f"{vlock:.4f}", "transimpedance": "noise_transimpedance.raw", "noise": "noise_vtune.raw",
+              "low_weight": f"{weights['low']:.6f}", "high_weight": f"{weights['high']:.6f}"}
     work.run("noise_vtune", "vtune_noise.sp", values)
     names, data = read_raw(work.path("noise_transimpedance.raw"))
     if names[:2] != ["frequency", "v(vtune)"]:
@@ -520,15 +670,11 @@ def vtune_noise(corner, loop, vlock):
     transimpedance = data[:, 1]
     f_noise, total, devices, _ = device_spectra(work.path("noise_vtune.raw"))
 
-    # Take every rppd of the oscillator, whose noise reaches vtune's equivalent through the varactor
-    # gates; its transistors belong to the impulse-sensitivity term
-    names, _ = read_raw(work.path("noise_vtune.raw"))
-    resistors = tuple(sorted({match.group(1) for match in (re.match(r"onoise_\w+?\.(xvco\.[^.]+)\.nr1$", name)
-                                                              for name in names) if match}))
-    if not resistors:
-        raise measure.MeasureError("the vtune noise run shows no rppd in the oscillator")
-    groups = grouped(devices, {"filter resistors": ("xlpf.",), "varactor gates": resistors,
-                               "bias": ("xbias.", "xcp.")})
+    # Every resistor on a varactor gate must show, or a renamed one would drop out of the budget
+    groups = grouped(devices, VTUNE_GROUPS)
+    for name in GATE_GROUPS:
+        if not any(device.startswith(VTUNE_GROUPS[name]) for device in devices):
+            raise measure.MeasureError(f"the vtune noise run shows no device of the {name}")
     work.results["vtune"] = (frequency, transimpedance, f_noise, groups)
     return work.results["vtune"]
 
@@ -689,7 +835,8 @@ def terms(corner, loop, gain):
     # Open-loop vtune noise reaches the oscillator as frequency noise Kvco v
     for name, density in groups.items():
         result[name] = kvco ** 2 * at(f_v, density) / (f ** 2 * (2 * np.pi * fvco) ** 2) * error
-    result["oscillator"] = 2 * np.interp(f, osc["offsets"], osc["phase_noise"]) / (2 * np.pi * fvco) ** 2 * error
+    for name, part in osc["phase_parts"].items():
+        result[name] = 2 * np.interp(f, osc["offsets"], part) / (2 * np.pi * fvco) ** 2 * error
     result["reference"] = reference_density(f) / (2 * np.pi * loop["fref_hz"]) ** 2 * tracking
     return f, result, g, duty
 
@@ -780,17 +927,20 @@ def ref_spur_dbc(corner, loop):
 
 
 def vco_pn_1mhz_dbc(corner, loop):
-    """Oscillator phase noise at 1 MHz (dBc/Hz), ISF term and varactor-gate resistors; an estimate."""
+    """Oscillator phase noise at 1 MHz (dBc/Hz), ISF terms and the varactor-gate resistors; an estimate."""
     osc = oscillator(corner, loop)
     _, _, f_v, groups = vtune_noise(corner, loop, osc["vlock"])
     kvco = abs(slope(osc["coefficients"], osc["vlock"]))
-    own = float(np.interp(np.log(1e6), np.log(osc["offsets"]), osc["phase_noise"]))
+    parts = {name: float(np.interp(np.log(1e6), np.log(osc["offsets"]), part))
+             for name, part in osc["phase_parts"].items()}
 
     # A frequency density S_f gives L = S_f / (2 f^2)
-    gate = kvco ** 2 * float(np.interp(np.log(1e6), np.log(f_v), groups["varactor gates"])) / (2 * 1e6 ** 2)
-    total = 10 * np.log10(own + gate)
-    print(f"noise: estimate phase noise at 1 MHz: {10 * np.log10(own):.1f} dBc/Hz from the ISF, "
-          f"{10 * np.log10(gate):.1f} dBc/Hz from the varactor-gate resistors, {total:.1f} dBc/Hz in all", flush=True)
+    for name in GATE_GROUPS:
+        parts[name] = kvco ** 2 * float(np.interp(np.log(1e6), np.log(f_v), groups[name])) / (2 * 1e6 ** 2)
+    total = 10 * np.log10(sum(parts.values()))
+    for name, value in parts.items():
+        print(f"noise: estimate phase noise at 1 MHz from the {name:19s} {10 * np.log10(value):6.1f} dBc/Hz")
+    print(f"noise: estimate phase noise at 1 MHz in all {total:.1f} dBc/Hz", flush=True)
     return float(total)
 
 

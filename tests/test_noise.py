@@ -127,14 +127,17 @@ class Output(unittest.TestCase):
 
 class Oscillator(unittest.TestCase):
     @staticmethod
-    def frozen(points, into_p, into_n, flicker_p=0.0):
+    def frozen(points, into_p, into_n, device="xvco.xtail"):
         """Synthetic frozen points: one device with fixed densities into each node, unrelated."""
         f = np.array([1e4, 1e6, 4e9])
-        slow = np.full(3, flicker_p)
-        spectra = [(f, into_p, {"xvco.xtail": into_p}, {"xvco.xtail": slow}),
-                   (f, into_n, {"xvco.xtail": into_n}, {"xvco.xtail": np.zeros(3)}),
-                   (f, into_p + into_n, {"xvco.xtail": into_p + into_n}, {"xvco.xtail": slow})]
+        spectra = [(f, into_p, {device: into_p}, {}),
+                   (f, into_n, {device: into_n}, {}),
+                   (f, into_p + into_n, {device: into_p + into_n}, {})]
         return [spectra] * points
+
+    @staticmethod
+    def total(parts):
+        return sum(parts.values())
 
     def test_white_sine_isf(self):
         print("noise: white current into tank_p with a sine ISF gives L = h^2 S / (4 w^2)")
@@ -144,21 +147,53 @@ class Oscillator(unittest.TestCase):
         def isf(x):
             return 1e12 * np.sin(2 * np.pi * np.asarray(x))
         offsets = np.array([1e6])
-        phase_noise, _ = noise.oscillator_noise(self.frozen(16, density, np.zeros(3)), places, isf, offsets)
+        parts, _ = noise.oscillator_noise(self.frozen(16, density, np.zeros(3)), places, isf, offsets)
         expected = (1e12 ** 2 / 2) * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2)
-        self.assertAlmostEqual(phase_noise[0] / expected, 1.0, places=6)
+        self.assertAlmostEqual(self.total(parts)[0] / expected, 1.0, places=6)
 
-    def test_flicker_needs_mean(self):
-        print("noise: flicker through a sine ISF cancels, through a constant one it does not")
+    def test_white_counted_once(self):
+        print("noise: white current with a constant ISF counts once, not again through the mean")
         places = np.arange(16) / 16
-        zero = np.zeros(3)
         offsets = np.array([1e6])
-        frozen = self.frozen(16, zero, zero, flicker_p=4e-20)
+        parts, _ = noise.oscillator_noise(self.frozen(16, np.full(3, 1e-22), np.zeros(3)), places,
+                                          lambda x: 1e12 + 0 * np.asarray(x), offsets)
+        expected = 1e24 * 1e-22 / (2 * (2 * np.pi * 1e6) ** 2)
+        self.assertAlmostEqual(self.total(parts)[0] / expected, 1.0, places=6)
+
+    def test_slow_noise_needs_mean(self):
+        print("noise: slow noise through a sine ISF cancels, through a constant one it does not")
+        places = np.arange(16) / 16
+        offsets = np.array([1e6])
+        slow = np.array([4e-20, 4e-20, 0.0])
+        frozen = self.frozen(16, slow, np.zeros(3))
         sine, _ = noise.oscillator_noise(frozen, places, lambda x: 1e12 * np.sin(2 * np.pi * np.asarray(x)), offsets)
         flat, _ = noise.oscillator_noise(frozen, places, lambda x: 1e12 + 0 * np.asarray(x), offsets)
         expected = 1e24 * 4e-20 / (2 * (2 * np.pi * 1e6) ** 2)
-        self.assertLess(sine[0], 1e-6 * expected)
-        self.assertAlmostEqual(flat[0] / expected, 1.0, places=6)
+        self.assertLess(self.total(sine)[0], 1e-6 * expected)
+        self.assertAlmostEqual(self.total(flat)[0] / expected, 1.0, places=6)
+
+    def test_filtered_source_at_offset(self):
+        print("noise: a source filtered off at the carrier counts by its density at the offset")
+        places = np.arange(16) / 16
+        offsets = np.array([1e6])
+        density = np.array([1e-18, 1e-21, 0.0])
+        parts, _ = noise.oscillator_noise(self.frozen(16, density, np.zeros(3), device="xvco.xfilter"), places,
+                                          lambda x: 1e12 + 0 * np.asarray(x), offsets)
+        expected = 1e24 * 1e-21 / (2 * (2 * np.pi * 1e6) ** 2)
+        self.assertAlmostEqual(parts["tail filter"][0] / expected, 1.0, places=6)
+        self.assertEqual(parts["oscillator"][0], 0.0)
+
+    def test_groups(self):
+        print("noise: each source falls in its own group, first match first")
+        names = {"xvco.xfilter": "tail filter", "xbias.xout_vco": "bias reference", "xvco.xtail": "oscillator",
+                 "xlpf.xr1": None}
+        for device, group in names.items():
+            self.assertEqual(noise.group_of(device, noise.OSCILLATOR_GROUPS), group)
+        names = {"xvco.xbias_low_p": "low gate resistors", "xvco.xbias_high_n": "high gate resistors",
+                 "xvco.xdivider_top": "gate tap divider", "xcp.xoffset_ref": "pump offset pair",
+                 "xcp.xmn3": "bias", "xvco.xfilter": None, "xvco.xbank_bias0_p": None}
+        for device, group in names.items():
+            self.assertEqual(noise.group_of(device, noise.VTUNE_GROUPS), group)
 
     def test_kick_steps(self):
         print("noise: phase steps of known kicks on a drifting sine are recovered")
@@ -173,6 +208,46 @@ class Oscillator(unittest.TestCase):
         _, found, measured_period, _ = noise.impulse_sensitivity(data, centres, 4e-9)
         self.assertLess(np.max(np.abs(found - steps)), 5e-4)
         self.assertAlmostEqual(measured_period / period, 1.0, delta=1e-4)
+
+
+class Sections(unittest.TestCase):
+    @staticmethod
+    def copy(frequency, low, high, time):
+        phase = 2 * np.pi * frequency * time
+        swing = 0.4 * np.sin(phase)
+        return np.sin(phase), {"low": low + swing, "high": high + swing}
+
+    def test_whole_cycle_means(self):
+        print("noise: a copy's frequency and gate means over whole cycles, the swing left out")
+        time = np.arange(0, 3e-9, 1e-12)
+        differential, gates = self.copy(3.97e9, 0.015, 0.125, time)
+        frequency, means = noise.copy_figures(time, differential, gates, 0.5e-9, 2.9e-9)
+        self.assertAlmostEqual(frequency / 3.97e9, 1.0, places=5)
+        self.assertAlmostEqual(means[0], 0.015, delta=2e-5)
+        self.assertAlmostEqual(means[1], 0.125, delta=2e-5)
+
+    def test_gains_solved_together(self):
+        print("noise: both sections' gains from pulls that move the other section too")
+        low, high = 300e6, 330e6
+        base = (4.0e9, [0.0, 0.1])
+        pulled = {"low": [0.015, 0.101], "high": [0.0005, 0.125]}
+        figures = {"base": base}
+        for name, means in pulled.items():
+            figures[name] = (base[0] + low * means[0] + high * (means[1] - 0.1), means)
+        gains, moves = noise.section_gains(figures)
+        self.assertAlmostEqual(gains[0] / low, 1.0, places=9)
+        self.assertAlmostEqual(gains[1] / high, 1.0, places=9)
+        self.assertAlmostEqual(moves[1, 1], 0.025)
+
+    def test_fitted_tuning(self):
+        print("noise: the loop's fit, a cubic about 0.57 V, gives the scan and a cubic in vtune")
+        fit = {band: [3.9e9 + 4e7 * band, -6e8, 1e8, 2e8] for band in range(8)}
+        scan, cubics = noise.fitted_tuning(fit)
+        x = 0.71 - 0.57
+        self.assertAlmostEqual(scan[5][0.71] / (4.1e9 - 6e8 * x + 1e8 * x ** 2 + 2e8 * x ** 3), 1.0, places=12)
+        self.assertAlmostEqual(noise.slope(cubics[5], 0.57) / -6e8, 1.0, places=9)
+        with self.assertRaises(measure.MeasureError):
+            noise.fitted_tuning({band: fit[band] for band in range(7)})
 
 
 class Gain(unittest.TestCase):

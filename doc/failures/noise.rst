@@ -89,6 +89,51 @@ ngspice aborts ``.noise`` when the input source has no AC value, and the frozen-
 with ``no such plot named noise1``. Every noise deck now gives its input source ``ac 1``, and
 ``spice.simulate`` fails the run on the abort.
 
+Noise decks probing the first oscillator's varactor nodes
+---------------------------------------------------------
+
+After the varactor was split into two staggered sections, the oscillator deck still set
+``xvco.varactor_p`` and ``xvco.varactor_n`` in its ``.ic`` and the vtune deck still took half of each of
+them from vtune, so the ``model`` bench stopped with no ``jitter_ps``, ``ref_spur_dbc`` or
+``vco_pn_1mhz_dbc``. The decks now start ``gate_low_p/n`` and ``gate_high_p/n`` 50 mV above their rest,
+and the vtune equivalent weights each section's gates by that section's own pull on the frequency. The
+pull is measured at the lock point by a sensitivity run (``noise_sensitivity``) of three copies of the
+oscillator side by side: one as it is, and one with 5 µA into each gate of a section. The start-up drift
+is common to the copies, and the two windows (6–9 and 9–12 ns) agree within 1 %. In the ``model`` bench
+at tt (band 4 at 0.551 V, schematic) the low section gives 303 MHz/V and the high one 329 MHz/V, a 48 to
+52 % share of the local −694 MHz/V, where the oscillator's comments estimate 44 to 56 %. Both sections'
+gate resistors and the tap divider are printed as terms of their own, and the run fails if any of them
+is missing from the vtune noise run.
+
+Oscillator deck biased by a bench mirror
+----------------------------------------
+
+The oscillator deck sank 50 µA through a mirror of its own, while the bias block now gives
+55 µA from a reference that is flat over temperature. The drift runs at −40 and 125 °C therefore
+moved the tail with the mirror rather than with the bias block. Every oscillator run now holds
+``ib`` at the voltage that the bias block sets at the run's own temperature, as the model's fit does.
+
+Filtered tail noise lost with the flicker
+-----------------------------------------
+
+The impulse-sensitivity term passed only each device's flicker part through the cycle's mean and read
+the white part at the top frequency. The tail filter's resistor has no flicker and is filtered off at
+the carrier, so its noise inside the band (the only noise the filter adds) came out at −146 dBc/Hz at 1
+MHz. The mean now takes each device's whole density at the offset, and the part near the harmonics is
+what remains of the cycle's mean of h²S at the top frequency, so white noise is still counted once. In
+the standalone ``noise.py`` run at tt (band 3 at 0.562 V, schematic) the tail filter then gives −119.2
+dBc/Hz at 1 MHz, and −125.1 dBc/Hz in the ``model`` bench's band 4. A direct check in band 3, two copies
+of the oscillator with the tail gate 5 mV apart, gives 3.2 GHz/V, which puts the resistor's 0.5 MΩ
+behind 38 pF at about −115 dBc/Hz by hand, so the frozen-point estimate of this term may be 4 dB low.
+
+Band scan and sweep repeated in the model bench
+-----------------------------------------------
+
+The budget scanned every band and swept vtune in its own runs (17 s and 10 s of CPU at tt), although
+the model bench hands it the loop's own fit of every band. When the loop carries a fit, a band and
+a lock point, the scan and the sweep are now skipped and the fit's cubics are used, and the lock run
+only settles before its kicks. The standalone ``noise.py`` still scans and sweeps.
+
 Filter and modulator choice
 ---------------------------
 

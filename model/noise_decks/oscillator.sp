@@ -3,12 +3,12 @@ Oscillator with band, tune voltage and charge kicks set in time
 .include "@netlist@"
 @temperature@
 
-* supply and the bias block's 50 uA sink
+* supply
 Vdd vdd 0 {vdd}
-Vref ref_supply 0 {vdd}
-Iref ref_supply ref 50u
-Xref ref ref 0 0 sg13_lv_nmos w=4u l=0.5u
-Xsink ib ref 0 0 sg13_lv_nmos w=4u l=0.5u
+
+* Hold the tail mirror's input at the bias block's operating point. The tail gate sits behind
+* the 8 kHz filter, so the block's own impedance plays no part within a run.
+Vib ib 0 @vib@
 
 * band code through the logic's output resistance
 Vband2 band2_src 0 PWL(@band2@)
@@ -32,9 +32,12 @@ Xload_n 0 tank_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 * charge kicks into tank_p
 Ikick 0 tank_p PWL(@kicks@)
 
-* Start the varactor gates a little above ground, because the tank's common mode falls as the
-* oscillation grows and would otherwise pull them negative for tens of nanoseconds.
-.ic v(tank_p)={0.37*vdd+0.1} v(tank_n)={0.37*vdd-0.1} v(xvco.varactor_p)=0.05 v(xvco.varactor_n)=0.05
+* Start the varactor gates 50 mV above their rest (ground and the 0.084 vdd tap), because the
+* tank's common mode falls as the oscillation grows and would otherwise pull them below it for
+* tens of nanoseconds.
+.ic v(tank_p)={0.37*vdd+0.1} v(tank_n)={0.37*vdd-0.1}
+.ic v(xvco.gate_low_p)=0.05 v(xvco.gate_low_n)=0.05
+.ic v(xvco.gate_high_p)={0.084*vdd+0.05} v(xvco.gate_high_n)={0.084*vdd+0.05}
 .options method=trap
 .control
 set num_threads=1

@@ -36,15 +36,16 @@ Vlock lock 0 @vtune@
 * pump current for the transimpedance
 Iprobe 0 cp_out dc 0 ac 1
 
-* Take vtune less half of each varactor gate, because a gate moves the varactor's voltage
-* against vtune.
-Beq tune_eq 0 V = v(vtune) - 0.5*v(xvco.varactor_p) - 0.5*v(xvco.varactor_n)
+* Weight each gate by its own section's pull on the frequency against vtune's, as the
+* sensitivity run measured it at the lock point.
+Beq tune_eq 0 V = v(vtune) + (@low_weight@)*(v(xvco.gate_low_p) + v(xvco.gate_low_n))
++ + (@high_weight@)*(v(xvco.gate_high_p) + v(xvco.gate_high_n))
 
 .control
 set num_threads=1
 set filetype=ascii
 op
-print v(vtune) v(cp_out) v(vset) v(xvco.varactor_p)
+print v(vtune) v(cp_out) v(vset) v(xvco.gate_low_p) v(xvco.gate_high_p) v(xvco.gate_tap)
 ac dec 20 1e4 1e9
 write @transimpedance@ v(vtune) v(cp_out)
 noise v(tune_eq) Iprobe dec 10 1e4 1e8 1
