@@ -153,3 +153,30 @@ other's in 2 us. At ss_hot the lock detector then dropped once in the run
 calibrated cold, although vtune stayed within 0.34 to 0.58 V. A temperature
 never moves the oscillator by 5 % in microseconds, so the move now takes 10 us,
 which still ends before the spread reaches its bottom.
+
+Divider delay shortened for the detector cell
+---------------------------------------------
+
+With the detector cell in the deck, ``Model.run`` took 20 ps off the divider's fitted delay, to
+allow for the drive that turns the digital divider output into ``div_clk``. The reference has a
+drive of its own, and at tt the two delayed their edges by 25.5 and 24.2 ps, so the shortening
+left the cell's inputs 20 ps closer than the behavioural detector's (0.48 against 0.50 ns at the
+release), so the two forms started 4 % of the step apart. The delay is no longer shortened, and
+the two forms now start within 1 ps of each other.
+
+Prescaler read four counts late
+-------------------------------
+
+In the behavioural phase-step run at tt, the lock detector's first run ended with a count
+difference of 9, and lock never asserted, while the run with the detector and pump cells passed
+its first run with the same phase error within 20 ps. The logic samples the prescaler's state at a
+reference edge with the value of the last analog time point. At 176.68 ns that point lay 1.96 ns
+before the edge, so the sample was four core cycles old, an advance of 13 read as 9, and the count
+unwrapped it as 17. The cells' input drives put time points at every reference edge (0.35 ns
+before an edge at most), so their run is not affected. With the step limited to 1 ns a sample is
+at most two counts old, which the unwrap always absorbs, and the behavioural run then asserted
+lock at 1.857 µs against the cells' 1.858 µs, for 21 % more CPU time (4.0 against 3.3 s). The
+loop bench runs both phase steps at 1 ns. The model bench's own runs still step up to 2 ns, and
+the logic bench forces a time point ahead of each edge through the drift input. A landing point
+5 ps ahead of each edge, from a Verilog-A step bound, cost twice the CPU time, because ngspice
+restarts with a short step after it.
