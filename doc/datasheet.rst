@@ -2,15 +2,24 @@ motive-spread datasheet
 =======================
 
 motive-spread generates a 2 GHz core clock in two phases from a 150 MHz reference on IHP SG13G2 at 1.2 V.
-A pn-complementary LC oscillator at 4 GHz is divided by two in CML and buffered to CMOS, and a type-II
+A pn-complementary LC oscillator at 4 GHz is divided by two in CML and buffered to CMOS. A type-II
 third-order charge-pump loop of 1.5 MHz bandwidth locks it at the fractional ratio 13 + 1/3 through a
-multi-modulus divider and a MASH 1-1 modulator. This edition covers the first closed loop. Every block is
-a schematic with junction areas and estimated wire loads, and nothing is drawn yet. The calibration logic,
-the spreading and the monitor are not built yet, and their rows are listed as pending.
+multi-modulus divider, whose word a MASH 1-1 modulator sets every reference cycle. The same modulator
+spreads the clock 0.5 % down at 32 kHz when you ask for it.
 
-Every figure names its run. A row figure comes from the whole sign-off run (``signoff run
-signoff/sscg.toml``), a block figure from that block's own bench (``signoff sim signoff/sscg.toml BENCH
---corner CORNER``).
+Logic clocked by the reference brings the part up from reset with no register write. It starts the bias,
+presets the tune voltage, searches the oscillator bands, measures the oscillator's gain and sets the pump
+current from it, closes the loop and detects lock and loss of lock. It then runs the spreading triangle on
+request and measures the core-clock frequency continuously. Every count it makes comes from the monitor
+prescaler ``fmon_div``, a self-correcting Johnson divide-by-8 on the core clock whose four outputs the
+logic samples at each reference edge. You reach the logic through an APB-style register block in the
+reference domain.
+
+Nothing is drawn yet, so every circuit figure here is from schematics with junction areas and estimated
+wire loads. The loop-level figures are from the fitted model, with the whole logic co-simulated, or from
+the loop bench's two-run form. That form consists of ten reference cycles with every block in transistors,
+started in lock, and a settling run in the model's deck with the bias, detector, pump and filter in
+transistors. Every figure names its bench and says which of these it comes from.
 
 Operating conditions
 --------------------
@@ -39,59 +48,329 @@ Operating conditions
      - −40 °C
      - bcs (low R and C)
 
-Loop top pins
--------------
+Pins
+----
 
-The loop top is ``analog/pll.spice``.
+The IP consists of the analog loop top (``analog/pll.spice``) and the logic top (``rtl/sscg_logic.sv``).
+The logic drives every control input of the loop top and reads ready, div_clk and the prescaler state
+back. ref_clk feeds both.
+
+Loop top
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
+     - Width
      - Function
    * - vdd, vss
      - supply
+     - 1, 1
      - 1.2 V supply and ground
    * - ref_clk
      - in
+     - 1
      - 150 MHz CMOS reference
    * - en
      - in
+     - 1
      - bias enable, high to run
    * - ready
      - out
-     - bias current within about 10 % of its final value
+     - 1
+     - high once every bias output current has settled
    * - vsel1, vsel0
      - in
-     - preset voltage: 00 gives 0.30 V, 01 and 11 give 0.57 V, 10 gives 0.85 V (ratiometric to vdd)
+     - 2
+     - preset level under hold: 00 gives 0.30 V, 10 gives 0.85 V, 01 and 11 give 0.57 V (fractions of vdd)
    * - hold
      - in
-     - high parks the pump and ties vtune to the preset voltage
+     - 1
+     - high parks both pump currents and ties the filter to the preset level
    * - band2..band0
      - in
-     - oscillator band, 7 is the highest frequency
+     - 3
+     - oscillator bank code, 0 is the lowest frequency
    * - icp3..icp0
      - in
-     - pump current, code × 12.5 µA
+     - 4
+     - pump current, 12.5 µA a step (100 µA at code 8)
    * - p2..p0
      - in
-     - divider word, N = 8 + p, taken at each rising edge of div_clk
+     - 3
+     - divider word N − 8, taken while div_clk is low
    * - clk_p, clk_n
      - out
+     - 2
      - 2 GHz core clock, two phases, 100 fF each
    * - div_clk
      - out
-     - divider output to the logic, rising edge active
+     - 1
+     - divided clock to the detector and the logic
    * - mon_p, mon_n
      - out
-     - monitor taps of the core clock
+     - 2
+     - monitor taps of both phases, mon_p clocks the prescaler and mon_n carries an equal load
    * - vtune
      - out
-     - oscillator control voltage (observation)
+     - 1
+     - oscillator tune node, for observation
+   * - fm3..fm0
+     - out
+     - 4
+     - prescaler state, Johnson code
+
+Logic top
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - 150 MHz reference, the only clock
+   * - rst_n
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released through a synchroniser
+   * - ready
+     - in
+     - 1
+     - bias settled, through two flops
+   * - fm
+     - in
+     - 4
+     - prescaler state, asynchronous, sampled through two flops
+   * - div_clk
+     - in
+     - 1
+     - divider output, for the lock detector's phase check
+   * - cmp_out
+     - in
+     - 1
+     - monitor comparator, read in ``STATUS.COMPARATOR``
+   * - psel, penable, pwrite
+     - in
+     - 1, 1, 1
+     - register bus control
+   * - paddr
+     - in
+     - 6
+     - register byte address
+   * - pwdata
+     - in
+     - 32
+     - register write data
+   * - en
+     - out
+     - 1
+     - bias enable
+   * - vsel
+     - out
+     - 2
+     - preset level
+   * - hold
+     - out
+     - 1
+     - pump hold
+   * - band
+     - out
+     - 3
+     - oscillator bank code
+   * - icp
+     - out
+     - 4
+     - pump code
+   * - p
+     - out
+     - 3
+     - divider word N − 8, launched on the falling reference edge
+   * - mon_sel, mon_swap, mon_code, cmp_clk
+     - out
+     - 1, 1, 6, 1
+     - duty monitor controls, held at 0, 0, 32 and 0 until the duty search is added
+   * - prdata
+     - out
+     - 32
+     - register read data
+   * - lock
+     - out
+     - 1
+     - loop locked, in LOCK and SPREAD only
+   * - cal_err
+     - out
+     - 1
+     - calibration failed (FAULT)
+   * - irq
+     - out
+     - 1
+     - interrupt, any enabled flag set
+
+Start-up
+--------
+
+From reset the part comes up enabled at the ratio 13 + 1/3 (2.000 GHz), dither on and spreading off, and
+runs the states below. ``STATUS.STATE`` shows the present one. The times are at the reset values of the
+registers. A reference cycle is 6.667 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - What happens
+     - Time at reset values
+   * - 0
+     - OFF
+     - bias off
+     - 1 cycle
+   * - 1
+     - BIAS
+     - bias on, wait for ready
+     - ready's delay plus 3 cycles, FAULT after 150 cycles (1.0 µs)
+   * - 2
+     - VCO
+     - hold at 0.57 V, the oscillator starts and C1 charges
+     - 135 cycles (0.90 µs)
+   * - 3
+     - CAL
+     - band search, then the gain and reach counts that set the pump code
+     - 562 cycles (3.75 µs)
+   * - 4
+     - SETTLE
+     - hold at 0.57 V with the calibrated band and code
+     - 135 cycles (0.90 µs)
+   * - 5
+     - CLOSE
+     - hold released, wait for the lock detector
+     - settling plus one clean run of 256 cycles, FAULT after 1200 cycles (8.0 µs)
+   * - 6
+     - LOCK
+     - lock follows the detector
+     - until ``CONTROL.SPREAD`` is set
+   * - 7
+     - SPREAD
+     - the triangle runs on the word
+     - until spreading is cleared and the word is back at the top
+   * - 8
+     - FAULT
+     - cal_err high, hold at 0.57 V, cause in ``STATUS.CAUSE``
+     - until a recalibration request or ENABLE is cleared
+
+Hold is released 833 cycles (5.55 µs) plus the BIAS time after reset. The lock-time row measures the
+whole sequence, to within 100 ppm of the target, in the model. Recalibration never starts by itself. You
+must not request it while the cores run on the clock, because it opens the loop.
+
+Register map
+------------
+
+Registers are 32 bits at word addresses, with no wait state and no error response. Unused bits read 0.
+The fields, the calibration, the lock detector and the frequency monitor are described in full in
+*motive-spread logic and registers*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Register
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - read-write
+     - 0x0000_8411
+     - ENABLE [0], RECAL [1] (write 1, reads 0), SPREAD [2], MANUAL [3], DITHER [4], MANUAL_BAND [10:8],
+       MANUAL_ICP [15:12]
+   * - 0x04
+     - RATIO
+     - read-write
+     - 0x0D55_5555
+     - FRACTION [23:0], INTEGER [27:24]
+   * - 0x08
+     - SPREAD_DEPTH
+     - read-write
+     - 0x0011_1111
+     - DEPTH [23:0], in 2\ :sup:`−24` of a ratio unit
+   * - 0x0C
+     - SPREAD_PERIOD
+     - read-write
+     - 0x0000_1250
+     - period in reference cycles [15:0], bit 0 always 0
+   * - 0x10
+     - STATUS
+     - read-only
+     - 0x0000_0000
+     - STATE [3:0], LOCK [4], CAL_ERR [5], SPREADING [6], FREQ_VALID [7], COMPARATOR [8], CAUSE [21:16]
+   * - 0x14
+     - IRQ_FLAGS
+     - write 1 to clear
+     - 0x0000_0000
+     - LOSS_OF_LOCK [0], CAL_ERR [1], NON_JOHNSON [2], LOCKED [3]
+   * - 0x18
+     - IRQ_ENABLE
+     - read-write
+     - 0x0000_0007
+     - one enable per flag [3:0]
+   * - 0x1C
+     - CODES
+     - read-only
+     - 0x0000_8484
+     - CAL_BAND [2:0], CAL_ICP [7:4], BAND [10:8], ICP [15:12]
+   * - 0x20
+     - TIMING
+     - read-write
+     - 0x8686_2408
+     - BAND_SETTLE [7:0], LEVEL_SETTLE [15:8], VCO_WAIT [23:16], RETURN_WAIT [31:24]
+   * - 0x24
+     - TIMEOUT
+     - read-write
+     - 0x04B0_0096
+     - BIAS_TIMEOUT [7:0], CLOSE_TIMEOUT [31:16] (0 waits for ever)
+   * - 0x28
+     - SEARCH_COUNT
+     - read-only
+     - 0x0000_0000
+     - CHOSEN [11:0], OTHER [27:16]
+   * - 0x2C
+     - REACH_COUNT
+     - read-only
+     - 0x0000_0000
+     - LOCK_SIDE [11:0], FAR_SIDE [27:16], HIGH_SIDE [31]
+   * - 0x30
+     - FREQ_ERROR
+     - read-only
+     - 0x0000_0000
+     - PPM [31:0], signed
+   * - 0x34
+     - MONITOR
+     - read-write, [23:16] read-only
+     - 0x0000_000D
+     - WINDOW [4:0] (a write restarts the window), LOCK_DIFFERENCE [23:16], signed
+   * - 0x38
+     - DUTY_CONTROL
+     - reserved
+     - 0x0000_0000
+     - reads 0, ignores writes
+   * - 0x3C
+     - DUTY_RESULT
+     - reserved
+     - 0x0000_0000
+     - reads 0, ignores writes
 
 Performance
 -----------
+
+A figure in the tt column comes from that bench's own run at tt (``signoff sim signoff/sscg.toml BENCH
+--corner tt``) on the circuits of this edition. A blank cell has no figure from the present circuits yet,
+and a dash marks a corner at which the row is not judged. Rows marked stretch are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -103,196 +382,455 @@ Performance
      - ff_cold
      - Run
      - Source
-   * - `osc_low` lowest frequency (GHz)
+   * - ``osc_low`` lowest frequency (GHz)
      - ≤ 3.90
-     - 3.649
-     - 3.680
-     - 3.600
-     - `vco` bench
+     -
+     -
+     -
+     - ``vco`` bench
      - schematic
-   * - `osc_high` highest frequency (GHz)
+   * - ``osc_high`` highest frequency (GHz)
      - ≥ 4.10
-     - 4.297
-     - 4.396
-     - 4.169
-     - `vco` bench
+     -
+     -
+     -
+     - ``vco`` bench
      - schematic
-   * - `band_overlap` least overlap (MHz)
+   * - ``band_overlap`` least overlap (MHz)
      - ≥ 1
-     - 233.7
-     - 229.1
-     - 226.5
-     - `vco` bench
+     -
+     -
+     -
+     - ``vco`` bench
      - schematic
-   * - `osc_fine` least fine range (%)
+   * - ``osc_fine`` least fine range (%)
      - ≥ 6
-     - 7.20
-     - 7.17
-     - 6.95
-     - `vco` bench
+     -
+     -
+     -
+     - ``vco`` bench
      - schematic
-   * - `startup_gain` start-up loop gain
+   * - ``tail_current`` oscillator tail (mA)
+     - ≤ 4.0
+     -
+     -
+     -
+     - ``vco`` bench
+     - schematic
+   * - ``kvco_spread`` local gain from its band mean (%)
+     - ≤ 25
+     -
+     -
+     -
+     - ``vco`` bench
+     - schematic
+   * - ``kvco_min`` least local gain (MHz/V)
+     - ≥ 440
+     -
+     -
+     -
+     - ``vco`` bench
+     - schematic
+   * - ``startup_gain`` start-up loop gain
      - ≥ 3
-     -  
-     - 3.42
-     -  
-     - `vco_startup` bench
+     - —
+     -
+     - —
+     - ``vco_startup`` bench
      - schematic
-   * - `loop_lock_tt`, `loop_lock` frequency error (ppm)
-     - ≤ 100
-     - 4.44
-     - 3.57
-     - 5.07
-     - `loop` bench, settling run
-     - fitted oscillator and dividers, transistor PFD, pump, filter, bias
-   * - `loop_vtune` tune voltage at lock (V)
-     - 0.30–0.85
-     - 0.566
-     - 0.567
-     - 0.537
-     - `loop` bench, settling run
-     - as above
-   * - `power` whole loop (mW)
-     - ≤ 24
-     - 7.20
-     -  
-     -  
-     - `loop` bench, ten-cycle run
-     - schematic, every block in transistors
-   * - divider counts wrong / correction sign right
-     - 0 / 1
-     - 0 / 1
-     - 0 / 1
-     - 0 / 1
-     - `loop` bench, ten-cycle runs
-     - schematic, every block in transistors
-   * - `duty_low` least duty cycle, 20 samples (%)
-     - ≥ 48
-     - 49.30
-     - 49.15
-     - 49.39
-     - `duty` bench
-     - schematic (row asks for extracted)
-   * - `duty_high` greatest duty cycle, 20 samples (%)
-     - ≤ 52
-     - 50.65
-     - 50.68
-     - 50.65
-     - `duty` bench
-     - schematic (row asks for extracted)
-   * - `phase_skew` (stretch) worst skew (ps)
-     - ≤ 5
-     - 5.73
-     - 6.07
-     - 5.20
-     - `duty` bench
-     - schematic, unmet
-   * - `window_grid` grid points
+   * - ``drift_room`` room past the spread's ends, −40 to 125 °C (%)
+     - ≥ 0.1
+     -
+     -
+     -
+     - ``drift`` bench
+     - schematic
+   * - ``window_grid`` grid points
      - ≥ 16
      - 16
-     - 16
-     - 16
-     - `window` bench
+     -
+     -
+     - ``window`` bench
      - schematic
-   * - `window_disagree` (stretch) disagreements
+   * - ``window_disagree`` (stretch) disagreements
+     - ≤ 0
+     - 1
+     -
+     -
+     - ``window`` bench
+     - schematic, unmet at tt
+   * - ``duty_low`` least duty cycle, 20 samples (%)
+     - ≥ 48
+     -
+     -
+     -
+     - ``duty`` bench
+     - schematic (row asks for extracted)
+   * - ``duty_high`` greatest duty cycle, 20 samples (%)
+     - ≤ 52
+     -
+     -
+     -
+     - ``duty`` bench
+     - schematic (row asks for extracted)
+   * - ``phase_skew`` (stretch) worst skew, 20 samples (ps)
+     - ≤ 5
+     -
+     -
+     -
+     - ``duty`` bench
+     - schematic
+   * - ``pump_current`` pump current at code 8 (µA)
+     - 95–105
+     -
+     - —
+     - —
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``pump_mismatch`` up and down mismatch (%)
+     - ≤ 2
+     -
+     -
+     -
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``icp_r1_drift`` Icp·R1 from −40 to 125 °C (%)
+     - ≤ 3
+     -
+     -
+     -
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``pfd_reset`` detector reset pulse (ps)
+     - ≥ 120
+     -
+     -
+     -
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``fmon_start`` prescaler start states
+     - ≥ 16
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_reach`` starts that reach the sequence
+     - ≥ 16
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_steps`` clocks to reach the sequence
+     - ≤ 5
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_sequence`` sequence errors
+     - ≤ 0
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_path`` path errors before the sequence
+     - ≤ 0
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_clock`` bench clock (GHz)
+     - ≥ 2.25
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_glitch`` drift of a steady output (mV)
+     - ≤ 60
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_power`` prescaler power (µW)
+     - ≤ 500
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``fmon_cin`` clock input load (fF)
+     - ≤ 8
+     -
+     -
+     -
+     - ``fmon`` bench
+     - schematic
+   * - ``loop_count`` divider periods counted wrong
      - ≤ 0
      - 0
-     - 0
+     -
+     -
+     - ``loop`` bench, ten-cycle run
+     - schematic, every block in transistors
+   * - ``loop_periods`` divider periods checked
+     - ≥ 9
+     - 9
+     -
+     -
+     - ``loop`` bench, ten-cycle run
+     - schematic, every block in transistors
+   * - ``loop_correction`` correction of the right sign
+     - ≥ 1
      - 1
-     - `window` bench
-     - schematic, unmet
+     -
+     -
+     - ``loop`` bench, ten-cycle run
+     - schematic, every block in transistors
+   * - ``power`` whole loop (mW)
+     - ≤ 24
+     - 9.06
+     - —
+     - —
+     - ``loop`` bench, ten-cycle run
+     - schematic, every block in transistors
+   * - ``loop_lock_tt`` frequency error (ppm)
+     - ≤ 100
+     - −1.98
+     - —
+     - —
+     - ``loop`` bench, settling run
+     - model, with transistor bias, detector, pump and filter
+   * - ``loop_lock`` frequency error (ppm)
+     - ≤ 100
+     - −1.98
+     -
+     -
+     - ``loop`` bench, settling run
+     - model, with transistor bias, detector, pump and filter
+   * - ``loop_vtune`` tune voltage at lock (V)
+     - 0.30–0.85
+     - 0.551
+     -
+     -
+     - ``loop`` bench, settling run
+     - model, with transistor bias, detector, pump and filter
+   * - ``loop_held`` lock detector held
+     - ≥ 1
+     - 1
+     -
+     -
+     - ``loop`` bench, settling run
+     - model, with transistor bias, detector, pump and filter
+   * - ``model_match`` phase-step response, model against the settling run (%)
+     - ≤ 20
+     - 1.51
+     -
+     -
+     - ``loop`` bench, settling run against the model's run
+     - model
+   * - ``lock_time`` reset to 100 ppm, band search included (µs)
+     - ≤ 10
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``spread_depth`` down-spread depth (%)
+     - 0.45–0.55
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``spread_rate`` spreading rate (kHz)
+     - 31–33
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``spread_lock`` lock drops over a spreading period
+     - ≤ 0
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``spread_off`` error after spreading is turned off (ppm)
+     - −100 to 100
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``drift_cold_hot`` lock held, calibrated at −40 °C and run at 125 °C
+     - ≥ 1
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``drift_hot_cold`` lock held, calibrated at 125 °C and run at −40 °C
+     - ≥ 1
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``jitter`` integrated jitter, 10 kHz to 30 MHz (ps rms)
+     - ≤ 3.5
+     -
+     -
+     -
+     - ``model`` bench
+     - model, estimate
+   * - ``jitter_ratios`` worst jitter of ratios 12.94, 13.33, 13.67 (ps rms)
+     - ≤ 3.5
+     -
+     -
+     -
+     - ``model`` bench
+     - model, estimate
+   * - ``ref_spur`` (stretch) reference spur (dBc)
+     - ≤ −45
+     -
+     -
+     -
+     - ``model`` bench
+     - model
+   * - ``vco_pn`` (stretch) phase noise at 1 MHz from 4 GHz (dBc/Hz)
+     - ≤ −108
+     -
+     - —
+     - —
+     - ``model`` bench
+     - model, estimate
+   * - ``logic_bench`` failed checks
+     - ≤ 0
+     -
+     - —
+     - —
+     - ``logic`` bench
+     - RTL in the model fitted at tt
+   * - ``logic_checks`` checks made
+     - ≥ 20
+     -
+     - —
+     - —
+     - ``logic`` bench
+     - RTL in the model fitted at tt
+   * - ``logic_cal_fail`` impossible calibration flagged
+     - ≥ 1
+     -
+     - —
+     - —
+     - ``logic`` bench
+     - RTL in the model fitted at tt
+   * - ``reset_unknowns`` outputs unknown after reset
+     - ≤ 0
+     -
+     - —
+     - —
+     - ``reset`` bench
+     - RTL in Icarus
+   * - ``reset_outputs`` output bits checked
+     - ≥ 1
+     -
+     - —
+     - —
+     - ``reset`` bench
+     - RTL in Icarus
 
 Blocks
 ------
 
-The figures are from each block's own bench on its schematic (``signoff sim signoff/sscg.toml BENCH``), at tt
-unless a corner is named, as last run on the schematics of this edition.
+Transistor counts are the MOS instance lines of each subcircuit and its children, with an m factor counted
+once. The figures are from each block's own bench at tt on its schematic, where a run of the present
+circuit has left a log.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Transistors
-     - Figures (bench)
+     - Sizes
+     - Figures at tt (bench)
    * - Bias (``bias``)
-     - 49
-     - ready in 0.16 µs (0.25 µs at ss_hot), 50 µA outputs, vset settles in 0.12 µs into 70 pF, 0.31 mW
-       (``bias``)
+     - 97
+     - beta multiplier with K = 4 and a 2 µm by 2 µm NMOS unit, output reference forced across rppd near
+       the NMOS zero-temperature-coefficient point, pump reference across two rppd of R1's 2 µm width,
+       class-AB vset buffer
+     - ready 0.330 µs after en, ib_vco 55.7 µA, ib_div 50.3 µA, ib_buf 51.1 µA, ib_cp 50.2 µA, ib_vco moves
+       ±0.29 % from −40 to 125 °C, vset 0.303, 0.572 and 0.851 V, the filter node under hold settles to
+       5 mV within 0.51 µs of each preset step, 0.63 mW on and 10 nW off (``bias``)
    * - Oscillator (``vco``)
-     - 17
-     - wn 130 µm, wvar 260 µm from the design window, 2.75 mA tail, Kvco −495 to −620 MHz/V, band step
-       at most 1.4 %, 0.46 V single-ended swing (``vco``)
+     - 21
+     - NMOS pair wn = 100 µm, PMOS pair 200 µm, varactor wvar = 364 µm per side in two staggered
+       sections of L = 0.22 µm, tail mirror 64 to 1 from ib_vco, bank unit cap_cmim of 5.36 µm by 6.7 µm in
+       steps of 1, 2 and 4, coil 1.5 nH with Q = 10
+     - band 0 at 0.85 V runs at 3.683 GHz and band 7 at 0.30 V at 4.310 GHz, peak swing 0.50 to 0.54 V
+       over the 56 points (``vco``). Across −40 to 125 °C band 0 at 0.85 V moves from 3.690 to 3.675 GHz
+       and band 7 at 0.30 V from 4.324 to 4.284 GHz (``drift``).
    * - CML divide-by-two (``div2_cml``)
      - 15
-     - divides 3.5–4.6 GHz at every corner, 30 fF per side at the tank, 1.16 mW (``div2``)
+     - two latches with rppd loads of about 950 Ω, tails of 80 µm by 0.5 µm at 12 times the bias diode,
+       clock coupled through 120 fF cap_cmim and rebiased
+     -
    * - Core-clock buffer (``clkbuf``)
      - 28
-     - duty cycle 49.1–50.7 % over 20 mismatch samples at every corner, 2.3 mW (``duty``)
+     - CML pre-amplifier with a 0.4 mA tail and 1.5 kΩ loads, self-biased slicers, drivers of 8 µm and
+       16 µm for 100 fF a phase, weak cross-coupled inverters between the phases
+     -
    * - Multi-modulus divider (``mmd``)
      - 92
-     - every ratio 8 to 15 counted right at every corner, works at 2.4 GHz, 167 ps clock to output,
-       0.16 mW (``mmd``)
+     - three TSPC divide-by-2/3 cells for ratios 8 to 15, output retimed by the core clock, p held while
+       div_clk is high
+     -
    * - Phase-frequency detector (``pfd``)
      - 38
-     - reset pulse 315 ps (227 ps at ff_cold), no dead zone (``pfd_cp``)
+     - two dynamic flops, reset delay of two inverters at L = 0.18 µm
+     -
    * - Charge pump (``cp``)
-     - 37
-     - 102 µA at code 8, up/down mismatch at most 0.9 % (1.6 % at ff_cold) over 0.30–0.85 V, 0.13 mW with
-       the detector (``pfd_cp``)
+     - 51
+     - binary sinks of 6 µm by 1 µm units (12.5 µA each), source of 40 µm by 0.3 µm trimmed by a replica
+       amplifier, 8 pF replica node, preset gates to vset
+     -
    * - Loop filter (``lpf3``)
      - 0
-     - R1 5.08 kΩ, C1 60 pF, C2 0.9 pF, R3 2.89 kΩ, C3 1.0 pF; crossover 1.50 MHz, margin 55.8° and
-       peaking 2.2 dB at the design gain (``lpf3``)
+     - R1 5.67 kΩ, C1 60 pF (eight cap_cmim), C2 0.3 pF, R3 1.96 kΩ, C3 4.0 pF
+     -
+   * - Monitor prescaler (``fmon_div``)
+     - 64
+     - four TSPC flops with self-correcting feedback, clock buffer with a 1.6 µm and 0.8 µm input
+     -
+   * - Logic (``sscg_logic``)
+     - synthesised later
+     - every module under one top, elaborated in Yosys
+     -
 
-Modulator
----------
-
-``rtl/mash2.sv`` is a MASH 1-1 of a 24-bit fraction with one LSB of dither from a 15-bit LFSR. It computes
-N on the rising reference edge and launches p = N − 8 on the falling edge, half a reference period from
-the divider's load point in lock. Its testbench (``tests/rtl``, Icarus) checks range, mean ratio, noise
-shaping, p timing and reset in 56 checks.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - ref_clk
-     - in
-     - 1
-     - 150 MHz reference
-   * - rst_n
-     - in
-     - 1
-     - synchronised reset, active low
-   * - integer_part
-     - in
-     - 4
-     - integer part of the ratio (13 for 13 + 1/3)
-   * - fraction
-     - in
-     - 24
-     - fraction (0x555555 for 1/3)
-   * - dither_en
-     - in
-     - 1
-     - LSB dither on
-   * - divide
-     - out
-     - 4
-     - N, on the rising edge
-   * - p
-     - out
-     - 3
-     - N − 8, on the falling edge
+The ``vco`` run at tt printed its band readings but no row figures, so the oscillator's rows are still
+blank in the Performance table. The one disagreement of the ``window`` run at tt lies at wn = 120 µm and
+1.30 pF, which the window predicts inside and the simulation finds below the high line.
 
 Known limitations
 -----------------
 
-- Random jitter, phase noise and the reference spur are not estimated yet.
-- The phase skew of the two core-clock phases reaches 5.2–6.1 ps over mismatch against the 5 ps stretch
-  bar (``duty`` bench).
-- C1 needs 0.55–0.83 µs to reach the preset voltage through R1 while hold is asserted (``pfd_cp`` bench).
-- The vset levels follow the supply, so they move ±5 % with vdd.
+- The duty-cycle monitor is not built. The detector, comparator, R-string and duty search are missing, so
+  the ``monitor_duty`` row has no figure, mon_sel, mon_swap, mon_code and cmp_clk are held, and
+  DUTY_CONTROL and DUTY_RESULT are reserved.
+- The logic has not been through the OpenROAD flow, so its slack, route and power rows (``flow_*``,
+  ``logic_power`` and the whole-power goal) have no figure.
+- Nothing is drawn. The divider and buffer are still schematics, although the duty-cycle rows ask for their
+  extracted netlist.
+- The noise budget does not run on the present oscillator, so ``jitter``, ``jitter_ratios``, ``ref_spur`` and
+  ``vco_pn`` have no estimate.
+- The drift rows ``drift_cold_hot`` and ``drift_hot_cold`` are open. The model's oscillator moves enough
+  from −40 to 125 °C that vtune leaves the window or the top band no longer reaches the target.
+- The stretch rows ``phase_skew`` and ``window_disagree`` are unmet.
+- Two of the four planted faults (a second circuit fault and a layout fault) are not built.

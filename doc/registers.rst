@@ -69,8 +69,8 @@ The sequencer moves through the states below. ``STATUS.STATE`` shows the present
      - a recalibration request, or ENABLE cleared
      -
 
-With ready 0.2 µs after en, hold is released about 870 cycles (5.8 µs) after reset is released. The
-loop then has 4.2 µs to settle within 100 ppm of the 10 µs lock time. VCO gives the oscillator its
+With ready 0.33 µs after en (the ``bias`` bench at tt), hold is released about 886 cycles (5.9 µs) after
+reset is released. The loop then has 4.1 µs to settle within 100 ppm of the 10 µs lock time. VCO gives the oscillator its
 amplitude and the filter's C1 its charge to 0.57 V. SETTLE returns C1 to 0.57 V after the reach
 counts have pulled it to 0.30 and 0.85 V, so that the loop closes from the preset.
 
@@ -411,7 +411,8 @@ IRQ_FLAGS (0x14) and IRQ_ENABLE (0x18)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each flag is set by its event and cleared by writing 1 to it. An event in the cycle of the clear
-keeps the flag set. irq is high while any flag is set whose enable bit is set.
+keeps the flag set. irq is a flop that rises one cycle after any flag is set whose enable bit is set, and falls one cycle
+after the last such flag is cleared.
 
 .. list-table::
    :header-rows: 1
