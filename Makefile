@@ -6,7 +6,7 @@ BUILD := build/make
 
 SIM := build/signoff
 
-.PHONY: all loop transistor-loop tuning filter build test unit signoff plotting clean
+.PHONY: all loop transistor-loop tuning phase-noise filter build test unit signoff plotting clean
 
 # Run the main job: the model's lock from reset at tt, with its plot
 all: loop
@@ -23,6 +23,11 @@ transistor-loop: build
 tuning: plotting
 	signoff sim signoff/sscg.toml vco --corner tt
 	$(PYTHON) model/plots.py tuning $(SIM)/sscg.sim.vco/spec/vco/tt/run.log doc/tuning_tt.png
+
+# Draw the phase noise by source at tt from the model bench's noise budget
+phase-noise: build plotting
+	signoff sim signoff/sscg.toml model --corner tt || echo "phase-noise: the model bench missed a row or failed at tt (see above)"
+	$(PYTHON) model/plots.py phase-noise $(SIM)/sscg.sim.model/spec/model/tt/phase_noise.txt doc/phase_noise_tt.png
 
 # Search the loop filter against the modulator's own sequence
 filter:

@@ -715,10 +715,11 @@ def model_mode():
     totals = {}
     for jitter_ratio in RATIOS:
         deterministic, jitter_loop = jitter_run(model, oscillator, jitter_ratio, worst)
-        random = noise.random_jitter(corner, jitter_loop)
+        key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
+        spectra = os.path.join(corner.folder, "phase_noise.txt") if key == "jitter" else None
+        random = noise.random_jitter(corner, jitter_loop, spectra)
         random_ps = float(random["rss"])
         total = float(np.hypot(deterministic * 1e12, random_ps))
-        key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
         totals[key] = total
         print(f"model: figures below from the noiseless run at ratio {jitter_ratio:.4f} and noise.py's estimate")
         print(f"{key}_deterministic_ps = {deterministic * 1e12:.4f}")

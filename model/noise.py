@@ -879,10 +879,19 @@ def worst_gain(corner, loop):
     return max(totals, key=totals.get)
 
 
-def random_jitter(corner, loop):
-    """Random terms (ps rms, 10 kHz-30 MHz, core clock) at the worst gain, and their RSS; estimates."""
+def random_jitter(corner, loop, spectra=None):
+    """Random terms (ps rms, 10 kHz-30 MHz, core clock) at the worst gain, and their RSS; estimates.
+
+    With a path in spectra, the phase noise of every term and of their sum is written there too.
+    """
     gain = worst_gain(corner, loop)
     f, result, g, duty = terms(corner, loop, gain)
+    if spectra:
+        clock = loop["ratio"] * loop["fref_hz"]
+        note = (f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, gain {gain:.3f}, clock "
+                f"{clock / 1e9:.3f} GHz, random sources only, MASH quantisation not included")
+        write_spectra(spectra, f, result, clock, note)
+        print(f"noise: phase noise by source written to {spectra}", flush=True)
     jitter = {name: loop_filter.integrate(f, density) * 1e12 for name, density in result.items()}
     total = float(np.sqrt(sum(value ** 2 for value in jitter.values())))
     fc, pm, peaking = loop_filter.loop_figures(f, g) if np.any(np.abs(g) < 1) else (np.nan, np.nan, np.nan)
@@ -893,6 +902,23 @@ def random_jitter(corner, loop):
     print(f"noise: estimate random RSS          {total:6.3f} ps rms", flush=True)
     jitter["rss"] = total
     return jitter
+
+
+def phase_noise_dbc(density, clock):
+    """L(f) in dBc/Hz of a clock from its one-sided time density (s^2/Hz)."""
+    return 10 * np.log10(np.maximum(0.5 * (2 * np.pi * clock) ** 2 * np.asarray(density), 1e-30))
+
+
+def write_spectra(path, f, densities, clock, note):
+    """Text table of L(f) at the clock for every time density and their sum, after a comment line."""
+    names = list(densities)
+    columns = [phase_noise_dbc(densities[name], clock) for name in names]
+    columns.append(phase_noise_dbc(sum(densities.values()), clock))
+    with open(path, "w") as handle:
+        handle.write(f"# {note}\n")
+        handle.write(" ".join(["frequency_hz"] + [name.replace(" ", "_") for name in names] + ["total"]) + "\n")
+        for k, offset in enumerate(f):
+            handle.write(f"{offset:.5e} " + " ".join(f"{column[k]:.3f}" for column in columns) + "\n")
 
 
 def mash_jitter_linear(corner, loop, gain):
@@ -957,7 +983,7 @@ def main():
     print(f"noise: corner {corner.name}, {corner.vdd} V, {corner.temp} C; every figure below is an estimate "
           "from the schematic", flush=True)
     loop = nominal_loop()
-    random = random_jitter(corner, loop)
+    random = random_jitter(corner, loop, spectra=os.path.join(corner.folder, "phase_noise.txt"))
     _, low, high, _, _ = gain_range(corner, loop)
     gain = worst_gain(corner, loop)
     mash = mash_jitter_linear(corner, loop, gain)

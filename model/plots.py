@@ -44,6 +44,29 @@ def lock_transient(path):
     return [data[:, column] for column in range(data.shape[1])]
 
 
+NOTE_LINE = re.compile(r"^# corner (\S+), .*clock ([0-9.]+) GHz")
+
+
+def phase_noise_spectra(path):
+    """Corner, clock (GHz), offset frequencies and L(f) by source name from noise.py's phase_noise.txt."""
+    try:
+        with open(path) as handle:
+            note = handle.readline()
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=2, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    match = NOTE_LINE.match(note)
+    if not match or len(names) < 3 or names[0] != "frequency_hz" or names[-1] != "total":
+        raise MeasureError(f"{path} is not a phase noise table from noise.py")
+    if data.shape[1] != len(names) or len(data) < 10:
+        raise MeasureError(f"{path} holds {data.shape[1]} columns of {len(data)} rows for {len(names)} names")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} holds a garbled phase noise table")
+    spectra = {name.replace("_", " "): data[:, k] for k, name in enumerate(names[1:], start=1)}
+    return match[1], float(match[2]), data[:, 0], spectra
+
+
 def plot_tuning(log, output, pyplot):
     points = tuning_points(log)
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
@@ -104,19 +127,44 @@ def plot_lock(path, output, pyplot):
     print(f"plots: wrote {output}")
 
 
+def plot_phase_noise(path, output, pyplot):
+    corner, clock, f, spectra = phase_noise_spectra(path)
+    total = spectra.pop("total")
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
+    colours = pyplot.get_cmap("tab10").colors
+    for k, (name, level) in enumerate(spectra.items()):
+        style = {"color": colours[k]} if k < len(colours) else {"color": "black", "linestyle": "--"}
+        axes.semilogx(f, level, linewidth=0.9, label=name, **style)
+    axes.semilogx(f, total, linewidth=1.8, color="black", label="total")
+
+    # Leave room below the sources for the legend
+    axes.set_ylim(np.floor((total.min() - 55) / 10) * 10, np.ceil((total.max() + 5) / 10) * 10)
+    axes.set_xlim(f[0], f[-1])
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    run = os.path.relpath(os.path.dirname(os.path.abspath(path)))
+    axes.set_title(f"Phase noise at the {clock:g} GHz core clock by source, {corner}, model estimate (noise.py)\n"
+                   f"run {run}, random sources only, MASH quantisation not included", fontsize=8)
+    axes.legend(fontsize=5.5, ncol=3, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+PLOTS = {"tuning": plot_tuning, "lock": plot_lock, "phase-noise": plot_phase_noise}
+
+
 def main(arguments):
-    if len(arguments) != 3 or arguments[0] not in ("tuning", "lock"):
-        print("usage: plots.py tuning|lock INPUT OUTPUT.png", file=sys.stderr)
+    if len(arguments) != 3 or arguments[0] not in PLOTS:
+        print("usage: plots.py tuning|lock|phase-noise INPUT OUTPUT.png", file=sys.stderr)
         return 2
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     kind, source, output = arguments
     try:
-        if kind == "tuning":
-            plot_tuning(source, output, pyplot)
-        else:
-            plot_lock(source, output, pyplot)
+        PLOTS[kind](source, output, pyplot)
     except MeasureError as error:
         print(f"plots: failed: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -123,6 +124,30 @@ class Output(unittest.TestCase):
         print("noise: a missing rawfile fails")
         with self.assertRaises(measure.MeasureError):
             noise.device_spectra(os.path.join(CASES, "absent.raw"))
+
+
+class Spectra(unittest.TestCase):
+    def test_written_levels(self):
+        print("noise: two sources at -120 dBc/Hz are written as such, their total 3 dB higher")
+        clock = 2e9
+        f = np.logspace(4, np.log10(30e6), 5)
+        density = np.full(len(f), 2 * 1e-12 / (2 * np.pi * clock) ** 2)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "phase_noise.txt")
+            noise.write_spectra(path, f, {"filter resistors": density, "pump": density}, clock, "corner tt")
+            with open(path) as handle:
+                note, header = handle.readline(), handle.readline()
+            data = np.loadtxt(path, skiprows=2)
+        self.assertEqual(note, "# corner tt\n")
+        self.assertEqual(header.split(), ["frequency_hz", "filter_resistors", "pump", "total"])
+        self.assertEqual(data.shape, (5, 4))
+        self.assertTrue(np.allclose(data[:, 0] / f, 1.0, atol=1e-5))
+        self.assertTrue(np.allclose(data[:, 1:3], -120.0, atol=1e-3))
+        self.assertTrue(np.allclose(data[:, 3], -120.0 + 10 * np.log10(2), atol=1e-3))
+
+    def test_zero_density(self):
+        print("noise: a source with no noise is written at a finite floor")
+        self.assertTrue(np.all(np.isfinite(noise.phase_noise_dbc(np.zeros(3), 2e9))))
 
 
 class Oscillator(unittest.TestCase):
