@@ -5,6 +5,8 @@ The plan was reviewed before any design work by readers who had no part in it an
 requirements and the plan. They worked concrete cases through it by hand and reported faults that they could
 show. The table keeps each finding with its failing case, its severity, the fix that the plan now carries and
 the test or run that covers it. The last column says whether that test exists in this repository yet.
+R11 to R20 come from a second reading of the revised plan, in which R11 and R12 are the cases of the
+issue "Cases from a second review of the plan".
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ the test or run that covers it. The last column says whether that test exists in
        1.5 MHz ± 15 %. The filter is derived so that the MASH term stays at most 2.5 ps at the highest
        remaining gain.
      - ``noise.py`` prints the MASH term, crossover and margin for every band and corner; row ``jitter``
-     - no
+     - yes (the model bench's deterministic part carries the MASH term, R19)
    * - R2
      - C3 (2 pF) loads C2 (3 pF), so the margin tops out at 53°. With the R3C3 pole, the sampling delay and
        0.5 ns of divider delay it is 46.6° at 1.40 MHz, and 34° with 4.8 dB of peaking at the gain extremes.
@@ -41,7 +43,7 @@ the test or run that covers it. The last column says whether that test exists in
      - Every band's fine range is at least 6 % (row ``osc_fine``), steps are at most 2.2 %, and the search aims
        at the spread's centre. A 4-bit bank is rejected because the specification fixes a 3-bit bank.
      - row ``osc_fine`` at every corner; row ``spread_lock``
-     - ``osc_fine`` yes, ``spread_lock`` no
+     - yes
    * - R4
      - 4.30 GHz at tt less 5 % of cap_cmim at wcs is 4.085 GHz, and 3.70 GHz plus 5 % at bcs is 3.885 GHz,
        short of ratio 12.94 (3.863 GHz with spreading).
@@ -56,7 +58,7 @@ the test or run that covers it. The last column says whether that test exists in
      - serious
      - A bias ready flag, short windows for the upper search bits, and a budget per state that sums to 8.5 µs.
      - row ``lock_time`` with the time spent in each state; ``bias`` bench prints ``ready_us``
-     - partly (``ready_us``)
+     - yes
    * - R6
      - A target 1.2 % above band 7 at half gain passes a search made at 0.57 V alone, vtune stalls at 0.85 V
        2000 ppm low, and a short count window still asserts lock.
@@ -64,13 +66,13 @@ the test or run that covers it. The last column says whether that test exists in
      - The chosen band is counted at 0.30 and 0.85 V, CLOSE has a timeout to ``cal_err``, and the lock
        detector tests accumulated phase to 100 ppm.
      - logic-bench case that must end in ``cal_err``; row ``loop_held``
-     - no
+     - yes
    * - R7
      - Counting div_clk reads 0 ppm in lock whatever the core clock does.
      - moderate
      - A TSPC ÷8 prescaler on a monitor tap, outside the loop, is counted against the sum of the MASH ratios.
      - model run with spreading on, comparing the monitor's reading with the core clock's edges
-     - no
+     - yes (logic bench, monitor cases with spreading on and with the prescaler 1/13 fast)
    * - R8
      - The pump's hold switch ties vtune to an input that no block drives, and an unbuffered rppd tap would
        take 2.3 µs to charge the filter.
@@ -94,4 +96,90 @@ the test or run that covers it. The last column says whether that test exists in
      - moderate
      - Row ``logic_power`` takes the flow's report, and the goal ``whole_power_mw`` bounds the sum at 24 mW.
      - goal ``whole_power_mw``
-     - no
+     - no, it waits for the logic flow
+   * - R11
+     - Two gain windows of 0.55 µs count 137 cycles of a 250 MHz clock, so a 6 % fine range is 8 counts and
+       Kvco can be off by 24 %. The beta multiplier's I·R moves about −22 % at −40 °C and +33 % at 125 °C.
+       With the bandwidth 24 % high the MASH term is 3.25 ps, 3.6 ps in all against 3.5.
+     - serious
+     - The pump's reference is a fraction of vdd across an rppd matched to R1, so Icp·R1 holds over
+       temperature and sheet. The gain check counts the Johnson prescaler's state every reference cycle,
+       which resolves one core-clock period, and measures on the lock side of 0.57 V. ``noise.py`` judges
+       jitter at the worst gain that calibration, the local slope and drift leave.
+     - ``pfd_cp`` bench prints Icp at every code and Icp·R1 at −40 and 125 °C (row ``icp_r1_drift``);
+       ``noise.py`` prints the worst gain factor; rows ``jitter`` and ``jitter_ratios``
+     - yes
+   * - R12
+     - Calibrated at −40 °C, the part heats to 125 °C with band and code held, and the varactor's curve moves
+       with the threshold. Every bench fitted, calibrated and ran at one corner, so nothing judged the drift.
+     - serious
+     - The ``drift`` bench holds band and vtune at each corner's process and supply at −40 and 125 °C. The
+       model bench fits both temperatures at the run's own process and calibrates at one end and runs at
+       the other, spreading on, both ways. The oscillator's bias now comes from a temperature-flat
+       reference, because the beta multiplier's current moved the held oscillator by about 4 %.
+     - row ``drift_room`` at every corner; rows ``drift_cold_hot`` and ``drift_hot_cold``
+     - yes
+   * - R13
+     - The first loop's CI took 24 minutes and 89 core-minutes, and the plan's added benches and faults sum
+       to about 275 core-minutes, past the 120-minute limit on two cores.
+     - serious
+     - A budget per bench that sums to 180 core-minutes with faults, the loop bench at most 10 minutes a
+       corner, every sweep level in one run, and faults on short benches.
+     - ``.ci/run`` prints wall and CPU time per stage; the run-time note keeps each bench's cost against
+       its budget
+     - yes (see the run-time note for the benches still over their budget)
+   * - R14
+     - The design window reads the band top 1.2–3.4 % high, and its chosen point passes only on margin.
+     - moderate
+     - The window's frequency lines within 1 % of the ``vco`` bench at every corner, with the extracted
+       divider as the tank's load and the bank switches' parasitics.
+     - the window bench prints ``line_error_pct``; the 1 % bar comes with the layout
+     - partly (``line_error_pct`` is printed, 2.37 % at tt); the fix comes with the layout
+   * - R15
+     - The buffer's slicer is self-biased at its own trip point, so its duty cycle moves when NMOS and PMOS
+       move apart.
+     - moderate
+     - A duty cycle set by a differential crossing, with what sets it written in the documentation.
+     - rows ``duty_low``, ``duty_high`` and ``buf_duty`` on the extraction
+     - no, it comes with the layout
+   * - R16
+     - The gain check measured a chord, while the loop runs on the local slope, which ran from 349 to
+       785 MHz/V in band 5 at tt, 1.3 times the chord at the lock point.
+     - serious
+     - The varactor is split into two sections with staggered gate bias, and the gain check measures on the
+       lock side of 0.57 V.
+     - ``vco`` bench prints the local Kvco over the window and the room each side of 0.57 V (rows
+       ``kvco_spread`` and ``kvco_min``)
+     - yes
+   * - R17
+     - The eight non-Johnson states of four flops form a cycle of their own, so a prescaler that starts
+       there never reaches the sequence.
+     - serious
+     - The prescaler's feedback corrects itself, and ``fmon_count`` flags any sample that is not a Johnson
+       code.
+     - ``fmon`` bench from all 16 start states at the highest core clock (rows ``fmon_start`` to
+       ``fmon_cin``); logic-bench case with the prescaler started outside the sequence
+     - yes
+   * - R18
+     - Spreading turned off at the triangle's bottom freezes the clock 5,000 ppm low, while the lock detector
+       and the monitor report lock and 0 ppm.
+     - moderate
+     - Turned off, the triangle completes its ramp to the programmed word and then holds it.
+     - logic-bench cases turning spreading off at the bottom and mid-ramp; row ``spread_off``
+     - yes
+   * - R19
+     - At ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and the loop's deterministic jitter alone is
+       several times that at 13.33.
+     - serious
+     - Jitter is judged at 12.94, 13.33 and 13.67, adding the deterministic part from the model's
+       time-domain run to ``noise.py``'s random part.
+     - model bench prints both parts at the three ratios; row ``jitter_ratios``
+     - yes (the row is unmet and listed: 4.17 ps at tt)
+   * - R20
+     - The bench's sliding span of eight periods saw up to 331 ppm of the modulator's pattern at the range's
+       ends and called a locked loop unsettled.
+     - moderate
+     - The settling and lock-time criteria, and the lock detector's window, average over the row's
+       64 periods.
+     - loop and model benches; logic-bench lock cases at 12.94 and 13.67
+     - yes
