@@ -602,6 +602,15 @@ def fits(corner, temperatures, full=True):
     return oscillators, blocks
 
 
+def other_fits(corner, oscillators, temperatures):
+    """Add fits at more temperatures to oscillators, one band near the target each, as fits does."""
+    first = next(iter(oscillators))
+    band, _, _ = planned_codes(oscillators[first], 40 / 3)
+    for temp in temperatures:
+        progress(f"fitting the oscillator at {temp:.0f} C in band {band}, the bank shifted from {first:.0f} C")
+        oscillators[temp] = fit.oscillator_fit(corner, temp, fit.single_chain(band), oscillators[first])
+
+
 def print_states(order, spent):
     """Time in each state up to lock; the polls stop before spreading, so lock's own time is left out."""
     for state in order:
@@ -655,9 +664,8 @@ def model_mode():
     progress(f"model bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
     built = build(corner)
 
-    # Fit at the corner and at the other end of the temperature range for the drift runs
-    others = [temp for temp in (-40.0, 125.0) if abs(temp - corner.temp) > 1]
-    oscillators, blocks = fits(corner, [corner.temp] + others)
+    # Fit at the corner, and at the temperature range's ends only once the loop has locked
+    oscillators, blocks = fits(corner, [corner.temp])
     oscillator = oscillators[corner.temp]
     model = Model(corner, built, oscillators, blocks)
 
@@ -665,7 +673,7 @@ def model_mode():
     ratio = 40 / 3
     target = ratio * REF_FREQUENCY
     run = lock_from_reset(model, "lock_spread", ratio, oscillator, mode="spread")
-    settle, _, _ = lock_time(run, target)
+    settle, _, settled = lock_time(run, target)
     order, spent, _, _ = states(run)
     band, icp = output_codes(run, run.spread_time)
     print("model: figures below from the lock and spreading run (fitted blocks, lpf3 cell, logic co-simulated)")
@@ -680,6 +688,14 @@ def model_mode():
     print(f"spread_off_error_ppm = {spread['off_ppm']:.3f}")
     progress(f"triangle fit: top {spread['top_ppm']:+.1f} ppm from the word, {spread['rms_ppm']:.1f} ppm rms left")
     print(f"spread_cal_err = {int(spread['cal_err'])}")
+
+    # Leave out the later runs when the loop never locked, so that their rows stay unmeasured
+    if not settled:
+        progress("the loop did not lock before spreading, so the drift and jitter runs are left out")
+        print(f"loop_cpu_s = {model.cpu:.1f}")
+        return
+    others = [temp for temp in (-40.0, 125.0) if abs(temp - corner.temp) > 1]
+    other_fits(corner, oscillators, others)
 
     # Calibrate at one end of the temperature range and run at the other with spreading on
     ends = {-40.0: oscillators.get(-40.0, oscillator), 125.0: oscillators.get(125.0, oscillator)}
