@@ -2,7 +2,6 @@
 
 import os
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -25,6 +24,9 @@ START_ERROR = 0.5e-9
 # ten-cycle run
 CYCLES = 10
 LEAD_CYCLES = 5
+
+# Take 50 steps a tank cycle. At 40 the run needed 11 % fewer Newton iterations, but the tank ran about
+# 500 ppm slow by the integration's own error.
 STEP = 5e-12
 PROBE = 9e-9
 CORE_FROM = PROBE - 4.5e-9
@@ -36,9 +38,14 @@ RELEASE_AHEAD = 2e-9
 MIDDLE_AFTER = 2.5e-9
 CORE_SPAN = 4.5e-9
 REF_EDGE = 50e-12
+TAIL = 1.5e-9
+REST_INPUTS = 48
 
 # settling run and its model, in the model's deck
-SETTLE_STOP = 2.6e-6
+# The lock detector's first 256-period run ends at reference cycle 278, 1.80 us after the reset's
+# release, and the run goes on for 67 periods more, so that the last 64-period window, which the
+# frequency error and vtune are read over, lies wholly after the lock output rose.
+SETTLE_STOP = 2.25e-6
 SETTLE_CELLS = ("bias", "pfd", "cp")
 
 # Both step runs limit the step to 1 ns, because the logic samples the prescaler with the value of
@@ -110,19 +117,6 @@ def model_fits(corner, costs):
     return model, {"band": band, "pump_code": code, "vlock": vlock, "kvco": kvco, "fit": oscillator}
 
 
-def build_logic(corner, costs):
-    """Build the modulator's d_cosim library from source into the run folder."""
-    script = os.path.join(spice.ROOT, "model", "cosim", "build.tcl")
-    started = costs.start()
-    result = subprocess.run(["tclsh", script, corner.folder, "mash2_cosim"], stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    costs.stop("modulator build", started)
-    print(result.stdout.strip(), flush=True)
-    if result.returncode != 0:
-        raise spice.SimulationError("the modulator library did not build")
-    return os.path.join(corner.folder, "mash2_cosim.so")
-
-
 def cut_operating_point(corner, costs):
     """Solve the clocked blocks with their inputs cut and write .ic lines that hold them."""
     listing = os.path.join(corner.folder, "logic_cut.txt")
@@ -160,12 +154,17 @@ def transistor_run(corner, oscillator, library, initial, costs):
     icp = bits(oscillator["pump_code"], 4)
     limit = PROBE + ROOM + 2 * (HELD_RATIO + 3) * 0.5e-9 + CYCLES * REF_PERIOD
     waveform = os.path.join(corner.folder, "transistor.txt")
+
+    # Hold the logic's inputs other than the reference and reset low
+    rest = os.path.join(corner.folder, "transistor_rest.txt")
+    with open(rest, "w") as handle:
+        handle.write("0 " + " ".join(["0s"] * REST_INPUTS) + "\n")
     values = {
         "header": corner.header, "netlist": corner.netlist, "top": TOP, "initial": initial,
-        "logic_library": library, "waveform": waveform,
+        "logic_library": library, "rest": rest, "waveform": waveform,
         "edge": f"{REF_EDGE:.4g}", "wake_high": f"{WAKE_HIGH:.3e}", "high": f"{REF_PERIOD / 2 - REF_EDGE:.6e}",
         "period": f"{REF_PERIOD:.6e}",
-        "lead_cycles": LEAD_CYCLES, "lag_cycles": CYCLES - LEAD_CYCLES, "cycles": CYCLES,
+        "lead_cycles": LEAD_CYCLES, "lag_cycles": CYCLES - LEAD_CYCLES, "tail": f"{TAIL:.3e}",
         "band2": band[0], "band1": band[1], "band0": band[2],
         "icp3": icp[0], "icp2": icp[1], "icp1": icp[2], "icp0": icp[3],
         "kick_p": f"{0.5 * corner.vdd + 0.1:.4f}", "kick_n": f"{0.5 * corner.vdd - 0.1:.4f}",
@@ -256,7 +255,11 @@ def transistor_loop(corner, oscillator, library, costs):
 
     count_errors, periods, counts = check_counts(data, corner.vdd)
     release = data["release"]
-    power = measure.mean_power(data["time"], -data["i(vsupply)"], corner.vdd, release, data["time"][-1])
+
+    # Average the supply over whole reference periods from the release
+    whole = np.floor((data["time"][-1] - release) / REF_PERIOD + 1e-6)
+    power = measure.mean_power(data["time"], -data["i(vsupply)"], corner.vdd, release,
+                               release + whole * REF_PERIOD)
     print(f"loop: released at {release * 1e9:.3f} ns, held divider period {data['divider_period'] * 1e9:.4f} ns",
           flush=True)
     print("loop: phase errors " + " ".join(f"{error * 1e12:.0f}" for error in errors) + " ps", flush=True)
@@ -269,15 +272,16 @@ def transistor_loop(corner, oscillator, library, costs):
             "vtune_release": float(np.interp(release, data["time"], data["v(vtune)"]))}
 
 
-def lock_held(events, start, stop):
-    """1 when lock first rose after start and stayed high to stop with cal_err low, else 0."""
+def lock_held(events, start, stop, settled=None):
+    """1 when lock first rose after start, no later than settled if given, and stayed high to stop
+    with cal_err low, else 0."""
     times, values = (np.asarray(item) for item in events["lock"])
     if len(times) != len(values) or len(times) == 0 or not np.all(np.isin(values, (0, 1))):
         raise measure.MeasureError("the lock output's events are unreadable")
     if np.any(np.diff(times) < 0):
         raise measure.MeasureError("the lock output's events are out of order")
     rises = times[(values == 1) & (times > start) & (times <= stop)]
-    if len(rises) == 0:
+    if len(rises) == 0 or (settled is not None and rises[0] > settled):
         return 0
     failed = np.any(np.asarray(events["cal_err"][1]) == 1)
     held = measure.falls((times, values), rises[0], stop) == 0 and measure.level_at((times, values), [stop])[0] == 1
@@ -373,8 +377,13 @@ def settling_runs(model, codes, costs):
             for edge, value, other in zip(edges, model_error, error):
                 handle.write(f"{(edge - release) * 1e6:.5f} {value * 1e12:.3f} {other * 1e12:.3f}\n")
         figures["step_error_pct"] = step_error_pct(model_error, error, START_ERROR)
-    figures["lock_held"] = lock_held(transistor.events, release, transistor.time[-1])
+    window = figures["end"] - WINDOW_PERIODS * REF_PERIOD
+    figures["lock_held"] = lock_held(transistor.events, release, transistor.time[-1], window)
     lock = first_lock(transistor.events, release)
+    if lock is not None:
+        print(f"loop: lock high for {(transistor.time[-1] - lock) / REF_PERIOD:.1f} periods to the stop, the last "
+              f"{WINDOW_PERIODS}-period window starting {(window - lock) / REF_PERIOD:.1f} periods after it rose",
+              flush=True)
     figures["lock_us"] = None if lock is None else (lock - release) * 1e6
     figures["model_settle"] = model_figures["settle"]
     figures["settled"] = figures["settle"] is not None and (
@@ -389,10 +398,9 @@ def main():
 
     # Fit the model and pick the band and pump code as calibration does
     model, codes = model_fits(corner, costs)
-    library = build_logic(corner, costs)
 
-    # Run ten cycles on transistors
-    transistors = transistor_loop(corner, codes, library, costs)
+    # Run ten cycles on transistors, with the logic top that the model build made
+    transistors = transistor_loop(corner, codes, model.library, costs)
     print(f"loop: divider delay {transistors['delay'] * 1e12:.0f} ps in the ten-cycle run, "
           f"{model.blocks.divider['delay'] * 1e12:.0f} ps in the model's fit", flush=True)
     print("loop: figures below from the transistor run (every block in transistors, ten reference cycles)")

@@ -151,6 +151,12 @@ class LockHeld(unittest.TestCase):
         self.assertEqual(loop_bench.lock_held(failed, 0.15e-6, 2.6e-6), 0)
         self.assertIsNone(loop_bench.first_lock(self.events(((0.0,), (0,))), 0.15e-6))
 
+    def test_rise_inside_the_last_window_is_not_held(self):
+        print("loop: lock that rises after the last 64-period window starts gives 0, before it 1")
+        events = self.events(((0.0, 2.0e-6), (0, 1)))
+        self.assertEqual(loop_bench.lock_held(events, 0.15e-6, 2.6e-6, 1.9e-6), 0)
+        self.assertEqual(loop_bench.lock_held(events, 0.15e-6, 2.6e-6, 2.1e-6), 1)
+
     def test_garbled_events_fail(self):
         print("loop: unreadable or unordered lock events fail")
         for lock in (((0.0, 2.0e-6), (0, 2)), ((2.0e-6, 1.0e-6), (1, 0)), ((), ())):

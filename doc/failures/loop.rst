@@ -182,3 +182,153 @@ and the step error is unchanged (1.77 % against 1.70 % at tt with the behavioura
 swing is a fault of the bias block and is reported there. The bias cell also doubles the cost of
 each Newton iteration of the settling run (2.1 ms against 1.0 ms with the detector and pump
 alone), which the bench's run time carries.
+
+Loop bench over its run-time budget
+-----------------------------------
+
+The ``loop`` bench took 834 s of CPU at tt, against the 600 s a corner that its 30 core-minutes allow.
+The ten-cycle run took 327 s, the settling run 360 s, the fits 110 s and the two Verilator builds 31 s.
+Each run was measured again from a copy of the deck that the bench had left, with the same netlist, and
+the cheaper variant kept only where the bench's figures held.
+
+The settling run's time points are spread evenly over the run, about 8,500 a microsecond before and after
+the handover, so its cost follows its stop time. Lock first rises at reference cycle 278, where the lock
+detector's first 256-period run ends, 1.80 µs after the reset's release. The lock output can drop only
+after two failed runs in a row, and a count failure is judged at the end of a 256-period run, so no stop
+short of 3.4 µs after the rise could see a drop of that kind. The 2.6 µs stop did not either. The run now
+stops at 2.25 µs, 67 periods after the rise, and ``lock_held`` also requires that the rise comes before
+the last 64-period window starts. The frequency error and vtune are therefore read while lock is
+asserted, and a late-pulse drop, which takes a few periods, would still be seen. Stopping a few periods
+after the rise would save about 50 s more, but the last window would then start before lock.
+
+A looser reltol breaks the phase-domain oscillator's integration, so it stays at 1e-3. The 1 ns step
+limit stays for the prescaler's sampling.
+
+.. list-table:: Settling run at tt
+   :header-rows: 1
+
+   * - Variant
+     - Newton iterations
+     - Time points (rejected)
+     - CPU
+     - Result
+   * - 2.6 µs, reltol 1e-3 (before)
+     - 160,341
+     - 22,236 (4,638)
+     - 360 s
+     - settles in 0.770 µs, step error 1.51 %, lock held
+   * - 2.25 µs, reltol 1e-3
+     - 140,692
+     - 19,387 (4,067)
+     - 344 s
+     - the same figures
+   * - 2.25 µs, reltol 2e-3
+     - 123,197
+     - 16,549 (2,640)
+     - 298 s
+     - never within 100 ppm, −886 ppm at the end
+   * - 2.25 µs, reltol 5e-3
+     - 127,433
+     - 13,867 (1,765)
+     - 301 s
+     - settles in 2.15 µs, step error 36 %
+   * - 2.25 µs, reltol 1e-3, compensated preset buffer
+     - 134,222
+     - 19,459 (4,029)
+     - 275 s
+     - settles in 0.770 µs, step error 1.55 %, vset steady within 3 mV
+
+The ten-cycle run is held until the divider edge at 13.3 ns, one held period after the edge at 6.7 ns.
+A probe at 7 ns instead of 9 ns picked the same edge and the same release (10.80 ns), so the held start
+cannot be shortened by a whole divider period and stays as it was. The run used to stop a whole period
+after the last comparison. It now stops 1.5 ns after the last lagging edge, which still covers the 1 ns
+that cp_out's step is read over, and the power is averaged over the nine whole reference periods from the
+release. The run co-simulates the whole logic top that the model build makes, with the inputs other
+than the reference and reset held low, in place of the modulator top, so the bench makes one Verilator
+build. Both tops gave the same words over 45 reference cycles and the same phase errors to the
+picosecond. At 40 steps a tank cycle the run needs 11 % fewer Newton iterations than at 50, and its
+figures hold. The tank then runs about 500 ppm slower by the integration's own error, which this run
+does not measure, so the run keeps 50 steps a cycle (5 ps), as every frequency measurement of the
+project does.
+
+.. list-table:: Ten-cycle run at tt
+   :header-rows: 1
+
+   * - Variant
+     - Newton iterations
+     - Time points (rejected)
+     - CPU
+     - Result
+   * - 5 ps, one whole period after the last comparison (before)
+     - 54,178
+     - 15,807 (4)
+     - 326 s
+     - errors 420 to −559 ps, slope −35.18 mV/ns, 9.062 mW, no count error
+   * - 6.25 ps
+     - 48,355
+     - 13,112 (418)
+     - 306 s
+     - errors within 13 ps, slope −35.24 mV/ns, 9.063 mW, no count error
+   * - 8 ps
+     - 46,823
+     - 11,209 (1,610)
+     - 256 s
+     - errors within 24 ps, slope −35.27 mV/ns, 9.061 mW, no count error
+   * - 5 ps, logic top, short stop (kept)
+     - 52,170
+     - 15,208 (5)
+     - 267 s
+     - errors as before, 9.059 mW over nine periods
+   * - 6.25 ps, logic top, short stop
+     - 46,523
+     - 12,616 (402)
+     - 240 s
+     - as the 6.25 ps row, 9.059 mW over nine periods
+
+The fits are unchanged. The loop bench fits four bands, and a fit of the chosen band and its neighbours
+alone needs a change in the fits themselves.
+
+CPU time on this machine moves with its load. The same settling deck, 134,222 iterations each time,
+took 275 s beside other runs and 311 s in the bench run, so every CPU figure above carries about 15 %.
+
+.. list-table:: Bench at tt, CPU time of each run
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - model build
+     - 16.1 s
+     - 15.7 s
+   * - model fits
+     - 110.0 s
+     - 100.9 s
+   * - modulator build
+     - 15.4 s
+     - none
+   * - logic_cut
+     - 1.6 s
+     - 1.6 s
+   * - transistor
+     - 327.0 s for 77.5 ns
+     - 282.8 s for 74.5 ns
+   * - placement
+     - 0.8 s
+     - 0.9 s
+   * - step_model
+     - 2.6 s for 2.6 µs
+     - 3.0 s for 2.25 µs
+   * - settling
+     - 359.7 s for 2.6 µs
+     - 311.1 s for 2.25 µs
+   * - in all
+     - 834 s
+     - 717 s
+
+The bench took 717 s at tt with the 6.25 ps step, and the 5 ps step that it keeps adds about 30 s to
+that, so it stays about 150 s over its budget. The ten-cycle run and the settling run take
+594 s of it between them, because both are set by what they must show (ten comparisons, and lock from
+the lock detector's first 256-period run). The figures of that run were count_errors 0, correction_ok 1,
+power_mw 9.055, freq_error_ppm −4.71, vtune_v 0.5512, settle_us 0.770, lock_held 1 and step_error_pct
+1.80. The step error moved from 1.55 % to 1.80 % only because the behavioural run stops earlier. Its
+phase moved by up to 3 ps with the new stop, which is the figure's own numerical floor.

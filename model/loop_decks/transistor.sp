@@ -27,11 +27,30 @@ rsource ref_drive ref 50
 vreset_on reset_src reset_off PWL(0 {vdd} 0.1n {vdd} 0.15n 0)
 vreset_off reset_off 0 PULSE(0 {vdd} 1 50p 50p 1 2)
 
-* modulator in the logic, through bridges with set delays
+* logic top, through bridges with set delays
+* Only the modulator's word reaches the loop here, because the bench's sources drive every other control,
+* so the logic's other inputs are held at rest from a file.
 asense [ref reset_src] [ref_d reset_d] sense
 .model sense adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p
-alogic [ref_d reset_d] [p2_d p1_d p0_d] null modulator
-.model modulator d_cosim simulation="@logic_library@" delay=1p
+arest [ready_d fm3_d fm2_d fm1_d fm0_d div_d cmp_d psel penable pwrite paddr5 paddr4 paddr3 paddr2 paddr1 paddr0
++ pwdata31 pwdata30 pwdata29 pwdata28 pwdata27 pwdata26 pwdata25 pwdata24
++ pwdata23 pwdata22 pwdata21 pwdata20 pwdata19 pwdata18 pwdata17 pwdata16
++ pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8
++ pwdata7 pwdata6 pwdata5 pwdata4 pwdata3 pwdata2 pwdata1 pwdata0] rest
+.model rest d_source input_file="@rest@"
+alogic [ref_d reset_d ready_d fm3_d fm2_d fm1_d fm0_d div_d cmp_d psel penable pwrite
++ paddr5 paddr4 paddr3 paddr2 paddr1 paddr0
++ pwdata31 pwdata30 pwdata29 pwdata28 pwdata27 pwdata26 pwdata25 pwdata24
++ pwdata23 pwdata22 pwdata21 pwdata20 pwdata19 pwdata18 pwdata17 pwdata16
++ pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8
++ pwdata7 pwdata6 pwdata5 pwdata4 pwdata3 pwdata2 pwdata1 pwdata0]
++ [en_d vsel1_d vsel0_d hold_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d p2_d p1_d p0_d
++ mon_sel mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk
++ prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
++ prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
++ prdata15 prdata14 prdata13 prdata12 prdata11 prdata10 prdata9 prdata8
++ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq] null logic
+.model logic d_cosim simulation="@logic_library@" delay=1p
 awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
 .model word dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p
 rword2 p2_a p2 1k
@@ -112,12 +131,10 @@ end
 let first = aligned - @error@
 let release = first - @release_ahead@
 let middle = first + (@lead_cycles@ - 1) * @period@ + @middle_after@
-let finish = release + @cycles@ * @period@
 echo "divider_period_s = $&divider_period"
 echo "wake_s = $&wake"
 echo "first_s = $&first"
 echo "release_s = $&release"
-echo "finish_s = $&finish"
 
 * place the reference, hold and reset, then run the leading cycles
 alter @vwake[pulse] = [ 0 @vdd@ $&wake @edge@ @edge@ @wake_high@ @period@ 1 ]
@@ -140,8 +157,11 @@ let word = 8 + 4 * (v(p2)[last] gt @half@) + 2 * (v(p1)[last] gt @half@) + (v(p0
 let divider_next = divider_edge + word * (core_late - core_early) / (@core_edges@ - 1)
 let driver_delay = reference_last - (first + (@lead_cycles@ - 1) * @period@)
 let shifted = divider_next + @error@ - driver_delay
+* Stop a little after the last comparison's pump pulse, which the step of cp_out is read over
+let finish = shifted + (@lag_cycles@ - 1) * @period@ + @tail@
 echo "word_next = $&word"
 echo "shifted_s = $&shifted"
+echo "finish_s = $&finish"
 
 * place the lagging cycles and run to the end
 alter @vlag[pulse] = [ 0 @vdd@ $&shifted @edge@ @edge@ @high@ @period@ @lag_cycles@ ]
