@@ -31,7 +31,9 @@ CORE_WIDTHS = (20, 40, 60, 80, 110, 140, 180, 220, 260)
 VARACTOR_WIDTHS = (200, 800)
 SWING_AMPLITUDES = (0.05, 0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65)
 SWING_STEP = 2.5e-12
-SWING_CYCLES = (8, 12)
+# The pair's current and tail peak repeat to 0.1 mV from the third cycle of the drive, so three
+# cycles after it are measured.
+SWING_CYCLES = (4, 7)
 COMMON_MODE_FARADS = 1e-12
 
 # Hold the tail gate at its bias point in the transients. Start-up pulls it down through the tail's
@@ -39,12 +41,15 @@ COMMON_MODE_FARADS = 1e-12
 # the tail current about 15 % high and the swing and tail peak with it.
 HOLD_FARADS = 1e-6
 VARACTOR_ENDS = (0.30, 0.85)
-VARACTOR_AMPLITUDES = (0.3, 0.4, 0.5, 0.6)
+# Running swings over the plane lie between 0.41 and 0.63 V, and the tank clamps to the end levels
+# outside them.
+VARACTOR_AMPLITUDES = (0.4, 0.5, 0.6)
 
-# Run the driven varactor long enough for its gates to settle. The gate resistors and coupling
-# capacitors hold a time constant near 12 ns, and the swing moves the gates' mean by rectification.
+# Run the driven varactor long enough for its gates to settle. The swing shifts the gates' mean at
+# switch-on, and the gate resistors pull it back with time constants of 12 to 25 ns. At 40 ns the
+# capacitance per um is within 0.05 % of a 200 ns run.
 VARACTOR_STEP = 5e-12
-VARACTOR_STOP = 60e-9
+VARACTOR_STOP = 40e-9
 VARACTOR_CYCLES = 16
 PLANE_WIDTHS = np.arange(20.0, 261.0, 10.0)
 PLANE_WVAR = np.arange(40.0, 521.0, 20.0)
@@ -55,10 +60,19 @@ GRID_WIDTHS = (60, 120, 180, 240)
 GRID_CVMAX = (0.4e-12, 0.7e-12, 1.0e-12, 1.3e-12)
 
 # Transient of a grid point
+# The swing and the tail peak settle by 3 ns, but the frequency still rises by about 1 MHz/ns while
+# the varactor gates settle. The 2 ns window is therefore centred at 7.5 ns, where the former 5 to
+# 10 ns window read it. Five rising crossings in 2 ns need 2.5 GHz, and the lowest grid point runs
+# at 2.98 GHz at tt.
 TRAN_STEP = 5e-12
-TRAN_STOP = 10e-9
-TRAN_SETTLED = 5e-9
+TRAN_STOP = 8.5e-9
+TRAN_SETTLED = 6.5e-9
 STARTED_VOLTS = 0.1
+
+# Start-up sweep of each grid point, 40 MHz apart
+STARTUP_START = 2.5e9
+STARTUP_STOP = 6.5e9
+STARTUP_POINTS = 101
 
 # Targets of the lines, the specification's 3.90 to 4.10 GHz widened by 1 % to clear the ratio ends
 # with spreading (3.863 and 4.101 GHz). Every corner has the same targets because the common point is
@@ -613,24 +627,27 @@ def startup_bench(runner, fit, points):
     """Start-up loop gain of every grid case, read as the start-up row reads it.
 
     The biased tank's differential admittance is compared at its resonance with that of a copy whose
-    tail is off, so the pair's own output conductance counts against its gain and not as tank loss."""
-    lines, vectors, cases = [], [], grid_cases(fit)
+    tail is off, so the pair's own output conductance counts against its gain and not as tank loss.
+    Each grid point gets its own sweep. One deck of all 128 oscillators spent about 60 s in netlist
+    expansion and the solver's first ordering, against under 2 s for the whole of a one-point deck."""
+    cases = grid_cases(fit)
+    gains = []
     for number, (width, cvmax, wvar) in enumerate(points):
-        lines += grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit, probe=True)
+        lines = grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit, probe=True)
+        vectors = []
         for index in range(len(cases)):
             name = f"g{number}c{index}"
             vectors += [f"v(p{name})-v(n{name})", f"v(pi{name})-v(ni{name})"]
-    f_start, f_stop, count = 2.5e9, 6.5e9, 401
-    runner.run("startup", runner.deck("startup.sp", cells=runner.folder / "window_cells.spice",
-                                   fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
-                                   ac_vectors=" ".join(vectors), points=count, f_start=f_start, f_stop=f_stop))
-    data = read_table(runner.folder / "startup.txt", 1 + 2 * len(vectors), rows=count)
-    frequency = data[:, 0]
-    gains = []
-    for number in range(len(points)):
+        run = f"startup{number}"
+        runner.run(run, runner.deck("startup.sp", cells=runner.folder / "window_cells.spice",
+                                    fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
+                                    ac_vectors=" ".join(vectors), points=STARTUP_POINTS, f_start=STARTUP_START,
+                                    f_stop=STARTUP_STOP, name=run))
+        data = read_table(runner.folder / f"{run}.txt", 1 + 2 * len(vectors), rows=STARTUP_POINTS)
+        frequency = data[:, 0]
         per_case = []
         for index in range(len(cases)):
-            column = 2 * (number * len(cases) + index)
+            column = 2 * index
             biased = 0.5 / (data[:, 2 * column + 1] + 1j * data[:, 2 * column + 2])
             idle = 0.5 / (data[:, 2 * column + 3] + 1j * data[:, 2 * column + 4])
             per_case.append(tank_gain(frequency, biased, idle))

@@ -349,6 +349,15 @@ class Measurements(unittest.TestCase):
         self.assertAlmostEqual(figures["swing"], 0.3, places=3)
         self.assertAlmostEqual(figures["current"], 2.5e-3, places=9)
 
+    def test_grid_window_holds_the_lowest_band(self):
+        print("window test: the grid's measuring window reads a 2.6 GHz sine", flush=True)
+        time = np.arange(0, window.TRAN_STOP + 1e-15, window.TRAN_STEP)
+        positive = 0.5 + 0.3 * np.sin(2 * math.pi * 2.6e9 * time)
+        negative = 1.0 - positive
+        figures = window.waveform_figures(time, positive, negative, np.full_like(time, -2.5e-3), window.TRAN_SETTLED)
+        self.assertTrue(figures["started"])
+        self.assertAlmostEqual(figures["f"] / 2.6e9, 1.0, places=4)
+
     def test_flat_waveform_did_not_start(self):
         print("window test: a flat waveform has not started", flush=True)
         time = np.arange(0, 10e-9, 5e-12)

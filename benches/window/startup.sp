@@ -8,6 +8,6 @@ vhigh high 0 dc {vdd}
 ${instances}
 .control
 ac lin ${points} ${f_start} ${f_stop}
-wrdata ${out}/startup.txt ${ac_vectors}
+wrdata ${out}/${name}.txt ${ac_vectors}
 .endc
 .end

@@ -257,3 +257,67 @@ the range the first varactor model gave. The bench prints the larger of the
 two as ``line_error_pct``. The grid points at wn 120 um with 1.30 pF (tt) and
 with 1.00 pF (ff_cold) are predicted inside and miss the high line in
 simulation, and they stay listed as misses.
+
+Window bench over its run-time budget
+-------------------------------------
+
+At tt the bench took 481 s of ngspice CPU over 25 runs, against the 5 minutes a
+corner that the benches table allows. Four runs held almost all of it. The driven
+varactor ran 16 networks for 60 ns, the start-up sweep put all 128 oscillators of
+the grid into one AC deck, the driven pair was measured over cycles 8 to 12, and
+each grid transient ran to 10 ns. The single start-up deck spent most of its time
+outside the sweep itself, in netlist expansion (about 28 s) and in Sparse's first
+ordering of the complex matrix (about 30 s), both of which grow faster than the
+deck.
+
+Each change was first tried on the tables of the 481 s run. A transient cut at a
+given time, or a sweep thinned to every fourth point, is the shorter run itself,
+so every line could be recomputed without a new simulation. The bench was then
+run once with all the changes. The table gives the CPU of the two ``signoff sim``
+runs and how far the figures fed by each change moved in the replay.
+
+==============  ===========  =======  =======  ============================================  ==========================================================
+Run             Runs         Before   After    Change                                        Movement
+==============  ===========  =======  =======  ============================================  ==========================================================
+swing           1            39.5 s   20.7 s   cycles 4 to 7 measured in place of 8 to 12    design margin −0.0006 pt
+varactor_swing  1            126.1 s  41.1 s   40 ns, levels 0.4, 0.5 and 0.6 V, KLU         design margin −0.008 pt, line error +0.004 pt
+startup         1, then 16   95.4 s   24.6 s   one deck per grid point, 101 points (40 MHz)  start-up gain ≤ 0.0004
+grid            17           217.0 s  182.7 s  stop 8.5 ns, window 6.5 to 8.5 ns             frequency ≤ 0.19 MHz, swing ≤ 0.3 mV, line error −0.001 pt
+others          5            2.9 s    2.3 s    none
+total           25, then 40  481 s    272 s
+==============  ===========  =======  =======  ============================================  ==========================================================
+
+Against the 481 s run, the run with every change moved the design margin by
+−0.007 pt (−10.39 % both), the line error by +0.001 pt (2.37 % both) and the
+corner's least margin by −0.0002 pt. The corner point, the verdict of every grid
+point and the disagreement did not change. The unchanged 10 ns deck of the
+committed point took 11.3 s in the 481 s run and 12.1 to 12.5 s when it was
+timed again after the 272 s run, so that figure is not flattered by a quiet host.
+The whole command took 281 s of CPU. A second run of the same decks gave the same
+figures in 344 s (233.4 s for the grid, 50.8 s for the driven varactor), while the
+same 8.5 ns deck took 9.2 to 11.8 s from one run to the next. The bench therefore
+meets 300 s at tt with about 10 % to spare on a quiet host and misses it on a
+loaded one.
+
+Note the following points before you shorten these runs further.
+
+- The grid's frequency still rises by up to 1 MHz/ns at 10 ns, because the swing
+  shifts the mean of the varactor gates at start-up and the gate resistors pull it
+  back with time constants of 12 to 25 ns. A window ending earlier reads lower
+  (−1.5 MHz at the committed band top for a 4 to 8 ns window, +0.035 pt of line
+  error), so the shorter window keeps the old centre of 7.5 ns. Its 2 ns hold five
+  rising crossings down to 2.5 GHz.
+- The same gate settling sets the driven varactor's length. Against a 200 ns run,
+  the capacitance per µm at 0.3 V tune and 0.6 V swing is 0.017 % low at
+  60 ns and 0.043 % low at 40 ns. At 30 ns the design margin moves by 0.017 pt
+  and at 20 ns by 0.034 pt.
+- The level at 0.3 V was dropped because running swings over the plane lie
+  between 0.41 and 0.63 V. Dropping 0.5 V instead moved the design margin by
+  0.13 pt.
+- The time steps stay. Trapezoidal integration reads an LC resonance low by about
+  (ωh)²/12, 0.15 % at 4.3 GHz with the grid's 5 ps, and a driven capacitor high by
+  about the same amount, so a longer step moves every frequency line.
+- KLU gave nothing in the grid and driven-pair runs, and the start-up decks of one
+  point are small enough for Sparse.
+- CPU time on this host varies by up to 40 % between runs of the same deck, and
+  the grid decks of one run took 7.8 to 14.9 s.
