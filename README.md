@@ -3,21 +3,22 @@
 motive-spread is a spread-spectrum core-clock generator for IHP SG13G2 at 1.2 V. A 4 GHz pn-complementary
 LC oscillator is divided by two into two 2 GHz core-clock phases and locked to a 150 MHz reference by a
 type-II charge-pump loop of 1.5 MHz bandwidth. A multi-modulus divider set every reference cycle by a MASH 1-1
-modulator gives the fractional ratio 13 + 1/3, and the same modulator will spread the clock 0.5 % down at
-32 kHz. The oscillator is sized by a design window fitted to device simulations at each corner. Logic
-clocked by the reference calibrates the loop, and an on-chip monitor reads the core clock's frequency and
-duty cycle.
+modulator gives the fractional ratio (13 + 1/3 at reset), and the same modulator spreads the clock 0.5 % down
+at 32 kHz. Logic clocked by the reference takes the part from reset to lock with no register write: it starts
+the bias, searches the oscillator band, measures the oscillator's gain to set the pump current, closes the
+loop and watches lock. A Johnson prescaler on a monitor tap lets the logic read the core clock's frequency.
+The oscillator is sized by a design window fitted to device simulations at each corner.
 
 ```
-                 +------------------------- logic, ref_clk domain (SystemVerilog) -------------------------+
-                 | MASH 1-1 (built)   sequencer, band search, lock detector, monitor, registers (to come)   |
-                 +---+-----------------------+-------------------+------------------+---------------------+
-                     | p[2:0] = N - 8        | icp[3:0]          | band[2:0]        | hold, vsel[1:0], en
-                     v                       v                   v                  v
- ref 150 MHz --> PFD --up/dn--> CP --cp_out--> LPF3 --vtune--> VCO 4 GHz --> CML /2 --> CLKBUF --> clk_p, clk_n
-                  ^                 ^                            ^  (LC tank)  (I, Q)      |  |      (2 GHz, 100 fF)
-                  |                 +-- vset, ib --- BIAS -------+                         |  +--> mon_p, mon_n
-                  +------------------ div_clk <--- MMD /11..15 <----------- fb ------------+       (monitor, to come)
+        +------------------------------- logic, ref_clk domain (SystemVerilog, rtl/) --------------------------------+
+        | MASH 1-1, sequencer, band search and gain check, lock detector, frequency monitor, registers (APB)          |
+        +---+---------------------+------------------+-----------------+--------------------------+--------------+
+            | p[2:0] = N - 8      | icp[3:0]         | band[2:0]       | hold, vsel[1:0], en      ^ fm[3:0]      ^ ready
+            v                     v                  v                 v                          |              |
+ ref --> PFD --up/dn--> CP --cp_out--> LPF3 --vtune--> VCO 4 GHz --> CML /2 --> CLKBUF --> clk_p, clk_n (2 GHz)
+ 150 MHz  ^               ^                            ^ (LC tank)                  |  |
+          |               +--- vset, ib_cp -- BIAS ----+ ib_vco                     |  +--> mon_p --> FMON_DIV /8 (Johnson)
+          +------------------------- div_clk <--- MMD /8..15 <------- fb ---------+       mon_n (duty monitor, to come)
 ```
 
 ## Results
@@ -49,11 +50,17 @@ Rows that are not met or not built yet are listed, with their reasons, in `signo
 
 ## Commands
 
-You run the main job, the loop at the typical corner with its lock-transient plot, with:
+You run the main job with:
 
 ```
 make loop
 ```
+
+It builds the logic and the model, runs the model's lock from reset at tt (the oscillator, dividers, detector,
+pump and bias fitted to their transistors at tt, the filter cell itself, and the whole logic co-simulated),
+prints the lock time and the time spent in each state of the sequencer, and draws `doc/lock_tt.png` (vtune,
+band and state against time). It takes about 3 minutes of one core and exits non-zero when the loop does
+not lock.
 
 You run the project's tests and the sign-off with:
 
@@ -63,7 +70,17 @@ make test
 
 `.ci/run` installs what the project needs and calls `make test`. The test command builds the model and the
 logic from source, runs the project's own tests, and then runs `signoff run` on every configuration in
-`signoff/`, printing the time of each stage.
+`signoff/`, printing the wall and CPU time of each stage.
+
+Other targets run single benches at tt, each a few minutes to a quarter of an hour of one core:
+
+| Target | What it runs |
+|---|---|
+| `make transistor-loop` | the `loop` bench: the model's fits, ten reference cycles on transistors and the settling run |
+| `make tuning` | the `vco` bench and the tuning curves in `doc/tuning_tt.png` |
+| `make phase-noise` | the `model` bench and the phase noise by source in `doc/phase_noise_tt.png` |
+| `make filter` | the loop filter's search against the modulator's own sequence |
+| `make unit` | the logic's and the measurement scripts' own tests, without sign-off |
 
 ## Tools
 
@@ -74,7 +91,8 @@ has failed only on rows listed in `signoff/pending`.
 The benches and the model use ngspice 45 with the PDK's compiled PSP models, OpenVAF for the oscillator
 model, Verilator for the co-simulated logic (through ngspice's `d_cosim`), Icarus Verilog for the logic's
 testbench, Yosys for elaboration, Python 3 with NumPy for the window, the fits and the measurements, and Tcl
-for the glue. The plots need matplotlib, which `make loop` and `make tuning` install from PyPI when it is missing.
+for the glue. The plots and their tests need matplotlib, which `.ci/run` and the plotting targets install
+from PyPI when it is missing.
 
 ## Repository
 
@@ -83,8 +101,8 @@ for the glue. The plots need matplotlib, which `make loop` and `make tuning` ins
 | `analog/` | one SPICE subcircuit per block, and the loop top `pll.spice` |
 | `models/` | the coil's pi model |
 | `benches/` | ngspice testbenches of the blocks and the window's device benches |
-| `model/` | the design window, the oscillator fit, the behavioural loop and the loop bench |
-| `rtl/` | the logic |
+| `model/` | the design window, the block fits, the behavioural loop, the noise budget, the model and loop benches |
+| `rtl/` | the logic, one module a file under `sscg_logic.sv` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` and the deliberate test bugs in `tests/faults/` |
 | `doc/` | the design review, the datasheet, the run-time note, the design-failure notes and the plots |
