@@ -255,16 +255,14 @@ def triangle_fit(time, frequency, period_guess, periods=(0.8, 1.25), steps=161):
             "rms": float(np.sqrt(error / len(time)))}
 
 
-def spread(time, frequency, target, period_guess, top_limit=1000.0):
-    """Depth in percent and rate in kHz of a down-spread whose top must sit at the target.
+def spread(time, frequency, target, period_guess):
+    """Depth in percent and rate in kHz of a down-spread, and its top's distance from the target in ppm.
 
-    A triangle up from the target fits as one down from 0.5 % above it, so the top is checked
-    against the programmed frequency within top_limit ppm.
+    A triangle up from the target fits as one down from 0.5 % above it, so the top's distance
+    from the programmed frequency must be judged beside the depth.
     """
     shape = triangle_fit(time, frequency, period_guess)
     top_ppm = (shape["top"] / target - 1) * 1e6
-    if abs(top_ppm) > top_limit:
-        raise MeasureError(f"the spread's top is {top_ppm:.0f} ppm from the programmed frequency")
     return {"depth_pct": 100 * shape["depth"] / shape["top"], "rate_khz": 1e-3 / shape["period"],
             "top_ppm": top_ppm, "rms_ppm": 1e6 * shape["rms"] / shape["top"]}
 

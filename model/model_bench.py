@@ -686,7 +686,8 @@ def model_mode():
     print(f"spread_rate_khz = {spread['rate_khz']:.3f}")
     print(f"spread_lock_drops = {spread['drops']}")
     print(f"spread_off_error_ppm = {spread['off_ppm']:.3f}")
-    progress(f"triangle fit: top {spread['top_ppm']:+.1f} ppm from the word, {spread['rms_ppm']:.1f} ppm rms left")
+    print(f"spread_top_ppm = {spread['top_ppm']:.3f}")
+    progress(f"triangle fit: {spread['rms_ppm']:.1f} ppm rms left")
     print(f"spread_cal_err = {int(spread['cal_err'])}")
 
     # Leave out the later runs when the loop never locked, so that their rows stay unmeasured

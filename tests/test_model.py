@@ -86,13 +86,14 @@ class Spreading(unittest.TestCase):
         self.assertAlmostEqual(100 * shape["depth"] / shape["top"], 0.25, places=3)
         self.assertAlmostEqual(1e-3 / shape["period"], 36.0, places=1)
 
-    def test_upward_spread_fails(self):
-        print("model: a triangle upward from the word fails, one down from it passes")
+    def test_upward_spread_reads_its_top(self):
+        print("model: a triangle upward from the word reads its top 0.5 % high, one down from it at the word")
         time, frequency = self.spread(0.005, 32e3)
-        self.assertAlmostEqual(measure.spread(time, frequency, 2e9, 1 / 32e3)["depth_pct"], 0.5, places=3)
+        figures = measure.spread(time, frequency, 2e9, 1 / 32e3)
+        self.assertAlmostEqual(figures["depth_pct"], 0.5, places=3)
+        self.assertLess(abs(figures["top_ppm"]), 10)
         time, frequency = self.spread(0.005, 32e3, sign=-1.0)
-        with self.assertRaises(measure.MeasureError):
-            measure.spread(time, frequency, 2e9, 1 / 32e3)
+        self.assertGreater(measure.spread(time, frequency, 2e9, 1 / 32e3)["top_ppm"], 4000)
 
     def test_short_run_fails(self):
         print("model: a run shorter than a period fails")
