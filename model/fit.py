@@ -1,6 +1,7 @@
 """Block fits at the run's corner"""
 
 import os
+import re
 
 import numpy as np
 
@@ -462,6 +463,20 @@ def bias_fit(corner):
         raise measure.MeasureError(f"the ready flag rose {delay * 1e9:.0f} ns after the enable")
     print(f"fit: ready {delay * 1e9:.0f} ns after the enable", flush=True)
     return {"tready": delay}
+
+
+def bias_state(corner):
+    """Node voltages inside the enabled bias cell at its operating point, by node name."""
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp)
+    log, _ = spice.run(corner.folder, "bias_op", spice.fill("bias_op.sp", values))
+    state = {}
+    for line in log.splitlines():
+        match = re.match(r"^xbias\.(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            state[match[1]] = float(match[2])
+    if "pgate" not in state or "zd" not in state:
+        raise measure.MeasureError("the bias cell's operating point printed no internal node")
+    return state
 
 
 def divider_fit(corner, swing=0.35):

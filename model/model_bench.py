@@ -271,6 +271,7 @@ class Model:
         self.oscillators = oscillators
         self.blocks = blocks
         self.cpu = 0.0
+        self.bias_state = None
 
     def run(self, name, stop, bus, ratio, cold, hot=None, drift=None, cells=(), gain=1.0, preset=None,
             phase=0.0, tmax=TMAX, reltol=RELTOL, start=None):
@@ -294,6 +295,13 @@ class Model:
         # Move the oscillator from fit A to fit B along the drift input
         points = [(0.0, 0.0)] + [(release + time, level) for time, level in (drift or [])]
         bias, front, back = self.blocks.fragments(cells, gain)
+
+        # Start the bias cell at its own operating point. At ff_cold the whole deck's operating point
+        # failed every stepping method, and the transient fallback left the event sources undriven.
+        if "bias" in cells:
+            if self.bias_state is None:
+                self.bias_state = fit.bias_state(self.corner)
+            bias += "".join(f".ic v(xbias.{node})={value:.6g}\n" for node, value in sorted(self.bias_state.items()))
         delay = self.blocks.divider["delay"]
 
         # Start the filter discharged, as at power-up, unless a run presets it or holds it at vset
@@ -315,6 +323,11 @@ class Model:
         spice.write_spiceinit(self.corner.folder, self.models)
         result = spice.simulate(self.corner.folder, name, spice.fill("loop.sp", values))
         self.cpu += result.cpu
+
+        # Refuse a run whose operating point came from the transient fallback, after which the
+        # digital sources of the reset and the bus were seen to stay undriven
+        if "Transient op started" in result.log:
+            raise spice.SimulationError(f"{name}: the operating point needed ngspice's transient fallback")
         run = Run(self.corner.folder, name, fnom, release, result.cpu)
         run.shift = shift
         run.polls = np.array(sorted(cycle_time(cycle) + REF_PERIOD / 2 for cycle in bus.reads))

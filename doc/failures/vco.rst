@@ -166,3 +166,43 @@ range and tail-current rows are met at ss_hot, because the swing is then
 limited by the supply rather than by the tail. A larger tail device, or a
 lower ratio with a wider pair, would restore the headroom at the cost of band
 top or start-up gain.
+
+Local gain fell at the top of the window at ff_cold
+---------------------------------------------------
+
+With the high section's gates on a 0.10 V tap, the sign-off run of the two-section varactor read a
+local gain of 435 MHz/V over 0.76–0.85 V in band 0 at ff_cold, below the 440 MHz/V of the gain
+budget. Near 0.85 V both sections are close to full inversion, so the slope falls off at the top. The
+tap now sits at 0.13 V, which moves the high section's C–V up and holds the slope at the top. The
+``vco`` bench gave these figures on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap
+     - kvco_min, tt
+     - kvco_min, ss_hot
+     - kvco_min, ff_cold
+     - kvco_spread, tt
+     - kvco_spread, ff_cold
+   * - 0.10 V
+     - 474.8 MHz/V
+     -
+     - 434.8 MHz/V
+     - 17.7 %
+     - 21.7 %
+   * - 0.13 V (kept)
+     - 489.6 MHz/V
+     - 462.7 MHz/V
+     - 451.6 MHz/V
+     - 17.7 %
+     - 17.8 %
+   * - 0.16 V
+     - 473.7 MHz/V
+     -
+     - 452.2 MHz/V
+     - 18.9 %
+     - 18.2 %
+
+At 0.16 V the bottom of the window lost slope instead (477 MHz/V over 0.30–0.39 V in band 0 at ff_cold).
+The start-up gain at ss_hot moved from 3.12 to 3.18 with the 0.13 V tap.
