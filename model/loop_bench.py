@@ -42,10 +42,10 @@ TAIL = 1.5e-9
 REST_INPUTS = 48
 
 # settling run and its model, in the model's deck
-# The lock detector's first 256-period run ends at reference cycle 278, 1.80 us after the reset's
-# release, and the run goes on for 67 periods more, so that the last 64-period window, which the
-# frequency error and vtune are read over, lies wholly after the lock output rose.
-SETTLE_STOP = 2.25e-6
+# Lock rises 1.80 us (tt) to 1.93 us (ff_cold) after the reset's release, when the lock detector's
+# first clean 256-period run ends, and the run goes on for at least 85 periods more, so that the last
+# 64-period window, which the frequency error and vtune are read over, lies wholly after the rise.
+SETTLE_STOP = 2.5e-6
 SETTLE_CELLS = ("bias", "pfd", "cp")
 
 # Both step runs limit the step to 1 ns, because the logic samples the prescaler with the value of

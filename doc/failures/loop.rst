@@ -332,3 +332,16 @@ the lock detector's first 256-period run). The figures of that run were count_er
 power_mw 9.055, freq_error_ppm −4.71, vtune_v 0.5512, settle_us 0.770, lock_held 1 and step_error_pct
 1.80. The step error moved from 1.55 % to 1.80 % only because the behavioural run stops earlier. Its
 phase moved by up to 3 ps with the new stop, which is the figure's own numerical floor.
+
+Settling run too short at ff_cold
+---------------------------------
+
+The first sign-off run with the 2.25 µs settling run failed at ff_cold twice over. Its operating point
+failed every stepping method and came from ngspice's transient fallback, after which the reset and bus
+sources stayed undriven, the logic stayed in reset, and vtune ran to the rail once the handover passed
+the controls to the logic. The model's deck now starts the bias cell at its own operating point (from a
+short run of the enabled bias alone, ``bias_op``), and a run whose operating point needs the fallback
+fails. With that fixed, lock rose 1.93 µs after the release at ff_cold, only 33 periods before the end,
+so ``lock_held`` read 0 under the rule that lock must rise before the last 64-period window. The run
+now stops at 2.5 µs, at least 85 periods after lock rises at every corner, for about 30 s more a corner.
+The ff_cold run that showed it gave freq_error_ppm 2.89, settle_us 0.970 and step_error_pct 4.16.
