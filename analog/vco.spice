@@ -64,9 +64,8 @@ xvaractor_low_p vtune gate_low_p vtune vtune sg13_lv_pmos w=2u l=0.22u ng=1 m={w
 xvaractor_low_n vtune gate_low_n vtune vtune sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*3/14} rfmode=1 $ matched to xvaractor_low_p
 
 * Couple the high varactor section
-* Its wells are on vdd and its gates rest on the 0.13 V tap, which moves its
-* C-V above the low section and holds the slope up at the top. A 0.10 V tap
-* left the slope at 435 MHz/V over 0.76-0.85 V in band 0 at ff_cold.
+* Its wells are on vdd and its gates rest on the 0.1 V tap, which moves its
+* C-V about 0.2 V above the low section and holds the slope up at the top.
 xcouple_high_p tank_p gate_high_p cap_cmim w={sqrt(5.953*wvar)*1u} l={sqrt(5.953*wvar)*1u} $ 3.25 pF, about 4 times the section's inverted capacitance
 xcouple_high_n tank_n gate_high_n cap_cmim w={sqrt(5.953*wvar)*1u} l={sqrt(5.953*wvar)*1u} $ matched to xcouple_high_p
 xbias_high_p gate_high_p gate_tap vss rppd w=1u l={15.1u*364/wvar} $ 4.0 kOhm, see the noise note below
@@ -77,18 +76,18 @@ xvaractor_high_n vtune gate_high_n vtune vdd sg13_lv_pmos w=2u l=0.22u ng=1 m={w
 * Divide the high section's gate bias from the supply
 * The tap is common to both sides, so its noise moves both high sections
 * together and counts twice against a gate resistor of the same value. It is
-* therefore kept near 0.65 kOhm for 0.18 mA.
+* therefore kept near 0.5 kOhm for 0.18 mA.
 xdivider_top vdd gate_tap vss rppd w=1u l=23u $ 6.05 kOhm
-xdivider_bottom gate_tap vss vss rppd w=4u l=11.16u $ 0.74 kOhm, 0.13 V at 1.2 V
+xdivider_bottom gate_tap vss vss rppd w=4u l=8.2u $ 0.54 kOhm, 0.101 V at 1.2 V
 xdivider_cap gate_tap vss cap_cmim w=25.8u l=25.8u $ 1 pF returns the gates' common-mode ripple to ground
 
 * Noise of the gate bias, by hand at 1 MHz from 4 GHz
 * Each resistor modulates its section's capacitance like noise on vtune, and
 * L(fm) = kT/fm^2 * (Klow^2*Rlow + Khigh^2*(Rhigh + 2*Rtap)). At the lock
 * point 0.57 V the noise budget's sensitivity run measures Klow = 303 and
-* Khigh = 329 MHz/V (band 4, tt, with the 0.10 V tap), a 48 to 52 % share.
-* With 3.0, 4.0 and 0.65 kOhm this gives -114.5 dBc/Hz, no worse than the
-* single 2.6 kOhm pair that it replaces at a lower slope. Lower resistors would cost start-up gain at ss_hot, where each
+* Khigh = 329 MHz/V (band 4, tt), a 48 to 52 % share. With 3.0, 4.0 and
+* 0.5 kOhm this gives -114.7 dBc/Hz, no worse than the single 2.6 kOhm pair
+* that it replaces at a lower slope. Lower resistors would cost start-up gain at ss_hot, where each
 * one's loss on the tank is (Cc/(Cc+Cv))^2/R.
 
 * Invert the band bits

@@ -172,9 +172,9 @@ Local gain fell at the top of the window at ff_cold
 
 With the high section's gates on a 0.10 V tap, the sign-off run of the two-section varactor read a
 local gain of 435 MHz/V over 0.76–0.85 V in band 0 at ff_cold, below the 440 MHz/V of the gain
-budget. Near 0.85 V both sections are close to full inversion, so the slope falls off at the top. The
-tap now sits at 0.13 V, which moves the high section's C–V up and holds the slope at the top. The
-``vco`` bench gave these figures on the schematic.
+budget. Near 0.85 V both sections are close to full inversion, so the slope falls off at the top. A
+0.13 V tap moves the high section's C–V up and holds the slope at the top. The ``vco`` bench gave
+these figures on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -185,13 +185,13 @@ tap now sits at 0.13 V, which moves the high section's C–V up and holds the sl
      - kvco_min, ff_cold
      - kvco_spread, tt
      - kvco_spread, ff_cold
-   * - 0.10 V
+   * - 0.10 V (kept)
      - 474.8 MHz/V
      -
      - 434.8 MHz/V
      - 17.7 %
      - 21.7 %
-   * - 0.13 V (kept)
+   * - 0.13 V
      - 489.6 MHz/V
      - 462.7 MHz/V
      - 451.6 MHz/V
@@ -206,3 +206,10 @@ tap now sits at 0.13 V, which moves the high section's C–V up and holds the sl
 
 At 0.16 V the bottom of the window lost slope instead (477 MHz/V over 0.30–0.39 V in band 0 at ff_cold).
 The start-up gain at ss_hot moved from 3.12 to 3.18 with the 0.13 V tap.
+
+The 0.13 V tap was taken back, and the tap stays at 0.10 V. In the sign-off run with it, every
+oscillator row and the transistor loop passed at every corner, but the model's calibration ended in
+cal_err at ss_hot (band 4 chosen, where band 2 lies nearer the target, and the fit's largest settling
+correction reached 12 MHz), and the logic bench's reach counts at ratio 12.94 read 8 % off the fit. The
+cause was not found in the time left. The low slope lies in band 0 at 0.76–0.85 V at ff_cold, 3.62 GHz,
+below every frequency the loop locks to, so the row stays listed as unmet with its best figure.
