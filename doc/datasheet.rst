@@ -368,9 +368,10 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-A figure in the tt column comes from that bench's own run at tt (``signoff sim signoff/sscg.toml BENCH
---corner tt``) on the circuits of this edition. A blank cell has no figure from the present circuits yet,
-and a dash marks a corner at which the row is not judged. Rows marked stretch are printed and gate nothing.
+Every figure comes from the sign-off run of commit cc77d32 in a clean clone (``.ci/run``), from the bench
+that the row names. A dash marks a corner at which the row is not judged. Rows marked stretch are printed
+and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed is listed in
+``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -384,364 +385,385 @@ and a dash marks a corner at which the row is not judged. Rows marked stretch ar
      - Source
    * - ``osc_low`` lowest frequency (GHz)
      - ≤ 3.90
-     -
-     -
-     -
+     - 3.683
+     - 3.724
+     - 3.622
      - ``vco`` bench
      - schematic
    * - ``osc_high`` highest frequency (GHz)
      - ≥ 4.10
-     -
-     -
-     -
+     - 4.31
+     - 4.417
+     - 4.18
      - ``vco`` bench
      - schematic
    * - ``band_overlap`` least overlap (MHz)
      - ≥ 1
-     -
-     -
-     -
+     - 286.8
+     - 284.3
+     - 280.9
      - ``vco`` bench
      - schematic
    * - ``osc_fine`` least fine range (%)
      - ≥ 6
-     -
-     -
-     -
+     - 8.256
+     - 8.25
+     - 8.096
      - ``vco`` bench
      - schematic
    * - ``tail_current`` oscillator tail (mA)
      - ≤ 4.0
-     -
-     -
-     -
+     - 3.272
+     - 3.05
+     - 3.508
      - ``vco`` bench
      - schematic
    * - ``kvco_spread`` local gain from its band mean (%)
      - ≤ 25
-     -
-     -
-     -
+     - 17.68
+     - 23.87
+     - 21.75
      - ``vco`` bench
      - schematic
    * - ``kvco_min`` least local gain (MHz/V)
      - ≥ 440
-     -
-     -
-     -
+     - 474.8
+     - 443.6
+     - 434.8
      - ``vco`` bench
      - schematic
    * - ``startup_gain`` start-up loop gain
      - ≥ 3
      - —
-     -
+     - 3.116
      - —
      - ``vco_startup`` bench
      - schematic
    * - ``drift_room`` room past the spread's ends, −40 to 125 °C (%)
      - ≥ 0.1
-     -
-     -
-     -
+     - 2.285
+     - 2.049
+     - 1.43
      - ``drift`` bench
      - schematic
    * - ``window_grid`` grid points
      - ≥ 16
      - 16
-     -
-     -
+     - 16
+     - 16
      - ``window`` bench
      - schematic
    * - ``window_disagree`` (stretch) disagreements
      - ≤ 0
      - 1
-     -
-     -
+     - 0
+     - 1
      - ``window`` bench
      - schematic, unmet at tt
    * - ``duty_low`` least duty cycle, 20 samples (%)
      - ≥ 48
-     -
-     -
-     -
+     - 49.30
+     - 49.15
+     - 49.39
      - ``duty`` bench
      - schematic (row asks for extracted)
    * - ``duty_high`` greatest duty cycle, 20 samples (%)
      - ≤ 52
-     -
-     -
-     -
+     - 50.65
+     - 50.68
+     - 50.65
      - ``duty`` bench
      - schematic (row asks for extracted)
    * - ``phase_skew`` (stretch) worst skew, 20 samples (ps)
      - ≤ 5
-     -
-     -
-     -
+     - 5.725
+     - 6.07
+     - 5.2
      - ``duty`` bench
      - schematic
    * - ``pump_current`` pump current at code 8 (µA)
      - 95–105
-     -
+     - 99.68
      - —
      - —
      - ``pfd_cp`` bench
      - schematic
+   * - ``vset_ripple`` preset voltage ripple with the pump's switches open (mV)
+     - ≤ 5
+     - 0.099
+     - 0.325
+     - 0.108
+     - ``bias`` bench
+     - schematic
    * - ``pump_mismatch`` up and down mismatch (%)
      - ≤ 2
-     -
-     -
-     -
+     - 1.121
+     - 0.8481
+     - 1.301
      - ``pfd_cp`` bench
      - schematic
    * - ``icp_r1_drift`` Icp·R1 from −40 to 125 °C (%)
      - ≤ 3
-     -
-     -
-     -
+     - 0.2864
+     - 0.1478
+     - 0.5821
      - ``pfd_cp`` bench
      - schematic
    * - ``pfd_reset`` detector reset pulse (ps)
      - ≥ 120
-     -
-     -
-     -
+     - 313.2
+     - 438
+     - 225
      - ``pfd_cp`` bench
      - schematic
    * - ``fmon_start`` prescaler start states
      - ≥ 16
-     -
-     -
-     -
+     - 16
+     - 16
+     - 16
      - ``fmon`` bench
      - schematic
    * - ``fmon_reach`` starts that reach the sequence
      - ≥ 16
-     -
-     -
-     -
+     - 16
+     - 16
+     - 16
      - ``fmon`` bench
      - schematic
    * - ``fmon_steps`` clocks to reach the sequence
      - ≤ 5
-     -
-     -
-     -
+     - 5
+     - 5
+     - 5
      - ``fmon`` bench
      - schematic
    * - ``fmon_sequence`` sequence errors
      - ≤ 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - ``fmon`` bench
      - schematic
    * - ``fmon_path`` path errors before the sequence
      - ≤ 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - ``fmon`` bench
      - schematic
    * - ``fmon_clock`` bench clock (GHz)
      - ≥ 2.25
-     -
-     -
-     -
+     - 2.4
+     - 2.4
+     - 2.4
      - ``fmon`` bench
      - schematic
    * - ``fmon_glitch`` drift of a steady output (mV)
      - ≤ 60
-     -
-     -
-     -
+     - 6.223
+     - 5.691
+     - 9.759
      - ``fmon`` bench
      - schematic
    * - ``fmon_power`` prescaler power (µW)
      - ≤ 500
-     -
-     -
-     -
+     - 381.7
+     - 322.7
+     - 437.8
      - ``fmon`` bench
      - schematic
    * - ``fmon_cin`` clock input load (fF)
      - ≤ 8
-     -
-     -
-     -
+     - 4.936
+     - 4.618
+     - 5.413
      - ``fmon`` bench
      - schematic
    * - ``loop_count`` divider periods counted wrong
      - ≤ 0
      - 0
-     -
-     -
+     - 0
+     - 0
      - ``loop`` bench, ten-cycle run
      - schematic, every block in transistors
    * - ``loop_periods`` divider periods checked
      - ≥ 9
      - 9
-     -
-     -
+     - 10
+     - 10
      - ``loop`` bench, ten-cycle run
      - schematic, every block in transistors
    * - ``loop_correction`` correction of the right sign
      - ≥ 1
      - 1
-     -
-     -
+     - 1
+     - 1
      - ``loop`` bench, ten-cycle run
      - schematic, every block in transistors
    * - ``power`` whole loop (mW)
      - ≤ 24
-     - 9.06
+     - 9.055
      - —
      - —
      - ``loop`` bench, ten-cycle run
      - schematic, every block in transistors
    * - ``loop_lock_tt`` frequency error (ppm)
      - ≤ 100
-     - −1.98
+     - -1.586
      - —
      - —
      - ``loop`` bench, settling run
      - model, with transistor bias, detector, pump and filter
    * - ``loop_lock`` frequency error (ppm)
      - ≤ 100
-     - −1.98
-     -
-     -
+     - -1.586
+     - -2.037
+     - 6.252
      - ``loop`` bench, settling run
      - model, with transistor bias, detector, pump and filter
    * - ``loop_vtune`` tune voltage at lock (V)
      - 0.30–0.85
-     - 0.551
-     -
-     -
+     - 0.5512
+     - 0.581
+     - 0.5393
      - ``loop`` bench, settling run
      - model, with transistor bias, detector, pump and filter
    * - ``loop_held`` lock detector held
      - ≥ 1
      - 1
-     -
-     -
+     - 1
+     - 1
      - ``loop`` bench, settling run
      - model, with transistor bias, detector, pump and filter
    * - ``model_match`` phase-step response, model against the settling run (%)
      - ≤ 20
-     - 1.51
-     -
-     -
+     - 1.796
+     - 16.22
+     - 4.266
      - ``loop`` bench, settling run against the model's run
      - model
    * - ``lock_time`` reset to 100 ppm, band search included (µs)
      - ≤ 10
-     -
-     -
-     -
+     - 7.12
+     - 7.473
+     - 6.22
      - ``model`` bench
      - model
    * - ``spread_depth`` down-spread depth (%)
      - 0.45–0.55
-     -
-     -
-     -
+     - 0.5011
+     - 0.5008
+     - 0.501
      - ``model`` bench
      - model
    * - ``spread_rate`` spreading rate (kHz)
      - 31–33
-     -
-     -
-     -
+     - 31.95
+     - 31.96
+     - 31.96
      - ``model`` bench
      - model
    * - ``spread_lock`` lock drops over a spreading period
      - ≤ 0
-     -
-     -
-     -
+     - 0
+     - 0
+     - 0
      - ``model`` bench
      - model
    * - ``spread_off`` error after spreading is turned off (ppm)
      - −100 to 100
-     -
-     -
-     -
+     - -4.345
+     - -0.556
+     - -2.007
+     - ``model`` bench
+     - model
+   * - ``spread_top`` spreading triangle's top against the word (ppm)
+     - −1000 to 1000
+     - 8.426
+     - 6.181
+     - 7.905
+     - ``model`` bench
+     - model
+   * - ``model_cal_err`` cal_err from reset through spreading
+     - 0
+     - 0
+     - 0
+     - 0
      - ``model`` bench
      - model
    * - ``drift_cold_hot`` lock held, calibrated at −40 °C and run at 125 °C
      - ≥ 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
      - ``model`` bench
      - model
    * - ``drift_hot_cold`` lock held, calibrated at 125 °C and run at −40 °C
      - ≥ 1
-     -
-     -
-     -
+     - 1
+     - 1
+     - 1
      - ``model`` bench
      - model
    * - ``jitter`` integrated jitter, 10 kHz to 30 MHz (ps rms)
      - ≤ 3.5
-     -
-     -
-     -
+     - 0.4911
+     - 0.596
+     - 0.441
      - ``model`` bench
      - model, estimate
    * - ``jitter_ratios`` worst jitter of ratios 12.94, 13.33, 13.67 (ps rms)
      - ≤ 3.5
-     -
-     -
-     -
+     - 4.297
+     - 5.211
+     - 3.997
      - ``model`` bench
      - model, estimate
    * - ``ref_spur`` (stretch) reference spur (dBc)
      - ≤ −45
-     -
-     -
-     -
+     - -81.77
+     - -77.05
+     - -81.9
      - ``model`` bench
      - model
    * - ``vco_pn`` (stretch) phase noise at 1 MHz from 4 GHz (dBc/Hz)
      - ≤ −108
-     -
+     - -108.8
      - —
      - —
      - ``model`` bench
      - model, estimate
    * - ``logic_bench`` failed checks
      - ≤ 0
-     -
+     - 0
      - —
      - —
      - ``logic`` bench
      - RTL in the model fitted at tt
    * - ``logic_checks`` checks made
      - ≥ 20
-     -
+     - 132
      - —
      - —
      - ``logic`` bench
      - RTL in the model fitted at tt
    * - ``logic_cal_fail`` impossible calibration flagged
      - ≥ 1
-     -
+     - 1
      - —
      - —
      - ``logic`` bench
      - RTL in the model fitted at tt
    * - ``reset_unknowns`` outputs unknown after reset
      - ≤ 0
-     -
+     - 0
      - —
      - —
      - ``reset`` bench
      - RTL in Icarus
    * - ``reset_outputs`` output bits checked
      - ≥ 1
-     -
+     - 58
      - —
      - —
      - ``reset`` bench
@@ -821,6 +843,12 @@ blank in the Performance table. The one disagreement of the ``window`` run at tt
 Known limitations
 -----------------
 
+- The jitter at the ends of the ratio range misses 3.5 ps (``jitter_ratios``: 4.30, 5.21 and 4.00 ps at
+  tt, ss_hot and ff_cold). At 12.94 and 13.67 the MASH 1-1 idles in tones, about 4 ps of deterministic
+  jitter in the model's time-domain run, while the random part is 0.4 to 0.6 ps. At 13.33 the jitter is
+  0.44 to 0.60 ps.
+- The local tuning gain falls to 434.8 MHz/V over 0.76 to 0.85 V in band 0 at ff_cold (``kvco_min``,
+  440 MHz/V), at 3.62 GHz, below every frequency that the loop locks to.
 - The duty-cycle monitor is not built. The detector, comparator, R-string and duty search are missing, so
   the ``monitor_duty`` row has no figure, mon_sel, mon_swap, mon_code and cmp_clk are held, and
   DUTY_CONTROL and DUTY_RESULT are reserved.
@@ -828,9 +856,7 @@ Known limitations
   ``logic_power`` and the whole-power goal) have no figure.
 - Nothing is drawn. The divider and buffer are still schematics, although the duty-cycle rows ask for their
   extracted netlist.
-- The noise budget does not run on the present oscillator, so ``jitter``, ``jitter_ratios``, ``ref_spur`` and
-  ``vco_pn`` have no estimate.
-- The drift rows ``drift_cold_hot`` and ``drift_hot_cold`` are open. The model's oscillator moves enough
-  from −40 to 125 °C that vtune leaves the window or the top band no longer reaches the target.
+- The step comparison of the model with the transistors holds the fitted oscillator and dividers in both
+  runs. It reads 1.8, 16.2 and 4.3 % at tt, ss_hot and ff_cold against 20 %.
 - The stretch rows ``phase_skew`` and ``window_disagree`` are unmet.
 - Two of the four planted faults (a second circuit fault and a layout fault) are not built.

@@ -1,67 +1,130 @@
-Run time of the transistor loop
-===============================
+Run time
+========
 
-The whole loop in transistors holds about 280 PSP transistors and 30 rppd resistors. On this machine one PSP evaluation takes about
-10 µs (a 61-stage ring of 122 devices took 13.5 s of load time for 10,700 Newton iterations), and the loop
-runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle.
+CI must finish within 30 minutes on 8 cores and within 180 core-minutes with the faults, so that a
+machine with two cores still finishes well inside the 120-minute limit. The architecture gives each
+bench a budget for all its runs, and this note keeps each bench's measured cost against it. You see the
+wall and CPU time of every stage at the end of ``make test``.
 
 Measured cost
 -------------
 
-The figures are the wall-clock times of single ngspice runs with one thread, from the ``loop`` bench.
+The figures below come from the sign-off run of commit cc77d32 in a clean clone on this machine (8 cores),
+as CI runs it. A bench's cost is the sum over its runs of each run's span, from the first file that the
+run wrote to the last, with one ngspice thread a run. Note that the CPU time of one run moves by 15 to
+40 % with the machine's load (the same settling deck took 275 s beside other runs and 311 s in a bench
+run), so a figure near its budget can land on either side of it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Corner
-     - Simulated time
-     - Run time
-     - Cost
-   * - whole loop, held (``free_run``)
-     - tt
-     - 25 ns
-     - 90 s
-     - 3.6 s/ns
-   * - whole loop, released (``closed``)
-     - tt
-     - 79 ns
-     - 297 s
-     - 3.8 s/ns
-   * - whole loop, held (``free_run``)
-     - ss_hot
-     - 25 ns
-     - 106 s
-     - 4.2 s/ns
-   * - whole loop, released (``closed``)
-     - ss_hot
-     - 82 ns
-     - 281 s
-     - 3.4 s/ns
+   * - Bench
+     - Runs
+     - Budget, core-min
+     - Measured, core-min
+     - Note
+   * - ``vco``
+     - 3
+     - 6
+     - 5.0
+     - every band at seven tune points in one transient a corner, then ``vco_post.py``
+   * - ``vco_startup``
+     - 1
+     - 1
+     - 0.1
+     -
+   * - ``drift``
+     - 3
+     - 6
+     - 5.2
+     - both temperature ends in one deck a corner, then ``drift_post.py``
+   * - ``fmon``
+     - 3
+     - 3
+     - 1.5
+     -
+   * - ``bias``, ``pfd_cp`` (and ``coil``, ``div2``, ``mmd``, ``lpf3``)
+     - 6
+     - 10
+     - 12.1
+     - over: ``pfd_cp`` 10.0, ``bias`` 2.1; the other four hold no row, and sign-off does not run them
+   * - ``window``
+     - 3
+     - 15
+     - 13.6
+     - 4.2 to 4.7 a corner after the cuts in the window's failure note
+   * - ``duty``
+     - 60
+     - 10
+     - 6.8
+     -
+   * - ``model``
+     - 3
+     - 15
+     - 19.3
+     - over: the fits, the lock and spreading run, two drift runs, three jitter runs and the noise budget
+   * - ``loop``
+     - 3
+     - 30
+     - 32.6
+     - over: 645, 629 and 676 s of CPU at tt, ss_hot and ff_cold, as the bench prints them
+   * - ``logic``, ``reset``
+     - 2
+     - 20 with the flow
+     - 5.7
+     - the flow is not built yet
+   * - faults
+     - 4 with one corner each, the model row's three
+     - 25
+     - 14.9
+     - ``fault-circuit-model`` 9.4 (the model bench stops after the lock run when the loop never locks), ``fault-logic`` 5.5
+   * - **all of CI**
+     -
+     - **180**
+     - **119.3**
+     - 22.7 minutes of wall time; the ``signoff`` stage took 116.7 core-minutes of it
 
-At ss_hot, 100 ns of the whole loop therefore takes about 6 minutes, and the 3 µs that the loop needs to
-settle from a 0.5 ns phase error would take about 3 hours a corner. That is far beyond the 30 minutes that
-the specification allows for one corner.
+The monitor bench and the drawn blocks' configurations are not built yet, and they hold 30 core-minutes of
+the budget between them.
 
-What runs instead
------------------
+Benches over their budget
+-------------------------
 
-The ``loop`` bench uses the specification's two-run form at every corner, and each figure it prints names
-its run.
+Three benches run over their budget, and CI as a whole stays within its own.
 
-1. The oscillator is fitted to its transistors at the corner (the ``fit_*`` runs, about 5 s each), with the
-   bias block, the CML divider and the clock buffer as its loads. The band nearest 4.000 GHz at 0.57 V is
-   chosen, its tuning curve is fitted over 0.30–0.85 V, and the pump code is set so that Icp·Kvco matches
-   the filter's design value, as calibration will.
-2. Ten reference cycles run on transistors alone, every block of ``analog/pll.spice`` with the modulator
-   co-simulated. The run is started in lock: hold presets vtune to vset, and the reference is placed
-   0.5 ns ahead of a divider edge found in a held run. The bench prints ``count_errors`` (divider periods
-   whose core-clock count differs from the modulator's word), ``correction_ok`` (the pump moved the
-   oscillator's frequency in the direction that removes the starting error) and ``power_mw``.
-3. The settling run keeps the detector, pump, filter and bias in transistors and replaces the oscillator and
-   both dividers by the fitted Verilog-A oscillator and the phase-domain divider, with the divider delay
-   measured in step 2. It runs 3 µs and prints ``freq_error_ppm`` over the last 64 reference cycles,
-   ``vtune_v`` and ``settle_us``. At tt it takes about 12 minutes.
+- The ``loop`` bench runs ten reference cycles on transistors (259 to 287 s in the sign-off run above) and
+  the settling run in the model's deck with the transistor bias, detector, pump and filter (264 to 289 s
+  for 2.5 µs). Both are set by what they must show, which is ten comparisons and lock from the lock detector's
+  first 256-period run with 64 settled periods after it. A larger time step in the ten-cycle run was
+  measured and rejected, because at 40 steps a tank cycle the tank runs about 500 ppm slow. The loop's
+  failure note keeps every variant that was measured.
+- The ``model`` bench spends about 165 s on the oscillator fits at three temperatures, 50 s on the lock
+  and spreading run (47 µs), 50 s on the two drift runs and about 100 s on the noise budget.
+- The ``pfd_cp`` bench prints the current at every code and Icp·R1 at both temperature ends at the
+  corner's process, about 3.3 minutes a corner.
 
-The whole bench takes 22 to 27 minutes a corner, and signoff runs the three corners in parallel. In the
-sign-off run of this commit the whole ``signoff run`` took 27 minutes, and CI's ``make test`` about 29.
+Transistor loop
+---------------
+
+The whole loop in transistors holds about 400 PSP transistors (the datasheet's block table counts them),
+and it runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle. The ten-cycle run costs 3.3 to
+3.6 s of CPU a simulated nanosecond in the sign-off run above, so the 2 to 3 µs that the loop needs to settle would take about three
+hours a corner. The
+``loop`` bench therefore uses the specification's two-run form at every corner.
+
+1. The oscillator and the blocks are fitted to their transistors at the corner, and the band and pump
+   code are chosen as calibration would choose them.
+2. Ten reference cycles run on transistors alone, every block of ``analog/pll.spice`` with the logic
+   co-simulated, started in lock with the reference 0.5 ns ahead of a divider edge. The bench prints
+   ``count_errors``, ``correction_ok`` and ``power_mw``.
+3. The settling run keeps the bias, detector, pump and filter in transistors around the fitted oscillator
+   and dividers, with the whole logic co-simulated, and the model runs the same phase step with its own
+   detector, pump and bias. The bench prints ``freq_error_ppm``, ``vtune_v``, ``lock_held`` and
+   ``step_error_pct``.
+
+Longer runs
+-----------
+
+The make targets ``transistor-loop``, ``tuning`` and ``phase-noise`` run single benches at tt, outside CI.
+They take about 11, 2 and 8 minutes of one core, and their results are the plots in ``doc/`` and the
+figures of the sign-off run above.
