@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -11,7 +12,8 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "model")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
+import simulator_outputs  # noqa: E402
 PERIOD = 1 / 150e6
 
 
@@ -149,9 +151,16 @@ class Interpolation(unittest.TestCase):
 
 
 class Events(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def vcd(self, name, text):
+        return simulator_outputs.write(self.folder.name, name, text)
+
     def test_read(self):
         print("model: reads a VCD and decodes its bus and lock drops")
-        events = measure.read_vcd(os.path.join(CASES, "events.vcd"))
+        events = measure.read_vcd(self.vcd("events.vcd", simulator_outputs.EVENTS))
         values = measure.bus_at(events, "prdata", 3, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])
         self.assertEqual(list(values), [0, 1, 2, 6])
         self.assertEqual(measure.falls(events["lock"], 0.0, 10e-9), 1)
@@ -159,13 +168,16 @@ class Events(unittest.TestCase):
 
     def test_garbled(self):
         print("model: a garbled, headless or missing VCD fails")
-        for name in ("events_garbled.vcd", "events_no_header.vcd", "absent.vcd"):
+        paths = [self.vcd("garbled.vcd", simulator_outputs.EVENTS_GARBLED),
+                 self.vcd("no_header.vcd", simulator_outputs.EVENTS_NO_HEADER),
+                 os.path.join(self.folder.name, "absent.vcd")]
+        for path in paths:
             with self.assertRaises(measure.MeasureError):
-                measure.read_vcd(os.path.join(CASES, name))
+                measure.read_vcd(path)
 
     def test_missing_bit(self):
         print("model: a bus with a missing bit fails")
-        events = measure.read_vcd(os.path.join(CASES, "events.vcd"))
+        events = measure.read_vcd(self.vcd("events.vcd", simulator_outputs.EVENTS))
         with self.assertRaises(measure.MeasureError):
             measure.bus_at(events, "prdata", 4, [1e-9])
 

@@ -12,6 +12,9 @@ import filter as loop_filter  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
+import simulator_outputs  # noqa: E402
+
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
 BOLTZMANN_T = 1.380649e-23 * 300.0
 
@@ -100,9 +103,16 @@ class Loop(unittest.TestCase):
 
 
 class Output(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def rawfile(self, kind="whole"):
+        return simulator_outputs.write(self.folder.name, f"spectrum_{kind}.raw", simulator_outputs.spectrum(kind))
+
     def test_spectrum(self):
         print("noise: device totals and flicker parts from a rawfile")
-        f, total, devices, flicker = noise.device_spectra(os.path.join(CASES, "spectrum.raw"))
+        f, total, devices, flicker = noise.device_spectra(self.rawfile())
         self.assertEqual(sorted(devices), ["xcp.xmn3", "xlpf.xr1"])
         self.assertAlmostEqual(devices["xlpf.xr1"][1] / 4e-18, 1.0, places=9)
         self.assertAlmostEqual(flicker["xcp.xmn3"][0] / 16e-18, 1.0, places=9)
@@ -113,12 +123,12 @@ class Output(unittest.TestCase):
     def test_garbled(self):
         print("noise: a garbled rawfile fails")
         with self.assertRaises(measure.MeasureError):
-            noise.device_spectra(os.path.join(CASES, "spectrum_garbled.raw"))
+            noise.device_spectra(self.rawfile("garbled"))
 
     def test_short(self):
         print("noise: a rawfile cut short fails")
         with self.assertRaises(measure.MeasureError):
-            noise.device_spectra(os.path.join(CASES, "spectrum_short.raw"))
+            noise.device_spectra(self.rawfile("short"))
 
     def test_missing(self):
         print("noise: a missing rawfile fails")

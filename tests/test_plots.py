@@ -9,6 +9,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import plots  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases"))
+import simulator_outputs  # noqa: E402
+
 CASES = os.path.join(os.path.dirname(__file__), "cases", "noise")
 
 
@@ -41,8 +44,10 @@ class PhaseNoise(unittest.TestCase):
 
     def test_other_table(self):
         print("plots: a table that is not from noise.py fails")
-        with self.assertRaises(MeasureError):
-            plots.phase_noise_spectra(os.path.join(CASES, "spectrum.raw"))
+        with tempfile.TemporaryDirectory() as folder:
+            rawfile = simulator_outputs.write(folder, "spectrum.raw", simulator_outputs.spectrum())
+            with self.assertRaises(MeasureError):
+                plots.phase_noise_spectra(rawfile)
 
 
 if __name__ == "__main__":
