@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from vco_post import BenchError, grid, read_table  # noqa: E402
+from vco_post import settle as settle_band_grid  # noqa: E402
 
 TEMPERATURES = (-40.0, 125.0)
 TUNES = (0.30, 0.57, 0.85)
@@ -43,12 +44,13 @@ def read_points(path):
 
 
 def settle(points):
-    early, late = points["f_early"], points["f_late"]
-    if np.any(early <= 0) or np.any(late <= 0):
-        raise BenchError(f"{int(np.count_nonzero((early <= 0) | (late <= 0)))} points did not oscillate")
-    worst = float(np.max(np.abs(late - early)))
-    if worst > SETTLE_LIMIT_HZ:
-        raise BenchError(f"a point was still moving by {worst / 1e6:.3f} MHz")
+    """Largest difference of a point's two windows at either temperature, judged as the vco bench judges it."""
+    worst = 0.0
+    for temperature, early, late in zip(TEMPERATURES, points["f_early"], points["f_late"]):
+        try:
+            worst = max(worst, settle_band_grid({"f_early": early, "f_late": late}, SETTLE_LIMIT_HZ))
+        except BenchError as error:
+            raise BenchError(f"at {temperature:g} C, {error}") from None
     return worst
 
 

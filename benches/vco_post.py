@@ -80,7 +80,7 @@ def read_points(path):
             "common": points["common_v"], "tail": points["tail_a"]}
 
 
-def settle(points):
+def settle(points, limit=SETTLE_LIMIT_HZ):
     """Largest difference of a point's two windows; a point without frequency or past the limit stops the bench."""
     early, late = points["f_early"], points["f_late"]
     dead = np.argwhere((early <= 0) | (late <= 0))
@@ -88,7 +88,7 @@ def settle(points):
         band, tune = dead[0]
         raise BenchError(f"{len(dead)} points did not oscillate, the first band {band} at {TUNES[tune]:g} V")
     worst = float(np.max(np.abs(late - early)))
-    if worst > SETTLE_LIMIT_HZ:
+    if worst > limit:
         band, tune = np.unravel_index(int(np.argmax(np.abs(late - early))), late.shape)
         raise BenchError(f"band {band} at {TUNES[tune]:g} V was still moving by {worst / 1e6:.3f} MHz")
     return worst
