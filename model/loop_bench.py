@@ -105,7 +105,7 @@ def model_fits(corner, costs):
     built = model_bench.build(corner)
     costs.stop("model build", started)
     started = costs.start()
-    oscillators, blocks = model_bench.fits(corner, [corner.temp], full=False)
+    oscillators, blocks = model_bench.fits(corner, full=False)
     costs.stop("model fits", started)
     oscillator = oscillators[corner.temp]
     band, code, vlock = model_bench.planned_codes(oscillator, RATIO)

@@ -237,6 +237,7 @@ class Run:
                                         ["v(phase)", "v(freq)", "v(vtune)", "v(cp_out)", "v(vset)"], repeats=True)
         self.events = measure.read_vcd(os.path.join(folder, name + ".vcd"))
         self.time = self.data["time"]
+        self.shift = None
 
     def cycles(self, times):
         """Core-clock cycles at each time, (fnom t + phase) / 2, by Hermite interpolation of the phase."""
@@ -247,7 +248,7 @@ class Run:
         """Reference edges from start to stop, as the run's clock played them."""
         first = int(np.ceil((start - FIRST_EDGE) / REF_PERIOD))
         last = int(np.floor((stop - FIRST_EDGE) / REF_PERIOD))
-        return reference_time(np.arange(first, last + 1), getattr(self, "shift", None))
+        return reference_time(np.arange(first, last + 1), self.shift)
 
     def errors(self, target, start, stop, span=SPAN):
         """Window ends and errors in ppm of windows of span periods, stepped by one period."""
@@ -594,34 +595,22 @@ def jitter_run(model, oscillator, ratio, worst):
     return jitter, loop_description(model, oscillator, band, icp, ratio, vtune)
 
 
-def fits(corner, temperatures, full=True):
-    """Oscillator fits at the temperatures and the block fits at the corner.
-
-    The first temperature measures every band (or four, unless full), the others one band
-    near the target, with the first fit's bank shifted as a whole.
-    """
-    oscillators = {}
-    for index, temp in enumerate(temperatures):
-        if index == 0:
-            chains = fit.CHAINS if full else fit.CHAINS[1:]
-            progress(f"fitting the oscillator at {temp:.0f} C ({'every band' if full else 'four bands'})")
-            oscillators[temp] = fit.oscillator_fit(corner, temp, chains)
-            band, _, _ = planned_codes(oscillators[temp], 40 / 3)
-        else:
-            progress(f"fitting the oscillator at {temp:.0f} C in band {band}, the bank shifted from {temperatures[0]:.0f} C")
-            oscillators[temp] = fit.oscillator_fit(corner, temp, fit.single_chain(band), oscillators[temperatures[0]])
+def fits(corner, full=True):
+    """Oscillator fit at the corner's temperature, every band (or four, unless full), and the block fits."""
+    progress(f"fitting the oscillator at {corner.temp:.0f} C ({'every band' if full else 'four bands'})")
+    chains = fit.CHAINS if full else fit.CHAINS[1:]
+    oscillators = {corner.temp: fit.oscillator_fit(corner, corner.temp, chains)}
     pump = fit.pump_fit(corner)
     blocks = Blocks(pump, fit.pfd_fit(corner, pump), fit.bias_fit(corner), fit.divider_fit(corner))
     return oscillators, blocks
 
 
 def other_fits(corner, oscillators, temperatures):
-    """Add fits at more temperatures to oscillators, one band near the target each, as fits does."""
-    first = next(iter(oscillators))
-    band, _, _ = planned_codes(oscillators[first], 40 / 3)
+    """Add fits at more temperatures, one band near the target each, with the corner's bank shifted as a whole."""
+    band, _, _ = planned_codes(oscillators[corner.temp], 40 / 3)
     for temp in temperatures:
-        progress(f"fitting the oscillator at {temp:.0f} C in band {band}, the bank shifted from {first:.0f} C")
-        oscillators[temp] = fit.oscillator_fit(corner, temp, fit.single_chain(band), oscillators[first])
+        progress(f"fitting the oscillator at {temp:.0f} C in band {band}, the bank shifted from {corner.temp:.0f} C")
+        oscillators[temp] = fit.oscillator_fit(corner, temp, fit.single_chain(band), oscillators[corner.temp])
 
 
 def print_states(order, spent):
@@ -654,7 +643,7 @@ def lock_mode():
     built = build(corner)
 
     # Fit four bands and fill the others from the binary bank, to keep the plot's run short
-    oscillators, blocks = fits(corner, [corner.temp], full=False)
+    oscillators, blocks = fits(corner, full=False)
     model = Model(corner, built, oscillators, blocks)
     ratio = 40 / 3
     run = lock_from_reset(model, "lock", ratio, oscillators[corner.temp])
@@ -678,7 +667,7 @@ def model_mode():
     built = build(corner)
 
     # Fit at the corner, and at the temperature range's ends only once the loop has locked
-    oscillators, blocks = fits(corner, [corner.temp])
+    oscillators, blocks = fits(corner)
     oscillator = oscillators[corner.temp]
     model = Model(corner, built, oscillators, blocks)
 

@@ -290,6 +290,7 @@ class StubRun:
         self.ratio = ratio
         self.phase = phase
         self.reads = reads
+        self.shift = None
 
     def edges(self, start, stop):
         return model_bench.Run.edges(self, start, stop)

@@ -399,7 +399,7 @@ class Bench:
         self.corner = corner
         built = model_bench.build(corner)
         progress("fitting the model's blocks once for every case")
-        oscillators, blocks = model_bench.fits(corner, [corner.temp], full=False)
+        oscillators, blocks = model_bench.fits(corner, full=False)
         self.oscillator = oscillators[corner.temp]
         self.model = model_bench.Model(corner, built, oscillators, blocks)
         self.presets = [level * corner.vdd for level in blocks.pump["presets"][:3]]
