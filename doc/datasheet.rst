@@ -368,7 +368,7 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit cc77d32 in a clean clone (``.ci/run``), from the bench
+Every figure comes from the sign-off run of commit eb1bedc in a clean clone (``.ci/run``), from the bench
 that the row names. A dash marks a corner at which the row is not judged. Rows marked stretch are printed
 and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed is listed in
 ``signoff/pending`` with its reason.

@@ -23,7 +23,7 @@ The oscillator is sized by a design window fitted to device simulations at each 
 
 ## Results
 
-Every figure below comes from the sign-off run of commit cc77d32 in a clean clone (`.ci/run`, which runs
+Every figure below comes from the sign-off run of commit eb1bedc in a clean clone (`.ci/run`, which runs
 `signoff run signoff/sscg.toml`), from the bench named in its row. The circuits are schematics with junction
 areas and estimated wire loads, and nothing is drawn yet. The loop figures come from the two-run form that
 the specification allows when the whole transistor loop would take over 30 minutes a corner (see the run-time
