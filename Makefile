@@ -5,8 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD := build/make
 
 SIM := build/signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUTS := div2_cml clkbuf
 
-.PHONY: all loop transistor-loop tuning phase-noise filter build test unit signoff plotting clean
+.PHONY: all loop transistor-loop tuning phase-noise filter build layout layout-png test unit signoff plotting clean
 
 # Run the main job: the model's lock from reset at tt, with its plot
 all: loop
@@ -19,10 +21,12 @@ loop: build plotting
 transistor-loop: build
 	signoff sim signoff/sscg.toml loop --corner tt
 
-# Draw the tuning curves at tt
+# Draw the tuning curves at tt from a sweep of 12 tune points a band
+# The sweep prints no figures, so signoff reports the rows unmeasured and exits 1. The plot reads
+# the points and fails unless every band has 12.
 tuning: plotting
-	signoff sim signoff/sscg.toml vco --corner tt
-	$(PYTHON) model/plots.py tuning $(SIM)/sscg.sim.vco/spec/vco/tt/run.log doc/tuning_tt.png
+	-signoff sim signoff/sscg.toml vco --corner tt --at tune_points=12 -j 2
+	$(PYTHON) model/plots.py tuning $(SIM)/sscg.sim.vco/spec/vco/tt_tune_points_12.0/run.log doc/tuning_tt.png
 
 # Draw the phase noise by source at tt from the model bench's noise budget
 phase-noise: build plotting
@@ -36,6 +40,16 @@ filter:
 # Build the logic and model from source
 build:
 	tclsh tests/build.tcl $(BUILD)
+
+# Draw, extract and merge the divider and the core-clock buffer into build/layout
+layout:
+	@for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
+	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
+
+# Draw the layout pictures for the datasheet
+layout-png: layout
+	@for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/png.py build/layout/$$cell.gds doc/$${cell}_layout.png 640 || exit 1; done
 
 # Run the project's own tests, then sign-off
 test:

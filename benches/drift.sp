@@ -28,9 +28,16 @@ Xsink ib ref 0 0 sg13_lv_nmos w=4u l=0.5u
 
 Xdut vdd 0 tank_p tank_n vtune band2 band1 band0 ib vco
 
-* Load each tank node with the divider's 40 fF budget
-Xloadp 0 tank_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
-Xloadn 0 tank_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
+* Load the tank with the divider on its own supply and bias
+Vdiv vdd_div 0 {vdd}
+Idiv vdd_div ib_div 50u
+Xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n ib_div div2_cml
+
+* Load each divider output with the buffer's input, as in the oscillator bench
+Xload_i_p i_p 0 cap_cmim w=2.9u l=2.9u
+Xload_i_n i_n 0 cap_cmim w=2.9u l=2.9u
+Xload_q_p q_p 0 cap_cmim w=2.9u l=2.9u
+Xload_q_n q_n 0 cap_cmim w=2.9u l=2.9u
 
 * Kick the tank from its zero crossing to its peak
 * Every run starts with the tank differential at zero, because .ic cannot set the
@@ -46,12 +53,15 @@ Ikick tank_n tank_p pwl(0 0 5p {kick} 15p {kick} 20p 0)
 * moved to its own DC level where a probe run shows it off.
 .param st0=0.5 st1=0.5 st2=1.0 st3=0 st4=0 st5=0.1 st6=0.1 st7=0.1 st8=0.3
 .param st9=0 st10=0 st11=0 st12=0 st13=0 st14=0 st15=0.8
+.param st16=1.1 st17=0.8 st18=1.1 st19=0.8 st20=0.5 st21=0.5
 .ic v(tank_p)={st0} v(tank_n)={st1} v(xdut.tail)={st2}
 .ic v(xdut.gate_low_p)={st3} v(xdut.gate_low_n)={st4} v(xdut.gate_high_p)={st5}
 .ic v(xdut.gate_high_n)={st6} v(xdut.gate_tap)={st7} v(vtune)={st8}
 .ic v(xdut.bank0_p)={st9} v(xdut.bank0_n)={st10} v(xdut.bank1_p)={st11}
 .ic v(xdut.bank1_n)={st12} v(xdut.bank2_p)={st13} v(xdut.bank2_n)={st14}
 .ic v(xdut.tail_gate)={st15}
+.ic v(i_p)={st16} v(i_n)={st17} v(q_p)={st18} v(q_n)={st19}
+.ic v(xdiv.ck_p)={st20} v(xdiv.ck_n)={st21}
 
 .options method=trap
 .control
@@ -87,12 +97,12 @@ let f_late = vector(48) * 0
 let tries = vector(48) * 0
 
 * Running state and its DC targets
-let state = vector(16) * 0
-let rest = vector(16) * 0
-let level = vector(16) * 0
-let target = vector(16) * 0
-let early_level = vector(16) * 0
-let handoff = vector(16) * 0
+let state = vector(22) * 0
+let rest = vector(22) * 0
+let level = vector(22) * 0
+let target = vector(22) * 0
+let early_level = vector(22) * 0
+let handoff = vector(22) * 0
 let open_p = vector(3) * 0
 let open_n = vector(3) * 0
 let closed_p = vector(3) * 0
@@ -109,12 +119,12 @@ let period = 250p
 let failures = 0
 
 * Timing of the runs
-let skip = 0.5n
-let window = 2n
+let skip = 1n
+let window = 1.75n
 let measure_stop = 4.5n
 let probe_stop = 1.2n
 let settle_stop = 3n
-let settle_tolerance = 0.25e6
+let settle_tolerance = 0.22e6
 let retries = 3
 
 * Read the corner's supply
@@ -148,13 +158,25 @@ while visit < 48
     op
     let const.gate_rest = v(xdut.tail_gate)
     let k = 0
-    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate i_p i_n q_p q_n xdiv.ck_p xdiv.ck_n
       let const.state[k] = v($node)
       let const.rest[k] = v($node)
       let const.handoff[k] = 0
       let k = k + 1
     end
     destroy all
+
+    * Start the divider's latches off balance
+    * At rest both latches sit at their balance point, which a symmetric tank never
+    * leaves, so every start from rest gives them a state of their own.
+    let const.rest[16] = const.rest[16] + 0.15
+    let const.rest[17] = const.rest[17] - 0.15
+    let const.rest[18] = const.rest[18] + 0.15
+    let const.rest[19] = const.rest[19] - 0.15
+    let const.state[16] = const.rest[16]
+    let const.state[17] = const.rest[17]
+    let const.state[18] = const.rest[18]
+    let const.state[19] = const.rest[19]
     let k = 0
     while k < 3
       let const.bits[k] = 0
@@ -213,7 +235,7 @@ while visit < 48
   * Hand the state over to this run, less the offset that a handover adds
   let same_point = (tune eq last_tune) * (const.new_bits[0] eq const.bits[0]) * (const.new_bits[1] eq const.bits[1]) * (const.new_bits[2] eq const.bits[2])
   let k = 0
-  while k < 16
+  while k < 22
     let value = const.state[k] - const.handoff[k]
     alterparam st$&k=$&value
     let k = k + 1
@@ -239,7 +261,7 @@ while visit < 48
     let stop = const.settle_stop
   end
   tran 5p $&stop 0 5p
-  linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate)
+  linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate) v(i_p) v(i_n) v(q_p) v(q_n) v(xdiv.ck_p) v(xdiv.ck_n)
   let last_tune = tune
   let bit = 0
   while bit < 3
@@ -274,7 +296,7 @@ while visit < 48
       let attempt = attempt + 1
     end
     let k = 0
-    while k < 16
+    while k < 22
       let const.state[k] = const.rest[k]
       let k = k + 1
     end
@@ -291,7 +313,7 @@ while visit < 48
     let early_to = vecmin(rise * crossing + (1 - rise * (crossing gt early_from + 2.5 * const.period)))
     let first_cycles = (time ge early_from) * (time lt early_to)
     let k = 0
-    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate i_p i_n q_p q_n xdiv.ck_p xdiv.ck_n
       let x = v($node)
       let x_at = x[0, n - 2] + share * (x[1, n - 1] - x[0, n - 2])
       let const.state[k] = mean(at_last * x_at) * (n - 1)
@@ -333,6 +355,8 @@ while visit < 48
     * Gates sit at their bias, bank nodes at their band input and vtune at its
     * source. The tail gate keeps its operating point at this temperature, because
     * its filter holds it for microseconds.
+    * The divider's clock gates sit at their own bias, and its outputs are handed
+    * over as they are.
     let const.target[3] = 0
     let const.target[4] = 0
     let const.target[5] = const.level[7]
@@ -345,13 +369,15 @@ while visit < 48
     let const.target[13] = const.new_bits[2] * const.supply
     let const.target[14] = const.new_bits[2] * const.supply
     let const.target[15] = const.gate_rest
+    let const.target[20] = const.rest[20]
+    let const.target[21] = const.rest[21]
     * Learn the offset that a handover adds from a measuring run at its own point
     * The coupled nodes' first cycles after the kick sit a few millivolts off their
     * means, mostly in opposite directions on the two sides, because the devices'
     * inner nodes are not handed over. Starting each run that much off cancels it.
     let k = 3
-    while k < 16
-      if k ne 7
+    while k < 22
+      if (k ne 7) * ((k lt 16) + (k gt 19))
         let const.state[k] = const.state[k] + const.target[k] - const.level[k]
         if (same_point eq 1) * (mode eq 0)
           let const.handoff[k] = const.handoff[k] + const.early_level[k] - const.target[k]

@@ -15,7 +15,8 @@ TUNES = (0.30, 0.57, 0.85)
 BANDS = 8
 COLUMNS = ("index_row", "temp_c", "band_code", "tune_v", "early_hz", "late_hz", "runs")
 POINTS_FILE = "drift_points.txt"
-SETTLE_LIMIT_HZ = 1e6
+# The windows are 1.75 ns long, and 0.875 MHz is the drift rate of 1 MHz between windows of 2 ns
+SETTLE_LIMIT_HZ = 0.875e6
 
 # Reference, ratios and spreading that calibration must serve
 REFERENCE_HZ = 150e6

@@ -36,23 +36,23 @@ xmnp mn_o mon_n vdd_buf vdd_buf sg13_lv_pmos w=4u l=0.13u
 
 .control
 set num_threads=1
-echo settling the divider and buffer for 8 ns
-tran 2.5p 12n 0 2.5p
+echo settling the divider and buffer for 4.5 ns
+tran 5p 7.2n 0 5p
 
-* measure six cycles of each phase at half supply
+* measure four cycles of each phase at half supply
 let vh = v(vdd_buf)[0]/2
 let dmin = 100
 let dmax = 0
 let skew = 0
 let k = 1
-while k <= 6
+while k <= 4
   let tr = 0
   let tf = 0
   let tr2 = 0
   let nr = 0
   let nf = 0
   let nr2 = 0
-  meas tran tr when v(clk_p)=$&vh rise=$&k from=8n > /dev/null
+  meas tran tr when v(clk_p)=$&vh rise=$&k from=4.5n > /dev/null
   meas tran tf when v(clk_p)=$&vh fall=1 from=$&tr > /dev/null
   meas tran tr2 when v(clk_p)=$&vh rise=1 from=$&tf > /dev/null
   meas tran nr when v(clk_n)=$&vh rise=1 from=$&tr > /dev/null
@@ -93,7 +93,7 @@ echo phase_skew_ps = $&skew_ps
 
 * buffer supply, its ib included
 let ibuf = 0
-meas tran ibuf avg i(vbuf) from=8n to=12n > /dev/null
+meas tran ibuf avg i(vbuf) from=4.5n to=6.5n > /dev/null
 let pbuf = -1e3*ibuf*v(vdd_buf)[0]
 echo power_mw = $&pbuf
 .endc

@@ -25,9 +25,24 @@ Xsink ib_sink ref 0 0 sg13_lv_nmos w=4u l=0.5u
 
 Xdut vdd 0 tank_p tank_n vtune band2 band1 band0 ib vco
 
-* Load each tank node with the divider's 40 fF budget
-Xloadp 0 tank_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
-Xloadn 0 tank_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
+* Load the tank with the divider on its own supply and bias
+Vdiv vdd_div 0 {vdd}
+Idiv vdd_div ib_div 50u
+Xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n ib_div div2_cml
+
+* Load each divider output with the buffer's input
+* A cmim stands for the buffer on i_p and i_n too, because the divider's input
+* measures within 0.1 fF of the buffered one at every corner, and the buffer holds
+* more than twice the divider's transistors.
+Xload_i_p i_p 0 cap_cmim w=2.9u l=2.9u
+Xload_i_n i_n 0 cap_cmim w=2.9u l=2.9u
+Xload_q_p q_p 0 cap_cmim w=2.9u l=2.9u
+Xload_q_n q_n 0 cap_cmim w=2.9u l=2.9u
+
+* Pass the sweep's tune point count to the control section
+.param tune_points=7
+Vpoints points 0 {tune_points}
+Rpoints points 0 1k
 
 * Kick the tank from its zero crossing to its peak
 * Every run starts with the tank differential at zero, because .ic cannot set the
@@ -44,21 +59,34 @@ Ikick tank_n tank_p pwl(0 0 5p {kick} 15p {kick} 20p 0)
 * 12 to 19 ns to restore it.
 .param st0=0.5 st1=0.5 st2=1.0 st3=0 st4=0 st5=0.1 st6=0.1 st7=0.1 st8=0.3
 .param st9=0 st10=0 st11=0 st12=0 st13=0 st14=0 st15=0.8
+.param st16=1.1 st17=0.8 st18=1.1 st19=0.8 st20=0.5 st21=0.5
 .ic v(tank_p)={st0} v(tank_n)={st1} v(xdut.tail)={st2}
 .ic v(xdut.gate_low_p)={st3} v(xdut.gate_low_n)={st4} v(xdut.gate_high_p)={st5}
 .ic v(xdut.gate_high_n)={st6} v(xdut.gate_tap)={st7} v(vtune)={st8}
 .ic v(xdut.bank0_p)={st9} v(xdut.bank0_n)={st10} v(xdut.bank1_p)={st11}
 .ic v(xdut.bank1_n)={st12} v(xdut.bank2_p)={st13} v(xdut.bank2_n)={st14}
 .ic v(xdut.tail_gate)={st15}
+.ic v(i_p)={st16} v(i_n)={st17} v(q_p)={st18} v(q_n)={st19}
+.ic v(xdiv.ck_p)={st20} v(xdiv.ck_n)={st21}
 
 .options method=trap
 .control
 set num_threads=1
 
+* Read the tune point count
+let tune_count = 7
+op
+let const.tune_count = v(points)
+destroy all
+setplot const
+
 * Tune points and the band order
 * Adjacent bands in Gray order differ in one bank bit, so a band starts from the
 * state of the band before at the same tune point. Odd tune points run the order
 * backwards, so each tune point starts in the band where the one before ended.
+* The rows read seven points about 95 mV apart. Twelve points 50 mV apart
+* (tune_points=12) serve the tuning plot alone, and the post script gives no
+* figures for them.
 let tunes = vector(7)
 let tunes[0] = 0.30
 let tunes[1] = 0.39
@@ -67,6 +95,11 @@ let tunes[3] = 0.57
 let tunes[4] = 0.665
 let tunes[5] = 0.76
 let tunes[6] = 0.85
+if tune_count = 12
+  let tunes = 0.30 + 0.05 * vector(12)
+end
+let point_count = 8 * length(tunes)
+let tune_count = length(tunes)
 let gray = vector(8)
 let gray[0] = 0
 let gray[1] = 1
@@ -78,22 +111,22 @@ let gray[6] = 5
 let gray[7] = 4
 
 * Results, one row a point, in band and tune order
-let point_band = vector(56) * 0
-let point_tune = vector(56) * 0
-let f_early = vector(56) * 0
-let f_late = vector(56) * 0
-let amplitude = vector(56) * 0
-let common = vector(56) * 0
-let tail_current = vector(56) * 0
-let tries = vector(56) * 0
+let point_band = vector(point_count) * 0
+let point_tune = vector(point_count) * 0
+let f_early = vector(point_count) * 0
+let f_late = vector(point_count) * 0
+let amplitude = vector(point_count) * 0
+let common = vector(point_count) * 0
+let tail_current = vector(point_count) * 0
+let tries = vector(point_count) * 0
 
 * Running state at the zero crossing and at the peak, the nodes' means and their DC levels
-let crossing_state = vector(16) * 0
-let rest = vector(16) * 0
-let level = vector(16) * 0
-let target = vector(16) * 0
-let early_level = vector(16) * 0
-let handoff = vector(16) * 0
+let crossing_state = vector(22) * 0
+let rest = vector(22) * 0
+let level = vector(22) * 0
+let target = vector(22) * 0
+let early_level = vector(22) * 0
+let handoff = vector(22) * 0
 let open_crossing = vector(6) * 0
 let closed_crossing = vector(6) * 0
 let have_open = vector(3) * 0
@@ -109,12 +142,12 @@ let period = 250p
 let failures = 0
 
 * Timing of the runs
-let skip = 0.4n
-let window = 1.5n
+let skip = 1n
+let window = 1.2n
 let measure_stop = 3.4n
 let probe_stop = 0.95n
 let settle_stop = 3n
-let settle_tolerance = 0.35e6
+let settle_tolerance = 0.28e6
 let retries = 3
 
 * Read the supply, the rest state and the tail gate's own DC level
@@ -122,11 +155,19 @@ op
 let const.supply = v(vdd)
 let const.gate_rest = v(xdut.tail_gate)
 let k = 0
-foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate i_p i_n q_p q_n xdiv.ck_p xdiv.ck_n
   let const.rest[k] = v($node)
   let k = k + 1
 end
 destroy all
+
+* Start the divider's latches off balance
+* At rest both latches sit at their balance point, which a symmetric tank never
+* leaves, so the first run and every restart give them a state of their own.
+let const.rest[16] = const.rest[16] + 0.15
+let const.rest[17] = const.rest[17] - 0.15
+let const.rest[18] = const.rest[18] + 0.15
+let const.rest[19] = const.rest[19] - 0.15
 
 * Read the supply current with the tail off
 * The high section's gate divider draws about 0.18 mA, which is not tail current.
@@ -145,7 +186,7 @@ let visit = 0
 let mode = 2
 let attempt = 0
 let last_tune = const.tunes[0]
-while visit < 56
+while visit < point_count
   let p = floor(visit / 8)
   let slot = visit - 8 * p
   if p - 2 * floor(p / 2) > 0
@@ -200,7 +241,7 @@ while visit < 56
 
   * Hand the state over to this run
   let k = 0
-  while k < 16
+  while k < 22
     let value = const.crossing_state[k] - const.handoff[k]
     alterparam st$&k=$&value
     let k = k + 1
@@ -224,7 +265,7 @@ while visit < 56
     let stop = const.settle_stop
   end
   tran 5p $&stop 0 5p
-  linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate) i(Vdd) i(Vib)
+  linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate) v(i_p) v(i_n) v(q_p) v(q_n) v(xdiv.ck_p) v(xdiv.ck_n) i(Vdd) i(Vib)
   let last_tune = tune
   let bit = 0
   while bit < 3
@@ -245,10 +286,10 @@ while visit < 56
 
   if count lt 3
     * Restart a point that did not oscillate from rest, and give it up after the retries
-    echo point $&visit of 56: band $&band at $&tune V did not oscillate
+    echo point $&visit of $&point_count: band $&band at $&tune V did not oscillate
     if attempt ge const.retries
       let const.failures = const.failures + 1
-      let row = 7 * band + p
+      let row = tune_count * band + p
       let const.point_band[row] = band
       let const.point_tune[row] = tune
       let const.tries[row] = attempt + 1
@@ -275,7 +316,7 @@ while visit < 56
     let top = vecmax(last_cycle * vd)
     let at_top = last_cycle * (vd ge top)
     let k = 0
-    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate
+    foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate i_p i_n q_p q_n xdiv.ck_p xdiv.ck_n
       let x = v($node)
       let x_at = x[0, n - 2] + share * (x[1, n - 1] - x[0, n - 2])
       let const.crossing_state[k] = mean(at_last * x_at) * (n - 1)
@@ -300,7 +341,7 @@ while visit < 56
 
     * Record a settled point
     if settled = 1
-      let row = 7 * band + p
+      let row = tune_count * band + p
       let const.point_band[row] = band
       let const.point_tune[row] = tune
       let const.f_early[row] = frequency_early
@@ -315,7 +356,7 @@ while visit < 56
       let f_now = frequency_late / 1e9
       let s_now = abs(frequency_late - frequency_early) / 1e6
       let tries_now = attempt + 1
-      echo point $&visit of 56: band $&band at $&tune V runs at $&f_now GHz, windows $&s_now MHz apart after $&tries_now runs
+      echo point $&visit of $&point_count: band $&band at $&tune V runs at $&f_now GHz, windows $&s_now MHz apart after $&tries_now runs
     end
 
     * Move the coupled nodes' means to their DC levels, and learn the handover's offset
@@ -325,6 +366,8 @@ while visit < 56
     * Gates sit at their bias, bank nodes at their band input and vtune at its
     * source. The tail gate keeps its operating point, because its filter holds it
     * for microseconds and a start would leave it where the first swing pushed it.
+    * The divider's clock gates sit at their own bias, and its outputs are handed
+    * over as they are.
     let const.target[3] = 0
     let const.target[4] = 0
     let const.target[5] = const.level[7]
@@ -337,9 +380,11 @@ while visit < 56
     let const.target[13] = const.new_bits[2] * const.supply
     let const.target[14] = const.new_bits[2] * const.supply
     let const.target[15] = const.gate_rest
+    let const.target[20] = const.rest[20]
+    let const.target[21] = const.rest[21]
     let k = 3
-    while k < 16
-      if k ne 7
+    while k < 22
+      if (k ne 7) * ((k lt 16) + (k gt 19))
         let const.crossing_state[k] = const.crossing_state[k] + const.target[k] - const.level[k]
         if (same_point eq 1) * (mode eq 0)
           let const.handoff[k] = const.handoff[k] + const.early_level[k] - const.target[k]
@@ -388,7 +433,7 @@ setplot const
 
 * Print each band's tuning and write the points for the post script
 let row = 0
-while row < 56
+while row < point_count
   let band_now = point_band[row]
   let v_now = point_tune[row]
   let f_now = f_late[row] / 1e9
@@ -400,7 +445,7 @@ end
 set wr_singlescale
 set wr_vecnames
 setplot new
-let index_row = vector(56)
+let index_row = vector(const.point_count)
 let band_code = const.point_band
 let tune_v = const.point_tune
 let early_hz = const.f_early

@@ -14,9 +14,9 @@ COLUMNS = ("index_row", "band_code", "tune_v", "early_hz", "late_hz", "amplitude
 POINTS_FILE = "vco_points.txt"
 
 # Two windows of a point may differ by this much, or the bench gives no figures. The windows
-# are 1.5 ns long, and 0.75 MHz between them is the drift rate that 1 MHz was between windows
+# are 1.2 ns long, and 0.6 MHz between them is the drift rate that 1 MHz was between windows
 # of 2 ns.
-SETTLE_LIMIT_HZ = 0.75e6
+SETTLE_LIMIT_HZ = 0.6e6
 
 # Ratio ends with spreading, 12.94 x 2 x 150 MHz less the 0.5 % spread and 13.67 x 2 x 150 MHz
 RATIO_LOW_HZ = 3863e6
@@ -138,6 +138,12 @@ def main():
         raise BenchError("SIGNOFF_DIR is not set; run through signoff")
     path = Path(folder) / POINTS_FILE
     say(f"reading {path}")
+
+    # Leave the plot's sweep without figures
+    tunes = sorted({round(float(volts), 6) for volts in read_table(path, COLUMNS)[:, COLUMNS.index("tune_v")]})
+    if len(tunes) != len(TUNES) and len(tunes) >= 12:
+        say(f"a tuning sweep of {len(tunes)} tune points a band, for the plot alone, so no figures")
+        return
     points = read_points(path)
     worst = settle(points)
     say(f"{BANDS * len(TUNES)} points, windows at most {worst / 1e6:.3f} MHz apart")

@@ -24,14 +24,25 @@ Xsink ib ref 0 0 sg13_lv_nmos w=4u l=0.5u
 
 * Bias the oscillator under test
 Xdut vdd 0 tank_p tank_n vtune band2 band1 band0 ib vco
-Xloadp 0 tank_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
-Xloadn 0 tank_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
 
 * Hold a second copy's tail off to read the tank's own loss
 Ridle vdd ib_idle 10k
 Xidle vdd 0 idle_p idle_n vtune band2 band1 band0 ib_idle vco
-Xidlep 0 idle_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
-Xidlen 0 idle_n 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
+
+* Load both tanks with the divider on its own supply, outputs on the buffer's input
+Vdiv vdd_div 0 {vdd}
+Idiv vdd_div ib_div 50u
+Xdiv vdd_div 0 tank_p tank_n i_p i_n q_p q_n ib_div div2_cml
+Xload_i_p i_p 0 cap_cmim w=2.9u l=2.9u
+Xload_i_n i_n 0 cap_cmim w=2.9u l=2.9u
+Xload_q_p q_p 0 cap_cmim w=2.9u l=2.9u
+Xload_q_n q_n 0 cap_cmim w=2.9u l=2.9u
+Idiv_idle vdd_div ib_div_idle 50u
+Xdiv_idle vdd_div 0 idle_p idle_n idle_i_p idle_i_n idle_q_p idle_q_n ib_div_idle div2_cml
+Xload_idle_i_p idle_i_p 0 cap_cmim w=2.9u l=2.9u
+Xload_idle_i_n idle_i_n 0 cap_cmim w=2.9u l=2.9u
+Xload_idle_q_p idle_q_p 0 cap_cmim w=2.9u l=2.9u
+Xload_idle_q_n idle_q_n 0 cap_cmim w=2.9u l=2.9u
 
 * Probe both tanks differentially
 Iprobep 0 tank_p dc 0 ac 0.5

@@ -15,9 +15,11 @@ prescaler ``fmon_div``, a self-correcting Johnson divide-by-8 on the core clock 
 logic samples at each reference edge. You reach the logic through an APB-style register block in the
 reference domain.
 
-Nothing is drawn yet, so every circuit figure here is from schematics with junction areas and estimated
-wire loads. The loop-level figures are from the fitted model, with the whole logic co-simulated, or from
-the loop bench's two-run form. That form consists of ten reference cycles with every block in transistors,
+The CML divider and the core-clock buffer are drawn, and every bench that holds them simulates their
+extracted netlist (capacitance only, parallel fingers merged, see the Drawn cells note). The other circuits
+are schematics, simulated with the junction areas that the kit's device models compute and estimated wire
+loads. The loop-level figures are from the fitted model, with the whole logic co-simulated, or from the
+loop bench's two-run form. That form consists of ten reference cycles with every block in transistors,
 started in lock, and a settling run in the model's deck with the bias, detector, pump and filter in
 transistors. Every figure names its bench and says which of these it comes from.
 
@@ -800,15 +802,18 @@ circuit has left a log.
        over the 56 points (``vco``). Across −40 to 125 °C band 0 at 0.85 V moves from 3.690 to 3.675 GHz
        and band 7 at 0.30 V from 4.324 to 4.284 GHz (``drift``).
    * - CML divide-by-two (``div2_cml``)
-     - 15
+     - 15 (89 fingers drawn)
      - two latches with rppd loads of about 950 Ω, tails of 80 µm by 0.5 µm at 12 times the bias diode,
-       clock coupled through 120 fF cap_cmim and rebiased
-     -
+       clock coupled through 120 fF cap_cmim and rebiased, drawn in 2396.1 µm² with 122.4 fF of wiring
+     - halves up to 6.0 GHz (the top of its sweep) at every corner from 0.25 V of swing, loaded by the
+       buffer (``div2`` bench of ``signoff/div2_cml.toml``, extracted)
    * - Core-clock buffer (``clkbuf``)
-     - 28
-     - CML pre-amplifier with a 0.4 mA tail and 1.5 kΩ loads, self-biased slicers, drivers of 8 µm and
-       16 µm for 100 fF a phase, weak cross-coupled inverters between the phases
-     -
+     - 32 (70 fingers drawn)
+     - CML pre-amplifier with a 0.5 mA tail and 1.2 kΩ loads, AC-coupled slicers self-biased through
+       21 kΩ and joined by a weak latch, stages and 19 µm drivers for 100 fF a phase with a cross-coupled
+       pair between the phases, drawn in 2602.2 µm² with 127.7 fF of wiring
+     - worst duty cycle 0.91 points from 50 % over 20 samples at tt, 2.74 to 2.77 mW with its loads (``clkbuf`` bench of
+       ``signoff/clkbuf.toml``, extracted)
    * - Multi-modulus divider (``mmd``)
      - 92
      - three TSPC divide-by-2/3 cells for ratios 8 to 15, output retimed by the core clock, p held while

@@ -133,15 +133,20 @@ issue "Cases from a second review of the plan".
      - moderate
      - The window's frequency lines within 1 % of the ``vco`` bench at every corner, with the extracted
        divider as the tank's load and the bank switches' parasitics.
-     - the window bench prints ``line_error_pct``; the 1 % bar comes with the layout
-     - partly (``line_error_pct`` is printed, 2.37 % at tt); the fix comes with the layout
+     - the window bench prints ``line_error_pct`` at every corner, judged by the project's row
+       ``window_lines`` (at most 1 %)
+     - yes (the window takes the divider's load from a simulation of its extracted netlist, and the main
+       error was the cross-coupled pair's third harmonic, not the bank switches; see the window's failure
+       note)
    * - R15
      - The buffer's slicer is self-biased at its own trip point, so its duty cycle moves when NMOS and PMOS
        move apart.
      - moderate
      - A duty cycle set by a differential crossing, with what sets it written in the documentation.
-     - rows ``duty_low``, ``duty_high`` and ``buf_duty`` on the extraction
-     - no, it comes with the layout
+     - rows ``duty_low``, ``duty_high`` and ``buf_duty`` on the extraction, 20 samples at every corner
+       (``buf_duty_corners`` holds the buffer's bar at the two extreme corners)
+     - partly (the rows pass on the extraction, but the redesigned buffer still moves 1.29 points from fs
+       to sf, against 2.31 before; see the Core-clock duty cycle note)
    * - R16
      - The gain check measured a chord, while the loop runs on the local slope, which ran from 349 to
        785 MHz/V in band 5 at tt, 1.3 times the chord at the lock point.

@@ -11,21 +11,21 @@ from measure import MeasureError  # noqa: E402
 
 BAND_LINE = re.compile(r"^band (\d) at ([0-9.]+) V runs at ([0-9.]+) GHz")
 BANDS = 8
-TUNE_POINTS = 7
 
 
-def tuning_points(log):
-    """Band, tune voltage and frequency from the vco bench's progress lines."""
+def tuning_points(log, least=12):
+    """Band, tune voltage and frequency from the vco bench's progress lines, at least LEAST in every band."""
     points = []
     with open(log) as handle:
         for line in handle:
             match = BAND_LINE.match(line.strip())
             if match:
                 points.append((int(match[1]), float(match[2]), float(match[3])))
-    expected = BANDS * TUNE_POINTS
-    if len(points) != expected:
-        raise MeasureError(f"{log} holds {len(points)} tuning points, expected {expected}")
-    return points
+    counts = [sum(1 for code, _, _ in points if code == band) for band in range(BANDS)]
+    if min(counts) < least or any(frequency <= 0 for _, _, frequency in points):
+        raise MeasureError(f"{log} holds {counts} tuning points a band, expected at least {least} in each "
+                           "with a frequency")
+    return points, min(counts)
 
 
 STATE_NAMES = ("off", "bias", "vco", "cal", "settle", "close", "lock", "spread", "fault")
@@ -68,18 +68,18 @@ def phase_noise_spectra(path):
 
 
 def plot_tuning(log, output, pyplot):
-    points = tuning_points(log)
+    """Tuning curves from the vco bench's progress lines."""
+    points, least = tuning_points(log)
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
-    for band in range(8):
-        voltages = [vtune for code, vtune, _ in points if code == band]
-        frequencies = [frequency for code, _, frequency in points if code == band]
-        axes.plot(voltages, frequencies, marker="o", markersize=3, label=f"band {band}")
+    for band in range(BANDS):
+        curve = sorted((vtune, frequency) for code, vtune, frequency in points if code == band)
+        axes.plot(*zip(*curve), marker="o", markersize=2.5, linewidth=1, label=f"band {band}")
 
     # Mark the range that every corner must cover
     axes.axhspan(3.90, 4.10, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("oscillator frequency (GHz)")
-    axes.set_title("Tuning curves, tt, schematic (vco bench)", fontsize=9)
+    axes.set_title(f"Tuning curves at tt, schematic oscillator, extracted divider ({least} points a band)", fontsize=9)
     axes.legend(fontsize=6, ncol=4, loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()

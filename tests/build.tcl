@@ -32,4 +32,16 @@ step "reading the logic in Yosys" yosys -q -p "read_slang $sources --top sscg_lo
 # Lint the logic in Verilator
 step "linting the logic" verilator --lint-only -Wall -Wno-DECLFILENAME --top-module sscg_logic {*}$sources
 
+# Draw the layouts into build/layout
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+foreach cell {div2_cml clkbuf} {
+    step "drawing layout/$cell.py" $python layout/$cell.py
+}
+
+# Extract the drawn cells and merge their parallel fingers, which the benches simulate
+foreach cell {div2_cml clkbuf} {
+    step "extracting $cell" signoff extract signoff/$cell.toml $cell
+    step "merging the fingers of $cell" python3 layout/merge_fingers.py build/extracted/$cell.spice build/layout/$cell.spice
+}
+
 puts "build: done in $out"

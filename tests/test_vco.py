@@ -159,8 +159,8 @@ class VcoSettling(unittest.TestCase):
         print("vco test: two-window check", flush=True)
         points = vco_points()
         points["f_early"][2, 3] = points["f_late"][2, 3] + 0.4e6
-        points["f_early"][6, 1] = points["f_late"][6, 1] - 0.7e6
-        self.assertAlmostEqual(vco_post.settle(points), 0.7e6, places=3)
+        points["f_early"][6, 1] = points["f_late"][6, 1] - 0.55e6
+        self.assertAlmostEqual(vco_post.settle(points), 0.55e6, places=3)
 
     def test_unsettled_point_fails(self):
         print("vco test: unsettled point", flush=True)
@@ -245,6 +245,22 @@ class VcoTable(unittest.TestCase):
         values = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
         self.assertAlmostEqual(float(values["kvco_min_mhz_v"]), 600.0, places=3)
         self.assertAlmostEqual(float(values["settle_max_mhz"]), 0.0, places=9)
+
+    def test_tuning_sweep_gives_no_figures(self):
+        print("vco test: a 12-point tuning sweep prints no figures", flush=True)
+        tunes = [0.30 + 0.05 * step for step in range(12)]
+        lines = [" ".join(vco_post.COLUMNS)]
+        for band in range(8):
+            for tune in tunes:
+                row = [len(lines) - 1, band, tune, 4e9, 4e9, 0.5, 0.5, 3e-3, 1]
+                lines.append(" ".join(f"{value:.10e}" for value in row))
+        (self.folder / vco_post.POINTS_FILE).write_text("\n".join(lines) + "\n")
+        environment = dict(os.environ, SIGNOFF_DIR=str(self.folder))
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "vco_post.py")], env=environment,
+                              capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertNotIn(" = ", done.stdout)
+        self.assertIn("tuning sweep of 12", done.stdout)
 
 
 def drift_table(cold, hot):

@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "window"
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "window"))
 import tank  # noqa: E402
 import window  # noqa: E402
 
@@ -56,6 +56,46 @@ class IdealTank(unittest.TestCase):
             expected = 1 / (2 * math.pi * math.sqrt(2 * 0.75e-9 * side / 2))
             case = tank.evaluate(fit, 50.0, cvmax, code, end)
             self.assertAlmostEqual(case["f"] / expected, 1.0, places=6)
+
+    def test_series_resistance_lowers_resonance(self):
+        print("window test: resonance of a lossy coil", flush=True)
+        fit = ideal_fit()
+        fit["coil"]["Rs"] = 2.0
+        cvmax = 0.6e-12
+        side = 0.6e-12 + 20e-15 + 40e-15 + 7 * 50e-15
+        # Series R and L across C resonate where the admittance's imaginary part is zero
+        expected = math.sqrt(1 / (0.75e-9 * side) - (2.0 / 0.75e-9) ** 2) / (2 * math.pi)
+        case = tank.evaluate(fit, 50.0, cvmax, 0, 0.85)
+        self.assertAlmostEqual(case["f"] / expected, 1.0, places=6)
+        self.assertLess(case["f"], 1 / (2 * math.pi * math.sqrt(0.75e-9 * side)))
+
+    def test_divider_load_follows_the_swing(self):
+        print("window test: divider load from a driven capacitor and resistor", flush=True)
+        time = np.arange(0, window.DIVIDER_STOP + 1e-15, window.DIVIDER_STEP)
+        omega = 2 * math.pi * window.FREQUENCY
+        amplitudes = (0.4, 0.6)
+        # 25 fF and 40 uS at the low swing, 30 fF and 50 uS at the high one
+        waves = np.array([amplitude * (c * omega * np.cos(omega * time) + g * np.sin(omega * time))
+                          for amplitude, c, g in zip(amplitudes, (25e-15, 30e-15), (40e-6, 50e-6))])
+        divider = window.divider_fit(time, waves, amplitudes)
+        self.assertAlmostEqual(divider["c"][0] / 25e-15, 1.0, places=3)
+        self.assertAlmostEqual(divider["g"][1] / 50e-6, 1.0, places=3)
+        fit = {**ideal_fit(), "divider": divider}
+        self.assertAlmostEqual(tank.divider_load(fit, 0.5)[0] / 27.5e-15, 1.0, places=3)
+        with self.assertRaises(window.BenchError):
+            window.divider_fit(time[:50], waves[:, :50], amplitudes)
+
+    def test_third_harmonic_of_a_known_current(self):
+        print("window test: third harmonic of the tank from the pair's current", flush=True)
+        time = np.arange(0, window.SWING_CYCLES[1] / window.FREQUENCY + 1e-15, window.SWING_STEP / 4)
+        omega = 2 * math.pi * window.FREQUENCY
+        coil = {"Ls": 0.75e-9}
+        # 2 mA at three times the drive into the pair, so 2 mA flows out of the tank's capacitance
+        currents = np.array([[2e-3 * np.cos(3 * omega * time)]])
+        third = window.third_harmonic_drive(time, currents, coil)[0, 0]
+        susceptance = 8 / 3 / (omega * 0.75e-9)
+        self.assertAlmostEqual(abs(third) / (2e-3 / susceptance), 1.0, places=3)
+        self.assertAlmostEqual(np.angle(third), math.pi / 2, places=3)
 
     def test_frequency_lines_use_band_ends(self):
         print("window test: frequency lines on the ideal tank", flush=True)
@@ -325,7 +365,7 @@ class CommonPoint(unittest.TestCase):
         self.assertEqual(window.design_point(vco), (20.0, 40.0))
 
     def choose(self, paths):
-        return subprocess.run([sys.executable, str(ROOT / "model" / "window.py"), "--choose", *map(str, paths)],
+        return subprocess.run([sys.executable, str(ROOT / "benches" / "window" / "window.py"), "--choose", *map(str, paths)],
                               capture_output=True, text=True, timeout=60)
 
     def write(self, record):
@@ -420,7 +460,7 @@ class BadInput(unittest.TestCase):
     def test_script_without_bench_exits_nonzero(self):
         print("window test: the script outside a bench exits non-zero", flush=True)
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        done = subprocess.run([sys.executable, str(ROOT / "model" / "window.py")], env=environment,
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "window" / "window.py")], env=environment,
                               capture_output=True, text=True, timeout=60)
         self.assertNotEqual(done.returncode, 0)
 

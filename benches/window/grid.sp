@@ -2,6 +2,7 @@
 .include "${header}"
 .include "${cells}"
 .include "${fixtures}"
+.include "${load}"
 vbias vbias 0 dc {vdd}
 vhigh high 0 dc {vdd}
 ${instances}

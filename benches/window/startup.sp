@@ -2,6 +2,7 @@
 .include "${header}"
 .include "${cells}"
 .include "${fixtures}"
+.include "${load}"
 vdd vdd 0 dc {vdd}
 vbias vbias 0 dc {vdd}
 vhigh high 0 dc {vdd}

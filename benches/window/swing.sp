@@ -9,6 +9,6 @@ ${instances}
 .control
 tran ${step} ${stop} 0 ${step}
 linearize ${tran_vectors}
-wrdata ${out}/swing.txt ${tran_vectors}
+wrdata ${out}/${name}.txt ${tran_vectors}
 .endc
 .end

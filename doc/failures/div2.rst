@@ -64,3 +64,29 @@ The skew of clk_n from half a period after clk_p reaches 5.2 ps to 6.1 ps over 2
 stretch). Most of it comes from the mismatch of the slicer and second stage between the two phases. Slicers
 and second stages 1.5 times as large, recentred for duty, left the worst sample at 5.4 ps to 5.9 ps for
 0.3 mW more, so they were not kept.
+
+Coupling between the drawn outputs
+----------------------------------
+
+An early drawn divider ran its four cross-over lines between the latches on Metal4 at a 0.8 µm pitch, and
+each latch's output and gate columns stood side by side on Metal3. The extraction put 4.6 fF between i_n and
+q_p, 4.1 fF between i_p and q_n and 2.6 fF between q_n and q_p, and at ss_hot the extracted divider halved
+only up to 4.6 GHz (``div2`` testbench of the divider's own configuration, schematic buffer), against
+5.8 GHz for the schematic. With the six couplings between outputs taken out of the extracted netlist, the
+in-phase swing at 4.8 GHz rose from 0.39 V to 0.58 V. Taking out the clock wiring instead gained 0.04 V,
+and taking out the junction areas gained nothing, so the couplings set the loss.
+
+The cross-over lines now run over the loads at a 1.6 µm pitch, in an order that gives each in-phase line
+one quadrature neighbour, and a side or tail column is placed between every output column and gate column.
+The couplings are now 1.7 fF to 1.8 fF between phases and 1.05 fF to 1.56 fF between the two sides of an
+output, and the extracted divider halves up to 4.8 GHz at ss_hot.
+
+Cost of the extracted testbench
+-------------------------------
+
+The extraction gives every finger a device of its own, so the drawn divider simulates 89 transistors where
+the schematic has 15. The first frequency-limit testbench stepped 4.0 to 6.0 GHz by 0.1 GHz at 50 points an
+input cycle and took 3.6 minutes at tt. It now steps by 0.2 GHz at 30 points an input cycle, stops at the
+first level that fails and starts its checks 2.5 ns after the ``.ic``. It takes 18 s of one core at ss_hot
+and 47 s at tt and ff_cold, where the whole sweep passes. The swing at 5 GHz moved by less than 0.2 %
+between 50 and 30 points a cycle.

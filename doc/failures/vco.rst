@@ -213,3 +213,79 @@ cal_err at ss_hot (band 4 chosen, where band 2 lies nearer the target, and the f
 correction reached 12 MHz), and the logic bench's reach counts at ratio 12.94 read 8 % off the fit. The
 cause was not found in the time left. The low slope lies in band 0 at 0.76–0.85 V at ff_cold, 3.62 GHz,
 below every frequency the loop locks to, so the row stays listed as unmet with its best figure.
+
+Divider on the tank settled slowly
+----------------------------------
+
+With ``div2_cml`` in place of the gate load, almost every point of the oscillator
+bench used all its retries, and the two windows of a point stayed 0.4 to 0.6 MHz
+apart (tt, schematic divider). A run started from the state of the run before
+lost about 0.7 ps of phase over its first 2 ns while the divider's inner nodes,
+which are not handed over, found their cycle. The first window, from 0.4 ns,
+read about 0.5 MHz low, and later runs of the same point repeated it.
+
+The divider's outputs and its clock gates are now handed over with the other
+nodes, the clock gates' means are moved to their bias like the varactor gates,
+and the latches start off balance because a symmetric start never leaves it.
+The first window opens at 1 ns and both windows are 1.2 ns long, so the
+measuring run keeps its 3.4 ns. The post script's limit between windows is
+0.6 MHz, the same drift rate as before. At tt 55 of 56 points settle in one run.
+The drift bench has the same handover, its first window opens at 1 ns, its
+windows are 1.75 ns long and its limit is 0.875 MHz.
+Windows of 1.0 ns from 0.9 ns cost the same CPU, because more points needed
+their retries.
+
+Note that the tail gate is held at its operating point in every run, as the
+filter holds it for microseconds. A single 60 ns run from the operating point
+reads about 20 MHz lower at the top of band 7, because start-up pushes the
+gate down by about 4 mV and it has not recovered. The bench does not follow that
+start, and the loop locks long after it.
+
+Oscillator benches over their run-time budget
+---------------------------------------------
+
+The divider adds 15 transistors to the oscillator's own, and its extraction
+splits them into single fingers. The CPU time of one run of each bench, on this
+machine beside three other workers, is in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Divider
+     - tt
+     - ss_hot
+     - ff_cold
+     - Budget, all three
+   * - ``vco``
+     - schematic
+     - 141 s
+     - 132 s
+     - 136 s
+     - 360 s
+   * - ``vco``
+     - extracted
+     - 351 s
+     - 381 s
+     - 419 s
+     - 360 s
+   * - ``drift``
+     - schematic
+     - 163 s
+     - 163 s
+     - 167 s
+     - 360 s
+   * - ``drift``
+     - extracted
+     - 428 s
+     - 422 s
+     - 408 s
+     - 360 s
+
+Shorter windows did not help. Windows of 1.0 ns in the oscillator bench and
+1.5 ns in the drift bench sent more points to their retries, and the runs took
+as long as before (140 s and 170 s at tt). KLU took 158 s for the oscillator
+bench at tt. A shorter probe run would leave band 0 with too few crossings to
+hand over. Both benches stay over their budget, the more so once the divider's
+layout is in, and a netlist of the extracted divider with its parallel fingers
+merged is the next step to try.

@@ -321,3 +321,85 @@ Note the following points before you shorten these runs further.
   point are small enough for Sparse.
 - CPU time on this host varies by up to 40 % between runs of the same deck, and
   the grid decks of one run took 7.8 to 14.9 s.
+
+Band top read 2 to 3 % high
+---------------------------
+
+The window read the band top of the committed point 2.4 % high and the bottom
+1.8 % high at tt against its own transient, and the grid points 2 to 5 % high,
+more at wider pairs. Three causes were measured at tt on the schematic.
+
+- The 40 fF cmim load stood for a divider that measures 24 fF per side at a
+  0.5 V swing. The divider bench now drives ``div2_cml`` from the netlist that
+  signoff supplies, with the buffer's input as a cmim on each output, and the
+  tank takes its capacitance and conductance at the running swing. A divider
+  with ``clkbuf`` and its loads on i_p and i_n reads within 0.1 fF and 2 uS of
+  one with cmim dummies at every corner. The grid points keep a cmim of the
+  divider's capacitance at 0.5 V, and the committed point's transient carries
+  four dividers.
+- The resonance was taken as 1/sqrt(Ls C), which leaves out the coil's series
+  resistance. With Ls and Rs in series the tank resonates at
+  sqrt(1/(Ls C) - (Rs/Ls)^2), about 0.4 % lower for a Q of 10.
+- The driven-swing bench read the pair about 10 % low. An oscillator split
+  into its groups, each behind its own ammeter (band 7, 0.30 V, tt), gave
+  927 fF for the pair at 0.558 V, 765 fF for the varactor network, 71 fF for
+  the bank and its switches and 41 fF for the load, where the window gave
+  868, 760, 71 and 41 fF. The bank and its switches were therefore already in
+  the tank equations. The running tank carries a third harmonic of 8 % of its
+  swing, and the pair replayed with the recorded waveform read 922 fF, with its
+  fundamental alone 833 fF and with the third harmonic added 917 fF. A tank
+  common mode on 3.6 pF instead of 1 pF and a drive at 4.3 GHz instead of 4 GHz
+  each moved it by under 1 %.
+
+The swing bench now runs twice. The first run's third-harmonic current, into a
+tank that resonates at the drive (j (8/3)/(omega Ls) per side at three times
+the frequency), gives the third harmonic that the second run adds to the
+drive, and the pair's capacitance is read from the second run at every width,
+because the harmonic grows with the pair and bends its line over the width.
+The window then reads the committed point 0.2 % low at the top and 0.4 % high
+at the bottom against its transient with the divider (``line_error_pct`` =
+0.38), and 0.5 % and 0.02 % low against the oscillator bench, at tt on the
+schematic divider. The disagreement at wn = 120 um and 1.30 pF is gone, and
+the grid points lie within 1.3 % of their transients at tt and 0.6 % at
+ss_hot. At ff_cold the window reads the points of the smallest varactor up to
+2.4 % low, and no verdict changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``line_error_pct``
+     - Window, committed point
+     - Oscillator bench
+     - Disagreements
+   * - tt
+     - 0.38
+     - 3.694 to 4.306 GHz
+     - 3.695 to 4.329 GHz
+     - 0
+   * - ss_hot
+     - 0.36
+     - 3.737 to 4.421 GHz
+     - 3.734 to 4.433 GHz
+     - 0
+   * - ff_cold
+     - 0.48
+     - 3.635 to 4.178 GHz
+     - 3.635 to 4.202 GHz
+     - 0
+
+Every figure in the table comes from the schematic divider. With the extracted
+divider (31 to 33 fF per side) the line error is 0.38, 0.36 and 0.47 % at tt,
+ss_hot and ff_cold, with no disagreement, and the window's band top lies 0.5,
+0.3 and 0.6 % below the oscillator bench's.
+
+Window bench over its budget
+----------------------------
+
+The second swing run, the divider bench and the four dividers of the committed
+point's transient added about 40 s a corner. The grid transients were cut from
+8.5 to 6.5 ns, the driven varactor from 40 to 30 ns, and the driven pair's
+step from 2.5 to 5 ps, which moved the pair's capacitance by 0.1 %. The bench
+then took 320, 302 and 338 s of CPU at tt, ss_hot and ff_cold, 16.0 minutes
+against the 15 planned, and 375, 365 and 381 s (18.7 minutes) with the
+extracted divider.

@@ -135,23 +135,45 @@ def evaluate(fit, width, cvmax, code, end):
     amplitude = 0.3
     for _ in range(SWING_ITERATIONS):
         # Equation 4 of section 2, C_tank = C_PMOS + C_NMOS + C_L + C_v + C_load per side, with
-        # the bank and wiring in C_load and omega = 1/sqrt(L_s C_tank) for the half circuit
+        # the bank, wiring and divider in C_load and the coil's Rs in the resonance
         cv = varactor_branch(varactor, end, wvar, amplitude)
         cpair = pair_capacitance(pair, width, amplitude)
-        capacitance = cpair + cv + coil["CL"] + rest["load"] + rest["c"][code]
-        omega = 1 / math.sqrt(coil["Ls"] * capacitance)
+        cload, gload = divider_load(fit, amplitude)
+        capacitance = cpair + cv + coil["CL"] + cload + rest["c"][code]
+        omega = resonance(coil, capacitance)
 
-        # Equation 1 of section 2, g_tank = g_on + g_op + g_v + g_L per side, with the bank's loss
+        # Equation 1 of section 2, g_tank = g_on + g_op + g_v + g_L per side, with the bank's and divider's loss
         gv = varactor_conductance(varactor, end, wvar, amplitude, cv, omega)
-        conductance = gon + gop + gv + coil_conductance(coil, omega) + rest["g"][code]
+        conductance = gon + gop + gv + coil_conductance(coil, omega) + rest["g"][code] + gload
         # Equation 15 of section 2.3, V_tank = I_bias/g_tank. The pn pair commutates the whole
         # tail current, so the tank sees its 4/pi fundamental.
         swing = 4 / math.pi * 2 * current / conductance
         amplitude = running_amplitude(pair, width, conductance - gon - gop, fallback=min(swing, fit["vdd"] / 2))
     # Equation 20 of section 2.4, g_active >= alpha_min g_tank, read as the start-up row reads it
     gain = (gmn + gmp - gon - gop) / (conductance - gon - gop)
-    return {"f": omega / 2 / math.pi, "c": capacitance, "g": conductance, "cv": cv,
+    return {"f": omega / 2 / math.pi, "c": capacitance, "g": conductance, "cv": cv, "cpair": cpair,
+            "cload": cload, "cbank": rest["c"][code],
             "swing": swing, "amplitude": amplitude, "gain": gain, "gm": gmn + gmp, "go": gon + gop}
+
+
+def resonance(coil, capacitance):
+    """Angular frequency where the tank's susceptance crosses zero, with the coil as Ls and Rs in series.
+
+    omega^2 = 1/(Ls C) - (Rs/Ls)^2, which lies about 1/(2 Q^2) below 1/sqrt(Ls C), 0.4 % for the
+    coil's Q of 10."""
+    square = 1 / (coil["Ls"] * capacitance) - (coil["Rs"] / coil["Ls"]) ** 2
+    if square <= 0:
+        raise ValueError(f"a tank of {capacitance:.3g} F with this coil does not resonate")
+    return math.sqrt(square)
+
+
+def divider_load(fit, amplitude):
+    """Divider capacitance and conductance per side at this swing, or the fixed load where no divider bench ran."""
+    divider = fit.get("divider")
+    if divider is None:
+        return fit["rest"]["load"], 0.0
+    return (float(np.interp(amplitude, divider["amplitudes"], divider["c"])),
+            max(float(np.interp(amplitude, divider["amplitudes"], divider["g"])), 0.0))
 
 
 def pair_capacitance(pair, width, amplitude):
@@ -159,6 +181,9 @@ def pair_capacitance(pair, width, amplitude):
     if "swing" not in pair:
         return pair["c0"] + pair["c1"] * width
     swing = pair["swing"]
+    if "c" in swing:
+        at_amplitude = [np.interp(amplitude, swing["amplitudes"], row) for row in swing["c"]]
+        return float(np.interp(width, swing["widths"], at_amplitude))
     return float(np.interp(amplitude, swing["amplitudes"], swing["c0"]) + np.interp(amplitude, swing["amplitudes"], swing["c1"]) * width)
 
 

@@ -12,17 +12,17 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent.parent
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT / "model"))
 import spice  # noqa: E402
 import tank  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches" / "window"
 PORTS = ("vdd", "vss", "tank_p", "tank_n", "vtune", "band2", "band1", "band0", "ib")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 FREQUENCY = 4e9
 CODES = range(8)
-LOAD_FARADS = 40e-15
 CMIM_DENSITY = 1.5e-15
 SINK_AMPS = 50e-6
 
@@ -30,7 +30,7 @@ SINK_AMPS = 50e-6
 CORE_WIDTHS = (20, 40, 60, 80, 110, 140, 180, 220, 260)
 VARACTOR_WIDTHS = (200, 800)
 SWING_AMPLITUDES = (0.05, 0.2, 0.35, 0.45, 0.5, 0.55, 0.6, 0.65)
-SWING_STEP = 2.5e-12
+SWING_STEP = 5e-12
 # The pair's current and tail peak repeat to 0.1 mV from the third cycle of the drive, so three
 # cycles after it are measured.
 SWING_CYCLES = (4, 7)
@@ -45,11 +45,20 @@ VARACTOR_ENDS = (0.30, 0.85)
 # outside them.
 VARACTOR_AMPLITUDES = (0.4, 0.5, 0.6)
 
+# Drive the divider as the tank does, with the buffer's input as a cmim on every output. The
+# coupling capacitors rebias through about 3 ns, so the last 16 cycles of 12 ns are read.
+DIVIDER_AMPLITUDES = (0.4, 0.5, 0.6)
+DIVIDER_STEP = 2.5e-12
+DIVIDER_STOP = 12e-9
+DIVIDER_CYCLES = 16
+DUMMY_SIDE = 2.9
+GRID_AMPLITUDE = 0.5
+
 # Run the driven varactor long enough for its gates to settle. The swing shifts the gates' mean at
-# switch-on, and the gate resistors pull it back with time constants of 12 to 25 ns. At 40 ns the
-# capacitance per um is within 0.05 % of a 200 ns run.
+# switch-on, and the gate resistors pull it back with time constants of 12 to 25 ns. At 30 ns the
+# design margin moves by 0.017 pt against a 40 ns run.
 VARACTOR_STEP = 5e-12
-VARACTOR_STOP = 40e-9
+VARACTOR_STOP = 30e-9
 VARACTOR_CYCLES = 16
 PLANE_WIDTHS = np.arange(20.0, 261.0, 10.0)
 PLANE_WVAR = np.arange(40.0, 521.0, 20.0)
@@ -61,12 +70,12 @@ GRID_CVMAX = (0.4e-12, 0.7e-12, 1.0e-12, 1.3e-12)
 
 # Transient of a grid point
 # The swing and the tail peak settle by 3 ns, but the frequency still rises by about 1 MHz/ns while
-# the varactor gates settle. The 2 ns window is therefore centred at 7.5 ns, where the former 5 to
-# 10 ns window read it. Five rising crossings in 2 ns need 2.5 GHz, and the lowest grid point runs
-# at 2.98 GHz at tt.
+# the varactor gates settle. The 2 ns window is centred at 5.5 ns, where every grid frequency lies
+# within 1 MHz of one read at 6.5 ns (ss_hot), and the shorter run saves a quarter of every grid
+# deck. Five rising crossings in 2 ns need 2.5 GHz, and the lowest grid point runs at 2.98 GHz at tt.
 TRAN_STEP = 5e-12
-TRAN_STOP = 8.5e-9
-TRAN_SETTLED = 6.5e-9
+TRAN_STOP = 6.5e-9
+TRAN_SETTLED = 4.5e-9
 STARTED_VOLTS = 0.1
 
 # Start-up sweep of each grid point, 40 MHz apart
@@ -231,7 +240,8 @@ class Runner:
 
     def deck(self, template, **values):
         text = (BENCHES / template).read_text()
-        values = {"header": self.header, "out": self.folder, **values}
+        values = {"header": self.header, "out": self.folder, "fixtures": self.folder / "fixtures.spice",
+                  "load": self.folder / "load.spice", **values}
         return string.Template(text).substitute(values)
 
     def run(self, name, text):
@@ -365,36 +375,72 @@ def core_fit(op, ac, vco):
     return fit
 
 
-def swing_bench(runner, pair):
-    """Fundamental capacitance of the pair per side while both tank nodes are driven with a sine of each amplitude.
+def swing_bench(runner, pair, coil):
+    """Fundamental capacitance of the pair per side while both tank nodes are driven with the running tank's swing.
 
     The pair's capacitance at balance reads low once the devices swing into triode and cut-off, so the
     tank uses this large-signal value at its own swing. The drive floats on a capacitor so that the
     common mode settles near where it does in the running oscillator, 0.05 to 0.1 V under the
-    balanced bias, because a common mode held at balance puts the tail node up to 0.05 V too high."""
+    balanced bias, because a common mode held at balance puts the tail node up to 0.05 V too high.
+
+    A sine alone reads the running pair about 10 % low (833 against 917 fF at wn = 100 um and
+    0.558 V, tt), because the pair's third-harmonic current leaves a third harmonic of about 8 % on
+    the tank. A first run with a sine gives that current, the tank resonating at the drive turns it
+    into a voltage, and a second run adds it to the drive."""
+    time, currents, tail_volts = swing_run(runner, pair, "swing", None)
+    harmonics = third_harmonic_drive(time, currents, coil)
+    time, currents, tail_volts = swing_run(runner, pair, "swing_harmonic", harmonics)
+    fit = swing_fit(time, currents, tail_volts)
+    fit["third"] = np.abs(harmonics) / np.array(SWING_AMPLITUDES)[None, :]
+    return fit
+
+
+def third_harmonic_drive(time, currents, coil):
+    """Third-harmonic tank voltage per side, as a phasor of cos(3 omega t), for each width and amplitude.
+
+    currents is the current into the pair for a drive of amplitude * sin(omega t). At three times
+    the resonance the tank's admittance per side is j (8/3) / (omega Ls), the capacitance's 9/9
+    less the coil's 1/9."""
+    omega = 2 * math.pi * FREQUENCY
+    start, stop = (cycles / FREQUENCY for cycles in SWING_CYCLES)
+    keep = (time >= start - 1e-15) & (time <= stop + 1e-15)
+    if np.count_nonzero(keep) < 40:
+        raise BenchError("swing: transient too short to measure")
+    t = time[keep]
+    into_pair = np.trapezoid(currents[:, :, keep] * np.exp(-3j * omega * t), t, axis=-1) * 2 / (stop - start)
+    return -into_pair / (1j * 8 / 3 / (omega * coil["Ls"]))
+
+
+def swing_run(runner, pair, name, harmonics):
     lines, vectors, tails = [], [], []
     period = 1 / FREQUENCY
     pair_tail = pair["tail_node"]
     for index, width in enumerate(CORE_WIDTHS):
         for step, amplitude in enumerate(SWING_AMPLITUDES):
-            name = f"{index}a{step}"
-            lines += [f"xsink{name} ib{name} vbias 0 window_sink",
-                      f"chold{name} ib{name} 0 {HOLD_FARADS:g}",
-                      f"xcore{name} vdd 0 p{name} n{name} ib{name} vco_core wn={width}",
-                      f"vp{name} p{name} c{name} dc 0 sin(0 {amplitude} {FREQUENCY:g})",
-                      f"vn{name} n{name} c{name} dc 0 sin(0 {-amplitude} {FREQUENCY:g})",
-                      f"cc{name} c{name} 0 {COMMON_MODE_FARADS:g}"]
-            vectors.append(f"i(vp{name})")
-            tails.append(f"v(xcore{name}.{pair_tail})")
-    runner.run("swing", runner.deck("swing.sp", cells=runner.folder / "window_cells.spice",
-                                    fixtures=runner.folder / "fixtures.spice", instances="\n".join(lines),
-                                    tran_vectors=" ".join(vectors + tails), step=SWING_STEP, stop=SWING_CYCLES[1] * period))
-    data = read_table(runner.folder / "swing.txt", 1 + len(vectors) + len(tails))
-    time = data[:, 0]
+            label = f"{index}a{step}"
+            lines += [f"xsink{label} ib{label} vbias 0 window_sink",
+                      f"chold{label} ib{label} 0 {HOLD_FARADS:g}",
+                      f"xcore{label} vdd 0 p{label} n{label} ib{label} vco_core wn={width}",
+                      f"cc{label} c{label} 0 {COMMON_MODE_FARADS:g}"]
+            if harmonics is None:
+                lines += [f"vp{label} p{label} c{label} dc 0 sin(0 {amplitude} {FREQUENCY:g})",
+                          f"vn{label} n{label} c{label} dc 0 sin(0 {-amplitude} {FREQUENCY:g})"]
+            else:
+                # ngspice's sin takes its phase in degrees against sin, and the phasor is against cos
+                third = harmonics[index, step]
+                phase = math.degrees(np.angle(third)) + 90
+                lines += [f"vp{label} p{label} h{label} dc 0 sin(0 {amplitude} {FREQUENCY:g})",
+                          f"vn{label} n{label} k{label} dc 0 sin(0 {-amplitude} {FREQUENCY:g})",
+                          f"vhp{label} h{label} c{label} dc 0 sin(0 {abs(third):.6g} {3 * FREQUENCY:g} 0 0 {phase:.4f})",
+                          f"vhn{label} k{label} c{label} dc 0 sin(0 {-abs(third):.6g} {3 * FREQUENCY:g} 0 0 {phase:.4f})"]
+            vectors.append(f"i(vp{label})")
+            tails.append(f"v(xcore{label}.{pair_tail})")
+    runner.run(name, runner.deck("swing.sp", cells=runner.folder / "window_cells.spice", instances="\n".join(lines),
+                                 tran_vectors=" ".join(vectors + tails), step=SWING_STEP, stop=SWING_CYCLES[1] * period,
+                                 name=name))
+    data = read_table(runner.folder / f"{name}.txt", 1 + len(vectors) + len(tails))
     shape = (len(CORE_WIDTHS), len(SWING_AMPLITUDES), -1)
-    currents = -data[:, 1:1 + len(vectors)].T.reshape(shape)
-    tail_volts = data[:, 1 + len(vectors):].T.reshape(shape)
-    return swing_fit(time, currents, tail_volts)
+    return data[:, 0], -data[:, 1:1 + len(vectors)].T.reshape(shape), data[:, 1 + len(vectors):].T.reshape(shape)
 
 
 def swing_fit(time, currents, tail_volts=None):
@@ -408,7 +454,7 @@ def swing_fit(time, currents, tail_volts=None):
         raise BenchError("swing: transient too short to measure")
     t = time[keep]
     widths = np.array(CORE_WIDTHS, float)
-    c0, c1, conductance = [], [], []
+    c0, c1, conductance, table = [], [], [], []
     for step, amplitude in enumerate(SWING_AMPLITUDES):
         quadrature = np.trapezoid(currents[:, step, keep] * np.cos(omega * t), t, axis=1) * 2 / (stop - start)
         in_phase = np.trapezoid(currents[:, step, keep] * np.sin(omega * t), t, axis=1) * 2 / (stop - start)
@@ -416,10 +462,13 @@ def swing_fit(time, currents, tail_volts=None):
         c0.append(offset)
         c1.append(slope)
         conductance.append(in_phase / amplitude)
+        table.append(quadrature / (amplitude * omega))
     if min(c1) <= 0:
         raise BenchError("swing: pair capacitance does not grow with width")
+    # Keep the capacitance at every width too, because the third harmonic grows with the pair and
+    # bends the line (1064 fF at 110 um and 0.55 V against 1115 fF from the line, tt).
     fit = {"amplitudes": np.array(SWING_AMPLITUDES, float), "c0": np.array(c0), "c1": np.array(c1),
-           "widths": widths, "g": np.array(conductance).T}
+           "widths": widths, "g": np.array(conductance).T, "c": np.array(table).T}
     if tail_volts is not None:
         fit["tail_peak"] = np.max(tail_volts[:, :, keep], axis=2)
     return fit
@@ -563,6 +612,55 @@ def varactor_swing_fit(time, currents, ends, amplitudes):
     return fit
 
 
+def divider_instances(name, supply="s"):
+    """A div2_cml on tank nodes p{name} and n{name}, fed 50 uA from its own supply, its outputs on cmim dummies."""
+    outputs = [f"{node}{name}" for node in ("dip", "din", "dqp", "dqn")]
+    lines = [f"vdd{supply}{name} {supply}{name} 0 dc {{vdd}}",
+             f"iib{name} {supply}{name} dib{name} {SINK_AMPS:g}",
+             f"xdiv{name} {supply}{name} 0 p{name} n{name} {' '.join(outputs)} dib{name} div2_cml"]
+    lines += [f"xdummy{node} {node} 0 cap_cmim w={DUMMY_SIDE}u l={DUMMY_SIDE}u" for node in outputs]
+    # Start the latches off balance, because a symmetric drive never moves them from it
+    lines.append(".ic " + " ".join(f"v({node})={level}" for node, level in zip(outputs, (1.1, 0.8, 1.1, 0.8))))
+    return lines
+
+
+def divider_bench(runner, vcm):
+    """Fundamental capacitance and conductance per side of the divider on a driven tank swing."""
+    lines, vectors = [], []
+    for index, amplitude in enumerate(DIVIDER_AMPLITUDES):
+        name = f"d{index}"
+        lines += divider_instances(name)
+        lines += [f"vp{name} p{name} 0 dc {vcm:.4f} sin({vcm:.4f} {amplitude} {FREQUENCY:g})",
+                  f"vn{name} n{name} 0 dc {vcm:.4f} sin({vcm:.4f} {-amplitude} {FREQUENCY:g})"]
+        vectors.append(f"i(vp{name})")
+    runner.run("divider", runner.deck("divider.sp", cells=runner.folder / "window_cells.spice",
+                                      instances="\n".join(lines), tran_vectors=" ".join(vectors),
+                                      step=DIVIDER_STEP, stop=DIVIDER_STOP))
+    data = read_table(runner.folder / "divider.txt", 1 + len(vectors))
+    return divider_fit(data[:, 0], -data[:, 1:].T, DIVIDER_AMPLITUDES)
+
+
+def divider_fit(time, currents, amplitudes):
+    """Capacitance and conductance per side at each amplitude, from the fundamental of the current into tank_p.
+
+    currents is indexed [amplitude, sample], for a drive of amplitude * sin(omega t)."""
+    omega = 2 * math.pi * FREQUENCY
+    stop = time[-1]
+    start = stop - DIVIDER_CYCLES / FREQUENCY
+    keep = time >= start - 1e-15
+    if start <= 0 or np.count_nonzero(keep) < 8 * DIVIDER_CYCLES:
+        raise BenchError("divider: transient too short to measure")
+    t = time[keep]
+    span = t[-1] - t[0]
+    c, g = [], []
+    for wave, amplitude in zip(currents, amplitudes):
+        c.append(np.trapezoid(wave[keep] * np.cos(omega * t), t) * 2 / span / (amplitude * omega))
+        g.append(np.trapezoid(wave[keep] * np.sin(omega * t), t) * 2 / span / amplitude)
+    if min(c) <= 0:
+        raise BenchError("divider: the input shows no capacitance")
+    return {"amplitudes": np.array(amplitudes, float), "c": np.array(c), "g": np.array(g)}
+
+
 def rest_bench(runner, vco, vcm, vdd):
     lines, vectors = [], []
     for code in CODES:
@@ -572,17 +670,16 @@ def rest_bench(runner, vco, vcm, vdd):
                   f"vp{code} p{code} 0 dc {vcm} ac 1",
                   f"vn{code} n{code} 0 dc {vcm} ac 1 180"]
         vectors.append(f"i(vp{code})")
-    side = math.sqrt(LOAD_FARADS / CMIM_DENSITY)
     runner.run("rest", runner.deck("rest.sp", cells=runner.folder / "window_cells.spice", vtune=0.57,
-                                   vcm=round(vcm, 4), load_side=round(side, 3), instances="\n".join(lines),
+                                   vcm=round(vcm, 4), instances="\n".join(lines),
                                    ac_vectors=" ".join(vectors), frequency=FREQUENCY))
-    currents = -complex_columns(read_table(runner.folder / "rest.txt", 1 + 2 * (len(CODES) + 1), rows=1)[0], len(CODES) + 1)
-    return rest_fit(currents[0], currents[1:])
+    currents = -complex_columns(read_table(runner.folder / "rest.txt", 1 + 2 * len(CODES), rows=1)[0], len(CODES))
+    return rest_fit(currents)
 
 
-def rest_fit(load, codes):
+def rest_fit(codes):
     omega = 2 * math.pi * FREQUENCY
-    rest = {"load": load.imag / omega, "c": {}, "g": {}}
+    rest = {"c": {}, "g": {}}
     for code, admittance in zip(CODES, codes):
         rest["c"][code] = admittance.imag / omega
         rest["g"][code] = max(admittance.real, 0.0)
@@ -593,14 +690,14 @@ def rest_fit(load, codes):
 
 # Grid simulation
 
-def grid_instances(width, cvmax, wvar, cases, prefix, fit, probe=False):
+def grid_instances(width, cvmax, wvar, cases, prefix, fit, probe=False, divider=False):
     lines = []
     for index, (code, vtune) in enumerate(cases):
         name = f"{prefix}{index}"
         bits = ["high" if (code >> bit) & 1 else "0" for bit in (2, 1, 0)]
         lines += [f"xsink{name} ib{name} vbias 0 window_sink",
-                  f"vt{name} t{name} 0 dc {vtune}",
-                  f"xload{name} p{name} n{name} window_load"]
+                  f"vt{name} t{name} 0 dc {vtune}"]
+        lines += divider_instances(name, supply="sd") if divider else [f"xload{name} p{name} n{name} window_load"]
         if probe:
             lines += [f"xdut{name} vdd 0 p{name} n{name} t{name} {' '.join(bits)} ib{name} vco wn={width:g} wvar={wvar:.4g}",
                       f"ip{name} 0 p{name} dc 0 ac 0.5",
@@ -687,9 +784,9 @@ def waveform_figures(time, positive, negative, supply, settled, tail=None):
     return {**figures, "f": float((crossings.size - 1) / (crossings[-1] - crossings[0]))}
 
 
-def transient_bench(runner, fit, number, width, cvmax, wvar):
+def transient_bench(runner, fit, number, width, cvmax, wvar, divider=False):
     cases = grid_cases(fit)
-    lines = grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit)
+    lines = grid_instances(width, cvmax, wvar, cases, f"g{number}c", fit, divider=divider)
     vectors = []
     for index in range(len(cases)):
         name = f"g{number}c{index}"
@@ -855,9 +952,7 @@ def main():
     say(f"reading vco at {corner}")
     vco = read_vco(netlist.read_text())
     (folder / "window_cells.spice").write_text(netlist.read_text() + "\n" + subcircuits(vco))
-    side = math.sqrt(LOAD_FARADS / CMIM_DENSITY)
-    fixtures = string.Template((BENCHES / "fixtures.sp").read_text()).substitute(load_side=round(side, 3))
-    (folder / "fixtures.spice").write_text(fixtures)
+    (folder / "fixtures.spice").write_text((BENCHES / "fixtures.sp").read_text())
     runner = Runner(folder, header, folder / "window_cells.spice")
 
     # Measure the devices
@@ -873,7 +968,9 @@ def main():
         f"p {pair['lambda_p']:.3g}, C {pair['c0'] * 1e15:.1f} fF + {pair['c1'] * 1e15:.2f} fF/um")
     say(f"pair fit error gm {pair['error']['gm']:.1%}, go {pair['error']['go']:.1%}, C {pair['error']['c']:.1%}")
     say("driven swing bench")
-    pair["swing"] = swing_bench(runner, pair)
+    pair["swing"] = swing_bench(runner, pair, coil)
+    say("third harmonic on the drive at wn 110 " + ", ".join(f"{amplitude:g} V {share:.1%}" for amplitude, share
+                                                        in zip(SWING_AMPLITUDES, pair["swing"]["third"][CORE_WIDTHS.index(110)])))
     say("pair C per um at " + ", ".join(f"{amplitude:g} V {c1 * 1e15:.2f} fF" for amplitude, c1
                                         in zip(pair["swing"]["amplitudes"], pair["swing"]["c1"])))
     say("tail peak at 0.5 V swing " + ", ".join(f"wn {width:g} {peak:.3f} V" for width, peak
@@ -893,8 +990,16 @@ def main():
                                                      for amplitude, c1 in zip(swing["amplitudes"], swing["c1"])))
     say("bank bench")
     rest = rest_bench(runner, vco, vcm, vdd)
-    say("bank " + " ".join(f"{code}:{rest['c'][code] * 1e15:.0f}fF" for code in CODES) + f", load {rest['load'] * 1e15:.1f} fF")
-    fit = {"coil": coil, "tail": tail, "pair": pair, "varactor": varactor, "rest": rest, "vdd": vdd}
+    say("bank " + " ".join(f"{code}:{rest['c'][code] * 1e15:.0f}fF" for code in CODES))
+    say("divider bench")
+    divider = divider_bench(runner, vcm)
+    say("divider per side " + ", ".join(f"{amplitude:g} V {c * 1e15:.1f} fF {g * 1e6:.0f} uS" for amplitude, c, g
+                                        in zip(divider["amplitudes"], divider["c"], divider["g"])))
+    grid_load = float(np.interp(GRID_AMPLITUDE, divider["amplitudes"], divider["c"]))
+    side = math.sqrt(grid_load / CMIM_DENSITY)
+    load = string.Template((BENCHES / "load.sp").read_text()).substitute(load_side=round(side, 3))
+    (folder / "load.spice").write_text(load)
+    fit = {"coil": coil, "tail": tail, "pair": pair, "varactor": varactor, "rest": rest, "divider": divider, "vdd": vdd}
     say("largest swing with the tail saturated " + ", ".join(f"wn {width:g} {tank.tank_voltage_max(fit, width):.3f} V"
                                                              for width in (60, 90, 120, 150, 180)))
 
@@ -951,10 +1056,16 @@ def main():
             say(line)
     # Simulate the committed point for the frequency lines' error
     say(f"committed point transient: wn={design_wn:g} wvar={design_wvar:g}")
-    committed = transient_bench(runner, fit, len(points), design_wn, tank.varactor_cvmax(fit, design_wvar), design_wvar)
+    committed = transient_bench(runner, fit, len(points), design_wn, tank.varactor_cvmax(fit, design_wvar), design_wvar,
+                                divider=True)
     if not all(case["started"] for case in committed):
         raise BenchError("the committed point did not start in its transient")
     errors = {"top": design_figures["f_top"] / committed[2]["f"] - 1, "bottom": design_figures["f_bottom"] / committed[0]["f"] - 1}
+    for label, (code, end) in (("top", (7, fit["varactor"]["low_c"])), ("bottom", (0, fit["varactor"]["high_c"]))):
+        case = tank.evaluate(fit, design_wn, tank.varactor_cvmax(fit, design_wvar), code, end)
+        say(f"committed band {label} per side at {case['amplitude']:.3f} V: pair {case['cpair'] * 1e15:.1f} fF, "
+            f"varactor {case['cv'] * 1e15:.1f} fF, bank {case['cbank'] * 1e15:.1f} fF, divider {case['cload'] * 1e15:.1f} fF, "
+            f"coil {fit['coil']['CL'] * 1e15:.1f} fF")
     say(f"committed point simulated f {committed[0]['f'] / 1e9:.3f}-{committed[2]['f'] / 1e9:.3f} GHz, "
         f"window reads the band top {errors['top']:+.1%} and the band bottom {errors['bottom']:+.1%} off")
     say(f"{runner.runs} ngspice runs took {runner.cpu:.0f} s of CPU")

@@ -1,0 +1,98 @@
+Drawn cells
+===========
+
+The CML divide-by-two ``div2_cml`` and the core-clock buffer ``clkbuf`` are the two drawn cells of the IP.
+Each is drawn by one KLayout script in ``layout/`` that places the kit's PCells (``nmos``, ``pmos``,
+``rppd``, ``cmim``, ``ptap1``, ``ntap1`` and ``via_stack``) at explicit coordinates and draws every wire as a
+rectangle. The scripts share only the drawing primitives of ``layout/kit.py`` (a PCell at a point, a box on a
+layer, a via stack, a port label), and no router or generator is used. The coil of the oscillator stays a pi
+model outside the drawn cells, and the oscillator itself is not drawn.
+
+You build both cells, their extraction and the merged netlists with ``make layout``. The GDS files are
+written to ``build/layout`` and are never committed. ``make layout-png`` draws the two pictures below from
+the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Area
+     - Wiring capacitance
+     - MOS fingers, merged devices
+   * - ``div2_cml``
+     - ``layout/div2_cml.py``
+     - 2396.1 µm²
+     - 122.4 fF
+     - 89, 15
+   * - ``clkbuf``
+     - ``layout/clkbuf.py``
+     - 2602.2 µm²
+     - 127.7 fF
+     - 70, 32
+
+The area is ``CELL.area_um2`` and the wiring capacitance ``CELL.wiring_fF`` of ``signoff run`` on each cell's
+own configuration (``signoff/div2_cml.toml`` and ``signoff/clkbuf.toml``). Both configurations judge DRC in
+the kit's KLayout deck, LVS by Magic and netgen, and the cell's one row on its extracted netlist.
+
+Placement
+---------
+
+The divider's master and slave latches are mirror images side by side. The track, hold and clock pairs are
+interleaved rows of four fingers a device (outer, inner, inner, outer), and the hold row swaps which device
+is outer, so both sides of each output see the same wiring. Each tail lies under its own latch as 20 fingers
+on one gate bar with the bias diode between the two tails. The clock couplers stand at the two outer sides,
+and the clock lines run on Metal4. The cross-over lines between the latches run over the loads at a 1.6 µm
+pitch, because at 0.8 µm their coupling took the divider's highest frequency at ss_hot from 5.8 to 4.6 GHz in the per-finger netlist
+(see Divider and core-clock buffer failures, section "Coupling between the drawn outputs"). Note that the
+two tank inputs land at the outer edges of the couplers, about 67 µm apart, so the top level must route the
+tank to both sides with equal lines.
+
+The buffer is one NMOS row on a vss rail and one PMOS row in a common NWell under a vdd rail. Its two phase
+chains are mirror images about the centre of the rows, and the pre-amplifier pair is common-centroid (p, n,
+n, p). The Core-clock duty cycle note gives the buffer's circuit and what sets its duty cycle.
+
+.. image:: div2_cml_layout.png
+   :alt: Layout of the CML divide-by-two
+
+.. image:: clkbuf_layout.png
+   :alt: Layout of the core-clock buffer
+
+Extraction
+----------
+
+``signoff extract`` gives Magic's flat netlist with capacitance only, one device a finger, each with
+``ng=1``. ``layout/merge_fingers.py`` joins the fingers that share model, gate, bulk, length and
+source-drain pair into one device with the summed width, the finger count as ``ng`` and the summed junction
+areas and perimeters, and copies every capacitor unchanged. Each configuration names the merged netlist
+with ``extracted = "build/layout/CELL.spice"``, so signoff matches it against the schematic and checks that
+it holds Magic's capacitance. The benches then simulate the merged netlist.
+
+The merge is made for two reasons. The kit's MOS models take the finger count as a parameter and divide
+the outer fringe capacitance by it (``cfrw``), so a drawn multi-finger device is modelled as the kit means
+only when its fingers are one device with ``ng`` set, as in the schematic. Simulated finger by finger, each
+finger carries the whole fringe. A 4-finger ``sg13_lv_nmos`` of 8 µm by 0.18 µm at 0.7 V on the gate and
+0.6 V on the drain gives a gate capacitance of 13.6 fF as four fingers, 11.3 fF merged and 14.6 fF on the
+schematic (which also takes the kit's pre-layout overlap). Every finger is also a PSP instance of its own,
+so the per-finger divider made the ``vco`` testbench take 375 s at tt against 150 s merged and 143 s with
+the schematic.
+
+The merge changes the figures that the fringe sets. With the per-finger netlist the drawn divider halved up
+to 4.8 GHz at ss_hot and loaded each tank node with 33.9 fF, against 6.0 GHz or more (the top of the
+sweep) and 30.0 fF merged (``div2`` bench of ``signoff/div2_cml.toml``). The ``vco`` testbench at tt read
+its lowest and highest frequency 0.07 % and 0.09 % higher merged (3.6921 and 4.3245 GHz against 3.6896 and
+4.3206 GHz). The figures in the divider's and buffer's failure notes come from the per-finger netlist,
+because they were taken before the merge.
+
+The merge also changes the mismatch. The kit draws one length and one width deviation a device, so a
+merged device varies as one piece, as the schematic's multi-finger devices do, where the per-finger
+netlist draws one a finger. The buffer's worst duty-cycle sample at ss_hot was 0.87 points from 50 % per
+finger and 1.03 points merged.
+
+Layout fault
+------------
+
+The planted fault ``fault-layout`` (``tests/faults/div2_cml_missing_via.patch``) leaves out the Via2 that
+joins each tail's drain strap to its Metal3 column. Both tails are then cut from their latches, and the
+divider's LVS must fail. It is listed in ``signoff/div2_cml.toml``, whose fault run redraws the GDS in a
+copy of the project.
