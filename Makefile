@@ -44,7 +44,7 @@ build:
 # Draw, extract and merge the divider and the core-clock buffer into build/layout
 layout:
 	@for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
-	@for cell in $(LAYOUTS); do signoff extract signoff/$$cell.toml $$cell && \
+	@for cell in $(LAYOUTS); do signoff extract -D $${cell}_netlist= signoff/$$cell.toml $$cell && \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
 
 # Draw the layout pictures for the datasheet

@@ -859,9 +859,14 @@ Known limitations
   DUTY_CONTROL and DUTY_RESULT are reserved.
 - The logic has not been through the OpenROAD flow, so its slack, route and power rows (``flow_*``,
   ``logic_power`` and the whole-power goal) have no figure.
-- Nothing is drawn. The divider and buffer are still schematics, although the duty-cycle rows ask for their
-  extracted netlist.
+- Only the divider and the buffer are drawn. The oscillator, the multi-modulus divider, the detector, pump,
+  filter, bias and prescaler are simulated as schematics, and there is no top-level layout. The divider's
+  two tank inputs lie about 67 µm apart, so the top level must route the tank to both with equal lines.
+- The buffer's duty cycle still moves with n/p skew, by 1.29 points from fs to sf (49.35 to 50.64 %,
+  nominal, extracted), because its slicers rest at their own trip point (see the Core-clock duty cycle note).
+- The buffer misses its own duty bar at ss_hot on 2 of 20 samples (1.03 points against 1.0, row
+  ``buf_duty_corners`` of ``signoff/clkbuf.toml``). The locked row at tt passes.
 - The step comparison of the model with the transistors holds the fitted oscillator and dividers in both
   runs. It reads 1.8, 16.2 and 4.3 % at tt, ss_hot and ff_cold against 20 %.
 - The stretch rows ``phase_skew`` and ``window_disagree`` are unmet.
-- Two of the four planted faults (a second circuit fault and a layout fault) are not built.
+- One of the four planted faults (the fault in a monitor circuit) is not built.

@@ -40,7 +40,7 @@ foreach cell {div2_cml clkbuf} {
 
 # Extract the drawn cells and merge their parallel fingers, which the benches simulate
 foreach cell {div2_cml clkbuf} {
-    step "extracting $cell" signoff extract signoff/$cell.toml $cell
+    step "extracting $cell" signoff extract -D ${cell}_netlist= signoff/$cell.toml $cell
     step "merging the fingers of $cell" python3 layout/merge_fingers.py build/extracted/$cell.spice build/layout/$cell.spice
 }
 

@@ -7,7 +7,9 @@ modulator gives the fractional ratio (13 + 1/3 at reset), and the same modulator
 at 32 kHz. Logic clocked by the reference takes the part from reset to lock with no register write: it starts
 the bias, searches the oscillator band, measures the oscillator's gain to set the pump current, closes the
 loop and watches lock. A Johnson prescaler on a monitor tap lets the logic read the core clock's frequency.
-The oscillator is sized by a design window fitted to device simulations at each corner.
+The oscillator is sized by a design window fitted to device simulations at each corner. The CML divider and
+the core-clock buffer are drawn in KLayout from the kit's PCells, and every bench that holds them simulates
+their extracted netlist.
 
 ```
         +------------------------------- logic, ref_clk domain (SystemVerilog, rtl/) --------------------------------+
@@ -98,7 +100,7 @@ make test
 ```
 
 `.ci/run` installs what the project needs and calls `make test`. The test command builds the model and the
-logic from source, runs the project's own tests, and then runs `signoff run` on every configuration in
+logic from source, draws, extracts and merges the two layouts, runs the project's own tests, and then runs `signoff run` on every configuration in
 `signoff/`, printing the wall and CPU time of each stage.
 
 Other targets run single benches at tt, each a few minutes to a quarter of an hour of one core:
@@ -106,7 +108,9 @@ Other targets run single benches at tt, each a few minutes to a quarter of an ho
 | Target | What it runs |
 |---|---|
 | `make transistor-loop` | the `loop` bench: the model's fits, ten reference cycles on transistors and the settling run |
-| `make tuning` | the `vco` bench and the tuning curves in `doc/tuning_tt.png` |
+| `make tuning` | the `vco` bench at 12 tune points a band and the tuning curves in `doc/tuning_tt.png` |
+| `make layout` | the divider's and buffer's GDS, extraction and merged netlists in `build/layout` |
+| `make layout-png` | the layout pictures `doc/div2_cml_layout.png` and `doc/clkbuf_layout.png` |
 | `make phase-noise` | the `model` bench and the phase noise by source in `doc/phase_noise_tt.png` |
 | `make filter` | the loop filter's search against the modulator's own sequence |
 | `make unit` | the logic's and the measurement scripts' own tests, without sign-off |
@@ -117,7 +121,8 @@ The project needs the machine's sign-off command, `signoff`. It judges every row
 project's benches, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN
 has failed only on rows listed in `signoff/pending`.
 
-The benches and the model use ngspice 45 with the PDK's compiled PSP models, OpenVAF for the oscillator
+The layouts are drawn with KLayout's Python module (`$PYTHON_EXE`), and `signoff extract` gives their
+extracted netlists. The benches and the model use ngspice 45 with the PDK's compiled PSP models, OpenVAF for the oscillator
 model, Verilator for the co-simulated logic (through ngspice's `d_cosim`), Icarus Verilog for the logic's
 testbench, Yosys for elaboration, Python 3 with NumPy for the window, the fits and the measurements, and Tcl
 for the glue. The plots and their tests need matplotlib, which `.ci/run` and the plotting targets install
@@ -129,9 +134,10 @@ from PyPI when it is missing.
 |---|---|
 | `analog/` | one SPICE subcircuit per block, and the loop top `pll.spice` |
 | `models/` | the coil's pi model |
-| `benches/` | ngspice testbenches of the blocks and the window's device benches |
-| `model/` | the design window, the block fits, the behavioural loop, the noise budget, the model and loop benches |
+| `benches/` | ngspice testbenches of the blocks, and the design window with its device benches in `benches/window/` |
+| `model/` | the block fits, the behavioural loop, the noise budget, the model and loop benches |
+| `layout/` | the KLayout scripts of the drawn cells, their drawing primitives, the finger merge and the picture script |
 | `rtl/` | the logic, one module a file under `sscg_logic.sv` |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the loop and the two drawn cells), their locked limits and the pending list |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the deliberate test bugs in `tests/faults/` |
 | `doc/` | the design review, the datasheet, the run-time note, the design-failure notes and the plots |
