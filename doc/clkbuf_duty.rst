@@ -54,7 +54,8 @@ Moving NMOS against PMOS
 
 The table gives the nominal duty cycle at half the supply of b_p (slicer output), c_p (stage output) and
 clk_p and clk_n, at 1.2 V and 27 °C. The buffer is driven by the ``clkbuf`` testbench. The sf and fs corners
-come from a scratch configuration that adds them to the three sign-off corners.
+come from a scratch configuration that adds them to the three sign-off corners. The extracted rows come
+from Magic's per-finger netlist, before the fingers were merged (see the Drawn cells note).
 
 .. list-table::
    :header-rows: 1
@@ -115,29 +116,32 @@ Results
 Each figure below covers both phases over 20 mismatch samples with fixed seeds. The power is that of the
 buffer with its two 100 fF loads and its 50 µA bias.
 
-.. list-table:: Buffer alone, ``clkbuf`` testbench, extracted netlist
+.. list-table:: Buffer alone, ``clkbuf`` testbench, merged extraction
    :header-rows: 1
 
    * - Corner
      - Worst distance from 50 %
      - Limit
      - Power
-     - Run
    * - tt
-     - 0.64 points (sample 6)
+     - 0.91 points (sample 14)
      - 1.0 points
-     - 2.85 to 2.88 mW
-     - ``signoff run signoff/clkbuf.toml``, SIGNOFF PASS
+     - 2.74 to 2.77 mW
    * - ss_hot
-     - 0.87 points (sample 6)
+     - 1.03 points (sample 10, 2 of 20 samples over)
      - 1.0 points
-     - 2.48 to 2.51 mW
-     - ``signoff sim signoff/clkbuf.toml clkbuf --corner ss_hot``
+     - 2.40 to 2.43 mW
    * - ff_cold
-     - 0.75 points (sample 17)
+     - 0.91 points (sample 14)
      - 1.0 points
-     - 3.49 to 3.53 mW
-     - ``signoff sim signoff/clkbuf.toml clkbuf --corner ff_cold``
+     - 3.34 to 3.37 mW
+
+These come from ``signoff run signoff/clkbuf.toml`` in the clean-clone CI run of commit 52e3d9d, which
+ended in SIGNOFF OPEN. The row ``buf_duty`` (tt) passes, and the row ``buf_duty_corners`` misses at ss_hot
+and is listed in ``signoff/pending``. With Magic's per-finger netlist, before the fingers were merged, the
+worst samples were 0.64, 0.87 and 0.75 points at tt, ss_hot and ff_cold. The merged netlist varies each
+device as one piece, as the kit's mismatch model does for a multi-finger device, so it spreads wider (see
+the Drawn cells note).
 
 The ``clkbuf`` testbench drives each input with a 2 GHz trapezoid of 60 ps edges, from the supply down by
 0.45 V, through a 1 µm by 3.4 µm rppd (the divider's load). Both trapezoids start at their mean, so the run

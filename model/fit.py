@@ -482,8 +482,9 @@ def bias_state(corner):
 def divider_fit(corner, swing=0.35):
     """Delays from the tank to fb and from fb to div_clk, and div_clk's high time, at N = 13."""
     _, idiv, ibuf = tail_bias(corner, corner.temp, buffer=True)
+    # Run two whole divider periods (6.5 ns each) past the 6 ns start, whatever the phase of the first edge
     values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, tank_cm=f"{corner.vdd / 2:.3f}",
-                  tank_swing=f"{swing:.3f}", tstop="17n", waveform="fit_mmd.txt", idiv=f"{idiv:.6e}",
+                  tank_swing=f"{swing:.3f}", tstop="19.5n", waveform="fit_mmd.txt", idiv=f"{idiv:.6e}",
                   ibuf=f"{ibuf:.6e}")
     spice.run(corner.folder, "fit_mmd", spice.fill("fit_mmd.sp", values))
     data = measure.read_wrdata(os.path.join(corner.folder, "fit_mmd.txt"),
