@@ -147,41 +147,26 @@ The ``clkbuf`` testbench drives each input with a 2 GHz trapezoid of 60 ps edges
 0.45 V, through a 1 µm by 3.4 µm rppd (the divider's load). Both trapezoids start at their mean, so the run
 is settled when the measurement starts at 3 ns.
 
-.. list-table:: Divider and buffer, ``duty`` testbench
+.. list-table:: Divider and buffer, ``duty`` testbench, merged extraction of both
    :header-rows: 1
 
-   * - Netlists
-     - Corner
+   * - Corner
      - Duty cycle, least to greatest
      - Phase skew, worst
-   * - divider extracted, buffer schematic
-     - tt
-     - 49.18 % to 50.81 %
-     - 4.89 ps
-   * - divider extracted, buffer schematic
-     - ss_hot
-     - 49.34 % to 51.14 %
-     - 5.85 ps (1 sample over 5 ps)
-   * - divider extracted, buffer schematic
-     - ff_cold
-     - 48.97 % to 50.43 %
-     - 4.42 ps
-   * - both extracted
-     - tt
-     - 49.28 % to 50.30 %
-     - 3.39 ps
-   * - both extracted
-     - ss_hot
-     - 49.05 % to 50.46 %
-     - 4.98 ps
-   * - both extracted
-     - ff_cold
-     - 48.97 % to 49.84 %
-     - 2.58 ps
+   * - tt
+     - 48.78 % to 50.93 %
+     - 4.21 ps
+   * - ss_hot
+     - 48.86 % to 51.41 %
+     - 5.43 ps (2 samples over 5 ps)
+   * - ff_cold
+     - 48.81 % to 50.53 %
+     - 3.34 ps
 
-The first three rows come from ``signoff sim signoff/sscg.toml duty --corner CORNER``. The last three come
-from a scratch copy of that configuration which gives the buffer its layout, and they are the figures that
-the duty rows judge. Note that the phase skew at ss_hot meets its stretch limit of 5 ps by only 0.02 ps.
+These come from ``signoff run signoff/sscg.toml`` in the clean-clone CI run of commit 2d2d67a, and they
+are the figures that the duty rows judge (48 % to 52 %). The stretch row ``phase_skew`` (5 ps) is missed
+at ss_hot. With Magic's per-finger netlist of both cells, before the merge, a scratch run gave 49.28 % to
+50.30 %, 49.05 % to 50.46 % and 48.97 % to 49.84 %, with a worst skew of 4.98 ps at ss_hot.
 
 .. list-table:: The drawn cell
    :header-rows: 1

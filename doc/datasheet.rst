@@ -370,9 +370,10 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit eb1bedc in a clean clone (``.ci/run``), from the bench
-that the row names. A dash marks a corner at which the row is not judged. Rows marked stretch are printed
-and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed is listed in
+Every figure comes from the sign-off run of commit 2d2d67a in a clean clone (``.ci/run``), from the bench
+that the row names. The divider's and buffer's figures, and every figure of a bench that holds them, come
+from their merged extraction. A dash marks a corner at which the row is not judged. Rows marked stretch are
+printed and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed is listed in
 ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -387,102 +388,130 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
      - Source
    * - ``osc_low`` lowest frequency (GHz)
      - ≤ 3.90
-     - 3.683
-     - 3.724
-     - 3.622
+     - 3.692
+     - 3.731
+     - 3.634
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``osc_high`` highest frequency (GHz)
      - ≥ 4.10
-     - 4.31
-     - 4.417
-     - 4.18
+     - 4.325
+     - 4.429
+     - 4.198
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``band_overlap`` least overlap (MHz)
      - ≥ 1
-     - 286.8
-     - 284.3
-     - 280.9
+     - 284.2
+     - 286.2
+     - 276.5
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``osc_fine`` least fine range (%)
      - ≥ 6
-     - 8.256
-     - 8.25
-     - 8.096
+     - 8.182
+     - 8.274
+     - 7.97
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``tail_current`` oscillator tail (mA)
      - ≤ 4.0
-     - 3.272
-     - 3.05
-     - 3.508
+     - 3.294
+     - 3.059
+     - 3.541
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``kvco_spread`` local gain from its band mean (%)
      - ≤ 25
-     - 17.68
-     - 23.87
-     - 21.75
+     - 17.72
+     - 25.86
+     - 20.96
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider, unmet at ss_hot
    * - ``kvco_min`` least local gain (MHz/V)
      - ≥ 440
-     - 474.8
-     - 443.6
-     - 434.8
+     - 471.2
+     - 434.1
+     - 433.5
      - ``vco`` bench
-     - schematic
+     - schematic oscillator, extracted divider, unmet at ss_hot and ff_cold
    * - ``startup_gain`` start-up loop gain
      - ≥ 3
      - —
-     - 3.116
+     - 3.105
      - —
      - ``vco_startup`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``drift_room`` room past the spread's ends, −40 to 125 °C (%)
      - ≥ 0.1
-     - 2.285
-     - 2.049
-     - 1.43
+     - 2.253
+     - 2.032
+     - 1.829
      - ``drift`` bench
-     - schematic
+     - schematic oscillator, extracted divider
    * - ``window_grid`` grid points
      - ≥ 16
      - 16
      - 16
      - 16
      - ``window`` bench
-     - schematic
+     - schematic oscillator, extracted divider
+   * - ``window_lines`` window lines against the committed point (%)
+     - ≤ 1
+     - 0.38
+     - 0.36
+     - 0.47
+     - ``window`` bench
+     - schematic oscillator, extracted divider
    * - ``window_disagree`` (stretch) disagreements
      - ≤ 0
-     - 1
      - 0
-     - 1
+     - 0
+     - 0
      - ``window`` bench
-     - schematic, unmet at tt
+     - schematic oscillator, extracted divider
+   * - ``div2_fmax`` highest frequency the drawn divider halves (GHz)
+     - ≥ 4.6
+     - ≥ 6.0
+     - ≥ 6.0
+     - ≥ 6.0
+     - ``div2`` bench of ``signoff/div2_cml.toml``
+     - extracted divider and buffer
+   * - ``buf_duty`` buffer duty error, 20 samples (points)
+     - ≤ 1.0
+     - 0.9092
+     - —
+     - —
+     - ``clkbuf`` bench of ``signoff/clkbuf.toml``
+     - extracted buffer
+   * - ``buf_duty_corners`` buffer duty error at the extreme corners (points)
+     - ≤ 1.0
+     - —
+     - 1.034
+     - 0.9124
+     - ``clkbuf`` bench of ``signoff/clkbuf.toml``
+     - extracted buffer, unmet at ss_hot
    * - ``duty_low`` least duty cycle, 20 samples (%)
      - ≥ 48
-     - 49.30
-     - 49.15
-     - 49.39
+     - 48.78
+     - 48.86
+     - 48.81
      - ``duty`` bench
-     - schematic (row asks for extracted)
+     - extracted divider and buffer
    * - ``duty_high`` greatest duty cycle, 20 samples (%)
      - ≤ 52
-     - 50.65
-     - 50.68
-     - 50.65
+     - 50.93
+     - 51.41
+     - 50.53
      - ``duty`` bench
-     - schematic (row asks for extracted)
+     - extracted divider and buffer
    * - ``phase_skew`` (stretch) worst skew, 20 samples (ps)
      - ≤ 5
-     - 5.725
-     - 6.07
-     - 5.2
+     - 4.212
+     - 5.428
+     - 3.34
      - ``duty`` bench
-     - schematic
+     - extracted divider and buffer, unmet
    * - ``pump_current`` pump current at code 8 (µA)
      - 95–105
      - 99.68
@@ -492,9 +521,9 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
      - schematic
    * - ``vset_ripple`` preset voltage ripple with the pump's switches open (mV)
      - ≤ 5
-     - 0.099
-     - 0.325
-     - 0.108
+     - 0.09946
+     - 0.3248
+     - 0.1078
      - ``bias`` bench
      - schematic
    * - ``pump_mismatch`` up and down mismatch (%)
@@ -514,8 +543,8 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
    * - ``pfd_reset`` detector reset pulse (ps)
      - ≥ 120
      - 313.2
-     - 438
-     - 225
+     - 438.0
+     - 225.0
      - ``pfd_cp`` bench
      - schematic
    * - ``fmon_start`` prescaler start states
@@ -587,81 +616,81 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
      - 0
      - 0
      - ``loop`` bench, ten-cycle run
-     - schematic, every block in transistors
+     - every block in transistors, divider and buffer extracted
    * - ``loop_periods`` divider periods checked
      - ≥ 9
-     - 9
+     - 10
      - 10
      - 10
      - ``loop`` bench, ten-cycle run
-     - schematic, every block in transistors
+     - every block in transistors, divider and buffer extracted
    * - ``loop_correction`` correction of the right sign
      - ≥ 1
      - 1
      - 1
      - 1
      - ``loop`` bench, ten-cycle run
-     - schematic, every block in transistors
+     - every block in transistors, divider and buffer extracted
    * - ``power`` whole loop (mW)
      - ≤ 24
-     - 9.055
+     - 9.543
      - —
      - —
      - ``loop`` bench, ten-cycle run
-     - schematic, every block in transistors
+     - every block in transistors, divider and buffer extracted
    * - ``loop_lock_tt`` frequency error (ppm)
      - ≤ 100
-     - -1.586
+     - -3.538
      - —
      - —
      - ``loop`` bench, settling run
-     - model, with transistor bias, detector, pump and filter
+     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
    * - ``loop_lock`` frequency error (ppm)
      - ≤ 100
-     - -1.586
-     - -2.037
-     - 6.252
+     - -3.538
+     - 0.858
+     - 1.03
      - ``loop`` bench, settling run
-     - model, with transistor bias, detector, pump and filter
+     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
    * - ``loop_vtune`` tune voltage at lock (V)
      - 0.30–0.85
-     - 0.5512
-     - 0.581
-     - 0.5393
+     - 0.5511
+     - 0.5265
+     - 0.54
      - ``loop`` bench, settling run
-     - model, with transistor bias, detector, pump and filter
+     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
    * - ``loop_held`` lock detector held
      - ≥ 1
      - 1
      - 1
      - 1
      - ``loop`` bench, settling run
-     - model, with transistor bias, detector, pump and filter
+     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
    * - ``model_match`` phase-step response, model against the settling run (%)
      - ≤ 20
-     - 1.796
-     - 16.22
-     - 4.266
+     - 1.435
+     - 2.298
+     - 3.838
      - ``loop`` bench, settling run against the model's run
      - model
    * - ``lock_time`` reset to 100 ppm, band search included (µs)
      - ≤ 10
-     - 7.12
-     - 7.473
-     - 6.22
+     - 6.82
+     - 6.88
+     - 6.227
      - ``model`` bench
      - model
    * - ``spread_depth`` down-spread depth (%)
      - 0.45–0.55
+     - 0.5009
      - 0.5011
-     - 0.5008
-     - 0.501
+     - 0.5009
      - ``model`` bench
      - model
    * - ``spread_rate`` spreading rate (kHz)
      - 31–33
-     - 31.95
      - 31.96
+     - 31.95
      - 31.96
      - ``model`` bench
      - model
@@ -674,16 +703,16 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
      - model
    * - ``spread_off`` error after spreading is turned off (ppm)
      - −100 to 100
-     - -4.345
-     - -0.556
-     - -2.007
+     - -3.582
+     - -4.169
+     - -3.19
      - ``model`` bench
      - model
    * - ``spread_top`` spreading triangle's top against the word (ppm)
      - −1000 to 1000
-     - 8.426
-     - 6.181
-     - 7.905
+     - 7.184
+     - 8.374
+     - 7.087
      - ``model`` bench
      - model
    * - ``model_cal_err`` cal_err from reset through spreading
@@ -709,23 +738,23 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
      - model
    * - ``jitter`` integrated jitter, 10 kHz to 30 MHz (ps rms)
      - ≤ 3.5
-     - 0.4911
-     - 0.596
-     - 0.441
+     - 0.4917
+     - 1.011
+     - 0.4429
      - ``model`` bench
      - model, estimate
    * - ``jitter_ratios`` worst jitter of ratios 12.94, 13.33, 13.67 (ps rms)
      - ≤ 3.5
-     - 4.297
-     - 5.211
-     - 3.997
+     - 4.046
+     - 4.775
+     - 3.786
      - ``model`` bench
      - model, estimate
    * - ``ref_spur`` (stretch) reference spur (dBc)
      - ≤ −45
-     - -81.77
-     - -77.05
-     - -81.9
+     - -80.52
+     - -78.08
+     - -81.87
      - ``model`` bench
      - model
    * - ``vco_pn`` (stretch) phase noise at 1 MHz from 4 GHz (dBc/Hz)
@@ -744,7 +773,7 @@ and gate nothing. That run ended in SIGNOFF OPEN, and every row that it failed i
      - RTL in the model fitted at tt
    * - ``logic_checks`` checks made
      - ≥ 20
-     - 132
+     - 132.0
      - —
      - —
      - ``logic`` bench
@@ -798,9 +827,10 @@ circuit has left a log.
      - NMOS pair wn = 100 µm, PMOS pair 200 µm, varactor wvar = 364 µm per side in two staggered
        sections of L = 0.22 µm, tail mirror 64 to 1 from ib_vco, bank unit cap_cmim of 5.36 µm by 6.7 µm in
        steps of 1, 2 and 4, coil 1.5 nH with Q = 10
-     - band 0 at 0.85 V runs at 3.683 GHz and band 7 at 0.30 V at 4.310 GHz, peak swing 0.50 to 0.54 V
-       over the 56 points (``vco``). Across −40 to 125 °C band 0 at 0.85 V moves from 3.690 to 3.675 GHz
-       and band 7 at 0.30 V from 4.324 to 4.284 GHz (``drift``).
+     - band 0 at 0.85 V runs at 3.692 GHz and band 7 at 0.30 V at 4.325 GHz, peak swing 0.50 to 0.54 V
+       over the 56 points, with the divider's extraction as the tank's load (``vco``). After a calibration
+       at one temperature end, at least 2.25 % of tuning room is left past the spread at the other
+       (``drift``).
    * - CML divide-by-two (``div2_cml``)
      - 15 (89 fingers drawn)
      - two latches with rppd loads of about 950 Ω, tails of 80 µm by 0.5 µm at 12 times the bias diode,
@@ -841,19 +871,43 @@ circuit has left a log.
      - every module under one top, elaborated in Yosys
      -
 
-The ``vco`` run at tt printed its band readings but no row figures, so the oscillator's rows are still
-blank in the Performance table. The one disagreement of the ``window`` run at tt lies at wn = 120 µm and
-1.30 pF, which the window predicts inside and the simulation finds below the high line.
+Drawn cells
+-----------
+
+The CML divider and the core-clock buffer are drawn from the kit's PCells. Both pass DRC in the kit's
+KLayout deck and LVS by Magic and netgen in their own configurations, ``signoff/div2_cml.toml`` and
+``signoff/clkbuf.toml``. The Drawn cells note describes their placement, the extraction and the finger
+merge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring capacitance
+   * - ``div2_cml``
+     - 2396.1 µm²
+     - 122.4 fF
+   * - ``clkbuf``
+     - 2602.2 µm²
+     - 127.7 fF
+
+.. image:: div2_cml_layout.png
+   :alt: Layout of the CML divide-by-two
+
+.. image:: clkbuf_layout.png
+   :alt: Layout of the core-clock buffer
 
 Known limitations
 -----------------
 
-- The jitter at the ends of the ratio range misses 3.5 ps (``jitter_ratios``: 4.30, 5.21 and 4.00 ps at
+- The jitter at the ends of the ratio range misses 3.5 ps (``jitter_ratios``: 4.05, 4.78 and 3.79 ps at
   tt, ss_hot and ff_cold). At 12.94 and 13.67 the MASH 1-1 idles in tones, about 4 ps of deterministic
   jitter in the model's time-domain run, while the random part is 0.4 to 0.6 ps. At 13.33 the jitter is
-  0.44 to 0.60 ps.
-- The local tuning gain falls to 434.8 MHz/V over 0.76 to 0.85 V in band 0 at ff_cold (``kvco_min``,
-  440 MHz/V), at 3.62 GHz, below every frequency that the loop locks to.
+  0.44 to 1.01 ps, the most at ss_hot, where the model's run also shows 0.86 ps of deterministic jitter.
+- With the divider's extraction as the tank's load, the local tuning gain falls to 434.1 MHz/V at
+  ss_hot and 433.5 MHz/V at ff_cold (``kvco_min``, 440 MHz/V), and its spread from the band mean
+  reaches 25.86 % at ss_hot (``kvco_spread``, 25 %).
 - The duty-cycle monitor is not built. The detector, comparator, R-string and duty search are missing, so
   the ``monitor_duty`` row has no figure, mon_sel, mon_swap, mon_code and cmp_clk are held, and
   DUTY_CONTROL and DUTY_RESULT are reserved.
@@ -867,6 +921,6 @@ Known limitations
 - The buffer misses its own duty bar at ss_hot on 2 of 20 samples (1.03 points against 1.0, row
   ``buf_duty_corners`` of ``signoff/clkbuf.toml``). The locked row at tt passes.
 - The step comparison of the model with the transistors holds the fitted oscillator and dividers in both
-  runs. It reads 1.8, 16.2 and 4.3 % at tt, ss_hot and ff_cold against 20 %.
-- The stretch rows ``phase_skew`` and ``window_disagree`` are unmet.
+  runs. It reads 1.44, 2.30 and 3.84 % at tt, ss_hot and ff_cold against 20 %.
+- The stretch row ``phase_skew`` is unmet (5.43 ps at ss_hot against 5 ps).
 - One of the four planted faults (the fault in a monitor circuit) is not built.

@@ -135,7 +135,7 @@ issue "Cases from a second review of the plan".
        divider as the tank's load and the bank switches' parasitics.
      - the window bench prints ``line_error_pct`` at every corner, judged by the project's row
        ``window_lines`` (at most 1 %)
-     - yes (the window takes the divider's load from a simulation of its extracted netlist, and the main
+     - yes, 0.38, 0.36 and 0.47 % at tt, ss_hot and ff_cold (the window takes the divider's load from a simulation of its extracted netlist, and the main
        error was the cross-coupled pair's third harmonic, not the bank switches; see the window's failure
        note)
    * - R15
@@ -145,8 +145,10 @@ issue "Cases from a second review of the plan".
      - A duty cycle set by a differential crossing, with what sets it written in the documentation.
      - rows ``duty_low``, ``duty_high`` and ``buf_duty`` on the extraction, 20 samples at every corner
        (``buf_duty_corners`` holds the buffer's bar at the two extreme corners)
-     - partly (the rows pass on the extraction, but the redesigned buffer still moves 1.29 points from fs
-       to sf, against 2.31 before; see the Core-clock duty cycle note)
+     - partly (``duty_low`` and ``duty_high`` pass on the extraction, 48.78 to 51.41 % over every corner;
+       ``buf_duty`` passes at tt and ``buf_duty_corners`` misses at ss_hot by 0.03 points; the redesigned
+       buffer still moves 1.29 points from fs to sf, against 2.31 before; see the Core-clock duty cycle
+       note)
    * - R16
      - The gain check measured a chord, while the loop runs on the local slope, which ran from 349 to
        785 MHz/V in band 5 at tt, 1.3 times the chord at the lock point.

@@ -180,3 +180,13 @@ loop bench runs both phase steps at 1 ns. The model bench's own runs still step 
 the logic bench forces a time point ahead of each edge through the drift input. A landing point
 5 ps ahead of each edge, from a Verilog-A step bound, cost twice the CPU time, because ngspice
 restarts with a short step after it.
+
+Divider-chain fit one edge short at ff_cold
+-------------------------------------------
+
+With the divider and buffer extracted, the model and loop benches stopped at ff_cold with "the divider
+chain did not run" (clean-clone CI run of 52e3d9d). The fit of the chain from the tank to div_clk ran for
+17 ns and measured from 6 ns, and it needs two rising edges of div_clk there. Its edges fell at 4.70,
+11.21 and 17.71 ns, because the extracted buffer shifted the divider's first edge, so only one lay inside the
+window. The fit now runs to 19.5 ns, two whole divider periods of 6.5 ns past its start, and the same
+deck then found the edges at 11.21 and 17.71 ns.

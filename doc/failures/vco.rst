@@ -289,3 +289,13 @@ bench at tt. A shorter probe run would leave band 0 with too few crossings to
 hand over. Both benches stay over their budget, the more so once the divider's
 layout is in, and a netlist of the extracted divider with its parallel fingers
 merged is the next step to try.
+
+Local gain rows moved by the divider's extraction
+-------------------------------------------------
+
+With the merged extraction of the divider as the tank's load, the least local gain fell to 434.1 MHz/V at
+ss_hot and 433.5 MHz/V at ff_cold against 440, and the local gain's spread from its band mean rose to
+25.86 % at ss_hot against 25 (``vco`` bench, clean-clone CI run of 52e3d9d). With the schematic divider the
+same rows read 442.9, 445.8 and 24.6 %. The local slope is taken between tune points about 95 mV apart,
+and one band's lowest slope sets both rows. The rows stay listed in ``signoff/pending``, and a varactor that
+holds the slope flatter over the tune window is not designed yet.

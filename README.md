@@ -25,59 +25,73 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit eb1bedc in a clean clone (`.ci/run`, which runs
-`signoff run signoff/sscg.toml`), from the bench named in its row. The circuits are schematics with junction
-areas and estimated wire loads, and nothing is drawn yet. The loop figures come from the two-run form that
-the specification allows when the whole transistor loop would take over 30 minutes a corner (see the run-time
-note, `doc/runtime.rst`): ten reference cycles on transistors, and a settling run in the model's deck with
-the bias, detector, pump and filter in transistors. The model's figures come from the fitted behavioural loop
+Every figure below comes from the sign-off run of commit 2d2d67a in a clean clone (`.ci/run`, which runs
+`signoff run` on `signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml`), from the bench
+named in its row. The CML divider and the core-clock buffer are drawn, and every bench that holds them
+simulates their extracted netlist (capacitance only, with the parallel fingers merged into multi-finger
+devices, see the Drawn cells note). The other circuits are schematics with the junction areas that the kit's
+models compute and estimated wire loads. The loop figures come from the two-run form that the specification
+allows when the whole transistor loop would take over 30 minutes a corner (see the Run time note): ten reference cycles on transistors, and a settling run in the model's deck with the
+bias, detector, pump and filter in transistors. The model's figures come from the fitted behavioural loop
 with the whole logic co-simulated, and its jitter, spur and phase noise are estimates. That run ended in
 SIGNOFF OPEN, which is not a sign-off: every item that failed is listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| `osc_low` lowest frequency (GHz) | ≤ 3.90 | 3.683 | 3.724 | 3.622 | `vco` bench | schematic |
-| `osc_high` highest frequency (GHz) | ≥ 4.10 | 4.31 | 4.417 | 4.18 | `vco` bench | schematic |
-| `band_overlap` least band overlap (MHz) | ≥ 1 | 286.8 | 284.3 | 280.9 | `vco` bench | schematic |
-| `osc_fine` least fine range (%) | ≥ 6 | 8.256 | 8.25 | 8.096 | `vco` bench | schematic |
-| `tail_current` oscillator tail (mA) | ≤ 4 | 3.272 | 3.05 | 3.508 | `vco` bench | schematic |
-| `kvco_min` least local Kvco (MHz/V) | ≥ 440 | 474.8 | 443.6 | 434.8 | `vco` bench | schematic, unmet at ff_cold (band 0, 0.76–0.85 V) |
-| `kvco_spread` local Kvco from its band mean (%) | ≤ 25 | 17.68 | 23.87 | 21.75 | `vco` bench | schematic |
-| `startup_gain` start-up loop gain | ≥ 3 |  | 3.116 |  | `vco_startup` bench | schematic |
-| `drift_room` tuning room after −40 ↔ 125 °C (%) | ≥ 0.1 | 2.285 | 2.049 | 1.43 | `drift` bench | schematic |
+| `osc_low` lowest frequency (GHz) | ≤ 3.90 | 3.692 | 3.731 | 3.634 | `vco` bench | schematic oscillator, extracted divider |
+| `osc_high` highest frequency (GHz) | ≥ 4.10 | 4.325 | 4.429 | 4.198 | `vco` bench | schematic oscillator, extracted divider |
+| `band_overlap` least band overlap (MHz) | ≥ 1 | 284.2 | 286.2 | 276.5 | `vco` bench | schematic oscillator, extracted divider |
+| `osc_fine` least fine range (%) | ≥ 6 | 8.182 | 8.274 | 7.97 | `vco` bench | schematic oscillator, extracted divider |
+| `tail_current` oscillator tail (mA) | ≤ 4 | 3.294 | 3.059 | 3.541 | `vco` bench | schematic oscillator, extracted divider |
+| `kvco_min` least local Kvco (MHz/V) | ≥ 440 | 471.2 | 434.1 | 433.5 | `vco` bench | schematic oscillator, extracted divider, unmet at ss_hot and ff_cold |
+| `kvco_spread` local Kvco from its band mean (%) | ≤ 25 | 17.72 | 25.86 | 20.96 | `vco` bench | schematic oscillator, extracted divider, unmet at ss_hot |
+| `startup_gain` start-up loop gain | ≥ 3 |  | 3.105 |  | `vco_startup` bench | schematic oscillator, extracted divider |
+| `drift_room` tuning room after −40 ↔ 125 °C (%) | ≥ 0.1 | 2.253 | 2.032 | 1.829 | `drift` bench | schematic oscillator, extracted divider |
 | `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.2864 | 0.1478 | 0.5821 | `pfd_cp` bench | schematic |
 | `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 1.121 | 0.8481 | 1.301 | `pfd_cp` bench | schematic |
 | `pump_current` pump current at code 8 (µA) | 95–105 | 99.68 |  |  | `pfd_cp` bench | schematic |
 | `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.09946 | 0.3248 | 0.1078 | `bias` bench | schematic |
 | `fmon_reach` prescaler starts reaching the sequence | ≥ 16 of 16 | 16 | 16 | 16 | `fmon` bench | schematic |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | -1.586 | -2.037 | 6.252 | `loop` bench, settling run | model deck, transistor bias, detector, pump, filter |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | -3.538 | 0.858 | 1.03 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
-| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5512 | 0.581 | 0.5393 | `loop` bench, settling run | as above |
-| `model_match` model against transistors, phase step (%) | ≤ 20 | 1.796 | 16.22 | 4.266 | `loop` bench | model against the settling run |
-| `loop_count` divider counts wrong, ten cycles | 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | schematic, every block in transistors |
-| `power` whole loop power (mW) | ≤ 24 | 9.055 |  |  | `loop` bench, ten-cycle run | schematic, every block in transistors |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 7.12 | 7.473 | 6.22 | `model` bench | model |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5011 | 0.5008 | 0.501 | `model` bench | model |
-| `spread_rate` spread rate (kHz) | 31–33 | 31.95 | 31.96 | 31.96 | `model` bench | model |
-| `spread_lock` lock drops while spreading | 0 | 0 | 0 | 0 | `model` bench | model |
-| `spread_off` error after spreading off (ppm) | ±100 | -4.345 | -0.556 | -2.007 | `model` bench | model |
-| `drift_cold_hot` lock held, calibrated cold, run hot | 1 | 1 | 1 | 1 | `model` bench | model |
-| `drift_hot_cold` lock held, calibrated hot, run cold | 1 | 1 | 1 | 1 | `model` bench | model |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.4911 | 0.596 | 0.441 | `model` bench | model and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.297 | 5.211 | 3.997 | `model` bench | model and noise.py estimate, unmet |
-| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | -81.77 | -77.05 | -81.9 | `model` bench | noise.py estimate |
+| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5511 | 0.5265 | 0.54 | `loop` bench, settling run | as above |
+| `model_match` model against transistors, phase step (%) | ≤ 20 | 1.435 | 2.298 | 3.838 | `loop` bench | model against the settling run |
+| `loop_count` divider counts wrong, ten cycles | 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `power` whole loop power (mW) | ≤ 24 | 9.543 |  |  | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 6.82 | 6.88 | 6.227 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5009 | 0.5011 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.95 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_lock` lock drops while spreading | 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | -3.582 | -4.169 | -3.19 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `drift_cold_hot` lock held, calibrated cold, run hot | 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `drift_hot_cold` lock held, calibrated hot, run cold | 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.4917 | 1.011 | 0.4429 | `model` bench | model and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.046 | 4.775 | 3.786 | `model` bench | model and noise.py estimate, unmet |
+| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | -80.52 | -78.08 | -81.87 | `model` bench | noise.py estimate |
 | `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | -108.8 |  |  | `model` bench | noise.py estimate |
-| `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 49.3 | 49.15 | 49.39 | `duty` bench | schematic (row asks for extracted) |
-| `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.65 | 50.68 | 50.65 | `duty` bench | schematic (row asks for extracted) |
-| `phase_skew` (stretch) worst phase skew (ps) | ≤ 5 | 5.725 | 6.07 | 5.2 | `duty` bench | schematic, unmet |
-| `window_grid` window grid points | ≥ 16 | 16 | 16 | 16 | `window` bench | schematic |
-| `window_disagree` (stretch) window disagreements | 0 | 1 | 0 | 1 | `window` bench | schematic, unmet |
+| `div2_fmax` highest frequency the drawn divider halves (GHz) | ≥ 4.6 | ≥ 6.0 | ≥ 6.0 | ≥ 6.0 | `div2` bench, `signoff/div2_cml.toml` | extracted divider and buffer |
+| `buf_duty` buffer's worst duty error, 20 samples (points) | ≤ 1.0 | 0.9092 |  |  | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer |
+| `buf_duty_corners` the same at the extreme corners (points) | ≤ 1.0 |  | 1.034 | 0.9124 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, unmet at ss_hot |
+| `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 48.78 | 48.86 | 48.81 | `duty` bench | extracted divider and buffer |
+| `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.93 | 51.41 | 50.53 | `duty` bench | extracted divider and buffer |
+| `phase_skew` (stretch) worst phase skew (ps) | ≤ 5 | 4.212 | 5.428 | 3.34 | `duty` bench | extracted divider and buffer, unmet |
+| `window_grid` window grid points | ≥ 16 | 16 | 16 | 16 | `window` bench | schematic oscillator, extracted divider |
+| `window_lines` window lines against the committed point (%) | ≤ 1 | 0.38 | 0.36 | 0.47 | `window` bench | schematic oscillator, extracted divider |
+| `window_disagree` (stretch) window disagreements | 0 | 0 | 0 | 0 | `window` bench | schematic oscillator, extracted divider |
 | `logic_bench` logic bench failures of checks | 0 | 0 of 132 |  |  | `logic` bench | model, logic co-simulated |
 | `reset_unknowns` unknown outputs after reset | 0 | 0 |  |  | `reset` bench | RTL, Icarus |
 
 The row `jitter_ratios` is the project's own: at ratios 12.94 and 13.67 the MASH 1-1 idles in tones whose
 deterministic jitter alone is about 4 ps. `doc/phase_noise_tt.png` shows the random part by source, and
 `doc/lock_tt.png` the lock from reset.
+
+The two drawn cells pass DRC in the kit's KLayout deck and LVS by Magic and netgen in their own
+configurations:
+
+| Cell | Area (µm²) | Wiring (fF) | Picture |
+|---|---|---|---|
+| `div2_cml` CML divide-by-two | 2396.1 | 122.4 | `doc/div2_cml_layout.png` |
+| `clkbuf` core-clock buffer | 2602.2 | 127.7 | `doc/clkbuf_layout.png` |
 
 ## Commands
 
