@@ -1,8 +1,4 @@
 # Drawing primitives on the kit's PCells
-"""Shared primitives for the layout scripts: kit PCells placed by hand, boxes, vias and port labels.
-
-Every shape is placed at coordinates the calling script gives, in um; nothing here routes or places.
-"""
 import os
 import sys
 
