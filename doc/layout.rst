@@ -75,11 +75,12 @@ finger carries the whole fringe. A 4-finger ``sg13_lv_nmos`` of 8 µm by 0.18 µ
 0.6 V on the drain gives a gate capacitance of 13.6 fF as four fingers, 11.3 fF merged and 14.6 fF on the
 schematic (which also takes the kit's pre-layout overlap). Every finger is also a PSP instance of its own,
 so the per-finger divider made the ``vco`` testbench take 375 s at tt against 150 s merged and 143 s with
-the schematic.
+the schematic (scratch runs at tt, before the merge was committed, on the divider as now drawn).
+The gate capacitances above come from a scratch deck of the three forms side by side at tt.
 
 The merge changes the figures that the fringe sets. With the per-finger netlist the drawn divider halved up
 to 4.8 GHz at ss_hot and loaded each tank node with 33.9 fF, against 6.0 GHz or more (the top of the
-sweep) and 30.0 fF merged (``div2`` bench of ``signoff/div2_cml.toml``). The ``vco`` testbench at tt read
+sweep) and 30.0 fF merged (``div2`` bench of ``signoff/div2_cml.toml``, its own runs with each netlist). The ``vco`` testbench at tt (the same scratch runs) read
 its lowest and highest frequency 0.07 % and 0.09 % higher merged (3.6921 and 4.3245 GHz against 3.6896 and
 4.3206 GHz). The figures in the divider's and buffer's failure notes come from the per-finger netlist,
 because they were taken before the merge.

@@ -578,28 +578,37 @@ def varactor_swing_bench(runner, vcm):
     return varactor_swing_fit(data[:, 0], -data[:, 1:].T.reshape(shape), VARACTOR_ENDS, VARACTOR_AMPLITUDES)
 
 
+def fundamental(time, waves, amplitude, cycles, label):
+    """Capacitance and conductance of currents driven by amplitude * sin(omega t), over the last CYCLES periods.
+
+    waves holds the samples on its last axis; the quadrature part gives the capacitance and the in-phase
+    part the conductance."""
+    omega = 2 * math.pi * FREQUENCY
+    start = time[-1] - cycles / FREQUENCY
+    keep = time >= start - 1e-15
+    if start <= 0 or np.count_nonzero(keep) < 8 * cycles:
+        raise BenchError(f"{label}: transient too short to measure")
+    t = time[keep]
+    span = t[-1] - t[0]
+    wave = np.asarray(waves)[..., keep]
+    capacitance = np.trapezoid(wave * np.cos(omega * t), t, axis=-1) * 2 / span / (amplitude * omega)
+    conductance = np.trapezoid(wave * np.sin(omega * t), t, axis=-1) * 2 / span / amplitude
+    return capacitance, conductance
+
+
 def varactor_swing_fit(time, currents, ends, amplitudes):
     """Lines over the width of the fundamental capacitance and conductance at each tune end and amplitude.
 
     currents is the current into the tank_p side, indexed [width, tune end, amplitude, sample], for a
     drive of amplitude * sin(omega t). Its quadrature part over the last VARACTOR_CYCLES periods gives
     the capacitance and its in-phase part the conductance of equation 16."""
-    omega = 2 * math.pi * FREQUENCY
-    stop = time[-1]
-    start = stop - VARACTOR_CYCLES / FREQUENCY
-    keep = time >= start - 1e-15
-    if start <= 0 or np.count_nonzero(keep) < 8 * VARACTOR_CYCLES:
-        raise BenchError("varactor swing: transient too short to measure")
-    t = time[keep]
-    span = t[-1] - t[0]
     low, high = VARACTOR_WIDTHS
     fit = {}
     for column, vtune in enumerate(ends):
         rows = {"amplitudes": np.array(amplitudes, float), "c0": [], "c1": [], "g0": [], "g1": []}
         for step, amplitude in enumerate(amplitudes):
-            wave = currents[:, column, step, keep]
-            capacitance = np.trapezoid(wave * np.cos(omega * t), t, axis=-1) * 2 / span / (amplitude * omega)
-            conductance = np.trapezoid(wave * np.sin(omega * t), t, axis=-1) * 2 / span / amplitude
+            capacitance, conductance = fundamental(time, currents[:, column, step], amplitude, VARACTOR_CYCLES,
+                                                   "varactor swing")
             c1 = (capacitance[1] - capacitance[0]) / (high - low)
             g1 = (conductance[1] - conductance[0]) / (high - low)
             if c1 <= 0:
@@ -644,18 +653,9 @@ def divider_fit(time, currents, amplitudes):
     """Capacitance and conductance per side at each amplitude, from the fundamental of the current into tank_p.
 
     currents is indexed [amplitude, sample], for a drive of amplitude * sin(omega t)."""
-    omega = 2 * math.pi * FREQUENCY
-    stop = time[-1]
-    start = stop - DIVIDER_CYCLES / FREQUENCY
-    keep = time >= start - 1e-15
-    if start <= 0 or np.count_nonzero(keep) < 8 * DIVIDER_CYCLES:
-        raise BenchError("divider: transient too short to measure")
-    t = time[keep]
-    span = t[-1] - t[0]
-    c, g = [], []
-    for wave, amplitude in zip(currents, amplitudes):
-        c.append(np.trapezoid(wave[keep] * np.cos(omega * t), t) * 2 / span / (amplitude * omega))
-        g.append(np.trapezoid(wave[keep] * np.sin(omega * t), t) * 2 / span / amplitude)
+    pairs = [fundamental(time, wave, amplitude, DIVIDER_CYCLES, "divider")
+             for wave, amplitude in zip(currents, amplitudes)]
+    c, g = [float(pair[0]) for pair in pairs], [float(pair[1]) for pair in pairs]
     if min(c) <= 0:
         raise BenchError("divider: the input shows no capacitance")
     return {"amplitudes": np.array(amplitudes, float), "c": np.array(c), "g": np.array(g)}
