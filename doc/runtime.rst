@@ -13,7 +13,10 @@ The figures below come from the sign-off run of commit 2d2d67a in a clean clone 
 as CI runs it. A bench's cost is the sum over its runs of each run's span, from the first file that the
 run wrote to the last, with one ngspice thread a run. Note that the CPU time of one run moves by 15 to
 40 % with the machine's load, so a figure near its budget can land on either side of it. The run of commit
-eb1bedc before the layout, on schematics, took 137.1 core-minutes and 25.7 minutes in all.
+eb1bedc before the layout, on schematics, took 137.1 core-minutes and 25.7 minutes in all. The run of
+1fc995b after it, with the same circuits and the same row figures, took 136.1 core-minutes and 24.7 minutes,
+with the loop bench at 38.7, the model bench at 23.0, vco at 7.1, drift at 7.2 and the window at 13.5
+core-minutes.
 
 .. list-table::
    :header-rows: 1

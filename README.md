@@ -34,7 +34,8 @@ models compute and estimated wire loads. The loop figures come from the two-run 
 allows when the whole transistor loop would take over 30 minutes a corner (see the Run time note): ten reference cycles on transistors, and a settling run in the model's deck with the
 bias, detector, pump and filter in transistors. The model's figures come from the fitted behavioural loop
 with the whole logic co-simulated, and its jitter, spur and phase noise are estimates. That run ended in
-SIGNOFF OPEN, which is not a sign-off: every item that failed is listed in `signoff/pending`.
+SIGNOFF OPEN, which is not a sign-off: every item that failed is listed in `signoff/pending`. The
+clean-clone run of 1fc995b, after the last change to the code, gave the same figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
