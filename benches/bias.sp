@@ -147,7 +147,9 @@ echo "bias: outputs within 1 % after enable (us), oscillator, divider, buffer, p
 set vsup = $&vs
 let rdn_end = v(xdut.rdn)[length(time) - 1]
 echo "bias: ready comparator node at the end (V)" $&rdn_end
-set r_vset = $&vset_030_v
+set r_030 = $&vset_030_v
+set r_057 = $&vset_057_v
+set r_085 = $&vset_085_v
 set r_vco = $&ib_vco_ua
 set r_div = $&ib_div_ua
 set r_buf = $&ib_buf_ua
@@ -174,44 +176,61 @@ let r_max = (r_ab + ripple_057 + abs(r_ab - ripple_057))/2
 set r_ripple = $&r_max
 alter @vhold_ctl[pwl] = [ 0 $vsup 1 $vsup ]
 
-* start-up from all nodes at 0 V with en high
-echo "bias: start-up from all nodes at 0 V"
+* start-up runs
+* Each start holds its own preset code and is judged against that code's level in the first run.
+* The all-zero start charges vset from 0 V to the highest preset and the zero-current start pulls it
+* down from about 0.98 V to the lowest, which are the two longest moves. The ramp holds 01, the code
+* that the sequencer drives while it waits for ready. A start counts as started once ready is high
+* and every output has passed half its level.
+
+* start-up from all nodes at 0 V with en high, vsel 10
+echo "bias: start-up from all nodes at 0 V, vsel 10"
 alterparam pg0 = 0
 reset
 alter @ven_s[pwl] = [ 0 0 2u 0 ]
-alter @vs1_s[pwl] = [ 0 $vsup 2u $vsup ]
+alter @vs1_s[pwl] = [ 0 0 2u 0 ]
 alter @vs0_s[pwl] = [ 0 $vsup 2u $vsup ]
 tran 4n 2u uic
 let we = time ge 1.8u
-let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
-let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
-let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)
-let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)
-let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)
-let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.1) and (e_cp lt 0.1) and (v(ready)[length(time) - 1] gt $vsup/2)
+let d_vset = abs(mean(v(vset)*we)/mean(we) - $r_085)*1e3
+let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)*100
+let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)*100
+let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)*100
+let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)*100
+let e_a = (e_vco + e_div + abs(e_vco - e_div))/2
+let e_b = (e_buf + e_cp + abs(e_buf - e_cp))/2
+let d_current = (e_a + e_b + abs(e_a - e_b))/2
+let ok = (d_current lt 50) and (v(ready)[length(time) - 1] gt $vsup/2)
+echo "bias: all-zero start, vset off its level (mV), worst output off (%), started" $&d_vset $&d_current $&ok
+set vset_b = $&d_vset
+set cur_b = $&d_current
 set ok_b = $&ok
-echo "bias: all-zero start passes" $ok_b
 
-* start-up on a 2 us supply ramp with en high
-echo "bias: start-up on a supply ramp"
+* start-up on a 2 us supply ramp with en high, vsel 01
+echo "bias: start-up on a supply ramp, vsel 01"
 alter @vdd[pwl] = [ 0 0 2u $vsup ]
 alter @vdl[pwl] = [ 0 0 2u $vsup ]
 alter @vlg[pwl] = [ 0 0 2u $vsup ]
 alter @vs1_s[pwl] = [ 0 0 2u $vsup ]
-alter @vs0_s[pwl] = [ 0 0 2u $vsup ]
+alter @vs0_s[pwl] = [ 0 0 2u 0 ]
 tran 4n 4u uic
 let we = time ge 3.8u
-let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
-let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
-let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)
-let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)
-let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)
-let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.1) and (e_cp lt 0.1) and (v(ready)[length(time) - 1] gt $vsup/2)
+let d_vset = abs(mean(v(vset)*we)/mean(we) - $r_057)*1e3
+let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)*100
+let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)*100
+let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)*100
+let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)*100
+let e_a = (e_vco + e_div + abs(e_vco - e_div))/2
+let e_b = (e_buf + e_cp + abs(e_buf - e_cp))/2
+let d_current = (e_a + e_b + abs(e_a - e_b))/2
+let ok = (d_current lt 50) and (v(ready)[length(time) - 1] gt $vsup/2)
+echo "bias: ramp start, vset off its level (mV), worst output off (%), started" $&d_vset $&d_current $&ok
+set vset_d = $&d_vset
+set cur_d = $&d_current
 set ok_d = $&ok
-echo "bias: ramp start passes" $ok_d
 
-* start-up from the zero-current state with en high
-echo "bias: start-up from the zero-current state"
+* start-up from the zero-current state with en high, vsel 00
+echo "bias: start-up from the zero-current state, vsel 00"
 alterparam pg0 = $vsup
 reset
 alter @vdd[pwl] = [ 0 $vsup 2u $vsup ]
@@ -225,14 +244,19 @@ let pgate_0 = v(xdut.pgate)[0]
 let ngate_0 = v(xdut.ngate)[0]
 echo "bias: rails at the start (V)" $&pgate_0 $&ngate_0
 let we = time ge 3.8u
-let e_vset = abs(mean(v(vset)*we)/mean(we)/$r_vset - 1)
-let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)
-let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)
-let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)
-let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)
-let ok = (e_vset lt 0.05) and (e_vco lt 0.1) and (e_div lt 0.1) and (e_buf lt 0.1) and (e_cp lt 0.1) and (v(ready)[length(time) - 1] gt $vsup/2)
+let d_vset = abs(mean(v(vset)*we)/mean(we) - $r_030)*1e3
+let e_vco = abs(mean(i(vm_vco)*we)/mean(we)*1e6/$r_vco - 1)*100
+let e_div = abs(mean(i(vm_div)*we)/mean(we)*1e6/$r_div - 1)*100
+let e_buf = abs(mean(i(vm_buf)*we)/mean(we)*1e6/$r_buf - 1)*100
+let e_cp = abs(mean(i(vm_cp)*we)/mean(we)*1e6/$r_cp - 1)*100
+let e_a = (e_vco + e_div + abs(e_vco - e_div))/2
+let e_b = (e_buf + e_cp + abs(e_buf - e_cp))/2
+let d_current = (e_a + e_b + abs(e_a - e_b))/2
+let ok = (d_current lt 50) and (v(ready)[length(time) - 1] gt $vsup/2)
+echo "bias: zero-current start, vset off its level (mV), worst output off (%), started" $&d_vset $&d_current $&ok
+set vset_c = $&d_vset
+set cur_c = $&d_current
 set ok_c = $&ok
-echo "bias: zero-current start passes" $ok_c
 
 * every output at -40 and 125 C, en high and vsel 01
 echo "bias: outputs at -40 and 125 C"
@@ -274,6 +298,10 @@ set r1_hot = "$&r1"
 * A drift is half the change from -40 to 125 C, against the mean of the two ends.
 setplot $run_a
 let startup_ok = $ok_b * $ok_c * $ok_d * $ok_t
+let v_bd = ($vset_b + $vset_d + abs($vset_b - $vset_d))/2
+let start_vset_error_mv = (v_bd + $vset_c + abs(v_bd - $vset_c))/2
+let c_bd = ($cur_b + $cur_d + abs($cur_b - $cur_d))/2
+let start_current_error_pct = (c_bd + $cur_c + abs(c_bd - $cur_c))/2
 let vset_ripple_mv = $r_ripple*1e3
 let ib_vco_cold_ua = $vco_cold*1e6
 let ib_vco_hot_ua = $vco_hot*1e6
@@ -289,6 +317,7 @@ let ir_cold = $cp_cold*$r1_cold
 let ir_hot = $cp_hot*$r1_hot
 let ib_cp_r1_drift_pct = 50*abs(ir_hot - ir_cold)/((ir_hot + ir_cold)/2)
 print ready_us ready_level_pct ready_margin_us ib_settle_us ib_vco_settle_us ib_cp_settle_us startup_ok
+print start_vset_error_mv start_current_error_pct
 print ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua ib_mon_ua
 print ib_vco_cold_ua ib_vco_hot_ua ib_vco_drift_pct ib_div_cold_ua ib_div_hot_ua ib_div_drift_pct ib_buf_drift_pct
 print ib_cp_cold_ua ib_cp_hot_ua ib_cp_drift_pct ib_cp_r1_drift_pct
