@@ -27,7 +27,7 @@ xload_n vdd u_n vss rppd w=1u l=4.4u b=0 $ as xload_p
 * went through in full and the worst sample at ss_hot was 1.03 points.
 xcouple_p u_n a_p cap_cmim w=8u l=8u $ about 100 fF, passes half the swing past the slicer's Miller load
 xcouple_n u_p a_n cap_cmim w=8u l=8u $ as xcouple_p
-xbias_p clk_p a_p vss rppd w=0.5u l=21u b=0 $ about 21 kohm, settled 4.5 ns after the divider starts
+xbias_p clk_p a_p vss rppd w=0.5u l=21u b=0 $ about 10.9 kohm, settled 4.5 ns after the divider starts
 xbias_n clk_n a_n vss rppd w=0.5u l=21u b=0 $ as xbias_p
 
 * slicers and their latch

@@ -29,7 +29,7 @@ xhold_master_p q_n q_p xm2 vss sg13_lv_nmos w=12u l=0.18u ng=4 $ hold pair, wide
 xhold_master_n q_p q_n xm2 vss sg13_lv_nmos w=12u l=0.18u ng=4 $ as xhold_master_p
 xclock_master_p xm1 ck_p tm vss sg13_lv_nmos w=8u l=0.18u ng=4 $ clock switch, sized for 40 fF input load per side
 xclock_master_n xm2 ck_n tm vss sg13_lv_nmos w=8u l=0.18u ng=4 $ as xclock_master_p
-xtail_master tm vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ tail, 12 x xdiode, wide to stay saturated at 0.15 V
+xtail_master tm vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=20 $ tail, 12 x xdiode, in triode at about 0.14 V against its 0.21 V saturation voltage at tt, so it carries less than 12 x
 
 * slave latch, transparent while in_n is high
 xload_slave_p vdd i_p vss rppd w=1u l=3.4u b=0 $ as xload_master_p

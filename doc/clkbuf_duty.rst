@@ -21,7 +21,7 @@ The path has four steps, and both phases are built from identical devices with s
        slicers.
    * - Slicers
      - u_n and u_p are coupled through 100 fF into two inverters (8 µm NMOS at L = 0.18 µm, 12 µm PMOS).
-       A 21 kΩ rppd from each phase's output (clk_p or clk_n) to its slicer's input sets the input's DC
+       A 10.9 kΩ rppd from each phase's output (clk_p or clk_n) to its slicer's input sets the input's DC
        level.
    * - Latch
      - A weak cross-coupled pair (0.75 µm and 1.13 µm) between the two slicer outputs b_p and b_n makes

@@ -1098,7 +1098,7 @@ circuit has left a log.
        buffer (``div2`` bench of ``signoff/div2_cml.toml``, extracted)
    * - Core-clock buffer (``clkbuf``)
      - 32 (70 fingers drawn)
-     - CML pre-amplifier with a 0.5 mA tail and 1.2 kΩ loads, AC-coupled slicers biased through 21 kΩ from
+     - CML pre-amplifier with a 0.5 mA tail and 1.2 kΩ loads, AC-coupled slicers biased through 10.9 kΩ from
        their own phase's output and joined by a weak latch, stages and 19 µm drivers for 100 fF a phase with
        a cross-coupled pair between the phases, drawn in 2602.2 µm² with 129.4 fF of wiring
      - worst duty cycle 0.47 points from 50 % over 20 samples at tt, 2.59 to 2.62 mW with its loads
