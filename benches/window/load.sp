@@ -1,6 +1,6 @@
 * Window divider load
 
-* cmim of the divider's measured input capacitance at the grid's swing, per side
+* cmim of the divider's and its route's measured input capacitance at the grid's swing, per side
 * Four div2_cml copies nearly double each grid transient, so only the committed
 * point's transient carries the divider itself.
 .subckt window_load p n

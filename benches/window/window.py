@@ -54,6 +54,13 @@ DIVIDER_CYCLES = 16
 DUMMY_SIDE = 2.9
 GRID_AMPLITUDE = 0.5
 
+# Route from the tank to the drawn divider's inputs, which the top level has not drawn yet
+# Each side is taken as 46 um of TopMetal1, 2 um wide like the divider's landing, beside the other side
+# at 4 um. The kit's nominal Magic extraction table gives 86 aF/um to substrate (5.65 aF/um2 and
+# 37.4 aF/um of fringe an edge) and 37 aF/um to the neighbour, 7.4 fF a side in differential mode.
+ROUTE_GROUND = 46 * (5.649 * 2 + 2 * 37.383) * 1e-18
+ROUTE_COUPLING = 46 * 162.172 / (4 + 0.343) * 1e-18
+
 # Run the driven varactor long enough for its gates to settle. The swing shifts the gates' mean at
 # switch-on, and the gate resistors pull it back with time constants of 12 to 25 ns. At 30 ns the
 # design margin moves by 0.017 pt against a 40 ns run.
@@ -622,11 +629,14 @@ def varactor_swing_fit(time, currents, ends, amplitudes):
 
 
 def divider_instances(name, supply="s"):
-    """A div2_cml on tank nodes p{name} and n{name}, fed 50 uA from its own supply, its outputs on cmim dummies."""
+    """A div2_cml and its route on tank nodes p{name} and n{name}, fed 50 uA from its own supply, its outputs on cmim dummies."""
     outputs = [f"{node}{name}" for node in ("dip", "din", "dqp", "dqn")]
     lines = [f"vdd{supply}{name} {supply}{name} 0 dc {{vdd}}",
              f"iib{name} {supply}{name} dib{name} {SINK_AMPS:g}",
-             f"xdiv{name} {supply}{name} 0 p{name} n{name} {' '.join(outputs)} dib{name} div2_cml"]
+             f"xdiv{name} {supply}{name} 0 p{name} n{name} {' '.join(outputs)} dib{name} div2_cml",
+             f"crp{name} p{name} 0 {ROUTE_GROUND:.4g}",
+             f"crn{name} n{name} 0 {ROUTE_GROUND:.4g}",
+             f"crc{name} p{name} n{name} {ROUTE_COUPLING:.4g}"]
     lines += [f"xdummy{node} {node} 0 cap_cmim w={DUMMY_SIDE}u l={DUMMY_SIDE}u" for node in outputs]
     # Start the latches off balance, because a symmetric drive never moves them from it
     lines.append(".ic " + " ".join(f"v({node})={level}" for node, level in zip(outputs, (1.1, 0.8, 1.1, 0.8))))
@@ -634,7 +644,7 @@ def divider_instances(name, supply="s"):
 
 
 def divider_bench(runner, vcm):
-    """Fundamental capacitance and conductance per side of the divider on a driven tank swing."""
+    """Fundamental capacitance and conductance per side of the divider and its route on a driven tank swing."""
     lines, vectors = [], []
     for index, amplitude in enumerate(DIVIDER_AMPLITUDES):
         name = f"d{index}"
@@ -993,7 +1003,8 @@ def main():
     say("bank " + " ".join(f"{code}:{rest['c'][code] * 1e15:.0f}fF" for code in CODES))
     say("divider bench")
     divider = divider_bench(runner, vcm)
-    say("divider per side " + ", ".join(f"{amplitude:g} V {c * 1e15:.1f} fF {g * 1e6:.0f} uS" for amplitude, c, g
+    say(f"route per side {ROUTE_GROUND * 1e15:.2f} fF to ground and {ROUTE_COUPLING * 1e15:.2f} fF to the other side")
+    say("divider and route per side " + ", ".join(f"{amplitude:g} V {c * 1e15:.1f} fF {g * 1e6:.0f} uS" for amplitude, c, g
                                         in zip(divider["amplitudes"], divider["c"], divider["g"])))
     grid_load = float(np.interp(GRID_AMPLITUDE, divider["amplitudes"], divider["c"]))
     side = math.sqrt(grid_load / CMIM_DENSITY)
@@ -1064,7 +1075,7 @@ def main():
     for label, (code, end) in (("top", (7, fit["varactor"]["low_c"])), ("bottom", (0, fit["varactor"]["high_c"]))):
         case = tank.evaluate(fit, design_wn, tank.varactor_cvmax(fit, design_wvar), code, end)
         say(f"committed band {label} per side at {case['amplitude']:.3f} V: pair {case['cpair'] * 1e15:.1f} fF, "
-            f"varactor {case['cv'] * 1e15:.1f} fF, bank {case['cbank'] * 1e15:.1f} fF, divider {case['cload'] * 1e15:.1f} fF, "
+            f"varactor {case['cv'] * 1e15:.1f} fF, bank {case['cbank'] * 1e15:.1f} fF, divider and route {case['cload'] * 1e15:.1f} fF, "
             f"coil {fit['coil']['CL'] * 1e15:.1f} fF")
     say(f"committed point simulated f {committed[0]['f'] / 1e9:.3f}-{committed[2]['f'] / 1e9:.3f} GHz, "
         f"window reads the band top {errors['top']:+.1%} and the band bottom {errors['bottom']:+.1%} off")
