@@ -249,3 +249,47 @@ within 1 % only 6 ns after ready rose (ready_margin_us −0.006, against 0.048 b
 schematic). The copy is now 2 µm by 1 µm, m = 10, a quarter of the gate area. It gives 49.9 to 52.5 µA over
 the corners, which the comparator's pre-amplifier does not need to be exact, and the margin is 0.030 µs at
 ss_hot, 0.047 at tt and 0.039 at ff_cold.
+
+Start-up printed but judged by no row
+-------------------------------------
+
+The ``bias`` bench starts the block from all nodes at 0 V, on a 2 µs supply ramp and from the
+zero-current state, and printed the result as ``startup_ok``, but the only row on the bench was
+``vset_ripple``. A beta multiplier that never left its zero-current state would have passed CI, and so
+would a ready flag that came after the sequencer's BIAS timeout. Every start also held code 00, so no
+start reached the 0.57 V or 0.85 V preset.
+
+Each start now holds a code of its own and is compared with the level of that code in the bench's
+first run. The start from 0 V holds 10, the longest charge of vset, and the start from the
+zero-current state holds 00, the longest discharge from about 0.98 V. The ramp holds 01, which the
+sequencer drives while it waits for ready. A start counts in ``startup_ok`` once ready is high and
+every output has passed half its level, and ``start_vset_error_mv`` and ``start_current_error_pct``
+give the worst distance from the settled levels. The rows ``bias_startup``, ``bias_start_vset``,
+``bias_start_current``, ``bias_ready_time`` and ``bias_ready_margin`` judge them at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ready_us``
+     - ``ready_margin_us``
+     - ``start_vset_error_mv``
+     - ``start_current_error_pct``
+   * - tt
+     - 0.330
+     - 0.047
+     - 0.18 (from 0 V)
+     - 0.004
+   * - ss_hot
+     - 0.370
+     - 0.030
+     - 2.46 (zero-current state)
+     - 0.013
+   * - ff_cold
+     - 0.285
+     - 0.039
+     - 1.64 (zero-current state)
+     - 0.007
+
+The figures come from the ``bias`` bench at commit 1b66a70 on the schematic, where ``startup_ok`` reads
+1 at the three corners.

@@ -403,3 +403,21 @@ step from 2.5 to 5 ps, which moved the pair's capacitance by 0.1 %. The bench
 then took 320, 302 and 338 s of CPU at tt, ss_hot and ff_cold, 16.0 minutes
 against the 15 planned, and 375, 365 and 381 s (18.7 minutes) with the
 extracted divider.
+
+Route to the divider left out of the tank's load
+------------------------------------------------
+
+The window loaded the tank with the drawn divider's netlist alone, although the
+top level must run the tank about 46 µm a side to the divider's two inputs,
+which land 67 µm apart. The route is not drawn yet, so the divider bench and
+the committed point's transient now carry an estimate of it. Each side is taken
+as a 2 µm TopMetal1 line, as wide as the divider's landing, beside the other
+side at 4 µm. The kit's nominal Magic extraction table gives 3.96 fF a side to
+substrate and 1.72 fF between the sides, 7.39 fF a side in differential mode.
+The grid's cmim load follows from the divider bench, so it includes the route.
+
+At tt the divider and route then read 34.9 fF a side at 0.5 V of swing. The
+committed point runs at 3.672 to 4.303 GHz in its transient against the
+window's 3.686 to 4.294 GHz, and ``line_error_pct`` is 0.39 with no
+disagreement over the 16 grid points (``window`` bench at commit 3185588,
+schematic oscillator, extracted divider).
