@@ -34,7 +34,7 @@ Slicers biased from a diode-connected replica inverter, rather than from their o
 own mismatch, and at the slicer input the edge rises by only 2.5 mV/ps, because the slicer's Miller
 capacitance takes half the coupled swing. The worst sample was 1.67 points at tt, and the ``duty`` testbench
 gave 47.29 % at tt sample 2 with a 13.4 ps phase skew. Each slicer was then biased from its own output through
-21 kΩ, which held it at its own trip point and removed its mismatch. The price is the n/p dependence that the
+10.9 kΩ, which held it at its own trip point and removed its mismatch. The price is the n/p dependence that the
 table in the duty-cycle guide gives.
 
 Latch between the slicers held its state
