@@ -49,7 +49,8 @@ build:
 layout:
 	@for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) layout/$$cell.py || exit 1; done
 	@for cell in $(LAYOUTS); do signoff extract -D $${cell}_netlist= signoff/$$cell.toml $$cell && \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice || exit 1; done
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/layout/$$cell.spice \
+	    build/layout/$${cell}_tool.spice || exit 1; done
 
 # Draw the layout pictures for the datasheet
 layout-png: layout

@@ -27,6 +27,22 @@ xmpp mp_o mon_p vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmnn mn_o mon_n 0 0 sg13_lv_nmos w=2u l=0.13u
 xmnp mn_o mon_n vdd vdd sg13_lv_pmos w=4u l=0.13u
 
+* The same buffer and loads on the extraction's own pre_layout=0, from the same drive
+* Its figures are printed beside the judged ones and judge nothing.
+vbuf_tool vdd_tool 0 {vdd}
+iib_tool vdd_tool ib_tool 50u
+xrsp_tool sp i_p_tool 0 rppd w=1u l=3.4u b=0
+xrsn_tool sn i_n_tool 0 rppd w=1u l=3.4u b=0
+xbuf_tool vdd_tool 0 i_p_tool i_n_tool clk_p_tool clk_n_tool fb_tool mon_p_tool mon_n_tool ib_tool clkbuf_tool
+xclp_tool clk_p_tool 0 cap_cmim w=8.1u l=8.1u
+xcln_tool clk_n_tool 0 cap_cmim w=8.1u l=8.1u
+xfbn_tool fb_o_tool fb_tool 0 0 sg13_lv_nmos w=2u l=0.13u
+xfbp_tool fb_o_tool fb_tool vdd_tool vdd_tool sg13_lv_pmos w=4u l=0.13u
+xmpn_tool mp_o_tool mon_p_tool 0 0 sg13_lv_nmos w=2u l=0.13u
+xmpp_tool mp_o_tool mon_p_tool vdd_tool vdd_tool sg13_lv_pmos w=4u l=0.13u
+xmnn_tool mn_o_tool mon_n_tool 0 0 sg13_lv_nmos w=2u l=0.13u
+xmnp_tool mn_o_tool mon_n_tool vdd_tool vdd_tool sg13_lv_pmos w=4u l=0.13u
+
 .options method=trap
 
 .control
@@ -34,35 +50,52 @@ set num_threads=1
 echo running the buffer for 5.6 ns
 tran 2p 5.6n 0 2p
 
-* measure two cycles of each phase at half supply
+* measure two cycles of each phase at half supply, judged reading first
 let vh = v(vdd)[0]/2
-let worst = 0
-let k = 1
-while k <= 2
-  let tr = 0
-  let tf = 0
-  let tr2 = 0
-  let nf = 0
-  let nr = 0
-  let nf2 = 0
-  meas tran tr when v(clk_p)=$&vh rise=$&k from=3n > /dev/null
-  meas tran tf when v(clk_p)=$&vh fall=1 from=$&tr > /dev/null
-  meas tran tr2 when v(clk_p)=$&vh rise=1 from=$&tf > /dev/null
-  meas tran nf when v(clk_n)=$&vh fall=1 from=$&tr > /dev/null
-  meas tran nr when v(clk_n)=$&vh rise=1 from=$&nf > /dev/null
-  meas tran nf2 when v(clk_n)=$&vh fall=1 from=$&nr > /dev/null
-  let dp = 100*(tf - tr)/(tr2 - tr)
-  let dn = 100*(nf2 - nr)/(nf2 - nf)
-  echo cycle $&k duty of clk_p $&dp % and clk_n $&dn %
-  if abs(dp - 50) > worst
-    let worst = abs(dp - 50)
+let reading = 0
+while reading < 2
+  if reading = 0
+    set label = judged
+    let vp = v(clk_p)
+    let vn = v(clk_n)
+  else
+    set label = tool
+    let vp = v(clk_p_tool)
+    let vn = v(clk_n_tool)
   end
-  if abs(dn - 50) > worst
-    let worst = abs(dn - 50)
+  let worst = 0
+  let k = 1
+  while k <= 2
+    let tr = 0
+    let tf = 0
+    let tr2 = 0
+    let nf = 0
+    let nr = 0
+    let nf2 = 0
+    meas tran tr when vp=$&vh rise=$&k from=3n > /dev/null
+    meas tran tf when vp=$&vh fall=1 from=$&tr > /dev/null
+    meas tran tr2 when vp=$&vh rise=1 from=$&tf > /dev/null
+    meas tran nf when vn=$&vh fall=1 from=$&tr > /dev/null
+    meas tran nr when vn=$&vh rise=1 from=$&nf > /dev/null
+    meas tran nf2 when vn=$&vh fall=1 from=$&nr > /dev/null
+    let dp = 100*(tf - tr)/(tr2 - tr)
+    let dn = 100*(nf2 - nr)/(nf2 - nf)
+    echo $label cycle $&k duty of clk_p $&dp % and clk_n $&dn %
+    if abs(dp - 50) > worst
+      let worst = abs(dp - 50)
+    end
+    if abs(dn - 50) > worst
+      let worst = abs(dn - 50)
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if reading = 0
+    echo duty_error_pt = $&worst
+  else
+    echo duty_error_tool_pt = $&worst
+  end
+  let reading = reading + 1
 end
-echo duty_error_pt = $&worst
 
 * buffer supply, ib included
 let ibuf = 0

@@ -1,15 +1,5 @@
 # Finger merge of an extracted netlist
-"""Merge the parallel MOS fingers of Magic's flat extraction into one multi-finger device each.
-
-merge_fingers.py IN.spice OUT.spice
-
-Magic writes every finger as a device of its own, so a 20-finger tail becomes 20 PSP instances and the
-extracted divider simulates about 2.5 times slower than its schematic. Fingers with the same model, gate,
-bulk, length and the same pair of source and drain nets are joined into one device whose w, ng and
-junction areas and perimeters are the sums of its fingers'. Source and drain are taken as an unordered pair,
-and each net keeps the diffusion that touched it. Every other line, the wiring capacitors included, is
-copied unchanged.
-"""
+import os
 import re
 import sys
 from collections import OrderedDict
@@ -17,6 +7,12 @@ from collections import OrderedDict
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
+
+# The kit's pre_layout switch. The tool writes 0, which drops overlap and charge length that a
+# capacitance-only extraction never restores, so the judged netlist goes back to the kit's 1.
+PRE_LAYOUT_SETTINGS = ("0", "1")
+JUDGED_PRE_LAYOUT = "1"
+TOOL_SUFFIX = "_tool"
 
 
 def value(text):
@@ -27,8 +23,13 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def merge(lines):
-    """Return the lines with parallel MOS fingers merged, and the counts before and after."""
+def merge(lines, pre_layout=None):
+    """Return the lines with parallel MOS fingers merged, and the counts before and after.
+
+    Every merged device gets pre_layout set to the given value, or keeps its fingers' own with None.
+    """
+    if pre_layout is not None and pre_layout not in PRE_LAYOUT_SETTINGS:
+        raise ValueError(f"pre_layout={pre_layout} is not a setting of the kit's switch")
     groups = OrderedDict()
     out = []
     fingers = 0
@@ -44,9 +45,17 @@ def merge(lines):
         if params.get("m", "1") != "1":
             raise ValueError(f"{name} has m={params['m']}, which this merge does not handle")
 
-        # Group fingers by model, gate, bulk, length and the unordered source-drain pair
+        # Refuse a device whose extraction setting is unknown
+        # A device without the switch would take the kit's default silently, whatever the tool meant.
+        setting = params.get("pre_layout")
+        if setting is None:
+            raise ValueError(f"{name} carries no pre_layout, so the extraction's setting is unknown")
+        if setting not in PRE_LAYOUT_SETTINGS:
+            raise ValueError(f"{name} has pre_layout={setting}, which is not 0 or 1")
+
+        # Group fingers by model, gate, bulk, length, setting and the unordered source-drain pair
         first, second = sorted((drain, source))
-        key = (model, gate, bulk, params["l"], first, second)
+        key = (model, gate, bulk, params["l"], setting, first, second)
         fingers += 1
         if key not in groups:
             groups[key] = {"name": name, "w": 0.0, "ng": 0, "area": {first: 0.0, second: 0.0},
@@ -62,29 +71,65 @@ def merge(lines):
             group["perimeter"][net] += value(params.get(perimeter, "0"))
 
     # Write one device a group in place of its first finger
-    for (model, gate, bulk, length, first, second), group in groups.items():
+    for (model, gate, bulk, length, setting, first, second), group in groups.items():
         out[group["slot"]] = (
             f"{group['name']} {first} {gate} {second} {bulk} {model} "
             f"ad={group['area'][first] * 1e12:.6g}p pd={group['perimeter'][first] * 1e6:.6g}u "
             f"as={group['area'][second] * 1e12:.6g}p ps={group['perimeter'][second] * 1e6:.6g}u "
-            f"w={group['w'] * 1e6:.6g}u l={length} ng={group['ng']} pre_layout=0")
+            f"w={group['w'] * 1e6:.6g}u l={length} ng={group['ng']} "
+            f"pre_layout={setting if pre_layout is None else pre_layout}")
     return out, fingers, len(groups)
 
 
-def main(source, target):
+def rename(lines, suffix):
+    """Return the lines with the subcircuit's name, on .subckt and .ends, given the suffix."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() in (".subckt", ".ends"):
+            words[1] += suffix
+            line = " ".join(words)
+        out.append(line)
+    return out
+
+
+def write(target, lines, header):
+    with open(target, "w") as handle:
+        handle.write(header + "\n")
+        handle.write("\n".join(lines) + "\n")
+
+
+def main(source, target, tool_target):
     with open(source) as handle:
         lines = handle.read().splitlines()
     if not lines or not any(line.lower().startswith(".subckt") for line in lines):
         sys.exit(f"merge_fingers: {source} holds no subcircuit")
-    out, fingers, devices = merge(lines)
-    with open(target, "w") as handle:
-        handle.write(f"* generated by layout/merge_fingers.py from {source}: {fingers} MOS fingers "
-                     f"merged into {devices} devices\n")
-        handle.write("\n".join(out) + "\n")
-    print(f"merge_fingers: {source}: {fingers} MOS fingers into {devices} devices, wrote {target}")
+
+    # Write the judged netlist at the kit's pre_layout=1
+    out, fingers, devices = merge(lines, JUDGED_PRE_LAYOUT)
+    write(target, out, f"* generated by layout/merge_fingers.py from {source}: {fingers} MOS fingers "
+                       f"merged into {devices} devices, pre_layout={JUDGED_PRE_LAYOUT}")
+    print(f"merge_fingers: {source}: {fingers} MOS fingers into {devices} devices at "
+          f"pre_layout={JUDGED_PRE_LAYOUT}, wrote {target}")
+
+    # Write the tool's own setting under the renamed subcircuit
+    out, _, _ = merge(lines)
+    write(tool_target, rename(out, TOOL_SUFFIX),
+          f"* generated by layout/merge_fingers.py from {source}: the same merge at the extraction's own "
+          f"pre_layout, subcircuit renamed with {TOOL_SUFFIX}")
+    print(f"merge_fingers: {source}: the extraction's own pre_layout, wrote {tool_target}")
+
+
+def tool_path(target):
+    """Return the tool copy's default path, OUT_tool.spice beside OUT.spice."""
+    stem, extension = os.path.splitext(target)
+    return stem + TOOL_SUFFIX + extension
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py IN.spice OUT.spice")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: merge_fingers.py IN.spice OUT.spice [TOOL_OUT.spice]")
+    try:
+        main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else tool_path(sys.argv[2]))
+    except ValueError as error:
+        sys.exit(f"merge_fingers: {sys.argv[1]}: {error}")
