@@ -28,3 +28,30 @@ With ``extracted`` naming the merged netlist, ``signoff extract`` refused to run
 exist yet, so the build wrote no netlist and every bench of the drawn cells failed (clean-clone CI run of
 3bf70a6). Each configuration now names the merged netlist through a ``[vars]`` entry, which the build
 empties with ``-D`` while it extracts that cell.
+
+Extracted cells read faster than their schematics
+-------------------------------------------------
+
+The merged extraction halved 6.0 GHz at ss_hot, the top of the ``div2`` sweep, while the divider's schematic
+stopped at 5.8 GHz (design review, finding R29). ``signoff extract`` writes every device with
+``pre_layout=0``, which takes a third of the overlap and 20 nm to 30 nm of the charge length out of the kit's
+MOS model, and the capacitance-only extraction gives back a few tenths of a femtofarad. Every gate was
+therefore 21 % to 37 % light in every bench that holds a drawn cell (finding R40). The merge now writes the
+netlist that the benches simulate with ``pre_layout=1``, which counts Magic's gate-drain coupling on top of
+the model's overlap and is the slower bound. A second copy at the tool's own setting is printed beside the
+judged figures, as the Drawn cells note describes.
+
+Buffer on the slower reading at ss_hot
+--------------------------------------
+
+On the ``pre_layout=1`` netlist the buffer's worst sample at ss_hot is 2.08 points from 50 % (7 of 20
+samples over the 1.0-point bar of ``buf_duty_corners``), against 0.77 points on the tool's
+``pre_layout=0`` netlist (``clkbuf`` testbench of ``signoff/clkbuf.toml``, 20 samples, commit 4bca250).
+Both phases sit 1.0 point low on average. Behind the drawn divider in the ``duty`` testbench of
+``signoff/sscg.toml`` the buffer switches on every third half-period of the divider's output at ss_hot
+(crossings every 0.75 ns against 0.25 ns), so ``duty_low``, ``duty_high`` and ``phase_skew`` get no value
+at any sample. Swapping each cell to its ``pre_layout=0`` netlist in a scratch run of sample 1 shows that
+the buffer alone causes it. The divider itself still meets ``div2_fmax`` at 4.8 GHz against 4.6 GHz. The
+cause lies in the buffer's heavier gates at the slow corner, and the fix belongs to the buffer's circuit.
+It is open.
+
