@@ -14,7 +14,7 @@
 * wn is the NMOS pair width and wvar the varactor width per side, both in um.
 * The design window maps the plane of these two, so every varactor size below
 * scales with wvar and every gate resistor with 1/wvar.
-.subckt vco vdd vss tank_p tank_n vtune band2 band1 band0 ib wn=100 wvar=364
+.subckt vco vdd vss tank_p tank_n vtune band2 band1 band0 ib wn=115 wvar=364
 
 * Place the tank coil
 xcoil tank_p tank_n coil_1n5_q10 $ 1.5 nH and Q 10 as specified
@@ -24,71 +24,79 @@ cwire_n tank_n vss 10f $ wire load estimate
 * Cross-couple both pairs
 * The PMOS wells sit on the tail node, which takes the body effect off the
 * pair and leaves the starved tail a little more drop.
-xpair_n_p tank_p tank_n vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=20 $ wn sets the start-up gm at ss_hot, kept small because the pair is most of the band-7 capacitance
+xpair_n_p tank_p tank_n vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=20 $ wn sets the start-up gm and, with the current, the gate-source drops that the tail's headroom lies under; the pair is most of the band-7 capacitance
 xpair_n_n tank_n tank_p vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=20 $ matched to xpair_n_p
 xpair_p_p tank_p tank_n tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=40 $ twice wn for a gm and drop near the NMOS
 xpair_p_n tank_n tank_p tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=40 $ matched to xpair_p_p
 
 * Mirror the tail from ib
-xdiode ib ib vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 $ wide so the starved tail stays near saturation
-xtail tail tail_gate vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 m=64 $ 64 to 1 buys back the gm of the narrower pair, 3.6 mA at ff_cold against the 4 mA limit
+* At 1.14 V and 125 C the tail shares the supply with both pairs' gate-source
+* drops, and its saturation voltage stays near 150 mV however wide it is. The
+* ratio is therefore kept low and the pair wide, so that the tail keeps about
+* 70 mV above saturation while the tank swings. At rest, before the swing pulls
+* the common mode down, it sits about 40 mV inside triode at that corner and
+* carries about 2.1 mA against 2.5 mA.
+xdiode ib ib vdd vdd sg13_lv_pmos w=192u l=0.26u ng=16 $ the tail's unit, in weak inversion at 55 uA
+xtail tail tail_gate vdd vdd sg13_lv_pmos w=192u l=0.26u ng=16 m=46 $ 46 to 1, 2.5 mA at ss_hot for the start-up gain and 2.7 mA at ff_cold against the 4 mA limit
 
 * Filter the tail gate
-* The bias block's flicker noise, mirrored 250 times into the tail, set the phase
-* noise through the tail current's pull on the swing. The gate is filtered at about
-* 8 kHz, far below the loop's 1.5 MHz. The gate's own leakage, near 2 nA, leaves
-* it about 1 mV above ib through the resistor.
+* The bias block's flicker noise, mirrored into the tail, set the phase noise
+* through the tail current's pull on the swing. The gate is filtered at a few
+* kHz, far below the loop's 1.5 MHz. The gate's own leakage, near 3 nA, leaves
+* it about 1.3 mV above ib through the resistor.
 xfilter ib tail_gate vss rppd w=0.5u l=97u b=9 $ 0.5 MOhm, the largest whose leakage offset stays near 1 mV
-xfilter_cap tail_gate vdd cap_cmim w=129u l=129u $ 25 pF beside the tail's own 13 pF, so the resistor's noise at 1 MHz stays below the tail's
+xfilter_cap tail_gate vdd cap_cmim w=129u l=129u $ 25 pF beside the tail's own 28 pF, so the resistor's noise at 1 MHz stays below the tail's
 *
 * Bypass the filter while the bias comes up
-* The filter's 19 us would hold the tail off for tens of microseconds, so a PMOS
+* The filter's 27 us would hold the tail off for tens of microseconds, so a PMOS
 * shorts it until a timer lets go. The timer ramps slowly, so the switch's channel
 * charge leaves while it still conducts and does not step the gate. After a disable
 * the timer needs about 15 us to reset, and an enable within that starts slowly.
-xbypass tail_gate release ib vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ under 0.5 kOhm at ss_hot, below the diode's 1/gm, so the gate settles by 0.55 us after ready
-xtimer release ib vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 $ one finger of the diode, 3 uA
+xbypass tail_gate release ib vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ under 0.5 kOhm at ss_hot, below the diode's 1/gm, so the gate follows ib within about 0.1 us of ready (by hand, 1.4 kOhm and 53 pF)
+xtimer release ib vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 $ one finger of the diode, 3 uA
 xtimer_cap release vss cap_cmim w=100u l=100u $ 15 pF, which holds the switch on for about 1 us after ready
 xtimer_bleed release vss vss rppd w=0.5u l=200u b=9 $ 1 MOhm, so the timer's 3 uA holds the node at vdd and the switch off
 
 * Couple the low varactor section
 * Its wells are on vtune, so it leaves inversion about 0.1 V below the high
 * section and holds the slope up at the bottom of the window. Both sections
-* use L = 0.22 um, because at 0.26 um their channel loss in the transition
-* took the start-up gain at 0.57 V and ss_hot below 3.
-xcouple_low_p tank_p gate_low_p cap_cmim w={sqrt(6.78*wvar)*1u} l={sqrt(6.78*wvar)*1u} $ 3.7 pF, about 6 times the section's inverted capacitance, so the gate swings nearly the whole tank swing
-xcouple_low_n tank_n gate_low_n cap_cmim w={sqrt(6.78*wvar)*1u} l={sqrt(6.78*wvar)*1u} $ matched to xcouple_low_p
-xbias_low_p gate_low_p vss vss rppd w=1u l={11.25u*364/wvar} $ 3.0 kOhm, see the noise note below
-xbias_low_n gate_low_n vss vss rppd w=1u l={11.25u*364/wvar} $ matched to xbias_low_p
-xvaractor_low_p vtune gate_low_p vtune vtune sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*3/14} rfmode=1 $ 3/7 of the width in single 2 um fingers, because the RF model's well resistance grows with ng
-xvaractor_low_n vtune gate_low_n vtune vtune sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*3/14} rfmode=1 $ matched to xvaractor_low_p
+* use L = 0.21 um, because their channel loss in the transition sets the
+* least start-up gain (band 0 at 0.57 V, ss_hot), and 0.22 um left it at 3.03
+* with the lower tail current.
+xcouple_low_p tank_p gate_low_p cap_cmim w={sqrt(9.49*wvar)*1u} l={sqrt(9.49*wvar)*1u} $ 5.2 pF, about 8 times the section's inverted capacitance, so the gate swings nearly the whole tank swing
+xcouple_low_n tank_n gate_low_n cap_cmim w={sqrt(9.49*wvar)*1u} l={sqrt(9.49*wvar)*1u} $ matched to xcouple_low_p
+xbias_low_p gate_low_p vss vss rppd w=1u l={13.5u*364/wvar} $ 3.6 kOhm, raised with the capacitor to hold its loss on the tank
+xbias_low_n gate_low_n vss vss rppd w=1u l={13.5u*364/wvar} $ matched to xbias_low_p
+xvaractor_low_p vtune gate_low_p vtune vtune sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*3/14} rfmode=1 $ 3/7 of the width in single 2 um fingers, because the RF model's well resistance grows with ng
+xvaractor_low_n vtune gate_low_n vtune vtune sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*3/14} rfmode=1 $ matched to xvaractor_low_p
 
 * Couple the high varactor section
-* Its wells are on vdd and its gates rest on the 0.1 V tap, which moves its
-* C-V about 0.2 V above the low section and holds the slope up at the top.
-xcouple_high_p tank_p gate_high_p cap_cmim w={sqrt(5.953*wvar)*1u} l={sqrt(5.953*wvar)*1u} $ 3.25 pF, about 4 times the section's inverted capacitance
-xcouple_high_n tank_n gate_high_n cap_cmim w={sqrt(5.953*wvar)*1u} l={sqrt(5.953*wvar)*1u} $ matched to xcouple_high_p
-xbias_high_p gate_high_p gate_tap vss rppd w=1u l={15.1u*364/wvar} $ 4.0 kOhm, see the noise note below
-xbias_high_n gate_high_n gate_tap vss rppd w=1u l={15.1u*364/wvar} $ matched to xbias_high_p
-xvaractor_high_p vtune gate_high_p vtune vdd sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*4/14} rfmode=1 $ 4/7 of the width
-xvaractor_high_n vtune gate_high_n vtune vdd sg13_lv_pmos w=2u l=0.22u ng=1 m={wvar*4/14} rfmode=1 $ matched to xvaractor_high_p
+* Its wells are on vdd and its gates rest on the 0.15 V tap, which moves its
+* C-V above the low section and holds the slope up at the top. Its slope scales
+* with (Cc/(Cc+Cv))^2, and this section alone holds the slope at 0.85 V.
+xcouple_high_p tank_p gate_high_p cap_cmim w={sqrt(8.93*wvar)*1u} l={sqrt(8.93*wvar)*1u} $ 4.9 pF, about 6 times the section's inverted capacitance
+xcouple_high_n tank_n gate_high_n cap_cmim w={sqrt(8.93*wvar)*1u} l={sqrt(8.93*wvar)*1u} $ matched to xcouple_high_p
+xbias_high_p gate_high_p gate_tap vss rppd w=1u l={19.63u*364/wvar} $ 5.2 kOhm, raised with the capacitor to hold its loss on the tank
+xbias_high_n gate_high_n gate_tap vss rppd w=1u l={19.63u*364/wvar} $ matched to xbias_high_p
+xvaractor_high_p vtune gate_high_p vtune vdd sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*4/14} rfmode=1 $ 4/7 of the width
+xvaractor_high_n vtune gate_high_n vtune vdd sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*4/14} rfmode=1 $ matched to xvaractor_high_p
 
 * Divide the high section's gate bias from the supply
 * The tap is common to both sides, so its noise moves both high sections
 * together and counts twice against a gate resistor of the same value. It is
-* therefore kept near 0.5 kOhm for 0.18 mA.
+* therefore kept near 0.9 kOhm for 0.17 mA.
 xdivider_top vdd gate_tap vss rppd w=1u l=23u $ 6.05 kOhm
-xdivider_bottom gate_tap vss vss rppd w=4u l=8.2u $ 0.54 kOhm, 0.101 V at 1.2 V
+xdivider_bottom gate_tap vss vss rppd w=4u l=13.3u $ 0.89 kOhm, 0.154 V at 1.2 V
 xdivider_cap gate_tap vss cap_cmim w=25.8u l=25.8u $ 1 pF returns the gates' common-mode ripple to ground
 
 * Noise of the gate bias, by hand at 1 MHz from 4 GHz
 * Each resistor modulates its section's capacitance like noise on vtune, and
 * L(fm) = kT/fm^2 * (Klow^2*Rlow + Khigh^2*(Rhigh + 2*Rtap)). At the lock
 * point 0.57 V the noise budget's sensitivity run measures Klow = 303 and
-* Khigh = 329 MHz/V (band 4, tt), a 48 to 52 % share. With 3.0, 4.0 and
-* 0.5 kOhm this gives -114.7 dBc/Hz, no worse than the single 2.6 kOhm pair
-* that it replaces at a lower slope. Lower resistors would cost start-up gain at ss_hot, where each
-* one's loss on the tank is (Cc/(Cc+Cv))^2/R.
+* Khigh = 329 MHz/V (band 4, tt, with the former 3.7 and 3.25 pF capacitors),
+* a 48 to 52 % share. With 3.6, 5.2 and 0.9 kOhm and those slopes this gives
+* about -113.5 dBc/Hz. Lower resistors would cost start-up gain at ss_hot, where
+* each one's loss on the tank is (Cc/(Cc+Cv))^2/R.
 
 * Invert the band bits
 xinvert0_n sw0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size

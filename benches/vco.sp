@@ -118,6 +118,8 @@ let f_late = vector(point_count) * 0
 let amplitude = vector(point_count) * 0
 let common = vector(point_count) * 0
 let tail_current = vector(point_count) * 0
+let tail_margin = vector(point_count) * 0
+let tail_margin_least = vector(point_count) * 0
 let tries = vector(point_count) * 0
 
 * Running state at the zero crossing and at the peak, the nodes' means and their DC levels
@@ -136,6 +138,9 @@ let new_bits = vector(3) * 0
 let supply = 0
 let idle = 0
 let gate_rest = 0
+let rest_margin = 0
+let margin_now = 0
+let margin_least_now = 0
 let vd_peak = 1
 let first_peak = 1
 let period = 250p
@@ -149,11 +154,13 @@ let probe_stop = 0.95n
 let settle_stop = 3n
 let settle_tolerance = 0.28e6
 let retries = 3
+let first_runs = 3
 
 * Read the supply, the rest state and the tail gate's own DC level
 op
 let const.supply = v(vdd)
 let const.gate_rest = v(xdut.tail_gate)
+let const.rest_margin = @n.xdut.xtail.nsg13_lv_pmos[vsat]
 let k = 0
 foreach node tank_p tank_n xdut.tail xdut.gate_low_p xdut.gate_low_n xdut.gate_high_p xdut.gate_high_n xdut.gate_tap vtune xdut.bank0_p xdut.bank0_n xdut.bank1_p xdut.bank1_n xdut.bank2_p xdut.bank2_n xdut.tail_gate i_p i_n q_p q_n xdiv.ck_p xdiv.ck_n
   let const.rest[k] = v($node)
@@ -250,6 +257,10 @@ while visit < point_count
   let kick_amps = charge / 15p
   alterparam kick=$&kick_amps
   reset
+
+  * Keep the tail's distance from saturation, Vsd less Vsd,sat as the model gives it
+  * A reset after alterparam loads the circuit again and forgets earlier saves.
+  save all @n.xdut.xtail.nsg13_lv_pmos[vsat]
   let level2 = const.new_bits[2] * const.supply
   let level1 = const.new_bits[1] * const.supply
   let level0 = const.new_bits[0] * const.supply
@@ -265,6 +276,17 @@ while visit < point_count
     let stop = const.settle_stop
   end
   tran 5p $&stop 0 5p
+
+  * Average the tail's margin over the late window before the time grid is evened out
+  let n = length(time)
+  let step = time[1, n - 1] - time[0, n - 2]
+  let tail_sat = @n.xdut.xtail.nsg13_lv_pmos[vsat]
+  let margin_mid = (tail_sat[1, n - 1] + tail_sat[0, n - 2]) / 2
+  let in_window = (time[0, n - 2] ge const.skip + const.window) * (time[1, n - 1] le const.skip + 2 * const.window)
+  if mean(in_window) > 0
+    let const.margin_now = mean(in_window * step * margin_mid) / mean(in_window * step)
+    let const.margin_least_now = vecmin(in_window * margin_mid + (1 - in_window) * 10)
+  end
   linearize v(tank_p) v(tank_n) v(xdut.tail) v(xdut.gate_low_p) v(xdut.gate_low_n) v(xdut.gate_high_p) v(xdut.gate_high_n) v(xdut.gate_tap) v(vtune) v(xdut.bank0_p) v(xdut.bank0_n) v(xdut.bank1_p) v(xdut.bank1_n) v(xdut.bank2_p) v(xdut.bank2_n) v(xdut.tail_gate) v(i_p) v(i_n) v(q_p) v(q_n) v(xdiv.ck_p) v(xdiv.ck_n) i(Vdd) i(Vib)
   let last_tune = tune
   let bit = 0
@@ -334,7 +356,9 @@ while visit < point_count
       let count_late = mean(second_window) * length(second_window)
       let frequency_early = (count_early - 1) / (vecmax(first_window * crossing) - vecmin(first_window * crossing + (1 - first_window)))
       let frequency_late = (count_late - 1) / (vecmax(second_window * crossing) - vecmin(second_window * crossing + (1 - second_window)))
-      if (abs(frequency_late - frequency_early) le const.settle_tolerance) + (attempt ge const.retries)
+      * Measure the first point three times, because its first run has learned no handover offsets
+      let needed = (visit eq 0) * (const.first_runs - 1)
+      if (abs(frequency_late - frequency_early) le const.settle_tolerance) * (attempt ge needed) + (attempt ge const.retries + needed)
         let settled = 1
       end
     end
@@ -352,6 +376,8 @@ while visit < point_count
       let const.amplitude[row] = (high - low) / 2
       let const.common[row] = (high + low) / 2
       let const.tail_current[row] = -mean(in_late * (i(Vdd) + i(Vib))) / mean(in_late) - const.idle
+      let const.tail_margin[row] = const.margin_now
+      let const.tail_margin_least[row] = const.margin_least_now
       let const.tries[row] = attempt + 1
       let f_now = frequency_late / 1e9
       let s_now = abs(frequency_late - frequency_early) / 1e6
@@ -431,6 +457,10 @@ while visit < point_count
 end
 setplot const
 
+* Print the tail's margin at rest, which the start-up bench sees
+let rest_margin_mv = rest_margin * 1e3
+echo "tail_rest_margin_mv = $&rest_margin_mv"
+
 * Print each band's tuning and write the points for the post script
 let row = 0
 while row < point_count
@@ -453,8 +483,10 @@ let late_hz = const.f_late
 let amplitude_v = const.amplitude
 let common_v = const.common
 let tail_a = const.tail_current
+let tail_margin_v = const.tail_margin
+let tail_least_v = const.tail_margin_least
 let runs = const.tries
 setscale index_row
-wrdata vco_points.txt band_code tune_v early_hz late_hz amplitude_v common_v tail_a runs
+wrdata vco_points.txt band_code tune_v early_hz late_hz amplitude_v common_v tail_a tail_margin_v tail_least_v runs
 .endc
 .end

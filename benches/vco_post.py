@@ -10,7 +10,8 @@ import numpy as np
 TUNES = (0.30, 0.39, 0.48, 0.57, 0.665, 0.76, 0.85)
 BANDS = 8
 MIDDLE = 0.57
-COLUMNS = ("index_row", "band_code", "tune_v", "early_hz", "late_hz", "amplitude_v", "common_v", "tail_a", "runs")
+COLUMNS = ("index_row", "band_code", "tune_v", "early_hz", "late_hz", "amplitude_v", "common_v", "tail_a",
+           "tail_margin_v", "tail_least_v", "runs")
 POINTS_FILE = "vco_points.txt"
 
 # Two windows of a point may differ by this much, or the bench gives no figures. The windows
@@ -75,9 +76,11 @@ def grid(data, names, bands, tunes, columns):
 
 def read_points(path):
     data = read_table(path, COLUMNS)
-    points = grid(data, ("early_hz", "late_hz", "amplitude_v", "common_v", "tail_a"), list(range(BANDS)), TUNES, COLUMNS)
+    names = ("early_hz", "late_hz", "amplitude_v", "common_v", "tail_a", "tail_margin_v", "tail_least_v")
+    points = grid(data, names, list(range(BANDS)), TUNES, COLUMNS)
     return {"f_early": points["early_hz"], "f_late": points["late_hz"], "amplitude": points["amplitude_v"],
-            "common": points["common_v"], "tail": points["tail_a"]}
+            "common": points["common_v"], "tail": points["tail_a"], "tail_margin": points["tail_margin_v"],
+            "tail_least": points["tail_least_v"]}
 
 
 def settle(points, limit=SETTLE_LIMIT_HZ):
@@ -125,6 +128,8 @@ def figures(points, tunes=TUNES):
         "margin_low_mhz": (RATIO_LOW_HZ - bottom[0]) / 1e6,
         "margin_high_mhz": (top[-1] - RATIO_HIGH_HZ) / 1e6,
         "tail_ma": float(np.max(points["tail"])) * 1e3,
+        "tail_margin_mv": float(np.min(points["tail_margin"])) * 1e3,
+        "tail_margin_least_mv": float(np.min(points["tail_least"])) * 1e3,
         "amp_min_v": float(np.min(points["amplitude"])),
         "amp_max_v": float(np.max(points["amplitude"])),
         "cm_min_v": float(np.min(points["common"])),
@@ -147,6 +152,8 @@ def main():
     points = read_points(path)
     worst = settle(points)
     say(f"{BANDS * len(TUNES)} points, windows at most {worst / 1e6:.3f} MHz apart")
+    band, tune = np.unravel_index(int(np.argmin(points["tail_margin"])), points["tail_margin"].shape)
+    say(f"the tail is nearest triode in band {band} at {TUNES[tune]:g} V")
     for name, value in figures(points).items():
         print(f"{name} = {value:.6g}")
     print(f"settle_max_mhz = {worst / 1e6:.6g}")

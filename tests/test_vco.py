@@ -32,13 +32,15 @@ def band_curve(top_hz, slopes_mhz_v):
     return np.array(frequency)
 
 
-def vco_points(tops=None, slopes=None, tail=None, settle_hz=0.0):
+def vco_points(tops=None, slopes=None, tail=None, settle_hz=0.0, margin=None):
     tops = tops if tops is not None else [3.70e9 + 0.05e9 * band for band in range(8)]
     slopes = slopes if slopes is not None else [FLAT] * 8
     late = np.array([band_curve(top, slope) for top, slope in zip(tops, slopes)])
     tail = tail if tail is not None else np.full((8, 7), 3.0e-3)
+    margin = margin if margin is not None else np.full((8, 7), 0.07)
     return {"f_early": late - settle_hz, "f_late": late, "amplitude": np.full((8, 7), 0.5),
-            "common": np.full((8, 7), 0.49), "tail": np.asarray(tail, dtype=float)}
+            "common": np.full((8, 7), 0.49), "tail": np.asarray(tail, dtype=float),
+            "tail_margin": np.asarray(margin, dtype=float), "tail_least": np.asarray(margin, dtype=float) - 0.01}
 
 
 def write_vco_table(path, points, drop=None, repeat=None):
@@ -49,7 +51,8 @@ def write_vco_table(path, points, drop=None, repeat=None):
                 continue
             row = [band, tune, points["f_early"][band, tune_index], points["f_late"][band, tune_index],
                    points["amplitude"][band, tune_index], points["common"][band, tune_index],
-                   points["tail"][band, tune_index], 1]
+                   points["tail"][band, tune_index], points["tail_margin"][band, tune_index],
+                   points["tail_least"][band, tune_index], 1]
             rows.append(row)
             if repeat == (band, tune_index):
                 rows.append(row)
@@ -146,6 +149,22 @@ class VcoFigures(unittest.TestCase):
             tail[7 - band, 6 - tune] = 2.0e-3
             self.assertAlmostEqual(vco_post.figures(vco_points(tail=tail))["tail_ma"], 3.8, places=9)
 
+    def test_tail_margin_is_the_least(self):
+        print("vco test: least tail margin in either order", flush=True)
+        for band, tune in ((0, 6), (7, 0)):
+            margin = np.full((8, 7), 0.08)
+            margin[band, tune] = 0.025
+            margin[7 - band, 6 - tune] = 0.2
+            figures = vco_post.figures(vco_points(margin=margin))
+            self.assertAlmostEqual(figures["tail_margin_mv"], 25.0, places=9)
+            self.assertAlmostEqual(figures["tail_margin_least_mv"], 15.0, places=9)
+
+    def test_tail_in_triode_reads_negative(self):
+        print("vco test: a tail in triode gives a negative margin", flush=True)
+        margin = np.full((8, 7), 0.08)
+        margin[3, 2] = -0.04
+        self.assertAlmostEqual(vco_post.figures(vco_points(margin=margin))["tail_margin_mv"], -40.0, places=9)
+
     def test_band_that_does_not_tune_fails(self):
         print("vco test: a band that does not tune", flush=True)
         slopes = [FLAT] * 8
@@ -194,7 +213,7 @@ class VcoTable(unittest.TestCase):
         path = self.folder / vco_post.POINTS_FILE
         write_vco_table(path, points)
         read = vco_post.read_points(path)
-        for name in ("f_early", "f_late", "tail"):
+        for name in ("f_early", "f_late", "tail", "tail_margin", "tail_least"):
             np.testing.assert_allclose(read[name], points[name], rtol=1e-9)
 
     def test_missing_point_fails(self):
@@ -245,6 +264,7 @@ class VcoTable(unittest.TestCase):
         values = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
         self.assertAlmostEqual(float(values["kvco_min_mhz_v"]), 600.0, places=3)
         self.assertAlmostEqual(float(values["settle_max_mhz"]), 0.0, places=9)
+        self.assertAlmostEqual(float(values["tail_margin_mv"]), 70.0, places=3)
 
     def test_tuning_sweep_gives_no_figures(self):
         print("vco test: a 12-point tuning sweep prints no figures", flush=True)
@@ -252,7 +272,7 @@ class VcoTable(unittest.TestCase):
         lines = [" ".join(vco_post.COLUMNS)]
         for band in range(8):
             for tune in tunes:
-                row = [len(lines) - 1, band, tune, 4e9, 4e9, 0.5, 0.5, 3e-3, 1]
+                row = [len(lines) - 1, band, tune, 4e9, 4e9, 0.5, 0.5, 3e-3, 0.07, 0.06, 1]
                 lines.append(" ".join(f"{value:.10e}" for value in row))
         (self.folder / vco_post.POINTS_FILE).write_text("\n".join(lines) + "\n")
         environment = dict(os.environ, SIGNOFF_DIR=str(self.folder))
