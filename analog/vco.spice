@@ -36,7 +36,7 @@ xpair_p_n tank_n tank_p tail tail sg13_lv_pmos w={2*wn*1u} l=0.13u ng=40 $ match
 * 70 mV above saturation while the tank swings. At rest, before the swing pulls
 * the common mode down, it sits about 40 mV inside triode at that corner and
 * carries about 2.1 mA against 2.5 mA.
-xdiode ib ib vdd vdd sg13_lv_pmos w=192u l=0.26u ng=16 $ the tail's unit, in weak inversion at 55 uA
+xdiode ib ib vdd vdd sg13_lv_pmos w=192u l=0.26u ng=16 $ the tail's unit, near weak inversion at 55 uA
 xtail tail tail_gate vdd vdd sg13_lv_pmos w=192u l=0.26u ng=16 m=46 $ 46 to 1, 2.5 mA at ss_hot for the start-up gain and 2.7 mA at ff_cold against the 4 mA limit
 
 * Filter the tail gate
@@ -61,12 +61,12 @@ xtimer_bleed release vss vss rppd w=0.5u l=200u b=9 $ 1 MOhm, so the timer's 3 u
 * Its wells are on vtune, so it leaves inversion about 0.1 V below the high
 * section and holds the slope up at the bottom of the window. Both sections
 * use L = 0.21 um, because their channel loss in the transition sets the
-* least start-up gain (band 0 at 0.57 V, ss_hot), and 0.22 um left it at 3.03
+* least start-up gain (band 0 at 0.57 V, ss_hot), and 0.22 um left it at 3.01
 * with the lower tail current.
 xcouple_low_p tank_p gate_low_p cap_cmim w={sqrt(9.49*wvar)*1u} l={sqrt(9.49*wvar)*1u} $ 5.2 pF, about 8 times the section's inverted capacitance, so the gate swings nearly the whole tank swing
 xcouple_low_n tank_n gate_low_n cap_cmim w={sqrt(9.49*wvar)*1u} l={sqrt(9.49*wvar)*1u} $ matched to xcouple_low_p
-xbias_low_p gate_low_p vss vss rppd w=1u l={13.5u*364/wvar} $ 3.6 kOhm, raised with the capacitor to hold its loss on the tank
-xbias_low_n gate_low_n vss vss rppd w=1u l={13.5u*364/wvar} $ matched to xbias_low_p
+xbias_low_p gate_low_p vss vss rppd w=1u l={9.75u*364/wvar} $ 2.6 kOhm, a gate time constant near 15 ns, see the settling note below
+xbias_low_n gate_low_n vss vss rppd w=1u l={9.75u*364/wvar} $ matched to xbias_low_p
 xvaractor_low_p vtune gate_low_p vtune vtune sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*3/14} rfmode=1 $ 3/7 of the width in single 2 um fingers, because the RF model's well resistance grows with ng
 xvaractor_low_n vtune gate_low_n vtune vtune sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*3/14} rfmode=1 $ matched to xvaractor_low_p
 
@@ -76,8 +76,8 @@ xvaractor_low_n vtune gate_low_n vtune vtune sg13_lv_pmos w=2u l=0.21u ng=1 m={w
 * with (Cc/(Cc+Cv))^2, and this section alone holds the slope at 0.85 V.
 xcouple_high_p tank_p gate_high_p cap_cmim w={sqrt(8.93*wvar)*1u} l={sqrt(8.93*wvar)*1u} $ 4.9 pF, about 6 times the section's inverted capacitance
 xcouple_high_n tank_n gate_high_n cap_cmim w={sqrt(8.93*wvar)*1u} l={sqrt(8.93*wvar)*1u} $ matched to xcouple_high_p
-xbias_high_p gate_high_p gate_tap vss rppd w=1u l={19.63u*364/wvar} $ 5.2 kOhm, raised with the capacitor to hold its loss on the tank
-xbias_high_n gate_high_n gate_tap vss rppd w=1u l={19.63u*364/wvar} $ matched to xbias_high_p
+xbias_high_p gate_high_p gate_tap vss rppd w=1u l={14.1u*364/wvar} $ 3.75 kOhm, near 21 ns, see the settling note below
+xbias_high_n gate_high_n gate_tap vss rppd w=1u l={14.1u*364/wvar} $ matched to xbias_high_p
 xvaractor_high_p vtune gate_high_p vtune vdd sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*4/14} rfmode=1 $ 4/7 of the width
 xvaractor_high_n vtune gate_high_n vtune vdd sg13_lv_pmos w=2u l=0.21u ng=1 m={wvar*4/14} rfmode=1 $ matched to xvaractor_high_p
 
@@ -94,9 +94,16 @@ xdivider_cap gate_tap vss cap_cmim w=25.8u l=25.8u $ 1 pF returns the gates' com
 * L(fm) = kT/fm^2 * (Klow^2*Rlow + Khigh^2*(Rhigh + 2*Rtap)). At the lock
 * point 0.57 V the noise budget's sensitivity run measures Klow = 303 and
 * Khigh = 329 MHz/V (band 4, tt, with the former 3.7 and 3.25 pF capacitors),
-* a 48 to 52 % share. With 3.6, 5.2 and 0.9 kOhm and those slopes this gives
-* about -113.5 dBc/Hz. Lower resistors would cost start-up gain at ss_hot, where
-* each one's loss on the tank is (Cc/(Cc+Cv))^2/R.
+* a 48 to 52 % share. With 2.6, 3.75 and 0.9 kOhm and those slopes this gives
+* about -114.6 dBc/Hz.
+
+* Settling of the gate bias
+* The swing shifts each gate's mean when the tank starts, and the mean returns
+* with the gate's R(Cc+Cv). The model's fit reads the frequency 10 to 24 ns after
+* a cold start and refuses a step still 30 MHz from settled, so the resistors
+* are kept low. With 3.6 and 5.2 kOhm it read 32.7 MHz at tt (band 4 at 0.57 V),
+* with these 24.2 MHz. Each resistor's loss on the tank is (Cc/(Cc+Cv))^2/R, and
+* these cost 0.05 of the start-up gain at ss_hot.
 
 * Invert the band bits
 xinvert0_n sw0 band0 vss vss sg13_lv_nmos w=1u l=0.13u $ static, minimum size

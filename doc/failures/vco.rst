@@ -85,7 +85,9 @@ The tail carries 2.43 mA at the operating point at tt and 2.72 mA while the
 oscillator runs, against 2.5 mA from the 50 to 1 mirror. The tail swings at
 twice the oscillation frequency, and drain-induced barrier lowering in the weak
 inversion tail raises its average current. This is not fixed. The current
-stays below the 4 mA limit at every corner (2.94 mA at ff_cold).
+stays below the 4 mA limit at every corner (2.94 mA at ff_cold). With the
+46 to 1 tail of the repaired design the running current is 2.52 mA at tt
+against 2.59 mA from the ratio, and 2.65 mA at ff_cold.
 
 Tuning gain peaked in the middle of the window
 ----------------------------------------------
@@ -154,18 +156,77 @@ was still 5 to 15 MHz off the stepped curve near 0.85 V. The tail gate's slow
 response to the swing does not act as a plain delay, so it does not cancel
 between the two directions. Ramps were not kept.
 
-Tail out of saturation at the peaks at ss_hot
----------------------------------------------
+Tail in triode at ss_hot
+------------------------
 
-This one is open. With the tail raised to 64 units the design window places
-the committed point outside its maximum tank-voltage line at ss_hot. The
-window's driven-swing bench puts the tail node at 1.032 V on the peaks of a
-0.53 V swing, which leaves less than the tail's saturation voltage under the
-1.14 V supply (margin -33 %). At tt the point is inside by 1.6 %. The start-up,
-range and tail-current rows are met at ss_hot, because the swing is then
-limited by the supply rather than by the tail. A larger tail device, or a
-lower ratio with a wider pair, would restore the headroom at the cost of band
-top or start-up gain.
+At ss_hot (1.14 V, 125 C) the 64 to 1 tail of 64 um units kept 67.8 mV of Vsd at rest against a Vsd,sat
+of 163.8 mV (the kit model's ``vdss``) and carried 2.34 mA, 68 % of its mirror's 64 x 53.6 uA. While the
+tank ran, its cycle mean stayed 25 to 50 mV inside triode in bands 0 and 7 (12 ns transients from the
+operating point, schematic oscillator with the divider's merged extraction). The tail shares the supply
+with the NMOS gate-source drop (0.53 V) and the PMOS source-gate drop (0.54 V), and its Vsd,sat does not
+fall below about 150 mV at 125 C however wide it is, because the device is then in weak inversion.
+The window's driven-swing bench had shown the same point outside its maximum tank-voltage line.
+
+Only lower drops across the pairs give the tail room, so the pair must be wider or carry less current.
+A wider pair lowers the band top, and less current lowers the start-up gain, which was 3.105 with little
+to spare. The scratch runs below traded these three. The margin is the cycle mean of Vsd less Vsd,sat in
+band 7 at 0.30 V, where it is least, and the band top is band 7 at 0.30 V at ff_cold. Both are read
+from 12 ns transients from the operating point, which read the margin about 30 mV lower and the band top
+about 35 MHz lower than the ``vco`` bench, because the start pushes the tail gate down and the bench
+holds it at its operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail unit, ratio, wn
+     - Margin, ss_hot
+     - Start-up gain, ss_hot
+     - Band top, ff_cold
+   * - 64 um, 64, 100 um (before)
+     - -50 mV
+     - 3.105
+     - 4.164 GHz
+   * - 128 um, 48, 130 um
+     - 58 mV
+     - 3.151
+     - 3.964 GHz
+   * - 128 um, 40, 100 um
+     - 59 mV
+     - 2.632
+     - 4.309 GHz
+   * - 128 um, 48, 110 um
+     - 28 mV
+     - 2.984
+     - 4.150 GHz
+   * - 192 um, 48, 110 um
+     - 22 mV
+     - 3.017
+     - 4.147 GHz
+   * - 192 um, 46, 115 um, larger coupling capacitors
+     - 40 mV
+     - 3.011
+     - 4.078 GHz
+   * - as above, varactor L = 0.21 um
+     - 38 mV
+     - 3.104
+     - 4.091 GHz
+
+A lower current also takes swing away, and the pair's capacitance falls with the swing, so the band top
+rose as the ratio fell. The varactor's channel loss in its transition sets the least start-up gain
+(band 0 at 0.57 V), and a length of 0.21 um in place of 0.22 um bought back 0.09 of it. The kept design
+has 192 um units at 46 to 1, wn = 115 um, the coupling capacitors of the next section and a 0.15 V tap.
+The timer of the tail filter's bypass was widened to one finger of the new unit (12 um), so that it
+still carries about 3 uA.
+
+The ``vco`` bench now prints ``tail_margin_mv``, the least cycle mean of the tail's Vsd less its Vsd,sat
+over every band and tune point, and ``tail_margin_least_mv``, the least instantaneous value. The row
+``tail_margin`` holds the first to at least 30 mV at every corner, because the tail's Vsd dips about
+10 mV below its mean at twice the oscillation frequency. ``tail_rest_margin_mv`` gives the margin at the
+operating point before the tank swings, which no row judges. At ss_hot the tail is still 40.5 mV inside
+triode there and carries 2.14 mA, against 2.50 mA from the ratio, because the pairs' drops are larger
+before the swing pulls the common mode down. The start-up row is measured at that point and holds. A
+tail that saturates at rest at ss_hot as well would need about 60 mV less across the pairs, which no
+width met without losing the band top or the start-up gain.
 
 Local gain fell at the top of the window at ff_cold
 ---------------------------------------------------
@@ -376,8 +437,15 @@ at ff_cold). A scratch sweep that returns to 0.30 V after 0.39 V read band 0 at 
 0.10 V tap, bands 0 and 1, scratch deck ``build/work/vco/r2/vco_rep.sp`` run by ``try.sh``). The first visit therefore reads the slope of band 0
 over 0.30–0.39 V about 55 MHz/V low at ff_cold, and band 1 beside it reads 15 to 20 % higher. The same
 sweep read band 1 at 0.30 V 3 MHz apart on its two visits, so a point's reading depends on the run
-before it by more than the 0.28 MHz that the two windows are held to. The bench is not changed here,
-and its first point sets kvco_min and kvco_spread at tt and ff_cold in the runs below.
+before it by more than the 0.28 MHz that the two windows are held to. The bench was not changed then,
+and its first point set kvco_min and kvco_spread at tt and ff_cold in the runs below.
+
+With the lower tail current of the repaired tail the first point read 28 MHz low at ff_cold, and the
+slope of band 0 over 0.30–0.39 V fell to 294 MHz/V against 612 MHz/V in band 1. The bench now measures
+the first point three times, each run starting from the end of the one before and the later two with
+the offsets that the first has learned, and keeps the third if its windows agree. With the 0.13 V tap at
+ff_cold the point then read 3.93301 GHz against 3.90487 GHz, and the slope of band 0 over 0.30–0.39 V
+601 MHz/V. The two added runs cost about 3 % of the bench.
 
 Calibration with the 0.13 V tap at ss_hot
 -----------------------------------------
