@@ -214,7 +214,7 @@ holds it at its operating point.
 A lower current also takes swing away, and the pair's capacitance falls with the swing, so the band top
 rose as the ratio fell. The varactor's channel loss in its transition sets the least start-up gain
 (band 0 at 0.57 V), and a length of 0.21 um in place of 0.22 um bought back 0.09 of it. The kept design
-has 192 um units at 46 to 1, wn = 115 um, the coupling capacitors of the next section and a 0.15 V tap.
+has 192 um units at 46 to 1, wn = 115 um, and the varactor network of the fourth gain attempt below.
 The timer of the tail filter's bypass was widened to one finger of the new unit (12 um), so that it
 still carries about 3 uA.
 
@@ -633,3 +633,103 @@ so "lock asserted" failed. With the former oscillator and every other file the s
 143 checks, chose band 4 and locked 1.86 us after the release. The oscillator was therefore taken back to
 the 0.10 V tap and its former capacitors, and kvco_min and kvco_spread stay unmet with their figures of
 the clean-clone CI run of 2d2d67a. Why band 5 acquires so much more slowly in the model was not found.
+
+Gain rows on the repaired tail
+------------------------------
+
+This is the fourth attempt at kvco_min and kvco_spread. The coupling capacitors of the third attempt
+(5.2 and 4.9 pF) were put back on the repaired tail of "Tail in triode at ss_hot". The lower tail current
+takes swing away, and a smaller swing averages each section's C-V over a narrower window, so the local
+gain peaks higher in the middle of the window (up to 839 MHz/V in band 7 at ss_hot) and falls further at
+its ends. With the 0.13 V tap of the third attempt, band 0 read 444.7 MHz/V over 0.76–0.85 V at ff_cold,
+27.2 % below its mean. A 0.15 V tap lifted the top of the window to 458.4 MHz/V at 24.3 %, and a 0.17 V
+tap read 464.7 MHz/V at 24.2 %, no better on the spread, because the bottom of the window lost as much
+(scratch runs of the whole ``vco`` deck, ff_cold, on the cells that ``signoff sim`` wrote). The 0.15 V tap
+was kept.
+
+With gate resistors of 3.6 and 5.2 kOhm, raised with the capacitors as in the third attempt, the
+``lock`` bench stopped in the model's oscillator fit at tt. Band 4 at 0.57 V was still 32.7 MHz from
+settled at the end of the first step after a cold start, against the fit's 30 MHz limit (22.9 MHz in the
+third attempt). The gates' bias networks set that settling, so the resistors were cut to 2.6 and
+3.75 kOhm. The fit deck then read 24.2 MHz, and the start-up gain at ss_hot fell from 3.110 to 3.058. The
+same change moved the spread by less than 0.8 points and the least gain by less than 1 MHz/V.
+
+The kept design gave the figures below (``signoff sim signoff/sscg.toml BENCH --corner CORNER`` on
+commit ca757cd, schematic oscillator with the divider's merged extraction on the tank). The figures of
+the design before, from the clean-clone CI run of 2d2d67a, are in parentheses where a row held one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or figure (bench)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kvco_min (``vco``)
+     - 486.3 (471.2) MHz/V
+     - 452.7 (434.1) MHz/V
+     - 459.1 (433.5) MHz/V
+   * - kvco_spread (``vco``)
+     - 23.2 (17.7) %
+     - 24.6 (25.9) %
+     - 24.7 (21.0) %
+   * - tail_margin (``vco``)
+     - 181.5 mV
+     - 73.4 mV
+     - 293.9 mV
+   * - tail_margin_least_mv (``vco``)
+     - 170.2 mV
+     - 65.0 mV
+     - 279.3 mV
+   * - tail_rest_margin_mv (``vco``)
+     - 48.5 mV
+     - -40.5 mV
+     - 166.8 mV
+   * - tail_current (``vco``)
+     - 2.52 (3.29) mA
+     - 2.43 (3.06) mA
+     - 2.65 (3.54) mA
+   * - osc_low (``vco``)
+     - 3.650 GHz
+     - 3.675 GHz
+     - 3.607 GHz
+   * - osc_high (``vco``)
+     - 4.288 GHz
+     - 4.355 GHz
+     - 4.192 GHz
+   * - band_overlap (``vco``)
+     - 306.3 MHz
+     - 295.2 MHz
+     - 309.7 MHz
+   * - osc_fine (``vco``)
+     - 8.82 %
+     - 8.60 %
+     - 8.88 %
+   * - startup_gain (``vco_startup``)
+     - 3.665
+     - 3.058 (3.105)
+     - 4.169
+   * - drift_room (``drift``)
+     - 2.37 (2.25) %
+     - 2.02 (2.03) %
+     - 1.15 (1.83) %
+
+Every row of the oscillator is met at every corner. The spread is the closest, 0.3 points inside its
+limit at ss_hot and ff_cold, and its largest distance is the peak in the middle of band 7 or the top of
+band 0. The band top at ff_cold is 92 MHz above its limit, and the drift room at ff_cold fell with it.
+
+The ``lock`` bench at tt locked 7.28 us after reset (model fitted at tt, largest settling correction of
+the fit 24.2 MHz). The logic bench passed all 173 of its checks (``signoff sim signoff/sscg.toml logic``,
+no_corners, model fitted at tt), including both cases at ratio 13.33 that failed in the third attempt.
+In the case that starts the prescaler at 1011 the search chose band 6, which the fit also gives, and
+lock asserted. With every band scaled by 0.9940 and 0.9945 the core clock came within 100 ppm 7.10 and
+7.05 us after reset.
+
+The ``model`` bench at tt chose band 6 and pump code 6, locked in 7.11 us, held lock through the
+spreading period and both drift runs, and read the oscillator's phase noise at -110.0 dBc/Hz at 1 MHz.
+The open row jitter_ratios read 4.22 ps at tt, against 4.08 ps in the clean-clone CI run of 349bde2. The
+model bench was not run at ss_hot or ff_cold, where the fit's settling correction is not known for this
+design. The ``window`` bench at tt placed the committed point inside every line with 2.66 % of margin and
+read the lines within 0.66 % of the transients. It found one disagreement, in grid point 14 (wn = 120 um,
+cvmax = 1.3 pF), where the window puts the band top at 4.148 GHz and the transient at 4.127 GHz, on
+either side of the window's 4.14 GHz target.
