@@ -283,6 +283,8 @@ while visit < point_count
   let tail_sat = @n.xdut.xtail.nsg13_lv_pmos[vsat]
   let margin_mid = (tail_sat[1, n - 1] + tail_sat[0, n - 2]) / 2
   let in_window = (time[0, n - 2] ge const.skip + const.window) * (time[1, n - 1] le const.skip + 2 * const.window)
+  let const.margin_now = -1
+  let const.margin_least_now = -1
   if mean(in_window) > 0
     let const.margin_now = mean(in_window * step * margin_mid) / mean(in_window * step)
     let const.margin_least_now = vecmin(in_window * margin_mid + (1 - in_window) * 10)
