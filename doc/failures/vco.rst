@@ -163,8 +163,8 @@ At ss_hot (1.14 V, 125 C) the 64 to 1 tail of 64 um units kept 67.8 mV of Vsd at
 of 163.8 mV (the kit model's ``vdss``) and carried 2.34 mA, 68 % of its mirror's 64 x 53.6 uA. While the
 tank ran, its cycle mean stayed 25 to 50 mV inside triode in bands 0 and 7 (12 ns transients from the
 operating point, schematic oscillator with the divider's merged extraction). The tail shares the supply
-with the NMOS gate-source drop (0.53 V) and the PMOS source-gate drop (0.54 V), and its Vsd,sat does not
-fall below about 150 mV at 125 C however wide it is, because the device is then in weak inversion.
+with the NMOS gate-source drop (0.53 V) and the PMOS source-gate drop (0.54 V), and its Vsd,sat stays
+near 150 mV at 125 C even at four times the width, because the device is then in weak inversion.
 The window's driven-swing bench had shown the same point outside its maximum tank-voltage line.
 
 Only lower drops across the pairs give the tail room, so the pair must be wider or carry less current.
@@ -172,8 +172,8 @@ A wider pair lowers the band top, and less current lowers the start-up gain, whi
 to spare. The scratch runs below traded these three. The margin is the cycle mean of Vsd less Vsd,sat in
 band 7 at 0.30 V, where it is least, and the band top is band 7 at 0.30 V at ff_cold. Both are read
 from 12 ns transients from the operating point, which read the margin about 30 mV lower and the band top
-about 35 MHz lower than the ``vco`` bench, because the start pushes the tail gate down and the bench
-holds it at its operating point.
+about 35 MHz lower than the ``vco`` bench. The bench holds the tail gate at its operating point and
+hands each run the state of the run before, and the transients do neither.
 
 .. list-table::
    :header-rows: 1
