@@ -715,8 +715,9 @@ the design before, from the clean-clone CI run of 2d2d67a, are in parentheses wh
      - 1.15 (1.83) %
 
 Every row of the oscillator is met at every corner. The spread is the closest, 0.3 points inside its
-limit at ss_hot and ff_cold, and its largest distance is the peak in the middle of band 7 or the top of
-band 0. The band top at ff_cold is 92 MHz above its limit, and the drift room at ff_cold fell with it.
+limit at ss_hot and ff_cold. At both corners band 0 over 0.76–0.85 V sets the spread and the least gain,
+24.6 and 24.7 % below its band's mean of 601 and 610 MHz/V. The band top at ff_cold is 92 MHz above its
+limit. The drift room at ff_cold fell from 1.83 to 1.15 %, which is still 11 times its limit.
 
 The ``lock`` bench at tt locked 7.28 us after reset (model fitted at tt, largest settling correction of
 the fit 24.2 MHz). The logic bench passed all 173 of its checks (``signoff sim signoff/sscg.toml logic``,
