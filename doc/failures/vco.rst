@@ -85,7 +85,9 @@ The tail carries 2.43 mA at the operating point at tt and 2.72 mA while the
 oscillator runs, against 2.5 mA from the 50 to 1 mirror. The tail swings at
 twice the oscillation frequency, and drain-induced barrier lowering in the weak
 inversion tail raises its average current. This is not fixed. The current
-stays below the 4 mA limit at every corner (2.94 mA at ff_cold).
+stays below the 4 mA limit at every corner (2.94 mA at ff_cold). With the
+46 to 1 tail of the repaired design the running current is 2.52 mA at tt
+against 2.59 mA from the ratio, and 2.65 mA at ff_cold.
 
 Tuning gain peaked in the middle of the window
 ----------------------------------------------
@@ -154,18 +156,77 @@ was still 5 to 15 MHz off the stepped curve near 0.85 V. The tail gate's slow
 response to the swing does not act as a plain delay, so it does not cancel
 between the two directions. Ramps were not kept.
 
-Tail out of saturation at the peaks at ss_hot
----------------------------------------------
+Tail in triode at ss_hot
+------------------------
 
-This one is open. With the tail raised to 64 units the design window places
-the committed point outside its maximum tank-voltage line at ss_hot. The
-window's driven-swing bench puts the tail node at 1.032 V on the peaks of a
-0.53 V swing, which leaves less than the tail's saturation voltage under the
-1.14 V supply (margin -33 %). At tt the point is inside by 1.6 %. The start-up,
-range and tail-current rows are met at ss_hot, because the swing is then
-limited by the supply rather than by the tail. A larger tail device, or a
-lower ratio with a wider pair, would restore the headroom at the cost of band
-top or start-up gain.
+At ss_hot (1.14 V, 125 C) the 64 to 1 tail of 64 um units kept 67.8 mV of Vsd at rest against a Vsd,sat
+of 163.8 mV (the kit model's ``vdss``) and carried 2.34 mA, 68 % of its mirror's 64 x 53.6 uA. While the
+tank ran, its cycle mean stayed 25 to 50 mV inside triode in bands 0 and 7 (12 ns transients from the
+operating point, schematic oscillator with the divider's merged extraction). The tail shares the supply
+with the NMOS gate-source drop (0.53 V) and the PMOS source-gate drop (0.54 V), and its Vsd,sat stays
+near 150 mV at 125 C even at four times the width, because the device is then in weak inversion.
+The window's driven-swing bench had shown the same point outside its maximum tank-voltage line.
+
+Only lower drops across the pairs give the tail room, so the pair must be wider or carry less current.
+A wider pair lowers the band top, and less current lowers the start-up gain, which was 3.105 with little
+to spare. The scratch runs below traded these three. The margin is the cycle mean of Vsd less Vsd,sat in
+band 7 at 0.30 V, where it is least, and the band top is band 7 at 0.30 V at ff_cold. Both are read
+from 12 ns transients from the operating point, which read the margin about 30 mV lower and the band top
+about 35 MHz lower than the ``vco`` bench. The bench holds the tail gate at its operating point and
+hands each run the state of the run before, and the transients do neither.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail unit, ratio, wn
+     - Margin, ss_hot
+     - Start-up gain, ss_hot
+     - Band top, ff_cold
+   * - 64 um, 64, 100 um (before)
+     - -50 mV
+     - 3.105
+     - 4.164 GHz
+   * - 128 um, 48, 130 um
+     - 58 mV
+     - 3.151
+     - 3.964 GHz
+   * - 128 um, 40, 100 um
+     - 59 mV
+     - 2.632
+     - 4.309 GHz
+   * - 128 um, 48, 110 um
+     - 28 mV
+     - 2.984
+     - 4.150 GHz
+   * - 192 um, 48, 110 um
+     - 22 mV
+     - 3.017
+     - 4.147 GHz
+   * - 192 um, 46, 115 um, larger coupling capacitors
+     - 40 mV
+     - 3.011
+     - 4.078 GHz
+   * - as above, varactor L = 0.21 um
+     - 38 mV
+     - 3.104
+     - 4.091 GHz
+
+A lower current also takes swing away, and the pair's capacitance falls with the swing, so the band top
+rose as the ratio fell. The varactor's channel loss in its transition sets the least start-up gain
+(band 0 at 0.57 V), and a length of 0.21 um in place of 0.22 um bought back 0.09 of it. The kept design
+has 192 um units at 46 to 1, wn = 115 um, and the varactor network of the fourth gain attempt below.
+The timer of the tail filter's bypass was widened to one finger of the new unit (12 um), so that it
+still carries about 3 uA.
+
+The ``vco`` bench now prints ``tail_margin_mv``, the least cycle mean of the tail's Vsd less its Vsd,sat
+over every band and tune point, and ``tail_margin_least_mv``, the least instantaneous value. The row
+``tail_margin`` holds the first to at least 30 mV at every corner, because the tail's Vsd dips about
+10 mV below its mean at twice the oscillation frequency. ``tail_rest_margin_mv`` gives the margin at the
+operating point before the tank swings, which no row judges. At ss_hot the tail is still 40.5 mV inside
+triode there and carries 2.14 mA, against 2.50 mA from the ratio, because the pairs' drops are larger
+before the swing pulls the common mode down. The start-up row is measured at that point and holds. A
+tail that saturates at rest at ss_hot as well would need about 60 mV less across the pairs, which no
+width met without losing the band top or the start-up gain.
 
 Local gain fell at the top of the window at ff_cold
 ---------------------------------------------------
@@ -376,8 +437,15 @@ at ff_cold). A scratch sweep that returns to 0.30 V after 0.39 V read band 0 at 
 0.10 V tap, bands 0 and 1, scratch deck ``build/work/vco/r2/vco_rep.sp`` run by ``try.sh``). The first visit therefore reads the slope of band 0
 over 0.30–0.39 V about 55 MHz/V low at ff_cold, and band 1 beside it reads 15 to 20 % higher. The same
 sweep read band 1 at 0.30 V 3 MHz apart on its two visits, so a point's reading depends on the run
-before it by more than the 0.28 MHz that the two windows are held to. The bench is not changed here,
-and its first point sets kvco_min and kvco_spread at tt and ff_cold in the runs below.
+before it by more than the 0.28 MHz that the two windows are held to. The bench was not changed then,
+and its first point set kvco_min and kvco_spread at tt and ff_cold in the runs below.
+
+With the lower tail current of the repaired tail the first point read 28 MHz low at ff_cold, and the
+slope of band 0 over 0.30–0.39 V fell to 294 MHz/V against 612 MHz/V in band 1. The bench now measures
+the first point three times, each run starting from the end of the one before and the later two with
+the offsets that the first has learned, and keeps the third if its windows agree. With the 0.13 V tap at
+ff_cold the point then read 3.93301 GHz against 3.90487 GHz, and the slope of band 0 over 0.30–0.39 V
+601 MHz/V. The two added runs cost about 3 % of the bench.
 
 Calibration with the 0.13 V tap at ss_hot
 -----------------------------------------
@@ -565,3 +633,104 @@ so "lock asserted" failed. With the former oscillator and every other file the s
 143 checks, chose band 4 and locked 1.86 us after the release. The oscillator was therefore taken back to
 the 0.10 V tap and its former capacitors, and kvco_min and kvco_spread stay unmet with their figures of
 the clean-clone CI run of 2d2d67a. Why band 5 acquires so much more slowly in the model was not found.
+
+Gain rows on the repaired tail
+------------------------------
+
+This is the fourth attempt at kvco_min and kvco_spread. The coupling capacitors of the third attempt
+(5.2 and 4.9 pF) were put back on the repaired tail of "Tail in triode at ss_hot". The lower tail current
+takes swing away, and a smaller swing averages each section's C-V over a narrower window, so the local
+gain peaks higher in the middle of the window (up to 839 MHz/V in band 7 at ss_hot) and falls further at
+its ends. With the 0.13 V tap of the third attempt, band 0 read 444.7 MHz/V over 0.76–0.85 V at ff_cold,
+27.2 % below its mean. A 0.15 V tap lifted the top of the window to 458.4 MHz/V at 24.3 %, and a 0.17 V
+tap read 464.7 MHz/V at 24.2 %, no better on the spread, because the bottom of the window lost as much
+(scratch runs of the whole ``vco`` deck, ff_cold, on the cells that ``signoff sim`` wrote). The 0.15 V tap
+was kept.
+
+With gate resistors of 3.6 and 5.2 kOhm, raised with the capacitors as in the third attempt, the
+``lock`` bench stopped in the model's oscillator fit at tt. Band 4 at 0.57 V was still 32.7 MHz from
+settled at the end of the first step after a cold start, against the fit's 30 MHz limit (22.9 MHz in the
+third attempt). The gates' bias networks set that settling, so the resistors were cut to 2.6 and
+3.75 kOhm. The fit deck then read 24.2 MHz, and the start-up gain at ss_hot fell from 3.110 to 3.058. The
+same change moved the spread by less than 0.8 points and the least gain by less than 1 MHz/V.
+
+The kept design gave the figures below (``signoff sim signoff/sscg.toml BENCH --corner CORNER`` on
+commit ca757cd, schematic oscillator with the divider's merged extraction on the tank). The figures of
+the design before, from the clean-clone CI run of 2d2d67a, are in parentheses where a row held one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or figure (bench)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kvco_min (``vco``)
+     - 486.3 (471.2) MHz/V
+     - 452.7 (434.1) MHz/V
+     - 459.1 (433.5) MHz/V
+   * - kvco_spread (``vco``)
+     - 23.2 (17.7) %
+     - 24.6 (25.9) %
+     - 24.7 (21.0) %
+   * - tail_margin (``vco``)
+     - 181.5 mV
+     - 73.4 mV
+     - 293.9 mV
+   * - tail_margin_least_mv (``vco``)
+     - 170.2 mV
+     - 65.0 mV
+     - 279.3 mV
+   * - tail_rest_margin_mv (``vco``)
+     - 48.5 mV
+     - -40.5 mV
+     - 166.8 mV
+   * - tail_current (``vco``)
+     - 2.52 (3.29) mA
+     - 2.43 (3.06) mA
+     - 2.65 (3.54) mA
+   * - osc_low (``vco``)
+     - 3.650 GHz
+     - 3.675 GHz
+     - 3.607 GHz
+   * - osc_high (``vco``)
+     - 4.288 GHz
+     - 4.355 GHz
+     - 4.192 GHz
+   * - band_overlap (``vco``)
+     - 306.3 MHz
+     - 295.2 MHz
+     - 309.7 MHz
+   * - osc_fine (``vco``)
+     - 8.82 %
+     - 8.60 %
+     - 8.88 %
+   * - startup_gain (``vco_startup``)
+     - 3.665
+     - 3.058 (3.105)
+     - 4.169
+   * - drift_room (``drift``)
+     - 2.37 (2.25) %
+     - 2.02 (2.03) %
+     - 1.15 (1.83) %
+
+Every row of the oscillator is met at every corner. The spread is the closest, 0.3 points inside its
+limit at ss_hot and ff_cold. At both corners band 0 over 0.76–0.85 V sets the spread and the least gain,
+24.6 and 24.7 % below its band's mean of 601 and 610 MHz/V. The band top at ff_cold is 92 MHz above its
+limit. The drift room at ff_cold fell from 1.83 to 1.15 %, which is still 11 times its limit.
+
+The ``lock`` bench at tt locked 7.28 us after reset (model fitted at tt, largest settling correction of
+the fit 24.2 MHz). The logic bench passed all 173 of its checks (``signoff sim signoff/sscg.toml logic``,
+no_corners, model fitted at tt), including both cases at ratio 13.33 that failed in the third attempt.
+In the case that starts the prescaler at 1011 the search chose band 6, which the fit also gives, and
+lock asserted. With every band scaled by 0.9940 and 0.9945 the core clock came within 100 ppm 7.10 and
+7.05 us after reset.
+
+The ``model`` bench at tt chose band 6 and pump code 6, locked in 7.11 us, held lock through the
+spreading period and both drift runs, and read the oscillator's phase noise at -110.0 dBc/Hz at 1 MHz.
+The open row jitter_ratios read 4.22 ps at tt, against 4.08 ps in the clean-clone CI run of 349bde2. The
+model bench was not run at ss_hot or ff_cold, where the fit's settling correction is not known for this
+design. The ``window`` bench at tt placed the committed point inside every line with 2.66 % of margin and
+read the lines within 0.66 % of the transients. It found one disagreement, in grid point 14 (wn = 120 um,
+cvmax = 1.3 pF), where the window puts the band top at 4.148 GHz and the transient at 4.127 GHz, on
+either side of the window's 4.14 GHz target.
