@@ -41,6 +41,20 @@ REF_EDGE = 50e-12
 TAIL = 1.5e-9
 REST_INPUTS = 48
 
+# Kick the tank about the common mode it oscillates at, from a short run of the oscillator alone,
+# because a kick about vdd/2 leaves the varactors' coupling capacitors charged wrong and the held
+# oscillator then drifts for tens of nanoseconds while they recover.
+TANK_STOP = 6e-9
+TANK_FROM = 3e-9
+KICK = 0.1
+
+# ten cycles on the fitted blocks from the same start, each run's held period taken over the same
+# window before the release
+FITTED_STEP = 10e-12
+HELD_WINDOW = 2e-9
+FITTED_PHASE = 10.0
+PLACEMENTS = 4
+
 # settling run and its model, in the model's deck
 # Lock rises 1.80 us (tt) to 1.93 us (ff_cold) after the reset's release, when the lock detector's
 # first clean 256-period run ends, and the run goes on for at least 85 periods more, so that the last
@@ -115,7 +129,8 @@ def model_fits(corner, costs):
     print(f"loop: band {band} at {middle / 1e9:.4f} GHz at {fit.MIDDLE} V, lock at {vlock:.3f} V, "
           f"Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}", flush=True)
     model = model_bench.Model(corner, built, oscillators, blocks)
-    return model, {"band": band, "pump_code": code, "vlock": vlock, "kvco": kvco, "fit": oscillator}
+    vset = blocks.pump["presets"][1] * corner.vdd
+    return model, {"band": band, "pump_code": code, "vlock": vlock, "kvco": kvco, "fit": oscillator, "vset": vset}
 
 
 def cut_operating_point(corner, costs):
@@ -149,6 +164,28 @@ def bits(code, count):
     return [code >> bit & 1 for bit in reversed(range(count))]
 
 
+def tank_common_mode(corner, codes, costs):
+    """Tank common mode of the oscillator alone, oscillating at the preset tune level."""
+    band = bits(codes["band"], 3)
+    waveform = os.path.join(corner.folder, "tank_mode.txt")
+    values = {"header": corner.header, "netlist": corner.netlist, "vtune": f"{codes['vset']:.4f}",
+              "band2": band[0], "band1": band[1], "band0": band[2],
+              "kick_p": f"{0.5 * corner.vdd + KICK:.4f}", "kick_n": f"{0.5 * corner.vdd - KICK:.4f}",
+              "step": f"{STEP:.3g}", "stop": f"{TANK_STOP:.3e}", "waveform": waveform}
+    simulate(corner, costs, "tank_mode", "tank_mode.sp", values, TANK_STOP)
+    data = measure.read_wrdata(waveform, ["v(tank_p)", "v(tank_n)"])
+    keep = data["time"] >= TANK_FROM
+    if data["time"][-1] < TANK_STOP - 1e-12 or np.sum(keep) < 100:
+        raise measure.MeasureError("the oscillator-alone run stopped short")
+    swing = data["v(tank_p)"][keep] - data["v(tank_n)"][keep]
+    if np.max(np.abs(swing)) < 0.2:
+        raise measure.MeasureError(f"the oscillator alone swings only {np.max(np.abs(swing)):.3f} V")
+    common = 0.5 * (data["v(tank_p)"] + data["v(tank_n)"])[keep]
+    level = float(np.trapezoid(common, data["time"][keep]) / (data["time"][keep][-1] - data["time"][keep][0]))
+    print(f"loop: tank common mode {level:.4f} V while oscillating", flush=True)
+    return level
+
+
 def transistor_run(corner, oscillator, library, initial, costs):
     """Ten reference cycles on transistors, held to a settled divider, then leading and lagging."""
     band = bits(oscillator["band"], 3)
@@ -168,7 +205,7 @@ def transistor_run(corner, oscillator, library, initial, costs):
         "lead_cycles": LEAD_CYCLES, "lag_cycles": CYCLES - LEAD_CYCLES, "tail": f"{TAIL:.3e}",
         "band2": band[0], "band1": band[1], "band0": band[2],
         "icp3": icp[0], "icp2": icp[1], "icp1": icp[2], "icp0": icp[3],
-        "kick_p": f"{0.5 * corner.vdd + 0.1:.4f}", "kick_n": f"{0.5 * corner.vdd - 0.1:.4f}",
+        "kick_p": f"{oscillator['common'] + KICK:.4f}", "kick_n": f"{oscillator['common'] - KICK:.4f}",
         "probe": f"{PROBE:.4e}", "step": f"{STEP:.3g}", "limit": f"{limit:.4e}", "half": f"{0.5 * corner.vdd:.4f}",
         "core_from": f"{CORE_FROM:.3e}", "core_edges": CORE_EDGES, "held_ratio": HELD_RATIO,
         "room": f"{ROOM:.3e}", "wake_after": f"{WAKE_AFTER:.3e}", "error": f"{START_ERROR:.3e}",
@@ -206,24 +243,30 @@ def check_counts(data, vdd):
     return errors, len(counts), counts
 
 
-def comparisons(data, vdd):
-    """Phase error of each comparison after the release (reference leading is positive) and cp_out's step."""
-    reference = edges(data, "v(ref)", vdd)
-    divider = edges(data, "v(div_clk)", vdd)
-    reference = reference[reference > data["release"]]
+def pair_edges(reference, divider, time, cp_out, release):
+    """Reference edges after the release, the divider edge nearest each and cp_out's step over each pair."""
+    reference = reference[reference > release]
     if len(reference) != CYCLES:
         raise measure.MeasureError(f"{len(reference)} reference edges after the release, expected {CYCLES}")
-    errors, steps = [], []
+    if len(divider) == 0:
+        raise measure.MeasureError("the divider gave no edge")
+    paired, steps = [], []
     for edge in reference:
-        paired = divider[np.argmin(np.abs(divider - edge))]
-        start = min(edge, paired) - 0.1e-9
-        stop = max(edge, paired) + 1e-9
-        if abs(paired - edge) > 0.5 * REF_PERIOD or stop > data["time"][-1]:
+        near = divider[np.argmin(np.abs(divider - edge))]
+        start = min(edge, near) - 0.1e-9
+        stop = max(edge, near) + 1e-9
+        if abs(near - edge) > 0.5 * REF_PERIOD or stop > time[-1]:
             raise measure.MeasureError(f"no divider edge pairs the reference edge at {edge * 1e9:.3f} ns")
-        errors.append(paired - edge)
-        steps.append(np.interp(stop, data["time"], data["v(xpll.cp_out)"])
-                     - np.interp(start, data["time"], data["v(xpll.cp_out)"]))
-    return np.array(errors), np.array(steps)
+        paired.append(near)
+        steps.append(np.interp(stop, time, cp_out) - np.interp(start, time, cp_out))
+    return reference, np.array(paired), np.array(steps)
+
+
+def comparisons(data, vdd):
+    """Phase error of each comparison after the release (reference leading is positive) and cp_out's step."""
+    reference, paired, steps = pair_edges(edges(data, "v(ref)", vdd), edges(data, "v(div_clk)", vdd), data["time"],
+                                          data["v(xpll.cp_out)"], data["release"])
+    return paired - reference, steps
 
 
 def divider_delay(data, vdd, start):
@@ -245,6 +288,7 @@ def divider_delay(data, vdd, start):
 def transistor_loop(corner, oscillator, library, costs):
     """Ten reference cycles on transistors, started in lock, the reference leading and then lagging."""
     initial = cut_operating_point(corner, costs)
+    oscillator["common"] = tank_common_mode(corner, oscillator, costs)
     data = transistor_run(corner, oscillator, library, initial, costs)
     errors, steps = comparisons(data, corner.vdd)
 
@@ -270,7 +314,196 @@ def transistor_loop(corner, oscillator, library, costs):
             "pump_slope_mv_ns": slope * 1e-6, "correction_ok": correction_ok,
             "count_errors": count_errors, "periods": periods, "power_mw": power * 1e3,
             "delay": divider_delay(data, corner.vdd, release),
-            "vtune_release": float(np.interp(release, data["time"], data["v(vtune)"]))}
+            "vtune_release": float(np.interp(release, data["time"], data["v(vtune)"])),
+            "record": transistor_record(data, corner.vdd), "data": data}
+
+
+def held_period(data, release):
+    """Core-clock period over the window before the release, from the tank's crossings."""
+    keep = data["time"] >= release - HELD_WINDOW - 0.5e-9
+    tank = measure.crossings(data["time"][keep], (data["v(xpll.tank_p)"] - data["v(xpll.tank_n)"])[keep], 0.0)
+    tank = tank[(tank >= release - HELD_WINDOW) & (tank <= release)]
+    if len(tank) < 4:
+        raise measure.MeasureError(f"{len(tank)} tank cycles in the held window, too few for its period")
+    return 2 * float(np.polyfit(np.arange(len(tank)), tank, 1)[0])
+
+
+def transistor_record(data, vdd):
+    """The ten comparisons of the transistor run, with the core cycles from the first divider edge and
+    the held core period."""
+    reference, divider, steps = pair_edges(edges(data, "v(ref)", vdd), edges(data, "v(div_clk)", vdd), data["time"],
+                                           data["v(xpll.cp_out)"], data["release"])
+    clock = edges(data, "v(clk_p)", vdd)
+    cycles = np.concatenate(([0], np.cumsum(measure.cycle_counts(clock, divider))))
+    return {"held_period": held_period(data, data["release"]), "reference": reference, "divider": divider,
+            "cycles": cycles, "steps": steps}
+
+
+def write_record(path, record):
+    with open(path, "w") as handle:
+        handle.write(f"held_period_s = {record['held_period']:.9e}\n")
+        handle.write("reference_s divider_s cycles step_v\n")
+        for row in zip(record["reference"], record["divider"], record["cycles"], record["steps"]):
+            handle.write(f"{row[0]:.9e} {row[1]:.9e} {int(row[2])} {row[3]:.6e}\n")
+
+
+def read_record(path):
+    """A record of ten comparisons as write_record leaves it; a missing, short or garbled file fails."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the record {path}: {error}") from None
+    if len(lines) != CYCLES + 2 or lines[1].split() != ["reference_s", "divider_s", "cycles", "step_v"]:
+        raise measure.MeasureError(f"{path} is not a record of {CYCLES} comparisons")
+    name, _, value = lines[0].partition("=")
+    try:
+        period = float(value)
+        rows = np.array([[float(field) for field in line.split()] for line in lines[2:]])
+    except ValueError:
+        raise measure.MeasureError(f"{path} holds a field that is not a number") from None
+    if name.strip() != "held_period_s" or rows.shape != (CYCLES, 4) or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path} is garbled")
+    if not 0 < period < REF_PERIOD or np.any(np.diff(rows[:, 0]) <= 0) or np.any(rows[:, 2] != np.round(rows[:, 2])):
+        raise measure.MeasureError(f"{path} holds a held period, an edge order or a cycle count that cannot be")
+    return {"held_period": period, "reference": rows[:, 0], "divider": rows[:, 1],
+            "cycles": rows[:, 2].astype(int), "steps": rows[:, 3]}
+
+
+def corrections(record):
+    """How much later each divider edge comes than the held oscillator alone would place it."""
+    return record["divider"] - record["divider"][0] - record["cycles"] * record["held_period"]
+
+
+def oscillator_error_pct(model, transistor):
+    """Worst difference of the two runs' corrections over the ten comparisons, as a percentage of the
+    transistor run's largest correction."""
+    if np.max(np.abs(model["reference"] - transistor["reference"])) > 1e-12:
+        raise measure.MeasureError("the two ten-cycle runs do not share their reference edges")
+    if np.any(model["cycles"] != transistor["cycles"]):
+        raise measure.MeasureError("the two ten-cycle runs' dividers counted different words")
+    reference = corrections(transistor)
+    if np.max(np.abs(reference)) < 1e-12:
+        raise measure.MeasureError("the transistor run made no correction to compare against")
+    return float(100 * np.max(np.abs(corrections(model) - reference)) / np.max(np.abs(reference)))
+
+
+def pump_step_error_pct(model, transistor):
+    """Worst difference of cp_out's steps over the ten comparisons, as a percentage of the transistor
+    run's largest step."""
+    if np.max(np.abs(transistor["steps"])) < 1e-4:
+        raise measure.MeasureError("the transistor run's pump made no step to compare against")
+    return float(100 * np.max(np.abs(model["steps"] - transistor["steps"])) / np.max(np.abs(transistor["steps"])))
+
+
+def reference_rows(data, vdd):
+    """d_source rows of the reference and the modulator's reset at the transistor run's own crossings."""
+    rising = edges(data, "v(ref)", vdd)
+    falling = measure.crossings(data["time"], data["v(ref)"], 0.5 * vdd, rising=False)
+    changes = [(time, "ref", "1s") for time in rising] + [(time, "ref", "0s") for time in falling]
+
+    # Assert the reset where the transistor run's bridge sees it fall, and release it with hold
+    changes += [(0.125e-9, "reset", "0s"), (data["release"] + 25e-12, "reset", "1s")]
+    level = {"ref": "1s" if data["v(ref)"][0] > 0.5 * vdd else "0s", "reset": "1s"}
+    rows = [f"0 {level['ref']} {level['reset']}"]
+    for time, name, value in sorted(changes):
+        level[name] = value
+        rows.append(f"{time:.12e} {level['ref']} {level['reset']}")
+    return rows
+
+
+def fitted_once(corner, model, codes, data, phase, costs):
+    """One ten-cycle run on the fitted blocks from a starting phase, and its record."""
+    folder = corner.folder
+    with open(os.path.join(folder, "fitted_clock.txt"), "w") as handle:
+        handle.write("\n".join(reference_rows(data, corner.vdd)) + "\n")
+    band = bits(codes["band"], 3)
+    icp = bits(codes["pump_code"], 4)
+
+    # Start the fitted bias at the transistor run's vtune, because hold ties vtune to vset
+    _, detector, pump = model.blocks.fragments()
+    low, _, high, _ = model.blocks.pump["presets"]
+    bias = spice.fill("bias_model.sp", {"parameters": (
+        f"vlow={low:.6f} vmid={data['vtune_release'] / corner.vdd:.6f} vhigh={high:.6f} "
+        f"tready={model.blocks.bias['tready']:.4e} rout={model.blocks.pump['rout']:.1f}")})
+    fnom = 2 * RATIO * REF_FREQUENCY
+    divider = model.blocks.divider
+    keep = data["time"] <= data["finish"] + 1e-12
+    replay = " ".join(f"{time:.6e} {level:.6f}" for time, level in zip(data["time"][keep], data["v(vtune)"][keep]))
+    values = {
+        "header": corner.header, "netlist": corner.netlist, "behav": os.path.join(spice.ROOT, "model", "behav"),
+        "clock": "fitted_clock.txt", "rest": os.path.join(folder, "transistor_rest.txt"),
+        "logic_library": model.library, "release": f"{data['release']:.6e}",
+        "band2": band[0], "band1": band[1], "band0": band[2],
+        "icp3": icp[0], "icp2": icp[1], "icp1": icp[2], "icp0": icp[3],
+        "bias": bias.rstrip("\n"), "detector": detector.rstrip("\n"), "pump": pump.rstrip("\n"),
+        "oscillator": model_bench.oscillator_parameters(fnom, codes["fit"]), "cin": f"{codes['fit']['cin']:.4e}",
+        "replay": replay,
+        "divider": f"fnom={fnom:.9e} delay={divider['delay']:.4e} high={divider['high']:.4e}",
+        "phase": f"{phase:.6f}", "step": f"{FITTED_STEP:.3g}", "stop": f"{data['finish']:.6e}",
+        "waveform": "fitted.txt", "events": "fitted.vcd",
+    }
+    spice.write_spiceinit(folder, model.models)
+    simulate(corner, costs, "fitted", "fitted.sp", values, data["finish"])
+    run = measure.read_wrdata(os.path.join(folder, "fitted.txt"), ["v(phase)", "v(freq)", "v(cp_out)"], repeats=True)
+    events = measure.read_vcd(os.path.join(folder, "fitted.vcd"))
+    times, levels = (np.asarray(item, dtype=float) for item in events["div"])
+    divider_edges = times[levels == 1]
+    times, levels = (np.asarray(item, dtype=float) for item in events["ref_d"])
+    reference, paired, steps = pair_edges(times[levels == 1], divider_edges, run["time"], run["v(cp_out)"],
+                                          data["release"])
+
+    # Count core cycles from the oscillator's phase, which has no clock edges of its own
+    phase_at = measure.hermite(run["time"], run["v(phase)"], 1e9 * run["v(freq)"], paired)
+    counted = 0.5 * (fnom * paired + phase_at)
+    cycles = counted - counted[0]
+    if np.max(np.abs(cycles - np.round(cycles))) > 0.05:
+        raise measure.MeasureError("the fitted divider's edges do not fall on whole core cycles")
+    window = measure.hermite(run["time"], run["v(phase)"], 1e9 * run["v(freq)"],
+                             [data["release"] - HELD_WINDOW, data["release"]])
+    period = 2 * HELD_WINDOW / (fnom * HELD_WINDOW + window[1] - window[0])
+    return {"held_period": period, "reference": reference, "divider": paired,
+            "cycles": np.round(cycles).astype(int), "steps": steps}
+
+
+def fitted_loop(corner, model, codes, transistors, costs):
+    """The ten-cycle run repeated on the fitted blocks, its first divider edge placed on the transistor's."""
+    data, target = transistors["data"], transistors["record"]
+    data["vtune_release"] = transistors["vtune_release"]
+    phase = FITTED_PHASE
+    lag = None
+    for _ in range(PLACEMENTS):
+        record = fitted_once(corner, model, codes, data, phase, costs)
+        lag = target["divider"][0] - record["divider"][0]
+        if abs(lag) < 1e-12:
+            return record
+
+        # Move the start by the lag, kept where the first edge loads the reset word
+        phase -= lag * 2 / record["held_period"]
+        period = 2 * HELD_RATIO
+        phase = 2 + (phase - 2) % period
+    raise measure.MeasureError(f"the fitted divider missed the transistor's first edge by {lag * 1e12:.2f} ps after "
+                               f"{PLACEMENTS} placements")
+
+
+def oscillator_comparison(corner, model, codes, transistors, costs):
+    """Both ten-cycle records, written and read back, and the two comparisons' figures."""
+    fitted = fitted_loop(corner, model, codes, transistors, costs)
+    paths = {name: os.path.join(corner.folder, f"{name}_record.txt") for name in ("transistor", "fitted")}
+    write_record(paths["transistor"], transistors["record"])
+    write_record(paths["fitted"], fitted)
+    transistor, fitted = read_record(paths["transistor"]), read_record(paths["fitted"])
+    offset = (transistor["held_period"] / fitted["held_period"] - 1) * 1e6
+    print(f"loop: held oscillator, fitted against transistors, {offset:+.0f} ppm", flush=True)
+    for name, record in (("transistor", transistor), ("fitted", fitted)):
+        errors = record["divider"] - record["reference"]
+        print(f"loop: {name} phase errors " + " ".join(f"{error * 1e12:.0f}" for error in errors) + " ps", flush=True)
+        print(f"loop: {name} corrections " + " ".join(f"{value * 1e12:.1f}" for value in corrections(record)) + " ps",
+              flush=True)
+        print(f"loop: {name} cp_out steps " + " ".join(f"{step * 1e3:.2f}" for step in record["steps"]) + " mV",
+              flush=True)
+    return {"oscillator_error_pct": oscillator_error_pct(fitted, transistor),
+            "pump_step_error_pct": pump_step_error_pct(fitted, transistor), "offset_ppm": offset}
 
 
 def lock_held(events, start, stop, settled=None):
@@ -310,7 +543,8 @@ def step_errors(model, transistor, start, stop, end):
 
 
 def step_error_pct(model, transistor, step):
-    """RMS difference of two phase-error trajectories sampled alike, as a percentage of the step."""
+    """Detector-and-pump comparison: RMS difference of two phase-error trajectories sampled alike, as a
+    percentage of the step."""
     model = np.asarray(model, dtype=float)
     transistor = np.asarray(transistor, dtype=float)
     if model.shape != transistor.shape or len(model) < 8:
@@ -366,7 +600,7 @@ def settling_runs(model, codes, costs):
         print(f"loop: {run.name}: divider lag {model_bench.divider_lag(run, release) * 1e12:.1f} ps at the release, "
               f"lock {lock_text}", flush=True)
 
-    # Compare over the settling span, from the release until the later run has settled
+    # Compare detector and pump over the settling span, from the release until the later run has settled
     figures["step_error_pct"] = None
     if figures["settle"] is not None and model_figures["settle"] is not None:
         span = max(figures["settle"], model_figures["settle"])
@@ -416,6 +650,15 @@ def main():
     print(f"kvco_mhz_v = {codes['kvco'] / 1e6:.1f}")
     print(f"band = {codes['band']}", flush=True)
 
+    # Repeat the ten cycles on the fitted blocks from the same start and reference edges
+    compared = oscillator_comparison(corner, model, codes, transistors, costs)
+    print("loop: figures below from the ten-cycle run against the same ten cycles on the fitted blocks, whose "
+          "oscillator follows the transistor run's vtune (a correction is a divider edge's delay past where its "
+          "oscillator, held at its period over the 2 ns before the release, would place it)")
+    print(f"oscillator_offset_ppm = {compared['offset_ppm']:.1f}")
+    print(f"oscillator_error_pct = {compared['oscillator_error_pct']:.3f}")
+    print(f"pump_step_error_pct = {compared['pump_step_error_pct']:.3f}", flush=True)
+
     # Settle in the model's deck on the transistor bias, detector, pump and filter, then on the model
     settling = settling_runs(model, codes, costs)
     print("loop: figures below from the settling run (model's deck: fitted oscillator and dividers, transistor "
@@ -428,8 +671,9 @@ def main():
     if settling["lock_us"] is not None:
         print(f"lock_us = {settling['lock_us']:.4f}")
     if settling["step_error_pct"] is not None:
-        print("loop: figure below from the settling run against the model's run from the same start (RMS "
-              "difference of the phase errors over the settling span, as a percentage of the 0.5 ns step)")
+        print("loop: figure below is the detector-and-pump comparison, the settling run against the model's run "
+              "from the same start, both on the fitted oscillator and dividers (RMS difference of the phase errors "
+              "over the settling span, as a percentage of the 0.5 ns step)")
         print(f"step_error_pct = {settling['step_error_pct']:.3f}")
     costs.report()
     if not settling["settled"]:

@@ -1,7 +1,9 @@
 """Loop bench measurements"""
 
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -127,6 +129,97 @@ class StepErrors(unittest.TestCase):
         model = StubRun(lambda t: np.where(t > 0.5e-6, np.nan, 0.0))
         with self.assertRaises(measure.MeasureError):
             loop_bench.step_errors(model, transistor, self.release, self.stop, self.end)
+
+
+def ten_cycles(correction, held=0.5e-9, steps=None):
+    """A record of ten comparisons whose divider edges come correction(k) past the held oscillator's."""
+    words = np.array([13, 13, 14, 13, 13, 14, 13, 13, 14])
+    cycles = np.concatenate(([0], np.cumsum(words)))
+    reference = 20e-9 + PERIOD * np.arange(10)
+    divider = reference[0] + 0.42e-9 + cycles * held + np.array([correction(k) for k in range(10)])
+    if steps is None:
+        steps = -0.01 * np.cos(np.arange(10) / 3)
+    return {"held_period": held, "reference": reference, "divider": divider, "cycles": cycles,
+            "steps": np.asarray(steps, dtype=float)}
+
+
+class OscillatorComparison(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "record.txt")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_correction_removes_the_held_oscillator(self):
+        print("loop: the correction is each divider edge less the held oscillator's, 0 at the first edge")
+        record = ten_cycles(lambda k: -15e-12 * k * k)
+        np.testing.assert_allclose(loop_bench.corrections(record), -15e-12 * np.arange(10) ** 2, atol=1e-18)
+
+    def test_known_gain_error(self):
+        print("loop: a correction 20 % larger reads 20 %, a held period 1000 ppm apart adds nothing")
+        transistor = ten_cycles(lambda k: -20e-12 * k)
+        model = ten_cycles(lambda k: -24e-12 * k, held=0.5e-9 * 1.001)
+        self.assertAlmostEqual(loop_bench.oscillator_error_pct(model, transistor), 20.0, places=6)
+        same = ten_cycles(lambda k: -20e-12 * k, held=0.5e-9 * 1.001)
+        self.assertLess(loop_bench.oscillator_error_pct(same, transistor), 1e-6)
+
+    def test_worst_cycle_counts(self):
+        print("loop: one cycle 6 ps off a largest correction of 60 ps reads 10 %")
+        transistor = ten_cycles(lambda k: -60e-12 * np.sin(np.pi * k / 9))
+        model = ten_cycles(lambda k: -60e-12 * np.sin(np.pi * k / 9) + (6e-12 if k == 4 else 0.0))
+        largest = 60 * np.sin(4 * np.pi / 9)
+        self.assertAlmostEqual(loop_bench.oscillator_error_pct(model, transistor), 100 * 6 / largest, places=6)
+
+    def test_known_pump_step_error(self):
+        print("loop: pump steps 10 % smaller read 10 % of the largest step")
+        steps = -0.02 * np.linspace(1, -1, 10)
+        transistor = ten_cycles(lambda k: -20e-12 * k, steps=steps)
+        model = ten_cycles(lambda k: -20e-12 * k, steps=0.9 * steps)
+        self.assertAlmostEqual(loop_bench.pump_step_error_pct(model, transistor), 10.0, places=6)
+
+    def test_record_round_trip(self):
+        print("loop: a record written and read back gives the same figure")
+        transistor = ten_cycles(lambda k: -20e-12 * k)
+        model = ten_cycles(lambda k: -23e-12 * k)
+        loop_bench.write_record(self.path, model)
+        read = loop_bench.read_record(self.path)
+        self.assertAlmostEqual(loop_bench.oscillator_error_pct(read, transistor), 15.0, places=4)
+
+    def test_runs_that_differ_fail(self):
+        print("loop: other reference edges, other words or no correction cannot be compared")
+        transistor = ten_cycles(lambda k: -20e-12 * k)
+        moved = ten_cycles(lambda k: -20e-12 * k)
+        moved["reference"] = moved["reference"] + 5e-12
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.oscillator_error_pct(moved, transistor)
+        counted = ten_cycles(lambda k: -20e-12 * k)
+        counted["cycles"] = counted["cycles"] + np.arange(10) // 5
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.oscillator_error_pct(counted, transistor)
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.oscillator_error_pct(transistor, ten_cycles(lambda k: 0.0))
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.pump_step_error_pct(transistor, ten_cycles(lambda k: 0.0, steps=np.zeros(10)))
+
+    def test_missing_or_garbled_record_fails(self):
+        print("loop: a missing, short, garbled or impossible record fails")
+        with self.assertRaises(measure.MeasureError):
+            loop_bench.read_record(os.path.join(self.folder, "absent.txt"))
+        loop_bench.write_record(self.path, ten_cycles(lambda k: -20e-12 * k))
+        with open(self.path) as handle:
+            lines = handle.read().splitlines()
+        cases = [lines[:-1], [lines[0], "time divider cycles step"] + lines[2:],
+                 lines[:5] + [lines[5].rsplit(" ", 1)[0] + " 5.1mV"] + lines[6:],
+                 lines[:5] + ["1e-8 nan 40 0.0"] + lines[6:],
+                 ["held_period_s = -5e-10"] + lines[1:], lines[:4] + [lines[5], lines[4]] + lines[6:],
+                 lines[:6] + [" ".join(lines[6].split()[:2] + ["53.5"] + lines[6].split()[3:])] + lines[7:], []]
+        for case in cases:
+            with open(self.path, "w") as handle:
+                handle.write("\n".join(case) + "\n")
+            with self.assertRaises(measure.MeasureError):
+                loop_bench.read_record(self.path)
 
 
 class LockHeld(unittest.TestCase):

@@ -96,6 +96,16 @@ xsync3 0 fm3 0 0 sg13_lv_nmos w=2u l=0.13u $ synchroniser input of the logic, ab
 xsync2 0 fm2 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
 xsync1 0 fm1 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
 xsync0 0 fm0 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
+cdiv_pin div_clk 0 1.5f $ D of the lock detector's sg13g2_dfrbpq_1, 1.35 to 1.51 fF in the kit's Liberty (slow to fast)
+cdiv_wire div_clk 0 5f $ wire from the divider to the logic
+
+* Route from the tank to the divider's inputs, 46 um a side on Metal5, where the divider's input pins are.
+* Each line is 1 um wide and the pair runs 1 um apart. The kit's extraction rules give 7.1 aF/um2 of area
+* and 27.5 aF/um of fringe an edge to substrate, and 52 aF/um of sidewall coupling at 1 um, so each side
+* carries 7.6 fF in differential mode.
+croute_p xpll.tank_p 0 2.9f $ 46 um at 62 aF/um to substrate
+croute_n xpll.tank_n 0 2.9f $ as croute_p
+croute_pn xpll.tank_p xpll.tank_n 2.4f $ 46 um at 52 aF/um between the lines
 
 * kick the tank and hold the clocked blocks at their cut operating point
 .ic v(xpll.tank_p)=@kick_p@ v(xpll.tank_n)=@kick_n@
