@@ -345,3 +345,127 @@ fails. With that fixed, lock rose 1.93 µs after the release at ff_cold, only 33
 so ``lock_held`` read 0 under the rule that lock must rise before the last 64-period window. The run
 now stops at 2.5 µs, at least 85 periods after lock rises at every corner, for about 30 s more a corner.
 The ff_cold run that showed it gave freq_error_ppm 2.89, settle_us 0.970 and step_error_pct 4.16.
+
+Ten-cycle comparison blind to the oscillator
+--------------------------------------------
+
+The only comparison of the model with its transistors was the detector-and-pump comparison
+(``step_error_pct``), the settling run against the model's own run from the same start. Both runs hold
+the same fitted oscillator and dividers, so an error of the oscillator's fitted gain moves both alike.
+In a linear loop a 20 % gain error read only 5 to 7 %, under that row's 20 %.
+
+The bench now repeats the ten-cycle transistor run on the fitted blocks (``model/loop_decks/fitted.sp``)
+with the same band and pump codes, the same vtune at the release and the same reference edges, which are
+played from the transistor run's own crossings. The fitted oscillator is driven by the transistor run's
+vtune waveform, so that its phase errors compare the oscillator and dividers alone, and the fitted
+detector and pump meet the fitted divider's edges and charge their own filter cell. The starting phase
+is placed so that the first divider edge falls within 1 ps of the transistor's, which takes two runs.
+
+A divider edge's correction is how much later it comes than its oscillator, held at its own core
+period over the 2 ns before the release, would place it. The oscillator figure is the worst difference
+of the two runs' corrections over the ten comparisons, as a percentage of the transistor run's largest
+correction. The correction scales with the oscillator's gain, so a gain 20 % off reads about 20 %. Each
+run's own held period takes out the difference of absolute frequency, which calibration absorbs, and
+the bench prints it as ``oscillator_offset_ppm``. The row ``loop_oscillator`` allows 10 %. The pump's
+steps are compared edge by edge as ``pump_step_error_pct``, the worst difference as a percentage of
+the largest transistor step, and no row judges them yet (see below).
+
+The figures below are from the ``loop`` bench on commit e85912e, with every block in transistors and the
+divider and buffer extracted in the ten-cycle run, against the fits of the same blocks.
+
+.. list-table:: Ten-cycle comparison
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - oscillator_offset_ppm
+     - oscillator_error_pct
+     - pump_step_error_pct
+     - Largest transistor correction
+   * - tt
+     - 4
+     - −2894
+     - 2.59
+     - 34.8
+     - 53.4 ps
+   * - ss_hot
+     - 2
+     - +898
+     - 2.70
+     - 38.8
+     - 47.4 ps
+   * - ff_cold
+     - 7
+     - −8489
+     - 13.5
+     - 84.7
+     - 43.0 ps
+
+The row misses at ff_cold. There calibration picks band 7, which the loop bench's fit does not measure.
+The bench fits bands 2, 4, 5 and 6, takes the varactor's curve from bands 5 and 6, and fills band 7
+from the bank. The fitted corrections run about 13 % above the transistor's (48.8 against 43.0 ps at
+the tenth comparison), and the fitted frequency lies 0.85 % below. The measured bands read 2.6 and
+2.7 %. The fix belongs to the fits, which must measure the band that calibration picks, and it is open.
+
+A first form held the fitted oscillator on its own vtune and took the transistor's held period over
+the whole hold. It read 114 % at tt, because the transistor's vtune was still settling during the hold
+and went on moving after the release, and a period averaged over the hold was 1150 ppm off the period
+at the release.
+
+Held oscillator drifting through the ten cycles
+-----------------------------------------------
+
+The ten-cycle run kicked the tank by ±0.1 V about vdd/2. The tank oscillates about 0.50 V at tt, so
+the varactors' coupling capacitors started charged to the wrong level and recovered through the gate
+resistors with about 12 ns. A run of the oscillator schematic alone from that kick, at tt with vtune
+held at 0.568 V, moved from 3.955 to 4.005 GHz in 80 ns. In a loop run at tt on commit 45ed90d with
+the loads of the next section, the transistor oscillator ran from 3.968 to 3.981 GHz between 18 and
+48 ns while vtune stayed within 1 mV of 0.568 V.
+
+The bench now runs the oscillator alone for 6 ns at the preset level (``model/loop_decks/tank_mode.sp``)
+and kicks the tank about the common mode that it oscillates at (0.4973 V at tt). The oscillator alone
+then stays within 80 ppm from 5 to 40 ns. In the loop (commit e85912e, tt) its frequency follows vtune
+at the fitted gain from the start, and the whole change of frequency over the run is vtune's.
+
+The kick also moved the loop's other ten-cycle figures at tt: power_mw from 9.597 to 9.387,
+vtune_release_v, a single sample that carries the tank's ripple, from 0.5662 to 0.5572, and
+start_error_ps from 410.8 to 427.9. The settling run does
+not use the kick, and its figures did not move.
+
+Loads missing from the loop deck
+--------------------------------
+
+The transistor loop deck left div_clk without the logic's input and its wire, and the route from the
+tank to the drawn divider's inputs had no estimate. div_clk drives the D pin of the lock detector's
+``sg13g2_dfrbpq_1`` alone in the flow's netlist, 1.35 to 1.51 fF in the kit's Liberty from the slow to
+the fast corner, so the deck now loads it with 1.5 fF and a 5 fF wire. The route is about 46 µm a side
+on Metal5, where the divider's input pins are. For 1 µm lines 1 µm apart, the kit's extraction rules give
+7.1 aF/µm² of area and 27.5 aF/µm of fringe an edge to substrate and 52 aF/µm of sidewall coupling, so
+each side carries 2.9 fF to ground and 2.4 fF to the other, 7.6 fF in differential mode. The oscillator
+alone carries the same route. The fitted oscillator does not, because the fits are made on the oscillator
+chain without it.
+
+Pump steps apart at the release
+-------------------------------
+
+The edge-by-edge comparison of cp_out's steps reads 34.8 % at tt (commit e85912e), although the
+detector-and-pump comparison over the settling span reads 1.2 %. Most of it is the first comparison,
+2 ns after hold opens, where the transistor pump stepped −20.3 mV and the fitted pump −12.7 mV. The
+transistor steps after it lie 3 to 8 mV above the fitted ones. The fitted pump has no model of the hold
+switch's release or of the replica loop's recovery from it, which is a likely cause but has not been
+shown.
+
+The fitted detector meets the fitted divider's edges, so the steps are also compared at different
+phase errors wherever the fitted oscillator's frequency is off. At ff_cold the fitted divider lagged
+the transistor's by up to 0.51 ns over the ten comparisons, and the figure read 84.7 %. The fitted
+detector must meet the transistor run's own divider edges before the steps judge the detector and pump
+alone. No row judges the steps until both are fixed.
+
+Cost of the comparison
+----------------------
+
+The oscillator-alone run and the two fitted ten-cycle runs cost 21.7 s of CPU at tt, 18.7 s at ss_hot
+and 16.0 s at ff_cold, against 734, 702 and 611 s for the whole bench (commit e85912e). Each fitted run
+replays the transistor run's vtune at its own 16,000 time points, which takes most of its 7 to 10 s. A
+20 ps grid cut one run to 2.3 s and moved its divider edges by up to 0.5 ps, about 1 % of the largest
+correction. The three corners took 34.1 core-minutes in these runs, against the bench's 30.
