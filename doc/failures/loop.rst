@@ -366,7 +366,7 @@ period over the 2 ns before the release, would place it. The oscillator figure i
 of the two runs' corrections over the ten comparisons, as a percentage of the transistor run's largest
 correction. The correction scales with the oscillator's gain, so a gain 20 % off reads about 20 %. Each
 run's own held period takes out the difference of absolute frequency, which calibration absorbs, and
-the bench prints it as ``oscillator_offset_ppm``. The row ``loop_oscillator`` allows 10 %. The pump's
+the bench prints it as ``oscillator_offset_ppm`` (the fitted held frequency against the transistor's). The row ``loop_oscillator`` allows 10 %. The pump's
 steps are compared edge by edge as ``pump_step_error_pct``, the worst difference as a percentage of
 the largest transistor step, and no row judges them yet (see below).
 
