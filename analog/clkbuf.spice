@@ -30,17 +30,13 @@ xcouple_n u_p a_n cap_cmim w=8u l=8u $ as xcouple_p
 xbias_p clk_p a_p vss rppd w=0.5u l=21u b=0 $ about 10.9 kohm, settled 4.5 ns after the divider starts
 xbias_n clk_n a_n vss rppd w=0.5u l=21u b=0 $ as xbias_p
 
-* slicers and their latch
-* The latch makes b_p and b_n switch together, so the rise of one phase and the fall of the other come from
-* the same crossing. It is kept weak because a strong latch adds hysteresis and crowbar current.
-xslicer_down_p b_p a_p vss vss sg13_lv_nmos w=8u l=0.18u ng=4 $ trip point centres the extracted duty cycle at tt, -0.35 points a um
+* slicers
+* No latch joins the slicers. At ss_hot their outputs swing only about 0.75 V, and a regenerative pair there
+* or at the stage outputs held its state for whole half-periods. The phases are aligned at clk_p and clk_n.
+xslicer_down_p b_p a_p vss vss sg13_lv_nmos w=6.4u l=0.18u ng=4 $ trip point at half the supply, which centres the duty cycle at every corner
 xslicer_up_p b_p a_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 12 um for matching
-xslicer_down_n b_n a_n vss vss sg13_lv_nmos w=8u l=0.18u ng=4 $ as xslicer_down_p
+xslicer_down_n b_n a_n vss vss sg13_lv_nmos w=6.4u l=0.18u ng=4 $ as xslicer_down_p
 xslicer_up_n b_n a_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ as xslicer_up_p
-xlatch_down_p b_n b_p vss vss sg13_lv_nmos w=0.75u l=0.13u $ weak, a tenth of the slicer
-xlatch_up_p b_n b_p vdd vdd sg13_lv_pmos w=1.13u l=0.13u $ weak, a tenth of the slicer
-xlatch_down_n b_p b_n vss vss sg13_lv_nmos w=0.75u l=0.13u $ as xlatch_down_p
-xlatch_up_n b_p b_n vdd vdd sg13_lv_pmos w=1.13u l=0.13u $ as xlatch_up_p
 
 * phase p driver
 xstage_down_p c_p b_p vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ fan-out of four into the driver and taps
@@ -64,9 +60,10 @@ xmonitor_down_n mon_n c_n vss vss sg13_lv_nmos w=1u l=0.13u $ monitor tap
 xmonitor_up_n mon_n c_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ monitor tap
 
 * output phase lock
-xcross_down_p c_n c_p vss vss sg13_lv_nmos w=2u l=0.13u $ two fifths of the stage
-xcross_up_p c_n c_p vdd vdd sg13_lv_pmos w=4u l=0.13u $ two fifths of the stage
-xcross_down_n c_p c_n vss vss sg13_lv_nmos w=2u l=0.13u $ as xcross_down_p
-xcross_up_n c_p c_n vdd vdd sg13_lv_pmos w=4u l=0.13u $ as xcross_up_p
+* The stages drive c_p and c_n rail to rail, so a pair at the outputs aligns the phases without hysteresis.
+xcross_down_p clk_n clk_p vss vss sg13_lv_nmos w=4u l=0.13u $ half the driver NMOS, halves the phase skew at ss_hot
+xcross_up_p clk_n clk_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS for an even pull
+xcross_down_n clk_p clk_n vss vss sg13_lv_nmos w=4u l=0.13u $ as xcross_down_p
+xcross_up_n clk_p clk_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as xcross_up_p
 
 .ends clkbuf

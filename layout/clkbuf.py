@@ -135,13 +135,12 @@ def route(net, y, label=None):
 # Each column: NMOS width and fingers, PMOS width and fingers, input, output, NMOS and PMOS lengths.
 # Phase p uses the entries as written and phase n swaps the suffixes.
 chain = [
-    (0.75, 1, 1.13, 1, "a", "b", 0.13, 0.13),   # latch leg, next to the centre
-    (8.0, 4, 12.0, 4, "a", "b", 0.18, 0.13),    # slicer
-    (2.0, 1, 4.0, 1, "c", "c", 0.13, 0.13),     # cross leg
+    (6.4, 4, 12.0, 4, "a", "b", 0.18, 0.13),    # slicer, next to the centre
     (5.0, 1, 10.0, 2, "b", "c", 0.13, 0.13),    # stage
     (1.0, 1, 2.0, 1, "c", "fb", 0.13, 0.13),    # feedback tap, or its dummy
     (1.0, 1, 2.0, 1, "c", "mon", 0.13, 0.13),   # monitor tap
     (8.0, 2, 19.0, 4, "c", "clk", 0.13, 0.13),  # driver
+    (4.0, 1, 8.0, 2, "clk", "clk", 0.13, 0.13),  # cross leg, outermost
 ]
 
 
@@ -154,18 +153,12 @@ def column_width(ngn, ngp, ln, lp):
 
 
 def nets(entry, phase):
-    other = "n" if phase == "p" else "p"
-    wn, ngn, wp, ngp, net_in, net_out, ln, lp = entry
-    if entry is chain[0]:
-        # The latch leg of phase p drives b_n from b_p, as in the schematic.
-        return f"b_{phase}", f"b_{other}"
-    if entry is chain[2]:
-        return f"c_{phase}", f"c_{other}"
+    net_in, net_out = entry[4], entry[5]
+    if net_in == "clk":
+        # The cross leg of phase p drives clk_n from clk_p, as in the schematic.
+        return f"clk_{phase}", f"clk_{'n' if phase == 'p' else 'p'}"
     if net_out == "fb":
         return f"c_{phase}", "fb" if phase == "p" else "dummy"
-    if net_in == "a":
-        # Slicer p sits on a_p, fed from u_n through xcouple_p.
-        return f"a_{phase}", f"b_{phase}"
     return f"{net_in}_{phase}", f"{net_out}_{phase}"
 
 
