@@ -169,3 +169,54 @@ skew of the ``duty`` testbench is 3.86 ps at ss_hot (sample 19), 2.98 ps at tt a
 nominal duty cycle moves by 2.0 points from fs to sf (49.04 % to 51.05 %), and with 20 mismatch samples it
 stays between 48.57 % at fs and 51.45 % at sf. The divider's f_max is still 6 GHz at every corner with this
 buffer as its load (``signoff sim signoff/div2_cml.toml div2``).
+
+Slower gate reading at ss_hot
+-----------------------------
+
+With the merged netlist at ``pre_layout=1``, the buffer with the latch at b_p and b_n and the cross-coupled
+pair at c_p and c_n missed ``buf_duty_corners`` at ss_hot with a worst sample of 2.08 points (sample 7,
+7 of 20 samples over), and both phases sat about 1 point low. Behind the drawn divider it switched on every third half-period, so the
+``duty`` testbench gave no figure at ss_hot (commit 4bca250). Scratch runs of the buffer alone at ss_hot,
+on its schematic with the extraction's wiring capacitors, found three causes:
+
+* Behind the divider, the slicer inputs a_p and a_n swing only 0.25 V and the slicer outputs about 0.75 V,
+  so the stages never drive c_p and c_n past the cross-coupled pair on the weaker half-periods. The latch and
+  the pair then hold their state, and the bias resistor's ramp from the stalled output fires the chain on a
+  later half-period.
+* The latch made the self-biased loop ring after the start. With sample 7's seed, clk_p measured 47.8 % and
+  50.2 % on the two cycles after 3 ns and settled at 49.1 % only after about 5 ns.
+* The loop's trip point fell to 0.541 V against 0.57 V, half the 1.14 V supply. The loop holds each
+  output's mean at its slicer's trip point, so the duty cycle followed it to 49.1 %.
+
+Attempts that did not help, each in the ``duty`` testbench at ss_hot without mismatch:
+
+* A stronger pre-amplifier (0.8 kΩ loads with a 0.75 mA tail, or a second CML stage) left the swing at u_p
+  and u_n near 0.37 V behind the divider, and with the latch and the pair in place the buffer still
+  skipped half-periods.
+* A larger coupling capacitor (10 µm), a 31 kΩ bias resistor, or a second RC section in the bias path did
+  not make the buffer follow cleanly, and the filtered bias made the loop ring.
+* A latch and a cross-coupled pair at half their widths still skipped half-periods. Smaller slicers (3 µm
+  and 4.5 µm) or a smaller stage (3 µm and 6 µm) did not help either.
+
+The latch and the pair at c_p and c_n were removed. The buffer then follows 2 GHz behind the divider at
+ss_hot, and the slicer NMOS was narrowed from 8 µm to 6.4 µm to bring its trip point back to half the
+supply (about 0.9 points a µm). With the two phases independent, though, the ``duty`` testbench gave a
+phase skew of 9.55 ps at ss_hot (sample 19, 3 of 20 samples over 5 ps). A cross-coupled pair between
+clk_p and clk_n (4 µm and 8 µm) now aligns the phases. The stages drive c_p and c_n rail to rail, so the drivers
+overpower this pair without hysteresis. It halved the skew in the scratch runs and cost 0.4 mW.
+
+On the merged extraction at ``pre_layout=1`` (commit 63d5ee0, 20 samples), the worst sample of the
+``clkbuf`` testbench is 0.73 points at tt, 0.76 points at ss_hot and 0.70 points at ff_cold (0.61, 0.97 and
+0.60 points on the tool's ``pre_layout=0``). The ``duty`` testbench gives 49.24 % to 50.07 % at ss_hot with a
+worst phase skew of 4.87 ps, and the divider still halves 4.8 GHz at ss_hot with this buffer as its load.
+The buffer's power rose from about 2.6 mW to 3.0 mW at tt.
+
+The price is the n/p dependence. Without the latch and the pair at c_p and c_n, each output's mean follows
+its own slicer's trip point, and the nominal duty cycle moves 4.1 points from fs to sf on the extraction
+(48.19 % to 52.28 %). The former buffer moved 2.3 points in a scratch run of its schematic with its
+extraction's wiring capacitors. A variant with an inverter between
+the slicer and the stage, a pair at c_p and c_n (2 µm and 4 µm) and the bias taken from c_p and c_n, with the
+driver PMOS at 13.6 µm, moved only 0.13 points from fs to sf and followed the divider at ss_hot. Its driver
+sits outside the loop, though, so the nominal duty cycle ran from 49.63 % at ss_hot to 50.51 % at
+ff_cold, and the worst of 20 scratch samples at ss_hot was 1.01 points (sigma 0.29 points, against
+0.16 points for the buffer kept in the same scratch runs). It was not kept.
