@@ -112,18 +112,27 @@ def simulate(corner, costs, name, template, values, simulated=None):
 def model_fits(corner, costs):
     """Build the model and fit it at the corner, and pick the band and pump code as calibration does.
 
-    Four bands of the oscillator are measured and the others filled from the bank. The band is the
-    one nearest the spread's centre at 0.57 V, and the pump code holds Icp times the local Kvco at
-    the lock point at the filter's design value.
+    Four bands of the oscillator are measured and the others filled from the bank, or every band when
+    the chosen one was not measured. The band is the one nearest the spread's centre at 0.57 V, and
+    the pump code holds Icp times the local Kvco at the lock point at the filter's design value.
     """
     started = costs.start()
     built = model_bench.build(corner)
     costs.stop("model build", started)
     started = costs.start()
     oscillators, blocks = model_bench.fits(corner, full=False)
-    costs.stop("model fits", started)
     oscillator = oscillators[corner.temp]
     band, code, vlock = model_bench.planned_codes(oscillator, RATIO)
+
+    # Refit every band when calibration picks one that the four-band fit only filled from the bank,
+    # because the ten-cycle comparison then holds that band's own curve against its transistors
+    measured = {point["band"] for point in oscillator["points"]}
+    if band not in measured:
+        print(f"loop: band {band} was not measured, fitting every band", flush=True)
+        oscillator = fit.oscillator_fit(corner, corner.temp, fit.CHAINS)
+        oscillators[corner.temp] = oscillator
+        band, code, vlock = model_bench.planned_codes(oscillator, RATIO)
+    costs.stop("model fits", started)
     kvco = fit.local_slope(oscillator, band, vlock)
     middle = float(oscillator["frequency"](band, fit.MIDDLE))
     print(f"loop: band {band} at {middle / 1e9:.4f} GHz at {fit.MIDDLE} V, lock at {vlock:.3f} V, "

@@ -53,5 +53,6 @@ Both phases sit 1.0 point low on average. Behind the drawn divider in the ``duty
 at any sample. Swapping each cell to its ``pre_layout=0`` netlist in a scratch run of sample 1 shows that
 the buffer alone causes it. The divider itself still meets ``div2_fmax`` at 4.8 GHz against 4.6 GHz. The
 cause lies in the buffer's heavier gates at the slow corner, and the fix belongs to the buffer's circuit.
-It is open.
+The buffer's slicer latch and the cross-coupling at its stages were removed and a pair added at its
+outputs (buffer failure note, "Slower gate reading at ss_hot"), and every duty row now holds on this reading.
 
