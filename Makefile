@@ -8,7 +8,7 @@ SIM := build/signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := div2_cml clkbuf
 
-.PHONY: all loop transistor-loop tuning phase-noise monitor filter build layout layout-png test unit signoff plotting clean
+.PHONY: all loop transistor-loop tuning phase-noise monitor filter build layout layout-png test unit signoff plotting clean corners
 
 # Run the main job: the model's lock from reset at tt, with its plot
 all: loop
@@ -36,6 +36,11 @@ phase-noise: build plotting
 # Run the duty monitor at tt without mismatch, every level in one run (about 6 hours of one core)
 monitor: build
 	signoff sim benches/monitor/monitor.toml monitor --corner tt --samples 0 -j 1
+
+# Run the vco, bias, duty and lock benches once at each corner outside sign-off (about 60 core-minutes)
+corners: build layout
+	rm -rf build/corners
+	benches/corners/run.sh
 
 # Search the loop filter against the modulator's own sequence
 filter:
