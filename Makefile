@@ -37,7 +37,7 @@ phase-noise: build plotting
 monitor: build
 	signoff sim benches/monitor/monitor.toml monitor --corner tt --samples 0 -j 1
 
-# Run the vco, bias, duty and lock benches once at each corner outside sign-off (about 60 core-minutes)
+# Run the vco, bias, duty and lock benches once at each corner outside sign-off (about 60 core-minutes, JOBS at once)
 corners: build layout
 	rm -rf build/corners
 	benches/corners/run.sh
