@@ -25,7 +25,7 @@ xmatch_filter sinkf vss cap_cmim w=18u l=18u $ 0.5 pF
 xmatch_bias mb mb vdd vdd sg13_lv_pmos w=1u l=2u
 xmatch_bias_r mb vss vss rppd w=0.5u l=800u b=0 $ 400 kOhm, a tail bias that does not hang on the gate line it sets
 xmatch_tail mtail mb vdd vdd sg13_lv_pmos w=1u l=2u $ about 1.5 uA
-xmatch_ref md ib mtail vdd sg13_lv_pmos w=10u l=1u $ weak inversion, so the pair works with its inputs near 0.2 V
+xmatch_ref md ib mtail vdd sg13_lv_pmos w=10u l=1u $ weak inversion, so the pair works with its inputs down to 0.25 V
 xmatch_sink nbias sinkf mtail vdd sg13_lv_pmos w=10u l=1u $ matches xmatch_ref
 xmatch_diode md md vss vss sg13_lv_nmos w=0.5u l=4u $ mirror load, its diode near the units' gate voltage
 xmatch_mirror nbias md vss vss sg13_lv_nmos w=0.5u l=4u $ matches xmatch_diode
@@ -45,35 +45,37 @@ xsink_enable3 s3 icp3 vss vss sg13_lv_nmos w=2u l=0.13u m=8
 * Source trimmed by the replica loop
 * The amplifier drives the source gate rather than the replica node. The replica node integrates
 * any up and down imbalance, so holding it at vtune also matches the source to the selected sinks.
-xsource src gate vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 $ 190 uA at code 15 with 0.25 V across it at ss_hot
+xsource src gate vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32 $ 0.17 V to saturate at code 15 and ss_hot, where 0.29 V is left above 0.85 V
 
 * Up steering
-xup_switch upv upb src vdd sg13_lv_pmos w=6u l=0.13u $ to vtune, 20 mV at 100 uA
-xup_hold vtune hold upv vdd sg13_lv_pmos w=18u l=0.13u ng=3 $ opens the vtune path in hold, wide for headroom at 0.85 V
-xup_replica upr up src vdd sg13_lv_pmos w=6u l=0.13u $ to the replica node
-xup_replica_hold rep vss upr vdd sg13_lv_pmos w=18u l=0.13u ng=3 $ always on, matches xup_hold so src sits still when steered
+* The switches' drop follows vtune, because their source sits just above it. At code 15 and ss_hot
+* the up switch drops 123 mV at 0.30 V and 40 mV at 0.85 V, and the down switch 30 and 125 mV.
+xup_switch upv upb src vdd sg13_lv_pmos w=18u l=0.13u ng=3 $ to vtune
+xup_hold vtune hold upv vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ opens the vtune path in hold
+xup_replica upr up src vdd sg13_lv_pmos w=18u l=0.13u ng=3 $ to the replica node, matches xup_switch
+xup_replica_hold rep vss upr vdd sg13_lv_pmos w=48u l=0.13u ng=8 $ always on, matches xup_hold so src sits still when steered
 xup_park rep holdb src vdd sg13_lv_pmos w=2u l=0.13u $ parks the source on the replica node in hold
 
 * Down steering
-xdown_switch dnv dn sink vss sg13_lv_nmos w=3u l=0.13u $ to vtune, 20 mV at 100 uA
-xdown_hold vtune holdb dnv vss sg13_lv_nmos w=12u l=0.13u ng=2 $ opens the vtune path in hold, wide so the sink node keeps 0.2 V at code 15, 0.30 V and ss_hot
-xdown_replica dnr dnb sink vss sg13_lv_nmos w=3u l=0.13u $ to the replica node
-xdown_replica_hold rep vdd dnr vss sg13_lv_nmos w=12u l=0.13u ng=2 $ always on, matches xdown_hold
+xdown_switch dnv dn sink vss sg13_lv_nmos w=9u l=0.13u ng=3 $ to vtune
+xdown_hold vtune holdb dnv vss sg13_lv_nmos w=24u l=0.13u ng=4 $ opens the vtune path in hold
+xdown_replica dnr dnb sink vss sg13_lv_nmos w=9u l=0.13u ng=3 $ to the replica node, matches xdown_switch
+xdown_replica_hold rep vdd dnr vss sg13_lv_nmos w=24u l=0.13u ng=4 $ always on, matches xdown_hold
 xdown_park rep hold sink vss sg13_lv_nmos w=1u l=0.13u $ parks the sink on the replica node in hold
 
 * Replica node
-xreplica_c rep vss cap_cmim w=73u l=73u $ 8 pF keeps the one-sided step at the replica node below 7 mV
+xreplica_c rep vss cap_cmim w=73u l=73u m=2 $ 16 pF keeps the step of a 500 ps one-sided pulse at code 15 below 7 mV
 
 * Replica amplifier
 xamp_tail tail nbias vss vss sg13_lv_nmos w=0.5u l=2u $ 0.5 uA tail keeps the loop gain low
-xamp_replica fold1 rep tail vss sg13_lv_nmos w=10u l=0.5u $ weak inversion so the tail works at 0.3 V
-xamp_tune fold2 vtune tail vss sg13_lv_nmos w=10u l=0.5u $ matches xamp_replica
+xamp_replica fold1 rep tail vss sg13_lv_nmos w=10.4u l=0.5u $ weak inversion so the tail works at 0.3 V, 4 % wider than xamp_tune to cancel the mirror's offset
+xamp_tune fold2 vtune tail vss sg13_lv_nmos w=10u l=0.5u $ pairs with xamp_replica
 xamp_source1 fold1 pbias vdd vdd sg13_lv_pmos w=1u l=2u $ triode half of a self-cascoded source
 xamp_cascode1 mir1 pbias fold1 vdd sg13_lv_pmos w=4u l=1u $ folds into the mirror
 xamp_source2 fold2 pbias vdd vdd sg13_lv_pmos w=1u l=2u $ matches xamp_source1
 xamp_cascode2 gate pbias fold2 vdd sg13_lv_pmos w=4u l=1u $ matches xamp_cascode1
-xamp_mirror_diode mir1 mir1 vss vss sg13_lv_nmos w=0.5u l=8u $ long, because its drain sits 0.4 V below the output
-xamp_mirror gate mir1 vss vss sg13_lv_nmos w=0.5u l=8u $ matches xamp_mirror_diode
+xamp_mirror_diode mir1 mir1 vss vss sg13_lv_nmos w=0.5u l=12u $ long, because its drain sits 0.14 to 0.45 V below the output
+xamp_mirror gate mir1 vss vss sg13_lv_nmos w=0.5u l=12u $ matches xamp_mirror_diode
 xamp_bias_sink pbias nbias vss vss sg13_lv_nmos w=0.75u l=2u $ 0.75 uA into the source bias
 xamp_bias_source pmid pbias vdd vdd sg13_lv_pmos w=1u l=2u $ replica of xamp_source1
 xamp_bias_cascode pbias pbias pmid vdd sg13_lv_pmos w=4u l=1u $ replica of xamp_cascode1

@@ -39,9 +39,11 @@ xout_n qo qt vss vss sg13_lv_nmos w={wn} l=0.13u
 
 * Flops
 * The up outputs fall fast and rise slowly and the dn outputs the opposite, so each PMOS and each
-* NMOS steering pair of the pump makes before it breaks.
-xref vdd vss ref rst qup up upb pfd_flop wp=0.5u wn=1.5u
-xdiv vdd vss div rst qdn dn dnb pfd_flop wp=3u wn=0.4u
+* NMOS steering pair of the pump makes before it breaks. The pump's switches are three times their
+* first width, so the inverters are twice their first size and the up outputs' PMOS four times,
+* which shortens the time that both PMOS switches conduct.
+xref vdd vss ref rst qup up upb pfd_flop wp=2u wn=3u
+xdiv vdd vss div rst qdn dn dnb pfd_flop wp=6u wn=0.8u
 
 * Coincidence gate
 xboth_p0 both qup vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -50,8 +52,8 @@ xboth_n0 both qup nand vss sg13_lv_nmos w=0.5u l=0.13u
 xboth_n1 nand qdn vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Reset delay
-* The two inverters at L = 0.18 um give 225 ps of reset pulse at ff_cold, above the 120 ps that
-* both pump currents need to turn fully on, and 438 ps at ss_hot.
+* The two inverters at L = 0.18 um give 260 ps of reset pulse at ff_cold, above the 120 ps that
+* both pump currents need to turn fully on, and 508 ps at ss_hot.
 xdelay0_p d1 both vdd vdd sg13_lv_pmos w=0.5u l=0.18u
 xdelay0_n d1 both vss vss sg13_lv_nmos w=0.5u l=0.18u
 xdelay1_p d2 d1 vdd vdd sg13_lv_pmos w=0.5u l=0.18u

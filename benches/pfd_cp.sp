@@ -125,6 +125,10 @@ let pwr_run0 = 0
 let tcorner = -999
 let step_out = vector(3)
 let step_c1 = vector(3)
+let source_vds = vector(2)
+let source_vdsat = vector(2)
+let sink_vds = vector(2)
+let sink_vdsat = vector(2)
 
 let run = 0
 while run < runs
@@ -152,6 +156,9 @@ while run < runs
     alterparam holdon = 0
     alterparam presets = 0
     reset
+
+    * Save both saturation voltages after reset, which drops every save
+    save all @n.xcp.xsource.nsg13_lv_pmos[vdss] @n.xcp.xsink3.nsg13_lv_nmos[vdss]
 
     * Set the run's own temperature after reset, which restores the corner's
     if trun > -999
@@ -201,6 +208,40 @@ while run < runs
     let iupu = run_up[run]*1e6
     let idnu = run_down[run]*1e6
     echo "pfd_cp: code $&code, $&steps offset steps, $&vt V, $&tnow C: up $&iupu uA, down $&idnu uA"
+
+    * Average the source's and the MSB sink's drain voltage and saturation voltage over the aligned cycle
+    if code = 15 and abs(vt - 0.57) > 0.1
+      let side = 0
+      if vt > 0.57
+        let side = 1
+      end
+      let a = t0 + per/2
+      let b = t0 + 3*per/2
+      let up_ds = supply - v(xcp.src)
+      let up_dsat = @n.xcp.xsource.nsg13_lv_pmos[vdss]
+      let down_ds = v(xcp.sink) - v(xcp.s3)
+      let down_dsat = @n.xcp.xsink3.nsg13_lv_nmos[vdss]
+      let mean_up_ds = -1
+      let mean_up_dsat = -1
+      let mean_down_ds = -1
+      let mean_down_dsat = -1
+      meas tran mean_up_ds avg up_ds from=$&a to=$&b > /dev/null
+      meas tran mean_up_dsat avg up_dsat from=$&a to=$&b > /dev/null
+      meas tran mean_down_ds avg down_ds from=$&a to=$&b > /dev/null
+      meas tran mean_down_dsat avg down_dsat from=$&a to=$&b > /dev/null
+      if mean_up_ds < 0 or mean_up_dsat < 0 or mean_down_ds < 0 or mean_down_dsat < 0
+        let failed = failed + 1
+      end
+      let source_vds[side] = mean_up_ds
+      let source_vdsat[side] = mean_up_dsat
+      let sink_vds[side] = mean_down_ds
+      let sink_vdsat[side] = mean_down_dsat
+      let up_mv = mean_up_ds*1e3
+      let up_sat_mv = mean_up_dsat*1e3
+      let down_mv = mean_down_ds*1e3
+      let down_sat_mv = mean_down_dsat*1e3
+      echo "pfd_cp: code 15 at $&vt V: source $&up_mv mV across and $&up_sat_mv mV to saturate, sink unit $&down_mv mV and $&down_sat_mv mV"
+    end
 
     if run = 0
       let q_run0 = q
@@ -326,6 +367,10 @@ else
   let vset_settle_us = vecmax(step_out)*1e6
   let c1_settle_us = vecmax(step_c1)*1e6
   let power_mw = pwr_run0*1e3
+  let source_margin_030_mv = (source_vds[0] - source_vdsat[0])*1e3
+  let source_margin_085_mv = (source_vds[1] - source_vdsat[1])*1e3
+  let sink_margin_030_mv = (sink_vds[0] - sink_vdsat[0])*1e3
+  let sink_margin_085_mv = (sink_vds[1] - sink_vdsat[1])*1e3
   print icp_ua icp_r1_mv mismatch_pct mismatch_057_pct
   print up_code1_ua up_code2_ua up_code3_ua up_code4_ua up_code5_ua up_code6_ua up_code7_ua up_code8_ua
   print up_code9_ua up_code10_ua up_code11_ua up_code12_ua up_code13_ua up_code14_ua up_code15_ua
@@ -336,6 +381,7 @@ else
   print charge_m100_fc charge_m20_fc charge_0_fc charge_p20_fc charge_p100_fc
   print offset_source_ua offset_sink_ua offset_step_ua
   print vset_settle_us c1_settle_us power_mw
+  print source_margin_030_mv source_margin_085_mv sink_margin_030_mv sink_margin_085_mv
 end
 .endc
 
