@@ -158,3 +158,87 @@ copy of the filter with two more ports, brings both nodes within 1 mV in 0.06 to
 corner. It adds 0.36 to 0.44 mV to the step that vtune takes when hold is released (0.03 to 1.3 mV
 without it) and raises the peak of that kick at cp_out from 48 to 63 mV at tt. The gate needs hold,
 holdb and vdd at the filter, so it waits for a change of the filter's ports.
+
+Source in triode at code 15 and 0.85 V
+--------------------------------------
+
+The up switch (6 µm) and its hold device (18 µm) dropped 104 and 42 mV at code 15 (160 µA) at ss_hot
+and vtune 0.85 V, so the 40 µm source kept 0.14 V across it against the 0.24 V that it needs to
+saturate, 100 mV short. Only the replica loop held its current there. The switch's comment gave 20 mV
+at 100 µA, but its source sits just above vtune, so its gate drive and its drop follow vtune (146 mV at
+0.30 V and 58 mV at 0.85 V at 100 µA and tt). The sink units had 1 mV to spare at code 15, 0.30 V and
+ss_hot. These figures are DC operating points of the schematic with static detector inputs (plain
+ngspice on the kit's corner models). Wider switches alone could not fix the source, because its own
+saturation voltage took 0.24 V of the 0.29 V left at 0.85 V. The source is now 160 µm, which saturates
+at 0.17 V, the up switch and its replica 18 µm, both up hold devices 48 µm, the down switch and its
+replica 9 µm, and both down hold devices 24 µm.
+
+The bench prints each margin (drain-source voltage minus the model's saturation voltage, averaged over
+an aligned cycle at code 15) at both window ends, and rows of the project's own ask for 50 mV. In a DC
+sweep of the 160 µm source alone at ss_hot and 160 µA, its output conductance is 35 µS at a margin of
+230 mV, 61 µS at 71 mV, 83 µS at 31 mV and 134 µS at −9 mV. At 50 mV it is twice its value 0.2 V deeper
+in saturation, and below that it climbs fast. The sink units at L = 1 µm rise more gently (1.2 times
+at 54 mV) and keep the same bar. Runs of commit 6f41888 (``pfd_cp``, schematic) give these margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin at code 15 (mV)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - source, vtune 0.30 V
+     - 343.9
+     - 258.4
+     - 434.7
+   * - source, vtune 0.85 V
+     - 154.1
+     - 63.0
+     - 237.7
+   * - sink units, vtune 0.30 V
+     - 112.6
+     - 64.1
+     - 140.9
+   * - sink units, vtune 0.85 V
+     - 350.9
+     - 260.5
+     - 437.8
+
+In the next three sections, the figures before each fix come from ``pfd_cp`` runs at tt on the working
+copy ahead of commit 6f41888, each with the fixes before it in place.
+
+Wider switches outran the detector's drivers
+--------------------------------------------
+
+With the wider switches on the unchanged detector, up reached only 0.94 V within the aligned pulse at
+tt, so the replica switch never turned fully off, and a short pulse delivered less than its share of
+charge. The bench read code 1 at 16.1 µA up against 13.0 µA down (21.7 % mismatch) at tt. The
+detector's output inverters are now twice their first size, which brings the 20–80 % rise of up back
+to 0.12 ns and the fall of dnb to 0.07 ns at tt (scratch transient of the detector and pump). The reset
+pulse grew from 313 to 362 ps at tt, 438 to 508 ps at ss_hot and 225 to 260 ps at ff_cold.
+
+Replica node's step carried through the wider down switches
+-----------------------------------------------------------
+
+At 0.30 V the 9 µm down switches left code 8 at 98.5 µA up against 100.8 µA down, and code 15 at 184.6
+against 189.1 µA, at tt. After a one-sided pulse the replica node sits I·t/C away from vtune (11.7 mV
+after 500 ps at code 15 with 8 pF). While both switches of the NMOS pair conduct at the next edge,
+that difference drives a current between vtune and the replica node, and the wider pair passes three
+times as much. A scratch run with 3 µm down switches read 0.7 %. The replica capacitor is now two 8 pF
+cap_cmim (16 pF), which halves the step, and code 15 at 0.30 V then read 186.3 against 188.1 µA.
+
+Replica amplifier's offset followed the source's gate
+-----------------------------------------------------
+
+The wider source runs with its gate at 0.71 to 0.76 V instead of 0.56 to 0.65 V at ss_hot, so the
+amplifier's output sits further above its mirror's diode, and the replica node settled 2.8 to 3.8 mV
+above vtune at every corner.
+A standing offset there moves a fixed charge at every steering edge, which the bench reads as a
+current error that does not scale with the code. Code 1 read 13.41 µA up against 12.67 µA down (5.7 %)
+at tt. The output mirror is now 12 µm long, the up outputs' PMOS drivers 2 µm, which shortens the
+overlap of the PMOS pair, and xamp_replica is 4 % wider than xamp_tune, which cancels the rest. Note
+that the skew is a deliberate trim of the mirror's systematic offset, so the two input devices must not
+be drawn as a matched pair of equal width. The replica node now sits within 1.2 mV of vtune at every
+corner, code and window end (DC operating points), and code 1 reads 0.17 % at tt, −0.05 % at ss_hot
+and 0.33 % at ff_cold. The worst mismatch over the bench is 1.40 % at tt, 1.28 % at ss_hot and 1.40 %
+at ff_cold (commit 6f41888), against 1.12, 0.85 and 1.30 % before the switches were widened.
