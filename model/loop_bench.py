@@ -52,6 +52,7 @@ KICK = 0.1
 # window before the release
 FITTED_STEP = 10e-12
 HELD_WINDOW = 2e-9
+FITTED_TAIL = 2e-9
 FITTED_PHASE = 10.0
 PLACEMENTS = 4
 
@@ -449,11 +450,13 @@ def fitted_once(corner, model, codes, data, phase, costs):
         "oscillator": model_bench.oscillator_parameters(fnom, codes["fit"]), "cin": f"{codes['fit']['cin']:.4e}",
         "replay": replay,
         "divider": f"fnom={fnom:.9e} delay={divider['delay']:.4e} high={divider['high']:.4e}",
-        "phase": f"{phase:.6f}", "step": f"{FITTED_STEP:.3g}", "stop": f"{data['finish']:.6e}",
+        "phase": f"{phase:.6f}", "step": f"{FITTED_STEP:.3g}", "stop": f"{data['finish'] + FITTED_TAIL:.6e}",
         "waveform": "fitted.txt", "events": "fitted.vcd",
     }
+    # Run on past the transistor run's end, holding its last vtune, because a fitted oscillator that runs
+    # slower puts its last divider edge later than the transistor's
     spice.write_spiceinit(folder, model.models)
-    simulate(corner, costs, "fitted", "fitted.sp", values, data["finish"])
+    simulate(corner, costs, "fitted", "fitted.sp", values, data["finish"] + FITTED_TAIL)
     run = measure.read_wrdata(os.path.join(folder, "fitted.txt"), ["v(phase)", "v(freq)", "v(cp_out)"], repeats=True)
     events = measure.read_vcd(os.path.join(folder, "fitted.vcd"))
     times, levels = (np.asarray(item, dtype=float) for item in events["div"])

@@ -90,12 +90,64 @@ if {![regexp -line {^(\d+) passed, (\d+) failed} $output -> rtlPassed rtlFailed]
 }
 tally rtl $status $rtlPassed $rtlFailed
 
-# Sign-off on every configuration
+# Sign-off on every configuration at once
+# The drawn cells' configurations take a few minutes and run beside the loop's, whose flow bench keeps
+# only four cores busy for most of its stage. Each run writes its log, times and exit code to build/ci.
 if {!$unitOnly} {
+    file mkdir build/ci
+    set started [clock milliseconds]
+    set jobs {}
     foreach config $configs {
-        lassign [run "signoff $config" "signoff run $config"] status output
+        set name [file rootname [file tail $config]]
+        foreach suffix {log time status} {
+            file delete -force build/ci/$name.$suffix
+        }
+        puts "== signoff $config: signoff run $config (in parallel, log in build/ci/$name.log)"
+        flush stdout
+        set script "/usr/bin/time -f '%e %U %S' -o build/ci/$name.time signoff run $config > build/ci/$name.log 2>&1; echo \$? > build/ci/$name.status"
+        exec bash -c $script &
+        lappend jobs [list $config $name]
+    }
+
+    # Wait for every run's exit code
+    set waiting $jobs
+    while {[llength $waiting] > 0} {
+        after 2000
+        set still {}
+        foreach job $waiting {
+            lassign $job config name
+            if {![file exists build/ci/$name.status] || [file size build/ci/$name.status] == 0} {
+                lappend still $job
+            }
+        }
+        set waiting $still
+    }
+
+    # Print each run's log and book its times
+    foreach job $jobs {
+        lassign $job config name
+        puts "== signoff $config: output"
+        set handle [open build/ci/$name.log]
+        puts -nonewline [read $handle]
+        close $handle
+        set handle [open build/ci/$name.status]
+        set status [string trim [read $handle]]
+        close $handle
+        set seconds 0.0
+        set cpu 0.0
+        set handle [open build/ci/$name.time]
+        set times [split [string trim [read $handle]] "\n"]
+        close $handle
+        if {![regexp {^([\d.]+) ([\d.]+) ([\d.]+)$} [lindex $times end] -> seconds user system]} {
+            puts "signoff $config: unreadable times: [lindex $times end]"
+            set status 1
+        } else {
+            set cpu [expr {$user + $system}]
+        }
+        lappend stageTimes [list "signoff $config" $seconds $cpu $status]
         tally "signoff $config" $status 0 0
     }
+    set parallelWall [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 
 # Print the open items
@@ -121,6 +173,17 @@ foreach stage $stageTimes {
     set cpuTotal [expr {$cpuTotal + $cpu}]
     puts [format "  %-40s %8.1f s wall %8.1f min CPU  %s" $name $seconds [expr {$cpu / 60.0}] \
         [expr {$status == 0 ? "ok" : "exit $status"}]]
+}
+# Count the parallel sign-off runs once, at the longest
+if {[info exists parallelWall]} {
+    foreach stage $stageTimes {
+        lassign $stage name seconds
+        if {[string match "signoff *" $name]} {
+            set wallTotal [expr {$wallTotal - $seconds}]
+        }
+    }
+    set wallTotal [expr {$wallTotal + $parallelWall}]
+    puts [format "  %-40s %8.1f s wall" "signoff, all configurations at once" $parallelWall]
 }
 puts [format "  %-40s %8.1f s wall %8.1f min CPU" total $wallTotal [expr {$cpuTotal / 60.0}]]
 puts "tests: $passed passed, $failed failed"
