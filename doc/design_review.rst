@@ -8,7 +8,8 @@ the test or run that covers it. The last column says whether that test exists in
 R11 to R20 come from a second reading of the revised plan, in which R11 and R12 are the cases of the
 issue "Cases from a second review of the plan".
 R21 to R42 come from a third reading, of the calibrated loop, the drawn cells and the monitor as built,
-and of the plan revised after it. The rows below hold the findings on the logic that are answered so far.
+and of the plan revised after it. The rows below hold the findings on the logic and on the analog blocks
+that are answered so far.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +148,11 @@ and of the plan revised after it. The rows below hold the findings on the logic 
      - A duty cycle set by a differential crossing, with what sets it written in the documentation.
      - rows ``duty_low``, ``duty_high`` and ``buf_duty`` on the extraction, 20 samples at every corner
        (``buf_duty_corners`` holds the buffer's bar at the two extreme corners)
-     - partly (``duty_low`` and ``duty_high`` pass on the extraction, 49.39 to 50.31 % over every corner;
-       ``buf_duty`` and ``buf_duty_corners`` pass, 0.47 to 0.57 points; the buffer still moves 2.0 points
-       from fs to sf, against 2.31 for the first buffer, because the slicers' bias from the outputs cut the
-       mismatch and moved the n/p dependence into the drivers; see the Core-clock duty cycle note)
+     - partly (``duty_low`` and ``duty_high`` pass on the extraction at ``pre_layout=1``, 49.24 to 50.46 %
+       over every corner; ``buf_duty`` and ``buf_duty_corners`` pass, 0.70 to 0.76 points; without the
+       slicer latch, which skipped half-periods at ss_hot on the slower reading, each output's mean follows
+       its own slicer's trip point, so the buffer moves 4.1 points from fs to sf; see the Core-clock duty
+       cycle note)
    * - R16
      - The gain check measured a chord, while the loop runs on the local slope, which ran from 349 to
        785 MHz/V in band 5 at tt, 1.3 times the chord at the lock point.
@@ -217,6 +219,17 @@ and of the plan revised after it. The rows below hold the findings on the logic 
      - ``band_search_tb`` (one sample 1.8 ns stale in band 2's count, band 2 counted 7 % fast, lasting
        non-Johnson samples); ``fmon_count_tb`` (rates past the reach); the model bench's band at tt
      - yes
+   * - R29
+     - ``signoff extract`` writes every device with ``pre_layout=0``, which takes 9 of 29 nm from the overlap
+       length in the kit's model, and the capacitance-only extraction gives back 0.2 to 0.3 fF. The merged
+       extraction halved 6.0 GHz at ss_hot while the divider's schematic stopped at 5.8 GHz.
+     - serious
+     - The merge writes the netlist that every bench simulates with ``pre_layout=1``, the slower reading, and
+       a copy at the tool's setting beside it. A pending row whose reason starts with ``tool:`` stands until
+       the tool mends it.
+     - ``div2`` and ``clkbuf`` benches of the drawn cells' configurations print both readings (the divider
+       halves 4.8 GHz at ss_hot at ``pre_layout=1`` against 6.0 GHz at the tool's setting); the merge's tests
+     - yes
    * - R30
      - The logic had 1,173 flip-flops, every one clocked every cycle, and in LOCK 783 of them did nothing.
        The flow's figure was 23.73 mW, so the goal ``whole_power_mw`` read 33.3 mW.
@@ -236,6 +249,45 @@ and of the plan revised after it. The rows below hold the findings on the logic 
        0x80000000 rather than a number.
      - ``sscg_logic_tb`` and the logic bench with the core clock stopped in LOCK
      - yes
+   * - R32
+     - At 1.14 V the oscillator's tail kept 67 mV against a saturation voltage of 164 mV and carried 2.36 mA,
+       68 % of its mirror's current.
+     - serious
+     - The mirror ratio falls from 64 to 46 with a unit three times as wide, and the pair widens from 100 to
+       115 µm, so the tail keeps its margin while the tank swings.
+     - ``vco`` bench prints the tail's margin to saturation at every band and tune point; row
+       ``tail_margin`` (at least 30 mV) at every corner
+     - yes (74.2 mV at ss_hot; at rest, before the swing, the tail still sits about 40 mV inside triode at
+       ss_hot)
+   * - R33
+     - At ss_hot and 100 µA the pump's up switch dropped 161 mV at 0.30 V, and at code 15 and 0.85 V the
+       source kept 0.12 V, so only the replica loop held its current.
+     - moderate
+     - The source widens to 160 µm, which saturates at 0.17 V, the switches and their replicas to three
+       times their width, and the detector's drivers grow to drive them. The replica node carries 16 pF.
+     - ``pfd_cp`` prints the source's and the sinks' margin at code 15 at both window ends; rows
+       ``pump_source_margin_low``, ``pump_source_margin_high``, ``pump_sink_margin_low`` and
+       ``pump_sink_margin_high`` (at least 50 mV) at every corner
+     - yes (63.0 mV and 64.1 mV at ss_hot, the least)
+   * - R34
+     - Both runs of the phase-step comparison hold the same fitted oscillator and dividers, so a 20 % error
+       of the oscillator's fitted gain read only 5 to 7 %.
+     - moderate
+     - The ten-cycle transistor run is repeated on the fitted blocks from the same band, codes, vtune and
+       reference edges, and the divider edges' corrections are compared. ``step_error_pct`` is named the
+       detector-and-pump comparison.
+     - ``loop`` bench prints ``oscillator_error_pct``; row ``loop_oscillator`` (at most 10 %) at every corner
+     - yes (the row is unmet and listed)
+   * - R35
+     - The buffer's bias resistors were 10.9 kΩ against 21 kΩ in the text, the divider's tail runs in
+       triode against its comment, div_clk in the loop deck lacked the logic's input and its wire, the
+       route from the tank to the drawn divider had no estimate, and the buffer's picture was old.
+     - moderate
+     - Each value and comment is corrected. The loop deck loads div_clk with the flip-flop's D pin (1.5 fF)
+       and 5 fF of wire, and the loop and window decks load the tank with a 46 µm route a side.
+     - the loop and window benches with the added loads; the buffer's picture drawn again by
+       ``make layout-png``
+     - yes
    * - R38
      - With the triangle's clock gated outside SPREAD, spreading turned off at the bottom would freeze the
        word 0.5 % low while the lock detector and the monitor read no error.
@@ -244,4 +296,22 @@ and of the plan revised after it. The rows below hold the findings on the logic 
        leaves SPREAD only once it is home.
      - ``sscg_logic_tb`` (spreading off at the bottom, the triangle's clock stopped once home); the logic
        bench's spreading case
+     - yes
+   * - R40
+     - ``pre_layout=0`` also shortens the charge length by 20 nm (NMOS) and 30 nm (PMOS), so gate
+       capacitance falls 21 to 37 % and every bench that holds a drawn cell ran light, with a skewed n/p
+       balance.
+     - serious
+     - Every bench simulates the merged netlist at ``pre_layout=1``. On it the buffer skipped half-periods
+       at ss_hot behind the divider, so its slicer latch was removed and a pair placed at its outputs.
+     - ``div2``, ``clkbuf`` and ``duty`` benches on the slower reading; stretch rows ``div2_fmax_tool`` and
+       ``buf_duty_tool`` print the tool's reading
+     - yes
+   * - R42
+     - The ``bias`` bench printed ``startup_ok`` and the ready timing with no row on them, and a start was
+       judged against another code's level.
+     - moderate
+     - Each start holds its own preset code and is compared with that code's settled level.
+     - rows ``bias_startup``, ``bias_start_vset``, ``bias_start_current``, ``bias_ready_time`` and
+       ``bias_ready_margin`` at every corner
      - yes

@@ -41,12 +41,14 @@ REF_EDGE = 50e-12
 TAIL = 1.5e-9
 REST_INPUTS = 48
 
-# Kick the tank about the common mode it oscillates at, from a short run of the oscillator alone,
-# because a kick about vdd/2 leaves the varactors' coupling capacitors charged wrong and the held
-# oscillator then drifts for tens of nanoseconds while they recover.
-TANK_STOP = 6e-9
-TANK_FROM = 3e-9
+# Kick the tank about the common mode it oscillates at, and start the varactors' gates at the levels
+# they settle to while it oscillates, both from a run of the oscillator alone. A kick about vdd/2, or
+# gates started at rest, leave the coupling capacitors charged wrong, and the held oscillator then
+# drifts through the ten cycles while the gates relax with their 15 to 21 ns.
+TANK_STOP = 120e-9
+TANK_FROM = 110e-9
 KICK = 0.1
+VARACTOR_GATES = ("gate_low_p", "gate_low_n", "gate_high_p", "gate_high_n")
 
 # ten cycles on the fitted blocks from the same start, each run's held period taken over the same
 # window before the release
@@ -183,17 +185,26 @@ def tank_common_mode(corner, codes, costs):
               "kick_p": f"{0.5 * corner.vdd + KICK:.4f}", "kick_n": f"{0.5 * corner.vdd - KICK:.4f}",
               "step": f"{STEP:.3g}", "stop": f"{TANK_STOP:.3e}", "waveform": waveform}
     simulate(corner, costs, "tank_mode", "tank_mode.sp", values, TANK_STOP)
-    data = measure.read_wrdata(waveform, ["v(tank_p)", "v(tank_n)"])
+    gates = [f"v(xvco.{gate})" for gate in VARACTOR_GATES]
+    data = measure.read_wrdata(waveform, ["v(tank_p)", "v(tank_n)"] + gates)
     keep = data["time"] >= TANK_FROM
     if data["time"][-1] < TANK_STOP - 1e-12 or np.sum(keep) < 100:
         raise measure.MeasureError("the oscillator-alone run stopped short")
     swing = data["v(tank_p)"][keep] - data["v(tank_n)"][keep]
     if np.max(np.abs(swing)) < 0.2:
         raise measure.MeasureError(f"the oscillator alone swings only {np.max(np.abs(swing)):.3f} V")
-    common = 0.5 * (data["v(tank_p)"] + data["v(tank_n)"])[keep]
-    level = float(np.trapezoid(common, data["time"][keep]) / (data["time"][keep][-1] - data["time"][keep][0]))
-    print(f"loop: tank common mode {level:.4f} V while oscillating", flush=True)
-    return level
+
+    # Average each level over the last cycles, once the gates have relaxed
+    span = data["time"][keep][-1] - data["time"][keep][0]
+
+    def mean(signal):
+        return float(np.trapezoid(signal[keep], data["time"][keep]) / span)
+
+    level = mean(0.5 * (data["v(tank_p)"] + data["v(tank_n)"]))
+    settled = {gate: mean(data[f"v(xvco.{gate})"]) for gate in VARACTOR_GATES}
+    print(f"loop: tank common mode {level:.4f} V while oscillating, varactor gates "
+          + " ".join(f"{gate} {value:.4f} V" for gate, value in settled.items()), flush=True)
+    return level, settled
 
 
 def transistor_run(corner, oscillator, library, initial, costs):
@@ -298,7 +309,9 @@ def divider_delay(data, vdd, start):
 def transistor_loop(corner, oscillator, library, costs):
     """Ten reference cycles on transistors, started in lock, the reference leading and then lagging."""
     initial = cut_operating_point(corner, costs)
-    oscillator["common"] = tank_common_mode(corner, oscillator, costs)
+    oscillator["common"], gates = tank_common_mode(corner, oscillator, costs)
+    with open(initial, "a") as handle:
+        handle.write(".ic " + " ".join(f"v(xpll.xvco.{gate})={value:.6g}" for gate, value in gates.items()) + "\n")
     data = transistor_run(corner, oscillator, library, initial, costs)
     errors, steps = comparisons(data, corner.vdd)
 

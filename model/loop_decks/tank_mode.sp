@@ -1,4 +1,4 @@
-Oscillator alone, tank common mode while oscillating
+Oscillator alone, tank common mode and varactor gates while oscillating
 .include "@header@"
 .include "@netlist@"
 
@@ -21,7 +21,7 @@ croute_pn tank_p tank_n 2.4f
 .control
 set num_threads=1
 tran @step@ @stop@ 0 @step@
-wrdata @waveform@ v(tank_p) v(tank_n)
+wrdata @waveform@ v(tank_p) v(tank_n) v(xvco.gate_low_p) v(xvco.gate_low_n) v(xvco.gate_high_p) v(xvco.gate_high_n)
 rusage all
 .endc
 .end
