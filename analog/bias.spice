@@ -43,10 +43,12 @@ xready_inv1_p rdb rdn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xready_inv1_n rdb rdn vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Hold before ready
-* The core and both references must stay settled for about 55 ns before ready rises, because
-* the detectors release within 2 % and the pump reference still rings at ff_cold.
+* The core and both references must stay settled for about 110 ns before ready rises. The
+* detectors release 3 to 5 % below their targets, the most when hot, and cannot see an
+* overshoot. At 125 C the output reference then overshoots by up to 7 % and comes within 1 %
+* about 70 ns after the release, and the oscillator's sink follows it 8 to 10 ns late.
 xhold_charge hold zd vdd vdd sg13_lv_pmos w=4u l=2u $ 5 uA from the output reference, flat over temperature
-xhold_c hold vss cap_cmim w=18.4u l=18.4u $ 0.5 pF, 55 ns to the inverter's threshold
+xhold_c hold vss cap_cmim w=26u l=26u $ 1 pF, 110 ns to the inverter's threshold, since 0.5 pF let ready rise during the overshoot at 125 C
 xhold_clear hold enb vss vss sg13_lv_nmos w=0.5u l=0.5u
 xhold_core hold rdb vss vss sg13_lv_nmos w=0.5u l=0.5u
 xhold_wait_ztc hold wait_ztc vss vss sg13_lv_nmos w=0.5u l=0.5u $ long, so that a low wait leaks nothing at ff and 125 C
@@ -116,6 +118,7 @@ xdrive_n vset oy vss vss sg13_lv_nmos w=2u l=0.25u m=6 $ 6 x xgate_diode, 60 uA 
 xgate_feed yb pgate vdd vdd sg13_lv_pmos w=6u l=1u $ 10 uA into the gate bias
 xgate_diode yb yb vss vss sg13_lv_nmos w=2u l=0.25u $ sets the pull-down rest current
 xgate_r oy yb vss rppd w=0.5u l=400u b=0 $ slow enough to hold the coupled gate through a step
+xgate_start oy hb yb vss sg13_lv_nmos w=2u l=0.13u $ ties oy to its bias until ready, because with ox parked at vdd the coupling capacitor would start 0.8 to 1.0 V off its rest voltage and starve the pull-down for microseconds
 xgate_c ox oy cap_cmim w=36u l=36u $ 2 pF couples both output gates
 xmiller_c ox mz cap_cmim w=26u l=26u $ 1 pF Miller capacitor, so the output pole splits away from ox at every load from the open pump to the filter
 xmiller_r mz vset vss rppd w=0.5u l=4u b=0 $ 2.2 kOhm, above 1/gm of the output stage, puts the zero in the left half-plane

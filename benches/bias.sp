@@ -120,11 +120,12 @@ let power_off_uw = -mean(i(vdd)*woff)/mean(woff)*vs*1e6
 let power_mw = -mean(i(vdd)*wq)/mean(wq)*vs*1e3
 
 * preset levels
-let w1 = (time ge 2.3u) and (time le 2.5u)
+* Take the 0.30 V level from the second 00 preset, 0.8 us after the step from 0.85 V, because the
+* first one follows enable and is judged below against this level.
 let w2 = (time ge 3.3u) and (time le 3.5u)
 let w3 = (time ge 4.3u) and (time le 4.5u)
 let w4 = (time ge 5.3u) and (time le 5.5u)
-let vset_030_v = mean(v(vset)*w1)/mean(w1)
+let vset_030_v = mean(v(vset)*w3)/mean(w3)
 let vset_085_v = mean(v(vset)*w2)/mean(w2)
 let vset_057_v = mean(v(vset)*w4)/mean(w4)
 
@@ -141,6 +142,11 @@ let t4 = vecmax(time*s4*(abs(v(vhold) - f4) gt 5m)) - 4.5u
 let t23 = (t2 + t3 + abs(t2 - t3))/2
 let vset_settle_us = (t23 + t4 + abs(t23 - t4))/2*1e6
 echo "bias: settling after the steps to 0.85, 0.30 and 0.57 V (s)" $&t2 $&t3 $&t4
+
+* settling of the filter node to 5 mV of the buffer's level after enable, first preset 00
+let s1 = (time gt en_t) and (time lt 2.5u)
+let vset_first_settle_us = (vecmax(time*s1*(abs(v(vhold) - vset_030_v) gt 5m)) - en_t)*1e6
+echo "bias: first preset after enable within 5 mV (us)" $&vset_first_settle_us
 echo "bias: outputs within 1 % after enable (us), oscillator, divider, buffer, pump" $&ib_vco_settle_us $&ib_div_settle_us $&ib_buf_settle_us $&ib_cp_settle_us
 
 * reference state for the start-up runs
@@ -321,6 +327,6 @@ print start_vset_error_mv start_current_error_pct
 print ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua ib_mon_ua
 print ib_vco_cold_ua ib_vco_hot_ua ib_vco_drift_pct ib_div_cold_ua ib_div_hot_ua ib_div_drift_pct ib_buf_drift_pct
 print ib_cp_cold_ua ib_cp_hot_ua ib_cp_drift_pct ib_cp_r1_drift_pct
-print vset_030_v vset_057_v vset_085_v vset_settle_us vset_ripple_mv power_mw power_off_uw
+print vset_030_v vset_057_v vset_085_v vset_settle_us vset_first_settle_us vset_ripple_mv power_mw power_off_uw
 .endc
 .end
