@@ -227,9 +227,9 @@ and 72 to 84 degrees with 1 kΩ to 300 kΩ between vset and the filter, the rang
 switch passes through. ``vset_ripple_mv`` is 0.10 mV at tt, 0.32 mV at ss_hot and 0.11 mV at
 ff_cold. The filter's settling after each step (``vset_settle_us``) grew by 5 to 8 ns.
 
-Note that vset still rings if hold is already low at enable, because the coupled pull-down gate
-starts below its bias and recovers through xgate_r. The ringing has died out 1 µs after enable at
-every corner, and a drift of a few millivolts follows for another microsecond.
+This buffer still rang if hold was already low at enable, because the coupled pull-down gate
+started below its bias and recovered through xgate_r. The section on the first preset after enable
+below removes that start.
 
 Oscillator bias read unsettled at ff_cold
 -----------------------------------------
@@ -293,3 +293,157 @@ give the worst distance from the settled levels. The rows ``bias_startup``, ``bi
 
 The figures come from the ``bias`` bench at commit 1b66a70 on the schematic, where ``startup_ok`` reads
 1 at the three corners.
+
+Ready rose during the output reference's overshoot when hot
+-------------------------------------------------------------
+
+At every 125 °C corner outside sign-off ready rose 11 to 20 ns before ib_vco was within 1 %
+(``ready_margin_us`` −0.011 to −0.020 µs, Corners outside sign-off, section Bias), and ss_hot kept only
+0.030 µs. A scratch transient of the bench's first run at ff_hot on commit 5ca5ede shows ib_div and
+ib_vco overshooting by 7.2 % and 6.6 % 0.20 to 0.21 µs after enable and ib_vco still 2.8 % high when
+ready rose at 0.240 µs. The settling detectors are one-sided. Each holds ready low only while its
+resistor voltage is below its target, so none of them sees an overshoot, and the 55 ns hold had to
+cover it. A scratch DC sweep of a detector copy, with an ideal 5 µA tail and a 5 µA load on the hold
+pull-down, shows the output reference's detector releasing 14.7 mV (ff_cold) to 23.2 mV (ss_hot) below
+zg, about 3 to 5 % of the target. The release moves furthest from the target when hot, so the
+overshoot outlasted the hold there.
+
+A second detector on zr was tried first, a pair with zr on the wide side (11 units against 10) that
+holds ready low while zr is above zg. With the lower detector's 1 µm units it added 22 µm² of gate to
+zr and raised ib_vco's overshoot at ff_hot from 6.6 % to 8.8 %. With half-width units the overshoot
+was 7.7 %, and at tt_hot its output reached only 0.39 V, so it never fully discharged the hold node
+and ready rose 4 ns after ib_vco was within 1 %. It was not kept.
+
+The hold capacitor is now 1 pF, so every condition must hold for about 110 ns before ready rises.
+Ready rises 55 to 62 ns later than before at every corner run. ib_vco follows the output reference
+8 to 10 ns late at the 125 °C corners, and the hold covers that lag as well.
+
+Preset buffer's first preset after enable settled slowly when cold
+------------------------------------------------------------------
+
+At ss_cold and sf_cold the first preset after enable took 2.7 to 2.8 µs to come within 5 mV, and the
+bench's start-up reference, taken 1.8 µs after enable, had not settled there, so ``startup_ok`` read 0
+(Corners outside sign-off, section Bias). While the block is disabled, xdrive_off parks ox at the
+supply and the pull-down's gate oy sits at 0 V, so the 2 pF coupling capacitor holds 0.8 to 1.0 V more
+than its rest voltage. After enable ox cannot rise above the supply to lift oy, and oy recovers only
+through the 400 µm xgate_r, so the pull-down conducts a small part of its rest current for
+microseconds.
+
+xgate_start now ties oy to its bias yb until ready rises, so the capacitor charges to its rest
+voltage while the bias starts. The bench takes its 0.30 V level (``vset_030_v``), which the start from
+the zero-current state is compared with, from the second 00 preset, 0.8 µs after the step from 0.85 V.
+It also prints ``vset_first_settle_us``, the time from enable until the filter node stays within 5 mV
+of that level.
+
+vset floats in the bench's disabled operating point, and it now starts at 0.06 V at ss_cold and
+0.25 V at sf_cold instead of 0.44 V and 0.50 V. Scratch transients of the bench's first run with vset
+forced to 0.44 V until enable separate the fix from that change. On commit 40c3640 the filter node
+comes within 5 mV of its level in the second 00 preset 0.65 µs after enable at ss_cold, 0.46 µs at
+sf_cold and 0.35 µs at tt. The same runs on commit 5ca5ede had not come within 5 mV 2 µs after
+enable at ss_cold and sf_cold, and needed 1.85 µs at tt.
+
+With hold low at enable, as the sequencer drives it, and code 01, scratch transients on commit 40c3640
+read 0.0015 to 0.0033 mV peak to peak on vset from 0.5 to 1 µs after enable at tt, ss_hot and ff_cold,
+against 339 to 460 mV on commit 5ca5ede, and the level is within 0.1 mV of its value 2.3 µs after
+enable.
+
+``power_mw`` rose by 30 to 39 µW at every corner with an earlier figure. It is read 1.5 to 1.9 µs
+after enable, where the old buffer's pull-down gate was still 24 mV (tt) to 67 mV (ss_cold) below yb
+in scratch probes, so the output stage had not yet reached its rest current and the old figure read
+low.
+
+Ready and first preset after both fixes
+---------------------------------------
+
+The figures come from the ``bias`` bench at commit 40c3640 on the schematic, one run a corner. The
+first three corners ran in the sign-off configuration and the others in the scratch configuration of
+Corners outside sign-off. The earlier figures are those of commit 1b66a70 (above) and of commit
+45ed90d (Corners outside sign-off).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ready_us``
+     - ``ready_margin_us``, before
+     - ``ready_margin_us``
+     - ``vset_first_settle_us``
+     - ``start_vset_error_mv``
+     - ``vset_ripple_mv``
+     - ``power_mw``
+   * - limit
+     - ≤ 0.98
+     -
+     - ≥ 0
+     - no row
+     - ≤ 5
+     - ≤ 5
+     - no row
+   * - tt
+     - 0.389
+     - 0.047
+     - 0.105
+     - 0.603
+     - 0.28
+     - 0.039
+     - 0.722
+   * - ss_hot
+     - 0.432
+     - 0.030
+     - 0.091
+     - 0.403
+     - 0.51
+     - 0.097
+     - 0.666
+   * - ff_cold
+     - 0.340
+     - 0.039
+     - 0.093
+     - 0.597
+     - 0.39
+     - 0.162
+     - 0.798
+   * - tt_hot
+     - 0.352
+     - −0.016
+     - 0.041
+     - 0.546
+     - 0.45
+     - 0.099
+     - 0.738
+   * - ff_hot
+     - 0.296
+     - −0.018
+     - 0.039
+     - 0.650
+     - 0.79
+     - 0.335
+     - 0.960
+   * - ss_cold
+     - 0.602
+     - 0.061
+     - 0.121
+     - 0.688
+     - 4.27
+     - 0.079
+     - 0.584
+   * - sf_cold
+     - 0.458
+     - 0.039
+     - 0.096
+     - 0.379
+     - 0.48
+     - 0.021
+     - 0.645
+
+``startup_ok`` reads 1 and ``start_current_error_pct`` stays below 0.003 % at every corner in the
+table. In the ``lock`` bench at tt on commit 40c3640 the model fitted to these blocks spends 0.387 µs in the
+BIAS state and locks in 7.287 µs.
+
+The start from the zero-current state at ss_cold ends 4.27 mV below its level, against a limit of
+5 mV. It starts with vset at the supply and code 00, so ox is still at the supply when ready rises
+and the capacitor charges to 0.65 V instead of its rest voltage. The pull-down's gate then falls about
+70 mV below yb as ox returns, and vset undershoots. A scratch transient of that start on commit 40c3640
+shows vset at 0.2816 V 3.9 µs after the start and at 0.2854 V after 7.9 µs, against 0.2859 V. The
+same start on commit 5ca5ede was still falling through 0.2857 V at 3.9 µs. The sequencer keeps hold
+low until ready, with vset unloaded, so it does not make this start.
