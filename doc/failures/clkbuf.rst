@@ -220,3 +220,140 @@ driver PMOS at 13.6 µm, moved only 0.13 points from fs to sf and followed the d
 sits outside the loop, though, so the nominal duty cycle ran from 49.63 % at ss_hot to 50.51 % at
 ff_cold, and the worst of 20 scratch samples at ss_hot was 1.01 points (sigma 0.29 points, against
 0.16 points for the buffer kept in the same scratch runs). It was not kept.
+
+Integrating loop on the mean of both phases
+-------------------------------------------
+
+This attempt at R15 held the mean of clk_p and clk_n at half the supply with an integrating amplifier, so that
+the n/p ratio would no longer set the duty cycle. It was drawn and checked but not kept, and the buffer is
+unchanged. The candidate was built on commit 2cf537e in scratch copies of ``analog/clkbuf.spice`` and
+``layout/clkbuf.py``, and none of it is committed.
+
+With n/p skew both phases move in the same direction (see the table in the duty-cycle guide), so the loop sensed
+the sum of the two phases, in which their 2 GHz components cancel. The self-bias resistors stayed in place to
+hold each phase's own mismatch, and the loop moved both slicer inputs together. The candidate added these parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Devices
+   * - Sum node m
+     - clk_p and clk_n each through a 1 µm by 97 µm rppd, with a 4 µm MIM to vss
+   * - Reference
+     - rppd of 1 µm by 97.6 µm and 96.4 µm from vdd to vss, with a 4 µm MIM
+   * - Amplifier
+     - NMOS pair of 4 µm at L = 2 µm on the reference and m, PMOS mirror of 2 µm at L = 1 µm, and a 20 µA tail
+       mirrored from the 50 µA diode
+   * - Output o
+     - a 7 µm MIM in series with a 0.5 µm by 97.4 µm rppd to vss
+   * - Trims
+     - one inverter a phase from o into a_p or a_n (0.5 µm NMOS and 4 µm PMOS at L = 1 µm), beside the
+       10.9 kΩ self-bias resistor
+   * - Output pair
+     - widened from 4 µm and 8 µm to 5 µm and 10 µm. On the schematic with the loop, the worst phase skew at
+       ss_hot fell from 6.07 ps to 5.22 ps (5.62 ps for the present buffer).
+
+The schematic runs used a scratch copy of the ``clkbuf`` testbench's drive and loads that runs to 12 ns and
+reads the duty cycle of both phases at several start times. A scratch configuration added the sf and fs corners
+(27 °C, 1.2 V). The table gives clk_p without mismatch, read from 3 ns as the ``clkbuf`` testbench does and again
+from 10 ns.
+
+.. list-table:: Schematic, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Present buffer, settled
+     - Candidate from 3 ns
+     - Candidate from 10 ns
+   * - tt
+     - 50.25 %
+     - 49.98 %
+     - 50.09 %
+   * - sf
+     - 51.99 %
+     - 50.48 %
+     - 50.59 %
+   * - fs
+     - 48.50 %
+     - 49.51 %
+     - 49.58 %
+   * - ss_hot
+     - not run
+     - 50.52 %
+     - 49.92 %
+   * - ff_cold
+     - not run
+     - 49.88 %
+     - 50.09 %
+
+From fs to sf the candidate moved 1.0 point against 3.5 points for the present buffer. The buffer drew 2.94 mW
+at tt on the schematic against 2.70 mW. The drawn cell passed DRC and LVS (``signoff run signoff/clkbuf.toml --only drc,lvs``) and grew from
+2486 µm² to 4782 µm²,
+mostly for the five long resistors laid across its top. On the merged extraction at ``pre_layout=1`` it gave
+these figures, each over 20 mismatch samples:
+
+.. list-table:: Drawn candidate, merged extraction
+   :header-rows: 1
+
+   * - Corner
+     - ``clkbuf`` worst, judged
+     - ``clkbuf`` worst, tool's reading
+     - ``duty`` range
+     - ``duty`` phase skew, worst
+   * - tt
+     - 0.89 points (sample 11)
+     - 0.79 points
+     - 49.05 % to 50.59 %
+     - 5.44 ps
+   * - ss_hot
+     - 0.87 points (sample 11)
+     - 0.97 points
+     - 45.27 % to 54.34 %
+     - 37.2 ps
+   * - ff_cold
+     - 1.14 points (sample 11)
+     - 0.96 points
+     - 49.42 % to 51.73 %
+     - 5.35 ps
+   * - sf
+     - not run
+     - not run
+     - 49.41 % to 51.13 %
+     - 5.65 ps
+   * - fs
+     - not run
+     - not run
+     - 48.73 % to 50.07 %
+     - 4.86 ps
+
+The ``clkbuf`` figures come from ``signoff sim signoff/clkbuf.toml clkbuf``, and the ``duty`` figures from the
+scratch configuration that includes ``signoff/sscg.toml``. The buffer drew 3.29 to 3.32 mW at tt. The candidate
+was rejected for four reasons:
+
+* The row ``buf_duty_corners`` missed at ff_cold with 1.14 points, against 0.70 points for the present buffer.
+  The common-mode spread (one sigma of the mean of both phases) was about 0.2 points at every corner, and the
+  spread between the phases was 0.26 to 0.37 points (one sigma).
+* Behind the divider at ss_hot the duty cycle alternated from cycle to cycle. Without mismatch clk_p read
+  52.7 %, 47.9 %, 51.2 % and 48.9 % over the four measured cycles. The schematic did not show this (49.47 % to
+  50.50 % over 20 samples). With the output pair back at 4 µm and 8 µm in the same drawn candidate, clk_p read
+  50.8 %, 49.2 %, 50.2 % and 49.5 %, and over 20 samples the duty cycle stayed within 48.62 % to 51.28 %, but
+  the phase skew reached 11.6 ps (sample 8, 16 of 20 samples over 5 ps).
+* The loop was not settled at 3 ns. At ss_hot the schematic read 50.52 % from 3 ns and 49.92 % from 10 ns. With
+  the trims at L = 2 µm, a 5 µm series MIM in place of the 7 µm one moved no reading by more than 0.05 points,
+  so the series network does not set this settling, and a 40 µA tail drifted 0.8 points at ss_hot between the
+  two readings.
+* The trims' mismatch reached the phases apart. At ff_cold over 20 samples, the spread between the phases was
+  0.51 points (one sigma) with trims at L = 1 µm, 0.31 points at 2 µm and 0.27 points at 4 µm. The longer trims
+  slowed the loop and corrected less, and sf read 50.48 %, 51.05 % and 51.29 % from 3 ns.
+
+Two earlier forms failed in the same scratch runs. An amplifier for each phase on its own RC-filtered output
+integrated the filter's error during the first half-period after the start. At tt clk_p read 53.0 % at 1 ns and
+51.3 % at 3 ns, and the loop rang with a period of about 8 ns. The sum node without the series network rang with
+a period of about 11 ns. Resistors of 0.5 µm width gave a reference spread of 2.2 mV (one sigma) at ss_hot, and
+the worst of 20 samples was 1.12 points from 3 ns.
+
+A loop that meets R15 must settle within the 3 ns that the ``clkbuf`` testbench allows, must not add a
+regenerative stage, and must inject its correction so that its own mismatch does not reach the phases apart.
+The present buffer and its 4.1 points from fs to sf on the extraction stand.
