@@ -41,10 +41,11 @@ REF_EDGE = 50e-12
 TAIL = 1.5e-9
 REST_INPUTS = 48
 
-# Kick the tank about the common mode it oscillates at, and start the varactors' gates at the levels
-# they settle to while it oscillates, both from a run of the oscillator alone. A kick about vdd/2, or
-# gates started at rest, leave the coupling capacitors charged wrong, and the held oscillator then
-# drifts through the ten cycles while the gates relax with their 15 to 21 ns.
+# Start the tank at its oscillating common mode and full swing, and the varactors' gates at the levels
+# they settle to while it oscillates, all from a run of the oscillator alone. A small kick about vdd/2
+# leaves the coupling capacitors charged wrong, and a swing that still grows shifts the gates through
+# the varactors' nonlinear charge, so the held oscillator then drifts through the ten cycles while the
+# gates relax for tens of nanoseconds.
 TANK_STOP = 120e-9
 TANK_FROM = 110e-9
 KICK = 0.1
@@ -201,10 +202,11 @@ def tank_common_mode(corner, codes, costs):
         return float(np.trapezoid(signal[keep], data["time"][keep]) / span)
 
     level = mean(0.5 * (data["v(tank_p)"] + data["v(tank_n)"]))
+    amplitude = 0.5 * float(np.max(np.abs(swing)))
     settled = {gate: mean(data[f"v(xvco.{gate})"]) for gate in VARACTOR_GATES}
-    print(f"loop: tank common mode {level:.4f} V while oscillating, varactor gates "
-          + " ".join(f"{gate} {value:.4f} V" for gate, value in settled.items()), flush=True)
-    return level, settled
+    print(f"loop: tank common mode {level:.4f} V and amplitude {amplitude:.4f} V a side while oscillating, "
+          "varactor gates " + " ".join(f"{gate} {value:.4f} V" for gate, value in settled.items()), flush=True)
+    return level, amplitude, settled
 
 
 def transistor_run(corner, oscillator, library, initial, costs):
@@ -226,7 +228,8 @@ def transistor_run(corner, oscillator, library, initial, costs):
         "lead_cycles": LEAD_CYCLES, "lag_cycles": CYCLES - LEAD_CYCLES, "tail": f"{TAIL:.3e}",
         "band2": band[0], "band1": band[1], "band0": band[2],
         "icp3": icp[0], "icp2": icp[1], "icp1": icp[2], "icp0": icp[3],
-        "kick_p": f"{oscillator['common'] + KICK:.4f}", "kick_n": f"{oscillator['common'] - KICK:.4f}",
+        "kick_p": f"{oscillator['common'] + oscillator['amplitude']:.4f}",
+        "kick_n": f"{oscillator['common'] - oscillator['amplitude']:.4f}",
         "probe": f"{PROBE:.4e}", "step": f"{STEP:.3g}", "limit": f"{limit:.4e}", "half": f"{0.5 * corner.vdd:.4f}",
         "core_from": f"{CORE_FROM:.3e}", "core_edges": CORE_EDGES, "held_ratio": HELD_RATIO,
         "room": f"{ROOM:.3e}", "wake_after": f"{WAKE_AFTER:.3e}", "error": f"{START_ERROR:.3e}",
@@ -309,7 +312,7 @@ def divider_delay(data, vdd, start):
 def transistor_loop(corner, oscillator, library, costs):
     """Ten reference cycles on transistors, started in lock, the reference leading and then lagging."""
     initial = cut_operating_point(corner, costs)
-    oscillator["common"], gates = tank_common_mode(corner, oscillator, costs)
+    oscillator["common"], oscillator["amplitude"], gates = tank_common_mode(corner, oscillator, costs)
     with open(initial, "a") as handle:
         handle.write(".ic " + " ".join(f"v(xpll.xvco.{gate})={value:.6g}" for gate, value in gates.items()) + "\n")
     data = transistor_run(corner, oscillator, library, initial, costs)

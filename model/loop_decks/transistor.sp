@@ -107,7 +107,7 @@ croute_p xpll.tank_p 0 2.9f $ 46 um at 62 aF/um to substrate
 croute_n xpll.tank_n 0 2.9f $ as croute_p
 croute_pn xpll.tank_p xpll.tank_n 2.4f $ 46 um at 52 aF/um between the lines
 
-* kick the tank and hold the clocked blocks at their cut operating point
+* start the tank at its full swing and hold the clocked blocks at their cut operating point
 .ic v(xpll.tank_p)=@kick_p@ v(xpll.tank_n)=@kick_n@
 .include "@initial@"
 
