@@ -349,6 +349,18 @@ def edge_times(data, name, level, rising=True):
     return measure.crossings(data["time"], data[name], level, rising)
 
 
+def check_cleared(data, vdd, run):
+    """Refuse a detector run whose outputs were not both low before the first edge.
+
+    ngspice drops an .ic on a node that the netlist lacks with no more than a warning, so
+    a renamed or extracted detector would start undefined again without this check.
+    """
+    start = {name: float(data[f"v({name})"][0]) for name in ("up", "dn")}
+    if max(start.values()) > 0.1 * vdd:
+        raise measure.MeasureError(f"{run}: the detector did not start clear "
+                                   f"(up {start['up']:.3f} V, dn {start['dn']:.3f} V)")
+
+
 def pfd_fit(corner, pump, period=2e-9):
     """Detector timing and the pump's up to down ratio from pulses of the detector and pump cells.
 
@@ -374,6 +386,7 @@ def pfd_fit(corner, pump, period=2e-9):
     spice.run(corner.folder, "fit_pfd", spice.fill("fit_pfd.sp", values))
     data = measure.read_wrdata(os.path.join(corner.folder, "fit_pfd.txt"),
                                ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vout)"])
+    check_cleared(data, corner.vdd, "fit_pfd")
     half = corner.vdd / 2
     refs, divs = edge_times(data, "v(ref)", half), edge_times(data, "v(div)", half)
     ups, dns = edge_times(data, "v(up)", half), edge_times(data, "v(dn)", half)
@@ -438,6 +451,7 @@ def up_compliance(corner, nominal, period, text, headroom=0.1):
                   vout=f"{corner.vdd - headroom:.4f}")
     spice.run(corner.folder, "fit_pfd_top", spice.fill("fit_pfd.sp", values))
     data = measure.read_wrdata(os.path.join(corner.folder, "fit_pfd_top.txt"), ["v(up)", "v(dn)", "i(vout)"])
+    check_cleared(data, corner.vdd, "fit_pfd_top")
     half = corner.vdd / 2
     up = edge_times(data, "v(up)", half)[0]
     dn = edge_times(data, "v(dn)", half)

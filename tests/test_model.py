@@ -253,6 +253,36 @@ class Oscillator(unittest.TestCase):
             fit.lc_model(points)
 
 
+class Detector(unittest.TestCase):
+    def test_start_cleared(self):
+        print("model: a detector run that starts with dn set is refused, a cleared one passes")
+        time = np.linspace(0, 2e-9, 5)
+        cleared = {"time": time, "v(up)": np.zeros(5), "v(dn)": np.full(5, 1e-8)}
+        fit.check_cleared(cleared, 1.2, "fit_pfd")
+        with self.assertRaises(measure.MeasureError):
+            fit.check_cleared(dict(cleared, **{"v(dn)": np.full(5, 0.8)}), 1.2, "fit_pfd")
+
+    def test_start_names_the_flops(self):
+        print("model: the detector fit's initial conditions name nodes of both flops in the schematic")
+        root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+        with open(os.path.join(root, "analog", "pfd.spice")) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
+        first = next(index for index, fields in enumerate(lines) if fields[:2] == [".subckt", "pfd_flop"])
+        last = next(index for index in range(first, len(lines)) if lines[index][0] == ".ends")
+        ports = {port for port in lines[first][2:] if "=" not in port}
+        nodes = {node for fields in lines[first + 1:last] for node in fields[1:5]}
+        instances = {fields[0] for fields in lines if fields[0].startswith("x") and "pfd_flop" in fields}
+        with open(os.path.join(root, "model", "decks", "fit_pfd.sp")) as handle:
+            start = [line for line in handle if line.startswith(".ic")]
+        self.assertEqual(len(start), 1)
+        named = [item.split("=")[0][2:-1].split(".") for item in start[0].split()[1:]]
+        self.assertEqual({instance for _, instance, _ in named}, instances)
+        for top, instance, node in named:
+            self.assertEqual(top, "xpfd")
+            self.assertIn(node, nodes)
+            self.assertNotIn(node, ports)
+
+
 class Bus(unittest.TestCase):
     def test_write_then_poll(self):
         print("model: a write lands on two cycles and a poll skips them")

@@ -29,6 +29,11 @@ vhold hold 0 0
 vout out 0 @vout@
 xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 out hold vset ib_cp cp
 
+* clear both flops before the first edge
+* Each flop's qb floats while its clock is low, so the operating point alone leaves it near
+* mid-rail, where the dn flop's output inverter reads a set flop at the fs corners.
+.ic v(xpfd.xref.qb)={vdd} v(xpfd.xdiv.qb)={vdd}
+
 .options method=trap
 .control
 option temp=@temp@
