@@ -216,3 +216,64 @@ ended in FAULT 3.0 µs into CAL (the ``lock`` bench on main at f183671): band 3'
 sample in four windows in a row and gave up with the prescaler cause. The logic was right to refuse such
 counts. With the forced time points as well (a scratch copy of the same commit), the search went through
 bands 4, 2 and 3 to band 4, and the loop locked in 6.93 µs.
+
+Detector fit started with the dn flop set
+-----------------------------------------
+
+At fs_typ, fs_hot, fs_cold and tt_cold the lock bench stopped in the detector fit with "the detector did not
+fire once a cycle" (the scratch corner runs of the ``lock`` bench on 45ed90d, recorded in Corners outside
+sign-off, Lock from reset). The fit started from the operating point, where each flop's precharged node qb has
+no driver while its clock is low and settles near mid-rail, at 0.56 to 0.59 V at fs_typ against 0.73 to 0.76 V
+at tt. The dn flop's output inverter (3 µm PMOS over 0.4 µm NMOS) has a high threshold and read that level as
+a set flop, so dn started at 0.80 to 1.15 V and rose only twice in the three cycles. The detector itself was
+not at fault.
+
+The fit's deck now holds both qb nodes at the supply in its operating point (``.ic``), which is the state that
+the detector's own reset leaves, and the fit refuses a run whose up or dn output starts above a tenth of the
+supply. ngspice drops an ``.ic`` on a node that the netlist lacks with only a warning, so a renamed or
+extracted detector would otherwise start undefined again without notice. With the cleared start the fit passes
+in scratch runs at fs_hot and fs_cold, and the ``lock`` bench on 01ed60b locks in 6.59 µs at fs_typ and
+6.44 µs at tt_cold. At ss_hot and ff_cold the old start was already clear, and every fit figure is unchanged. At tt dn had started at
+46 mV, so the up to down ratio moved from 1.0152 to 1.0121 and the cycle charges by 0.15 fC at most (``lock``
+bench at tt, 5ca5ede against 01ed60b).
+
+Pump's up current at ss_cold read from the undefined start
+----------------------------------------------------------
+
+At ss_cold the detector fit read an up to down ratio of 3.19, cycle charges of +270, +66 and +98 fC and an up
+current 100 mV below the supply of 47 % of nominal, against 0.99 to 1.03 and about +31, −27 and +2 fC at the
+corners that locked. Its saved waveforms show up at 0.21 V and dn at 0.52 V before the first edge, with the
+pump sourcing 237 µA into the held output for those 2 ns, so both steering pairs were partly on. The cause was
+the same undefined start as above, not the pump. With the flops cleared, the fit at ss_cold (``lock`` bench on
+01ed60b) reads a ratio of 1.0485, cycle charges of +28.46, −24.32 and +2.03 fC and an up current of 98 % of
+nominal. The pump fit's own operating points do not depend on the start, and their hold resistance of 1304 Ω
+at ss_cold (173 Ω at tt) belongs to the pump.
+
+Divider fit without an operating point at ss_cold
+-------------------------------------------------
+
+At ss_cold the divider and buffer fit found no operating point. Gmin and source stepping both failed, ngspice
+fell back on a transient operating point that a scratch run had not finished after 60 s, and the bench stopped
+at its 10-minute limit. The multi-modulus divider's supply ramps from zero, so at the operating point div_clk
+is driven by an unpowered output stage, while the PMOS of the detector's input load sat on the full supply
+with its gate on div_clk. The node was held by little but leakage (div_clk read 29 mV at tt and 73 mV at
+ff_cold instead of zero), and at −40 °C with slow devices the solver found no solution. Removing that one
+device, or powering it from the divider's ramped supply, let the operating point converge at ss_cold.
+
+The detector load is now powered from the divider's ramped supply, as a detector sharing the divider's supply
+would be. With 50 µA into each bias input, the operating point of the fit's deck converges without stepping at
+all 13 corners of the scratch configuration, with div_clk at zero and the bias, divider and buffer outputs
+unchanged to the millivolt at tt. The fit at ss_cold finds it with the bias block's own currents after gmin
+stepping. The divider fit's figures are unchanged at tt, ss_hot and ff_cold.
+
+Divider chain that does not divide at ss_cold
+---------------------------------------------
+
+With its operating point found, the divider fit at ss_cold stops with "the divider chain did not run". The CML
+divider's outputs switch every 0.5 ns, but fb rises 25 times in 19.5 ns instead of 39. The buffer's slicer and
+stage outputs have high times between 0.11 and 0.45 ns, and clk_p and clk_n skip half-periods throughout the
+run. The fault lies in the buffer as changed in 63d5ee0. In scratch runs of the same deck, the cells of
+45ed90d divided cleanly, and the present buffer with the four devices of its output phase lock removed gave
+half-periods of 0.24 to 0.25 ns at clk_p. This is not fixed here, because the buffer lies outside the model.
+Until it is, the ``lock`` bench stops at ss_cold in this fit, after 116 s of CPU, and the chain divides at
+each of the other twelve corners.
