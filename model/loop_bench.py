@@ -60,10 +60,11 @@ FITTED_PHASE = 10.0
 PLACEMENTS = 4
 
 # settling run and its model, in the model's deck
-# Lock rises 1.80 us (tt) to 1.93 us (ff_cold) after the reset's release, when the lock detector's
-# first clean 256-period run ends, and the run goes on for at least 85 periods more, so that the last
-# 64-period window, which the frequency error and vtune are read over, lies wholly after the rise.
-SETTLE_STOP = 2.5e-6
+# Lock rises 1.70 us (tt) to 2.13 us (ff_cold, where vtune pulls from the 0.6 V preset to 0.43 V in
+# band 7) after the reset's release, when the lock detector's first clean 256-period run ends, and the
+# run goes on for at least 85 periods more, so that the last 64-period window, which the frequency
+# error and vtune are read over, lies wholly after the rise.
+SETTLE_STOP = 2.8e-6
 SETTLE_CELLS = ("bias", "pfd", "cp")
 
 # Both step runs limit the step to 1 ns. The limit was set against stale prescaler samples, which
