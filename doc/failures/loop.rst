@@ -469,3 +469,27 @@ and 16.0 s at ff_cold, against 734, 702 and 611 s for the whole bench (commit e8
 replays the transistor run's vtune at its own 16,000 time points, which takes most of its 7 to 10 s. A
 20 ps grid cut one run to 2.3 s and moved its divider edges by up to 0.5 ps, about 1 % of the largest
 correction. The three corners took 34.1 core-minutes in these runs, against the bench's 30.
+
+Oscillator comparison on the repaired oscillator
+------------------------------------------------
+
+With the oscillator of the fourth gain-row attempt (coupling capacitors of 5.2 and 4.9 pF behind 2.6 and
+3.75 kΩ), the oscillator comparison read 326 % at tt, against 2.6 % before. The transistor run's
+corrections stayed within 20 ps while the fitted ones grew to 80 ps. The cause is the varactors' gates.
+They relax for tens of nanoseconds after any change of the tank's swing, because the varactors' charge
+shifts them as the swing grows, and with the larger capacitors their time constants grew from about 11
+and 13 ns to 15 and 21 ns. A tank kicked by 0.1 V still grows for 5 ns after the start, so the gates were
+still 0.08 V off their settled levels at the release and the transistor oscillator drifted through the
+ten cycles while the fitted one followed vtune alone. A +20 mV step of vtune on the oscillator alone, once
+settled, moved its frequency at once by the fitted slope (−665 MHz/V, scratch transient at tt).
+
+The ten-cycle run now starts the tank at the common mode and the swing of an oscillator-alone run of
+120 ns, and the varactors' gates at that run's settled levels. The figure fell to 104 % at tt. With vtune
+held 10 to 25 ns after the release the transistor oscillator still drifts by about +0.17 MHz a ns, and
+vtune itself still moves before the release, where the held period is taken. The row stays open. A longer
+settled start costs about 4 s of CPU a nanosecond, and the fitted oscillator has no pole on its tuning
+input, so both remain to be answered.
+
+The settling run at ff_cold locks in band 7 at 0.43 V, pulled from the 0.6 V preset, and its lock
+detector rose 2.13 µs after the release, so the 2.5 µs run left only 55 periods after it and read
+``lock_held = 0``. The run now lasts 2.8 µs.
