@@ -22,6 +22,12 @@ xfmon vdd vss vss fm3 fm2 fm1 fm0 fmon_div
 
 xpll vdd 0 0 0 0 div_clk fm3 fm2 fm1 fm0 loop_logic
 
+* Hold each detector flop's qb at the supply, the state its reset leaves
+* The node floats while the flop's clock is low, so the operating point alone left it near mid-rail, and
+* at ss_hot with the wider pump's stronger drivers it found no solution. The keepers exist only here.
+rkeep_ref xpll.xpfd.xref.qb vdd 1meg
+rkeep_div xpll.xpfd.xdiv.qb vdd 1meg
+
 .options rshunt=1e10
 .control
 set num_threads=1
