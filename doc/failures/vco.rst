@@ -734,3 +734,36 @@ design. The ``window`` bench at tt placed the committed point inside every line 
 read the lines within 0.66 % of the transients. It found one disagreement, in grid point 14 (wn = 120 um,
 cvmax = 1.3 pF), where the window puts the band top at 4.148 GHz and the transient at 4.127 GHz, on
 either side of the window's 4.14 GHz target.
+
+Bench reads above the settled oscillator
+----------------------------------------
+
+The ``vco`` testbench measures each band and tune point in runs of 3.4 ns, each started from the node
+states that the run before handed over, and calls a point settled when two 1.2 ns windows agree within
+0.28 MHz. Since the fourth gain-row attempt, the varactors' gates sit behind 2.6 and 3.75 kΩ and 5.2 and
+4.9 pF, and they relax for 50 to 100 ns after the tank starts, because the growing swing shifts them
+through the varactors' charge. No 3.4 ns run resolves that, so the bench reads a frequency that the
+oscillator leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ``vco`` bench
+     - Settled, 150 ns transient
+     - Bench high by
+   * - band 6 at 0.57 V, tt
+     - 4.0534 GHz
+     - 4.0087 GHz
+     - 1.1 %
+   * - band 7 at 0.30 V, ff_cold
+     - 4.1874 GHz
+     - 4.1131 GHz
+     - 1.8 %
+
+The settled figures come from scratch transients of the bench's own circuit and netlist (the divider's
+merged extraction at ``pre_layout=1`` on the tank), with the bands and vtune held, read over the last
+3 ns. On them ``osc_high`` at ff_cold is 4.113 GHz against 4.10 GHz, a margin of 0.3 %. The gain rows come
+from the same points and are not confirmed. The fix is a start that settles the gates, for example a
+handoff that sets each gate's mean to its bias, since its resistor carries no DC current, or runs long
+enough to resolve the relaxation. It is open.
