@@ -277,13 +277,3 @@ run. The fault lies in the buffer as changed in 63d5ee0. In scratch runs of the 
 half-periods of 0.24 to 0.25 ns at clk_p. This is not fixed here, because the buffer lies outside the model.
 Until it is, the ``lock`` bench stops at ss_cold in this fit, after 116 s of CPU, and the chain divides at
 each of the other twelve corners.
-
-Oscillator fit below the settled oscillator
--------------------------------------------
-
-The oscillator fit reads the bands below the settled circuit: 3.9908 against 4.0087 GHz for band 6 at
-0.57 V at tt, and 4.0665 against 4.1131 GHz for band 7 at 0.30 V at ff_cold (the settled figures from
-150 ns scratch transients of the ``vco`` testbench's circuit). The fit extrapolates each step from 1.5 ns
-windows over 8 to 12 ns, which is shorter than the varactors' gates take to relax since the fourth gain-row
-attempt. At ff_cold the model's run at ratio 13.67 then asks band 7 for 0.2 V, below the tune window, and
-its deterministic jitter reads 10.5 ps (model bench at ff_cold). It is open.

@@ -767,3 +767,17 @@ merged extraction at ``pre_layout=1`` on the tank), with the bands and vtune hel
 from the same points and are not confirmed. The fix is a start that settles the gates, for example a
 handoff that sets each gate's mean to its bias, since its resistor carries no DC current, or runs long
 enough to resolve the relaxation. It is open.
+
+Top of the range with the bias block's current
+----------------------------------------------
+
+The ``vco`` testbench feeds the tail's diode from an ideal 50 µA reference. In the loop the bias block
+feeds it (55.7 µA at tt), and the model's fits hold the diode's gate at the bias block's level. With that
+current the tank swings more, and band 7 at 0.30 V at ff_cold settles at 4.0669 GHz against the 4.10 GHz
+of ``osc_high``, where the bench reads 4.1874 GHz. The fit reads 4.0665 GHz for the same point, so it
+follows its circuit. The former varactor coupling gives 4.0701 GHz and the tool's ``pre_layout=0``
+divider 4.0708 GHz in the same circuit, so neither sets it. The wider pair of the tail repair (115 µm
+against 100 µm, the largest part of band 7's capacitance) and the bias current do. At ff_cold the model's
+run at ratio 13.67 therefore asks band 7 for 0.2 V, below the tune window, and its deterministic jitter
+reads 10.5 ps. The figures come from 150 ns scratch transients of the fit's circuit at ff_cold. The range
+must move up by about 1.5 % at ff_cold, with the bench fed as the bias block feeds the tail. It is open.
