@@ -18,24 +18,24 @@ xtail tp ib vss vss sg13_lv_nmos w=66u l=0.5u ng=15 $ 10 x xdiode, 0.5 mA
 * slicer that sees one side. This pair passes only the difference, so both slicers see mirror images.
 xpair_p u_n i_p tp vss sg13_lv_nmos w=6u l=0.18u ng=2 $ 0.25 mA each at the divider's 0.9 to 1.05 V common mode
 xpair_n u_p i_n tp vss sg13_lv_nmos w=6u l=0.18u ng=2 $ as xpair_p
-xload_p vdd u_p vss rppd w=1u l=4.4u b=0 $ about 1.2 kohm, 0.6 V swing
-xload_n vdd u_n vss rppd w=1u l=4.4u b=0 $ as xload_p
+xload_p vdd u_p vss rppd w=1u l=5.5u b=0 $ about 1.5 kohm, 0.75 V swing, which keeps ss_cold switching over mismatch
+xload_n vdd u_n vss rppd w=1u l=5.5u b=0 $ as xload_p
 
 * slicer coupling
 * Each slicer is biased from its own phase's output, so the stage and driver sit inside the DC loop and their
 * mismatch reaches the duty cycle divided by about three. Biased from b_p and b_n instead, the chain's mismatch
 * went through in full and the worst sample at ss_hot was 1.03 points.
-xcouple_p u_n a_p cap_cmim w=8u l=8u $ about 100 fF, passes half the swing past the slicer's Miller load
-xcouple_n u_p a_n cap_cmim w=8u l=8u $ as xcouple_p
-xbias_p clk_p a_p vss rppd w=0.5u l=21u b=0 $ about 10.9 kohm, settled 4.5 ns after the divider starts
-xbias_n clk_n a_n vss rppd w=0.5u l=21u b=0 $ as xbias_p
+xcouple_p u_n a_p cap_cmim w=10u l=10u $ about 150 fF, 8 um left the slicer too little swing at ss_cold
+xcouple_n u_p a_n cap_cmim w=10u l=10u $ as xcouple_p
+xbias_p clk_p a_p vss rppd w=0.75u l=21u b=0 $ about 7.3 kohm, keeps the loop settled within 3 ns with the larger xcouple_p
+xbias_n clk_n a_n vss rppd w=0.75u l=21u b=0 $ as xbias_p
 
 * slicers
 * No latch joins the slicers. At ss_hot their outputs swing only about 0.75 V, and a regenerative pair there
 * or at the stage outputs held its state for whole half-periods. The phases are aligned at clk_p and clk_n.
-xslicer_down_p b_p a_p vss vss sg13_lv_nmos w=6.4u l=0.18u ng=4 $ trip point at half the supply, which centres the duty cycle at every corner
+xslicer_down_p b_p a_p vss vss sg13_lv_nmos w=6.8u l=0.18u ng=4 $ trip point at half the supply, which centres the duty cycle at every corner
 xslicer_up_p b_p a_p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ 12 um for matching
-xslicer_down_n b_n a_n vss vss sg13_lv_nmos w=6.4u l=0.18u ng=4 $ as xslicer_down_p
+xslicer_down_n b_n a_n vss vss sg13_lv_nmos w=6.8u l=0.18u ng=4 $ as xslicer_down_p
 xslicer_up_n b_n a_n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 $ as xslicer_up_p
 
 * phase p driver

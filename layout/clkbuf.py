@@ -18,8 +18,9 @@ VDD_RAIL = (14.5, 15.5)
 NDRAIN = (7.0, 7.3)
 PDRAIN = (7.6, 7.9)
 OUT_VIA_Y = 7.45
-LOAD_L = 4.4
+LOAD_L = 5.5
 BIAS_L = 21.0
+BIAS_W = 0.75
 
 d = Drawing("clkbuf")
 tracks = {}
@@ -135,7 +136,7 @@ def route(net, y, label=None):
 # Each column: NMOS width and fingers, PMOS width and fingers, input, output, NMOS and PMOS lengths.
 # Phase p uses the entries as written and phase n swaps the suffixes.
 chain = [
-    (6.4, 4, 12.0, 4, "a", "b", 0.18, 0.13),    # slicer, next to the centre
+    (6.8, 4, 12.0, 4, "a", "b", 0.18, 0.13),    # slicer, next to the centre
     (5.0, 1, 10.0, 2, "b", "c", 0.13, 0.13),    # stage
     (1.0, 1, 2.0, 1, "c", "fb", 0.13, 0.13),    # feedback tap, or its dummy
     (1.0, 1, 2.0, 1, "c", "mon", 0.13, 0.13),   # monitor tap
@@ -244,7 +245,7 @@ for dev, drain_net in ((pair[1], "u_p"), (pair[2], "u_n")):
 # stand each slicer bias resistor just outside its own chain, clear of the NWell, fed from its output
 pair_end = x
 for net, xr in (("a_p", chain_right + 2.0), ("a_n", chain_left - 2.5)):
-    place("rppd", xr, Y_NMOS, w="0.5u", l=f"{BIAS_L}u", b="0")
+    place("rppd", xr, Y_NMOS, w=f"{BIAS_W}u", l=f"{BIAS_L}u", b="0")
     d.box("Metal1", xr - 0.65, Y_NMOS - 0.43, xr + 0.48, Y_NMOS - 0.13)
     via12(xr - 0.5, Y_NMOS - 0.28)
     attach("clk" + net[1:], xr - 0.5, Y_NMOS - 0.28, Y_NMOS - 0.28)
@@ -270,7 +271,8 @@ d.box((31, 0), chain_left - 0.3, Y_PMOS - 0.5, cell_right, VDD_RAIL[1] + 0.24)
 # place the coupling capacitors above the rows and the dummy load below the rail
 print("placing the capacitors")
 Y_CAP = 20.0
-caps = [("u_n", "a_p", 8.0, CENTRE + 2.6, Y_CAP), ("u_p", "a_n", 8.0, CENTRE - 13.4, Y_CAP),
+CAP = 10.0
+caps = [("u_n", "a_p", CAP, CENTRE + 2.6, Y_CAP), ("u_p", "a_n", CAP, CENTRE - 5.4 - CAP, Y_CAP),
         ("dummy", "vss", 2.6, chain_right - 6.0, VSS_RAIL[0] - 4.4)]
 for top_net, bottom_net, size, xc, yc in caps:
     place("cmim", xc, yc, w=f"{size}u", l=f"{size}u")
