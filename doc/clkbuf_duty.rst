@@ -16,12 +16,12 @@ The path has four steps, and both phases are built from identical devices with s
    * - Step
      - What it does
    * - Pre-amplifier
-     - A CML pair with a 0.5 mA tail and 1.2 kΩ rppd loads turns i_p and i_n into u_p and u_n. It passes
+     - A CML pair with a 0.5 mA tail and 1.5 kΩ rppd loads turns i_p and i_n into u_p and u_n. It passes
        only the difference, so the divider's common-mode ripple does not reach the slicers.
    * - Slicers
-     - u_n and u_p are coupled through 100 fF into two inverters (6.4 µm NMOS at L = 0.18 µm, 12 µm PMOS).
-       A 10.9 kΩ rppd from each phase's output (clk_p or clk_n) to its slicer's input sets the input's DC
-       level. Nothing joins the two slicers.
+     - u_n and u_p are coupled through 150 fF (10 µm MIM) into two inverters (6.8 µm NMOS at L = 0.18 µm,
+       12 µm PMOS). A 7.3 kΩ rppd from each phase's output (clk_p or clk_n) to its slicer's input sets the
+       input's DC level. Nothing joins the two slicers.
    * - Drivers
      - A stage (5 µm and 10 µm) and a driver (8 µm and 19 µm) for each phase. The fb tap hangs on c_p
        and an equal dummy tap with a 10 fF load on c_n.
@@ -40,80 +40,100 @@ supply. The slicer NMOS width puts the trip point there, and in scratch runs at 
 by about 0.9 points per µm. You must recheck this centre after any change to the pre-amplifier, slicers or
 drivers, because each of them moves it.
 
-At ss_hot the slicer inputs swing only about 0.25 V behind the divider and the slicer outputs about
-0.75 V, so no regenerative pair may sit at the slicer or stage outputs (see Core-clock buffer failures,
-section "Slower gate reading at ss_hot"). The output pair is safe because the stages drive c_p and c_n
-rail to rail and the drivers overpower it. In the ``duty`` testbench at ss_hot it holds the phases 180°
-apart to within 4.9 ps over mismatch, against 9.5 ps without it.
+The slicers work with little overdrive at the slow corners, and ss_cold (ss, 1.14 V, −40 °C) leaves the
+least. With the former 100 fF capacitors and 1.2 kΩ loads, the slicer inputs swung 0.30 V there, the slicer
+outputs rose too slowly, the stages left c_p and c_n short of the rails, and the drivers could not turn the
+output pair over, so the buffer skipped half-periods. The coupling capacitors and the pre-amplifier loads are
+sized for that corner, and in a scratch run behind the divider the buffer still switched at ss_cold with both
+supplies at 1.12 V. For the same reason no regenerative pair may sit at the slicer or stage outputs (see
+Core-clock buffer failures, sections "Slower gate reading at ss_hot" and "Half-periods skipped at ss_cold").
+The output pair aligns the phases, which halved the phase skew at ss_hot in earlier runs, but a wider pair
+stalls some mismatch samples at ss_cold.
+
+The bias resistor and the coupling capacitor set the time constant of the DC loop. With the 150 fF capacitor
+the resistor is 7.3 kΩ, so the loop settles before the ``clkbuf`` testbench measures at 3 ns. A shorter
+resistor settles faster, but in scratch runs at ss_hot the settled duty cycle rose by about 0.13 points from
+10.9 kΩ to 6 kΩ.
 
 Moving NMOS against PMOS
 ------------------------
 
-The table gives the nominal duty cycle at half the supply of b_p (slicer output), c_p (stage output) and
-clk_p and clk_n, at 1.2 V and 27 °C, without mismatch. The buffer is driven by a copy of the ``clkbuf``
-testbench's drive and loads in a scratch run of the buffer alone, and each figure is taken from the last
-full cycle of a 6 ns run. The sf and fs corners are not sign-off corners. The extracted rows come from the
-merged extraction at ``pre_layout=1`` that the sign-off testbenches use (commit 63d5ee0).
+The table gives the nominal duty cycle of the ``duty`` testbench (divider and buffer, both extracted and
+merged at ``pre_layout=1``) at every corner of the sign-off set and of the scratch corner configuration, which
+is not part of sign-off. Each figure is the least and greatest of both phases over four cycles, from
+``signoff sim benches/corners/corners.toml duty --corner C --samples 0`` at commit 3c92da9.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - Corner
-     - b_p
-     - c_p
-     - clk_p
-     - clk_n
-   * - extracted
-     - tt
-     - 48.68 %
-     - 51.02 %
-     - 50.26 %
-     - 50.26 %
-   * - extracted
-     - sf
-     - 50.55 %
-     - 50.41 %
-     - 52.28 %
-     - 52.25 %
-   * - extracted
-     - fs
-     - 46.73 %
-     - 51.73 %
-     - 48.19 %
-     - 48.23 %
-   * - schematic
-     - tt
-     - 48.63 %
-     - 50.94 %
-     - 50.25 %
-     - 50.25 %
-   * - schematic
-     - sf
-     - 50.13 %
-     - 50.33 %
-     - 51.99 %
-     - 51.99 %
-   * - schematic
-     - fs
-     - 47.09 %
-     - 51.60 %
-     - 48.50 %
-     - 48.49 %
+   * - Corner
+     - Process, supply, temperature
+     - Duty cycle
+     - Power
+   * - tt
+     - tt, 1.20 V, 27 °C
+     - 49.85 %
+     - 3.00 mW
+   * - ss_hot
+     - ss, 1.14 V, 125 °C
+     - 49.59 % to 49.61 %
+     - 2.65 mW
+   * - ff_cold
+     - ff, 1.26 V, −40 °C
+     - 49.85 % to 49.86 %
+     - 3.50 mW
+   * - ss_cold
+     - ss, 1.14 V, −40 °C
+     - 48.79 % to 48.81 %
+     - 2.45 mW
+   * - ff_hot
+     - ff, 1.26 V, 125 °C
+     - 50.67 % to 50.68 %
+     - 4.00 mW
+   * - tt_cold
+     - tt, 1.26 V, −40 °C
+     - 49.83 % to 49.84 %
+     - 3.26 mW
+   * - tt_hot
+     - tt, 1.14 V, 125 °C
+     - 50.30 % to 50.31 %
+     - 2.83 mW
+   * - sf_typ
+     - sf, 1.20 V, 27 °C
+     - 51.78 % to 51.82 %
+     - 3.01 mW
+   * - sf_hot
+     - sf, 1.14 V, 125 °C
+     - 52.51 % to 52.56 %
+     - 2.85 mW
+   * - sf_cold
+     - sf, 1.14 V, −40 °C
+     - 51.93 % to 51.98 %
+     - 2.59 mW
+   * - fs_typ
+     - fs, 1.20 V, 27 °C
+     - 47.85 % to 47.89 %
+     - 2.99 mW
+   * - fs_hot
+     - fs, 1.14 V, 125 °C
+     - 48.01 % to 48.04 %
+     - 2.82 mW
+   * - fs_cold
+     - fs, 1.14 V, −40 °C
+     - 47.91 % to 47.94 %
+     - 2.59 mW
 
-From fs to sf the core clock moves by 4.1 points on the extracted netlist. The loop holds each output's mean
-at its own slicer's trip point, and that trip point follows the n/p ratio. The buffer with a latch between the
-slicers and a cross-coupled pair at c_p and c_n moved 2.3 points (schematic with the extraction's wiring), but
-it skipped half-periods at ss_hot. A variant that took the bias from c_p and c_n through an extra inverter
-moved only 0.13 points, but it drifted 0.9 points between ss_hot and ff_cold and its worst of 20 scratch
-samples at ss_hot was 1.01 points. The n/p dependence of the buffer is therefore not removed (design review,
-finding R15).
+From fs_typ to sf_typ the core clock moves by 3.9 points, and sf_hot, fs_typ and fs_cold lie outside 48 % to 52 %
+without mismatch. The loop holds each output's mean at its own slicer's trip point, and that trip point follows
+the n/p ratio. A replica inverter's trip point mixed into the slicer bias with half or two thirds of the weight
+narrowed the span by only about 0.35 points, and a bias taken from the replica alone lets each slicer's own
+mismatch through in full. The n/p dependence of the buffer is therefore not removed (design review, finding R15).
 
 Results
 -------
 
 Each figure below covers both phases over 20 mismatch samples with fixed seeds, on the merged extraction
-at commit 63d5ee0. The judged figure is simulated at ``pre_layout=1``. The tool's figure is the same
+at commit 3c92da9. The judged figure is simulated at ``pre_layout=1``. The tool's figure is the same
 testbench's second buffer on the extraction's own ``pre_layout=0``, which leaves the gates 21 % to 37 %
 light and judges nothing. The power is that of the buffer with its two 100 fF loads and its 50 µA bias.
 
@@ -126,20 +146,20 @@ light and judges nothing. The power is that of the buffer with its two 100 fF lo
      - Limit
      - Power
    * - tt
-     - 0.73 points (sample 6)
-     - 0.61 points (sample 16)
+     - 0.59 points (sample 19)
+     - 0.66 points (sample 16)
      - 1.0 points
-     - 2.98 to 3.01 mW
+     - 2.97 to 3.01 mW
    * - ss_hot
-     - 0.76 points (sample 6)
-     - 0.97 points (sample 16)
+     - 0.77 points (sample 19)
+     - 1.01 points (sample 9)
      - 1.0 points
-     - 2.63 to 2.66 mW
+     - 2.65 to 2.68 mW
    * - ff_cold
-     - 0.70 points (sample 6)
-     - 0.60 points (sample 9)
+     - 0.50 points (sample 19)
+     - 0.51 points (sample 9)
      - 1.0 points
-     - 3.45 to 3.49 mW
+     - 3.43 to 3.47 mW
 
 These come from ``signoff sim signoff/clkbuf.toml clkbuf`` at each corner, and
 ``signoff run signoff/clkbuf.toml`` gives the same worst samples for its rows. The merged netlist varies
@@ -158,22 +178,28 @@ is settled when the measurement starts at 3 ns.
      - Phase skew, worst
      - Power
    * - tt
-     - 49.57 % to 50.43 %
-     - 3.65 ps (sample 6)
-     - 2.99 to 3.04 mW
+     - 49.41 % to 50.21 %
+     - 5.12 ps (sample 6)
+     - 2.97 to 3.05 mW
    * - ss_hot
-     - 49.24 % to 50.07 %
-     - 4.87 ps (sample 10)
-     - 2.60 to 2.64 mW
+     - 49.18 % to 49.91 %
+     - 6.03 ps (sample 6)
+     - 2.62 to 2.68 mW
    * - ff_cold
-     - 49.57 % to 50.46 %
-     - 3.51 ps (sample 20)
-     - 3.51 to 3.57 mW
+     - 49.46 % to 50.26 %
+     - 4.12 ps (sample 6)
+     - 3.46 to 3.55 mW
+   * - ss_cold
+     - 48.34 % to 49.22 %
+     - 9.03 ps (sample 6)
+     - 2.40 to 2.53 mW
 
-These come from ``signoff sim signoff/sscg.toml duty`` at each corner (commit 63d5ee0), with the same
+These come from ``signoff sim signoff/sscg.toml duty`` at each sign-off corner and from
+``signoff sim benches/corners/corners.toml duty --corner ss_cold`` (commit 3c92da9), with the same
 models, netlists and samples that the duty rows (48 % to 52 %) and the stretch row ``phase_skew`` (5 ps)
-judge. Behind this buffer the divider still halves 4.8 GHz at ss_hot (``signoff sim signoff/div2_cml.toml
-div2 --corner ss_hot``, 6 GHz on the tool's reading), against the 4.6 GHz of ``div2_fmax``.
+judge. The stretch row is missed at tt and ss_hot, each by one sample. Behind this buffer the divider still
+halves 4.8 GHz at ss_hot (``signoff sim signoff/div2_cml.toml div2 --corner ss_hot``, 6 GHz on the tool's
+reading), against the 4.6 GHz of ``div2_fmax``.
 
 .. list-table:: The drawn cell
    :header-rows: 1
@@ -182,13 +208,13 @@ div2 --corner ss_hot``, 6 GHz on the tool's reading), against the 4.6 GHz of ``d
      - Value
      - Source
    * - clkbuf.area_um2
-     - 2486 µm² (73.3 µm by 33.9 µm)
+     - 2641 µm² (73.6 µm by 35.9 µm)
      - ``signoff run signoff/clkbuf.toml``
    * - clkbuf.wiring_fF
-     - 127.1 fF
+     - 131.3 fF
      - ``signoff run signoff/clkbuf.toml``
    * - input capacitance of i_p and of i_n
-     - 15.2 fF and 14.8 fF (schematic 14.1 fF and 13.9 fF)
+     - 14.3 fF and 13.8 fF
      - small-signal AC at 2 GHz, differential drive about a 0.975 V common mode, tt, merged extraction
        at ``pre_layout=1``
 
@@ -200,7 +226,7 @@ rail with ntap1 ties. The phase chains are mirror images about the centre of the
 the output pair's legs outermost, so b, c and clk of both phases run over the same lengths of Metal2 and
 Metal3. Each leg of the output pair drives the other phase, so the clk_p and clk_n tracks both span the whole
 row. Each slicer bias resistor stands at the outer end of its own chain, and its lower end drops onto that
-phase's clk track. Each 8 µm MIM coupling capacitor sits over its own half. The tracks of a_p and a_n
+phase's clk track. Each 10 µm MIM coupling capacitor sits over its own half. The tracks of a_p and a_n
 therefore overlap for a few µm only. The Metal3 tracks above the rows are in the order a_p, u_n, u_p, a_n,
 and u_p is carried over the whole span of u_n, which reaches the right-hand capacitor. Both pre-amplifier
 outputs then carry the same wiring, because unequal wiring there skews the phases against each other. The
@@ -210,8 +236,8 @@ as two 3 µm fingers in the order xpair_p, xpair_n, xpair_n, xpair_p, so the pai
 Running the checks
 ------------------
 
-To check the drawn cell, you run ``signoff run signoff/clkbuf.toml``, which takes about three minutes on two
-cores. The buffer testbench alone at one corner is
+To check the drawn cell, you run ``signoff run signoff/clkbuf.toml``, which takes about a minute on the
+machine's cores (6 minutes of CPU). The buffer testbench alone at one corner is
 ``signoff sim signoff/clkbuf.toml clkbuf --corner tt -j 2``, and ``--schematic`` runs it on the schematic.
 You rebuild the layout with ``$PYTHON_EXE layout/clkbuf.py``, and ``make layout`` draws, extracts and merges
 both drawn cells.

@@ -357,3 +357,107 @@ the worst of 20 samples was 1.12 points from 3 ns.
 A loop that meets R15 must settle within the 3 ns that the ``clkbuf`` testbench allows, must not add a
 regenerative stage, and must inject its correction so that its own mismatch does not reach the phases apart.
 The present buffer and its 4.1 points from fs to sf on the extraction stand.
+
+Half-periods skipped at ss_cold
+-------------------------------
+
+At ss_cold (ss, 1.14 V, −40 °C, worst-case passives) the buffer of 63d5ee0 did not follow the divider. In the
+``duty`` testbench of the corner configuration (``signoff sim benches/corners/corners.toml duty --corner
+ss_cold``, merged extraction at ``pre_layout=1``, commit 9b88d93) the nominal run read clk_n at −10 % on two of
+its four cycles and a phase skew of 978 ps, and 18 of 20 mismatch samples gave no value. A scratch copy of that
+run saved the internal nodes. The slicer inputs a_p and a_n swung only 0.30 V (0.40 V to 0.70 V) about a trip
+point at which both slicer devices have less than 0.1 V of overdrive, so the slicer outputs took up to 0.45 ns
+to rise and some half-periods left c_p between 0.3 V and 0.87 V. The driver then could not turn the output pair
+over, and the bias resistor's ramp from the stalled output fired the chain a half-period later.
+
+The output pair was only the last link. Scratch copies of that run without mismatch, with devices resized in the
+merged netlist, gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ss_cold, duty range and phase skew
+     - ss_hot, duty range and phase skew
+   * - none (8 µm coupling capacitors, 4 µm and 8 µm pair)
+     - clk_n stalls, 978 ps
+     - 49.64 % to 49.69 %, 0.67 ps
+   * - output pair removed
+     - 48.83 % to 50.20 %, 31.3 ps
+     - 49.51 % to 49.52 %, 2.15 ps
+   * - pair at 2 µm and 4 µm, 3 µm and 6 µm, or 4 µm and 8 µm at L = 0.26 µm
+     - stalls
+     - 49.57 % to 49.72 %
+   * - stage halved (2.5 µm and 5 µm)
+     - stalls
+     - 42.30 % to 57.24 %
+   * - coupling capacitors 10 µm
+     - 48.98 % to 49.02 %, 0.63 ps
+     - 49.78 % to 49.81 %, 0.48 ps
+   * - coupling capacitors 12 µm
+     - 49.08 % to 49.11 %, 0.48 ps
+     - 49.87 % to 49.90 %, 0.42 ps
+
+Even without the pair the buffer was close to stalling, so the fix is more swing at the slicer inputs, not a
+weaker pair. Drawn with 12 µm capacitors, the buffer switched on all 20 samples at ss_cold (48.55 % to 49.33 %),
+but the ``clkbuf`` testbench missed ``buf_duty`` with 1.53 points at ss_hot (sample 19, all 20 samples over) and
+1.01 points at tt. The larger capacitor slowed the bias loop, and the two phases had not settled when the
+testbench measures from 3 ns (clk_p 51.25 % and clk_n 50.12 % on the first cycle at ss_hot without mismatch,
+both 50.54 % from 10 ns). A shorter bias resistor settled the loop, but the settled duty cycle rose with it.
+
+A scratch matrix of the ``clkbuf`` and ``duty`` testbenches (coupling capacitor 10 or 12 µm, bias resistor 10.9,
+7.3 or 6.0 kΩ, slicer NMOS 6.4, 6.8 or 7.2 µm) settled at 10 µm with 7.3 kΩ. Drawn so, with the slicer NMOS at
+6.6 µm, the buffer met every locked row, but 4 of 20 samples at ss_cold still stalled (samples 1 to 4), and
+the nominal run there had a 2.9 ps skew. Pre-amplifier loads of 1.5 kΩ in place of 1.2 kΩ (5.5 µm long) raise
+the swing at u_p and u_n by a quarter at the same tail current. With them the stalled samples switched
+(48.48 % to 49.01 % in scratch runs), and the nominal skew at ss_cold fell to 0.59 ps. The slicer NMOS went to
+6.8 µm to bring the ``clkbuf`` testbench's centre back, which reads about 0.5 points higher than the ``duty``
+testbench's. In a scratch run with both supplies at 1.12 V at ss_cold, this buffer still switched (48.26 % to
+49.04 %), and at 1.10 V the run stalled.
+
+The buffer now has 10 µm coupling capacitors (about 150 fF), 7.3 kΩ bias resistors (0.75 µm by 21 µm),
+1.5 kΩ pre-amplifier loads and a 6.8 µm slicer NMOS, and the output pair is unchanged. Its figures on the merged
+extraction at ``pre_layout=1`` (commit 3c92da9, 20 mismatch samples) are in the duty-cycle guide. At ss_cold the
+``duty`` testbench reads 48.34 % to 49.22 % over 20 samples and the worst phase skew is 9.03 ps (sample 6).
+
+A stronger output pair was tried against the phase skew, which reached 6.03 ps at ss_hot (sample 6) and
+5.12 ps at tt (sample 6). In scratch copies of those samples, a pair of 5 µm and 10 µm gave 5.32 ps and
+4.60 ps, and one of 6 µm and 12 µm gave 4.62 ps and 4.13 ps. At ss_cold the 6 µm pair made samples 1 and 3
+irregular again (43.14 % to 68.54 % on sample 1), and the 5 µm pair spread sample 1's cycles from 0.03 to
+0.44 points apart. The pair stays at 4 µm and 8 µm, and the stretch row ``phase_skew`` is missed.
+
+Replica trip point mixed into the slicer bias
+---------------------------------------------
+
+To reduce the n/p dependence, a scratch copy of the final buffer added a diode-connected inverter at a quarter
+of the slicer's size (1.7 µm NMOS at L = 0.18 µm, 3 µm PMOS) and fed its trip point to a_p and a_n through a
+second resistor beside each bias resistor. Nominal runs of the ``duty`` testbench gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica resistor
+     - sf_hot
+     - fs_cold
+     - tt
+     - Power at tt
+   * - none
+     - 52.51 % to 52.56 %
+     - 47.91 % to 47.94 %
+     - 49.85 %
+     - 3.00 mW
+   * - 7.3 kΩ (half the weight)
+     - 52.48 % to 52.54 %
+     - 48.23 % to 48.26 %
+     - 50.00 % to 50.01 %
+     - 3.06 mW
+   * - 3.6 kΩ (two thirds of the weight)
+     - 52.45 % to 52.51 %
+     - 48.23 % to 48.27 %
+     - 50.03 %
+     - 3.07 mW
+
+The span from fs_cold to sf_hot fell by only about 0.35 points. The loop still holds each output's mean close to
+its own slicer's trip point unless the replica takes nearly the whole weight, and then the slicers' own mismatch
+goes through in full, as it did in the replica-biased form above. This was not kept, and the n/p dependence
+stands.
