@@ -148,13 +148,15 @@ that are answered so far.
      - A duty cycle set by a differential crossing, with what sets it written in the documentation.
      - rows ``duty_low``, ``duty_high`` and ``buf_duty`` on the extraction, 20 samples at every corner
        (``buf_duty_corners`` holds the buffer's bar at the two extreme corners)
-     - partly (``duty_low`` and ``duty_high`` pass on the extraction at ``pre_layout=1``, 49.24 to 50.46 %
-       over every corner; ``buf_duty`` and ``buf_duty_corners`` pass, 0.70 to 0.76 points; without the
+     - partly (``duty_low`` and ``duty_high`` pass on the extraction at ``pre_layout=1``, 49.18 to 50.26 %
+       over every sign-off corner; ``buf_duty`` and ``buf_duty_corners`` pass, 0.50 to 0.77 points; without the
        slicer latch, which skipped half-periods at ss_hot on the slower reading, each output's mean follows
        its own slicer's trip point, so the buffer moves 4.1 points from fs to sf; an integrating loop on
        the mean of both phases cut that to 1.0 point on the schematic but, drawn, missed
        ``buf_duty_corners`` at ff_cold and alternated cycle to cycle behind the divider at ss_hot, so it
-       was not kept; see the Core-clock duty cycle note and the buffer's failure note)
+       was not kept; the slicers' larger coupling and swing let the buffer switch at ss_cold, and without
+       mismatch its duty cycle runs from 47.85 % at fs_typ to 52.56 % at sf_hot; see the Core-clock duty
+       cycle note and the buffer's failure note)
    * - R16
      - The gain check measured a chord, while the loop runs on the local slope, which ran from 349 to
        785 MHz/V in band 5 at tt, 1.3 times the chord at the lock point.
