@@ -16,5 +16,10 @@ xq_p_@name@ q_p_@name@ 0 cap_cmim w=2.9u l=2.9u
 xq_n_@name@ q_n_@name@ 0 cap_cmim w=2.9u l=2.9u
 xi_p_@name@ 0 i_p_@name@ 0 0 sg13_lv_nmos w=6u l=0.18u ng=2
 xi_n_@name@ 0 i_n_@name@ 0 0 sg13_lv_nmos w=6u l=0.18u ng=2
-.ic v(tank_p_@name@)={0.5*vdd+0.1} v(tank_n_@name@)={0.5*vdd-0.1}
+
+* Start the tank near its oscillating common mode and full swing
+* A small kick about vdd/2 lets the swing grow for several nanoseconds, and the growing swing shifts the
+* varactors' gates, which then relax for tens of nanoseconds into the first step. The tank oscillates
+* about 0.38 vdd with about 0.4 vdd a side at the three sign-off corners, and the start takes 0.37 vdd.
+.ic v(tank_p_@name@)={0.75*vdd} v(tank_n_@name@)={0.01*vdd}
 
