@@ -277,3 +277,18 @@ run. The fault lies in the buffer as changed in 63d5ee0. In scratch runs of the 
 half-periods of 0.24 to 0.25 ns at clk_p. This is not fixed here, because the buffer lies outside the model.
 Until it is, the ``lock`` bench stops at ss_cold in this fit, after 116 s of CPU, and the chain divides at
 each of the other twelve corners.
+
+The buffer's slicers were then given more swing (buffer failure note), and the chain divides at ss_cold too.
+The ``lock`` bench locks there from reset (run of ``make corners`` named in the corners note).
+
+Oscillator fit past its settling limit when hot
+-----------------------------------------------
+
+On the oscillator of the fourth gain-row attempt, the fit stopped at ff_hot, tt_hot and fs_hot with "band 2
+at 0.57 V had not settled (+38.3 MHz left at 125 C)", against its 30 MHz limit. Each chain started with a
+0.1 V kick about vdd/2, so the swing grew for several nanoseconds, and the growing swing shifted the
+varactors' gates, which then relaxed into the first step with their 15 and 21 ns. Each chain now starts at
+0.75 and 0.01 of vdd, near the common mode and swing that the tank oscillates at. The largest correction
+fell to 9.7, 18.4 and 10.6 MHz at tt, ss_hot and ff_cold, and to 18.0, 10.0 and 12.7 MHz at ff_hot,
+tt_hot and fs_hot, where the ``lock`` bench now locks in 6.44, 7.11 and 6.87 µs (scratch ``lock`` runs of
+the commit that changed the start).
