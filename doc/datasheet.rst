@@ -20,12 +20,14 @@ selected phase to D × vdd, a clocked comparator with an offset swap compares th
 64-tap rppd string from 40 to 60 % of vdd, and a successive-approximation search in the logic sets the tap.
 
 The CML divider and the core-clock buffer are drawn, and every bench that holds them simulates their
-extracted netlist (capacitance only, parallel fingers merged, see the Drawn cells note). The other circuits
-are schematics, simulated with the junction areas that the kit's device models compute and estimated wire
-loads. The loop-level figures are from the fitted model, with the whole logic co-simulated, or from the
-loop bench's two-run form. That form consists of ten reference cycles with every block in transistors,
-started in lock, and a settling run in the model's deck with the bias, detector, pump and filter in
-transistors. Every figure names its bench and says which of these it comes from.
+extracted netlist (capacitance only, parallel fingers merged, see the Drawn cells note). That netlist
+carries the kit's ``pre_layout=1``, which gives the slower of the two gate readings. The tool's own
+``pre_layout=0`` reading is printed beside it as a stretch row. The other circuits are schematics,
+simulated with the junction areas that the kit's device models compute and estimated wire loads. The
+loop-level figures are from the fitted model, with the whole logic co-simulated, or from the loop bench's
+two-run form. That form consists of ten reference cycles with every block in transistors, started in lock
+and repeated on the fitted blocks, and a settling run in the model's deck with the bias, detector, pump and
+filter in transistors. Every figure names its bench and says which of these it comes from.
 
 Operating conditions
 --------------------
@@ -249,52 +251,68 @@ registers. A reference cycle is 6.667 ns.
      - State
      - What happens
      - Time at reset values
+     - Model at tt (µs)
    * - 0
      - OFF
      - bias off
      - 1 cycle
+     - —
    * - 1
      - BIAS
      - bias on, wait for ready
      - ready's delay plus 3 cycles, FAULT after 150 cycles (1.0 µs)
+     - 0.387
    * - 2
      - VCO
      - hold at 0.57 V, the oscillator starts and C1 charges
      - 135 cycles (0.90 µs)
+     - 0.893
    * - 3
      - CAL
      - band search, then the gain and reach counts that set the pump code
      - 562 cycles (3.75 µs)
+     - 3.747
    * - 4
      - SETTLE
      - hold at 0.57 V with the calibrated band and code
      - 135 cycles (0.90 µs)
+     - 0.907
    * - 5
      - CLOSE
      - hold released, wait for the lock detector
      - settling plus one clean run of 256 cycles, FAULT after 1200 cycles (8.0 µs)
+     - 1.933
    * - 6
      - LOCK
      - lock follows the detector
      - until ``CONTROL.SPREAD`` is set
+     - —
    * - 7
      - SPREAD
      - the triangle runs on the word
      - until spreading is cleared and the word is back at the top
+     - —
    * - 8
      - FAULT
      - cal_err high, hold at 0.57 V, cause in ``STATUS.CAUSE``
      - until a recalibration request or ENABLE is cleared
+     - —
 
 Hold is released 833 cycles (5.55 µs) plus the BIAS time after reset. The lock-time row measures the
 whole sequence, to within 100 ppm of the target, in the model. Recalibration never starts by itself. You
 must not request it while the cores run on the clock, because it opens the loop.
 
+The last column gives the time that the model bench's run from reset at tt spent in each state in the CI
+run of d2bd32e (fitted blocks, logic co-simulated). That run came within 100 ppm of the target 7.027 µs
+after reset (row ``lock_time``), before the lock detector's clean run ended CLOSE.
+
 Register map
 ------------
 
 Registers are 32 bits at word addresses, with no wait state and no error response. Unused bits read 0.
-Read data follows the address combinationally while psel is high and pwrite low.
+Read data follows the address combinationally while psel is high and pwrite low. The read mux is timed as a
+two-cycle path from psel, pwrite and paddr, so you must hold them from the setup cycle through the access
+cycle and take prdata at the end of the access cycle, as an APB master does.
 The fields, the calibration, the lock detector and the frequency monitor are described in full in
 *motive-spread logic and registers*.
 
@@ -371,7 +389,8 @@ The fields, the calibration, the lock detector and the frequency monitor are des
      - FREQ_ERROR
      - read-only
      - 0x8000_0000
-     - PPM [31:0], signed, 0x8000_0000 while no valid window is held
+     - PPM [31:0], signed, 0x8000_0000 while no valid window is held or the prescaler is stopped or
+       outside its Johnson sequence
    * - 0x34
      - MONITOR
      - read-write, [23:16] read-only
@@ -391,12 +410,14 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 349bde2 in a clean clone (``.ci/run``), from the bench
-that the row names. The divider's and buffer's figures, and every figure of a bench that holds them, come
-from their merged extraction. A dash marks a corner at which the row is not judged. Rows marked stretch are
-printed and gate nothing. That run ended in SIGNOFF OPEN for ``signoff/sscg.toml`` and in SIGNOFF PASS for
-the two drawn cells' configurations, and every row that it failed is listed in ``signoff/pending`` with its
-reason.
+Every figure comes from the clean-clone CI run of commit d2bd32e (``.ci/run``), from the bench that the row
+names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
+merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
+is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
+samples gives the worst sample at each corner. Rows marked stretch are
+printed and gate nothing. That run ended in SIGNOFF OPEN for ``signoff/sscg.toml`` and in SIGNOFF PASS
+for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_ratios`` and
+``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with its reason (see Open items).
 
 .. list-table::
    :header-rows: 1
@@ -410,68 +431,75 @@ reason.
      - Source
    * - ``osc_low`` lowest frequency (GHz)
      - ≤ 3.90
-     - 3.692
-     - 3.731
-     - 3.634
+     - 3.647
+     - 3.671
+     - 3.604
      - ``vco`` bench
      - schematic oscillator, extracted divider
    * - ``osc_high`` highest frequency (GHz)
      - ≥ 4.10
-     - 4.325
-     - 4.429
-     - 4.198
+     - 4.284
+     - 4.35
+     - 4.188
      - ``vco`` bench
      - schematic oscillator, extracted divider
-   * - ``band_overlap`` least overlap (MHz)
+   * - ``band_overlap`` least band overlap (MHz)
      - ≥ 1
-     - 284.2
-     - 286.2
-     - 276.5
+     - 305.7
+     - 294.6
+     - 309
      - ``vco`` bench
      - schematic oscillator, extracted divider
    * - ``osc_fine`` least fine range (%)
      - ≥ 6
-     - 8.182
-     - 8.274
-     - 7.97
+     - 8.808
+     - 8.594
+     - 8.868
      - ``vco`` bench
      - schematic oscillator, extracted divider
    * - ``tail_current`` oscillator tail (mA)
      - ≤ 4.0
-     - 3.294
-     - 3.059
-     - 3.541
+     - 2.522
+     - 2.424
+     - 2.651
      - ``vco`` bench
      - schematic oscillator, extracted divider
-   * - ``kvco_spread`` local gain from its band mean (%)
-     - ≤ 25
-     - 17.72
-     - 25.86
-     - 20.96
+   * - ``tail_margin`` tail's Vsd above its Vsd,sat (mV)
+     - ≥ 30
+     - 181.9
+     - 74.18
+     - 294
      - ``vco`` bench
-     - schematic oscillator, extracted divider, unmet at ss_hot
-   * - ``kvco_min`` least local gain (MHz/V)
+     - schematic oscillator, extracted divider
+   * - ``kvco_min`` least local Kvco (MHz/V)
      - ≥ 440
-     - 471.2
-     - 434.1
-     - 433.5
+     - 486.5
+     - 452.6
+     - 459.3
      - ``vco`` bench
-     - schematic oscillator, extracted divider, unmet at ss_hot and ff_cold
+     - schematic oscillator, extracted divider
+   * - ``kvco_spread`` local Kvco from its band mean (%)
+     - ≤ 25
+     - 22.95
+     - 24.49
+     - 24.49
+     - ``vco`` bench
+     - schematic oscillator, extracted divider
    * - ``startup_gain`` start-up loop gain
      - ≥ 3
      - —
-     - 3.105
+     - 3.052
      - —
      - ``vco_startup`` bench
      - schematic oscillator, extracted divider
-   * - ``drift_room`` room past the spread's ends, −40 to 125 °C (%)
+   * - ``drift_room`` tuning room after −40 ↔ 125 °C (%)
      - ≥ 0.1
-     - 2.253
-     - 2.032
-     - 1.829
+     - 2.405
+     - 2.011
+     - 1.053
      - ``drift`` bench
      - schematic oscillator, extracted divider
-   * - ``window_grid`` grid points
+   * - ``window_grid`` window grid points
      - ≥ 16
      - 16
      - 16
@@ -480,12 +508,12 @@ reason.
      - schematic oscillator, extracted divider
    * - ``window_lines`` window lines against the committed point (%)
      - ≤ 1
-     - 0.38
-     - 0.36
-     - 0.47
+     - 0.66
+     - 0.55
+     - 0.62
      - ``window`` bench
      - schematic oscillator, extracted divider
-   * - ``window_disagree`` (stretch) disagreements
+   * - ``window_disagree`` (stretch) window disagreements
      - ≤ 0
      - 0
      - 0
@@ -495,79 +523,156 @@ reason.
    * - ``div2_fmax`` highest frequency the drawn divider halves (GHz)
      - ≥ 4.6
      - ≥ 6.0
+     - 4.8
+     - ≥ 6.0
+     - ``div2`` bench, ``signoff/div2_cml.toml``
+     - extracted divider and buffer, pre_layout=1
+   * - ``div2_fmax_tool`` (stretch) the same on the tool's reading (GHz)
+     - ≥ 4.6
      - ≥ 6.0
      - ≥ 6.0
-     - ``div2`` bench of ``signoff/div2_cml.toml``
-     - extracted divider and buffer
-   * - ``buf_duty`` buffer duty error, 20 samples (points)
-     - ≤ 1.0
-     - 0.4671
+     - ≥ 6.0
+     - ``div2`` bench, ``signoff/div2_cml.toml``
+     - extracted divider and buffer, pre_layout=0
+   * - ``buf_duty`` buffer's worst duty error, 20 samples (points)
+     - ≤ 1
+     - 0.5903
      - —
      - —
-     - ``clkbuf`` bench of ``signoff/clkbuf.toml``
-     - extracted buffer
-   * - ``buf_duty_corners`` buffer duty error at the extreme corners (points)
-     - ≤ 1.0
+     - ``clkbuf`` bench, ``signoff/clkbuf.toml``
+     - extracted buffer, pre_layout=1
+   * - ``buf_duty_corners`` the same at the extreme corners (points)
+     - ≤ 1
      - —
-     - 0.5722
-     - 0.5402
-     - ``clkbuf`` bench of ``signoff/clkbuf.toml``
-     - extracted buffer
+     - 0.7698
+     - 0.496
+     - ``clkbuf`` bench, ``signoff/clkbuf.toml``
+     - extracted buffer, pre_layout=1
+   * - ``buf_duty_tool`` (stretch) the same on the tool's reading (points)
+     - ≤ 1
+     - 0.6631
+     - 1.013
+     - 0.5105
+     - ``clkbuf`` bench, ``signoff/clkbuf.toml``
+     - extracted buffer, pre_layout=0, missed at ss_hot
    * - ``duty_low`` least duty cycle, 20 samples (%)
      - ≥ 48
-     - 49.42
-     - 49.5
-     - 49.39
+     - 49.41
+     - 49.18
+     - 49.45
      - ``duty`` bench
      - extracted divider and buffer
    * - ``duty_high`` greatest duty cycle, 20 samples (%)
      - ≤ 52
-     - 50.29
-     - 50.31
-     - 50.14
+     - 50.21
+     - 49.91
+     - 50.26
      - ``duty`` bench
      - extracted divider and buffer
-   * - ``phase_skew`` (stretch) worst skew, 20 samples (ps)
+   * - ``phase_skew`` (stretch) worst phase skew, 20 samples (ps)
      - ≤ 5
-     - 2.979
-     - 3.856
-     - 2.297
+     - 5.119
+     - 6.034
+     - 4.115
      - ``duty`` bench
-     - extracted divider and buffer
+     - extracted divider and buffer, missed at tt and ss_hot
    * - ``pump_current`` pump current at code 8 (µA)
      - 95–105
-     - 99.68
+     - 99.47
      - —
      - —
      - ``pfd_cp`` bench
      - schematic
-   * - ``vset_ripple`` preset voltage ripple with the pump's switches open (mV)
-     - ≤ 5
-     - 0.09946
-     - 0.3248
-     - 0.1078
-     - ``bias`` bench
-     - schematic
-   * - ``pump_mismatch`` up and down mismatch (%)
+   * - ``pump_mismatch`` pump up/down mismatch (%)
      - ≤ 2
-     - 1.121
-     - 0.8481
-     - 1.301
+     - 1.402
+     - 1.277
+     - 1.4
      - ``pfd_cp`` bench
      - schematic
-   * - ``icp_r1_drift`` Icp·R1 from −40 to 125 °C (%)
+   * - ``icp_r1_drift`` Icp·R1 drift over temperature (%)
      - ≤ 3
-     - 0.2864
-     - 0.1478
-     - 0.5821
+     - 0.3207
+     - 0.1172
+     - 0.6769
      - ``pfd_cp`` bench
      - schematic
    * - ``pfd_reset`` detector reset pulse (ps)
      - ≥ 120
-     - 313.2
-     - 438.0
-     - 225.0
+     - 362.4
+     - 508.2
+     - 260.4
      - ``pfd_cp`` bench
+     - schematic
+   * - ``pump_source_margin_low`` source above saturation, code 15 at 0.30 V (mV)
+     - ≥ 50
+     - 343.9
+     - 258.4
+     - 434.7
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``pump_source_margin_high`` source above saturation, code 15 at 0.85 V (mV)
+     - ≥ 50
+     - 154.1
+     - 63.02
+     - 237.7
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``pump_sink_margin_low`` sinks above saturation, code 15 at 0.30 V (mV)
+     - ≥ 50
+     - 112.6
+     - 64.15
+     - 140.9
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``pump_sink_margin_high`` sinks above saturation, code 15 at 0.85 V (mV)
+     - ≥ 50
+     - 350.9
+     - 260.5
+     - 437.8
+     - ``pfd_cp`` bench
+     - schematic
+   * - ``vset_ripple`` vset ripple with the pump open (mV)
+     - ≤ 5
+     - 0.03939
+     - 0.09707
+     - 0.1622
+     - ``bias`` bench
+     - schematic
+   * - ``bias_startup`` bias starts that end ready
+     - ≥ 1
+     - 1
+     - 1
+     - 1
+     - ``bias`` bench
+     - schematic
+   * - ``bias_start_vset`` vset from its settled level at a start's end (mV)
+     - ≤ 5
+     - 0.2816
+     - 0.5136
+     - 0.3865
+     - ``bias`` bench
+     - schematic
+   * - ``bias_start_current`` output currents from settled at a start's end (%)
+     - ≤ 1
+     - 0.001005
+     - 0.0006453
+     - 0.001351
+     - ``bias`` bench
+     - schematic
+   * - ``bias_ready_time`` enable to ready (µs)
+     - ≤ 0.98
+     - 0.3891
+     - 0.4318
+     - 0.3403
+     - ``bias`` bench
+     - schematic
+   * - ``bias_ready_margin`` ready after the currents settle (µs)
+     - ≥ 0
+     - 0.105
+     - 0.091
+     - 0.093
+     - ``bias`` bench
      - schematic
    * - ``fmon_start`` prescaler start states
      - ≥ 16
@@ -576,7 +681,7 @@ reason.
      - 16
      - ``fmon`` bench
      - schematic
-   * - ``fmon_reach`` starts that reach the sequence
+   * - ``fmon_reach`` prescaler starts reaching the sequence
      - ≥ 16
      - 16
      - 16
@@ -604,7 +709,7 @@ reason.
      - 0
      - ``fmon`` bench
      - schematic
-   * - ``fmon_clock`` bench clock (GHz)
+   * - ``fmon_clock`` prescaler bench clock (GHz)
      - ≥ 2.25
      - 2.4
      - 2.4
@@ -625,21 +730,28 @@ reason.
      - 437.8
      - ``fmon`` bench
      - schematic
-   * - ``fmon_cin`` clock input load (fF)
+   * - ``fmon_cin`` prescaler clock input load (fF)
      - ≤ 8
      - 4.936
      - 4.618
      - 5.413
      - ``fmon`` bench
      - schematic
-   * - ``loop_count`` divider periods counted wrong
+   * - ``comp_swap`` comparator offset left after the swap, 5 samples (mV)
+     - ±0.5
+     - −0.0393
+     - —
+     - —
+     - ``comp`` bench
+     - schematic
+   * - ``loop_count`` divider counts wrong, ten cycles
      - ≤ 0
      - 0
      - 0
      - 0
      - ``loop`` bench, ten-cycle run
      - every block in transistors, divider and buffer extracted
-   * - ``loop_periods`` divider periods checked
+   * - ``loop_periods`` divider periods checked, ten cycles
      - ≥ 9
      - 10
      - 10
@@ -653,149 +765,156 @@ reason.
      - 1
      - ``loop`` bench, ten-cycle run
      - every block in transistors, divider and buffer extracted
-   * - ``power`` whole loop (mW)
+   * - ``power`` whole loop power (mW)
      - ≤ 24
-     - 9.595
+     - 9.122
      - —
      - —
      - ``loop`` bench, ten-cycle run
      - every block in transistors, divider and buffer extracted
-   * - ``loop_lock_tt`` frequency error (ppm)
+   * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
+     - ≤ 10
+     - 628.5
+     - 77.33
+     - 55.06
+     - ``loop`` bench, ten-cycle run repeated on the fitted blocks
+     - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
+   * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
      - ≤ 100
-     - 4.259
+     - 0.401
      - —
      - —
      - ``loop`` bench, settling run
-     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
-   * - ``loop_lock`` frequency error (ppm)
+     - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
+   * - ``loop_lock`` frequency error at lock (ppm)
      - ≤ 100
-     - 4.259
-     - 0.427
-     - 7.931
+     - 0.401
+     - −2.354
+     - −0.788
      - ``loop`` bench, settling run
-     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
-   * - ``loop_vtune`` tune voltage at lock (V)
-     - 0.30–0.85
-     - 0.5511
-     - 0.5265
-     - 0.5399
-     - ``loop`` bench, settling run
-     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
+     - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_held`` lock detector held
      - ≥ 1
      - 1
      - 1
      - 1
      - ``loop`` bench, settling run
-     - model deck on the extracted blocks' fits, with transistor bias, detector, pump and filter
-   * - ``model_match`` phase-step response, model against the settling run (%)
+     - as above, logic co-simulated
+   * - ``loop_vtune`` vtune at lock (V)
+     - 0.30–0.85
+     - 0.5653
+     - 0.5853
+     - 0.5152
+     - ``loop`` bench, settling run
+     - as above
+   * - ``model_match`` detector-and-pump comparison, phase step (%)
      - ≤ 20
-     - 1.727
-     - 2.298
-     - 4.123
-     - ``loop`` bench, settling run against the model's run
-     - model
-   * - ``lock_time`` reset to 100 ppm, band search included (µs)
+     - 1.894
+     - 19.54
+     - 7.346
+     - ``loop`` bench
+     - model against the settling run
+   * - ``lock_time`` lock time from reset (µs)
      - ≤ 10
-     - 7.307
-     - 6.993
-     - 6.227
+     - 7.027
+     - 7.14
+     - 6.273
      - ``model`` bench
-     - model
-   * - ``spread_depth`` down-spread depth (%)
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``spread_depth`` spread depth (%)
      - 0.45–0.55
-     - 0.5012
-     - 0.5013
-     - 0.5008
+     - 0.501
+     - 0.5015
+     - 0.5007
      - ``model`` bench
-     - model
-   * - ``spread_rate`` spreading rate (kHz)
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``spread_rate`` spread rate (kHz)
      - 31–33
-     - 31.94
-     - 31.94
      - 31.96
+     - 31.93
+     - 31.97
      - ``model`` bench
-     - model
-   * - ``spread_lock`` lock drops over a spreading period
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``spread_lock`` lock drops while spreading
      - ≤ 0
      - 0
      - 0
      - 0
      - ``model`` bench
-     - model
-   * - ``spread_off`` error after spreading is turned off (ppm)
-     - −100 to 100
-     - -5.767
-     - 0.825
-     - -4.287
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``spread_off`` error after spreading off (ppm)
+     - ±100
+     - −2.902
+     - −2.238
+     - −2.534
      - ``model`` bench
-     - model
+     - model fitted to the blocks, divider and buffer extracted
    * - ``spread_top`` spreading triangle's top against the word (ppm)
-     - −1000 to 1000
-     - 9.216
-     - 10.41
-     - 6.294
+     - ±1000
+     - 7.114
+     - 11.79
+     - 5.359
      - ``model`` bench
-     - model
+     - model fitted to the blocks, divider and buffer extracted
    * - ``model_cal_err`` cal_err from reset through spreading
-     - 0
+     - ≤ 0
      - 0
      - 0
      - 0
      - ``model`` bench
-     - model
-   * - ``drift_cold_hot`` lock held, calibrated at −40 °C and run at 125 °C
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``drift_cold_hot`` lock held, calibrated cold, run hot
      - ≥ 1
      - 1
      - 1
      - 1
      - ``model`` bench
-     - model
-   * - ``drift_hot_cold`` lock held, calibrated at 125 °C and run at −40 °C
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``drift_hot_cold`` lock held, calibrated hot, run cold
      - ≥ 1
      - 1
      - 1
      - 1
      - ``model`` bench
-     - model
-   * - ``jitter`` integrated jitter, 10 kHz to 30 MHz (ps rms)
+     - model fitted to the blocks, divider and buffer extracted
+   * - ``jitter`` jitter at 13.33, 10 kHz–30 MHz (ps)
      - ≤ 3.5
-     - 0.5064
-     - 0.6481
-     - 0.4499
+     - 0.5142
+     - 0.5593
+     - 0.4586
      - ``model`` bench
-     - model, estimate
-   * - ``jitter_ratios`` worst jitter of ratios 12.94, 13.33, 13.67 (ps rms)
+     - model and noise.py estimate
+   * - ``jitter_ratios`` worst jitter of 12.94, 13.33, 13.67 (ps)
      - ≤ 3.5
-     - 4.082
-     - 4.982
+     - 4.157
+     - 4.288
      - 4.004
      - ``model`` bench
-     - model, estimate
+     - model and noise.py estimate, unmet
    * - ``ref_spur`` (stretch) reference spur (dBc)
      - ≤ −45
-     - -75.97
-     - -78.08
-     - -81.46
+     - −76.76
+     - −74.11
+     - −76.82
      - ``model`` bench
-     - model
-   * - ``vco_pn`` (stretch) phase noise at 1 MHz from 4 GHz (dBc/Hz)
+     - noise.py estimate
+   * - ``vco_pn`` (stretch) oscillator noise at 1 MHz (dBc/Hz)
      - ≤ −108
-     - -111.5
+     - −110.4
      - —
      - —
      - ``model`` bench
-     - model, estimate
-   * - ``logic_bench`` failed checks
+     - noise.py estimate
+   * - ``logic_bench`` logic bench failed checks
      - ≤ 0
      - 0
      - —
      - —
      - ``logic`` bench
      - RTL in the model fitted at tt
-   * - ``logic_checks`` checks made
+   * - ``logic_checks`` logic bench checks made
      - ≥ 20
-     - 143
+     - 173
      - —
      - —
      - ``logic`` bench
@@ -807,90 +926,130 @@ reason.
      - —
      - ``logic`` bench
      - RTL in the model fitted at tt
-   * - ``reset_unknowns`` outputs unknown after reset
+   * - ``reset_unknowns`` unknown outputs after reset
      - ≤ 0
      - 0
      - —
      - —
      - ``reset`` bench
-     - RTL in Icarus
+     - RTL, Icarus
    * - ``reset_outputs`` output bits checked
      - ≥ 1
      - 58
      - —
      - —
      - ``reset`` bench
-     - RTL in Icarus
-   * - ``flow_setup_slow`` setup slack, slow corner, 5 % derate (ns)
+     - RTL, Icarus
+   * - ``flow_setup_slow`` setup slack, slow corner (ns)
      - ≥ 0
-     - 0.109
+     - 0.211
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
+     - routed logic, OpenSTA
    * - ``flow_hold_slow`` hold slack, slow corner (ns)
      - ≥ 0
-     - 0.1969
+     - 0.1348
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
+     - routed logic, OpenSTA
    * - ``flow_setup_fast`` setup slack, fast corner (ns)
      - ≥ 0
-     - 0.2822
+     - 0.2674
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
+     - routed logic, OpenSTA
    * - ``flow_hold_fast`` hold slack, fast corner (ns)
      - ≥ 0
-     - 0.0973
+     - 0.0787
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
-   * - ``flow_derate`` derate that the final timing used (%)
+     - routed logic, OpenSTA
+   * - ``flow_derate`` derate the timing used (%)
      - ≥ 5
      - 5
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
+     - routed logic, OpenSTA
    * - ``flow_route`` detailed-route violations
      - ≤ 0
      - 0
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
-   * - ``logic_power`` routed logic power at typical (mW)
-     - ≤ 24
-     - 23.73
+     - routed logic
+   * - ``flow_clock_gates`` clock gates in the routed logic
+     - ≥ 13
+     - 13
      - —
      - —
      - ``flow`` bench
-     - routed logic, OpenSTA on the kit's Liberty
+     - routed logic
+   * - ``flow_gating_setup_slow`` clock-gating setup slack, slow corner (ns)
+     - ≥ 0
+     - 1.812
+     - —
+     - —
+     - ``flow`` bench
+     - routed logic, OpenSTA
+   * - ``flow_gating_hold_slow`` clock-gating hold slack, slow corner (ns)
+     - ≥ 0
+     - 0.8482
+     - —
+     - —
+     - ``flow`` bench
+     - routed logic, OpenSTA
+   * - ``flow_gating_setup_fast`` clock-gating setup slack, fast corner (ns)
+     - ≥ 0
+     - 3.471
+     - —
+     - —
+     - ``flow`` bench
+     - routed logic, OpenSTA
+   * - ``flow_gating_hold_fast`` clock-gating hold slack, fast corner (ns)
+     - ≥ 0
+     - 0.3175
+     - —
+     - —
+     - ``flow`` bench
+     - routed logic, OpenSTA
+   * - check_setup warnings, seven classes at slow and fast (14 rows, see Logic flow)
+     - 0
+     - 0
+     - —
+     - —
+     - ``flow`` bench
+     - routed logic, OpenSTA
+   * - ``logic_power`` routed logic power (mW)
+     - ≤ 24
+     - 13.11
+     - —
+     - —
+     - ``flow`` bench
+     - routed logic, typical Liberty, 0.2 transitions a cycle
    * - ``whole_power_mw`` (goal) loop and logic power (mW)
      - ≤ 24
-     - 33.33
+     - 22.23
      - —
      - —
      - ``power`` plus ``logic_power``
-     - as those two rows, unmet
-   * - ``comp_swap`` comparator offset after the swap, 5 samples (mV)
-     - ±0.5
-     - -0.0393
-     - —
-     - —
-     - ``comp`` bench
-     - schematic, judged at tt
-   * - ``monitor_duty`` monitor reading error, 45 to 55 %, 20 samples (points)
-     - ≤ 1.0
+     - as the two rows
+   * - ``monitor_duty`` monitor's duty reading error, 20 samples (points)
+     - ≤ 1
      - not run
      - not run
      - not run
-     - ``monitor`` bench, outside CI (see Open items)
+     - ``monitor`` bench, outside CI
      - schematic
+
+Two stretch rows missed in that run, which gates nothing. ``phase_skew`` read 5.119 ps at tt and 6.034 ps at
+ss_hot against 5, and ``buf_duty_tool``, the buffer on the tool's ``pre_layout=0`` reading, read
+1.013 points at ss_hot against 1. The goal ``whole_power_mw`` is the sum of the rows ``power`` and
+``logic_power``, 9.122 and 13.11 mW, and was met at 22.23 mW.
 
 Duty-cycle monitor
 ------------------
@@ -913,10 +1072,17 @@ Logic flow
 ----------
 
 The logic goes through the kit's stock OpenROAD flow by ``flow/flow.tcl``, which the ``flow`` bench runs.
-The final timing loads one Liberty corner at a time, slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C),
-with a 5 % early and late derate, and the power comes from the typical Liberty at 150 MHz with 0.2
-transitions a reference cycle on every input but the clock. The Logic flow note gives the constraints and
-settings.
+The band search, the spreading triangle, the duty search, the frequency monitor's divider and each
+configuration word are clocked through a kit clock gate (``sg13g2_lgcp_1``) placed in the RTL, so their
+flip-flops take no clock while their block is idle. The final timing loads one Liberty corner at a time,
+slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C), with a 5 % early and late derate, and times each gate's
+enable against its clock as a clock-gating check. The read mux from the bus to prdata is a two-cycle path.
+The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` assumes 0.2 transitions a
+reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
+activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
+
+The figures below come from the ``flow`` bench in the CI run of d2bd32e (routed and extracted logic). The
+cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -924,22 +1090,72 @@ settings.
    * - Figure
      - Value
    * - cells after synthesis
-     - 9,239, of which 1,173 flip-flops
-   * - utilisation
+     - 8,456, of which 886 flip-flops and 13 clock gates
+   * - clock gates in the routed logic (``flow_clock_gates``)
+     - 13
+   * - core utilisation (flow setting)
      - 45 %
    * - setup and hold slack, slow corner
-     - see ``flow_setup_slow`` and ``flow_hold_slow``
+     - 0.211 and 0.1348 ns
    * - setup and hold slack, fast corner
-     - see ``flow_setup_fast`` and ``flow_hold_fast``
-   * - routed power at typical
-     - see ``logic_power``
+     - 0.2674 and 0.0787 ns
+   * - clock-gating setup and hold slack, slow corner
+     - 1.812 and 0.8482 ns
+   * - clock-gating setup and hold slack, fast corner
+     - 3.471 and 0.3175 ns
+   * - detailed-route violations
+     - 0
+   * - power at 0.2 input transitions a cycle (``logic_power``)
+     - 13.11 mW
+   * - power from the activity in LOCK (``power_lock_mw``, no row)
+     - 5.17 mW
+
+Each final session also counts check_setup's warnings by class, and the fourteen rows below judge the slow
+and fast sessions. Every count must be 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check_setup warning
+     - Slow corner row
+     - Fast corner row
+     - Count, slow and fast
+   * - unclocked register/latch pins
+     - ``flow_unclocked_pins_slow``
+     - ``flow_unclocked_pins_fast``
+     - 0 and 0
+   * - register/latch pins with multiple clocks
+     - ``flow_multiple_clock_pins_slow``
+     - ``flow_multiple_clock_pins_fast``
+     - 0 and 0
+   * - unconstrained endpoints
+     - ``flow_unconstrained_endpoints_slow``
+     - ``flow_unconstrained_endpoints_fast``
+     - 0 and 0
+   * - combinational loops
+     - ``flow_combinational_loops_slow``
+     - ``flow_combinational_loops_fast``
+     - 0 and 0
+   * - generated clocks not connected to a clock source
+     - ``flow_unconnected_generated_clocks_slow``
+     - ``flow_unconnected_generated_clocks_fast``
+     - 0 and 0
+   * - input ports missing set_input_delay
+     - ``flow_missing_input_delays_slow``
+     - ``flow_missing_input_delays_fast``
+     - 0 and 0
+   * - output ports missing set_output_delay
+     - ``flow_missing_output_delays_slow``
+     - ``flow_missing_output_delays_fast``
+     - 0 and 0
 
 Power
 -----
 
-The table gives the supply power of each block at tt from its own bench, and the loop's total from the
+The table gives the supply power of each block at tt from its own bench, the loop's total from the
 ten-cycle transistor run, which holds every loop block, the duty detector on the monitor taps and the
-comparator's bias.
+comparator's bias, and the logic's from the ``flow`` bench. Every figure from a bench comes from the CI run
+of d2bd32e.
 
 .. list-table::
    :header-rows: 1
@@ -948,42 +1164,46 @@ comparator's bias.
      - Power at tt
      - Run and source
    * - whole loop in transistors, with the duty detector and the comparator's bias
-     - 9.60 mW
+     - 9.12 mW
      - ``loop`` bench, ten-cycle run, divider and buffer extracted (row ``power``)
-   * - oscillator, 3.29 mA of tail current
-     - 3.95 mW
-     - ``vco`` bench, schematic oscillator with the divider's extraction on the tank
+   * - oscillator, 2.52 mA of tail current
+     - 3.03 mW
+     - the tail current of the ``vco`` bench times the 1.2 V supply, schematic oscillator with the
+       divider's extraction on the tank (the bench prints no power)
    * - core-clock buffer with 100 fF a phase
-     - 2.61 mW
-     - ``clkbuf`` bench of ``signoff/clkbuf.toml``, extracted
+     - 2.97 to 3.01 mW
+     - ``clkbuf`` bench of ``signoff/clkbuf.toml``, 20 mismatch samples, extracted
    * - CML divider at 4 GHz
-     - 1.15 mW
+     - 1.14 mW
      - ``div2`` bench of ``signoff/div2_cml.toml``, extracted
    * - phase detector and pump
-     - 1.63 mW
+     - 0.18 mW
      - ``pfd_cp`` bench, schematic
    * - bias
-     - 0.69 mW
+     - 0.72 mW
      - ``bias`` bench, schematic, with every output into a copy of its receiver
-   * - prescaler at 2.25 GHz
+   * - prescaler at 2.4 GHz
      - 0.38 mW
-     - ``fmon`` bench, schematic
+     - ``fmon`` bench, schematic (row ``fmon_power``)
    * - reference string
      - 0.12 mW
      - operating point of the string alone, schematic, not in the loop's figure
    * - comparator's pre-amplifier
      - 0.02 mW besides its 50 µA bias
-     - the comparator's design note, schematic, not in the loop's figure
-   * - logic, routed
-     - 23.73 mW
-     - ``flow`` bench, typical Liberty at 150 MHz, 0.2 transitions a cycle on the inputs (row ``logic_power``)
+     - the Monitor comparator note, schematic, not in the loop's figure
+   * - logic, routed, 0.2 transitions a cycle on the inputs
+     - 13.11 mW
+     - ``flow`` bench, typical Liberty at 150 MHz (row ``logic_power``)
+   * - logic, routed, its own activity in LOCK
+     - 5.17 mW
+     - ``flow`` bench, typical Liberty at 150 MHz, gate-level simulation into LOCK (no row)
    * - loop and logic
-     - 33.33 mW
-     - goal ``whole_power_mw``, unmet against 24 mW
+     - 22.23 mW
+     - goal ``whole_power_mw``, the rows ``power`` and ``logic_power`` added, against 24 mW
 
 The block benches run each block at its own bench's conditions, so their sum differs from the loop's
-figure. The logic's power is mostly the clock: 9.2 mW in the flip-flops' clock pins, with every input held,
-and the tree.
+figure. OpenSTA adds each flip-flop's unconditional clock-pin power on top of its state-dependent power,
+so both logic figures are upper bounds (Logic flow note, Power).
 
 Jitter and phase noise
 ----------------------
@@ -992,10 +1212,11 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 and the phase noise are estimates. The model bench builds them in ``noise.py`` from ``.noise`` runs of
 each source at the loop's bias point, the oscillator's impulse sensitivity from 20 charge kicks in one
 transient, and each source's transfer through the loop at the worst gain that calibration leaves (Icp·Kvco
-at 1.340 of its design value at tt). The deterministic part comes from the model's noiseless time-domain
+at 1.331 of its design value at tt). The deterministic part comes from the model's noiseless time-domain
 run with the modulator co-simulated. The table gives each source's integrated jitter from 10 kHz to
-30 MHz at the ratio 13 + 1/3 and tt, from the model bench in the sign-off run of commit 349bde2. That run's
-search locked in band 2 at 0.42 V (see Open items), and the sources were read there.
+30 MHz at the ratio 13 + 1/3 and tt, from the model bench in the CI run of d2bd32e. That run's search
+locked in band 5 at 0.565 V (4.0018 GHz), the band that the fit puts nearest the spread's centre, and the
+sources were read there.
 
 .. list-table::
    :header-rows: 1
@@ -1003,55 +1224,59 @@ search locked in band 2 at 0.42 V (see Open items), and the sources were read th
    * - Source
      - Jitter (ps rms)
    * - filter resistors
-     - 0.223
+     - 0.301
    * - pump current
-     - 0.201
+     - 0.284
+   * - pump offset pair
+     - 0.184
    * - reference
      - 0.160
-   * - pump offset pair
-     - 0.139
    * - oscillator (pair, tail and tank)
-     - 0.138
+     - 0.139
    * - varactor gate resistors, high section
-     - 0.054
+     - 0.079
    * - varactor gate resistors, low section
-     - 0.052
+     - 0.057
    * - varactor gate tap divider
-     - 0.028
+     - 0.051
    * - tail filter
-     - 0.023
+     - 0.045
    * - bias
-     - 0.007
+     - 0.009
    * - bias reference
-     - 0.003
+     - 0.005
    * - random, root sum of squares
-     - 0.402
-   * - deterministic, modulator and spurs (model run, band 4)
-     - 0.309
+     - 0.514
+   * - deterministic, modulator and spurs (model run, band 5)
+     - 0.0002
    * - in all (row ``jitter``)
-     - 0.506
+     - 0.514
 
-The oscillator's own phase noise at 1 MHz from 4.04 GHz is −113.0 dBc/Hz from its pair, tail and tank,
-−120.5 and −120.9 dBc/Hz from the gate resistors of its two varactor sections, −126.4 dBc/Hz from the gate
-tap divider and −127.7 dBc/Hz from the tail filter, −111.5 dBc/Hz in all (stretch row ``vco_pn``). The
-reference spur on vtune is 81.3 µV at 150 MHz, −76.0 dBc at the oscillator and −82.0 dBc at the core clock
-(stretch row ``ref_spur``). The plot comes from ``make phase-noise``, a run of the model bench at tt outside
-CI before the buffer's last change, with the search in band 4. It shows each random source's phase noise at
-the core clock in closed loop, without the modulator's quantisation.
+The oscillator's own phase noise at 1 MHz is −113.2 dBc/Hz from its pair, tail and tank, −117.1 and
+−120.1 dBc/Hz from the gate resistors of its high and low varactor sections, −120.9 dBc/Hz from the gate
+tap divider, −122.0 dBc/Hz from the tail filter and −143.8 dBc/Hz from the bias reference, −110.4 dBc/Hz in
+all (stretch row ``vco_pn``). The reference spur on vtune is 55.2 µV at 150 MHz, −76.8 dBc at the oscillator
+and −82.8 dBc at the core clock (stretch row ``ref_spur``). The plot comes from ``make phase-noise``, a run
+of the model bench at tt outside CI before the oscillator's tail repair. It shows each random source's
+phase noise at the core clock in closed loop, without the modulator's quantisation.
 
 .. image:: phase_noise_tt.png
    :alt: Closed-loop phase noise of the core clock by source at tt
 
-At the ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and the model's noiseless run shows about 4 ps of
-deterministic jitter at tt. That sets the unmet row ``jitter_ratios`` (see Open items).
+At the ratios 12.94 and 13.67 the MASH 1-1 idles in tones. The model's noiseless runs in the same CI run
+give 4.12 and 3.66 ps of deterministic jitter at tt, 3.99 and 4.25 ps at ss_hot, and 3.98 and 3.71 ps at
+ff_cold, beside 0.45 to 0.56 ps of random jitter. That sets the unmet row ``jitter_ratios`` (see Open
+items).
 
 Plots
 -----
 
-The tuning curves come from ``make tuning`` (the ``vco`` bench at 12 tune points a band at tt, schematic
-oscillator with the divider's extraction on the tank), run before this issue on the same oscillator and
-divider. The lock from reset comes from ``make loop`` run on the blocks as they now stand (the model at tt,
-logic co-simulated, lock in 6.76 µs), with the band and the sequencer's state against time.
+The three plots were drawn before the oscillator's tail repair, the pump's wider switches and the
+buffer's last change, so their figures differ from the tables above, which come from the CI run. The tuning
+curves come from ``make tuning`` (the ``vco`` bench at 12 tune points a band at tt, schematic oscillator
+with the divider's extraction on the tank). The lock from reset comes from ``make loop`` (the model at tt,
+logic co-simulated), with vtune, the band and the sequencer's state against time. You can draw both again
+on the present circuit with those targets.
 
 .. image:: tuning_tt.png
    :alt: Oscillator frequency against vtune for the eight bands at tt
@@ -1063,8 +1288,8 @@ Blocks
 ------
 
 Transistor counts are the MOS instance lines of each subcircuit and its children, with an m factor counted
-once. The figures are from each block's own bench at tt on its schematic, where a run of the present
-circuit has left a log.
+once. The figures are from each block's own bench at tt in the CI run of d2bd32e, on its schematic unless
+the row says otherwise. Figures from another run name it.
 
 .. list-table::
    :header-rows: 1
@@ -1074,35 +1299,41 @@ circuit has left a log.
      - Sizes
      - Figures at tt (bench)
    * - Bias (``bias``)
-     - 97
+     - 99
      - beta multiplier with K = 4 and a 2 µm by 2 µm NMOS unit, output reference forced across rppd near
        the NMOS zero-temperature-coefficient point, pump reference across two rppd of R1's 2 µm width,
-       class-AB vset buffer
-     - ready 0.330 µs after en, ib_vco 55.7 µA, ib_div 50.3 µA, ib_buf 51.1 µA, ib_cp 50.2 µA, ib_vco moves
+       class-AB vset buffer, ready held by a 1 pF node for about 110 ns after the settling detectors
+       release, the buffer's pull-down gate tied to its bias until ready
+     - ready 0.389 µs after en and 0.105 µs after every output current is within 1 % of its settled
+       value, ib_vco 55.7 µA, ib_div 50.3 µA, ib_buf 51.1 µA, ib_cp 50.2 µA, ib_mon 51.0 µA, ib_vco moves
        ±0.29 % from −40 to 125 °C, vset 0.303, 0.572 and 0.851 V, the filter node under hold settles to
-       5 mV within 0.51 µs of each preset step, 0.63 mW on and 10 nW off (``bias``)
+       5 mV within 0.52 µs of each preset step, 0.72 mW on and 10 nW off (``bias``)
    * - Oscillator (``vco``)
      - 21
-     - NMOS pair wn = 100 µm, PMOS pair 200 µm, varactor wvar = 364 µm per side in two staggered
-       sections of L = 0.22 µm, tail mirror 64 to 1 from ib_vco, bank unit cap_cmim of 5.36 µm by 6.7 µm in
-       steps of 1, 2 and 4, coil 1.5 nH with Q = 10
-     - band 0 at 0.85 V runs at 3.692 GHz and band 7 at 0.30 V at 4.325 GHz, peak swing 0.50 to 0.54 V
-       over the 56 points, with the divider's extraction as the tank's load (``vco``). After a calibration
-       at one temperature end, at least 2.25 % of tuning room is left past the spread at the other
-       (``drift``).
+     - NMOS pair wn = 115 µm, PMOS pair 230 µm, tail mirror 46 to 1 of 192 µm units from ib_vco,
+       varactor wvar = 364 µm per side in two staggered sections of L = 0.21 µm, coupled through 5.2 pF
+       (low section) and 4.9 pF (high section) with 2.6 and 3.75 kΩ gate resistors, the high section's
+       gates on a 0.154 V tap, bank unit cap_cmim of 5.36 µm by 6.7 µm in steps of 1, 2 and 4, coil 1.5 nH
+       with Q = 10
+     - band 0 at 0.85 V runs at 3.647 GHz and band 7 at 0.30 V at 4.284 GHz, peak swing 0.43 to 0.47 V
+       over the 56 points, 2.52 mA of tail current with its Vsd at least 182 mV above Vsd,sat (cycle mean),
+       with the divider's extraction as the tank's load (``vco``). After a calibration at one temperature
+       end, at least 2.41 % of tuning room is left past the spread at the other (``drift``).
    * - CML divide-by-two (``div2_cml``)
      - 15 (89 fingers drawn)
      - two latches with rppd loads of about 950 Ω, tails of 80 µm by 0.5 µm at 12 times the bias diode,
        clock coupled through 120 fF cap_cmim and rebiased, drawn in 2396.1 µm² with 122.4 fF of wiring
-     - halves up to 6.0 GHz (the top of its sweep) at every corner from 0.25 V of swing, loaded by the
-       buffer (``div2`` bench of ``signoff/div2_cml.toml``, extracted)
+     - halves up to 6.0 GHz (the top of its sweep) at tt and ff_cold and up to 4.8 GHz at ss_hot, loaded by
+       the buffer, 1.14 mW at tt (``div2`` bench of ``signoff/div2_cml.toml``, extracted at ``pre_layout=1``).
+       On the tool's ``pre_layout=0`` reading it halves 6.0 GHz at every corner.
    * - Core-clock buffer (``clkbuf``)
-     - 32 (70 fingers drawn)
-     - CML pre-amplifier with a 0.5 mA tail and 1.2 kΩ loads, AC-coupled slicers biased through 10.9 kΩ from
-       their own phase's output and joined by a weak latch, stages and 19 µm drivers for 100 fF a phase with
-       a cross-coupled pair between the phases, drawn in 2602.2 µm² with 129.4 fF of wiring
-     - worst duty cycle 0.47 points from 50 % over 20 samples at tt, 2.59 to 2.62 mW with its loads
-       (``clkbuf`` bench of ``signoff/clkbuf.toml``, extracted)
+     - 28 (68 fingers drawn)
+     - CML pre-amplifier with a 0.5 mA tail and 1.5 kΩ loads (0.75 V swing), slicers AC-coupled through
+       about 150 fF and biased through 7.3 kΩ from their own phase's output, slicer NMOS 6.8 µm, no latch
+       between the slicers, stages and 19 µm drivers for 100 fF a phase, a 4 µm and 8 µm pair between
+       clk_p and clk_n, drawn in 2641.2 µm² with 131.3 fF of wiring
+     - worst duty cycle 0.59 points from 50 % over 20 samples at tt, 2.97 to 3.01 mW with its loads
+       (``clkbuf`` bench of ``signoff/clkbuf.toml``, extracted at ``pre_layout=1``)
    * - Multi-modulus divider (``mmd``)
      - 92
      - three TSPC divide-by-2/3 cells for ratios 8 to 15, output retimed by the core clock, p held while
@@ -1110,13 +1341,18 @@ circuit has left a log.
      -
    * - Phase-frequency detector (``pfd``)
      - 38
-     - two dynamic flops, reset delay of two inverters at L = 0.18 µm
-     -
+     - two dynamic flops, the up flop's output inverter 2 µm and 3 µm and the down flop's 6 µm and 0.8 µm
+       (PMOS and NMOS), so that each steering pair makes before it breaks, reset delay of two inverters at
+       L = 0.18 µm
+     - reset pulse 362 ps (``pfd_cp``)
    * - Charge pump (``cp``)
      - 51
-     - binary sinks of 6 µm by 1 µm units (12.5 µA each), source of 40 µm by 0.3 µm trimmed by a replica
-       amplifier, 8 pF replica node, preset gates to vset
-     -
+     - binary sinks of 6 µm by 1 µm units (12.5 µA each), source of 160 µm by 0.3 µm trimmed by a replica
+       amplifier, up switch and its replica 18 µm, down switch and its replica 9 µm, hold devices 48 µm and
+       24 µm, replica node of 16 pF, amplifier's input pair 10.4 µm against 10 µm to trim the mirror's
+       offset, preset gates to vset
+     - 99.47 µA at code 8, up and down currents within 1.40 %, source and sinks at least 113 mV
+       above saturation at code 15 over the tune window, 0.18 mW with the detector (``pfd_cp``)
    * - Loop filter (``lpf3``)
      - 0
      - R1 5.67 kΩ, C1 60 pF (eight cap_cmim), C2 0.3 pF, R3 1.96 kΩ, C3 4.0 pF
@@ -1135,8 +1371,8 @@ circuit has left a log.
      - 54
      - transmission-gate crossbar of 1 µm switches, pre-amplifier of a 12 µm by 0.3 µm NMOS pair at 10 µA
        with 40 kΩ loads and a second stage, StrongARM latch, output latch, output selection by swap
-     - offset after the swap within ±0.04 mV over 5 samples, decision in 0.57 ns for a quarter step
-       (``comp`` bench, schematic)
+     - offset after the swap within ±0.04 mV over 5 samples, decision in 0.57 to 0.59 ns for a quarter
+       step (``comp`` bench, schematic)
    * - Reference string (``rstring``)
      - 276
      - 63 rppd units of 38.6 Ω (22 µm by 3 µm) between two ends of 126 units, a binary tree of 63
@@ -1153,8 +1389,8 @@ Drawn cells
 
 The CML divider and the core-clock buffer are drawn from the kit's PCells. Both pass DRC in the kit's
 KLayout deck and LVS by Magic and netgen in their own configurations, ``signoff/div2_cml.toml`` and
-``signoff/clkbuf.toml``. The Drawn cells note describes their placement, the extraction and the finger
-merge.
+``signoff/clkbuf.toml``. The areas and wiring capacitance below come from those configurations in the CI
+run of d2bd32e. The Drawn cells note describes their placement, the extraction and the finger merge.
 
 .. list-table::
    :header-rows: 1
@@ -1166,8 +1402,8 @@ merge.
      - 2396.1 µm²
      - 122.4 fF
    * - ``clkbuf``
-     - 2602.2 µm²
-     - 129.4 fF
+     - 2641.2 µm²
+     - 131.3 fF
 
 .. image:: div2_cml_layout.png
    :alt: Layout of the CML divide-by-two
@@ -1179,7 +1415,8 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off.
+signed off. The first three are rows of the specification or of the project that the CI run of d2bd32e left
+unmet. The others are findings that no row judges, or a limit of the tools.
 
 .. list-table::
    :header-rows: 1
@@ -1188,54 +1425,92 @@ signed off.
    * - Item
      - Best figure
      - State
-   * - ``whole_power_mw`` (goal), loop and logic power
-     - 33.33 mW against 24
-     - The routed logic draws 23.73 mW, most of it in the 1,173 flip-flops' clock pins and the clock tree.
-       Gating the clock of the idle blocks is not built.
-   * - ``monitor_duty``, monitor reading error
+   * - ``sscg:spec:monitor_duty``, monitor reading error
      - 0.40 points without mismatch, one level
-     - Not run in CI, because one run of the monitor bench costs about 6 CPU-hours. The detector's own
-       pulse-width mismatch reaches 1.73 points at ss_hot, so the row is unmet as the detector stands.
-   * - ``jitter_ratios``, jitter at 12.94 and 13.67
-     - 4.08, 4.98 and 4.00 ps against 3.5
-     - The MASH 1-1 idles in tones at fractions near an integer. Three attempts are recorded in the noise
-       failure note.
-   * - ``kvco_min`` and ``kvco_spread``, local oscillator gain
-     - 434.1 and 433.5 MHz/V against 440, 25.86 % against 25
-     - Three attempts are recorded in the oscillator failure note. Larger varactor coupling capacitors met
-       both rows but slowed the model's lock, so the logic bench failed, and they were taken back. The low
-       slope lies in band 0 below every frequency the loop locks to.
-   * - buffer duty cycle against n/p skew
-     - 2.0 points from fs to sf
-     - The slicers now take their bias from the clock outputs, which cut the mismatch at ss_hot from 1.03 to
-       0.57 points and moved more of the n/p dependence into the drivers. Review finding R15 is partly met.
-   * - band choice of the model at tt
-     - band 2 where band 4 lies nearest
-     - Band 4 reads within about one count of the target at 0.57 V, and the buffer's new extraction tips the
-       search's first decision. Every model row holds.
-   * - analog top
+     - Not run in CI, because one run of the monitor bench costs about 6 CPU-hours. Without mismatch one
+       level (45 and 55 %) read 0.397 points worst at tt, ss_hot and ff_cold. The detector's own
+       pulse-width mismatch reaches −1.73 to +1.31 points over 20 samples at ss_hot (scratch transients of
+       the detector at 2 GHz), so the row is unmet as the detector stands.
+   * - ``sscg:spec:jitter_ratios``, jitter at 12.94 and 13.67
+     - 4.157, 4.288 and 4.004 ps at tt, ss_hot and ff_cold against 3.5
+     - The MASH 1-1 idles in tones at fractions near an integer. In the CI run of d2bd32e the model's
+       noiseless runs give 3.66 to 4.25 ps of deterministic jitter at 12.94 and 13.67 against at most
+       0.07 ps at 13.33, and the worst ratio is 12.94 at tt and ff_cold and 13.67 at ss_hot. Three
+       attempts are recorded in the noise failure note.
+   * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
+     - 628.5, 77.33 and 55.06 % at tt, ss_hot and ff_cold against 10
+     - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
+       fitted oscillator, held at the transistor run's vtune, runs 6,621 ppm from the transistor's. With
+       vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
+       the release, because the varactors' gates relax behind their coupling capacitors and gate resistors
+       for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
+       tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
+       note).
+   * - ``osc-high-in-loop``, top of range with the bias block's current
+     - 4.0669 GHz against 4.10, band 7 at 0.30 V at ff_cold
+     - The ``vco`` bench meets ``osc_high`` with an ideal 50 µA reference and 3.4 ns runs. With the bias
+       block's own current (ib_vco 55.7 µA at tt) the larger swing pulls the tank down by 1.1 % (scratch
+       150 ns transients of the fit's circuit at ff_cold). In the CI run of d2bd32e the model bench's own fit
+       at ff_cold reads band 7 up to 4.133 GHz, and its run at ratio 13.67 there stays in band 7 and reads
+       3.74 ps.
+   * - ``vco-bench-settling``, the oscillator bench's short runs
+     - +1.1 % at tt, +1.8 % at ff_cold against settled transients
+     - The ``vco`` bench measures each point in 3.4 ns runs, while the varactors' gates relax for 50 to
+       100 ns after the start. Band 6 at 0.57 V reads 4.0534 GHz at tt against 4.0087 GHz settled, and
+       band 7 at 0.30 V reads 4.1874 GHz at ff_cold against 4.1131 GHz (scratch 150 ns transients of the
+       bench's own circuit). On the settled figure ``osc_high`` at ff_cold keeps 0.3 % of margin, and the
+       gain rows ``kvco_min`` and ``kvco_spread``, read from the same points, are not confirmed.
+   * - ``extract-pre-layout`` (a tool item), the extraction's gate reading
+     - divider 4.8 GHz at ss_hot judged, 6.0 GHz on the tool's reading
+     - ``signoff extract`` writes every MOS device with ``pre_layout=0``, which takes part of the overlap
+       and charge lengths out of the kit's model, so gate capacitance falls 21 to 37 % and the drawn cells
+       read fast. The project's merge writes the netlists that every bench simulates at ``pre_layout=1``,
+       and the stretch rows ``div2_fmax_tool`` and ``buf_duty_tool`` print the tool's reading.
+   * - ``buffer-np-skew``, buffer duty cycle against n/p skew
+     - 47.85 % at fs_typ to 52.56 % at sf_hot, without mismatch
+     - The buffer's duty cycle follows its slicers' n/p trip points. Without mismatch fs_typ, fs_cold and
+       sf_hot leave the 48 to 52 % window (``duty`` bench at the corners outside sign-off, extraction at
+       ``pre_layout=1``). Every sign-off corner holds, and the sign-off corners do not include fs or sf. An
+       integrating loop on the mean of both phases and a replica trip point mixed into the slicers' bias
+       were tried and not kept. Review finding R15 is partly fixed.
+   * - ``loop-pump-steps``, pump steps of the ten-cycle comparison
+     - 42.07, 41.57 and 49.63 % at tt, ss_hot and ff_cold, no row
+     - The comparison also prints ``pump_step_error_pct``, which no row judges. The first step carries the
+       hold's release, which the fitted pump does not model, and the fitted detector meets the fitted
+       divider's edges rather than the transistor's.
+   * - ``sscg-analog-top``, the analog top
      - not simulated whole
      - The ten-cycle transistor run holds the loop top, the detector and the comparator's bias, and leaves out
        the string and the comparator, whose standing power (0.12 and 0.08 mW at tt) is not in ``power``.
-   * - noise budget
-     - estimates
-     - The pump's offset pair adds 0.17 ps at offset 0, the tail filter's term may read about 4 dB low, and
-       the oscillator's noise is characterised in one band and reused at the other ratios.
-   * - preset buffer at enable with hold low
-     - about 1 µs of ringing
-     - The sequencer closes hold before this can matter, and no bench judges it.
-   * - model against transistors
-     - 1.73, 2.30 and 4.12 % against 20
-     - The phase-step comparison holds the fitted oscillator and dividers in both runs.
-   * - run time
-     - 172.9 core-minutes, 40.0 minutes
-     - See the Run time note. The loop, model, oscillator, window, block and flow benches run over their
-       shares of the budget.
+   * - ``noise-offset-pair``, the pump's offset pair
+     - 0.184 ps of random jitter at tt
+     - The offset pair conducts at offset 0, one step sourcing and one sinking (model bench in the CI run of
+       d2bd32e, noise.py estimate). A pair that turns off at offset 0 is not built.
+   * - ``noise-tail-filter``, the tail filter's term
+     - about 4 dB low
+     - A two-copy check shifting the tail gate by 5 mV gives 3.2 GHz/V, which puts the 0.5 MΩ filter at
+       about −115 dBc/Hz at 1 MHz against the budget's −119.2 (standalone noise.py run at tt).
+   * - ``noise-bands``, one band's oscillator noise
+     - band 4 at tt
+     - noise.py characterises the oscillator's noise in one band and reuses it at ratios 12.94 and 13.67,
+       whose bands differ. The bank's 40 kΩ bias resistors, which reach no varactor gate, are not counted.
+   * - ``bias-enable-hold-low``, preset buffer at enable with hold low
+     - below 0.004 mV of ripple from 0.5 µs after enable
+     - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
+       so no bench judges this start.
+   * - ``runtime``, the CI run's length
+     - 23.8 minutes and 139.8 core-minutes against 30 and 180
+     - The CI run of d2bd32e, with the three configurations run at once, falls within both budgets.
+       The item's reason still gives the run of 349bde2 (40.0 minutes and 172.9 core-minutes) and the
+       benches that ran over their shares then. The Run time note gives each bench's share.
 
 Other limits you should know:
 
 - Only the divider and the buffer are drawn. The other circuits are simulated as schematics with
   estimated wire loads, and there is no top-level layout. The divider's two tank inputs lie about 67 µm
-  apart, so the top level must route the tank to both with equal lines.
-- The logic's power assumes 0.2 transitions a reference cycle on every input but the clock. At the real
-  rates of fm (3.33 a cycle) and div_clk (2) the routed logic draws 23.99 mW.
+  apart, so the top level must route the tank to both with equal lines. The loop and window decks load the
+  tank with an estimate of a 46 µm route a side.
+- The sign-off corners are tt, ss_hot and ff_cold. The Corners outside sign-off note gives the ``vco``,
+  ``bias``, ``duty`` and ``lock`` benches at ten more corners, which ``make corners`` runs outside CI.
+- Both logic power figures are upper bounds, and ``logic_power`` assumes 0.2 transitions a reference cycle
+  on every input but the clock, while each bit of fm toggles 3.33 times a cycle and div_clk twice.

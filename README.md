@@ -28,95 +28,156 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 349bde2 in a clean clone (`.ci/run`, which runs
-`signoff run` on `signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml`), from the bench
-named in its row. The CML divider and the core-clock buffer are drawn, and every bench that holds them
-simulates their extracted netlist (capacitance only, with the parallel fingers merged into multi-finger
-devices, see the Drawn cells note). The other circuits are schematics with the junction areas that the kit's
-models compute and estimated wire loads. The loop figures come from the two-run form that the specification
-allows when the whole transistor loop would take over 30 minutes a corner (see the Run time note): ten
-reference cycles on transistors, and a settling run in the model's deck with the bias, detector, pump and
-filter in transistors. The model's figures come from the fitted behavioural loop with the whole logic
-co-simulated, and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's
-stock OpenROAD flow. That run took 40.0 minutes and 172.9 core-minutes. `signoff run --release` was run
-once on each configuration of the same clone afterwards.
+Every figure below comes from the clean-clone CI run of commit d2bd32e (`.ci/run`, which installs what the
+project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
+`signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells'
+stages run beside the main one. Its stages took 1430.6 s (23.8 minutes) of wall time and 139.8
+core-minutes, and the whole run 1436 s from start to exit.
 
-| Configuration | Verdict of that run | Verdict of `signoff run --release` |
-|---|---|---|
-| `signoff/clkbuf.toml` | SIGNOFF PASS | SIGNOFF PASS |
-| `signoff/div2_cml.toml` | SIGNOFF PASS | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: every item that failed is listed in `signoff/pending` | SIGNOFF FAIL: the release bars admit no open item, and four rows (`monitor_duty`, `kvco_min`, `kvco_spread`, `jitter_ratios`) and the goal `whole_power_mw` are open |
+| Stage | Wall time | CPU time | Result |
+|---|---|---|---|
+| build | 55.4 s | 1.0 min | ok |
+| python | 15.4 s | 0.5 min | ok |
+| rtl | 68.7 s | 1.1 min | ok |
+| `signoff run signoff/clkbuf.toml` | 134.8 s | 7.3 min | ok |
+| `signoff run signoff/div2_cml.toml` | 98.3 s | 2.3 min | ok |
+| `signoff run signoff/sscg.toml` | 1289.7 s | 127.6 min | ok |
+| the three configurations at once | 1291.1 s | | |
+| total | 1430.6 s | 139.8 min | 671 tests passed, 0 failed, exit 0 |
+
+| Configuration | Verdict of that run |
+|---|---|
+| `signoff/clkbuf.toml` | SIGNOFF PASS |
+| `signoff/div2_cml.toml` | SIGNOFF PASS |
+| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 88 of 91 rows and the goal passed, the three deliberate faults were caught, and the three rows that failed are listed in `signoff/pending` |
+
+The CML divider and the core-clock buffer are drawn. Every bench that holds them simulates their merged
+extraction (capacitance only, parallel fingers merged into multi-finger devices) with the kit's
+`pre_layout=1`, the slower of the two gate readings, and the drawn cells' configurations print the tool's
+own `pre_layout=0` reading beside it as stretch rows (see the Drawn cells note). The other circuits are
+schematics with the junction areas that the kit's models compute and estimated wire loads. The loop
+figures come from the two-run form that the specification allows when the whole transistor loop would take
+over 30 minutes a corner (see the Run time note). Ten reference cycles run on transistors and are repeated
+on the fitted blocks, and a settling run in the model's deck holds the bias, detector, pump and filter in
+transistors. The model's figures come from the fitted behavioural loop with the whole logic co-simulated,
+and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's stock OpenROAD
+flow. A dash marks a corner at which the row is not judged, and ≥ 6.0 marks a divider that halves the top
+of its bench's sweep.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run | Source |
 |---|---|---|---|---|---|---|
-| `osc_low` lowest frequency (GHz) | ≤ 3.90 | 3.692 | 3.731 | 3.634 | `vco` bench | schematic oscillator, extracted divider |
-| `osc_high` highest frequency (GHz) | ≥ 4.10 | 4.325 | 4.429 | 4.198 | `vco` bench | schematic oscillator, extracted divider |
-| `band_overlap` least band overlap (MHz) | ≥ 1 | 284.2 | 286.2 | 276.5 | `vco` bench | schematic oscillator, extracted divider |
-| `osc_fine` least fine range (%) | ≥ 6 | 8.182 | 8.274 | 7.97 | `vco` bench | schematic oscillator, extracted divider |
-| `tail_current` oscillator tail (mA) | ≤ 4 | 3.294 | 3.059 | 3.541 | `vco` bench | schematic oscillator, extracted divider |
-| `kvco_min` least local Kvco (MHz/V) | ≥ 440 | 471.2 | 434.1 | 433.5 | `vco` bench | schematic oscillator, extracted divider, unmet at ss_hot and ff_cold |
-| `kvco_spread` local Kvco from its band mean (%) | ≤ 25 | 17.72 | 25.86 | 20.96 | `vco` bench | schematic oscillator, extracted divider, unmet at ss_hot |
-| `startup_gain` start-up loop gain | ≥ 3 |  | 3.105 |  | `vco_startup` bench | schematic oscillator, extracted divider |
-| `drift_room` tuning room after −40 ↔ 125 °C (%) | ≥ 0.1 | 2.253 | 2.032 | 1.829 | `drift` bench | schematic oscillator, extracted divider |
-| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.2864 | 0.1478 | 0.5821 | `pfd_cp` bench | schematic |
-| `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 1.121 | 0.8481 | 1.301 | `pfd_cp` bench | schematic |
-| `pump_current` pump current at code 8 (µA) | 95–105 | 99.68 |  |  | `pfd_cp` bench | schematic |
-| `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.09946 | 0.3248 | 0.1078 | `bias` bench | schematic |
-| `fmon_reach` prescaler starts reaching the sequence | ≥ 16 of 16 | 16 | 16 | 16 | `fmon` bench | schematic |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | 4.259 | 0.427 | 7.931 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
-| `loop_held` lock detector held | 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
-| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5511 | 0.5265 | 0.5399 | `loop` bench, settling run | as above |
-| `model_match` model against transistors, phase step (%) | ≤ 20 | 1.727 | 2.298 | 4.123 | `loop` bench | model against the settling run |
-| `loop_count` divider counts wrong, ten cycles | 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `power` whole loop power (mW) | ≤ 24 | 9.595 |  |  | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 7.307 | 6.993 | 6.227 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5012 | 0.5013 | 0.5008 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_rate` spread rate (kHz) | 31–33 | 31.94 | 31.94 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_lock` lock drops while spreading | 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_off` error after spreading off (ppm) | ±100 | -5.767 | 0.825 | -4.287 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `drift_cold_hot` lock held, calibrated cold, run hot | 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `drift_hot_cold` lock held, calibrated hot, run cold | 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.5064 | 0.6481 | 0.4499 | `model` bench | model and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.082 | 4.982 | 4.004 | `model` bench | model and noise.py estimate, unmet |
-| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | -75.97 | -78.08 | -81.46 | `model` bench | noise.py estimate |
-| `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | -111.5 |  |  | `model` bench | noise.py estimate |
-| `div2_fmax` highest frequency the drawn divider halves (GHz) | ≥ 4.6 | ≥ 6.0 | ≥ 6.0 | ≥ 6.0 | `div2` bench, `signoff/div2_cml.toml` | extracted divider and buffer |
-| `buf_duty` buffer's worst duty error, 20 samples (points) | ≤ 1.0 | 0.4671 |  |  | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer |
-| `buf_duty_corners` the same at the extreme corners (points) | ≤ 1.0 |  | 0.5722 | 0.5402 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer |
-| `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 49.42 | 49.5 | 49.39 | `duty` bench | extracted divider and buffer |
-| `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.29 | 50.31 | 50.14 | `duty` bench | extracted divider and buffer |
-| `phase_skew` (stretch) worst phase skew (ps) | ≤ 5 | 2.979 | 3.856 | 2.297 | `duty` bench | extracted divider and buffer |
+| `osc_low` lowest frequency (GHz) | ≤ 3.90 | 3.647 | 3.671 | 3.604 | `vco` bench | schematic oscillator, extracted divider |
+| `osc_high` highest frequency (GHz) | ≥ 4.10 | 4.284 | 4.35 | 4.188 | `vco` bench | schematic oscillator, extracted divider |
+| `band_overlap` least band overlap (MHz) | ≥ 1 | 305.7 | 294.6 | 309 | `vco` bench | schematic oscillator, extracted divider |
+| `osc_fine` least fine range (%) | ≥ 6 | 8.808 | 8.594 | 8.868 | `vco` bench | schematic oscillator, extracted divider |
+| `tail_current` oscillator tail (mA) | ≤ 4.0 | 2.522 | 2.424 | 2.651 | `vco` bench | schematic oscillator, extracted divider |
+| `tail_margin` tail's Vsd above its Vsd,sat (mV) | ≥ 30 | 181.9 | 74.18 | 294 | `vco` bench | schematic oscillator, extracted divider |
+| `kvco_min` least local Kvco (MHz/V) | ≥ 440 | 486.5 | 452.6 | 459.3 | `vco` bench | schematic oscillator, extracted divider |
+| `kvco_spread` local Kvco from its band mean (%) | ≤ 25 | 22.95 | 24.49 | 24.49 | `vco` bench | schematic oscillator, extracted divider |
+| `startup_gain` start-up loop gain | ≥ 3 | — | 3.052 | — | `vco_startup` bench | schematic oscillator, extracted divider |
+| `drift_room` tuning room after −40 ↔ 125 °C (%) | ≥ 0.1 | 2.405 | 2.011 | 1.053 | `drift` bench | schematic oscillator, extracted divider |
 | `window_grid` window grid points | ≥ 16 | 16 | 16 | 16 | `window` bench | schematic oscillator, extracted divider |
-| `window_lines` window lines against the committed point (%) | ≤ 1 | 0.38 | 0.36 | 0.47 | `window` bench | schematic oscillator, extracted divider |
-| `window_disagree` (stretch) window disagreements | 0 | 0 | 0 | 0 | `window` bench | schematic oscillator, extracted divider |
-| `logic_bench` logic bench failures of checks | 0 | 0 of 143 |  |  | `logic` bench | model, logic co-simulated |
-| `reset_unknowns` unknown outputs after reset | 0 | 0 |  |  | `reset` bench | RTL, Icarus |
-| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.109 |  |  | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1969 |  |  | `flow` bench | routed logic, OpenSTA |
-| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.2822 |  |  | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0973 |  |  | `flow` bench | routed logic, OpenSTA |
-| `flow_derate` derate the timing used (%) | ≥ 5 | 5 |  |  | `flow` bench | routed logic, OpenSTA |
-| `flow_route` detailed-route violations | 0 | 0 |  |  | `flow` bench | routed logic |
-| `logic_power` routed logic power (mW) | ≤ 24 | 23.73 |  |  | `flow` bench | routed logic, typical Liberty, estimate of activity |
-| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 33.33 |  |  | `power` plus `logic_power` | as the two rows, unmet |
-| `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | -0.0393 |  |  | `comp` bench | schematic, judged at tt |
-| `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1.0 | not run | not run | not run | `monitor` bench, outside CI | schematic, see `signoff/pending` |
+| `window_lines` window lines against the committed point (%) | ≤ 1 | 0.66 | 0.55 | 0.62 | `window` bench | schematic oscillator, extracted divider |
+| `window_disagree` (stretch) window disagreements | ≤ 0 | 0 | 0 | 0 | `window` bench | schematic oscillator, extracted divider |
+| `div2_fmax` highest frequency the drawn divider halves (GHz) | ≥ 4.6 | ≥ 6.0 | 4.8 | ≥ 6.0 | `div2` bench, `signoff/div2_cml.toml` | extracted divider and buffer, pre_layout=1 |
+| `div2_fmax_tool` (stretch) the same on the tool's reading (GHz) | ≥ 4.6 | ≥ 6.0 | ≥ 6.0 | ≥ 6.0 | `div2` bench, `signoff/div2_cml.toml` | extracted divider and buffer, pre_layout=0 |
+| `buf_duty` buffer's worst duty error, 20 samples (points) | ≤ 1 | 0.5903 | — | — | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=1 |
+| `buf_duty_corners` the same at the extreme corners (points) | ≤ 1 | — | 0.7698 | 0.496 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=1 |
+| `buf_duty_tool` (stretch) the same on the tool's reading (points) | ≤ 1 | 0.6631 | 1.013 | 0.5105 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=0, missed at ss_hot |
+| `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 49.41 | 49.18 | 49.45 | `duty` bench | extracted divider and buffer |
+| `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.21 | 49.91 | 50.26 | `duty` bench | extracted divider and buffer |
+| `phase_skew` (stretch) worst phase skew, 20 samples (ps) | ≤ 5 | 5.119 | 6.034 | 4.115 | `duty` bench | extracted divider and buffer, missed at tt and ss_hot |
+| `pump_current` pump current at code 8 (µA) | 95–105 | 99.47 | — | — | `pfd_cp` bench | schematic |
+| `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 1.402 | 1.277 | 1.4 | `pfd_cp` bench | schematic |
+| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.3207 | 0.1172 | 0.6769 | `pfd_cp` bench | schematic |
+| `pfd_reset` detector reset pulse (ps) | ≥ 120 | 362.4 | 508.2 | 260.4 | `pfd_cp` bench | schematic |
+| `pump_source_margin_low` source above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 343.9 | 258.4 | 434.7 | `pfd_cp` bench | schematic |
+| `pump_source_margin_high` source above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 154.1 | 63.02 | 237.7 | `pfd_cp` bench | schematic |
+| `pump_sink_margin_low` sinks above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 112.6 | 64.15 | 140.9 | `pfd_cp` bench | schematic |
+| `pump_sink_margin_high` sinks above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 350.9 | 260.5 | 437.8 | `pfd_cp` bench | schematic |
+| `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.03939 | 0.09707 | 0.1622 | `bias` bench | schematic |
+| `bias_startup` bias starts that end ready | ≥ 1 | 1 | 1 | 1 | `bias` bench | schematic |
+| `bias_start_vset` vset from its settled level at a start's end (mV) | ≤ 5 | 0.2816 | 0.5136 | 0.3865 | `bias` bench | schematic |
+| `bias_start_current` output currents from settled at a start's end (%) | ≤ 1 | 0.001005 | 0.0006453 | 0.001351 | `bias` bench | schematic |
+| `bias_ready_time` enable to ready (µs) | ≤ 0.98 | 0.3891 | 0.4318 | 0.3403 | `bias` bench | schematic |
+| `bias_ready_margin` ready after the currents settle (µs) | ≥ 0 | 0.105 | 0.091 | 0.093 | `bias` bench | schematic |
+| `fmon_reach` prescaler starts reaching the sequence | ≥ 16 | 16 | 16 | 16 | `fmon` bench | schematic |
+| `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.0393 | — | — | `comp` bench | schematic |
+| `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `power` whole loop power (mW) | ≤ 24 | 9.122 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 628.5 | 77.33 | 55.06 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | 0.401 | −2.354 | −0.788 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
+| `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
+| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5853 | 0.5152 | `loop` bench, settling run | as above |
+| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 1.894 | 19.54 | 7.346 | `loop` bench | model against the settling run |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 7.027 | 7.14 | 6.273 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.501 | 0.5015 | 0.5007 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.93 | 31.97 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_lock` lock drops while spreading | ≤ 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | −2.902 | −2.238 | −2.534 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `drift_cold_hot` lock held, calibrated cold, run hot | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `drift_hot_cold` lock held, calibrated hot, run cold | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.5142 | 0.5593 | 0.4586 | `model` bench | model and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.157 | 4.288 | 4.004 | `model` bench | model and noise.py estimate, unmet |
+| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −76.76 | −74.11 | −76.82 | `model` bench | noise.py estimate |
+| `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
+| `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
+| `logic_checks` logic bench checks made | ≥ 20 | 173 | — | — | `logic` bench | RTL in the model fitted at tt |
+| `reset_unknowns` unknown outputs after reset | ≤ 0 | 0 | — | — | `reset` bench | RTL, Icarus |
+| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.211 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1348 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.2674 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0787 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_derate` derate the timing used (%) | ≥ 5 | 5 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_route` detailed-route violations | ≤ 0 | 0 | — | — | `flow` bench | routed logic |
+| `flow_clock_gates` clock gates in the routed logic | ≥ 13 | 13 | — | — | `flow` bench | routed logic |
+| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.812 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.8482 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.471 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.3175 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_*_slow`, `flow_*_fast` check_setup warnings, seven classes at slow and fast (14 rows) | 0 | 0 | — | — | `flow` bench | routed logic, OpenSTA |
+| `logic_power` routed logic power (mW) | ≤ 24 | 13.11 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
+| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.23 | — | — | `power` plus `logic_power` | as the two rows |
+| `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | not run | not run | not run | `monitor` bench, outside CI | schematic |
 
-The row `jitter_ratios` is the project's own: at ratios 12.94 and 13.67 the MASH 1-1 idles in tones whose
-deterministic jitter alone is about 4 ps. The monitor's row `monitor_duty` is not run, because one run of
-its transistor bench costs about 6 CPU-hours, and the detector's own mismatch already reaches 1.7 points
-at ss_hot (see the Duty-cycle monitor note). The goal `whole_power_mw` misses 24 mW because the routed
-logic alone draws 23.7 mW. `doc/phase_noise_tt.png` shows the random part of the jitter by source,
-`doc/tuning_tt.png` the tuning curves, and `doc/lock_tt.png` the lock from reset. `doc/datasheet.rst`
-carries every figure, the pins, the registers and the open items.
+Three rows are unmet in this run: `monitor_duty`, `jitter_ratios` and `loop_oscillator`. Each stands in
+`signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows missed, which gates
+nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the tool's reading of the buffer,
+`buf_duty_tool`, at ss_hot (1.013 points against 1).
+
+The row `jitter_ratios` is the project's own. At ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and
+the model's noiseless runs give 3.66 to 4.25 ps of deterministic jitter there against at most 0.07 ps at
+13.33, beside about 0.5 ps of random jitter. The monitor's row `monitor_duty` is not run, because one run
+of its transistor bench costs about 6 CPU-hours, and the detector's own mismatch already reaches
+1.7 points at ss_hot (see the Duty-cycle monitor note). The row `loop_oscillator` repeats the ten-cycle
+transistor run on the fitted blocks from the same vtune, codes and reference edges. At tt the fitted
+oscillator held at the transistor run's vtune runs 6,621 ppm from the transistor's, and the divider
+corrections differ by 628 % of the transistor's largest. The transistor oscillator's varactor gates relax
+for tens of nanoseconds after any change of swing, and the fitted oscillator has no such pole on its
+tuning input (Loop failure note).
+
+Two findings on the oscillator stand open beside the rows. The `vco` bench measures each point in 3.4 ns
+runs, and scratch 150 ns transients of its own circuit settle 1.1 % lower at tt (band 6 at 0.57 V) and
+1.8 % lower at ff_cold (band 7 at 0.30 V). On the settled figure `osc_high` at ff_cold keeps about 0.3 %
+of margin, and the gain rows `kvco_min` and `kvco_spread` are not confirmed (`vco-bench-settling`). With
+the bias block's own current on the tail, scratch transients put band 7 at 0.30 V at ff_cold at
+4.0669 GHz, below the 4.10 GHz of `osc_high` (`osc-high-in-loop`). In this run the model bench's own fit at
+ff_cold reads band 7 up to 4.133 GHz, and its run at ratio 13.67 there stays in band 7 and reads 3.74 ps.
+
+The goal `whole_power_mw` is met at 22.23 mW, the loop's 9.122 mW and the routed logic's 13.11 mW. From
+its own simulated activity in LOCK the routed logic draws 5.17 mW (`power_lock_mw` of the `flow` bench,
+no row). `doc/phase_noise_tt.png` shows the random part of the jitter by source, `doc/tuning_tt.png` the
+tuning curves, and `doc/lock_tt.png` the lock from reset. The three plots were drawn before the
+oscillator's tail repair, so their figures differ from the table. The motive-spread datasheet carries every
+figure, the pins, the registers and the open items.
 
 The two drawn cells pass DRC in the kit's KLayout deck and LVS by Magic and netgen in their own
-configurations:
+configurations. Their areas and wiring come from the same run:
 
 | Cell | Area (µm²) | Wiring (fF) | Picture |
 |---|---|---|---|
 | `div2_cml` CML divide-by-two | 2396.1 | 122.4 | `doc/div2_cml_layout.png` |
-| `clkbuf` core-clock buffer | 2602.2 | 129.4 | `doc/clkbuf_layout.png` |
+| `clkbuf` core-clock buffer | 2641.2 | 131.3 | `doc/clkbuf_layout.png` |
 
 ## Commands
 
@@ -139,19 +200,21 @@ make test
 ```
 
 `.ci/run` installs what the project needs and calls `make test`. The test command builds the model and the
-logic from source, draws, extracts and merges the two layouts, runs the project's own tests, and then runs `signoff run` on every configuration in
-`signoff/`, printing the wall and CPU time of each stage.
+logic from source, draws, extracts and merges the two layouts, and runs the project's own tests. It then
+runs `signoff run` on the three configurations in `signoff/` at once, each with its log in `build/ci/`,
+and prints the wall and CPU time of each stage.
 
 Other targets run single benches at tt, most of them a few minutes to a quarter of an hour of one core:
 
 | Target | What it runs |
 |---|---|
-| `make transistor-loop` | the `loop` bench: the model's fits, ten reference cycles on transistors and the settling run |
+| `make transistor-loop` | the `loop` bench: the model's fits, ten reference cycles on transistors and on the fitted blocks, and the settling run |
 | `make tuning` | the `vco` bench at 12 tune points a band and the tuning curves in `doc/tuning_tt.png` |
 | `make layout` | the divider's and buffer's GDS, extraction and merged netlists in `build/layout` |
 | `make layout-png` | the layout pictures `doc/div2_cml_layout.png` and `doc/clkbuf_layout.png` |
 | `make phase-noise` | the `model` bench and the phase noise by source in `doc/phase_noise_tt.png` |
 | `make monitor` | the `monitor` bench at tt without mismatch, every level in one run (about 6 hours of one core, not in CI) |
+| `make corners` | the `vco`, `bias`, `duty` and `lock` benches once at each of ten corners outside sign-off, `JOBS` at once (about 60 core-minutes, not in CI) |
 | `make filter` | the loop filter's search against the modulator's own sequence |
 | `make unit` | the logic's and the measurement scripts' own tests, without sign-off |
 
@@ -175,11 +238,11 @@ from PyPI when it is missing.
 |---|---|
 | `analog/` | one SPICE subcircuit per block, the loop top `pll.spice` and the IP's analog top `sscg_analog.spice` |
 | `models/` | the coil's pi model |
-| `benches/` | ngspice testbenches of the blocks, and the design window with its device benches in `benches/window/` |
+| `benches/` | ngspice testbenches of the blocks, the design window with its device benches in `benches/window/`, and the configuration of the corners outside sign-off in `benches/corners/` |
 | `model/` | the block fits, the behavioural loop, the noise budget, the model and loop benches |
 | `layout/` | the KLayout scripts of the drawn cells, their drawing primitives, the finger merge and the picture script |
 | `rtl/` | the logic, one module a file under `sscg_logic.sv` |
 | `flow/` | the OpenROAD flow script of the logic, its constraints and its settings |
 | `signoff/` | the sign-off configurations (the loop and the two drawn cells), their locked limits and the pending list |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the deliberate test bugs in `tests/faults/` |
-| `doc/` | the design review, the datasheet, the run-time note, the design-failure notes and the plots |
+| `doc/` | the design review, the datasheet, the run-time and corner notes, the design-failure notes and the plots |
