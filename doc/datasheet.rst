@@ -1316,9 +1316,9 @@ the row says otherwise. Figures from another run name it.
        gates on a 0.154 V tap, bank unit cap_cmim of 5.36 µm by 6.7 µm in steps of 1, 2 and 4, coil 1.5 nH
        with Q = 10
      - band 0 at 0.85 V runs at 3.647 GHz and band 7 at 0.30 V at 4.284 GHz, peak swing 0.43 to 0.47 V
-       over the 56 points, 2.52 mA of tail current with its Vsd at least 182 mV above Vsd,sat (cycle mean),
+       over the 56 points, 2.52 mA of tail current with its Vsd at least 181.9 mV above Vsd,sat (cycle mean),
        with the divider's extraction as the tank's load (``vco``). After a calibration at one temperature
-       end, at least 2.41 % of tuning room is left past the spread at the other (``drift``).
+       end, at least 2.40 % of tuning room is left past the spread at the other (``drift``).
    * - CML divide-by-two (``div2_cml``)
      - 15 (89 fingers drawn)
      - two latches with rppd loads of about 950 Ω, tails of 80 µm by 0.5 µm at 12 times the bias diode,
@@ -1351,7 +1351,7 @@ the row says otherwise. Figures from another run name it.
        amplifier, up switch and its replica 18 µm, down switch and its replica 9 µm, hold devices 48 µm and
        24 µm, replica node of 16 pF, amplifier's input pair 10.4 µm against 10 µm to trim the mirror's
        offset, preset gates to vset
-     - 99.47 µA at code 8, up and down currents within 1.40 %, source and sinks at least 113 mV
+     - 99.47 µA at code 8, up and down currents within 1.402 %, source and sinks at least 112.6 mV
        above saturation at code 15 over the tune window, 0.18 mW with the detector (``pfd_cp``)
    * - Loop filter (``lpf3``)
      - 0
