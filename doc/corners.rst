@@ -4,17 +4,19 @@ Corners outside sign-off
 Sign-off runs every bench at three corners: tt (1.20 V, 27 °C), ss_hot (1.14 V, 125 °C, wcs passives) and
 ff_cold (1.26 V, −40 °C, bcs passives). The configuration ``benches/corners/corners.toml`` includes the
 sign-off configuration and adds ten corners that pair the kit's skewed process corners and the other
-temperature ends with a supply. The ``vco``, ``bias``, ``duty`` and ``lock`` benches were run once at each
+temperature ends with a supply. The ``vco``, ``bias``, ``duty`` and ``lock`` benches are run once at each
 of them. These runs are not part of CI and gate nothing, because the specification's rows hold at the
 three sign-off corners only. A miss here is a finding for the design review, not a sign-off failure.
 
-Every figure in the tables comes from one run a bench and corner on commit 45ed90d, one core, with the
-benches, cells and netlists exactly as the sign-off configuration holds them. The scratch simulations
-named in the text ran copies of the same decks, with the same models, on the same commit. The ``vco`` bench simulates
-the oscillator's schematic with the divider's merged extraction on the tank. The ``bias`` bench is
-schematic. The ``duty`` bench holds the merged extractions of the divider and the buffer, 20 mismatch
-samples a corner. The ``lock`` bench fits the model to the schematic oscillator, bias, detector and pump
-and to the extracted divider and buffer, and runs the fitted model's lock from reset at ratio 13.33.
+Every figure in the tables comes from one run a bench and corner of ``make corners``, each run on one core,
+with the benches, cells and netlists exactly as the sign-off configuration holds them. The ``vco`` and
+``bias`` runs were made on commit 9b88d93, and the oscillator and bias netlists have not changed since.
+The ``duty`` runs were made on commit 5bd85ff, after the last change to the buffer, and the ``lock`` runs on
+commit a605a8c, which changed the start of the model's oscillator fit. The ``vco`` bench simulates the
+oscillator's schematic with the divider's merged extraction on the tank. The ``bias`` bench is schematic.
+The ``duty`` bench holds the merged extractions of the divider and the buffer at ``pre_layout=1``, 20
+mismatch samples a corner. The ``lock`` bench fits the model to the schematic oscillator, bias, detector and
+pump and to the extracted divider and buffer, and runs the fitted model's lock from reset at ratio 13.33.
 
 Corners
 -------
@@ -105,12 +107,13 @@ Running the corners
 -------------------
 
 ``make corners`` builds the logic and the layouts, empties ``build/corners`` and runs
-``benches/corners/run.sh``, which runs each bench once at each corner on one core, in the order of the
-table above, and prints its progress. The script keeps each run's log, CPU time and run folder in
-``build/corners``, because the next run of the same bench empties its folder under ``build/signoff``. It
-skips a run whose CPU record exists, so you can restart it after a crash. Set ``CORNERS`` or ``BENCHES``
-to run fewer. ``python3 benches/corners/gather.py`` prints every figure, each missed row, where the
-oscillator's least local gain lies and the CPU times.
+``benches/corners/run.sh``, which runs each bench once at each corner on one core and prints each run's
+start, exit code, CPU time and wall time. Set ``JOBS`` to run several at once (the runs below took four to
+seven at a time on the eight-core machine). Each run writes its log, its CPU record and its run folder under
+``build/corners``, so runs made at once never share a folder. The script skips a run whose CPU record exists,
+so you can restart it after a crash. Set ``CORNERS`` or ``BENCHES`` to run fewer. ``python3
+benches/corners/gather.py`` prints every figure, each missed row, where the oscillator's least local gain
+lies and the CPU times.
 
 You can run one bench at one corner by hand:
 
@@ -118,7 +121,7 @@ You can run one bench at one corner by hand:
 
    signoff sim benches/corners/corners.toml duty --corner fs_hot --samples 20 -j 1
 
-Note that ``signoff sim`` names the runs after the included configuration, so they land in
+Note that ``signoff sim`` without ``--out`` names the runs after the included configuration, so they land in
 ``build/signoff/sscg.sim.BENCH``. The configuration must never move under ``signoff/``, because CI runs
 every configuration there.
 
@@ -126,7 +129,8 @@ Oscillator
 ----------
 
 The ``vco`` bench sweeps every band over seven tune points from 0.30 to 0.85 V. The limits are those of the
-specification's rows. Every row except the two gain rows holds at every corner.
+specification's rows. Every row except the two gain rows holds at every corner. ``kvco_spread`` misses at
+all ten corners and ``kvco_min`` at the four 125 °C corners.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +141,7 @@ specification's rows. Every row except the two gain rows holds at every corner.
      - band_overlap (MHz)
      - osc_fine (%)
      - tail_current (mA)
+     - tail_margin (mV)
      - kvco_spread (%)
      - kvco_min (MHz/V)
    * - limit
@@ -145,263 +150,281 @@ specification's rows. Every row except the two gain rows holds at every corner.
      - ≥ 1
      - ≥ 6
      - ≤ 4.0
+     - ≥ 30
      - ≤ 25
      - ≥ 440
    * - sf_typ
-     - 3.668
-     - 4.290
-     - 281.3
-     - 8.15
-     - 3.287
-     - 24.8
-     - 426.1
+     - 3.625
+     - 4.257
+     - 309.5
+     - 8.93
+     - 2.492
+     - 194.2
+     - 26.4
+     - 456.5
    * - fs_typ
-     - 3.718
-     - 4.355
-     - 285.6
-     - 8.12
-     - 3.273
-     - 19.3
-     - 461.6
+     - 3.670
+     - 4.308
+     - 301.5
+     - 8.66
+     - 2.533
+     - 172.0
+     - 29.3
+     - 472.6
    * - sf_hot
-     - 3.668
-     - 4.274
-     - 265.9
-     - 7.77
-     - 3.306
-     - 48.6
-     - 281.6
+     - 3.614
+     - 4.223
+     - 286.0
+     - 8.37
+     - 2.515
+     - 147.1
+     - 47.8
+     - 299.6
    * - sf_cold
-     - 3.679
-     - 4.328
-     - 300.2
-     - 8.60
-     - 2.999
-     - 21.1
-     - 482.3
+     - 3.626
+     - 4.281
+     - 329.7
+     - 9.45
+     - 2.301
+     - 153.0
+     - 26.0
+     - 483.6
    * - fs_hot
-     - 3.708
-     - 4.346
-     - 282.2
-     - 8.13
-     - 3.291
-     - 32.1
-     - 387.6
+     - 3.654
+     - 4.285
+     - 294.2
+     - 8.52
+     - 2.541
+     - 125.3
+     - 30.8
+     - 409.1
    * - fs_cold
-     - 3.730
-     - 4.395
-     - 302.8
-     - 8.58
-     - 2.969
-     - 24.7
-     - 457.7
+     - 3.675
+     - 4.333
+     - 319.2
+     - 9.10
+     - 2.333
+     - 134.8
+     - 33.9
+     - 461.9
    * - ss_cold
-     - 3.757
-     - 4.483
-     - 305.1
-     - 8.68
-     - 2.735
-     - 25.4
-     - 462.4
+     - 3.695
+     - 4.403
+     - 316.1
+     - 9.08
+     - 2.191
+     - 96.9
+     - 37.3
+     - 447.3
    * - ff_hot
-     - 3.636
-     - 4.177
-     - 254.3
-     - 7.43
-     - 3.735
-     - 50.3
-     - 253.6
+     - 3.592
+     - 4.144
+     - 273.2
+     - 7.99
+     - 2.834
+     - 298.3
+     - 44.4
+     - 302.8
    * - tt_cold
-     - 3.693
-     - 4.319
-     - 278.7
-     - 8.03
-     - 3.316
-     - 26.8
-     - 410.9
+     - 3.653
+     - 4.285
+     - 304.4
+     - 8.76
+     - 2.551
+     - 236.8
+     - 30.9
+     - 448.5
    * - tt_hot
-     - 3.688
-     - 4.311
-     - 275.6
-     - 7.97
-     - 3.305
-     - 40.9
-     - 329.4
+     - 3.634
+     - 4.256
+     - 291.5
+     - 8.48
+     - 2.538
+     - 136.2
+     - 39.2
+     - 355.6
 
-The gain rows miss at six corners. At every 125 °C corner the local gain of the window's top span (0.76 to
-0.85 V) falls in every band, to between 254 and 325 MHz/V at ff_hot and between 282 and 358 MHz/V at
-sf_hot, while every span below 0.665 V stays above 550 MHz/V. The varactor's capacitance therefore
-flattens before the window's top when it is hot, whatever the process. fs_hot (387.6 MHz/V) is the
-mildest hot case, and ss_hot reads 434.1 MHz/V in sign-off (commit 349bde2, Datasheet, Performance). The
-lowest span lies in band 0 at 3.64 to 3.74 GHz, below the ratio range (3.863 to 4.101 GHz with
-spreading), but the low gain is not confined to it. Over the spans that lie wholly inside the ratio range
-the least gain is 347.4 MHz/V at sf_hot, 416.1 at tt_hot, 469.2 at fs_hot and 527.8 at ff_hot. sf_typ
-misses kvco_min in the same top span of band 0 (426.1 MHz/V at 3.67 to 3.71 GHz) and reads 493.7 MHz/V
-inside the ratio range.
+At every 125 °C corner the least local gain lies in the top span of band 0 (0.76 to 0.85 V), at 3.59 to
+3.69 GHz, below the ratio range (3.863 to 4.101 GHz with spreading). Over the spans that lie wholly inside
+the ratio range the least gain is 592.2 MHz/V at sf_hot, 518.2 at fs_hot, 589.8 at ff_hot and 455.3 at
+tt_hot, so ``kvco_min`` misses only where the loop never tunes. sf_typ and sf_cold have their least gain in
+the same span and meet the row (456.5 and 483.6 MHz/V). At fs_typ, fs_cold, ss_cold and tt_cold it lies at
+the other end, in the bottom span (0.30 to 0.39 V) of band 2 or 3 at 4.06 to 4.13 GHz, inside the ratio
+range, at 447.3 to 472.6 MHz/V.
 
-At tt_cold the least gain (410.9 MHz/V) lies at the other end, in the bottom span (0.30 to 0.39 V) of
-band 0 at 3.965 to 4.002 GHz, inside the ratio range, with a spread of 26.8 %. fs_typ, fs_cold and
-ss_cold have their least gain in the same bottom span and meet kvco_min (457.7 to 462.4 MHz/V), and
-ss_cold misses kvco_spread by 0.4 points.
+The spread misses everywhere, because the gain peaks in the middle of the window at 769 to 899 MHz/V
+(``kvco_max_mhz_v``) while its ends fall away. The repaired tail draws less current, and the smaller swing
+averages each varactor section's C-V over a narrower window, so the peak rises and the ends fall (LC
+oscillator design failures, section "Gain rows on the repaired tail"). sf_hot, ff_hot and tt_hot miss by
+most (39.2 to 47.8 %), because the top of band 0 falls furthest there. The tank's common mode falls by about 37 mV
+from tt_cold to tt_hot (0.444 to 0.468 V against 0.406 to 0.432 V), which moves the varactors' bias with
+temperature against a fixed tune window. No run split the varactor's own curve from this shift.
 
-The tank's common mode falls by about 37 mV from tt_cold to tt_hot (0.504 to 0.530 V against 0.466 to
-0.493 V), which moves the varactor's bias with temperature. No run split the varactor's own curve from
-this shift, so the cause found is the varactor's operating range moving with temperature against a fixed
-tune window. Every corner at which the ``lock`` bench reached its lock run locked, the slowest in
-7.29 µs at sf_hot.
+Note that the bench reads every point from 3.4 ns runs, which do not resolve the varactor gates' relaxation
+after the tank starts. Against 150 ns settled transients it read 1.1 % high at tt and 1.8 % high at ff_cold
+(LC oscillator design failures, section "Bench reads above the settled oscillator", open item
+``vco-bench-settling``), so none of the gain figures above is confirmed. The band top at ff_hot is only
+43 MHz (1.0 %) above ``osc_high``, less than that error, and the bias block's own current on the tail lowers
+the top further in the loop (section "Top of the range with the bias block's current" of the same note, open
+item ``osc-high-in-loop``). The band top at ff_hot is therefore not shown to hold.
+
+``tail_margin`` holds at every corner, with the least at ss_cold (96.9 mV). Before the tank swings the tail
+sits inside triode at the three cold corners with the low supply, where ``tail_rest_margin_mv`` reads
+−26.4 mV (sf_cold), −34.0 mV (fs_cold) and −73.8 mV (ss_cold), as it does at ss_hot in sign-off (LC
+oscillator design failures, section "Tail in triode at ss_hot"). No row judges that figure, and the
+``vco_startup`` bench was not run at these corners.
 
 Bias
 ----
 
-The ``bias`` bench has one row, ``vset_ripple``, which holds everywhere. Its other figures have no row and
-are given for the review. The ready margin is the time from the last output's return to within 1 % of its
-settled value to ready, so a negative margin means that ready rose first. The preset at the 0.30 V setting
-is the mean over 2.3 to 2.5 µs of the first run, 1.8 µs after enable, and its settled value is 0.2508 of
-the supply (0.286 V at 1.14 V).
+The ``bias`` bench holds six rows, and every one holds at every corner. ``vset_first_settle_us`` (the time
+from enable until vset stays within 5 mV of its 0.30 V level), ib_vco and the power have no row and are
+given for the review. The ready margin is the time from the last output's return to within 1 % of its
+settled value to ready.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - vset_ripple (mV)
-     - startup_ok
-     - ready (µs)
-     - ready margin (µs)
+     - bias_startup
+     - bias_start_vset (mV)
+     - bias_start_current (%)
+     - bias_ready_time (µs)
+     - bias_ready_margin (µs)
+     - vset_first_settle_us (µs)
      - ib_vco (µA)
-     - ib_cp (µA)
-     - preset at the 0.30 V setting (V)
      - power (mW)
    * - limit
      - ≤ 5
-     - no row
-     - no row
-     - no row
-     - no row
+     - ≥ 1
+     - ≤ 5
+     - ≤ 1
+     - ≤ 0.98
+     - ≥ 0
      - no row
      - no row
      - no row
    * - sf_typ
-     - 0.149
+     - 0.108
      - 1
-     - 0.334
-     - 0.045
+     - 0.21
+     - 0.0013
+     - 0.392
+     - 0.102
+     - 0.323
      - 58.9
-     - 50.1
-     - 0.312
-     - 0.690
+     - 0.741
    * - fs_typ
-     - 0.114
+     - 0.046
      - 1
-     - 0.326
-     - 0.040
+     - 0.28
+     - 0.0005
+     - 0.385
+     - 0.099
+     - 0.575
      - 52.5
-     - 50.2
-     - 0.302
-     - 0.671
-   * - sf_hot
-     - 0.201
-     - 1
-     - 0.292
-     - -0.011
-     - 59.3
-     - 46.9
-     - 0.288
-     - 0.709
-   * - sf_cold
-     - 0.130
-     - 0
-     - 0.402
-     - 0.039
-     - 58.2
-     - 48.0
-     - 0.327
-     - 0.606
-   * - fs_hot
-     - 0.456
-     - 1
-     - 0.300
-     - -0.020
-     - 52.1
-     - 46.9
-     - 0.286
-     - 0.679
-   * - fs_cold
-     - 0.066
-     - 1
-     - 0.388
-     - 0.042
-     - 52.5
-     - 48.0
-     - 0.285
-     - 0.585
-   * - ss_cold
-     - 0.265
-     - 0
-     - 0.542
-     - 0.061
-     - 54.0
-     - 43.6
-     - 0.338
-     - 0.547
-   * - ff_hot
-     - 0.262
-     - 1
-     - 0.239
-     - -0.018
-     - 58.3
-     - 57.7
-     - 0.329
-     - 0.930
-   * - tt_cold
-     - 0.121
-     - 1
-     - 0.378
-     - 0.048
-     - 55.7
-     - 53.1
-     - 0.324
-     - 0.677
-   * - tt_hot
-     - 0.206
-     - 1
-     - 0.295
-     - -0.016
-     - 55.7
-     - 46.9
-     - 0.285
      - 0.702
+   * - sf_hot
+     - 0.195
+     - 1
+     - 0.65
+     - 0.0005
+     - 0.348
+     - 0.045
+     - 0.295
+     - 59.3
+     - 0.756
+   * - sf_cold
+     - 0.021
+     - 1
+     - 0.48
+     - 0.0014
+     - 0.458
+     - 0.096
+     - 0.379
+     - 58.2
+     - 0.645
+   * - fs_hot
+     - 0.223
+     - 1
+     - 0.35
+     - 0.0005
+     - 0.358
+     - 0.038
+     - 0.583
+     - 52.1
+     - 0.716
+   * - fs_cold
+     - 0.031
+     - 1
+     - 0.43
+     - 0.0006
+     - 0.445
+     - 0.099
+     - 0.558
+     - 52.5
+     - 0.612
+   * - ss_cold
+     - 0.079
+     - 1
+     - 4.27
+     - 0.0029
+     - 0.602
+     - 0.121
+     - 0.688
+     - 54.0
+     - 0.584
+   * - ff_hot
+     - 0.335
+     - 1
+     - 0.79
+     - 0.0018
+     - 0.296
+     - 0.039
+     - 0.649
+     - 58.3
+     - 0.960
+   * - tt_cold
+     - 0.027
+     - 1
+     - 0.21
+     - 0.0022
+     - 0.441
+     - 0.110
+     - 0.614
+     - 55.7
+     - 0.730
+   * - tt_hot
+     - 0.099
+     - 1
+     - 0.45
+     - 0.0008
+     - 0.352
+     - 0.041
+     - 0.546
+     - 55.7
+     - 0.738
 
-``startup_ok`` is 0 at ss_cold and sf_cold, where each of the three starts (every node at 0 V, a supply
-ramp, the zero-current state) fails its comparison with the first run. The bias starts correctly in every
-one of them. Scratch transients of the bench's own deck at ss_cold show ib_vco within 0.01 % of the first
-run's value and vset at 0.286 to 0.288 V from 0.5 µs after the all-zero start, with ready high from 1 µs.
-The reference they are compared with is wrong, because the first run's preset has not settled in its
-window. After enable, vset starts from the 0.44 V (ss_cold) or 0.50 V (sf_cold) that the disabled buffer
-leaves and falls at 70 to 130 mV/µs, reaching 0.338 V and 0.327 V in the window instead of 0.286 V. With
-the setting held at 0.30 V it comes within 5 mV of its settled value 2.76 µs (ss_cold) and 2.69 µs
-(sf_cold) after enable. The slope is that of about 5 µA into the filter's 66 pF. The cause lies in the
-class AB output. When disabled, xdrive_off parks ox at the supply, so ox cannot rise and lift the
-pull-down's gate oy through the 2 pF coupling capacitor, and oy charges only through the 400 µm rppd. The
-probes at ss_cold read oy at 0.29 V 0.5 µs after enable against 0.47 V on its bias diode yb, with ox at
-1.09 V, and oy still 60 to 80 mV below yb from 1 to 2 µs after enable, so the pull-down conducts a small
-part of its 60 µA rest current. The later steps, with ox away from the rail, settle in 0.52 to 0.56 µs
-at every corner. In the sequencer the first preset is 0.57 V in the VCO state, so no run shows whether the
-slow sink reaches the part, and the bench's reference window is too early at the cold corners with the
-slow PMOS.
+The ready margin is 38 to 45 ns at the four 125 °C corners and 96 to 121 ns elsewhere. Ready waits for every
+settling condition to hold for about 110 ns, which covers ib_vco's overshoot when hot (Design failures: bias
+generator and loop filter, section "Ready rose during the output reference's overshoot when hot"). The
+slowest ready is 0.602 µs at ss_cold, against the row's 0.98 µs.
 
-The ready margin is negative at every 125 °C corner, by 11 to 20 ns. A scratch transient of the first run at
-ff_hot shows ib_vco overshooting its settled value by 5.9 % 0.22 µs after enable, still 2.9 % high when
-ready rises 0.239 µs after enable, and within 1 % 18 ns later. The settling detectors watch the output
-reference and the pump reference, not the oscillator's sink, whose overshoot outlasts the 55 ns hold before
-ready when hot. The bench's ``ready_level_pct`` reads the lowest of the outputs just after ready, so an
-overshoot does not lower it.
+The closest row is ``bias_start_vset`` at ss_cold, 4.27 mV against 5 mV. That start begins with vset at the
+supply and code 00, so the output stage's node ox is still at the supply when ready rises and the coupling
+capacitor charges to 0.65 V instead of its rest voltage. The pull-down's gate then falls about 70 mV below
+its bias as ox returns, and vset undershoots (same note, section
+"Ready and first preset after both fixes"). The sequencer keeps hold low until ready, so it never makes this
+start.
 
 Core-clock duty cycle
 ---------------------
 
-Each corner ran 20 mismatch samples with the bench's fixed seeds. Every sample meets both duty rows. The
-skew moves the duty cycle by 2.2 to 2.6 points from fs to sf at each temperature, so the fs corners come
-within 0.29 to 0.36 points of the lower limit and sf_hot within 0.25 points of the upper.
+Each corner ran 20 mismatch samples with the bench's fixed seeds. The buffer switched on every sample at
+every corner, ss_cold included. The duty cycle follows the N/P skew. The fs corners sit at 47.4 to 48.4 %
+and the sf corners at 51.4 to 53.0 %, so ``duty_low`` misses at the three fs corners and ``duty_high`` at
+the three sf corners. The other four corners meet both rows.
 
 .. list-table::
    :header-rows: 1
@@ -409,165 +432,209 @@ within 0.29 to 0.36 points of the lower limit and sf_hot within 0.25 points of t
    * - Corner
      - duty_low (%)
      - duty_high (%)
+     - samples outside 48 to 52 %
      - phase_skew, stretch (ps)
-     - σ of duty_low over the samples (points)
+     - samples over 5 ps
+     - σ of duty_min_pct (points)
    * - limit
      - ≥ 48
      - ≤ 52
+     -
      - ≤ 5
      -
+     -
    * - sf_typ
-     - 50.50
-     - 51.34
-     - 3.11
-     - 0.0989
+     - 51.37
+     - 52.12
+     - 5
+     - 5.62
+     - 1
+     - 0.160
    * - fs_typ
-     - 48.33
-     - 49.22
-     - 2.98
-     - 0.106
+     - 47.42
+     - 48.26
+     - 20
+     - 4.53
+     - 0
+     - 0.142
    * - sf_hot
-     - 50.85
-     - 51.76
-     - 3.45
-     - 0.116
+     - 52.04
+     - 52.96
+     - 20
+     - 6.34
+     - 1
+     - 0.196
    * - sf_cold
-     - 50.60
-     - 51.45
-     - 3.96
-     - 0.0953
+     - 51.55
+     - 52.29
+     - 12
+     - 6.24
+     - 1
+     - 0.163
    * - fs_hot
-     - 48.29
-     - 49.21
-     - 3.34
-     - 0.114
+     - 47.55
+     - 48.37
+     - 17
+     - 4.78
+     - 0
+     - 0.161
    * - fs_cold
-     - 48.36
-     - 49.24
-     - 3.41
-     - 0.101
+     - 47.48
+     - 48.26
+     - 20
+     - 5.73
+     - 1
+     - 0.144
    * - ss_cold
-     - 49.11
-     - 49.65
-     - 5.10
-     - 0.134
+     - 48.34
+     - 49.22
+     - 0
+     - 9.03
+     - 5
+     - 0.167
    * - ff_hot
-     - 49.60
-     - 50.48
-     - 2.56
-     - 0.128
+     - 50.20
+     - 51.27
+     - 0
+     - 4.71
+     - 0
+     - 0.193
    * - tt_cold
-     - 49.47
-     - 50.23
-     - 2.82
-     - 0.0896
+     - 49.43
+     - 50.17
+     - 0
+     - 4.69
+     - 0
+     - 0.132
    * - tt_hot
-     - 49.58
-     - 50.50
-     - 3.39
-     - 0.115
+     - 49.85
+     - 50.68
+     - 0
+     - 5.62
+     - 1
+     - 0.175
 
-The stretch row ``phase_skew`` misses at ss_cold in one sample of 20 (sample 19, 5.096 ps between the
-falling edges of the two phases and 3.43 ps between the rising). Its four cycles agree within 0.02 ps,
-so the skew is a steady mismatch of the two phases' paths, not noise of the measurement. Its spread over the samples (σ 1.45 ps)
-is the largest of any corner, against 0.63 to 1.07 ps elsewhere, because the cold slow devices at 1.14 V
-run with the least overdrive, where the thresholds' mismatch weighs most.
+The misses come from the nominal design, not from mismatch, whose σ is 0.13 to 0.20 points at every corner.
+The buffer's DC loop holds each output's mean at its own slicer's trip point, and that trip point follows the
+n/p ratio. Without mismatch the duty cycle reads 47.85 % at fs_typ and 52.56 % at sf_hot (Core-clock duty
+cycle, section "Moving NMOS against PMOS"). A loop on the mean of both phases and a replica trip point mixed
+into the slicer bias were tried and not kept (Core-clock buffer failures). The dependence stands as the open
+item ``buffer-np-skew``, and design review finding R15 is partly fixed.
+
+The stretch row ``phase_skew`` misses at six corners. Sample 6 has the largest skew at nine of the ten
+corners, so the skew is that sample's mismatch of the two phases' paths. At ss_cold five samples pass 5 ps
+and sample 6 reaches 9.03 ps. The spread of the skew over the samples is also the largest there (σ 2.32 ps,
+against 1.00 to 1.34 ps elsewhere), because the cold slow devices at 1.14 V run with the least overdrive,
+where the thresholds' mismatch weighs most. An output pair of 6 µm and 12 µm brought sample 6 at ss_hot and
+tt below 5 ps in scratch runs, but made samples at ss_cold switch irregularly again, so it was not kept (Core-clock buffer failures,
+section "Half-periods skipped at ss_cold").
 
 Lock from reset
 ---------------
 
-The ``lock`` bench holds no row of its own. The limit below is the ``lock_time`` row's, which the model
-bench holds at the sign-off corners. The times of the CAL and CLOSE states are the model's.
+The ``lock`` bench locked at every corner. It holds no row of its own. The limit below is that of the
+``lock_time`` row, which the model bench holds at the sign-off corners, and the 30 MHz is the oscillator fit's
+own limit on the settling correction of its staircase. The state times are the model's.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - lock_time (µs)
-     - cal (µs)
-     - close (µs)
-     - Result
+     - BIAS (µs)
+     - CAL (µs)
+     - CLOSE (µs)
+     - oscillator fit's largest correction (MHz)
+     - detector up to down ratio
    * - limit
      - ≤ 10 (model bench's row)
      -
      -
      -
+     - 30
+     -
    * - sf_typ
-     - 7.19
+     - 7.29
+     - 0.39
+     - 3.75
+     - 2.09
+     - −15.2
+     - 0.979
+   * - fs_typ
+     - 6.92
+     - 0.37
+     - 3.75
+     - 1.72
+     - +9.7
+     - 0.921
+   * - sf_hot
+     - 6.85
+     - 0.35
+     - 3.75
+     - 1.87
+     - +17.3
+     - 1.015
+   * - sf_cold
+     - 7.03
+     - 0.45
+     - 3.75
+     - 1.87
+     - −11.4
+     - 0.998
+   * - fs_hot
+     - 6.87
+     - 0.35
      - 3.75
      - 1.88
-     - locked
-   * - fs_typ
-     - —
-     -
-     -
-     - detector fit failed
-   * - sf_hot
-     - 7.29
-     - 3.75
-     - 2.00
-     - locked
-   * - sf_cold
-     - 6.87
+     - +12.7
+     - 1.009
+   * - fs_cold
+     - 6.85
+     - 0.44
      - 3.75
      - 1.71
-     - locked
-   * - fs_hot
-     - —
-     -
-     -
-     - detector fit failed
-   * - fs_cold
-     - —
-     -
-     -
-     - detector fit failed
+     - −8.4
+     - 0.853
    * - ss_cold
-     - —
-     -
-     -
-     - stopped at 10 minutes in the divider fit
-   * - ff_hot
-     - 6.15
-     - 3.04
-     - 1.91
-     - locked
-   * - tt_cold
-     - —
-     -
-     -
-     - detector fit failed
-   * - tt_hot
-     - 6.90
+     - 7.40
+     - 0.60
      - 3.75
-     - 1.79
-     - locked
+     - 2.03
+     - +13.0
+     - 0.784
+   * - ff_hot
+     - 6.44
+     - 0.29
+     - 3.04
+     - 1.99
+     - −18.0
+     - 0.993
+   * - tt_cold
+     - 6.94
+     - 0.44
+     - 3.75
+     - 1.84
+     - −16.3
+     - 0.892
+   * - tt_hot
+     - 7.11
+     - 0.35
+     - 3.75
+     - 1.99
+     - +10.0
+     - 1.013
 
-The bench failed at five of the ten corners before its lock run, in its fits.
+The slowest lock is 7.40 µs at ss_cold, which also spends the longest in BIAS (0.60 µs). The fits read ss_cold
+furthest from the other corners. The detector's down pulse is 372 ps against 140 to 273 ps, its up to down
+ratio 0.784, and the fitted detector misses the transistor's cycle charges by up to 8.54 fC (0.17 to 5.47 fC
+elsewhere). The pump fit's hold resistance is 1304 Ω against 71 to 455 Ω, which belongs to the pump (Model
+failures, section "Pump's up current at ss_cold read from the undefined start"). The detector figures were
+not traced, and the pump's own ``pfd_cp`` bench was not run at these corners.
 
-At fs_typ, fs_hot, fs_cold and tt_cold the detector fit stops with "the detector did not fire once a
-cycle". The fit's deck starts from the DC operating point, and each flop's precharged node qb has no
-static driver while its clock is low, so the DC solution leaves it near mid-rail. A scratch operating
-point of the detector alone reads qb at 0.56 and 0.59 V at fs_typ against 0.73 and 0.76 V at tt. The dn
-flop's output inverter (3 µm PMOS over 0.4 µm NMOS) has a high switching threshold and reads that level as
-a set flop, while the up flop's (0.5 µm over 1.5 µm) has a low one and reads it as clear. The saved
-waveforms show dn above half the supply at the start at these four corners (0.80 to 1.15 V) and below it at
-the others, so dn rises only twice in the fit's three cycles. At fs_hot and fs_cold the first reset then
-pairs each divider edge with the next reference edge, and up misses a cycle too. The flops start in an
-undefined state, as a detector may at power-up, and the fit assumes both clear. A start that sets both
-flops (an initial condition on qb, or a reset pulse before the first edge) would remove the failure.
-
-At ss_cold the pump and detector fits pass and the divider fit (``fit_mmd``) never finishes. In a scratch
-run of its deck ngspice cannot find the operating point, with a singular matrix at ib_div and both gmin
-and source stepping failing, and falls back on a transient operating point, which had not finished after
-100 s. The bench stopped at its 10-minute limit. The model bench runs the same fit at ss_hot in sign-off
-and has its figures there (Datasheet, Performance).
-
-The ss_cold fits that did pass read a pump far from every other corner. The detector fit gives an up to
-down current ratio of 3.19 (0.99 to 1.03 at the five corners that locked) and cycle charges of +270, +66
-and +98 fC against about +31, −27 and +2 fC there, and the pump fit gives 47 % of the up current 100 mV
-below the supply (97 to 100 % there) and a hold resistance of 1304 Ω. Even with a divider fit the model would have run on that
-pump. The cause was not traced, and the pump's own bench was not run at ss_cold.
+The divider fit reads the buffer's delay at ss_cold as 56 ps, against 124 to 235 ps elsewhere. The fit takes
+each fb edge from the last rising tank crossing before it, so it reads the delay modulo one tank period
+(250 ps at its 4 GHz drive), and the ss_cold figure may stand for about 306 ps. This was not checked. If it
+does, the fitted loop at ss_cold runs with one tank period too little delay.
 
 Failures
 --------
@@ -579,46 +646,67 @@ Failures
      - Figure
      - Cause as found
      - State
-   * - sf_hot, fs_hot, ff_hot, tt_hot, tt_cold, sf_typ
-     - ``kvco_min`` 253.6 to 426.1 MHz/V against 440
-     - local gain falls at the window's top in every band when hot and in band 0 at sf_typ, and at its
-       bottom in band 0 at tt_cold
-     - open, the circuit is unchanged
-   * - sf_hot, fs_hot, ff_hot, tt_hot, tt_cold, ss_cold
-     - ``kvco_spread`` 25.4 to 50.3 % against 25
-     - the same slopes
-     - open
-   * - ss_cold, sf_cold
-     - ``startup_ok`` 0 (no row)
-     - the first run's preset has not settled in its window, because the parked output stage sinks a
-       small part of its rest current after enable
-     - open, bench reference and buffer
+   * - every corner
+     - ``kvco_spread`` 26.0 to 47.8 % against 25
+     - the repaired tail's smaller swing raises the gain's peak in the middle of the window and lowers its
+       ends, most at the top of band 0 when hot
+     - open, and not confirmed, because the bench reads from 3.4 ns runs (``vco-bench-settling``)
    * - sf_hot, fs_hot, ff_hot, tt_hot
-     - ready margin −11 to −20 ns (no row)
-     - ib_vco overshoots by up to 5.9 % after enable and is still 2.9 % high at ready
-     - open
-   * - ss_cold
-     - ``phase_skew`` (stretch) 5.096 ps against 5
-     - mismatch in one sample at the least overdrive
+     - ``kvco_min`` 299.6 to 409.1 MHz/V against 440
+     - the local gain falls in the top span of band 0, below the ratio range
+     - open, as above
+   * - ff_hot
+     - ``osc_high`` 4.144 GHz against 4.10, met
+     - the 1.0 % margin is less than the bench's reading error, and the bias block's current lowers the top
+     - open (``vco-bench-settling``, ``osc-high-in-loop``)
+   * - sf_cold, fs_cold, ss_cold
+     - ``tail_rest_margin_mv`` −26.4 to −73.8 mV (no row)
+     - the tail sits inside triode before the tank swings, as at ss_hot
+     - open, no row
+   * - fs_typ, fs_hot, fs_cold
+     - ``duty_low`` 47.42 to 47.55 % against 48
+     - each slicer's trip point follows the n/p ratio
+     - open (``buffer-np-skew``, R15 partly fixed)
+   * - sf_typ, sf_hot, sf_cold
+     - ``duty_high`` 52.12 to 52.96 % against 52
+     - the same
+     - open, as above
+   * - sf_typ, sf_hot, sf_cold, fs_cold, ss_cold, tt_hot
+     - ``phase_skew`` (stretch) 5.62 to 9.03 ps against 5
+     - mismatch of the two phases' paths, mostly in sample 6 and worst at the least overdrive
      - open, stretch
-   * - fs_typ, fs_hot, fs_cold, tt_cold
-     - ``lock`` bench failed in its detector fit
-     - the fit starts the detector from a DC solution that leaves dn set
-     - open, model fit
    * - ss_cold
-     - ``lock`` bench stopped at its 10-minute limit
-     - the divider fit's operating point does not converge
-     - open, model fit
-   * - ss_cold
-     - pump fit's up to down ratio 3.19 (no row)
+     - detector fit's up to down ratio 0.784 and charge error 8.54 fC (no row)
      - not traced
      - open
+   * - ss_cold
+     - divider fit's buffer delay 56 ps (no row)
+     - probably read modulo one tank period, not checked
+     - open
+
+Earlier runs
+------------
+
+The same benches ran at the same corners on commit 45ed90d, before the repairs of this design. The ``lock``
+bench then stopped in its fits at five corners. At fs_typ, fs_hot, fs_cold and tt_cold the detector fit
+started from a DC solution that left the dn flop set, and it now starts with both flops cleared. At ss_cold
+the divider fit found no operating point, and its detector load is now powered from the divider's ramped
+supply. The chain then did not divide at ss_cold, because the buffer skipped half-periods there, and the
+buffer's slicers were given more swing (Core-clock buffer failures, section "Half-periods skipped at
+ss_cold"). On the oscillator of the fourth gain-row attempt the oscillator fit then passed its settling limit
+at ff_hot, tt_hot and fs_hot, and its chains now start near the oscillating common mode and full swing (Model
+failures). The ``bias`` bench read ``startup_ok`` 0 at ss_cold and sf_cold, because the first preset after
+enable settled slowly, and ready rose 11 to 20 ns early at the 125 °C corners. Ready now holds for about
+110 ns after the detectors release, and the buffer's pull-down gate is tied to its bias until ready (Design
+failures: bias generator and loop filter). The ``vco`` figures of that commit came from the oscillator before
+its tail repair and are not comparable. Those runs took about 60 core-minutes.
 
 CPU time
 --------
 
 The CPU time is the user and system time of each ``signoff sim`` command with its children, on a machine
-that other runs shared.
+that four to seven of these runs and other work shared. Every run finished. The ``vco`` runs exit 1 at every
+corner and the ``duty`` runs at the six skewed corners, because a row missed.
 
 .. list-table::
    :header-rows: 1
@@ -630,73 +718,72 @@ that other runs shared.
      - lock (s)
      - Sum (s)
    * - sf_typ
-     - 154.4
-     - 40.7
-     - 67.0
-     - 115.7
-     - 377.8
+     - 117.8
+     - 45.2
+     - 52.4
+     - 143.9
+     - 359.3
    * - fs_typ
-     - 130.7
-     - 36.9
-     - 58.3
-     - 89.0
-     - 314.9
-   * - sf_hot
-     - 101.3
+     - 112.4
      - 38.9
-     - 70.4
-     - 127.1
-     - 337.7
-   * - sf_cold
-     - 125.2
-     - 31.0
-     - 50.4
-     - 104.2
-     - 310.8
-   * - fs_hot
-     - 98.1
-     - 27.7
-     - 47.8
-     - 70.0
-     - 243.6
-   * - fs_cold
-     - 133.0
-     - 49.6
-     - 63.0
-     - 105.5
-     - 351.1
-   * - ss_cold
-     - 135.6
-     - 39.3
-     - 76.6
-     - 98.2 (see below)
-     - 349.7
-   * - ff_hot
+     - 55.3
+     - 143.7
+     - 350.3
+   * - sf_hot
      - 124.2
-     - 32.6
-     - 52.6
-     - 97.0
-     - 306.4
+     - 39.3
+     - 54.1
+     - 142.6
+     - 360.2
+   * - sf_cold
+     - 131.9
+     - 41.6
+     - 67.7
+     - 126.4
+     - 367.6
+   * - fs_hot
+     - 127.2
+     - 40.0
+     - 66.5
+     - 117.1
+     - 350.8
+   * - fs_cold
+     - 153.0
+     - 52.0
+     - 52.3
+     - 148.7
+     - 406.0
+   * - ss_cold
+     - 132.1
+     - 43.9
+     - 52.9
+     - 156.5
+     - 385.4
+   * - ff_hot
+     - 112.0
+     - 48.8
+     - 55.6
+     - 140.3
+     - 356.7
    * - tt_cold
-     - 99.5
-     - 30.7
-     - 51.7
-     - 76.2
-     - 258.1
+     - 128.5
+     - 45.4
+     - 65.7
+     - 124.7
+     - 364.3
    * - tt_hot
-     - 86.6
-     - 29.1
-     - 58.9
-     - 119.0
-     - 293.6
+     - 114.4
+     - 34.3
+     - 68.0
+     - 114.2
+     - 330.9
    * - all
-     -
-     -
-     -
-     -
-     - 3143.7
+     - 1253.5
+     - 429.4
+     - 590.5
+     - 1358.1
+     - 3631.5
 
-The 98.2 s of the ss_cold ``lock`` run leave out its ``fit_mmd`` ngspice process, which signoff stopped at
-the time-out and which had run for about 480 s of CPU, so the runs took about 3,620 s (60 core-minutes)
-in all. The scratch transients and operating points that traced the causes above took under 3 minutes
-more.
+The 40 runs took 3,631.5 s of CPU (60.5 core-minutes) in all. The runs that these replaced are not
+counted. They are the first ``duty`` runs, made before the buffer's last change, and the ``lock`` runs on
+5bd85ff, which stopped in the oscillator fit at ff_hot, fs_hot and tt_hot.
