@@ -57,6 +57,9 @@ folder, never under ``$FLOW_HOME``.
      - 1 and 1. With a free site on each side of every cell, neighbours never share an access pattern, so pin
        access takes half a minute rather than five. The first routing pass took 6.5 to 7 minutes, against
        10 minutes at 40 % without padding.
+   * - ``PLACE_PINS_ARGS``
+     - ``-corner_avoidance 80``, which keeps the pins 80 µm from the die's corners. A ref_clk pin 60 µm from
+       one sat next to the power grid on Metal3 and held a spacing violation through 15 routing passes.
    * - ``MAKE_TRACKS``
      - ``flow/make_tracks.tcl``: 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, the cells' own grid.
        The platform's tracks miss it.
@@ -120,6 +123,10 @@ edge before it.
      - output delay 1.5 ns max, 0 min
      - launched on the falling edge and loaded by the MMD at the next rising edge, so it has half a
        period less the MMD's setup
+
+The read mux from the bus to prdata is combinational, and its paths from psel, pwrite and paddr carry a
+two-cycle multicycle for setup (and one for hold), because the master holds those inputs from the setup
+cycle through the access cycle and takes prdata at the end of the access cycle.
 
 The asynchronous inputs carry a zero input delay on the ideal edge, and ``set_max_delay
 -ignore_clock_latency`` bounds their paths. Their hold checks are false paths.
@@ -234,10 +241,9 @@ power figure here is an upper bound.
 Results
 -------
 
-The figures below come from one run of ``tclsh flow/flow.tcl --work build/run8`` (the script of the
-``flow`` bench, run outside sign-off and held to two cores with ``taskset -c 0,1``, so it routed on two
-threads) on commit 3bf4b6d of the main line, with setup repaired without buffers. The RTL has 13 clock
-gates. It is not a sign-off run. Timing and both power figures are from the extracted layout.
+The figures below come from the ``flow`` bench of the clean-clone CI run of commit d2bd32e (main sign-off
+configuration, typical corner), which ran ORFS's stages on four threads. The RTL has 13 clock gates. Timing
+and both power figures are from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -248,21 +254,21 @@ gates. It is not a sign-off run. Timing and both power figures are from the extr
      - Limit
      - Worst path or note
    * - ``setup_slack_slow_ns``
-     - −0.8931
+     - 0.211
      - ≥ 0
-     - search.trial_count[1] to search.other_count[11], the band search's own logic
+     - div_clk to lock_detector.div_meta (0.5 ns bound)
    * - ``hold_slack_slow_ns``
-     - 0.1788
+     - 0.1348
      - ≥ 0
-     - pwdata[23] to registers.depth_word.value[23]
+     - pwdata[28] to registers.timing_word.value[28]
    * - ``setup_slack_fast_ns``
      - 0.2674
      - ≥ 0
-     - fm[1] to its synchroniser (0.4 ns bound)
+     - fm[2] to its synchroniser (0.4 ns bound)
    * - ``hold_slack_fast_ns``
-     - 0.0858
+     - 0.0787
      - ≥ 0
-     - pwdata[12] to registers.control_word.value[7]
+     - pwdata[28] to registers.timing_word.value[28]
    * - ``derate_pct``
      - 5
      - ≥ 5
@@ -270,52 +276,62 @@ gates. It is not a sign-off run. Timing and both power figures are from the extr
    * - ``route_violations``
      - 0
      - ≤ 0
-     - 1,277, 182, 149 and 4 after the first passes, one Metal3 spacing violation between ref_clk's pin and
-       VDD at the die's edge until the 19th, then 15, 2 and 0 after three antenna diodes
+     - 1,476, 227, 163 and 0 after the four passes, with no antenna diode
    * - ``power_mw``
-     - 9.70
+     - 13.11
      - ≤ 24
-     - 4.38 mW in the flip-flops, 2.99 mW in the gates and 2.33 mW in the clock network
+     - 5.58 mW in the flip-flops, 4.72 mW in the gates and 2.81 mW in the clock network
    * - ``power_lock_mw``
-     - 5.30
-     - none yet
-     - 2.78 mW in the flip-flops, 0.62 mW in the gates and 1.90 mW in the clock network
+     - 5.17
+     - no row
+     - 2.74 mW in the flip-flops, 0.50 mW in the gates and 1.93 mW in the clock network
    * - ``clock_gates``
      - 13
-     - none yet
+     - ≥ 13
      - one ``sg13g2_lgcp_1`` for each gated block and configuration word
    * - ``gating_setup_slack_slow_ns``
-     - 1.8561
-     - none yet
-     - worst enable of the 13 gates at slow
+     - 1.8122
+     - ≥ 0
+     - paddr[0] to the gate of registers.depth_word
    * - ``gating_hold_slack_slow_ns``
-     - 0.8093
-     - none yet
-     -
+     - 0.8482
+     - ≥ 0
+     - registers.duty_start to the gate of duty_search
    * - ``gating_setup_slack_fast_ns``
-     - 3.4769
-     - none yet
-     -
+     - 3.4708
+     - ≥ 0
+     - the same path as at slow
    * - ``gating_hold_slack_fast_ns``
-     - 0.3439
-     - none yet
-     -
+     - 0.3175
+     - ≥ 0
+     - the same path as at slow
    * - check_setup counts at slow, fast and typ
      - 0
-     - none yet
-     - all seven classes at all three corners
+     - ≤ 0 at slow and fast
+     - all seven classes at all three corners (typ is printed and judges nothing)
 
-The design has 8,324 cells after synthesis, 866 of them flip-flops and 13 of them clock gates, and 9,147
-instances on a die of 526 µm square when it is routed. The three antenna diodes are not in the simulated
-netlist, so their pins alone take no activity from the VCD. In LOCK the gates stay shut except those of
-the blocks that run there, and the logic draws 5.30 mW.
+The design has 8,456 cells after synthesis, 886 of them flip-flops (``sg13g2_dfrbpq_1``) and 13 of them clock
+gates, and 8,803 cells besides the fill on a die of 526 µm square when it is routed, 272 of them clock
+buffers and 590 of them repair buffers (the run's synthesis and final reports). In LOCK the gates stay shut
+except those of the blocks that run there, and the logic draws 5.17 mW. With the loop's 9.12 mW at tt
+(``loop`` bench of the same run, schematic) the goal ``whole_power_mw``, which adds ``power_mw`` to it, reads 22.23 mW against 24.
 
-The slow corner misses setup by 0.89 ns on the band search, and on no path of repair buffers. With the
-stock repair, which buffers, global routing's estimate is about 0.7 ns slower than the placement estimate
-on the long paths, and the repair after global routing answers with chains of 30 to 40 ``rebuffer`` cells of
-minimum size in series, each chain 4 to 5 ns. The runs below tried other settings up to global routing,
-and two were routed and extracted, all with the former layer adjustments of 0.5 and 0.35 on Metal2 and
-Metal3. None of them closed setup.
+Every timing row is met. The worst setup paths at both corners are now the bounded input paths of div_clk and
+fm, not the band search. On this RTL the band search's decision takes one comparison (commit e819c14), and
+the register bus has two cycles from psel, pwrite and paddr through the combinational read mux to prdata
+(commit 88ed2fc).
+
+Earlier runs
+^^^^^^^^^^^^
+
+Before those two changes the slow corner missed setup on the band search. One run of ``tclsh flow/flow.tcl
+--work build/run8`` outside sign-off, on two threads (``taskset -c 0,1``), on commit 3bf4b6d read
+−0.8931 ns at slow on search.trial_count[1] to search.other_count[11], with 9.70 mW at the assumed activity
+and 5.30 mW in LOCK. With the stock repair, which buffers, global routing's estimate is about 0.7 ns slower
+than the placement estimate on the long paths, and the repair after global routing answers with chains of 30
+to 40 ``rebuffer`` cells of minimum size in series, each chain 4 to 5 ns. The runs below tried other settings
+up to global routing, and two were routed and extracted, all with the former layer adjustments of 0.5 and
+0.35 on Metal2 and Metal3. None of them closed setup.
 
 .. list-table::
    :header-rows: 1
@@ -356,47 +372,69 @@ Metal3. None of them closed setup.
      - −0.81 ns at slow, on the band search (search.trial_count[0] to search.trial_count[10]); 28 minutes
        of detailed route and no antenna diode
 
-Without buffering the worst path is the band search's own logic, so the configuration repairs setup without
-buffers. The band search's path still misses, by 0.89 ns in the run above, so the flow's settings alone
-cannot close the slow corner with this RTL.
+Without buffering the worst path was the band search's own logic, so the configuration repairs setup without
+buffers. The flow's settings alone did not close the slow corner, and it closed with the two RTL and SDC
+changes named above.
 
 Run time
 --------
 
-The run above took 23.6 minutes of wall time, against the bench's limit of 60 minutes in the main sign-off
-configuration. ORFS's stages ran on two threads, and the final sessions and the simulation on one.
+The flow bench of the CI run above took 12.7 minutes of wall time, against the bench's limit of 60 minutes
+in the main sign-off configuration. ORFS's stages ran on four threads, beside the other benches of the main
+configuration and the drawn cells' configurations. The final sessions and the simulation ran on one thread.
+The wall times are those that the bench printed, and the CPU times come from ORFS's own logs of each step.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Wall time
+     - CPU time
    * - synthesis
-     - 22 s
+     - 48 s
+     - 16 s
    * - floorplan
-     - 21 s
+     - 39 s
+     - 9 s
    * - placement
-     - 63 s
+     - 124 s
+     - 159 s
    * - clock tree and repair
-     - 62 s
+     - 30 s
+     - 30 s
    * - global route and repair
-     - 104 s
-   * - detailed route, antenna repair and a second route
-     - 992 s (1,900 CPU-seconds)
-   * - fill, merge and final report
-     - 47 s
+     - 68 s
+     - 117 s
+   * - detailed route and filler cells
+     - 361 s
+     - 907 s
+   * - metal fill, merge and final report
+     - 37 s
+     - 29 s
    * - final sessions, slow, fast and typical
-     - 38 s
+     - 25 s
+     - not printed
    * - simulation into LOCK
-     - 51 s
+     - 22 s
+     - not printed
    * - power in LOCK
-     - 14 s
+     - 7 s
+     - not printed
 
-Detailed routing takes two thirds of the time. Its first three passes take 3.0, 3.2 and 2.0 minutes of
-wall time, and the passes that clear the last spacing violation take seconds each. The antenna repair then
-adds three diodes, and the router runs its passes again over the whole design to connect them. On one
-thread, with buffering and the former layer adjustments, the flow on the RTL of 9691d16 took 48.7 minutes, 38 of
-them in detailed routing.
+ORFS's steps took 1,267 s of CPU (21.1 minutes) in all, 907 s of it in detailed routing. The router's four
+passes left 1,476, 227, 163 and 0 violations, and no antenna repair was needed, so it never routed a second
+time. The stages' printed wall times include the make overhead between ORFS's steps, which its logs leave
+out.
+
+Earlier run times
+^^^^^^^^^^^^^^^^^
+
+The run of commit 3bf4b6d above took 23.6 minutes of wall time on two threads, 992 s of it (1,900
+CPU-seconds) in detailed routing, antenna repair and a second route. Its first three passes took 3.0, 3.2
+and 2.0 minutes, a Metal3 spacing violation between ref_clk's pin and VDD at the die's edge held until the
+19th pass, and the antenna repair then added three diodes and the router ran its passes again over the whole
+design to connect them. On one thread, with buffering and the former layer adjustments, the flow on the RTL
+of 9691d16 took 48.7 minutes, 38 of them in detailed routing.
 
 The floorplan and routing settings were chosen from the runs below, each of the whole flow on one core,
 before the RTL had clock gates. The first is the earlier configuration, on an earlier state of the RTL
