@@ -9,15 +9,63 @@ wall and CPU time of every stage at the end of ``make test``.
 Measured cost
 -------------
 
-The sign-off run of commit 349bde2 in a clean clone on this machine (8 cores), as CI runs it, took
-40.0 minutes of wall time and 172.9 core-minutes in all, 163.1 of them in the loop configuration's stage
-with its three faults. It is within the 180 core-minutes and over the 30 minutes, because the flow bench
-runs for about 28 minutes on one core and sets the stage's length. A two-core machine would need about
-90 minutes.
+The clean-clone CI run of commit d2bd32e on this machine (8 cores), as CI runs it, took 23.9 minutes
+of wall time and 139.8 core-minutes in all. The three sign-off configurations start at once after the
+RTL tests, so the drawn cells' stages run beside the main configuration's, and CI lasts as long as the main
+stage. The main configuration ended open, with only pending rows unmet, and the drawn cells'
+configurations passed.
 
-The costs below are the CPU time that each command bench prints for its ngspice runs (loop, model,
-logic, window), the flow's own time, and, for the decks that this run left unchanged, the spans measured
-in the clean-clone run of 1fc995b. One ngspice thread a run. Note that the CPU time of one run moves by
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+     - CPU time (min)
+     - Result
+   * - build
+     - 55.4
+     - 1.0
+     - ok
+   * - python
+     - 15.4
+     - 0.5
+     - ok
+   * - rtl
+     - 68.7
+     - 1.1
+     - ok
+   * - signoff signoff/clkbuf.toml
+     - 134.8
+     - 7.3
+     - ok, SIGNOFF PASS
+   * - signoff signoff/div2_cml.toml
+     - 98.3
+     - 2.3
+     - ok, SIGNOFF PASS
+   * - signoff signoff/sscg.toml
+     - 1,289.7
+     - 127.6
+     - ok, SIGNOFF OPEN
+   * - signoff, all configurations at once
+     - 1,291.1
+     -
+     -
+   * - total
+     - 1,430.6
+     - 139.8
+     - 671 tests passed, 0 failed
+
+The main configuration's stage sets CI's length. Its spec check took 993 s and its faults 296 s
+of wall time (the sign-off report).
+
+The costs below come from that run. For the command benches they are the ngspice CPU that each bench prints
+(loop, model, logic) or its own CPU count (window). The flow's is the CPU that ORFS's logs give for each step,
+with its final sessions and simulation at their wall time on one thread. The drawn cells' configurations are
+given at their stages' CPU time. The deck benches print no CPU time, so their figure is the sum of their runs'
+spans from the run folders' file times. A span is the wall time of one ngspice thread on a machine whose cores
+were all busy, and the loop bench's own runs took up to twice their CPU time in wall time there, so a span is
+an upper bound on the run's CPU. Where a deck's span runs over its budget, the CPU of the same deck in the
+off-corner runs of Corners outside sign-off is given beside it. Note that the CPU time of one run moves by
 15 to 40 % with the machine's load.
 
 .. list-table::
@@ -31,106 +79,110 @@ in the clean-clone run of 1fc995b. One ngspice thread a run. Note that the CPU t
    * - ``vco``
      - 3
      - 6
-     - 7.1
-     - over, 1fc995b: every band at seven tune points in one transient a corner, with the divider's merged
-       extraction on the tank
+     - at most 10.3
+     - spans of 207 s at most, and the same deck took 112 to 153 s of CPU a run in the off-corner runs, so
+       three runs cost about 6 to 7.7 core-minutes
    * - ``vco_startup``
      - 1
      - 1
-     - 0.2
-     - 1fc995b
+     - at most 0.3
+     -
    * - ``drift``
      - 3
      - 6
-     - 7.2
-     - over, 1fc995b: both temperature ends in one deck a corner, with the divider on the tank
+     - at most 5.3
+     - both temperature ends in one deck a corner, with the divider on the tank
    * - ``fmon``
      - 3
      - 3
-     - 1.9
-     - 1fc995b
-   * - ``bias``, ``pfd_cp``
+     - at most 1.2
+     -
+   * - ``bias``, ``pfd_cp`` (the decks of coil, div2, mmd and lpf3 are not run, as no row uses them)
      - 6
      - 10
-     - 11.4
-     - over, 1fc995b: ``pfd_cp`` prints the current at every code and Icp·R1 at both temperature ends
-   * - ``comp``
-     - 5
-     - part of the monitor's 15
-     - about 1
-     - 5 mismatch samples at tt, about 10 s each
+     - at most 8.8
+     - ``bias`` 1.5 and ``pfd_cp`` 7.3
    * - ``window``
      - 3
-     - 15
-     - 13.4
-     - 255, 274 and 275 s of ngspice CPU
+     - 12
+     - 8.9
+     - 180, 174 and 178 s of CPU at tt, ss_hot and ff_cold
    * - ``duty``
      - 60
-     - 10
-     - 3.8
-     - 1fc995b: four cycles from 4.5 ns at a 5 ps step
+     - 8
+     - at most 3.8
+     - four cycles from 4.5 ns at a 5 ps step, on the merged extractions
+   * - ``comp``
+     - 5
+     - part of the monitor's 25
+     - at most 0.6
+     - 5 mismatch samples at tt
    * - ``monitor``
-     - 60
-     - 15
+     - 65
+     - 25
      - not run
      - one run with every level costs about 6 CPU-hours (see below)
    * - ``model``
      - 3
      - 15
-     - 21.0
-     - over: 453, 407 and 401 s of ngspice CPU, for the fits, the lock and spreading run, two drift runs,
-       three jitter runs and the noise budget
+     - 15.7
+     - over: 327, 311 and 307 s of ngspice CPU at tt, ss_hot and ff_cold
    * - ``loop``
      - 3
      - 30
-     - 41.3
-     - over: 819, 805 and 852 s of ngspice CPU at tt, ss_hot and ff_cold
+     - 33.9
+     - over: 656, 641 and 738 s of ngspice CPU at tt, ss_hot and ff_cold
    * - ``logic``, ``reset``, ``flow``
      - 3
      - 20
-     - about 35.5
-     - over: the logic bench 6.7 (402 s), the reset test under 1, the flow 28.0 (its confirming run, 27.9
-       minutes of wall time)
+     - about 27.1
+     - over: the logic bench 5.1 (305 s), the reset test under 0.1, the flow 22.0 (21.1 in ORFS's steps and
+       0.9 in the final sessions and the simulation into LOCK)
    * - ``div2``, ``clkbuf`` (drawn, their own configurations)
      - 63
      - 15
-     - 6.6
-     - the two configurations' stages with DRC, LVS and extraction
+     - 9.6
+     - the two configurations' stages with DRC, LVS and extraction, 7.3 for the buffer's and 2.3 for the divider's
    * - faults
      - 4, each at every corner
      - 25
-     - about 15
-     - ``fault-circuit-model``, ``fault-logic`` and ``fault-circuit`` took 412 s of wall time in the loop
-       configuration's stage, ``fault-layout`` 4 s in the divider's
+     - about 11.6
+     - ``fault-circuit-model`` 382 s of ngspice CPU in the model bench at three corners,
+       ``fault-logic`` 275 s, ``fault-circuit`` spans of 33 s and ``fault-layout`` 7 s of wall time in the
+       divider's configuration
    * - **all of CI**
      -
      - **180**
-     - **172.9**
-     - 40.0 minutes of wall time
+     - **139.8**
+     - 23.9 minutes of wall time
 
 Benches over their budget
 -------------------------
 
-Eight benches run over their budget. CI as a whole stays within its core-minutes and misses its 30
-minutes of wall time.
+Three budgets are overrun, and the ``vco`` deck's may be. CI as a whole stays within its 30 minutes
+of wall time and its 180 core-minutes.
 
-- The ``flow`` bench places and routes 9,216 cells in 28 CPU-minutes with one thread, 21 of them in detailed
-  routing. Lower utilisation, cell padding and layer adjustments brought it down from 64, and the Logic flow
-  note lists every variant. The architecture's 20 core-minutes for the logic, the reset test and the flow
-  together cannot hold it.
+- The ``flow`` bench places and routes the logic in 21 CPU-minutes of ORFS's steps, 15 of them in detailed
+  routing, and takes about 13 minutes of wall time on four threads. The architecture's 20 core-minutes for the
+  logic, the reset test and the flow together cannot hold it. Lower utilisation, cell padding and layer
+  adjustments brought the flow down from about 64 CPU-minutes on one thread, and the Logic flow note lists
+  every variant.
+- The ``loop`` bench runs ten reference cycles on transistors (239 to 261 s of CPU, with the duty detector on
+  the monitor taps), the same ten cycles on the fitted blocks (16 to 22 s), an oscillator-alone run that sets
+  the tank's start (24 to 26 s) and the settling run in the model's deck with the transistor bias, detector,
+  pump and filter (260 to 272 s for 2.8 µs). At ff_cold it also fits every band (64 s), because calibration
+  picks band 7, which the four-band fit did not measure. Each is set by what it must show, which is ten
+  comparisons and lock from the lock detector's first 256-period run with 64 settled periods after it. A
+  larger time step in the ten-cycle run was measured and rejected, because at 40 steps a tank cycle the tank
+  runs about 500 ppm slow. The Loop failures note keeps every variant that was measured.
+- The ``model`` bench runs over by 0.7 core-minutes. It holds the oscillator fits at three temperatures, the
+  lock and spreading run, two drift runs, three jitter runs and the noise budget.
+- The ``vco`` bench may run over by up to 2 core-minutes. Its spans on the loaded machine read 10.3, and the
+  off-corner runs of the same deck suggest 6 to 7.7.
 - The ``monitor`` bench cannot run in CI. Its transient runs at 10 ps steps to resolve the 2 GHz taps and
   costs about 2.5 s of CPU a simulated nanosecond, three quarters of it in the string's 252 selection
-  transistors, and the eleven levels need 8.8 µs, so one run takes about 6 CPU-hours against 15 s. Its row
-  stays open, and ``make monitor`` runs it at tt without mismatch.
-- The ``loop`` bench runs ten reference cycles on transistors (397 s at tt, with the duty detector on the
-  monitor taps) and the settling run in the model's deck with the transistor bias, detector, pump and
-  filter (330 s for 2.5 µs). Both are set by what they must show, which is ten comparisons and lock from the
-  lock detector's first 256-period run with 64 settled periods after it. A larger time step in the ten-cycle
-  run was measured and rejected, because at 40 steps a tank cycle the tank runs about 500 ppm slow. The
-  loop's failure note keeps every variant that was measured.
-- The ``model`` bench spends about 165 s on the oscillator fits at three temperatures, 55 s on the lock
-  and spreading run (47 µs), 50 s on the two drift runs and about 100 s on the noise budget.
-- The ``pfd_cp``, ``vco`` and ``drift`` benches run over by up to 2 core-minutes each.
+  transistors, and the eleven levels need 8.8 µs, so one run takes about 6 CPU-hours. Its row stays open,
+  and ``make monitor`` runs it at tt without mismatch.
 
 Transistor loop
 ---------------
@@ -143,19 +195,23 @@ form at every corner.
 
 1. The oscillator and the blocks are fitted to their transistors at the corner, and the band and pump
    code are chosen as calibration would choose them.
-2. Ten reference cycles run on transistors alone, every block of ``analog/pll.spice`` and the duty detector with the logic
-   co-simulated, started in lock with the reference 0.5 ns ahead of a divider edge. The bench prints
-   ``count_errors``, ``correction_ok`` and ``power_mw``.
-3. The settling run keeps the bias, detector, pump and filter in transistors around the fitted oscillator
-   and dividers, with the whole logic co-simulated, and the model runs the same phase step with its own
-   detector, pump and bias. The bench prints ``freq_error_ppm``, ``vtune_v``, ``lock_held`` and
-   ``step_error_pct``.
+2. Ten reference cycles run on transistors alone, every block of ``analog/pll.spice`` and the duty detector
+   with the logic co-simulated, started in lock with the reference 0.5 ns ahead of a divider edge. The tank
+   starts at the common mode and swing of a 120 ns oscillator-alone run, with the varactor gates at that
+   run's settled levels. The bench prints ``count_errors``, ``correction_ok`` and ``power_mw``.
+3. The same ten cycles run on the fitted blocks from the same vtune, codes and reference edges, and the
+   bench prints ``oscillator_error_pct``, the difference between the two runs' divider corrections.
+4. The settling run keeps the bias, detector, pump and filter in transistors around the fitted oscillator
+   and dividers, with the whole logic co-simulated, for 2.8 µs, and the model runs the same phase step with
+   its own detector, pump and bias. The bench prints ``freq_error_ppm``, ``vtune_v``, ``lock_held`` and
+   ``step_error_pct``, the detector-and-pump comparison.
 
 Longer runs
 -----------
 
 The make targets ``transistor-loop``, ``tuning`` and ``phase-noise`` run single benches at tt, outside CI.
 They take about 11, 2 and 8 minutes of one core, and their results are the plots in ``doc/`` and the
-figures of the sign-off runs named there. ``make monitor`` runs the monitor bench at tt without mismatch,
-about 6 hours of one core. It has not been run in full. Its one-level runs at tt, ss_hot and ff_cold are in
-the Duty-cycle monitor note.
+figures of the sign-off runs named there. ``make corners`` runs the ``vco``, ``bias``, ``duty`` and ``lock``
+benches at ten corners outside sign-off, about 60 core-minutes (Corners outside sign-off). ``make monitor``
+runs the monitor bench at tt without mismatch, about 6 hours of one core. It has not been run in full. Its
+one-level runs at tt, ss_hot and ff_cold are in the Duty-cycle monitor note.
