@@ -252,11 +252,15 @@ the same span and meet the row (456.5 and 483.6 MHz/V). At fs_typ, fs_cold, ss_c
 the other end, in the bottom span (0.30 to 0.39 V) of band 2 or 3 at 4.06 to 4.13 GHz, inside the ratio
 range, at 447.3 to 472.6 MHz/V.
 
-The spread misses everywhere, because the gain peaks in the middle of the window at 769 to 899 MHz/V
+In sign-off the same bench reads ``kvco_spread`` at 22.9, 24.5 and 24.5 % and ``kvco_min`` at 486.5, 452.6
+and 459.3 MHz/V at tt, ss_hot and ff_cold (clean-clone CI run of d2bd32e, schematic), so ss_hot is the only
+125 °C corner that meets ``kvco_min``, and ss_hot and ff_cold meet the spread by 0.5 points.
+
+The spread misses at every off corner, because the gain peaks in the middle of the window at 769 to 899 MHz/V
 (``kvco_max_mhz_v``) while its ends fall away. The repaired tail draws less current, and the smaller swing
 averages each varactor section's C-V over a narrower window, so the peak rises and the ends fall (LC
-oscillator design failures, section "Gain rows on the repaired tail"). sf_hot, ff_hot and tt_hot miss by
-most (39.2 to 47.8 %), because the top of band 0 falls furthest there. The tank's common mode falls by about 37 mV
+oscillator design failures, section "Gain rows on the repaired tail"). sf_hot, ff_hot and tt_hot miss by most
+(39.2 to 47.8 %), because the top of band 0 falls furthest there. The tank's common mode falls by about 37 mV
 from tt_cold to tt_hot (0.444 to 0.468 V against 0.406 to 0.432 V), which moves the varactors' bias with
 temperature against a fixed tune window. No run split the varactor's own curve from this shift.
 
@@ -412,11 +416,10 @@ generator and loop filter, section "Ready rose during the output reference's ove
 slowest ready is 0.602 µs at ss_cold, against the row's 0.98 µs.
 
 The closest row is ``bias_start_vset`` at ss_cold, 4.27 mV against 5 mV. That start begins with vset at the
-supply and code 00, so the output stage's node ox is still at the supply when ready rises and the coupling
-capacitor charges to 0.65 V instead of its rest voltage. The pull-down's gate then falls about 70 mV below
-its bias as ox returns, and vset undershoots (same note, section
-"Ready and first preset after both fixes"). The sequencer keeps hold low until ready, so it never makes this
-start.
+supply and code 00, so the preset buffer's output node ox is still at the supply when ready rises and the
+coupling capacitor charges to 0.65 V instead of its rest voltage. The pull-down's gate then falls about 70 mV
+below its bias as ox returns, and vset undershoots (same note, section "Ready and first preset after both
+fixes"). The sequencer keeps hold low until ready, so it never makes this start.
 
 Core-clock duty cycle
 ---------------------
@@ -522,12 +525,13 @@ into the slicer bias were tried and not kept (Core-clock buffer failures). The d
 item ``buffer-np-skew``, and design review finding R15 is partly fixed.
 
 The stretch row ``phase_skew`` misses at six corners. Sample 6 has the largest skew at nine of the ten
-corners, so the skew is that sample's mismatch of the two phases' paths. At ss_cold five samples pass 5 ps
-and sample 6 reaches 9.03 ps. The spread of the skew over the samples is also the largest there (σ 2.32 ps,
-against 1.00 to 1.34 ps elsewhere), because the cold slow devices at 1.14 V run with the least overdrive,
-where the thresholds' mismatch weighs most. An output pair of 6 µm and 12 µm brought sample 6 at ss_hot and
-tt below 5 ps in scratch runs, but made samples at ss_cold switch irregularly again, so it was not kept (Core-clock buffer failures,
-section "Half-periods skipped at ss_cold").
+corners, and at all three sign-off corners too (5.12, 6.03 and 4.12 ps at tt, ss_hot and ff_cold in the
+clean-clone CI run of d2bd32e), so the skew is that sample's mismatch of the two phases' paths. At ss_cold
+five samples pass 5 ps and sample 6 reaches 9.03 ps. The spread of the skew over the samples is also the
+largest there (σ 2.32 ps, against 1.00 to 1.34 ps elsewhere), because the cold slow devices at 1.14 V run with
+the least overdrive, where the thresholds' mismatch weighs most. An output pair of 6 µm and 12 µm brought
+sample 6 at ss_hot and tt below 5 ps in scratch runs, but made samples at ss_cold switch irregularly again, so
+it was not kept (Core-clock buffer failures, section "Half-periods skipped at ss_cold").
 
 Lock from reset
 ---------------
@@ -696,8 +700,8 @@ buffer's slicers were given more swing (Core-clock buffer failures, section "Hal
 ss_cold"). On the oscillator of the fourth gain-row attempt the oscillator fit then passed its settling limit
 at ff_hot, tt_hot and fs_hot, and its chains now start near the oscillating common mode and full swing (Model
 failures). The ``bias`` bench read ``startup_ok`` 0 at ss_cold and sf_cold, because the first preset after
-enable settled slowly, and ready rose 11 to 20 ns early at the 125 °C corners. Ready now holds for about
-110 ns after the detectors release, and the buffer's pull-down gate is tied to its bias until ready (Design
+enable settled slowly, and ready rose 11 to 20 ns early at the 125 °C corners. Ready now holds for about 110
+ns after the detectors release, and the preset buffer's pull-down gate is tied to its bias until ready (Design
 failures: bias generator and loop filter). The ``vco`` figures of that commit came from the oscillator before
 its tail repair and are not comparable. Those runs took about 60 core-minutes.
 
