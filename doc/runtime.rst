@@ -187,7 +187,7 @@ of wall time and its 180 core-minutes.
 Transistor loop
 ---------------
 
-The whole loop in transistors holds about 400 PSP transistors (the datasheet's block table counts them),
+The whole loop in transistors holds about 400 PSP transistors (the block table of the motive-spread datasheet counts them),
 and it runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle. The ten-cycle run costs 4.4 to
 4.8 s of CPU a simulated nanosecond (clean-clone run of 2d2d67a), so the 2 to 3 µs that the loop needs to
 settle would take about three hours a corner. The ``loop`` bench therefore uses the specification's two-run
@@ -200,7 +200,8 @@ form at every corner.
    starts at the common mode and swing of a 120 ns oscillator-alone run, with the varactor gates at that
    run's settled levels. The bench prints ``count_errors``, ``correction_ok`` and ``power_mw``.
 3. The same ten cycles run on the fitted blocks from the same vtune, codes and reference edges, and the
-   bench prints ``oscillator_error_pct``, the difference between the two runs' divider corrections.
+   bench prints ``oscillator_error_pct``, the difference between the two runs' divider corrections as a
+   share of the transistor run's largest.
 4. The settling run keeps the bias, detector, pump and filter in transistors around the fitted oscillator
    and dividers, with the whole logic co-simulated, for 2.8 µs, and the model runs the same phase step with
    its own detector, pump and bias. The bench prints ``freq_error_ppm``, ``vtune_v``, ``lock_held`` and
