@@ -314,7 +314,8 @@ The design has 8,456 cells after synthesis, 886 of them flip-flops (``sg13g2_dfr
 gates, and 8,803 cells besides the fill on a die of 526 µm square when it is routed, 272 of them clock
 buffers and 590 of them repair buffers (the run's synthesis and final reports). In LOCK the gates stay shut
 except those of the blocks that run there, and the logic draws 5.17 mW. With the loop's 9.12 mW at tt
-(``loop`` bench of the same run, schematic) the goal ``whole_power_mw``, which adds ``power_mw`` to it, reads 22.23 mW against 24.
+(``loop`` bench of the same run, schematic) the goal ``whole_power_mw``, which adds ``power_mw`` to it, reads
+22.23 mW against 24.
 
 Every timing row is met. The worst setup paths at both corners are now the bounded input paths of div_clk and
 fm, not the band search. On this RTL the band search's decision takes one comparison (commit e819c14), and

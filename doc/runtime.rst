@@ -142,7 +142,8 @@ off-corner runs of Corners outside sign-off is given beside it. Note that the CP
      - 63
      - 15
      - 9.6
-     - the two configurations' stages with DRC, LVS and extraction, 7.3 for the buffer's and 2.3 for the divider's
+     - the two configurations' stages with DRC, LVS and extraction, 7.3 for the buffer's and 2.3 for the
+       divider's
    * - faults
      - 4, each at every corner
      - 25
@@ -187,8 +188,8 @@ of wall time and its 180 core-minutes.
 Transistor loop
 ---------------
 
-The whole loop in transistors holds about 400 PSP transistors (the block table of the motive-spread datasheet counts them),
-and it runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle. The ten-cycle run costs 4.4 to
+The whole loop in transistors holds about 400 PSP transistors (the block table of the motive-spread datasheet
+counts them), and it runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle. The ten-cycle run costs 4.4 to
 4.8 s of CPU a simulated nanosecond (clean-clone run of 2d2d67a), so the 2 to 3 µs that the loop needs to
 settle would take about three hours a corner. The ``loop`` bench therefore uses the specification's two-run
 form at every corner.
