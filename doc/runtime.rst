@@ -189,10 +189,10 @@ Transistor loop
 ---------------
 
 The whole loop in transistors holds about 400 PSP transistors (the block table of the motive-spread datasheet
-counts them), and it runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle. The ten-cycle run costs 4.4 to
-4.8 s of CPU a simulated nanosecond (clean-clone run of 2d2d67a), so the 2 to 3 µs that the loop needs to
-settle would take about three hours a corner. The ``loop`` bench therefore uses the specification's two-run
-form at every corner.
+counts them), and it runs at 5 ps steps to resolve the 4 GHz tank with 50 steps a cycle. The ten-cycle run
+costs 4.4 to 4.8 s of CPU a simulated nanosecond (clean-clone run of 2d2d67a), so the 2 to 3 µs that the loop
+needs to settle would take about three hours a corner. The ``loop`` bench therefore uses the specification's
+two-run form at every corner.
 
 1. The oscillator and the blocks are fitted to their transistors at the corner, and the band and pump
    code are chosen as calibration would choose them.
