@@ -160,30 +160,31 @@ off-corner runs of Corners outside sign-off is given beside it. Note that the CP
 Benches over their budget
 -------------------------
 
-Three budgets are overrun, and the ``vco`` deck's may be. CI as a whole stays within its 30 minutes
-of wall time and its 180 core-minutes.
+Three budgets are overrun, and the ``vco`` deck's may be. CI as a whole stays within its 30 minutes of wall
+time and its 180 core-minutes.
 
 - The ``flow`` bench places and routes the logic in 21 CPU-minutes of ORFS's steps, 15 of them in detailed
-  routing, and takes about 13 minutes of wall time on four threads. The architecture's 20 core-minutes for the
-  logic, the reset test and the flow together cannot hold it. Lower utilisation, cell padding and layer
-  adjustments brought the flow down from about 64 CPU-minutes on one thread, and the Logic flow note lists
-  every variant.
-- The ``loop`` bench runs ten reference cycles on transistors (239 to 261 s of CPU, with the duty detector on
-  the monitor taps), the same ten cycles on the fitted blocks (16 to 22 s), an oscillator-alone run that sets
-  the tank's start (24 to 26 s) and the settling run in the model's deck with the transistor bias, detector,
-  pump and filter (260 to 272 s for 2.8 µs). At ff_cold it also fits every band (64 s), because calibration
-  picks band 7, which the four-band fit did not measure. Each is set by what it must show, which is ten
-  comparisons and lock from the lock detector's first 256-period run with 64 settled periods after it. A
-  larger time step in the ten-cycle run was measured and rejected, because at 40 steps a tank cycle the tank
-  runs about 500 ppm slow. The Loop failures note keeps every variant that was measured.
-- The ``model`` bench runs over by 0.7 core-minutes. It holds the oscillator fits at three temperatures, the
-  lock and spreading run, two drift runs, three jitter runs and the noise budget.
-- The ``vco`` bench may run over by up to 2 core-minutes. Its spans on the loaded machine read 10.3, and the
+  routing, and takes about 13 minutes of wall time on four threads. With the logic bench and the reset test
+  the group costs 27.1 core-minutes, 7.1 over the architecture's 20, which the flow alone exceeds. Lower
+  utilisation, cell padding and layer adjustments brought the flow down from about 64 CPU-minutes on one
+  thread, and the Logic flow note lists every variant.
+- The ``loop`` bench costs 33.9 core-minutes, 3.9 over its 30. It runs ten reference cycles on transistors
+  (239 to 261 s of CPU, with the duty detector on the monitor taps), the same ten cycles on the fitted blocks
+  (16 to 22 s), an oscillator-alone run that sets the tank's start (24 to 26 s) and the settling run in the
+  model's deck with the transistor bias, detector, pump and filter (260 to 272 s for 2.8 µs). At ff_cold it
+  also fits every band (64 s), because calibration picks band 7, which the four-band fit did not measure. Each
+  is set by what it must show, which is ten comparisons and lock from the lock detector's first 256-period run
+  with 64 settled periods after it. A larger time step in the ten-cycle run was measured and rejected, because
+  at 40 steps a tank cycle the tank runs about 500 ppm slow. The Loop failures note keeps every variant that
+  was measured.
+- The ``model`` bench costs 15.7 core-minutes, 0.7 over its 15. It holds the oscillator fits at three
+  temperatures, the lock and spreading run, two drift runs, three jitter runs and the noise budget.
+- The ``vco`` bench may run over by up to 1.7 core-minutes. Its spans on the loaded machine read 10.3, and the
   off-corner runs of the same deck suggest 6 to 7.7.
 - The ``monitor`` bench cannot run in CI. Its transient runs at 10 ps steps to resolve the 2 GHz taps and
   costs about 2.5 s of CPU a simulated nanosecond, three quarters of it in the string's 252 selection
-  transistors, and the eleven levels need 8.8 µs, so one run takes about 6 CPU-hours. Its row stays open,
-  and ``make monitor`` runs it at tt without mismatch.
+  transistors, and the eleven levels need 8.8 µs, so one run takes about 6 CPU-hours. Its row stays open, and
+  ``make monitor`` runs it at tt without mismatch.
 
 Transistor loop
 ---------------
