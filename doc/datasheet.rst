@@ -1446,13 +1446,14 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
        tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
        note).
-   * - ``osc-high-in-loop``, top of range with the bias block's current
-     - 4.0669 GHz against 4.10, band 7 at 0.30 V at ff_cold
-     - The ``vco`` bench meets ``osc_high`` with an ideal 50 µA reference and 3.4 ns runs. With the bias
-       block's own current (ib_vco 55.7 µA at tt) the larger swing pulls the tank down by 1.1 % (scratch
-       150 ns transients of the fit's circuit at ff_cold). In the CI run of d2bd32e the model bench's own fit
-       at ff_cold reads band 7 up to 4.133 GHz, and its run at ratio 13.67 there stays in band 7 and reads
-       3.74 ps.
+   * - ``vco-two-states``, two settled states of the oscillator
+     - 4.0676 and 4.1333 GHz, band 7 at 0.30 V at ff_cold, against 4.10 for ``osc_high``
+     - With the bias block's own current on the tail, the oscillator settles at 4.0676 GHz (1.02 V of
+       differential swing) from a 0.1 V kick and at 4.1333 GHz (0.96 V) from a start near full swing, each
+       flat to 0.5 MHz over its last 100 ns (scratch 300 and 150 ns transients of the fit's circuit). The
+       model's fit starts near full swing and reads the upper state, so in the CI run of d2bd32e its run at
+       ratio 13.67 at ff_cold stays in band 7 and reads 3.74 ps. Which state the oscillator reaches in the
+       loop depends on its start. In the lower state band 7 misses 4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients
      - The ``vco`` bench measures each point in 3.4 ns runs, while the varactors' gates relax for 50 to
