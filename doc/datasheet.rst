@@ -1257,7 +1257,7 @@ The oscillator's own phase noise at 1 MHz is −113.2 dBc/Hz from its pair, tail
 tap divider, −122.0 dBc/Hz from the tail filter and −143.8 dBc/Hz from the bias reference, −110.4 dBc/Hz in
 all (stretch row ``vco_pn``). The reference spur on vtune is 55.2 µV at 150 MHz, −76.8 dBc at the oscillator
 and −82.8 dBc at the core clock (stretch row ``ref_spur``). The plot comes from ``make phase-noise``, a run
-of the model bench at tt outside CI before the oscillator's tail repair. It shows each random source's
+of the model bench at tt outside CI on commit 354afbe, whose circuits are those of the CI run. It shows each random source's
 phase noise at the core clock in closed loop, without the modulator's quantisation.
 
 .. image:: phase_noise_tt.png
@@ -1271,12 +1271,12 @@ items).
 Plots
 -----
 
-The three plots were drawn before the oscillator's tail repair, the pump's wider switches and the
-buffer's last change, so their figures differ from the tables above, which come from the CI run. The tuning
+The three plots were drawn outside CI on commit 354afbe, whose circuits are those of the CI run. The tuning
 curves come from ``make tuning`` (the ``vco`` bench at 12 tune points a band at tt, schematic oscillator
 with the divider's extraction on the tank). The lock from reset comes from ``make loop`` (the model at tt,
-logic co-simulated), with vtune, the band and the sequencer's state against time. You can draw both again
-on the present circuit with those targets.
+logic co-simulated), with vtune, the band and the sequencer's state against time. Note that the tuning
+curves come from the ``vco`` bench's short runs, which read 1 to 2 % above the settled oscillator (see Open
+items, ``vco-bench-settling``).
 
 .. image:: tuning_tt.png
    :alt: Oscillator frequency against vtune for the eight bands at tt

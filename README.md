@@ -169,8 +169,9 @@ state band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 The goal `whole_power_mw` is met at 22.23 mW, the loop's 9.122 mW and the routed logic's 13.11 mW. From
 its own simulated activity in LOCK the routed logic draws 5.17 mW (`power_lock_mw` of the `flow` bench,
 no row). `doc/phase_noise_tt.png` shows the random part of the jitter by source, `doc/tuning_tt.png` the
-tuning curves, and `doc/lock_tt.png` the lock from reset. The three plots were drawn before the
-oscillator's tail repair, so their figures differ from the table. The motive-spread datasheet carries every
+tuning curves, and `doc/lock_tt.png` the lock from reset. The three plots were drawn by `make tuning`,
+`make loop` and `make phase-noise` at tt on commit 354afbe, whose circuits are those of the CI run. The
+tuning curves come from the `vco` bench, which reads above the settled oscillator (`vco-bench-settling`). The motive-spread datasheet carries every
 figure, the pins, the registers and the open items.
 
 The two drawn cells pass DRC in the kit's KLayout deck and LVS by Magic and netgen in their own
