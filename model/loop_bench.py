@@ -376,11 +376,7 @@ def write_record(path, record):
 
 def read_record(path):
     """A record of ten comparisons as write_record leaves it; a missing, short or garbled file fails."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read the record {path}: {error}") from None
+    lines = measure.read_lines(path, "the record")
     if len(lines) != CYCLES + 2 or lines[1].split() != ["reference_s", "divider_s", "cycles", "step_v"]:
         raise measure.MeasureError(f"{path} is not a record of {CYCLES} comparisons")
     name, _, value = lines[0].partition("=")

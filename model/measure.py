@@ -7,17 +7,22 @@ class MeasureError(Exception):
     """A waveform is missing, garbled or too short to measure."""
 
 
+def read_lines(path, what=None):
+    """Lines of a text file, refusing a missing or unreadable one."""
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {what + ' ' if what else ''}{path}: {error}") from None
+
+
 def read_wrdata(path, names, repeats=False):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     With repeats, a row at the same time as the row before is dropped, as ngspice writes at
     some breakpoints of a mixed-signal run.
     """
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     if not lines:
         raise MeasureError(f"{path} is empty")
 

@@ -90,11 +90,7 @@ def budget(corner):
 
 def read_raw(path):
     """Names and values of an ASCII rawfile, refusing a missing, short or garbled one."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from None
+    lines = measure.read_lines(path)
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
