@@ -13,6 +13,34 @@ FLOW = os.path.join(ROOT, "flow", "flow.tcl")
 DESIGN = os.path.join("ihp-sg13g2", "sscg_logic", "base")
 
 
+# A hand-written dump with one renamed instance, and a scope line after the header that must stay
+SCOPES_DUMP = """$timescale
+	1fs
+$end
+$scope module activity_tb $end
+$scope module dut $end
+$var wire 1 ! ref_clk $end
+$var wire 1 " registers.word[3] $end
+$scope module sim_instance_1 $end
+$var wire 1 ! CLK $end
+$var wire 1 " Q $end
+$upscope $end
+$scope module output1 $end
+$var wire 1 " A $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+0"
+$end
+#3333333
+1!
+$scope module sim_instance_1 $end
+"""
+
 def case(name):
     return os.path.join(CASES, name)
 
@@ -378,9 +406,12 @@ class Activity(unittest.TestCase):
     def test_restore_scopes(self):
         print("flow: the dump's scopes take the routed design's names again")
         with tempfile.TemporaryDirectory() as folder:
+            source = os.path.join(folder, "scopes.vcd")
+            with open(source, "w") as handle:
+                handle.write(SCOPES_DUMP)
             target = os.path.join(folder, "lock.vcd")
             status, output = self.helper(f"""
-                activity::restore_scopes {case("scopes.vcd")} {target} \
+                activity::restore_scopes {source} {target} \
                     [dict create {{registers.word[3]$_DFF_PN0_}} sim_instance_1]
             """)
             self.assertEqual(status, 0, output)
