@@ -268,9 +268,9 @@ Note that the bench reads every point from 3.4 ns runs, which do not resolve the
 after the tank starts. Against 150 ns settled transients it read 1.1 % high at tt and 1.8 % high at ff_cold
 (LC oscillator design failures, section "Bench reads above the settled oscillator", open item
 ``vco-bench-settling``), so none of the gain figures above is confirmed. The band top at ff_hot is only
-43 MHz (1.0 %) above ``osc_high``, less than that error, and with the bias block's own current on the tail the
-oscillator settles in one of two states 1.6 % apart, the lower of which misses the top at ff_cold (section
-"Two states with the bias block's current" of the same note, open item ``vco-two-states``). The band top at ff_hot is therefore not shown to hold.
+43 MHz (1.0 %) above ``osc_high``, less than that error, and with the bias block's own current the oscillator's
+frequency rests on a tail-gate level that no bench settles, at the lower of which the top misses at ff_cold
+(section "Tail gate held at its starting level" of the same note, open item ``vco-two-states``). The band top at ff_hot is therefore not shown to hold.
 
 ``tail_margin`` holds at every corner, with the least at ss_cold (96.9 mV). Before the tank swings the tail
 sits inside triode at the three cold corners with the low supply, where ``tail_rest_margin_mv`` reads

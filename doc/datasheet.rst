@@ -1446,14 +1446,15 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
        tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
        note).
-   * - ``vco-two-states``, two settled states of the oscillator
+   * - ``vco-two-states``, the oscillator's tail gate at its starting level
      - 4.0676 and 4.1333 GHz, band 7 at 0.30 V at ff_cold, against 4.10 for ``osc_high``
-     - With the bias block's own current on the tail, the oscillator settles at 4.0676 GHz (1.02 V of
-       differential swing) from a 0.1 V kick and at 4.1333 GHz (0.96 V) from a start near full swing, each
-       flat to 0.5 MHz over its last 100 ns (scratch 300 and 150 ns transients of the fit's circuit). The
-       model's fit starts near full swing and reads the upper state, so in the CI run of d2bd32e its run at
-       ratio 13.67 at ff_cold stays in band 7 and reads 3.74 ps. Which state the oscillator reaches in the
-       loop depends on its start. In the lower state band 7 misses 4.10 GHz at ff_cold.
+     - The tail gate sits behind a filter of some 26 µs and keeps the level its start gives it. With the
+       bias block's own current, band 7 runs at 4.0676 GHz with the gate at 0.8775 V from a 0.1 V kick and
+       at 4.1333 GHz with it at 0.8834 V from a start near full swing, each flat to 0.5 MHz over its last
+       100 ns (scratch 300 and 150 ns transients of the fit's circuit). The steady level, set by the gate's
+       leakage through the filter, is reached in no run. The model's fit reads the upper level, so in the CI
+       run of d2bd32e its run at ratio 13.67 at ff_cold stays in band 7 and reads 3.74 ps. At the lower level
+       band 7 misses 4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients
      - The ``vco`` bench measures each point in 3.4 ns runs, while the varactors' gates relax for 50 to

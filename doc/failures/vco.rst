@@ -768,21 +768,21 @@ from the same points and are not confirmed. The fix is a start that settles the 
 handoff that sets each gate's mean to its bias, since its resistor carries no DC current, or runs long
 enough to resolve the relaxation. It is open.
 
-Two states with the bias block's current
-----------------------------------------
+Tail gate held at its starting level
+------------------------------------
 
 The ``vco`` testbench feeds the tail's diode from an ideal 50 µA reference. In the loop the bias block
-feeds it (55.7 µA at tt), and the model's fits hold the diode's gate at the bias block's level. With that
-current the oscillator settles in one of two states that differ by 1.6 %. Band 7 at 0.30 V at ff_cold
-settles at 4.0676 GHz with 1.02 V of differential swing from a 0.1 V kick, and at 4.1333 GHz with 0.96 V
-from a start near full swing. Each run is flat to 0.5 MHz over its last 100 ns (scratch transients of the
-fit's circuit of 300 and 150 ns). The former varactor coupling (4.0701 GHz) and the tool's ``pre_layout=0``
-divider (4.0708 GHz) move the lower state little.
+feeds it (55.7 µA at tt), and the model's fits hold the diode's gate at the bias block's level. The tail's
+own gate sits behind the 0.5 MΩ filter and about 53 pF, some 26 µs, so within any bench it keeps the level
+that its starting operating point gives it. Band 7 at 0.30 V at ff_cold runs at 4.0676 GHz with the tail
+gate at 0.8775 V when the tank starts from a 0.1 V kick, and at 4.1333 GHz with the gate at 0.8834 V when
+it starts near full swing. That is 1.6 % for 6 mV of tail gate, and each run is flat to 0.5 MHz over its
+last 100 ns (scratch transients of the fit's circuit of 300 and 150 ns). The former varactor coupling
+(4.0701 GHz) and the tool's ``pre_layout=0`` divider (4.0708 GHz) move the lower reading little.
 
-The fit's chains started with a 0.1 V kick until the fit stopped past its settling limit at 125 °C (Model
-failure note), and they now start near full swing, so the fit reads the upper state. In the lower state
-band 7 does not reach the 4.10 GHz of ``osc_high`` at ff_cold, and the model's run at ratio 13.67 asked band
-7 for 0.2 V and read 10.5 ps of deterministic jitter at ff_cold. Which state the oscillator reaches in the
-loop depends on its start and on the swing's history, so the cause (the varactors' charge shifting their
-gates with the swing, against the tail's headroom) must be found and one state made the only one. It is
-open.
+The steady level is set by the tail gate's leakage through the filter, and no run reaches it. The fit's
+chains started with a 0.1 V kick until the fit stopped past its settling limit at 125 °C (Model failure
+note), and they now start near full swing, so the fit reads the upper level. At the lower level band 7 does
+not reach the 4.10 GHz of ``osc_high`` at ff_cold, and the model's run at ratio 13.67 asked band 7 for
+0.2 V and read 10.5 ps of deterministic jitter there. The benches must start the tail gate at its steady
+level, and the oscillator's pull by its tail current must be weighed against the range. It is open.

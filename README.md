@@ -160,11 +160,12 @@ Two findings on the oscillator stand open beside the rows. The `vco` bench measu
 runs, and scratch 150 ns transients of its own circuit settle 1.1 % lower at tt (band 6 at 0.57 V) and
 1.8 % lower at ff_cold (band 7 at 0.30 V). On the settled figure `osc_high` at ff_cold keeps about 0.3 %
 of margin, and the gain rows `kvco_min` and `kvco_spread` are not confirmed (`vco-bench-settling`). With
-the bias block's own current on the tail, the oscillator settles in one of two states 1.6 % apart: band 7
-at 0.30 V at ff_cold settles at 4.0676 GHz from a small kick and at 4.1333 GHz from a start near full
-swing (`vco-two-states`). The model's fit starts near full swing, so in this run it reads band 7 up to
-4.133 GHz at ff_cold, and its run at ratio 13.67 there stays in band 7 and reads 3.74 ps. In the lower
-state band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
+the bias block's own current on the tail, the oscillator's frequency rests on its tail gate, which sits
+behind a filter of some 26 µs and keeps the level its start gives it: band 7 at 0.30 V at ff_cold runs at
+4.0676 GHz from a small kick and at 4.1333 GHz from a start near full swing, 6 mV of tail gate apart
+(`vco-two-states`). The model's fit starts near full swing, so in this run it reads band 7 up to
+4.133 GHz at ff_cold, and its run at ratio 13.67 there stays in band 7 and reads 3.74 ps. At the lower
+level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
 The goal `whole_power_mw` is met at 22.23 mW, the loop's 9.122 mW and the routed logic's 13.11 mW. From
 its own simulated activity in LOCK the routed logic draws 5.17 mW (`power_lock_mw` of the `flow` bench,
