@@ -493,3 +493,20 @@ input, so both remain to be answered.
 The settling run at ff_cold locks in band 7 at 0.43 V, pulled from the 0.6 V preset, and its lock
 detector rose 2.13 µs after the release, so the 2.5 µs run left only 55 periods after it and read
 ``lock_held = 0``. The run now lasts 2.8 µs.
+
+Fitted run ending before its last divider edge
+----------------------------------------------
+
+At ff_cold the fitted ten cycles stopped with "no divider edge pairs the reference edge at 79.022 ns". The
+fitted oscillator ran slower than the transistors', so its last divider edge came after the transistor
+run's end, where the fitted run also ended. The fitted run now goes on 2 ns past that end with the last
+vtune held.
+
+Cut operating point without a solution at ss_hot
+------------------------------------------------
+
+After the pump's switches were widened, the operating point of the clocked blocks with their inputs cut
+found no solution at ss_hot (gmin and source stepping failed), so the loop bench stopped before its
+ten-cycle run. Each detector flop's qb floats while its clock is low, and the solver left it near mid-rail.
+The cut deck now holds both qb nodes at the supply through 1 MΩ, the state the detector's reset leaves,
+and the operating point converges with the flops cleared.
