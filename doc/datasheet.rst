@@ -1501,10 +1501,11 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
    * - ``runtime``, the CI run's length
-     - 23.8 minutes and 139.8 core-minutes against 30 and 180
-     - The CI run of d2bd32e, with the three configurations run at once, falls within both budgets.
-       The item's reason still gives the run of 349bde2 (40.0 minutes and 172.9 core-minutes) and the
-       benches that ran over their shares then. The Run time note gives each bench's share.
+     - 23.9 minutes and 139.8 core-minutes (d2bd32e), 31.5 minutes and 175.1 core-minutes (425d86a),
+       against 30 and 180
+     - The CI run of d2bd32e, with the three configurations run at once, falls within both budgets. The run
+       of 425d86a gave every row the same value on a machine about a quarter slower and missed the 30
+       minutes, so CI has no margin. Four benches run over their shares, as the Run time note gives them.
 
 Other limits you should know:
 

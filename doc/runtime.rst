@@ -15,6 +15,13 @@ RTL tests, so the drawn cells' stages run beside the main configuration's, and C
 stage. The main configuration ended open, with only pending rows unmet, and the drawn cells'
 configurations passed.
 
+A second clean-clone CI run, of commit 425d86a (the same decks and circuits, with one file-reading helper
+shared by the measurement scripts and one test's input moved into the test), gave every row the same value
+and took 31.5 minutes and 175.1 core-minutes: 29.1 minutes and 162.3 core-minutes in the main
+configuration's stage, against 21.5 and 127.6. The same ten-cycle transistor run at tt took 320.8 s of CPU
+against 256.5 s in the first run, so the machine ran about a quarter slower, and at that speed CI misses its
+30 minutes and keeps only 5 of its 180 core-minutes. The table below is the first run's.
+
 .. list-table::
    :header-rows: 1
 

@@ -32,7 +32,9 @@ Every figure below comes from the clean-clone CI run of commit d2bd32e (`.ci/run
 project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
 `signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells'
 stages run beside the main one. Its stages took 1430.6 s (23.8 minutes) of wall time and 139.8
-core-minutes, and the whole run 1436 s from start to exit.
+core-minutes, and the whole run 1436 s from start to exit. A second clean-clone run, of commit 425d86a,
+gave every row the same value and took 31.5 minutes and 175.1 core-minutes, because the machine ran about a
+quarter slower on the same decks (see the Run time note).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
