@@ -1,139 +1,268 @@
-"""Duty monitor bench measurement tests"""
+"""Duty monitor replay tests"""
 
+import copy
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 import unittest
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches", "monitor"))
 import monitor  # noqa: E402
 
-CASES = os.path.join(os.path.dirname(__file__), "cases", "monitor")
+IDEAL = os.path.join(os.path.dirname(__file__), "cases", "monitor", "ideal")
 SCRIPT = os.path.join(ROOT, "benches", "monitor", "monitor.py")
 
-
-def case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
-
-
-class Stimulus(unittest.TestCase):
-    def test_square_wave_reads_half(self):
-        print("monitor: an ideal 50 % square wave with 25 ps edges reads 50 %")
-        period, edge = 500e-12, 25e-12
-        width = monitor.pulse_width(0.5, edge, edge, period)
-        self.assertAlmostEqual(monitor.pulse_duty(width, edge, edge, period), 0.5, places=12)
-        times, values = [], []
-        for cycle in range(8):
-            start = cycle * period
-            for moment, level in ((0, 0.0), (edge, 1.2), (edge + width, 1.2), (2 * edge + width, 0.0)):
-                times.append(start + moment)
-                values.append(level)
-        self.assertAlmostEqual(monitor.crossing_duty(times, values, 0.6), 0.5, places=9)
-
-    def test_uneven_pulse(self):
-        print("monitor: a 45 % pulse with unequal edges keeps its 50 % crossings 225 ps apart")
-        period, rise, fall = 500e-12, 20e-12, 40e-12
-        width = monitor.pulse_width(0.45, rise, fall, period)
-        self.assertAlmostEqual(width * 1e12, 195.0, places=9)
-        times, values = [], []
-        for cycle in range(6):
-            start = cycle * period
-            for moment, level in ((0, 0.0), (rise, 1.2), (rise + width, 1.2), (rise + width + fall, 0.0)):
-                times.append(start + moment)
-                values.append(level)
-        self.assertAlmostEqual(monitor.crossing_duty(times, values, 0.6), 0.45, places=9)
-
-    def test_impossible_width(self):
-        print("monitor: a duty that leaves no room for the edges is refused")
-        with self.assertRaises(monitor.BenchError):
-            monitor.pulse_width(0.04, 25e-12, 25e-12, 500e-12)
-
-    def test_levels_cover_the_row(self):
-        print("monitor: levels run from 45 to 55 % in steps of 1 point")
-        self.assertEqual(monitor.LEVELS[0], 0.45)
-        self.assertEqual(monitor.LEVELS[-1], 0.55)
-        steps = [round(100 * (b - a), 9) for a, b in zip(monitor.LEVELS, monitor.LEVELS[1:])]
-        self.assertTrue(all(step <= 1.0 for step in steps))
-
-    def test_phase_chains(self):
-        print("monitor: mon_n falls where mon_p rises, and every window is whole clock periods")
-        text = monitor.phase_sources((0.45, 0.55))
-        lines = text.splitlines()
-        self.assertEqual(lines[0], "vphase_n_rest tap_n chain_n0 {vdd}")
-        self.assertIn("vphase_p0 tap_p chain_p1 pulse(0 {vdd} 0.000000e+00", text)
-        self.assertIn("vphase_n0 chain_n0 chain_n1 pulse(0 {-vdd} 0.000000e+00", text)
-        self.assertTrue(lines[-1].startswith("vphase_n1 chain_n1 0 pulse(0 {-vdd} 8.600000e-07"))
-        self.assertTrue(lines[-1].endswith(" 1640)"))
+# With exact taps and no offset the straight and inverted codes of a phase sum to 62, so the reading moves
+# in steps of two LSBs (20/63 point) and stays within half a step of the injected duty.
+HALF_STEP_PT = 10 / 63
 
 
-class Readings(unittest.TestCase):
+def ideal_parts():
+    return monitor.Parts(monitor.read_logs(IDEAL), 1.2)
+
+
+def ideal_code(parts, average, offset=0.0):
+    """Largest code whose tap plus offset lies below the average, all in percent of vdd."""
+    codes = [code for code in range(64) if average - parts.taps[code] > offset]
+    return max(codes) if codes else 0
+
+
+def with_detector_errors(error_p, error_n):
+    """Ideal parts whose chopped averages read high by error_p on phase p and by error_n on phase n."""
+    parts = ideal_parts()
+    for phase, error in (("p", error_p), ("n", error_n)):
+        for pol, sign in ((0, 1), (1, -1)):
+            parts.detector[phase, pol] = [value + sign * error for value in parts.detector[phase, pol]]
+    return parts
+
+
+class Search(unittest.TestCase):
+    def test_tree(self):
+        print("monitor: every trial code but 32 has the trial before it one bit up the tree")
+        self.assertIsNone(monitor.tree_parent(32))
+        self.assertEqual(monitor.tree_parent(48), 32)
+        self.assertEqual(monitor.tree_parent(16), 32)
+        self.assertEqual(monitor.tree_parent(40), 48)
+        self.assertEqual(monitor.tree_parent(1), 2)
+        self.assertEqual(monitor.tree_parent(63), 62)
+
     def test_formula(self):
-        print("monitor: sums 0, 62 and 126 read 40.159, 50.000 and 60.159 %")
-        self.assertAlmostEqual(monitor.reading_pct(0), 40 + 10 / 63, places=9)
-        self.assertAlmostEqual(monitor.reading_pct(62), 50.0, places=9)
-        self.assertAlmostEqual(monitor.reading_pct(126), 60 + 10 / 63, places=9)
-
-    def test_round_trip(self):
-        print("monitor: an offset-free search reads every level within half a code step")
-        for duty in [0.45 + 0.001 * index for index in range(101)]:
-            read = monitor.reading_pct(2 * monitor.ideal_code(duty))
-            self.assertLessEqual(abs(read - 100 * duty), 10 / 63 + 1e-9, msg=f"duty {duty}")
-
-    def test_out_of_range_sum(self):
-        print("monitor: a sum above 126 is refused")
+        print("monitor: differences -126, 0 and +126 read 40, 50 and 60 %")
+        self.assertAlmostEqual(monitor.reading_pct(-126), 40.0, places=12)
+        self.assertAlmostEqual(monitor.reading_pct(0), 50.0, places=12)
+        self.assertAlmostEqual(monitor.reading_pct(126), 60.0, places=12)
         with self.assertRaises(monitor.BenchError):
             monitor.reading_pct(127)
 
-    def test_worst_in_both_orders(self):
-        print("monitor: the worst reading is found whichever order the readings come in")
-        rows = [(0, "p", 45.0, 45.3), (4, "n", 51.0, 50.5), (7, "p", 52.0, 52.1)]
-        for order in (rows, rows[::-1]):
-            row, error = monitor.worst(order)
-            self.assertEqual(row[:2], (4, "n"))
-            self.assertAlmostEqual(error, -0.5, places=9)
-        rows = [(1, "n", 54.0, 53.8), (9, "p", 54.0, 54.6)]
-        for order in (rows, rows[::-1]):
-            row, error = monitor.worst(order)
-            self.assertEqual(row[:2], (9, "p"))
-            self.assertAlmostEqual(error, 0.6, places=9)
+    def test_search_finds_largest_tap_below(self):
+        print("monitor: an ideal search keeps the largest tap below the average")
+        parts = ideal_parts()
+        for index in range(400):
+            average = 40.01 + index * 0.05
+            code, trials = monitor.search(parts, average, 0, 32, False)
+            self.assertEqual(code, ideal_code(parts, average), msg=f"average {average}")
+            self.assertEqual(trials[0][0], 32)
+            self.assertEqual(len(trials), 6)
+
+
+class Ideal(unittest.TestCase):
+    def test_ideal_parts_read_within_half_a_step(self):
+        print(f"monitor: ideal parts read within {HALF_STEP_PT:.4f} pt at all 402 readings")
+        figures = monitor.judge(ideal_parts())
+        self.assertEqual(figures["readings"], 402)
+        self.assertLess(figures["duty_error_pt"], HALF_STEP_PT)
+        self.assertGreater(figures["duty_error_pt"], 0.9 * HALF_STEP_PT)
+        self.assertAlmostEqual(figures["mean_error_pt"], 0.0, places=9)
+
+    def test_grid(self):
+        print("monitor: the replay runs 45 to 55 % in steps of 0.05 points")
+        self.assertEqual(len(monitor.GRID), 201)
+        self.assertEqual(monitor.GRID[0], 45.0)
+        self.assertEqual(monitor.GRID[-1], 55.0)
+        self.assertTrue(all(abs(b - a - 0.05) < 1e-9 for a, b in zip(monitor.GRID, monitor.GRID[1:])))
+
+    def test_level_follows_each_tap(self):
+        print("monitor: phase n's duty maps back to the level on mon_p through its own taps")
+        parts = ideal_parts()
+        parts.detector["n", "duty"] = [54.8, 49.9, 45.1]
+        self.assertAlmostEqual(parts.level("n", 49.9), 50.0, places=12)
+        self.assertAlmostEqual(parts.level("n", 52.35), 47.5, places=12)
+        self.assertAlmostEqual(parts.tap_duty("n", 52.5), 47.5, places=12)
+
+
+class Disturbances(unittest.TestCase):
+    def test_kick_moves_only_its_readings(self):
+        print("monitor: a +2 code kick on the step 32 to 48 moves exactly the readings with an average "
+              "within 2 codes below tap 48")
+        clean = ideal_parts()
+        kicked = ideal_parts()
+        kicked.kicks[32, 48] = 2.0
+        tap_48 = clean.taps[48]
+        before = {(row[0], row[1]): row for row in monitor.replay(clean)}
+        after = {(row[0], row[1]): row for row in monitor.replay(kicked)}
+        moved = 0
+        for key, row in before.items():
+            phase, duty = key
+            level = row[3]
+            touched = any(tap_48 - 2 * monitor.STEP_PCT < clean.average(phase, pol, level) <= tap_48
+                          for pol in (0, 1))
+            if touched:
+                moved += 1
+                self.assertNotEqual(after[key][2], row[2], msg=f"{key} should move")
+                for (pol, swap), code in after[key][4].items():
+                    average = clean.average(phase, pol, level)
+                    if tap_48 - 2 * monitor.STEP_PCT < average <= tap_48:
+                        self.assertGreaterEqual(code, 48)
+            else:
+                self.assertEqual(after[key][2], row[2], msg=f"{key} should not move")
+        print(f"monitor: {moved} of {len(before)} readings moved")
+        self.assertGreater(moved, 0)
+
+    def test_trip_moves_only_its_searches(self):
+        print("monitor: a 0.7 mV trip on the swapped searches moves only their codes, each to the largest tap "
+              "0.7 mV below the average")
+        parts = ideal_parts()
+        for previous in (False, True):
+            parts.trips[previous, 1] = [(16, 0.7), (47, 0.7)]
+        offset = 0.7 / (10 * 1.2)
+        moved = 0
+        for phase, duty, read, level, codes in monitor.replay(parts):
+            for (pol, swap), code in codes.items():
+                average = parts.average(phase, pol, level)
+                expected = ideal_code(parts, average, offset if swap else 0.0)
+                self.assertEqual(code, expected, msg=f"{phase} {duty} pol {pol} swap {swap}")
+                moved += expected != ideal_code(parts, average)
+        print(f"monitor: {moved} swapped searches moved")
+        self.assertGreater(moved, 0)
+
+    def test_trip_follows_previous_decision(self):
+        print("monitor: the trip after a high decision applies only where the trial before kept its bit")
+        parts = ideal_parts()
+        parts.trips[True, 0] = [(16, 2.0), (47, 2.0)]
+        average = parts.taps[44] + 0.5 / (10 * 1.2)
+        code, trials = monitor.search(parts, average, 0, 32, False)
+        self.assertEqual([trial for trial, _ in trials], [32, 48, 40, 44, 42, 43])
+        self.assertEqual(code, 43)
+        code, _ = monitor.search(parts, average, 1, 32, False)
+        self.assertEqual(code, 44)
+
+    def test_first_trial_kick(self):
+        print("monitor: the return to code 32 takes its kick from the code it leaves, 0 where it stays")
+        parts = ideal_parts()
+        parts.returns = {63: 1.0, 1: -0.5}
+        self.assertEqual(parts.kick(32, 32), 0.0)
+        self.assertAlmostEqual(parts.kick(63, 32), 1.0, places=12)
+        self.assertAlmostEqual(parts.kick(47, 32), 15 / 31, places=12)
+        self.assertAlmostEqual(parts.kick(17, 32), -0.5 * 15 / 31, places=12)
+
+
+class Orders(unittest.TestCase):
+    def test_unequal_phases_in_both_orders(self):
+        print("monitor: +0.6 pt on one phase and -0.3 pt on the other give the same worst either way round")
+        first = monitor.judge(with_detector_errors(0.6, -0.3))
+        second = monitor.judge(with_detector_errors(-0.3, 0.6))
+        self.assertAlmostEqual(first["duty_error_pt"], second["duty_error_pt"], places=12)
+        self.assertGreater(first["duty_error_pt"], 0.6 - HALF_STEP_PT)
+
+    def test_worst_ignores_row_order(self):
+        print("monitor: the worst row is the same whichever order the rows come in")
+        rows = monitor.replay(with_detector_errors(0.2, -0.2))
+        forward = monitor.worst(rows)
+        backward = monitor.worst(rows[::-1])
+        self.assertEqual(forward[:3], backward[:3])
 
 
 class Logs(unittest.TestCase):
-    def test_good_log(self):
-        print("monitor: a log whose worst is +0.381 pt at 52 % on phase n")
-        figures = monitor.judge(case("good.log"), monitor.LEVELS)
-        self.assertAlmostEqual(figures["duty_error_pt"], 40 + 78 * 10 / 63 - 52, places=6)
-        self.assertAlmostEqual(figures["duty_error_signed_pt"], 0.380952, places=5)
-        self.assertAlmostEqual(figures["worst_injected_pct"], 52.0, places=9)
-        self.assertEqual(figures["levels"], 11)
-        self.assertEqual(figures["readings"], 22)
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="monitor_case_")
+        for name in os.listdir(IDEAL):
+            shutil.copy(os.path.join(IDEAL, name), self.folder)
 
-    def test_mirrored_log(self):
-        print("monitor: a log with +0.460 pt at level 2 and -0.619 pt at level 8, both on phase p")
-        figures = monitor.judge(case("mirrored.log"), monitor.LEVELS)
-        self.assertAlmostEqual(figures["duty_error_signed_pt"], 40 + 78 * 10 / 63 - 53, places=6)
-        self.assertAlmostEqual(figures["worst_injected_pct"], 53.0, places=9)
+    def tearDown(self):
+        shutil.rmtree(self.folder)
 
-    def test_bad_logs_fail(self):
-        for name in ("missing.log", "garbled.log", "invalid.log"):
-            print(f"monitor: {name} must fail")
+    def edit(self, name, change):
+        path = os.path.join(self.folder, name)
+        with open(path) as handle:
+            text = handle.read()
+        with open(path, "w") as handle:
+            handle.write(change(text))
+
+    def status(self):
+        result = subprocess.run([sys.executable, SCRIPT, "--logs", self.folder],
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        return result.returncode, result.stdout, result.stderr
+
+    def test_ideal_logs_pass(self):
+        print("monitor: the ideal logs exit 0 with duty_error_pt below half a step")
+        status, out, err = self.status()
+        self.assertEqual(status, 0, msg=err)
+        self.assertIn("duty_error_pt = 0.157937", out)
+        self.assertIn("readings = 402", out)
+
+    def test_broken_logs_fail(self):
+        cases = [
+            ("detector.log", "a missing average", lambda text: text.replace("avg_n_50_i", "avg_n_50_x")),
+            ("detector.log", "a garbled duty", lambda text: text.replace("5.000000e+01", "5.0000O0e+01", 1)),
+            ("taps.log", "a truncated string", lambda text: text[:len(text) // 2]),
+            ("taps.log", "taps out of order", lambda text: text.replace("tap_40 ", "tap_x ").replace(
+                "tap_41 ", "tap_40 ").replace("tap_x ", "tap_41 ")),
+            ("trip.log", "no swapped trip after a high decision",
+             lambda text: "\n".join(line for line in text.splitlines() if "trip_down" not in line or "_0_mv" in line)),
+            ("trip.log", "a trip of nan", lambda text: text.replace("0.000000e+00", "nan", 1)),
+            ("kick.log", "a missing step", lambda text: text.replace("kick_40_44_code", "kick_40_45_code")),
+            ("kick.log", "no return to 32", lambda text: "\n".join(
+                line for line in text.splitlines() if "_32_code" not in line)),
+            ("kick.log", "an empty file", lambda text: ""),
+        ]
+        for name, what, change in cases:
+            with self.subTest(what=what):
+                print(f"monitor: {what} in {name} exits 1")
+                self.setUp()
+                self.edit(name, change)
+                status, _, err = self.status()
+                self.assertEqual(status, 1, msg=what)
+                self.assertIn("monitor: error:", err)
+                self.tearDown()
+        self.setUp()
+
+    def test_missing_log_fails(self):
+        print("monitor: a folder without the kick log exits 1")
+        os.remove(os.path.join(self.folder, "kick.log"))
+        status, _, err = self.status()
+        self.assertEqual(status, 1)
+        self.assertIn("kick.log", err)
+
+
+class Wrapper(unittest.TestCase):
+    def test_packing(self):
+        print("monitor: the wrapper's header comment gives its vectors, most significant bit first")
+        folder = tempfile.mkdtemp(prefix="monitor_wrapper_")
+        try:
+            path = os.path.join(folder, "wrapper.sv")
+            with open(path, "w") as handle:
+                handle.write("// Duty search top for d_cosim\n"
+                             "// inputs[3:0] = {start, cmp_out, rst_n, ref_clk}; outputs[26:0] = {valid, "
+                             "duty_n[7:0], duty_p[7:0], cmp_clk, mon_code[5:0], mon_pol, mon_swap, mon_sel}\n"
+                             "module wrapper #(\n  parameter logic [7:0] SETTLE_PHASE = 8'd10,\n"
+                             "  parameter logic [3:0] SETTLE_STEP  = 4'd3\n);\nendmodule\n")
+            ports = monitor.wrapper_ports(path)
+            self.assertEqual(ports["inputs"], ["start", "cmp_out", "rst_n", "ref_clk"])
+            self.assertEqual(len(ports["outputs"]), 27)
+            self.assertEqual(ports["outputs"][:2], ["valid", "duty_n7"])
+            self.assertEqual(ports["outputs"][-4:], ["mon_code0", "mon_pol", "mon_swap", "mon_sel"])
+            waits = monitor.wrapper_waits(path)
+            self.assertEqual(waits["settle_step"], 3)
+            self.assertEqual(waits["step_bits"], 3)
+            with open(path, "w") as handle:
+                handle.write("// outputs[2:0] = {cmp_clk, mon_swap, mon_sel}\n// inputs[1:0] = {start, cmp_out}\n")
             with self.assertRaises(monitor.BenchError):
-                monitor.judge(case(name), monitor.LEVELS)
-
-    def test_exit_status(self):
-        for name, status in (("good.log", 0), ("missing.log", 1), ("garbled.log", 1), ("invalid.log", 1)):
-            print(f"monitor: the script exits {status} on {name}")
-            result = subprocess.run([sys.executable, SCRIPT, "--replay", os.path.join(CASES, name)],
-                                    stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-            self.assertEqual(result.returncode, status, msg=result.stderr)
-            if status == 0:
-                self.assertIn("duty_error_pt = 0.380952", result.stdout)
-
-    def test_missing_file(self):
-        print("monitor: a log that does not exist fails")
-        self.assertEqual(monitor.main(["--replay", os.path.join(CASES, "absent.log")]), 1)
+                monitor.wrapper_ports(path)
+        finally:
+            shutil.rmtree(folder)
 
 
 if __name__ == "__main__":

@@ -4,38 +4,50 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+
+import numpy as np
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(BENCH, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
+# Part decks, each run with the sample's header and netlist
+PARTS = (
+    ("detector", os.path.join(ROOT, "benches", "duty_det.sp")),
+    ("taps", os.path.join(BENCH, "taps.sp")),
+    ("trip", os.path.join(BENCH, "trip.sp")),
+    ("kick", os.path.join(BENCH, "kick.sp")),
+)
+
+DECK_LEVELS = (45, 50, 55)
+GRID = tuple(round(45 + 0.05 * index, 2) for index in range(201))
+PHASES = ("p", "n")
+ORDER = ((0, 0), (0, 1), (1, 1), (1, 0))
+BITS = 6
+MIDDLE = 32
+STEP_PCT = 20 / 63
+
+# Chain run
+CHAIN_TEMPLATE = os.path.join(BENCH, "chain.sp")
+WRAPPER = os.path.join(ROOT, "model", "cosim", "duty_sar_cosim.sv")
 REF_PERIOD = 1 / 150e6
 CLOCK_PERIOD = 0.5e-9
 EDGE = 25e-12
-LEVELS = tuple(round(0.45 + 0.01 * index, 2) for index in range(11))
+CHAIN_SETTLE_PHASE = 2
+RESET_CYCLES = 2
+START_CYCLE = 3
+WAIT_DEFAULTS = {"settle_phase": 10, "settle_pol": 40, "settle_swap": 2, "settle_step": 2, "step_bits": 3}
 
-# Waits of the co-simulated search, as its wrapper's parameters set them
-SETTLE_PHASE = 10
-SETTLE_SWAP = 2
-
-# One level holds a whole search and the cycle in which valid rises, because a start taken in that cycle
-# keeps valid low. The window is rounded up to a multiple of three reference cycles, so that it holds a
-# whole number of 2 GHz periods (123 cycles are 1640 periods at the default waits).
-SEARCH_CYCLES = 96 + 2 * SETTLE_PHASE + 2 * SETTLE_SWAP
-WINDOW_CYCLES = 3 * math.ceil((SEARCH_CYCLES + 2) / 3)
-LEAD_CYCLES = 6
-PHASE_BITS = 7
-
-# Step limit of the transient. The detector's average at 10 ps agrees with 5 ps to 0.001 points, while
-# 25 ps moves it by 0.1 points and 50 ps by 0.38 points.
+# Step limit of the chain's transient. The detector's average at 10 ps agrees with 5 ps to 0.001 points,
+# while 25 ps moves it by 0.1 points.
 STEP_MAX = 10e-12
 
-LIBRARY = os.path.join(ROOT, "build", "make", "cosim", "duty_sar_cosim.so")
-TEMPLATE = os.path.join(BENCH, "monitor.sp")
-READOUT_NAMES = ["valid"] + [f"n{bit}" for bit in range(6, -1, -1)] + [f"p{bit}" for bit in range(6, -1, -1)]
+NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
 class BenchError(RuntimeError):
@@ -46,206 +58,600 @@ def say(text):
     print(f"monitor: {text}", flush=True)
 
 
-# Readings
-
-def reading_pct(total):
-    """Duty cycle in percent that a phase's sum of two codes stands for."""
-    if not 0 <= total <= 126 or total != int(total):
-        raise BenchError(f"a phase reading of {total} is not a sum of two 6-bit codes")
-    return 40 + (total + 1) * 10 / 63
-
-
-def ideal_code(duty):
-    """Code that a search without offset finds: the largest tap below the average."""
-    return min(63, max(0, math.floor((duty - 0.40) / 0.20 * 63)))
-
-
-def pulse_duty(width, rise, fall, period):
-    """High fraction of a PULSE source between its 50 % crossings."""
-    return (width + rise / 2 + fall / 2) / period
-
-
-def pulse_width(duty, rise, fall, period):
-    """PULSE width that puts the 50 % crossings duty x period apart."""
-    width = duty * period - rise / 2 - fall / 2
-    if width <= 0 or width + rise + fall >= period:
-        raise BenchError(f"duty {duty} does not fit a {period * 1e12:.0f} ps period with these edges")
-    return width
-
-
-def crossing_duty(times, values, level):
-    """High fraction of a sampled waveform between its crossings of level, over whole periods."""
-    rising, falling = [], []
-    for index in range(1, len(values)):
-        before, after = values[index - 1] - level, values[index] - level
-        if before < 0 <= after or before >= 0 > after:
-            fraction = before / (before - after)
-            moment = times[index - 1] + fraction * (times[index] - times[index - 1])
-            (rising if after >= 0 else falling).append(moment)
-    if len(rising) < 2:
-        raise BenchError("the waveform has fewer than two rising crossings")
-    high = [next((edge for edge in falling if edge > start), None) - start
-            for start in rising[:-1] if any(edge > start for edge in falling)]
-    return sum(high) / (rising[-1] - rising[0])
-
-
-def decode(volts, name):
-    """A bit from a readout voltage of 0 or 1 V; anything between is garbled."""
-    if volts is None or math.isnan(volts):
-        raise BenchError(f"no value for {name}")
-    if volts < 0.1:
-        return 0
-    if volts > 0.9:
-        return 1
-    raise BenchError(f"{name} reads {volts:.3f} V, neither 0 nor 1")
-
-
-def phase_sums(values, level):
-    """valid, duty_p and duty_n of one level from its readout voltages."""
-    bits = {name: decode(values.get(f"{name}_{level}"), f"{name}_{level}") for name in READOUT_NAMES}
-    total = {side: sum(bits[f"{side}{bit}"] << bit for bit in range(PHASE_BITS)) for side in "pn"}
-    return bits["valid"], total["p"], total["n"]
-
-
-def readings(values, duties):
-    """Every phase reading against its injected duty, in percent, as (level, phase, injected, read)."""
-    rows = []
-    for level, duty in enumerate(duties):
-        valid, total_p, total_n = phase_sums(values, level)
-        if not valid:
-            raise BenchError(f"level {level} ({100 * duty:.0f} %) has no valid reading")
-        rows.append((level, "p", 100 * duty, reading_pct(total_p)))
-        rows.append((level, "n", 100 * (1 - duty), reading_pct(total_n)))
-    return rows
-
-
-def worst(rows):
-    """The reading farthest from its injected duty, and its signed error in points."""
-    if not rows:
-        raise BenchError("no readings")
-    row = max(rows, key=lambda item: abs(item[3] - item[2]))
-    return row, row[3] - row[2]
-
-
 def logged_values(log):
-    """Every 'name = number' line of an ngspice log; a repeated name keeps its last value."""
+    """Every 'name = value' line of a log, names in lower case; a value that is no number reads nan."""
     values = {}
     for line in log.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+        match = NAMED.match(line)
         if match:
             try:
                 values[match[1].lower()] = float(match[2])
             except ValueError:
-                values[match[1].lower()] = float("nan")
+                values[match[1].lower()] = math.nan
     return values
 
 
-# Deck
-
-def phase_sources(duties):
-    """Two series chains of PULSE sources, one train a level, mon_n falling where mon_p rises."""
-    lead = LEAD_CYCLES * REF_PERIOD
-    window = WINDOW_CYCLES * REF_PERIOD
-    lines = ["vphase_n_rest tap_n chain_n0 {vdd}"]
-    last = len(duties) - 1
-    for level, duty in enumerate(duties):
-        start = 0.0 if level == 0 else lead + level * window
-        stop = lead + (level + 1) * window
-        count = round((stop - start) / CLOCK_PERIOD)
-        if abs(count * CLOCK_PERIOD - (stop - start)) > 1e-15:
-            raise BenchError("a level window is not a whole number of clock periods")
-        width = pulse_width(duty, EDGE, EDGE, CLOCK_PERIOD)
-        timing = f"{start:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e} {count}"
-        top_p = "tap_p" if level == 0 else f"chain_p{level}"
-        bottom_p = "0" if level == last else f"chain_p{level + 1}"
-        bottom_n = "0" if level == last else f"chain_n{level + 1}"
-        lines.append(f"vphase_p{level} {top_p} {bottom_p} pulse(0 {{vdd}} {timing})")
-        lines.append(f"vphase_n{level} chain_n{level} {bottom_n} pulse(0 {{-vdd}} {timing})")
-    return "\n".join(lines)
+def figure(values, name, part):
+    value = values.get(name)
+    if value is None:
+        raise BenchError(f"{part}: no {name}")
+    if not math.isfinite(value):
+        raise BenchError(f"{part}: {name} is not a number")
+    return value
 
 
-def deck(corner, library, duties):
-    lead = LEAD_CYCLES * REF_PERIOD
-    window = WINDOW_CYCLES * REF_PERIOD
-    reads = []
-    for level in range(len(duties)):
-        moment = lead + (level + 1) * window - 0.5 * REF_PERIOD
-        for name in READOUT_NAMES:
-            reads.append(f"meas tran {name}_{level} find v({name}) at={moment:.6e}")
-    stop = lead + len(duties) * window
-    values = {
-        "header": corner.header,
-        "netlist": corner.netlist,
-        "phase_sources": phase_sources(duties),
-        "ref_high": f"{REF_PERIOD / 2 - 100e-12:.6e}",
-        "ref_period": f"{REF_PERIOD:.6e}",
-        "reset_release": f"{1.5 * REF_PERIOD:.6e}",
-        "reset_rise": f"{1.5 * REF_PERIOD + 100e-12:.6e}",
-        "start_delay": f"{lead + 0.25 * REF_PERIOD:.6e}",
-        "start_high": f"{REF_PERIOD - 200e-12:.6e}",
-        "window": f"{window:.6e}",
-        "levels": len(duties),
-        "library": library,
-        "settled": f"{duties[0] * corner.vdd:.6f}",
-        "step": "2e-12",
-        "stop": f"{stop:.6e}",
-        "step_max": f"{STEP_MAX:.1e}",
-        "readouts": "\n".join(reads),
+def interpolate(xs, ys, x):
+    """Piecewise-linear y(x) through the points, extended along the end segments."""
+    index = 1
+    while index < len(xs) - 1 and x > xs[index]:
+        index += 1
+    x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def tree_parent(code):
+    """The trial before a trial code within one search, or None for the first trial."""
+    bit = (code & -code).bit_length() - 1
+    if bit == BITS - 1:
+        return None
+    return (code & ~((1 << (bit + 2)) - 1)) | 1 << (bit + 1)
+
+
+# Parts
+
+class Parts:
+    """Figures of the part decks that the replay needs."""
+
+    def __init__(self, logs, vdd):
+        self.vdd = vdd
+        self.detector = self.read_detector(logged_values(logs["detector"]))
+        self.taps = self.read_taps(logged_values(logs["taps"]))
+        self.trips = self.read_trips(logged_values(logs["trip"]))
+        self.kicks, self.returns = self.read_kicks(logged_values(logs["kick"]))
+
+    @staticmethod
+    def read_detector(values):
+        table = {}
+        for phase in PHASES:
+            duty = [figure(values, f"duty_{phase}_{level}", "detector") for level in DECK_LEVELS]
+            steps = [b - a for a, b in zip(duty, duty[1:])]
+            rising = phase == "p"
+            if not all(step > 0 if rising else step < 0 for step in steps):
+                raise BenchError(f"detector: duty_{phase} does not follow the levels: {duty}")
+            table[phase, "duty"] = duty
+            for pol, suffix in ((0, "s"), (1, "i")):
+                averages = [figure(values, f"avg_{phase}_{level}_{suffix}", "detector") for level in DECK_LEVELS]
+                if not all(20 < average < 80 for average in averages):
+                    raise BenchError(f"detector: avg_{phase}_*_{suffix} out of range: {averages}")
+                table[phase, pol] = averages
+        return table
+
+    @staticmethod
+    def read_taps(values):
+        taps = [figure(values, f"tap_{code}", "taps") for code in range(1 << BITS)]
+        if not all(b > a for a, b in zip(taps, taps[1:])):
+            raise BenchError("taps: the taps do not rise with the code")
+        return taps
+
+    @staticmethod
+    def read_trips(values):
+        trips = {}
+        for name, value in values.items():
+            match = re.fullmatch(r"trip_(up|down)_(\d+)_([01])_mv", name)
+            if match:
+                if not math.isfinite(value):
+                    raise BenchError(f"trip: {name} is not a number")
+                previous = match[1] == "down"
+                trips.setdefault((previous, int(match[3])), []).append((int(match[2]), value))
+        for previous in (False, True):
+            for swap in (0, 1):
+                if (previous, swap) not in trips:
+                    direction = "down" if previous else "up"
+                    raise BenchError(f"trip: no trip_{direction}_CODE_{swap}_mv")
+        return {key: sorted(points) for key, points in trips.items()}
+
+    @staticmethod
+    def read_kicks(values):
+        kicks, returns = {}, {}
+        for name, value in values.items():
+            match = re.fullmatch(r"kick_(\d+)_(\d+)_code", name)
+            if match:
+                if not math.isfinite(value):
+                    raise BenchError(f"kick: {name} is not a number")
+                before, code = int(match[1]), int(match[2])
+                if code == MIDDLE:
+                    returns[before] = value
+                elif tree_parent(code) == before:
+                    kicks[before, code] = value
+                else:
+                    raise BenchError(f"kick: {name} is no step of the search")
+        missing = [f"kick_{tree_parent(code)}_{code}_code" for code in range(1, 1 << BITS)
+                   if code != MIDDLE and (tree_parent(code), code) not in kicks]
+        if missing:
+            raise BenchError(f"kick: no {', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}")
+        if not returns:
+            raise BenchError(f"kick: no kick_CODE_{MIDDLE}_code for the first trial")
+        return kicks, returns
+
+    def level(self, phase, duty):
+        """The level on mon_p at which the phase's tap gives this duty cycle."""
+        duty_curve = self.detector[phase, "duty"]
+        levels = list(DECK_LEVELS)
+        if duty_curve[0] > duty_curve[-1]:
+            duty_curve, levels = duty_curve[::-1], levels[::-1]
+        return interpolate(duty_curve, levels, duty)
+
+    def tap_duty(self, phase, level):
+        return interpolate(DECK_LEVELS, self.detector[phase, "duty"], level)
+
+    def average(self, phase, pol, level):
+        return interpolate(DECK_LEVELS, self.detector[phase, pol], level)
+
+    def trip(self, previous, swap, code):
+        """Trip in percent of vdd, held at the end values outside the codes the trip deck ran."""
+        points = self.trips[previous, swap]
+        codes = [point[0] for point in points]
+        millivolts = [point[1] for point in points]
+        if len(points) == 1 or code <= codes[0]:
+            value = millivolts[0]
+        elif code >= codes[-1]:
+            value = millivolts[-1]
+        else:
+            value = interpolate(codes, millivolts, code)
+        return value / (10 * self.vdd)
+
+    def kick(self, before, code):
+        """Kick of a step in codes; the return to the middle code is interpolated in the code it leaves."""
+        if before == code:
+            return 0.0
+        if code != MIDDLE:
+            return self.kicks[before, code]
+        if before in self.returns:
+            return self.returns[before]
+        points = sorted(list(self.returns.items()) + [(MIDDLE, 0.0)])
+        return interpolate([point[0] for point in points], [point[1] for point in points], before)
+
+
+# Replay
+
+def search(parts, average, swap, before, previous):
+    """One 6-bit search: its code and its trials as (code, decision)."""
+    code = 0
+    trials = []
+    for bit in range(BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        seen = average - parts.taps[trial] + parts.kick(before, trial) * STEP_PCT
+        decision = seen > parts.trip(previous, swap, trial)
+        trials.append((trial, decision))
+        if decision:
+            code = trial
+        before, previous = trial, decision
+    return code, trials
+
+
+def reading_pct(diff):
+    if not -126 <= diff <= 126:
+        raise BenchError(f"a difference of {diff} is outside an 8-bit reading")
+    return 50 + 5 * diff / 63
+
+
+def reading(parts, level, previous):
+    """Eight searches at one level on mon_p, the code resting at 32 before the first.
+
+    Returns each phase's codes by (pol, swap), its reading in percent, and the last decision.
+    """
+    before = MIDDLE
+    phases = {}
+    for phase in PHASES:
+        codes = {}
+        for pol, swap in ORDER:
+            average = parts.average(phase, pol, level)
+            codes[pol, swap], trials = search(parts, average, swap, before, previous)
+            before, previous = trials[-1]
+        diff = codes[0, 0] + codes[0, 1] - codes[1, 1] - codes[1, 0]
+        phases[phase] = (codes, reading_pct(diff))
+    return phases, previous
+
+
+def replay(parts, grid=GRID):
+    """Every phase at every injected duty, as (phase, injected, read, level, codes).
+
+    Each reading follows one at the same level, so its first trial meets the comparator as the last
+    trial of that reading left it.
+    """
+    rows = []
+    for phase in PHASES:
+        for duty in grid:
+            level = parts.level(phase, duty)
+            _, last = reading(parts, level, False)
+            phases, _ = reading(parts, level, last)
+            codes, read = phases[phase]
+            rows.append((phase, duty, read, level, codes))
+    return rows
+
+
+def worst(rows):
+    """The reading farthest from its injected duty, picked the same whatever the rows' order."""
+    if not rows:
+        raise BenchError("no readings")
+    ordered = sorted(rows, key=lambda row: (row[0], row[1]))
+    return max(ordered, key=lambda row: abs(row[2] - row[1]))
+
+
+def judge(parts):
+    rows = replay(parts)
+    for phase in PHASES:
+        errors = [row[2] - row[1] for row in rows if row[0] == phase]
+        say(f"phase {phase}: error {min(errors):+.3f} to {max(errors):+.3f} pt over {len(errors)} duties")
+    row = worst(rows)
+    phase, injected, read, level, codes = row
+    code_text = " ".join(f"c{pol}{swap}={codes[pol, swap]}" for pol, swap in ORDER)
+    say(f"worst: phase {phase} at {injected:.2f} % (mon_p {level:.3f} %) reads {read:.3f} %, {code_text}")
+    return {
+        "duty_error_pt": abs(read - injected),
+        "duty_error_signed_pt": read - injected,
+        "worst_injected_pct": injected,
+        "worst_reading_pct": read,
+        "worst_level_pct": level,
+        "mean_error_pt": sum(row[2] - row[1] for row in rows) / len(rows),
+        "readings": len(rows),
     }
-    return spice.fill(TEMPLATE, values)
 
 
-def find_library(folder):
-    """The co-simulated search from the build, or built into the run folder when the build has none."""
-    if os.path.isfile(LIBRARY):
-        return LIBRARY
-    say(f"{LIBRARY} is missing, building the search into the run folder")
-    result = subprocess.run(["tclsh", os.path.join(ROOT, "model", "cosim", "build.tcl"), folder, "duty_sar_cosim"],
+# Decks
+
+def part_deck(path, corner):
+    """A part deck with the corner's header and netlist included after its title line."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    title, _, body = text.partition("\n")
+    return f'{title}\n.include "{corner.header}"\n.include "{corner.netlist}"\n{body}'
+
+
+def run_parts(corner):
+    logs = {}
+    for name, path in PARTS:
+        logs[name] = spice.simulate(corner.folder, name, part_deck(path, corner)).log
+    return logs
+
+
+def read_logs(folder):
+    logs = {}
+    for name, _ in PARTS:
+        path = os.path.join(folder, name + ".log")
+        try:
+            with open(path) as handle:
+                logs[name] = handle.read()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error}") from None
+    return logs
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Chain run
+
+def wrapper_ports(path=None):
+    """Bit names of the wrapper's input and output vectors, most significant first, from its header."""
+    path = path or WRAPPER
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    ports = {}
+    for vector in ("inputs", "outputs"):
+        match = re.search(rf"{vector}\[(\d+):0\]\s*=\s*\{{([^}}]*)\}}", text)
+        if not match:
+            raise BenchError(f"{os.path.basename(path)}: its header gives no packing of {vector}")
+        bits = []
+        for field in match[2].split(","):
+            part = re.fullmatch(r"\s*(\w+)(?:\[(\d+):(\d+)\])?\s*", field)
+            if not part:
+                raise BenchError(f"{os.path.basename(path)}: cannot read '{field.strip()}' in {vector}")
+            if part[2] is None:
+                bits.append(part[1])
+            else:
+                high, low = int(part[2]), int(part[3])
+                bits += [f"{part[1]}{bit}" for bit in range(high, low - 1, -1)]
+        if len(bits) != int(match[1]) + 1:
+            raise BenchError(f"{os.path.basename(path)}: {vector} lists {len(bits)} bits for [{match[1]}:0]")
+        ports[vector] = bits
+    needed = {"inputs": ["start", "cmp_out", "rst_n", "ref_clk"],
+              "outputs": ["mon_sel", "mon_pol", "mon_swap", "cmp_clk"] + [f"mon_code{bit}" for bit in range(BITS)]}
+    for vector, names in needed.items():
+        missing = [name for name in names if name not in ports[vector]]
+        if missing:
+            raise BenchError(f"{os.path.basename(path)}: no {', '.join(missing)} in {vector}")
+    return ports
+
+
+def wrapper_waits(path=None):
+    """The wrapper's wait parameters, or the plan's reset values where it has none."""
+    with open(path or WRAPPER) as handle:
+        text = handle.read()
+    waits = {}
+    for name, default in WAIT_DEFAULTS.items():
+        match = re.search(rf"parameter\s+(?:logic\s*\[[^\]]*\]\s*)?{name.upper()}\s*=\s*(?:\d*'d)?(\d+)", text)
+        waits[name] = int(match[1]) if match else default
+    return waits
+
+
+def search_cycles(waits):
+    """Reference cycles from the start's edge to the last trial's decision, with a few to spare."""
+    trials = sum(4 + (waits["settle_step"] if bit >= waits["step_bits"] else 0) for bit in range(BITS))
+    return 2 + CHAIN_SETTLE_PHASE + trials + 2
+
+
+def build_search(folder, path=None):
+    """The co-simulated search with a short settle_phase, built into the run folder."""
+    path = path or WRAPPER
+    result = subprocess.run(["tclsh", os.path.join(ROOT, "model", "cosim", "build.tcl"), folder,
+                             path, f"-GSETTLE_PHASE={CHAIN_SETTLE_PHASE}"],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    library = os.path.join(folder, "duty_sar_cosim.so")
+    library = os.path.join(folder, os.path.splitext(os.path.basename(path))[0] + ".so")
     if result.returncode != 0 or not os.path.isfile(library):
         raise BenchError(f"the search did not build: {result.stdout.strip()[-400:]}")
     return library
 
 
-def judge(log, duties):
-    """Figures of one run from its log."""
-    values = logged_values(log)
-    rows = readings(values, duties)
-    for level, phase, injected, read in rows:
-        say(f"level {level} phase {phase}: injected {injected:.2f} %, read {read:.3f} %, error {read - injected:+.3f} pt")
-    row, error = worst(rows)
-    say(f"worst reading: level {row[0]} phase {row[1]}, {error:+.3f} pt")
-    return {
-        "duty_error_pt": abs(error),
-        "duty_error_signed_pt": error,
-        "worst_injected_pct": row[2],
-        "levels": len(duties),
-        "readings": len(rows),
-        "mean_error_pt": sum(read - injected for _, _, injected, read in rows) / len(rows),
+def chain_deck(corner, library, ports, level_pct, start_pct, inverted, cycles, data):
+    """The whole chain for one search at one level on mon_p, the filter started at start_pct."""
+    stop = (START_CYCLE + cycles) * REF_PERIOD
+    periods = math.ceil(stop / CLOCK_PERIOD) + 1
+    width = level_pct / 100 * CLOCK_PERIOD - EDGE
+    inputs = " ".join(f"{name}_d" for name in ports["inputs"])
+    outputs = " ".join(f"{name}_d" for name in ports["outputs"])
+    values = {
+        "header": corner.header,
+        "netlist": corner.netlist,
+        "pulse": f"0 {EDGE:.3e} {EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e} {periods}",
+        "ref_high": f"{REF_PERIOD / 2 - 100e-12:.6e}",
+        "ref_period": f"{REF_PERIOD:.6e}",
+        "reset_release": f"{RESET_CYCLES * REF_PERIOD - REF_PERIOD / 4:.6e}",
+        "reset_rise": f"{RESET_CYCLES * REF_PERIOD - REF_PERIOD / 4 + 100e-12:.6e}",
+        "start_rise": f"{START_CYCLE * REF_PERIOD - REF_PERIOD / 4:.6e}",
+        "start_end": f"{START_CYCLE * REF_PERIOD - REF_PERIOD / 4 + 100e-12:.6e}",
+        "inputs_analog": " ".join(ports["inputs"]),
+        "inputs": inputs,
+        "outputs": outputs,
+        "library": library,
+        "pol_gate": "inverter" if inverted else "buffer",
+        "settled": f"{start_pct / 100 * corner.vdd:.6f}",
+        "stop": f"{stop:.6e}",
+        "step_max": f"{STEP_MAX:.1e}",
+        "data": data,
     }
+    return spice.fill(CHAIN_TEMPLATE, values)
+
+
+def chain_trials(path, vdd):
+    """Trials of one chain run, as (code, decision), and the tap duty and mean average over the search."""
+    try:
+        data = measure.read_wrdata(path, ["v(cmp_clk)", "v(cmp_out)", "v(mon_p)", "v(avg)"]
+                                   + [f"v(code{bit})" for bit in range(BITS)], repeats=True)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    time = data["time"]
+    half = vdd / 2
+    rises = measure.crossings(time, data["v(cmp_clk)"], half, rising=True)
+    falls = measure.crossings(time, data["v(cmp_clk)"], half, rising=False)
+    if len(rises) != BITS or len(falls) != BITS or any(fall <= rise for rise, fall in zip(rises, falls)):
+        raise BenchError(f"{path}: {len(rises)} comparator clocks, expected {BITS}")
+    trials = []
+    for rise, fall in zip(rises, falls):
+        code = 0
+        for bit in range(BITS):
+            level = sample(time, data[f"v(code{bit})"], rise)
+            if abs(level - half) < 0.3 * vdd:
+                raise BenchError(f"{path}: code{bit} reads {level:.3f} V at {rise * 1e9:.2f} ns")
+            code |= (level > half) << bit
+        out = sample(time, data["v(cmp_out)"], fall)
+        if abs(out - half) < 0.3 * vdd:
+            raise BenchError(f"{path}: cmp_out reads {out:.3f} V at {fall * 1e9:.2f} ns")
+        trials.append((code, bool(out > half)))
+
+    # Check the walk against the decisions
+    code = 0
+    for bit, (trial, decision) in zip(range(BITS - 1, -1, -1), trials):
+        if trial != code | 1 << bit:
+            raise BenchError(f"{path}: trial code {trial} does not follow the search, expected {code | 1 << bit}")
+        if decision:
+            code = trial
+
+    start = rises[0] - 4 * REF_PERIOD
+    up = measure.crossings(time, data["v(mon_p)"], half, rising=True)
+    down = measure.crossings(time, data["v(mon_p)"], half, rising=False)
+    up = up[up > start]
+    if len(up) < 10:
+        raise BenchError(f"{path}: mon_p has {len(up)} rising edges in the search")
+    high = [down[down > edge][0] - edge for edge in up[:-1]]
+    duty = 100 * sum(high) / (up[-1] - up[0])
+    window = (time >= up[0]) & (time <= up[-1])
+    average = mean(time[window], data["v(avg)"][window]) / vdd * 100
+    initial = data["v(cmp_out)"][0] > half
+    return trials, code, duty, average, bool(initial)
+
+
+def sample(time, value, moment):
+    index = int(min(max(1, (time < moment).sum()), len(time) - 1))
+    t0, t1 = time[index - 1], time[index]
+    return value[index - 1] + (value[index] - value[index - 1]) * (moment - t0) / (t1 - t0)
+
+
+def mean(time, value):
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
+def window_trial(parts, level):
+    """The largest kick that a trial of the first straight or inverted search meets at this level.
+
+    Returns (margin, kick, code, pol), with the margin of the settled comparison in codes.
+    """
+    best = None
+    for pol in (0, 1):
+        average = parts.average("p", pol, level)
+        _, trials = search(parts, average, 0, MIDDLE, False)
+        before, previous = MIDDLE, False
+        for code, decision in trials:
+            kick = parts.kick(before, code)
+            margin = (average - parts.taps[code] - parts.trip(previous, 0, code)) / STEP_PCT
+            inside = margin * kick < 0 and abs(margin) < abs(kick)
+            if inside and (best is None or abs(kick) > abs(best[1])):
+                best = (margin, kick, code, pol)
+            before, previous = code, decision
+    return best
+
+
+def pick_level(parts):
+    """Level on mon_p whose first straight or inverted search has a trial in the middle of a kick window."""
+    candidates = []
+    for code in range(1, 1 << BITS):
+        if code == MIDDLE:
+            continue
+        kick = parts.kick(tree_parent(code), code)
+        for pol in (0, 1):
+            previous = False
+            target = parts.taps[code] + parts.trip(previous, 0, code) - kick / 2 * STEP_PCT
+            averages = [parts.average("p", pol, level) for level in DECK_LEVELS]
+            if averages[0] > averages[-1]:
+                level = interpolate(averages[::-1], list(DECK_LEVELS)[::-1], target)
+            else:
+                level = interpolate(averages, list(DECK_LEVELS), target)
+            if DECK_LEVELS[0] <= level <= DECK_LEVELS[-1]:
+                candidates.append((abs(kick), code, pol, level))
+    for _, code, pol, level in sorted(candidates, reverse=True):
+        found = window_trial(parts, level)
+        if found and found[2] == code and found[3] == pol:
+            return level, found
+    raise BenchError("no level puts a trial inside a kick window")
+
+
+def tap_calibration(corner, level_pct):
+    """Duty cycle that the tap copies give on mon_p from a source of level_pct, from a short run."""
+    with open(CHAIN_TEMPLATE) as handle:
+        template = handle.read()
+    match = re.search(r"^\.subckt tap_copies .*?^\.ends tap_copies\s*$", template, re.M | re.S)
+    if not match:
+        raise BenchError("chain.sp holds no tap_copies subcircuit")
+    width = level_pct / 100 * CLOCK_PERIOD - EDGE
+    deck = "\n".join([
+        "* Tap copies alone",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        match[0],
+        "vdd vdd 0 {vdd}",
+        f"vsource src 0 pulse(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e})",
+        "xtaps vdd 0 src mon_p mon_n tap_copies",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 2p 8n 0 {STEP_MAX:.1e}",
+        "wrdata taps.dat v(mon_p)",
+        ".endc",
+        ".end",
+        ""])
+    spice.simulate(corner.folder, "taps_alone", deck)
+    try:
+        data = measure.read_wrdata(os.path.join(corner.folder, "taps.dat"), ["v(mon_p)"], repeats=True)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    up = measure.crossings(data["time"], data["v(mon_p)"], corner.vdd / 2, rising=True)
+    down = measure.crossings(data["time"], data["v(mon_p)"], corner.vdd / 2, rising=False)
+    up = up[up > 3e-9]
+    high = [down[down > edge][0] - edge for edge in up[:-1]]
+    return 100 * sum(high) / (up[-1] - up[0])
+
+
+def chain(corner):
+    parts = Parts(run_parts(corner), corner.vdd)
+    level, (margin, kick, code, pol) = pick_level(parts)
+    duty = parts.tap_duty("p", level)
+    say(f"level {level:.3f} % on mon_p (tap {duty:.3f} %): trial {code} of the "
+        f"{'inverted' if pol else 'straight'} search sits {margin:+.3f} codes from its trip, kick {kick:+.3f}")
+
+    # Set the source so that the tap copies give the part runs' duty cycle
+    offset = tap_calibration(corner, 50.0) - 50.0
+    source = duty - offset
+    say(f"tap copies add {offset:+.3f} pt, source at {source:.3f} %")
+
+    ports = wrapper_ports()
+    waits = wrapper_waits()
+    library = build_search(corner.folder)
+    cycles = search_cycles(waits)
+    runs = {}
+    for inverted in (False, True):
+        name = "chain_inverted" if inverted else "chain_straight"
+        start = parts.average("p", int(inverted), level)
+        text = chain_deck(corner, library, ports, source, start, inverted, cycles, name + ".dat")
+        spice.simulate(corner.folder, name, text)
+        runs[inverted] = chain_trials(os.path.join(corner.folder, name + ".dat"), corner.vdd)
+
+    # Replay both searches at the duty cycle that the chain's tap gave
+    straight, inverted = runs[False], runs[True]
+    chain_duty = (straight[2] + inverted[2]) / 2
+    chain_level = parts.level("p", chain_duty)
+    figures = {"chain_duty_pct": chain_duty}
+    differ = 0
+    codes = {}
+    for polarity, run in ((0, straight), (1, inverted)):
+        trials, code, duty_seen, average_seen, initial = run
+        average = parts.average("p", polarity, chain_level)
+        replayed, replayed_trials = search(parts, average, 0, MIDDLE, initial)
+        label = "inverted" if polarity else "straight"
+        say(f"{label}: chain code {code}, replay {replayed}; tap {duty_seen:.3f} %, average "
+            f"{average_seen:.4f} % against {average:.4f} % from the parts")
+        for index, ((chain_code, chain_decision), (replay_code, replay_decision)) in enumerate(
+                zip(trials, replayed_trials)):
+            if chain_decision != replay_decision or chain_code != replay_code:
+                differ += 1
+                say(f"{label} trial {index + 1} (bit {BITS - 1 - index}): chain code {chain_code} "
+                    f"decides {int(chain_decision)}, replay code {replay_code} decides {int(replay_decision)}")
+        codes[polarity] = (code, replayed)
+        figures[f"chain_code_{label}"] = code
+        figures[f"replay_code_{label}"] = replayed
+        figures[f"chain_average_error_{label}_code"] = (average_seen - average) / STEP_PCT
+    chain_read = 50 + 10 * (codes[0][0] - codes[1][0]) / 63
+    replay_read = 50 + 10 * (codes[0][1] - codes[1][1]) / 63
+    figures.update({
+        "chain_error_pt": abs(chain_read - replay_read),
+        "chain_reading_pct": chain_read,
+        "replay_reading_pct": replay_read,
+        "chain_trials_differ": differ,
+        "chain_window_code": code,
+        "chain_kick_code": kick,
+    })
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="duty monitor bench")
-    parser.add_argument("--replay", help="judge this ngspice log instead of running the deck")
+    parser.add_argument("mode", nargs="?", choices=("replay", "chain"), default="replay",
+                        help="replay the search on the part decks (default), or run the whole chain once")
+    parser.add_argument("--logs", help="judge the part decks' logs in this folder instead of running them")
+    parser.add_argument("--vdd", type=float, default=1.2, help="supply of the logs given with --logs")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.replay:
-            with open(arguments.replay) as handle:
-                log = handle.read()
-            cpu = None
+        if arguments.logs:
+            say(f"judging the part logs in {arguments.logs} at {arguments.vdd} V")
+            figures = judge(Parts(read_logs(arguments.logs), arguments.vdd))
         else:
             corner = spice.Corner()
-            say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, {len(LEVELS)} levels")
-            library = find_library(corner.folder)
+            say(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, {arguments.mode}")
             spice.write_spiceinit(corner.folder)
-            result = spice.simulate(corner.folder, "monitor", deck(corner, library, LEVELS))
-            log, cpu = result.log, result.cpu
-        figures = judge(log, LEVELS)
-        if cpu is not None:
-            figures["cpu_s"] = cpu
-    except (OSError, BenchError, spice.SimulationError, spice.MeasureError) as error:
+            if arguments.mode == "chain":
+                figures = chain(corner)
+            else:
+                figures = judge(Parts(run_parts(corner), corner.vdd))
+            figures["cpu_s"] = cpu_seconds()
+    except (OSError, KeyError, BenchError, spice.SimulationError, spice.MeasureError) as error:
         print(f"monitor: error: {error}", file=sys.stderr, flush=True)
         return 1
     for name, value in figures.items():
