@@ -8,13 +8,16 @@ comparator ``comp`` decides whether avg lies above vref (see the Monitor compara
 search ``duty_sar`` walks the code to the largest tap below avg. Every level is a ratio of the supply, so
 the reading does not depend on vdd.
 
-A reading takes four searches of six bits: phase p straight, phase p with the comparator's inputs swapped,
-phase n swapped and phase n straight. The straight and the swapped code of a phase are added, which cancels
-the comparator's offset, and the sum S reads as a duty cycle of
+A reading takes eight searches of six bits, four on phase p and then four on phase n. In each phase the
+detector's polarity (pol) and the comparator's swap step through (0, 0), (0, 1), (1, 1) and (1, 0). With pol
+high the detector averages the inverted phase, so avg sits near 1 - D. The logic adds the two codes of a
+phase taken with pol low and subtracts the two taken with pol high. This cancels the comparator's offset
+and every pulse-width error after the polarity stage, and the signed difference reads as
 
-   D = 40 % + (S + 1) x 10 % / 63
+   D = 50 % + 5 % x diff / 63
 
-One code is 0.317 points of duty cycle (3.8 mV at 1.2 V), and the sum resolves half of that.
+One LSB of the difference is 0.079 points. With ideal parts the straight and the inverted code of a phase
+move together, so the reading steps by 0.317 points and stays within 0.159 points of the duty cycle.
 
 Ports
 -----
@@ -175,93 +178,135 @@ and a tapered chain were tried and did not reduce it (see the Duty monitor failu
 Testbench
 ---------
 
-The ``monitor`` testbench (``benches/monitor/monitor.py``) runs the three cells in transistors with the
-search co-simulated through one d_cosim instance. The reference is a 150 MHz pulse with 100 ps edges. Both
-taps are driven through 1 kΩ and 1 fF of wire from two chains of PULSE sources with 25 ps edges, one pulse
-train for each level, so mon_n falls exactly where mon_p rises. The injected duty cycle is the one that the
-source's 50 % crossings give, by construction. The eleven levels from 45 % to 55 % on mon_p follow each
-other in one transient, each for 120 reference cycles, and a start is given at the beginning of each. The
-logic's outputs reach the cells through 1 kΩ, and the readings are taken half a cycle before the next
-level begins. A search takes 116 cycles at the default waits, and the window also holds the cycle in which
-valid rises, because a start taken in that cycle keeps valid low.
+The whole chain costs about 2.7 s of CPU a simulated nanosecond, so the ``monitor`` testbench
+(``benches/monitor/monitor.py``) simulates the monitor's parts in transistors and replays the search on
+them. For each mismatch sample the script writes four part decks into the run folder, with the sample's
+header and netlist included after each title line, and runs each on one thread.
 
-The first level starts with the filter at its final value. The search waits settle_phase after every start,
-so the detector has 67 ns to move from the last reading of phase n to the next level on phase p.
+.. list-table:: Part decks
+   :header-rows: 1
+   :widths: 22 43 35
 
-.. list-table:: Figures
+   * - Deck
+     - Circuit
+     - Figures the replay reads
+   * - ``benches/duty_det.sp``
+     - the detector driven through copies of the buffer's phase drivers, monitor taps and their loads, at
+       45, 50 and 55 % on mon_p, both phases and both polarities
+     - duty_p_L and duty_n_L, the duty cycle at each tap; avg_p_L_s, avg_p_L_i, avg_n_L_s and avg_n_L_i,
+       the settled averages in percent of vdd
+   * - ``benches/monitor/taps.sp``
+     - the string alone, one operating point
+     - tap_0 to tap_63 in percent of vdd
+   * - ``benches/monitor/trip.sp``
+     - the comparator between the string and a copy of the detector's filter, clocked as the search
+       clocks it
+     - trip_up_C_S_mv after a low decision and trip_down_C_S_mv after a high one, at code C and swap S
+   * - ``benches/monitor/kick.sp``
+     - the string, the comparator and the filter's copy, the average held and the code stepped as the
+       search steps it
+     - kick_A_B_code for each of the 62 steps of the search tree, and kick_A_32_code for the return to
+       code 32 from the last trial of a search
+
+For each phase the script sweeps the injected duty cycle from 45 to 55 % in steps of 0.05 points, 402
+readings in all. The level on mon_p at which the phase's tap has that duty cycle is found by linear
+interpolation between the detector deck's three levels, and the average of each configuration is
+interpolated at that level in the same way. A reading is the eight searches in the search's own order. A
+trial at code c keeps its bit when
+
+   avg - tap(c) + kick x 0.2 x vdd / 63 > trip
+
+The kick is that of the step from the code before the trial. The trip is that of the search's swap after
+the previous trial's decision, interpolated between the trip deck's codes and held at their end values
+outside them. The first trial of a search follows the return to code 32 from the last trial of the search
+before, and a return that the kick deck did not run is interpolated in the code it leaves. The first search
+of a reading starts with the code resting at 32. Every reading is replayed twice, and the second pass is
+judged, so that its first trial follows the decision that the first pass ended with, as in a monitor that
+reads continuously.
+
+.. list-table:: Figures of the monitor testbench
    :header-rows: 1
    :widths: 30 70
 
    * - Figure
      - Meaning
    * - duty_error_pt
-     - largest distance of any reading from its injected duty cycle, the row's figure
+     - largest distance of any reading from its injected duty cycle, the figure of ``monitor_duty``
    * - duty_error_signed_pt
      - the same reading's error with its sign (reading minus injected)
-   * - worst_injected_pct
-     - the injected duty cycle of that reading
+   * - worst_injected_pct, worst_reading_pct
+     - injected duty cycle and reading of the worst
+   * - worst_level_pct
+     - level on mon_p of the worst
    * - mean_error_pt
-     - mean error of all readings
-   * - levels, readings
-     - 11 levels and 22 readings
+     - mean signed error of all readings
+   * - readings
+     - 402
    * - cpu_s
-     - CPU time of the transient
+     - CPU time of the script and every deck it ran
 
-A missing, garbled or invalid readout makes the script exit with status 1. ``python3
-benches/monitor/monitor.py --replay LOG`` judges an existing log, which the short tests use.
+A figure that is missing or is not a number, taps that do not rise with the code, tap duty cycles that do
+not follow the levels, or a missing step of the kick deck make the script exit with status 1. You run the
+testbench with ``signoff``, and you can judge the logs of an earlier run again without simulating::
+
+   signoff sim signoff/sscg.toml monitor --corner tt --samples 2 --out build/monitor
+   python3 benches/monitor/monitor.py --logs RUN_FOLDER --vdd 1.2
+
+The short tests in ``tests/test_monitor.py`` run the replay on hand-written deck outputs in
+``tests/cases/monitor``.
+
+Whole chain
+~~~~~~~~~~~
+
+The ``monitor_chain`` testbench (``python3 benches/monitor/monitor.py chain``) checks the replay against
+the whole chain once, at ss_hot without mismatch. It runs the four part decks first and picks a level on
+mon_p at which one trial of the first search, straight or inverted, meets the largest kick of any step in
+the tree that a level from 45 to 55 % can reach. The level puts the settled comparison half a kick from the
+trip, on the side that the kick reverses.
+
+The deck ``benches/monitor/chain.sp`` holds the detector, driven through the same copies of the phase
+drivers and taps as the detector's deck, the string, the comparator and the search co-simulated through
+d_cosim. The script builds the search into the run folder with settle_phase set to 2, because the filter
+starts settled, and keeps every other wait at its reset value. Two runs are made. In the first, pol follows
+mon_pol. In the second, pol is driven from the inverse of mon_pol, so that the first search (pol 0, swap 0)
+sees the inverted average. Each run starts with the filter's three nodes at the settled average that the
+detector deck found for its configuration and stops one reference cycle after the comparator clock of the
+sixth trial. A trial's code is read on the code lines where cmp_clk rises, and its decision is cmp_out
+where cmp_clk falls. The script then replays both searches at the same level, the first trial following the
+chain's initial cmp_out.
+
+.. list-table:: Figures of the whole-chain testbench
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - chain_error_pt
+     - distance between the chain's reading and the replay's, each read as 50 % + 10 % x (c_s - c_i) / 63
+       from its straight and inverted code, the figure of ``monitor_chain``
+   * - chain_trials_differ
+     - trials of either run whose code or decision differs from the replay's, each listed in the log
+   * - chain_code_straight, chain_code_inverted
+     - codes of the chain's two searches
+   * - replay_code_straight, replay_code_inverted
+     - codes of the replayed searches
+   * - chain_reading_pct, replay_reading_pct
+     - the two readings
+   * - chain_level_pct
+     - level on mon_p
+   * - chain_window_code, chain_kick_code, chain_margin_code
+     - the trial in the kick window, the kick of its step, and the settled comparison's distance from the
+       trip, in codes
+   * - chain_tap_error_straight_pt, chain_tap_error_inverted_pt
+     - the chain's tap duty cycle minus the detector deck's at the same level
+   * - chain_average_error_straight_code, chain_average_error_inverted_code
+     - mean of avg over the search minus the detector deck's settled average, in codes
+   * - cpu_s
+     - CPU time of the script, the part decks, the search's build and both runs
+
+Because one code of difference reads 0.159 points, the row's 0.1 points holds only when both codes agree
+with the replay.
 
 Results
 -------
 
-Each run in the table is one level (45 % on mon_p, so 55 % on mon_n) of the testbench's deck, run without
-mismatch on the schematic, with the search co-simulated. The tt and ss_hot runs used a 117-cycle window,
-so valid was still low at the readout, and their readings were taken from duty_p and duty_n, which the
-search had written. The ff_cold run used the 120-cycle window and the script's own judgement.
-
-.. list-table:: One-level runs of the monitor deck, schematic, no mismatch
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Corner
-     - duty_p
-     - Phase p (%)
-     - duty_n
-     - Phase n (%)
-     - Worst (pt)
-     - CPU (s)
-   * - tt
-     - 30
-     - 44.921
-     - 96
-     - 55.397
-     - +0.397
-     - 2045
-   * - ss_hot
-     - 28
-     - 44.603
-     - 96
-     - 55.397
-     - 0.397 on both
-     - 1944
-   * - ff_cold
-     - 30
-     - 44.921
-     - 96
-     - 55.397
-     - +0.397
-     - 2230
-
-On phase n the sum is 96 at all three corners, two above the 94 that an offset-free search gives at 55 %. The
-trial of code 48 comes right after vref has risen by 16 codes, and about 12 fF of the comparator's input
-couples that step into avg (see the Monitor comparator note). A scratch transient of the three cells at tt,
-with the 55 % phase selected and the code stepped from 32 to 48, shows the cause. avg sits at code 46.65
-before the step, rises by 1.83 codes and is still 1.64 codes high when the comparator is clocked one cycle
-later, while vref has reached only code 47.54. The trial is therefore kept although the average lies below
-tap 48. You must treat this as open: the detector's last capacitor is too small against the comparator's
-coupling, and the string settles more slowly into the comparator's 32 fF than into the 10 fF of its own
-runs.
-
-The testbench is far over its budget. The first 100 ns of the eleven-level transient took 252 s of CPU at
-tt (10 ps step limit), so one run of 8.84 µs would take about 6 hours against the 15 s that the CI budget
-allows, and no mismatch run of the row has been made. The 2 GHz edges set the time step, and the string's
-252 selection transistors are three quarters of the devices evaluated at every step.

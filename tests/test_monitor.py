@@ -265,5 +265,85 @@ class Wrapper(unittest.TestCase):
             shutil.rmtree(folder)
 
 
+def chain_data(path, trials, clocks=6, vdd=1.2):
+    """A wrdata file of a chain run whose comparator clocks show these trials."""
+    period = 1 / 150e6
+    names = ["v(cmp_clk)", "v(cmp_out)", "v(mon_p)", "v(avg)"] + [f"v(code{bit})" for bit in range(6)]
+    rows = []
+    step = 10e-12
+    count = int((4 + 6 * clocks) * period / step)
+    for index in range(count):
+        time = index * step
+        slot = int(time / period) - 2
+        trial = min(max(slot // 6, 0), len(trials) - 1)
+        code, decision = trials[trial]
+        clock = vdd if slot >= 0 and slot % 6 == 1 and slot // 6 < clocks else 0.0
+        out = vdd if decision and slot >= 0 and slot % 6 >= 1 else (
+            vdd if trial > 0 and trials[trial - 1][1] and not (slot >= 0 and slot % 6 >= 1) else 0.0)
+        mon_p = vdd if index % 50 < 23 else 0.0
+        bits = [vdd if code >> bit & 1 else 0.0 for bit in range(6)]
+        rows.append([time, clock, out, mon_p, 0.55 * vdd] + bits)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+class Chain(unittest.TestCase):
+    def test_compare_agrees(self):
+        print("monitor: a chain that decides as the replay reads the same, with no trial apart")
+        parts = ideal_parts()
+        level = 47.3
+        runs = {}
+        for polarity in (0, 1):
+            average = parts.average("p", polarity, level)
+            code, trials = monitor.search(parts, average, 0, 32, False)
+            runs[polarity] = (trials, code, parts.tap_duty("p", level), average, False)
+        figures = monitor.compare(parts, level, runs)
+        self.assertEqual(figures["chain_error_pt"], 0.0)
+        self.assertEqual(figures["chain_trials_differ"], 0)
+
+    def test_compare_counts_a_flipped_trial(self):
+        print("monitor: one flipped last trial of the inverted search costs 10/63 point and one trial")
+        parts = ideal_parts()
+        level = 47.3
+        runs = {}
+        for polarity in (0, 1):
+            average = parts.average("p", polarity, level)
+            code, trials = monitor.search(parts, average, 0, 32, False)
+            if polarity:
+                last_code, last_decision = trials[-1]
+                trials = trials[:-1] + [(last_code, not last_decision)]
+                code = code | 1 if not last_decision else code & ~1
+            runs[polarity] = (trials, code, parts.tap_duty("p", level), average, False)
+        figures = monitor.compare(parts, level, runs)
+        self.assertAlmostEqual(figures["chain_error_pt"], 10 / 63, places=12)
+        self.assertEqual(figures["chain_trials_differ"], 1)
+
+    def test_trials_from_waveforms(self):
+        print("monitor: the chain's trials are read from cmp_clk, the code lines and cmp_out")
+        folder = tempfile.mkdtemp(prefix="monitor_chain_")
+        try:
+            path = os.path.join(folder, "chain.dat")
+            trials = [(32, True), (48, False), (40, True), (44, False), (42, True), (43, False)]
+            chain_data(path, trials)
+            read, code, duty, average, initial = monitor.chain_trials(path, 1.2)
+            self.assertEqual(read, trials)
+            self.assertEqual(code, 42)
+            self.assertAlmostEqual(duty, 46.0, places=6)
+            self.assertAlmostEqual(average, 55.0, places=6)
+            self.assertFalse(initial)
+            print("monitor: five comparator clocks fail")
+            chain_data(path, trials, clocks=5)
+            with self.assertRaises(monitor.BenchError):
+                monitor.chain_trials(path, 1.2)
+            print("monitor: a trial that leaves the search's walk fails")
+            chain_data(path, [(32, True), (48, False), (36, True)] + trials[3:])
+            with self.assertRaises(monitor.BenchError):
+                monitor.chain_trials(path, 1.2)
+        finally:
+            shutil.rmtree(folder)
+
+
 if __name__ == "__main__":
     unittest.main(verbosity=2)

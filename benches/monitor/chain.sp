@@ -2,45 +2,52 @@
 .include "@header@"
 .include "@netlist@"
 
-* copies of the buffer's phase drivers, monitor taps and their loads
-* The complement comes from an ideal source, so mon_n falls where mon_p rises.
-.subckt tap_copies vdd vss src mon_p mon_n
-esource_n src_n vss vdd src 1
-xstage_down_p c_p src vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ as the buffer's xstage_down_p
-xstage_up_p c_p src vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ as the buffer's xstage_up_p
-xdriver_down_p clk_p c_p vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ the driver's gate load on c_p
-xdriver_up_p clk_p c_p vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4 $ as xdriver_down_p
-cclock_p clk_p vss 100f $ core-clock load
-xfeedback_down fb c_p vss vss sg13_lv_nmos w=1u l=0.13u $ feedback tap
-xfeedback_up fb c_p vdd vdd sg13_lv_pmos w=2u l=0.13u $ feedback tap
-cfeedback fb vss 10f $ the divider's input
-xmonitor_down_p mon_p c_p vss vss sg13_lv_nmos w=1u l=0.13u $ monitor tap
-xmonitor_up_p mon_p c_p vdd vdd sg13_lv_pmos w=2u l=0.13u $ monitor tap
-xprescaler_p pre_p mon_p vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ the prescaler's clock input
-xprescaler_n pre_p mon_p vss vss sg13_lv_nmos w=0.8u l=0.13u $ as xprescaler_p
+* copies of the buffer's phase drivers, monitor taps and their loads, as in the detector's deck
+.subckt tap_copies vdd vss b_p b_n mon_p mon_n
+xstage_down_p c_p b_p vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xstage_up_p c_p b_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdriver_down_p clk_p c_p vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdriver_up_p clk_p c_p vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4
+xstage_down_n c_n b_n vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xstage_up_n c_n b_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xdriver_down_n clk_n c_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xdriver_up_n clk_n c_n vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4
+xcross_down_p clk_n clk_p vss vss sg13_lv_nmos w=4u l=0.13u
+xcross_up_p clk_n clk_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xcross_down_n clk_p clk_n vss vss sg13_lv_nmos w=4u l=0.13u
+xcross_up_n clk_p clk_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xclock_load_p clk_p vss cap_cmim w=8.1u l=8.1u
+xclock_load_n clk_n vss cap_cmim w=8.1u l=8.1u
+xfeedback_tap_down fb c_p vss vss sg13_lv_nmos w=1u l=0.13u
+xfeedback_tap_up fb c_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xfeedback_load fb vss cap_cmim w=2.6u l=2.6u
+xdummy_tap_down dummy c_n vss vss sg13_lv_nmos w=1u l=0.13u
+xdummy_tap_up dummy c_n vdd vdd sg13_lv_pmos w=2u l=0.13u
+xdummy_load dummy vss cap_cmim w=2.6u l=2.6u
+xmonitor_down_p mon_p c_p vss vss sg13_lv_nmos w=1u l=0.13u
+xmonitor_up_p mon_p c_p vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmonitor_down_n mon_n c_n vss vss sg13_lv_nmos w=1u l=0.13u
+xmonitor_up_n mon_n c_n vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwire_p mon_p vss 1f
-xstage_down_n c_n src_n vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ as xstage_down_p
-xstage_up_n c_n src_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ as xstage_up_p
-xdriver_down_n clk_n c_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as xdriver_down_p
-xdriver_up_n clk_n c_n vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4 $ as xdriver_up_p
-cclock_n clk_n vss 100f $ as cclock_p
-xdummy_down dummy c_n vss vss sg13_lv_nmos w=1u l=0.13u $ dummy tap, balances fb
-xdummy_up dummy c_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xdummy_down
-cdummy dummy vss 10f $ as cfeedback
-xmonitor_down_n mon_n c_n vss vss sg13_lv_nmos w=1u l=0.13u $ monitor tap
-xmonitor_up_n mon_n c_n vdd vdd sg13_lv_pmos w=2u l=0.13u $ monitor tap
-xtwin_p pre_n mon_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ the prescaler's twin load
-xtwin_n pre_n mon_n vss vss sg13_lv_nmos w=0.8u l=0.13u $ as xtwin_p
 cwire_n mon_n vss 1f
+xclock_in_p clock_b mon_p vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xclock_in_n clock_b mon_p vss vss sg13_lv_nmos w=0.8u l=0.13u
+xclock_out_p clock clock_b vdd vdd sg13_lv_pmos w=6.0u l=0.13u
+xclock_out_n clock clock_b vss vss sg13_lv_nmos w=3.0u l=0.13u
+cwclock_b clock_b vss 0.5f
+cwclock clock vss 3f
+xtwin_p mon_twin mon_n vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xtwin_n mon_twin mon_n vss vss sg13_lv_nmos w=0.8u l=0.13u
 .ends tap_copies
 
 * supply and comparator bias
 vdd vdd 0 {vdd}
 iib vdd ib 50u
 
-* phase source and taps
-vsource src 0 pulse(0 {vdd} @pulse@)
-xtaps vdd 0 src mon_p mon_n tap_copies
+* slicer outputs at the level on mon_p, b_n the complement of b_p
+vslice_p b_p 0 pulse(0 {vdd} @slice@)
+vslice_n b_n 0 pulse({vdd} 0 @slice@)
+xtaps vdd 0 b_p b_n mon_p mon_n tap_copies
 
 * monitor under test
 xdetector vdd 0 mon_p mon_n sel pol avg duty_det
@@ -80,7 +87,8 @@ rpol pol_l pol 1k
 
 * start the filter at the settled average
 .ic v(xdetector.f1)=@settled@ v(xdetector.f2)=@settled@ v(avg)=@settled@
-.options method=trap
+* KLU takes a fifth off the run
+.options method=trap klu
 
 .control
 set num_threads=1

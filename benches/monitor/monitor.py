@@ -37,9 +37,9 @@ CHAIN_TEMPLATE = os.path.join(BENCH, "chain.sp")
 WRAPPER = os.path.join(ROOT, "model", "cosim", "duty_sar_cosim.sv")
 REF_PERIOD = 1 / 150e6
 CLOCK_PERIOD = 0.5e-9
-EDGE = 25e-12
+SLICER_EDGE = 40e-12
 CHAIN_SETTLE_PHASE = 2
-RESET_CYCLES = 2
+RESET_CYCLES = 1
 START_CYCLE = 3
 WAIT_DEFAULTS = {"settle_phase": 10, "settle_pol": 40, "settle_swap": 2, "settle_step": 2, "step_bits": 3}
 
@@ -47,7 +47,7 @@ WAIT_DEFAULTS = {"settle_phase": 10, "settle_pol": 40, "settle_swap": 2, "settle
 # while 25 ps moves it by 0.1 points.
 STEP_MAX = 10e-12
 
-NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NAMED = re.compile(r'^\s*"?([A-Za-z_]\w*)\s*=\s*([^\s"]+)')
 
 
 class BenchError(RuntimeError):
@@ -385,16 +385,24 @@ def wrapper_waits(path=None):
 
 
 def search_cycles(waits):
-    """Reference cycles from the start's edge to the last trial's decision, with a few to spare."""
-    trials = sum(4 + (waits["settle_step"] if bit >= waits["step_bits"] else 0) for bit in range(BITS))
-    return 2 + CHAIN_SETTLE_PHASE + trials + 2
+    """Reference cycles from the start's edge to one past the last trial's comparator clock.
+
+    Bit 5 waits settle_phase, and the later bits of index step_bits or more wait settle_step.
+    """
+    trials = sum(4 + (waits["settle_step"] if waits["step_bits"] <= bit < BITS - 1 else 0)
+                 for bit in range(1, BITS))
+    return CHAIN_SETTLE_PHASE + trials + 2 + 1
 
 
 def build_search(folder, path=None):
     """The co-simulated search with a short settle_phase, built into the run folder."""
     path = path or WRAPPER
-    result = subprocess.run(["tclsh", os.path.join(ROOT, "model", "cosim", "build.tcl"), folder,
-                             path, f"-GSETTLE_PHASE={CHAIN_SETTLE_PHASE}"],
+    with open(path) as handle:
+        match = re.search(r"parameter\s+logic\s*\[(\d+):0\]\s*SETTLE_PHASE\b", handle.read())
+    if not match:
+        raise BenchError(f"{os.path.basename(path)} has no parameter SETTLE_PHASE")
+    setting = f"-GSETTLE_PHASE={int(match[1]) + 1}'d{CHAIN_SETTLE_PHASE}"
+    result = subprocess.run(["tclsh", os.path.join(ROOT, "model", "cosim", "build.tcl"), folder, path, setting],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     library = os.path.join(folder, os.path.splitext(os.path.basename(path))[0] + ".so")
     if result.returncode != 0 or not os.path.isfile(library):
@@ -406,13 +414,13 @@ def chain_deck(corner, library, ports, level_pct, start_pct, inverted, cycles, d
     """The whole chain for one search at one level on mon_p, the filter started at start_pct."""
     stop = (START_CYCLE + cycles) * REF_PERIOD
     periods = math.ceil(stop / CLOCK_PERIOD) + 1
-    width = level_pct / 100 * CLOCK_PERIOD - EDGE
+    width = level_pct / 100 * CLOCK_PERIOD - SLICER_EDGE
     inputs = " ".join(f"{name}_d" for name in ports["inputs"])
     outputs = " ".join(f"{name}_d" for name in ports["outputs"])
     values = {
         "header": corner.header,
         "netlist": corner.netlist,
-        "pulse": f"0 {EDGE:.3e} {EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e} {periods}",
+        "slice": f"0 {SLICER_EDGE:.3e} {SLICER_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e} {periods}",
         "ref_high": f"{REF_PERIOD / 2 - 100e-12:.6e}",
         "ref_period": f"{REF_PERIOD:.6e}",
         "reset_release": f"{RESET_CYCLES * REF_PERIOD - REF_PERIOD / 4:.6e}",
@@ -441,10 +449,11 @@ def chain_trials(path, vdd):
         raise BenchError(str(error)) from None
     time = data["time"]
     half = vdd / 2
-    rises = measure.crossings(time, data["v(cmp_clk)"], half, rising=True)
+    rises = measure.crossings(time, data["v(cmp_clk)"], half, rising=True)[:BITS]
     falls = measure.crossings(time, data["v(cmp_clk)"], half, rising=False)
-    if len(rises) != BITS or len(falls) != BITS or any(fall <= rise for rise, fall in zip(rises, falls)):
-        raise BenchError(f"{path}: {len(rises)} comparator clocks, expected {BITS}")
+    falls = [falls[falls > rise][0] for rise in rises if (falls > rise).any()]
+    if len(falls) < BITS:
+        raise BenchError(f"{path}: {len(falls)} whole comparator clocks, expected {BITS}")
     trials = []
     for rise, fall in zip(rises, falls):
         code = 0
@@ -534,89 +543,30 @@ def pick_level(parts):
     raise BenchError("no level puts a trial inside a kick window")
 
 
-def tap_calibration(corner, level_pct):
-    """Duty cycle that the tap copies give on mon_p from a source of level_pct, from a short run."""
-    with open(CHAIN_TEMPLATE) as handle:
-        template = handle.read()
-    match = re.search(r"^\.subckt tap_copies .*?^\.ends tap_copies\s*$", template, re.M | re.S)
-    if not match:
-        raise BenchError("chain.sp holds no tap_copies subcircuit")
-    width = level_pct / 100 * CLOCK_PERIOD - EDGE
-    deck = "\n".join([
-        "* Tap copies alone",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        match[0],
-        "vdd vdd 0 {vdd}",
-        f"vsource src 0 pulse(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e})",
-        "xtaps vdd 0 src mon_p mon_n tap_copies",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran 2p 8n 0 {STEP_MAX:.1e}",
-        "wrdata taps.dat v(mon_p)",
-        ".endc",
-        ".end",
-        ""])
-    spice.simulate(corner.folder, "taps_alone", deck)
-    try:
-        data = measure.read_wrdata(os.path.join(corner.folder, "taps.dat"), ["v(mon_p)"], repeats=True)
-    except measure.MeasureError as error:
-        raise BenchError(str(error)) from None
-    up = measure.crossings(data["time"], data["v(mon_p)"], corner.vdd / 2, rising=True)
-    down = measure.crossings(data["time"], data["v(mon_p)"], corner.vdd / 2, rising=False)
-    up = up[up > 3e-9]
-    high = [down[down > edge][0] - edge for edge in up[:-1]]
-    return 100 * sum(high) / (up[-1] - up[0])
+def compare(parts, level, runs):
+    """Figures of the chain's straight and inverted search against the replay at the same level.
 
-
-def chain(corner):
-    parts = Parts(run_parts(corner), corner.vdd)
-    level, (margin, kick, code, pol) = pick_level(parts)
-    duty = parts.tap_duty("p", level)
-    say(f"level {level:.3f} % on mon_p (tap {duty:.3f} %): trial {code} of the "
-        f"{'inverted' if pol else 'straight'} search sits {margin:+.3f} codes from its trip, kick {kick:+.3f}")
-
-    # Set the source so that the tap copies give the part runs' duty cycle
-    offset = tap_calibration(corner, 50.0) - 50.0
-    source = duty - offset
-    say(f"tap copies add {offset:+.3f} pt, source at {source:.3f} %")
-
-    ports = wrapper_ports()
-    waits = wrapper_waits()
-    library = build_search(corner.folder)
-    cycles = search_cycles(waits)
-    runs = {}
-    for inverted in (False, True):
-        name = "chain_inverted" if inverted else "chain_straight"
-        start = parts.average("p", int(inverted), level)
-        text = chain_deck(corner, library, ports, source, start, inverted, cycles, name + ".dat")
-        spice.simulate(corner.folder, name, text)
-        runs[inverted] = chain_trials(os.path.join(corner.folder, name + ".dat"), corner.vdd)
-
-    # Replay both searches at the duty cycle that the chain's tap gave
-    straight, inverted = runs[False], runs[True]
-    chain_duty = (straight[2] + inverted[2]) / 2
-    chain_level = parts.level("p", chain_duty)
-    figures = {"chain_duty_pct": chain_duty}
+    runs maps the polarity of the first search to (trials, code, tap duty, mean average, first decision).
+    """
+    figures = {}
     differ = 0
     codes = {}
-    for polarity, run in ((0, straight), (1, inverted)):
-        trials, code, duty_seen, average_seen, initial = run
-        average = parts.average("p", polarity, chain_level)
+    for polarity in (0, 1):
+        trials, code, duty_seen, average_seen, initial = runs[polarity]
+        average = parts.average("p", polarity, level)
         replayed, replayed_trials = search(parts, average, 0, MIDDLE, initial)
         label = "inverted" if polarity else "straight"
-        say(f"{label}: chain code {code}, replay {replayed}; tap {duty_seen:.3f} %, average "
-            f"{average_seen:.4f} % against {average:.4f} % from the parts")
-        for index, ((chain_code, chain_decision), (replay_code, replay_decision)) in enumerate(
-                zip(trials, replayed_trials)):
-            if chain_decision != replay_decision or chain_code != replay_code:
+        say(f"{label}: chain code {code}, replay {replayed}; tap {duty_seen:.3f} % against "
+            f"{parts.tap_duty('p', level):.3f} %, average {average_seen:.4f} % against {average:.4f} %")
+        for index, (chain_trial, replay_trial) in enumerate(zip(trials, replayed_trials)):
+            if chain_trial != replay_trial:
                 differ += 1
-                say(f"{label} trial {index + 1} (bit {BITS - 1 - index}): chain code {chain_code} "
-                    f"decides {int(chain_decision)}, replay code {replay_code} decides {int(replay_decision)}")
+                say(f"{label} trial {index + 1} (bit {BITS - 1 - index}): chain code {chain_trial[0]} "
+                    f"decides {int(chain_trial[1])}, replay code {replay_trial[0]} decides {int(replay_trial[1])}")
         codes[polarity] = (code, replayed)
         figures[f"chain_code_{label}"] = code
         figures[f"replay_code_{label}"] = replayed
+        figures[f"chain_tap_error_{label}_pt"] = duty_seen - parts.tap_duty("p", level)
         figures[f"chain_average_error_{label}_code"] = (average_seen - average) / STEP_PCT
     chain_read = 50 + 10 * (codes[0][0] - codes[1][0]) / 63
     replay_read = 50 + 10 * (codes[0][1] - codes[1][1]) / 63
@@ -625,9 +575,31 @@ def chain(corner):
         "chain_reading_pct": chain_read,
         "replay_reading_pct": replay_read,
         "chain_trials_differ": differ,
-        "chain_window_code": code,
-        "chain_kick_code": kick,
     })
+    return figures
+
+
+def chain(corner):
+    parts = Parts(run_parts(corner), corner.vdd)
+    level, (margin, kick, window, pol) = pick_level(parts)
+    say(f"level {level:.3f} % on mon_p (tap {parts.tap_duty('p', level):.3f} %): trial {window} of the "
+        f"{'inverted' if pol else 'straight'} search sits {margin:+.3f} codes from its trip, kick {kick:+.3f}")
+
+    # Run both searches from their settled averages
+    ports = wrapper_ports()
+    cycles = search_cycles(wrapper_waits())
+    library = build_search(corner.folder)
+    runs = {}
+    for polarity in (0, 1):
+        name = "chain_inverted" if polarity else "chain_straight"
+        start = parts.average("p", polarity, level)
+        text = chain_deck(corner, library, ports, level, start, bool(polarity), cycles, name + ".dat")
+        spice.simulate(corner.folder, name, text)
+        runs[polarity] = chain_trials(os.path.join(corner.folder, name + ".dat"), corner.vdd)
+
+    figures = {"chain_level_pct": level}
+    figures.update(compare(parts, level, runs))
+    figures.update({"chain_window_code": window, "chain_kick_code": kick, "chain_margin_code": margin})
     return figures
 
 
