@@ -149,6 +149,20 @@ class Disturbances(unittest.TestCase):
         code, _ = monitor.search(parts, average, 1, 32, False)
         self.assertEqual(code, 44)
 
+    def test_return_kick_after_swap_changes_only(self):
+        print("monitor: the return to 32 kicks only the searches after a swap change, whose wait is as short "
+              "as the kick deck's")
+        clean = ideal_parts()
+        kicked = ideal_parts()
+        kicked.returns = {code: 3.0 for code in range(1, 64, 2)}
+        moved = 0
+        for before, after in zip(monitor.replay(clean), monitor.replay(kicked)):
+            for key in ((0, 0), (1, 1)):
+                self.assertEqual(before[4][key], after[4][key], msg=f"{before[:2]} {key}")
+            moved += sum(before[4][key] != after[4][key] for key in ((0, 1), (1, 0)))
+        print(f"monitor: {moved} searches after a swap change moved")
+        self.assertGreater(moved, 0)
+
     def test_first_trial_kick(self):
         print("monitor: the return to code 32 takes its kick from the code it leaves, 0 where it stays")
         parts = ideal_parts()
@@ -213,6 +227,7 @@ class Logs(unittest.TestCase):
             ("trip.log", "no swapped trip after a high decision",
              lambda text: "\n".join(line for line in text.splitlines() if "trip_down" not in line or "_0_mv" in line)),
             ("trip.log", "a trip of nan", lambda text: text.replace("0.000000e+00", "nan", 1)),
+            ("trip.log", "a failed trip search's 999 mV", lambda text: text.replace("0.000000e+00", "999", 1)),
             ("kick.log", "a missing step", lambda text: text.replace("kick_40_44_code", "kick_40_45_code")),
             ("kick.log", "no return to 32", lambda text: "\n".join(
                 line for line in text.splitlines() if "_32_code" not in line)),

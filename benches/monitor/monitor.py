@@ -32,6 +32,10 @@ BITS = 6
 MIDDLE = 32
 STEP_PCT = 20 / 63
 
+# Bounds past which a part deck's figure is a failed measurement, not a value
+TRIP_LIMIT_MV = 50
+KICK_LIMIT_CODE = 16
+
 # Chain run
 CHAIN_TEMPLATE = os.path.join(BENCH, "chain.sp")
 WRAPPER = os.path.join(ROOT, "model", "cosim", "duty_sar_cosim.sv")
@@ -139,8 +143,8 @@ class Parts:
         for name, value in values.items():
             match = re.fullmatch(r"trip_(up|down)_(\d+)_([01])_mv", name)
             if match:
-                if not math.isfinite(value):
-                    raise BenchError(f"trip: {name} is not a number")
+                if not math.isfinite(value) or abs(value) > TRIP_LIMIT_MV:
+                    raise BenchError(f"trip: {name} reads {value}, not a trip within {TRIP_LIMIT_MV} mV")
                 previous = match[1] == "down"
                 trips.setdefault((previous, int(match[3])), []).append((int(match[2]), value))
         for previous in (False, True):
@@ -156,8 +160,8 @@ class Parts:
         for name, value in values.items():
             match = re.fullmatch(r"kick_(\d+)_(\d+)_code", name)
             if match:
-                if not math.isfinite(value):
-                    raise BenchError(f"kick: {name} is not a number")
+                if not math.isfinite(value) or abs(value) > KICK_LIMIT_CODE:
+                    raise BenchError(f"kick: {name} reads {value}, not a kick within {KICK_LIMIT_CODE} codes")
                 before, code = int(match[1]), int(match[2])
                 if code == MIDDLE:
                     returns[before] = value
@@ -240,14 +244,17 @@ def reading(parts, level, previous):
 
     Returns each phase's codes by (pol, swap), its reading in percent, and the last decision.
     """
-    before = MIDDLE
+    last = MIDDLE
     phases = {}
     for phase in PHASES:
         codes = {}
-        for pol, swap in ORDER:
+        for index, (pol, swap) in enumerate(ORDER):
+            # Only a swap change leaves the return to 32 as short a wait as the kick deck's
+            swapped = index in (1, 3)
+            before = last if swapped else MIDDLE
             average = parts.average(phase, pol, level)
             codes[pol, swap], trials = search(parts, average, swap, before, previous)
-            before, previous = trials[-1]
+            last, previous = trials[-1]
         diff = codes[0, 0] + codes[0, 1] - codes[1, 1] - codes[1, 0]
         phases[phase] = (codes, reading_pct(diff))
     return phases, previous
