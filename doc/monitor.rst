@@ -218,9 +218,11 @@ trial at code c keeps its bit when
 
 The kick is that of the step from the code before the trial. The trip is that of the search's swap after
 the previous trial's decision, interpolated between the trip deck's codes and held at their end values
-outside them. The first trial of a search follows the return to code 32 from the last trial of the search
-before, and a return that the kick deck did not run is interpolated in the code it leaves. The first search
-of a reading starts with the code resting at 32. Every reading is replayed twice, and the second pass is
+outside them. After a swap change, the first trial of a search meets the kick of the return to code 32
+from the last trial of the search before, which the kick deck measures after the same wait (settle_swap). A
+return that the kick deck did not run is interpolated in the code it leaves. After a change of pol or sel
+the search waits settle_pol or settle_phase (40 and 10 cycles at reset), and the replay takes that kick as
+settled. The first search of a reading starts with the code resting at 32. Every reading is replayed twice, and the second pass is
 judged, so that its first trial follows the decision that the first pass ended with, as in a monitor that
 reads continuously.
 
