@@ -262,9 +262,9 @@ Whole chain
 
 The ``monitor_chain`` testbench (``python3 benches/monitor/monitor.py chain``) checks the replay against
 the whole chain once, at ss_hot without mismatch. It runs the four part decks first and picks a level on
-mon_p at which one trial of the first search, straight or inverted, meets the largest kick of any step in
-the tree that a level from 45 to 55 % can reach. The level puts the settled comparison half a kick from the
-trip, on the side that the kick reverses.
+mon_p at which one trial of the first search, straight or inverted, meets the largest kick of the large
+steps (bit index from step_bits to 4) that a level from 45 to 55 % can reach. The level puts the settled
+comparison half a kick from the trip, on the side that the kick reverses.
 
 The deck ``benches/monitor/chain.sp`` holds the detector, driven through the same copies of the phase
 drivers and taps as the detector's deck, the string, the comparator and the search co-simulated through

@@ -335,6 +335,22 @@ class Chain(unittest.TestCase):
         self.assertAlmostEqual(figures["chain_error_pt"], 10 / 63, places=12)
         self.assertEqual(figures["chain_trials_differ"], 1)
 
+    def test_level_in_a_kick_window(self):
+        print("monitor: a +1 code kick on the step 48 to 40 puts the chain's level half a code below tap 40")
+        parts = ideal_parts()
+        parts.kicks[48, 40] = 1.0
+        parts.kicks[32, 16] = -0.5
+        level, (margin, kick, code, pol) = monitor.pick_level(parts, 3)
+        self.assertEqual((code, pol), (40, 0))
+        self.assertAlmostEqual(kick, 1.0, places=12)
+        self.assertAlmostEqual(margin, -0.5, places=6)
+        self.assertAlmostEqual(level, parts.taps[40] - 0.5 * monitor.STEP_PCT, places=6)
+        print("monitor: kicks on small steps alone leave no level")
+        parts = ideal_parts()
+        parts.kicks[42, 41] = 1.0
+        with self.assertRaises(monitor.BenchError):
+            monitor.pick_level(parts, 3)
+
     def test_trials_from_waveforms(self):
         print("monitor: the chain's trials are read from cmp_clk, the code lines and cmp_out")
         folder = tempfile.mkdtemp(prefix="monitor_chain_")

@@ -506,36 +506,35 @@ def mean(time, value):
     return float(np.trapezoid(value, time) / (time[-1] - time[0]))
 
 
-def window_trial(parts, level):
-    """The largest kick that a trial of the first straight or inverted search meets at this level.
-
-    Returns (margin, kick, code, pol), with the margin of the settled comparison in codes.
-    """
-    best = None
-    for pol in (0, 1):
-        average = parts.average("p", pol, level)
-        _, trials = search(parts, average, 0, MIDDLE, False)
-        before, previous = MIDDLE, False
-        for code, decision in trials:
-            kick = parts.kick(before, code)
-            margin = (average - parts.taps[code] - parts.trip(previous, 0, code)) / STEP_PCT
-            inside = margin * kick < 0 and abs(margin) < abs(kick)
-            if inside and (best is None or abs(kick) > abs(best[1])):
-                best = (margin, kick, code, pol)
-            before, previous = code, decision
-    return best
+def window_trial(parts, level, pol, code):
+    """(margin, kick, code, pol) when the first search of this polarity at this level meets the trial at
+    code inside its kick window, the margin being the settled comparison's distance from the trip in codes."""
+    average = parts.average("p", pol, level)
+    _, trials = search(parts, average, 0, MIDDLE, False)
+    before, previous = MIDDLE, False
+    for trial, decision in trials:
+        if trial == code:
+            kick = parts.kick(before, trial)
+            margin = (average - parts.taps[trial] - parts.trip(previous, 0, trial)) / STEP_PCT
+            if margin * kick < 0 and abs(margin) < abs(kick):
+                return margin, kick, trial, pol
+            return None
+        before, previous = trial, decision
+    return None
 
 
-def pick_level(parts):
-    """Level on mon_p whose first straight or inverted search has a trial in the middle of a kick window."""
+def pick_level(parts, step_bits):
+    """Level on mon_p at which a trial after a large step of the first search, straight or inverted,
+    sits in the middle of its kick window, for the largest kick that a level from 45 to 55 % reaches."""
     candidates = []
     for code in range(1, 1 << BITS):
-        if code == MIDDLE:
+        bit = (code & -code).bit_length() - 1
+        if not step_bits <= bit < BITS - 1:
             continue
-        kick = parts.kick(tree_parent(code), code)
+        before = tree_parent(code)
+        kick = parts.kick(before, code)
+        target = parts.taps[code] + parts.trip(code > before, 0, code) - kick / 2 * STEP_PCT
         for pol in (0, 1):
-            previous = False
-            target = parts.taps[code] + parts.trip(previous, 0, code) - kick / 2 * STEP_PCT
             averages = [parts.average("p", pol, level) for level in DECK_LEVELS]
             if averages[0] > averages[-1]:
                 level = interpolate(averages[::-1], list(DECK_LEVELS)[::-1], target)
@@ -543,11 +542,11 @@ def pick_level(parts):
                 level = interpolate(averages, list(DECK_LEVELS), target)
             if DECK_LEVELS[0] <= level <= DECK_LEVELS[-1]:
                 candidates.append((abs(kick), code, pol, level))
-    for _, code, pol, level in sorted(candidates, reverse=True):
-        found = window_trial(parts, level)
-        if found and found[2] == code and found[3] == pol:
+    for _, code, pol, level in sorted(candidates, key=lambda item: (-item[0], item[2], item[1])):
+        found = window_trial(parts, level, pol, code)
+        if found:
             return level, found
-    raise BenchError("no level puts a trial inside a kick window")
+    raise BenchError("no level puts a trial after a large step inside a kick window")
 
 
 def compare(parts, level, runs):
@@ -588,13 +587,14 @@ def compare(parts, level, runs):
 
 def chain(corner):
     parts = Parts(run_parts(corner), corner.vdd)
-    level, (margin, kick, window, pol) = pick_level(parts)
+    waits = wrapper_waits()
+    level, (margin, kick, window, pol) = pick_level(parts, waits["step_bits"])
     say(f"level {level:.3f} % on mon_p (tap {parts.tap_duty('p', level):.3f} %): trial {window} of the "
         f"{'inverted' if pol else 'straight'} search sits {margin:+.3f} codes from its trip, kick {kick:+.3f}")
 
     # Run both searches from their settled averages
     ports = wrapper_ports()
-    cycles = search_cycles(wrapper_waits())
+    cycles = search_cycles(waits)
     library = build_search(corner.folder)
     runs = {}
     for polarity in (0, 1):
