@@ -335,6 +335,27 @@ class Chain(unittest.TestCase):
         self.assertAlmostEqual(figures["chain_error_pt"], 10 / 63, places=12)
         self.assertEqual(figures["chain_trials_differ"], 1)
 
+    def test_chain_deck(self):
+        print("monitor: the chain deck fills every token, inverts pol only in the second run, and starts settled")
+
+        class Corner:
+            header, netlist, vdd = "/tmp/header.spice", "/tmp/netlist.spice", 1.14
+
+        ports = {"inputs": ["start", "cmp_out", "rst_n", "ref_clk"],
+                 "outputs": ["valid", "cmp_clk"] + [f"mon_code{bit}" for bit in range(5, -1, -1)]
+                 + ["mon_swap", "mon_pol", "mon_sel"]}
+        waits = dict(monitor.WAIT_DEFAULTS)
+        cycles = monitor.search_cycles(waits)
+        self.assertEqual(cycles, 2 + 4 + 6 + 6 + 4 + 4 + 2 + 1)
+        for inverted, gate in ((False, "d_buffer"), (True, "d_inverter")):
+            text = monitor.chain_deck(Corner(), "/tmp/search.so", ports, 52.5, 52.8, inverted, cycles, "run.dat")
+            self.assertNotIn("@", text)
+            self.assertIn(f".model polarity {gate} ", text)
+            self.assertIn(".ic v(xdetector.f1)=0.601920 v(xdetector.f2)=0.601920 v(avg)=0.601920", text)
+            self.assertIn("alogic [start_d cmp_out_d rst_n_d ref_clk_d] [valid_d cmp_clk_d mon_code5_d", text)
+            self.assertIn(f"tran 2p {(monitor.START_CYCLE + cycles) / 150e6:.6e} ", text)
+            self.assertIn("wrdata run.dat", text)
+
     def test_level_in_a_kick_window(self):
         print("monitor: a +1 code kick on the step 48 to 40 puts the chain's level half a code below tap 40")
         parts = ideal_parts()
