@@ -312,3 +312,16 @@ with the replay.
 Results
 -------
 
+The monitor testbench has not yet run on the detector, trip, taps and kick decks of this release, so no
+figure of ``monitor_duty`` or ``monitor_chain`` is given here.
+
+On ideal part outputs (averages equal to the duty cycle, exact taps, no trip and no kick) the replay reads
+within 0.158 points at all 402 readings, against the 0.159 points (10/63) that the quantisation allows
+(``tests/test_monitor.py``).
+
+One run of the chain deck at ss_hot lasts 213 ns and took 646 s of CPU, about 3.0 s a simulated
+nanosecond (scratch run on the schematic, with the chopped detector and search before their merge). Over
+10 ns of the same deck, 28.5 s of CPU fell to 5.5 s without the string, because its 252 selection
+transistors are evaluated at every time step that the 2 GHz edges set. KLU takes 18 % off the run. The two
+runs of ``monitor_chain`` therefore cost about 21 CPU-minutes, against the 25 core-minutes that the plan
+gives the whole monitor testbench.
