@@ -287,6 +287,10 @@ def worst(rows):
 
 def judge(parts):
     rows = replay(parts)
+    low, high = min(row[3] for row in rows), max(row[3] for row in rows)
+    if low < DECK_LEVELS[0] or high > DECK_LEVELS[-1]:
+        say(f"the injected duties need levels from {low:.3f} to {high:.3f} % on mon_p, extended linearly "
+            f"beyond the detector deck's {DECK_LEVELS[0]} to {DECK_LEVELS[-1]} %")
     for phase in PHASES:
         errors = [row[2] - row[1] for row in rows if row[0] == phase]
         say(f"phase {phase}: error {min(errors):+.3f} to {max(errors):+.3f} pt over {len(errors)} duties")
