@@ -1,18 +1,22 @@
-// Duty-cycle search
+// Chopped duty-cycle search
 
 module duty_sar (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       start,
   input  logic [7:0] settle_phase,
+  input  logic [7:0] settle_pol,
   input  logic [3:0] settle_swap,
+  input  logic [3:0] settle_step,
+  input  logic [2:0] step_bits,
   input  logic       cmp_out,
   output logic       mon_sel,
+  output logic       mon_pol,
   output logic       mon_swap,
   output logic [5:0] mon_code,
   output logic       cmp_clk,
-  output logic [6:0] duty_p,
-  output logic [6:0] duty_n,
+  output logic [7:0] duty_p,
+  output logic [7:0] duty_n,
   output logic       busy,
   output logic       done
 );
@@ -22,15 +26,12 @@ module duty_sar (
   typedef enum logic [1:0] {IDLE, SETTLE, TRIAL} state_t;
 
   state_t     state;
-  logic [1:0] pass;
-  logic [2:0] bit_index;
+  logic [2:0] bit_index, next_bit;
   logic [1:0] step;
-  logic [7:0] wait_left;
-  logic [5:0] first_code;
-  logic [6:0] sum_p;
-  logic       decision;
+  logic [7:0] wait_left, next_wait, change_wait;
+  logic [7:0] difference, base, total;
+  logic       decision, last_trial, last_search;
   logic [5:0] kept;
-  logic [6:0] sum;
   logic       search_clk;
 
   // Stop the clock outside a reading; done must still fall after the last search
@@ -50,29 +51,55 @@ module duty_sar (
 
   // Keep the trial bit on a high decision
   assign kept = decision ? mon_code : mon_code & ~(6'd1 << bit_index);
-  assign sum  = {1'b0, first_code} + {1'b0, kept};
+
+  // Add the straight searches of a phase and subtract the inverted ones
+  assign base  = mon_pol || mon_swap ? difference : 8'd0;
+  assign total = mon_pol ? base - {2'b00, kept} : base + {2'b00, kept};
+
+  assign next_bit    = bit_index - 3'd1;
+  assign last_trial  = bit_index == 3'd0;
+  assign last_search = mon_sel && mon_pol && !mon_swap;
+
+  // Pick the wait for the next configuration: (pol, swap) steps 00, 01, 11, 10 in each phase
+  always_comb begin
+    case ({mon_pol, mon_swap})
+      2'b01:   change_wait = settle_pol;
+      2'b10:   change_wait = settle_phase;
+      default: change_wait = {4'd0, settle_swap};
+    endcase
+  end
+
+  // Wait before the comparator clock: the change's wait ahead of bit 5, settle_step ahead of large steps
+  always_comb begin
+    if (state == IDLE)
+      next_wait = settle_phase;
+    else if (last_trial)
+      next_wait = change_wait;
+    else if (next_bit >= step_bits)
+      next_wait = {4'd0, settle_step};
+    else
+      next_wait = 8'd0;
+  end
 
   assign busy = state != IDLE;
 
-  // Four searches: p straight, p swapped, n swapped, n straight
-  // A bit spends four cycles: code at edge A, cmp_clk high from A + 1 to A + 2, the synchroniser's
-  // output taken at A + 4. A start waits settle_phase too, because the last search ends on phase n
-  // and a new start can follow at once.
+  // A trial: code at edge A, cmp_clk high from A + 1 + w to A + 2 + w, the synchroniser's output
+  // taken at A + 4 + w. A start waits settle_phase too, because a reading ends on phase n and a new
+  // start can follow at once.
   always_ff @(posedge search_clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
-      pass       <= 2'd0;
       bit_index  <= 3'd5;
       step       <= 2'd0;
       wait_left  <= 8'd0;
-      first_code <= 6'd0;
-      sum_p      <= 7'd0;
+      difference <= 8'd0;
       mon_sel    <= 1'b0;
+      mon_pol    <= 1'b0;
       mon_swap   <= 1'b0;
       mon_code   <= MIDDLE;
       cmp_clk    <= 1'b0;
-      duty_p     <= 7'd0;
-      duty_n     <= 7'd0;
+      duty_p     <= 8'd0;
+      duty_n     <= 8'd0;
       done       <= 1'b0;
     end else begin
       done    <= 1'b0;
@@ -81,11 +108,10 @@ module duty_sar (
       case (state)
         IDLE:
           if (start) begin
-            pass      <= 2'd0;
             bit_index <= 3'd5;
             step      <= 2'd0;
-            wait_left <= settle_phase;
-            if (settle_phase == 8'd0)
+            wait_left <= next_wait;
+            if (next_wait == 8'd0)
               state <= TRIAL;
             else
               state <= SETTLE;
@@ -100,51 +126,37 @@ module duty_sar (
         default: begin
           step <= step + 2'd1;
           if (step == 2'd3) begin
-            if (bit_index != 3'd0) begin
-              mon_code  <= kept | 6'd1 << (bit_index - 3'd1);
-              bit_index <= bit_index - 3'd1;
-            end else begin
-              mon_code  <= MIDDLE;
-              bit_index <= 3'd5;
-              pass      <= pass + 2'd1;
+            wait_left <= next_wait;
+            if (next_wait != 8'd0)
+              state <= SETTLE;
 
-              // Store the search and set up the next one
-              case (pass)
-                2'd0: begin
-                  first_code <= kept;
-                  mon_swap   <= 1'b1;
-                  wait_left  <= {4'd0, settle_swap};
-                  if (settle_swap == 4'd0)
-                    state <= TRIAL;
-                  else
-                    state <= SETTLE;
-                end
-                2'd1: begin
-                  sum_p     <= sum;
-                  mon_sel   <= 1'b1;
-                  wait_left <= settle_phase;
-                  if (settle_phase == 8'd0)
-                    state <= TRIAL;
-                  else
-                    state <= SETTLE;
-                end
-                2'd2: begin
-                  first_code <= kept;
-                  mon_swap   <= 1'b0;
-                  wait_left  <= {4'd0, settle_swap};
-                  if (settle_swap == 4'd0)
-                    state <= TRIAL;
-                  else
-                    state <= SETTLE;
-                end
+            if (!last_trial) begin
+              mon_code  <= kept | 6'd1 << next_bit;
+              bit_index <= next_bit;
+            end else begin
+              mon_code   <= MIDDLE;
+              bit_index  <= 3'd5;
+              difference <= total;
+
+              // Step to the next configuration, and store a phase after its fourth search
+              case ({mon_pol, mon_swap})
+                2'b00:   mon_swap <= 1'b1;
+                2'b01:   mon_pol  <= 1'b1;
+                2'b11:   mon_swap <= 1'b0;
                 default: begin
-                  duty_p  <= sum_p;
-                  duty_n  <= sum;
-                  mon_sel <= 1'b0;
-                  done    <= 1'b1;
-                  state   <= IDLE;
+                  mon_pol <= 1'b0;
+                  mon_sel <= !mon_sel;
+                  if (mon_sel)
+                    duty_n <= total;
+                  else
+                    duty_p <= total;
                 end
               endcase
+
+              if (last_search) begin
+                done  <= 1'b1;
+                state <= IDLE;
+              end
             end
           end
         end

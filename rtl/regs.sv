@@ -30,7 +30,10 @@ module regs (
   output logic        monitor_restart,
   output logic        duty_start,
   output logic [7:0]  settle_phase,
+  output logic [7:0]  settle_pol,
   output logic [3:0]  settle_swap,
+  output logic [3:0]  settle_step,
+  output logic [2:0]  step_bits,
   output logic        irq,
 
   input  logic [3:0]  state,
@@ -51,8 +54,8 @@ module regs (
   input  logic        high_side,
   input  logic [20:0] error_ppm,
   input  logic [7:0]  lock_difference,
-  input  logic [6:0]  duty_p,
-  input  logic [6:0]  duty_n,
+  input  logic [7:0]  duty_p,
+  input  logic [7:0]  duty_n,
   input  logic        duty_busy,
   input  logic        duty_done,
   input  logic        lock_lost_event,
@@ -80,6 +83,13 @@ module regs (
 
   // A frequency reading with no valid window behind it reads as the most negative word
   localparam logic [31:0] INVALID_READING = 32'h8000_0000;
+
+  // Duty search waits at reset, in reference cycles
+  localparam logic [7:0] SETTLE_PHASE_RESET = 8'd10;
+  localparam logic [7:0] SETTLE_POL_RESET   = 8'd40;
+  localparam logic [3:0] SETTLE_SWAP_RESET  = 4'd2;
+  localparam logic [3:0] SETTLE_STEP_RESET  = 4'd2;
+  localparam logic [2:0] STEP_BITS_RESET    = 3'd3;
 
   logic [3:0]  index;
   logic        write, read;
@@ -161,12 +171,13 @@ module regs (
     .value (window_log2)
   );
 
-  config_word #(.WIDTH(12), .RESET({4'd2, 8'd10})) duty_word (
+  config_word #(.WIDTH(27), .RESET({SETTLE_POL_RESET, SETTLE_SWAP_RESET, SETTLE_PHASE_RESET,
+                                      SETTLE_STEP_RESET, STEP_BITS_RESET})) duty_word (
     .clk   (ref_clk),
     .rst_n (rst_n),
     .write (write_index[DUTY_CONTROL]),
-    .data  (pwdata[19:8]),
-    .value ({settle_swap, settle_phase})
+    .data  ({pwdata[31:24], pwdata[19:8], pwdata[7:1]}),
+    .value ({settle_pol, settle_swap, settle_phase, settle_step, step_bits})
   );
 
   // Pulse the requests in the cycle after their write
@@ -225,8 +236,8 @@ module regs (
       REACH_COUNT:   read_value = {high_side, 3'd0, far_count, 4'd0, gain_count};
       FREQ_ERROR:    read_value = freq_valid ? {{11{error_ppm[20]}}, error_ppm} : INVALID_READING;
       MONITOR:       read_value = {8'd0, lock_difference, 11'd0, window_log2};
-      DUTY_CONTROL:  read_value = {12'd0, settle_swap, settle_phase, 8'd0};
-      DUTY_RESULT:   read_value = {14'd0, duty_valid, duty_busy, 1'b0, duty_n, 1'b0, duty_p};
+      DUTY_CONTROL:  read_value = {settle_pol, 4'd0, settle_swap, settle_phase, settle_step, step_bits, 1'b0};
+      DUTY_RESULT:   read_value = {14'd0, duty_valid, duty_busy, duty_n, duty_p};
       default:       read_value = 32'd0;
     endcase
   end

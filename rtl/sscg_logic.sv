@@ -19,6 +19,7 @@ module sscg_logic (
   output logic [3:0]  icp,
   output logic [2:0]  p,
   output logic        mon_sel,
+  output logic        mon_pol,
   output logic        mon_swap,
   output logic [5:0]  mon_code,
   output logic        cmp_clk,
@@ -49,9 +50,10 @@ module sscg_logic (
   logic        advance_bad;
   logic        comparator;
   logic        duty_start, duty_busy, duty_done;
-  logic [7:0]  settle_phase;
-  logic [3:0]  settle_swap;
-  logic [6:0]  duty_p, duty_n;
+  logic [7:0]  settle_phase, settle_pol;
+  logic [3:0]  settle_swap, settle_step;
+  logic [2:0]  step_bits;
+  logic [7:0]  duty_p, duty_n;
 
   logic        searching, search_start, search_clear, search_done, search_failed;
   logic [3:0]  search_cause, search_icp;
@@ -107,7 +109,10 @@ module sscg_logic (
     .monitor_restart (monitor_restart),
     .duty_start      (duty_start),
     .settle_phase    (settle_phase),
+    .settle_pol      (settle_pol),
     .settle_swap     (settle_swap),
+    .settle_step     (settle_step),
+    .step_bits       (step_bits),
     .irq             (irq),
     .state           (state),
     .lock            (lock),
@@ -296,9 +301,13 @@ module sscg_logic (
     .rst_n        (rst_n_sync),
     .start        (duty_start),
     .settle_phase (settle_phase),
+    .settle_pol   (settle_pol),
     .settle_swap  (settle_swap),
+    .settle_step  (settle_step),
+    .step_bits    (step_bits),
     .cmp_out      (cmp_out),
     .mon_sel      (mon_sel),
+    .mon_pol      (mon_pol),
     .mon_swap     (mon_swap),
     .mon_code     (mon_code),
     .cmp_clk      (cmp_clk),

@@ -26,8 +26,9 @@ module regs_tb;
   logic [4:0]  window_log2;
   logic        monitor_restart;
   logic        duty_start;
-  logic [7:0]  settle_phase;
-  logic [3:0]  settle_swap;
+  logic [7:0]  settle_phase, settle_pol;
+  logic [3:0]  settle_swap, settle_step;
+  logic [2:0]  step_bits;
   logic        irq;
 
   logic [3:0]  state = 4'd6;
@@ -48,8 +49,8 @@ module regs_tb;
   logic        high_side = 1'b1;
   logic [31:0] error_ppm = -32'sd1234;
   logic [7:0]  lock_difference = -8'sd2;
-  logic [6:0]  duty_p = 7'd45;
-  logic [6:0]  duty_n = 7'd83;
+  logic [7:0]  duty_p = 8'd45;
+  logic [7:0]  duty_n = -8'sd83;
   logic        duty_busy = 1'b0;
   logic        duty_done = 1'b0;
   logic        lock_lost_event = 1'b0;
@@ -104,9 +105,12 @@ module regs_tb;
     expect_read("reset: TIMING", 6'h20, {8'd134, 8'd134, 8'd36, 8'd8});
     expect_read("reset: TIMEOUT", 6'h24, {16'd1200, 8'd0, 8'd150});
     expect_read("reset: MONITOR window", 6'h34, {8'd0, 8'hFE, 11'd0, 5'd13});
-    expect_read("reset: DUTY_CONTROL settle 10 and 2", 6'h38, 32'h0002_0A00);
-    expect_read("reset: DUTY_RESULT not valid", 6'h3C, {17'd0, 7'd83, 1'b0, 7'd45});
-    check("reset: duty outputs", !duty_start && settle_phase == 8'd10 && settle_swap == 4'd2, "");
+    expect_read("reset: DUTY_CONTROL waits 10, 40, 2, 2 and step bits 3", 6'h38, 32'h2802_0A26);
+    expect_read("reset: DUTY_RESULT not valid", 6'h3C, {16'd0, 8'hAD, 8'd45});
+    check("reset: duty outputs", !duty_start && settle_phase == 8'd10 && settle_pol == 8'd40 &&
+          settle_swap == 4'd2 && settle_step == 4'd2 && step_bits == 3'd3,
+          $sformatf("phase %0d pol %0d swap %0d step %0d step bits %0d", settle_phase, settle_pol, settle_swap,
+                    settle_step, step_bits));
     check("reset: outputs", enable && !spread_en && !manual && dither_en && word == 28'hD555555 &&
           depth == 24'h111111 && half_period == 15'd2344 && !irq, "");
 
@@ -141,7 +145,7 @@ module regs_tb;
     apb_write(6'h1C, 32'hFFFF_FFFF);
     apb_write(6'h3C, 32'hFFFF_FFFF);
     expect_read("read-only: STATUS unchanged", 6'h10, {10'd0, 6'b100100, 7'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 4'd6});
-    expect_read("read-only: DUTY_RESULT unchanged", 6'h3C, {17'd0, 7'd83, 1'b0, 7'd45});
+    expect_read("read-only: DUTY_RESULT unchanged", 6'h3C, {16'd0, 8'hAD, 8'd45});
 
     // Misaligned addresses read zero and write nothing
     apb_write(6'h05, 32'h0C00_0000);
@@ -172,16 +176,19 @@ module regs_tb;
       end
     join
     check("duty start: one pulse", start_pulses == 1, $sformatf("%0d cycles high", start_pulses));
-    expect_read("DUTY_CONTROL: settle fields, start reads zero", 6'h38, 32'h000F_FF00);
-    check("DUTY_CONTROL: settle outputs", settle_phase == 8'd255 && settle_swap == 4'd15, "");
-    apb_write(6'h38, 32'h0005_1200);
-    expect_read("DUTY_CONTROL: write without a start", 6'h38, 32'h0005_1200);
+    expect_read("DUTY_CONTROL: wait fields, start reads zero", 6'h38, 32'hFF0F_FFFE);
+    check("DUTY_CONTROL: wait outputs", settle_phase == 8'd255 && settle_pol == 8'd255 && settle_swap == 4'd15
+          && settle_step == 4'd15 && step_bits == 3'd7, "");
+    apb_write(6'h38, 32'h3105_125A);
+    expect_read("DUTY_CONTROL: write without a start", 6'h38, 32'h3105_125A);
+    check("DUTY_CONTROL: fields in place", settle_phase == 8'h12 && settle_pol == 8'h31 && settle_swap == 4'd5
+          && settle_step == 4'd5 && step_bits == 3'd5 && !duty_start, "");
 
     // The readings turn valid on done and stay so until an accepted start
     duty_busy = 1'b1;
-    duty_p = 7'd62;
-    duty_n = 7'd126;
-    expect_read("DUTY_RESULT: busy", 6'h3C, {14'd0, 1'b0, 1'b1, 1'b0, 7'd126, 1'b0, 7'd62});
+    duty_p = -8'sd126;
+    duty_n = 8'd126;
+    expect_read("DUTY_RESULT: busy", 6'h3C, {14'd0, 1'b0, 1'b1, 8'd126, 8'h82});
     @(posedge ref_clk);
     #0.1;
     duty_busy = 1'b0;
@@ -189,14 +196,13 @@ module regs_tb;
     @(posedge ref_clk);
     #0.1;
     duty_done = 1'b0;
-    expect_read("DUTY_RESULT: valid after done", 6'h3C, {14'd0, 1'b1, 1'b0, 1'b0, 7'd126, 1'b0, 7'd62});
+    expect_read("DUTY_RESULT: valid after done", 6'h3C, {14'd0, 1'b1, 1'b0, 8'd126, 8'h82});
     duty_busy = 1'b1;
-    apb_write(6'h38, 32'h0002_0801);
-    expect_read("DUTY_RESULT: start while busy keeps valid", 6'h3C,
-                {14'd0, 1'b1, 1'b1, 1'b0, 7'd126, 1'b0, 7'd62});
+    apb_write(6'h38, 32'h2802_0A27);
+    expect_read("DUTY_RESULT: start while busy keeps valid", 6'h3C, {14'd0, 1'b1, 1'b1, 8'd126, 8'h82});
     duty_busy = 1'b0;
-    apb_write(6'h38, 32'h0002_0801);
-    expect_read("DUTY_RESULT: accepted start clears valid", 6'h3C, {17'd0, 7'd126, 1'b0, 7'd62});
+    apb_write(6'h38, 32'h2802_0A27);
+    expect_read("DUTY_RESULT: accepted start clears valid", 6'h3C, {16'd0, 8'd126, 8'h82});
 
     // Flags set on events, clear by writing ones, and drive irq through the enables
     pulse_event(0);
@@ -240,7 +246,8 @@ module regs_tb;
     rst_n = 1'b0;
     #0.5;
     check("reset: asynchronous", enable && word == 28'hD555555 && !irq && prdata == 32'd0 &&
-          settle_phase == 8'd10 && settle_swap == 4'd2 && !duty_start, "");
+          settle_phase == 8'd10 && settle_pol == 8'd40 && settle_swap == 4'd2 && settle_step == 4'd2 &&
+          step_bits == 3'd3 && !duty_start, "");
     #(2.0 * REF_PERIOD);
     rst_n = 1'b1;
     expect_read("reset: RATIO again", 6'h04, 32'h0D55_5555);

@@ -28,7 +28,7 @@ module sscg_logic_tb;
   logic [31:0] pwdata = 32'd0;
   logic        ready, div_clk;
   logic [3:0]  fm;
-  logic        en, hold, mon_sel, mon_swap, cmp_clk, lock, cal_err, irq;
+  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq;
   logic [1:0]  vsel;
   logic [2:0]  band, p;
   logic [3:0]  icp;
@@ -36,9 +36,11 @@ module sscg_logic_tb;
   logic [31:0] prdata;
   logic        cmp_out = 1'b0;
 
-  // Monitor phases and comparator offset, as fractions of vdd
+  // Monitor phases, the detector chain's error after its polarity stage and the comparator offset,
+  // as fractions of vdd
   real duty_high_p = 0.5;
   real duty_high_n = 0.5;
+  real duty_chain = 0.0;
   real duty_offset = 0.0;
 
   `include "check.svh"
@@ -64,6 +66,7 @@ module sscg_logic_tb;
     .icp      (icp),
     .p        (p),
     .mon_sel  (mon_sel),
+    .mon_pol  (mon_pol),
     .mon_swap (mon_swap),
     .mon_code (mon_code),
     .cmp_clk  (cmp_clk),
@@ -88,13 +91,56 @@ module sscg_logic_tb;
 
   `include "apb.svh"
 
+  // Average and offset as the comparator sees them
+  function automatic real duty_level(input bit sel, input bit pol, input bit swap);
+    real duty;
+    duty = sel ? duty_high_n : duty_high_p;
+    return (pol ? 1.0 - duty : duty) + duty_chain + (swap ? -duty_offset : duty_offset);
+  endfunction
+
+  function automatic real duty_tap(input int code);
+    return 0.40 + 0.20 * code / 63.0;
+  endfunction
+
   // Decide on the rising comparator clock against the string's tap
   always @(posedge cmp_clk) begin
-    real average;
-    average = mon_sel ? duty_high_n : duty_high_p;
+    real seen;
+    seen = duty_level(mon_sel, mon_pol, mon_swap);
     #0.9;
-    cmp_out = average + (mon_swap ? -duty_offset : duty_offset) > 0.40 + 0.20 * mon_code / 63.0;
+    cmp_out = duty_tap(mon_code) < seen;
   end
+
+  // Difference (c00 + c01) - (c11 + c10) that a phase's four searches should give
+  function automatic int duty_difference(input bit sel);
+    int codes [4];
+    for (int index = 0; index < 4; index++) begin
+      codes[index] = 0;
+      for (int code = 0; code < 64; code++)
+        if (duty_tap(code) < duty_level(sel, index[1], index[0])) codes[index] = code;
+    end
+    return codes[0] + codes[1] - codes[3] - codes[2];
+  endfunction
+
+  // Count the cycles of a reading and the polarity changes in it
+  int duty_busy_cycles = 0;
+  int pol_rises = 0;
+  always @(posedge ref_clk) begin
+    if (dut.duty_busy) duty_busy_cycles++;
+  end
+  always @(posedge mon_pol) pol_rises++;
+
+  // Start a reading with a DUTY_CONTROL word and poll DUTY_RESULT until it ends
+  task automatic duty_reading(input logic [31:0] control, output logic [31:0] data, output int polls);
+    duty_busy_cycles = 0;
+    pol_rises = 0;
+    apb_write(DUTY_CONTROL, control);
+    apb_read(DUTY_RESULT, data);
+    polls = 0;
+    while (data[16] && polls < 400) begin
+      apb_read(DUTY_RESULT, data);
+      polls++;
+    end
+  endtask
 
   // Log each state change with its cycle count
   int      cycle = 0;
@@ -398,23 +444,47 @@ module sscg_logic_tb;
 
     // Duty readings through the registers while locked
     $display("---- duty monitor");
-    check("duty: idle outputs", !mon_sel && !mon_swap && mon_code == 6'd32 && !cmp_clk,
-          $sformatf("sel %b swap %b code %0d cmp_clk %b", mon_sel, mon_swap, mon_code, cmp_clk));
+    check("duty: idle outputs", !mon_sel && !mon_pol && !mon_swap && mon_code == 6'd32 && !cmp_clk,
+          $sformatf("sel %b pol %b swap %b code %0d cmp_clk %b", mon_sel, mon_pol, mon_swap, mon_code, cmp_clk));
+    apb_read(DUTY_CONTROL, data);
+    check("duty: reset waits read back", data == 32'h2802_0A26, $sformatf("control %08h", data));
     duty_high_p = 0.4853;
     duty_high_n = 0.5172;
+    duty_chain = 7.3 * 0.2 / 63.0;
     duty_offset = -4.0 * 0.2 / 63.0;
-    apb_write(DUTY_CONTROL, 32'h0002_0801);
+    apb_write(DUTY_CONTROL, 32'h2802_0A27);
     apb_read(DUTY_RESULT, data);
     check("duty: busy after the start", data[16] && !data[17], $sformatf("result %08h", data));
     waited = 0;
-    while (data[16] && waited < 100) begin
+    while (data[16] && waited < 400) begin
       apb_read(DUTY_RESULT, data);
       waited++;
     end
-    check("duty: reads 48.53 % and 51.72 %", data[17] && !data[16] && data[6:0] == 7'd52 && data[14:8] == 7'd72,
-          $sformatf("result %08h, p %0d n %0d", data, data[6:0], data[14:8]));
+    check("duty: chain +7.3 and offset -4 steps cancel, 48.53 % and 51.72 %",
+          data[17] && !data[16] && $signed(data[7:0]) == duty_difference(1'b0)
+          && $signed(data[15:8]) == duty_difference(1'b1) && $signed(data[7:0]) == -18
+          && $signed(data[15:8]) == 22,
+          $sformatf("result %08h, p %0d n %0d, model %0d %0d", data, $signed(data[7:0]), $signed(data[15:8]),
+                    duty_difference(1'b0), duty_difference(1'b1)));
+    check("duty: 332 cycles busy at the reset waits, two polarity changes", duty_busy_cycles == 332 && pol_rises == 2,
+          $sformatf("%0d cycles, %0d rises of mon_pol", duty_busy_cycles, pol_rises));
     check("duty: lock held through the search", lock && dut.state == 4'd6, "");
-    check("duty: idle again", !mon_sel && !mon_swap && mon_code == 6'd32 && !cmp_clk, "");
+    check("duty: idle again", !mon_sel && !mon_pol && !mon_swap && mon_code == 6'd32 && !cmp_clk, "");
+
+    // Written waits: phase 4, pol 12, swap 1, no step wait, and readings at both ends
+    duty_high_p = 0.381;
+    duty_high_n = 0.5964;
+    duty_chain = -2.0 * 0.2 / 63.0;
+    duty_offset = 1.5 * 0.2 / 63.0;
+    duty_reading(32'h0C01_040D, data, waited);
+    check("duty: written waits give 192 + 8 + 24 + 4 cycles", duty_busy_cycles == 228 && data[17],
+          $sformatf("%0d cycles, result %08h", duty_busy_cycles, data));
+    check("duty: 38.1 % clips to -126, 59.64 % reads the model",
+          $signed(data[7:0]) == -126 && $signed(data[15:8]) == duty_difference(1'b1)
+          && $signed(data[7:0]) == duty_difference(1'b0),
+          $sformatf("p %0d n %0d, model %0d %0d", $signed(data[7:0]), $signed(data[15:8]), duty_difference(1'b0),
+                    duty_difference(1'b1)));
+    apb_write(DUTY_CONTROL, 32'h2802_0A26);
 
     finish_bench();
   end
