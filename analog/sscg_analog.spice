@@ -14,20 +14,21 @@
 * div_clk                       out  divided clock
 * fm3, fm2, fm1, fm0            out  prescaler state, Johnson code
 * mon_sel                       in   monitor phase, high for clk_n
+* mon_pol                       in   detector polarity, high inverts the phase
 * mon_swap                      in   exchanges the comparator's inputs
 * mon_code5 ... mon_code0       in   string tap
 * cmp_clk                       in   comparator clock, high evaluates
 * cmp_out                       out  high while the phase's average lies above the tap
 .subckt sscg_analog vdd vss ref_clk en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
 + p2 p1 p0 clk_p clk_n div_clk fm3 fm2 fm1 fm0
-+ mon_sel mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk cmp_out
++ mon_sel mon_pol mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk cmp_out
 
 * Loop
 Xloop vdd vss ref_clk en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
 + p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon pll
 
 * Duty-cycle monitor
-Xdetector vdd vss mon_p mon_n mon_sel average duty_det
+Xdetector vdd vss mon_p mon_n mon_sel mon_pol average duty_det
 Xstring vdd vss mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 tap rstring
 Xcomparator vdd vss average tap mon_swap cmp_clk cmp_out ib_mon comp
 .ends sscg_analog

@@ -195,20 +195,64 @@ restarts the window. The reading saturates at ±999,999 ppm.
 Duty-cycle monitor
 ------------------
 
-The monitor reads the duty cycle of each core-clock phase. A detector averages the selected phase to
-D × vdd, a clocked comparator compares the average with a tap of a 64-tap string from 40 to 60 % of
-vdd, and a successive-approximation search in the logic sets the tap. Write 1 to
-``DUTY_CONTROL.START`` to read both phases. The search waits ``SETTLE_PHASE`` cycles, searches phase
-p straight and then with the comparator's inputs exchanged, moves to phase n and searches it swapped
-and then straight. It waits ``SETTLE_PHASE`` cycles after every change of phase and ``SETTLE_SWAP``
-cycles after every change of swap. Each bit takes four cycles, so a reading takes
-96 + 2 × SETTLE_PHASE + 2 × SETTLE_SWAP cycles, 120 cycles (0.80 µs) at the reset values.
-``DUTY_RESULT.BUSY`` is high meanwhile, and ``DUTY_RESULT.VALID`` rises when both readings are in.
-A start while busy is ignored.
+The monitor reads the duty cycle of each core-clock phase. A detector picks the phase (``mon_sel``),
+passes it straight or inverted (``mon_pol``) into one shared chain and averages it to D × vdd, or
+(1 − D) × vdd when inverted. A clocked comparator compares the average with a tap of a 64-tap string
+from 40 to 60 % of vdd, with its inputs exchanged while ``mon_swap`` is high, and a successive-approximation
+search in the logic sets the tap (``mon_code``). Write 1 to ``DUTY_CONTROL.START`` to read both phases.
 
-Each reading S is the sum of the straight and the swapped 6-bit code, so the comparator's offset
-cancels. The duty cycle in percent is D = 40 + (S + 1) × 10 / 63. A phase below 40 % reads 0 and one
-above 60 % reads 126. The monitor can run at any time, because it only listens to the clock.
+A reading is eight 6-bit searches, four on phase p and then four on phase n. Each phase is searched with
+(pol, swap) at 00, 01, 11 and 10, so the average moves by about twice the distance from 50 % only when
+pol rises, and phase p inverted and phase n straight both sit near 1 − D\ :sub:`p`. Every search starts
+at code 32 and keeps a bit while the comparator, sampled through two flops, is high. It ends on the largest
+tap below the average.
+
+A phase reads as the signed difference
+
+   diff = (c\ :sub:`00` + c\ :sub:`01`) − (c\ :sub:`11` + c\ :sub:`10`)
+
+of its four codes c\ :sub:`pol,swap`, from −126 to +126 in ``DUTY_RESULT``. You read the duty cycle as
+
+   D = 50 % + 5 % × diff / 63
+
+in steps of 0.0794 points. The swap cancels the comparator's offset, and the polarity cancels every
+pulse-width error of the shared chain and the comparator's offset a second time. What is left is the
+quantisation, within 0.159 points, and the distortion of the input gates and the polarity stage. A
+phase below 40 % reads −126 (40 %) and one above 60 % reads +126 (60 %). An error that pushes one of
+the four averages past an end of the string clips that search, and the reading is then wrong by up to
+the error.
+
+Timing
+~~~~~~
+
+A trial sets its code at a reference edge A, clocks the comparator from A + 1 + w to A + 2 + w and takes
+the synchronised decision at A + 4 + w. w is ``SETTLE_STEP`` for the trials of bits 4 down to
+``STEP_BITS``, whose code steps are 2\ :sup:`bit` codes (16 and 8 at the reset value), and 0 for the
+smaller steps. Set ``STEP_BITS`` to 6 to turn the step wait off. The first trial of a search (code 32)
+waits instead for the change before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Wait
+   * - start, and phase p inverted to phase n straight (mon_sel changes)
+     - ``SETTLE_PHASE``
+   * - straight to inverted within a phase (mon_pol rises)
+     - ``SETTLE_POL``
+   * - swap on or off within a polarity
+     - ``SETTLE_SWAP``
+
+A start waits too, because a reading ends on phase n inverted and a new start can follow at once. A
+reading keeps ``DUTY_RESULT.BUSY`` high for
+
+   192 + 2 × SETTLE_PHASE + 2 × SETTLE_POL + 4 × SETTLE_SWAP + 8 × (5 − STEP_BITS) × SETTLE_STEP
+
+cycles, with the last term 0 when ``STEP_BITS`` is 5 or more. That is 332 cycles (2.21 µs) at the reset
+values. ``DUTY_P`` is written when phase p's searches end and ``DUTY_N`` at the end of the reading, and
+``DUTY_RESULT.VALID`` rises then. A start while busy is ignored. The monitor can run at any time,
+because it only listens to the clock. The reset waits are provisional until the detector's settling and
+the comparator's kick have been measured, and each is a localparam of ``rtl/regs.sv``.
 
 Clock gating
 ------------
@@ -328,7 +372,7 @@ Addresses that are not word-aligned read 0 and ignore writes. Unused bits read 0
    * - 0x38
      - DUTY_CONTROL
      - read-write, bit 0 reads 0
-     - 0x0002_0A00
+     - 0x2802_0A26
    * - 0x3C
      - DUTY_RESULT
      - read-only
@@ -632,6 +676,9 @@ FREQ_ERROR (0x30) and MONITOR (0x34)
 DUTY_CONTROL (0x38) and DUTY_RESULT (0x3C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+Write the whole word with the start, because every wait field is written with it. ``0x2802_0A27``
+starts a reading at the reset waits.
+
 .. list-table::
    :header-rows: 1
 
@@ -646,25 +693,40 @@ DUTY_CONTROL (0x38) and DUTY_RESULT (0x3C)
      - 0
      - write 1 to read both phases, reads 0, ignored while busy
    * - DUTY_CONTROL
+     - 3:1
+     - STEP_BITS
+     - 3
+     - lowest bit whose trial waits SETTLE_STEP; 5 to 7 turn the wait off
+   * - DUTY_CONTROL
+     - 7:4
+     - SETTLE_STEP
+     - 2
+     - cycles waited before the comparator clock of a large code step
+   * - DUTY_CONTROL
      - 15:8
      - SETTLE_PHASE
-     - 8
+     - 10
      - cycles waited at a start and after each change of phase
    * - DUTY_CONTROL
      - 19:16
      - SETTLE_SWAP
      - 2
      - cycles waited after each change of swap
+   * - DUTY_CONTROL
+     - 31:24
+     - SETTLE_POL
+     - 40
+     - cycles waited after each change from straight to inverted
    * - DUTY_RESULT
-     - 6:0
+     - 7:0
      - DUTY_P
      - 0
-     - read-only: straight plus swapped code of clk_p
+     - read-only: diff of clk_p, two's complement, D = 50 % + 5 % × DUTY_P / 63
    * - DUTY_RESULT
-     - 14:8
+     - 15:8
      - DUTY_N
      - 0
-     - read-only: straight plus swapped code of clk_n
+     - read-only: diff of clk_n, two's complement, D = 50 % + 5 % × DUTY_N / 63
    * - DUTY_RESULT
      - 16
      - BUSY
@@ -675,3 +737,6 @@ DUTY_CONTROL (0x38) and DUTY_RESULT (0x3C)
      - VALID
      - 0
      - read-only: set when a reading ends, cleared when a start is accepted
+
+For example, ``DUTY_RESULT`` = ``0x0002_16EE`` holds DUTY_P = 0xEE = −18 and DUTY_N = 0x16 = +22, which
+read 48.57 % and 51.75 %.

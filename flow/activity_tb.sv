@@ -18,7 +18,7 @@ module activity_tb;
   logic        cmp_out = 1'b0;
   logic        ready, div_clk;
   logic [3:0]  fm;
-  logic        en, hold, mon_sel, mon_swap, cmp_clk, lock, cal_err, irq;
+  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq;
   logic [1:0]  vsel;
   logic [2:0]  band, p;
   logic [3:0]  icp;
@@ -46,6 +46,7 @@ module activity_tb;
     .icp      (icp),
     .p        (p),
     .mon_sel  (mon_sel),
+    .mon_pol  (mon_pol),
     .mon_swap (mon_swap),
     .mon_code (mon_code),
     .cmp_clk  (cmp_clk),

@@ -38,7 +38,7 @@ set_max_delay -ignore_clock_latency -from [get_ports {cmp_out ready rst_n}] 2.0
 set_false_path -hold -from $asynchronous
 
 # Budget read data, status and the analog controls
-set controls [get_ports {prdata[*] lock cal_err irq en vsel[*] hold band[*] icp[*] mon_sel mon_swap mon_code[*] cmp_clk}]
+set controls [get_ports {prdata[*] lock cal_err irq en vsel[*] hold band[*] icp[*] mon_sel mon_pol mon_swap mon_code[*] cmp_clk}]
 set_output_delay {*}$outside -max 2.0 $controls
 set_output_delay {*}$outside -min 0.0 $controls
 

@@ -1,23 +1,28 @@
 * Behavioural duty monitor
 
-* Port               Dir  Meaning
-* vdd, vss           in   supply
-* mon_sel, mon_swap  in   phase and swap, digital
-* code5 .. code0     in   string tap, digital
-* cmp_clk            in   comparator clock, digital
-* cmp_out            out  decision, digital, held while cmp_clk is low
-* duty_p, duty_n     in   injected high fraction of each phase, as a voltage (0.45 V for 45 %)
-* offset             in   comparator offset ahead of the swap, V
-.subckt duty_monitor vdd vss mon_sel mon_swap code5 code4 code3 code2 code1 code0 cmp_clk cmp_out
-+ duty_p duty_n offset tau=4n tclk=200p
+* Port                         Dir  Meaning
+* vdd, vss                     in   supply
+* mon_sel, mon_pol, mon_swap   in   phase, polarity and swap, digital
+* code5 .. code0               in   string tap, digital
+* cmp_clk                      in   comparator clock, digital
+* cmp_out                      out  decision, digital, held while cmp_clk is low
+* duty_p, duty_n               in   injected high fraction of each phase, as a voltage (0.45 V for 45 %)
+* chain                        in   pulse-width error of the chain after the polarity stage, as a fraction
+*                                   of the period in volts (0.01 V widens every pulse by 1 % of the period)
+* offset                       in   comparator offset ahead of the swap, V
+.subckt duty_monitor vdd vss mon_sel mon_pol mon_swap code5 code4 code3 code2 code1 code0 cmp_clk cmp_out
++ duty_p duty_n chain offset tau=4n tclk=200p
 
 * convert the controls to 0 and 1 V
-acontrols [mon_sel mon_swap code5 code4 code3 code2 code1 code0]
-+ [sel swap c5 c4 c3 c2 c1 c0] level
+acontrols [mon_sel mon_pol mon_swap code5 code4 code3 code2 code1 code0]
++ [sel pol swap c5 c4 c3 c2 c1 c0] level
 .model level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=50p t_fall=50p
 
-* average the selected phase with one time constant
-btarget target vss V = V(vdd, vss) * (V(duty_p) + (V(duty_n) - V(duty_p)) * V(sel))
+* pick the phase, invert it on pol, then widen the pulse by the chain's error
+bphase phase vss V = V(duty_p) + (V(duty_n) - V(duty_p)) * V(sel)
+btarget target vss V = V(vdd, vss) * (V(phase) + (1 - 2 * V(phase)) * V(pol) + V(chain))
+
+* average with one time constant
 raverage target avg 1k
 caverage avg vss {tau / 1k}
 

@@ -2,7 +2,7 @@
 
 module sscg_cosim (
   input  logic [49:0] inputs,
-  output logic [57:0] outputs
+  output logic [58:0] outputs
 );
 
   // Pack the top's ports, most significant bit first on the instance line
@@ -18,13 +18,14 @@ module sscg_cosim (
     .pwrite   (inputs[38]),
     .paddr    (inputs[37:32]),
     .pwdata   (inputs[31:0]),
-    .en       (outputs[57]),
-    .vsel     (outputs[56:55]),
-    .hold     (outputs[54]),
-    .band     (outputs[53:51]),
-    .icp      (outputs[50:47]),
-    .p        (outputs[46:44]),
-    .mon_sel  (outputs[43]),
+    .en       (outputs[58]),
+    .vsel     (outputs[57:56]),
+    .hold     (outputs[55]),
+    .band     (outputs[54:52]),
+    .icp      (outputs[51:48]),
+    .p        (outputs[47:45]),
+    .mon_sel  (outputs[44]),
+    .mon_pol  (outputs[43]),
     .mon_swap (outputs[42]),
     .mon_code (outputs[41:36]),
     .cmp_clk  (outputs[35]),

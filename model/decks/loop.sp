@@ -40,7 +40,7 @@ alogic [ref_d rst_n ready_d fm3_d fm2_d fm1_d fm0_d div cmp_out psel penable pwr
 + pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8
 + pwdata7 pwdata6 pwdata5 pwdata4 pwdata3 pwdata2 pwdata1 pwdata0]
 + [en_d vsel1_d vsel0_d hold_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d p2 p1 p0
-+ mon_sel mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk
++ mon_sel mon_pol mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk
 + prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
 + prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
 + prdata15 prdata14 prdata13 prdata12 prdata11 prdata10 prdata9 prdata8

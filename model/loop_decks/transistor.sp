@@ -45,7 +45,7 @@ alogic [ref_d reset_d ready_d fm3_d fm2_d fm1_d fm0_d div_d cmp_d psel penable p
 + pwdata15 pwdata14 pwdata13 pwdata12 pwdata11 pwdata10 pwdata9 pwdata8
 + pwdata7 pwdata6 pwdata5 pwdata4 pwdata3 pwdata2 pwdata1 pwdata0]
 + [en_d vsel1_d vsel0_d hold_d band2_d band1_d band0_d icp3_d icp2_d icp1_d icp0_d p2_d p1_d p0_d
-+ mon_sel mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk
++ mon_sel mon_pol mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0 cmp_clk
 + prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
 + prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
 + prdata15 prdata14 prdata13 prdata12 prdata11 prdata10 prdata9 prdata8
@@ -56,8 +56,9 @@ awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
 rword2 p2_a p2 1k
 rword1 p1_a p1 1k
 rword0 p0_a p0 1k
-amonitor [mon_sel] [mon_sel_b] word
+amonitor [mon_sel mon_pol] [mon_sel_b mon_pol_b] word
 rmonitor mon_sel_b mon_sel_a 1k
+rpolarity mon_pol_b mon_pol_a 1k
 
 * hold, released by the control script
 vhold hold_src 0 PULSE({vdd} 0 1 50p 50p 1 2)
@@ -90,7 +91,7 @@ xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
 + p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon pll
 xload_p clk_p 0 cap_cmim w=8.1u l=8.1u $ 100 fF of core-clock load a phase
 xload_n clk_n 0 cap_cmim w=8.1u l=8.1u $ 100 fF of core-clock load a phase
-xdetector vdd 0 mon_p mon_n mon_sel_a average duty_det
+xdetector vdd 0 mon_p mon_n mon_sel_a mon_pol_a average duty_det
 xbias_mon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=1u m=5 $ the comparator's bias diode
 xsync3 0 fm3 0 0 sg13_lv_nmos w=2u l=0.13u $ synchroniser input of the logic, about 2 fF
 xsync2 0 fm2 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3

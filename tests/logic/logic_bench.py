@@ -71,18 +71,27 @@ STOP_LENGTH = 2e-6
 PHASE_STEP = -2.5e-9
 FREQUENCY_STEP = 0.03
 
-# Duty monitor registers, a start with the reset settle waits, and the search's length at them
+# Duty monitor registers, a start with the reset waits and one with written waits
 DUTY_CONTROL, DUTY_RESULT = 0x38, 0x3C
-DUTY_START, DUTY_SETTLE = 0x00020A01, 0x00020A00
+DUTY_START, DUTY_SETTLE = 0x28020A27, 0x28020A26
+DUTY_WRITTEN = 0x14030611
 DUTY_BUSY, DUTY_VALID = 1 << 16, 1 << 17
-DUTY_SEARCH = 120
-DUTY_STEP = 130
+DUTY_GAP = 8
 
-# Injected duty cycles of both phases in percent and the comparator offset in string steps.
-# No level lies within a twentieth of a step of a tap, so the expected codes are exact.
-DUTY_LEVELS = ((45.0, 55.0, 0.0), (47.5, 52.5, 0.0), (50.0, 49.1, 0.0), (52.6, 46.3, 3.4),
-               (48.1, 53.7, -3.4), (54.2, 45.7, 5.2), (38.0, 62.0, 0.0), (61.5, 38.5, -3.0))
+# Injected duty cycles of both phases in percent, the chain's pulse-width error and the comparator offset
+# in string steps, and the start word. Readings come in pairs with one word, so that one pins the first
+# cycle after the reading and the other the last cycle of it.
+DUTY_LEVELS = ((45.0, 55.0, 0.0, 0.0, DUTY_START), (47.5, 52.5, 0.0, 0.0, DUTY_START),
+               (50.0, 49.1, 6.4, 0.0, DUTY_START), (52.6, 46.3, -8.1, 3.5, DUTY_START),
+               (48.1, 53.7, 4.6, -3.3, DUTY_START), (54.2, 45.7, 0.0, 5.2, DUTY_START),
+               (38.0, 62.0, 0.0, 0.0, DUTY_START), (61.5, 38.5, 0.0, -3.0, DUTY_START),
+               (46.7, 53.4, 3.7, -2.3, DUTY_WRITTEN), (51.3, 48.8, -4.4, 1.6, DUTY_WRITTEN))
 DUTY_RESOLUTION = 10 / 63
+DUTY_STEP = 0.2 / 63
+
+# No level inside the string's range lies within a twentieth of a step of a tap, so the expected codes
+# are exact
+DUTY_CLEARANCE = 0.05
 
 # The comparator's ideal input is replaced by the behavioural monitor in the duty case
 COMPARATOR_TIE = "acompare cmp_out low\n.model low d_pulldown load=0\n"
@@ -1025,15 +1034,50 @@ def duty_code(level):
     return max([code for code in range(64) if duty_tap(code) < level], default=0)
 
 
-def duty_sum(percent, offset):
-    """Sum of the straight and the swapped search of a phase, offset in string steps."""
-    step = 0.2 / 63
-    return duty_code(percent / 100 + offset * step) + duty_code(percent / 100 - offset * step)
+def duty_levels(percent, chain=0.0, offset=0.0):
+    """Levels that the comparator sees in the searches (pol, swap) = 00, 01, 11, 10, as fractions of vdd."""
+    duty = percent / 100
+    return [((1 - duty) if pol else duty) + (chain + (-offset if swap else offset)) * DUTY_STEP
+            for pol, swap in ((0, 0), (0, 1), (1, 1), (1, 0))]
 
 
-def duty_reading(total):
-    """Duty cycle in percent that a sum of two codes reads."""
-    return 40 + (total + 1) * 10 / 63
+def duty_difference(percent, chain=0.0, offset=0.0):
+    """(c00 + c01) - (c11 + c10) of a phase, chain error and offset in string steps."""
+    codes = [duty_code(level) for level in duty_levels(percent, chain, offset)]
+    return codes[0] + codes[1] - codes[2] - codes[3]
+
+
+def duty_reading(difference):
+    """Duty cycle in percent that a phase's difference reads."""
+    return 50 + 5 * difference / 63
+
+
+def duty_in_range(percent, chain=0.0, offset=0.0):
+    """Every level of a phase lies where its code tells it from its neighbours, so the reading holds."""
+    return all(duty_tap(0) < level <= duty_tap(63) + DUTY_STEP for level in duty_levels(percent, chain, offset))
+
+
+def duty_clear(percent, chain=0.0, offset=0.0):
+    """Every level of a phase inside the string's range lies at least DUTY_CLEARANCE steps from a tap."""
+    for level in duty_levels(percent, chain, offset):
+        if duty_tap(0) - DUTY_STEP < level < duty_tap(63) + DUTY_STEP:
+            steps = (level - duty_tap(0)) / DUTY_STEP
+            if abs(steps - round(steps)) < DUTY_CLEARANCE:
+                return False
+    return True
+
+
+def duty_cycles(control):
+    """Cycles that a reading keeps busy with the waits of a DUTY_CONTROL word."""
+    step_bits, settle_step = control >> 1 & 0x7, control >> 4 & 0xF
+    settle_phase, settle_swap, settle_pol = control >> 8 & 0xFF, control >> 16 & 0xF, control >> 24 & 0xFF
+    return (192 + 2 * settle_phase + 2 * settle_pol + 4 * settle_swap
+            + 8 * max(0, 5 - step_bits) * settle_step)
+
+
+def duty_signed(value):
+    """An 8-bit field read as two's complement."""
+    return value - 256 if value & 0x80 else value
 
 
 def pwl(points):
@@ -1047,60 +1091,81 @@ def pwl(points):
 
 
 def monitor_lines(bench, changes):
-    """Deck lines of the behavioural monitor, each change (time, p %, n %, offset steps) stepped in."""
+    """Deck lines of the behavioural monitor, each change (time, p %, n %, chain steps, offset steps) stepped in."""
     step = 0.2 * bench.corner.vdd / 63
-    levels_p = [(time, p / 100) for time, p, _, _ in changes]
-    levels_n = [(time, n / 100) for time, _, n, _ in changes]
-    offsets = [(time, f"{offset * step:.6e}") for time, _, _, offset in changes]
+    levels_p = [(time, p / 100) for time, p, _, _, _ in changes]
+    levels_n = [(time, n / 100) for time, _, n, _, _ in changes]
+    chains = [(time, f"{chain * DUTY_STEP:.6e}") for time, _, _, chain, _ in changes]
+    offsets = [(time, f"{offset * step:.6e}") for time, _, _, _, offset in changes]
     return (f'.include "{MONITOR_MODEL}"\n'
             f"vduty_p duty_level_p 0 PWL(0 {levels_p[0][1]} {pwl(levels_p)})\n"
             f"vduty_n duty_level_n 0 PWL(0 {levels_n[0][1]} {pwl(levels_n)})\n"
+            f"vduty_chain duty_chain 0 PWL(0 {chains[0][1]} {pwl(chains)})\n"
             f"vduty_offset duty_offset 0 PWL(0 {offsets[0][1]} {pwl(offsets)})\n"
-            "xmonitor vdd vss mon_sel mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1 mon_code0\n"
-            "+ cmp_clk cmp_out duty_level_p duty_level_n duty_offset duty_monitor\n")
+            "xmonitor vdd vss mon_sel mon_pol mon_swap mon_code5 mon_code4 mon_code3 mon_code2 mon_code1\n"
+            "+ mon_code0 cmp_clk cmp_out duty_level_p duty_level_n duty_chain duty_offset duty_monitor\n")
 
 
 def case_duty_monitor(bench):
-    """Duty readings of both phases from the behavioural monitor, with offsets of both signs and clipping."""
+    """Chopped duty readings of both phases from the behavioural monitor, with chain errors, offsets and clipping."""
+    for percent_p, percent_n, chain, offset, _ in DUTY_LEVELS:
+        if not (duty_clear(percent_p, chain, offset) and duty_clear(percent_n, chain, offset)):
+            raise measure.MeasureError(f"duty levels {percent_p} and {percent_n} % with chain {chain} and offset "
+                                       f"{offset} steps lie too near a tap for exact codes")
     program = Program(Reference(200e-6))
     release = program.release
     program.write(release + 2, CONTROL, OFF_CONTROL)
     reference = program.reference
-    changes, starts = [], []
+    changes = []
     cycle = release + 6
-    for index, levels in enumerate(DUTY_LEVELS):
-        changes.append((reference.edge(cycle),) + levels)
-        program.write(cycle, DUTY_CONTROL, DUTY_START)
+    for index, (percent_p, percent_n, chain, offset, control) in enumerate(DUTY_LEVELS):
+        changes.append((reference.edge(cycle), percent_p, percent_n, chain, offset))
+        program.write(cycle, DUTY_CONTROL, control)
         if index == 0:
             program.read(cycle + 30, DUTY_RESULT, "duty:busy")
             program.read(cycle + 32, DUTY_CONTROL, "duty:control")
-        program.read(cycle + 8 + DUTY_SEARCH, DUTY_RESULT, f"duty{index}")
-        starts.append(cycle)
-        cycle += DUTY_STEP
+
+        # Busy from the second cycle after the write's access through the reading's length
+        cycles = duty_cycles(control)
+        last = cycle + 1 + cycles
+        if index % 2 == 0:
+            program.read(last, DUTY_RESULT, f"duty{index}:edge")
+            program.read(last + 2, DUTY_RESULT, f"duty{index}")
+        else:
+            program.read(last - 1, DUTY_RESULT, f"duty{index}:edge")
+            program.read(last + 1, DUTY_RESULT, f"duty{index}")
+        cycle = last + DUTY_GAP
     result = bench.simulate("duty_monitor", program, WORDS["13.33"], monitor=monitor_lines(bench, changes))
     check = bench.checks.check
     case = "duty monitor"
     busy, control = result.value("duty:busy"), result.value("duty:control")
-    check(case, "busy and not valid during a search, start reads zero",
+    check(case, "busy and not valid during a reading, start reads zero",
           busy & DUTY_BUSY and not busy & DUTY_VALID and control == DUTY_SETTLE,
           f"result {busy:#010x}, control {control:#010x}")
-    for index, (percent_p, percent_n, offset) in enumerate(DUTY_LEVELS):
-        value = result.value(f"duty{index}")
-        sums = (value & 0x7F, value >> 8 & 0x7F)
-        wants = (duty_sum(percent_p, offset), duty_sum(percent_n, offset))
-        readings = [duty_reading(total) for total in sums]
+    for index, (percent_p, percent_n, chain, offset, control) in enumerate(DUTY_LEVELS):
+        value, edge = result.value(f"duty{index}"), result.value(f"duty{index}:edge")
+        cycles = duty_cycles(control)
         finished = value & DUTY_VALID and not value & DUTY_BUSY
-        label = f"p {percent_p:.1f} % and n {percent_n:.1f} %, offset {offset:+.1f} steps"
-        detail = (f"sums {sums[0]} {sums[1]} against {wants[0]} {wants[1]}, reads "
-                  f"{readings[0]:.2f} % and {readings[1]:.2f} %, result {value:#010x}")
-        if all(40 <= percent <= 60 for percent in (percent_p, percent_n)):
+        label = f"p {percent_p:.1f} % and n {percent_n:.1f} %, chain {chain:+.1f} and offset {offset:+.1f} steps"
+        if index % 2 == 0:
+            check(case, f"{label}: busy for at least {cycles} cycles", edge & DUTY_BUSY and not edge & DUTY_VALID,
+                  f"result {edge:#010x} in the reading's last cycle")
+        else:
+            check(case, f"{label}: done within {cycles} cycles", finished, f"result {value:#010x} in the cycle after")
+        differences = (duty_signed(value & 0xFF), duty_signed(value >> 8 & 0xFF))
+        wants = (duty_difference(percent_p, chain, offset), duty_difference(percent_n, chain, offset))
+        readings = [duty_reading(difference) for difference in differences]
+        detail = (f"differences {differences[0]:+d} {differences[1]:+d} against {wants[0]:+d} {wants[1]:+d}, "
+                  f"reads {readings[0]:.2f} % and {readings[1]:.2f} %, result {value:#010x}")
+        if all(duty_in_range(percent, chain, offset) for percent in (percent_p, percent_n)):
             near = all(abs(reading - percent) <= DUTY_RESOLUTION + 1e-9
                        for reading, percent in zip(readings, (percent_p, percent_n)))
-            check(case, f"{label} read within {DUTY_RESOLUTION:.2f} points", finished and near and sums == wants,
-                  detail)
+            check(case, f"{label}: read within {DUTY_RESOLUTION:.2f} points", finished and near
+                  and differences == wants, detail)
         else:
-            ends = tuple(0 if percent < 40 else 126 for percent in (percent_p, percent_n))
-            check(case, f"{label} clip to {ends[0]} and {ends[1]}", finished and sums == ends == wants, detail)
+            ends = tuple(-126 if percent < 50 else 126 for percent in (percent_p, percent_n))
+            check(case, f"{label}: clip to {ends[0]:+d} and {ends[1]:+d}", finished and differences == ends == wants,
+                  detail)
 
 
 def case_registers_and_resets(bench):

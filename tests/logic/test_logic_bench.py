@@ -301,20 +301,45 @@ class Decisions(unittest.TestCase):
 
 class DutyMonitor(unittest.TestCase):
     def test_codes_and_readings(self):
-        print("logic: a search ends on the largest tap below the level and clips at both ends")
+        print("logic: a search ends on the largest tap below the level, and a phase reads 50 % + 5 % x diff / 63")
         self.assertEqual(bench.duty_code(0.39), 0)
         self.assertEqual(bench.duty_code(0.61), 63)
         self.assertEqual(bench.duty_code(bench.duty_tap(20) + 1e-6), 20)
         self.assertEqual(bench.duty_code(bench.duty_tap(20) - 1e-6), 19)
-        self.assertEqual(bench.duty_sum(38.0, 0.0), 0)
-        self.assertEqual(bench.duty_sum(62.0, 0.0), 126)
-        for percent in (45.0, 47.5, 50.0, 52.6, 55.0):
-            self.assertLessEqual(abs(bench.duty_reading(bench.duty_sum(percent, 0.0)) - percent), 10 / 63)
+        self.assertEqual(bench.duty_difference(50.0), 0)
+        self.assertEqual(bench.duty_reading(63), 55.0)
+        self.assertEqual(bench.duty_reading(-126), 40.0)
+        for percent in (40.2, 45.0, 47.5, 50.0, 52.6, 55.0, 59.7):
+            self.assertTrue(bench.duty_in_range(percent))
+            self.assertLessEqual(abs(bench.duty_reading(bench.duty_difference(percent)) - percent), 10 / 63)
 
-    def test_offset_cancels(self):
-        print("logic: an offset of either sign moves the two searches apart and leaves their sum")
-        for offset in (-5.2, -3.4, 3.4, 5.2):
-            self.assertLessEqual(abs(bench.duty_reading(bench.duty_sum(48.1, offset)) - 48.1), 10 / 63)
+    def test_clipping(self):
+        print("logic: a phase beyond the string reads -126 or +126, and a level at its end is out of range")
+        self.assertEqual(bench.duty_difference(38.0), -126)
+        self.assertEqual(bench.duty_difference(62.0), 126)
+        self.assertFalse(bench.duty_in_range(38.0))
+        self.assertFalse(bench.duty_in_range(41.0, chain=6.0))
+
+    def test_chain_and_offset_cancel(self):
+        print("logic: a chain error and an offset of either sign leave the reading within resolution")
+        for chain in (-8.1, 0.0, 6.4):
+            for offset in (-5.2, -3.3, 3.5, 5.2):
+                reading = bench.duty_reading(bench.duty_difference(48.1, chain, offset))
+                self.assertLessEqual(abs(reading - 48.1), 10 / 63)
+        straight = bench.duty_tap(bench.duty_code(bench.duty_levels(48.1, 6.4, 0.0)[0]))
+        self.assertGreater(straight - 0.481, 0.015)
+
+    def test_levels_and_waits(self):
+        print("logic: the levels are clear of the taps, and the waits of each start word give the reading's length")
+        for percent_p, percent_n, chain, offset, control in bench.DUTY_LEVELS:
+            self.assertTrue(bench.duty_clear(percent_p, chain, offset) and bench.duty_clear(percent_n, chain, offset))
+        self.assertFalse(bench.duty_clear(bench.duty_tap(30) * 100 + 0.001))
+        self.assertEqual(bench.duty_cycles(bench.DUTY_START), 332)
+        self.assertEqual(bench.duty_cycles(bench.DUTY_WRITTEN), 296)
+        self.assertEqual(bench.duty_cycles(0x0000000D), 192)
+        self.assertEqual(bench.duty_cycles(0x28020A2B), 192 + 20 + 80 + 8)
+        self.assertEqual(bench.duty_signed(0x82), -126)
+        self.assertEqual(bench.duty_signed(0x7E), 126)
 
     def test_deck_hook(self):
         print("logic: the monitor replaces the comparator tie once, and a deck without the tie fails")

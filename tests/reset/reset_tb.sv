@@ -5,7 +5,7 @@
 module reset_tb;
 
   localparam realtime REF_PERIOD = 1000.0 / 150.0;
-  localparam int      OUTPUT_BITS = 58;
+  localparam int      OUTPUT_BITS = 59;
 
   // Every input starts unknown and stays so while reset is first asserted
   bit          inputs_known = 1'b0;
@@ -24,7 +24,7 @@ module reset_tb;
   logic [31:0] pwdata_drive = 32'd0;
   logic        rst_drive = 1'bx;
 
-  logic        en, hold, mon_sel, mon_swap, cmp_clk, lock, cal_err, irq;
+  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq;
   logic [1:0]  vsel;
   logic [2:0]  band, p;
   logic [3:0]  icp;
@@ -64,6 +64,7 @@ module reset_tb;
     .icp      (icp),
     .p        (p),
     .mon_sel  (mon_sel),
+    .mon_pol  (mon_pol),
     .mon_swap (mon_swap),
     .mon_code (mon_code),
     .cmp_clk  (cmp_clk),
@@ -86,10 +87,10 @@ module reset_tb;
     .div_clk (div_model)
   );
 
-  // Compare the string's tap with a fixed level for each phase
+  // Compare the string's tap with a fixed level for each phase, mirrored when inverted
   always @(posedge cmp_clk) begin
     #1.1;
-    cmp_model = mon_code < (mon_sel ? 6'd41 : 6'd23);
+    cmp_model = mon_code < (mon_sel ^ mon_pol ? 6'd41 : 6'd23);
   end
 
   // Check every output bit half a nanosecond after each reference edge once reset is asserted
@@ -99,7 +100,7 @@ module reset_tb;
   longint  samples = 0;
   longint  unknown_samples = 0;
 
-  assign outputs = {en, vsel, hold, band, icp, p, mon_sel, mon_swap, mon_code, cmp_clk, prdata,
+  assign outputs = {en, vsel, hold, band, icp, p, mon_sel, mon_pol, mon_swap, mon_code, cmp_clk, prdata,
                     lock, cal_err, irq};
 
   task automatic sample();
@@ -195,14 +196,15 @@ module reset_tb;
     repeat (400) @(posedge clock);
     $display("sequence: spreading on and off, state %0d", dut.state);
 
-    // Read the duty cycle once, then start again and reset in the middle of the search
-    apb(1'b1, 6'h38, 32'h0002_0801);
-    repeat (200) @(posedge clock);
+    // Read the duty cycle once, then start again and reset in the middle of the reading, phase p inverted
+    apb(1'b1, 6'h38, 32'h2802_0A27);
+    repeat (400) @(posedge clock);
     read_all();
-    $display("duty search: p %0d, n %0d, valid %b", dut.duty_p, dut.duty_n, dut.registers.duty_valid);
-    apb(1'b1, 6'h38, 32'h0002_0801);
-    repeat (40) @(posedge clock);
-    $display("duty search: busy %b, code %0d at the second reset", dut.duty_busy, mon_code);
+    $display("duty search: p %0d, n %0d, valid %b", $signed(dut.duty_p), $signed(dut.duty_n),
+             dut.registers.duty_valid);
+    apb(1'b1, 6'h38, 32'h2802_0A27);
+    repeat (110) @(posedge clock);
+    $display("duty search: busy %b, pol %b, code %0d at the second reset", dut.duty_busy, mon_pol, mon_code);
 
     // Reset again in lock, with the inputs unknown during reset
     reset_with_unknown_inputs("second reset");
@@ -217,7 +219,7 @@ module reset_tb;
     // Reset in the middle of calibration
     apb(1'b1, 6'h00, 32'h0000_8413);
     repeat (250) @(posedge clock);
-    apb(1'b1, 6'h38, 32'h0002_0801);
+    apb(1'b1, 6'h38, 32'h2802_0A27);
     repeat (50) @(posedge clock);
     $display("third reset: during calibration, state %0d", dut.state);
     reset_with_unknown_inputs("third reset");
