@@ -208,6 +208,8 @@ module regs (
   end
 
   // Hold the duty readings valid from the end of a search to the next accepted start
+  // VALID also reads done, because busy falls a cycle before the flag is set and a poll must never see
+  // a finished reading as neither busy nor valid.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
       duty_valid <= 1'b0;
@@ -237,7 +239,7 @@ module regs (
       FREQ_ERROR:    read_value = freq_valid ? {{11{error_ppm[20]}}, error_ppm} : INVALID_READING;
       MONITOR:       read_value = {8'd0, lock_difference, 11'd0, window_log2};
       DUTY_CONTROL:  read_value = {settle_pol, 4'd0, settle_swap, settle_phase, settle_step, step_bits, 1'b0};
-      DUTY_RESULT:   read_value = {14'd0, duty_valid, duty_busy, duty_n, duty_p};
+      DUTY_RESULT:   read_value = {14'd0, duty_valid || duty_done, duty_busy, duty_n, duty_p};
       default:       read_value = 32'd0;
     endcase
   end

@@ -191,10 +191,16 @@ module regs_tb;
     expect_read("DUTY_RESULT: busy", 6'h3C, {14'd0, 1'b0, 1'b1, 8'd126, 8'h82});
     @(posedge ref_clk);
     #0.1;
+    psel = 1'b1;
+    paddr = 6'h3C;
     duty_busy = 1'b0;
     duty_done = 1'b1;
+    #0.1;
+    check("DUTY_RESULT: valid in the cycle that busy falls", prdata[17:16] === 2'b10,
+          $sformatf("result %08h", prdata));
     @(posedge ref_clk);
     #0.1;
+    psel = 1'b0;
     duty_done = 1'b0;
     expect_read("DUTY_RESULT: valid after done", 6'h3C, {14'd0, 1'b1, 1'b0, 8'd126, 8'h82});
     duty_busy = 1'b1;
