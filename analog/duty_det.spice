@@ -19,7 +19,7 @@ xpol_b_up pol_b pol_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ static
 * when it is not, and dm carries an exact copy of m's load. A tap's load is then 7.1 fF at tt
 * whatever sel and pol are.
 xpick_p_down mon_p sel_n m vss sg13_lv_nmos w=0.6u l=0.13u $ wider gates load the tap more than they speed m
-xpick_p_up mon_p sel_b m vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS for equal rising and falling delay at tt
+xpick_p_up mon_p sel_b m vdd sg13_lv_pmos w=1.2u l=0.13u $ twice the NMOS, as in the tap itself
 xpick_n_down mon_n sel_b m vss sg13_lv_nmos w=0.6u l=0.13u $ as xpick_p_down
 xpick_n_up mon_n sel_n m vdd sg13_lv_pmos w=1.2u l=0.13u $ as xpick_p_up
 xspare_p_down mon_p sel_b dm vss sg13_lv_nmos w=0.6u l=0.13u $ as xpick_p_down
@@ -29,9 +29,9 @@ xspare_n_up mon_n sel_b dm vdd sg13_lv_pmos w=1.2u l=0.13u $ as xpick_p_up
 
 * input stage
 * The only gate on m, so that the phase leaves the gates through one stage whose edges are its own.
-* Its pulse-width error is not chopped, and it was sized for the smallest spread at ss_hot.
+* Its pulse-width error is not chopped.
 xinput_down a m vss vss sg13_lv_nmos w=1.2u l=0.13u $ 3.3 um of gate, about half of the tap's 7.1 fF
-xinput_up a m vdd vdd sg13_lv_pmos w=2.1u l=0.13u $ the ratio with the least error over 45 to 55 % at ss_hot
+xinput_up a m vdd vdd sg13_lv_pmos w=2.1u l=0.13u $ of the ratios tried, the least change of error from 45 to 55 % at ss_hot
 
 * polarity stage, straight through b or inverted from a
 xflip_down b a vss vss sg13_lv_nmos w=1u l=0.13u $ its error is halved by the chop
@@ -77,7 +77,7 @@ xchain3_down y3 y2 vss vss sg13_lv_nmos w=1u l=0.13u $ fan-out of two
 xchain3_up y3 y2 vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ fan-out of two
 xchain4_down y4 y3 vss vss sg13_lv_nmos w=2u l=0.13u $ fan-out of two
 xchain4_up y4 y3 vdd vdd sg13_lv_pmos w=3.6u l=0.13u $ fan-out of two
-xdriver_down drive y4 vss vss sg13_lv_nmos w=4u l=0.13u $ 0.45 % of the filter's current error reaches the mean at tt
+xdriver_down drive y4 vss vss sg13_lv_nmos w=4u l=0.13u $ pulls the drive mean by 0.47 % of the filter's offset from it at tt
 xdriver_up drive y4 vdd vdd sg13_lv_pmos w=7.2u l=0.13u $ as xdriver_down
 cwdrive drive vss 0.5f $ wire-load estimate
 

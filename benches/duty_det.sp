@@ -228,7 +228,7 @@ while sel_index < 2
   let sel_index = sel_index + 1
 end
 
-* Report each level: duty of each tap and the settled average of each configuration
+* Report each level's tap duties, settled averages and chop residuals
 * A phase's duty is the mean of the two runs that read it. tap_shift_pt is the largest change of a
 * tap's duty between the runs that read it and those that read the other phase.
 let worst = 0
@@ -276,7 +276,7 @@ echo start_error_mv = $&start_error
 echo start_share = $&share
 echo runs = $&runs
 
-* CPU time from the process's own accounting
+* Read the CPU time from the process's own accounting
 * This ngspice's rusage gives elapsed time alone, so the deck reads user and system ticks (USER_HZ,
 * 100 a second on Linux) from /proc.
 set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
@@ -284,6 +284,5 @@ let user_ticks = $cpu_ticks[1]
 let system_ticks = $cpu_ticks[2]
 let cpu_seconds = (user_ticks + system_ticks)/100
 echo cpu_s = $&cpu_seconds
-rusage totalcputime
 .endc
 .end
