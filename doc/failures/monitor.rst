@@ -83,3 +83,75 @@ code stepped from 32 to 48, shows avg rising by 1.83 codes through the comparato
 still 1.64 codes high one reference cycle later, when vref had reached only code 47.54. The 15 fF at avg
 takes too much of the kick, and the string's 10 fF test load was too light against the comparator's 32 fF.
 This failure is not fixed.
+
+Polarity gates behind the phase gates
+-------------------------------------
+
+The first chopped detector passed m straight through a polarity gate, or through an inverter and a second
+gate, into one shared chain. The straight path then ran through two gates in series, and its node had far
+slower edges than the inverted path's, so the chain's first stage distorted the two polarities differently.
+In scratch runs of the ``duty_det`` testbench's circuit at 50 % on phase p, the residual was +0.62 points at
+tt and +3.14 points at ss_hot without mismatch, and +4.06 points on average (sigma 2.36) over 8 samples at
+ss_hot. Stronger polarity gates and a smaller first chain stage left +5.85 points at ss_hot. The kept
+detector has one input stage behind the phase gates, so that both polarity paths start from the same driven
+node.
+
+Clocked inverters as the polarity stage
+---------------------------------------
+
+A clocked inverter for each polarity into a shared node was tried next. With the wide enable devices next to
+the output, that node swung only from 0.08 V to 0.99 V at ss_hot. With them next to the rails, the disabled
+stage shared the charge of its inner node with the output whenever its input switched, and the tap's own
+duty cycle moved by 0.27 points between pol low and pol high at 45 % at ss_hot, because the enabled stage's
+Miller load differs. Over 8 samples at ss_hot the residual had a sigma of 0.93 points. The kept polarity
+stage uses transmission gates, each with a spare gate into a copy of the load, so that a and b carry the same
+load whichever polarity is read.
+
+Swapped differential stage
+--------------------------
+
+A differential pair that compares m with half the supply and swaps its inputs with pol would cancel its own
+offset. At a common mode of half the supply the kit's NMOS left the pair's tail node at 0.045 V, and the tail
+ran in triode at 29 µA of the 80 µA it was sized for (tt). A complementary pair with common-mode feedback
+also lacked headroom, and its reference-side output moved by only 0.11 V, so the stage acted as an inverter
+on m. Neither was kept.
+
+Phase gates slow the tap
+------------------------
+
+The phase gate and the load behind it slow m well beyond the tap. At tt the tap's 20-80 % edges were 33 ps
+to 48 ps and m's 53 ps to 74 ps, and at ss_hot m took 84 ps to 89 ps against the tap's 45 ps. A wider PMOS
+in the gate slowed m's falling edge and loaded the tap more than it sped m, so the gates were left at
+0.6 µm and 1.2 µm.
+
+Testbench through a copy of the phase driver
+--------------------------------------------
+
+The first testbench drove the taps from a copy of the buffer's phase driver stage fed by a 40 ps source.
+Without the slicers' DC loop that copy set the tap at 52.1 % at tt and 53.7 % at ss_hot for a nominal 50 %,
+and the residual changes with the duty cycle, so the testbench now drives c_p and c_n from ramp sources
+whose 20-80 % edges (27 ps rising, 21 ps falling) match that copy's c_p at tt.
+
+CPU time from rusage
+--------------------
+
+This ngspice prints only elapsed time under ``rusage``. Two runs of the same deck on one core each read
+2.94 s there against 1.45 s of user time, so the testbench reads its CPU time from the process's own
+accounting in ``/proc``.
+
+Chop residual of the kept detector
+----------------------------------
+
+Over 20 mismatch samples of the ``duty_det`` testbench (commit 7fad6c8, schematic) the worst residual
+(``chop_residual_pt``) is 1.44 points at tt, 2.83 points at ss_hot and 0.76 points at ff_cold, against a row
+bound of 0.4. The sigma of each level's residual is 0.42 to 0.47 points at tt, 0.67 to 0.81 points at
+ss_hot and 0.30 to 0.33 points at ff_cold. Without mismatch the residual is -0.34 to -0.46 points at tt and
+0.19 points at most at ff_cold. At ss_hot it changes with the duty cycle that is read, -0.87 points at 45 %
+and +1.07 points at 55 %, because the input stage's node does not settle within a 45 % phase.
+
+Scratch runs at 50 % on phase p over 8 samples at tt, with mismatch on one group of devices at a time, split
+the sigma of 0.43 points into 0.20 from the tap's own devices, 0.17 from the phase gates, 0.28 from the input
+stage, 0.21 from the polarity stage and 0.05 from the chain. When the tap's own mismatch moved its duty cycle,
+the reading moved 1.7 times as far, because the phase gate and the input stage see the tap's edges, which
+that mismatch changes. A smaller input stage, an input stage or polarity inverter of 0.26 µm length and
+smaller phase gates each left a sigma of 0.48 to 0.50 points over 8 samples. This failure is not fixed.
