@@ -90,9 +90,10 @@ Polarity gates behind the phase gates
 The first chopped detector passed m straight through a polarity gate, or through an inverter and a second
 gate, into one shared chain. The straight path then ran through two gates in series, and its node had far
 slower edges than the inverted path's, so the chain's first stage distorted the two polarities differently.
-In scratch runs of the ``duty_det`` testbench's circuit at 50 % on phase p, the residual was +0.62 points at
-tt and +3.14 points at ss_hot without mismatch, and +4.06 points on average (sigma 2.36) over 8 samples at
-ss_hot. Stronger polarity gates and a smaller first chain stage left +5.85 points at ss_hot. The kept
+In scratch runs at 50 % on phase p, with the taps driven from the first testbench's copy of the phase driver
+(see below), the residual was +0.62 points at tt and +3.14 points at ss_hot without mismatch, and +4.06 points
+on average (sigma 2.36) over 8 samples at ss_hot. A smaller first chain stage left +5.85 points at ss_hot,
+and with stronger polarity gates as well, driven from ramp sources, -4.73 points. The kept
 detector has one input stage behind the phase gates, so that both polarity paths start from the same driven
 node.
 
@@ -100,10 +101,12 @@ Clocked inverters as the polarity stage
 ---------------------------------------
 
 A clocked inverter for each polarity into a shared node was tried next. With the wide enable devices next to
-the output, that node swung only from 0.08 V to 0.99 V at ss_hot. With them next to the rails, the disabled
-stage shared the charge of its inner node with the output whenever its input switched, and the tap's own
+the output, that node swung only from 0.19 V to 1.01 V at ss_hot. With them next to the rails, the disabled
+stage shared the charge of its inner node with the output whenever its input switched, so that the output
+reached only 1.07 V to 1.09 V of the 1.14 V supply at ss_hot, and the tap's own
 duty cycle moved by 0.27 points between pol low and pol high at 45 % at ss_hot, because the enabled stage's
-Miller load differs. Over 8 samples at ss_hot the residual had a sigma of 0.93 points. The kept polarity
+Miller load differs. Over 8 samples at ss_hot, through the driver copy, the residual had a sigma of 0.93
+points. The kept polarity
 stage uses transmission gates, each with a spare gate into a copy of the load, so that a and b carry the same
 load whichever polarity is read.
 
@@ -112,15 +115,15 @@ Swapped differential stage
 
 A differential pair that compares m with half the supply and swaps its inputs with pol would cancel its own
 offset. At a common mode of half the supply the kit's NMOS left the pair's tail node at 0.045 V, and the tail
-ran in triode at 29 µA of the 80 µA it was sized for (tt). A complementary pair with common-mode feedback
+ran in triode at 29 µA, about a third of its design current (tt). A complementary pair with common-mode feedback
 also lacked headroom, and its reference-side output moved by only 0.11 V, so the stage acted as an inverter
 on m. Neither was kept.
 
 Phase gates slow the tap
 ------------------------
 
-The phase gate and the load behind it slow m well beyond the tap. At tt the tap's 20-80 % edges were 33 ps
-to 48 ps and m's 53 ps to 74 ps, and at ss_hot m took 84 ps to 89 ps against the tap's 45 ps. A wider PMOS
+The phase gate and the load behind it slow m well beyond the tap. At tt the tap's 20-80 % edges were 35 ps
+to 48 ps and m's 53 ps to 74 ps, and at ss_hot m rose in 84 ps to 88 ps against the tap's 45 ps. A wider PMOS
 in the gate slowed m's falling edge and loaded the tap more than it sped m, so the gates were left at
 0.6 µm and 1.2 µm.
 
