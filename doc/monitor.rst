@@ -191,8 +191,9 @@ header and netlist included after each title line, and runs each on one thread.
      - Circuit
      - Figures the replay reads
    * - ``benches/duty_det.sp``
-     - the detector driven through copies of the buffer's phase drivers, monitor taps and their loads, at
-       45, 50 and 55 % on mon_p, both phases and both polarities
+     - the detector driven through copies of the buffer's monitor taps and their loads, from sources with
+       the edges of the phase drivers' outputs, at 45, 50 and 55 % on mon_p, both phases and both
+       polarities
      - duty_p_L and duty_n_L, the duty cycle at each tap; avg_p_L_s, avg_p_L_i, avg_n_L_s and avg_n_L_i,
        the settled averages in percent of vdd
    * - ``benches/monitor/taps.sp``
@@ -266,8 +267,8 @@ mon_p at which one trial of the first search, straight or inverted, meets the la
 steps (bit index from step_bits to 4) that a level from 45 to 55 % can reach. The level puts the settled
 comparison half a kick from the trip, on the side that the kick reverses.
 
-The deck ``benches/monitor/chain.sp`` holds the detector, driven through the same copies of the phase
-drivers and taps as the detector's deck, the string, the comparator and the search co-simulated through
+The deck ``benches/monitor/chain.sp`` holds the detector, driven through the same sources and copies of
+the monitor taps and their loads as the detector's deck, the string, the comparator and the search co-simulated through
 d_cosim. The script builds the search into the run folder with settle_phase set to 2, because the filter
 starts settled, and keeps every other wait at its reset value. Two runs are made. In the first, pol follows
 mon_pol. In the second, pol is driven from the inverse of mon_pol, so that the first search (pol 0, swap 0)

@@ -2,28 +2,8 @@
 .include "@header@"
 .include "@netlist@"
 
-* copies of the buffer's phase drivers, monitor taps and their loads, as in the detector's deck
-.subckt tap_copies vdd vss b_p b_n mon_p mon_n
-xstage_down_p c_p b_p vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xstage_up_p c_p b_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xdriver_down_p clk_p c_p vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xdriver_up_p clk_p c_p vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4
-xstage_down_n c_n b_n vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-xstage_up_n c_n b_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xdriver_down_n clk_n c_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xdriver_up_n clk_n c_n vdd vdd sg13_lv_pmos w=19u l=0.13u ng=4
-xcross_down_p clk_n clk_p vss vss sg13_lv_nmos w=4u l=0.13u
-xcross_up_p clk_n clk_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xcross_down_n clk_p clk_n vss vss sg13_lv_nmos w=4u l=0.13u
-xcross_up_n clk_p clk_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xclock_load_p clk_p vss cap_cmim w=8.1u l=8.1u
-xclock_load_n clk_n vss cap_cmim w=8.1u l=8.1u
-xfeedback_tap_down fb c_p vss vss sg13_lv_nmos w=1u l=0.13u
-xfeedback_tap_up fb c_p vdd vdd sg13_lv_pmos w=2u l=0.13u
-xfeedback_load fb vss cap_cmim w=2.6u l=2.6u
-xdummy_tap_down dummy c_n vss vss sg13_lv_nmos w=1u l=0.13u
-xdummy_tap_up dummy c_n vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdummy_load dummy vss cap_cmim w=2.6u l=2.6u
+* copies of the buffer's monitor taps and their loads, as in the detector's deck
+.subckt tap_copies vdd vss c_p c_n mon_p mon_n
 xmonitor_down_p mon_p c_p vss vss sg13_lv_nmos w=1u l=0.13u
 xmonitor_up_p mon_p c_p vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmonitor_down_n mon_n c_n vss vss sg13_lv_nmos w=1u l=0.13u
@@ -44,10 +24,15 @@ xtwin_n mon_twin mon_n vss vss sg13_lv_nmos w=0.8u l=0.13u
 vdd vdd 0 {vdd}
 iib vdd ib 50u
 
-* slicer outputs at the level on mon_p, b_n the complement of b_p
-vslice_p b_p 0 pulse(0 {vdd} @slice@)
-vslice_n b_n 0 pulse({vdd} 0 @slice@)
-xtaps vdd 0 b_p b_n mon_p mon_n tap_copies
+* phase drivers' outputs with c_p's edges, mon_p high for the level
+.param period=500p
+.param level=@level@
+.param rise_time=45p
+.param fall_time=35p
+.param low_time={level*period/100-(rise_time+fall_time)/2}
+vdrive_p c_p 0 pulse({vdd} 0 0 {fall_time} {rise_time} {low_time} {period})
+vdrive_n c_n 0 pulse(0 {vdd} 0 {rise_time} {fall_time} {low_time} {period})
+xtaps vdd 0 c_p c_n mon_p mon_n tap_copies
 
 * monitor under test
 xdetector vdd 0 mon_p mon_n sel pol avg duty_det

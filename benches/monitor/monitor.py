@@ -40,8 +40,6 @@ KICK_LIMIT_CODE = 16
 CHAIN_TEMPLATE = os.path.join(BENCH, "chain.sp")
 WRAPPER = os.path.join(ROOT, "model", "cosim", "duty_sar_cosim.sv")
 REF_PERIOD = 1 / 150e6
-CLOCK_PERIOD = 0.5e-9
-SLICER_EDGE = 40e-12
 CHAIN_SETTLE_PHASE = 2
 RESET_CYCLES = 1
 START_CYCLE = 3
@@ -424,14 +422,12 @@ def build_search(folder, path=None):
 def chain_deck(corner, library, ports, level_pct, start_pct, inverted, cycles, data):
     """The whole chain for one search at one level on mon_p, the filter started at start_pct."""
     stop = (START_CYCLE + cycles) * REF_PERIOD
-    periods = math.ceil(stop / CLOCK_PERIOD) + 1
-    width = level_pct / 100 * CLOCK_PERIOD - SLICER_EDGE
     inputs = " ".join(f"{name}_d" for name in ports["inputs"])
     outputs = " ".join(f"{name}_d" for name in ports["outputs"])
     values = {
         "header": corner.header,
         "netlist": corner.netlist,
-        "slice": f"0 {SLICER_EDGE:.3e} {SLICER_EDGE:.3e} {width:.6e} {CLOCK_PERIOD:.3e} {periods}",
+        "level": f"{level_pct:.6f}",
         "ref_high": f"{REF_PERIOD / 2 - 100e-12:.6e}",
         "ref_period": f"{REF_PERIOD:.6e}",
         "reset_release": f"{RESET_CYCLES * REF_PERIOD - REF_PERIOD / 4:.6e}",
