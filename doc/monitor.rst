@@ -249,7 +249,9 @@ reads continuously.
      - CPU time of the script and every deck it ran
 
 A figure that is missing or is not a number, taps that do not rise with the code, tap duty cycles that do
-not follow the levels, or a missing step of the kick deck make the script exit with status 1. You run the
+not follow the levels, or a missing step of the kick deck make the script exit with status 1. So does a
+kick deck run at other waits (settle_swap, settle_step, step_bits) than the search's reset values in the
+register block, because its kicks would then not be the ones the search meets. You run the
 testbench with ``signoff``, and you can judge the logs of an earlier run again without simulating::
 
    signoff sim signoff/sscg.toml monitor --corner tt --samples 2 --out build/monitor
@@ -269,8 +271,8 @@ comparison half a kick from the trip, on the side that the kick reverses.
 
 The deck ``benches/monitor/chain.sp`` holds the detector, driven through the same sources and copies of
 the monitor taps and their loads as the detector's deck, the string, the comparator and the search co-simulated through
-d_cosim. The script builds the search into the run folder with settle_phase set to 2, because the filter
-starts settled, and keeps every other wait at its reset value. Two runs are made. In the first, pol follows
+d_cosim. The script builds the search into the run folder with every wait at its reset value from the register
+block, except settle_phase, which is set to 2 because the filter starts settled. Two runs are made. In the first, pol follows
 mon_pol. In the second, pol is driven from the inverse of mon_pol, so that the first search (pol 0, swap 0)
 sees the inverted average. Each run starts with the filter's three nodes at the settled average that the
 detector deck found for its configuration and stops one reference cycle after the comparator clock of the

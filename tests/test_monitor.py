@@ -252,6 +252,27 @@ class Logs(unittest.TestCase):
         self.assertIn("kick.log", err)
 
 
+class Waits(unittest.TestCase):
+    def test_reset_values(self):
+        print("monitor: the search's waits at reset come from the register block")
+        waits = monitor.reset_waits()
+        self.assertEqual(set(waits), set(monitor.WAITS))
+        self.assertTrue(all(value >= 0 for value in waits.values()))
+
+    def test_kick_deck_must_match(self):
+        print("monitor: a kick deck run at other waits than the search's is refused")
+        folder = tempfile.mkdtemp(prefix="monitor_waits_")
+        try:
+            path = os.path.join(folder, "kick.sp")
+            with open(path, "w") as handle:
+                handle.write("* Code step kick\n.param settle_swap=6\n.param settle_step=2\n.param step_bits=0\n")
+            monitor.check_kick_waits({"settle_swap": 6, "settle_step": 2, "step_bits": 0}, path)
+            with self.assertRaises(monitor.BenchError):
+                monitor.check_kick_waits({"settle_swap": 2, "settle_step": 2, "step_bits": 3}, path)
+        finally:
+            shutil.rmtree(folder)
+
+
 class Wrapper(unittest.TestCase):
     def test_packing(self):
         print("monitor: the wrapper's header comment gives its vectors, most significant bit first")
@@ -262,16 +283,12 @@ class Wrapper(unittest.TestCase):
                 handle.write("// Duty search top for d_cosim\n"
                              "// inputs[3:0] = {start, cmp_out, rst_n, ref_clk}; outputs[26:0] = {valid, "
                              "duty_n[7:0], duty_p[7:0], cmp_clk, mon_code[5:0], mon_pol, mon_swap, mon_sel}\n"
-                             "module wrapper #(\n  parameter logic [7:0] SETTLE_PHASE = 8'd10,\n"
-                             "  parameter logic [3:0] SETTLE_STEP  = 4'd3\n);\nendmodule\n")
+                             "module wrapper;\nendmodule\n")
             ports = monitor.wrapper_ports(path)
             self.assertEqual(ports["inputs"], ["start", "cmp_out", "rst_n", "ref_clk"])
             self.assertEqual(len(ports["outputs"]), 27)
             self.assertEqual(ports["outputs"][:2], ["valid", "duty_n7"])
             self.assertEqual(ports["outputs"][-4:], ["mon_code0", "mon_pol", "mon_swap", "mon_sel"])
-            waits = monitor.wrapper_waits(path)
-            self.assertEqual(waits["settle_step"], 3)
-            self.assertEqual(waits["step_bits"], 3)
             with open(path, "w") as handle:
                 handle.write("// outputs[2:0] = {cmp_clk, mon_swap, mon_sel}\n// inputs[1:0] = {start, cmp_out}\n")
             with self.assertRaises(monitor.BenchError):
@@ -344,7 +361,7 @@ class Chain(unittest.TestCase):
         ports = {"inputs": ["start", "cmp_out", "rst_n", "ref_clk"],
                  "outputs": ["valid", "cmp_clk"] + [f"mon_code{bit}" for bit in range(5, -1, -1)]
                  + ["mon_swap", "mon_pol", "mon_sel"]}
-        waits = dict(monitor.WAIT_DEFAULTS)
+        waits = {"settle_phase": 2, "settle_pol": 40, "settle_swap": 2, "settle_step": 2, "step_bits": 3}
         cycles = monitor.search_cycles(waits)
         self.assertEqual(cycles, 2 + 4 + 6 + 6 + 4 + 4 + 2 + 1)
         for inverted, gate in ((False, "d_buffer"), (True, "d_inverter")):

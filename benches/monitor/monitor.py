@@ -43,7 +43,8 @@ REF_PERIOD = 1 / 150e6
 CHAIN_SETTLE_PHASE = 2
 RESET_CYCLES = 1
 START_CYCLE = 3
-WAIT_DEFAULTS = {"settle_phase": 10, "settle_pol": 40, "settle_swap": 2, "settle_step": 2, "step_bits": 3}
+REGISTERS = os.path.join(ROOT, "rtl", "regs.sv")
+WAITS = ("settle_phase", "settle_pol", "settle_swap", "settle_step", "step_bits")
 
 # Step limit of the chain's transient. The detector's average at 10 ps agrees with 5 ps to 0.001 points,
 # while 25 ps moves it by 0.1 points.
@@ -382,15 +383,31 @@ def wrapper_ports(path=None):
     return ports
 
 
-def wrapper_waits(path=None):
-    """The wrapper's wait parameters, or the plan's reset values where it has none."""
-    with open(path or WRAPPER) as handle:
+def reset_waits(path=None):
+    """The search's waits at reset, from the register block's localparams."""
+    path = path or REGISTERS
+    with open(path) as handle:
         text = handle.read()
     waits = {}
-    for name, default in WAIT_DEFAULTS.items():
-        match = re.search(rf"parameter\s+(?:logic\s*\[[^\]]*\]\s*)?{name.upper()}\s*=\s*(?:\d*'d)?(\d+)", text)
-        waits[name] = int(match[1]) if match else default
+    for name in WAITS:
+        match = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name.upper()}_RESET\s*=\s*\d*'d(\d+)", text)
+        if not match:
+            raise BenchError(f"{os.path.basename(path)} gives no {name.upper()}_RESET")
+        waits[name] = int(match[1])
     return waits
+
+
+def check_kick_waits(waits, path=None):
+    """Refuse a kick deck whose waits differ from the search's, because its kicks would not be the search's."""
+    path = path or dict(PARTS)["kick"]
+    with open(path) as handle:
+        text = handle.read()
+    for name in ("settle_swap", "settle_step", "step_bits"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*(\d+)\s*$", text, re.M)
+        if not match:
+            raise BenchError(f"{os.path.basename(path)} sets no {name}")
+        if int(match[1]) != waits[name]:
+            raise BenchError(f"{os.path.basename(path)} runs {name} = {match[1]}, the search resets to {waits[name]}")
 
 
 def search_cycles(waits):
@@ -400,18 +417,21 @@ def search_cycles(waits):
     """
     trials = sum(4 + (waits["settle_step"] if waits["step_bits"] <= bit < BITS - 1 else 0)
                  for bit in range(1, BITS))
-    return CHAIN_SETTLE_PHASE + trials + 2 + 1
+    return waits["settle_phase"] + trials + 2 + 1
 
 
-def build_search(folder, path=None):
-    """The co-simulated search with a short settle_phase, built into the run folder."""
+def build_search(folder, waits, path=None):
+    """The co-simulated search with these waits, built into the run folder."""
     path = path or WRAPPER
     with open(path) as handle:
-        match = re.search(r"parameter\s+logic\s*\[(\d+):0\]\s*SETTLE_PHASE\b", handle.read())
-    if not match:
-        raise BenchError(f"{os.path.basename(path)} has no parameter SETTLE_PHASE")
-    setting = f"-GSETTLE_PHASE={int(match[1]) + 1}'d{CHAIN_SETTLE_PHASE}"
-    result = subprocess.run(["tclsh", os.path.join(ROOT, "model", "cosim", "build.tcl"), folder, path, setting],
+        text = handle.read()
+    settings = []
+    for name, value in waits.items():
+        match = re.search(rf"parameter\s+logic\s*\[(\d+):0\]\s*{name.upper()}\b", text)
+        if not match:
+            raise BenchError(f"{os.path.basename(path)} has no parameter {name.upper()}")
+        settings.append(f"-G{name.upper()}={int(match[1]) + 1}'d{value}")
+    result = subprocess.run(["tclsh", os.path.join(ROOT, "model", "cosim", "build.tcl"), folder, path] + settings,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     library = os.path.join(folder, os.path.splitext(os.path.basename(path))[0] + ".so")
     if result.returncode != 0 or not os.path.isfile(library):
@@ -586,16 +606,18 @@ def compare(parts, level, runs):
 
 
 def chain(corner):
+    waits = reset_waits()
+    check_kick_waits(waits)
     parts = Parts(run_parts(corner), corner.vdd)
-    waits = wrapper_waits()
     level, (margin, kick, window, pol) = pick_level(parts, waits["step_bits"])
     say(f"level {level:.3f} % on mon_p (tap {parts.tap_duty('p', level):.3f} %): trial {window} of the "
         f"{'inverted' if pol else 'straight'} search sits {margin:+.3f} codes from its trip, kick {kick:+.3f}")
 
     # Run both searches from their settled averages
     ports = wrapper_ports()
+    waits["settle_phase"] = CHAIN_SETTLE_PHASE
     cycles = search_cycles(waits)
-    library = build_search(corner.folder)
+    library = build_search(corner.folder, waits)
     runs = {}
     for polarity in (0, 1):
         name = "chain_inverted" if polarity else "chain_straight"
@@ -628,6 +650,7 @@ def main(argv=None):
             if arguments.mode == "chain":
                 figures = chain(corner)
             else:
+                check_kick_waits(reset_waits())
                 figures = judge(Parts(run_parts(corner), corner.vdd))
             figures["cpu_s"] = cpu_seconds()
     except (OSError, KeyError, BenchError, spice.SimulationError, spice.MeasureError) as error:
