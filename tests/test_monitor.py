@@ -364,6 +364,7 @@ class Chain(unittest.TestCase):
         waits = {"settle_phase": 2, "settle_pol": 40, "settle_swap": 2, "settle_step": 2, "step_bits": 3}
         cycles = monitor.search_cycles(waits)
         self.assertEqual(cycles, 2 + 4 + 6 + 6 + 4 + 4 + 2 + 1)
+        self.assertEqual(monitor.search_cycles(dict(waits, step_bits=0)), 2 + 4 + 4 * 6 + 2 + 2 + 1)
         for inverted, gate in ((False, "d_buffer"), (True, "d_inverter")):
             text = monitor.chain_deck(Corner(), "/tmp/search.so", ports, 52.5, 52.8, inverted, cycles, "run.dat")
             self.assertNotIn("@", text)

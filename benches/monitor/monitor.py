@@ -415,9 +415,8 @@ def search_cycles(waits):
 
     Bit 5 waits settle_phase, and the later bits of index step_bits or more wait settle_step.
     """
-    trials = sum(4 + (waits["settle_step"] if waits["step_bits"] <= bit < BITS - 1 else 0)
-                 for bit in range(1, BITS))
-    return waits["settle_phase"] + trials + 2 + 1
+    extra = [waits["settle_step"] if waits["step_bits"] <= bit < BITS - 1 else 0 for bit in range(BITS)]
+    return waits["settle_phase"] + sum(4 + extra[bit] for bit in range(1, BITS)) + extra[0] + 2 + 1
 
 
 def build_search(folder, waits, path=None):
