@@ -265,8 +265,8 @@ Whole chain
 
 The ``monitor_chain`` testbench (``python3 benches/monitor/monitor.py chain``) checks the replay against
 the whole chain once, at ss_hot without mismatch. It runs the four part decks first and picks a level on
-mon_p at which one trial of the first search, straight or inverted, meets the largest kick of the large
-steps (bit index from step_bits to 4) that a level from 45 to 55 % can reach. The level puts the settled
+mon_p at which one trial of the first search, straight or inverted, meets the largest kick of the steps
+of 16 and 8 codes (bits 4 and 3) that a level from 45 to 55 % can reach. The level puts the settled
 comparison half a kick from the trip, on the side that the kick reverses.
 
 The deck ``benches/monitor/chain.sp`` holds the detector, driven through the same sources and copies of

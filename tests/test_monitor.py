@@ -379,7 +379,7 @@ class Chain(unittest.TestCase):
         parts = ideal_parts()
         parts.kicks[48, 40] = 1.0
         parts.kicks[32, 16] = -0.5
-        level, (margin, kick, code, pol) = monitor.pick_level(parts, 3)
+        level, (margin, kick, code, pol) = monitor.pick_level(parts)
         self.assertEqual((code, pol), (40, 0))
         self.assertAlmostEqual(kick, 1.0, places=12)
         self.assertAlmostEqual(margin, -0.5, places=6)
@@ -388,7 +388,7 @@ class Chain(unittest.TestCase):
         parts = ideal_parts()
         parts.kicks[42, 41] = 1.0
         with self.assertRaises(monitor.BenchError):
-            monitor.pick_level(parts, 3)
+            monitor.pick_level(parts)
 
     def test_trials_from_waveforms(self):
         print("monitor: the chain's trials are read from cmp_clk, the code lines and cmp_out")

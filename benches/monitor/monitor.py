@@ -41,6 +41,7 @@ CHAIN_TEMPLATE = os.path.join(BENCH, "chain.sp")
 WRAPPER = os.path.join(ROOT, "model", "cosim", "duty_sar_cosim.sv")
 REF_PERIOD = 1 / 150e6
 CHAIN_SETTLE_PHASE = 2
+LARGE_STEP_BITS = (3, 4)
 RESET_CYCLES = 1
 START_CYCLE = 3
 REGISTERS = os.path.join(ROOT, "rtl", "regs.sv")
@@ -542,13 +543,13 @@ def window_trial(parts, level, pol, code):
     return None
 
 
-def pick_level(parts, step_bits):
+def pick_level(parts):
     """Level on mon_p at which a trial after a large step of the first search, straight or inverted,
     sits in the middle of its kick window, for the largest kick that a level from 45 to 55 % reaches."""
     candidates = []
     for code in range(1, 1 << BITS):
         bit = (code & -code).bit_length() - 1
-        if not step_bits <= bit < BITS - 1:
+        if bit not in LARGE_STEP_BITS:
             continue
         before = tree_parent(code)
         kick = parts.kick(before, code)
@@ -608,7 +609,7 @@ def chain(corner):
     waits = reset_waits()
     check_kick_waits(waits)
     parts = Parts(run_parts(corner), corner.vdd)
-    level, (margin, kick, window, pol) = pick_level(parts, waits["step_bits"])
+    level, (margin, kick, window, pol) = pick_level(parts)
     say(f"level {level:.3f} % on mon_p (tap {parts.tap_duty('p', level):.3f} %): trial {window} of the "
         f"{'inverted' if pol else 'straight'} search sits {margin:+.3f} codes from its trip, kick {kick:+.3f}")
 
