@@ -322,9 +322,9 @@ On ideal part outputs (averages equal to the duty cycle, exact taps, no trip and
 within 0.158 points at all 402 readings, against the 0.159 points (10/63) that the quantisation allows
 (``tests/test_monitor.py``).
 
-One run of the chain deck at ss_hot lasts 213 ns and took 646 s of CPU, about 3.0 s a simulated
-nanosecond (scratch run on the schematic, with the chopped detector and search before their merge). Over
-10 ns of the same deck, 28.5 s of CPU fell to 5.5 s without the string, because its 252 selection
-transistors are evaluated at every time step that the 2 GHz edges set. KLU takes 18 % off the run. The two
-runs of ``monitor_chain`` therefore cost about 21 CPU-minutes, against the 25 core-minutes that the plan
-gives the whole monitor testbench.
+One run of the chain deck at ss_hot took 551 s of CPU for 240 ns, about 2.3 s a simulated nanosecond
+(scratch run on the schematic, with every trial waiting settle_step as the kick deck asks, before the
+chopped detector, comparator and search were merged together). Over 10 ns of the deck, 28.5 s of CPU fell
+to 5.5 s without the string, because its 252 selection transistors are evaluated at every time step that
+the 2 GHz edges set. KLU takes 18 % off the run. The two runs of ``monitor_chain`` therefore cost about 19
+CPU-minutes, against the 25 core-minutes that the plan gives the whole monitor testbench.
