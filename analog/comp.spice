@@ -20,21 +20,31 @@ xcross_p_p inp swap_b gn vdd sg13_lv_pmos w=1.0u l=0.13u $ as xcross_p_n
 xcross_n_n inn swap gp vss sg13_lv_nmos w=1.0u l=0.13u $ as xcross_p_n
 xcross_n_p inn swap_b gp vdd sg13_lv_pmos w=1.0u l=0.13u $ as xcross_p_n
 
+* Input followers
+* Each gate behind the crossbar drives a PMOS follower with its own fixed current, so the gate's charge no
+* longer moves with the pair's common source. Straight on the pair, a 16-code tap step moved the average
+* by 1.4 codes through 12 fF of that coupling.
+xfollow_ref pbias ib vss vss sg13_lv_nmos w=2u l=1u $ one unit, 10 uA into the follower mirror
+xfollow_diode pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u $ long, so that the sources keep 10 uA up to fp of 1.05 V
+xfollow_cap pbias vdd cap_cmim w=8.2u l=8.2u $ 0.1 pF, as xbias_cap; without it one ss_hot sample stopped at a clock edge
+xfollow_src_p fp pbias vdd vdd sg13_lv_pmos w=8u l=1u $ as xfollow_diode
+xfollow_src_n fn pbias vdd vdd sg13_lv_pmos w=8u l=1u $ as xfollow_diode
+xfollow_p vss gp fp fp sg13_lv_pmos w=8u l=0.3u $ body on its source, so the gate sees no body effect; 0.4 V up to the pair
+xfollow_n vss gn fn fn sg13_lv_pmos w=8u l=0.3u $ as xfollow_p
+
 * Pre-amplifier, first stage
 xbias_diode ib ib vss vss sg13_lv_nmos w=2u l=1u m=5 $ 50 uA, five units of 10 uA
 xbias_cap ib vss cap_cmim w=8.2u l=8.2u $ 0.1 pF keeps the kick of both tails off the bias line
-xpre_tail tail ib vss vss sg13_lv_nmos w=2u l=1u $ one unit, 10 uA; 0.18 V across it at the lowest input (0.4 of vdd, ss_hot)
-xpre_in_p mid_n gp tail vss sg13_lv_nmos w=12u l=0.3u $ 3.6 um2 for about 3 mV of pair offset; weak inversion, so inputs down to 0.43 V leave the tail saturated
-xpre_in_n mid_p gn tail vss sg13_lv_nmos w=12u l=0.3u $ as xpre_in_p
-xpre_casc_p pre_n vdd mid_n vss sg13_lv_nmos w=0.5u l=0.5u $ gate on vdd, narrow so that the pair keeps 0.23 V at the highest input (0.6 of vdd, ss_hot)
-xpre_casc_n pre_p vdd mid_p vss sg13_lv_nmos w=0.5u l=0.5u $ as xpre_casc_p
+xpre_tail tail ib vss vss sg13_lv_nmos w=2u l=1u $ one unit, 10 uA
+xpre_in_p pre_n fp tail vss sg13_lv_nmos w=12u l=0.3u $ 3.6 um2 for about 3 mV of pair offset, weak inversion
+xpre_in_n pre_p fn tail vss sg13_lv_nmos w=12u l=0.3u $ as xpre_in_p
 xpre_load_p vdd pre_p vss rppd w=0.5u l=77u b=0 $ 40 kohm, 0.2 V drop, stage gain 3.5 (ss_hot) to 5 (ff_cold)
 xpre_load_n vdd pre_n vss rppd w=0.5u l=77u b=0 $ as xpre_load_p
 
 * Pre-amplifier, second stage
 * The latch kicks this stage's outputs by about 0.3 V when its tail turns on. This stage and the
-* cascodes above keep that off the inputs, whose sources can differ widely in capacitance, so that the
-* kick cannot turn into an offset that the swap leaves.
+* followers keep that off the inputs, whose sources can differ widely in capacitance, so that the kick
+* cannot turn into an offset that the swap leaves.
 xamp_tail tail2 ib vss vss sg13_lv_nmos w=2u l=1u $ one unit, 10 uA
 xamp_in_p amp_n pre_p tail2 vss sg13_lv_nmos w=2u l=0.3u $ its 7 mV of pair offset is divided by the first stage's gain
 xamp_in_n amp_p pre_n tail2 vss sg13_lv_nmos w=2u l=0.3u $ as xamp_in_p
