@@ -11,12 +11,12 @@
 .param vtap={level*vdd}
 .param quarter={0.05*vdd/63}
 .param preset=20m
-.param range=32m
+.param range=64m
 .param below=0.5m
 .param sweep_step=0.1m
 
 * Slots: straight search, decision trials, straight sweep, swap wait, swapped search, swapped sweep
-.param nsar=9
+.param nsar=10
 .param nsweep=12
 .param nwait=2
 .param sar1=1

@@ -139,8 +139,9 @@ let clocks[1] = start_v1
 let clocks[0] = start_v0
 setplot op1
 
-* Run every search; the time step is held to 0.25 ns because 1 ns moved kicks by 0.1 code
-tran 0.25n $&tstop_v
+* Run every search
+* Hold the time step to 0.5 ns, because 1 ns moved a kick of 1.9 codes by 0.1 code and 0.5 ns by 0.02.
+tran 0.5n $&tstop_v
 
 * Read each trial at its clock edge, keeping the largest kick of every step
 * Steps into code b keep their kick in tree[b], and returns to 32 from code a in back[a].

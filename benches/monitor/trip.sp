@@ -17,11 +17,11 @@
 .param settle1=1
 .param settle2=4
 .param settle3=1
-.param sar0=10
+.param sar0=11
 .param sar1=5
 .param sar2=8
 .param sar3=5
-.param reach0=16m
+.param reach0=32m
 .param reach1=0.5m
 .param reach2=4m
 .param reach3=0.5m
@@ -163,9 +163,11 @@ while m < 4
       meas tran n_at find v(inn) at=$&t_edge > /dev/null
       meas tran out_at find v(out) at=$&t_out > /dev/null
       let diff = p_at - n_at
-      let before = out_at < half
-      if direction = 1
-        let before = out_at > half
+      let before = 0
+      if out_at < half
+        let before = 1 - direction
+      else
+        let before = direction
       end
       if before
         let seen = 1
