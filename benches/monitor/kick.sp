@@ -4,9 +4,9 @@
 .param tref=6.6667n
 .param tq=100p
 .param tedge=80p
-.param settle_swap=2
+.param settle_swap=6
 .param settle_step=2
-.param step_bits=3
+.param step_bits=0
 .param kick_level=0.55
 
 * Trial lengths and starts, from the code's return to 32
