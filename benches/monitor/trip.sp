@@ -38,13 +38,21 @@ iib vdd ib 50u
 
 * Code and swap through the logic's 1 kohm
 * Code 16 is 010000 and code 47 is 101111, so every bit changes once, where the third configuration starts.
+* The operating point runs once with code_first at 47 to read that tap, before the transient.
+.param code_first=16
 .param tcode={start2*tslot+tq}
-vcode5 code5_src 0 pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vcode4 code4_src 0 pwl(0 {vdd} {tcode} {vdd} {tcode+tedge} 0)
-vcode3 code3_src 0 pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vcode2 code2_src 0 pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vcode1 code1_src 0 pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vcode0 code0_src 0 pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
+.param first5={vdd*(floor(code_first/32)-2*floor(code_first/64))}
+.param first4={vdd*(floor(code_first/16)-2*floor(code_first/32))}
+.param first3={vdd*(floor(code_first/8)-2*floor(code_first/16))}
+.param first2={vdd*(floor(code_first/4)-2*floor(code_first/8))}
+.param first1={vdd*(floor(code_first/2)-2*floor(code_first/4))}
+.param first0={vdd*(code_first-2*floor(code_first/2))}
+vcode5 code5_src 0 pwl(0 {first5} {tcode} {first5} {tcode+tedge} {vdd})
+vcode4 code4_src 0 pwl(0 {first4} {tcode} {first4} {tcode+tedge} 0)
+vcode3 code3_src 0 pwl(0 {first3} {tcode} {first3} {tcode+tedge} {vdd})
+vcode2 code2_src 0 pwl(0 {first2} {tcode} {first2} {tcode+tedge} {vdd})
+vcode1 code1_src 0 pwl(0 {first1} {tcode} {first1} {tcode+tedge} {vdd})
+vcode0 code0_src 0 pwl(0 {first0} {tcode} {first0} {tcode+tedge} {vdd})
 rcode5 code5_src code5 1k
 rcode4 code4_src code4 1k
 rcode3 code3_src code3 1k
@@ -60,9 +68,10 @@ rswap swap_src swap 1k
 vclk clk_src 0 pulse(0 {vdd} {tref+tq} {tedge} {tedge} {tref-tedge} {tslot})
 rclk clk_src clk 1k
 
-* Detector filter, a copy of its three sections with the drive node at the nominal tap
-vdrive drive 0 pwl(0 {vdd*(0.40+0.20*code_low/63)} {tcode} {vdd*(0.40+0.20*code_low/63)}
-+ {tcode+1n} {vdd*(0.40+0.20*code_high/63)})
+* Detector filter, a copy of its three sections with the drive node on the tap
+.param tap_low={vdd*(0.40+0.20*code_low/63)}
+.param tap_high={vdd*(0.40+0.20*code_high/63)}
+vdrive drive 0 pwl(0 {tap_low} {tcode} {tap_low} {tcode+1n} {tap_high})
 xfilter1_r drive f1 0 rppd w=0.5u l=96u b=0
 xfilter1_c f1 0 cap_cmim w=3.2u l=3.2u
 xfilter2_r f1 f2 0 rppd w=0.5u l=96u b=0
@@ -126,6 +135,21 @@ cout out 0 10f
 
 .control
 set num_threads=1
+
+* Read both taps, then drive the filter onto them
+alterparam code_first = 47
+reset
+op
+let tap = v(vstring)
+set tap_high_v = "$&tap"
+alterparam code_first = 16
+reset
+op
+let tap = v(vstring)
+set tap_low_v = "$&tap"
+alterparam tap_low = $tap_low_v
+alterparam tap_high = $tap_high_v
+reset
 tran 1n $&tstop_v
 let half = v(vdd)[0]/2
 
