@@ -5,8 +5,6 @@
 .param tslot={4*tref}
 .param tq=100p
 .param tedge=80p
-.param code_low=16
-.param code_high=47
 
 * Slots of the four configurations: code 16 straight and swapped, then code 47 swapped and straight
 * Each one settles, searches the trip by halving, and then ramps across it up and down. The swapped
@@ -69,8 +67,8 @@ vclk clk_src 0 pulse(0 {vdd} {tref+tq} {tedge} {tedge} {tref-tedge} {tslot})
 rclk clk_src clk 1k
 
 * Detector filter, a copy of its three sections with the drive node on the tap
-.param tap_low={vdd*(0.40+0.20*code_low/63)}
-.param tap_high={vdd*(0.40+0.20*code_high/63)}
+.param tap_low={vdd*(0.40+0.20*16/63)}
+.param tap_high={vdd*(0.40+0.20*47/63)}
 vdrive drive 0 pwl(0 {tap_low} {tcode} {tap_low} {tcode+1n} {tap_high})
 xfilter1_r drive f1 0 rppd w=0.5u l=96u b=0
 xfilter1_c f1 0 cap_cmim w=3.2u l=3.2u
