@@ -60,3 +60,75 @@ have taken about 90 s. The bench now finds each trip with a halving search on th
 ramps inp by 0.1 mV a comparison over only 12 comparisons, in about 10 s. With a 2 pF detector node
 (100 ns) behind 50 kΩ, inp still lagged after the straight ramp, the swapped search settled 0.2 mV off and
 the ramp ended before the trip. The detector-like source is now 50 kΩ and 0.5 pF.
+
+Tap steps coupled into the average
+----------------------------------
+
+With the pair's gates behind the crossbar, every code step moved the detector's average. A scratch
+transient at tt without mismatch, of the string, the comparator and a copy of the detector's three filter
+sections held at code 47.9, stepped the code from 32 to 48. At the clock one cycle later avg was 1.38 codes
+high and the tap 0.47 codes low, so the trial saw 1.86 codes that were not there. The error fell by about
+half each cycle. Steps of 8, 4, 2 and 1 codes onto the same tap left 0.97, 0.43, 0.15 and 0.12 codes going
+up and 1.16, 0.63, 0.36 and 0.19 codes going down.
+
+An AC run put the coupling from inn to inp at 7 to 14 fF. As the tap passes the average, the p-side device
+of the pair goes from the whole tail current to half of it. Its source (the common source) rises by 18 mV
+and its drain (the cascode's source) by 52 mV, and both move charge onto its gate. Capacitance at the common
+source only delays that charge: 1 pF and 10 pF left 1.12 and 0.19 codes at the first clock, but 10 pF still
+left 0.36 and 0.41 codes one and two cycles later. A 4 µm by 0.9 µm pair left 1.16 codes, a 12 µm by
+0.13 µm pair 1.22, 8 µm cascodes 1.00, and the short pair with the wide cascodes 0.85.
+
+A PMOS follower with its own 10 µA now sits between each crossbar output and the pair. The gate's charge
+then depends on its own input alone, and the transcapacitance fell below 0.0001 fF. The same steps moved the
+average by 0.024 codes at most, and the string's lag was left.
+
+Time step too small at ib, with the followers
+---------------------------------------------
+
+After the followers were added, the ``comp`` bench stopped at ss_hot in mismatch sample 5 at a clock edge
+(487 ns) with a time step too small at ib. Any of 20 fF on the followers' mirror gate (pbias), the followers'
+bodies on vdd or ``reltol=2e-4`` let that sample finish. The cell now decouples pbias to vdd with 0.1 pF of
+cap_cmim, as it does ib, and every sample at every corner has run since.
+
+Raw offset of the followers
+---------------------------
+
+The followers add their own threshold mismatch to the pair's. Over 5 samples the straight offset now reaches
+12.1 mV at ss_hot (sigma 8.8 mV in those samples), against 7.4 mV before. The swapped search of the bench
+starts from the straight trip, so it needs twice the offset, and the bench's search now reaches ±64 mV in 10
+comparisons. The monitor's trip deck searches ±32 mV.
+
+Swap shares the last tap with the average
+-----------------------------------------
+
+When a search ends, the code returns to 32 at the same edge as the swap changes. The crossbar then connects
+the gate that held the last tap to avg, and the charge on the follower's gate is shared with the filter. In
+the kick deck at tt with avg held at 55 % and two cycles of settle_swap, the first trial after the return saw
+−0.48 codes when the last code was 1 and +0.12 codes when it was 63, about 0.01 code for each code between
+the last tap and avg. A real search ends within its offset of avg, where the figure was −0.09 to −0.01
+codes. Six cycles of settle_swap cover it (see the Monitor comparator note, Code steps).
+
+String too slow at ss_hot
+-------------------------
+
+With the followers in, the string's own settling was what the trials still saw. Along one search path (63,
+then 32, 48, 40, 44, 46 and 47, avg held at code 46.6, the comparator clocked once a trial), the tap was
+0.21, 0.14 and 0.10 codes short of its final value one cycle after the steps to 48, 44 and 46 at ss_hot,
+against at most 0.07 codes at tt and ff_cold. The kick deck at ss_hot with no wait after code steps gave up
+to 0.20 codes on the bit-4 trial and 0.10 to 0.16 codes on bits 3 to 0. After the step to 44 the tap was
+0.14, 0.036 and 0.020 codes short after one, two and three cycles, so most of it settles within a few ns
+through the tree's six gates and their node capacitance (49 kΩ through the tree at ss_hot against 32 kΩ
+at tt). Twice the gate widths at every level left 0.09, 0.12 and 0.10 codes, equal NMOS and PMOS widths 0.14
+to 0.26, and twice the end capacitors 0.15, 0.11 and 0.08, so none of them was taken. The search now waits
+settle_step = 2 cycles before every trial (step_bits = 0), and the kick deck then gives at most 0.040 codes
+on any step of the tree at ss_hot.
+
+Part decks over the sample budget
+---------------------------------
+
+The string's 276 transistors and 67 resistors cost about five times the comparator in every time step, and
+a trial lasts four reference cycles. The trip deck, 100 trials with the real string on inn, takes 140 to
+180 s of CPU against the few seconds per sample that the monitor bench leaves besides the detector's
+deck. The same deck with a resistor and a capacitor in place of the string took 8.7 s for its first
+configuration against 52 s. The kick deck runs 32 searches of 40 cycles, about 8.5 µs, and takes 387
+to 449 s a corner. This failure is not fixed.
