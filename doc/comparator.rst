@@ -348,4 +348,4 @@ Without mismatch the trip deck took 167 s of CPU at tt, 142 s at ss_hot and 183 
 deck took 449 s, 447 s and 387 s. The taps deck takes 1.5 to 2 s.
 
 The tree passes its tap within 0.5 µV at tt and ff_cold. At ss_hot vref lies 40 µV (0.010 codes) above tap
-47, because the unselected gates leak at 125 °C (taps deck, no mismatch).
+47 (taps deck, no mismatch). Its cause has not been traced.
