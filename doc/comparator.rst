@@ -121,8 +121,8 @@ search of a configuration. The figure of a step is (avg - vref) at the comparato
 settled value, in codes, the largest of all the times the deck takes that step.
 
 The string settles more slowly than the average at ss_hot, so the search must wait before every trial. The
-table gives the largest kick at each bit, from the schematic without mismatch (kick deck at commit 067a38c,
-cell at commit 0e402fc). The first two rows use the waits that the deck now sets: settle_swap = 6,
+table gives the largest kicks, from the schematic without mismatch (kick deck at commit 067a38c,
+cell at commit 0e402fc). The first three rows use the waits that the deck now sets: settle_swap = 6,
 settle_step = 2 and step_bits = 0, so every trial of bits 4 to 0 is clocked three cycles after its code.
 
 .. list-table::
@@ -149,6 +149,9 @@ settle_step = 2 and step_bits = 0, so every trial of bits 4 to 0 is clocked thre
      - 0.077 (bit 2)
      - 0.199 (32 to 48)
      - 0.074 (56 to 60)
+
+With the average held at 45 % instead, the steps of bits 4 to 0 reached 0.037 codes at tt and 0.040 codes
+at ss_hot, and every return 0.028 codes.
 
 The return to 32 depends on the last code of the search before it, because the crossbar shares the charge
 of the gate that held the last tap with the average (see Kickback). A real search ends within its offset of
