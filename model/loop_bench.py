@@ -14,6 +14,11 @@ import spice  # noqa: E402
 
 DECKS = os.path.join(spice.ROOT, "model", "loop_decks")
 TOP = os.path.join(spice.ROOT, "analog", "pll.spice")
+IP_TOP = os.path.join(spice.ROOT, "analog", "sscg_analog.spice")
+
+# The ten-cycle run at this corner holds the IP's top whole, string and comparator too, and the others the
+# loop top with the monitor's input loads, because the string and comparator add about 70 % to a run.
+IP_TOP_CORNER = "tt"
 
 REF_FREQUENCY = 150e6
 REF_PERIOD = 1 / REF_FREQUENCY
@@ -210,6 +215,23 @@ def tank_common_mode(corner, codes, costs):
     return level, amplitude, settled
 
 
+def top_values(corner, initial):
+    """Tokens of the transistor deck that place the loop top or the IP top, and the initial file for it."""
+    if corner.name != IP_TOP_CORNER:
+        return {"tops": f'.include "{TOP}"', "loop_top": os.path.join(DECKS, "top_loop.sp"),
+                "loop": "xpll", "vtune": "vtune", "initial": initial}
+
+    # Move the cut operating point's nodes under the IP top's loop instance
+    moved = os.path.join(corner.folder, "transistor_ip.ic")
+    try:
+        with open(initial) as source, open(moved, "w") as handle:
+            handle.write(source.read().replace("v(xpll.", "v(xip.xloop."))
+    except OSError as error:
+        raise measure.MeasureError(f"cannot move the initial conditions {initial}: {error}") from None
+    return {"tops": f'.include "{TOP}"\n.include "{IP_TOP}"', "loop_top": os.path.join(DECKS, "top_ip.sp"),
+            "loop": "xip.xloop", "vtune": "xip.vtune", "initial": moved}
+
+
 def transistor_run(corner, oscillator, library, initial, costs):
     """Ten reference cycles on transistors, held to a settled divider, then leading and lagging."""
     band = bits(oscillator["band"], 3)
@@ -222,7 +244,7 @@ def transistor_run(corner, oscillator, library, initial, costs):
     with open(rest, "w") as handle:
         handle.write("0 " + " ".join(["0s"] * REST_INPUTS) + "\n")
     values = {
-        "header": corner.header, "netlist": corner.netlist, "top": TOP, "initial": initial,
+        "header": corner.header, "netlist": corner.netlist, **top_values(corner, initial),
         "logic_library": library, "rest": rest, "waveform": waveform,
         "edge": f"{REF_EDGE:.4g}", "wake_high": f"{WAKE_HIGH:.3e}", "high": f"{REF_PERIOD / 2 - REF_EDGE:.6e}",
         "period": f"{REF_PERIOD:.6e}",
@@ -238,7 +260,13 @@ def transistor_run(corner, oscillator, library, initial, costs):
         "core_span": f"{CORE_SPAN:.3e}", "vdd": f"{corner.vdd:.4f}",
     }
     log = simulate(corner, costs, "transistor", "transistor.sp", values)
-    data = measure.read_wrdata(waveform, WAVEFORM)
+
+    # Read the columns under the IP top's names and keep the loop top's names for the measurements
+    names = {name: name.replace("xpll.", values["loop"] + ".").replace("v(vtune)", f"v({values['vtune']})")
+             for name in WAVEFORM}
+    read = measure.read_wrdata(waveform, list(names.values()))
+    data = {name: read[column] for name, column in names.items()}
+    data["time"] = read["time"]
     for name in ("divider_period", "wake", "first", "release", "shifted", "finish"):
         data[name] = spice.echoed(log, name + "_s")
     if data["time"][-1] < data["finish"] - 1e-12:

@@ -1,7 +1,7 @@
 Transistor loop, ten reference cycles from lock
 .include "@header@"
 .include "@netlist@"
-.include "@top@"
+@tops@
 
 * supplies of the IP and of the bench's drivers
 vsupply vdd 0 {vdd}
@@ -87,12 +87,9 @@ vicp0 icp0_src 0 {vdd*@icp0@}
 ricp0 icp0_src icp0 1k
 
 * loop and its loads
-xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
-+ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon pll
+.include "@loop_top@"
 xload_p clk_p 0 cap_cmim w=8.1u l=8.1u $ 100 fF of core-clock load a phase
 xload_n clk_n 0 cap_cmim w=8.1u l=8.1u $ 100 fF of core-clock load a phase
-xdetector vdd 0 mon_p mon_n mon_sel_a mon_pol_a average duty_det
-xbias_mon ib_mon ib_mon 0 0 sg13_lv_nmos w=2u l=1u m=5 $ the comparator's bias diode
 xsync3 0 fm3 0 0 sg13_lv_nmos w=2u l=0.13u $ synchroniser input of the logic, about 2 fF
 xsync2 0 fm2 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
 xsync1 0 fm1 0 0 sg13_lv_nmos w=2u l=0.13u $ as xsync3
@@ -104,12 +101,12 @@ cdiv_wire div_clk 0 5f $ wire from the divider to the logic
 * Each line is 1 um wide and the pair runs 1 um apart. The kit's extraction rules give 7.1 aF/um2 of area
 * and 27.5 aF/um of fringe an edge to substrate, and 52 aF/um of sidewall coupling at 1 um, so each side
 * carries 7.6 fF in differential mode.
-croute_p xpll.tank_p 0 2.9f $ 46 um at 62 aF/um to substrate
-croute_n xpll.tank_n 0 2.9f $ as croute_p
-croute_pn xpll.tank_p xpll.tank_n 2.4f $ 46 um at 52 aF/um between the lines
+croute_p @loop@.tank_p 0 2.9f $ 46 um at 62 aF/um to substrate
+croute_n @loop@.tank_n 0 2.9f $ as croute_p
+croute_pn @loop@.tank_p @loop@.tank_n 2.4f $ 46 um at 52 aF/um between the lines
 
 * start the tank at its full swing and hold the clocked blocks at their cut operating point
-.ic v(xpll.tank_p)=@kick_p@ v(xpll.tank_n)=@kick_n@
+.ic v(@loop@.tank_p)=@kick_p@ v(@loop@.tank_n)=@kick_n@
 .include "@initial@"
 
 * Shunt every node with 10 GOhm, because the divider's dynamic nodes leave the operating point singular.
@@ -182,8 +179,8 @@ delete all
 stop when time > $&finish
 resume
 
-wrdata @waveform@ v(ref) v(div_clk) v(clk_p) v(vtune) v(xpll.cp_out) v(p2) v(p1) v(p0) i(vsupply)
-+ v(xpll.tank_p) v(xpll.tank_n)
+wrdata @waveform@ v(ref) v(div_clk) v(clk_p) v(@vtune@) v(@loop@.cp_out) v(p2) v(p1) v(p0) i(vsupply)
++ v(@loop@.tank_p) v(@loop@.tank_n)
 rusage all
 .endc
 .end
