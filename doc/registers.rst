@@ -248,11 +248,12 @@ reading keeps ``DUTY_RESULT.BUSY`` high for
 
    192 + 2 × SETTLE_PHASE + 2 × SETTLE_POL + 4 × SETTLE_SWAP + 8 × (5 − STEP_BITS) × SETTLE_STEP
 
-cycles, with the last term 0 when ``STEP_BITS`` is 5 or more. That is 332 cycles (2.21 µs) at the reset
+cycles, with the last term 0 when ``STEP_BITS`` is 5 or more. That is 396 cycles (2.64 µs) at the reset
 values. ``DUTY_P`` is written when phase p's searches end and ``DUTY_N`` at the end of the reading, and
 ``DUTY_RESULT.VALID`` rises then. A start while busy is ignored. The monitor can run at any time,
-because it only listens to the clock. The reset waits are provisional until the detector's settling and
-the comparator's kick have been measured, and each is a localparam of ``rtl/regs.sv``.
+because it only listens to the clock. The reset waits come from the kick runs of the string and the
+comparator (see the Duty-cycle monitor note): the string needs two cycles after every step of bits 4 to 0
+at ss_hot, and a swap change six. Each reset value is a localparam of ``rtl/regs.sv``.
 
 Clock gating
 ------------
@@ -372,7 +373,7 @@ Addresses that are not word-aligned read 0 and ignore writes. Unused bits read 0
    * - 0x38
      - DUTY_CONTROL
      - read-write, bit 0 reads 0
-     - 0x2802_0A26
+     - 0x2806_0A20
    * - 0x3C
      - DUTY_RESULT
      - read-only
@@ -676,7 +677,7 @@ FREQ_ERROR (0x30) and MONITOR (0x34)
 DUTY_CONTROL (0x38) and DUTY_RESULT (0x3C)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Write the whole word with the start, because every wait field is written with it. ``0x2802_0A27``
+Write the whole word with the start, because every wait field is written with it. ``0x2806_0A21``
 starts a reading at the reset waits.
 
 .. list-table::
@@ -695,7 +696,7 @@ starts a reading at the reset waits.
    * - DUTY_CONTROL
      - 3:1
      - STEP_BITS
-     - 3
+     - 0
      - lowest bit whose trial waits SETTLE_STEP; 5 to 7 turn the wait off
    * - DUTY_CONTROL
      - 7:4
@@ -710,7 +711,7 @@ starts a reading at the reset waits.
    * - DUTY_CONTROL
      - 19:16
      - SETTLE_SWAP
-     - 2
+     - 6
      - cycles waited after each change of swap
    * - DUTY_CONTROL
      - 31:24

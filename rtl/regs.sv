@@ -87,9 +87,9 @@ module regs (
   // Duty search waits at reset, in reference cycles
   localparam logic [7:0] SETTLE_PHASE_RESET = 8'd10;
   localparam logic [7:0] SETTLE_POL_RESET   = 8'd40;
-  localparam logic [3:0] SETTLE_SWAP_RESET  = 4'd2;
+  localparam logic [3:0] SETTLE_SWAP_RESET  = 4'd6;
   localparam logic [3:0] SETTLE_STEP_RESET  = 4'd2;
-  localparam logic [2:0] STEP_BITS_RESET    = 3'd3;
+  localparam logic [2:0] STEP_BITS_RESET    = 3'd0;
 
   logic [3:0]  index;
   logic        write, read;

@@ -334,7 +334,7 @@ class DutyMonitor(unittest.TestCase):
         for percent_p, percent_n, chain, offset, control in bench.DUTY_LEVELS:
             self.assertTrue(bench.duty_clear(percent_p, chain, offset) and bench.duty_clear(percent_n, chain, offset))
         self.assertFalse(bench.duty_clear(bench.duty_tap(30) * 100 + 0.001))
-        self.assertEqual(bench.duty_cycles(bench.DUTY_START), 332)
+        self.assertEqual(bench.duty_cycles(bench.DUTY_START), 396)
         self.assertEqual(bench.duty_cycles(bench.DUTY_WRITTEN), 296)
         self.assertEqual(bench.duty_cycles(0x0000000D), 192)
         self.assertEqual(bench.duty_cycles(0x28020A2B), 192 + 20 + 80 + 8)

@@ -105,10 +105,10 @@ module regs_tb;
     expect_read("reset: TIMING", 6'h20, {8'd134, 8'd134, 8'd36, 8'd8});
     expect_read("reset: TIMEOUT", 6'h24, {16'd1200, 8'd0, 8'd150});
     expect_read("reset: MONITOR window", 6'h34, {8'd0, 8'hFE, 11'd0, 5'd13});
-    expect_read("reset: DUTY_CONTROL waits 10, 40, 2, 2 and step bits 3", 6'h38, 32'h2802_0A26);
+    expect_read("reset: DUTY_CONTROL waits 10, 40, 6, 2 and step bits 0", 6'h38, 32'h2806_0A20);
     expect_read("reset: DUTY_RESULT not valid", 6'h3C, {16'd0, 8'hAD, 8'd45});
     check("reset: duty outputs", !duty_start && settle_phase == 8'd10 && settle_pol == 8'd40 &&
-          settle_swap == 4'd2 && settle_step == 4'd2 && step_bits == 3'd3,
+          settle_swap == 4'd6 && settle_step == 4'd2 && step_bits == 3'd0,
           $sformatf("phase %0d pol %0d swap %0d step %0d step bits %0d", settle_phase, settle_pol, settle_swap,
                     settle_step, step_bits));
     check("reset: outputs", enable && !spread_en && !manual && dither_en && word == 28'hD555555 &&
@@ -204,10 +204,10 @@ module regs_tb;
     duty_done = 1'b0;
     expect_read("DUTY_RESULT: valid after done", 6'h3C, {14'd0, 1'b1, 1'b0, 8'd126, 8'h82});
     duty_busy = 1'b1;
-    apb_write(6'h38, 32'h2802_0A27);
+    apb_write(6'h38, 32'h2806_0A21);
     expect_read("DUTY_RESULT: start while busy keeps valid", 6'h3C, {14'd0, 1'b1, 1'b1, 8'd126, 8'h82});
     duty_busy = 1'b0;
-    apb_write(6'h38, 32'h2802_0A27);
+    apb_write(6'h38, 32'h2806_0A21);
     expect_read("DUTY_RESULT: accepted start clears valid", 6'h3C, {16'd0, 8'd126, 8'h82});
 
     // Flags set on events, clear by writing ones, and drive irq through the enables
@@ -252,8 +252,8 @@ module regs_tb;
     rst_n = 1'b0;
     #0.5;
     check("reset: asynchronous", enable && word == 28'hD555555 && !irq && prdata == 32'd0 &&
-          settle_phase == 8'd10 && settle_pol == 8'd40 && settle_swap == 4'd2 && settle_step == 4'd2 &&
-          step_bits == 3'd3 && !duty_start, "");
+          settle_phase == 8'd10 && settle_pol == 8'd40 && settle_swap == 4'd6 && settle_step == 4'd2 &&
+          step_bits == 3'd0 && !duty_start, "");
     #(2.0 * REF_PERIOD);
     rst_n = 1'b1;
     expect_read("reset: RATIO again", 6'h04, 32'h0D55_5555);

@@ -447,12 +447,12 @@ module sscg_logic_tb;
     check("duty: idle outputs", !mon_sel && !mon_pol && !mon_swap && mon_code == 6'd32 && !cmp_clk,
           $sformatf("sel %b pol %b swap %b code %0d cmp_clk %b", mon_sel, mon_pol, mon_swap, mon_code, cmp_clk));
     apb_read(DUTY_CONTROL, data);
-    check("duty: reset waits read back", data == 32'h2802_0A26, $sformatf("control %08h", data));
+    check("duty: reset waits read back", data == 32'h2806_0A20, $sformatf("control %08h", data));
     duty_high_p = 0.4853;
     duty_high_n = 0.5172;
     duty_chain = 7.3 * 0.2 / 63.0;
     duty_offset = -4.0 * 0.2 / 63.0;
-    apb_write(DUTY_CONTROL, 32'h2802_0A27);
+    apb_write(DUTY_CONTROL, 32'h2806_0A21);
     apb_read(DUTY_RESULT, data);
     check("duty: busy after the start", data[16] && !data[17], $sformatf("result %08h", data));
     waited = 0;
@@ -466,7 +466,7 @@ module sscg_logic_tb;
           && $signed(data[15:8]) == 22,
           $sformatf("result %08h, p %0d n %0d, model %0d %0d", data, $signed(data[7:0]), $signed(data[15:8]),
                     duty_difference(1'b0), duty_difference(1'b1)));
-    check("duty: 332 cycles busy at the reset waits, two polarity changes", duty_busy_cycles == 332 && pol_rises == 2,
+    check("duty: 396 cycles busy at the reset waits, two polarity changes", duty_busy_cycles == 396 && pol_rises == 2,
           $sformatf("%0d cycles, %0d rises of mon_pol", duty_busy_cycles, pol_rises));
     check("duty: lock held through the search", lock && dut.state == 4'd6, "");
     check("duty: idle again", !mon_sel && !mon_pol && !mon_swap && mon_code == 6'd32 && !cmp_clk, "");
@@ -484,7 +484,7 @@ module sscg_logic_tb;
           && $signed(data[7:0]) == duty_difference(1'b0),
           $sformatf("p %0d n %0d, model %0d %0d", $signed(data[7:0]), $signed(data[15:8]), duty_difference(1'b0),
                     duty_difference(1'b1)));
-    apb_write(DUTY_CONTROL, 32'h2802_0A26);
+    apb_write(DUTY_CONTROL, 32'h2806_0A20);
 
     finish_bench();
   end
