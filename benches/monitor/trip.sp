@@ -34,29 +34,20 @@
 vsup vdd 0 {vdd}
 iib vdd ib 50u
 
-* Code and swap through the logic's 1 kohm
+* Codes and the tree in their place
 * Code 16 is 010000 and code 47 is 101111, so every bit changes once, where the third configuration starts.
-* The operating point runs once with code_first at 47 to read that tap, before the transient.
-.param code_first=16
+* The real string runs only in the operating points and AC runs that read its tap and output impedance at
+* both codes, because its selection tree costs several times the comparator in every time step. The
+* transient then puts each tap behind that resistance and capacitance. The string keeps its place between
+* the filter and the comparator in the netlist, so that both keep the mismatch they have with it.
+.param code_low=16
+.param code_high=47
 .param tcode={start2*tslot+tq}
-.param first5={vdd*(floor(code_first/32)-2*floor(code_first/64))}
-.param first4={vdd*(floor(code_first/16)-2*floor(code_first/32))}
-.param first3={vdd*(floor(code_first/8)-2*floor(code_first/16))}
-.param first2={vdd*(floor(code_first/4)-2*floor(code_first/8))}
-.param first1={vdd*(floor(code_first/2)-2*floor(code_first/4))}
-.param first0={vdd*(code_first-2*floor(code_first/2))}
-vcode5 code5_src 0 pwl(0 {first5} {tcode} {first5} {tcode+tedge} {vdd})
-vcode4 code4_src 0 pwl(0 {first4} {tcode} {first4} {tcode+tedge} 0)
-vcode3 code3_src 0 pwl(0 {first3} {tcode} {first3} {tcode+tedge} {vdd})
-vcode2 code2_src 0 pwl(0 {first2} {tcode} {first2} {tcode+tedge} {vdd})
-vcode1 code1_src 0 pwl(0 {first1} {tcode} {first1} {tcode+tedge} {vdd})
-vcode0 code0_src 0 pwl(0 {first0} {tcode} {first0} {tcode+tedge} {vdd})
-rcode5 code5_src code5 1k
-rcode4 code4_src code4 1k
-rcode3 code3_src code3 1k
-rcode2 code2_src code2 1k
-rcode1 code1_src code1 1k
-rcode0 code0_src code0 1k
+.param use_string=1
+.param tree_r_low=30k
+.param tree_r_high=30k
+.param tree_c_low=30f
+.param tree_c_high=30f
 .param tswap1={start1*tslot+tq}
 .param tswap3={start3*tslot+tq}
 vswap swap_src 0 pwl(0 0 {tswap1} 0 {tswap1+tedge} {vdd} {tswap3} {vdd} {tswap3+tedge} 0)
@@ -67,8 +58,8 @@ vclk clk_src 0 pulse(0 {vdd} {tref+tq} {tedge} {tedge} {tref-tedge} {tslot})
 rclk clk_src clk 1k
 
 * Detector filter, a copy of its three sections with the drive node on the tap
-.param tap_low={vdd*(0.40+0.20*16/63)}
-.param tap_high={vdd*(0.40+0.20*47/63)}
+.param tap_low={vdd*(0.40+0.20*code_low/63)}
+.param tap_high={vdd*(0.40+0.20*code_high/63)}
 vdrive drive 0 pwl(0 {tap_low} {tcode} {tap_low} {tcode+1n} {tap_high})
 xfilter1_r drive f1 0 rppd w=0.5u l=96u b=0
 xfilter1_c f1 0 cap_cmim w=3.2u l=3.2u
@@ -111,15 +102,35 @@ vramp ramp 0 pwl(0 0
 + {ramp3} 0 {ramp3+100p} {low} {ramp3+tramp} {high} {ramp3+tramp+tslot} {high} {ramp3+2*tramp+tslot} {low}
 + {ramp3+2*tramp+2*tslot} {low} {ramp3+2*tramp+2*tslot+100p} 0)
 
-* String at the configuration's code, shifted onto inn
-xstring vdd 0 code5 code4 code3 code2 code1 code0 vstring rstring
+* String at the configuration's code, or its tap behind the tree, shifted onto inn
+.if (use_string == 1)
+vcode5 code5 0 {vdd*(floor(code_high/32)-2*floor(code_high/64))}
+vcode4 code4 0 {vdd*(floor(code_high/16)-2*floor(code_high/32))}
+vcode3 code3 0 {vdd*(floor(code_high/8)-2*floor(code_high/16))}
+vcode2 code2 0 {vdd*(floor(code_high/4)-2*floor(code_high/8))}
+vcode1 code1 0 {vdd*(floor(code_high/2)-2*floor(code_high/4))}
+vcode0 code0 0 {vdd*(code_high-2*floor(code_high/2))}
+xstring vdd 0 code5 code4 code3 code2 code1 code0 vtree rstring
+iprobe 0 vtree dc 0 ac 1
+vstring vstring 0 {tap_high}
+.else
+vtap tap 0 pwl(0 {tap_low} {tcode} {tap_low} {tcode+tedge} {tap_high})
+vselect high_code 0 pwl(0 0 {tcode} 0 {tcode+tedge} 1)
+btree tap vstring i=(v(tap)-v(vstring))/({tree_r_low}+{tree_r_high-tree_r_low}*v(high_code))
+ctree_low vstring low_plate {tree_c_low}
+ctree_high vstring high_plate {tree_c_high}
+bplate_low low_plate 0 v=v(high_code)*v(vstring)
+bplate_high high_plate 0 v=(1-v(high_code))*v(vstring)
+.endif
 bshift inn vstring v=(1-2*v(swap_src)/{vdd})*v(search)-v(ramp)
 
 * Comparator, its output loaded by a synchroniser and route
 xcomp vdd 0 avg inn swap clk out ib comp
 cout out 0 10f
 
-.options method=gear reltol=3e-4
+* Tighter than the comp bench, because at reltol=3e-4 the trips at ss_hot read up to 0.06 mV away from
+* those at 3e-5, against 0.02 mV at 1e-4.
+.options method=gear reltol=1e-4
 .csparam tref_v={tref}
 .csparam tslot_v={tslot}
 .csparam tq_v={tq}
@@ -130,23 +141,63 @@ cout out 0 10f
 .csparam first2={start2+settle2+sar2}
 .csparam first3={start3+settle3+sar3}
 .csparam tstop_v={tstop}
+.csparam code_low_v={code_low}
+.csparam code_high_v={code_high}
 
 .control
 set num_threads=1
 
-* Read both taps, then drive the filter onto them
-alterparam code_first = 47
-reset
+* Read the tap and the tree's impedance at 1 MHz at both codes
 op
-let tap = v(vstring)
+let supply = v(vdd)
+let tap = v(vtree)
 set tap_high_v = "$&tap"
-alterparam code_first = 16
-reset
+ac lin 1 1meg 1meg
+let admittance = 1/v(vtree)
+let r_tree = 1/real(admittance)
+let c_tree = imag(admittance)/(2*pi*1e6)
+set r_high_v = "$&r_tree"
+set c_high_v = "$&c_tree"
+let k = 0
+while k < 6
+  let level = op1.supply*(floor(code_low_v/2^k) - 2*floor(code_low_v/2^(k+1)))
+  alter vcode$&k dc = $&level
+  let k = k + 1
+end
 op
-let tap = v(vstring)
+let tap = v(vtree)
 set tap_low_v = "$&tap"
+ac lin 1 1meg 1meg
+let admittance = 1/v(vtree)
+let r_tree = 1/real(admittance)
+let c_tree = imag(admittance)/(2*pi*1e6)
+set r_low_v = "$&r_tree"
+set c_low_v = "$&c_tree"
+let r_low_kohm = 1e-3*$r_low_v
+let c_low_ff = 1e15*$c_low_v
+let r_high_kohm = 1e-3*$r_high_v
+let c_high_ff = 1e15*$c_high_v
+set p3 = _kohm
+set p4 = _ff
+set code = "$&code_low_v"
+set p1 = tree_r_$code
+set p2 = tree_c_$code
+echo "$p1$p3 = $&r_low_kohm"
+echo "$p2$p4 = $&c_low_ff"
+set code = "$&code_high_v"
+set p1 = tree_r_$code
+set p2 = tree_c_$code
+echo "$p1$p3 = $&r_high_kohm"
+echo "$p2$p4 = $&c_high_ff"
+
+* Drive the filter onto the taps, and run the searches without the string
+alterparam use_string = 0
 alterparam tap_low = $tap_low_v
 alterparam tap_high = $tap_high_v
+alterparam tree_r_low = $r_low_v
+alterparam tree_r_high = $r_high_v
+alterparam tree_c_low = $c_low_v
+alterparam tree_c_high = $c_high_v
 reset
 tran 1n $&tstop_v
 let half = v(vdd)[0]/2
@@ -160,10 +211,10 @@ let firsts[1] = first1
 let firsts[2] = first2
 let firsts[3] = first3
 let codes = vector(4)
-let codes[0] = 16
-let codes[1] = 16
-let codes[2] = 47
-let codes[3] = 47
+let codes[0] = code_low_v
+let codes[1] = code_low_v
+let codes[2] = code_high_v
+let codes[3] = code_high_v
 let swaps = vector(4)
 let swaps[0] = 0
 let swaps[1] = 1
