@@ -9,25 +9,20 @@
 .param step_bits=0
 .param kick_level=0.55
 
-* Trial lengths and starts, from the code's return to 32
-* Bit 5 waits settle_swap and no settle_step, as the search does after a swap change.
-.param wait5={settle_swap}
-.param wait4={(4 >= step_bits)*settle_step}
-.param wait3={(3 >= step_bits)*settle_step}
-.param wait2={(2 >= step_bits)*settle_step}
-.param wait1={(1 >= step_bits)*settle_step}
-.param wait0={(0 >= step_bits)*settle_step}
-.param start5=0
-.param start4={start5+wait5+4}
-.param start3={start4+wait4+4}
-.param start2={start3+wait3+4}
-.param start1={start2+wait2+4}
-.param start0={start1+wait1+4}
-.param cycles={start0+wait0+4}
-.param tsearch={cycles*tref}
-.param tlead={12*tref}
-.param searches=32
-.param tstop={tlead+searches*tsearch+tref}
+* Trial lengths
+* Every trial of bits 4 to 0 is clocked w + 1 cycles after its code and lasts w + 4 cycles, with the same w
+* for all of them, so the deck runs step_bits = 0 only. The return to 32 changes swap, so its trial waits
+* settle_swap.
+.param wait_step={settle_step*(step_bits <= 0)}
+.param trial={wait_step+4}
+.param clock_delay={wait_step+1}
+.param return_delay={settle_swap+1}
+
+* Chain timing
+* A chain starts from a settled code a, clock_delay - 1 cycles after a's own code edge, so a's trial is
+* clocked one cycle in. Step j moves the code at j trials minus that lead, and the return to 32 follows the
+* last step by one trial.
+.param lead={clock_delay-1}
 
 * Supply and comparator bias
 vsup vdd 0 {vdd}
@@ -42,36 +37,35 @@ xfilter2_c f2 0 cap_cmim w=3.2u l=3.2u
 xfilter3_r f2 avg 0 rppd w=0.5u l=96u b=0
 xfilter3_c avg 0 cap_cmim w=3.2u l=3.2u
 
-* Search windows, one unit pulse each
-* Search s ends on code 2s + 1, so the 32 searches take every step of the tree. The lead-in holds code 63,
-* whose return to 32 starts the first search.
-vlead lead 0 pwl(0 1 {tlead+tq} 1 {tlead+tq+tedge} 0)
-vhead head 0 pulse(0 1 {tlead+tq} {tedge} {tedge} {start4*tref-tedge} {tsearch})
-vtrial4 trial4 0 pulse(0 1 {tlead+start4*tref+tq} {tedge} {tedge} {(wait4+4)*tref-tedge} {tsearch})
-vtrial3 trial3 0 pulse(0 1 {tlead+start3*tref+tq} {tedge} {tedge} {(wait3+4)*tref-tedge} {tsearch})
-vtrial2 trial2 0 pulse(0 1 {tlead+start2*tref+tq} {tedge} {tedge} {(wait2+4)*tref-tedge} {tsearch})
-vtrial1 trial1 0 pulse(0 1 {tlead+start1*tref+tq} {tedge} {tedge} {(wait1+4)*tref-tedge} {tsearch})
-vtrial0 trial0 0 pulse(0 1 {tlead+start0*tref+tq} {tedge} {tedge} {(wait0+4)*tref-tedge} {tsearch})
-vrest4 rest4 0 pulse(0 1 {tlead+start3*tref+tq} {tedge} {tedge} {(cycles-start3)*tref-tedge} {tsearch})
-vrest3 rest3 0 pulse(0 1 {tlead+start2*tref+tq} {tedge} {tedge} {(cycles-start2)*tref-tedge} {tsearch})
-vrest2 rest2 0 pulse(0 1 {tlead+start1*tref+tq} {tedge} {tedge} {(cycles-start1)*tref-tedge} {tsearch})
-vrest1 rest1 0 pulse(0 1 {tlead+start0*tref+tq} {tedge} {tedge} {(cycles-start0)*tref-tedge} {tsearch})
+* Codes of one chain, altered before each run
+* Step j's code is held on node c_j. Codes past the chain's end read 32, which the return moves to.
+vchain0 c0 0 dc 32
+vchain1 c1 0 dc 32
+vchain2 c2 0 dc 32
+vchain3 c3 0 dc 32
+vchain4 c4 0 dc 32
+vchain5 c5 0 dc 32
+vchain6 c6 0 dc 32
 
-* Bits of the search index, switched while the lower code bits are low
-vindex0 index0 0 pulse(0 1 {tlead+tsearch+tq} {tedge} {tedge} {tsearch-tedge} {2*tsearch})
-vindex1 index1 0 pulse(0 1 {tlead+2*tsearch+tq} {tedge} {tedge} {2*tsearch-tedge} {4*tsearch})
-vindex2 index2 0 pulse(0 1 {tlead+4*tsearch+tq} {tedge} {tedge} {4*tsearch-tedge} {8*tsearch})
-vindex3 index3 0 pulse(0 1 {tlead+8*tsearch+tq} {tedge} {tedge} {8*tsearch-tedge} {16*tsearch})
-vindex4 index4 0 pulse(0 1 {tlead+16*tsearch+tq} {tedge} {tedge} {16*tsearch-tedge} {32*tsearch})
+* Code edges, one unit step for each step of a chain
+vedge1 u1 0 pwl(0 0 {(1*trial-lead)*tref+tq} 0 {(1*trial-lead)*tref+tq+tedge} 1)
+vedge2 u2 0 pwl(0 0 {(2*trial-lead)*tref+tq} 0 {(2*trial-lead)*tref+tq+tedge} 1)
+vedge3 u3 0 pwl(0 0 {(3*trial-lead)*tref+tq} 0 {(3*trial-lead)*tref+tq+tedge} 1)
+vedge4 u4 0 pwl(0 0 {(4*trial-lead)*tref+tq} 0 {(4*trial-lead)*tref+tq+tedge} 1)
+vedge5 u5 0 pwl(0 0 {(5*trial-lead)*tref+tq} 0 {(5*trial-lead)*tref+tq+tedge} 1)
+vedge6 u6 0 pwl(0 0 {(6*trial-lead)*tref+tq} 0 {(6*trial-lead)*tref+tq+tedge} 1)
 
-* Code, through the logic's 1 kohm
-* A bit is high in its own trial, and after it when the search's final code keeps it.
-bcode5 code5_src 0 v={vdd}*max(v(lead), max(v(head), v(index4)))
-bcode4 code4_src 0 v={vdd}*max(v(lead), max(v(trial4), v(rest4)*v(index3)))
-bcode3 code3_src 0 v={vdd}*max(v(lead), max(v(trial3), v(rest3)*v(index2)))
-bcode2 code2_src 0 v={vdd}*max(v(lead), max(v(trial2), v(rest2)*v(index1)))
-bcode1 code1_src 0 v={vdd}*max(v(lead), max(v(trial1), v(rest1)*v(index0)))
-bcode0 code0_src 0 v={vdd}*max(v(lead), v(trial0))
+* Code bits through the logic's 1 kohm
+.func bit(c, k) {floor(c/pow(2, k) + 0.001) - 2*floor(c/pow(2, k + 1) + 0.001)}
+.func code_bit(k) {bit(v(c0), k) + (bit(v(c1), k) - bit(v(c0), k))*v(u1) + (bit(v(c2), k) - bit(v(c1), k))*v(u2)
++ + (bit(v(c3), k) - bit(v(c2), k))*v(u3) + (bit(v(c4), k) - bit(v(c3), k))*v(u4)
++ + (bit(v(c5), k) - bit(v(c4), k))*v(u5) + (bit(v(c6), k) - bit(v(c5), k))*v(u6)}
+bcode5 code5_src 0 v={vdd}*code_bit(5)
+bcode4 code4_src 0 v={vdd}*code_bit(4)
+bcode3 code3_src 0 v={vdd}*code_bit(3)
+bcode2 code2_src 0 v={vdd}*code_bit(2)
+bcode1 code1_src 0 v={vdd}*code_bit(1)
+bcode0 code0_src 0 v={vdd}*code_bit(0)
 rcode5 code5_src code5 1k
 rcode4 code4_src code4 1k
 rcode3 code3_src code3 1k
@@ -79,18 +73,18 @@ rcode2 code2_src code2 1k
 rcode1 code1_src code1 1k
 rcode0 code0_src code0 1k
 
-* Comparator clock, high one cycle from A + 1 + w in every trial
-vclock5 clock5 0 pulse(0 1 {tlead+(start5+wait5+1)*tref+tq} {tedge} {tedge} {tref-tedge} {tsearch})
-vclock4 clock4 0 pulse(0 1 {tlead+(start4+wait4+1)*tref+tq} {tedge} {tedge} {tref-tedge} {tsearch})
-vclock3 clock3 0 pulse(0 1 {tlead+(start3+wait3+1)*tref+tq} {tedge} {tedge} {tref-tedge} {tsearch})
-vclock2 clock2 0 pulse(0 1 {tlead+(start2+wait2+1)*tref+tq} {tedge} {tedge} {tref-tedge} {tsearch})
-vclock1 clock1 0 pulse(0 1 {tlead+(start1+wait1+1)*tref+tq} {tedge} {tedge} {tref-tedge} {tsearch})
-vclock0 clock0 0 pulse(0 1 {tlead+(start0+wait0+1)*tref+tq} {tedge} {tedge} {tref-tedge} {tsearch})
-bclock clk_src 0 v={vdd}*max(max(v(clock5), v(clock4)), max(max(v(clock3), v(clock2)), max(v(clock1), v(clock0))))
+* Comparator clock, once a trial up to the return and once after its wait
+* The return's edge is held on node t_return, and the return's single clock pulse is moved to each chain's
+* return, so that no pulse train adds time steps. The trials' train is gated while it is low.
+vreturn t_return 0 dc 1
+vtrain_step train_step 0 pulse(0 1 {(clock_delay-lead)*tref+tq} {tedge} {tedge} {tref-tedge} {trial*tref})
+vclock_return clock_return 0 pulse(0 1 1 {tedge} {tedge} {tref-tedge} 1)
+bclock clk_src 0 v={vdd}*(((time < v(t_return)) ? v(train_step) : 0) + v(clock_return))
 rclk clk_src clk 1k
 
-* Swap, changed with every return to 32
-vswap swap_src 0 pulse({vdd} 0 {tlead+tq} {tedge} {tedge} {tsearch-tedge} {2*tsearch})
+* Swap, changed at the return
+vswap_before swap_before 0 dc 0
+bswap swap_src 0 v={vdd}*(v(swap_before) + (1 - 2*v(swap_before))*min(1, max(0, (time - v(t_return))/{tedge})))
 rswap swap_src swap 1k
 
 * String and comparator, the output loaded by a synchroniser and route
@@ -102,21 +96,23 @@ cout out 0 10f
 .csparam tref_v={tref}
 .csparam tq_v={tq}
 .csparam tedge_v={tedge}
-.csparam tlead_v={tlead}
-.csparam tsearch_v={tsearch}
-.csparam tstop_v={tstop}
 .csparam level_v={kick_level}
-.csparam start_v5={start5+wait5+1}
-.csparam start_v4={start4+wait4+1}
-.csparam start_v3={start3+wait3+1}
-.csparam start_v2={start2+wait2+1}
-.csparam start_v1={start1+wait1+1}
-.csparam start_v0={start0+wait0+1}
+.csparam trial_v={trial}
+.csparam lead_v={lead}
+.csparam clock_delay_v={clock_delay}
+.csparam return_delay_v={return_delay}
+.csparam step_bits_v={step_bits}
 
 .control
 set num_threads=1
 
-* Store the settled taps where the transient can read them
+* Refuse waits that differ between bits, leaving every figure unprinted
+if step_bits_v > 0
+  echo "kick deck: step_bits = 0 is the only setting it runs"
+  quit 1
+end
+
+* Store the settled taps and average
 op
 let supply = v(vdd)
 let settled = vector(64)
@@ -130,58 +126,94 @@ setplot const
 let taps = op1.settled
 let avg_dc = op1.settled_avg
 let lsb = 0.2*op1.supply/63
-let clocks = vector(6)
-let clocks[5] = start_v5
-let clocks[4] = start_v4
-let clocks[3] = start_v3
-let clocks[2] = start_v2
-let clocks[1] = start_v1
-let clocks[0] = start_v0
-setplot op1
-
-* Run every search
-* Hold the time step to 0.5 ns, because 1 ns moved a kick of 1.9 codes by 0.1 code and 0.5 ns by 0.02.
-tran 0.5n $&tstop_v
-
-* Read each trial at its clock edge, keeping the largest kick of every step
-* Steps into code b keep their kick in tree[b], and returns to 32 from code a in back[a].
 let tree = vector(64)*0
 let back = vector(64)*0
 let bit_max = vector(6)*0
-let s = 0
-while s < 32
-  let final = 2*s + 1
+let codes = vector(7)
+let steps = 0
+let first = 0
+
+* Run one chain for every odd code
+* The chain of leaf L starts at the code before the last upward step on L's search path (32 if none) and
+* follows the path to L, so each step of the tree is taken once. Swap alternates with L, as it does over
+* successive searches, and changes at the return.
+let leaf = 1
+while leaf < 64
+  let path = vector(6)
   let i = 5
   while i >= 0
     let span = 2^(i+1)
-    let b = floor(final/span)*span + span/2
-    if i = 5
-      let a = 2*s - 1
-      if s = 0
-        let a = 63
-      end
-    else
-      let a = floor(final/(2*span))*2*span + span
-    end
-    let t_edge = tlead_v + s*tsearch_v + clocks[i]*tref_v + tq_v + tedge_v/2
-    meas tran avg_at find v(avg) at=$&t_edge > /dev/null
-    meas tran vref_at find v(vref) at=$&t_edge > /dev/null
-    let kick = ((avg_at - vref_at) - (avg_dc - taps[b]))/lsb
-    if i = 5
-      if abs(kick) > abs(back[a])
-        let back[a] = kick
-      end
-    else
-      if abs(kick) > abs(tree[b])
-        let tree[b] = kick
-      end
-    end
-    if abs(kick) > abs(bit_max[i])
-      let bit_max[i] = kick
-    end
+    let path[5-i] = floor(leaf/span)*span + span/2
     let i = i - 1
   end
-  let s = s + 1
+  let first = 0
+  let i = 1
+  while i < 6
+    if path[i] > path[i-1]
+      let first = i - 1
+    end
+    let i = i + 1
+  end
+  let steps = 5 - first
+  let j = 0
+  while j < 7
+    let codes[j] = 32
+    if j <= steps
+      let codes[j] = path[first + j]
+    end
+    let code_now = codes[j]
+    alter vchain$&j dc = $&code_now
+    let j = j + 1
+  end
+  let swap_now = floor((leaf - 1)/2) - 2*floor((leaf - 1)/4)
+  alter vswap_before dc = $&swap_now
+  let t_return = ((steps + 1)*trial_v - lead_v)*tref_v + tq_v
+  alter vreturn dc = $&t_return
+  let t_clock = t_return + return_delay_v*tref_v
+  let width = tref_v - tedge_v
+  alter @vclock_return[pulse] = [ 0 1 $&t_clock $&tedge_v $&tedge_v $&width 1 ]
+  let t_stop = t_return + (return_delay_v + 0.5)*tref_v
+
+  * Hold the time step to 0.5 ns, because 1 ns moved a kick of 1.9 codes by 0.1 code and 0.5 ns by 0.02.
+  tran 0.5n $&t_stop
+  set run_plot = $curplot
+  setplot const
+
+  * Read each step at its clock edge, and the return after its wait
+  let j = 1
+  while j <= steps + 1
+    if j > steps
+      let b = 32
+      let t_edge = t_return + return_delay_v*tref_v + tedge_v/2
+    else
+      let b = codes[j]
+      let t_edge = (j*trial_v - lead_v + clock_delay_v)*tref_v + tq_v + tedge_v/2
+    end
+    setplot $run_plot
+    meas tran avg_at find v(avg) at=$&t_edge > /dev/null
+    meas tran vref_at find v(vref) at=$&t_edge > /dev/null
+    let kick_now = ((avg_at - vref_at) - (avg_dc - taps[b]))/lsb
+    set kick_text = "$&kick_now"
+    setplot const
+    let kick = $kick_text
+    if j > steps
+      let back[leaf] = kick
+      let bit_index = 5
+    else
+      let tree[b] = kick
+      let span = 2
+      while floor(b/span)*span = b
+        let span = 2*span
+      end
+      let bit_index = floor(log(span/2)/log(2) + 0.5)
+    end
+    if abs(kick) > abs(bit_max[bit_index])
+      let bit_max[bit_index] = kick
+    end
+    let j = j + 1
+  end
+  destroy $run_plot
+  let leaf = leaf + 2
 end
 
 * Print every step, then the worst of each bit and of all
