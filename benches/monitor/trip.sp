@@ -8,13 +8,15 @@
 
 * Slots of the four configurations: code 16 straight and swapped, then code 47 swapped and straight
 * Each one settles, searches the trip by halving, and then ramps across it up and down. The swapped
-* searches start from the negated trip before them, so they need a short reach.
+* searches start from the negated trip before them, so they need a short reach. After a swap change the
+* average drifts back over a few slots, so those configurations settle three slots: with one, the search in
+* one sample ended 0.07 mV from the trip and the ramp found no turn.
 .param nramp=8
 .param ramp_step=0.02m
 .param settle0=1
-.param settle1=1
+.param settle1=3
 .param settle2=4
-.param settle3=1
+.param settle3=3
 .param sar0=11
 .param sar1=5
 .param sar2=8

@@ -127,8 +127,32 @@ Part decks over the sample budget
 ---------------------------------
 
 The string's 276 transistors and 67 resistors cost about five times the comparator in every time step, and
-a trial lasts four reference cycles. The trip deck, 100 trials with the real string on inn, takes 140 to
-180 s of CPU against the few seconds per sample that the monitor bench leaves besides the detector's
-deck. The same deck with a resistor and a capacitor in place of the string took 8.7 s for its first
-configuration against 52 s. The kick deck runs 32 searches of 40 cycles, about 8.5 µs, and takes 387
-to 449 s a corner. This failure is not fixed.
+a trial lasts four reference cycles. The trip deck, 100 trials with the real string on inn, took 146 s of
+CPU at ss_hot, and the kick deck, 32 forced searches of 40 cycles (8.6 µs), took 395 to 431 s a corner
+(both decks at commit 2a22270, schematic, no mismatch). The monitor bench leaves about 6 s a sample for the
+trip deck and 150 s a corner for the kick deck.
+
+The trip deck now reads the tap and the tree's output impedance at 1 MHz from the real string in operating
+points and AC runs at both codes, and runs its searches on an ideal tap behind that resistance and
+capacitance (45.2 kΩ and 47 fF at code 47 at ss_hot, 18.4 kΩ and 107 fF at ff_cold). It takes 28 to 48 s
+a sample (commit 8b54db8, every corner, nominal and 2 samples). About 4 s of it go to loading the netlist
+twice and to the string's operating points and AC runs, and the rest to the 100 slots, at about 120 time
+steps a slot. The 6 s are not reached.
+
+The agreement between the two decks is set by the simulator's tolerance. At ``reltol=3e-4``, which both
+decks used before, the trips at ss_hot without mismatch read up to 0.06 mV away from those at ``3e-5``,
+whether the string was real or not. The deck now runs at ``1e-4``, where the trips moved by about one ramp
+step (0.02 mV) against ``3e-5``. At ``1e-4`` the two decks agreed within 0.026 mV over 8 of the 9 runs, and
+every difference above 0.02 mV was one step of the ramp. The real string's deck at ``1e-4`` stopped at
+1.21 µs at ff_cold without mismatch with a time step too small at ib, and the cheap deck read 999 for both
+swapped trips at code 16 in sample 1 at ss_hot, where the real string's deck found them.
+
+The kick deck now runs 32 chains instead of 32 searches. Each chain starts from an operating point at a
+code of the tree, follows one search path down to an odd code so that every step of the tree is taken once,
+and ends with the return to 32 and its trial, clocked as the search clocks them. The chains take 730
+cycles instead of 1292 and 282 s at ss_hot. Every step agreed with the 32 searches within 0.0045 codes at
+ss_hot without mismatch. The time step is set by the string's settling and by the clock and code edges, at
+about 25 accepted steps a cycle: a limit of 1 ns instead of 0.5 ns and ``reltol=1e-3`` each saved less than
+7 %. The 150 s are not reached.
+
+This failure is not fixed.
