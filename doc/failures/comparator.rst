@@ -142,10 +142,18 @@ steps a slot. The 6 s are not reached.
 The agreement between the two decks is set by the simulator's tolerance. At ``reltol=3e-4``, which both
 decks used before, the trips at ss_hot without mismatch read up to 0.06 mV away from those at ``3e-5``,
 whether the string was real or not. The deck now runs at ``1e-4``, where the trips moved by about one ramp
-step (0.02 mV) against ``3e-5``. At ``1e-4`` the two decks agreed within 0.026 mV over 8 of the 9 runs, and
-every difference above 0.02 mV was one step of the ramp. The real string's deck at ``1e-4`` stopped at
-1.21 µs at ff_cold without mismatch with a time step too small at ib, and the cheap deck read 999 for both
-swapped trips at code 16 in sample 1 at ss_hot, where the real string's deck found them.
+step (0.02 mV) against ``3e-5``. At ``1e-4`` every trip that both decks found agreed within 0.026 mV over
+the 9 runs, and every difference above 0.02 mV was one step of the ramp. The real string's deck at ``1e-4``
+stopped at 1.21 µs at ff_cold without mismatch with a time step too small at ib.
+
+Four trips were missed, and the string did not cause them. With one settling slot after a swap change, the
+cheap deck read 999 for both swapped trips at code 16 in sample 1 at ss_hot, and the real string's deck
+read 999 for both straight trips at code 47 in sample 2 at ff_cold. In the first of them the pin difference at
+the clock edges fell short of the search's steps by 0.065, 0.031 and 0.016 mV in successive slots, as the
+average drifted back from the swap change, which shares the last tap with it. The search ended 0.07 mV from
+the trip and the ramp found no turn. Both configurations that follow a swap change now settle three slots (commit
+74523c4), and the cheap deck then found every trip of sample 1 at ss_hot, within 0.028 mV of the real
+string's deck with one slot.
 
 The kick deck now runs 32 chains instead of 32 searches. Each chain starts from an operating point at a
 code of the tree, follows one search path down to an odd code so that every step of the tree is taken once,
