@@ -158,9 +158,12 @@ string's deck with one slot.
 The kick deck now runs 32 chains instead of 32 searches. Each chain starts from an operating point at a
 code of the tree, follows one search path down to an odd code so that every step of the tree is taken once,
 and ends with the return to 32 and its trial, clocked as the search clocks them. The chains take 730
-cycles instead of 1292 and 282 s at ss_hot. Every step agreed with the 32 searches within 0.0045 codes at
-ss_hot without mismatch. The time step is set by the string's settling and by the clock and code edges, at
-about 25 accepted steps a cycle: a limit of 1 ns instead of 0.5 ns and ``reltol=1e-3`` each saved less than
-7 %. The 150 s are not reached.
+cycles instead of 1292. Every step agreed with the 32 searches within 0.0045 codes at ss_hot, 0.0023 at tt
+and 0.0010 at ff_cold (kick deck at commit 8394399, no mismatch). The deck took 282 s at ss_hot, but 393 s
+at tt and 402 s at ff_cold, as much as the searches. At tt and ff_cold the chains' operating points went
+through gmin stepping 48 and 66 times, against 6 at ss_hot, which has not been timed. In the transient the
+time step is set by the string's settling and by the clock and code edges, at about 25 accepted steps a
+cycle: a limit of 1 ns instead of 0.5 ns and ``reltol=1e-3`` each saved less than 7 %. The 150 s are not
+reached.
 
 This failure is not fixed.
