@@ -7,8 +7,9 @@ BUILD := build/make
 SIM := build/signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := div2_cml clkbuf
+MONITOR_CORNERS := tt ss_hot ff_cold
 
-.PHONY: all loop transistor-loop tuning phase-noise monitor filter build layout layout-png test unit signoff plotting clean corners
+.PHONY: all loop transistor-loop tuning phase-noise monitor monitor-parts monitor-chain filter build layout layout-png test unit signoff plotting clean corners
 
 # Run the main job: the model's lock from reset at tt, with its plot
 all: loop
@@ -33,9 +34,23 @@ phase-noise: build plotting
 	signoff sim signoff/sscg.toml model --corner tt || echo "phase-noise: the model bench missed a row or failed at tt (see above)"
 	$(PYTHON) model/plots.py phase-noise $(SIM)/sscg.sim.model/spec/model/tt/phase_noise.txt doc/phase_noise_tt.png
 
-# Run the duty monitor at tt without mismatch, every level in one run (about 6 hours of one core)
+# Run the duty monitor's replay at tt without mismatch (about a quarter of a CPU-minute)
 monitor: build
-	signoff sim benches/monitor/monitor.toml monitor --corner tt --samples 0 -j 1
+	signoff sim signoff/sscg.toml monitor --corner tt --samples 0 -j 1
+
+# Write the trip and kick tables of each monitor corner (about 20 CPU-minutes, the corners at once)
+monitor-parts: build
+	@for corner in $(MONITOR_CORNERS); do \
+	  signoff sim benches/monitor/monitor.toml monitor_parts --corner $$corner --samples 0 -j 1 \
+	    --out build/monitor_parts_$$corner > build/monitor_parts_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(MONITOR_CORNERS); do \
+	  cp build/monitor_parts_$$corner/spec/monitor_parts/$$corner/$$corner.txt benches/monitor/parts/ || exit 1; \
+	done
+
+# Run the whole monitor chain at ss_hot against the replay (about 30 CPU-minutes)
+monitor-chain: build
+	signoff sim benches/monitor/monitor.toml monitor_chain --corner ss_hot --samples 0 -j 2
 
 # Run the vco, bias, duty and lock benches once at each corner outside sign-off (about 60 core-minutes, JOBS at once)
 corners: build layout

@@ -126,6 +126,10 @@ Analog top
      - in
      - 1
      - monitor phase, low for clk_p and high for clk_n
+   * - mon_pol
+     - in
+     - 1
+     - detector polarity, low straight, high inverted (the average is 1 − D)
    * - mon_swap
      - in
      - 1
@@ -216,10 +220,10 @@ Logic top
      - out
      - 3
      - divider word N − 8, launched on the falling reference edge
-   * - mon_sel, mon_swap, mon_code, cmp_clk
+   * - mon_sel, mon_pol, mon_swap, mon_code, cmp_clk
      - out
-     - 1, 1, 6, 1
-     - duty monitor controls, at 0, 0, 32 and 0 while no reading runs
+     - 1, 1, 1, 6, 1
+     - duty monitor controls, at 0, 0, 0, 32 and 0 while no reading runs
    * - prdata
      - out
      - 32
@@ -399,13 +403,14 @@ The fields, the calibration, the lock detector and the frequency monitor are des
    * - 0x38
      - DUTY_CONTROL
      - read-write, bit 0 reads 0
-     - 0x0002_0A00
-     - START [0] (write 1), SETTLE_PHASE [15:8], SETTLE_SWAP [19:16]
+     - 0x2806_0A20
+     - START [0] (write 1), STEP_BITS [3:1], SETTLE_STEP [7:4], SETTLE_PHASE [15:8], SETTLE_SWAP [19:16],
+       SETTLE_POL [31:24]
    * - 0x3C
      - DUTY_RESULT
      - read-only
      - 0x0000_0000
-     - DUTY_P [6:0], DUTY_N [14:8], BUSY [16], VALID [17]
+     - DUTY_P [7:0], DUTY_N [15:8], two's complement, D = 50 % + 5 % × value / 63; BUSY [16], VALID [17]
 
 Performance
 -----------
@@ -1054,19 +1059,20 @@ ss_hot against 5, and ``buf_duty_tool``, the buffer on the tool's ``pre_layout=0
 Duty-cycle monitor
 ------------------
 
-You read the duty cycle of both core-clock phases by writing 1 to ``DUTY_CONTROL.START`` and waiting for
-``DUTY_RESULT.VALID``, 120 reference cycles (0.80 µs) later at the reset values. Each phase's reading S is
-the sum of its straight and swapped 6-bit codes, and the duty cycle is D = 40 % + (S + 1) × 10 %/63, in
-steps of 0.159 points. The comparator's offset cancels in the sum: the ``comp`` bench leaves at most
-0.04 mV of it after the swap over 5 mismatch samples at tt, against a string step of 3.8 mV. The monitor
-only listens to the clock, so you can read it at any time.
+You read the duty cycle of both core-clock phases by writing 1 to ``DUTY_CONTROL.START`` (``0x2806_0A21``
+at the reset waits) and waiting for ``DUTY_RESULT.VALID``, 396 reference cycles (2.64 µs) later. A phase is
+searched four times, straight and inverted (``mon_pol``), each with the comparator's inputs straight and
+swapped, and its reading is the signed sum of the straight codes less the inverted ones. The duty cycle is
+D = 50 % + 5 % × DUTY_P / 63 (and the same for DUTY_N), in steps of 0.079 points. The chop cancels the
+comparator's offset and every pulse-width error of the detector after its polarity stage. The monitor only
+listens to the clock, so you can read it at any time.
 
-The monitor's accuracy row ``monitor_duty`` has not been judged. One run of the monitor bench with the
-eleven levels from 45 to 55 % costs about 6 CPU-hours, because every step of the 2 GHz transient evaluates
-the string's 252 selection transistors, so the 60 runs of the row cannot run in CI. Without mismatch, one
-level (45 and 55 %) reads within 0.40 points at tt, ss_hot and ff_cold. The detector's own pulse-width
-mismatch reaches −1.73 to +1.31 points over 20 samples at ss_hot (scratch transients of the detector at
-2 GHz), so the row is unmet as the detector stands. The Duty-cycle monitor note has the error budget.
+The accuracy row ``monitor_duty`` is judged by the ``monitor`` bench, which replays the search exactly on
+each sample's detector and string and on its corner's comparator trips and code-step kicks, over 45 to 55 %
+in steps of 0.05 points on both phases. It is unmet: the detector's phase gates and input stage are not
+chopped and threshold the tap's 30 to 60 ps edges, so their mismatch reaches the reading (row
+``chop_residual``). The Duty-cycle monitor note has the error budget, and the pending list gives the
+figures.
 
 Logic flow
 ----------

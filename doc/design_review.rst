@@ -8,8 +8,8 @@ the test or run that covers it. The last column says whether that test exists in
 R11 to R20 come from a second reading of the revised plan, in which R11 and R12 are the cases of the
 issue "Cases from a second review of the plan".
 R21 to R42 come from a third reading, of the calibrated loop, the drawn cells and the monitor as built,
-and of the plan revised after it. The rows below hold the findings on the logic and on the analog blocks
-that are answered so far.
+and of the plan revised after it. The rows below hold the findings on the logic, the analog blocks and the
+monitor that are answered so far.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,43 @@ that are answered so far.
        64 periods.
      - loop and model benches; logic-bench lock cases at 12.94 and 13.67
      - yes
+   * - R23
+     - Each phase passed four inverting stages at minimum length and was read alone. One ss_hot sample
+       distorted 45 % to 42.68 % at the average node and read 42.70 %, −2.30 points.
+     - serious
+     - The phase is picked by gates at the input and a polarity stage after them drives one shared chain, so
+       a phase reads (straight − inverted + 100) / 2. The chop leaves the phase gates and the input stage
+       unchopped, and they threshold the tap's 30 to 60 ps edges, so the residual stays large (row
+       ``chop_residual`` unmet, see the pending list).
+     - row ``chop_residual`` and the spec's ``monitor_duty``, both from the ``monitor`` bench over 20
+       samples at tt, ss_hot and ff_cold
+     - yes
+   * - R24
+     - After the step 32 to 48 the average sat 1.45 codes high through the comparator's coupling and the tap
+       0.45 codes low, +0.73 points with no detector error.
+     - serious
+     - PMOS followers between the comparator's crossbar and its first pair, which take the coupling from
+       7 to 14 fF to below 0.0001 fF, and the search's waits (six cycles after a swap change, two before
+       every trial of bits 4 to 0). Every step of the tree leaves at most 0.040 codes at ss_hot and every
+       return to 32 at most 0.063 codes (kick deck, schematic, without mismatch).
+     - the kick deck once a corner (``make monitor-parts``), whose table the ``monitor`` bench reads and
+       refuses once a source changes; the whole-chain run at ss_hot (``make monitor-chain``)
+     - yes
+   * - R25
+     - The bench's 1 kΩ source gave 16 ps edges against the buffer's 26 to 31 ps.
+     - moderate
+     - The detector deck drives the taps through copies of the buffer's tap inverters and their loads, from
+       ramps whose edges match the phase driver's node at tt. The taps' own edges are 31 to 48 ps at tt
+       and 43 to 64 ps at ss_hot over 20 samples.
+     - the detector deck in every sample of the ``monitor`` bench, and the chain deck
+     - yes
+   * - R26
+     - One run of the whole chain over eleven levels costs about six CPU-hours, so the row was never run.
+     - serious
+     - The ``monitor`` bench replays the search exactly on the detector and the string of each sample and
+       on the trips and kicks of its corner, over 45 to 55 % in steps of 0.05 points on both phases.
+     - spec row ``monitor_duty`` judged by ``signoff run`` in CI at three corners over 20 samples
+     - yes
    * - R27
      - The lock detector judged its count only at the end of a 256-cycle run. With every band scaled by
        0.9945 the first run ended at −5 against ±4, so lock came 512 cycles after CLOSE, 9.39 µs from reset.
@@ -301,6 +338,15 @@ that are answered so far.
      - ``sscg_logic_tb`` (spreading off at the bottom, the triangle's clock stopped once home); the logic
        bench's spreading case
      - yes
+   * - R39
+     - One level of the whole chain costs 14 to 33 CPU-minutes, more than the monitor bench's budget.
+     - serious
+     - Two runs, straight and inverted, each from the settled average that the part decks found and lasting
+       one search. A search is 33 to 36 reference cycles with the waits, so each run lasts about 240 ns and
+       costs about 10 CPU-minutes, and the pair runs outside CI.
+     - ``make monitor-chain`` (bench and row ``monitor_chain`` in ``benches/monitor/monitor.toml``); its cost
+       in the Run time note
+     - yes
    * - R40
      - ``pre_layout=0`` also shortens the charge length by 20 nm (NMOS) and 30 nm (PMOS), so gate
        capacitance falls 21 to 37 % and every bench that holds a drawn cell ran light, with a skewed n/p
@@ -319,3 +365,80 @@ that are answered so far.
      - rows ``bias_startup``, ``bias_start_vset``, ``bias_start_current``, ``bias_ready_time`` and
        ``bias_ready_margin`` at every corner
      - yes
+
+Review of a proposed detector input stage
+-----------------------------------------
+
+When the chopped detector's residual stayed above its row, a change to the plan was proposed: the phase
+gates would put the tap on one input of a continuous-time differential stage and a vdd/2 reference on the
+other, and pol would swap the two, so that the stage's threshold offset would be chopped too. One reader,
+given only the requirements and the changed plan, hunted faults with failing cases and scratch transients
+of an illustrative stage (no mismatch run). The change was not adopted, because D1 and D2 show that it
+does not remove the error it was meant to remove. The findings that also bear on the kept detector are
+marked in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - What it asks for
+     - Bears on the kept design
+   * - D1
+     - The chop cancels an error that follows the stage's output polarity, not one tied to the tap's edge
+       direction. With one input rail to rail and the other at vdd/2 the stage's delays after a rising
+       and a falling tap differ (161 against 225 ps straight at ss_hot), and the reading was off by
+       +11.4 points at ss_hot and +6.1 at ff_cold.
+     - serious
+     - a limit on the mean of the falling less the rising delay, and a fully symmetric stage
+     - yes: the kept detector's residual without mismatch (−0.46, +1.07 and +0.19 points) is this term
+   * - D2
+     - At 1.14 V and 125 °C the crossing sits at 0.57 V, where an NMOS pair needs 0.58 V of gate-source
+       voltage at 75 µA, leaving nothing for its tail.
+     - serious
+     - a stated common mode and tail headroom at ss_hot, or a level shift on both inputs
+     - no (the kept detector has no pair; the same headroom failure is in the Duty monitor failures note)
+   * - D3
+     - A reference error moves the threshold alike in both polarities, which costs the sum of the inverse
+       slopes, 0.021 to 0.026 points a mV, and a small rppd divider has about 6 mV of sigma.
+     - moderate
+     - a budget and a common-centroid divider on the buffer's own supply
+     - no
+   * - D4
+     - The reference's kick differs with the polarity (6 mV against 0.7 mV peak to peak behind 10 kΩ and
+       2 pF at ss_hot).
+     - moderate
+     - at least 10 pF at the reference, and the real reference in the part decks
+     - no
+   * - D5
+     - The taps do not carry the same load in every sel and pol state (scratch tap duty 46.5 % selected
+       against 50.6 % not selected at ss_hot with a weak driver).
+     - moderate
+     - the tap's duty cycle in every sel and pol state, within 0.1 point
+     - yes: the kept detector moves the tap by up to 0.21 points with sel at ss_hot (pending)
+   * - D6
+     - No run starts a search after a sel or pol change, and the filter's ripple at the comparator's
+       sampling instant is not chopped.
+     - moderate
+     - a run that starts at a pol change from the other polarity's settled state
+     - yes (pending)
+   * - D7
+     - A continuous-time stage needs a bias and a power-down, and the detector has neither port.
+     - minor
+     - ib and en ports
+     - no (the kept detector is static CMOS)
+   * - D8
+     - The chop cancels the comparator's offset only while swap is held the same in the straight and the
+       inverted search.
+     - minor
+     - the swap rule in the plan
+     - no: each polarity is searched with swap low and high, and the comparator's fault still fails the
+       ``comp`` bench's ``comp_swap``
+   * - D9
+     - Compression of the shorter pulse acts as a gain error, about 0.1 point a point of duty cycle in the
+       scratch stage at ss_hot.
+     - minor
+     - a limit on the difference of the errors at 45 % and 55 %
+     - yes: at ss_hot the kept detector reads −0.87 points at 45 % and +1.07 at 55 % without mismatch

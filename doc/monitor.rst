@@ -34,13 +34,16 @@ Ports
      - supply
    * -
      - mon_p, mon_n
-     - CMOS taps of the two core-clock phases, 3.96 fF each at tt whatever sel is
+     - CMOS taps of the two core-clock phases, 7.1 fF each at tt whatever sel and pol are
    * -
      - sel
      - low averages mon_p, high averages mon_n
    * -
+     - pol
+     - low straight (avg = D x vdd), high inverted (avg = (1 - D) x vdd)
+   * -
      - avg
-     - D x (vdd - vss), behind three 50 kΩ sections, to comp inp
+     - the average, behind three 50 kΩ sections, to comp inp
    * - rstring
      - vdd, vss
      - supply, 98.6 µA through the string at tt
@@ -54,25 +57,26 @@ Ports
 Detector
 --------
 
-Each tap drives its own inverter (0.69 µm NMOS, 1.29 µm PMOS), so mon_p and mon_n carry the same load
-whichever phase is read. A clocked inverter for each phase follows, and sel enables one of them onto a
-shared node m. Both paths have the same devices in the same order, and the wide static enable devices keep
-each stack close to one device. An inverter and a driver (2.14 µm and 3.55 µm) then swing the filter's input
-rail to rail, and three equal rppd and cap_cmim sections (50 kΩ, 15 fF and the resistor ends) take the
+sel low connects mon_p to the input node m through a transmission gate (0.6 µm NMOS, 1.2 µm PMOS) and
+mon_n to a spare node dm, and sel high the reverse. dm carries a copy of m's load, so each tap sees one
+gate on and one off, 7.1 fF at tt in all four sel and pol states. An inverter (1.2 µm and 2.1 µm) is the
+only gate on m. While pol is high its output reaches the chain through a transmission gate, and while pol
+is low it passes through one more inverter (1 µm and 1.8 µm) and a gate, so avg is D x vdd with pol low
+and (1 - D) x vdd with pol high. Spare gates into a copy of the chain's input keep both polarity nodes
+equally loaded. A chain with a fan-out of two and a 4 µm / 7.2 µm driver swings the filter's input rail
+to rail, and three equal rppd and cap_cmim sections (50 kΩ, 15 fF and the resistor ends) take the
 average.
 
-The average equals the duty cycle at the drive node only if the chain keeps the pulse width. Each stage
-adds the difference of its falling and rising delays, with alternating sign, so every stage was sized for
-equal delays at tt. The input stage gains high time at ss_hot and ff_cold, because its input edge is fixed
-by the tap while its own speed moves with the corner. The load on m makes the selection stage lose about as
-much at ss_hot, which cancels most of it.
-
-The filter leaves 0.10 steps of ripple peak to peak at 2 GHz with the comparator on avg (0.07 at ss_hot).
-After sel changes from a 45 % phase to a 55 % phase, avg is 0.10 steps from its final value 60 ns later at
-tt and 0.21 steps at ss_hot, and 0.02 and 0.06 steps 73 ns later. The reset value of settle_phase is
-therefore 10 cycles, so that the first comparison comes 73 ns after the change. These figures come from a scratch
-transient of the detector and the comparator at 2 GHz, the comparator's inn held at 0.55 of vdd through
-3 kΩ.
+Reading a phase as 50 % + (straight - inverted) / 2 removes every pulse-width error after the polarity
+stage. The phase gates and the input stage are not chopped, and half the polarity inverter's error
+remains. These stages see the tap's own edges, 31 to 48 ps (20 to 80 %) at tt and 43 to 64 ps at ss_hot
+over 20 samples, so a threshold offset of a few millivolts moves the pulse width by picoseconds, and their
+mismatch sets the residual. Over 8 samples at tt, with mismatch on one group of devices at a time, the
+residual's sigma of 0.43 points splits into 0.20 from the tap's own devices, 0.17 from the phase gates,
+0.28 from the input stage, 0.21 from the polarity stage and 0.05 from the chain (scratch transients at
+50 % on phase p, Duty monitor failures note). Without mismatch the residual changes with the duty cycle
+at ss_hot (−0.87 points at 45 % and +1.07 points at 55 %), because the input stage's node does not
+settle within a 45 % phase.
 
 String
 ------
@@ -116,16 +120,32 @@ span of the taps shrinks at ss_hot and grows at ff_cold.
 
 Over 20 mismatch samples at tt the taps 16, 31 and 47 move by 0.10 steps (sigma), 0.22 steps at worst.
 
-After each code step of a search (for example 32 to 48, 48 to 40, 40 to 44), vref is within 0.07 steps of
-its final value one reference cycle later at tt, 0.18 steps at ss_hot and 0.10 steps at ff_cold. These
-runs load vref with 10 fF, and the comparator's input is 31 to 34 fF, so they are optimistic.
+The string settles more slowly than the average. Its output resistance through the tree's six gates is
+32 kΩ at tt, 49 kΩ at ss_hot and 19 kΩ at ff_cold at code 47, and each gate adds node capacitance to the
+comparator's 12 to 18 fF. One cycle after a step of a search the tap is up to 0.07 codes short at tt and
+ff_cold and up to 0.21 codes at ss_hot, and three cycles after the step from 40 to 44 it is 0.020 codes
+short at ss_hot. The search therefore waits two cycles before every trial of bits 4 to 0.
+
+Kick
+----
+
+A trial is good when the average, less the tap, is within 0.1 code (0.38 mV) of its settled value at the
+comparator's clock edge. The comparator's inputs drive PMOS followers, so a tap step no longer couples
+onto the average, which moved by 0.047 codes at most on any step (it moved 1.4 codes before the followers).
+A swap change connects the gate that held the last tap to the average, about 0.01 code for each code between
+them, and a wait of six cycles after it leaves a search below 0.04 codes. The kick deck holds the average
+at 55 % behind a copy of the detector's filter, measures every step of the tree once in chains from settled
+codes, and every return to 32 after its leaf. With the reset waits the largest kick of bits 4 to 0 is
+0.034 codes at tt, 0.040 at ss_hot and 0.025 at ff_cold, and the largest return is 0.063 codes, from code
+15 at ss_hot (kick deck, schematic, without mismatch).
+
 
 Error budget
 ------------
 
-The table gives each source of reading error in points of duty cycle, from the schematic. The detector rows
-compare the average with the source's own 50 % crossings at 45 % (the detector alone, 30 ns from a settled
-start), and the mismatch row gives the worst of 20 samples of the driver's duty cycle on either phase.
+The table gives each source of reading error in points of duty cycle, from the schematic. The detector's
+rows are its chop residual, the distance of 50 + (straight - inverted) / 2 from the tap's own duty cycle,
+over 45 to 55 % on both phases (``duty_det`` deck, commit 7fad6c8).
 
 .. list-table::
    :header-rows: 1
@@ -136,44 +156,39 @@ start), and the mismatch row gives the worst of 20 samples of the driver's duty 
      - ss_hot
      - ff_cold
      - Bound
-   * - Quantisation of the sum
+   * - Quantisation of the reading
      - ±0.16
      - ±0.16
      - ±0.16
-     - half a code of the sum
-   * - Detector chain, pulse width
-     - −0.08
-     - −0.38
-     - −0.04
-     - nominal, 45 %
-   * - Detector edges and driver resistances
-     - −0.15
-     - −0.21
-     - −0.08
-     - average against the drive node's duty cycle
-   * - Detector mismatch, worst of 20
-     - 1.26
-     - 1.73
-     - 1.00
-     - sigma 0.57, 0.81 and 0.41 on phase p
+     - half a step of the straight and inverted pair
+   * - Detector chop residual, no mismatch
+     - −0.46
+     - +1.07
+     - +0.19
+     - largest over 45 to 55 % and both phases
+   * - Detector chop residual, worst of 20
+     - 1.44
+     - 2.83
+     - 0.76
+     - a level's sigma 0.42 to 0.47, 0.67 to 0.81 and 0.30 to 0.33
    * - String, taps 16 to 47
      - 0.00
      - 0.07
      - 0.06
      - span error at the used taps
-   * - String mismatch, worst of 20
-     - 0.07
-     -
-     -
-     - tt only
+   * - Kick of a code step
+     - 0.01
+     - 0.01
+     - 0.00
+     - largest kick (0.034, 0.063 and 0.025 codes) at 0.159 points a code
    * - Comparator residual after the swap
      - 0.02
-     - 0.02
-     - 0.02
-     - below 0.08 mV (Monitor comparator, Offset cancellation)
+     - 0.04
+     - 0.01
+     - 0.10, 0.15 and 0.03 mV (comp bench, 5 samples), cancelled again by the chop
 
-The detector's mismatch alone exceeds the specification's 1 point at tt and ss_hot. Wider input devices
-and a tapered chain were tried and did not reduce it (see the Duty monitor failures note).
+The detector's chop residual alone exceeds the specification's 1 point at tt and ss_hot. The attempts
+that did not reduce it are in the Duty monitor failures note.
 
 Testbench
 ---------
@@ -208,6 +223,14 @@ header and netlist included after each title line, and runs each on one thread.
        search steps it
      - kick_A_B_code for each of the 62 steps of the search tree, and kick_A_32_code for the return to
        code 32 from the last trial of a search
+
+The detector and taps decks run in every sample with its mismatch. The trip and kick decks cost 28 to 48 s
+of CPU a sample and 282 to 402 s a corner, so they run once a corner without mismatch (``make
+monitor-parts``), and their figures are committed in ``benches/monitor/parts/CORNER.txt`` with the SHA-256
+of the comparator, the string, the detector and both decks. The testbench refuses a table whose sources
+have changed, so you must run ``make monitor-parts`` again after any change to them. The comparator's own
+mismatch is therefore not in the samples. Its swap leaves at most 0.15 mV (comp bench, 5 samples), and the
+chop cancels what is left to first order.
 
 For each phase the script sweeps the injected duty cycle from 45 to 55 % in steps of 0.05 points, 402
 readings in all. The level on mon_p at which the phase's tap has that duty cycle is found by linear
@@ -256,6 +279,8 @@ testbench with ``signoff``, and you can judge the logs of an earlier run again w
 
    signoff sim signoff/sscg.toml monitor --corner tt --samples 2 --out build/monitor
    python3 benches/monitor/monitor.py --logs RUN_FOLDER --vdd 1.2
+   make monitor-parts
+   make monitor-chain
 
 The short tests in ``tests/test_monitor.py`` run the replay on hand-written deck outputs in
 ``tests/cases/monitor``.
@@ -263,8 +288,9 @@ The short tests in ``tests/test_monitor.py`` run the replay on hand-written deck
 Whole chain
 ~~~~~~~~~~~
 
-The ``monitor_chain`` testbench (``python3 benches/monitor/monitor.py chain``) checks the replay against
-the whole chain once, at ss_hot without mismatch. It runs the four part decks first and picks a level on
+The ``monitor_chain`` testbench (``python3 benches/monitor/monitor.py chain``, in
+``benches/monitor/monitor.toml`` outside sign-off, run by ``make monitor-chain``) checks the replay against
+the whole chain once, at ss_hot without mismatch. It costs about 30 CPU-minutes, so CI does not run it. It runs the four part decks first and picks a level on
 mon_p at which one trial of the first search, straight or inverted, meets the largest kick of the steps
 of 16 and 8 codes (bits 4 and 3) that a level from 45 to 55 % can reach. The level puts the settled
 comparison half a kick from the trip, on the side that the kick reverses.

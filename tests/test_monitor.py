@@ -252,6 +252,58 @@ class Logs(unittest.TestCase):
         self.assertIn("kick.log", err)
 
 
+class CornerTables(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="monitor_table_")
+        with open(os.path.join(IDEAL, "trip.log")) as handle:
+            trip = handle.read()
+        with open(os.path.join(IDEAL, "kick.log")) as handle:
+            kick = handle.read()
+        corner = type("Corner", (), {"folder": self.folder, "name": "tt"})()
+        self.path = monitor.write_table(corner, {"trip": trip, "kick": kick})
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def edit(self, change):
+        with open(self.path) as handle:
+            text = handle.read()
+        with open(self.path, "w") as handle:
+            handle.write(change(text))
+
+    def test_table_reads_back(self):
+        print("monitor: a corner table reads back the trip and kick figures it was written from")
+        logs = monitor.read_table("tt", self.folder)
+        trips = monitor.Parts.read_trips(monitor.logged_values(logs["trip"]))
+        kicks, returns = monitor.Parts.read_kicks(monitor.logged_values(logs["kick"]))
+        self.assertEqual(len(trips), 4)
+        self.assertEqual(len(kicks), 62)
+        self.assertTrue(returns)
+
+    def test_broken_tables_fail(self):
+        cases = [
+            ("a changed source", lambda text: text.replace("analog/comp.spice ", "analog/comp.spice 0", 1)),
+            ("a missing source line", lambda text: "\n".join(
+                line for line in text.splitlines() if "rstring" not in line)),
+            ("a garbled line", lambda text: text.replace("[kick]\n", "[kick]\nkick_1_2 == 3\n")),
+            ("no kick section", lambda text: text.split("[kick]")[0]),
+            ("a section twice", lambda text: text + "[trip]\n"),
+        ]
+        for what, change in cases:
+            with self.subTest(what=what):
+                print(f"monitor: a corner table with {what} is refused")
+                self.tearDown()
+                self.setUp()
+                self.edit(change)
+                with self.assertRaises(monitor.BenchError):
+                    monitor.read_table("tt", self.folder)
+
+    def test_missing_table_fails(self):
+        print("monitor: a corner with no table is refused")
+        with self.assertRaises(monitor.BenchError):
+            monitor.read_table("ss_hot", self.folder)
+
+
 class Waits(unittest.TestCase):
     def test_reset_values(self):
         print("monitor: the search's waits at reset come from the register block")

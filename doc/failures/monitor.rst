@@ -145,7 +145,8 @@ accounting in ``/proc``.
 Chop residual of the kept detector
 ----------------------------------
 
-Over 20 mismatch samples of the ``duty_det`` testbench (commit 7fad6c8, schematic) the worst residual
+Over 20 mismatch samples of the ``duty_det`` testbench (commit 7fad6c8, schematic; the deck now runs in every
+sample of the ``monitor`` testbench, which prints the row's figure) the worst residual
 (``chop_residual_pt``) is 1.44 points at tt, 2.83 points at ss_hot and 0.76 points at ff_cold, against a row
 bound of 0.4. The sigma of each level's residual is 0.42 to 0.47 points at tt, 0.67 to 0.81 points at
 ss_hot and 0.30 to 0.33 points at ff_cold. Without mismatch the residual is -0.34 to -0.46 points at tt and

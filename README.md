@@ -23,7 +23,7 @@ their extracted netlist.
           +------------------------- div_clk <--- MMD /8..15 <------- fb ---------+  +--> mon_p, mon_n --> DUTY_DET --+
                                                                                                                    |
                               mon_code[5:0] --> RSTRING (40-60 % of vdd) --tap--> COMP <--average-------------------+
-                              mon_sel, mon_swap, cmp_clk from the duty search ----^  +--> cmp_out to the duty search
+                              mon_sel, mon_pol, mon_swap, cmp_clk of the search --^  +--> cmp_out to the duty search
 ```
 
 ## Results
