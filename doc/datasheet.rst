@@ -307,7 +307,7 @@ whole sequence, to within 100 ppm of the target, in the model. Recalibration nev
 must not request it while the cores run on the clock, because it opens the loop.
 
 The last column gives the time that the model bench's run from reset at tt spent in each state in the CI
-run of d2bd32e (fitted blocks, logic co-simulated). That run came within 100 ppm of the target 7.027 µs
+run of ce5ac40 (fitted blocks, logic co-simulated). That run came within 100 ppm of the target 7.027 µs
 after reset (row ``lock_time``), before the lock detector's clean run ended CLOSE.
 
 Register map
@@ -415,7 +415,7 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit d2bd32e (``.ci/run``), from the bench that the row
+Every figure comes from the clean-clone CI run of commit ce5ac40 (``.ci/run``), from the bench that the row
 names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
 merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
 is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
@@ -744,7 +744,7 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - schematic
    * - ``comp_swap`` comparator offset left after the swap, 5 samples (mV)
      - ±0.5
-     - −0.0393
+     - −0.09748
      - —
      - —
      - ``comp`` bench
@@ -772,16 +772,16 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - every block in transistors, divider and buffer extracted
    * - ``power`` whole loop power (mW)
      - ≤ 24
-     - 9.122
+     - 9.578
      - —
      - —
      - ``loop`` bench, ten-cycle run
      - every block in transistors, divider and buffer extracted
    * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
      - ≤ 10
-     - 628.5
-     - 77.33
-     - 55.06
+     - 630.1
+     - 76.84
+     - 54.94
      - ``loop`` bench, ten-cycle run repeated on the fitted blocks
      - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
    * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
@@ -919,7 +919,7 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - RTL in the model fitted at tt
    * - ``logic_checks`` logic bench checks made
      - ≥ 20
-     - 173
+     - 185
      - —
      - —
      - ``logic`` bench
@@ -940,35 +940,35 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - RTL, Icarus
    * - ``reset_outputs`` output bits checked
      - ≥ 1
-     - 58
+     - 59
      - —
      - —
      - ``reset`` bench
      - RTL, Icarus
    * - ``flow_setup_slow`` setup slack, slow corner (ns)
      - ≥ 0
-     - 0.211
+     - 0.2119
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_hold_slow`` hold slack, slow corner (ns)
      - ≥ 0
-     - 0.1348
+     - 0.1663
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_setup_fast`` setup slack, fast corner (ns)
      - ≥ 0
-     - 0.2674
+     - 0.2827
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_hold_fast`` hold slack, fast corner (ns)
      - ≥ 0
-     - 0.0787
+     - 0.0821
      - —
      - —
      - ``flow`` bench
@@ -996,28 +996,28 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - routed logic
    * - ``flow_gating_setup_slow`` clock-gating setup slack, slow corner (ns)
      - ≥ 0
-     - 1.812
+     - 1.769
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_hold_slow`` clock-gating hold slack, slow corner (ns)
      - ≥ 0
-     - 0.8482
+     - 0.8158
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_setup_fast`` clock-gating setup slack, fast corner (ns)
      - ≥ 0
-     - 3.471
+     - 3.443
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_hold_fast`` clock-gating hold slack, fast corner (ns)
      - ≥ 0
-     - 0.3175
+     - 0.3082
      - —
      - —
      - ``flow`` bench
@@ -1031,30 +1031,37 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - routed logic, OpenSTA
    * - ``logic_power`` routed logic power (mW)
      - ≤ 24
-     - 13.11
+     - 12.5
      - —
      - —
      - ``flow`` bench
      - routed logic, typical Liberty, 0.2 transitions a cycle
    * - ``whole_power_mw`` (goal) loop and logic power (mW)
      - ≤ 24
-     - 22.23
+     - 22.08
      - —
      - —
      - ``power`` plus ``logic_power``
      - as the two rows
    * - ``monitor_duty`` monitor's duty reading error, 20 samples (points)
      - ≤ 1
-     - not run
-     - not run
-     - not run
-     - ``monitor`` bench, outside CI
+     - 1.558
+     - 2.708
+     - 0.9
+     - ``monitor`` bench, the search replayed on each sample's detector and string
+     - schematic, trips and kicks from the corner tables
+   * - ``chop_residual`` detector's chop residual, 20 samples (points)
+     - ≤ 0.4
+     - 1.441
+     - —
+     - —
+     - ``monitor`` bench, detector deck
      - schematic
 
 Two stretch rows missed in that run, which gates nothing. ``phase_skew`` read 5.119 ps at tt and 6.034 ps at
 ss_hot against 5, and ``buf_duty_tool``, the buffer on the tool's ``pre_layout=0`` reading, read
 1.013 points at ss_hot against 1. The goal ``whole_power_mw`` is the sum of the rows ``power`` and
-``logic_power``, 9.122 and 13.11 mW, and was met at 22.23 mW.
+``logic_power``, 9.578 and 12.5 mW, and was met at 22.08 mW.
 
 Duty-cycle monitor
 ------------------
@@ -1087,7 +1094,7 @@ The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` as
 reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
 activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
 
-The figures below come from the ``flow`` bench in the CI run of d2bd32e (routed and extracted logic). The
+The figures below come from the ``flow`` bench in the CI run of ce5ac40 (routed and extracted logic). The
 cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
@@ -1102,19 +1109,19 @@ cell counts are Yosys's statistics after synthesis in the same run.
    * - core utilisation (flow setting)
      - 45 %
    * - setup and hold slack, slow corner
-     - 0.211 and 0.1348 ns
+     - 0.2119 and 0.1663 ns
    * - setup and hold slack, fast corner
-     - 0.2674 and 0.0787 ns
+     - 0.2827 and 0.0821 ns
    * - clock-gating setup and hold slack, slow corner
-     - 1.812 and 0.8482 ns
+     - 1.769 and 0.8158 ns
    * - clock-gating setup and hold slack, fast corner
-     - 3.471 and 0.3175 ns
+     - 3.443 and 0.3082 ns
    * - detailed-route violations
      - 0
    * - power at 0.2 input transitions a cycle (``logic_power``)
-     - 13.11 mW
+     - 12.5 mW
    * - power from the activity in LOCK (``power_lock_mw``, no row)
-     - 5.17 mW
+     - 5.19 mW
 
 Each final session also counts check_setup's warnings by class, and the fourteen rows below judge the slow
 and fast sessions. Every count must be 0.
@@ -1159,9 +1166,9 @@ Power
 -----
 
 The table gives the supply power of each block at tt from its own bench, the loop's total from the
-ten-cycle transistor run, which holds every loop block, the duty detector on the monitor taps and the
-comparator's bias, and the logic's from the ``flow`` bench. Every figure from a bench comes from the CI run
-of d2bd32e.
+ten-cycle transistor run at tt, which holds the IP's top whole (every loop block and the monitor's detector,
+string and comparator), and the logic's from the ``flow`` bench. Every figure from a bench comes from the CI
+run of ce5ac40.
 
 .. list-table::
    :header-rows: 1
@@ -1169,8 +1176,8 @@ of d2bd32e.
    * - Block
      - Power at tt
      - Run and source
-   * - whole loop in transistors, with the duty detector and the comparator's bias
-     - 9.12 mW
+   * - whole IP top in transistors, loop and monitor
+     - 9.58 mW
      - ``loop`` bench, ten-cycle run, divider and buffer extracted (row ``power``)
    * - oscillator, 2.52 mA of tail current
      - 3.03 mW
@@ -1193,18 +1200,18 @@ of d2bd32e.
      - ``fmon`` bench, schematic (row ``fmon_power``)
    * - reference string
      - 0.12 mW
-     - operating point of the string alone, schematic, not in the loop's figure
-   * - comparator's pre-amplifier
-     - 0.02 mW besides its 50 µA bias
-     - the Monitor comparator note, schematic, not in the loop's figure
+     - operating point of the string alone, schematic, inside the IP top's figure
+   * - comparator's pre-amplifier and followers
+     - 0.05 to 0.06 mW besides its 50 µA bias
+     - 45 to 53 µA besides ib (Monitor comparator note), schematic, inside the IP top's figure
    * - logic, routed, 0.2 transitions a cycle on the inputs
-     - 13.11 mW
+     - 12.5 mW
      - ``flow`` bench, typical Liberty at 150 MHz (row ``logic_power``)
    * - logic, routed, its own activity in LOCK
-     - 5.17 mW
+     - 5.19 mW
      - ``flow`` bench, typical Liberty at 150 MHz, gate-level simulation into LOCK (no row)
    * - loop and logic
-     - 22.23 mW
+     - 22.08 mW
      - goal ``whole_power_mw``, the rows ``power`` and ``logic_power`` added, against 24 mW
 
 The block benches run each block at its own bench's conditions, so their sum differs from the loop's
@@ -1220,7 +1227,7 @@ each source at the loop's bias point, the oscillator's impulse sensitivity from 
 transient, and each source's transfer through the loop at the worst gain that calibration leaves (Icp·Kvco
 at 1.331 of its design value at tt). The deterministic part comes from the model's noiseless time-domain
 run with the modulator co-simulated. The table gives each source's integrated jitter from 10 kHz to
-30 MHz at the ratio 13 + 1/3 and tt, from the model bench in the CI run of d2bd32e. That run's search
+30 MHz at the ratio 13 + 1/3 and tt, from the model bench in the CI run of ce5ac40. That run's search
 locked in band 5 at 0.565 V (4.0018 GHz), the band that the fit puts nearest the spread's centre, and the
 sources were read there.
 
@@ -1294,7 +1301,7 @@ Blocks
 ------
 
 Transistor counts are the MOS instance lines of each subcircuit and its children, with an m factor counted
-once. The figures are from each block's own bench at tt in the CI run of d2bd32e, on its schematic unless
+once. The figures are from each block's own bench at tt in the CI run of ce5ac40, on its schematic unless
 the row says otherwise. Figures from another run name it.
 
 .. list-table::
@@ -1396,7 +1403,7 @@ Drawn cells
 The CML divider and the core-clock buffer are drawn from the kit's PCells. Both pass DRC in the kit's
 KLayout deck and LVS by Magic and netgen in their own configurations, ``signoff/div2_cml.toml`` and
 ``signoff/clkbuf.toml``. The areas and wiring capacitance below come from those configurations in the CI
-run of d2bd32e. The Drawn cells note describes their placement, the extraction and the finger merge.
+run of ce5ac40. The Drawn cells note describes their placement, the extraction and the finger merge.
 
 .. list-table::
    :header-rows: 1
@@ -1421,7 +1428,7 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off. The first three are rows of the specification or of the project that the CI run of d2bd32e left
+signed off. The first four are rows of the specification or of the project that the CI run of ce5ac40 left
 unmet. The others are findings that no row judges, or a limit of the tools.
 
 .. list-table::
@@ -1432,19 +1439,24 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - Best figure
      - State
    * - ``sscg:spec:monitor_duty``, monitor reading error
-     - 0.40 points without mismatch, one level
-     - Not run in CI, because one run of the monitor bench costs about 6 CPU-hours. Without mismatch one
-       level (45 and 55 %) read 0.397 points worst at tt, ss_hot and ff_cold. The detector's own
-       pulse-width mismatch reaches −1.73 to +1.31 points over 20 samples at ss_hot (scratch transients of
-       the detector at 2 GHz), so the row is unmet as the detector stands.
+     - 1.558, 2.708 and 0.900 points at tt, ss_hot and ff_cold over 20 samples, against 1
+     - The ``monitor`` bench replays the search exactly on each sample's detector and string, with the
+       comparator's trips and the code steps' kicks from one run a corner. The detector's phase gates and
+       input stage threshold the tap's own 30 to 60 ps edges before the chop, so their mismatch reaches the
+       reading. Three attempts are recorded in the Duty monitor failures note, and a differential input
+       stage was reviewed and not built (D1 to D9 in the Design review note).
+   * - ``sscg:spec:chop_residual``, the detector's chop residual
+     - 1.441 points at tt over 20 samples, against 0.4
+     - The same cause as ``monitor_duty``. The row is judged at tt, the corner that a sampled row without
+       its own corner list takes.
    * - ``sscg:spec:jitter_ratios``, jitter at 12.94 and 13.67
      - 4.157, 4.288 and 4.004 ps at tt, ss_hot and ff_cold against 3.5
-     - The MASH 1-1 idles in tones at fractions near an integer. In the CI run of d2bd32e the model's
+     - The MASH 1-1 idles in tones at fractions near an integer. In the CI run of ce5ac40 the model's
        noiseless runs give 3.66 to 4.25 ps of deterministic jitter at 12.94 and 13.67 against at most
        0.07 ps at 13.33, and the worst ratio is 12.94 at tt and ff_cold and 13.67 at ss_hot. Three
        attempts are recorded in the noise failure note.
    * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
-     - 628.5, 77.33 and 55.06 % at tt, ss_hot and ff_cold against 10
+     - 630.1, 76.84 and 54.94 % at tt, ss_hot and ff_cold against 10
      - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
        fitted oscillator, held at the transistor run's vtune, runs 6,621 ppm from the transistor's. With
        vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
@@ -1459,7 +1471,7 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        at 4.1333 GHz with it at 0.8834 V from a start near full swing, each flat to 0.5 MHz over its last
        100 ns (scratch 300 and 150 ns transients of the fit's circuit). The steady level, set by the gate's
        leakage through the filter, is reached in no run. The model's fit reads the upper level, so in the CI
-       run of d2bd32e its run at ratio 13.67 at ff_cold stays in band 7 and reads 3.74 ps. At the lower level
+       run of ce5ac40 its run at ratio 13.67 at ff_cold stays in band 7 and reads 3.74 ps. At the lower level
        band 7 misses 4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients
@@ -1486,14 +1498,32 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - The comparison also prints ``pump_step_error_pct``, which no row judges. The first step carries the
        hold's release, which the fitted pump does not model, and the fitted detector meets the fitted
        divider's edges rather than the transistor's.
-   * - ``sscg-analog-top``, the analog top
-     - not simulated whole
-     - The ten-cycle transistor run holds the loop top, the detector and the comparator's bias, and leaves out
-       the string and the comparator, whose standing power (0.12 and 0.08 mW at tt) is not in ``power``.
+   * - ``monitor-chain``, the whole-chain run
+     - outside CI, about 30 CPU-minutes at ss_hot
+     - The detector, string, comparator and co-simulated search run together at ss_hot, straight and
+       inverted, by ``make monitor-chain``. The Duty-cycle monitor note gives the run and its result.
+   * - ``monitor-corner-tables``, trips and kicks once a corner
+     - the comparator's mismatch left out of the samples
+     - The trip deck costs 28 to 48 s of CPU a sample and the kick deck 282 to 402 s a corner, so both run
+       once a corner without mismatch (``make monitor-parts``) into committed tables that the bench refuses
+       once a source changes. The swap leaves at most 0.15 mV of the comparator's offset, and the chop
+       cancels what is left to first order.
+   * - ``monitor-detector-settling``, the detector deck's short runs
+     - 0.15 to 0.27 % of vdd at ss_hot without mismatch
+     - The deck's 1.1 ns runs read the settled averages that far from 120 ns runs of the detector alone,
+       about 0.2 points of reading.
+   * - ``monitor-state-loads``, the tap against the detector's state
+     - 0.21 points at ss_hot over 20 samples
+     - The tap's own duty cycle moves with sel by that much, and the core clock's duty rows load the tap
+       with inverter copies rather than with the detector in each state.
+   * - ``monitor-settle-untested``, waits after sel and pol changes
+     - not run
+     - No run starts a search right after a sel or pol change, so settle_phase and settle_pol rest on the
+       filter's time constants alone.
    * - ``noise-offset-pair``, the pump's offset pair
      - 0.184 ps of random jitter at tt
      - The offset pair conducts at offset 0, one step sourcing and one sinking (model bench in the CI run of
-       d2bd32e, noise.py estimate). A pair that turns off at offset 0 is not built.
+       ce5ac40, noise.py estimate). A pair that turns off at offset 0 is not built.
    * - ``noise-tail-filter``, the tail filter's term
      - about 4 dB low
      - A two-copy check shifting the tail gate by 5 mV gives 3.2 GHz/V, which puts the 0.5 MΩ filter at
@@ -1507,11 +1537,10 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
    * - ``runtime``, the CI run's length
-     - 23.9 minutes and 139.8 core-minutes (d2bd32e), 31.5 minutes and 175.1 core-minutes (425d86a),
-       against 30 and 180
-     - The CI run of d2bd32e, with the three configurations run at once, falls within both budgets. The run
-       of 425d86a gave every row the same value on a machine about a quarter slower and missed the 30
-       minutes, so CI has no margin. Four benches run over their shares, as the Run time note gives them.
+     - 40.6 minutes and 233.5 core-minutes (ce5ac40), against 30 and 180
+     - The machine ran 35 to 60 % slower than in the run of d2bd32e (23.9 minutes and 139.8 core-minutes),
+       and the monitor's 60 sample runs and the IP top in the ten-cycle run at tt are new. The Run time
+       note gives each bench's share.
 
 Other limits you should know:
 

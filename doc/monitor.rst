@@ -341,8 +341,40 @@ with the replay.
 Results
 -------
 
-The monitor testbench has not yet run on the detector, trip, taps and kick decks of this release, so no
-figure of ``monitor_duty`` or ``monitor_chain`` is given here.
+The table gives the ``monitor`` testbench in the clean-clone CI run of commit ce5ac40, 20 mismatch samples
+at each corner, schematic, with the trips and kicks of the committed corner tables. The chop residual is the
+detector deck's own figure in the same runs.
+
+.. list-table:: monitor testbench, CI run of ce5ac40
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``duty_error_pt``, worst of 20 (row ``monitor_duty``, at most 1)
+     - 1.558
+     - 2.708
+     - 0.900
+   * - ``duty_error_pt``, mean of the 20 samples' worst
+     - 0.840
+     - 1.753
+     - 0.517
+   * - ``chop_residual_pt``, worst of 20 (row ``chop_residual`` at tt, at most 0.4)
+     - 1.441
+     - 2.830
+     - 0.762
+   * - CPU time a sample run, mean and largest (s)
+     - 13.5, 15.5
+     - 17.4, 20.2
+     - 13.6, 14.8
+
+The row is met at ff_cold and missed at tt and ss_hot. The worst reading error follows the detector's chop
+residual in every corner, while the string, the kicks and the comparator's residual stay below 0.1 points
+in the error budget above. The 60 sample runs cost 14.8 CPU-minutes, within the bench's 25. The corner tables were
+made by ``make monitor-parts`` on the circuits of ce5ac40: the trip deck took 38.6 to 40.4 s and the kick
+deck 361.6 to 403.8 s of CPU at each corner.
 
 On ideal part outputs (averages equal to the duty cycle, exact taps, no trip and no kick) the replay reads
 within 0.158 points at all 402 readings, against the 0.159 points (10/63) that the quantisation allows

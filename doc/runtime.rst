@@ -9,6 +9,58 @@ wall and CPU time of every stage at the end of ``make test``.
 Measured cost
 -------------
 
+The clean-clone CI run of commit ce5ac40 took 40.6 minutes of wall time and 233.5 core-minutes, over both
+budgets. Its stages were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+     - CPU time (min)
+     - Result
+   * - build
+     - 74.9
+     - 1.2
+     - ok
+   * - python
+     - 26.2
+     - 0.7
+     - ok
+   * - rtl
+     - 108.9
+     - 1.8
+     - ok
+   * - signoff signoff/clkbuf.toml
+     - 177.1
+     - 9.5
+     - ok, SIGNOFF PASS
+   * - signoff signoff/div2_cml.toml
+     - 139.6
+     - 3.2
+     - ok, SIGNOFF PASS
+   * - signoff signoff/sscg.toml
+     - 2,222.5
+     - 217.0
+     - ok, SIGNOFF OPEN (spec 1,711 s and faults 510 s of wall time)
+   * - total
+     - 2,434.0
+     - 233.5
+     - 734 tests passed, 0 failed
+
+The machine ran slower than in the run of d2bd32e below: the build, Python and RTL stages, whose work did not
+change, took 35 to 60 % longer, and the loop bench's runs at ss_hot and ff_cold, whose circuits did not
+change either, took 1,001 and 1,348 s of CPU against 641 and 738 s. Two costs are new. The ``monitor`` bench
+runs 60 samples at 13.5, 17.4 and 13.6 s of CPU on average at tt, ss_hot and ff_cold, 14.8 core-minutes in
+all, within its budget of 25. The ten-cycle run at tt holds the IP's top whole, and the loop bench's run at tt
+took 1,199 s of CPU, so the loop bench cost 59.1 core-minutes against its 30. The logic bench took 505 s of
+CPU. The corner tables of the monitor (``make monitor-parts``, outside CI) cost 38.6 to 40.4 s for the trip
+deck and 361.6 to 403.8 s for the kick deck at each corner, and the whole-chain run (``make monitor-chain``,
+outside CI) about 30 CPU-minutes.
+
+The run of d2bd32e
+~~~~~~~~~~~~~~~~~~
+
 The clean-clone CI run of commit d2bd32e on this machine (8 cores), as CI runs it, took 23.9 minutes
 of wall time and 139.8 core-minutes in all. The three sign-off configurations start at once after the
 RTL tests, so the drawn cells' stages run beside the main configuration's, and CI lasts as long as the main
@@ -128,7 +180,8 @@ off-corner runs of Corners outside sign-off is given beside it. Note that the CP
      - 65
      - 25
      - not run
-     - one run with every level costs about 6 CPU-hours (see below)
+     - one run with every level cost about 6 CPU-hours; in the run of ce5ac40 above the rebuilt bench took
+       14.8 core-minutes for its 60 sample runs, with the whole-chain run outside CI
    * - ``model``
      - 3
      - 15
@@ -167,8 +220,8 @@ off-corner runs of Corners outside sign-off is given beside it. Note that the CP
 Benches over their budget
 -------------------------
 
-Three budgets are overrun, and the ``vco`` deck's may be. CI as a whole stays within its 30 minutes of wall
-time and its 180 core-minutes.
+In the run of d2bd32e three budgets were overrun, and the ``vco`` deck's may have been, while CI as a whole
+stayed within its 30 minutes of wall time and its 180 core-minutes.
 
 - The ``flow`` bench places and routes the logic in 21 CPU-minutes of ORFS's steps, 15 of them in detailed
   routing, and takes about 13 minutes of wall time on four threads. With the logic bench and the reset test
@@ -188,10 +241,10 @@ time and its 180 core-minutes.
   temperatures, the lock and spreading run, two drift runs, three jitter runs and the noise budget.
 - The ``vco`` bench may run over by up to 1.7 core-minutes. Its spans on the loaded machine read 10.3, and the
   off-corner runs of the same deck suggest 6 to 7.7.
-- The ``monitor`` bench cannot run in CI. Its transient runs at 10 ps steps to resolve the 2 GHz taps and
-  costs about 2.5 s of CPU a simulated nanosecond, three quarters of it in the string's 252 selection
-  transistors, and the eleven levels need 8.8 µs, so one run takes about 6 CPU-hours. Its row stays open, and
-  ``make monitor`` runs it at tt without mismatch.
+- The ``monitor`` bench of d2bd32e could not run in CI. Its transient ran at 10 ps steps to resolve the
+  2 GHz taps and cost about 2.5 s of CPU a simulated nanosecond, three quarters of it in the string's 252
+  selection transistors, and the eleven levels needed 8.8 µs, so one run took about 6 CPU-hours. The bench
+  now replays the search on its parts (see the Duty-cycle monitor note).
 
 Transistor loop
 ---------------

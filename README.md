@@ -28,30 +28,31 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit d2bd32e (`.ci/run`, which installs what the
+Every figure below comes from the clean-clone CI run of commit ce5ac40 (`.ci/run`, which installs what the
 project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
 `signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells'
-stages run beside the main one. Its stages took 1430.6 s (23.8 minutes) of wall time and 139.8
-core-minutes, and the whole run 1436 s from start to exit. A second clean-clone run, of commit 425d86a,
-gave every row the same value and took 31.5 minutes and 175.1 core-minutes, because the machine ran about a
-quarter slower on the same decks (see the Run time note).
+stages run beside the main one. The run took 2434.0 s (40.6 minutes) of wall time and 233.5 core-minutes,
+over CI's 30 minutes and 180 core-minutes. The machine ran its build, Python and RTL stages 35 to 60 %
+slower than in the earlier run of d2bd32e, which took 23.9 minutes and 139.8 core-minutes, and the
+monitor's 60 sample runs and the IP top in the ten-cycle run at tt are new (see the Run time note and
+`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 55.4 s | 1.0 min | ok |
-| python | 15.4 s | 0.5 min | ok |
-| rtl | 68.7 s | 1.1 min | ok |
-| `signoff run signoff/clkbuf.toml` | 134.8 s | 7.3 min | ok |
-| `signoff run signoff/div2_cml.toml` | 98.3 s | 2.3 min | ok |
-| `signoff run signoff/sscg.toml` | 1289.7 s | 127.6 min | ok |
-| the three configurations at once | 1291.1 s | | |
-| total | 1430.6 s | 139.8 min | 671 tests passed, 0 failed, exit 0 |
+| build | 74.9 s | 1.2 min | ok |
+| python | 26.2 s | 0.7 min | ok |
+| rtl | 108.9 s | 1.8 min | ok |
+| `signoff run signoff/clkbuf.toml` | 177.1 s | 9.5 min | ok |
+| `signoff run signoff/div2_cml.toml` | 139.6 s | 3.2 min | ok |
+| `signoff run signoff/sscg.toml` | 2222.5 s | 217.0 min | ok |
+| the three configurations at once | 2223.9 s | | |
+| total | 2434.0 s | 233.5 min | 734 tests passed, 0 failed, exit 0 |
 
 | Configuration | Verdict of that run |
 |---|---|
 | `signoff/clkbuf.toml` | SIGNOFF PASS |
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 88 of 91 rows and the goal passed, the three deliberate faults were caught, and the three rows that failed are listed in `signoff/pending` |
+| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 88 of 92 rows and the goal passed, the three deliberate faults were caught, and the four rows that failed are listed in `signoff/pending` |
 
 The CML divider and the core-clock buffer are drawn. Every bench that holds them simulates their merged
 extraction (capacitance only, parallel fingers merged into multi-finger devices) with the kit's
@@ -104,10 +105,10 @@ of its bench's sweep.
 | `bias_ready_time` enable to ready (µs) | ≤ 0.98 | 0.3891 | 0.4318 | 0.3403 | `bias` bench | schematic |
 | `bias_ready_margin` ready after the currents settle (µs) | ≥ 0 | 0.105 | 0.091 | 0.093 | `bias` bench | schematic |
 | `fmon_reach` prescaler starts reaching the sequence | ≥ 16 | 16 | 16 | 16 | `fmon` bench | schematic |
-| `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.0393 | — | — | `comp` bench | schematic |
+| `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.09748 | — | — | `comp` bench | schematic |
 | `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `power` whole loop power (mW) | ≤ 24 | 9.122 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 628.5 | 77.33 | 55.06 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `power` whole loop power (mW) | ≤ 24 | 9.578 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 630.1 | 76.84 | 54.94 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
 | `loop_lock` frequency error at lock (ppm) | ≤ 100 | 0.401 | −2.354 | −0.788 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
 | `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5853 | 0.5152 | `loop` bench, settling run | as above |
@@ -124,34 +125,38 @@ of its bench's sweep.
 | `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −76.76 | −74.11 | −76.82 | `model` bench | noise.py estimate |
 | `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
 | `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
-| `logic_checks` logic bench checks made | ≥ 20 | 173 | — | — | `logic` bench | RTL in the model fitted at tt |
+| `logic_checks` logic bench checks made | ≥ 20 | 185 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `reset_unknowns` unknown outputs after reset | ≤ 0 | 0 | — | — | `reset` bench | RTL, Icarus |
-| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.211 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1348 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.2674 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0787 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.2119 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1663 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.2827 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0821 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_derate` derate the timing used (%) | ≥ 5 | 5 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_route` detailed-route violations | ≤ 0 | 0 | — | — | `flow` bench | routed logic |
 | `flow_clock_gates` clock gates in the routed logic | ≥ 13 | 13 | — | — | `flow` bench | routed logic |
-| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.812 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.8482 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.471 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.3175 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.769 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.8158 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.443 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.3082 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_*_slow`, `flow_*_fast` check_setup warnings, seven classes at slow and fast (14 rows) | 0 | 0 | — | — | `flow` bench | routed logic, OpenSTA |
-| `logic_power` routed logic power (mW) | ≤ 24 | 13.11 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
-| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.23 | — | — | `power` plus `logic_power` | as the two rows |
-| `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | not run | not run | not run | `monitor` bench, outside CI | schematic |
+| `logic_power` routed logic power (mW) | ≤ 24 | 12.5 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
+| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.08 | — | — | `power` plus `logic_power` | as the two rows |
+| `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | 1.558 | 2.708 | 0.9 | `monitor` bench, the search replayed on each sample's detector and string | schematic, trips and kicks from the corner tables, unmet at tt and ss_hot |
+| `chop_residual` detector's chop residual, 20 samples (points) | ≤ 0.4 | 1.441 | — | — | `monitor` bench, detector deck | schematic, unmet |
 
-Three rows are unmet in this run: `monitor_duty`, `jitter_ratios` and `loop_oscillator`. Each stands in
+Four rows are unmet in this run: `monitor_duty`, `chop_residual`, `jitter_ratios` and `loop_oscillator`. Each stands in
 `signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows missed, which gates
 nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the tool's reading of the buffer,
 `buf_duty_tool`, at ss_hot (1.013 points against 1).
 
 The row `jitter_ratios` is the project's own. At ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and
 the model's noiseless runs give 3.66 to 4.25 ps of deterministic jitter there against at most 0.07 ps at
-13.33, beside about 0.5 ps of random jitter. The monitor's row `monitor_duty` is not run, because one run
-of its transistor bench costs about 6 CPU-hours, and the detector's own mismatch already reaches
-1.7 points at ss_hot (see the Duty-cycle monitor note). The row `loop_oscillator` repeats the ten-cycle
+13.33, beside about 0.5 ps of random jitter. The monitor's row `monitor_duty` is judged over 20 samples at
+each corner by replaying the search exactly on each sample's detector and string in transistors, with the
+comparator's trips and the code steps' kicks from one run a corner. It reads within 0.90 points at ff_cold
+but 1.558 points at tt and 2.708 points at ss_hot, because the detector's phase gates and input stage
+threshold the tap's own 30 to 60 ps edges before the chop, so their mismatch reaches the reading (row
+`chop_residual`, see the Duty-cycle monitor note). The row `loop_oscillator` repeats the ten-cycle
 transistor run on the fitted blocks from the same vtune, codes and reference edges. At tt the fitted
 oscillator held at the transistor run's vtune runs 6,621 ppm from the transistor's, and the divider
 corrections differ by 628 % of the transistor's largest. The transistor oscillator's varactor gates relax
@@ -169,8 +174,9 @@ behind a filter of some 26 µs and keeps the level its start gives it: band 7 at
 4.133 GHz at ff_cold, and its run at ratio 13.67 there stays in band 7 and reads 3.74 ps. At the lower
 level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
-The goal `whole_power_mw` is met at 22.23 mW, the loop's 9.122 mW and the routed logic's 13.11 mW. From
-its own simulated activity in LOCK the routed logic draws 5.17 mW (`power_lock_mw` of the `flow` bench,
+The goal `whole_power_mw` is met at 22.08 mW, the loop's 9.578 mW and the routed logic's 12.5 mW. The
+ten-cycle run at tt holds the IP's top whole, so the loop's figure includes the monitor's string and
+comparator. From its own simulated activity in LOCK the routed logic draws 5.19 mW (`power_lock_mw` of the `flow` bench,
 no row). `doc/phase_noise_tt.png` shows the random part of the jitter by source, `doc/tuning_tt.png` the
 tuning curves, and `doc/lock_tt.png` the lock from reset. The three plots were drawn by `make tuning`,
 `make loop` and `make phase-noise` at tt on commit 354afbe, whose circuits are those of the CI run. The
