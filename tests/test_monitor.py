@@ -304,6 +304,15 @@ class CornerTables(unittest.TestCase):
             monitor.read_table("ss_hot", self.folder)
 
 
+def scratch_file(name, text):
+    """A new temporary folder holding one file with this text, and the file's path."""
+    folder = tempfile.mkdtemp(prefix="monitor_case_")
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return folder, path
+
+
 class Waits(unittest.TestCase):
     def test_reset_values(self):
         print("monitor: the search's waits at reset come from the register block")
@@ -313,11 +322,9 @@ class Waits(unittest.TestCase):
 
     def test_kick_deck_must_match(self):
         print("monitor: a kick deck run at other waits than the search's is refused")
-        folder = tempfile.mkdtemp(prefix="monitor_waits_")
+        folder, path = scratch_file("kick.sp", "* Code step kick\n.param settle_swap=6\n.param settle_step=2\n"
+                                    ".param step_bits=0\n")
         try:
-            path = os.path.join(folder, "kick.sp")
-            with open(path, "w") as handle:
-                handle.write("* Code step kick\n.param settle_swap=6\n.param settle_step=2\n.param step_bits=0\n")
             monitor.check_kick_waits({"settle_swap": 6, "settle_step": 2, "step_bits": 0}, path)
             with self.assertRaises(monitor.BenchError):
                 monitor.check_kick_waits({"settle_swap": 2, "settle_step": 2, "step_bits": 3}, path)
@@ -328,14 +335,11 @@ class Waits(unittest.TestCase):
 class Wrapper(unittest.TestCase):
     def test_packing(self):
         print("monitor: the wrapper's header comment gives its vectors, most significant bit first")
-        folder = tempfile.mkdtemp(prefix="monitor_wrapper_")
+        folder, path = scratch_file("wrapper.sv", "// Duty search top for d_cosim\n"
+                                    "// inputs[3:0] = {start, cmp_out, rst_n, ref_clk}; outputs[26:0] = {valid, "
+                                    "duty_n[7:0], duty_p[7:0], cmp_clk, mon_code[5:0], mon_pol, mon_swap, mon_sel}\n"
+                                    "module wrapper;\nendmodule\n")
         try:
-            path = os.path.join(folder, "wrapper.sv")
-            with open(path, "w") as handle:
-                handle.write("// Duty search top for d_cosim\n"
-                             "// inputs[3:0] = {start, cmp_out, rst_n, ref_clk}; outputs[26:0] = {valid, "
-                             "duty_n[7:0], duty_p[7:0], cmp_clk, mon_code[5:0], mon_pol, mon_swap, mon_sel}\n"
-                             "module wrapper;\nendmodule\n")
             ports = monitor.wrapper_ports(path)
             self.assertEqual(ports["inputs"], ["start", "cmp_out", "rst_n", "ref_clk"])
             self.assertEqual(len(ports["outputs"]), 27)
@@ -373,17 +377,26 @@ def chain_data(path, trials, clocks=6, vdd=1.2):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+def replayed_runs(parts, level, flip_last_inverted=False):
+    """Both first searches of a level as a chain would give them, the inverted one's last trial flipped on request."""
+    runs = {}
+    for polarity in (0, 1):
+        average = parts.average("p", polarity, level)
+        code, trials = monitor.search(parts, average, 0, 32, False)
+        if polarity and flip_last_inverted:
+            last_code, last_decision = trials[-1]
+            trials = trials[:-1] + [(last_code, not last_decision)]
+            code = code | 1 if not last_decision else code & ~1
+        runs[polarity] = (trials, code, parts.tap_duty("p", level), average, False)
+    return runs
+
+
 class Chain(unittest.TestCase):
     def test_compare_agrees(self):
         print("monitor: a chain that decides as the replay reads the same, with no trial apart")
         parts = ideal_parts()
         level = 47.3
-        runs = {}
-        for polarity in (0, 1):
-            average = parts.average("p", polarity, level)
-            code, trials = monitor.search(parts, average, 0, 32, False)
-            runs[polarity] = (trials, code, parts.tap_duty("p", level), average, False)
-        figures = monitor.compare(parts, level, runs)
+        figures = monitor.compare(parts, level, replayed_runs(parts, level))
         self.assertEqual(figures["chain_error_pt"], 0.0)
         self.assertEqual(figures["chain_trials_differ"], 0)
 
@@ -391,16 +404,7 @@ class Chain(unittest.TestCase):
         print("monitor: one flipped last trial of the inverted search costs 10/63 point and one trial")
         parts = ideal_parts()
         level = 47.3
-        runs = {}
-        for polarity in (0, 1):
-            average = parts.average("p", polarity, level)
-            code, trials = monitor.search(parts, average, 0, 32, False)
-            if polarity:
-                last_code, last_decision = trials[-1]
-                trials = trials[:-1] + [(last_code, not last_decision)]
-                code = code | 1 if not last_decision else code & ~1
-            runs[polarity] = (trials, code, parts.tap_duty("p", level), average, False)
-        figures = monitor.compare(parts, level, runs)
+        figures = monitor.compare(parts, level, replayed_runs(parts, level, flip_last_inverted=True))
         self.assertAlmostEqual(figures["chain_error_pt"], 10 / 63, places=12)
         self.assertEqual(figures["chain_trials_differ"], 1)
 

@@ -319,15 +319,19 @@ def judge(parts):
     }
 
 
+def read_text(path, what=None):
+    """Text of a file, refusing a missing or unreadable one."""
+    try:
+        return "\n".join(measure.read_lines(path, what)) + "\n"
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
 # Decks
 
 def part_deck(path, corner):
     """A part deck with the corner's header and netlist included after its title line."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    text = read_text(path)
     title, _, body = text.partition("\n")
     return f'{title}\n.include "{corner.header}"\n.include "{corner.netlist}"\n{body}'
 
@@ -370,11 +374,7 @@ def write_table(corner, logs):
 def read_table(corner_name, folder=TABLES):
     """The committed corner table's figures, refused when any of its sources has changed since."""
     path = os.path.join(folder, f"{corner_name}.txt")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read the corner table {path}: {error}") from None
+    lines = read_text(path, "the corner table").splitlines()
     recorded, logs, part = {}, {}, None
     for number, line in enumerate(lines, start=1):
         if line.startswith("# source "):
@@ -413,11 +413,7 @@ def read_logs(folder):
     logs = {}
     for name, _ in PARTS:
         path = os.path.join(folder, name + ".log")
-        try:
-            with open(path) as handle:
-                logs[name] = handle.read()
-        except OSError as error:
-            raise BenchError(f"cannot read {path}: {error}") from None
+        logs[name] = read_text(path)
     return logs
 
 
@@ -432,11 +428,7 @@ def cpu_seconds():
 def wrapper_ports(path=None):
     """Bit names of the wrapper's input and output vectors, most significant first, from its header."""
     path = path or WRAPPER
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    text = read_text(path)
     ports = {}
     for vector in ("inputs", "outputs"):
         match = re.search(rf"{vector}\[(\d+):0\]\s*=\s*\{{([^}}]*)\}}", text)
