@@ -376,6 +376,16 @@ in the error budget above. The 60 sample runs cost 14.8 CPU-minutes, within the 
 made by ``make monitor-parts`` on the circuits of ce5ac40: the trip deck took 38.6 to 40.4 s and the kick
 deck 361.6 to 403.8 s of CPU at each corner.
 
+The whole-chain run (``make monitor-chain`` on the circuits of ce5ac40, ss_hot, without mismatch, 1711 s of
+CPU) picked 54.536 % on mon_p, where trial 48 of the straight search sits 0.014 codes from its trip and the
+step to it kicks 0.028 codes. The straight search reads code 48 in the chain and in the replay. The inverted
+search's last trial (bit 0, code 5) decides low in the chain and high in the replay, so the codes are 4 and
+5, and ``chain_error_pt`` reads 0.159 against the row's 0.1. The chain's averages over the searches sit
+0.66 codes above and 0.44 codes below the detector deck's settled values, which the replay uses, because the
+deck's short runs miss a settling of a few nanoseconds inside the detector (``monitor-detector-settling`` in
+the pending list). The replay is therefore exact on its parts, but the detector deck is not yet exact on
+the detector.
+
 On ideal part outputs (averages equal to the duty cycle, exact taps, no trip and no kick) the replay reads
 within 0.158 points at all 402 readings, against the 0.159 points (10/63) that the quantisation allows
 (``tests/test_monitor.py``).

@@ -54,6 +54,12 @@ monitor's 60 sample runs and the IP top in the ten-cycle run at tt are new (see 
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
 | `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 88 of 92 rows and the goal passed, the three deliberate faults were caught, and the four rows that failed are listed in `signoff/pending` |
 
+`signoff run --release`, the release bars with nothing open, was run once on each configuration outside CI,
+while the tree moved from commit 2efa077 to 5ae6a87, which differ only in how the monitor bench reads its
+files. `signoff/clkbuf.toml` and `signoff/div2_cml.toml` ended in SIGNOFF PASS, and
+`signoff/sscg.toml` in SIGNOFF FAIL, because its four unmet rows (`monitor_duty`, `chop_residual`,
+`jitter_ratios`, `loop_oscillator`) may not stay open at a release.
+
 The CML divider and the core-clock buffer are drawn. Every bench that holds them simulates their merged
 extraction (capacitance only, parallel fingers merged into multi-finger devices) with the kit's
 `pre_layout=1`, the slower of the two gate readings, and the drawn cells' configurations print the tool's
@@ -225,7 +231,9 @@ Other targets run single benches at tt, most of them a few minutes to a quarter 
 | `make layout` | the divider's and buffer's GDS, extraction and merged netlists in `build/layout` |
 | `make layout-png` | the layout pictures `doc/div2_cml_layout.png` and `doc/clkbuf_layout.png` |
 | `make phase-noise` | the `model` bench and the phase noise by source in `doc/phase_noise_tt.png` |
-| `make monitor` | the `monitor` bench at tt without mismatch, every level in one run (about 6 hours of one core, not in CI) |
+| `make monitor` | the `monitor` bench at tt without mismatch, the search replayed on the detector and string (about a quarter of a CPU-minute) |
+| `make monitor-parts` | the comparator's trip deck and the code steps' kick deck once at tt, ss_hot and ff_cold, written into the committed tables `benches/monitor/parts/` (about 20 CPU-minutes, the corners at once, not in CI) |
+| `make monitor-chain` | the whole monitor chain at ss_hot, straight and inverted, against the replay (about 30 CPU-minutes, not in CI) |
 | `make corners` | the `vco`, `bias`, `duty` and `lock` benches once at each of ten corners outside sign-off, `JOBS` at once (about 60 core-minutes, not in CI) |
 | `make filter` | the loop filter's search against the modulator's own sequence |
 | `make unit` | the logic's and the measurement scripts' own tests, without sign-off |
