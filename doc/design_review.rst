@@ -215,8 +215,9 @@ monitor that are answered so far.
      - serious
      - PMOS followers between the comparator's crossbar and its first pair, which take the coupling from
        7 to 14 fF to below 0.0001 fF, and the search's waits (six cycles after a swap change, two before
-       every trial of bits 4 to 0). Every step of the tree leaves at most 0.040 codes at ss_hot and every
-       return to 32 at most 0.063 codes (kick deck, schematic, without mismatch).
+       every trial of bits 4 to 0). Every step of the tree leaves at most 0.039 codes at ss_hot and every
+       return to 32 at most 0.062 codes (corner tables of ``make monitor-parts`` on the circuits of ce5ac40,
+       schematic, without mismatch).
      - the kick deck once a corner (``make monitor-parts``), whose table the ``monitor`` bench reads and
        refuses once a source changes; the whole-chain run at ss_hot (``make monitor-chain``)
      - yes

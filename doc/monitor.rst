@@ -136,8 +136,9 @@ A swap change connects the gate that held the last tap to the average, about 0.0
 them, and a wait of six cycles after it leaves a search below 0.04 codes. The kick deck holds the average
 at 55 % behind a copy of the detector's filter, measures every step of the tree once in chains from settled
 codes, and every return to 32 after its leaf. With the reset waits the largest kick of bits 4 to 0 is
-0.034 codes at tt, 0.040 at ss_hot and 0.025 at ff_cold, and the largest return is 0.063 codes, from code
-15 at ss_hot (kick deck, schematic, without mismatch).
+0.033 codes at tt (32 to 48), 0.039 at ss_hot (34 to 33) and 0.025 at ff_cold (16 to 24), and the largest
+return is 0.062 codes, from code 15 at ss_hot (the committed corner tables, ``make monitor-parts`` on the
+circuits of ce5ac40, schematic, without mismatch).
 
 
 Error budget
@@ -180,7 +181,7 @@ over 45 to 55 % on both phases (``duty_det`` deck, commit 7fad6c8).
      - 0.01
      - 0.01
      - 0.00
-     - largest kick (0.034, 0.063 and 0.025 codes) at 0.159 points a code
+     - largest kick (0.033, 0.062 and 0.025 codes) at 0.159 points a code
    * - Comparator residual after the swap
      - 0.02
      - 0.04

@@ -144,3 +144,11 @@ on main at 07541ab). The search now walks only while the target also lies past t
 nearer finalist to the next band, judged from the farther finalist's distance on the other side. A search
 whose counts are right never walks, and one that a wrong count sent two bands off still does
 (``band_search_tb``).
+
+Duty reading neither busy nor valid for a cycle
+-----------------------------------------------
+
+After the chop, ``DUTY_RESULT`` read BUSY 0 and VALID 0 in the first cycle after a reading ended, because the
+valid flag was set from done one cycle after busy fell, so a program polling BUSY could take a finished
+reading for an invalid one. The logic bench's chopped duty case found it when it read that cycle (10 of 185
+checks failed). VALID now reads the flag or done, and ``regs_tb`` checks that cycle.

@@ -510,3 +510,11 @@ found no solution at ss_hot (gmin and source stepping failed), so the loop bench
 ten-cycle run. Each detector flop's qb floats while its clock is low, and the solver left it near mid-rail.
 The cut deck now holds both qb nodes at the supply through 1 MΩ, the state the detector's reset leaves,
 and the operating point converges with the flops cleared.
+
+IP top's columns under the loop top's names
+-------------------------------------------
+
+When the ten-cycle run at tt first held the IP's top, the bench read its waveform under the loop top's names
+(``v(xpll.cp_out)``, ``v(vtune)``), which the IP top places under ``xip.xloop`` and ``xip``, so the run of
+572 s of CPU ended without a figure. The bench now reads each column under the name of the top it placed and
+keeps the loop top's names for its measurements.

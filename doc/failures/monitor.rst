@@ -159,3 +159,22 @@ stage, 0.21 from the polarity stage and 0.05 from the chain. When the tap's own 
 the reading moved 1.7 times as far, because the phase gate and the input stage see the tap's edges, which
 that mismatch changes. A smaller input stage, an input stage or polarity inverter of 0.26 µm length and
 smaller phase gates each left a sigma of 0.48 to 0.50 points over 8 samples. This failure is not fixed.
+
+Detector deck against the whole chain
+-------------------------------------
+
+The whole-chain run at ss_hot without mismatch (``make monitor-chain`` on the circuits of ce5ac40) held the
+average 0.66 codes above the detector deck's settled value in the straight search and 0.44 codes below it in
+the inverted one, so the inverted search's last trial decided low in the chain and high in the replay, and
+the row ``monitor_chain`` read 0.159 points against 0.1. A 120 ns run of the detector alone agrees with the
+chain, and the deck's drive mean still rises for about 5 ns after its start, so the deck's 1.1 ns runs miss
+a settling inside the detector. This failure is not fixed (``monitor-detector-settling``).
+
+Part decks over the sample budget
+---------------------------------
+
+The trip deck cost 142 to 183 s of CPU a sample with the real string, and 28 to 48 s with the string's tap
+behind the tree's resistance and capacitance, against about 15 s for all the part decks of a sample, and the
+kick deck 282 to 402 s a corner. Both now run once a corner without mismatch into committed tables
+(``make monitor-parts``), so the comparator's own mismatch is not in the samples
+(``monitor-corner-tables``). This is not fixed.
