@@ -17,7 +17,8 @@ TOP = os.path.join(spice.ROOT, "analog", "pll.spice")
 IP_TOP = os.path.join(spice.ROOT, "analog", "sscg_analog.spice")
 
 # The ten-cycle run at this corner holds the IP's top whole, string and comparator too, and the others the
-# loop top with the monitor's input loads, because the string and comparator add about 70 % to a run.
+# loop top with the monitor's input loads, because the string and comparator about double a run (620 s of
+# CPU at tt against 320 s).
 IP_TOP_CORNER = "tt"
 
 REF_FREQUENCY = 150e6
@@ -223,11 +224,9 @@ def top_values(corner, initial):
 
     # Move the cut operating point's nodes under the IP top's loop instance
     moved = os.path.join(corner.folder, "transistor_ip.ic")
-    try:
-        with open(initial) as source, open(moved, "w") as handle:
-            handle.write(source.read().replace("v(xpll.", "v(xip.xloop."))
-    except OSError as error:
-        raise measure.MeasureError(f"cannot move the initial conditions {initial}: {error}") from None
+    lines = measure.read_lines(initial, "the initial conditions")
+    with open(moved, "w") as handle:
+        handle.write("".join(line.replace("v(xpll.", "v(xip.xloop.") + "\n" for line in lines))
     return {"tops": f'.include "{TOP}"\n.include "{IP_TOP}"', "loop_top": os.path.join(DECKS, "top_ip.sp"),
             "loop": "xip.xloop", "vtune": "xip.vtune", "initial": moved}
 
