@@ -328,5 +328,10 @@ print ib_vco_ua ib_div_ua ib_buf_ua ib_cp_ua ib_mon_ua
 print ib_vco_cold_ua ib_vco_hot_ua ib_vco_drift_pct ib_div_cold_ua ib_div_hot_ua ib_div_drift_pct ib_buf_drift_pct
 print ib_cp_cold_ua ib_cp_hot_ua ib_cp_drift_pct ib_cp_r1_drift_pct
 print vset_030_v vset_057_v vset_085_v vset_settle_us vset_first_settle_us vset_ripple_mv power_mw power_off_uw
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -102,5 +102,10 @@ let ibuf = 0
 meas tran ibuf avg i(vbuf) from=3.6n to=5.6n > /dev/null
 let pbuf = -1e3*ibuf*v(vdd)[0]
 echo power_mw = $&pbuf
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

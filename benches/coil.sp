@@ -20,5 +20,10 @@ let q = imag(zdiff) / real(zdiff)
 * Print figures
 echo "l_nh = $&l_nh"
 echo "q = $&q"
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -204,5 +204,10 @@ let kick_inn_mv = 1e3*(inn_max - inn_min)
 
 print offset_mv offset_swapped_mv swap_residual_mv chatter_mv decision_ns
 print kick_inp_fc kick_inn_fc kick_inp_mv kick_inn_mv
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

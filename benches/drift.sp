@@ -443,5 +443,10 @@ let late_hz = const.f_late
 let runs = const.tries
 setscale index_row
 wrdata drift_points.txt temp_c band_code tune_v early_hz late_hz runs
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -96,5 +96,10 @@ let ibuf = 0
 meas tran ibuf avg i(vbuf) from=4.5n to=6.5n > /dev/null
 let pbuf = -1e3*ibuf*v(vdd_buf)[0]
 echo power_mw = $&pbuf
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -382,5 +382,10 @@ echo "glitch_mv = $&glitch_mv"
 echo "f_clk_ghz = $&fmeas"
 echo "power_uw = $&power"
 echo "cin_clk_ff = $&cin"
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

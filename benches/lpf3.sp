@@ -85,5 +85,10 @@ let c1_pf = ($c12 - $c2)*1e12
 let c2_pf = $c2*1e12
 let r3_kohm = $r3/1e3
 print r1_kohm c1_pf c2_pf r3_kohm fc_mhz pm_deg peaking_db
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -383,6 +383,11 @@ else
   print vset_settle_us c1_settle_us power_mw
   print source_margin_030_mv source_margin_085_mv sink_margin_030_mv sink_margin_085_mv
 end
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 
 .end

@@ -490,5 +490,10 @@ let tail_least_v = const.tail_margin_least
 let runs = const.tries
 setscale index_row
 wrdata vco_points.txt band_code tune_v early_hz late_hz amplitude_v common_v tail_a tail_margin_v tail_least_v runs
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -131,5 +131,10 @@ else
   echo "loop_gain_min = $&loop_gain_min"
   echo "loop_gain_max = $&loop_gain_max"
 end
+
+* Read the run's CPU time from the process's own accounting (USER_HZ ticks in /proc)
+set cpu_ticks = ( `cut -d ' ' -f 14-15 /proc/\$\$/stat` )
+let cpu_seconds = ($cpu_ticks[1] + $cpu_ticks[2]) / 100
+echo cpu_s = $&cpu_seconds
 .endc
 .end

@@ -865,3 +865,5 @@ if __name__ == "__main__":
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_s = {spice.cpu_seconds():.1f}", flush=True)

@@ -100,6 +100,13 @@ def simulate(folder, name, deck):
     return Result(result.stdout, elapsed, cpu)
 
 
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run(folder, name, deck):
     """Write a deck into folder, run it in batch mode and return its log and run time."""
     result = simulate(folder, name, deck)

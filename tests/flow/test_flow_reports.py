@@ -449,6 +449,7 @@ class Script(unittest.TestCase):
             "unclocked_pins_fast": "1", "multiple_clock_pins_fast": "1", "unconstrained_endpoints_fast": "7",
             "combinational_loops_fast": "2", "unconnected_generated_clocks_fast": "1",
             "missing_input_delays_fast": "4", "missing_output_delays_fast": "3"})
+        self.assertRegex(figures.pop("cpu_s"), r"^\d+\.\d$")
         self.assertEqual(figures, expected)
 
     def test_no_gates(self):

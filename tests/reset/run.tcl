@@ -53,3 +53,11 @@ if {$unknown != 0} {
     exit 1
 }
 puts "reset: every output known after reset"
+
+# Print the CPU time of this run and the children it waited for
+# /proc gives user and system ticks of the process (fields 14 and 15) and of its children (16 and 17).
+set handle [open /proc/self/stat]
+set stat [read $handle]
+close $handle
+set ticks [lrange [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]] " "] 11 14]
+puts [format "cpu_s = %.1f" [expr {([tcl::mathop::+ {*}$ticks]) / 100.0}]]
