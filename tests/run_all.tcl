@@ -148,6 +148,23 @@ if {!$unitOnly} {
         tally "signoff $config" $status 0 0
     }
     set parallelWall [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # Book each bench's CPU time at each corner from its runs' own cpu_s lines
+    set folders {}
+    foreach job $jobs {
+        lassign $job config name
+        set handle [open $config]
+        set text [read $handle]
+        close $handle
+        # Take the top-level name, which comes before the first table
+        regexp {^(.*?)(\n\[|$)} $text -> top
+        if {[regexp -line {^name = "([^"$]+)"} $top -> configName]} {
+            set name $configName
+        }
+        lappend folders [file join build signoff $name]
+    }
+    lassign [run costs "tclsh tests/costs.tcl [join $folders]"] status output
+    tally costs $status 0 0
 }
 
 # Print the open items
