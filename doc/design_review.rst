@@ -8,8 +8,8 @@ the test or run that covers it. The last column says whether that test exists in
 R11 to R20 come from a second reading of the revised plan, in which R11 and R12 are the cases of the
 issue "Cases from a second review of the plan".
 R21 to R42 come from a third reading, of the calibrated loop, the drawn cells and the monitor as built,
-and of the plan revised after it. The rows below hold the findings on the logic, the analog blocks and the
-monitor that are answered so far.
+and of the plan revised after it. R43 to R58 come from a fourth reading, of CI's cost, the oscillator's
+settling and the monitor. The rows below hold the findings that are answered so far.
 
 .. list-table::
    :header-rows: 1
@@ -365,6 +365,33 @@ monitor that are answered so far.
      - Each start holds its own preset code and is compared with that code's settled level.
      - rows ``bias_startup``, ``bias_start_vset``, ``bias_start_current``, ``bias_ready_time`` and
        ``bias_ready_margin`` at every corner
+     - yes
+   * - R46
+     - The same clean-clone CI run took 139.8 and 233.5 core-minutes as the machine's load changed. On a
+       later machine with two cores, 233.5 core-minutes is 117 minutes before the flow's serial route,
+       against CI's limit of 120.
+     - serious
+     - CI is held to 120 core-minutes on a quiet machine, build and faults included, and each bench to its
+       line of the architecture's Benches table. Every bench run prints its own CPU time (``cpu_s``), and
+       ``make test`` books each bench at each corner from those lines.
+     - the bench cost table that ``make test`` prints (``tests/costs.tcl``), and two clean-clone runs in the
+       Run time note
+     - yes
+   * - R47
+     - With Debian's ``python3`` first on the path, ``pip install matplotlib`` stops at
+       "externally-managed-environment", so ``.ci/run`` failed before its first test.
+     - minor
+     - ``.ci/run`` installs ``python3-matplotlib`` with the other Debian packages and falls back to pip only
+       for a Python that lacks it.
+     - a clean-clone ``.ci/run`` with ``/usr/bin`` first on the path (Run time note)
+     - yes
+   * - R50
+     - The model row's fault reran the 15-minute model bench at every corner, and the comparator's short
+       fault bench had no line in the budget, so the table summed to 140 to 146 core-minutes.
+     - serious
+     - The model row's fault is aimed at the short ``step`` bench, the model's phase step alone, and the
+       table holds the build and the 12 fault runs within 120 core-minutes.
+     - the faults' costs in the bench cost table and the Run time note
      - yes
 
 Review of a proposed detector input stage
