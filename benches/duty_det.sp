@@ -44,10 +44,18 @@ vpol pol 0 {pol_level*vdd}
 xdut vdd 0 mon_p mon_n sel pol avg duty_det
 
 * Start the filter near its settled value
-.ic v(xdut.f1)={start} v(xdut.f2)={start} v(avg)={start}
+* These sources hold the filter's nodes at start through 1e10 S in the operating point alone, as .ic
+* would, and carry no current once time passes zero. Each configuration is then set by alter, without
+* the reset that .ic needs, because a reset parses the whole netlist again (about 0.2 s of CPU a run).
+vstart start 0 {start}
+bstart_f1 xdut.f1 0 i=(time > 0 ? 0 : 1e10*(v(xdut.f1) - v(start)))
+bstart_f2 xdut.f2 0 i=(time > 0 ? 0 : 1e10*(v(xdut.f2) - v(start)))
+bstart_avg avg 0 i=(time > 0 ? 0 : 1e10*(v(avg) - v(start)))
 .options method=trap
 .csparam supply_level={vdd}
 .csparam clock_period={period}
+.csparam rise_edge={rise_time}
+.csparam fall_edge={fall_time}
 
 .control
 set num_threads=1
@@ -150,11 +158,14 @@ while sel_index < 2
       let passes = 0
       let repeat = 1
       while repeat = 1
-        alterparam level = $&level_now
-        alterparam sel_level = $&sel_index
-        alterparam pol_level = $&pol_index
-        alterparam start = $&guess
-        reset
+        let low_time = level_now*clock_period/100 - (rise_edge + fall_edge)/2
+        let sel_volts = sel_index*supply
+        let pol_volts = pol_index*supply
+        alter @vdrive_p[pulse] = [ $&supply 0 0 $&fall_edge $&rise_edge $&low_time $&clock_period ]
+        alter @vdrive_n[pulse] = [ 0 $&supply 0 $&rise_edge $&fall_edge $&low_time $&clock_period ]
+        alter vsel dc = $&sel_volts
+        alter vpol dc = $&pol_volts
+        alter vstart dc = $&guess
         tran 2p 1.1n 0 10p
         let runs = runs + 1
         let passes = passes + 1
