@@ -461,3 +461,21 @@ The span from fs_cold to sf_hot fell by only about 0.35 points. The loop still h
 its own slicer's trip point unless the replica takes nearly the whole weight, and then the slicers' own mismatch
 goes through in full, as it did in the replica-biased form above. This was not kept, and the n/p dependence
 stands.
+
+Step limit of the duty testbench
+--------------------------------
+
+The ``clkbuf`` testbench ran at a 2 ps step limit, which sets nearly all of its 2,943 time points over
+5.6 ns, and a run took 4.8 to 5.7 s of CPU. Over the 20 samples at tt on the merged extraction
+(``signoff sim signoff/clkbuf.toml clkbuf --corner tt``), a 1.5 ps limit moved the judged figure by up to
+0.014 points and the tool's reading by up to 0.035 points against 2 ps, which is how finely the step
+itself decides them. A 3 ps limit moved them by at most 0.0085 and 0.028 points and the power by 0.04 %,
+with worst samples of 0.5903 and 0.6650 points against 0.5903 and 0.6631, so it is kept (3.5 to 4.0 s a
+run). A 4 ps limit moved the duty figures as little (0.0077 and 0.026 points), but it moved the power by
+0.2 %, five times the change from 2 ps to 1.5 ps, and it was not kept.
+
+The testbench is not quite settled where it measures. With tt sample 19's seed, clk_p reads 50.59 % and
+50.57 % in the two cycles after 3 ns and approaches 50.55 % only after 5 ns, each cycle closing about 0.6
+of the remaining distance, so the judged figure reads about 0.04 points high. A settled start would need
+each sample's own slicer bias, and a shorter run cannot keep the tool reading's second cycle, which ends
+at 4.93 ns, or the power window from 3.6 ns to 5.6 ns.

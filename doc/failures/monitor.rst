@@ -178,3 +178,19 @@ behind the tree's resistance and capacitance, against about 15 s for all the par
 kick deck 282 to 402 s a corner. Both now run once a corner without mismatch into committed tables
 (``make monitor-parts``), so the comparator's own mismatch is not in the samples
 (``monitor-corner-tables``). This is not fixed.
+
+Detector deck parsed again for every run
+----------------------------------------
+
+The detector deck set each of a sample's 13 runs with ``alterparam`` and ``reset``, and every reset parses
+the whole netlist again, about 0.2 s of CPU against 0.33 s for the run's own transient. The deck took
+7.45 s of the sample's 9.2 s at tt (``signoff sim signoff/sscg.toml monitor --corner tt --samples 5``,
+schematic, commit db9be6c). The filter's start is now held by three behavioural sources that act in the
+operating point alone, as ``.ic`` did, and each configuration is set by ``alter``, so the netlist is parsed
+once. The five samples gave the same figures in every printed digit, and sample 1's settled averages
+agreed to 13 digits. The deck now takes 5.3 to 6.2 s and the whole sample 6.2 to 7.7 s. The worst of 20
+samples at tt is still 1.558 points for ``monitor_duty`` and 1.441 points for ``chop_residual``.
+
+Two other variants gave the same figures and saved nothing: the KLU solver (7.97 s against 7.64 s for the
+deck) and runs that stop at 1.0 ns instead of 1.1 ns. The taps deck's 1.3 s is nearly all the string's own
+netlist expansion (1.05 s, against 0.22 s for the models alone), so it keeps its own run.
