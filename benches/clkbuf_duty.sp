@@ -48,8 +48,8 @@ xmnp_tool mn_o_tool mon_n_tool vdd_tool vdd_tool sg13_lv_pmos w=4u l=0.13u
 .control
 set num_threads=1
 echo running the buffer for 5.6 ns
-* A 3 ps step limit moved no tt sample's figure by more than 2 ps moves it against 1.5 ps (0.014 points
-* judged, 0.035 on the tool's reading), and it saves a quarter of the run.
+* The 3 ps step limit moves no tt sample's figure further than a 1.5 ps limit moves it from 2 ps
+* (0.014 points judged, 0.035 on the tool's reading), and it saves a quarter of the run.
 tran 2p 5.6n 0 3p
 
 * measure two cycles of each phase at half supply, judged reading first
