@@ -119,13 +119,21 @@ def chain_schedule(bands, levels, start=START):
     return steps
 
 
+TAIL_POINTS = {}
+
+
 def tail_bias(corner, temp, buffer=False):
     """Voltage of the oscillator's tail gate and currents into the divider and buffer, from the bias block."""
-    name = f"fit_tail_t{temp:+.0f}".replace("+", "p").replace("-", "m")
-    values = dict(header=corner.header, netlist=corner.netlist, temp=temp)
-    log, _ = spice.run(corner.folder, name, spice.fill("fit_tail.sp", values))
-    currents = (spice.echoed(log, "vib"), abs(spice.echoed(log, "idiv")))
-    return currents + (abs(spice.echoed(log, "ibuf")),) if buffer else currents
+    # Solve each corner and temperature once, because the staircase, the divider fit and the noise
+    # budget all ask for the same operating point
+    key = (corner.folder, corner.header, corner.netlist, float(temp))
+    if key not in TAIL_POINTS:
+        name = f"fit_tail_t{temp:+.0f}".replace("+", "p").replace("-", "m")
+        values = dict(header=corner.header, netlist=corner.netlist, temp=temp)
+        log, _ = spice.run(corner.folder, name, spice.fill("fit_tail.sp", values))
+        TAIL_POINTS[key] = (spice.echoed(log, "vib"), abs(spice.echoed(log, "idiv")), abs(spice.echoed(log, "ibuf")))
+    currents = TAIL_POINTS[key]
+    return currents if buffer else currents[:2]
 
 
 def staircase(corner, temp, chains=CHAINS):

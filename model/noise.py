@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import filter as loop_filter  # noqa: E402
+import fit  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -125,14 +126,17 @@ def device_spectra(path):
     frequency = np.real(data[:, 0])
     total = np.real(data[:, names.index("onoise_spectrum")]) ** 2
 
-    # A device's total is a vector that no other vector extends with an underscore
+    # A device's total is a vector that no other vector extends with an underscore. Look up each
+    # name's own prefixes that end before an underscore, because a scan of every other vector
+    # costs seconds on the oscillator's 2400 vectors.
     vectors = {name: k for k, name in enumerate(names) if name.startswith("onoise_") and name != "onoise_spectrum"}
     devices, flicker = {}, {}
     for name, k in vectors.items():
         match = re.match(r"onoise_\w+?\.(.+)\.[^.]+$", name)
         if not match:
             continue
-        if not any(name.startswith(other + "_") for other in vectors if other != name and len(other) < len(name)):
+        cuts = [index for index, letter in enumerate(name) if letter == "_"]
+        if not any(name[:index] in vectors for index in cuts):
             devices[match.group(1)] = np.real(data[:, k]) ** 2
         elif name.endswith("_flicker") or name.endswith("1/f noise") or name.endswith("_1overf"):
             owner = match.group(1)
@@ -190,16 +194,7 @@ def window_frequencies(data, windows, skip):
 
 def tail_voltage(corner, temperature):
     """Voltage that the bias block holds on the oscillator's tail mirror input at a temperature."""
-    work = budget(corner)
-    key = ("tail", temperature)
-    if key not in work.results:
-        name = f"noise_tail_t{temperature:+.0f}".replace("+", "p").replace("-", "m")
-        deck = spice.fill("fit_tail.sp", {"header": corner.header, "netlist": corner.netlist,
-                                          "temp": f"{temperature:g}"})
-        result = spice.simulate(corner.folder, name, deck)
-        work.cpu += result.cpu
-        work.results[key] = spice.echoed(result.log, "vib")
-    return work.results[key]
+    return fit.tail_bias(corner, temperature)[0]
 
 
 def oscillator_run(corner, name, bands, vtune, kicks, stop, step, temperature=None):

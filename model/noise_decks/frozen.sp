@@ -37,6 +37,9 @@ Hsense_p sense_p 0 Vsense_p 1
 Hsense_n sense_n 0 Vsense_n 1
 Bsum sense_sum 0 V = v(sense_p) + v(sense_n)
 
+* Go straight to gmin stepping, because every operating point here fails the direct iteration first
+.options noopiter
+
 .control
 set num_threads=1
 set filetype=ascii
