@@ -54,6 +54,14 @@ SHIFT_CYCLES = 4
 MANUAL_CYCLE = 18
 HANDOVER_CYCLE = 22
 
+# Step bench: the divider lags by 0.5 ns at the release, as in the loop bench, and the run steps
+# at most 1 ns as the loop bench's own phase steps do. The response counts as settled once the
+# phase error stays within 2 % of the step.
+STEP_LAG = 0.5e-9
+STEP_STOP = 2.8e-6
+STEP_TMAX = 1e-9
+STEP_BAND = 0.02
+
 # The logic's outputs reach the blocks 100 ps after the clock, as a flop's clock to output.
 LOGIC_DELAY = 100e-12
 RELTOL = 1e-3
@@ -569,6 +577,40 @@ def phase_error(run, start, stop):
     return edges, error - np.mean(error[-SPAN:])
 
 
+def step_response(edges, error, release, band=STEP_BAND):
+    """Step, overshoot and settling of a phase error sampled at the reference edges.
+
+    The step is the error at the last edge before the release. The overshoot is the largest
+    excursion past zero against the step's sign, in percent of the step, and the settling time
+    runs from the release to the first edge after which the error stays within band times the
+    step (None when the last edge is still outside).
+    """
+    edges = np.asarray(edges, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if edges.shape != error.shape or edges.ndim != 1:
+        raise measure.MeasureError("the phase error and its edges differ in length")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(error))):
+        raise measure.MeasureError("a phase error or an edge is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the reference edges do not increase")
+    before, after = edges <= release, edges > release
+    if not np.any(before) or np.count_nonzero(after) < 8:
+        raise measure.MeasureError("the phase error does not span the release")
+    step = float(error[before][-1])
+    if step == 0:
+        raise measure.MeasureError("the loop was released with no phase error")
+    response = error[after] / step
+    overshoot = float(100 * max(0.0, -np.min(response)))
+    outside = np.nonzero(np.abs(response) > band)[0]
+    if len(outside) == 0:
+        settle = 0.0
+    elif outside[-1] == len(response) - 1:
+        settle = None
+    else:
+        settle = float(edges[after][outside[-1] + 1] - release)
+    return step, overshoot, settle
+
+
 def states(run):
     """Time in each state from the release, from the STATUS polls, in order of first visit."""
     times, values = run.status()
@@ -760,6 +802,55 @@ def lock_mode():
         raise measure.MeasureError("the loop did not lock, so the main job draws no plot")
 
 
+def step_fits(corner, ratio):
+    """Four-band oscillator fit and the block fits, with the planned band measured on its own when the
+    four bands missed it, and the planned codes."""
+    oscillators, blocks = fits(corner, full=False)
+    oscillator = oscillators[corner.temp]
+    band, icp, vtune = planned_codes(oscillator, ratio)
+    if band not in {point["band"] for point in oscillator["points"]}:
+        progress(f"band {band} was filled from the bank, so it is measured on its own")
+        oscillator = fit.oscillator_fit(corner, corner.temp, fit.single_chain(band), oscillator)
+        oscillators[corner.temp] = oscillator
+        band, icp, vtune = planned_codes(oscillator, ratio)
+    return oscillators, blocks, band, icp, vtune
+
+
+def step_mode():
+    """Phase step of the model at the corner, with the fits that it needs."""
+    corner = spice.Corner()
+    progress(f"step bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
+    built = build(corner)
+    ratio = 40 / 3
+    oscillators, blocks, band, icp, vtune = step_fits(corner, ratio)
+    oscillator = oscillators[corner.temp]
+    progress(f"band {band}, pump code {icp}, lock near {vtune:.3f} V")
+    model = Model(corner, built, oscillators, blocks)
+
+    # Place the reference so that the divider lags by the step at the release, then close the loop
+    delay = place_step(model, oscillator, band, icp, ratio, STEP_LAG)
+    progress(f"reference moved by {delay * 1e12:.0f} ps during the hold")
+    run = phase_step(model, "step", oscillator, band, icp, ratio, STEP_STOP, delay=delay, tmax=STEP_TMAX)
+    edges, error = phase_error(run, run.handover - 4 * REF_PERIOD, run.time[-1] - 1e-12)
+    step, overshoot, settle = step_response(edges, error, run.handover)
+    with open(os.path.join(corner.folder, "step_response.txt"), "w") as handle:
+        handle.write("time_us error_ps\n")
+        for edge, value in zip(edges, error):
+            handle.write(f"{(edge - run.handover) * 1e6:.5f} {value * 1e12:.3f}\n")
+    print("model: figures below from the model's phase step (fitted oscillator, detector, pump, bias and "
+          "dividers, lpf3 cell, logic co-simulated)")
+    print(f"step_lag_ps = {divider_lag(run, run.handover) * 1e12:.2f}")
+    print(f"step_error_ps = {step * 1e12:.2f}")
+    print(f"overshoot_pct = {overshoot:.3f}")
+    if settle is None:
+        span = run.time[-1] - run.handover
+        progress(f"the phase error is still outside {STEP_BAND * 100:.0f} % of the step at the stop, so "
+                 f"settle_us gives the span, a lower bound")
+        settle = span
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"loop_cpu_s = {model.cpu:.1f}")
+
+
 def model_mode():
     """Every run of the model bench at the corner."""
     corner = spice.Corner()
@@ -856,9 +947,9 @@ def model_mode():
 
 
 if __name__ == "__main__":
-    modes = {"model": model_mode, "lock": lock_mode}
+    modes = {"model": model_mode, "lock": lock_mode, "step": step_mode}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        print("usage: model_bench.py model|lock", file=sys.stderr)
+        print("usage: model_bench.py model|lock|step", file=sys.stderr)
         sys.exit(2)
     try:
         modes[sys.argv[1]]()

@@ -349,6 +349,47 @@ class Runs(unittest.TestCase):
         self.assertAlmostEqual(spent["vco"], 2e-6)
 
 
+class StepResponse(unittest.TestCase):
+    shape = np.array([1.0, 1.0, 1.0, 0.4, -0.2, -0.3, -0.1, 0.01, 0.002, 0.0, 0.0, 0.0, 0.0, 0.0])
+
+    def test_overshoot_and_settling(self):
+        print("model: a step of 0.5 ns that swings 30 % past zero reads 30 %, settled from the fifth edge after the release")
+        edges = 1e-6 + np.arange(len(self.shape)) * PERIOD
+        release = edges[2] + PERIOD / 2
+        for sign in (1, -1):
+            step, overshoot, settle = model_bench.step_response(edges, sign * 0.5e-9 * self.shape, release)
+            self.assertAlmostEqual(step, sign * 0.5e-9)
+            self.assertAlmostEqual(overshoot, 30.0)
+            self.assertAlmostEqual(settle, edges[7] - release)
+
+    def test_no_overshoot(self):
+        print("model: a response that decays without crossing zero reads no overshoot")
+        edges = np.arange(20) * PERIOD
+        error = 1e-9 * np.concatenate(([1.0, 1.0], np.exp(-np.arange(18) / 2.0)))
+        step, overshoot, settle = model_bench.step_response(edges, error, edges[1] + 1e-12)
+        self.assertEqual(overshoot, 0.0)
+        self.assertIsNotNone(settle)
+
+    def test_never_settles(self):
+        print("model: a response still outside the band at its last edge has no settling time")
+        edges = np.arange(12) * PERIOD
+        error = 1e-9 * np.array([1.0, 1.0, 0.5, -0.4, 0.3, -0.2, 0.2, -0.2, 0.1, -0.1, 0.1, -0.1])
+        self.assertIsNone(model_bench.step_response(edges, error, edges[1] + 1e-12)[2])
+
+    def test_garbled(self):
+        print("model: a non-finite error, unequal lengths, no span of the release or no step fail")
+        edges = np.arange(14) * PERIOD
+        error = 1e-9 * self.shape
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges, np.where(edges > 5 * PERIOD, np.nan, error), edges[2] + 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges[:-1], error, edges[2] + 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges, error, edges[-3])
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges, 0 * error, edges[2] + 1e-12)
+
+
 class Breakpoints(unittest.TestCase):
     lead = model_bench.BREAKPOINT_LEAD
 
