@@ -109,7 +109,7 @@ def read_raw(path):
             table = [[complex(*map(float, token.split(","))) for token in tokens[k * width + 1:(k + 1) * width]]
                      for k in range(points)]
         else:
-            table = [[float(token) for token in tokens[k * width + 1:(k + 1) * width]] for k in range(points)]
+            table = np.array(tokens, dtype=float).reshape(points, width)[:, 1:]
     except ValueError:
         raise measure.MeasureError(f"{path}: a value is not a number") from None
     data = np.array(table)
