@@ -292,3 +292,61 @@ varactors' gates, which then relaxed into the first step with their 15 and 21 ns
 fell to 9.7, 18.4 and 10.6 MHz at tt, ss_hot and ff_cold, and to 18.0, 10.0 and 12.7 MHz at ff_hot,
 tt_hot and fs_hot, where the ``lock`` bench now locks in 6.44, 7.11 and 6.87 µs (scratch ``lock`` runs of
 the commit that changed the start).
+
+Lock time and jitter against the fit's last digits
+--------------------------------------------------
+
+Solving the fit's staircase with KLU instead of the default solver moved every tank edge by 2 fs at most
+and every settled point by 0.2 to 0.6 kHz, except band 6 at 0.30 V, whose extrapolation moved by 38 kHz.
+Band 2's curve at its lock point for ratio 12.94 moved by 17 Hz and its slope by 1e-5, and the worst gain
+from ``noise.py`` by 1.7e-4. At tt the model bench then read ``lock_time_us`` 7.0400 against 7.0267 and
+``jitter_12p94_deterministic_ps`` 4.031 against 4.124 (worktree runs of the model bench before and after
+the change). The saved decks of the earlier run, rerun on the default solver with one parameter moved by a
+like amount, read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Figure
+   * - lock and spreading
+     - none
+     - lock time 7.0267 µs
+   * - lock and spreading
+     - ``f_5`` 400 Hz higher
+     - lock time 7.0400 µs
+   * - jitter at 12.94
+     - none
+     - 4.1245 ps
+   * - jitter at 12.94
+     - ``f_2`` 400 Hz higher, lower
+     - 4.1332 ps, 4.0424 ps
+   * - jitter at 12.94
+     - pump gain 1.7e-4 higher, lower
+     - 4.0188 ps, 4.0856 ps
+
+Both figures therefore carry numerical noise from the fit's last digits, two reference periods of the lock
+time's 64-period window and about 1.5 % of the deterministic jitter, and a change of solver or machine can
+move them that much. KLU is kept on the oscillator decks, where it saves 8 to 23 % of their CPU. The loop,
+pump, detector, bias and divider decks keep the default solver, because KLU saved nothing there (5.58 s
+against 5.40 s for the jitter run at 13.33, 7.75 s against 7.27 s for the pump fit).
+
+Logic library taken from the build
+----------------------------------
+
+Every run of the model bench builds the logic top through Verilator, about 12 s of CPU a corner, although
+``make build`` has already built the same library into ``build/make/cosim``. Taking the build's library
+was not kept, because a fault patch that changes ``rtl/`` would then meet a library built before the
+patch, and the logic fault would pass unseen.
+
+Filter fault on the whole model bench
+-------------------------------------
+
+The filter fault (R1 drawn a tenth of its length) failed ``lock_time``, so sign-off reran the whole model
+bench at every corner for it (382 s of CPU for three corners in the clean-clone CI run of d2bd32e). It now
+fails the step bench's ``step_overshoot``. At tt the good filter swings 13.2 % of the 0.5 ns step past
+zero and stays within 2 % of the step from 0.81 µs after the release. With the patch the loop rings with
+a period of about 1 µs, swings 236 % of the step (read against the mean of its last 64 periods, which
+has not settled) and is still outside 2 % at 2.7 µs. Each run took 86 s of CPU (step bench at tt,
+worktree runs with and without the patch).

@@ -199,3 +199,16 @@ beta-multiplier devices (xm1, xm3, xm4), mirrored 5 times into ib_vco and 50 tim
 turned into phase through the impulse sensitivity's mean, which the varactors' response to the
 tank's common mode sets. A filter on the tail's gate would remove it. This estimate rests on the
 sign of each device's current into a tank node holding over the cycle.
+
+Run time of the frozen spectra
+------------------------------
+
+The owner search in ``device_spectra`` compared every vector of a spectrum with every other one. On the
+frozen deck's 2400 vectors that took about 0.5 s a spectrum and 20 s for the 36 spectra, more than the
+deck itself. It now looks up each vector's own prefixes and gives the same densities.
+
+Every operating point of the frozen deck fails the direct iteration and ends in gmin stepping. Skipping the
+direct iteration (``noopiter``) cut the deck from 17.8 to 12.9 s of CPU and moved the densities by 3e-5 at
+most. Starting every point from the first point's solution with ``.nodeset`` cut it to 9.1 s, but it moved
+the total density by up to 0.65 % and one device's by 1.8 %, because the solver found different operating
+points, so it was not kept (scratch runs of the tt deck).
