@@ -1,6 +1,8 @@
 """Model bench"""
 
+import glob
 import os
+import shutil
 import subprocess
 import sys
 
@@ -30,6 +32,9 @@ PUMP_UNIT = 12.5e-6
 KVCO_PLAN = 500e6
 SPREAD_DEPTH = 0.005
 SPREAD_PERIOD = 2 * 2344 * REF_PERIOD
+
+# Logic top that the build makes from the same sources
+BUILT_LOGIC = os.path.join("build", "make", "cosim")
 
 # Run lengths, in seconds after the reset's release
 SPREAD_ON = 10.5e-6
@@ -259,14 +264,36 @@ def build(corner):
         if result.returncode != 0 or not os.path.isfile(target):
             raise spice.SimulationError(f"openvaf failed on {source}: {result.stdout.strip()[-300:]}")
         models.append(target)
-    progress("building the logic top through Verilator")
-    result = subprocess.run(["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), corner.folder,
-                             "sscg_cosim"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     library = os.path.join(corner.folder, "sscg_cosim.so")
-    if result.returncode != 0 or not os.path.isfile(library):
-        raise spice.SimulationError(f"the logic did not build: {result.stdout.strip()[-400:]}")
+    built = built_logic()
+    if built:
+        progress(f"taking the logic top from {os.path.relpath(built, spice.ROOT)}, newer than every source")
+        shutil.copyfile(built, library)
+    else:
+        progress("building the logic top through Verilator")
+        result = subprocess.run(["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), corner.folder,
+                                 "sscg_cosim"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0 or not os.path.isfile(library):
+            raise spice.SimulationError(f"the logic did not build: {result.stdout.strip()[-400:]}")
     spice.write_spiceinit(corner.folder, models)
     return library, models
+
+
+def built_logic(folder=BUILT_LOGIC):
+    """The build's logic top, or None when it is missing or older than any file it is built from.
+
+    A patch applied after the build, such as a fault's, leaves a source newer than the library, so
+    the bench then builds its own.
+    """
+    library = os.path.join(spice.ROOT, folder, "sscg_cosim.so")
+    if not os.path.isfile(library):
+        return None
+    sources = []
+    for pattern in ("rtl/*", "model/*.sv", "model/cosim/*"):
+        sources += [path for path in glob.glob(os.path.join(spice.ROOT, pattern)) if os.path.isfile(path)]
+    if not sources or max(os.path.getmtime(path) for path in sources) >= os.path.getmtime(library):
+        return None
+    return library
 
 
 def oscillator_parameters(fnom, cold, hot=None):
@@ -802,29 +829,20 @@ def lock_mode():
         raise measure.MeasureError("the loop did not lock, so the main job draws no plot")
 
 
-def step_fits(corner, ratio):
-    """Four-band oscillator fit and the block fits, with the planned band measured on its own when the
-    four bands missed it, and the planned codes."""
-    oscillators, blocks = fits(corner, full=False)
-    oscillator = oscillators[corner.temp]
-    band, icp, vtune = planned_codes(oscillator, ratio)
-    if band not in {point["band"] for point in oscillator["points"]}:
-        progress(f"band {band} was filled from the bank, so it is measured on its own")
-        oscillator = fit.oscillator_fit(corner, corner.temp, fit.single_chain(band), oscillator)
-        oscillators[corner.temp] = oscillator
-        band, icp, vtune = planned_codes(oscillator, ratio)
-    return oscillators, blocks, band, icp, vtune
-
-
 def step_mode():
     """Phase step of the model at the corner, with the fits that it needs."""
     corner = spice.Corner()
     progress(f"step bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
     built = build(corner)
     ratio = 40 / 3
-    oscillators, blocks, band, icp, vtune = step_fits(corner, ratio)
+
+    # Fit four bands and fill the others from the binary bank, as the lock bench does, because the
+    # step holds one band and its response rests on that band's slope alone
+    oscillators, blocks = fits(corner, full=False)
     oscillator = oscillators[corner.temp]
-    progress(f"band {band}, pump code {icp}, lock near {vtune:.3f} V")
+    band, icp, vtune = planned_codes(oscillator, ratio)
+    measured = "measured" if band in {point["band"] for point in oscillator["points"]} else "filled from the bank"
+    progress(f"band {band} ({measured}), pump code {icp}, lock near {vtune:.3f} V")
     model = Model(corner, built, oscillators, blocks)
 
     # Place the reference so that the divider lags by the step at the release, then close the loop
@@ -839,8 +857,8 @@ def step_mode():
             handle.write(f"{(edge - run.handover) * 1e6:.5f} {value * 1e12:.3f}\n")
     print("model: figures below from the model's phase step (fitted oscillator, detector, pump, bias and "
           "dividers, lpf3 cell, logic co-simulated)")
-    print(f"step_lag_ps = {divider_lag(run, run.handover) * 1e12:.2f}")
-    print(f"step_error_ps = {step * 1e12:.2f}")
+    print(f"lag_ps = {divider_lag(run, run.handover) * 1e12:.2f}")
+    print(f"start_error_ps = {step * 1e12:.2f}")
     print(f"overshoot_pct = {overshoot:.3f}")
     if settle is None:
         span = run.time[-1] - run.handover

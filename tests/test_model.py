@@ -390,6 +390,45 @@ class StepResponse(unittest.TestCase):
             model_bench.step_response(edges, 0 * error, edges[2] + 1e-12)
 
 
+class BuiltLogic(unittest.TestCase):
+    def tree(self, root, library_time, source_time):
+        for folder in ("rtl", "model/cosim", "build/make/cosim"):
+            os.makedirs(os.path.join(root, folder), exist_ok=True)
+        for path, stamp in (("rtl/sscg_logic.sv", source_time), ("model/cosim/sscg_cosim.sv", source_time),
+                            ("build/make/cosim/sscg_cosim.so", library_time)):
+            with open(os.path.join(root, path), "w") as handle:
+                handle.write("x\n")
+            os.utime(os.path.join(root, path), (stamp, stamp))
+
+    def found(self, root):
+        saved = model_bench.spice.ROOT
+        model_bench.spice.ROOT = root
+        try:
+            return model_bench.built_logic()
+        finally:
+            model_bench.spice.ROOT = saved
+
+    def test_newer_library_is_taken(self):
+        print("model: the build's logic top is taken when it is newer than every source")
+        with tempfile.TemporaryDirectory() as root:
+            self.tree(root, 2000.0, 1000.0)
+            self.assertEqual(self.found(root), os.path.join(root, "build/make/cosim/sscg_cosim.so"))
+
+    def test_patched_source_is_rebuilt(self):
+        print("model: a source newer than the build's logic top, as a fault patch leaves it, is built again")
+        with tempfile.TemporaryDirectory() as root:
+            self.tree(root, 2000.0, 1000.0)
+            os.utime(os.path.join(root, "rtl/sscg_logic.sv"), (3000.0, 3000.0))
+            self.assertIsNone(self.found(root))
+
+    def test_missing_library(self):
+        print("model: no logic top in the build means the bench builds its own")
+        with tempfile.TemporaryDirectory() as root:
+            self.tree(root, 2000.0, 1000.0)
+            os.remove(os.path.join(root, "build/make/cosim/sscg_cosim.so"))
+            self.assertIsNone(self.found(root))
+
+
 class Breakpoints(unittest.TestCase):
     lead = model_bench.BREAKPOINT_LEAD
 

@@ -335,10 +335,12 @@ against 5.40 s for the jitter run at 13.33, 7.75 s against 7.27 s for the pump f
 Logic library taken from the build
 ----------------------------------
 
-Every run of the model bench builds the logic top through Verilator, about 12 s of CPU a corner, although
-``make build`` has already built the same library into ``build/make/cosim``. Taking the build's library
-was not kept, because a fault patch that changes ``rtl/`` would then meet a library built before the
-patch, and the logic fault would pass unseen.
+Every run of the model bench built the logic top through Verilator, about 12 s of CPU a corner, although
+``make build`` builds the same library into ``build/make/cosim``. The bench now takes the build's library
+when it is newer than every file in ``rtl/``, ``model/cosim/`` and ``model/*.sv``, and builds its own
+otherwise. Taking it without that check was rejected, because a fault patch that changes ``rtl/`` after
+the build would meet a library built before the patch, and the logic fault would pass unseen. With the
+logic fault's patch applied to a scratch copy, the check refuses the build's library.
 
 Filter fault on the whole model bench
 -------------------------------------
