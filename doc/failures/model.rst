@@ -348,7 +348,8 @@ Filter fault on the whole model bench
 The filter fault (R1 drawn a tenth of its length) failed ``lock_time``, so sign-off reran the whole model
 bench at every corner for it (382 s of CPU for three corners in the clean-clone CI run of d2bd32e). It now
 fails the step bench's ``step_overshoot``. At tt the good filter swings 13.2 % of the 0.5 ns step past
-zero and stays within 2 % of the step from 0.81 µs after the release. With the patch the loop rings with
-a period of about 1 µs, swings 236 % of the step (read against the mean of its last 64 periods, which
-has not settled) and is still outside 2 % at 2.7 µs. Each run took 86 s of CPU (step bench at tt,
-worktree runs with and without the patch).
+zero and stays within 2 % of the step from 0.79 µs after the release. With the patch the loop rings with
+a period of about 1 µs, swings 237 % of the step (read against the mean of its last 64 periods, which
+has not settled) and is still outside 2 % at 2.7 µs. The step bench took 66.5 s of CPU with the build's
+logic top and 80.0 s with the patched copy, which built its own (step bench at tt, worktree run and a
+scratch copy with the patch applied).
