@@ -1,6 +1,8 @@
 """Model bench"""
 
+import glob
 import os
+import shutil
 import subprocess
 import sys
 
@@ -31,6 +33,9 @@ KVCO_PLAN = 500e6
 SPREAD_DEPTH = 0.005
 SPREAD_PERIOD = 2 * 2344 * REF_PERIOD
 
+# Logic top that the build makes from the same sources
+BUILT_LOGIC = os.path.join("build", "make", "cosim")
+
 # Run lengths, in seconds after the reset's release
 SPREAD_ON = 10.5e-6
 SPREAD_TAIL = 2e-6
@@ -53,6 +58,14 @@ SHIFT_CYCLE = 13
 SHIFT_CYCLES = 4
 MANUAL_CYCLE = 18
 HANDOVER_CYCLE = 22
+
+# Step bench: the divider lags by 0.5 ns at the release, as in the loop bench, and the run steps
+# at most 1 ns as the loop bench's own phase steps do. The response counts as settled once the
+# phase error stays within 2 % of the step.
+STEP_LAG = 0.5e-9
+STEP_STOP = 2.8e-6
+STEP_TMAX = 1e-9
+STEP_BAND = 0.02
 
 # The logic's outputs reach the blocks 100 ps after the clock, as a flop's clock to output.
 LOGIC_DELAY = 100e-12
@@ -251,14 +264,36 @@ def build(corner):
         if result.returncode != 0 or not os.path.isfile(target):
             raise spice.SimulationError(f"openvaf failed on {source}: {result.stdout.strip()[-300:]}")
         models.append(target)
-    progress("building the logic top through Verilator")
-    result = subprocess.run(["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), corner.folder,
-                             "sscg_cosim"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     library = os.path.join(corner.folder, "sscg_cosim.so")
-    if result.returncode != 0 or not os.path.isfile(library):
-        raise spice.SimulationError(f"the logic did not build: {result.stdout.strip()[-400:]}")
+    built = built_logic()
+    if built:
+        progress(f"taking the logic top from {os.path.relpath(built, spice.ROOT)}, newer than every source")
+        shutil.copyfile(built, library)
+    else:
+        progress("building the logic top through Verilator")
+        result = subprocess.run(["tclsh", os.path.join(spice.ROOT, "model", "cosim", "build.tcl"), corner.folder,
+                                 "sscg_cosim"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if result.returncode != 0 or not os.path.isfile(library):
+            raise spice.SimulationError(f"the logic did not build: {result.stdout.strip()[-400:]}")
     spice.write_spiceinit(corner.folder, models)
     return library, models
+
+
+def built_logic(folder=BUILT_LOGIC):
+    """The build's logic top, or None when it is missing or older than any file it is built from.
+
+    A patch applied after the build, such as a fault's, leaves a source newer than the library, so
+    the bench then builds its own.
+    """
+    library = os.path.join(spice.ROOT, folder, "sscg_cosim.so")
+    if not os.path.isfile(library):
+        return None
+    sources = []
+    for pattern in ("rtl/*", "model/*.sv", "model/cosim/*"):
+        sources += [path for path in glob.glob(os.path.join(spice.ROOT, pattern)) if os.path.isfile(path)]
+    if not sources or max(os.path.getmtime(path) for path in sources) >= os.path.getmtime(library):
+        return None
+    return library
 
 
 def oscillator_parameters(fnom, cold, hot=None):
@@ -569,6 +604,40 @@ def phase_error(run, start, stop):
     return edges, error - np.mean(error[-SPAN:])
 
 
+def step_response(edges, error, release, band=STEP_BAND):
+    """Step, overshoot and settling of a phase error sampled at the reference edges.
+
+    The step is the error at the last edge before the release. The overshoot is the largest
+    excursion past zero against the step's sign, in percent of the step, and the settling time
+    runs from the release to the first edge after which the error stays within band times the
+    step (None when the last edge is still outside).
+    """
+    edges = np.asarray(edges, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if edges.shape != error.shape or edges.ndim != 1:
+        raise measure.MeasureError("the phase error and its edges differ in length")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(error))):
+        raise measure.MeasureError("a phase error or an edge is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the reference edges do not increase")
+    before, after = edges <= release, edges > release
+    if not np.any(before) or np.count_nonzero(after) < 8:
+        raise measure.MeasureError("the phase error does not span the release")
+    step = float(error[before][-1])
+    if step == 0:
+        raise measure.MeasureError("the loop was released with no phase error")
+    response = error[after] / step
+    overshoot = float(100 * max(0.0, -np.min(response)))
+    outside = np.nonzero(np.abs(response) > band)[0]
+    if len(outside) == 0:
+        settle = 0.0
+    elif outside[-1] == len(response) - 1:
+        settle = None
+    else:
+        settle = float(edges[after][outside[-1] + 1] - release)
+    return step, overshoot, settle
+
+
 def states(run):
     """Time in each state from the release, from the STATUS polls, in order of first visit."""
     times, values = run.status()
@@ -760,6 +829,46 @@ def lock_mode():
         raise measure.MeasureError("the loop did not lock, so the main job draws no plot")
 
 
+def step_mode():
+    """Phase step of the model at the corner, with the fits that it needs."""
+    corner = spice.Corner()
+    progress(f"step bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
+    built = build(corner)
+    ratio = 40 / 3
+
+    # Fit four bands and fill the others from the binary bank, as the lock bench does, because the
+    # step holds one band and its response rests on that band's slope alone
+    oscillators, blocks = fits(corner, full=False)
+    oscillator = oscillators[corner.temp]
+    band, icp, vtune = planned_codes(oscillator, ratio)
+    measured = "measured" if band in {point["band"] for point in oscillator["points"]} else "filled from the bank"
+    progress(f"band {band} ({measured}), pump code {icp}, lock near {vtune:.3f} V")
+    model = Model(corner, built, oscillators, blocks)
+
+    # Place the reference so that the divider lags by the step at the release, then close the loop
+    delay = place_step(model, oscillator, band, icp, ratio, STEP_LAG)
+    progress(f"reference moved by {delay * 1e12:.0f} ps during the hold")
+    run = phase_step(model, "step", oscillator, band, icp, ratio, STEP_STOP, delay=delay, tmax=STEP_TMAX)
+    edges, error = phase_error(run, run.handover - 4 * REF_PERIOD, run.time[-1] - 1e-12)
+    step, overshoot, settle = step_response(edges, error, run.handover)
+    with open(os.path.join(corner.folder, "step_response.txt"), "w") as handle:
+        handle.write("time_us error_ps\n")
+        for edge, value in zip(edges, error):
+            handle.write(f"{(edge - run.handover) * 1e6:.5f} {value * 1e12:.3f}\n")
+    print("model: figures below from the model's phase step (fitted oscillator, detector, pump, bias and "
+          "dividers, lpf3 cell, logic co-simulated)")
+    print(f"lag_ps = {divider_lag(run, run.handover) * 1e12:.2f}")
+    print(f"start_error_ps = {step * 1e12:.2f}")
+    print(f"overshoot_pct = {overshoot:.3f}")
+    if settle is None:
+        span = run.time[-1] - run.handover
+        progress(f"the phase error is still outside {STEP_BAND * 100:.0f} % of the step at the stop, so "
+                 f"settle_us gives the span, a lower bound")
+        settle = span
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"loop_cpu_s = {model.cpu:.1f}")
+
+
 def model_mode():
     """Every run of the model bench at the corner."""
     corner = spice.Corner()
@@ -856,9 +965,9 @@ def model_mode():
 
 
 if __name__ == "__main__":
-    modes = {"model": model_mode, "lock": lock_mode}
+    modes = {"model": model_mode, "lock": lock_mode, "step": step_mode}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        print("usage: model_bench.py model|lock", file=sys.stderr)
+        print("usage: model_bench.py model|lock|step", file=sys.stderr)
         sys.exit(2)
     try:
         modes[sys.argv[1]]()

@@ -349,6 +349,86 @@ class Runs(unittest.TestCase):
         self.assertAlmostEqual(spent["vco"], 2e-6)
 
 
+class StepResponse(unittest.TestCase):
+    shape = np.array([1.0, 1.0, 1.0, 0.4, -0.2, -0.3, -0.1, 0.01, 0.002, 0.0, 0.0, 0.0, 0.0, 0.0])
+
+    def test_overshoot_and_settling(self):
+        print("model: a step of 0.5 ns that swings 30 % past zero reads 30 %, settled from the fifth edge after the release")
+        edges = 1e-6 + np.arange(len(self.shape)) * PERIOD
+        release = edges[2] + PERIOD / 2
+        for sign in (1, -1):
+            step, overshoot, settle = model_bench.step_response(edges, sign * 0.5e-9 * self.shape, release)
+            self.assertAlmostEqual(step, sign * 0.5e-9)
+            self.assertAlmostEqual(overshoot, 30.0)
+            self.assertAlmostEqual(settle, edges[7] - release)
+
+    def test_no_overshoot(self):
+        print("model: a response that decays without crossing zero reads no overshoot")
+        edges = np.arange(20) * PERIOD
+        error = 1e-9 * np.concatenate(([1.0, 1.0], np.exp(-np.arange(18) / 2.0)))
+        step, overshoot, settle = model_bench.step_response(edges, error, edges[1] + 1e-12)
+        self.assertEqual(overshoot, 0.0)
+        self.assertIsNotNone(settle)
+
+    def test_never_settles(self):
+        print("model: a response still outside the band at its last edge has no settling time")
+        edges = np.arange(12) * PERIOD
+        error = 1e-9 * np.array([1.0, 1.0, 0.5, -0.4, 0.3, -0.2, 0.2, -0.2, 0.1, -0.1, 0.1, -0.1])
+        self.assertIsNone(model_bench.step_response(edges, error, edges[1] + 1e-12)[2])
+
+    def test_garbled(self):
+        print("model: a non-finite error, unequal lengths, no span of the release or no step fail")
+        edges = np.arange(14) * PERIOD
+        error = 1e-9 * self.shape
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges, np.where(edges > 5 * PERIOD, np.nan, error), edges[2] + 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges[:-1], error, edges[2] + 1e-12)
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges, error, edges[-3])
+        with self.assertRaises(measure.MeasureError):
+            model_bench.step_response(edges, 0 * error, edges[2] + 1e-12)
+
+
+class BuiltLogic(unittest.TestCase):
+    def tree(self, root, library_time, source_time):
+        for folder in ("rtl", "model/cosim", "build/make/cosim"):
+            os.makedirs(os.path.join(root, folder), exist_ok=True)
+        for path, stamp in (("rtl/sscg_logic.sv", source_time), ("model/cosim/sscg_cosim.sv", source_time),
+                            ("build/make/cosim/sscg_cosim.so", library_time)):
+            with open(os.path.join(root, path), "w") as handle:
+                handle.write("x\n")
+            os.utime(os.path.join(root, path), (stamp, stamp))
+
+    def found(self, root):
+        saved = model_bench.spice.ROOT
+        model_bench.spice.ROOT = root
+        try:
+            return model_bench.built_logic()
+        finally:
+            model_bench.spice.ROOT = saved
+
+    def test_newer_library_is_taken(self):
+        print("model: the build's logic top is taken when it is newer than every source")
+        with tempfile.TemporaryDirectory() as root:
+            self.tree(root, 2000.0, 1000.0)
+            self.assertEqual(self.found(root), os.path.join(root, "build/make/cosim/sscg_cosim.so"))
+
+    def test_patched_source_is_rebuilt(self):
+        print("model: a source newer than the build's logic top, as a fault patch leaves it, is built again")
+        with tempfile.TemporaryDirectory() as root:
+            self.tree(root, 2000.0, 1000.0)
+            os.utime(os.path.join(root, "rtl/sscg_logic.sv"), (3000.0, 3000.0))
+            self.assertIsNone(self.found(root))
+
+    def test_missing_library(self):
+        print("model: no logic top in the build means the bench builds its own")
+        with tempfile.TemporaryDirectory() as root:
+            self.tree(root, 2000.0, 1000.0)
+            os.remove(os.path.join(root, "build/make/cosim/sscg_cosim.so"))
+            self.assertIsNone(self.found(root))
+
+
 class Breakpoints(unittest.TestCase):
     lead = model_bench.BREAKPOINT_LEAD
 
