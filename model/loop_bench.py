@@ -62,16 +62,22 @@ VARACTOR_GATES = ("gate_low_p", "gate_low_n", "gate_high_p", "gate_high_n")
 FITTED_STEP = 10e-12
 HELD_WINDOW = 2e-9
 FITTED_TAIL = 2e-9
+PROBE_AFTER = 0.5 * REF_PERIOD + 1e-9
 FITTED_PHASE = 10.0
 PLACEMENTS = 4
 
 # settling run and its model, in the model's deck
 # Lock rises 1.70 us (tt) to 2.13 us (ff_cold, where vtune pulls from the 0.6 V preset to 0.43 V in
-# band 7) after the reset's release, when the lock detector's first clean 256-period run ends, and the
-# run goes on for at least 85 periods more, so that the last 64-period window, which the frequency
-# error and vtune are read over, lies wholly after the rise.
+# band 7) after the release, when the lock detector's first clean 256-period run ends. The model's run
+# goes on to SETTLE_STOP.
 SETTLE_STOP = 2.8e-6
 SETTLE_CELLS = ("bias", "pfd", "cp")
+
+# Stop the cells' run 80 periods after the model's run first asserts lock from the same start, so
+# that the last 64-period window, which the frequency error and vtune are read over, starts 15
+# periods or more after the rise. Both runs' lock detectors rose 1.703 us after the release at tt.
+# A cells' run that asserts lock too late for its stop is made again to SETTLE_STOP.
+LOCK_MARGIN = 16
 
 # Both step runs limit the step to 1 ns. The limit was set against stale prescaler samples, which
 # the time points forced ahead of every reference edge now prevent, and the step comparison has been
@@ -462,9 +468,14 @@ def reference_rows(data, vdd):
     return rows
 
 
-def fitted_once(corner, model, codes, data, phase, costs):
-    """One ten-cycle run on the fitted blocks from a starting phase, and its record."""
+def fitted_once(corner, model, codes, data, phase, costs, probe=False):
+    """One ten-cycle run on the fitted blocks from a starting phase, and its record.
+
+    A probe stops half a period after the first reference edge past the release and gives only the
+    divider edge nearest that edge and the held period.
+    """
     folder = corner.folder
+    stop = data["first"] + PROBE_AFTER if probe else data["finish"] + FITTED_TAIL
     with open(os.path.join(folder, "fitted_clock.txt"), "w") as handle:
         handle.write("\n".join(reference_rows(data, corner.vdd)) + "\n")
     band = bits(codes["band"], 3)
@@ -490,18 +501,27 @@ def fitted_once(corner, model, codes, data, phase, costs):
         "oscillator": model_bench.oscillator_parameters(fnom, codes["fit"]), "cin": f"{codes['fit']['cin']:.4e}",
         "replay": replay,
         "divider": f"fnom={fnom:.9e} delay={divider['delay']:.4e} high={divider['high']:.4e}",
-        "phase": f"{phase:.6f}", "step": f"{FITTED_STEP:.3g}", "stop": f"{data['finish'] + FITTED_TAIL:.6e}",
+        "phase": f"{phase:.6f}", "step": f"{FITTED_STEP:.3g}", "stop": f"{stop:.6e}",
         "waveform": "fitted.txt", "events": "fitted.vcd",
     }
     # Run on past the transistor run's end, holding its last vtune, because a fitted oscillator that runs
     # slower puts its last divider edge later than the transistor's
     spice.write_spiceinit(folder, model.models)
-    simulate(corner, costs, "fitted", "fitted.sp", values, data["finish"] + FITTED_TAIL)
+    simulate(corner, costs, "fitted_probe" if probe else "fitted", "fitted.sp", values, stop)
     run = measure.read_wrdata(os.path.join(folder, "fitted.txt"), ["v(phase)", "v(freq)", "v(cp_out)"], repeats=True)
     events = measure.read_vcd(os.path.join(folder, "fitted.vcd"))
     times, levels = (np.asarray(item, dtype=float) for item in events["div"])
     divider_edges = times[levels == 1]
     times, levels = (np.asarray(item, dtype=float) for item in events["ref_d"])
+    window = measure.hermite(run["time"], run["v(phase)"], 1e9 * run["v(freq)"],
+                             [data["release"] - HELD_WINDOW, data["release"]])
+    period = 2 * HELD_WINDOW / (fnom * HELD_WINDOW + window[1] - window[0])
+    if probe:
+        reference = times[(levels == 1) & (times > data["release"])]
+        if len(reference) == 0 or len(divider_edges) == 0:
+            raise measure.MeasureError("the fitted probe gave no reference or divider edge after the release")
+        near = divider_edges[np.argmin(np.abs(divider_edges - reference[0]))]
+        return {"held_period": period, "divider": np.array([near])}
     reference, paired, steps = pair_edges(times[levels == 1], divider_edges, run["time"], run["v(cp_out)"],
                                           data["release"])
 
@@ -511,9 +531,6 @@ def fitted_once(corner, model, codes, data, phase, costs):
     cycles = counted - counted[0]
     if np.max(np.abs(cycles - np.round(cycles))) > 0.05:
         raise measure.MeasureError("the fitted divider's edges do not fall on whole core cycles")
-    window = measure.hermite(run["time"], run["v(phase)"], 1e9 * run["v(freq)"],
-                             [data["release"] - HELD_WINDOW, data["release"]])
-    period = 2 * HELD_WINDOW / (fnom * HELD_WINDOW + window[1] - window[0])
     return {"held_period": period, "reference": reference, "divider": paired,
             "cycles": np.round(cycles).astype(int), "steps": steps}
 
@@ -524,10 +541,15 @@ def fitted_loop(corner, model, codes, transistors, costs):
     data["vtune_release"] = transistors["vtune_release"]
     phase = FITTED_PHASE
     lag = None
-    for _ in range(PLACEMENTS):
-        record = fitted_once(corner, model, codes, data, phase, costs)
+
+    # Place the start from a short probe first, so that the whole run is made once when it lands
+    for attempt in range(PLACEMENTS + 1):
+        probe = attempt == 0
+        record = fitted_once(corner, model, codes, data, phase, costs, probe=probe)
         lag = target["divider"][0] - record["divider"][0]
         if abs(lag) < 1e-12:
+            if probe:
+                continue
             return record
 
         # Move the start by the lag, kept where the first edge loads the reset word
@@ -626,6 +648,21 @@ def settling_figures(run):
             "settle": settling_time(ends, errors, run.handover), "end": float(ends[-1])}
 
 
+def settling_stop(run):
+    """Stop of the settling run from the reset's release, LOCK_MARGIN periods past a 64-period window
+    after the first lock of run, at most SETTLE_STOP."""
+    lock = first_lock(run.events, run.handover)
+    if lock is None:
+        return SETTLE_STOP
+    return min(SETTLE_STOP, lock - run.release + (WINDOW_PERIODS + LOCK_MARGIN) * REF_PERIOD)
+
+
+def lock_before_window(run):
+    """True when the run's lock first rose before its last 64-period window starts."""
+    lock = first_lock(run.events, run.handover)
+    return lock is not None and lock <= settling_figures(run)["end"] - WINDOW_PERIODS * REF_PERIOD
+
+
 def settling_runs(model, codes, costs):
     """The phase step on the transistor bias, detector and pump and on their models, from the same start."""
     band, code, oscillator = codes["band"], codes["pump_code"], codes["fit"]
@@ -636,13 +673,22 @@ def settling_runs(model, codes, costs):
     costs.stop("placement", started)
     print(f"loop: reference moved by {delay * 1e12:.0f} ps during the hold", flush=True)
 
-    runs = {}
-    for name, cells in (("step_model", ()), ("settling", SETTLE_CELLS)):
+    def step(name, stop, cells=()):
         started = costs.start()
-        runs[name] = model_bench.phase_step(model, name, oscillator, band, code, RATIO, SETTLE_STOP, cells=cells,
-                                            delay=delay, tmax=SETTLE_TMAX)
-        costs.stop(name, started, SETTLE_STOP)
-    transistor, behavioural = runs["settling"], runs["step_model"]
+        run = model_bench.phase_step(model, name, oscillator, band, code, RATIO, stop, cells=cells, delay=delay,
+                                     tmax=SETTLE_TMAX)
+        costs.stop(name, started, stop)
+        return run
+
+    # Run the model first and stop the cells' run once its own last window lies after the model's lock
+    behavioural = step("step_model", SETTLE_STOP)
+    stop = settling_stop(behavioural)
+    print(f"loop: settling run stopped {stop * 1e6:.3f} us after the reset's release", flush=True)
+    transistor = step("settling", stop, SETTLE_CELLS)
+    if stop < SETTLE_STOP and not lock_before_window(transistor):
+        print("loop: the cells' run asserted lock too late for its stop, running it again to the full stop",
+              flush=True)
+        transistor = step("settling", SETTLE_STOP, SETTLE_CELLS)
     release = transistor.handover
     figures = settling_figures(transistor)
     model_figures = settling_figures(behavioural)

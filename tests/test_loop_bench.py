@@ -257,6 +257,25 @@ class LockHeld(unittest.TestCase):
                 loop_bench.lock_held(self.events(lock), 0.15e-6, 2.6e-6)
 
 
+class SettlingStop(unittest.TestCase):
+
+    def run_with(self, lock):
+        run = type("Run", (), {})()
+        run.events = {"lock": tuple(np.array(item, dtype=float) for item in lock)}
+        run.release, run.handover = 0.05e-6, 0.15e-6
+        return run
+
+    def test_stop_after_the_model_lock(self):
+        print("loop: the settling run stops 80 periods after the model's lock, counted from the reset's release")
+        run = self.run_with(((0.0, 1.85e-6), (0, 1)))
+        self.assertAlmostEqual(loop_bench.settling_stop(run), 1.85e-6 - 0.05e-6 + 80 * PERIOD)
+
+    def test_late_or_missing_lock_keeps_the_full_stop(self):
+        print("loop: a model that locks late or never keeps the full 2.8 us")
+        for lock in (((0.0, 2.6e-6), (0, 1)), ((0.0,), (0,)), ((0.0, 0.1e-6), (0, 1))):
+            self.assertEqual(loop_bench.settling_stop(self.run_with(lock)), loop_bench.SETTLE_STOP)
+
+
 class SettlingTime(unittest.TestCase):
 
     def test_end_of_first_window_that_stays_inside(self):

@@ -111,8 +111,9 @@ croute_pn @loop@.tank_p @loop@.tank_n 2.4f $ 46 um at 52 aF/um between the lines
 
 * Shunt every node with 10 GOhm, because the divider's dynamic nodes leave the operating point singular.
 * Relax reltol to 5e-3, which takes 39 % of the Newton iterations off and at tt moves no phase error
-* by more than 15 ps, the pump's slope by 0.2 % or the power by 0.02 %.
-.options method=trap rshunt=1e10 reltol=5e-3
+* by more than 15 ps, the pump's slope by 0.2 % or the power by 0.02 %. KLU factors the matrix in about
+* half the time of the default solver and gives the same waveform.
+.options method=trap rshunt=1e10 reltol=5e-3 klu
 .control
 set num_threads=1
 
