@@ -21,6 +21,11 @@ IP_TOP = os.path.join(spice.ROOT, "analog", "sscg_analog.spice")
 # CPU at tt against 320 s).
 IP_TOP_CORNER = "tt"
 
+# Fit every band at once at a corner where calibration picks a band that the four-band fit only fills
+# from the bank (band 7 at ff_cold), so that the four bands are not measured twice. Any other corner
+# that picks such a band is refitted as before.
+FULL_FIT_CORNERS = ("ff_cold",)
+
 REF_FREQUENCY = 150e6
 REF_PERIOD = 1 / REF_FREQUENCY
 RATIO = 40 / 3
@@ -129,15 +134,15 @@ def simulate(corner, costs, name, template, values, simulated=None):
 def model_fits(corner, costs):
     """Build the model and fit it at the corner, and pick the band and pump code as calibration does.
 
-    Four bands of the oscillator are measured and the others filled from the bank, or every band when
-    the chosen one was not measured. The band is the one nearest the spread's centre at 0.57 V, and
+    Four bands of the oscillator are measured and the others filled from the bank, or every band at the
+    corners that pick a band the four do not hold and when the chosen one was not measured. The band is the one nearest the spread's centre at 0.57 V, and
     the pump code holds Icp times the local Kvco at the lock point at the filter's design value.
     """
     started = costs.start()
     built = model_bench.build(corner)
     costs.stop("model build", started)
     started = costs.start()
-    oscillators, blocks = model_bench.fits(corner, full=False)
+    oscillators, blocks = model_bench.fits(corner, full=corner.name in FULL_FIT_CORNERS)
     oscillator = oscillators[corner.temp]
     band, code, vlock = model_bench.planned_codes(oscillator, RATIO)
 
