@@ -518,3 +518,112 @@ When the ten-cycle run at tt first held the IP's top, the bench read its wavefor
 (``v(xpll.cp_out)``, ``v(vtune)``), which the IP top places under ``xip.xloop`` and ``xip``, so the run of
 572 s of CPU ended without a figure. The bench now reads each column under the name of the top it placed and
 keeps the loop top's names for its measurements.
+
+Loop bench over its 18 core-minutes
+-----------------------------------
+
+The bench of commit db9be6c took 910 s of CPU at tt on a quiet machine, against about 360 s a corner for
+the 18 core-minutes of its three corners. The ten-cycle run took 513 s of it and the settling run 294 s.
+Every CPU figure below comes from the bench's own accounting on the schematic netlists, and each variant
+was measured on a copy of the deck that the bench had left at tt.
+
+Four changes were kept. The cells' settling run stops 80 periods after the lock rise that the model's
+run shows from the same start, instead of 150 periods after it, so its last 64-period window still starts
+15 periods after the rise. Both runs assert lock 1.703 µs after the release at tt, and a cells' run that
+asserts lock too late for its stop is made again to 2.8 µs. The fitted ten cycles are placed from a run
+that stops half a period after the first comparison (1.9 s), and the whole run is made once. KLU cuts the
+ten-cycle run's factor and solve time from 53.6 to 27.0 s, with the same time points and phase errors. At
+ff_cold the bench fits every band at once, which is the deck its refit made after the four-band fit.
+
+.. list-table:: Bench at tt, CPU time of each run
+   :header-rows: 1
+
+   * - Run
+     - Before (db9be6c)
+     - After (c438a81)
+   * - model build and fits
+     - 66.0 s
+     - 76.8 s
+   * - logic_cut and tank_mode
+     - 17.7 s
+     - 20.1 s
+   * - transistor, 80.2 ns
+     - 513.4 s
+     - 474.7 s
+   * - fitted
+     - 13.5 s in two whole runs
+     - 9.1 s in a probe and one whole run
+   * - placement and step_model
+     - 3.7 s
+     - 3.5 s
+   * - settling
+     - 293.8 s for 2.80 µs (168,972 iterations)
+     - 216.8 s for 2.33 µs (141,791 iterations)
+   * - in all
+     - 910 s
+     - 803 s
+
+The machine was busier during the second run, whose unchanged runs (build, fits, cut and tank) took
+15 % longer. Every figure held. The frequency error moved from 0.401 to −2.065 ppm because its window
+moved, and the 85 windows of the longer run that lie wholly after the rise read −2.39 to +1.51 ppm.
+
+.. list-table:: Figures at tt
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - count_errors, periods_checked, correction_ok
+     - 0, 10, 1
+     - 0, 10, 1
+   * - start_error_ps, lag_error_ps
+     - 429.3, −500.2
+     - 429.4, −500.1
+   * - pump_slope_mv_ns, power_mw, vtune_release_v
+     - −31.216, 9.578, 0.5846
+     - −31.216, 9.578, 0.5846
+   * - oscillator_offset_ppm, oscillator_error_pct, pump_step_error_pct
+     - 6621.9, 630.079, 42.087
+     - 6622.1, 629.400, 42.065
+   * - freq_error_ppm, vtune_v, settle_us
+     - 0.401, 0.56532, 0.8967
+     - −2.065, 0.56533, 0.8967
+   * - lock_held, lock_us, step_error_pct
+     - 1, 1.7034, 1.894
+     - 1, 1.7034, 1.892
+
+The fitted figures moved by the placement's own tolerance, because the first divider edge lands within
+1 ps of the transistor's at a start found from another run.
+
+At ff_cold the bench took 708 s with these changes (c438a81 and the fit of every band). The fit of every
+band took 64 s and no four-band fit came before it. Both settling runs asserted lock 2.050 µs after the
+release, so the cells' run stopped at 2.68 µs. The oscillator figures read 54.921 % and 4066 ppm, as in
+the refit of the clean-clone CI run of ce5ac40 (54.9 %), and every row but ``loop_oscillator`` was met.
+
+Several variants were rejected.
+
+- A shorter held lead. With the probe at 6 ns the release fell at 9.89 ns instead of 16.43 ns, which
+  took 9 % off the ten-cycle run (loop top, 267 s against 294 s). The tank's start pulls vtune from
+  0.572 to 0.526 V within 1 ns and vtune recovers over tens of nanoseconds, so the release met vtune
+  4 mV lower (0.5806 V), the held period moved by 2,100 ppm and the transistor corrections grew to
+  101 ps where they stay within 7 ps. The lead can be shortened only from a start whose vtune has
+  settled with the tank at full swing.
+- A refit of band 7's chain alone, merged with the four-band points, cost 20 s against 69 s for every
+  band at tt. The same chains measured in a deck of two or three oscillators differ by up to 1.3 MHz,
+  because the oscillators share the time step, and every band moved by about 1 MHz against the fit of
+  every band.
+- KLU gave nothing in the oscillator-alone run (2.2 s of factoring against 1.7 s) or in the settling
+  run (3.4 s against 3.4 s over 0.8 µs), whose matrices are small.
+- A looser vntol and abstol (1e-5 V, 1e-10 A) in the ten-cycle run saved 2 % of the iterations over the
+  held 12 ns.
+- A 2 ns step limit in the settling run changed nothing, because the edges set its steps (9,156 against
+  9,121 time points over 0.8 µs).
+
+Two costs remain over the line, and neither can be cut within the bench's own form. The string and
+comparator of the IP top cost 216 s of the ten-cycle run at tt (510 s against 294 s on the loop top,
+both with KLU), because ngspice evaluates every device at every Newton iteration. They add
+0.1822 to 0.1824 mW in each of the nine periods after the release and change no other figure, and the
+IP top's supply at the start differs from the loop top's by 0.1842 mW (a 20 ps run of each deck). The transistor bias cell takes
+58 % of the settling run's CPU (32.6 s with the bias model against 78.3 s over the first 0.8 µs, with
+the same 49,700 iterations and 9,100 time points), and the detector's and pump's edges set its time
+points.
