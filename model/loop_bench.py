@@ -134,9 +134,10 @@ def simulate(corner, costs, name, template, values, simulated=None):
 def model_fits(corner, costs):
     """Build the model and fit it at the corner, and pick the band and pump code as calibration does.
 
-    Four bands of the oscillator are measured and the others filled from the bank, or every band at the
-    corners that pick a band the four do not hold and when the chosen one was not measured. The band is the one nearest the spread's centre at 0.57 V, and
-    the pump code holds Icp times the local Kvco at the lock point at the filter's design value.
+    Four bands of the oscillator are measured and the others filled from the bank. Every band is
+    measured at the corners in FULL_FIT_CORNERS, and elsewhere when the chosen band was not measured.
+    The band is the one nearest the spread's centre at 0.57 V, and the pump code holds Icp times the
+    local Kvco at the lock point at the filter's design value.
     """
     started = costs.start()
     built = model_bench.build(corner)
