@@ -845,6 +845,15 @@ def step_mode():
     progress(f"band {band} ({measured}), pump code {icp}, lock near {vtune:.3f} V")
     model = Model(corner, built, oscillators, blocks)
 
+    # Run the step at the ratio that the held oscillator meets at vset, because at 13.33 the hold leaves
+    # it up to 2600 ppm off (ss_hot), and the loop's answer to that frequency step swamps the phase step's
+    vset = blocks.pump["presets"][1] * corner.vdd
+    ratio = float(oscillator["frequency"](band, vset)) / (2 * REF_FREQUENCY)
+    if not RATIOS[0] <= ratio <= RATIOS[-1]:
+        raise measure.MeasureError(f"band {band} holds ratio {ratio:.4f} at vset {vset:.3f} V, outside "
+                                   f"{RATIOS[0]} to {RATIOS[-1]}")
+    progress(f"held at vset {vset:.4f} V, band {band} meets ratio {ratio:.5f}")
+
     # Place the reference so that the divider lags by the step at the release, then close the loop
     delay = place_step(model, oscillator, band, icp, ratio, STEP_LAG)
     progress(f"reference moved by {delay * 1e12:.0f} ps during the hold")
