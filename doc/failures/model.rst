@@ -347,9 +347,39 @@ Filter fault on the whole model bench
 
 The filter fault (R1 drawn a tenth of its length) failed ``lock_time``, so sign-off reran the whole model
 bench at every corner for it (382 s of CPU for three corners in the clean-clone CI run of d2bd32e). It now
-fails the step bench's ``step_overshoot``. At tt the good filter swings 13.2 % of the 0.5 ns step past
-zero and stays within 2 % of the step from 0.79 µs after the release. With the patch the loop rings with
-a period of about 1 µs, swings 237 % of the step (read against the mean of its last 64 periods, which
-has not settled) and is still outside 2 % at 2.7 µs. The step bench took 66.5 s of CPU with the build's
-logic top and 80.0 s with the patched copy, which built its own (step bench at tt, worktree run and a
-scratch copy with the patch applied).
+fails the step bench's ``step_overshoot``, whose limit of 33.6 % is the swing past zero of a third-order
+type-II loop with 45° of phase margin. The table gives the step bench at each corner on the good filter
+and with the patch applied to a scratch copy (model runs of the step bench at commit 3fc0b43).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overshoot, good filter (%)
+     - Settling to 2 %, good filter (µs)
+     - Overshoot, R1 a tenth (%)
+     - CPU a run (s)
+   * - tt
+     - 30.0
+     - 0.98
+     - 186.1 (still outside 2 % at 2.7 µs)
+     - 63 to 67
+   * - ss_hot
+     - 29.0
+     - 1.10
+     - 140.0 (still outside 2 % at 2.7 µs)
+     - 61 to 64
+   * - ff_cold
+     - 29.8
+     - 0.75
+     - 47.3 (still outside 2 % at 2.7 µs)
+     - 64
+
+Frequency step under the phase step
+-----------------------------------
+
+The step bench's first runs held the loop at ratio 13.33, where vset leaves the held oscillator off its
+lock frequency by up to 2600 ppm (ss_hot, band 5 at 0.572 V against a lock at 0.584 V). The loop's answer
+to that frequency step rode on the phase step and read 196 % at ss_hot and 1.7 % at ff_cold, against
+13.2 % at tt. The bench now runs the step at the ratio that the held band meets at vset (13.368 at ss_hot),
+so the release is a pure phase step, and the three corners read 29.0 to 30.0 %.
