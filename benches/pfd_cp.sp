@@ -114,7 +114,6 @@ let runs = length(run_code)
 let run_up = vector(runs)
 let run_down = vector(runs)
 let run_q1 = vector(runs)
-compose r1_runs values (-999) (-40) 125
 let r1_temp = vector(3)
 let probe = 0
 let q_run0 = vector(11)
@@ -129,6 +128,13 @@ let source_vds = vector(2)
 let source_vdsat = vector(2)
 let sink_vds = vector(2)
 let sink_vdsat = vector(2)
+
+* Load the netlist once for every run at the same offset
+* Code, tune voltage and temperature reach the loaded circuit through alter and option, so only
+* a new offset, whose source and sink groups are built with the netlist, needs a reset. A reset
+* costs about a second of netlist expansion, a sixth of a short run.
+let loaded_offset = 0
+save all @n.xcp.xsource.nsg13_lv_pmos[vdss] @n.xcp.xsink3.nsg13_lv_nmos[vdss]
 
 let run = 0
 while run < runs
@@ -145,24 +151,37 @@ while run < runs
     let run_down[run] = run_down[0]
     let run_q1[run] = run_q1[0]
     echo "pfd_cp: code 8 at 0.57 V and $&trun C is the corner's own run"
+    let probe = 1 + (trun gt 0)
+    let r1_temp[probe] = r1_temp[0]
   end
 
   if reuse = 0
-    alterparam code = $&code
-    alterparam vtset = $&vt
-    alterparam offset = $&steps
-    alterparam rload = 10
-    alterparam clkon = 1
-    alterparam holdon = 0
-    alterparam presets = 0
-    reset
+    if steps ne loaded_offset
+      alterparam offset = $&steps
+      reset
+      let loaded_offset = steps
 
-    * Save both saturation voltages after reset, which drops every save
-    save all @n.xcp.xsource.nsg13_lv_pmos[vdss] @n.xcp.xsink3.nsg13_lv_nmos[vdss]
+      * Save both saturation voltages after reset, which drops every save
+      save all @n.xcp.xsource.nsg13_lv_pmos[vdss] @n.xcp.xsink3.nsg13_lv_nmos[vdss]
+    end
 
-    * Set the run's own temperature after reset, which restores the corner's
+    * Drive the code and the tune voltage
+    let level3 = floor(code/8)*supply
+    let level2 = (floor(code/4) - 2*floor(code/8))*supply
+    let level1 = (floor(code/2) - 2*floor(code/4))*supply
+    let level0 = (code - 2*floor(code/2))*supply
+    alter vcode3 dc = $&level3
+    alter vcode2 dc = $&level2
+    alter vcode1 dc = $&level1
+    alter vcode0 dc = $&level0
+    alter vt dc = $&vt
+
+    * Set the run's own temperature, and give the corner's back after a drift run
     if trun > -999
       option temp = $&trun
+    end
+    if trun = -999 and run > 0
+      option temp = $&tcorner
     end
 
     * Run the first for the charge curve and the power, the rest for three cycles after the lead
@@ -271,30 +290,26 @@ while run < runs
       end
       let pwr_run0 = -isup*supply
     end
+
+    * Read R1 of the second filter at the corner's temperature, -40 and 125 C
+    * The probe filter sits between its own sources, so the clocked circuit around it does not
+    * move its operating point, and the AC run can follow the clocked run at its temperature.
+    if (run = 0) or (trun > -999 and steps = 0)
+      let probe = 0
+      if trun > -999
+        let probe = 1 + (trun gt 0)
+      end
+      ac lin 1 50meg 50meg
+      let r1_temp[probe] = 1/real(-i(vprobe) - i(vprobe_tune))
+      let r1_ohm = r1_temp[probe]
+      if trun > -999
+        echo "pfd_cp: R1 $&r1_ohm ohm at $&trun C"
+      else
+        echo "pfd_cp: R1 $&r1_ohm ohm at the corner's temperature"
+      end
+    end
   end
   let run = run + 1
-end
-
-* Read R1 at the corner's temperature, -40 and 125 C
-let probe = 0
-while probe < 3
-  let trun = r1_runs[probe]
-  alterparam clkon = 0
-  alterparam holdon = 0
-  alterparam offset = 0
-  reset
-  if trun > -999
-    option temp = $&trun
-  end
-  ac lin 1 50meg 50meg
-  let r1_temp[probe] = 1/real(-i(vprobe) - i(vprobe_tune))
-  let r1_ohm = r1_temp[probe]
-  if trun > -999
-    echo "pfd_cp: R1 $&r1_ohm ohm at $&trun C"
-  else
-    echo "pfd_cp: R1 $&r1_ohm ohm at the corner's temperature"
-  end
-  let probe = probe + 1
 end
 
 * Step the presets under hold with the filter on the pump
