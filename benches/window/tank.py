@@ -1,6 +1,7 @@
 # Tank equations of the design window
 
 import math
+from bisect import bisect_right
 
 import numpy as np
 
@@ -182,9 +183,27 @@ def pair_capacitance(pair, width, amplitude):
         return pair["c0"] + pair["c1"] * width
     swing = pair["swing"]
     if "c" in swing:
-        at_amplitude = [np.interp(amplitude, swing["amplitudes"], row) for row in swing["c"]]
+        at_amplitude = rows_at(amplitude, swing["amplitudes"], swing["c"])
         return float(np.interp(width, swing["widths"], at_amplitude))
     return float(np.interp(amplitude, swing["amplitudes"], swing["c0"]) + np.interp(amplitude, swing["amplitudes"], swing["c1"]) * width)
+
+
+def rows_at(x, xp, table):
+    """np.interp(x, xp, row) for every row of table at once.
+
+    The window map calls this some 10^5 times, where a call of np.interp per row costs most of the
+    map. It takes the same bracket and the same slope arithmetic as np.interp, so every value is
+    the same to the last bit."""
+    xp, table = np.asarray(xp, float), np.asarray(table, float)
+    if math.isnan(x):
+        return np.full(table.shape[0], math.nan)
+    if x < xp[0]:
+        return table[:, 0].copy()
+    if x >= xp[-1]:
+        return table[:, -1].copy()
+    j = bisect_right(xp, x) - 1
+    slope = (table[:, j + 1] - table[:, j]) / (xp[j + 1] - xp[j])
+    return slope * (x - xp[j]) + table[:, j]
 
 
 def running_amplitude(pair, width, load, fallback):
@@ -195,7 +214,7 @@ def running_amplitude(pair, width, load, fallback):
     if "swing" not in pair:
         return fallback
     swing = pair["swing"]
-    own = np.array([np.interp(width, swing["widths"], swing["g"][:, step]) for step in range(len(swing["amplitudes"]))])
+    own = rows_at(width, swing["widths"], np.asarray(swing["g"]).T)
     net = own + load
     if net[0] >= 0:
         return float(swing["amplitudes"][0])
@@ -273,7 +292,7 @@ def tail_peak(fit, width, amplitude):
     pair = fit["pair"]
     swing = pair.get("swing", {})
     if "tail_peak" in swing:
-        peaks = [np.interp(amplitude, swing["amplitudes"], row) for row in swing["tail_peak"]]
+        peaks = rows_at(amplitude, swing["amplitudes"], swing["tail_peak"])
         return float(np.interp(width, swing["widths"], peaks))
     balance = float(np.interp(width, pair["widths"], pair["vtail"]))
     return max(balance, float(np.interp(width, pair["widths"], pair["vcm"])) + amplitude)

@@ -421,3 +421,16 @@ committed point runs at 3.672 to 4.303 GHz in its transient against the
 window's 3.686 to 4.294 GHz, and ``line_error_pct`` is 0.39 with no
 disagreement over the 16 grid points (``window`` bench at commit 3185588,
 schematic oscillator, extracted divider).
+
+Grid and start-up decks merged to save their loading
+----------------------------------------------------
+
+Each grid transient and each start-up sweep is its own ngspice run, so merging
+them was tried to share the netlist loading. It costs more. ngspice's netlist
+expansion and parsing, and Sparse's first ordering, grow faster than the deck.
+One start-up sweep took 1.15 s of CPU, four in one deck 6.4 s and all sixteen
+51.4 s. Two grid points in one transient took 12.8 s against 5.9 s for one,
+because every oscillator then iterates until the slowest has converged (5,216
+Newton iterations against 4,832 for a deck of half the size), and four took
+26.1 s over 1,436 time points instead of 1,335. These are scratch runs of the
+bench's own decks at tt. The decks stay one grid point each.
