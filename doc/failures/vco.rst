@@ -786,3 +786,15 @@ note), and they now start near full swing, so the fit reads the upper level. At 
 not reach the 4.10 GHz of ``osc_high`` at ff_cold, and the model's run at ratio 13.67 asked band 7 for
 0.2 V and read 10.5 ps of deterministic jitter there. The benches must start the tail gate at its steady
 level, and the oscillator's pull by its tail current must be weighed against the range. It is open.
+
+KLU moves the oscillator benches' frequencies
+---------------------------------------------
+
+KLU was tried in place of Sparse on the ``drift`` deck to shorten it. The first twelve runs at -40 °C
+took 13.5 s of CPU against 14.6 s, but the four points that they measure moved by -1.1, -0.4, +0.3
+and +2.4 MHz (band 2 at 0.30 V read 4.07028 against 4.06788 GHz), ten times the 0.22 MHz by which the
+bench lets a point's two windows differ. The two solvers stop Newton's iterations at slightly different
+solutions, and each handover carries that difference on into the next run's state, which the bench reads
+before it has settled. The ``drift`` and ``vco`` decks therefore keep Sparse. A window grid transient, which
+starts every oscillator from its own operating point, read the same four frequencies to within 2 kHz with
+KLU, so the window's grid, start-up and pair decks use it.
