@@ -242,3 +242,15 @@ be drawn as a matched pair of equal width. The replica node now sits within 1.2 
 corner, code and window end (DC operating points), and code 1 reads 0.17 % at tt, −0.05 % at ss_hot
 and 0.33 % at ff_cold. The worst mismatch over the bench is 1.40 % at tt, 1.28 % at ss_hot and 1.40 %
 at ff_cold (commit 6f41888), against 1.12, 0.85 and 1.30 % before the switches were widened.
+
+Operating points with the clocks stopped
+----------------------------------------
+
+The bench first read R1 in three AC runs of their own, each after a reset with the clocks stopped. Their
+operating points took 7.0, 6.8 and 2.3 s of CPU at tt, because Newton's method failed there and the one at
+-40 °C needed source stepping after gmin stepping had failed too, while a clocked run's operating point
+takes about 1 s. Each AC run now follows the clocked run at its temperature on the same loaded circuit,
+and the code and tune voltage reach that circuit through ``alter``, so only the two offset runs and the
+preset run reset it. R1 reads the same to 1e-6, and the run took 141 s of CPU against 182 s at tt
+(``pfd_cp`` bench, schematic). Going straight to gmin stepping (``noopiter``) saved a further 1 %, within
+the machine's noise, and was not kept.
