@@ -184,12 +184,19 @@ while run < runs
       option temp = $&tcorner
     end
 
-    * Run the first for the charge curve and the power, the rest for three cycles after the lead
+    * Run the first for the charge curve and the power, the offset runs for the aligned cycle after
+    * the lead, and the rest for three cycles after it
+    let ncyc = 4
     if run = 0
-      let tstop = t0 + 11*per + per/2
+      let ncyc = 11
+    end
+    if steps ne 0
+      let ncyc = 2
+    end
+    let tstop = t0 + (ncyc - 1)*per + per/2 + 100p
+    if run = 0
       tran 20p $&tstop 0 20p
     else
-      let tstop = t0 + 3*per + per/2 + 100p
       tran 20p $&tstop 0 100p
     end
     let tnow = v(temp_probe)[0]
@@ -202,10 +209,6 @@ while run < runs
     end
 
     * Integrate the charge of each cycle
-    let ncyc = 4
-    if run = 0
-      let ncyc = 11
-    end
     let q = vector(11)
     let k = 0
     while k < ncyc
@@ -221,12 +224,17 @@ while run < runs
     end
 
     * Take the currents from the extra 500 ps of each pulse
-    let run_up[run] = (q[2] - q[1])/500p
-    let run_down[run] = (q[1] - q[3])/500p
     let run_q1[run] = q[1]
-    let iupu = run_up[run]*1e6
-    let idnu = run_down[run]*1e6
-    echo "pfd_cp: code $&code, $&steps offset steps, $&vt V, $&tnow C: up $&iupu uA, down $&idnu uA"
+    if steps = 0
+      let run_up[run] = (q[2] - q[1])/500p
+      let run_down[run] = (q[1] - q[3])/500p
+      let iupu = run_up[run]*1e6
+      let idnu = run_down[run]*1e6
+      echo "pfd_cp: code $&code, $&vt V, $&tnow C: up $&iupu uA, down $&idnu uA"
+    else
+      let q1_fc = q[1]*1e15
+      echo "pfd_cp: $&steps offset steps, $&tnow C: aligned cycle $&q1_fc fC"
+    end
 
     * Average the source's and the MSB sink's drain voltage and saturation voltage over the aligned cycle
     if code = 15 and abs(vt - 0.57) > 0.1
@@ -358,8 +366,10 @@ else
     let down_code{$c}_ua = run_down[run]*1e6
     let run = run + 1
   end
-  let mm = abs(run_up - run_down)/((run_up + run_down)/2)*100
-  let mismatch_pct = vecmax(mm[0,18])
+  let up_clocked = run_up[0,18]
+  let down_clocked = run_down[0,18]
+  let mm = abs(up_clocked - down_clocked)/((up_clocked + down_clocked)/2)*100
+  let mismatch_pct = vecmax(mm)
   let mismatch_057_pct = vecmax(mm[0,14])
   let ir_cold = (run_up[19] + run_down[19])/2*r1_temp[1]
   let ir_hot = (run_up[20] + run_down[20])/2*r1_temp[2]
