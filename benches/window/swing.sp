@@ -5,8 +5,7 @@
 vdd vdd 0 dc {vdd}
 vbias vbias 0 dc {vdd}
 ${instances}
-* KLU takes a fifteenth off each run, and the currents agree with Sparse to 1e-5
-.options method=trap klu
+.options method=trap
 .control
 tran ${step} ${stop} 0 ${step}
 linearize ${tran_vectors}
