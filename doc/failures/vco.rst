@@ -797,4 +797,4 @@ bench lets a point's two windows differ. The two solvers stop Newton's iteration
 solutions, and each handover carries that difference on into the next run's state, which the bench reads
 before it has settled. The ``drift`` and ``vco`` decks therefore keep Sparse. A window grid transient, which
 starts every oscillator from its own operating point, read the same four frequencies to within 2 kHz with
-KLU, so the window's grid, start-up and pair decks use it.
+KLU, so the window's grid and start-up decks use it.
