@@ -1,7 +1,6 @@
 * PFD and charge pump bench
 
-* KLU takes a thirtieth off the bench, and every figure stays within 1e-4 of Sparse's
-.options method=trap trtol=1 klu
+.options method=trap trtol=1
 .param per={1/150e6} t0=2n
 .param code=8 vtset=0.57 rload=10 clkon=1 holdon=0 offset=0 presets=0 window=4u
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
