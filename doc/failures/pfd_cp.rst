@@ -253,4 +253,5 @@ takes about 1 s. Each AC run now follows the clocked run at its temperature on t
 and the code and tune voltage reach that circuit through ``alter``, so only the two offset runs and the
 preset run reset it. R1 reads the same to 1e-6, and the run took 141 s of CPU against 182 s at tt
 (``pfd_cp`` bench, schematic). Going straight to gmin stepping (``noopiter``) saved a further 1 %, within
-the machine's noise, and was not kept.
+the machine's noise, and KLU saved nothing (118.1 against 116.4 s over three runs of a shortened deck taken
+in turn with Sparse), so neither was kept.
