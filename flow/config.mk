@@ -42,9 +42,10 @@ export PLACE_PINS_ARGS = -corner_avoidance 80
 
 # Place
 # A site of room on each side of every cell keeps neighbours' pin access apart, which cut pin access from five
-# minutes to half a minute.
+# minutes to half a minute. Two sites in detailed placement leave fewer Metal2 spacing violations for the
+# router's third pass.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree too, so leaves are clustered by 8 and the root is buffered.

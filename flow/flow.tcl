@@ -65,15 +65,21 @@ if {!$reportsOnly} {
         }
     }
 
-    # Run the stock flow stage by stage, on the machine's cores, at most four
+    # Run the stock flow stage by stage, detailed routing on the machine's cores, at most four
     # Sign-off sets OMP_NUM_THREADS to 1 for its benches, which plain nproc follows, so the cores are counted
-    # with --all. The detailed route divides well over threads, and four route in about a third of the wall
-    # time of one, which keeps the flow from setting CI's length.
+    # with --all. SSCG_FLOW_THREADS sets the count instead. The detailed router takes the same CPU on one
+    # thread as on four, but placement and repair spend more on several threads than on one, so every other
+    # stage runs on one.
     set threads [expr {min(4, max(1, [exec nproc --all]))}]
+    if {[info exists env(SSCG_FLOW_THREADS)]} {
+        set threads $env(SSCG_FLOW_THREADS)
+    }
+    puts "flow: detailed routing on $threads threads, the other stages on one"
     set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
-        WORK_HOME=[file join $work orfs] NUM_CORES=$threads]
+        WORK_HOME=[file join $work orfs]]
     foreach stage {synth floorplan place cts grt route finish} {
-        step "stage $stage" [file join $work make_$stage.log] {*}$make $stage
+        set cores [expr {$stage eq "route" ? $threads : 1}]
+        step "stage $stage" [file join $work make_$stage.log] {*}$make NUM_CORES=$cores $stage
     }
 
     # Time each corner in a session of its own, and take power and the cells' delays at typical
