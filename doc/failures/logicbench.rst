@@ -52,3 +52,25 @@ The prescaler with a start state (``tests/logic/fmon_start.va``) takes its defau
 loop deck gives its prescaler model nothing but ``fnom``. ``openvaf -D START=11`` compiled without an error
 but left the default at 0, and so did ``-DSTART=11``. The bench now writes the ```define`` lines in front
 of a copy of the source in the run folder and compiles that copy.
+
+Bench over its share of the CI budget
+-------------------------------------
+
+The bench costs about five CPU-minutes against the two that the fault rerun allows it (324 s in all, from
+``signoff sim signoff/sscg.toml logic --corner tt`` on commit db9be6c, the model fitted to the schematic). The
+fits shared by every case take 68 s, 35 s of it in the oscillator's staircase, and the Verilator build of the
+logic 12 s. The ten case runs simulate 255 µs in all and take 238 s, 96 s of it in the spreading case, whose
+94.5 µs are set by the triangle's period of 31.25 µs. Every run costs about 0.9 s of CPU a simulated
+microsecond, at 4,200 time points and 5.5 Newton iterations a point, and 70 % of a run is spent loading the
+loop deck's devices. Apart from the variant below, no case leaves idle time that another case could use, so
+the cost can only come down in the loop deck itself, which the model owns.
+
+Duty readings in the spreading run
+----------------------------------
+
+The ten duty readings fit into the first spreading period, where the bus is idle, and taking them there
+removes the duty case's own run of 25.7 µs (25.5 s of CPU). In the same bench with the readings moved, the
+merged run took 110.9 s against 96.5 s for the spreading run alone, because the behavioural monitor adds time
+points while a reading runs, so the bench saved only 14 s of its 238 s of loop CPU. The readings would also be
+taken in SPREAD instead of OFF, and the spreading figures moved by up to 2.3 ppm. The duty case keeps its own
+run.
