@@ -6,16 +6,18 @@ flow (ORFS, platform ihp-sg13g2) from one script. You run it from the project's 
 
     tclsh flow/flow.tcl
 
-The script runs the flow stage by stage on up to four threads, times the routed design again at the slow and
-fast corners, estimates its power at the typical corner, simulates the routed netlist into LOCK for a second
-power figure, and prints the figures that the specification's logic rows judge. Every figure is read from a
-report of the same run. A report that is missing or cannot be read stops the script with a non-zero exit and
-no figure.
+The script runs the flow stage by stage, detailed routing on up to four threads and every other stage on one,
+times the routed design again at the slow and fast corners, estimates its power at the typical corner,
+simulates the routed netlist into LOCK for a second power figure, and prints the figures that the
+specification's logic rows judge. Every figure is read from a report of the same run. A report that is missing
+or cannot be read stops the script with a non-zero exit and no figure.
 
 In sign-off the script runs as the command bench ``flow`` of the main configuration, at the typical corner
 alone, and works in the bench's own folder. Outside sign-off it works in ``build/flow``. You can name
 another folder with ``--work FOLDER``, and ``--reports FOLDER`` reads a finished run's reports again
 without running anything. The script clears the folder's ``orfs`` and ``final`` trees before a run.
+``SSCG_FLOW_THREADS`` in the environment sets the detailed router's thread count, for example to hold the
+flow to the cores that you have been given.
 
 Stages
 ------
@@ -54,9 +56,9 @@ folder, never under ``$FLOW_HOME``.
      - 45 % and 0.65. At 60 % and without padding, detailed routing took 53 CPU-minutes in five passes.
        At 35 % the die and the clock tree grow, and the logic drew 25.4 mW.
    * - ``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT``, ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``
-     - 1 and 1. With a free site on each side of every cell, neighbours never share an access pattern, so pin
-       access takes half a minute rather than five. The first routing pass took 6.5 to 7 minutes, against
-       10 minutes at 40 % without padding.
+     - 1 and 2. With a free site on each side of every cell, neighbours never share an access pattern, so pin
+       access takes half a minute rather than five. The second site in detailed placement leaves fewer
+       Metal2 spacing violations after the router's second pass (see Routing variants).
    * - ``PLACE_PINS_ARGS``
      - ``-corner_avoidance 80``, which keeps the pins 80 µm from the die's corners. A ref_clk pin 60 µm from
        one sat next to the power grid on Metal3 and held a spacing violation through 15 routing passes.
@@ -64,9 +66,10 @@ folder, never under ``$FLOW_HOME``.
      - ``flow/make_tracks.tcl``: 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5, the cells' own grid.
        The platform's tracks miss it.
    * - ``FASTROUTE_TCL``
-     - ``flow/fastroute.tcl``: layer adjustments of 0.7 on Metal2, 0.5 on Metal3 and 0.2 on Metal4 and
-       Metal5. Every pin's via lands on Metal2. On the gated RTL, 0.5 and 0.35 left 1,930 violations after
-       the first detailed pass, and 0.7 and 0.5 left 1,414.
+     - ``flow/fastroute.tcl``: layer adjustments of 0.85 on Metal2, 0.6 on Metal3 and 0.2 on Metal4 and
+       Metal5. Every pin's via lands on Metal2, so the global router is kept off it and long wires go up.
+       The router's passes then leave fewer Metal2 spacing violations and the route takes about a quarter
+       less CPU than with 0.7 and 0.5 (see Routing variants).
    * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
      - 8 and 100 µm. Liberty's fanout limit of 8 binds the clock tree too. The tree builder treats each clock
        gate as a sink of ref_clk and builds a tree of its own for each gated clock net.
@@ -241,9 +244,9 @@ power figure here is an upper bound.
 Results
 -------
 
-The figures below come from the ``flow`` bench of the clean-clone CI run of commit d2bd32e (main sign-off
-configuration, typical corner), which ran ORFS's stages on four threads. The RTL has 13 clock gates. Timing
-and both power figures are from the extracted layout.
+The figures below come from the ``flow`` bench of commit 4bb491a, run by ``signoff sim signoff/sscg.toml flow
+--corner tt -j 1`` with ``SSCG_FLOW_THREADS=1``, so every stage ran on one thread. The RTL has 13 clock gates.
+Timing and both power figures are from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -254,21 +257,21 @@ and both power figures are from the extracted layout.
      - Limit
      - Worst path or note
    * - ``setup_slack_slow_ns``
-     - 0.211
+     - 0.212
      - ≥ 0
      - div_clk to lock_detector.div_meta (0.5 ns bound)
    * - ``hold_slack_slow_ns``
-     - 0.1348
+     - 0.1698
      - ≥ 0
      - pwdata[28] to registers.timing_word.value[28]
    * - ``setup_slack_fast_ns``
-     - 0.2674
+     - 0.283
      - ≥ 0
      - fm[2] to its synchroniser (0.4 ns bound)
    * - ``hold_slack_fast_ns``
-     - 0.0787
+     - 0.0822
      - ≥ 0
-     - pwdata[28] to registers.timing_word.value[28]
+     - sequencer.vsel[1] to the output vsel[1]
    * - ``derate_pct``
      - 5
      - ≥ 5
@@ -276,33 +279,33 @@ and both power figures are from the extracted layout.
    * - ``route_violations``
      - 0
      - ≤ 0
-     - 1,476, 227, 163 and 0 after the four passes, with no antenna diode
+     - 1,290, 90, 69 and 0 after the four passes, with one antenna diode from global routing
    * - ``power_mw``
-     - 13.11
+     - 12.55
      - ≤ 24
-     - 5.58 mW in the flip-flops, 4.72 mW in the gates and 2.81 mW in the clock network
+     - 5.32 mW in the flip-flops, 4.49 mW in the gates and 2.74 mW in the clock network
    * - ``power_lock_mw``
-     - 5.17
+     - 5.36
      - no row
-     - 2.74 mW in the flip-flops, 0.50 mW in the gates and 1.93 mW in the clock network
+     - 2.79 mW in the flip-flops, 0.62 mW in the gates and 1.94 mW in the clock network
    * - ``clock_gates``
      - 13
      - ≥ 13
      - one ``sg13g2_lgcp_1`` for each gated block and configuration word
    * - ``gating_setup_slack_slow_ns``
-     - 1.8122
+     - 1.6948
      - ≥ 0
-     - paddr[0] to the gate of registers.depth_word
+     - paddr[0] to the gate of registers.timeout_word
    * - ``gating_hold_slack_slow_ns``
-     - 0.8482
+     - 0.8368
      - ≥ 0
      - registers.duty_start to the gate of duty_search
    * - ``gating_setup_slack_fast_ns``
-     - 3.4708
+     - 3.4189
      - ≥ 0
      - the same path as at slow
    * - ``gating_hold_slack_fast_ns``
-     - 0.3175
+     - 0.315
      - ≥ 0
      - the same path as at slow
    * - check_setup counts at slow, fast and typ
@@ -310,12 +313,17 @@ and both power figures are from the extracted layout.
      - ≤ 0 at slow and fast
      - all seven classes at all three corners (typ is printed and judges nothing)
 
-The design has 8,456 cells after synthesis, 886 of them flip-flops (``sg13g2_dfrbpq_1``) and 13 of them clock
-gates, and 8,803 cells besides the fill on a die of 526 µm square when it is routed, 272 of them clock
-buffers and 590 of them repair buffers (the run's synthesis and final reports). In LOCK the gates stay shut
-except those of the blocks that run there, and the logic draws 5.17 mW. With the loop's 9.12 mW at tt
-(``loop`` bench of the same run, schematic) the goal ``whole_power_mw``, which adds ``power_mw`` to it, reads
-22.23 mW against 24.
+The design has 8,590 cells after synthesis, 897 of them flip-flops (``sg13g2_dfrbpq_1``) and 13 of them clock
+gates, and 8,919 cells besides the fill on a die of 531 µm square when it is routed, 279 of them clock
+buffers and 578 of them repair buffers (the run's synthesis and final reports). In LOCK the gates stay shut
+except those of the blocks that run there, and the logic draws 5.36 mW. With the loop's 9.12 mW at tt
+(``loop`` bench of the clean-clone CI run of commit d2bd32e, schematic) the goal ``whole_power_mw``, which
+adds ``power_mw`` to it, reads 21.67 mW against 24.
+
+A run of the same commit outside sign-off with the former routing settings (0.7 and 0.5 on Metal2 and
+Metal3, one free site in detailed placement), on one thread beside the run above, read 0.2119, 0.1663,
+0.2827 and 0.0821 ns for the four slacks, 12.50 mW and 5.19 mW, and 1.769, 0.8158, 3.4432 and 0.3082 ns for
+the gating checks.
 
 Every timing row is met. The worst setup paths at both corners are now the bounded input paths of div_clk and
 fm, not the band search. On this RTL the band search's decision takes one comparison (commit e819c14), and
@@ -380,10 +388,9 @@ changes named above.
 Run time
 --------
 
-The flow bench of the CI run above took 12.7 minutes of wall time, against the bench's limit of 60 minutes
-in the main sign-off configuration. ORFS's stages ran on four threads, beside the other benches of the main
-configuration and the drawn cells' configurations. The final sessions and the simulation ran on one thread.
-The wall times are those that the bench printed, and the CPU times come from ORFS's own logs of each step.
+The flow bench of the run above took 12.4 minutes of wall time and 747 s of CPU by its own count
+(``cpu_s``), beside one other flow run on a machine of eight cores. The wall times are those that the bench
+printed, and the CPU times of ORFS's stages come from its own logs of each step.
 
 .. list-table::
    :header-rows: 1
@@ -392,43 +399,152 @@ The wall times are those that the bench printed, and the CPU times come from ORF
      - Wall time
      - CPU time
    * - synthesis
-     - 48 s
-     - 16 s
+     - 13 s
+     - 10 s
    * - floorplan
-     - 39 s
-     - 9 s
+     - 10 s
+     - 4 s
    * - placement
-     - 124 s
-     - 159 s
-   * - clock tree and repair
-     - 30 s
-     - 30 s
-   * - global route and repair
-     - 68 s
-     - 117 s
-   * - detailed route and filler cells
-     - 361 s
-     - 907 s
-   * - metal fill, merge and final report
-     - 37 s
+     - 36 s
      - 29 s
+   * - clock tree and repair
+     - 22 s
+     - 20 s
+   * - global route and repair
+     - 55 s
+     - 53 s
+   * - detailed route and filler cells
+     - 520 s
+     - 516 s
+   * - metal fill, merge and final report
+     - 33 s
+     - 26 s
    * - final sessions, slow, fast and typical
-     - 25 s
-     - not printed
+     - 24 s
+     - 
    * - simulation into LOCK
      - 22 s
-     - not printed
+     - 
    * - power in LOCK
      - 7 s
-     - not printed
+     - 
 
-ORFS's steps took 1,267 s of CPU (21.1 minutes) in all, 907 s of it in detailed routing. The router's four
-passes left 1,476, 227, 163 and 0 violations, and no antenna repair was needed, so it never routed a second
-time. The stages' printed wall times include the make overhead between ORFS's steps, which its logs leave
-out.
+ORFS's steps took 659 s of CPU, 515 s of it in detailed routing, and the final sessions, the simulation and
+the script's own work took the other 88 s. The router's four passes took 184, 190, 97 and 4 s and left
+1,290, 90, 69 and 0 violations. Its first three passes rip up and reroute every net whatever the violations,
+so three full passes are the least that it can take unless the first or second comes out clean.
+
+Threads
+^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Placement
+     - Global route and repair
+     - Detailed route
+     - Wall time
+   * - one thread, the run above
+     - 29 s
+     - 53 s
+     - 515 s
+     - 12.4 min
+   * - two threads for every stage
+     - 44 s
+     - 70 s
+     - 507 s
+     - 7.8 min
+   * - four threads for every stage, clean-clone CI run of d2bd32e, former settings
+     - 159 s
+     - 117 s
+     - 907 s
+     - 12.7 min
+
+The CPU times are ORFS's own, and the run on two threads ran alone, outside sign-off, with the same result to
+the last digit. The detailed router spent about the same CPU on two threads as on one, while the placer and
+the repair spent half and a third more, so the script gives the router up to four threads and every other
+stage one. On two threads the route took 266 s of wall time against 520 s on one.
+
+Routing variants
+^^^^^^^^^^^^^^^^
+
+The runs below are of the flow on the RTL of commit 4bb491a outside sign-off, each on one thread, with the
+settings above except where the table says otherwise. Two runs ran at a time, and the machine's load changed
+between pairs by up to 30 % of a run's CPU, so only runs of one pair compare exactly. Every finished run met
+every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer adjustments, Metal2, Metal3, Metal4 and 5
+     - Padding, detailed placement
+     - Other
+     - Violations after each pass
+     - Detailed route
+     - Flow (``cpu_s``)
+     - ``power_mw``
+   * - 0.7, 0.5, 0.2
+     - 1
+     -
+     - 1,432, 224, 137, 0
+     - 908 s, 684 s
+     - 1,276 s, 908 s
+     - 12.50
+   * - 0.85, 0.6, 0.2
+     - 1
+     -
+     - 1,271, 99, 74, 0
+     - 646 s
+     - 1,004 s
+     - 12.46
+   * - 0.9, 0.7, 0.3
+     - 1
+     -
+     - 1,248, 138, 85, 0
+     - 628 s
+     - 1,002 s
+     - 12.62
+   * - 0.85, 0.6, 0.2
+     - 2
+     -
+     - 1,290, 90, 69, 0
+     - 602 s, 515 s
+     - 957 s, 747 s
+     - 12.55
+   * - 0.85, 0.6, 0.2
+     - 2
+     - padding 2 in global placement
+     - 1,255, 114, 91, 0
+     - 443 s
+     - 730 s
+     - 12.19
+   * - 0.85, 0.6, 0.2
+     - 2
+     - 40 % utilisation, density 0.60
+     - 1,544, 107, 58, 0
+     - 430 s
+     - 712 s
+     - 12.55
+   * - 0.7, 0.5, 0.2
+     - 1
+     - density 0.55
+     - 1,343, 281 after two passes, then stopped
+     - 
+     - 
+     - 
+
+The first and fourth rows were run twice, the second time as the pair of the run above, which gives their
+second figures. The last two routed rows ran as a pair on a quieter machine, and their violations after the
+second pass were no fewer than with two sites of padding alone, so neither was taken. The lower density left
+more violations after each pass.
 
 Earlier run times
 ^^^^^^^^^^^^^^^^^
+
+The clean-clone CI run of commit d2bd32e, with the former routing settings and every stage on four threads,
+took 12.7 minutes of wall time beside the other benches. ORFS's steps took 1,267 s of CPU, 907 s of it in
+detailed routing, whose four passes left 1,476, 227, 163 and 0 violations.
 
 The run of commit 3bf4b6d above took 23.6 minutes of wall time on two threads, 992 s of it (1,900
 CPU-seconds) in detailed routing, antenna repair and a second route. Its first three passes took 3.0, 3.2
