@@ -85,8 +85,9 @@ folder, never under ``$FLOW_HOME``.
      - ``-drc_report_iter_step 5 -verbose 1``, so the detailed router computes its own pin access. With
        ``-no_pin_access`` it reused global routing's access points, but the antenna diodes that it inserts
        after routing have none, and the second routing pass stopped on their guides (DRT-0218).
-   * - ``SKIP_REPORT_METRICS``
-     - 1. The final sessions below time the design and measure its power themselves.
+   * - ``SKIP_REPORT_METRICS``, ``RCX_RULES``
+     - 1 and empty. The final sessions below extract and time the design and measure its power themselves,
+       so the stock final report skips its own extraction and IR drop analysis, which took 13 s of its 21 s.
 
 Constraints
 -----------

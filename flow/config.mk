@@ -66,5 +66,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export DETAILED_ROUTE_ARGS = -drc_report_iter_step 5 -verbose 1
 
 # Reports
-# The final sessions time and measure the design themselves, so the stock metric reports are skipped.
+# The final sessions extract, time and measure the design themselves, so the stock metric reports are skipped,
+# and the final report is given no extraction rules so that it skips its own extraction and IR drop analysis.
 export SKIP_REPORT_METRICS = 1
+override export RCX_RULES =
