@@ -58,13 +58,13 @@ Bench over its share of the CI budget
 
 The bench costs four to five and a half CPU-minutes against the two that the fault rerun allows it (324 s in
 all beside a flow run and 238 s on a lighter load, from ``signoff sim signoff/sscg.toml logic --corner tt`` on
-commits db9be6c and a0d9f4e, the model fitted to the schematic, with the same 185 checks read to the last digit).
-In the first run the fits shared by every case took 68 s, 35 s of it in the oscillator's staircase, and the
-Verilator build of the logic 12 s. The ten case runs simulate 255 µs in all and took 238 s, 96 s of it in the
-spreading case, whose 94.5 µs are set by the triangle's period of 31.25 µs. Every run costs about 0.9 s of CPU
-a simulated microsecond, at 4,200 time points and 5.5 Newton iterations a point, and 70 % of a run is spent
-loading the loop deck's devices. Apart from the variant below, no case leaves idle time that another case
-could use, so the cost can only come down in the loop deck itself, which the model owns.
+commits db9be6c and a0d9f4e, the model fitted to the schematic, with the same 185 checks read to the last
+digit). In the first run the fits shared by every case took 68 s, 35 s of it in the oscillator's staircase,
+and the Verilator build of the logic 12 s. The ten case runs simulate 255 µs in all and took 238 s, 96 s of it
+in the spreading case, whose 94.5 µs are set by the triangle's period of 31.25 µs. Every run costs about 0.9 s
+of CPU a simulated microsecond, at 4,200 time points and 5.5 Newton iterations a point, and 70 % of a run is
+spent loading the loop deck's devices. Apart from the variant below, no case leaves idle time that another
+case could use, so the cost can only come down in the loop deck itself, which the model owns.
 
 Duty readings in the spreading run
 ----------------------------------
