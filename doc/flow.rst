@@ -431,7 +431,9 @@ printed, and the CPU times of ORFS's stages come from its own logs of each step.
      - 
 
 ORFS's steps took 659 s of CPU, 515 s of it in detailed routing, and the final sessions, the simulation and
-the script's own work took the other 88 s. The router's four passes took 184, 190, 97 and 4 s and left
+the script's own work took the other 88 s. With the final report's extraction left out (commit 43814de), the
+same bench on a lighter load took 720 s of CPU and 11.9 minutes of wall time, 8 s of it in the final report,
+and printed every figure the same. The router's four passes took 184, 190, 97 and 4 s and left
 1,290, 90, 69 and 0 violations. Its first three passes rip up and reroute every net whatever the violations,
 so three full passes are the least that it can take unless the first or second comes out clean.
 
