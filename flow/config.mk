@@ -42,8 +42,8 @@ export PLACE_PINS_ARGS = -corner_avoidance 80
 
 # Place
 # A site of room on each side of every cell keeps neighbours' pin access apart, which cut pin access from five
-# minutes to half a minute. Two sites in detailed placement leave fewer Metal2 spacing violations for the
-# router's third pass.
+# minutes to half a minute. Two sites in detailed placement leave fewer Metal2 spacing violations after the
+# router's second pass.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
