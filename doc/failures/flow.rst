@@ -20,7 +20,7 @@ passes took 326, 296, 213 and 72 s of CPU on one thread and left 1,432, 224, 137
 of them Metal2 spacing and shorts beside pin vias. Adjustments of 0.85 and 0.6 and two free sites in
 detailed placement left 1,290, 90, 69 and 0 violations, and the passes took 237, 241, 117 and 5 s (runs of
 the flow at tt outside sign-off, one thread, extracted layout). The route still takes eight to ten
-CPU-minutes, as the machine's load goes, and the flow is over its share of the CI budget.
+CPU-minutes, as the machine's load goes, of the flow's twelve to thirteen.
 
 A lower placement density added violations
 ------------------------------------------
