@@ -42,9 +42,10 @@ export PLACE_PINS_ARGS = -corner_avoidance 80
 
 # Place
 # A site of room on each side of every cell keeps neighbours' pin access apart, which cut pin access from five
-# minutes to half a minute.
+# minutes to half a minute. Two sites in detailed placement leave fewer Metal2 spacing violations after the
+# router's second pass.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree too, so leaves are clustered by 8 and the root is buffered.
@@ -65,5 +66,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export DETAILED_ROUTE_ARGS = -drc_report_iter_step 5 -verbose 1
 
 # Reports
-# The final sessions time and measure the design themselves, so the stock metric reports are skipped.
+# The final sessions extract, time and measure the design themselves, so the stock metric reports are skipped,
+# and the final report is given no extraction rules so that it skips its own extraction and IR drop analysis.
 export SKIP_REPORT_METRICS = 1
+override export RCX_RULES =
