@@ -382,7 +382,9 @@ settling and the monitor. The rows below hold the findings that are answered so 
        "externally-managed-environment", so ``.ci/run`` failed before its first test.
      - minor
      - ``.ci/run`` installs ``python3-matplotlib`` with the other Debian packages and falls back to pip only
-       for a Python that lacks it.
+       for a Python that lacks it. It also puts ``/usr/local/bin`` ahead on the path, because with
+       ``/usr/bin`` first Debian's Icarus 12 shadowed the machine image's Icarus 13 and failed to elaborate
+       four RTL benches.
      - a clean-clone ``.ci/run`` with ``/usr/bin`` first on the path (Run time note)
      - yes
    * - R50
