@@ -6,8 +6,6 @@
 vbias vbias 0 dc {vdd}
 vhigh high 0 dc {vdd}
 ${instances}
-* KLU takes a tenth off each grid run, and the frequencies agree with Sparse to 2 kHz
-.options klu
 .control
 tran ${step} ${stop} 0 ${step}
 wrdata ${out}/${name}.txt ${tran_vectors}

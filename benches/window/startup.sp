@@ -7,8 +7,6 @@ vdd vdd 0 dc {vdd}
 vbias vbias 0 dc {vdd}
 vhigh high 0 dc {vdd}
 ${instances}
-* KLU takes a fourteenth off each sweep, and the admittances agree with Sparse to 1e-5
-.options klu
 .control
 ac lin ${points} ${f_start} ${f_stop}
 wrdata ${out}/${name}.txt ${ac_vectors}

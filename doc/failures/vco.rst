@@ -797,4 +797,6 @@ bench lets a point's two windows differ. The two solvers stop Newton's iteration
 solutions, and each handover carries that difference on into the next run's state, which the bench reads
 before it has settled. The ``drift`` and ``vco`` decks therefore keep Sparse. A window grid transient, which
 starts every oscillator from its own operating point, read the same four frequencies to within 2 kHz with
-KLU, so the window's grid and start-up decks use it.
+KLU at tt, and the window's grid and start-up decks used it for a while. At ff_cold KLU then found the
+first start-up deck's matrix singular (node ``xbias_high_n.nr1#i1``, clean-clone CI run of 4447160), where
+Sparse solves it, so both decks are back on Sparse.
