@@ -28,31 +28,32 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit ce5ac40 (`.ci/run`, which installs what the
-project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
-`signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells'
-stages run beside the main one. The run took 2434.0 s (40.6 minutes) of wall time and 233.5 core-minutes,
-over CI's 30 minutes and 180 core-minutes. The machine ran its build, Python and RTL stages 35 to 60 %
-slower than in the earlier run of d2bd32e, which took 23.9 minutes and 139.8 core-minutes, and the
-monitor's 60 sample runs and the IP top in the ten-cycle run at tt are new (see the Run time note and
-`runtime` in `signoff/pending`).
+Every figure below comes from the clean-clone CI run of commit dfb98ef (`.ci/run`, which installs what the
+project needs and calls `make test`, here with Debian's `/usr/bin` first on the path), from the bench named
+in its row. `make test` runs `signoff run` on `signoff/sscg.toml`, `signoff/div2_cml.toml` and
+`signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main one, and then prints each
+bench's CPU time at each corner from the runs' own `cpu_s` lines. The run took 953.2 s (15.9 minutes) of
+wall time and 93.0 core-minutes on 8 cores, within CI's 30 minutes and 120 core-minutes. The Run time note
+gives each bench's cost against its budget. The `loop` bench (24.8 core-minutes against 18) and the
+`window` bench (6.5 against 6) are over their own lines (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 74.9 s | 1.2 min | ok |
-| python | 26.2 s | 0.7 min | ok |
-| rtl | 108.9 s | 1.8 min | ok |
-| `signoff run signoff/clkbuf.toml` | 177.1 s | 9.5 min | ok |
-| `signoff run signoff/div2_cml.toml` | 139.6 s | 3.2 min | ok |
-| `signoff run signoff/sscg.toml` | 2222.5 s | 217.0 min | ok |
-| the three configurations at once | 2223.9 s | | |
-| total | 2434.0 s | 233.5 min | 734 tests passed, 0 failed, exit 0 |
+| build | 28.5 s | 0.5 min | ok |
+| python | 10.0 s | 0.2 min | ok |
+| rtl | 48.0 s | 0.8 min | ok |
+| `signoff run signoff/clkbuf.toml` | 58.2 s | 3.1 min | ok |
+| `signoff run signoff/div2_cml.toml` | 56.7 s | 1.3 min | ok |
+| `signoff run signoff/sscg.toml` | 865.9 s | 87.1 min | ok |
+| costs | 0.1 s | 0.0 min | ok |
+| the three configurations at once | 866.7 s | | |
+| total | 953.2 s | 93.0 min | 749 tests passed, 0 failed, exit 0 |
 
 | Configuration | Verdict of that run |
 |---|---|
 | `signoff/clkbuf.toml` | SIGNOFF PASS |
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 88 of 92 rows and the goal passed, the three deliberate faults were caught, and the four rows that failed are listed in `signoff/pending` |
+| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 89 of 93 rows and the goal passed, the three deliberate faults of this configuration were caught, and the four rows that failed are listed in `signoff/pending` |
 
 `signoff run --release`, the release bars with nothing open, was run once on each configuration outside CI,
 while the tree moved from commit 2efa077 to 5ae6a87, which differ only in how the monitor bench reads its
@@ -91,14 +92,14 @@ of its bench's sweep.
 | `div2_fmax` highest frequency the drawn divider halves (GHz) | ≥ 4.6 | ≥ 6.0 | 4.8 | ≥ 6.0 | `div2` bench, `signoff/div2_cml.toml` | extracted divider and buffer, pre_layout=1 |
 | `div2_fmax_tool` (stretch) the same on the tool's reading (GHz) | ≥ 4.6 | ≥ 6.0 | ≥ 6.0 | ≥ 6.0 | `div2` bench, `signoff/div2_cml.toml` | extracted divider and buffer, pre_layout=0 |
 | `buf_duty` buffer's worst duty error, 20 samples (points) | ≤ 1 | 0.5903 | — | — | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=1 |
-| `buf_duty_corners` the same at the extreme corners (points) | ≤ 1 | — | 0.7698 | 0.496 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=1 |
-| `buf_duty_tool` (stretch) the same on the tool's reading (points) | ≤ 1 | 0.6631 | 1.013 | 0.5105 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=0, missed at ss_hot |
+| `buf_duty_corners` the same at the extreme corners (points) | ≤ 1 | — | 0.7687 | 0.4947 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=1 |
+| `buf_duty_tool` (stretch) the same on the tool's reading (points) | ≤ 1 | 0.665 | 1.012 | 0.5072 | `clkbuf` bench, `signoff/clkbuf.toml` | extracted buffer, pre_layout=0, missed at ss_hot |
 | `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 49.41 | 49.18 | 49.45 | `duty` bench | extracted divider and buffer |
 | `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.21 | 49.91 | 50.26 | `duty` bench | extracted divider and buffer |
 | `phase_skew` (stretch) worst phase skew, 20 samples (ps) | ≤ 5 | 5.119 | 6.034 | 4.115 | `duty` bench | extracted divider and buffer, missed at tt and ss_hot |
 | `pump_current` pump current at code 8 (µA) | 95–105 | 99.47 | — | — | `pfd_cp` bench | schematic |
 | `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 1.402 | 1.277 | 1.4 | `pfd_cp` bench | schematic |
-| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.3207 | 0.1172 | 0.6769 | `pfd_cp` bench | schematic |
+| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.3207 | 0.1172 | 0.677 | `pfd_cp` bench | schematic |
 | `pfd_reset` detector reset pulse (ps) | ≥ 120 | 362.4 | 508.2 | 260.4 | `pfd_cp` bench | schematic |
 | `pump_source_margin_low` source above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 343.9 | 258.4 | 434.7 | `pfd_cp` bench | schematic |
 | `pump_source_margin_high` source above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 154.1 | 63.02 | 237.7 | `pfd_cp` bench | schematic |
@@ -114,39 +115,40 @@ of its bench's sweep.
 | `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.09748 | — | — | `comp` bench | schematic |
 | `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
 | `power` whole loop power (mW) | ≤ 24 | 9.578 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 630.1 | 76.84 | 54.94 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | 0.401 | −2.354 | −0.788 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 629.3 | 77.71 | 54.88 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −1.733 | −23.96 | 1.334 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
-| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5853 | 0.5152 | `loop` bench, settling run | as above |
-| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 1.894 | 19.54 | 7.346 | `loop` bench | model against the settling run |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 7.027 | 7.14 | 6.273 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.501 | 0.5015 | 0.5007 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.93 | 31.97 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5854 | 0.5152 | `loop` bench, settling run | as above |
+| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 1.876 | 19.42 | 7.24 | `loop` bench | model against the settling run |
+| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 30 | 28.99 | 29.78 | `step` bench | model fitted to the blocks, divider and buffer extracted |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 7.04 | 7.127 | 6.28 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.501 | 0.5015 | 0.5008 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.93 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `spread_lock` lock drops while spreading | ≤ 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_off` error after spreading off (ppm) | ±100 | −2.902 | −2.238 | −2.534 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | −2.835 | −0.014 | −3.897 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_cold_hot` lock held, calibrated cold, run hot | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_hot_cold` lock held, calibrated hot, run cold | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.5142 | 0.5593 | 0.4586 | `model` bench | model and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.157 | 4.288 | 4.004 | `model` bench | model and noise.py estimate, unmet |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.5142 | 0.5555 | 0.4585 | `model` bench | model and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.065 | 4.123 | 4.053 | `model` bench | model and noise.py estimate, unmet |
 | `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −76.76 | −74.11 | −76.82 | `model` bench | noise.py estimate |
 | `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
 | `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `logic_checks` logic bench checks made | ≥ 20 | 185 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `reset_unknowns` unknown outputs after reset | ≤ 0 | 0 | — | — | `reset` bench | RTL, Icarus |
-| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.2119 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1663 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.2827 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0821 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.212 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1698 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.283 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0822 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_derate` derate the timing used (%) | ≥ 5 | 5 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_route` detailed-route violations | ≤ 0 | 0 | — | — | `flow` bench | routed logic |
 | `flow_clock_gates` clock gates in the routed logic | ≥ 13 | 13 | — | — | `flow` bench | routed logic |
-| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.769 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.8158 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.443 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.3082 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.695 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.8368 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.419 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.315 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_*_slow`, `flow_*_fast` check_setup warnings, seven classes at slow and fast (14 rows) | 0 | 0 | — | — | `flow` bench | routed logic, OpenSTA |
-| `logic_power` routed logic power (mW) | ≤ 24 | 12.5 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
-| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.08 | — | — | `power` plus `logic_power` | as the two rows |
+| `logic_power` routed logic power (mW) | ≤ 24 | 12.55 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
+| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.13 | — | — | `power` plus `logic_power` | as the two rows |
 | `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | 1.558 | 2.708 | 0.9 | `monitor` bench, the search replayed on each sample's detector and string | schematic, trips and kicks from the corner tables, unmet at tt and ss_hot |
 | `chop_residual` detector's chop residual, 20 samples (points) | ≤ 0.4 | 1.441 | — | — | `monitor` bench, detector deck | schematic, unmet |
 
@@ -156,7 +158,7 @@ nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the to
 `buf_duty_tool`, at ss_hot (1.013 points against 1).
 
 The row `jitter_ratios` is the project's own. At ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and
-the model's noiseless runs give 3.66 to 4.25 ps of deterministic jitter there against at most 0.07 ps at
+the model's noiseless runs give 3.59 to 4.09 ps of deterministic jitter there against at most 0.003 ps at
 13.33, beside about 0.5 ps of random jitter. The monitor's row `monitor_duty` is judged over 20 samples at
 each corner by replaying the search exactly on each sample's detector and string in transistors, with the
 comparator's trips and the code steps' kicks from one run a corner. It reads within 0.90 points at ff_cold
@@ -164,8 +166,8 @@ but 1.558 points at tt and 2.708 points at ss_hot, because the detector's phase 
 threshold the tap's own 30 to 60 ps edges before the chop, so their mismatch reaches the reading (row
 `chop_residual`, see the Duty-cycle monitor note). The row `loop_oscillator` repeats the ten-cycle
 transistor run on the fitted blocks from the same vtune, codes and reference edges. At tt the fitted
-oscillator held at the transistor run's vtune runs 6,621 ppm from the transistor's, and the divider
-corrections differ by 628 % of the transistor's largest. The transistor oscillator's varactor gates relax
+oscillator held at the transistor run's vtune runs about 6,620 ppm from the transistor's, and the divider
+corrections differ by 629 % of the transistor's largest. The transistor oscillator's varactor gates relax
 for tens of nanoseconds after any change of swing, and the fitted oscillator has no such pole on its
 tuning input (Loop failure note).
 
@@ -180,9 +182,9 @@ behind a filter of some 26 µs and keeps the level its start gives it: band 7 at
 4.133 GHz at ff_cold, and its run at ratio 13.67 there stays in band 7 and reads 3.74 ps. At the lower
 level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
-The goal `whole_power_mw` is met at 22.08 mW, the loop's 9.578 mW and the routed logic's 12.5 mW. The
+The goal `whole_power_mw` is met at 22.13 mW, the loop's 9.578 mW and the routed logic's 12.55 mW. The
 ten-cycle run at tt holds the IP's top whole, so the loop's figure includes the monitor's string and
-comparator. From its own simulated activity in LOCK the routed logic draws 5.19 mW (`power_lock_mw` of the `flow` bench,
+comparator. From its own simulated activity in LOCK the routed logic draws 5.36 mW (`power_lock_mw` of the `flow` bench,
 no row). `doc/phase_noise_tt.png` shows the random part of the jitter by source, `doc/tuning_tt.png` the
 tuning curves, and `doc/lock_tt.png` the lock from reset. The three plots were drawn by `make tuning`,
 `make loop` and `make phase-noise` at tt on commit 354afbe, whose circuits are those of the CI run. The
@@ -220,7 +222,9 @@ make test
 `.ci/run` installs what the project needs and calls `make test`. The test command builds the model and the
 logic from source, draws, extracts and merges the two layouts, and runs the project's own tests. It then
 runs `signoff run` on the three configurations in `signoff/` at once, each with its log in `build/ci/`,
-and prints the wall and CPU time of each stage.
+and prints the wall and CPU time of each stage and the CPU time of every bench at every corner, faults
+included (`tests/costs.tcl`, from each run's own `cpu_s` line). A run whose cost cannot be read fails that
+stage.
 
 Other targets run single benches at tt, most of them a few minutes to a quarter of an hour of one core:
 
@@ -249,8 +253,10 @@ The logic goes through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, with
 extracted netlists. The benches and the model use ngspice 45 with the PDK's compiled PSP models, OpenVAF for the oscillator
 model, Verilator for the co-simulated logic (through ngspice's `d_cosim`), Icarus Verilog for the logic's
 testbench, Yosys for elaboration, Python 3 with NumPy for the window, the fits and the measurements, and Tcl
-for the glue. The plots and their tests need matplotlib, which `.ci/run` and the plotting targets install
-from PyPI when it is missing.
+for the glue. The plots and their tests need matplotlib. `.ci/run` installs Debian's `python3-matplotlib` and
+`python3-numpy` with its other packages, and takes them from PyPI only for a Python that still lacks them.
+It also puts `/usr/local/bin` first on the path, because Debian's older Icarus Verilog and Verilator
+packages in `/usr/bin` would otherwise shadow the machine image's own.
 
 ## Repository
 
