@@ -415,14 +415,14 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit ce5ac40 (``.ci/run``), from the bench that the row
+Every figure comes from the clean-clone CI run of commit dfb98ef (``.ci/run``), from the bench that the row
 names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
 merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
 is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
 samples gives the worst sample at each corner. Rows marked stretch are
 printed and gate nothing. That run ended in SIGNOFF OPEN for ``signoff/sscg.toml`` and in SIGNOFF PASS
-for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_ratios`` and
-``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with its reason (see Open items).
+for the two drawn cells' configurations. The rows ``monitor_duty``, ``chop_residual``, ``jitter_ratios``
+and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with its reason (see Open items).
 
 .. list-table::
    :header-rows: 1
@@ -549,15 +549,15 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
    * - ``buf_duty_corners`` the same at the extreme corners (points)
      - ≤ 1
      - —
-     - 0.7698
-     - 0.496
+     - 0.7687
+     - 0.4947
      - ``clkbuf`` bench, ``signoff/clkbuf.toml``
      - extracted buffer, pre_layout=1
    * - ``buf_duty_tool`` (stretch) the same on the tool's reading (points)
      - ≤ 1
-     - 0.6631
-     - 1.013
-     - 0.5105
+     - 0.665
+     - 1.012
+     - 0.5072
      - ``clkbuf`` bench, ``signoff/clkbuf.toml``
      - extracted buffer, pre_layout=0, missed at ss_hot
    * - ``duty_low`` least duty cycle, 20 samples (%)
@@ -599,7 +599,7 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - ≤ 3
      - 0.3207
      - 0.1172
-     - 0.6769
+     - 0.677
      - ``pfd_cp`` bench
      - schematic
    * - ``pfd_reset`` detector reset pulse (ps)
@@ -779,23 +779,23 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - every block in transistors, divider and buffer extracted
    * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
      - ≤ 10
-     - 630.1
-     - 76.84
-     - 54.94
+     - 629.3
+     - 77.71
+     - 54.88
      - ``loop`` bench, ten-cycle run repeated on the fitted blocks
      - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
    * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
      - ≤ 100
-     - 0.401
+     - −1.733
      - —
      - —
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_lock`` frequency error at lock (ppm)
      - ≤ 100
-     - 0.401
-     - −2.354
-     - −0.788
+     - −1.733
+     - −23.96
+     - 1.334
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_held`` lock detector held
@@ -808,36 +808,43 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
    * - ``loop_vtune`` vtune at lock (V)
      - 0.30–0.85
      - 0.5653
-     - 0.5853
+     - 0.5854
      - 0.5152
      - ``loop`` bench, settling run
      - as above
    * - ``model_match`` detector-and-pump comparison, phase step (%)
      - ≤ 20
-     - 1.894
-     - 19.54
-     - 7.346
+     - 1.876
+     - 19.42
+     - 7.24
      - ``loop`` bench
      - model against the settling run
+   * - ``step_overshoot`` phase-error swing past zero after a 0.5 ns step (%)
+     - ≤ 33.6
+     - 30
+     - 28.99
+     - 29.78
+     - ``step`` bench
+     - model fitted to the blocks, divider and buffer extracted
    * - ``lock_time`` lock time from reset (µs)
      - ≤ 10
-     - 7.027
-     - 7.14
-     - 6.273
+     - 7.04
+     - 7.127
+     - 6.28
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_depth`` spread depth (%)
      - 0.45–0.55
      - 0.501
      - 0.5015
-     - 0.5007
+     - 0.5008
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_rate`` spread rate (kHz)
      - 31–33
      - 31.96
      - 31.93
-     - 31.97
+     - 31.96
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_lock`` lock drops while spreading
@@ -849,16 +856,16 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_off`` error after spreading off (ppm)
      - ±100
-     - −2.902
-     - −2.238
-     - −2.534
+     - −2.835
+     - −0.014
+     - −3.897
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_top`` spreading triangle's top against the word (ppm)
      - ±1000
-     - 7.114
-     - 11.79
-     - 5.359
+     - 7.86
+     - 11.82
+     - 5.931
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``model_cal_err`` cal_err from reset through spreading
@@ -885,15 +892,15 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
    * - ``jitter`` jitter at 13.33, 10 kHz–30 MHz (ps)
      - ≤ 3.5
      - 0.5142
-     - 0.5593
-     - 0.4586
+     - 0.5555
+     - 0.4585
      - ``model`` bench
      - model and noise.py estimate
    * - ``jitter_ratios`` worst jitter of 12.94, 13.33, 13.67 (ps)
      - ≤ 3.5
-     - 4.157
-     - 4.288
-     - 4.004
+     - 4.065
+     - 4.123
+     - 4.053
      - ``model`` bench
      - model and noise.py estimate, unmet
    * - ``ref_spur`` (stretch) reference spur (dBc)
@@ -947,28 +954,28 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - RTL, Icarus
    * - ``flow_setup_slow`` setup slack, slow corner (ns)
      - ≥ 0
-     - 0.2119
+     - 0.212
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_hold_slow`` hold slack, slow corner (ns)
      - ≥ 0
-     - 0.1663
+     - 0.1698
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_setup_fast`` setup slack, fast corner (ns)
      - ≥ 0
-     - 0.2827
+     - 0.283
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_hold_fast`` hold slack, fast corner (ns)
      - ≥ 0
-     - 0.0821
+     - 0.0822
      - —
      - —
      - ``flow`` bench
@@ -996,28 +1003,28 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - routed logic
    * - ``flow_gating_setup_slow`` clock-gating setup slack, slow corner (ns)
      - ≥ 0
-     - 1.769
+     - 1.695
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_hold_slow`` clock-gating hold slack, slow corner (ns)
      - ≥ 0
-     - 0.8158
+     - 0.8368
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_setup_fast`` clock-gating setup slack, fast corner (ns)
      - ≥ 0
-     - 3.443
+     - 3.419
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_hold_fast`` clock-gating hold slack, fast corner (ns)
      - ≥ 0
-     - 0.3082
+     - 0.315
      - —
      - —
      - ``flow`` bench
@@ -1031,14 +1038,14 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
      - routed logic, OpenSTA
    * - ``logic_power`` routed logic power (mW)
      - ≤ 24
-     - 12.5
+     - 12.55
      - —
      - —
      - ``flow`` bench
      - routed logic, typical Liberty, 0.2 transitions a cycle
    * - ``whole_power_mw`` (goal) loop and logic power (mW)
      - ≤ 24
-     - 22.08
+     - 22.13
      - —
      - —
      - ``power`` plus ``logic_power``
@@ -1060,8 +1067,8 @@ for the two drawn cells' configurations. The rows ``monitor_duty``, ``jitter_rat
 
 Two stretch rows missed in that run, which gates nothing. ``phase_skew`` read 5.119 ps at tt and 6.034 ps at
 ss_hot against 5, and ``buf_duty_tool``, the buffer on the tool's ``pre_layout=0`` reading, read
-1.013 points at ss_hot against 1. The goal ``whole_power_mw`` is the sum of the rows ``power`` and
-``logic_power``, 9.578 and 12.5 mW, and was met at 22.08 mW.
+1.012 points at ss_hot against 1. The goal ``whole_power_mw`` is the sum of the rows ``power`` and
+``logic_power``, 9.578 and 12.55 mW, and was met at 22.13 mW.
 
 Duty-cycle monitor
 ------------------
@@ -1094,7 +1101,7 @@ The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` as
 reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
 activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
 
-The figures below come from the ``flow`` bench in the CI run of ce5ac40 (routed and extracted logic). The
+The figures below come from the ``flow`` bench in the CI run of dfb98ef (routed and extracted logic). The
 cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
@@ -1103,25 +1110,25 @@ cell counts are Yosys's statistics after synthesis in the same run.
    * - Figure
      - Value
    * - cells after synthesis
-     - 8,456, of which 886 flip-flops and 13 clock gates
+     - 8,590, of which 897 flip-flops and 13 clock gates
    * - clock gates in the routed logic (``flow_clock_gates``)
      - 13
    * - core utilisation (flow setting)
      - 45 %
    * - setup and hold slack, slow corner
-     - 0.2119 and 0.1663 ns
+     - 0.212 and 0.1698 ns
    * - setup and hold slack, fast corner
-     - 0.2827 and 0.0821 ns
+     - 0.283 and 0.0822 ns
    * - clock-gating setup and hold slack, slow corner
-     - 1.769 and 0.8158 ns
+     - 1.695 and 0.8368 ns
    * - clock-gating setup and hold slack, fast corner
-     - 3.443 and 0.3082 ns
+     - 3.419 and 0.315 ns
    * - detailed-route violations
      - 0
    * - power at 0.2 input transitions a cycle (``logic_power``)
-     - 12.5 mW
+     - 12.55 mW
    * - power from the activity in LOCK (``power_lock_mw``, no row)
-     - 5.19 mW
+     - 5.36 mW
 
 Each final session also counts check_setup's warnings by class, and the fourteen rows below judge the slow
 and fast sessions. Every count must be 0.
@@ -1168,7 +1175,7 @@ Power
 The table gives the supply power of each block at tt from its own bench, the loop's total from the
 ten-cycle transistor run at tt, which holds the IP's top whole (every loop block and the monitor's detector,
 string and comparator), and the logic's from the ``flow`` bench. Every figure from a bench comes from the CI
-run of ce5ac40.
+run of dfb98ef.
 
 .. list-table::
    :header-rows: 1
@@ -1205,13 +1212,13 @@ run of ce5ac40.
      - 0.05 to 0.06 mW besides its 50 µA bias
      - 45 to 53 µA besides ib (Monitor comparator note), schematic, inside the IP top's figure
    * - logic, routed, 0.2 transitions a cycle on the inputs
-     - 12.5 mW
+     - 12.55 mW
      - ``flow`` bench, typical Liberty at 150 MHz (row ``logic_power``)
    * - logic, routed, its own activity in LOCK
-     - 5.19 mW
+     - 5.36 mW
      - ``flow`` bench, typical Liberty at 150 MHz, gate-level simulation into LOCK (no row)
    * - loop and logic
-     - 22.08 mW
+     - 22.13 mW
      - goal ``whole_power_mw``, the rows ``power`` and ``logic_power`` added, against 24 mW
 
 The block benches run each block at its own bench's conditions, so their sum differs from the loop's
@@ -1428,7 +1435,7 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off. The first four are rows of the specification or of the project that the CI run of ce5ac40 left
+signed off. The first four are rows of the specification or of the project that the CI run of dfb98ef left
 unmet. The others are findings that no row judges, or a limit of the tools.
 
 .. list-table::
@@ -1450,15 +1457,15 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - The same cause as ``monitor_duty``. The row is judged at tt, the corner that a sampled row without
        its own corner list takes.
    * - ``sscg:spec:jitter_ratios``, jitter at 12.94 and 13.67
-     - 4.157, 4.288 and 4.004 ps at tt, ss_hot and ff_cold against 3.5
-     - The MASH 1-1 idles in tones at fractions near an integer. In the CI run of ce5ac40 the model's
-       noiseless runs give 3.66 to 4.25 ps of deterministic jitter at 12.94 and 13.67 against at most
-       0.07 ps at 13.33, and the worst ratio is 12.94 at tt and ff_cold and 13.67 at ss_hot. Three
+     - 4.065, 4.123 and 4.053 ps at tt, ss_hot and ff_cold against 3.5
+     - The MASH 1-1 idles in tones at fractions near an integer. In the CI run of dfb98ef the model's
+       noiseless runs give 3.59 to 4.09 ps of deterministic jitter at 12.94 and 13.67 against at most
+       0.003 ps at 13.33, and the worst ratio is 12.94 at tt and ff_cold and 13.67 at ss_hot. Three
        attempts are recorded in the noise failure note.
    * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
-     - 630.1, 76.84 and 54.94 % at tt, ss_hot and ff_cold against 10
+     - 629.3, 77.71 and 54.88 % at tt, ss_hot and ff_cold against 10
      - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
-       fitted oscillator, held at the transistor run's vtune, runs 6,621 ppm from the transistor's. With
+       fitted oscillator, held at the transistor run's vtune, runs about 6,620 ppm from the transistor's. With
        vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
        the release, because the varactors' gates relax behind their coupling capacitors and gate resistors
        for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
@@ -1536,11 +1543,19 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - below 0.004 mV of ripple from 0.5 µs after enable
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
-   * - ``runtime``, the CI run's length
-     - 40.6 minutes and 233.5 core-minutes (ce5ac40), against 30 and 180
-     - The machine ran 35 to 60 % slower than in the run of d2bd32e (23.9 minutes and 139.8 core-minutes),
-       and the monitor's 60 sample runs and the IP top in the ten-cycle run at tt are new. The Run time
-       note gives each bench's share.
+   * - ``runtime``, two benches over their own lines of the CI budget
+     - ``loop`` 24.8 core-minutes against 18, ``window`` 6.5 against 6 (dfb98ef)
+     - CI as a whole took 15.9 minutes and 93.0 core-minutes on 8 cores, within its 30 minutes and 120
+       core-minutes. The ten-cycle transistor run, the settling run's transistor bias and the fits set the
+       loop bench's cost, and the grid transients the window's. The logic bench that ``fault-logic`` reruns
+       costs about 200 s against the aim of two minutes a fault bench. The Run time note gives each
+       bench's cost.
+   * - ``pfd-cp-transient-op``, an operating point of the pump bench
+     - R1 read at −40 °C at ss_hot
+     - The AC reading of R1 finds its operating point only through ngspice's transient fallback, which
+       sign-off notes on the bench. The bench as it stood at db9be6c shows the same fallback, and
+       ``icp_r1_drift`` reads 0.1172 % in both. No run has compared that operating point with a converged
+       one.
 
 Other limits you should know:
 
