@@ -22,7 +22,7 @@ otherwise idle) give them, each in a fresh clone with an empty ``HOME`` and ``CI
 
 - The run of commit dfb98ef, with Debian's ``/usr/bin`` first on the path, so that ``python3`` was
   Debian's own (R47).
-- The run of commit @second@, with the machine's usual path.
+- The run of commit 770abaf, with the machine's usual path.
 
 .. list-table::
    :header-rows: 1
@@ -30,45 +30,45 @@ otherwise idle) give them, each in a fresh clone with an empty ``HOME`` and ``CI
    * - Stage
      - dfb98ef wall (s)
      - dfb98ef CPU (min)
-     - @second@ wall (s)
-     - @second@ CPU (min)
+     - 770abaf wall (s)
+     - 770abaf CPU (min)
    * - build
      - 28.5
      - 0.5
-     - @build_wall@
-     - @build_cpu@
+     - 30.8
+     - 0.5
    * - python
      - 10.0
      - 0.2
-     - @python_wall@
-     - @python_cpu@
+     - 11.0
+     - 0.4
    * - rtl
      - 48.0
      - 0.8
-     - @rtl_wall@
-     - @rtl_cpu@
+     - 49.1
+     - 0.8
    * - signoff signoff/clkbuf.toml
      - 58.2
      - 3.1
-     - @clkbuf_wall@
-     - @clkbuf_cpu@
+     - 58.5
+     - 3.1
    * - signoff signoff/div2_cml.toml
      - 56.7
      - 1.3
-     - @div2_wall@
-     - @div2_cpu@
+     - 55.2
+     - 1.3
    * - signoff signoff/sscg.toml
      - 865.9
      - 87.1
-     - @sscg_wall@
-     - @sscg_cpu@
+     - 894.7
+     - 87.7
    * - all of CI
      - 953.2
      - 93.0
-     - @total_wall@
-     - @total_cpu@
+     - 987.6
+     - 93.9
 
-Both runs passed with SIGNOFF PASS for ``clkbuf`` and ``div2_cml`` and SIGNOFF OPEN for ``sscg``, whose
+Both runs exited 0 with 749 tests passed and none failed, with SIGNOFF PASS for ``clkbuf`` and ``div2_cml`` and SIGNOFF OPEN for ``sscg``, whose
 only failed rows stand in ``signoff/pending``. The main configuration's stage sets CI's length. Its spec
 check took 663 s of wall time in the run of dfb98ef, about as long as the loop bench's run at tt
 (581 s of CPU), and its faults 202 s, about as long as the logic bench that ``fault-logic`` reruns. The
@@ -96,55 +96,55 @@ between the two runs, with the machine's state.
      - Budget (core-min)
      - dfb98ef, tt / ss_hot / ff_cold (s)
      - dfb98ef (core-min)
-     - @second@ (core-min)
+     - 770abaf (core-min)
    * - ``vco``
      - 3
      - 6
      - 70.8 / 68.3 / 73.3
      - 3.54
-     - @vco@
+     - 3.27
    * - ``vco_startup``
      - 1
      - 1
      - — / 3.8 / —
      - 0.06
-     - @vco_startup@
+     - 0.07
    * - ``drift``
      - 3
      - 4
      - 71.9 / 71.7 / 73.6
      - 3.62
-     - @drift@
+     - 4.13, over
    * - ``fmon``
      - 3
      - 2
      - 18.5 / 17.2 / 18.6
      - 0.90
-     - @fmon@
+     - 0.93
    * - ``bias`` and ``pfd_cp`` (coil, div2, mmd and lpf3 have no row, so they are not run)
      - 6
      - 8
      - 117.1 / 110.9 / 110.6
      - 5.64
-     - @blocks@
+     - 6.29
    * - ``window``
      - 3
      - 6
      - 137.6 / 121.9 / 129.5
      - 6.48, over
-     - @window@
+     - 6.83, over
    * - ``duty``
      - 60
      - 6
      - 34.3 / 32.8 / 33.6 (20 samples each)
      - 1.68
-     - @duty@
+     - 1.52
    * - ``monitor`` and ``comp``
      - 65
      - 12
      - 126.5 / 129.5 / 98.9 (``comp`` 27.9 at tt)
      - 5.91
-     - @monitor@
+     - 5.81
    * - ``qnc``
      - 60
      - 4
@@ -156,44 +156,44 @@ between the two runs, with the machine's state.
      - 14
      - 261.7 / 247.6 / 259.2
      - 12.81 (``model`` 10.29, ``step`` 2.52)
-     - @model@
+     - 12.46 (``model`` 9.87, ``step`` 2.59)
    * - ``loop``
      - 3
      - 18
      - 580.9 / 417.1 / 490.0
      - 24.80, over
-     - @loop@
+     - 24.52, over
    * - ``logic``, ``reset``, ``flow``
      - 3
      - 17
      - 196.8, 1.9 and 717.1 at tt
      - 15.26
-     - @logic@
+     - 14.71
    * - ``div2``, ``clkbuf`` (their own configurations, with DRC, LVS and extraction)
      - 63
      - 10
      - stages of 1.3 and 3.1 core-minutes
      - 4.4
-     - @drawn@
+     - 4.4
    * - faults (``fault-circuit-model`` on ``step`` at three corners, ``fault-logic`` on ``logic``,
        ``fault-circuit`` on ``comp``'s five samples at tt, ``fault-layout`` in the divider's configuration)
      - 12
      - 10
      - ``step`` 49.3 / 47.2 / 45.2, ``logic`` 199.9, ``comp`` 25.3
      - 6.1
-     - @faults@
+     - 6.9
    * - build, Python and RTL tests
      - 1
      - 2
      - 0.5, 0.2 and 0.8 core-minutes
      - 1.5
-     - @build@
+     - 1.7
    * - **all of CI**
      -
      - **120**
      -
      - **93.0**
-     - **@total_cpu@**
+     - **93.9**
 
 The sums of the lines stay under the total, because the stages' own CPU time adds the sign-off command's
 work and the Python and RTL tests, and the table's lines are the benches' own ``cpu_s``.
@@ -201,7 +201,8 @@ work and the Python and RTL tests, and the table's lines are the benches' own ``
 Benches over their line
 -----------------------
 
-CI as a whole is within its budget, with about 27 core-minutes to spare, and two lines are over.
+CI as a whole is within its budget, with about 26 core-minutes to spare, and two lines are over, with a
+third at its line.
 
 - The ``loop`` bench costs 24.8 core-minutes against 18. A corner's ten-cycle transistor run takes 183
   to 208 s of CPU, and 350 s at tt, where it holds the IP's top whole with the string and comparator.
@@ -213,6 +214,9 @@ CI as a whole is within its budget, with about 27 core-minutes to spare, and two
   and one fit of every band at ff_cold took it to 24.8.
 - The ``window`` bench costs 6.5 core-minutes against 6. Its 17 grid transients at a 5 ps step are about
   half of it, and the start that they share with the ``vco`` bench is left to the settled-start work.
+- The ``drift`` bench costs 3.6 and 4.1 core-minutes in the two runs against 4, so it sits at its line
+  within the machine's noise. About 88 % of it is transient at the 5 ps step, and its probe and skip
+  times are the oscillator's settling, which the settled-start work will set.
 - ``fault-logic`` reruns the whole logic bench, about 200 s of CPU against the aim of two minutes a fault
   bench. The bench's cost sits in the loop deck, at 0.9 s of CPU a simulated microsecond over the 255 µs
   of its ten cases (Logic bench failures note). The four faults together stay within their line.

@@ -34,7 +34,8 @@ in its row. `make test` runs `signoff run` on `signoff/sscg.toml`, `signoff/div2
 `signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main one, and then prints each
 bench's CPU time at each corner from the runs' own `cpu_s` lines. The run took 953.2 s (15.9 minutes) of
 wall time and 93.0 core-minutes on 8 cores, within CI's 30 minutes and 120 core-minutes. The Run time note
-gives each bench's cost against its budget. The `loop` bench (24.8 core-minutes against 18) and the
+gives each bench's cost against its budget, and a second clean-clone run, of 770abaf with the machine's
+usual path, took 987.6 s and 93.9 core-minutes. The `loop` bench (24.8 core-minutes against 18) and the
 `window` bench (6.5 against 6) are over their own lines (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
