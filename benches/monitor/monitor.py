@@ -5,7 +5,6 @@ import hashlib
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 
@@ -417,12 +416,6 @@ def read_logs(folder):
     return logs
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 # Chain run
 
 def wrapper_ports(path=None):
@@ -735,7 +728,7 @@ def main(argv=None):
                 parts = Parts(logs, corner.vdd)
                 figures = judge(parts)
                 figures["chop_residual_pt"] = parts.chop_residual
-            figures["cpu_s"] = cpu_seconds()
+            figures["cpu_s"] = spice.cpu_seconds()
     except (OSError, KeyError, BenchError, spice.SimulationError, spice.MeasureError) as error:
         print(f"monitor: error: {error}", file=sys.stderr, flush=True)
         return 1

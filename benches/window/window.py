@@ -1095,6 +1095,4 @@ if __name__ == "__main__":
         print(f"window: failed: {error}", file=sys.stderr)
         sys.exit(1)
     finally:
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}", flush=True)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}", flush=True)

@@ -2,7 +2,6 @@
 
 import contextlib
 import os
-import resource
 import subprocess
 import sys
 
@@ -1237,16 +1236,13 @@ def main():
     misses = bench.checks.misses()
     for name, detail in misses:
         progress(f"miss: {name}" + (f" ({detail})" if detail else ""))
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     print("logic: figures below from sscg_logic co-simulated in the model (fitted oscillator, detector, pump, "
           "bias and dividers, lpf3 cell)")
     print(f"failures = {len(misses)}")
     print(f"checks = {len(bench.checks.results)}")
     print(f"cal_fail_flagged = {bench.cal_fail_flagged}")
     print(f"loop_cpu_s = {bench.model.cpu:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
