@@ -11,6 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
+import quantisation  # noqa: E402
 import spice  # noqa: E402
 
 REF_FREQUENCY = 150e6
@@ -47,9 +49,6 @@ LOCK_LIMIT = 10e-6
 DRIFT_AT = 9.5e-6
 DRIFT_RAMP = 10e-6
 DRIFT_STOP = 23.5e-6
-JITTER_SETTLE = 2.5e-6
-JITTER_SPAN = 5e-6
-JITTER_BAND = (10e3, 30e6)
 RATIOS = (12.94, 40 / 3, 13.67)
 
 # Phase step: the reference moves over cycles 13 to 16, the logic is put in manual mode in cycle
@@ -693,17 +692,6 @@ def spreading(run, target):
     return dict(figures, drops=drops, cal_err=failed, off_ppm=float(errors[-1]))
 
 
-def deterministic_jitter(run, start, stop):
-    """Core clock's time deviation over start..stop, band-limited to 1/span..30 MHz, in s rms."""
-    edges = run.edges(start, stop)
-    cycles = run.cycles(edges)
-    frequency = run.ratio * REF_FREQUENCY
-    deviation = cycles / frequency - edges
-    low = max(JITTER_BAND[0], 1.0 / (edges[-1] - edges[0]))
-    whole = measure.time_deviation_rms(deviation, REF_FREQUENCY, low, REF_FREQUENCY / 2)
-    return measure.time_deviation_rms(deviation, REF_FREQUENCY, low, JITTER_BAND[1]), low, whole
-
-
 def output_codes(run, time):
     band = sum(int(measure.level_at(run.events[f"band{bit}_d"], [time])[0]) << bit for bit in range(3))
     icp = sum(int(measure.level_at(run.events[f"icp{bit}_d"], [time])[0]) << bit for bit in range(4))
@@ -742,26 +730,25 @@ def planned_codes(oscillator, ratio):
     return band, icp, vtune
 
 
-def jitter_run(model, oscillator, ratio, worst):
-    """Noiseless run at ratio with the pump's gain at the worst that calibration leaves."""
+def ratio_loop(model, oscillator, ratio):
+    """The loop that calibration plans at ratio: the band nearest the spread's centre, its pump code and lock point."""
     band, icp, vtune = planned_codes(oscillator, ratio)
-    up, down = model.blocks.icp(icp)
-    kvco = abs(fit.local_slope(oscillator, band, vtune))
+    return loop_description(model, oscillator, band, icp, ratio, vtune)
 
-    # Scale the pump so that Icp Kvco is the plan's product times the worst factor
-    gain = worst * PUMP_UNIT * 8 * KVCO_PLAN / (0.5 * (up + down) * kvco)
-    bus = Bus()
-    bus.write(bus.release + 2, CONTROL, control(manual=(band, icp)))
-    if abs(ratio - 40 / 3) > 1e-6:
-        bus.write(bus.release + 4, RATIO, word(ratio))
-    name = f"jitter_{ratio:.2f}".replace(".", "p")
-    run = model.run(name, JITTER_SETTLE + JITTER_SPAN, bus, ratio, oscillator, gain=gain, preset=vtune)
-    jitter, low, whole = deterministic_jitter(run, run.release + JITTER_SETTLE, run.time[-1] - REF_PERIOD)
-    ends, errors = run.errors(ratio * REF_FREQUENCY, run.release + JITTER_SETTLE, run.time[-1] - REF_PERIOD)
-    progress(f"{name}: band {band}, code {icp}, pump gain {gain:.3f}, deterministic {jitter * 1e12:.3f} ps rms "
-             f"over {low / 1e3:.0f} kHz to 30 MHz ({whole * 1e12:.3f} ps up to 75 MHz), worst 64-period error "
-             f"{np.max(np.abs(errors)):.1f} ppm")
-    return jitter, loop_description(model, oscillator, band, icp, ratio, vtune)
+
+def worst_end(totals):
+    """End of the calibrated gain range whose total jitter is larger, from a dict of end name to (gain, ps)."""
+    name, _ = measure.worst({end: total for end, (_, total) in totals.items()})
+    return name
+
+
+def quantisation_jitter(corner, loop, error, gain):
+    """Deterministic jitter of the modulator's record through the loop at gain: whole record and 1 ms windows."""
+    figures = quantisation.record_jitter(error, noise.tracking(corner, loop, gain))
+    progress(f"ratio {loop['ratio']:.4f}, band {loop['band']}, code {loop['icp_code']}, gain {gain:.3f}: "
+             f"modulator record {figures['whole'] * 1e12:.3f} ps rms over {len(error)} cycles, 1 ms windows "
+             f"{figures['least'] * 1e12:.3f} to {figures['worst'] * 1e12:.3f} ps")
+    return figures
 
 
 def fits(corner, full=True):
@@ -943,25 +930,35 @@ def model_mode():
         print(f"drift_vtune_min_{name}_v = {np.min(vtune):.4f}")
         print(f"drift_vtune_max_{name}_v = {np.max(vtune):.4f}")
 
-    # Deterministic jitter at the three ratios, the pump's gain at its worst
-    try:
-        import noise
-    except ImportError as error:
-        raise measure.MeasureError(f"noise.py cannot be imported ({error}), so no jitter figure") from None
+    # Deterministic jitter at the three ratios from the modulator's own long record, at both ends of the
+    # gain that calibration leaves, with the random estimate at the same gain
     loop = loop_description(model, oscillator, band, icp, ratio, lock_point(oscillator, band, ratio))
-    worst = noise.worst_gain(corner, loop)
-    progress(f"worst Icp Kvco factor from noise.py {worst:.3f}")
+    _, low, high, _, _ = noise.gain_range(corner, loop)
+    noise.print_bands(corner, loop)
+    program = quantisation.recorder(corner.folder)
     totals = {}
     for jitter_ratio in RATIOS:
-        deterministic, jitter_loop = jitter_run(model, oscillator, jitter_ratio, worst)
         key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
-        spectra = os.path.join(corner.folder, "phase_noise.txt") if key == "jitter" else None
-        random = noise.random_jitter(corner, jitter_loop, spectra)
-        random_ps = float(random["rss"])
-        total = float(np.hypot(deterministic * 1e12, random_ps))
+        jitter_loop = ratio_loop(model, oscillator, jitter_ratio)
+        divides = quantisation.modulator_record(program, corner.folder, jitter_ratio)
+        error = quantisation.time_error(divides, jitter_ratio * REF_FREQUENCY)
+        ends = {}
+        for end, gain in (("low", low), ("high", high)):
+            deterministic = quantisation_jitter(corner, jitter_loop, error, gain)
+            random_ps = float(noise.random_jitter(corner, jitter_loop, gain=gain)["rss"])
+            ends[end] = (gain, float(np.hypot(deterministic["whole"] * 1e12, random_ps)), deterministic, random_ps)
+        end = worst_end({name: value[:2] for name, value in ends.items()})
+        gain, total, deterministic, random_ps = ends[end]
+        if key == "jitter":
+            noise.random_jitter(corner, jitter_loop, os.path.join(corner.folder, "phase_noise.txt"), gain=gain)
         totals[key] = total
-        print(f"model: figures below from the noiseless run at ratio {jitter_ratio:.4f} and noise.py's estimate")
-        print(f"{key}_deterministic_ps = {deterministic * 1e12:.4f}")
+        print(f"model: figures below from rtl/mash2.sv's record of {len(divides)} cycles from reset at ratio "
+              f"{jitter_ratio:.4f} through the loop fitted at this corner, and noise.py's random estimate, at the "
+              f"{end} end of the calibrated gain")
+        print(f"{key}_gain = {gain:.4f}")
+        print(f"{key}_deterministic_ps = {deterministic['whole'] * 1e12:.4f}")
+        print(f"{key}_window_least_ps = {deterministic['least'] * 1e12:.4f}")
+        print(f"{key}_window_worst_ps = {deterministic['worst'] * 1e12:.4f}")
         print(f"{key}_random_ps = {random_ps:.4f}")
         print(f"{key}_ps = {total:.4f}")
     name, value = measure.worst(totals)

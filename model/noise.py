@@ -852,15 +852,22 @@ def loop_lines(corner, loop, gains):
 # ---- entry points for the model bench
 
 
-def worst_gain(corner, loop):
-    """Factor on Icp Kvco, against its design value, at the end of the calibrated range with more jitter."""
-    parts, low, high, _, _ = gain_range(corner, loop)
+def print_bands(corner, loop):
+    """Print every band's crossover, margin and peaking at both ends of the calibrated gain and at its design value."""
+    _, low, high, _, _ = gain_range(corner, loop)
     work = budget(corner)
     if "bands" not in work.results:
         work.results["bands"] = loop_lines(corner, loop, (low, 1.0, high))
         for band, code, factor, fc, pm, peaking in work.results["bands"]:
             print(f"noise: band {band} code {code:2d} gain {factor:.3f}: crossover {fc / 1e6:.3f} MHz, "
                   f"PM {pm:.1f} deg, peaking {peaking:.2f} dB")
+
+
+def worst_gain(corner, loop):
+    """Factor on Icp Kvco, against its design value, at the end of the calibrated range with more jitter,
+    with the modulator's quantisation taken as white."""
+    parts, low, high, _, _ = gain_range(corner, loop)
+    print_bands(corner, loop)
     totals = {}
     for gain in (low, high):
         f, result, g, _ = terms(corner, loop, gain)
@@ -870,12 +877,32 @@ def worst_gain(corner, loop):
     return max(totals, key=totals.get)
 
 
-def random_jitter(corner, loop, spectra=None):
-    """Random terms (ps rms, 10 kHz-30 MHz, core clock) at the worst gain, and their RSS; estimates.
+def tracking(corner, loop, gain):
+    """Closed-loop power response |G / (1 + G)|^2 at the core clock, as a function of frequency, from the
+    filter's simulated transimpedance at the lock point and Icp Kvco at gain times its design value."""
+    osc = oscillator(corner, loop)
+    f_z, zt, _, _ = vtune_noise(corner, loop, osc["vlock"])
+    n = 2 * loop["ratio"]
+
+    def response(f):
+        f = np.asarray(f, dtype=float)
+        if np.any(f < f_z[0]) or np.any(f > f_z[-1]):
+            raise measure.MeasureError(f"the transimpedance run covers {f_z[0]:.3g} to {f_z[-1]:.3g} Hz only")
+        z = (np.interp(np.log(f), np.log(f_z), np.real(zt))
+             + 1j * np.interp(np.log(f), np.log(f_z), np.imag(zt)))
+        g = loop_filter.open_loop(f, z, gain, n=n)
+        return np.abs(g / (1 + g)) ** 2
+
+    return response
+
+
+def random_jitter(corner, loop, spectra=None, gain=None):
+    """Random terms (ps rms, 10 kHz-30 MHz, core clock) at a gain (by default the worst), and their RSS;
+    estimates.
 
     With a path in spectra, the phase noise of every term and of their sum is written there too.
     """
-    gain = worst_gain(corner, loop)
+    gain = worst_gain(corner, loop) if gain is None else gain
     f, result, g, duty = terms(corner, loop, gain)
     if spectra:
         clock = loop["ratio"] * loop["fref_hz"]

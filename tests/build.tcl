@@ -26,6 +26,9 @@ step "building the duty search top" tclsh model/cosim/build.tcl [file join $out 
 step "building the behavioural divider logic" tclsh model/cosim/build.tcl [file join $out cosim] \
     model/behav/divider_logic.sv -GINTEGER=13 -GFRACTION=5592405 -GDITHER=1
 
+# Build the modulator's record for the jitter figure
+step "building the modulator record" python3 model/quantisation.py $out
+
 # Elaborate the logic for synthesis, with the kit's clock-gating cell from its Liberty
 set sources [lsort [glob rtl/*.sv]]
 set liberty [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib sg13g2_stdcell_typ_1p20V_25C.lib]

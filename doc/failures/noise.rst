@@ -200,6 +200,39 @@ turned into phase through the impulse sensitivity's mean, which the varactors' r
 tank's common mode sets. A filter on the tail's gate would remove it. This estimate rests on the
 sign of each device's current into a tank node holding over the cycle.
 
+Deterministic jitter read from a window after reset
+---------------------------------------------------
+
+The model bench first took the modulator's part of ``jitter`` from a noiseless run of 5 µs that started
+2.5 µs after the reset was released. At the reset word 0x555555 with LSB dither the modulator still repeats
+its three-cycle pattern there, whose only line is at 50 MHz, and the window's band started at 200 kHz. The
+row read 0.0002 ps deterministic and 0.514 ps in all at tt. Once the dither has walked the first
+accumulator off its reset pattern, the second stage carries about twice the white level between 1 and
+3 MHz, and the 1.5 MHz loop passes it with its peaking.
+
+The bench now takes the deterministic part from ``rtl/mash2.sv`` itself, compiled by Verilator, over
+2^22 reference cycles (28 ms) from reset, and passes the divider's time error (the running sum of N less
+its mean, in core-clock periods) through the loop that ``noise.py`` builds from the filter's simulated
+transimpedance at the lock point. It integrates from 10 kHz to 30 MHz at both ends of the gain that
+calibration leaves, keeps the end whose total with the random estimate is larger, and prints the least and
+the worst 1 ms window beside the whole record's figure.
+
++---------+------------+--------------------+--------------------+-------------------+------------------+
+| Corner  | Gain       | 12.94 (ps)         | 13.33 (ps)         | 13.33, 1 ms       | 13.67 (ps)       |
+|         |            |                    |                    | windows (ps)      |                  |
++=========+============+====================+====================+===================+==================+
+| tt      | 1.331      | 3.760              | 6.317              | 2.486 to 7.304    | 3.378            |
++---------+------------+--------------------+--------------------+-------------------+------------------+
+| ss_hot  | 1.307      | 3.823              | 6.614              | 2.545 to 7.777    | 3.434            |
++---------+------------+--------------------+--------------------+-------------------+------------------+
+| ff_cold | 1.361      | 3.768              | 6.105              | 2.452 to 6.970    | 3.385            |
++---------+------------+--------------------+--------------------+-------------------+------------------+
+
+These are the deterministic parts alone (model bench, ``signoff sim`` at each corner, before cancellation).
+At the low end of the gain (0.46 to 0.57) the same records read 1.19 to 2.56 ps. 12.94 and 13.67 sit at
+the white level of a one-core-period step, which a test checks against its closed form, so no dither or
+pole can bring ``jitter`` under 3.5 ps at the high end of the gain.
+
 Run time of the frozen spectra
 ------------------------------
 

@@ -1,0 +1,157 @@
+"""Modulator quantisation over long records"""
+
+import os
+import subprocess
+
+import numpy as np
+
+import measure
+import spice
+
+REF_FREQUENCY = 150e6
+BAND = (10e3, 30e6)
+FRACTION_BITS = 24
+
+# A record of 2^22 reference cycles (28 ms) holds 280 periods of the band's lowest frequency and outlasts
+# the tens of thousands of cycles in which LSB dither walks the accumulators off their reset pattern.
+RECORD_CYCLES = 1 << 22
+WINDOW_CYCLES = 150_000
+
+# Recorder that the build makes, and the files it is built from
+BUILT_RECORDER = os.path.join("build", "make", "record", "mash2_record")
+RECORDER_SOURCES = (os.path.join("rtl", "mash2.sv"), os.path.join("model", "record", "mash2_record.cpp"))
+DIVIDE_RANGE = (8, 15)
+
+
+def progress(message):
+    print(f"quantisation: {message}", flush=True)
+
+
+def build_recorder(folder):
+    """Verilate rtl/mash2.sv with the record's main into folder and return the program's path."""
+    work = os.path.join(folder, "record")
+    program = os.path.join(work, "mash2_record")
+    command = ["verilator", "--cc", "--exe", "--build", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
+               "--Mdir", work, "--top-module", "mash2", "-o", "mash2_record"]
+    command += [os.path.join(spice.ROOT, source) for source in RECORDER_SOURCES]
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not os.path.isfile(program):
+        raise measure.MeasureError(f"the modulator record did not build: {result.stdout.strip()[-400:]}")
+    return program
+
+
+def recorder(folder, built=BUILT_RECORDER):
+    """The build's recorder when it is newer than every source, or one built into folder."""
+    program = os.path.join(spice.ROOT, built)
+    sources = [os.path.join(spice.ROOT, source) for source in RECORDER_SOURCES]
+    if os.path.isfile(program) and os.path.getmtime(program) > max(os.path.getmtime(path) for path in sources):
+        progress(f"taking the modulator record from {built}, newer than its sources")
+        return program
+    progress("building the modulator record from rtl/mash2.sv through Verilator")
+    return build_recorder(folder)
+
+
+def word_parts(ratio):
+    """Integer part and 24-bit fraction of the register word nearest ratio."""
+    word = int(round(ratio * (1 << FRACTION_BITS)))
+    return word >> FRACTION_BITS, word & ((1 << FRACTION_BITS) - 1)
+
+
+def read_record(path, cycles, ratio):
+    """Divide values of a record file, refusing a missing, short, out-of-range or wrong-mean one."""
+    try:
+        values = np.fromfile(path, dtype=np.int8)
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read the modulator record {path}: {error}") from None
+    if len(values) != cycles:
+        raise measure.MeasureError(f"{path}: {len(values)} divide values where {cycles} were asked for")
+    if values.min() < DIVIDE_RANGE[0] or values.max() > DIVIDE_RANGE[1]:
+        raise measure.MeasureError(f"{path}: divide values from {values.min()} to {values.max()}, outside "
+                                   f"{DIVIDE_RANGE[0]} to {DIVIDE_RANGE[1]}")
+
+    # The mean of a MASH's output is its word within a few counts over the record
+    integer, fraction = word_parts(ratio)
+    target = integer + fraction / (1 << FRACTION_BITS)
+    if abs(np.mean(values, dtype=float) - target) * cycles > 8:
+        raise measure.MeasureError(f"{path}: mean divide value {np.mean(values, dtype=float):.7f} against the "
+                                   f"word's {target:.7f}")
+    return values.astype(int)
+
+
+def modulator_record(program, folder, ratio, cycles=RECORD_CYCLES, dither=True):
+    """Divide values of rtl/mash2.sv from its reset at the word of ratio, one a reference cycle."""
+    integer, fraction = word_parts(ratio)
+    path = os.path.join(folder, f"mash2_{integer}_{fraction:06x}.bin")
+    result = subprocess.run([program, str(integer), f"{fraction:x}", str(int(dither)), str(cycles), path],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"the modulator record failed at {ratio:.4f}: {result.stdout.strip()}")
+    return read_record(path, cycles, ratio)
+
+
+def time_error(divides, clock):
+    """Divider's time error (s) at each edge: the running sum of N less its mean, in periods of clock."""
+    values = np.asarray(divides, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("the divide values are not a finite sequence")
+    return np.cumsum(values - np.mean(values)) / clock
+
+
+def band_rms(error, response, rate=REF_FREQUENCY, band=BAND):
+    """RMS of a time error through a closed-loop power response, within band.
+
+    The record is detrended (a frequency offset is no jitter) and Hann-windowed, and each FFT bin's power,
+    restored by the window's mean square, is weighted by response(f) = |H(f)|^2.
+    """
+    error = np.asarray(error, dtype=float)
+    if error.ndim != 1 or not np.all(np.isfinite(error)):
+        raise measure.MeasureError("the time error is not a finite sequence")
+    if len(error) * band[0] < 4 * rate:
+        raise measure.MeasureError(f"{len(error)} samples at {rate:.3g} Hz cannot resolve {band[0]:.3g} Hz")
+    index = np.arange(len(error))
+    residue = error - np.polyval(np.polyfit(index, error, 1), index)
+    window = np.hanning(len(residue))
+    spectrum = np.fft.rfft(residue * window)
+    frequency = np.fft.rfftfreq(len(residue), 1.0 / rate)
+    power = 2.0 * np.abs(spectrum) ** 2 / (len(residue) ** 2 * np.mean(window ** 2))
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    weight = np.asarray(response(frequency[inside]), dtype=float)
+    if weight.shape != power[inside].shape or not np.all(np.isfinite(weight)) or np.any(weight < 0):
+        raise measure.MeasureError("the loop's response is not a finite power gain at every bin")
+    return float(np.sqrt(np.sum(power[inside] * weight)))
+
+
+def record_jitter(error, response, rate=REF_FREQUENCY, band=BAND, window=WINDOW_CYCLES):
+    """Jitter of the whole record and of each whole window along it (s rms), with the least and the worst."""
+    error = np.asarray(error, dtype=float)
+    count = len(error) // window
+    if count < 1:
+        raise measure.MeasureError(f"{len(error)} samples hold no window of {window}")
+    windows = [band_rms(error[k * window:(k + 1) * window], response, rate, band) for k in range(count)]
+    return {"whole": band_rms(error, response, rate, band), "least": float(min(windows)),
+            "worst": float(max(windows)), "windows": windows}
+
+
+def white_jitter(fclock, rate=REF_FREQUENCY, band=BAND):
+    """Closed form of white MASH 1-1 quantisation with no loop in band (s rms).
+
+    The divider's error (1 - z^-1) e, e uniform over one clock period, has the one-sided density
+    (2 / 12) / rate * 4 sin^2(pi f / rate) / fclock^2, whose integral is taken exactly.
+    """
+    def integral(f):
+        return f / 2 - rate / (4 * np.pi) * np.sin(2 * np.pi * f / rate)
+
+    return float(np.sqrt((8 / 12) / rate * (integral(band[1]) - integral(band[0]))) / fclock)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 2:
+        print("usage: quantisation.py BUILD_FOLDER", file=sys.stderr)
+        sys.exit(2)
+    try:
+        progress(f"built {build_recorder(os.path.abspath(sys.argv[1]))}")
+    except measure.MeasureError as error:
+        print(f"quantisation: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,177 @@
+"""Long-record quantisation tests"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import filter as loop_filter  # noqa: E402
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+import quantisation  # noqa: E402
+
+FREF = quantisation.REF_FREQUENCY
+FCORE = 2e9
+
+
+def white_record(cycles, seed=7):
+    """Divide values of a MASH 1-1 with white quantisation, x + (1 - z^-1)^2 e, e uniform over a period."""
+    e = np.random.default_rng(seed).uniform(0.0, 1.0, cycles + 2)
+    return 13 + 1 / 3 + e[2:] - 2 * e[1:-1] + e[:-2]
+
+
+def everywhere(f):
+    return np.ones(len(f))
+
+
+def brick_wall(corner):
+    return lambda f: (np.asarray(f) <= corner).astype(float)
+
+
+class WhiteQuantisation(unittest.TestCase):
+    def test_open_band(self):
+        print("quantisation: white MASH 1-1 with no loop against its closed-form integral")
+        error = quantisation.time_error(white_record(1 << 18), FCORE)
+        figure = quantisation.band_rms(error, everywhere)
+        self.assertAlmostEqual(figure / quantisation.white_jitter(FCORE), 1.0, delta=0.03)
+
+    def test_known_loop(self):
+        print("quantisation: white MASH 1-1 through a 1.5 MHz brick-wall loop against its closed form")
+        error = quantisation.time_error(white_record(1 << 18, seed=11), FCORE)
+        figure = quantisation.band_rms(error, brick_wall(1.5e6))
+        expected = quantisation.white_jitter(FCORE, band=(quantisation.BAND[0], 1.5e6))
+        self.assertAlmostEqual(figure / expected, 1.0, delta=0.03)
+
+    def test_clock_scales(self):
+        print("quantisation: the figure follows the clock that the divider counts")
+        error = quantisation.time_error(white_record(1 << 17), FCORE)
+        slower = quantisation.time_error(white_record(1 << 17), FCORE / 2)
+        ratio = quantisation.band_rms(slower, everywhere) / quantisation.band_rms(error, everywhere)
+        self.assertAlmostEqual(ratio, 2.0, places=6)
+
+    def test_closed_form_value(self):
+        print("quantisation: the closed form over the whole band is one sixth of a period squared")
+        whole = quantisation.white_jitter(FCORE, band=(0.0, FREF / 2))
+        self.assertAlmostEqual(whole * FCORE, np.sqrt(1 / 6), places=9)
+
+    def test_linear_estimate_agrees(self):
+        print("quantisation: the record through a loop agrees with the filter script's linear estimate")
+        values = (5.67e3, 60e-12, 0.3e-12, 1.96e3, 4e-12)
+
+        def response(f):
+            g = loop_filter.open_loop(f, loop_filter.impedances(f, *values)[1])
+            return np.abs(g / (1 + g)) ** 2
+
+        error = quantisation.time_error(white_record(1 << 18, seed=3), FCORE)
+        figure = quantisation.band_rms(error, response)
+        f = np.logspace(4, np.log10(30e6), 4000)
+        g = loop_filter.open_loop(f, loop_filter.impedances(f, *values)[1])
+        linear = loop_filter.integrate(f, loop_filter.mash_density(f, g))
+        self.assertAlmostEqual(figure / linear, 1.0, delta=0.04)
+
+
+class Windows(unittest.TestCase):
+    def setUp(self):
+        quiet = quantisation.time_error(white_record(300_000, seed=5), FCORE) * 0.25
+        loud = quantisation.time_error(white_record(300_000, seed=6), FCORE)
+        self.pieces = (quiet, loud)
+
+    def test_both_orders(self):
+        print("quantisation: a quiet and a loud half give the same least and worst windows in both orders")
+        quiet, loud = self.pieces
+        first = quantisation.record_jitter(np.concatenate((quiet, loud)), everywhere)
+        second = quantisation.record_jitter(np.concatenate((loud, quiet)), everywhere)
+        self.assertEqual(len(first["windows"]), 4)
+        self.assertAlmostEqual(first["worst"] / first["least"], second["worst"] / second["least"], delta=0.02)
+        self.assertGreater(first["worst"] / first["least"], 3.5)
+        self.assertLess(first["windows"][0], first["windows"][-1])
+        self.assertGreater(second["windows"][0], second["windows"][-1])
+        self.assertTrue(first["least"] <= first["whole"] <= first["worst"])
+
+    def test_worst_end_both_orders(self):
+        print("quantisation: the worse end of the gain range is picked in both orders")
+        self.assertEqual(model_bench.worst_end({"low": (0.5, 1.2), "high": (1.3, 3.1)}), "high")
+        self.assertEqual(model_bench.worst_end({"high": (1.3, 0.9), "low": (0.5, 2.4)}), "low")
+
+    def test_no_window(self):
+        print("quantisation: a record shorter than one window fails")
+        with self.assertRaises(measure.MeasureError):
+            quantisation.record_jitter(self.pieces[0][:100_000], everywhere)
+
+
+class Garbled(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.path = os.path.join(self.folder, "record.bin")
+
+    def write(self, values):
+        np.asarray(values, dtype=np.int8).tofile(self.path)
+
+    def test_missing(self):
+        print("quantisation: a missing record fails")
+        with self.assertRaises(measure.MeasureError):
+            quantisation.read_record(self.path, 1000, 40 / 3)
+
+    def test_short(self):
+        print("quantisation: a record shorter than asked for fails")
+        self.write(np.full(999, 13))
+        with self.assertRaises(measure.MeasureError):
+            quantisation.read_record(self.path, 1000, 13.0)
+
+    def test_out_of_range(self):
+        print("quantisation: a divide value outside 8 to 15 fails")
+        values = np.full(1000, 13)
+        values[500] = 16
+        self.write(values)
+        with self.assertRaises(measure.MeasureError):
+            quantisation.read_record(self.path, 1000, 13.0)
+
+    def test_wrong_mean(self):
+        print("quantisation: a record whose mean is not its word fails")
+        self.write(np.full(3000, 13))
+        with self.assertRaises(measure.MeasureError):
+            quantisation.read_record(self.path, 3000, 40 / 3)
+
+    def test_right_record(self):
+        print("quantisation: a record of the right length, range and mean is read")
+        self.write(np.tile([13, 13, 14], 1000))
+        values = quantisation.read_record(self.path, 3000, 40 / 3)
+        self.assertEqual(len(values), 3000)
+
+    def test_not_finite(self):
+        print("quantisation: a divide sequence with a NaN fails")
+        with self.assertRaises(measure.MeasureError):
+            quantisation.time_error([13.0, np.nan, 14.0], FCORE)
+
+    def test_too_short_for_band(self):
+        print("quantisation: a record that cannot resolve 10 kHz fails")
+        with self.assertRaises(measure.MeasureError):
+            quantisation.band_rms(np.zeros(20_000), everywhere)
+
+    def test_bad_response(self):
+        print("quantisation: a response that is not a finite power gain fails")
+        error = quantisation.time_error(white_record(1 << 17), FCORE)
+        with self.assertRaises(measure.MeasureError):
+            quantisation.band_rms(error, lambda f: -np.ones(len(f)))
+        with self.assertRaises(measure.MeasureError):
+            quantisation.band_rms(error, lambda f: np.full(len(f), np.nan))
+
+
+class Recorder(unittest.TestCase):
+    def test_matches_copy(self):
+        print("quantisation: the build's record of rtl/mash2.sv equals the filter script's copy at three ratios")
+        program = os.path.join(quantisation.spice.ROOT, quantisation.BUILT_RECORDER)
+        self.assertTrue(os.path.isfile(program), f"{program} is missing; run the build first")
+        folder = tempfile.mkdtemp()
+        for ratio in (12.94, 40 / 3, 13.67):
+            integer, fraction = quantisation.word_parts(ratio)
+            record = quantisation.modulator_record(program, folder, ratio, cycles=4000)
+            copy = loop_filter.modulator(fraction, integer, 4000)
+            self.assertTrue(np.array_equal(record[1:], copy[:-1]), f"the record differs at {ratio}")
+
+
+if __name__ == "__main__":
+    unittest.main()
