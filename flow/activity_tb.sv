@@ -18,10 +18,11 @@ module activity_tb;
   logic        cmp_out = 1'b0;
   logic        ready, div_clk;
   logic [3:0]  fm;
-  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq;
+  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq, qnc_en;
   logic [1:0]  vsel;
   logic [2:0]  band, p;
   logic [3:0]  icp;
+  logic [4:0]  qnc;
   logic [5:0]  mon_code;
   logic [31:0] prdata;
 
@@ -53,7 +54,9 @@ module activity_tb;
     .prdata   (prdata),
     .lock     (lock),
     .cal_err  (cal_err),
-    .irq      (irq)
+    .irq      (irq),
+    .qnc      (qnc),
+    .qnc_en   (qnc_en)
   );
 
   analog_model model (

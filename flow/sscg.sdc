@@ -48,8 +48,10 @@ set_output_delay {*}$outside -min 0.0 $controls
 set_multicycle_path 2 -setup -from [get_ports {psel pwrite paddr[*]}] -to [get_ports {prdata[*]}]
 set_multicycle_path 1 -hold -from [get_ports {psel pwrite paddr[*]}] -to [get_ports {prdata[*]}]
 
-# Budget the divider word
+# Budget the divider word and the cancelling word
 # p is launched on the falling edge and the MMD loads it at the next rising edge, so it has half a period less
-# the MMD's setup and wire.
-set_output_delay {*}$outside -max 1.5 [get_ports {p[*]}]
-set_output_delay {*}$outside -min 0.0 [get_ports {p[*]}]
+# the MMD's setup and wire. qnc leaves on the falling edge too and the DAC latches it when the divider's pulse
+# starts, at about the same point, so it gets the same budget, as does the DAC's enable qnc_en.
+set words [get_ports {p[*] qnc[*] qnc_en}]
+set_output_delay {*}$outside -max 1.5 $words
+set_output_delay {*}$outside -min 0.0 $words

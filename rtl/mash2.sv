@@ -10,7 +10,8 @@ module mash2 #(
   input  logic [23:0] fraction,
   input  logic        dither_en,
   output logic [3:0]  divide,
-  output logic [2:0]  p
+  output logic [2:0]  p,
+  output logic [4:0]  qnc
 );
 
   logic [14:0] lfsr;
@@ -19,6 +20,8 @@ module mash2 #(
   logic [24:0] sum1, sum2;
   logic signed [2:0] carry_sum;
   logic signed [5:0] divide_next;
+  logic [3:0]  level_last, level_before;
+  logic [4:0]  qnc_next;
 
   // Step the dither LFSR (x^15 + x^14 + 1)
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -78,6 +81,30 @@ module mash2 #(
       p <= RESET_DIVIDE[2:0];
     else
       p <= divide[2:0];
+  end
+
+  // Difference the second accumulator's top four bits
+  // The running sum of N less its input through the divide value of edge k is minus acc2's step from edge
+  // k - 2 to edge k - 1. The top bits of those two states are held one and two edges back, and their
+  // difference is registered with the next divide value, so that qnc leaves one falling edge after p.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      level_last   <= 4'd0;
+      level_before <= 4'd0;
+      qnc_next     <= 5'd0;
+    end else begin
+      level_last   <= acc2[23:20];
+      level_before <= level_last;
+      qnc_next     <= {1'b0, level_before} - {1'b0, level_last};
+    end
+  end
+
+  // Retime qnc on the falling edge, a half-cycle path with no logic as for p
+  always_ff @(negedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      qnc <= 5'd0;
+    else
+      qnc <= qnc_next;
   end
 
 endmodule

@@ -15,6 +15,7 @@ module regs (
   output logic        spread_en,
   output logic        manual,
   output logic        dither_en,
+  output logic        qnc_enable,
   output logic [2:0]  manual_band,
   output logic [3:0]  manual_icp,
   output logic [27:0] word,
@@ -107,12 +108,12 @@ module regs (
   // Write the configuration words, each clocked only by its own write
   assign write_index = {16{write}} & (16'd1 << index);
 
-  config_word #(.WIDTH(11), .RESET({4'd8, 3'd4, 1'b1, 1'b0, 1'b0, 1'b1})) control_word (
+  config_word #(.WIDTH(12), .RESET({4'd8, 3'd4, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1})) control_word (
     .clk   (ref_clk),
     .rst_n (rst_n),
     .write (write_index[CONTROL]),
-    .data  ({pwdata[15:12], pwdata[10:8], pwdata[4], pwdata[3], pwdata[2], pwdata[0]}),
-    .value ({manual_icp, manual_band, dither_en, manual, spread_en, enable})
+    .data  ({pwdata[15:12], pwdata[10:8], pwdata[5], pwdata[4], pwdata[3], pwdata[2], pwdata[0]}),
+    .value ({manual_icp, manual_band, qnc_enable, dither_en, manual, spread_en, enable})
   );
 
   config_word #(.WIDTH(28), .RESET({4'd13, 24'h555555})) ratio_word (
@@ -222,7 +223,7 @@ module regs (
   // Read back
   always_comb begin
     case (index)
-      CONTROL:       read_value = {16'd0, manual_icp, 1'b0, manual_band, 3'd0, dither_en, manual,
+      CONTROL:       read_value = {16'd0, manual_icp, 1'b0, manual_band, 2'd0, qnc_enable, dither_en, manual,
                                    spread_en, 1'b0, enable};
       RATIO:         read_value = {4'd0, word};
       SPREAD_DEPTH:  read_value = {8'd0, depth};

@@ -26,11 +26,13 @@ module sscg_logic (
   output logic [31:0] prdata,
   output logic        lock,
   output logic        cal_err,
-  output logic        irq
+  output logic        irq,
+  output logic [4:0]  qnc,
+  output logic        qnc_en
 );
 
   logic        rst_n_sync;
-  logic        enable, recal, spread_en, manual, dither_en;
+  logic        enable, recal, spread_en, manual, dither_en, qnc_enable;
   logic [2:0]  manual_band;
   logic [3:0]  manual_icp;
   logic [27:0] word, ratio;
@@ -94,6 +96,7 @@ module sscg_logic (
     .spread_en       (spread_en),
     .manual          (manual),
     .dither_en       (dither_en),
+    .qnc_enable      (qnc_enable),
     .manual_band     (manual_band),
     .manual_icp      (manual_icp),
     .word            (word),
@@ -207,8 +210,17 @@ module sscg_logic (
     .fraction     (ratio[23:0]),
     .dither_en    (dither_en),
     .divide       (divide),
-    .p            (p)
+    .p            (p),
+    .qnc          (qnc)
   );
+
+  // Drive the cancelling enable from a flop on the reference
+  always_ff @(posedge ref_clk or negedge rst_n_sync) begin
+    if (!rst_n_sync)
+      qnc_en <= 1'b1;
+    else
+      qnc_en <= qnc_enable;
+  end
 
   fmon_count prescaler_count (
     .ref_clk      (ref_clk),

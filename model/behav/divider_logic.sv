@@ -21,7 +21,8 @@ module divider_logic #(
         .fraction     (24'(FRACTION)),
         .dither_en    (1'(DITHER)),
         .divide       (),
-        .p            (p)
+        .p            (p),
+        .qnc          ()
     );
 
     // Add the next modulus at each output edge, as the MMD loads p from its own output

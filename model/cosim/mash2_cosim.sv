@@ -28,7 +28,8 @@ module mash2_cosim #(
     .fraction     (FRACTION),
     .dither_en    (DITHER),
     .divide       (),
-    .p            (outputs)
+    .p            (outputs),
+    .qnc          ()
   );
 
 endmodule

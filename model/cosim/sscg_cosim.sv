@@ -32,7 +32,11 @@ module sscg_cosim (
     .prdata   (outputs[34:3]),
     .lock     (outputs[2]),
     .cal_err  (outputs[1]),
-    .irq      (outputs[0])
+    .irq      (outputs[0]),
+    // Leave the cancelling word and its enable open, because six more bits would take the output vector past
+    // the 64 that the shim carries
+    .qnc      (),
+    .qnc_en   ()
   );
 
 endmodule

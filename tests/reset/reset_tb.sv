@@ -5,7 +5,7 @@
 module reset_tb;
 
   localparam realtime REF_PERIOD = 1000.0 / 150.0;
-  localparam int      OUTPUT_BITS = 59;
+  localparam int      OUTPUT_BITS = 65;
 
   // Every input starts unknown and stays so while reset is first asserted
   bit          inputs_known = 1'b0;
@@ -24,10 +24,11 @@ module reset_tb;
   logic [31:0] pwdata_drive = 32'd0;
   logic        rst_drive = 1'bx;
 
-  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq;
+  logic        en, hold, mon_sel, mon_pol, mon_swap, cmp_clk, lock, cal_err, irq, qnc_en;
   logic [1:0]  vsel;
   logic [2:0]  band, p;
   logic [3:0]  icp;
+  logic [4:0]  qnc;
   logic [5:0]  mon_code;
   logic [31:0] prdata;
 
@@ -71,7 +72,9 @@ module reset_tb;
     .prdata   (prdata),
     .lock     (lock),
     .cal_err  (cal_err),
-    .irq      (irq)
+    .irq      (irq),
+    .qnc      (qnc),
+    .qnc_en   (qnc_en)
   );
 
   analog_model model (
@@ -101,7 +104,7 @@ module reset_tb;
   longint  unknown_samples = 0;
 
   assign outputs = {en, vsel, hold, band, icp, p, mon_sel, mon_pol, mon_swap, mon_code, cmp_clk, prdata,
-                    lock, cal_err, irq};
+                    lock, cal_err, irq, qnc, qnc_en};
 
   task automatic sample();
     samples++;
@@ -189,10 +192,10 @@ module reset_tb;
     $display("sequence: state %0d after %0d cycles, lock %b, cal_err %b", dut.state, waited, lock, cal_err);
     read_all();
     apb(1'b1, 6'h34, 32'd8);
-    apb(1'b1, 6'h00, 32'h0000_8415);
+    apb(1'b1, 6'h00, 32'h0000_8435);
     repeat (600) @(posedge clock);
     read_all();
-    apb(1'b1, 6'h00, 32'h0000_8411);
+    apb(1'b1, 6'h00, 32'h0000_8431);
     repeat (400) @(posedge clock);
     $display("sequence: spreading on and off, state %0d", dut.state);
 
@@ -206,7 +209,10 @@ module reset_tb;
     repeat (110) @(posedge clock);
     $display("duty search: busy %b, pol %b, code %0d at the second reset", dut.duty_busy, mon_pol, mon_code);
 
-    // Reset again in lock, with the inputs unknown during reset
+    // Reset again in lock with cancellation off, with the inputs unknown during reset
+    apb(1'b1, 6'h00, 32'h0000_8411);
+    repeat (4) @(posedge clock);
+    $display("sequence: cancellation off, qnc_en %b", qnc_en);
     reset_with_unknown_inputs("second reset");
     waited = 0;
     while (dut.state != 4'd6 && waited < 3000) begin
@@ -217,7 +223,7 @@ module reset_tb;
     $display("sequence: state %0d after %0d cycles, lock %b", dut.state, waited, lock);
 
     // Reset in the middle of calibration
-    apb(1'b1, 6'h00, 32'h0000_8413);
+    apb(1'b1, 6'h00, 32'h0000_8433);
     repeat (250) @(posedge clock);
     apb(1'b1, 6'h38, 32'h2802_0A27);
     repeat (50) @(posedge clock);

@@ -19,12 +19,18 @@ module mash2_tb;
   logic        dither_en = 1'b1;
   logic [3:0]  divide;
   logic [2:0]  p;
+  logic [4:0]  qnc;
 
   int passed = 0;
   int failed = 0;
 
   int     carries [CYCLES];
   longint inputs  [CYCLES];
+
+  // First sums of a case, and the word seen after each falling edge and before the next
+  longint first_sums [CYCLES];
+  int     words_after_fall [CYCLES + 2];
+  int     words_before_fall [CYCLES + 2];
 
   reset_sync synchroniser (
     .clk         (ref_clk),
@@ -39,13 +45,14 @@ module mash2_tb;
     .fraction     (fraction),
     .dither_en    (dither_en),
     .divide       (divide),
-    .p            (p)
+    .p            (p),
+    .qnc          (qnc)
   );
 
   always #(HALF_PERIOD) ref_clk = ~ref_clk;
 
   // Icarus gives a wrong $isunknown on a concatenation, so reduce instead
-  function automatic bit unknown(input logic [7:0] value);
+  function automatic bit unknown(input logic [12:0] value);
     return (^value) === 1'bx;
   endfunction
 
@@ -68,6 +75,7 @@ module mash2_tb;
   int      p_checked  = 0;
   int      unknown_samples = 0;
   int      rst_off_edge = 0;
+  int      qnc_off_edge = 0;
 
   always @(negedge ref_clk) last_fall = $realtime;
   always @(posedge ref_clk) last_rise = $realtime;
@@ -75,6 +83,10 @@ module mash2_tb;
   always @(p)
     if (watch_p && $realtime != last_fall)
       p_off_edge++;
+
+  always @(qnc)
+    if (watch_p && $realtime != last_fall)
+      qnc_off_edge++;
 
   always @(rst_n)
     if ($realtime > 1.0 && $realtime != last_rise && rst_n_async)
@@ -88,9 +100,22 @@ module mash2_tb;
       if (p !== divide[2:0])
         p_mismatch++;
     end
-    if ($realtime > 20.0 && unknown({divide, p, rst_n}))
+    if ($realtime > 20.0 && unknown({divide, p, qnc, rst_n}))
       unknown_samples++;
   end
+
+  // Words checked over every case, and those that a word one cycle early, one cycle late or of the other
+  // sign would also pass
+  longint qnc_checked = 0;
+  longint early_fits = 0;
+  longint late_fits = 0;
+  longint flipped_fits = 0;
+
+  function automatic bit fits(input longint first_sum, input int word);
+    longint error;
+    error = 16 * first_sum - longint'(word) * ONE;
+    return error < ONE && error > -ONE;
+  endfunction
 
   // Reset and wait for the first active edge
   task automatic restart(input logic [3:0] int_part, input logic [23:0] frac, input bit dith);
@@ -112,8 +137,8 @@ module mash2_tb;
   task automatic run_case(input string label, input logic [3:0] int_part,
                           input logic [23:0] frac, input bit dith,
                           input int sweep_step, input bit check_mean);
-    longint s1, s2, s1_peak, s2_min, s2_max, total, error;
-    int     out_of_range, low, high, k, value;
+    longint s1, s2, s1_peak, s2_min, s2_max, total, error, word_error, worst;
+    int     out_of_range, low, high, k, value, word, misses, unheld, outside, early_zero, word_min, word_max;
     int     histogram [4];
     real    mean, target, error_ppm;
 
@@ -143,8 +168,13 @@ module mash2_tb;
       end
       inputs[k] = longint'(fraction) + longint'(dither_en & dut.lfsr[0]);
 
+      // Sample the word after this falling edge and before the next
+      #0.5;
+      words_after_fall[k] = int'($signed(qnc));
+
       @(posedge ref_clk);
       #0.1;
+      words_before_fall[k] = int'($signed(qnc));
       value = int'(divide) - int'(int_part);
       carries[k] = value;
       if (int'(divide) < low || int'(divide) > high)
@@ -163,7 +193,44 @@ module mash2_tb;
         if (s2 < s2_min) s2_min = s2;
         if (s2 > s2_max) s2_max = s2;
       end
+      first_sums[k] = s1;
     end
+
+    // Sample the words of the last two divide values
+    for (k = CYCLES; k < CYCLES + 2; k++) begin
+      @(negedge ref_clk);
+      #0.5;
+      words_after_fall[k] = int'($signed(qnc));
+      @(posedge ref_clk);
+      #0.1;
+      words_before_fall[k] = int'($signed(qnc));
+    end
+
+    // Judge the word of divide value k from the second falling edge after its rising edge to the third
+    misses = 0;
+    unheld = 0;
+    outside = 0;
+    worst = 0;
+    word_min = 0;
+    word_max = 0;
+    for (k = 0; k < CYCLES; k++) begin
+      word = words_after_fall[k + 2];
+      word_error = 16 * first_sums[k] - longint'(word) * ONE;
+      if (word_error < 0) word_error = -word_error;
+      if (word_error > worst) worst = word_error;
+      if (!fits(first_sums[k], word)) misses++;
+      if (words_before_fall[k + 2] != word) unheld++;
+      if (word < -15 || word > 15) outside++;
+      if (word < word_min) word_min = word;
+      if (word > word_max) word_max = word;
+      qnc_checked++;
+      if (k > 0 && fits(first_sums[k], words_after_fall[k + 1])) early_fits++;
+      if (k < CYCLES - 1 && fits(first_sums[k], words_after_fall[k + 3])) late_fits++;
+      if (fits(first_sums[k], -word)) flipped_fits++;
+    end
+    early_zero = 0;
+    for (k = 0; k < 2; k++)
+      if (words_after_fall[k] != 0 || words_before_fall[k] != 0) early_zero++;
 
     check({label, ": range"}, out_of_range == 0,
           $sformatf("%0d of %0d outside N %0d..%0d", out_of_range, CYCLES, low, high));
@@ -171,6 +238,14 @@ module mash2_tb;
           $sformatf("peak %.4f LSB of N", real'(s1_peak) / real'(ONE)));
     check({label, ": second sum in (-1, 0]"}, s2_min > -ONE && s2_max <= 0,
           $sformatf("%.4f to %.4f", real'(s2_min) / real'(ONE), real'(s2_max) / real'(ONE)));
+    check({label, ": qnc within one step of 16 x first sum"}, misses == 0,
+          $sformatf("%0d of %0d words miss, worst %.6f", misses, CYCLES, real'(worst) / real'(ONE)));
+    check({label, ": qnc held to the next falling edge"}, unheld == 0,
+          $sformatf("%0d of %0d words change before it", unheld, CYCLES));
+    check({label, ": qnc in -15..+15"}, outside == 0,
+          $sformatf("%0d outside, words %0d to %0d", outside, word_min, word_max));
+    check({label, ": qnc 0 from release to the first word"}, early_zero == 0,
+          $sformatf("%0d of 2 cycles nonzero", early_zero));
 
     if (check_mean) begin
       mean = real'(total) / real'(CYCLES - LATENCY) + real'(int_part);
@@ -245,6 +320,7 @@ module mash2_tb;
           $sformatf("divide %0d, p %0d, rst_n %b", divide, p, rst_n));
     check("reset: outputs at reset value", divide == 4'd13 && p == 3'd5 && rst_n == 1'b0,
           $sformatf("divide %0d, p %0d", divide, p));
+    check("reset: qnc 0 before a clock", qnc === 5'd0, $sformatf("qnc %b", qnc));
 
     // Synchronous release on the second rising edge
     repeat (4) @(posedge ref_clk);
@@ -288,6 +364,14 @@ module mash2_tb;
           $sformatf("%0d of %0d falling edges differ", p_mismatch, p_checked));
     check("reset: rst_n moves on rising edges only", rst_off_edge == 0,
           $sformatf("%0d moves off the edge", rst_off_edge));
+    check("qnc: changes on the falling edge only", qnc_off_edge == 0,
+          $sformatf("%0d changes off the falling edge", qnc_off_edge));
+    check("qnc: a word one cycle early misses in most", early_fits * 2 < qnc_checked,
+          $sformatf("%0d of %0d words would pass", early_fits, qnc_checked));
+    check("qnc: a word one cycle late misses in most", late_fits * 2 < qnc_checked,
+          $sformatf("%0d of %0d words would pass", late_fits, qnc_checked));
+    check("qnc: a word of the other sign misses in most", flipped_fits * 2 < qnc_checked,
+          $sformatf("%0d of %0d words would pass", flipped_fits, qnc_checked));
 
     // Asynchronous assertion mid-cycle
     @(posedge ref_clk);
@@ -297,6 +381,8 @@ module mash2_tb;
     check("reset: asserts without a clock edge",
           divide == 4'd13 && p == 3'd5 && rst_n == 1'b0 && $realtime - last_rise < HALF_PERIOD,
           $sformatf("divide %0d, p %0d, rst_n %b", divide, p, rst_n));
+    check("reset: qnc cleared without a clock edge", qnc === 5'd0 && $realtime - last_rise < HALF_PERIOD,
+          $sformatf("qnc %b", qnc));
     check("reset: no unknown output after power-up", unknown_samples == 0,
           $sformatf("%0d unknown samples", unknown_samples));
 

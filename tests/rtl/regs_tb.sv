@@ -15,7 +15,7 @@ module regs_tb;
   logic [31:0] pwdata = 32'd0;
   logic [31:0] prdata;
 
-  logic        enable, recal, spread_en, manual, dither_en;
+  logic        enable, recal, spread_en, manual, dither_en, qnc_enable;
   logic [2:0]  manual_band;
   logic [3:0]  manual_icp;
   logic [27:0] word;
@@ -96,7 +96,7 @@ module regs_tb;
     rst_n = 1'b1;
 
     // Reset values
-    expect_read("reset: CONTROL", 6'h00, 32'h0000_8411);
+    expect_read("reset: CONTROL", 6'h00, 32'h0000_8431);
     expect_read("reset: RATIO", 6'h04, 32'h0D55_5555);
     expect_read("reset: SPREAD_DEPTH", 6'h08, 32'h0011_1111);
     expect_read("reset: SPREAD_PERIOD", 6'h0C, 32'd4688);
@@ -113,6 +113,7 @@ module regs_tb;
                     settle_step, step_bits));
     check("reset: outputs", enable && !spread_en && !manual && dither_en && word == 28'hD555555 &&
           depth == 24'h111111 && half_period == 15'd2344 && !irq, "");
+    check("reset: QNC set", qnc_enable === 1'b1, $sformatf("qnc_enable %b", qnc_enable));
 
     // Read-only registers show their inputs
     expect_read("STATUS", 6'h10, {10'd0, 6'b100100, 7'd0, 1'b1, 1'b1, 1'b1, 1'b0, 1'b1, 4'd6});
@@ -135,10 +136,20 @@ module regs_tb;
     expect_read("TIMEOUT: no lock timeout", 6'h24, 32'h0000_00FF);
     apb_write(6'h34, 32'hFFFF_FFEA);
     expect_read("MONITOR: window field only", 6'h34, {8'd0, 8'hFE, 11'd0, 5'h0A});
-    apb_write(6'h00, 32'h0000_7D0C);
-    expect_read("CONTROL: manual 5 and 7, spreading on", 6'h00, 32'h0000_750C);
+    apb_write(6'h00, 32'h0000_7D2C);
+    expect_read("CONTROL: manual 5 and 7, spreading on", 6'h00, 32'h0000_752C);
     check("CONTROL: outputs", !enable && spread_en && manual && !dither_en && manual_band == 3'd5 &&
-          manual_icp == 4'd7, "");
+          manual_icp == 4'd7 && qnc_enable, "");
+
+    // QNC clears and sets alone
+    apb_write(6'h00, 32'h0000_8411);
+    expect_read("CONTROL: QNC cleared", 6'h00, 32'h0000_8411);
+    check("CONTROL: QNC cleared, other fields kept", !qnc_enable && enable && !spread_en && !manual &&
+          dither_en && manual_band == 3'd4 && manual_icp == 4'd8, $sformatf("qnc_enable %b", qnc_enable));
+    apb_write(6'h00, 32'h0000_8431);
+    expect_read("CONTROL: QNC set again", 6'h00, 32'h0000_8431);
+    check("CONTROL: QNC set, other fields kept", qnc_enable && enable && !spread_en && !manual && dither_en &&
+          manual_band == 3'd4 && manual_icp == 4'd8, $sformatf("qnc_enable %b", qnc_enable));
 
     // Writes to read-only and reserved addresses change nothing
     apb_write(6'h10, 32'hFFFF_FFFF);
@@ -155,7 +166,7 @@ module regs_tb;
     // Recalibration is a single-cycle pulse
     recal_pulses = 0;
     fork
-      apb_write(6'h00, 32'h0000_8413);
+      apb_write(6'h00, 32'h0000_8433);
       repeat (6) begin
         @(posedge ref_clk);
         #0.2;
@@ -163,7 +174,7 @@ module regs_tb;
       end
     join
     check("recal: one pulse", recal_pulses == 1, $sformatf("%0d cycles high", recal_pulses));
-    expect_read("recal: reads zero", 6'h00, 32'h0000_8411);
+    expect_read("recal: reads zero", 6'h00, 32'h0000_8431);
 
     // Duty start is a single-cycle pulse and reads zero
     start_pulses = 0;
@@ -247,16 +258,19 @@ module regs_tb;
     join
     expect_read("flags: event wins over clear", 6'h14, 32'h2);
 
-    // Asynchronous reset restores the defaults
+    // Asynchronous reset restores the defaults, QNC cleared before it
+    apb_write(6'h00, 32'h0000_8411);
     #1.3;
     rst_n = 1'b0;
     #0.5;
     check("reset: asynchronous", enable && word == 28'hD555555 && !irq && prdata == 32'd0 &&
           settle_phase == 8'd10 && settle_pol == 8'd40 && settle_swap == 4'd6 && settle_step == 4'd2 &&
           step_bits == 3'd0 && !duty_start, "");
+    check("reset: asynchronous, QNC set again", qnc_enable === 1'b1, $sformatf("qnc_enable %b", qnc_enable));
     #(2.0 * REF_PERIOD);
     rst_n = 1'b1;
     expect_read("reset: RATIO again", 6'h04, 32'h0D55_5555);
+    expect_read("reset: CONTROL again", 6'h00, 32'h0000_8431);
 
     finish_bench();
   end

@@ -34,6 +34,8 @@ module sscg_logic_tb;
   logic [3:0]  icp;
   logic [5:0]  mon_code;
   logic [31:0] prdata;
+  logic [4:0]  qnc;
+  logic        qnc_en;
   logic        cmp_out = 1'b0;
 
   // Monitor phases, the detector chain's error after its polarity stage and the comparator offset,
@@ -73,7 +75,9 @@ module sscg_logic_tb;
     .prdata   (prdata),
     .lock     (lock),
     .cal_err  (cal_err),
-    .irq      (irq)
+    .irq      (irq),
+    .qnc      (qnc),
+    .qnc_en   (qnc_en)
   );
 
   analog_model model (
@@ -141,6 +145,72 @@ module sscg_logic_tb;
       polls++;
     end
   endtask
+
+  // Check the cancelling word's step in every cycle out of reset
+  // Divide value k answers the integer part at its own edge and the fraction and dither of two edges
+  // before, and qnc shows its word from the second falling edge after it, so the step of the pin at a
+  // rising edge is 16 times N less its input two values back, within two steps of the truncation. A
+  // value that the modulator clamps to the divider's 8 to 15 (at an integer part of 14, for example)
+  // breaks this on purpose and is counted apart.
+  localparam longint ONE = 64'sd1 << 24;
+  longint  next_fraction = 0;
+  longint  next_integer = 0;
+  bit      next_clamped = 1'b0;
+  longint  fractions [3] = '{0, 0, 0};
+  longint  value_errors [3] = '{0, 0, 0};
+  bit      clamped [3] = '{0, 0, 0};
+  int      last_word = 0;
+  int      qnc_checked = 0;
+  int      qnc_clamped = 0;
+  int      qnc_misses = 0;
+  int      qnc_outside = 0;
+  int      qnc_min = 0;
+  int      qnc_max = 0;
+  int      qnc_changes = 0;
+  int      qnc_off_edge = 0;
+  realtime last_fall = 0.0;
+
+  always @(negedge ref_clk) begin
+    last_fall = $realtime;
+    next_fraction = dut.rst_n_sync ? longint'(dut.ratio[23:0]) + longint'(dut.dither_en & dut.modulator.lfsr[0])
+                                   : 0;
+    next_integer = longint'(dut.ratio[27:24]);
+    next_clamped = dut.modulator.divide_next < 6'sd8 || dut.modulator.divide_next > 6'sd15;
+  end
+
+  always @(qnc) begin
+    qnc_changes++;
+    if (dut.rst_n_sync && $realtime != last_fall) qnc_off_edge++;
+  end
+
+  always @(posedge ref_clk) begin
+    longint step_error;
+    int     word;
+    #0.1;
+    word = int'($signed(qnc));
+    fractions[2] = fractions[1];
+    fractions[1] = fractions[0];
+    fractions[0] = next_fraction;
+    value_errors[2] = value_errors[1];
+    value_errors[1] = value_errors[0];
+    value_errors[0] = dut.rst_n_sync ? longint'(dut.divide) * ONE - next_integer * ONE - fractions[2] : 0;
+    clamped[2] = clamped[1];
+    clamped[1] = clamped[0];
+    clamped[0] = dut.rst_n_sync && next_clamped;
+    if (dut.rst_n_sync) begin
+      step_error = 16 * value_errors[2] - longint'(word - last_word) * ONE;
+      if (clamped[2]) begin
+        qnc_clamped++;
+      end else begin
+        qnc_checked++;
+        if (step_error >= 2 * ONE || step_error <= -2 * ONE) qnc_misses++;
+      end
+      if (word < -15 || word > 15) qnc_outside++;
+      if (word < qnc_min) qnc_min = word;
+      if (word > qnc_max) qnc_max = word;
+    end
+    last_word = word;
+  end
 
   // Log each state change with its cycle count
   int      cycle = 0;
@@ -231,6 +301,8 @@ module sscg_logic_tb;
 
     $display("sscg_logic testbench on the behavioural loop");
     #(2.0 * REF_PERIOD);
+    check("reset: qnc 0 and qnc_en high", qnc === 5'd0 && qnc_en === 1'b1,
+          $sformatf("qnc %b, qnc_en %b", qnc, qnc_en));
     rst_n = 1'b1;
 
     // Lock from reset with no register write
@@ -267,15 +339,37 @@ module sscg_logic_tb;
     check("monitor: near 0 ppm in lock", valid && reading > -150 && reading < 150,
           $sformatf("%0d ppm, valid %b", reading, valid));
 
+    // Cancellation off and on again by CONTROL.QNC, the word running either way
+    $display("---- cancelling enable");
+    apb_read(CONTROL, data);
+    check("qnc: QNC reads set from reset, qnc_en high", data == 32'h0000_8431 && qnc_en === 1'b1,
+          $sformatf("control %08h, qnc_en %b", data, qnc_en));
+    apb_write(CONTROL, 32'h0000_8411);
+    check("qnc: qnc_en still high in the cycle of the write", qnc_en === 1'b1, "");
+    @(posedge ref_clk);
+    #0.1;
+    check("qnc: qnc_en low one cycle after QNC clears", qnc_en === 1'b0, "");
+    apb_read(CONTROL, data);
+    check("qnc: QNC reads clear", data == 32'h0000_8411, $sformatf("control %08h", data));
+    k = qnc_changes;
+    hold_lock(1000, drops, unlocked);
+    check("qnc: word runs and lock holds with cancellation off",
+          qnc_changes - k > 500 && qnc_en === 1'b0 && drops == 0 && unlocked == 0 && dut.state == 4'd6,
+          $sformatf("%0d changes of qnc in 1000 cycles, %0d drops", qnc_changes - k, drops));
+    apb_write(CONTROL, 32'h0000_8431);
+    @(posedge ref_clk);
+    #0.1;
+    check("qnc: qnc_en high one cycle after QNC sets", qnc_en === 1'b1, "");
+
     // Spreading over a full period and back
     $display("---- spreading on for a period, then off");
-    apb_write(CONTROL, 32'h0000_8415);
+    apb_write(CONTROL, 32'h0000_8435);
     wait_state(4'd7, 100, waited);
     check("spread: enters SPREAD", dut.state == 4'd7, "");
     hold_lock(4800, drops, unlocked);
     check("spread: lock holds over a period", drops == 0 && unlocked == 0,
           $sformatf("%0d drops, %0d unlocked cycles", drops, unlocked));
-    apb_write(CONTROL, 32'h0000_8411);
+    apb_write(CONTROL, 32'h0000_8431);
     wait_state(4'd6, 3000, waited);
     check("spread: back to LOCK after the ramp", dut.state == 4'd6 && dut.ratio == 28'hD555555,
           $sformatf("%0d cycles", waited));
@@ -284,10 +378,10 @@ module sscg_logic_tb;
 
     // R38: spreading turned off at the triangle's bottom, with its clock gated once home
     $display("---- spreading off at the bottom");
-    apb_write(CONTROL, 32'h0000_8415);
+    apb_write(CONTROL, 32'h0000_8435);
     wait_state(4'd7, 100, waited);
     wait (dut.triangle.phase == dut.triangle.RISE);
-    apb_write(CONTROL, 32'h0000_8411);
+    apb_write(CONTROL, 32'h0000_8431);
     #0.1;
     check("bottom: still in SPREAD while the ramp returns", dut.state == 4'd7 && dut.triangle.active,
           $sformatf("state %0d, ratio %07h", dut.state, dut.ratio));
@@ -305,20 +399,20 @@ module sscg_logic_tb;
     // Ratios at both ends, by a recalibration
     $display("---- ratio 12.94, recalibrated");
     apb_write(RATIO, 32'h0CF0_A3D7);
-    recalibrate(32'h0000_8411, 3000, waited);
+    recalibrate(32'h0000_8431, 3000, waited);
     hold_lock(1500, drops, unlocked);
     check("12.94: locks and holds", dut.state == 4'd6 && drops == 0 && unlocked == 0,
           $sformatf("state %0d, %0d drops", dut.state, drops));
     $display("---- ratio 13.67, recalibrated, spreading");
     apb_write(RATIO, 32'h0DAB_851F);
-    recalibrate(32'h0000_8415, 3000, waited);
+    recalibrate(32'h0000_8435, 3000, waited);
     hold_lock(4800, drops, unlocked);
     check("13.67: locks and holds while spreading", dut.state == 4'd7 && drops == 0 && unlocked == 0,
           $sformatf("state %0d, %0d drops", dut.state, drops));
-    apb_write(CONTROL, 32'h0000_8411);
+    apb_write(CONTROL, 32'h0000_8431);
     wait_state(4'd6, 3000, waited);
     apb_write(RATIO, 32'h0D55_5555);
-    recalibrate(32'h0000_8411, 3000, waited);
+    recalibrate(32'h0000_8431, 3000, waited);
 
     // Loss of lock when the oscillator jumps
     $display("---- loss of lock");
@@ -332,7 +426,7 @@ module sscg_logic_tb;
 
     // R27, R31: a stopped core clock drops lock at once, and the monitor reads invalid
     $display("---- core clock stopped in LOCK");
-    recalibrate(32'h0000_8411, 3000, waited);
+    recalibrate(32'h0000_8431, 3000, waited);
     apb_write(IRQ_FLAGS, 32'hF);
     apb_write(MONITOR, 32'd10);
     repeat (1100) @(posedge ref_clk);
@@ -350,7 +444,7 @@ module sscg_logic_tb;
 
     // Divider counting wrong: the monitor sees it
     $display("---- prescaler 1/13 fast");
-    recalibrate(32'h0000_8411, 3000, waited);
+    recalibrate(32'h0000_8431, 3000, waited);
     check("recalibrated after the jump", dut.state == 4'd6, $sformatf("state %0d", dut.state));
     model.fm_factor = 14.0 / 13.0;
     read_monitor(reading, valid);
@@ -364,7 +458,7 @@ module sscg_logic_tb;
     model.gain_hz_per_v = 0.010 * model.band_ratio[7] * REF_HZ / 0.27;
     apb_write(IRQ_FLAGS, 32'hF);
     apb_write(RATIO, {4'd0, 28'($rtoi(model.band_ratio[7] * 1.012 / LSB))});
-    recalibrate(32'h0000_8411, 3000, waited);
+    recalibrate(32'h0000_8431, 3000, waited);
     apb_read(STATUS, data);
     check("out of reach: cal_err", cal_err && !lock && data[3:0] == 4'd8 && data[17] == 1'b1,
           $sformatf("status %08h", data));
@@ -379,7 +473,7 @@ module sscg_logic_tb;
     $display("---- close timeout");
     model.fm_factor = 1.003;
     apb_write(IRQ_FLAGS, 32'hF);
-    recalibrate(32'h0000_8411, 4000, waited);
+    recalibrate(32'h0000_8431, 4000, waited);
     apb_read(STATUS, data);
     check("close timeout: cal_err with its cause", cal_err && data[21] == 1'b1, $sformatf("status %08h", data));
     model.fm_factor = 1.0;
@@ -391,7 +485,7 @@ module sscg_logic_tb;
     @(posedge ref_clk);
     #0.1;
     hold_seen = 1'b0;
-    apb_write(CONTROL, 32'h0000_8219);
+    apb_write(CONTROL, 32'h0000_8239);
     wait_state(4'd6, 3000, waited);
     check("manual: locks without hold", dut.state == 4'd6 && !hold_seen && band == 3'd2 && icp == 4'd8,
           $sformatf("state %0d, hold seen %b, band %0d, icp %0d", dut.state, hold_seen, band, icp));
@@ -399,7 +493,7 @@ module sscg_logic_tb;
 
     // Phase window: a static offset between the detector's and the logic's div_clk
     $display("---- phase window");
-    apb_write(CONTROL, 32'h0000_8411);
+    apb_write(CONTROL, 32'h0000_8431);
     restart();
     wait_state(4'd6, 3000, waited);
     for (k = 0; k < 4; k++) begin
@@ -424,21 +518,21 @@ module sscg_logic_tb;
     restart();
     @(posedge ref_clk);
     #0.1;
-    apb_write(CONTROL, 32'h0000_8119);
+    apb_write(CONTROL, 32'h0000_8139);
     wait_state(4'd8, 3000, waited);
     check("stall: no lock, cal_err at the timeout", dut.state == 4'd8 && cal_err && !lock,
           $sformatf("state %0d after %0d cycles, core clock %.0f ppm", dut.state, waited,
                     error_ppm(28'hD555555)));
     model.band_ratio[1] = 13.3333 * (1.0 - 0.05);
-    apb_write(CONTROL, 32'h0000_8411);
+    apb_write(CONTROL, 32'h0000_8431);
 
     // Enable off and on again
     $display("---- enable off and on");
-    apb_write(CONTROL, 32'h0000_8410);
+    apb_write(CONTROL, 32'h0000_8430);
     repeat (3) @(posedge ref_clk);
     #0.1;
     check("disable: OFF with bias off", dut.state == 4'd0 && !en && !hold && !lock, "");
-    apb_write(CONTROL, 32'h0000_8411);
+    apb_write(CONTROL, 32'h0000_8431);
     wait_state(4'd6, 3000, waited);
     check("enable: calibrates and locks again", dut.state == 4'd6 && lock, $sformatf("%0d cycles", waited));
 
@@ -485,6 +579,14 @@ module sscg_logic_tb;
           $sformatf("p %0d n %0d, model %0d %0d", $signed(data[7:0]), $signed(data[15:8]), duty_difference(1'b0),
                     duty_difference(1'b1)));
     apb_write(DUTY_CONTROL, 32'h2806_0A20);
+
+    // Judge the cancelling word over every cycle of the run
+    check("qnc: step is 16 x (N less its input) in every cycle", qnc_misses == 0 && qnc_checked > 50000,
+          $sformatf("%0d of %0d cycles miss, %0d clamped values apart", qnc_misses, qnc_checked, qnc_clamped));
+    check("qnc: in -15..+15 with both signs", qnc_outside == 0 && qnc_min < 0 && qnc_max > 0,
+          $sformatf("%0d outside, words %0d to %0d", qnc_outside, qnc_min, qnc_max));
+    check("qnc: changes on the falling edge only", qnc_off_edge == 0,
+          $sformatf("%0d changes off the falling edge", qnc_off_edge));
 
     finish_bench();
   end
