@@ -240,6 +240,15 @@ Logic top
      - out
      - 1
      - interrupt, any enabled flag set
+   * - qnc
+     - out
+     - 5
+     - cancelling word, two's complement from −15 to +15 in 1/16 of a core-clock period, launched on the
+       falling reference edge after the p of the same divide value and held until the next one
+   * - qnc_en
+     - out
+     - 1
+     - cancelling DAC enable, ``CONTROL.QNC`` through a flop
 
 Start-up
 --------
@@ -331,9 +340,9 @@ The fields, the calibration, the lock detector and the frequency monitor are des
    * - 0x00
      - CONTROL
      - read-write
-     - 0x0000_8411
-     - ENABLE [0], RECAL [1] (write 1, reads 0), SPREAD [2], MANUAL [3], DITHER [4], MANUAL_BAND [10:8],
-       MANUAL_ICP [15:12]
+     - 0x0000_8431
+     - ENABLE [0], RECAL [1] (write 1, reads 0), SPREAD [2], MANUAL [3], DITHER [4], QNC [5],
+       MANUAL_BAND [10:8], MANUAL_ICP [15:12]
    * - 0x04
      - RATIO
      - read-write

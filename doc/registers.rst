@@ -317,7 +317,7 @@ Addresses that are not word-aligned read 0 and ignore writes. Unused bits read 0
    * - 0x00
      - CONTROL
      - read-write
-     - 0x0000_8411
+     - 0x0000_8431
    * - 0x04
      - RATIO
      - read-write
@@ -409,6 +409,10 @@ CONTROL (0x00)
      - DITHER
      - 1
      - LSB dither of the modulator
+   * - 5
+     - QNC
+     - 1
+     - cancelling DAC on through qnc_en, a cycle after the write (the word qnc runs either way)
    * - 10:8
      - MANUAL_BAND
      - 4

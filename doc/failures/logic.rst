@@ -152,3 +152,30 @@ After the chop, ``DUTY_RESULT`` read BUSY 0 and VALID 0 in the first cycle after
 valid flag was set from done one cycle after busy fell, so a program polling BUSY could take a finished
 reading for an invalid one. The logic bench's chopped duty case found it when it read that cycle (10 of 185
 checks failed). VALID now reads the flag or done, and ``regs_tb`` checks that cycle.
+
+Cancelling word past the shim's 64 bits
+---------------------------------------
+
+With ``qnc[4:0]`` and ``qnc_en`` appended, the output vector of ``sscg_cosim`` grows from 59 to 65 bits.
+Verilator then declares it as a wide port, and ``model/cosim/build.tcl`` stops with "port outputs is wider
+than 64 bits", because ``shim.cpp`` moves each vector as one 64-bit word. The wrapper leaves both outputs
+open for now, so the model's decks still carry 59 outputs. Carrying them needs a shim that steps through the
+words of a wide port, after which the wrapper and the four ``alogic`` lines each gain the six bits at their
+end.
+
+A new modulator output in the other modulator tops
+--------------------------------------------------
+
+Verilator 5.046 reports a port missing from an instance (``PINMISSING``) by default, and the warning stops
+the build. Adding ``qnc`` to ``mash2`` therefore broke ``mash2_cosim`` and the behavioural divider logic,
+which place the modulator with named ports. Each now lists ``.qnc ()``, and every new output of ``mash2``
+must be listed there too.
+
+Clamped divide values in the top's word check
+---------------------------------------------
+
+The first check of the word's step in ``sscg_logic_tb`` missed in 101 of 51,814 cycles. One was the first
+cycle after reset, where the check took the word's input from before the release, which the modulator never
+adds. The others came in the case whose ratio (14.4) lies above band 7's reach, where N + 2 exceeds 15 and
+the modulator clamps it, so the word follows the unclamped N on purpose. The check now takes a zero input in
+reset and sets clamped values apart (97 in that run).
