@@ -488,13 +488,12 @@ def fitted_once(corner, model, codes, data, phase, costs, probe=False):
     icp = bits(codes["pump_code"], 4)
 
     # Start the fitted bias at the transistor run's vtune, because hold ties vtune to vset
-    _, detector, pump = model.blocks.fragments()
+    _, detector, pump, dac = model.blocks.fragments()
     low, _, high, _ = model.blocks.pump["presets"]
     bias = spice.fill("bias_model.sp", {"parameters": (
         f"vlow={low:.6f} vmid={data['vtune_release'] / corner.vdd:.6f} vhigh={high:.6f} "
         f"tready={model.blocks.bias['tready']:.4e} rout={model.blocks.pump['rout']:.1f}")})
     fnom = 2 * RATIO * REF_FREQUENCY
-    divider = model.blocks.divider
     keep = data["time"] <= data["finish"] + 1e-12
     replay = " ".join(f"{time:.6e} {level:.6f}" for time, level in zip(data["time"][keep], data["v(vtune)"][keep]))
     values = {
@@ -504,9 +503,9 @@ def fitted_once(corner, model, codes, data, phase, costs, probe=False):
         "band2": band[0], "band1": band[1], "band0": band[2],
         "icp3": icp[0], "icp2": icp[1], "icp1": icp[2], "icp0": icp[3],
         "bias": bias.rstrip("\n"), "detector": detector.rstrip("\n"), "pump": pump.rstrip("\n"),
+        "qnc": dac.rstrip("\n"),
         "oscillator": model_bench.oscillator_parameters(fnom, codes["fit"]), "cin": f"{codes['fit']['cin']:.4e}",
-        "replay": replay,
-        "divider": f"fnom={fnom:.9e} delay={divider['delay']:.4e} high={divider['high']:.4e}",
+        "replay": replay, "divider": model.blocks.divider_parameters(fnom),
         "phase": f"{phase:.6f}", "step": f"{FITTED_STEP:.3g}", "stop": f"{stop:.6e}",
         "waveform": "fitted.txt", "events": "fitted.vcd",
     }

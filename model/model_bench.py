@@ -28,7 +28,7 @@ PPM_LIMIT = 100.0
 
 # Registers and fields of the logic
 CONTROL, RATIO, STATUS = 0x00, 0x04, 0x10
-ENABLE, SPREAD, MANUAL, DITHER = 1, 4, 8, 16
+ENABLE, SPREAD, MANUAL, DITHER, QNC = 1, 4, 8, 16, 32
 STATES = {0: "off", 1: "bias", 2: "vco", 3: "cal", 4: "settle", 5: "close", 6: "lock", 7: "spread", 8: "fault"}
 PUMP_UNIT = 12.5e-6
 KVCO_PLAN = 500e6
@@ -307,16 +307,38 @@ def oscillator_parameters(fnom, cold, hot=None):
 
 
 class Blocks:
-    """Fitted detector, pump, bias and divider, each swappable for its cell."""
+    """Fitted detector, pump, cancelling DAC, bias and divider, each swappable for its cell."""
 
-    def __init__(self, pump, detector, bias, divider):
+    def __init__(self, pump, detector, bias, divider, dac=None):
         self.pump = pump
         self.detector = detector
         self.bias = bias
         self.divider = divider
+        self.dac = dac if dac is not None else {"gain": 1.0, "offset": 0.0}
+
+    def dac_units(self, gain=1.0):
+        """Cancelling DAC's current a step of the word for each pump-code bit, over its pulse: the pump's
+        mean current of that bit over 64, times the DAC's fitted gain and the pump's scale."""
+        scale = gain * self.dac["gain"] * 0.5 * (1 + self.detector["ratio"]) / 64
+        return [scale * self.pump[f"dn{bit}"] for bit in range(4)]
+
+    def divider_parameters(self, fnom):
+        """Phase-domain divider's parameters, with the cancelling pulse four core periods long."""
+        divider = self.divider
+        return (f"fnom={fnom:.9e} delay={divider['delay']:.4e} high={divider['high']:.4e} "
+                f"width={8 / fnom:.6e} lag={divider.get('pulse_lag', 20e-12):.4e}")
 
     def fragments(self, cells=(), gain=1.0):
-        """Deck fragments of bias, detector and pump; cells names those taken as transistors."""
+        """Deck fragments of bias, detector, pump and cancelling DAC; cells names those taken as transistors."""
+        return self.loop_fragments(cells, gain) + (self.dac_fragment(cells, gain),)
+
+    def dac_fragment(self, cells=(), gain=1.0):
+        if "qnc" in cells:
+            return spice.fill("qnc_cell.sp", {})
+        units = " ".join(f"unit{bit}={unit:.5e}" for bit, unit in enumerate(self.dac_units(gain)))
+        return spice.fill("qnc_model.sp", {"parameters": f"{units} offset={self.dac['offset'] * gain:.4e}"})
+
+    def loop_fragments(self, cells=(), gain=1.0):
         pump, detector = self.pump, self.detector
         if "bias" in cells:
             bias = spice.fill("bias_cell.sp", {})
@@ -420,7 +442,7 @@ class Model:
         ramp = [(0.0, 0.0)] + [(release + time, level) for time, level in (drift or [])]
         edges = rising_edges(lines)
         points = drift_points(ramp, breakpoints(edges, 0.0, stop_time))
-        bias, front, back = self.blocks.fragments(cells, gain)
+        bias, front, back, dac = self.blocks.fragments(cells, gain)
 
         # Start the bias cell at its own operating point. At ff_cold the whole deck's operating point
         # failed every stepping method, and the transient fallback left the event sources undriven.
@@ -428,7 +450,6 @@ class Model:
             if self.bias_state is None:
                 self.bias_state = fit.bias_state(self.corner)
             bias += "".join(f".ic v(xbias.{node})={value:.6g}\n" for node, value in sorted(self.bias_state.items()))
-        delay = self.blocks.divider["delay"]
 
         # Start the filter discharged, as at power-up, unless a run presets it or holds it at vset
         preset = 0.0 if preset is None else preset
@@ -438,8 +459,8 @@ class Model:
             header=self.corner.header, netlist=self.corner.netlist, behav=os.path.join(spice.ROOT, "model", "behav"),
             clock=name + "_clock.txt", bus=name + "_bus.txt", logic_library=self.library,
             logic_delay=f"{LOGIC_DELAY:.3e}", controls=controls.rstrip("\n"), bias=bias, detector=front, pump=back,
-            oscillator=oscillator_parameters(fnom, cold, hot),
-            divider=f"fnom={fnom:.9e} delay={delay:.4e} high={self.blocks.divider['high']:.4e}",
+            qnc=dac.rstrip("\n"), oscillator=oscillator_parameters(fnom, cold, hot),
+            divider=self.blocks.divider_parameters(fnom),
             fnom=f"{fnom:.9e}", drift=pwl_text(points),
             phase=f"{phase:.6f}", preset=preset_text, reltol=reltol, tstep="1n", tstop=f"{stop_time:.17g}",
             tmax=f"{tmax:.3e}", waveform=name + ".txt", events=name + ".vcd")
@@ -502,14 +523,15 @@ class Start:
                                                  "gates": "\n".join(gates)})
 
 
-def control(spread=False, manual=None):
-    """CONTROL word: enabled, dither on, and spreading or manual codes as asked."""
-    value = ENABLE | DITHER | (4 << 8) | (8 << 12)
+def control(spread=False, manual=None, cancel=True):
+    """CONTROL word: enabled, dither on, cancellation on unless turned off, and spreading or manual codes
+    as asked."""
+    value = ENABLE | DITHER | (QNC if cancel else 0) | (4 << 8) | (8 << 12)
     if spread:
         value |= SPREAD
     if manual is not None:
         band, icp = manual
-        value = ENABLE | DITHER | MANUAL | (band << 8) | (icp << 12)
+        value = ENABLE | DITHER | (QNC if cancel else 0) | MANUAL | (band << 8) | (icp << 12)
     return value
 
 
@@ -742,11 +764,11 @@ def worst_end(totals):
     return name
 
 
-def quantisation_jitter(corner, loop, error, gain):
+def quantisation_jitter(corner, loop, error, gain, state):
     """Deterministic jitter of the modulator's record through the loop at gain: whole record and 1 ms windows."""
     figures = quantisation.record_jitter(error, noise.tracking(corner, loop, gain))
-    progress(f"ratio {loop['ratio']:.4f}, band {loop['band']}, code {loop['icp_code']}, gain {gain:.3f}: "
-             f"modulator record {figures['whole'] * 1e12:.3f} ps rms over {len(error)} cycles, 1 ms windows "
+    progress(f"ratio {loop['ratio']:.4f}, band {loop['band']}, code {loop['icp_code']}, gain {gain:.3f}, "
+             f"cancellation {state}: {figures['whole'] * 1e12:.3f} ps rms over {len(error)} cycles, 1 ms windows "
              f"{figures['least'] * 1e12:.3f} to {figures['worst'] * 1e12:.3f} ps")
     return figures
 
@@ -930,37 +952,49 @@ def model_mode():
         print(f"drift_vtune_min_{name}_v = {np.min(vtune):.4f}")
         print(f"drift_vtune_max_{name}_v = {np.max(vtune):.4f}")
 
-    # Deterministic jitter at the three ratios from the modulator's own long record, at both ends of the
-    # gain that calibration leaves, with the random estimate at the same gain
+    # Deterministic jitter at the three ratios from the modulator's own long record, with cancellation on and
+    # off, at both ends of the gain that calibration leaves, with the random estimate at the same gain
     loop = loop_description(model, oscillator, band, icp, ratio, lock_point(oscillator, band, ratio))
     _, low, high, _, _ = noise.gain_range(corner, loop)
     noise.print_bands(corner, loop)
     program = quantisation.recorder(corner.folder)
+    detector, dac = model.blocks.detector, model.blocks.dac
+    progress(f"pump up/down {detector['ratio']:.4f} with {detector['treset'] * 1e12:.0f} ps of reset, "
+             f"cancelling DAC at {dac['gain']:.4f} of the pump's step")
     totals = {}
     for jitter_ratio in RATIOS:
         key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
         jitter_loop = ratio_loop(model, oscillator, jitter_ratio)
-        divides = quantisation.modulator_record(program, corner.folder, jitter_ratio)
-        error = quantisation.time_error(divides, jitter_ratio * REF_FREQUENCY)
+        divides, words = quantisation.modulator_record(program, corner.folder, jitter_ratio)
+        phase = quantisation.phase_error(divides, words)
+        core = jitter_ratio * REF_FREQUENCY
+        reset = detector["treset"] * core
+        errors = {"on": quantisation.pump_referred(phase, detector["ratio"], reset, dac["gain"], words) / core,
+                  "off": quantisation.pump_referred(phase, detector["ratio"], reset) / core}
         ends = {}
         for end, gain in (("low", low), ("high", high)):
-            deterministic = quantisation_jitter(corner, jitter_loop, error, gain)
             random_ps = float(noise.random_jitter(corner, jitter_loop, gain=gain)["rss"])
-            ends[end] = (gain, float(np.hypot(deterministic["whole"] * 1e12, random_ps)), deterministic, random_ps)
+            figures = {state: quantisation_jitter(corner, jitter_loop, error, gain, state)
+                       for state, error in errors.items()}
+            ends[end] = (gain, float(np.hypot(figures["on"]["whole"] * 1e12, random_ps)), figures, random_ps)
         end = worst_end({name: value[:2] for name, value in ends.items()})
-        gain, total, deterministic, random_ps = ends[end]
+        gain, total, figures, random_ps = ends[end]
         if key == "jitter":
             noise.random_jitter(corner, jitter_loop, os.path.join(corner.folder, "phase_noise.txt"), gain=gain)
         totals[key] = total
+        on, off = figures["on"], figures["off"]
         print(f"model: figures below from rtl/mash2.sv's record of {len(divides)} cycles from reset at ratio "
-              f"{jitter_ratio:.4f} through the loop fitted at this corner, and noise.py's random estimate, at the "
-              f"{end} end of the calibrated gain")
+              f"{jitter_ratio:.4f} through the loop fitted at this corner, with the fitted pump and cancelling "
+              f"DAC, and noise.py's random estimate, at the {end} end of the calibrated gain")
         print(f"{key}_gain = {gain:.4f}")
-        print(f"{key}_deterministic_ps = {deterministic['whole'] * 1e12:.4f}")
-        print(f"{key}_window_least_ps = {deterministic['least'] * 1e12:.4f}")
-        print(f"{key}_window_worst_ps = {deterministic['worst'] * 1e12:.4f}")
+        print(f"{key}_deterministic_ps = {on['whole'] * 1e12:.4f}")
+        print(f"{key}_window_least_ps = {on['least'] * 1e12:.4f}")
+        print(f"{key}_window_worst_ps = {on['worst'] * 1e12:.4f}")
         print(f"{key}_random_ps = {random_ps:.4f}")
         print(f"{key}_ps = {total:.4f}")
+        print(f"{key}_off_deterministic_ps = {off['whole'] * 1e12:.4f}")
+        print(f"{key}_off_window_worst_ps = {off['worst'] * 1e12:.4f}")
+        print(f"{key}_off_ps = {np.hypot(off['whole'] * 1e12, random_ps):.4f}")
     name, value = measure.worst(totals)
     progress(f"worst jitter at {name}")
     print(f"jitter_worst_ps = {value:.4f}")

@@ -22,6 +22,10 @@ BUILT_RECORDER = os.path.join("build", "make", "record", "mash2_record")
 RECORDER_SOURCES = (os.path.join("rtl", "mash2.sv"), os.path.join("model", "record", "mash2_record.cpp"))
 DIVIDE_RANGE = (8, 15)
 
+# The cancelling word counts sixteenths of a core period, from -15 to +15
+WORD_STEPS = 16
+WORD_LIMIT = 15
+
 
 def progress(message):
     print(f"quantisation: {message}", flush=True)
@@ -58,16 +62,25 @@ def word_parts(ratio):
 
 
 def read_record(path, cycles, ratio):
-    """Divide values of a record file, refusing a missing, short, out-of-range or wrong-mean one."""
+    """Divide values and cancelling words of a record file, each word beside the divide value it belongs to.
+
+    The record holds each cycle's divide value and then the word that left on the falling edge after it,
+    which belongs to the divide value of the cycle before, so the last cycle is dropped. A missing, short,
+    out-of-range or wrong-mean record fails.
+    """
     try:
-        values = np.fromfile(path, dtype=np.int8)
+        raw = np.fromfile(path, dtype=np.int8)
     except OSError as error:
         raise measure.MeasureError(f"cannot read the modulator record {path}: {error}") from None
-    if len(values) != cycles:
-        raise measure.MeasureError(f"{path}: {len(values)} divide values where {cycles} were asked for")
+    if len(raw) != 2 * cycles:
+        raise measure.MeasureError(f"{path}: {len(raw)} bytes where {cycles} cycles of two were asked for")
+    values, words = raw[0::2].astype(int), raw[1::2].astype(int)
     if values.min() < DIVIDE_RANGE[0] or values.max() > DIVIDE_RANGE[1]:
         raise measure.MeasureError(f"{path}: divide values from {values.min()} to {values.max()}, outside "
                                    f"{DIVIDE_RANGE[0]} to {DIVIDE_RANGE[1]}")
+    if words.min() < -WORD_LIMIT or words.max() > WORD_LIMIT:
+        raise measure.MeasureError(f"{path}: words from {words.min()} to {words.max()}, outside "
+                                   f"-{WORD_LIMIT} to {WORD_LIMIT}")
 
     # The mean of a MASH's output is its word within a few counts over the record
     integer, fraction = word_parts(ratio)
@@ -75,11 +88,12 @@ def read_record(path, cycles, ratio):
     if abs(np.mean(values, dtype=float) - target) * cycles > 8:
         raise measure.MeasureError(f"{path}: mean divide value {np.mean(values, dtype=float):.7f} against the "
                                    f"word's {target:.7f}")
-    return values.astype(int)
+    return values[:-1], words[1:]
 
 
 def modulator_record(program, folder, ratio, cycles=RECORD_CYCLES, dither=True):
-    """Divide values of rtl/mash2.sv from its reset at the word of ratio, one a reference cycle."""
+    """Divide values of rtl/mash2.sv from its reset at the word of ratio, one a reference cycle, and the
+    cancelling word of each."""
     integer, fraction = word_parts(ratio)
     path = os.path.join(folder, f"mash2_{integer}_{fraction:06x}.bin")
     result = subprocess.run([program, str(integer), f"{fraction:x}", str(int(dither)), str(cycles), path],
@@ -87,6 +101,61 @@ def modulator_record(program, folder, ratio, cycles=RECORD_CYCLES, dither=True):
     if result.returncode != 0:
         raise measure.MeasureError(f"the modulator record failed at {ratio:.4f}: {result.stdout.strip()}")
     return read_record(path, cycles, ratio)
+
+
+def phase_error(divides, words, skip=16):
+    """Divider's phase error at each edge in core-clock periods: the running sum of N less its mean, its
+    line taken out against the words.
+
+    The mean over the record misses the word by the modulator's start and the dither, which leaves a line in
+    the running sum. Every word is 16 times the phase error within one step, so the line is fitted to their
+    difference, and a word more than a step from it fails.
+    """
+    values = np.asarray(divides, dtype=float)
+    words = np.asarray(words, dtype=float)
+    if values.ndim != 1 or values.shape != words.shape or len(values) <= 4 * skip:
+        raise measure.MeasureError("the divide values and the words are not two sequences of one length")
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(words))):
+        raise measure.MeasureError("the divide values or the words are not finite")
+    error = np.cumsum(values - np.mean(values))
+    index = np.arange(len(error))
+    line = np.polyfit(index[skip:], (error - words / WORD_STEPS)[skip:], 1)
+    error = error - np.polyval(line, index)
+    miss = np.abs(WORD_STEPS * error - words)[skip:]
+    if np.max(miss) >= 1.05:
+        worst = skip + int(np.argmax(miss))
+        raise measure.MeasureError(f"the word is {miss.max():.2f} steps from the phase error at cycle {worst}, "
+                                   f"so it does not belong to that divide value")
+    return error
+
+
+def pump_referred(error, up_down=1.0, reset=0.0, dac_gain=0.0, words=None):
+    """Phase error that the loop integrates, in core periods, from the divider's phase error.
+
+    A late divider (error > 0) draws the sink current and an early one the source, so with Iup / Idn =
+    up_down each side's charge is scaled by its current over their mean. Both currents also flow for the
+    detector's reset, reset in core periods, which leaves (Iup - Idn) reset a cycle. The cancelling DAC
+    takes dac_gain times words / 16 off. The static phase at which the mean charge is zero is found first,
+    because the fold depends on it.
+    """
+    error = np.asarray(error, dtype=float)
+    sink, source = 2 / (1 + up_down), 2 * up_down / (1 + up_down)
+    cancelled = dac_gain * np.asarray(words, dtype=float) / WORD_STEPS if words is not None else 0.0
+    overlap = (source - sink) * reset
+
+    def referred(offset):
+        phase = error + offset
+        return np.where(phase > 0, sink, source) * phase - cancelled - overlap
+
+    # Bisect the static phase, since the mean charge rises with it
+    low, high = -2.0 - np.max(np.abs(error)), 2.0 + np.max(np.abs(error))
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if np.mean(referred(middle)) > 0:
+            high = middle
+        else:
+            low = middle
+    return referred(0.5 * (low + high))
 
 
 def time_error(divides, clock):

@@ -107,8 +107,9 @@ class Garbled(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
         self.path = os.path.join(self.folder, "record.bin")
 
-    def write(self, values):
-        np.asarray(values, dtype=np.int8).tofile(self.path)
+    def write(self, values, words=None):
+        words = np.zeros(len(values)) if words is None else words
+        np.column_stack((values, words)).astype(np.int8).tofile(self.path)
 
     def test_missing(self):
         print("quantisation: a missing record fails")
@@ -135,11 +136,29 @@ class Garbled(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             quantisation.read_record(self.path, 3000, 40 / 3)
 
-    def test_right_record(self):
-        print("quantisation: a record of the right length, range and mean is read")
+    def test_word_out_of_range(self):
+        print("quantisation: a word outside -15 to +15 fails")
+        words = np.zeros(3000)
+        words[10] = -16
+        self.write(np.tile([13, 13, 14], 1000), words)
+        with self.assertRaises(measure.MeasureError):
+            quantisation.read_record(self.path, 3000, 40 / 3)
+
+    def test_odd_length(self):
+        print("quantisation: a record cut inside a cycle fails")
         self.write(np.tile([13, 13, 14], 1000))
-        values = quantisation.read_record(self.path, 3000, 40 / 3)
-        self.assertEqual(len(values), 3000)
+        with open(self.path, "ab") as handle:
+            handle.write(b"\x0d")
+        with self.assertRaises(measure.MeasureError):
+            quantisation.read_record(self.path, 3000, 40 / 3)
+
+    def test_right_record(self):
+        print("quantisation: a record of the right length, range and mean is read, each word one cycle on")
+        words = np.tile([1, 2, 3], 1000)
+        self.write(np.tile([13, 13, 14], 1000), words)
+        values, aligned = quantisation.read_record(self.path, 3000, 40 / 3)
+        self.assertEqual(len(values), 2999)
+        self.assertTrue(np.array_equal(aligned, words[1:]))
 
     def test_not_finite(self):
         print("quantisation: a divide sequence with a NaN fails")
@@ -160,6 +179,70 @@ class Garbled(unittest.TestCase):
             quantisation.band_rms(error, lambda f: np.full(len(f), np.nan))
 
 
+def modulated(cycles, seed=2):
+    """Divide values of an ideal MASH 1-1 and the words of its second accumulator's top four bits."""
+    rng = np.random.default_rng(seed)
+    acc2 = rng.integers(0, 1 << 24, cycles + 1)
+    levels = acc2 >> 20
+    divides = 13 + np.diff(np.concatenate(([0], -np.diff(acc2) / (1 << 24))))
+    words = -np.diff(levels)
+    return divides, words
+
+
+class PhaseError(unittest.TestCase):
+    def test_words_follow(self):
+        print("quantisation: words within a step of 16 times the phase error are taken")
+        divides, words = modulated(20_000)
+        error = quantisation.phase_error(divides, words)
+        self.assertLess(np.max(np.abs(16 * error - words)[16:]), 1.0)
+
+    def test_words_one_cycle_off(self):
+        print("quantisation: words one cycle off their divide values fail")
+        divides, words = modulated(20_000)
+        with self.assertRaises(measure.MeasureError):
+            quantisation.phase_error(divides[1:], words[:-1])
+
+    def test_lengths_differ(self):
+        print("quantisation: divide values and words of different lengths fail")
+        divides, words = modulated(2_000)
+        with self.assertRaises(measure.MeasureError):
+            quantisation.phase_error(divides, words[:-1])
+
+
+class PumpFold(unittest.TestCase):
+    def test_matched_pump(self):
+        print("quantisation: a matched pump passes the phase error less its mean")
+        error = np.sin(np.arange(1000) * 0.3)
+        referred = quantisation.pump_referred(error)
+        self.assertTrue(np.allclose(referred, error - np.mean(error), atol=1e-9))
+
+    def test_mean_charge_zero(self):
+        print("quantisation: the static phase leaves no mean charge, in both orders of the currents")
+        error = np.random.default_rng(4).uniform(-1, 1, 5000)
+        for up_down in (1.04, 1 / 1.04):
+            referred = quantisation.pump_referred(error, up_down=up_down, reset=0.8)
+            self.assertAlmostEqual(float(np.mean(referred)), 0.0, places=9)
+
+    def test_fold_of_a_known_error(self):
+        print("quantisation: a 4 % stronger source folds a +-1 square into its own fold")
+        error = np.tile([1.0, -1.0], 500)
+        referred = quantisation.pump_referred(error, up_down=1.04)
+        sink, source = 2 / 2.04, 2 * 1.04 / 2.04
+        offset = (source - sink) / (sink + source)
+        expected = np.where(error + offset > 0, sink, source) * (error + offset)
+        self.assertTrue(np.allclose(referred, expected, atol=1e-9))
+
+    def test_cancellation(self):
+        print("quantisation: words at full gain leave a sixteenth of the error, at the wrong sign twice it")
+        divides, words = modulated(50_000)
+        error = quantisation.phase_error(divides, words)
+        whole = np.std(quantisation.pump_referred(error))
+        left = np.std(quantisation.pump_referred(error, dac_gain=1.0, words=words))
+        wrong = np.std(quantisation.pump_referred(error, dac_gain=-1.0, words=words))
+        self.assertLess(left, whole / 10)
+        self.assertAlmostEqual(wrong / whole, 2.0, delta=0.05)
+
+
 class Recorder(unittest.TestCase):
     def test_matches_copy(self):
         print("quantisation: the build's record of rtl/mash2.sv equals the filter script's copy at three ratios")
@@ -168,9 +251,10 @@ class Recorder(unittest.TestCase):
         folder = tempfile.mkdtemp()
         for ratio in (12.94, 40 / 3, 13.67):
             integer, fraction = quantisation.word_parts(ratio)
-            record = quantisation.modulator_record(program, folder, ratio, cycles=4000)
+            record, words = quantisation.modulator_record(program, folder, ratio, cycles=4001)
             copy = loop_filter.modulator(fraction, integer, 4000)
             self.assertTrue(np.array_equal(record[1:], copy[:-1]), f"the record differs at {ratio}")
+            quantisation.phase_error(record, words)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,8 @@
 * freq        in   oscillator's excess frequency, GHz (vco_phase)
 * p2, p1, p0  in   divider word N - 8, digital
 * div         out  divided clock, digital
-.subckt mmd_model phase freq p2 p1 p0 div fnom=4e9 delay=300p high=1.5n
+* qnc_clk     out  cancelling DAC's pulse, digital
+.subckt mmd_model phase freq p2 p1 p0 div qnc_clk fnom=4e9 delay=300p high=1.5n width=2n lag=20p
 
 * find the crossing of the count
 nedge phase freq c3 c2 c1 c0 arm mmd_edge_model
@@ -20,6 +21,16 @@ apulse high arm_d null restart div div_n pulse
 .model pulse d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 aend div restart length
 .model length d_buffer rise_delay={high} fall_delay=1p
+
+* Cut the cancelling pulse from the start of each output pulse, four core periods long
+aearly div early pulse_lag
+.model pulse_lag d_buffer rise_delay={lag} fall_delay={lag}
+alate div late pulse_end
+.model pulse_end d_buffer rise_delay={lag+width} fall_delay={lag+width}
+aended late ended pulse_invert
+.model pulse_invert d_inverter rise_delay=1p fall_delay=1p
+acut [early ended] qnc_clk pulse_cut
+.model pulse_cut d_and rise_delay=1p fall_delay=1p
 
 * add N = 8 + p to the count register at each output edge, modulo 16
 akeep0 [c0_d p0] k0 carry_and

@@ -96,9 +96,6 @@ tool $log verilator {*}$flags --cc $source
 set handle [open [file join $work Vlng.h]]
 set header [read $handle]
 close $handle
-if {[regexp {VL_(IN|OUT|INOUT)W\(&(\w+)} $header - - wide]} {
-    fail "$top: port $wide is wider than 64 bits"
-}
 set ports [regexp -all -inline {VL_(IN|OUT|INOUT)(\d*)\(&(\w+),(\d+),(\d+)\)} $header]
 set table [dict create IN {} OUT {} INOUT {}]
 foreach {- kind size name msb lsb} $ports {
@@ -106,6 +103,11 @@ foreach {- kind size name msb lsb} $ports {
         set size 32
     }
     dict lappend table $kind "VL_DATA($size,$name,$msb,$lsb)"
+}
+
+# Carry a port over 64 bits as its array of 32-bit words
+foreach {- kind name msb lsb words} [regexp -all -inline {VL_(IN|OUT|INOUT)W\(&(\w+),(\d+),(\d+),(\d+)\)} $header] {
+    dict lappend table $kind "VL_WIDE($name,$msb,$lsb,$words)"
 }
 if {[llength [dict get $table INOUT]] != 0} {
     fail "$top has inout ports, which the shim does not carry"

@@ -21,6 +21,7 @@ struct Instance {
 
 // Count the bits of each vector
 #define VL_DATA(size, name, msb, lsb) + (msb - lsb + 1)
+#define VL_WIDE(name, msb, lsb, words) + (msb - lsb + 1)
 static const unsigned int input_bits = 0
 #include "inputs.h"
     ;
@@ -28,6 +29,7 @@ static const unsigned int output_bits = 0
 #include "outputs.h"
     ;
 #undef VL_DATA
+#undef VL_WIDE
 
 // Take one input bit, where index 0 is the vector's most significant bit
 static void accept_input(struct co_info *info, unsigned int index, Digital_t *value)
@@ -49,8 +51,22 @@ static void accept_input(struct co_info *info, unsigned int index, Digital_t *va
         return;                                                      \
     }                                                                \
     index -= msb - lsb + 1;
+
+    // A vector over 64 bits is an array of 32-bit words, least significant word first
+#define VL_WIDE(name, msb, lsb, words)                               \
+    if (index <= unsigned(msb - lsb)) {                              \
+        unsigned int bit = msb - lsb - index;                        \
+        uint32_t mask = uint32_t(1) << (bit % 32);                   \
+        if (value->state == ONE)                                     \
+            top->name[bit / 32] |= mask;                             \
+        else                                                         \
+            top->name[bit / 32] &= ~mask;                            \
+        return;                                                      \
+    }                                                                \
+    index -= msb - lsb + 1;
 #include "inputs.h"
 #undef VL_DATA
+#undef VL_WIDE
 }
 
 // Evaluate and post the output bits that changed
@@ -73,8 +89,18 @@ static void step(struct co_info *info)
             (*info->out_fn)(info, index, &value);                    \
         }                                                            \
     }
+#define VL_WIDE(name, msb, lsb, words)                               \
+    for (int bit = msb - lsb; bit >= 0; --bit, ++index) {            \
+        unsigned char level = (top->name[bit / 32] >> (bit % 32)) & 1; \
+        if (!instance->started || level != instance->previous[index]) { \
+            instance->previous[index] = level;                       \
+            value.state = level ? ONE : ZERO;                        \
+            (*info->out_fn)(info, index, &value);                    \
+        }                                                            \
+    }
 #include "outputs.h"
 #undef VL_DATA
+#undef VL_WIDE
     instance->started = true;
 }
 

@@ -2,7 +2,7 @@
 
 module sscg_cosim (
   input  logic [49:0] inputs,
-  output logic [58:0] outputs
+  output logic [64:0] outputs
 );
 
   // Pack the top's ports, most significant bit first on the instance line
@@ -18,25 +18,23 @@ module sscg_cosim (
     .pwrite   (inputs[38]),
     .paddr    (inputs[37:32]),
     .pwdata   (inputs[31:0]),
-    .en       (outputs[58]),
-    .vsel     (outputs[57:56]),
-    .hold     (outputs[55]),
-    .band     (outputs[54:52]),
-    .icp      (outputs[51:48]),
-    .p        (outputs[47:45]),
-    .mon_sel  (outputs[44]),
-    .mon_pol  (outputs[43]),
-    .mon_swap (outputs[42]),
-    .mon_code (outputs[41:36]),
-    .cmp_clk  (outputs[35]),
-    .prdata   (outputs[34:3]),
-    .lock     (outputs[2]),
-    .cal_err  (outputs[1]),
-    .irq      (outputs[0]),
-    // Leave the cancelling word and its enable open, because six more bits would take the output vector past
-    // the 64 that the shim carries
-    .qnc      (),
-    .qnc_en   ()
+    .en       (outputs[64]),
+    .vsel     (outputs[63:62]),
+    .hold     (outputs[61]),
+    .band     (outputs[60:58]),
+    .icp      (outputs[57:54]),
+    .p        (outputs[53:51]),
+    .mon_sel  (outputs[50]),
+    .mon_pol  (outputs[49]),
+    .mon_swap (outputs[48]),
+    .mon_code (outputs[47:42]),
+    .cmp_clk  (outputs[41]),
+    .prdata   (outputs[40:9]),
+    .lock     (outputs[8]),
+    .cal_err  (outputs[7]),
+    .irq      (outputs[6]),
+    .qnc      (outputs[5:1]),
+    .qnc_en   (outputs[0])
   );
 
 endmodule

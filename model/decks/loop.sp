@@ -7,6 +7,7 @@ Behavioural loop with the logic co-simulated
 .include "@behav@/pfd_model.spice"
 .include "@behav@/cp_model.spice"
 .include "@behav@/bias_model.spice"
+.include "@behav@/qnc_dac_model.spice"
 
 * set supplies
 vdd vdd 0 {vdd}
@@ -44,7 +45,8 @@ alogic [ref_d rst_n ready_d fm3_d fm2_d fm1_d fm0_d div cmp_out psel penable pwr
 + prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
 + prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
 + prdata15 prdata14 prdata13 prdata12 prdata11 prdata10 prdata9 prdata8
-+ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq] null sscg
++ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq
++ qnc4_d qnc3_d qnc2_d qnc1_d qnc0_d qnc_en_d] null sscg
 .model sscg d_cosim simulation="@logic_library@" delay=@logic_delay@
 
 * drive the analog controls through the logic's output resistance and a gate's load
@@ -74,17 +76,18 @@ cicp2 icp2 0 2f
 cicp1 icp1 0 2f
 cicp0 icp0 0 2f
 
-* place bias, detector, pump and the filter cell
+* place bias, detector, pump, cancelling DAC and the filter cell
 @bias@
 @detector@
 @pump@
+@qnc@
 xlpf vss cp_out vtune lpf3
 
 * place oscillator, divider and prescaler in the phase domain
 vdrift drift 0 PWL(@drift@)
 nosc vtune band2 band1 band0 drift phase freq oscillator
 .model oscillator vco_phase @oscillator@
-xmmd phase freq p2 p1 p0 div mmd_model @divider@
+xmmd phase freq p2 p1 p0 div qnc_clk mmd_model @divider@
 nfmon phase fm3 fm2 fm1 fm0 prescaler
 .model prescaler fmon_edge fnom=@fnom@
 afm [fm3 fm2 fm1 fm0] [fm3_d fm2_d fm1_d fm0_d] fm_sense

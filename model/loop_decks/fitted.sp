@@ -2,6 +2,7 @@ Fitted loop, ten reference cycles from lock
 .include "@header@"
 .include "@netlist@"
 .include "@behav@/mmd_model.spice"
+.include "@behav@/qnc_dac_model.spice"
 .include "@behav@/pfd_model.spice"
 .include "@behav@/cp_model.spice"
 .include "@behav@/bias_model.spice"
@@ -33,7 +34,8 @@ alogic [ref_d reset_d ready_d fm3_d fm2_d fm1_d fm0_d div_d cmp_d psel penable p
 + prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
 + prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
 + prdata15 prdata14 prdata13 prdata12 prdata11 prdata10 prdata9 prdata8
-+ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq] null logic
++ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq
++ qnc4_d qnc3_d qnc2_d qnc1_d qnc0_d qnc_en_d] null logic
 .model logic d_cosim simulation="@logic_library@" delay=1p
 
 * hold, released with the modulator's reset
@@ -62,10 +64,11 @@ ricp1 icp1_src icp1 1k
 vicp0 icp0_src 0 {vdd*@icp0@}
 ricp0 icp0_src icp0 1k
 
-* fitted bias, detector and pump, and the filter cell with the varactors' fitted load
+* fitted bias, detector, pump and cancelling DAC, and the filter cell with the varactors' fitted load
 @bias@
 @detector@
 @pump@
+@qnc@
 xlpf vss cp_out vtune lpf3
 cvaractor vtune 0 @cin@
 
@@ -75,7 +78,7 @@ vreplay vtune_replay 0 PWL(@replay@)
 vdrift drift 0 0
 nosc vtune_replay band2 band1 band0 drift phase freq oscillator
 .model oscillator vco_phase @oscillator@
-xmmd phase freq p2 p1 p0 div mmd_model @divider@
+xmmd phase freq p2 p1 p0 div qnc_clk mmd_model @divider@
 .ic v(phase)=@phase@
 
 * Shunt every node with 1 TOhm, because the behavioural pump leaves the filter floating at DC.

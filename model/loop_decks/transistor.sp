@@ -49,7 +49,8 @@ alogic [ref_d reset_d ready_d fm3_d fm2_d fm1_d fm0_d div_d cmp_d psel penable p
 + prdata31 prdata30 prdata29 prdata28 prdata27 prdata26 prdata25 prdata24
 + prdata23 prdata22 prdata21 prdata20 prdata19 prdata18 prdata17 prdata16
 + prdata15 prdata14 prdata13 prdata12 prdata11 prdata10 prdata9 prdata8
-+ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq] null logic
++ prdata7 prdata6 prdata5 prdata4 prdata3 prdata2 prdata1 prdata0 lock cal_err irq
++ qnc4_d qnc3_d qnc2_d qnc1_d qnc0_d qnc_en_d] null logic
 .model logic d_cosim simulation="@logic_library@" delay=1p
 awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
 .model word dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p

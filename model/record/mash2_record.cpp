@@ -41,18 +41,20 @@ int main(int argc, char **argv) {
   modulator.rst_n = 1;
   modulator.eval();
 
-  // Take each divide value just after its rising edge
-  std::vector<int8_t> record(cycles);
+  // Take each divide value just after its rising edge and the word just after the falling edge
+  std::vector<int8_t> record(2 * cycles);
   for (long cycle = 0; cycle < cycles; cycle++) {
     modulator.ref_clk = 1;
     modulator.eval();
-    record[cycle] = static_cast<int8_t>(modulator.divide);
+    record[2 * cycle] = static_cast<int8_t>(modulator.divide);
     modulator.ref_clk = 0;
     modulator.eval();
+    const int word = modulator.qnc & 0x1f;
+    record[2 * cycle + 1] = static_cast<int8_t>(word >= 16 ? word - 32 : word);
   }
   modulator.final();
 
-  // Write one byte a cycle
+  // Write the divide value and the word of each cycle, one byte each
   std::FILE *output = std::fopen(argv[5], "wb");
   if (output == nullptr || std::fwrite(record.data(), 1, record.size(), output) != record.size() ||
       std::fclose(output) != 0) {
