@@ -88,7 +88,8 @@ xfoot foot clk vss vss sg13_lv_nmos w=1.2u l=0.13u $ sinks both evaluate current
 * clk         in   core clock from the buffer's fb tap
 * p2, p1, p0  in   divider word N - 8, taken while div_clk is low
 * div_clk     out  divided clock to the detector and the logic
-.subckt mmd vdd vss clk p2 p1 p0 div_clk
+* qnc_clk     out  cancelling DAC's pulse, high for four clk periods from the div_clk rise
+.subckt mmd vdd vss clk p2 p1 p0 div_clk qnc_clk
 
 * Chain of cells
 xcell1 vdd vss clk mod2 p0_held out1 mod1 mmd_cell
@@ -120,4 +121,37 @@ xhold1_n p1 div_clk_b p1_held vss sg13_lv_nmos w=0.3u l=0.13u $ settles two gate
 xhold1_p p1 div_clk p1_held vdd sg13_lv_pmos w=0.3u l=0.13u $ settles two gates in tens of ps
 xhold2_n p2 div_clk_b p2_held vss sg13_lv_nmos w=0.3u l=0.13u $ settles two gates in tens of ps
 xhold2_p p2 div_clk p2_held vdd sg13_lv_pmos w=0.3u l=0.13u $ settles two gates in tens of ps
+
+* Arm the pulse while div_clk is low and disarm it on the first cell's end-of-cycle pulse
+* mod1 rises after the second clk rise that follows the div_clk rise and falls after the third, ahead of
+* any swallow, so the pulse ends on the fourth rise at every ratio. The foot stops a fight in the loop's cut
+* operating point (mod1 high, div_clk low), which has no solution at ss_hot without it.
+xarm_precharge armed div_clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ has the whole low time of div_clk
+xarm_discharge armed mod1 arm_foot vss sg13_lv_nmos w=0.4u l=0.13u $ two-high, has the whole mod1 pulse
+xarm_foot arm_foot div_clk vss vss sg13_lv_nmos w=0.4u l=0.13u $ two-high, has the whole mod1 pulse
+
+* Sample mod3_b again for the pulse flop
+* The pulse flop has its own first stage because an evaluate device on retime_latch, a dynamic node while
+* clk is high, pulls it down and delays div_clk by another 6 to 9 ps.
+xpulse_up pulse_up mod3_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ high before the clk rise at ss_hot and 2.4 GHz
+xpulse_clock_p pulse_latch clk pulse_up vdd sg13_lv_pmos w=1u l=0.13u $ high before the clk rise at ss_hot and 2.4 GHz
+xpulse_down pulse_latch mod3_b vss vss sg13_lv_nmos w=0.2u l=0.13u $ its fall has a whole cycle, light on mod3_b
+
+* Set qnc_clk from the next div_clk value while armed or mod1 is high
+xpulse_precharge pulse_precharge clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ precharge has a half cycle
+xpulse_armed pulse_precharge armed pulse_stack vss sg13_lv_nmos w=1u l=0.13u $ three-high evaluate, done before mod1 falls
+xpulse_mod pulse_precharge mod1 pulse_stack vss sg13_lv_nmos w=1u l=0.13u $ three-high evaluate, done before mod1 falls
+xpulse_start pulse_stack pulse_latch pulse_foot vss sg13_lv_nmos w=1u l=0.13u $ three-high evaluate, done before mod1 falls
+xpulse_foot pulse_foot clk vss vss sg13_lv_nmos w=1.2u l=0.13u $ three-high evaluate, done before mod1 falls
+xpulse_out_p pulse pulse_precharge vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ one buffer input
+xpulse_out_clock pulse clk pulse_hold vss sg13_lv_nmos w=0.3u l=0.13u $ weak, slows the fall toward the later rise
+xpulse_out_n pulse_hold pulse_precharge vss vss sg13_lv_nmos w=0.3u l=0.13u $ weak, slows the fall toward the later rise
+
+* Buffer qnc_clk
+* The rise waits for the evaluate stack and the fall does not, so the first inverter is skewed to pass
+* the rise sooner. The high time then stays within 10 ps of four periods at tt, ss_hot and ff_cold.
+xqnc_buffer1_p qnc_clk_b pulse vdd vdd sg13_lv_pmos w=1u l=0.13u $ skewed toward a fast rise of qnc_clk
+xqnc_buffer1_n qnc_clk_b pulse vss vss sg13_lv_nmos w=0.7u l=0.13u $ skewed toward a fast rise of qnc_clk
+xqnc_buffer2_p qnc_clk qnc_clk_b vdd vdd sg13_lv_pmos w=3u l=0.13u $ about 20 fF of DAC latch clock, switch drivers and wire
+xqnc_buffer2_n qnc_clk qnc_clk_b vss vss sg13_lv_nmos w=1.5u l=0.13u $ about 20 fF of DAC latch clock, switch drivers and wire
 .ends mmd

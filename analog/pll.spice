@@ -30,7 +30,12 @@ Xq_p q_p vss cap_cmim w=2.9u l=2.9u $ matches the buffer's 13 fF on the in-phase
 Xq_n q_n vss cap_cmim w=2.9u l=2.9u $ matches the buffer's 13 fF on the in-phase outputs
 
 * Feedback divider
-Xmmd vdd vss fb p2 p1 p0 div_clk mmd
+Xmmd vdd vss fb p2 p1 p0 div_clk qnc_clk mmd
+
+* Stand in for the cancelling DAC on qnc_clk until the DAC is placed
+xqnc_load_p qnc_load qnc_clk vdd vdd sg13_lv_pmos w=5u l=0.13u $ about 15 fF, the DAC's latch clock and switch drivers
+xqnc_load_n qnc_load qnc_clk vss vss sg13_lv_nmos w=2.5u l=0.13u $ about 15 fF, the DAC's latch clock and switch drivers
+cwire_qnc qnc_clk vss 5f $ wire-load estimate, route to the DAC
 
 * Phase detector, pump and filter
 * Feed the reference to the detector's div input, because the oscillator's gain is negative

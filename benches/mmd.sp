@@ -15,7 +15,7 @@ Xcp clk_meter clk_src vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xcn clk_meter clk_src 0 0 sg13_lv_nmos w=2u l=0.13u
 vclk_meter clk_meter clk 0
 
-Xdut vdd_mmd 0 clk p2 p1 p0 div_clk mmd
+Xdut vdd_mmd 0 clk p2 p1 p0 div_clk qnc_clk mmd
 
 * Load div_clk with a detector input, a logic input and wire
 Xlp pfd_in div_clk vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -24,6 +24,12 @@ Xgp logic_in div_clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xgn logic_in div_clk 0 0 sg13_lv_nmos w=0.5u l=0.13u
 * wire-load estimate of the div_clk route
 cwire div_clk 0 5f
+
+* Load qnc_clk with the DAC's latch clock and switch drivers, about 15 fF, and wire
+Xqp dac_in qnc_clk vdd vdd sg13_lv_pmos w=5u l=0.13u
+Xqn dac_in qnc_clk 0 0 sg13_lv_nmos w=2.5u l=0.13u
+* wire-load estimate of the qnc_clk route
+cqwire qnc_clk 0 5f
 
 * Schedule p in clk cycles
 * Each value is sampled at three div_clk rises, and every change sits mid-cycle so that a start a few cycles early or late moves no sample.
@@ -97,12 +103,13 @@ foreach fc 2e9 2.4e9
   end
 
   * Count div_clk rises first so that no measure runs past the last one
+  * Round each count, because a mean times a length can fall just short of the whole number.
   let above = v(div_clk) gt vth
   let npoints = length(above)
   let nlast = npoints - 1
   let nprev = npoints - 2
   let steps = above[1,$&nlast] - above[0,$&nprev]
-  let nup = mean(steps gt 0)*length(steps)
+  let nup = floor(mean(steps gt 0)*length(steps) + 0.5)
   if nup gt 64
     let nup = 64
   end
@@ -169,6 +176,121 @@ foreach fc 2e9 2.4e9
     let nerr = nerr + 100
   end
 
+  * Check every qnc_clk pulse from the first change of p against four clk periods
+  * Count the edges first, as for div_clk, then collect them.
+  let qpoints = length(v(qnc_clk))
+  let qlast = qpoints - 1
+  let qprev = qpoints - 2
+  let qabove = v(qnc_clk) gt vth
+  let qsteps = qabove[1,$&qlast] - qabove[0,$&qprev]
+  let nqup = floor(mean(qsteps gt 0)*length(qsteps) + 0.5)
+  let nqdown = floor(mean(qsteps lt 0)*length(qsteps) + 0.5)
+  if nqup gt 64
+    let nqup = 64
+  end
+  if nqdown gt 64
+    let nqdown = 64
+  end
+  let qrises = vector(64)*0 - 1
+  let qfalls = vector(64)*0 - 1
+  let k = 1
+  dowhile k le nqup
+    let qr = -1
+    meas tran qr when v(qnc_clk)=$&vth rise=$&k > /dev/null
+    let qrises[k-1] = qr
+    let k = k + 1
+  end
+  let k = 1
+  dowhile k le nqdown
+    let qf = -1
+    meas tran qf when v(qnc_clk)=$&vth fall=$&k > /dev/null
+    let qfalls[k-1] = qf
+    let k = k + 1
+  end
+
+  * Start at the first change of p, where the count check starts
+  let jfirst = nrise
+  let j = nrise - 1
+  dowhile j gt 0
+    if loads[j] ne loads[j-1]
+      let jfirst = j
+    end
+    let j = j - 1
+  end
+
+  * Pair each div_clk rise with the qnc_clk rise within half a period and the next fall
+  * A pulse that is missing near its div_clk rise counts as zero high time, and one with no fall before
+  * the run ends as high until the end.
+  let qworst = 0
+  let qworst_by_ratio = vector(16)*0
+  let qseen = vector(16)*0
+  let qdelay_sum = 0
+  let nqnc = 0
+  let nfound = 0
+  let j = jfirst
+  dowhile j lt nrise - 1
+    let want = 8 + loads[j]
+    let qstart = -1
+    let m = 0
+    dowhile m lt nqup
+      if qstart lt 0 and abs(qrises[m] - rises[j]) lt tper/2
+        let qstart = qrises[m]
+      end
+      let m = m + 1
+    end
+    let qhigh = 0
+    if qstart ge 0
+      let qend = tstop
+      let m = nqdown - 1
+      dowhile m ge 0
+        if qfalls[m] gt qstart
+          let qend = qfalls[m]
+        end
+        let m = m - 1
+      end
+      let qhigh = qend - qstart
+      let qdelay_sum = qdelay_sum + qstart - rises[j]
+      let nfound = nfound + 1
+    end
+    let qerr = 1e12*abs(qhigh - 4*tper)
+    if qerr gt qworst
+      let qworst = qerr
+    end
+    if qerr gt qworst_by_ratio[want]
+      let qworst_by_ratio[want] = qerr
+    end
+    let qseen[want] = 1
+    let nqnc = nqnc + 1
+    let j = j + 1
+  end
+  let qmissed = floor(mean(seen gt qseen)*length(seen) + 0.5)
+
+  * Print the figures at 2 GHz and a summary at 2.4 GHz
+  let ratio = 8
+  dowhile ratio lt 16
+    if qseen[ratio] gt 0
+      let qratio = qworst_by_ratio[ratio]
+      echo "mmd: qnc_clk at $fc Hz and N = $&ratio, worst width error $&qratio ps"
+    end
+    let ratio = ratio + 1
+  end
+  if f lt 2.2e9
+    echo "qnc_width_error_ps = $&qworst"
+    if nfound gt 0
+      let qdelay = 1e12*qdelay_sum/nfound
+      echo "qnc_delay_ps = $&qdelay"
+    else
+      echo "mmd: no qnc_clk pulse found"
+    end
+    if qmissed eq 0
+      echo "qnc_pulses_checked = $&nqnc"
+    else
+      echo "mmd: qnc_clk check misses $&qmissed ratios that the count check visits"
+    end
+  else
+    echo "mmd: $&nqnc qnc_clk pulses at 2.4 GHz, worst width error $&qworst ps"
+  end
+
   if fastv eq 0
     * Average the delay from clk rise to div_clk rise
     let dsum = 0
@@ -188,7 +310,7 @@ foreach fc 2e9 2.4e9
     meas tran qclk integ iclk from=$&t0 to=$&t1 > /dev/null
     let power = -1e3*iblock*vdd_level
     let cin = 1e15*qclk/(2*200*vdd_level)
-    let nratio = mean(seen)*length(seen)
+    let nratio = floor(mean(seen)*length(seen) + 0.5)
 
     echo "count_errors = $&nerr"
     echo "broken_cycles = $&nbroken"

@@ -62,3 +62,63 @@ clean cycle of a ratio from 8 to 15, and no short pulse was seen.
 In lock, p changes half a reference period (3.3 ns) from the div_clk rise, so
 it never reaches this window. The window can only be reached during
 acquisition, where it costs a phase step of one or two clk cycles.
+
+A delay line for the cancelling pulse
+-------------------------------------
+
+The first qnc_clk delayed the retimed output through three TSPC flops on clk
+and ended the pulse when the delayed value came back, as the fourth rise's
+sample. It added 41 devices, so the bench's 2 GHz run took about 50 % more CPU
+time. Its flops loaded clk and div_clk_b and delayed div_clk by another 19 ps at
+tt, and the pulse read 90 to 99 ps short of four periods, because its rise
+waited on a three-high evaluate stack (scratch runs of 100 clk periods).
+
+The pulse now ends on the first cell's own end-of-cycle pulse. mod1 rises after
+the second clk rise that follows the div_clk rise and falls after the third, at
+every ratio, because the cells swallow only after it. A dynamic node (armed)
+holds that mod1 has been seen until div_clk falls, and the pulse flop samples
+the next div_clk value while armed or mod1 is high. The block gained 18 devices,
+and the bench costs 108 s of CPU at tt against 93 s before, in runs made one
+after the other.
+
+An evaluate device on retime_latch
+----------------------------------
+
+With the pulse flop evaluating the retiming flop's own first stage, div_clk
+came 6 ps later than with a first stage of its own when the device on
+retime_latch was 0.8 um at the top of the stack, and 9 ps later when it was
+0.6 um at the bottom. retime_latch is dynamic while clk is high, and the
+device's channel charge pulls it down as the stack discharges. The pulse flop
+now has its own first stage on mod3_b. That adds 1.2 um of gate to mod3_b and
+takes set-up margin from the retiming flop at ss_hot and 2.4 GHz:
+retime_latch crosses half the supply 36 ps before the clk rise instead of 53 ps
+on the edge that sets the div_clk rise, and 3 ps before it instead of 12 ps on
+the other edge. The divider still counts right there, and at the loop's
+highest core clock (2.05 GHz) the margin is about 70 ps larger.
+
+The rise of a TSPC flop waits for its precharge node to discharge and its fall
+does not, so the flop's own output reads 22 to 37 ps short of four periods. A
+weak output pull-down (0.3 um) and a first buffer skewed toward a fast rise
+(1 um p, 0.7 um n) bring qnc_clk to within 10 ps at tt, ss_hot and ff_cold.
+
+A count of div_clk rises one short
+----------------------------------
+
+At ff_cold the 2.4 GHz run found seven div_clk rises where the waveform held
+eight, checked three cycles and printed ``fmax_ok = 0``. The bench counted the
+rises as the mean of the rising steps times their number, which came out just
+below 8, and the loop stops at that count. Every such count is now rounded to
+the nearest whole number.
+
+No cut operating point at ss_hot
+--------------------------------
+
+The loop bench solves the clocked blocks with their clocks on ground before its
+transistor run. With the first armed node, a pmos on div_clk and an nmos on
+mod1, that point has mod1 high and div_clk low, so the two fought, and at
+ss_hot gmin and source stepping ended in NaN. The netlist as it was solved, and
+so did every variant that left out one of the new devices, so the point had
+little margin. An nmos on div_clk under the mod1 device now stops the fight,
+and the point solves at tt, ss_hot and ff_cold (``logic_cut.sp`` run alone on
+the divider, detector and prescaler). In operation mod1 is high only while
+div_clk is high.

@@ -30,12 +30,17 @@ xmon_n 0 mon_n 0 0 sg13_lv_nmos w=4u l=0.13u
 vp2 p2 0 PWL(0 0 0.5n {vdd})
 vp1 p1 0 0
 vp0 p0 0 PWL(0 0 0.5n {vdd})
-xmmd vdd_mmd 0 fb p2 p1 p0 div_clk mmd
+xmmd vdd_mmd 0 fb p2 p1 p0 div_clk qnc_clk mmd
 * Power the detector's input from the divider's ramped supply. On vdd, its PMOS gate leaves
 * div_clk of the unpowered divider with no usable solution at ss_cold.
 xdetector_load pfd_in div_clk vdd_mmd vdd_mmd sg13_lv_pmos w=4u l=0.13u
 xdetector_load_n pfd_in div_clk 0 0 sg13_lv_nmos w=2u l=0.13u
 cwire div_clk 0 5f
+* Load qnc_clk with the cancelling DAC's latch clock and switch drivers, about 15 fF, powered like the
+* detector's input
+xdac_load qnc_load qnc_clk vdd_mmd vdd_mmd sg13_lv_pmos w=5u l=0.13u
+xdac_load_n qnc_load qnc_clk 0 0 sg13_lv_nmos w=2.5u l=0.13u
+cwire_qnc qnc_clk 0 5f
 
 .options method=trap
 .control

@@ -15,7 +15,10 @@ vsupply vdd 0 {vdd}
 * div_clk   out  divider output
 * fm3..fm0  out  prescaler state
 .subckt loop_logic vdd vss p2 p1 p0 div_clk fm3 fm2 fm1 fm0
-xmmd vdd vss vss p2 p1 p0 div_clk mmd
+xmmd vdd vss vss p2 p1 p0 div_clk qnc_clk mmd
+xqnc_load_p qnc_load qnc_clk vdd vdd sg13_lv_pmos w=5u l=0.13u
+xqnc_load_n qnc_load qnc_clk vss vss sg13_lv_nmos w=2.5u l=0.13u
+cwire_qnc qnc_clk vss 5f
 xpfd vdd vss vss vss up upb dn dnb pfd
 xfmon vdd vss vss fm3 fm2 fm1 fm0 fmon_div
 .ends loop_logic
