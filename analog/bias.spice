@@ -13,7 +13,8 @@
 * | ib_buf      | out | 50 uA sourced into the buffer's bias diode, as ib_vco    |
 * | ib_cp       | out | 50 uA sourced into the pump, a fraction of vdd over rppd |
 * | ib_mon      | out | 50 uA sourced into the monitor's comparator, as ib_vco   |
-.subckt bias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon
+* | ib_qnc      | out | 10 uA sourced into the cancelling DAC, as ib_cp          |
+.subckt bias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc
 
 * Enable
 xenable_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -144,6 +145,7 @@ xpump_drive px pd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ 50 uA into the resistors
 xpump_r1 px pmid vss rppd w=2u l=39u b=0 $ R1's width, so that heads and body track whatever R1's length
 xpump_r0 pmid vss vss rppd w=2u l=39u b=0 $ 0.50 V across both gives 50 uA
 xpump_out ib_cp pd vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ copy of xpump_drive, its drain near the pump's reference
+xpump_qnc ib_qnc pd vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ a fifth of xpump_out, so the DAC's unit tracks the pump's current
 
 * Output reference
 * ib_vco, ib_div and ib_buf follow the gate voltage of an NMOS diode near its zero-temperature-
@@ -189,5 +191,6 @@ cwire_ib_div ib_div vss 10f $ wire-load estimate, route to the divider
 cwire_ib_buf ib_buf vss 10f $ wire-load estimate, route to the buffer
 cwire_ib_cp ib_cp vss 10f $ wire-load estimate, route to the pump
 cwire_ib_mon ib_mon vss 10f $ wire-load estimate, route to the monitor's comparator
+cwire_ib_qnc ib_qnc vss 10f $ wire-load estimate, route to the cancelling DAC
 cwire_tpump tpump vss 2f $ wire-load estimate, tap to the amplifier
 .ends bias

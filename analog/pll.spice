@@ -20,7 +20,10 @@
 + p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon
 
 * Bias and preset voltage
-Xbias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon bias
+Xbias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc bias
+* Load the cancelling DAC's reference with a copy of its input stack until the DAC is placed
+Xqnc_load_top ib_qnc ib_qnc qnc_load vss sg13_lv_nmos w=16u l=0.5u ng=4
+Xqnc_load qnc_load qnc_load vss vss sg13_lv_nmos w=32u l=8u ng=32
 
 * Oscillator and core clock
 Xvco vdd vss tank_p tank_n vtune band2 band1 band0 ib_vco vco

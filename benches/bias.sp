@@ -17,7 +17,7 @@ xs0_p vsel0 s0s vlg vlg sg13_lv_pmos w=1u l=0.13u
 xs0_n vsel0 s0s 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * block
-xdut vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon bias
+xdut vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc bias
 cready ready 0 5f
 
 * current receivers, copies of the input devices of the blocks they feed
@@ -37,6 +37,9 @@ xl_mon lmon lmon 0 0 sg13_lv_nmos w=2u l=1u m=5
 vm_cp ib_cp lcp 0
 xl_cp lcp lcp lcps 0 sg13_lv_nmos w=6u l=1u ng=2 m=4
 xl_cpe lcps vdl 0 0 sg13_lv_nmos w=2u l=0.13u m=4
+* the cancelling DAC's input stack
+xqnc_load_top ib_qnc ib_qnc qnc_load 0 sg13_lv_nmos w=16u l=0.5u ng=4
+xqnc_load qnc_load qnc_load 0 0 sg13_lv_nmos w=32u l=8u ng=32
 
 * second filter for its own R1, read in an AC run at 50 MHz with vtune held, where C1 is short
 vprobe probe_in 0 dc 0.57 ac 1

@@ -17,10 +17,12 @@ xvaractor vtune 0 cap_cmim w=28u l=28u
 
 * Bias block on its own supply, so power_mw is the detector's and the pump's alone
 vbias vbias 0 {vdd}
-xbias vbias 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib ib_mon bias
+xbias vbias 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib ib_mon ib_qnc bias
 xload_vco ib_vco ib_vco vbias vbias sg13_lv_pmos w=8u l=1u ng=4
 xload_div ib_div ib_div 0 0 sg13_lv_nmos w=4u l=1u ng=2
 xload_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=1u ng=2
+xqnc_load_top ib_qnc ib_qnc qnc_load 0 sg13_lv_nmos w=16u l=0.5u ng=4 $ the cancelling DAC's input stack
+xqnc_load qnc_load qnc_load 0 0 sg13_lv_nmos w=32u l=8u ng=32
 
 * Reference edges through an inverter on its own supply
 vdrive vdrive 0 {vdd}

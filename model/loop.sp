@@ -52,7 +52,9 @@ Rhold hold_src hold 1k
 Vrst rst_n 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
 
 * place bias, detector, pump and filter
-Xbias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon @bias@
+Xbias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc @bias@
+Xqnc_load_top ib_qnc ib_qnc qnc_load vss sg13_lv_nmos w=16u l=0.5u ng=4 $ the cancelling DAC's input stack
+Xqnc_load qnc_load qnc_load vss vss sg13_lv_nmos w=32u l=8u ng=32
 * Swap the detector's inputs, as the loop top does, because the oscillator's gain is negative.
 Xpfd vdd vss div ref up upb dn dnb @pfd@
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 cp_out hold vset ib_cp @cp@

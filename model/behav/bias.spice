@@ -1,6 +1,6 @@
 * Behavioural bias
 
-.subckt bias_behav vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon
+.subckt bias_behav vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc
 + vlow=0.30 vmid=0.57 vhigh=0.85 ibias=50u rout=100
 
 * select preset voltage
@@ -16,4 +16,5 @@ Idiv vdd ib_div {ibias}
 Ibuf vdd ib_buf {ibias}
 Icp vdd ib_cp {ibias}
 Imon vdd ib_mon {ibias}
+Iqnc vdd ib_qnc {ibias/5}
 .ends bias_behav

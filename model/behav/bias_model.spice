@@ -9,7 +9,8 @@
 * ib_vco, ib_div, ib_buf out  idle, the oscillator, divider and buffer are behavioural too
 * ib_mon                 out  idle, the monitor's comparator is not in the loop
 * ib_cp                  out  source for a transistor pump
-.subckt bias_model vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon
+* ib_qnc                 out  a fifth of ib_cp, for a transistor cancelling DAC
+.subckt bias_model vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc
 + vlow=0.25 vmid=0.475 vhigh=0.7083 tready=200n rout=100 ibias=50u
 
 * Select the preset as a fraction of vdd, vlow for 00, vmid for 01 and 11, vhigh for 10.
@@ -30,4 +31,5 @@ rdiv ib_div vss 10k
 rbuf ib_buf vss 10k
 rmon ib_mon vss 10k
 icp vdd ib_cp {ibias}
+iqnc vdd ib_qnc {ibias/5}
 .ends bias_model

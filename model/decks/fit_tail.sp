@@ -14,7 +14,9 @@ vband0 band0 0 0
 vtune vtune 0 0.57
 
 * meter the bias outputs into the oscillator and the divider
-xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon bias
+xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc bias
+xqnc_load_top ib_qnc ib_qnc qnc_load 0 sg13_lv_nmos w=16u l=0.5u ng=4 $ the cancelling DAC's input stack
+xqnc_load qnc_load qnc_load 0 0 sg13_lv_nmos w=32u l=8u ng=32
 vmeter_vco ib_vco ib_vco_load 0
 vmeter_div ib_div ib_div_load 0
 xvco vdd 0 tank_p tank_n vtune band2 band1 band0 ib_vco_load vco

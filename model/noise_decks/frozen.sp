@@ -10,7 +10,9 @@ Vsel1 vsel1_src 0 0
 Rsel1 vsel1_src vsel1 1k
 Vsel0 vsel0_src 0 {vdd}
 Rsel0 vsel0_src vsel0 1k
-Xbias vdd 0 en ready vsel1 vsel0 vset ib ib_div ib_buf ib_cp ib_mon bias
+Xbias vdd 0 en ready vsel1 vsel0 vset ib ib_div ib_buf ib_cp ib_mon ib_qnc bias
+Xqnc_load_top ib_qnc ib_qnc qnc_load 0 sg13_lv_nmos w=16u l=0.5u ng=4 $ the cancelling DAC's input stack
+Xqnc_load qnc_load qnc_load 0 0 sg13_lv_nmos w=32u l=8u ng=32
 Xib_div ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u
 Xib_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.5u
 Xib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=4u l=0.5u

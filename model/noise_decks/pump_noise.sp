@@ -21,7 +21,9 @@ Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 
 * bias and pump
-Xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon bias
+Xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc bias
+Xqnc_load_top ib_qnc ib_qnc qnc_load 0 sg13_lv_nmos w=16u l=0.5u ng=4 $ the cancelling DAC's input stack
+Xqnc_load qnc_load qnc_load 0 0 sg13_lv_nmos w=32u l=8u ng=32
 Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 cp_out hold vset ib_cp cp
 Xib_vco ib_vco ib_vco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 Xib_div ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u
