@@ -27,7 +27,7 @@ xcode_enable2 c2 icp2 vss vss sg13_lv_nmos w=2u l=0.13u
 xcode_enable3 c3 icp3 vss vss sg13_lv_nmos w=4u l=0.13u
 
 * Unit diode
-* The units copy it 0.6 to 1.6 % high from their larger drain voltage, and a pulse loses 0.5 to 1.7 %
+* The units copy it 0.6 to 1.6 % high from their larger drain voltage, and a pulse loses 0.5 to 1.5 %
 * at its edges, so it is drawn 0.4 % narrow, which centres the gain between the corners' worst samples.
 xdiode pdiode pdiode vdd vdd sg13_lv_pmos w=7.965u l=2u ng=2 m=8 $ eight units
 
@@ -48,7 +48,7 @@ xunit0 n0 pdiode vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=1
 * Every unit has its own pair and gates, drawn as multiples of one cell, so whatever charge a pair
 * injects or shares scales with the units it steers and shows as gain, never as a step between
 * codes. An unselected bit keeps its units on the dump and its gates still.
-xout4 cp_out go4 n4 vdd sg13_lv_pmos w=1u l=0.26u m=16 $ 4 mV threshold sigma a unit, which sets the unit's node in saturation
+xout4 cp_out go4 n4 vdd sg13_lv_pmos w=1u l=0.26u m=16 $ 4.3 mV threshold sigma a unit, because a saturated switch sets the unit's node
 xout3 cp_out go3 n3 vdd sg13_lv_pmos w=1u l=0.26u m=8
 xout2 cp_out go2 n2 vdd sg13_lv_pmos w=1u l=0.26u m=4
 xout1 cp_out go1 n1 vdd sg13_lv_pmos w=1u l=0.26u m=2

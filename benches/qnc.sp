@@ -5,7 +5,7 @@
 
 * Tight step control
 * The default trtol of 7 left up to 0.2 fC of truncation error on a 40 fC pulse at ss_hot, 0.7 % of
-* the halves figure. With trtol 1 a pulse reads within 0.06 fC of reltol 2e-5 and trtol 0.5, where
+* the halves figure. With trtol 1 a pulse reads within 0.08 fC of reltol 1e-4 or 2e-5, where
 * reltol alone needs twice the CPU time.
 .options method=trap reltol=1e-3 trtol=1
 

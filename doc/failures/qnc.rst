@@ -1,0 +1,177 @@
+Design failures of the cancelling DAC
+=====================================
+
+The DAC sources q + 16 binary-weighted units from the offset word and sinks a fixed 16 units during
+the 2 ns pulse. Each unit has its own pair of steering switches between cp_out and a dump node,
+which a folded amplifier holds at cp_out as seen through a 50 kΩ and 1 pF filter. Each section below
+gives what failed on the ``qnc`` bench, its cause and the fix. Figures are from the schematic, run
+with ``signoff sim signoff/sscg.toml qnc --corner CORNER --samples 20`` or with plain ngspice on the
+same header and netlist.
+
+The figures that hold at sign-off, 20 mismatch samples a corner, code 8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``gain_error_pct``, worst sample
+     - 4.18 % (sample 7)
+     - 4.20 % (sample 6)
+     - 4.66 % (sample 5)
+   * - ``halves_error_pct``, worst sample
+     - 1.82 % (sample 19)
+     - 1.84 % (sample 19)
+     - 1.82 % (sample 19)
+   * - ``offset_fc``, range
+     - −7.1 to −4.5 fC
+     - −5.6 to −3.1 fC
+     - −10.1 to −7.1 fC
+   * - ``gain_error_pct``, nominal
+     - 1.16 %
+     - 1.83 %
+     - 0.98 %
+   * - ``halves_error_pct``, nominal
+     - 0.52 %
+     - 0.30 %
+     - 0.32 %
+   * - ``power_uw``, nominal
+     - 329
+     - 277
+     - 402
+   * - Charge per step at 0.30, 0.57 and 0.85 V, nominal, mean of both signs (fC)
+     - 3.15, 3.13, 3.09
+     - 2.66, 2.64, 2.60
+     - 3.73, 3.71, 3.64
+
+Code 15 was run once at tt, nominal, outside the bench: its charge per step is 5.85, 5.84 and 5.76 fC
+at the three levels, a gain error of −2.0 to −0.1 % and a halves error of at most 0.66 %.
+
+The DAC loads cp_out with 0.99 to 1.20 pF below 300 kHz, 0.84 to 0.86 pF at the loop's 1.5 MHz
+crossover and 30 to 33 fF above 100 MHz (the three corners, 0.57 V, between pulses). The section on
+the sense filter below explains why this is far above the few tens of femtofarads wanted.
+
+Bias and pump in the pulse transient
+------------------------------------
+
+The first bench ran the bias block, the pump and the DAC in one transient, at 3.6 ms of CPU a Newton
+iteration and 15 to 23 s a run. The bench now takes the reference current and the pump's own
+current at each level from an operating point and two DC sweeps (``qnc_reference.sp``) and runs the
+pulses with the DAC alone, fed by the measured reference through a current source. The DAC is the
+first instance in both decks, so that its devices draw the same mismatch in each. Node sets from
+``benches/qnc_nodesets.txt`` cut each operating point from about 700 iterations to about 20. Write
+them again with ``QNC_NODESETS=$PWD/benches/qnc_nodesets.txt`` and ``--samples 0`` at tt after you
+change the DAC, because stale node sets only slow the run.
+
+Held output rang under the trapezoidal rule
+-------------------------------------------
+
+With cp_out held through 10 Ω on the filter's 0.3 pF, the holding current alternated from one step
+to the next after every edge. The hold is now 3 Ω and 100 pF, and the charge is read from the DAC's
+own terminal current through a 0 V source into a 1 pF integrator. The integrator needs a DC path:
+with 1e15 Ω its node sat near 12 kV and the charges came out in steps of 1 fC, so it has 1 GΩ.
+
+Time-step control moved the charges
+-----------------------------------
+
+At the default reltol of 1e-3 the pulse charges moved by up to 1 fC (2.5 %) from one setting to
+the next. Reltol 5e-4 still left 0.2 fC on a 40 fC pulse at ss_hot, and with the DAC's own mismatch
+switched off, the mismatch of the bench's clock inverter alone moved ``halves_error_pct`` between
+0.19 % and 0.90 % at 0.30 V, because it changed the time steps. The truncation-error factor trtol
+was the cause: at trtol = 1 every pulse reads within 0.06 fC of reltol 2e-5 and trtol 0.5, so the
+bench runs reltol 1e-3 and trtol 1.
+
+Bare code mirror ran 10 % high
+------------------------------
+
+The code copies at first mirrored the reference diode directly. In weak inversion at L = 8 µm they
+gained 8 to 13 % a volt of drain voltage, and the unit diode sat 0.2 to 0.45 V above the reference,
+so the unit ran about 10 % high. The reference and every code copy are now cascoded by devices
+whose gates sit at ib, so the copies' drains follow the reference diode's own drain.
+
+Shared steering pair made steps between codes
+---------------------------------------------
+
+One switch pair of 16 µm steered every selected unit. Its channel charge, about 13 fC at 0.85 V,
+split between cp_out and the dump in a ratio that depended on how many units it carried, and every
+word change kicked the dump by about 5 mV. Every unit now has its own pair and gates, drawn as
+multiples of one cell, so whatever a pair injects scales with its units and shows as gain.
+
+Dump amplifier was too slow at ss_hot
+-------------------------------------
+
+The first amplifier, a five-transistor stage, left its output below its input common mode, where
+the output device ran in triode. It was replaced by a folded stage with a resistor and capacitor in
+its integrating feedback. With a 2 pF dump capacitor the dump had not recovered from a full-scale
+pulse when the next one began at ss_hot, and ``halves_error_pct`` read −5 %. The dump capacitor is
+now 0.5 pF. The dump moves by up to 45 mV during a pulse and is back within 3 mV of its rest level at
+the next one.
+
+Transfer edges moved with the word and the level
+------------------------------------------------
+
+Shared gate lines slowed with the number of units that a word selects, and drivers not scaled with
+their bit gave a 5.8 % spread between units. The gate lines are now driven by tapered buffers and
+every bit's drivers are scaled with its units. Turning the out switch off from a NOR gate and the
+dump switch off from a NAND gate put the two instants that bound a unit's charge on different
+edges, which gave a gain that moved from −3.7 % to +1.1 % over the levels. Both switches of a unit now
+turn off on the rising edge of the same inverter. The first pulse after the operating point differs
+by about 0.4 % from later ones, so the bench measures q = −15, 0 and +15 in that order with no
+leading pulse.
+
+Switch threshold mismatch split the halves
+------------------------------------------
+
+With switches of 0.5 µm by 0.13 µm (threshold sigma 8.6 mV) the unit's node, which a saturated
+switch sets, moved from one unit to the next, and ``halves_error_pct`` had a sigma of 0.77 % at tt.
+The switches are now 1 µm by 0.26 µm (4.3 mV).
+
+Gain moved with the supply and the level
+----------------------------------------
+
+The units sit at vdd less the switch node, 0.53 to 0.65 V from source to drain at 0.57 V, while the
+diode sits at its own gate voltage of about 0.42 V. Through channel-length modulation the units
+copy the diode 0.6 % high at ss_hot, 0.9 % at tt and 1.6 % at ff_cold, and lose 1.6 % from 0.57 V to
+0.85 V. The pulse edges take 0.5 to 1.5 % off. Units of L = 4 µm brought the spread between corners
+from 0.97 % to 0.55 %, but their doubled drain capacitance took ``halves_error_pct`` to −2.4 % at
+ss_hot, so L stays 2 µm. The diode is drawn 7.965 µm wide instead of 8 µm, which centres the gain
+between the worst samples of the three corners. The nominal gain error is then −1.8 % to +1.0 %.
+
+The pump's own mismatch sets the worst gain
+-------------------------------------------
+
+The figure compares the DAC with the pump's own current, as the loop does. Over 20 samples the
+pump's current moves against ib_qnc with a sigma of 1.1 to 1.6 %, the DAC against ib_qnc with 0.7 to
+0.8 % and ib_qnc itself with 0.55 to 0.6 %. The worst samples at tt and ff_cold are ones whose pump
+current is 3.7 % high and 4.2 % low (samples 7 and 5), which the DAC cannot follow. At ss_hot it is the
+DAC's own copy, 1.6 % low, on top of the nominal −1.8 % at 0.85 V (sample 6).
+
+Sense filter loads cp_out with a picofarad
+------------------------------------------
+
+The amplifier sees cp_out through 50 kΩ and 1 pF, which keeps the kick of its input pair off cp_out.
+At the loop's frequencies that filter is a 1 pF load on cp_out, three times C2. From the filter's
+values it costs about 2 degrees of phase at the crossover, which the loop designer should confirm.
+A sense input straight on cp_out (68 fF) took ``halves_error_pct`` to +4.9 % at ss_hot, because the
+input pair's gate returned the tail's movement to cp_out, and +1.8 % with a 2 pF capacitor on the
+tail. 200 kΩ and 100 fF (0.21 pF in all) gave −1.25 % at ss_hot nominal. This stays open, and needs
+an amplifier whose input does not move with the dump.
+
+Charge falls 10 % when cp_out is free
+-------------------------------------
+
+The bench holds cp_out, as a phase-locked loop does not. With cp_out left on the filter alone (held at
+0.57 V through 1 MΩ, tt), a full-scale pulse moves cp_out by −35 mV, the switching edges kick it by up
+to 75 mV, and the charge per step falls from 3.13 fC to 2.83 fC (−9.6 %). The units' nodes follow
+cp_out through the switches in triode and hand the difference to the dump. This stays open.
+
+Power and run time above their budgets
+--------------------------------------
+
+The DAC draws 277 µW at ss_hot, 329 µW at tt and 402 µW at ff_cold, against about 300 µW. Between
+120 and 195 µW of it is static (reference, diodes, units and amplifier), and the rest goes to the
+gate drivers of the 31 units at 150 MHz. The bench takes 12 to 22 s of CPU a run, 18 core-minutes for
+the 60 runs against 4, because each Newton iteration of the 171 devices costs about 2 ms and trtol 1
+takes more steps. Code 15 stays out of the bench for the same reason.
