@@ -10,6 +10,8 @@
 * band2, band1, band0     in   bank code, 0 lowest frequency
 * icp3, icp2, icp1, icp0  in   pump code, 12.5 uA a step
 * p2, p1, p0              in   divider word N - 8
+* qnc4 ... qnc0           in   cancelling word, two's complement
+* qnc_en                  in   cancelling DAC enable
 * clk_p, clk_n            out  2 GHz core clock, both phases
 * div_clk                 out  divided clock
 * mon_p, mon_n            out  monitor taps of both phases
@@ -17,13 +19,10 @@
 * fm3, fm2, fm1, fm0      out  prescaler state, Johnson code
 * ib_mon                  out  50 uA for the monitor's comparator
 .subckt pll vdd vss ref_clk en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
-+ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon
++ p2 p1 p0 qnc4 qnc3 qnc2 qnc1 qnc0 qnc_en clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon
 
 * Bias and preset voltage
 Xbias vdd vss en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc bias
-* Load the cancelling DAC's reference with a copy of its input stack until the DAC is placed
-Xqnc_load_top ib_qnc ib_qnc qnc_load vss sg13_lv_nmos w=16u l=0.5u ng=4
-Xqnc_load qnc_load qnc_load vss vss sg13_lv_nmos w=32u l=8u ng=32
 
 * Oscillator and core clock
 Xvco vdd vss tank_p tank_n vtune band2 band1 band0 ib_vco vco
@@ -34,10 +33,6 @@ Xq_n q_n vss cap_cmim w=2.9u l=2.9u $ matches the buffer's 13 fF on the in-phase
 
 * Feedback divider
 Xmmd vdd vss fb p2 p1 p0 div_clk qnc_clk mmd
-
-* Stand in for the cancelling DAC on qnc_clk until the DAC is placed
-xqnc_load_p qnc_load qnc_clk vdd vdd sg13_lv_pmos w=5u l=0.13u $ about 15 fF, the DAC's latch clock and switch drivers
-xqnc_load_n qnc_load qnc_clk vss vss sg13_lv_nmos w=2.5u l=0.13u $ about 15 fF, the DAC's latch clock and switch drivers
 cwire_qnc qnc_clk vss 5f $ wire-load estimate, route to the DAC
 
 * Phase detector, pump and filter
@@ -46,6 +41,9 @@ cwire_qnc qnc_clk vss 5f $ wire-load estimate, route to the DAC
 Xpfd vdd vss div_clk ref_clk up upb dn dnb pfd
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 cp_out hold vset ib_cp cp
 Xlpf vss cp_out vtune lpf3
+
+* Cancelling DAC at the pump's output, its pulse from the divider
+Xqnc vdd vss qnc4 qnc3 qnc2 qnc1 qnc0 qnc_en qnc_clk icp3 icp2 icp1 icp0 ib_qnc cp_out qnc_dac
 
 * Frequency monitor's prescaler on mon_p, and its twin load on mon_n
 Xfmon vdd vss mon_p fm3 fm2 fm1 fm0 fmon_div

@@ -353,6 +353,26 @@ def pump_fit(corner):
     return pump
 
 
+def qnc_fit(corner, pump, detector, vtune=MIDDLE):
+    """Cancelling DAC's charge per step of the word at code 8 against the fitted pump's mean current over 64,
+    and its charge at q = 0, from pulses at q = -15, 0 and +15 into the filter cell held at vtune at DC."""
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
+                  vtune=f"{vtune:.4f}")
+    log, _ = spice.run(corner.folder, "fit_qnc", spice.fill("fit_qnc.sp", values))
+    low, middle, high = (spice.echoed(log, f"charge{k}") for k in range(3))
+    width = spice.echoed(log, "width")
+    if not 1.9e-9 < width < 2.1e-9:
+        raise measure.MeasureError(f"the DAC's fit pulse lasted {width * 1e9:.3f} ns")
+    step = (high - low) / 30
+    unit = 0.5 * (1 + detector["ratio"]) * pump["dn3"] / 64 * width
+    if step <= 0:
+        raise measure.MeasureError(f"the DAC's charge fell with the word ({step * 1e15:.3f} fC a step)")
+    dac = {"gain": float(step / unit), "offset": float(middle / width)}
+    print(f"fit: cancelling DAC {step * 1e15:.4f} fC a step at code 8 and {vtune:.2f} V, {dac['gain']:.4f} of the "
+          f"pump's mean over 64, {middle * 1e15:+.3f} fC at q = 0", flush=True)
+    return dac
+
+
 def edge_times(data, name, level, rising=True):
     return measure.crossings(data["time"], data[name], level, rising)
 
@@ -502,7 +522,8 @@ def bias_state(corner):
 
 
 def divider_fit(corner, swing=0.35):
-    """Delays from the tank to fb and from fb to div_clk, and div_clk's high time, at N = 13."""
+    """Delays from the tank to fb and from fb to div_clk, div_clk's high time, and the cancelling pulse's
+    lag behind div_clk and its length against four core periods, at N = 13."""
     _, idiv, ibuf = tail_bias(corner, corner.temp, buffer=True)
     # Run two whole divider periods (6.5 ns each) past the 6 ns start, whatever the phase of the first edge
     values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, tank_cm=f"{corner.vdd / 2:.3f}",
@@ -510,7 +531,7 @@ def divider_fit(corner, swing=0.35):
                   ibuf=f"{ibuf:.6e}")
     spice.run(corner.folder, "fit_mmd", spice.fill("fit_mmd.sp", values))
     data = measure.read_wrdata(os.path.join(corner.folder, "fit_mmd.txt"),
-                               ["v(tank_p)", "v(tank_n)", "v(fb)", "v(div_clk)"])
+                               ["v(tank_p)", "v(tank_n)", "v(fb)", "v(div_clk)", "v(qnc_clk)"])
     keep = data["time"] > 6e-9
     time = data["time"][keep]
     tank = measure.crossings(time, (data["v(tank_p)"] - data["v(tank_n)"])[keep], 0.0)
@@ -527,6 +548,18 @@ def divider_fit(corner, swing=0.35):
     buffer = np.median([edge - tank[tank < edge][-1] for edge in fb if np.any(tank < edge)])
     divider = np.median([edge - fb[fb < edge][-1] for edge in rises if np.any(fb < edge)])
     high = np.median([falls[falls > edge][0] - edge for edge in rises if np.any(falls > edge)])
+
+    # Time the cancelling pulse from each div_clk rise, in core periods of the divided clock
+    starts = measure.crossings(time, data["v(qnc_clk)"][keep], corner.vdd / 2)
+    ends = measure.crossings(time, data["v(qnc_clk)"][keep], corner.vdd / 2, rising=False)
+    pairs = [(start, ends[ends > start][0]) for start in starts if np.any(ends > start)]
+    if len(pairs) < 2:
+        raise measure.MeasureError("the divider gave no cancelling pulse")
+    core = np.median(periods) / 13 / 2e9
+    lag = np.median([start - rises[rises <= start][-1] for start, _ in pairs if np.any(rises <= start)])
+    scale = np.median([end - start for start, end in pairs]) / (4 * core)
     print(f"fit: buffer {buffer * 1e12:.0f} ps, divider {divider * 1e12:.0f} ps, div_clk high "
-          f"{high * 1e9:.2f} ns", flush=True)
-    return {"delay": float(buffer + divider), "high": float(high)}
+          f"{high * 1e9:.2f} ns, cancelling pulse {lag * 1e12:.0f} ps late and {scale:.4f} of four core periods",
+          flush=True)
+    return {"delay": float(buffer + divider), "high": float(high), "pulse_lag": float(lag),
+            "pulse_scale": float(scale)}

@@ -76,7 +76,7 @@ PLACEMENTS = 4
 # band 7) after the release, when the lock detector's first clean 256-period run ends. The model's run
 # goes on to SETTLE_STOP.
 SETTLE_STOP = 2.8e-6
-SETTLE_CELLS = ("bias", "pfd", "cp")
+SETTLE_CELLS = ("bias", "pfd", "cp", "qnc")
 
 # Stop the cells' run 80 periods after the model's run first asserts lock from the same start, so
 # that the last 64-period window, which the frequency error and vtune are read over, starts 15

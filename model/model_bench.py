@@ -326,7 +326,7 @@ class Blocks:
         """Phase-domain divider's parameters, with the cancelling pulse four core periods long."""
         divider = self.divider
         return (f"fnom={fnom:.9e} delay={divider['delay']:.4e} high={divider['high']:.4e} "
-                f"width={8 / fnom:.6e} lag={divider.get('pulse_lag', 20e-12):.4e}")
+                f"width={8 / fnom * divider['pulse_scale']:.6e} lag={divider['pulse_lag']:.4e}")
 
     def fragments(self, cells=(), gain=1.0):
         """Deck fragments of bias, detector, pump and cancelling DAC; cells names those taken as transistors."""
@@ -422,7 +422,7 @@ class Model:
             phase=0.0, tmax=TMAX, reltol=RELTOL, start=None):
         """Run the loop for stop seconds after the reset's release and return its Run.
 
-        cells names the blocks taken as transistors (bias, pfd, cp), gain scales the behavioural
+        cells names the blocks taken as transistors (bias, pfd, cp, qnc), gain scales the behavioural
         pump, preset starts the filter at a voltage, and phase is the oscillator's starting phase
         in oscillator cycles. start, a Start, holds the controls at preset codes until its
         handover, and the filter then starts at vset through hold instead of at preset.
@@ -779,7 +779,8 @@ def fits(corner, full=True):
     chains = fit.CHAINS if full else fit.CHAINS[1:]
     oscillators = {corner.temp: fit.oscillator_fit(corner, corner.temp, chains)}
     pump = fit.pump_fit(corner)
-    blocks = Blocks(pump, fit.pfd_fit(corner, pump), fit.bias_fit(corner), fit.divider_fit(corner))
+    detector = fit.pfd_fit(corner, pump)
+    blocks = Blocks(pump, detector, fit.bias_fit(corner), fit.divider_fit(corner), fit.qnc_fit(corner, pump, detector))
     return oscillators, blocks
 
 

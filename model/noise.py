@@ -48,10 +48,14 @@ SECTIONS = ("low", "high")
 GATE_GROUPS = ("low gate resistors", "high gate resistors", "gate tap divider")
 VTUNE_GROUPS = {"filter resistors": ("xlpf.",), "low gate resistors": ("xvco.xbias_low_",),
                 "high gate resistors": ("xvco.xbias_high_",), "gate tap divider": ("xvco.xdivider_",),
-                "pump offset pair": ("xcp.xoffset_",), "bias": ("xbias.", "xcp.")}
+                "pump offset pair": ("xcp.xoffset_",), "bias": ("xbias.", "xcp."),
+                "cancelling DAC idle": ("xqnc.",)}
 
 # Sources of the oscillator's own term, through the impulse sensitivity, first match first
 OSCILLATOR_GROUPS = {"tail filter": ("xvco.xfilter",), "bias reference": ("xbias.",), "oscillator": ("xvco.",)}
+
+# Cancelling DAC's pulse, four core periods at 2 GHz
+DAC_PULSE = 2e-9
 
 # Reference edges of the pump deck, as divider offsets from the reference (s)
 PUMP_OFFSETS = (0.0, -60e-12, -15e-12, 15e-12, 60e-12)
@@ -769,6 +773,25 @@ def pump_noise(corner, loop, vlock):
     return work.results["pump"]
 
 
+def dac_noise(corner, loop, vlock):
+    """Cancelling DAC's output current density between pulses and during one at word 0, with cp_out held
+    (A^2/Hz)."""
+    work = budget(corner)
+    if "dac" in work.results:
+        return work.results["dac"]
+    values = {"header": corner.header, "netlist": corner.netlist,
+              "codes": code_sources({"icp_code": loop.get("icp_code", 8)}, corner.vdd).split("\nVband")[0],
+              "vtune": f"{vlock:.4f}", "vdd": f"{corner.vdd:g}", "idle": "noise_qnc_idle.raw",
+              "pulsing": "noise_qnc_pulsing.raw"}
+    work.run("noise_qnc", "qnc_noise.sp", values)
+    f_idle, idle, _, _ = device_spectra(work.path("noise_qnc_idle.raw"))
+    f_on, on, _, _ = device_spectra(work.path("noise_qnc_pulsing.raw"))
+    if not np.allclose(f_idle, f_on):
+        raise measure.MeasureError("the cancelling DAC's two noise runs differ in frequency")
+    work.results["dac"] = (f_idle, idle, on)
+    return work.results["dac"]
+
+
 def pump_sampled(f, source_f, density, widths, period):
     """Mean current density (A^2/Hz) of a noise current that flows only during pulses of the given widths.
 
@@ -822,6 +845,11 @@ def terms(corner, loop, gain):
     switched = pump_sampled(f, f_p, np.maximum(sink - idle, 0), (ripple["up"], ripple["down"]), period)
     duty = (ripple["up"] + ripple["down"]) / period
     result = {"pump": switched * (period / icp) ** 2 * tracking}
+
+    # Cancelling DAC: its pulse's part sampled as the pump's, the part between pulses in the vtune terms
+    f_q, between, pulsing = dac_noise(corner, loop, vlock)
+    pulsed = pump_sampled(f, f_q, np.maximum(pulsing - between, 0), (DAC_PULSE,), period)
+    result["cancelling DAC"] = pulsed * (period / icp) ** 2 * tracking
 
     # Open-loop vtune noise reaches the oscillator as frequency noise Kvco v
     for name, density in groups.items():

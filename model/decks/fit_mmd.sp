@@ -46,7 +46,7 @@ cwire_qnc qnc_clk 0 5f
 .control
 option temp=@temp@
 tran 10p @tstop@ 0 10p
-wrdata @waveform@ v(tank_p) v(tank_n) v(fb) v(div_clk)
+wrdata @waveform@ v(tank_p) v(tank_n) v(fb) v(div_clk) v(qnc_clk)
 quit
 .endc
 .end

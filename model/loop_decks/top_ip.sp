@@ -14,7 +14,7 @@ rcmp_clk cmp_clk_b cmp_clk_a 1k
 
 * IP top
 xip vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
-+ p2 p1 p0 clk_p clk_n div_clk fm3 fm2 fm1 fm0
++ p2 p1 p0 qnc4 qnc3 qnc2 qnc1 qnc0 qnc_en clk_p clk_n div_clk fm3 fm2 fm1 fm0
 + mon_sel_a mon_pol_a mon_swap_a mon_code5_a mon_code4_a mon_code3_a mon_code2_a mon_code1_a mon_code0_a
 + cmp_clk_a cmp_out sscg_analog
 ccmp_out cmp_out 0 2f $ a synchroniser input of the logic

@@ -2,7 +2,7 @@
 
 * loop
 xpll vdd 0 ref en ready vsel1 vsel0 hold band2 band1 band0 icp3 icp2 icp1 icp0
-+ p2 p1 p0 clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon pll
++ p2 p1 p0 qnc4 qnc3 qnc2 qnc1 qnc0 qnc_en clk_p clk_n div_clk mon_p mon_n vtune fm3 fm2 fm1 fm0 ib_mon pll
 
 * detector and the comparator's bias diode
 * The string and the comparator are left out, because they are static while the search is idle.

@@ -28,8 +28,8 @@ vreset_on reset_src reset_off PWL(0 {vdd} 0.1n {vdd} 0.15n 0)
 vreset_off reset_off 0 PULSE(0 {vdd} 1 50p 50p 1 2)
 
 * logic top, through bridges with set delays
-* Only the modulator's word reaches the loop here, because the bench's sources drive every other control,
-* so the logic's other inputs are held at rest from a file.
+* Only the modulator's words and the cancelling DAC's enable reach the loop here, because the bench's sources
+* drive every other control, so the logic's other inputs are held at rest from a file.
 asense [ref reset_src] [ref_d reset_d] sense
 .model sense adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p
 arest [ready_d fm3_d fm2_d fm1_d fm0_d div_d cmp_d psel penable pwrite paddr5 paddr4 paddr3 paddr2 paddr1 paddr0
@@ -57,6 +57,13 @@ awords [p2_d p1_d p0_d] [p2_a p1_a p0_a] word
 rword2 p2_a p2 1k
 rword1 p1_a p1 1k
 rword0 p0_a p0 1k
+acancel [qnc4_d qnc3_d qnc2_d qnc1_d qnc0_d qnc_en_d] [qnc4_a qnc3_a qnc2_a qnc1_a qnc0_a qnc_en_a] word
+rcancel4 qnc4_a qnc4 1k
+rcancel3 qnc3_a qnc3 1k
+rcancel2 qnc2_a qnc2 1k
+rcancel1 qnc1_a qnc1 1k
+rcancel0 qnc0_a qnc0 1k
+rcancel_en qnc_en_a qnc_en 1k
 amonitor [mon_sel mon_pol] [mon_sel_b mon_pol_b] word
 rmonitor mon_sel_b mon_sel_a 1k
 rpolarity mon_pol_b mon_pol_a 1k

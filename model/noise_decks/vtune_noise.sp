@@ -22,9 +22,18 @@ Vdnb dnb 0 {vdd}
 
 * bias, pump, filter and oscillator as the loop top wires them
 Xbias vdd 0 en ready vsel1 vsel0 vset ib_vco ib_div ib_buf ib_cp ib_mon ib_qnc bias
-Xqnc_load_top ib_qnc ib_qnc qnc_load 0 sg13_lv_nmos w=16u l=0.5u ng=4 $ the cancelling DAC's input stack
-Xqnc_load qnc_load qnc_load 0 0 sg13_lv_nmos w=32u l=8u ng=32
 Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 cp_out hold vset ib_cp cp
+
+* cancelling DAC between pulses, enabled at word 0, its pulse low
+Rqnc4 0 qnc4 1k
+Rqnc3 0 qnc3 1k
+Rqnc2 0 qnc2 1k
+Rqnc1 0 qnc1 1k
+Rqnc0 0 qnc0 1k
+Vqnc_en qnc_en_src 0 {vdd}
+Rqnc_en qnc_en_src qnc_en 1k
+Rqnc_clk 0 qnc_clk 500
+Xqnc vdd 0 qnc4 qnc3 qnc2 qnc1 qnc0 qnc_en qnc_clk icp3 icp2 icp1 icp0 ib_qnc cp_out qnc_dac
 Xlpf 0 cp_out vtune lpf3
 Xvco vdd 0 tank_p tank_n vtune band2 band1 band0 ib_vco vco
 Xload_p 0 tank_p 0 0 sg13_lv_nmos w=30u l=0.13u ng=6
