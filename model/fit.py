@@ -553,7 +553,7 @@ def divider_fit(corner, swing=0.35):
     starts = measure.crossings(time, data["v(qnc_clk)"][keep], corner.vdd / 2)
     ends = measure.crossings(time, data["v(qnc_clk)"][keep], corner.vdd / 2, rising=False)
     pairs = [(start, ends[ends > start][0]) for start in starts if np.any(ends > start)]
-    if len(pairs) < 2:
+    if not pairs:
         raise measure.MeasureError("the divider gave no cancelling pulse")
     core = np.median(periods) / 13 / 2e9
     lag = np.median([start - rises[rises <= start][-1] for start, _ in pairs if np.any(rises <= start)])

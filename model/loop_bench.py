@@ -4,7 +4,11 @@ import os
 import resource
 import sys
 
-import numpy as np
+# Keep NumPy's BLAS on one thread, because its idle threads spin through a long record's products and book
+# several times their work as the bench's CPU time
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
@@ -76,7 +80,9 @@ PLACEMENTS = 4
 # band 7) after the release, when the lock detector's first clean 256-period run ends. The model's run
 # goes on to SETTLE_STOP.
 SETTLE_STOP = 2.8e-6
-SETTLE_CELLS = ("bias", "pfd", "cp", "qnc")
+# The settling run holds the fitted cancelling DAC, because its cell takes the run from about 170 s to
+# over 1000 s of CPU at tt. The ten-cycle run holds the cell.
+SETTLE_CELLS = ("bias", "pfd", "cp")
 
 # Stop the cells' run 80 periods after the model's run first asserts lock from the same start, so
 # that the last 64-period window, which the frequency error and vtune are read over, starts 15

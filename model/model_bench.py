@@ -6,7 +6,11 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
+# Keep NumPy's BLAS on one thread, because its idle threads spin through a long record's products and book
+# several times their work as the bench's CPU time
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
@@ -329,12 +333,11 @@ class Blocks:
                 f"width={8 / fnom * divider['pulse_scale']:.6e} lag={divider['pulse_lag']:.4e}")
 
     def fragments(self, cells=(), gain=1.0):
-        """Deck fragments of bias, detector, pump and cancelling DAC; cells names those taken as transistors."""
-        return self.loop_fragments(cells, gain) + (self.dac_fragment(cells, gain),)
+        """Deck fragments of bias, detector, pump and the fitted cancelling DAC; cells names those of the
+        first three taken as transistors."""
+        return self.loop_fragments(cells, gain) + (self.dac_fragment(gain),)
 
-    def dac_fragment(self, cells=(), gain=1.0):
-        if "qnc" in cells:
-            return spice.fill("qnc_cell.sp", {})
+    def dac_fragment(self, gain=1.0):
         units = " ".join(f"unit{bit}={unit:.5e}" for bit, unit in enumerate(self.dac_units(gain)))
         return spice.fill("qnc_model.sp", {"parameters": f"{units} offset={self.dac['offset'] * gain:.4e}"})
 
@@ -422,7 +425,7 @@ class Model:
             phase=0.0, tmax=TMAX, reltol=RELTOL, start=None):
         """Run the loop for stop seconds after the reset's release and return its Run.
 
-        cells names the blocks taken as transistors (bias, pfd, cp, qnc), gain scales the behavioural
+        cells names the blocks taken as transistors (bias, pfd, cp), gain scales the behavioural
         pump, preset starts the filter at a voltage, and phase is the oscillator's starting phase
         in oscillator cycles. start, a Start, holds the controls at preset codes until its
         handover, and the filter then starts at vset through hold instead of at preset.

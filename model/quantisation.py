@@ -1,5 +1,6 @@
 """Modulator quantisation over long records"""
 
+import functools
 import os
 import subprocess
 
@@ -118,9 +119,11 @@ def phase_error(divides, words, skip=16):
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(words))):
         raise measure.MeasureError("the divide values or the words are not finite")
     error = np.cumsum(values - np.mean(values))
-    index = np.arange(len(error))
-    line = np.polyfit(index[skip:], (error - words / WORD_STEPS)[skip:], 1)
-    error = error - np.polyval(line, index)
+    index = np.arange(len(error), dtype=float)
+    gap = (error - words / WORD_STEPS)[skip:]
+    centred = index[skip:] - index[skip:].mean()
+    slope = np.dot(centred, gap) / np.dot(centred, centred)
+    error = error - gap.mean() - slope * (index - index[skip:].mean())
     miss = np.abs(WORD_STEPS * error - words)[skip:]
     if np.max(miss) >= 1.05:
         worst = skip + int(np.argmax(miss))
@@ -147,11 +150,15 @@ def pump_referred(error, up_down=1.0, reset=0.0, dac_gain=0.0, words=None):
         phase = error + offset
         return np.where(phase > 0, sink, source) * phase - cancelled - overlap
 
-    # Bisect the static phase, since the mean charge rises with it
+    # Bisect the static phase on every 16th cycle, since the mean charge rises with it and a sixteenth of a
+    # long record fixes it to far below a step of the word
+    sample = slice(None, None, 16 if len(error) >= 1 << 16 else 1)
     low, high = -2.0 - np.max(np.abs(error)), 2.0 + np.max(np.abs(error))
-    for _ in range(80):
+    for _ in range(48):
         middle = 0.5 * (low + high)
-        if np.mean(referred(middle)) > 0:
+        phase = error[sample] + middle
+        charge = np.where(phase > 0, sink, source) * phase - (cancelled[sample] if words is not None else 0.0)
+        if np.mean(charge) - overlap > 0:
             high = middle
         else:
             low = middle
@@ -177,17 +184,33 @@ def band_rms(error, response, rate=REF_FREQUENCY, band=BAND):
         raise measure.MeasureError("the time error is not a finite sequence")
     if len(error) * band[0] < 4 * rate:
         raise measure.MeasureError(f"{len(error)} samples at {rate:.3g} Hz cannot resolve {band[0]:.3g} Hz")
-    index = np.arange(len(error))
-    residue = error - np.polyval(np.polyfit(index, error, 1), index)
-    window = np.hanning(len(residue))
-    spectrum = np.fft.rfft(residue * window)
-    frequency = np.fft.rfftfreq(len(residue), 1.0 / rate)
-    power = 2.0 * np.abs(spectrum) ** 2 / (len(residue) ** 2 * np.mean(window ** 2))
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    weight = np.asarray(response(frequency[inside]), dtype=float)
-    if weight.shape != power[inside].shape or not np.all(np.isfinite(weight)) or np.any(weight < 0):
+    power, inside = band_power(error, rate, band)
+    weight = np.asarray(response(np.fft.rfftfreq(len(error), 1.0 / rate)[inside]), dtype=float)
+    if weight.shape != power.shape or not np.all(np.isfinite(weight)) or np.any(weight < 0):
         raise measure.MeasureError("the loop's response is not a finite power gain at every bin")
-    return float(np.sqrt(np.sum(power[inside] * weight)))
+    return float(np.sqrt(np.sum(power * weight)))
+
+
+@functools.lru_cache(maxsize=4)
+def hann(count):
+    return np.hanning(count)
+
+
+def band_power(error, rate, band):
+    """Power of each FFT bin of a detrended, Hann-windowed record inside band, and the mask of those bins."""
+    count = len(error)
+    index = np.arange(count, dtype=float)
+
+    # Take the least-squares line out in closed form, which costs a fraction of a general fit
+    centred = index - index.mean()
+    slope = np.dot(centred, error) / np.dot(centred, centred)
+    residue = error - error.mean() - slope * centred
+    window = hann(count)
+    spectrum = np.fft.rfft(residue * window)
+    frequency = np.fft.rfftfreq(count, 1.0 / rate)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    power = 2.0 * np.abs(spectrum[inside]) ** 2 / (count ** 2 * np.mean(window ** 2))
+    return power, inside
 
 
 def record_jitter(error, response, rate=REF_FREQUENCY, band=BAND, window=WINDOW_CYCLES):
@@ -196,7 +219,13 @@ def record_jitter(error, response, rate=REF_FREQUENCY, band=BAND, window=WINDOW_
     count = len(error) // window
     if count < 1:
         raise measure.MeasureError(f"{len(error)} samples hold no window of {window}")
-    windows = [band_rms(error[k * window:(k + 1) * window], response, rate, band) for k in range(count)]
+    # Weigh every window's bins by one evaluation of the response, since the windows share their grid
+    _, inside = band_power(error[:window], rate, band)
+    weight = np.asarray(response(np.fft.rfftfreq(window, 1.0 / rate)[inside]), dtype=float)
+    if weight.shape != (np.count_nonzero(inside),) or not np.all(np.isfinite(weight)) or np.any(weight < 0):
+        raise measure.MeasureError("the loop's response is not a finite power gain at every bin")
+    windows = [float(np.sqrt(np.sum(band_power(error[k * window:(k + 1) * window], rate, band)[0] * weight)))
+               for k in range(count)]
     return {"whole": band_rms(error, response, rate, band), "least": float(min(windows)),
             "worst": float(max(windows)), "windows": windows}
 

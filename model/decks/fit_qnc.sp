@@ -15,19 +15,13 @@ xvco_load ib_vco ib_vco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.5u
 
-* set the pump idle on code 8 with its output at the level
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vhold hold 0 0
+* load the pump's reference with its diode, and set code 8
+xib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=6u l=1u ng=2 m=4
 vicp3 icp3_src 0 {vdd}
 ricp3 icp3_src icp3 1k
 vicp2 icp2 0 0
 vicp1 icp1 0 0
 vicp0 icp0 0 0
-vpump pump_out 0 @vtune@
-xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 pump_out hold vset ib_cp cp
 
 * Load the DAC with the filter cell and the varactors, held at the level at DC only, as the loop loads it,
 * because its charge a step is 10 % lower there than with cp_out held by a source. Integrate the charge
