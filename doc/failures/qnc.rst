@@ -175,3 +175,110 @@ The DAC draws 277 µW at ss_hot, 329 µW at tt and 402 µW at ff_cold, against a
 gate drivers of the 31 units at 150 MHz. The bench takes 12 to 22 s of CPU a run, 18 core-minutes for
 the 60 runs against 4, because each Newton iteration of the 171 devices costs about 2 ms and trtol 1
 takes more steps. Code 15 stays out of the bench for the same reason.
+
+Switching events set the run time
+---------------------------------
+
+The sign-off set of 60 runs took 1151 s of CPU (19.2 core-minutes) with ``-j 2``: 371 s at tt, 357 s
+at ss_hot and 423 s at ff_cold. Of the 18 to 21 s of a run, the pulse deck takes 16 to 19 s and the
+reference deck 2 s, about 1.2 s of which goes to reading and expanding the netlist. In the pulse
+deck 91 % of the CPU time is device evaluation, because the 178 PSP instances in 691 equations cost
+about 1.6 ms a Newton iteration, while factor and solve take 5 %. Each level needs about 2200
+iterations at 625 time points. A quarter of the points are rejected by the truncation-error test and
+none by a failed Newton iteration. At 0.57 V and tt, 424 of the 467 accepted points lie in the 0.8 ns
+after the level's eight switching events (three rising and three falling pulse edges and two word
+changes), and the lead-in and the gaps hold the other 43. The steps in those windows are set by the
+truncation error of the logic devices' small charges, which fall under chgtol.
+
+Each lever below was run at tt without mismatch, or at all three corners where a range is given.
+The iterations are the pulse deck's, and the figures are compared with the bench as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Iterations
+     - Figures
+   * - Lead-in of 1 ns in place of 4 ns
+     - −0.2 %
+     - unchanged
+   * - Lead-in of 0.5 ns
+     - +1.3 %
+     - halves +0.03 points
+   * - Step limit of 5 ns in place of 1 ns
+     - −0.1 %
+     - halves +0.005 points
+   * - Step limit of 0.1 ns
+     - +10 %
+     - halves −0.07 points
+   * - Pulse spacing of 5.5 ns
+     - −0.6 %
+     - gain +5.1 points
+   * - KLU
+     - unchanged
+     - unchanged, and no time saved
+   * - itl4 = 50
+     - unchanged
+     - unchanged
+   * - Source edges without breakpoints
+     - +25 to +42 %
+     - up to 1.4 points
+   * - Gear
+     - +35 %
+     - halves +0.13 points
+   * - trtol 3
+     - −26 %
+     - up to 0.25 points
+   * - trtol 6
+     - −42 %
+     - up to 1.0 point
+   * - chgtol 1e-13
+     - −47 %
+     - gain +1.0 point
+
+The pulse spacing cannot shrink, because the dump comes back within 0.4 mV of its rest only 4.6 ns
+after a pulse ends, and the charge of the next pulse follows it. One deck would put the bias block's
+and the pump's 178 instances into the transient, which doubles the cost of each iteration (3.6 ms in
+the first bench). The bench therefore keeps its stimulus, its step control and its two decks. Only a
+looser truncation test thins the switching windows, and it moves the figures far more than the
+bench's own error.
+
+That error is not small. Runs at reltol 1e-4 and trtol 0.3 agree within 0.01 points with reltol
+3e-5 at tt and cost about three times as much (45 s a run). Against them a change of time steps
+moves a pulse's charge by up to 0.1 fC, so the bench reads its figures up to 0.3 points from the
+converged ones, in either direction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Bench
+     - Converged
+   * - tt, nominal
+     - gain, halves
+     - 1.16 %, 0.52 %
+     - 1.26 %, 0.55 %
+   * - ss_hot, nominal
+     - gain, halves
+     - 1.83 %, 0.30 %
+     - 2.04 %, 0.33 %
+   * - ff_cold, nominal
+     - gain, halves
+     - 0.98 %, 0.32 %
+     - 1.08 %, 0.50 %
+   * - tt sample 7, ss_hot sample 6, ff_cold sample 5
+     - gain
+     - 4.18, 4.20, 4.66 %
+     - 4.24, 4.33, 4.72 %
+   * - tt sample 19, ss_hot sample 19, ff_cold sample 19
+     - halves
+     - 1.82, 1.84, 1.82 %
+     - 1.92, 1.83, 1.75 %
+   * - tt sample 16, ss_hot sample 20, ff_cold sample 16
+     - halves
+     - 1.54, 1.39, 1.65 %
+     - 1.66, 1.09, 1.89 %
+
+Both rows hold in every converged run, but the halves margin is 0.08 points at tt sample 19 and
+0.11 points at ff_cold sample 16, not the 0.16 points that the bench shows.
