@@ -5,7 +5,9 @@ motive-spread generates a 2 GHz core clock in two phases from a 150 MHz referenc
 A pn-complementary LC oscillator at 4 GHz is divided by two in CML and buffered to CMOS. A type-II
 third-order charge-pump loop of 1.5 MHz bandwidth locks it at the fractional ratio 13 + 1/3 through a
 multi-modulus divider, whose word a MASH 1-1 modulator sets every reference cycle. The same modulator
-spreads the clock 0.5 % down at 32 kHz when you ask for it.
+spreads the clock 0.5 % down at 32 kHz when you ask for it. A current DAC beside the charge pump cancels the
+modulator's phase error in the same reference cycle: the logic gives it the step of the modulator's second
+accumulator as a 5-bit word, and the divider gives it a pulse of four core-clock periods.
 
 Logic clocked by the reference brings the part up from reset with no register write. It starts the bias,
 presets the tune voltage, searches the oscillator bands, measures the oscillator's gain and sets the pump
@@ -110,6 +112,14 @@ Analog top
      - in
      - 3
      - divider word N − 8, taken while div_clk is low
+   * - qnc4..qnc0
+     - in
+     - 5
+     - cancelling word, two's complement from −15 to +15, latched by the DAC when the divider's pulse starts
+   * - qnc_en
+     - in
+     - 1
+     - high lets the cancelling DAC put its charge into the filter
    * - clk_p, clk_n
      - out
      - 2
@@ -1240,62 +1250,107 @@ Jitter and phase noise
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the random jitter
 and the phase noise are estimates. The model bench builds them in ``noise.py`` from ``.noise`` runs of
 each source at the loop's bias point, the oscillator's impulse sensitivity from 20 charge kicks in one
-transient, and each source's transfer through the loop at the worst gain that calibration leaves (Icp·Kvco
-at 1.331 of its design value at tt). The deterministic part comes from the model's noiseless time-domain
-run with the modulator co-simulated. The table gives each source's integrated jitter from 10 kHz to
-30 MHz at the ratio 13 + 1/3 and tt, from the model bench in the CI run of ce5ac40. That run's search
-locked in band 5 at 0.565 V (4.0018 GHz), the band that the fit puts nearest the spread's centre, and the
-sources were read there.
+transient, and each source's transfer through the loop. The cancelling DAC's noise during its pulse is
+sampled as the pump's is.
+
+The deterministic part comes from the modulator's own record: ``rtl/mash2.sv``, compiled by Verilator, runs
+2^22 reference cycles (28 ms) from reset at the ratio, and the divider's phase error with the cancelling
+word beside it goes through the loop that ``noise.py`` builds from the filter's simulated transimpedance
+at the lock point. Each side of the pump carries its fitted current and the DAC its fitted charge, taken
+into the filter cell with cp_out free, so the figure is the lower bound of the DAC's gain in the loop.
+The bench integrates from 10 kHz to 30 MHz at both ends of the gain that calibration leaves (Icp·Kvco at
+0.507 to 1.331 of its design value at tt), adds the random part at the same gain, and keeps the end that
+gives more. It prints the least and the worst 1 ms window beside the whole record's figure, and the same
+figures with cancellation off.
+
+The table gives each source at the ratio 13 + 1/3 and tt, at gain 1.331, the end that the row takes
+there, from the model bench in the CI run of @RUN@. The search locked in band 5 at 0.565 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Jitter (ps rms)
+   * - cancelling DAC during its pulse
+     - 0.439
    * - filter resistors
      - 0.301
    * - pump current
-     - 0.284
+     - 0.282
    * - pump offset pair
-     - 0.184
+     - 0.183
    * - reference
-     - 0.160
+     - 0.159
    * - oscillator (pair, tail and tank)
-     - 0.139
+     - 0.142
    * - varactor gate resistors, high section
-     - 0.079
+     - 0.081
    * - varactor gate resistors, low section
-     - 0.057
+     - 0.059
    * - varactor gate tap divider
-     - 0.051
+     - 0.053
+   * - cancelling DAC between pulses
+     - 0.047
    * - tail filter
-     - 0.045
+     - 0.046
    * - bias
-     - 0.009
+     - 0.008
    * - bias reference
      - 0.005
    * - random, root sum of squares
-     - 0.514
-   * - deterministic, modulator and spurs (model run, band 5)
-     - 0.0002
+     - 0.677
+   * - modulator, cancelled, whole record (1 ms windows 0.533 to 1.502)
+     - 1.079
    * - in all (row ``jitter``)
-     - 0.514
+     - 1.274
+   * - modulator with cancellation off, for comparison (1 ms windows 2.711 to 7.857)
+     - 6.495
 
-The oscillator's own phase noise at 1 MHz is −113.2 dBc/Hz from its pair, tail and tank, −117.1 and
-−120.1 dBc/Hz from the gate resistors of its high and low varactor sections, −120.9 dBc/Hz from the gate
-tap divider, −122.0 dBc/Hz from the tail filter and −143.8 dBc/Hz from the bias reference, −110.4 dBc/Hz in
-all (stretch row ``vco_pn``). The reference spur on vtune is 55.2 µV at 150 MHz, −76.8 dBc at the oscillator
-and −82.8 dBc at the core clock (stretch row ``ref_spur``). The plot comes from ``make phase-noise``, a run
-of the model bench at tt outside CI on commit 354afbe, whose circuits are those of the CI run. It shows each random source's
-phase noise at the core clock in closed loop, without the modulator's quantisation.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps rms)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gain end that the row takes
+     - 1.331
+     - 0.574
+     - 0.460
+   * - ``jitter`` at 13.33
+     - 1.274
+     - 1.137
+     - 1.202
+   * - its modulator part, cancelled
+     - 1.079
+     - 0.223
+     - 0.272
+   * - its random part
+     - 0.677
+     - 1.115
+     - 1.171
+   * - ``jitter_ratios``, worst of 12.94, 13.33 and 13.67
+     - 1.274
+     - 1.152
+     - 1.202
+   * - ``jitter`` with cancellation off, at the same end
+     - 6.530
+     - 2.554
+     - 2.172
+
+With cancellation off the high end of the gain gives more at every corner, 6.53, 6.00 and 6.16 ps at 13.33.
+Most of the cancelled part is the fold of the modulator's error by the pump's up/down mismatch (fitted
+ratio 0.964 at tt), which cancellation does not remove. At the low end of the gain the random terms grow
+as the pump current that the gain stands for falls, and set the row.
+
+The oscillator's own phase noise at 1 MHz is −110.4 dBc/Hz in all (stretch row ``vco_pn``). The reference
+spur is −77.1 dBc at the oscillator (stretch row ``ref_spur``), from the pump's ripple at lock, without
+the DAC's pulse. The plot comes from ``make phase-noise``, a run of the model bench at tt outside CI on
+commit 354afbe, before the DAC was placed. It shows each random source's phase noise at the core clock in
+closed loop, without the modulator's quantisation.
 
 .. image:: phase_noise_tt.png
    :alt: Closed-loop phase noise of the core clock by source at tt
-
-At the ratios 12.94 and 13.67 the MASH 1-1 idles in tones. The model's noiseless runs in the same CI run
-give 4.12 and 3.66 ps of deterministic jitter at tt, 3.99 and 4.25 ps at ss_hot, and 3.98 and 3.71 ps at
-ff_cold, beside 0.45 to 0.56 ps of random jitter. That sets the unmet row ``jitter_ratios`` (see Open
-items).
 
 Plots
 -----
@@ -1364,10 +1419,12 @@ the row says otherwise. Figures from another run name it.
      - worst duty cycle 0.59 points from 50 % over 20 samples at tt, 2.97 to 3.01 mW with its loads
        (``clkbuf`` bench of ``signoff/clkbuf.toml``, extracted at ``pre_layout=1``)
    * - Multi-modulus divider (``mmd``)
-     - 92
+     - 110
      - three TSPC divide-by-2/3 cells for ratios 8 to 15, output retimed by the core clock, p held while
-       div_clk is high
-     -
+       div_clk is high; a pulse flop on the core clock sets qnc_clk with the retimed edge and the first
+       cell's end-of-cycle pulse ends it on the fourth core-clock edge, through a 3 µm and 1.5 µm buffer
+     - qnc_clk's high time within 2.2 ps of four core periods over every divide value, 8.6 ps after
+       div_clk, div_clk 172.6 ps after the core clock, 0.18 mW (``mmd``, ``signoff sim`` at tt on 70774da)
    * - Phase-frequency detector (``pfd``)
      - 38
      - two dynamic flops, the up flop's output inverter 2 µm and 3 µm and the down flop's 6 µm and 0.8 µm
@@ -1382,6 +1439,17 @@ the row says otherwise. Figures from another run name it.
        offset, preset gates to vset
      - 99.47 µA at code 8, up and down currents within 1.402 %, source and sinks at least 112.6 mV
        above saturation at code 15 over the tune window, 0.18 mW with the detector (``pfd_cp``)
+   * - Cancelling DAC (``qnc_dac``)
+     - 173
+     - one-signed: q + 16 binary units of Icp/64 sourced and a fixed 16 sunk during the 2 ns pulse, the
+       unit copied from ib_qnc (10 µA, a fifth of the pump's reference) through the same code bits as the
+       pump, units of 8 µm by 2 µm, a steering pair of 1 µm by 0.26 µm for each unit, break-before-make
+       steering latch, word latched while qnc_clk is low, dump held at cp_out by a folded amplifier through
+       a 50 kΩ and 1 pF sense filter
+     - 3.13 fC a step at code 8 and 0.57 V with cp_out held, gain within 1.16 % and halves within 0.52 %
+       of each other over 0.30 to 0.85 V without mismatch, 0.33 mW, about 0.85 pF on cp_out at the
+       loop's crossover (``qnc`` without mismatch, ``signoff sim`` at tt on fbcbff8, and a scratch AC run
+       of the cell between pulses)
    * - Loop filter (``lpf3``)
      - 0
      - R1 5.67 kΩ, C1 60 pF (eight cap_cmim), C2 0.3 pF, R3 1.96 kΩ, C3 4.0 pF

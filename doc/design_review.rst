@@ -8,7 +8,8 @@ the test or run that covers it. The last column says whether that test exists in
 R11 to R20 come from a second reading of the revised plan, in which R11 and R12 are the cases of the
 issue "Cases from a second review of the plan".
 R21 to R42 come from a third reading, of the calibrated loop, the drawn cells and the monitor as built,
-and of the plan revised after it. R43 to R58 come from a fourth reading, of CI's cost, the oscillator's
+and of the plan revised after it, in which R21, R22, R36, R37 and R41 concern the jitter figure and its
+cancelling DAC. R43 to R58 come from a fourth reading, of CI's cost, the oscillator's
 settling and the monitor. The rows below hold the findings that are answered so far.
 
 .. list-table::
@@ -30,7 +31,7 @@ settling and the monitor. The rows below hold the findings that are answered so 
        1.5 MHz ± 15 %. The filter is derived so that the MASH term stays at most 2.5 ps at the highest
        remaining gain.
      - ``noise.py`` prints the MASH term, crossover and margin for every band and corner; row ``jitter``
-     - yes (the model bench's deterministic part carries the MASH term, R19)
+     - yes (the model bench's deterministic part carries the MASH term, R21)
    * - R2
      - C3 (2 pF) loads C2 (3 pF), so the margin tops out at 53°. With the R3C3 pole, the sampling delay and
        0.5 ns of divider delay it is 46.6° at 1.40 MHz, and 34° with 4.8 dB of peaking at the gain extremes.
@@ -183,13 +184,14 @@ settling and the monitor. The rows below hold the findings that are answered so 
      - logic-bench cases turning spreading off at the bottom and mid-ramp; row ``spread_off``
      - yes
    * - R19
-     - At ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and the loop's deterministic jitter alone is
-       several times that at 13.33.
+     - At ratios 12.94 and 13.67 the loop's deterministic jitter in a 5 µs window was several times that
+       at 13.33. Over long records it is the white level of a one-core-period step there (R22), and 13.33
+       carries more once its reset pattern has gone (R21).
      - serious
-     - Jitter is judged at 12.94, 13.33 and 13.67, adding the deterministic part from the model's
-       time-domain run to ``noise.py``'s random part.
+     - Jitter is judged at 12.94, 13.33 and 13.67, adding the deterministic part from the modulator's long
+       record (R21) to ``noise.py``'s random part.
      - model bench prints both parts at the three ratios; row ``jitter_ratios``
-     - yes (the row is unmet and listed: 4.17 ps at tt)
+     - yes
    * - R20
      - The bench's sliding span of eight periods saw up to 331 ppm of the modulator's pattern at the range's
        ends and called a locked loop unsettled.
@@ -197,6 +199,27 @@ settling and the monitor. The rows below hold the findings that are answered so 
      - The settling and lock-time criteria, and the lock detector's window, average over the row's
        64 periods.
      - loop and model benches; logic-bench lock cases at 12.94 and 13.67
+     - yes
+   * - R21
+     - The deterministic part of ``jitter`` came from 750 reference cycles 2.5 to 7.5 µs after reset,
+       while the word 0x555555 with LSB dither still repeats every three cycles, and read 0.001 ps. The
+       modulator's own sequence over 2^25 cycles reads 2.77 ps at the design gain and 3.61 ps at the worst
+       gain that calibration leaves.
+     - serious
+     - The deterministic part comes from ``rtl/mash2.sv``'s own sequence over 2^22 cycles from reset
+       through the loop fitted at each corner, at both ends of the calibrated gain, with the least and the
+       worst 1 ms window printed beside the whole record's figure, which the rows take.
+     - model bench (``quantisation.py``, with tests against the closed form of white quantisation); rows
+       ``jitter`` and ``jitter_ratios``
+     - yes
+   * - R22
+     - 12.94 and 13.67 read 2.93 and 2.63 ps at the design gain, the white level of a one-core-period step,
+       which no dither, pole or pump offset moves.
+     - serious
+     - A current DAC at the pump's output cancels the modulator's phase error each reference cycle from the
+       second accumulator's step, 5 bits signed, with a unit of Icp/64 over a pulse of four core periods.
+     - ``qnc`` bench (rows ``qnc_gain`` and ``qnc_halves`` over 20 samples at every corner); the model bench
+       prints jitter with cancellation on and off at the three ratios
      - yes
    * - R23
      - Each phase passed four inverting stages at minimum length and was read alone. One ss_hot sample
@@ -330,6 +353,24 @@ settling and the monitor. The rows below hold the findings that are answered so 
      - the loop and window benches with the added loads; the buffer's picture drawn again by
        ``make layout-png``
      - yes
+   * - R36
+     - A mismatch δ between the DAC's sourcing and sinking halves leaves (δ/2)·|φ| of unshaped error, up to
+       0.23 ps for each 1 %, and a plain mirror unit differs by up to 25 % at vtune 0.85 V.
+     - serious
+     - The DAC is one-signed: it sources q + 16 units and sinks a fixed 16 during the same pulse, so a
+       mismatch between the two is a static charge that the loop removes. The model folds the quantisation
+       error by the fitted pump's own up/down ratio, which cancellation never removes.
+     - ``qnc`` bench, positive and negative codes apart at 0.30, 0.57 and 0.85 V (row ``qnc_halves``); the
+       model bench's record through the fitted pump
+     - yes
+   * - R37
+     - The time-domain model cannot run the long record: 2^22 cycles are 28 ms of simulated time, at least
+       22 CPU-minutes a ratio and corner.
+     - serious
+     - The linear loop carries the long record, and the model is compared with it edge by edge over at least
+       4,096 cycles at 12.94 and 13.67.
+     - the comparison is not built (pending list)
+     - no
    * - R38
      - With the triangle's clock gated outside SPREAD, spreading turned off at the bottom would freeze the
        word 0.5 % low while the lock detector and the monitor read no error.
@@ -357,6 +398,16 @@ settling and the monitor. The rows below hold the findings that are answered so 
        at ss_hot behind the divider, so its slicer latch was removed and a pair placed at its outputs.
      - ``div2``, ``clkbuf`` and ``duty`` benches on the slower reading; stretch rows ``div2_fmax_tool`` and
        ``buf_duty_tool`` print the tool's reading
+     - yes
+   * - R41
+     - Nothing drove the DAC's pulse, and a word that left with its own period's p would reach the DAC after
+       the edge that ends that period, a one-cycle slip that leaves 0.43 to 1.0 ps.
+     - moderate
+     - The divider gives ``qnc_clk``, four core periods from the edge that ends each period. The word of each
+       divide value leaves on the falling reference edge after its p and is latched when the pulse starts.
+     - ``mash2_tb`` (every word within a step of 16 times the phase error, and words a cycle early or late
+       refused); rows ``qnc_pulse`` and ``qnc_pulses`` on the ``mmd`` bench; the model bench's record check;
+       the ten-cycle transistor run and the settling run with the DAC in transistors
      - yes
    * - R42
      - The ``bias`` bench printed ``startup_ok`` and the ready timing with no row on them, and a start was

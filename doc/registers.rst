@@ -85,7 +85,8 @@ With ``CONTROL.MANUAL`` set, band and icp come from ``CONTROL.MANUAL_BAND`` and
 ``CONTROL.MANUAL_ICP``, and the sequencer goes from BIAS straight to CLOSE with hold low. Setting
 MANUAL in VCO, CAL or SETTLE abandons the calibration and closes the loop at once. A loop that is
 started near lock with preset codes takes this path. Write the whole CONTROL word (for example
-``0x0000_8219`` for band 2 and code 8) in the first cycles after reset, before ready is seen.
+``0x0000_8239`` for band 2 and code 8, dither and cancellation on) in the first cycles after reset,
+before ready is seen.
 Set ``CLOSE_TIMEOUT`` to 0 if the loop may take longer than 1200 cycles to lock.
 
 Calibration

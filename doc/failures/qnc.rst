@@ -80,8 +80,8 @@ At the default reltol of 1e-3 the pulse charges moved by up to 1 fC (2.5 %) from
 the next. Reltol 5e-4 still left 0.2 fC on a 40 fC pulse at ss_hot, and with the DAC's own mismatch
 switched off, the mismatch of the bench's clock inverter alone moved ``halves_error_pct`` between
 0.19 % and 0.90 % at 0.30 V, because it changed the time steps. The truncation-error factor trtol
-was the cause: at trtol = 1 every pulse reads within 0.06 fC of reltol 2e-5 and trtol 0.5, so the
-bench runs reltol 1e-3 and trtol 1.
+was the cause, and the bench runs reltol 1e-3 and trtol 1. How far that leaves it from converged
+figures is in the section on switching events below.
 
 Bare code mirror ran 10 % high
 ------------------------------
@@ -165,7 +165,24 @@ Charge falls 10 % when cp_out is free
 The bench holds cp_out, as a phase-locked loop does not. With cp_out left on the filter alone (held at
 0.57 V through 1 MΩ, tt), a full-scale pulse moves cp_out by −35 mV, the switching edges kick it by up
 to 75 mV, and the charge per step falls from 3.13 fC to 2.83 fC (−9.6 %). The units' nodes follow
-cp_out through the switches in triode and hand the difference to the dump. This stays open.
+cp_out through the switches in triode and hand the difference to the dump. This stays open. The
+model's fit of the DAC (``model/decks/fit_qnc.sp``) runs in this condition, so the model's jitter figures
+take the lower charge: 0.9226 of the fitted pump's mean step at tt. In the loop the pump's own pulse in
+the same cycle moves cp_out the other way, so the DAC's in-loop gain lies between this and the bench's.
+
+Static charge moved the loop's detector comparison
+--------------------------------------------------
+
+At q = 0 the DAC puts −2.3 fC into the free filter at tt and −8.3 fC at ss_hot every cycle (the model's
+fit), −3.1 to −10.1 fC with cp_out held (the bench). The loop answers with a static phase at the detector,
+about 150 ps at ss_hot. The loop bench's settling run compares the transistor detector and pump with the
+fitted ones from a held start whose frequency error drives the phase error to +900 ps, and there the
+transistor pump brings the loop back up to 358 ps sooner than the fitted one. The comparison (row
+``model_match``) read 19.42 % at ss_hot before the DAC and reads 29.0 % with it. The same two runs read
+20.7 % with cancellation off in both and 21.5 % with the fitted DAC's static charge set to zero (scratch
+runs of the loop bench's decks at ss_hot). The row stays open: a DAC whose static charge is near zero, for
+example a fixed sink trimmed against the units' share with the dump, and a fitted pump that follows the
+transistor pump through long pulses are the levers.
 
 Power and run time above their budgets
 --------------------------------------
@@ -173,8 +190,8 @@ Power and run time above their budgets
 The DAC draws 277 µW at ss_hot, 329 µW at tt and 402 µW at ff_cold, against about 300 µW. Between
 120 and 195 µW of it is static (reference, diodes, units and amplifier), and the rest goes to the
 gate drivers of the 31 units at 150 MHz. The bench takes 12 to 22 s of CPU a run, 18 core-minutes for
-the 60 runs against 4, because each Newton iteration of the 171 devices costs about 2 ms and trtol 1
-takes more steps. Code 15 stays out of the bench for the same reason.
+the 60 runs against 4, for the reasons in the next section. Code 15 stays out of the bench for the
+same reason.
 
 Switching events set the run time
 ---------------------------------

@@ -4,7 +4,9 @@ motive-spread is a spread-spectrum core-clock generator for IHP SG13G2 at 1.2 V.
 LC oscillator is divided by two into two 2 GHz core-clock phases and locked to a 150 MHz reference by a
 type-II charge-pump loop of 1.5 MHz bandwidth. A multi-modulus divider set every reference cycle by a MASH 1-1
 modulator gives the fractional ratio (13 + 1/3 at reset), and the same modulator spreads the clock 0.5 % down
-at 32 kHz. Logic clocked by the reference takes the part from reset to lock with no register write: it starts
+at 32 kHz. A current DAC beside the pump puts in the opposite of the modulator's phase error in the same
+reference cycle, from the step of its second accumulator, over a pulse of four core-clock periods that the
+divider gives. Logic clocked by the reference takes the part from reset to lock with no register write: it starts
 the bias, searches the oscillator band, measures the oscillator's gain to set the pump current, closes the
 loop and watches lock. A Johnson prescaler on a monitor tap lets the logic read the core clock's frequency.
 The oscillator is sized by a design window fitted to device simulations at each corner. The CML divider and
@@ -13,12 +15,14 @@ their extracted netlist.
 
 ```
         +------------------------------- logic, ref_clk domain (SystemVerilog, rtl/) ----------------------------------+
-        | MASH 1-1, sequencer, band search and gain check, lock detector, frequency monitor, duty search, registers    |
+        | MASH 1-1 and its cancelling word, sequencer, band search and gain check, lock detector,                      |
+        | frequency monitor, duty search, registers                                                                    |
         +---+---------------------+------------------+-----------------+--------------------------+--------------+-----+
-            | p[2:0] = N - 8      | icp[3:0]         | band[2:0]       | hold, vsel[1:0], en      ^ fm[3:0]      ^ ready
+            | p[2:0] = N - 8      | icp[3:0], qnc    | band[2:0]       | hold, vsel[1:0], en      ^ fm[3:0]      ^ ready
             v                     v                  v                 v                          |              |
  ref --> PFD --up/dn--> CP --cp_out--> LPF3 --vtune--> VCO 4 GHz --> CML /2 --> CLKBUF --> clk_p, clk_n (2 GHz)
- 150 MHz  ^               ^                            ^ (LC tank)                  |  |
+ 150 MHz  ^               ^        ^                   ^ (LC tank)                  |  |
+          |               |        +-- QNC DAC <-- qnc_clk (MMD)                    |  |
           |               +--- vset, ib_cp -- BIAS ----+ ib_vco                     |  +--> mon_p --> FMON_DIV /8 (Johnson)
           +------------------------- div_clk <--- MMD /8..15 <------- fb ---------+  +--> mon_p, mon_n --> DUTY_DET --+
                                                                                                                    |
