@@ -27,9 +27,9 @@ carries the kit's ``pre_layout=1``, which gives the slower of the two gate readi
 ``pre_layout=0`` reading is printed beside it as a stretch row. The other circuits are schematics,
 simulated with the junction areas that the kit's device models compute and estimated wire loads. The
 loop-level figures are from the fitted model, with the whole logic co-simulated, or from the loop bench's
-two-run form. That form consists of ten reference cycles with every block in transistors, started in lock
-and repeated on the fitted blocks, and a settling run in the model's deck with the bias, detector, pump and
-filter in transistors. Every figure names its bench and says which of these it comes from.
+two-run form. That form consists of ten reference cycles with every block in transistors, the cancelling
+DAC among them, started in lock and repeated on the fitted blocks, and a settling run in the model's deck
+with the bias, detector, pump and filter in transistors beside the fitted DAC. Every figure names its bench and says which of these it comes from.
 
 Operating conditions
 --------------------
@@ -434,14 +434,15 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit dfb98ef (``.ci/run``), from the bench that the row
+Every figure comes from the clean-clone CI run of commit 2f6d601 (``.ci/run``), from the bench that the row
 names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
 merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
 is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
 samples gives the worst sample at each corner. Rows marked stretch are
 printed and gate nothing. That run ended in SIGNOFF OPEN for ``signoff/sscg.toml`` and in SIGNOFF PASS
-for the two drawn cells' configurations. The rows ``monitor_duty``, ``chop_residual``, ``jitter_ratios``
-and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with its reason (see Open items).
+for the two drawn cells' configurations. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
+and ``model_match`` (at ss_hot) failed, and each is listed in ``signoff/pending`` with its reason (see Open
+items).
 
 .. list-table::
    :header-rows: 1
@@ -617,8 +618,8 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
    * - ``icp_r1_drift`` Icp·R1 drift over temperature (%)
      - ≤ 3
      - 0.3207
-     - 0.1172
-     - 0.677
+     - 0.1171
+     - 0.6769
      - ``pfd_cp`` bench
      - schematic
    * - ``pfd_reset`` detector reset pulse (ps)
@@ -656,10 +657,38 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - 437.8
      - ``pfd_cp`` bench
      - schematic
+   * - ``qnc_gain`` cancelling DAC's step against Icp·T/16, 20 samples (%)
+     - ≤ 5
+     - 4.182
+     - 4.201
+     - 4.664
+     - ``qnc`` bench
+     - schematic, cp_out held
+   * - ``qnc_halves`` its positive against its negative words, 20 samples (%)
+     - ≤ 2
+     - 1.823
+     - 1.843
+     - 1.818
+     - ``qnc`` bench
+     - schematic, cp_out held
+   * - ``qnc_pulse`` cancelling pulse against four core periods (ps)
+     - ≤ 25
+     - 2.244
+     - 7.417
+     - 3.461
+     - ``mmd`` bench
+     - schematic
+   * - ``qnc_pulses`` cancelling pulses checked over every divide value
+     - ≥ 12
+     - 18
+     - 18
+     - 19
+     - ``mmd`` bench
+     - schematic
    * - ``vset_ripple`` vset ripple with the pump open (mV)
      - ≤ 5
-     - 0.03939
-     - 0.09707
+     - 0.0394
+     - 0.09717
      - 0.1622
      - ``bias`` bench
      - schematic
@@ -679,23 +708,23 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - schematic
    * - ``bias_start_current`` output currents from settled at a start's end (%)
      - ≤ 1
-     - 0.001005
-     - 0.0006453
-     - 0.001351
+     - 0.0008061
+     - 0.0006446
+     - 0.001352
      - ``bias`` bench
      - schematic
    * - ``bias_ready_time`` enable to ready (µs)
      - ≤ 0.98
      - 0.3891
-     - 0.4318
-     - 0.3403
+     - 0.4298
+     - 0.3423
      - ``bias`` bench
      - schematic
    * - ``bias_ready_margin`` ready after the currents settle (µs)
      - ≥ 0
-     - 0.105
-     - 0.091
-     - 0.093
+     - 0.106
+     - 0.089
+     - 0.092
      - ``bias`` bench
      - schematic
    * - ``fmon_start`` prescaler start states
@@ -791,30 +820,30 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - every block in transistors, divider and buffer extracted
    * - ``power`` whole loop power (mW)
      - ≤ 24
-     - 9.578
+     - 9.893
      - —
      - —
      - ``loop`` bench, ten-cycle run
      - every block in transistors, divider and buffer extracted
    * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
      - ≤ 10
-     - 629.3
-     - 77.71
-     - 54.88
+     - 493.9
+     - 164.8
+     - 50.11
      - ``loop`` bench, ten-cycle run repeated on the fitted blocks
      - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
    * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
      - ≤ 100
-     - −1.733
+     - −2.063
      - —
      - —
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_lock`` frequency error at lock (ppm)
      - ≤ 100
-     - −1.733
-     - −23.96
-     - 1.334
+     - −2.063
+     - −2.094
+     - −0.748
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_held`` lock detector held
@@ -827,42 +856,42 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
    * - ``loop_vtune`` vtune at lock (V)
      - 0.30–0.85
      - 0.5653
-     - 0.5854
+     - 0.5853
      - 0.5152
      - ``loop`` bench, settling run
      - as above
    * - ``model_match`` detector-and-pump comparison, phase step (%)
      - ≤ 20
-     - 1.876
-     - 19.42
-     - 7.24
+     - 2.056
+     - 28.89
+     - 7.838
      - ``loop`` bench
-     - model against the settling run
+     - model against the settling run, unmet at ss_hot
    * - ``step_overshoot`` phase-error swing past zero after a 0.5 ns step (%)
      - ≤ 33.6
-     - 30
-     - 28.99
-     - 29.78
+     - 30.81
+     - 29.5
+     - 31.38
      - ``step`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``lock_time`` lock time from reset (µs)
      - ≤ 10
-     - 7.04
-     - 7.127
-     - 6.28
+     - 6.893
+     - 7.433
+     - 6.24
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_depth`` spread depth (%)
      - 0.45–0.55
-     - 0.501
-     - 0.5015
-     - 0.5008
+     - 0.5011
+     - 0.5014
+     - 0.5009
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_rate`` spread rate (kHz)
      - 31–33
      - 31.96
-     - 31.93
+     - 31.95
      - 31.96
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
@@ -875,16 +904,16 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_off`` error after spreading off (ppm)
      - ±100
-     - −2.835
-     - −0.014
-     - −3.897
+     - −3.267
+     - −1.226
+     - 2.68
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_top`` spreading triangle's top against the word (ppm)
      - ±1000
-     - 7.86
-     - 11.82
-     - 5.931
+     - 8.01
+     - 10.31
+     - 6.54
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``model_cal_err`` cal_err from reset through spreading
@@ -910,23 +939,23 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - model fitted to the blocks, divider and buffer extracted
    * - ``jitter`` jitter at 13.33, 10 kHz–30 MHz (ps)
      - ≤ 3.5
-     - 0.5142
-     - 0.5555
-     - 0.4585
+     - 1.274
+     - 1.137
+     - 1.202
      - ``model`` bench
-     - model and noise.py estimate
+     - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``jitter_ratios`` worst jitter of 12.94, 13.33, 13.67 (ps)
      - ≤ 3.5
-     - 4.065
-     - 4.123
-     - 4.053
+     - 1.274
+     - 1.152
+     - 1.202
      - ``model`` bench
-     - model and noise.py estimate, unmet
+     - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``ref_spur`` (stretch) reference spur (dBc)
      - ≤ −45
-     - −76.76
-     - −74.11
-     - −76.82
+     - −77.08
+     - −74.45
+     - −77.52
      - ``model`` bench
      - noise.py estimate
    * - ``vco_pn`` (stretch) oscillator noise at 1 MHz (dBc/Hz)
@@ -966,35 +995,35 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - RTL, Icarus
    * - ``reset_outputs`` output bits checked
      - ≥ 1
-     - 59
+     - 65
      - —
      - —
      - ``reset`` bench
      - RTL, Icarus
    * - ``flow_setup_slow`` setup slack, slow corner (ns)
      - ≥ 0
-     - 0.212
+     - 0.1931
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_hold_slow`` hold slack, slow corner (ns)
      - ≥ 0
-     - 0.1698
+     - 0.175
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_setup_fast`` setup slack, fast corner (ns)
      - ≥ 0
-     - 0.283
+     - 0.2841
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_hold_fast`` hold slack, fast corner (ns)
      - ≥ 0
-     - 0.0822
+     - 0.09
      - —
      - —
      - ``flow`` bench
@@ -1022,28 +1051,28 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - routed logic
    * - ``flow_gating_setup_slow`` clock-gating setup slack, slow corner (ns)
      - ≥ 0
-     - 1.695
+     - 1.65
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_hold_slow`` clock-gating hold slack, slow corner (ns)
      - ≥ 0
-     - 0.8368
+     - 0.9361
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_setup_fast`` clock-gating setup slack, fast corner (ns)
      - ≥ 0
-     - 3.419
+     - 3.408
      - —
      - —
      - ``flow`` bench
      - routed logic, OpenSTA
    * - ``flow_gating_hold_fast`` clock-gating hold slack, fast corner (ns)
      - ≥ 0
-     - 0.315
+     - 0.3499
      - —
      - —
      - ``flow`` bench
@@ -1057,14 +1086,14 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
      - routed logic, OpenSTA
    * - ``logic_power`` routed logic power (mW)
      - ≤ 24
-     - 12.55
+     - 12.25
      - —
      - —
      - ``flow`` bench
      - routed logic, typical Liberty, 0.2 transitions a cycle
    * - ``whole_power_mw`` (goal) loop and logic power (mW)
      - ≤ 24
-     - 22.13
+     - 22.14
      - —
      - —
      - ``power`` plus ``logic_power``
@@ -1087,7 +1116,7 @@ and ``loop_oscillator`` failed, and each is listed in ``signoff/pending`` with i
 Two stretch rows missed in that run, which gates nothing. ``phase_skew`` read 5.119 ps at tt and 6.034 ps at
 ss_hot against 5, and ``buf_duty_tool``, the buffer on the tool's ``pre_layout=0`` reading, read
 1.012 points at ss_hot against 1. The goal ``whole_power_mw`` is the sum of the rows ``power`` and
-``logic_power``, 9.578 and 12.55 mW, and was met at 22.13 mW.
+``logic_power``, 9.893 and 12.25 mW, and was met at 22.14 mW.
 
 Duty-cycle monitor
 ------------------
@@ -1120,7 +1149,7 @@ The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` as
 reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
 activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
 
-The figures below come from the ``flow`` bench in the CI run of dfb98ef (routed and extracted logic). The
+The figures below come from the ``flow`` bench in the CI run of 2f6d601 (routed and extracted logic). The
 cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
@@ -1129,25 +1158,25 @@ cell counts are Yosys's statistics after synthesis in the same run.
    * - Figure
      - Value
    * - cells after synthesis
-     - 8,590, of which 897 flip-flops and 13 clock gates
+     - 8,721, of which 917 flip-flops and 13 clock gates
    * - clock gates in the routed logic (``flow_clock_gates``)
      - 13
    * - core utilisation (flow setting)
      - 45 %
    * - setup and hold slack, slow corner
-     - 0.212 and 0.1698 ns
+     - 0.1931 and 0.175 ns
    * - setup and hold slack, fast corner
-     - 0.283 and 0.0822 ns
+     - 0.2841 and 0.09 ns
    * - clock-gating setup and hold slack, slow corner
-     - 1.695 and 0.8368 ns
+     - 1.650 and 0.9361 ns
    * - clock-gating setup and hold slack, fast corner
-     - 3.419 and 0.315 ns
+     - 3.408 and 0.3499 ns
    * - detailed-route violations
      - 0
    * - power at 0.2 input transitions a cycle (``logic_power``)
-     - 12.55 mW
+     - 12.25 mW
    * - power from the activity in LOCK (``power_lock_mw``, no row)
-     - 5.36 mW
+     - 5.32 mW
 
 Each final session also counts check_setup's warnings by class, and the fourteen rows below judge the slow
 and fast sessions. Every count must be 0.
@@ -1192,9 +1221,9 @@ Power
 -----
 
 The table gives the supply power of each block at tt from its own bench, the loop's total from the
-ten-cycle transistor run at tt, which holds the IP's top whole (every loop block and the monitor's detector,
-string and comparator), and the logic's from the ``flow`` bench. Every figure from a bench comes from the CI
-run of dfb98ef.
+ten-cycle transistor run at tt, which holds the IP's top whole (every loop block, the cancelling DAC among
+them, and the monitor's detector, string and comparator), and the logic's from the ``flow`` bench. Every
+figure from a bench comes from the CI run of 2f6d601 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -1203,7 +1232,7 @@ run of dfb98ef.
      - Power at tt
      - Run and source
    * - whole IP top in transistors, loop and monitor
-     - 9.58 mW
+     - 9.89 mW
      - ``loop`` bench, ten-cycle run, divider and buffer extracted (row ``power``)
    * - oscillator, 2.52 mA of tail current
      - 3.03 mW
@@ -1218,6 +1247,9 @@ run of dfb98ef.
    * - phase detector and pump
      - 0.18 mW
      - ``pfd_cp`` bench, schematic
+   * - cancelling DAC
+     - 0.33 mW
+     - ``qnc`` bench without mismatch, schematic (``signoff sim`` at tt on fbcbff8)
    * - bias
      - 0.72 mW
      - ``bias`` bench, schematic, with every output into a copy of its receiver
@@ -1231,13 +1263,13 @@ run of dfb98ef.
      - 0.05 to 0.06 mW besides its 50 µA bias
      - 45 to 53 µA besides ib (Monitor comparator note), schematic, inside the IP top's figure
    * - logic, routed, 0.2 transitions a cycle on the inputs
-     - 12.55 mW
+     - 12.25 mW
      - ``flow`` bench, typical Liberty at 150 MHz (row ``logic_power``)
    * - logic, routed, its own activity in LOCK
-     - 5.36 mW
+     - 5.32 mW
      - ``flow`` bench, typical Liberty at 150 MHz, gate-level simulation into LOCK (no row)
    * - loop and logic
-     - 22.13 mW
+     - 22.14 mW
      - goal ``whole_power_mw``, the rows ``power`` and ``logic_power`` added, against 24 mW
 
 The block benches run each block at its own bench's conditions, so their sum differs from the loop's
@@ -1264,7 +1296,7 @@ gives more. It prints the least and the worst 1 ms window beside the whole recor
 figures with cancellation off.
 
 The table gives each source at the ratio 13 + 1/3 and tt, at gain 1.331, the end that the row takes
-there, from the model bench in the CI run of @RUN@. The search locked in band 5 at 0.565 V.
+there, from the model bench in the CI run of 2f6d601. The search locked in band 5 at 0.565 V.
 
 .. list-table::
    :header-rows: 1
@@ -1512,7 +1544,7 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off. The first four are rows of the specification or of the project that the CI run of dfb98ef left
+signed off. The first four are rows of the specification or of the project that the CI run of 2f6d601 left
 unmet. The others are findings that no row judges, or a limit of the tools.
 
 .. list-table::
@@ -1533,21 +1565,42 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - 1.441 points at tt over 20 samples, against 0.4
      - The same cause as ``monitor_duty``. The row is judged at tt, the corner that a sampled row without
        its own corner list takes.
-   * - ``sscg:spec:jitter_ratios``, jitter at 12.94 and 13.67
-     - 4.065, 4.123 and 4.053 ps at tt, ss_hot and ff_cold against 3.5
-     - The MASH 1-1 idles in tones at fractions near an integer. In the CI run of dfb98ef the model's
-       noiseless runs give 3.59 to 4.09 ps of deterministic jitter at 12.94 and 13.67 against at most
-       0.003 ps at 13.33, and the worst ratio is 12.94 at tt and ff_cold and 13.67 at ss_hot. Three
-       attempts are recorded in the noise failure note.
    * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
-     - 629.3, 77.71 and 54.88 % at tt, ss_hot and ff_cold against 10
+     - 493.9, 164.8 and 50.11 % at tt, ss_hot and ff_cold against 10
      - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
-       fitted oscillator, held at the transistor run's vtune, runs about 6,620 ppm from the transistor's. With
+       fitted oscillator, held at the transistor run's vtune, runs about 6,640 ppm from the transistor's. With
        vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
        the release, because the varactors' gates relax behind their coupling capacitors and gate resistors
        for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
        tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
        note).
+   * - ``sscg:spec:model_match``, detector and pump against the model
+     - 28.89 % at ss_hot against 20, met at tt (2.056 %) and ff_cold (7.838 %)
+     - It read 19.42 % at ss_hot before the cancelling DAC. The DAC's static charge at word 0, −8.3 fC a
+       cycle into the free filter at ss_hot, holds the loop about 150 ps off centre, and in the pull-in
+       from the held start the transistor pump brings the loop back up to 358 ps sooner than the fitted
+       one. Scratch runs of the same decks read 20.7 % with cancellation off and 21.5 % with the fitted
+       DAC's static charge set to zero (cancelling DAC failure note).
+   * - ``qnc-loop-gain``, the DAC's gain in the loop
+     - 0.9226 of the pump's step at tt into the free filter, against 1.02 with cp_out held
+     - The DAC's charge a step falls about 10 % when cp_out moves with its own pulse. The model takes the
+       lower reading, and in the loop the pump's own pulse in the same cycle moves cp_out the other way.
+   * - ``qnc-sense-filter``, the DAC's load on cp_out
+     - 0.84 to 0.86 pF at the 1.5 MHz crossover, against C2's 0.3 pF
+     - The DAC's amplifier sees cp_out through 50 kΩ and 1 pF. The noise budget and the model carry the load,
+       and ``step_overshoot`` holds, but no filter choice includes it.
+   * - ``qnc-step-control``, the DAC bench's accuracy
+     - ``qnc_halves`` 1.92 % converged at tt sample 19 against 1.82 % on the bench
+     - The bench's step control reads the DAC's figures up to 0.3 points from converged runs, and a
+       converged bench would cost about 45 core-minutes for its 60 runs.
+   * - ``settling-dac``, the settling run's DAC
+     - the fitted DAC in the settling run
+     - The DAC's cell took the settling run from about 170 s to over 1000 s of CPU at tt, so the settling
+       run holds the fitted DAC. The ten-cycle transistor run holds the cell with cancellation on.
+   * - ``jitter-model-check``, the long record against the time-domain model
+     - not built
+     - The long record's linear loop is not compared edge by edge with the model's noiseless runs at 12.94
+       and 13.67.
    * - ``vco-two-states``, the oscillator's tail gate at its starting level
      - 4.0676 and 4.1333 GHz, band 7 at 0.30 V at ff_cold, against 4.10 for ``osc_high``
      - The tail gate sits behind a filter of some 26 µs and keeps the level its start gives it. With the
@@ -1555,8 +1608,8 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        at 4.1333 GHz with it at 0.8834 V from a start near full swing, each flat to 0.5 MHz over its last
        100 ns (scratch 300 and 150 ns transients of the fit's circuit). The steady level, set by the gate's
        leakage through the filter, is reached in no run. The model's fit reads the upper level, so in the CI
-       run of ce5ac40 its run at ratio 13.67 at ff_cold stays in band 7 and reads 3.74 ps. At the lower level
-       band 7 misses 4.10 GHz at ff_cold.
+       run of 2f6d601 its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
+       4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients
      - The ``vco`` bench measures each point in 3.4 ns runs, while the varactors' gates relax for 50 to
@@ -1578,7 +1631,7 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        integrating loop on the mean of both phases and a replica trip point mixed into the slicers' bias
        were tried and not kept. Review finding R15 is partly fixed.
    * - ``loop-pump-steps``, pump steps of the ten-cycle comparison
-     - 42.07, 41.57 and 49.63 % at tt, ss_hot and ff_cold, no row
+     - 54.45, 44.89 and 57.92 % at tt, ss_hot and ff_cold, no row
      - The comparison also prints ``pump_step_error_pct``, which no row judges. The first step carries the
        hold's release, which the fitted pump does not model, and the fitted detector meets the fitted
        divider's edges rather than the transistor's.
@@ -1620,13 +1673,13 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - below 0.004 mV of ripple from 0.5 µs after enable
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
-   * - ``runtime``, two benches over their own lines of the CI budget
-     - ``loop`` 24.8 core-minutes against 18, ``window`` 6.5 against 6 (dfb98ef)
-     - CI as a whole took 15.9 minutes and 93.0 core-minutes on 8 cores, within its 30 minutes and 120
-       core-minutes. The ten-cycle transistor run, the settling run's transistor bias and the fits set the
-       loop bench's cost, and the grid transients the window's. The logic bench that ``fault-logic`` reruns
-       costs about 200 s against the aim of two minutes a fault bench. The Run time note gives each
-       bench's cost.
+   * - ``runtime``, CI over its aims
+     - 48.8 minutes and 270.8 core-minutes on 8 cores (2f6d601)
+     - The benches that the cancelling DAC did not touch cost 2.33 times what they cost in the CI run of
+       dfb98ef, so on that run's machine the whole would take about 116 core-minutes, within 120, and 21
+       minutes. The DAC's cell makes the ten-cycle transistor run about twice as long, its bench costs 18
+       core-minutes here against a line of 4, and the divider's bench, which its pulse's rows now run,
+       adds about 5. The Run time note gives each bench's cost.
    * - ``pfd-cp-transient-op``, an operating point of the pump bench
      - R1 read at −40 °C at ss_hot
      - The AC reading of R1 finds its operating point only through ngspice's transient fallback, which

@@ -14,11 +14,71 @@ CPU-seconds and core-minutes. A run whose ``cpu_s`` line is missing or unreadabl
 unbooked run never counts as zero. Signoff's own work in a configuration (netlists, DRC, LVS, extraction)
 is the stage's CPU time less its benches', about 0.3 core-minutes in each configuration.
 
-Measured cost
--------------
+Run with the cancelling DAC
+---------------------------
 
-You see the figures below at the end of ``make test``. Two clean-clone runs on this machine (8 cores,
-otherwise idle) give them, each in a fresh clone with an empty ``HOME`` and ``CI=true``.
+The clean-clone run of commit 2f6d601, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
+running, took 2925.6 s (48.8 minutes) of wall time and 270.8 core-minutes, and passed (871 tests, 0 failed).
+This machine is slower than the one of the runs below: the benches that the DAC did not touch (``vco``,
+``vco_startup``, ``drift``, ``fmon``, ``bias``, ``pfd_cp``, ``window``, ``duty``, ``monitor``, ``comp`` and
+the drawn cells' configurations) cost 75.1 core-minutes here against 32.2 in the run of dfb98ef, 2.33 times
+as much, and the ``vco`` bench at tt alone took 155.4 s of CPU against 70.8 s. Scaled by 2.33, the run is
+about 116 core-minutes on that machine, within 120, and about 21 minutes of wall time, within 30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget (core-min)
+     - 2f6d601, tt / ss_hot / ff_cold (s)
+     - 2f6d601 (core-min)
+     - scaled by 2.33
+   * - ``qnc`` (new)
+     - 4
+     - 345.7 / 353.1 / 388.6 (20 samples each)
+     - 18.12
+     - 7.8, over
+   * - ``mmd`` (new rows ``qnc_pulse``, ``qnc_pulses``), with ``bias`` and ``pfd_cp``
+     - 8
+     - 107.0 / 99.7 / 117.5 (``mmd``)
+     - 18.75 (``mmd`` 5.40)
+     - 8.0, at its line
+   * - ``model`` and ``step``
+     - 14
+     - 592.9 / 555.6 / 561.3 (``model``), 114.6 / 116.0 / 127.8 (``step``)
+     - 34.47
+     - 14.8, over
+   * - ``loop``
+     - 18
+     - 1442.4 / 1587.0 / 1305.6
+     - 72.25
+     - 31.0, over
+   * - ``logic``, ``reset``, ``flow``
+     - 17
+     - 613.4, 4.7 and 1819.8 at tt
+     - 40.63
+     - 17.4, over
+   * - faults (``step`` at three corners, ``logic``, ``comp``)
+     - 10
+     - ``step`` 128.4 / 125.8 / 112.8, ``logic`` 618.1, ``comp`` 62.2
+     - 17.46
+     - 7.5
+
+The ten-cycle transistor run holds the DAC's cell, which took it from 350 to 866 s of CPU at tt in this run,
+and the settling run, which holds the fitted DAC, took 374 to 459 s. The model's runs take about a third
+more time points with the DAC's pulses. The ``qnc`` bench's 60 runs are set by the DAC's 178 devices in
+its switching windows, and the cancelling DAC failure note gives every lever that was measured on it.
+
+Earlier runs
+------------
+
+The runs below come before the cancelling DAC.
+
+Measured cost
+~~~~~~~~~~~~~
+
+You see the figures below at the end of ``make test``. Two clean-clone runs on the machine of that time
+(8 cores, otherwise idle) give them, each in a fresh clone with an empty ``HOME`` and ``CI=true``.
 
 - The run of commit dfb98ef, with Debian's ``/usr/bin`` first on the path, so that ``python3`` was
   Debian's own (R47).
@@ -201,25 +261,19 @@ work and the Python and RTL tests, and the table's lines are the benches' own ``
 Benches over their line
 -----------------------
 
-CI as a whole is within its budget, with about 26 core-minutes to spare, and two lines are over, with a
-third at its line.
+With the cancelling DAC, CI as a whole stays near its budget only on the machine of the earlier runs, and
+four lines are over on the same scale: ``qnc``, ``model`` and ``step``, ``loop``, and ``logic`` with the
+flow. The ``runtime`` item in ``signoff/pending`` keeps the figures.
 
-- The ``loop`` bench costs 24.8 core-minutes against 18. A corner's ten-cycle transistor run takes 183
-  to 208 s of CPU, and 350 s at tt, where it holds the IP's top whole with the string and comparator.
-  The settling run takes 153 to 189 s, 58 % of it in the transistor bias, and the model's fits 47 to
-  66 s. Each is set by what the run must show (ten comparisons at 50 steps a tank cycle, the lock
-  detector's 256-period run), and the Loop failures note keeps every variant that was measured. The
-  bench cost 59.1 core-minutes in the run of ce5ac40. KLU in the ten-cycle run, a settling run that stops
-  80 periods after the model's own lock from the same start, one fitted run placed from a short probe
-  and one fit of every band at ff_cold took it to 24.8.
-- The ``window`` bench costs 6.5 core-minutes against 6. Its 17 grid transients at a 5 ps step are about
-  half of it, and the start that they share with the ``vco`` bench is left to the settled-start work.
-- The ``drift`` bench costs 3.6 and 4.1 core-minutes in the two runs against 4, so it sits at its line
-  within the machine's noise. About 88 % of it is transient at the 5 ps step, and its probe and skip
-  times are the oscillator's settling, which the settled-start work will set.
-- ``fault-logic`` reruns the whole logic bench, about 200 s of CPU against the aim of two minutes a fault
-  bench. The bench's cost sits in the loop deck, at 0.9 s of CPU a simulated microsecond over the 255 µs
-  of its ten cases (Logic bench failures note). The four faults together stay within their line.
+- The ``loop`` bench's ten-cycle transistor run holds the DAC's cell, 178 devices that switch every cycle,
+  and costs about twice what it did. Its settling run holds the fitted DAC, because the cell took it past
+  1000 s of CPU at tt (``settling-dac`` in the pending list).
+- The ``qnc`` bench costs 18.1 core-minutes here for its 60 runs, about 7.8 on the earlier machine, against
+  4. A cheaper step control moves its figures by more than its own error (cancelling DAC failure note).
+- The ``window`` bench and ``drift`` sit where they were against their lines, scaled.
+- ``fault-logic`` reruns the whole logic bench, 618 s of CPU here, about 265 s on the earlier machine,
+  against the aim of two minutes a fault bench. The model's deck takes about a third more time points with
+  the DAC's pulses.
 
 What brought CI down
 --------------------

@@ -627,3 +627,12 @@ IP top's supply at the start differs from the loop top's by 0.1842 mW (a 20 ps r
 58 % of the settling run's CPU (32.6 s with the bias model against 78.3 s over the first 0.8 µs, with
 the same 49,700 iterations and 9,100 time points), and the detector's and pump's edges set its time
 points.
+
+Transistor DAC in the settling run
+----------------------------------
+
+The settling run first held the cancelling DAC's cell with the bias, detector and pump. At tt it had not
+finished after more than 1000 s of CPU, against about 170 s before, because the cell's 178 devices
+switch every cycle. The settling run now holds the fitted DAC, and the ten-cycle run holds the cell,
+where it takes that run from 350 to 866 s of CPU at tt (CI run of 2f6d601). The loop bench's time-out is
+45 minutes.

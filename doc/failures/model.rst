@@ -383,3 +383,18 @@ lock frequency by up to 2600 ppm (ss_hot, band 5 at 0.572 V against a lock at 0.
 to that frequency step rode on the phase step and read 196 % at ss_hot and 1.7 % at ff_cold, against
 13.2 % at tt. The bench now runs the step at the ratio that the held band meets at vset (13.368 at ss_hot),
 so the release is a pure phase step, and the three corners read 29.0 to 30.0 %.
+
+Behavioural DAC slowed every model run
+--------------------------------------
+
+The first behavioural DAC loaded ib_qnc with a copy of the cell's input stack, two kit devices in weak
+inversion on the fitted bias's ideal current source, and the 47 µs lock run at tt took 156 s of CPU in
+the model bench. In scratch runs of its deck at tt, one after another, the run took 94 s without the stack
+(a resistor loads ib_qnc), 82 s with the sense filter as plain elements instead of rppd and cap_cmim, and
+78 s with every held bit gated by the pulse, so that the word's changes between pulses add no time point,
+against 65 s with no DAC at all. A gating whose bits came one gate delay after the pulse took 92 s,
+because their edges fell on time points of their own.
+
+NumPy's BLAS first ran on every core, and its idle threads spun through the long record's products: a
+line fit of 2^22 points booked 1.06 s of CPU against 0.24 s on one thread. The model and loop benches keep
+it on one thread.

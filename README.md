@@ -32,39 +32,37 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit dfb98ef (`.ci/run`, which installs what the
-project needs and calls `make test`, here with Debian's `/usr/bin` first on the path), from the bench named
-in its row. `make test` runs `signoff run` on `signoff/sscg.toml`, `signoff/div2_cml.toml` and
-`signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main one, and then prints each
-bench's CPU time at each corner from the runs' own `cpu_s` lines. The run took 953.2 s (15.9 minutes) of
-wall time and 93.0 core-minutes on 8 cores, within CI's 30 minutes and 120 core-minutes. The Run time note
-gives each bench's cost against its budget, and a second clean-clone run, of 770abaf with the machine's
-usual path, took 987.6 s and 93.9 core-minutes. The `loop` bench (24.8 core-minutes against 18) and the
-`window` bench (6.5 against 6) are over their own lines (`runtime` in `signoff/pending`).
+Every figure below comes from the clean-clone CI run of commit 2f6d601 (`.ci/run`, which installs what the
+project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
+`signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages
+run beside the main one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s`
+lines. The run took 2925.6 s (48.8 minutes) of wall time and 270.8 core-minutes on 8 cores, over CI's aims of
+30 minutes and 120 core-minutes on this machine. The benches that the cancelling DAC did not touch cost 2.33
+times what they cost in the earlier CI run of dfb98ef, so on that run's machine the whole would take about
+116 core-minutes and 21 minutes. The Run time note gives each bench's cost against its budget, and four
+lines are over it (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 28.5 s | 0.5 min | ok |
-| python | 10.0 s | 0.2 min | ok |
-| rtl | 48.0 s | 0.8 min | ok |
-| `signoff run signoff/clkbuf.toml` | 58.2 s | 3.1 min | ok |
-| `signoff run signoff/div2_cml.toml` | 56.7 s | 1.3 min | ok |
-| `signoff run signoff/sscg.toml` | 865.9 s | 87.1 min | ok |
-| costs | 0.1 s | 0.0 min | ok |
-| the three configurations at once | 866.7 s | | |
-| total | 953.2 s | 93.0 min | 749 tests passed, 0 failed, exit 0 |
+| build | 94.8 s | 1.5 min | ok |
+| python | 34.9 s | 0.6 min | ok |
+| rtl | 137.3 s | 2.3 min | ok |
+| `signoff run signoff/clkbuf.toml` | 180.2 s | 7.7 min | ok |
+| `signoff run signoff/div2_cml.toml` | 176.7 s | 3.6 min | ok |
+| `signoff run signoff/sscg.toml` | 2657.8 s | 255.1 min | ok |
+| costs | 0.3 s | 0.0 min | ok |
+| the three configurations at once | 2658.3 s | | |
+| total | 2925.6 s | 270.8 min | 871 tests passed, 0 failed, exit 0 |
 
 | Configuration | Verdict of that run |
 |---|---|
 | `signoff/clkbuf.toml` | SIGNOFF PASS |
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 89 of 93 rows and the goal passed, the three deliberate faults of this configuration were caught, and the four rows that failed are listed in `signoff/pending` |
+| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 93 of 97 rows and the goal passed, the three deliberate faults of this configuration were caught, and the four rows that failed are listed in `signoff/pending` |
 
-`signoff run --release`, the release bars with nothing open, was run once on each configuration outside CI,
-while the tree moved from commit 2efa077 to 5ae6a87, which differ only in how the monitor bench reads its
-files. `signoff/clkbuf.toml` and `signoff/div2_cml.toml` ended in SIGNOFF PASS, and
-`signoff/sscg.toml` in SIGNOFF FAIL, because its four unmet rows (`monitor_duty`, `chop_residual`,
-`jitter_ratios`, `loop_oscillator`) may not stay open at a release.
+`signoff run --release`, the release bars with nothing open, was last run on each configuration outside CI
+at commit 5ae6a87, before the cancelling DAC. `signoff/clkbuf.toml` and `signoff/div2_cml.toml` ended in
+SIGNOFF PASS, and `signoff/sscg.toml` in SIGNOFF FAIL, because unmet rows may not stay open at a release.
 
 The CML divider and the core-clock buffer are drawn. Every bench that holds them simulates their merged
 extraction (capacitance only, parallel fingers merged into multi-finger devices) with the kit's
@@ -72,9 +70,9 @@ extraction (capacitance only, parallel fingers merged into multi-finger devices)
 own `pre_layout=0` reading beside it as stretch rows (see the Drawn cells note). The other circuits are
 schematics with the junction areas that the kit's models compute and estimated wire loads. The loop
 figures come from the two-run form that the specification allows when the whole transistor loop would take
-over 30 minutes a corner (see the Run time note). Ten reference cycles run on transistors and are repeated
-on the fitted blocks, and a settling run in the model's deck holds the bias, detector, pump and filter in
-transistors. The model's figures come from the fitted behavioural loop with the whole logic co-simulated,
+over 30 minutes a corner (see the Run time note). Ten reference cycles run on transistors, the cancelling
+DAC among them, and are repeated on the fitted blocks, and a settling run in the model's deck holds the
+bias, detector, pump and filter in transistors beside the fitted DAC. The model's figures come from the fitted behavioural loop with the whole logic co-simulated,
 and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's stock OpenROAD
 flow. A dash marks a corner at which the row is not judged, and ≥ 6.0 marks a divider that halves the top
 of its bench's sweep.
@@ -104,77 +102,91 @@ of its bench's sweep.
 | `phase_skew` (stretch) worst phase skew, 20 samples (ps) | ≤ 5 | 5.119 | 6.034 | 4.115 | `duty` bench | extracted divider and buffer, missed at tt and ss_hot |
 | `pump_current` pump current at code 8 (µA) | 95–105 | 99.47 | — | — | `pfd_cp` bench | schematic |
 | `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 1.402 | 1.277 | 1.4 | `pfd_cp` bench | schematic |
-| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.3207 | 0.1172 | 0.677 | `pfd_cp` bench | schematic |
+| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.3207 | 0.1171 | 0.6769 | `pfd_cp` bench | schematic |
 | `pfd_reset` detector reset pulse (ps) | ≥ 120 | 362.4 | 508.2 | 260.4 | `pfd_cp` bench | schematic |
 | `pump_source_margin_low` source above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 343.9 | 258.4 | 434.7 | `pfd_cp` bench | schematic |
 | `pump_source_margin_high` source above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 154.1 | 63.02 | 237.7 | `pfd_cp` bench | schematic |
 | `pump_sink_margin_low` sinks above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 112.6 | 64.15 | 140.9 | `pfd_cp` bench | schematic |
 | `pump_sink_margin_high` sinks above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 350.9 | 260.5 | 437.8 | `pfd_cp` bench | schematic |
-| `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.03939 | 0.09707 | 0.1622 | `bias` bench | schematic |
+| `qnc_gain` cancelling DAC's step against Icp·T/16, 20 samples (%) | ≤ 5 | 4.182 | 4.201 | 4.664 | `qnc` bench | schematic, cp_out held |
+| `qnc_halves` its positive against its negative words, 20 samples (%) | ≤ 2 | 1.823 | 1.843 | 1.818 | `qnc` bench | schematic, cp_out held |
+| `qnc_pulse` cancelling pulse against four core periods (ps) | ≤ 25 | 2.244 | 7.417 | 3.461 | `mmd` bench | schematic |
+| `qnc_pulses` cancelling pulses checked over every divide value | ≥ 12 | 18 | 18 | 19 | `mmd` bench | schematic |
+| `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.0394 | 0.09717 | 0.1622 | `bias` bench | schematic |
 | `bias_startup` bias starts that end ready | ≥ 1 | 1 | 1 | 1 | `bias` bench | schematic |
 | `bias_start_vset` vset from its settled level at a start's end (mV) | ≤ 5 | 0.2816 | 0.5136 | 0.3865 | `bias` bench | schematic |
-| `bias_start_current` output currents from settled at a start's end (%) | ≤ 1 | 0.001005 | 0.0006453 | 0.001351 | `bias` bench | schematic |
-| `bias_ready_time` enable to ready (µs) | ≤ 0.98 | 0.3891 | 0.4318 | 0.3403 | `bias` bench | schematic |
-| `bias_ready_margin` ready after the currents settle (µs) | ≥ 0 | 0.105 | 0.091 | 0.093 | `bias` bench | schematic |
+| `bias_start_current` output currents from settled at a start's end (%) | ≤ 1 | 0.0008061 | 0.0006446 | 0.001352 | `bias` bench | schematic |
+| `bias_ready_time` enable to ready (µs) | ≤ 0.98 | 0.3891 | 0.4298 | 0.3423 | `bias` bench | schematic |
+| `bias_ready_margin` ready after the currents settle (µs) | ≥ 0 | 0.106 | 0.089 | 0.092 | `bias` bench | schematic |
 | `fmon_reach` prescaler starts reaching the sequence | ≥ 16 | 16 | 16 | 16 | `fmon` bench | schematic |
 | `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.09748 | — | — | `comp` bench | schematic |
 | `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `power` whole loop power (mW) | ≤ 24 | 9.578 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 629.3 | 77.71 | 54.88 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −1.733 | −23.96 | 1.334 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
+| `power` whole loop power (mW) | ≤ 24 | 9.893 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 493.9 | 164.8 | 50.11 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −2.063 | −2.094 | −0.748 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
-| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5854 | 0.5152 | `loop` bench, settling run | as above |
-| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 1.876 | 19.42 | 7.24 | `loop` bench | model against the settling run |
-| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 30 | 28.99 | 29.78 | `step` bench | model fitted to the blocks, divider and buffer extracted |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 7.04 | 7.127 | 6.28 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.501 | 0.5015 | 0.5008 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.93 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5853 | 0.5152 | `loop` bench, settling run | as above |
+| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.056 | 28.89 | 7.838 | `loop` bench | model against the settling run, unmet at ss_hot |
+| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 30.81 | 29.5 | 31.38 | `step` bench | model fitted to the blocks, divider and buffer extracted |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 6.893 | 7.433 | 6.24 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5011 | 0.5014 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.95 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `spread_lock` lock drops while spreading | ≤ 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_off` error after spreading off (ppm) | ±100 | −2.835 | −0.014 | −3.897 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | −3.267 | −1.226 | 2.68 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_cold_hot` lock held, calibrated cold, run hot | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_hot_cold` lock held, calibrated hot, run cold | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 0.5142 | 0.5555 | 0.4585 | `model` bench | model and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 4.065 | 4.123 | 4.053 | `model` bench | model and noise.py estimate, unmet |
-| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −76.76 | −74.11 | −76.82 | `model` bench | noise.py estimate |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.274 | 1.137 | 1.202 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.274 | 1.152 | 1.202 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −77.08 | −74.45 | −77.52 | `model` bench | noise.py estimate |
 | `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
 | `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `logic_checks` logic bench checks made | ≥ 20 | 185 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `reset_unknowns` unknown outputs after reset | ≤ 0 | 0 | — | — | `reset` bench | RTL, Icarus |
-| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.212 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.1698 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.283 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.0822 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_slow` setup slack, slow corner (ns) | ≥ 0 | 0.1931 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_slow` hold slack, slow corner (ns) | ≥ 0 | 0.175 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_setup_fast` setup slack, fast corner (ns) | ≥ 0 | 0.2841 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_hold_fast` hold slack, fast corner (ns) | ≥ 0 | 0.09 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_derate` derate the timing used (%) | ≥ 5 | 5 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_route` detailed-route violations | ≤ 0 | 0 | — | — | `flow` bench | routed logic |
 | `flow_clock_gates` clock gates in the routed logic | ≥ 13 | 13 | — | — | `flow` bench | routed logic |
-| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.695 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.8368 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.419 | — | — | `flow` bench | routed logic, OpenSTA |
-| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.315 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_slow` clock-gating setup slack, slow corner (ns) | ≥ 0 | 1.65 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_slow` clock-gating hold slack, slow corner (ns) | ≥ 0 | 0.9361 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_setup_fast` clock-gating setup slack, fast corner (ns) | ≥ 0 | 3.408 | — | — | `flow` bench | routed logic, OpenSTA |
+| `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.3499 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_*_slow`, `flow_*_fast` check_setup warnings, seven classes at slow and fast (14 rows) | 0 | 0 | — | — | `flow` bench | routed logic, OpenSTA |
-| `logic_power` routed logic power (mW) | ≤ 24 | 12.55 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
-| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.13 | — | — | `power` plus `logic_power` | as the two rows |
+| `logic_power` routed logic power (mW) | ≤ 24 | 12.25 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
+| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.14 | — | — | `power` plus `logic_power` | as the two rows |
 | `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | 1.558 | 2.708 | 0.9 | `monitor` bench, the search replayed on each sample's detector and string | schematic, trips and kicks from the corner tables, unmet at tt and ss_hot |
 | `chop_residual` detector's chop residual, 20 samples (points) | ≤ 0.4 | 1.441 | — | — | `monitor` bench, detector deck | schematic, unmet |
 
-Four rows are unmet in this run: `monitor_duty`, `chop_residual`, `jitter_ratios` and `loop_oscillator`. Each stands in
-`signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows missed, which gates
-nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the tool's reading of the buffer,
-`buf_duty_tool`, at ss_hot (1.013 points against 1).
+Four rows are unmet in this run: `monitor_duty`, `chop_residual`, `loop_oscillator` and `model_match` at
+ss_hot. Each stands in `signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows
+missed, which gates nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the tool's
+reading of the buffer, `buf_duty_tool`, at ss_hot (1.012 points against 1).
 
-The row `jitter_ratios` is the project's own. At ratios 12.94 and 13.67 the MASH 1-1 idles in tones, and
-the model's noiseless runs give 3.59 to 4.09 ps of deterministic jitter there against at most 0.003 ps at
-13.33, beside about 0.5 ps of random jitter. The monitor's row `monitor_duty` is judged over 20 samples at
-each corner by replaying the search exactly on each sample's detector and string in transistors, with the
-comparator's trips and the code steps' kicks from one run a corner. It reads within 0.90 points at ff_cold
-but 1.558 points at tt and 2.708 points at ss_hot, because the detector's phase gates and input stage
-threshold the tap's own 30 to 60 ps edges before the chop, so their mismatch reaches the reading (row
-`chop_residual`, see the Duty-cycle monitor note). The row `loop_oscillator` repeats the ten-cycle
-transistor run on the fitted blocks from the same vtune, codes and reference edges. At tt the fitted
-oscillator held at the transistor run's vtune runs about 6,620 ppm from the transistor's, and the divider
-corrections differ by 629 % of the transistor's largest. The transistor oscillator's varactor gates relax
-for tens of nanoseconds after any change of swing, and the fitted oscillator has no such pole on its
-tuning input (Loop failure note).
+`jitter` and `jitter_ratios` hold at every corner with the modulator's error cancelled. The model bench
+runs `rtl/mash2.sv` itself for 2^22 reference cycles from reset at 12.94, 13.33 and 13.67 and passes the
+divider's phase error, less the DAC's fitted charge and folded by the pump's fitted up/down ratio, through
+the loop fitted at that corner, at both ends of the gain that calibration leaves. With cancellation off the
+same records read 6.53 ps at tt at 13.33, at the high end of the gain. With it on the modulator's part reads
+1.08 ps there, and at ss_hot and ff_cold the low end of the gain, where the random estimate is largest,
+sets the row (Jitter and phase noise in the datasheet). The DAC is fitted with cp_out free on the filter,
+where its charge a step is about 8 % below the pump's, the lower bound of its gain in the loop
+(`qnc-loop-gain`).
+
+The monitor's row `monitor_duty` is judged over 20 samples at each corner by replaying the search exactly on
+each sample's detector and string in transistors, with the comparator's trips and the code steps' kicks from
+one run a corner. It reads within 0.90 points at ff_cold but 1.558 points at tt and 2.708 points at ss_hot,
+because the detector's phase gates and input stage threshold the tap's own 30 to 60 ps edges before the
+chop, so their mismatch reaches the reading (row `chop_residual`, see the Duty-cycle monitor note). The row
+`loop_oscillator` repeats the ten-cycle transistor run on the fitted blocks from the same vtune, codes and
+reference edges. At tt the fitted oscillator held at the transistor run's vtune runs about 6,640 ppm from
+the transistor's, and the divider corrections differ by 494 % of the transistor's largest. The transistor
+oscillator's varactor gates relax for tens of nanoseconds after any change of swing, and the fitted
+oscillator has no such pole on its tuning input (Loop failure note). The row `model_match` compares the
+settling run's transistor detector and pump with the fitted ones from the same held start. It read 19.42 %
+at ss_hot before the DAC and reads 28.89 % now, because the DAC's static charge holds the loop about 150 ps
+off centre and the two pumps part during the pull-in (cancelling DAC failure note).
 
 Two findings on the oscillator stand open beside the rows. The `vco` bench measures each point in 3.4 ns
 runs, and scratch 150 ns transients of its own circuit settle 1.1 % lower at tt (band 6 at 0.57 V) and
@@ -184,16 +196,18 @@ the bias block's own current on the tail, the oscillator's frequency rests on it
 behind a filter of some 26 µs and keeps the level its start gives it: band 7 at 0.30 V at ff_cold runs at
 4.0676 GHz from a small kick and at 4.1333 GHz from a start near full swing, 6 mV of tail gate apart
 (`vco-two-states`). The model's fit starts near full swing, so in this run it reads band 7 up to
-4.133 GHz at ff_cold, and its run at ratio 13.67 there stays in band 7 and reads 3.74 ps. At the lower
+4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.19 ps. At the lower
 level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
-The goal `whole_power_mw` is met at 22.13 mW, the loop's 9.578 mW and the routed logic's 12.55 mW. The
+The goal `whole_power_mw` is met at 22.14 mW, the loop's 9.893 mW and the routed logic's 12.25 mW. The
 ten-cycle run at tt holds the IP's top whole, so the loop's figure includes the monitor's string and
-comparator. From its own simulated activity in LOCK the routed logic draws 5.36 mW (`power_lock_mw` of the `flow` bench,
-no row). `doc/phase_noise_tt.png` shows the random part of the jitter by source, `doc/tuning_tt.png` the
-tuning curves, and `doc/lock_tt.png` the lock from reset. The three plots were drawn by `make tuning`,
-`make loop` and `make phase-noise` at tt on commit 354afbe, whose circuits are those of the CI run. The
-tuning curves come from the `vco` bench, which reads above the settled oscillator (`vco-bench-settling`). The motive-spread datasheet carries every
+comparator and the cancelling DAC (about 0.33 mW). From its own simulated activity in LOCK the routed logic
+draws 5.32 mW (`power_lock_mw` of the `flow` bench, no row). `doc/phase_noise_tt.png` shows the random part
+of the jitter by source, `doc/tuning_tt.png` the tuning curves, and `doc/lock_tt.png` the lock from reset.
+The three plots were drawn by `make tuning`, `make loop` and `make phase-noise` at tt on commit 354afbe,
+before the cancelling DAC, so the phase-noise plot has no term of the DAC and the lock plot comes from a
+loop without it. The tuning curves come from the `vco` bench, which reads above the settled oscillator
+(`vco-bench-settling`). The motive-spread datasheet carries every
 figure, the pins, the registers and the open items.
 
 The two drawn cells pass DRC in the kit's KLayout deck and LVS by Magic and netgen in their own
