@@ -970,11 +970,9 @@ def model_mode():
         key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
         jitter_loop = ratio_loop(model, oscillator, jitter_ratio)
         divides, words = quantisation.modulator_record(program, corner.folder, jitter_ratio)
-        phase = quantisation.phase_error(divides, words)
         core = jitter_ratio * REF_FREQUENCY
-        reset = detector["treset"] * core
-        errors = {"on": quantisation.pump_referred(phase, detector["ratio"], reset, dac["gain"], words) / core,
-                  "off": quantisation.pump_referred(phase, detector["ratio"], reset) / core}
+        errors = {state: quantisation.loop_error(divides, words, core, detector["ratio"], detector["treset"], gain)
+                  for state, gain in (("on", dac["gain"]), ("off", 0.0))}
         ends = {}
         for end, gain in (("low", low), ("high", high)):
             random_ps = float(noise.random_jitter(corner, jitter_loop, gain=gain)["rss"])

@@ -755,41 +755,35 @@ def balance_point(offsets, charges):
     return float(np.interp(0.0, charges, offsets))
 
 
-def pump_noise(corner, loop, vlock):
-    """Pump current density idle and sinking, with vtune held (A^2/Hz)."""
+def held_noise(corner, loop, vlock, name, template, states, what):
+    """Output current densities (A^2/Hz) of a deck's two states with cp_out held at vlock, each state's
+    spectrum written to the file that its name gives the deck."""
     work = budget(corner)
-    if "pump" in work.results:
-        return work.results["pump"]
+    if name in work.results:
+        return work.results[name]
     values = {"header": corner.header, "netlist": corner.netlist,
               "codes": code_sources({"icp_code": loop.get("icp_code", 8)}, corner.vdd).split("\nVband")[0],
-              "vtune": f"{vlock:.4f}", "vdd": f"{corner.vdd:g}", "idle": "noise_pump_idle.raw",
-              "sinking": "noise_pump_sink.raw"}
-    work.run("noise_pump", "pump_noise.sp", values)
-    f_idle, idle, _, _ = device_spectra(work.path("noise_pump_idle.raw"))
-    f_sink, sink, _, _ = device_spectra(work.path("noise_pump_sink.raw"))
-    if not np.allclose(f_idle, f_sink):
-        raise measure.MeasureError("the pump's two noise runs differ in frequency")
-    work.results["pump"] = (f_idle, idle, sink)
-    return work.results["pump"]
+              "vtune": f"{vlock:.4f}", "vdd": f"{corner.vdd:g}"}
+    values.update({state: f"{name}_{state}.raw" for state in states})
+    work.run(name, template, values)
+    (f_first, first, _, _), (f_second, second, _, _) = (device_spectra(work.path(f"{name}_{state}.raw"))
+                                                        for state in states)
+    if not np.allclose(f_first, f_second):
+        raise measure.MeasureError(f"{what}'s two noise runs differ in frequency")
+    work.results[name] = (f_first, first, second)
+    return work.results[name]
+
+
+def pump_noise(corner, loop, vlock):
+    """Pump current density idle and sinking, with vtune held (A^2/Hz)."""
+    return held_noise(corner, loop, vlock, "noise_pump", "pump_noise.sp", ("idle", "sinking"), "the pump")
 
 
 def dac_noise(corner, loop, vlock):
     """Cancelling DAC's output current density between pulses and during one at word 0, with cp_out held
     (A^2/Hz)."""
-    work = budget(corner)
-    if "dac" in work.results:
-        return work.results["dac"]
-    values = {"header": corner.header, "netlist": corner.netlist,
-              "codes": code_sources({"icp_code": loop.get("icp_code", 8)}, corner.vdd).split("\nVband")[0],
-              "vtune": f"{vlock:.4f}", "vdd": f"{corner.vdd:g}", "idle": "noise_qnc_idle.raw",
-              "pulsing": "noise_qnc_pulsing.raw"}
-    work.run("noise_qnc", "qnc_noise.sp", values)
-    f_idle, idle, _, _ = device_spectra(work.path("noise_qnc_idle.raw"))
-    f_on, on, _, _ = device_spectra(work.path("noise_qnc_pulsing.raw"))
-    if not np.allclose(f_idle, f_on):
-        raise measure.MeasureError("the cancelling DAC's two noise runs differ in frequency")
-    work.results["dac"] = (f_idle, idle, on)
-    return work.results["dac"]
+    return held_noise(corner, loop, vlock, "noise_qnc", "qnc_noise.sp", ("idle", "pulsing"),
+                      "the cancelling DAC")
 
 
 def pump_sampled(f, source_f, density, widths, period):

@@ -165,12 +165,12 @@ def pump_referred(error, up_down=1.0, reset=0.0, dac_gain=0.0, words=None):
     return referred(0.5 * (low + high))
 
 
-def time_error(divides, clock):
-    """Divider's time error (s) at each edge: the running sum of N less its mean, in periods of clock."""
-    values = np.asarray(divides, dtype=float)
-    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
-        raise measure.MeasureError("the divide values are not a finite sequence")
-    return np.cumsum(values - np.mean(values)) / clock
+def loop_error(divides, words, clock, up_down=1.0, reset=0.0, dac_gain=0.0):
+    """Time error (s) that the loop integrates at each edge, from a record's divide values and words, with the
+    pump's up/down ratio, the detector's reset (s) and the DAC's gain on the words (0 leaves them out)."""
+    phase = phase_error(divides, words)
+    cancelling = words if dac_gain else None
+    return pump_referred(phase, up_down, reset * clock, dac_gain, cancelling) / clock
 
 
 def band_rms(error, response, rate=REF_FREQUENCY, band=BAND):
@@ -228,18 +228,6 @@ def record_jitter(error, response, rate=REF_FREQUENCY, band=BAND, window=WINDOW_
                for k in range(count)]
     return {"whole": band_rms(error, response, rate, band), "least": float(min(windows)),
             "worst": float(max(windows)), "windows": windows}
-
-
-def white_jitter(fclock, rate=REF_FREQUENCY, band=BAND):
-    """Closed form of white MASH 1-1 quantisation with no loop in band (s rms).
-
-    The divider's error (1 - z^-1) e, e uniform over one clock period, has the one-sided density
-    (2 / 12) / rate * 4 sin^2(pi f / rate) / fclock^2, whose integral is taken exactly.
-    """
-    def integral(f):
-        return f / 2 - rate / (4 * np.pi) * np.sin(2 * np.pi * f / rate)
-
-    return float(np.sqrt((8 / 12) / rate * (integral(band[1]) - integral(band[0]))) / fclock)
 
 
 if __name__ == "__main__":

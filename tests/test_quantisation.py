@@ -18,9 +18,29 @@ FCORE = 2e9
 
 
 def white_record(cycles, seed=7):
-    """Divide values of a MASH 1-1 with white quantisation, x + (1 - z^-1)^2 e, e uniform over a period."""
+    """Divide values of a MASH 1-1 with white quantisation, x + (1 - z^-1)^2 e, e uniform over a period, and
+    the words that difference 16 e truncated, as the modulator's do."""
     e = np.random.default_rng(seed).uniform(0.0, 1.0, cycles + 2)
-    return 13 + 1 / 3 + e[2:] - 2 * e[1:-1] + e[:-2]
+    levels = np.floor(16 * e)
+    return 13 + 1 / 3 + e[2:] - 2 * e[1:-1] + e[:-2], levels[2:] - levels[1:-1]
+
+
+def white_error(cycles, clock, seed=7):
+    """Time error of a white record through a matched pump with no cancellation, as the bench forms it."""
+    divides, words = white_record(cycles, seed)
+    return quantisation.loop_error(divides, words, clock)
+
+
+def white_jitter(fclock, rate=FREF, band=quantisation.BAND):
+    """Closed form of white MASH 1-1 quantisation with no loop in band (s rms).
+
+    The divider's error (1 - z^-1) e, e uniform over one clock period, has the one-sided density
+    (2 / 12) / rate * 4 sin^2(pi f / rate) / fclock^2, whose integral is taken exactly.
+    """
+    def integral(f):
+        return f / 2 - rate / (4 * np.pi) * np.sin(2 * np.pi * f / rate)
+
+    return float(np.sqrt((8 / 12) / rate * (integral(band[1]) - integral(band[0]))) / fclock)
 
 
 def everywhere(f):
@@ -34,27 +54,34 @@ def brick_wall(corner):
 class WhiteQuantisation(unittest.TestCase):
     def test_open_band(self):
         print("quantisation: white MASH 1-1 with no loop against its closed-form integral")
-        error = quantisation.time_error(white_record(1 << 18), FCORE)
+        error = white_error(1 << 18, FCORE)
         figure = quantisation.band_rms(error, everywhere)
-        self.assertAlmostEqual(figure / quantisation.white_jitter(FCORE), 1.0, delta=0.03)
+        self.assertAlmostEqual(figure / white_jitter(FCORE), 1.0, delta=0.03)
 
     def test_known_loop(self):
         print("quantisation: white MASH 1-1 through a 1.5 MHz brick-wall loop against its closed form")
-        error = quantisation.time_error(white_record(1 << 18, seed=11), FCORE)
+        error = white_error(1 << 18, FCORE, seed=11)
         figure = quantisation.band_rms(error, brick_wall(1.5e6))
-        expected = quantisation.white_jitter(FCORE, band=(quantisation.BAND[0], 1.5e6))
+        expected = white_jitter(FCORE, band=(quantisation.BAND[0], 1.5e6))
         self.assertAlmostEqual(figure / expected, 1.0, delta=0.03)
+
+    def test_cancelled_record(self):
+        print("quantisation: the words at the DAC's full gain take a white record's error down by more than ten")
+        divides, words = white_record(1 << 17, seed=9)
+        whole = quantisation.band_rms(quantisation.loop_error(divides, words, FCORE), everywhere)
+        left = quantisation.band_rms(quantisation.loop_error(divides, words, FCORE, dac_gain=1.0), everywhere)
+        self.assertLess(left, whole / 10)
 
     def test_clock_scales(self):
         print("quantisation: the figure follows the clock that the divider counts")
-        error = quantisation.time_error(white_record(1 << 17), FCORE)
-        slower = quantisation.time_error(white_record(1 << 17), FCORE / 2)
+        error = white_error(1 << 17, FCORE)
+        slower = white_error(1 << 17, FCORE / 2)
         ratio = quantisation.band_rms(slower, everywhere) / quantisation.band_rms(error, everywhere)
         self.assertAlmostEqual(ratio, 2.0, places=6)
 
     def test_closed_form_value(self):
         print("quantisation: the closed form over the whole band is one sixth of a period squared")
-        whole = quantisation.white_jitter(FCORE, band=(0.0, FREF / 2))
+        whole = white_jitter(FCORE, band=(0.0, FREF / 2))
         self.assertAlmostEqual(whole * FCORE, np.sqrt(1 / 6), places=9)
 
     def test_linear_estimate_agrees(self):
@@ -65,7 +92,7 @@ class WhiteQuantisation(unittest.TestCase):
             g = loop_filter.open_loop(f, loop_filter.impedances(f, *values)[1])
             return np.abs(g / (1 + g)) ** 2
 
-        error = quantisation.time_error(white_record(1 << 18, seed=3), FCORE)
+        error = white_error(1 << 18, FCORE, seed=3)
         figure = quantisation.band_rms(error, response)
         f = np.logspace(4, np.log10(30e6), 4000)
         g = loop_filter.open_loop(f, loop_filter.impedances(f, *values)[1])
@@ -75,8 +102,8 @@ class WhiteQuantisation(unittest.TestCase):
 
 class Windows(unittest.TestCase):
     def setUp(self):
-        quiet = quantisation.time_error(white_record(300_000, seed=5), FCORE) * 0.25
-        loud = quantisation.time_error(white_record(300_000, seed=6), FCORE)
+        quiet = white_error(300_000, FCORE, seed=5) * 0.25
+        loud = white_error(300_000, FCORE, seed=6)
         self.pieces = (quiet, loud)
 
     def test_both_orders(self):
@@ -162,8 +189,10 @@ class Garbled(unittest.TestCase):
 
     def test_not_finite(self):
         print("quantisation: a divide sequence with a NaN fails")
+        divides, words = white_record(1000)
+        divides[500] = np.nan
         with self.assertRaises(measure.MeasureError):
-            quantisation.time_error([13.0, np.nan, 14.0], FCORE)
+            quantisation.loop_error(divides, words, FCORE)
 
     def test_too_short_for_band(self):
         print("quantisation: a record that cannot resolve 10 kHz fails")
@@ -172,7 +201,7 @@ class Garbled(unittest.TestCase):
 
     def test_bad_response(self):
         print("quantisation: a response that is not a finite power gain fails")
-        error = quantisation.time_error(white_record(1 << 17), FCORE)
+        error = white_error(1 << 17, FCORE)
         with self.assertRaises(measure.MeasureError):
             quantisation.band_rms(error, lambda f: -np.ones(len(f)))
         with self.assertRaises(measure.MeasureError):
