@@ -180,7 +180,8 @@ fitted ones from a held start whose frequency error drives the phase error to +9
 transistor pump brings the loop back up to 358 ps sooner than the fitted one. The comparison (row
 ``model_match``) read 19.42 % at ss_hot before the DAC and reads 29.0 % with it. The same two runs read
 20.7 % with cancellation off in both and 21.5 % with the fitted DAC's static charge set to zero (scratch
-runs of the loop bench's decks at ss_hot). The row stays open: a DAC whose static charge is near zero, for
+runs of the loop bench's decks at ss_hot, made while the behavioural DAC's bits still ramped at the word's
+changes, where the comparison read 29.0 %). The row stays open: a DAC whose static charge is near zero, for
 example a fixed sink trimmed against the units' share with the dump, and a fitted pump that follows the
 transistor pump through long pulses are the levers.
 
