@@ -23,7 +23,10 @@ This machine is slower than the one of the runs below: the benches that the DAC 
 ``vco_startup``, ``drift``, ``fmon``, ``bias``, ``pfd_cp``, ``window``, ``duty``, ``monitor``, ``comp`` and
 the drawn cells' configurations) cost 75.1 core-minutes here against 32.2 in the run of dfb98ef, 2.33 times
 as much, and the ``vco`` bench at tt alone took 155.4 s of CPU against 70.8 s. Scaled by 2.33, the run is
-about 116 core-minutes on that machine, within 120, and about 21 minutes of wall time, within 30.
+about 116 core-minutes on that machine, within 120, and about 21 minutes of wall time, within 30. A second
+clean-clone run, of bd4ec4f, whose code differs only in how the tests reach the long record and in one
+shared noise function, took 2653.1 s (44.2 minutes) and 250.8 core-minutes, passed with 872 tests, and gave
+every row's figure at every corner exactly as the run of 2f6d601.
 
 .. list-table::
    :header-rows: 1

@@ -39,8 +39,9 @@ run beside the main one, and then prints each bench's CPU time at each corner fr
 lines. The run took 2925.6 s (48.8 minutes) of wall time and 270.8 core-minutes on 8 cores, over CI's aims of
 30 minutes and 120 core-minutes on this machine. The benches that the cancelling DAC did not touch cost 2.33
 times what they cost in the earlier CI run of dfb98ef, so on that run's machine the whole would take about
-116 core-minutes and 21 minutes. The Run time note gives each bench's cost against its budget, and four
-lines are over it (`runtime` in `signoff/pending`).
+116 core-minutes and 21 minutes. A second clean-clone run, of bd4ec4f, took 44.2 minutes and 250.8
+core-minutes and gave every row's figure exactly as this one. The Run time note gives each bench's cost
+against its budget, and four lines are over it (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
