@@ -321,6 +321,10 @@ registers. A reference cycle is 6.667 ns.
      - until a recalibration request or ENABLE is cleared
      - —
 
+Keep ENABLE low for at least 15 µs before you set it again. The oscillator's tail filter is bypassed only from a
+timer that needs that long to reset, and an earlier enable runs the calibration while the tail current is still
+settling.
+
 Hold is released 833 cycles (5.55 µs) plus the BIAS time after reset. The lock-time row measures the
 whole sequence, to within 100 ppm of the target, in the model. Recalibration never starts by itself. You
 must not request it while the cores run on the clock, because it opens the loop.

@@ -74,7 +74,9 @@ reset is released. The loop then has 4.1 µs to settle within 100 ppm of the 10 
 amplitude and the filter's C1 its charge to 0.57 V. SETTLE returns C1 to 0.57 V after the reach
 counts have pulled it to 0.30 and 0.85 V, so that the loop closes from the preset.
 
-Clearing ``CONTROL.ENABLE`` goes to OFF from any state. Writing 1 to ``CONTROL.RECAL`` restarts the
+Clearing ``CONTROL.ENABLE`` goes to OFF from any state. Keep ENABLE low for at least 15 µs before you set it
+again. The oscillator's tail filter is bypassed only from a timer that needs that long to reset, and an earlier
+enable runs the calibration while the tail current is still settling. Writing 1 to ``CONTROL.RECAL`` restarts the
 sequence at BIAS from any state but OFF. Recalibration never starts by itself, and you must not
 request it while the cores run on the clock, because the loop is opened.
 
