@@ -14,6 +14,13 @@ WINDOW = (0.30, 0.85)
 TUNE_POINTS = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
 MIDDLE = 0.57
 
+# Divider lag of the pump fits' one-sided spans and the bound of the load fit's train, about the largest that
+# a phase step's pull-in reaches; the train's length, seed and the cycles it leaves out at its start
+LOAD_LAG = 0.9e-9
+LOAD_CYCLES = 60
+LOAD_SEED = 1
+LOAD_SKIP = 10
+
 # Chains of band openings, one oscillator each, with the extra tune levels of each chain.
 # A chain only ever opens bank switches, because a closing switch leaves its bank node to
 # discharge through 40 kOhm, which moves the frequency by up to 100 MHz for tens of ns.
@@ -343,14 +350,191 @@ def pump_fit(corner):
     pump["ron"] = max((unloaded + 0.03 - loaded) / current, 1.0)
     pump["offset"] = spice.echoed(log, "rest")
 
+    # Keep the source's gate at rest and its current at its limit, which bound the replica loop's trim
+    pump["gate"] = spice.echoed(log, "gate")
+    pump["up_limit"] = spice.echoed(log, "up_limit")
+    pump["gate_top"] = corner.vdd - pump["gate"]
+    if not 0 < pump["gate"] < corner.vdd or pump["up_limit"] <= pump["dn3"]:
+        raise measure.MeasureError(f"the pump's source gate {pump['gate']:.3f} V or its limit "
+                                   f"{pump['up_limit'] * 1e6:.1f} uA is out of range")
+
     # Express the presets as fractions of vdd, 00, 01, 10, 11
     pump["presets"] = [spice.echoed(log, f"vset{code}") / corner.vdd for code in range(4)]
     sinks = " ".join(f"{pump['dn' + str(bit)] * 1e6:.2f}" for bit in range(4))
     print(f"fit: pump sinks {sinks} uA, rest "
-          f"{pump['offset'] * 1e9:.2f} nA, vsat {pump['vsat'] * 1e3:.0f} mV, hold {pump['ron']:.0f} ohm after "
+          f"{pump['offset'] * 1e9:.2f} nA, vsat {pump['vsat'] * 1e3:.0f} mV, source gate {pump['gate']:.3f} V and "
+          f"limit {pump['up_limit'] * 1e6:.0f} uA, hold {pump['ron']:.0f} ohm after "
           f"{pump['rout']:.0f} ohm, presets {' '.join(f'{level * corner.vdd:.3f}' for level in pump['presets'])} V",
           flush=True)
     return pump
+
+
+def clock_levels(spans, vdd, period=1 / 150e6, start=10e-9, edge=50e-12):
+    """PWL points of the reference and the divided clock for spans of (cycles, divider lag), each clock
+    high for half a period."""
+    levels = {"ref": [(0.0, 0.0)], "div": [(0.0, 0.0)]}
+    cycle = 0
+    for cycles, lag in spans:
+        for _ in range(cycles):
+            time = start + cycle * period
+            for name, edge_time in (("ref", time), ("div", time + lag)):
+                levels[name] += [(edge_time, 0.0), (edge_time + edge, vdd), (edge_time + period / 2, vdd),
+                                 (edge_time + period / 2 + edge, 0.0)]
+            cycle += 1
+    stop = start + cycle * period
+    return {name: " ".join(f"{time:.6e} {level:.4g}" for time, level in points) for name, points in levels.items()}, stop
+
+
+def grid_fit(values, terms, target):
+    """Least squares of target on the columns terms(value) for every value of a grid, and the best of them:
+    its RMS residual, value and coefficients."""
+    best = None
+    for value in values:
+        columns = terms(value)
+        coefficients, *_ = np.linalg.lstsq(columns, target, rcond=None)
+        residual = float(np.sqrt(np.mean((columns @ coefficients - target) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, float(value), coefficients)
+    return best
+
+
+def amplifier_fit(error, rise, grid):
+    """Replica amplifier from its input error and the gate's rise, both sampled every grid seconds:
+    rise = slew * integral of tanh(error/vlin) + kick tanh(error/vlin), by least squares over a grid of vlin.
+    Returns vlin, slew, kick and the RMS residual."""
+    def terms(vlin):
+        shape = np.tanh(error / vlin)
+        return np.column_stack([np.cumsum(shape) * grid, shape])
+
+    residual, vlin, (slew, kick) = grid_fit(np.arange(0.005, 0.3, 0.0025), terms, rise)
+    return vlin, float(slew), float(kick), residual
+
+
+def node_fit(rise, steps, charges, sink, starts, grid):
+    """Source's slope and the replica node's capacitance from the gate's rise (every grid seconds) and, for the
+    cycles that start at the indices starts, the node's steps and the charges that the output took:
+    crep step = integral of sink (exp(-rise/vslope) - 1) - charge, by least squares over a grid of vslope.
+    Returns vslope, crep and the RMS residual of the steps."""
+    best = None
+    for vslope in np.arange(0.015, 0.4, 0.001):
+        kept = np.add.reduceat(sink * (np.exp(-rise / vslope) - 1) * grid, starts)[:len(starts)] - charges
+        inverse = float(np.dot(kept, steps) / np.dot(kept, kept))
+        residual = float(np.sqrt(np.mean((steps - inverse * kept) ** 2)))
+        if inverse > 0 and (best is None or residual < best[0]):
+            best = (residual, float(vslope), 1 / inverse)
+    if best is None:
+        raise measure.MeasureError("the replica node did not follow the pump's unsteered charge")
+    residual, vslope, crep = best
+    return vslope, crep, residual
+
+
+def scale_fit(lags, share, net, detector):
+    """Source and sink currents and the down output's skew from each cycle's divider lag, the source's mean
+    share and its charge less the rest current's: net = a share (tf - tu) - b (tf - td), tu = tup,
+    td = lag + tdn + skew, tf = max(tu, td) + treset, by least squares over a grid of skew.
+    Returns skew, a, b and the RMS residual."""
+    def terms(skew):
+        tu = np.full(len(lags), detector["tup"])
+        td = lags + detector["tdn"] + skew
+        tf = np.maximum(tu, td) + detector["treset"]
+        return np.column_stack([share * (tf - tu), -(tf - td)])
+
+    residual, skew, (source, drain) = grid_fit(np.arange(-100e-12, 100.5e-12, 0.5e-12), terms, net)
+    return skew, float(source), float(drain), residual
+
+
+def replica_fit(corner, pump, vout=MIDDLE, grid=50e-12, period=1 / 150e6):
+    """The pump's replica loop, from spans of one-sided phase errors on the detector and pump cells at code 8
+    into a held output.
+
+    The source's current is share Idn, share = exp(-(g - g0)/vslope) with g its gate, and the replica node
+    keeps what the source gives beyond the sink and the output does not take, crep d(rep)/dt =
+    Idn (share - 1) - i(out). The amplifier moves the gate as g - g0 = slew * integral of tanh(e/vlin) +
+    kick tanh(e/vlin), with e the replica node's rise over the output since the operating point. Each
+    relation is fitted by least squares over a grid of its one nonlinear parameter. The output is held,
+    so that the amplifier's input carries no ripple of the filter.
+    """
+    spans = ((30, LOAD_LAG), (15, 0.0), (15, LOAD_LAG / 3), (30, -LOAD_LAG), (15, 0.0), (15, -LOAD_LAG / 3), (10, 0.0))
+    start = 10e-9
+    text, stop = clock_levels(spans, corner.vdd, period, start)
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vout=f"{vout:.4f}",
+                  tstop=f"{stop:.6e}", waveform="fit_replica.txt", **text)
+    spice.run(corner.folder, "fit_replica", spice.fill("fit_replica.sp", values))
+    names = ["v(xcp.rep)", "v(xcp.gate)", "i(vout)"]
+    data = measure.read_wrdata(os.path.join(corner.folder, "fit_replica.txt"), names)
+    time = np.arange(0.0, stop, grid)
+    rep, gate = (np.interp(time, data["time"], data[name]) for name in names[:2])
+    error = rep - rep[0]
+    rise = gate - gate[0]
+    if np.ptp(rise) < 1e-3 or np.ptp(error) < 1e-3:
+        raise measure.MeasureError(f"the replica loop did not move (gate {np.ptp(rise) * 1e3:.2f} mV, "
+                                   f"replica node {np.ptp(error) * 1e3:.2f} mV)")
+
+    # Fit the amplifier, then the source and the replica node
+    vlin, slew, kick, amp_residual = amplifier_fit(error, rise, grid)
+
+    # Integrate the output's current into each cycle's charge, and take the node's step in each cycle
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (data["i(vout)"][1:] + data["i(vout)"][:-1])
+                                                  * np.diff(data["time"]))])
+    charge = np.interp(time, data["time"], cumulative)
+    count = int(round(period / grid))
+    first = int(round((start - 2e-9) / grid))
+    starts = np.arange(first, len(time) - count, count)
+    steps = rep[starts + count] - rep[starts]
+    charges = charge[starts + count] - charge[starts]
+    vslope, crep, rep_residual = node_fit(rise, steps, charges, pump["dn3"], starts, grid)
+    if amp_residual > 0.2 * np.ptp(rise) or rep_residual > 0.2 * np.ptp(steps):
+        raise measure.MeasureError(f"the replica loop's fit is poor: gate {amp_residual * 1e3:.2f} mV of "
+                                   f"{np.ptp(rise) * 1e3:.2f}, node {rep_residual * 1e3:.3f} mV of "
+                                   f"{np.ptp(steps) * 1e3:.3f} a cycle")
+    replica = {"crep": crep, "slew": float(slew), "vlin": vlin, "kick": float(kick), "vslope": vslope}
+    print(f"fit: replica node {crep * 1e12:.2f} pF, amplifier {slew * 1e-6:.4f} V/us and {kick * 1e3:.2f} mV over "
+          f"{vlin * 1e3:.1f} mV, source {vslope * 1e3:.1f} mV a neper; gate within {amp_residual * 1e3:.2f} mV of "
+          f"{np.ptp(rise) * 1e3:.1f}, node within {rep_residual * 1e3:.3f} mV of {np.ptp(steps) * 1e3:.3f} a cycle",
+          flush=True)
+    return replica
+
+
+def pump_load_fit(corner, pump, detector, replica, cin, vout=MIDDLE, cycles=LOAD_CYCLES, grid=50e-12,
+                  period=1 / 150e6):
+    """The source's and the sink's scales in the filter's load, and the down output's skew, from a train of
+    phase errors on the detector and pump cells at code 8 into the filter cell and the tune input.
+
+    Each cycle's charge into the filter is fitted as Q = a share (tf - tu) - b (tf - td) + offset T on the
+    fitted detector's timing, tu = tup, td = lag + tdn + skew and tf = max(tu, td) + treset, with share from
+    the source's gate as the replica fit gives it. a and b against the held fits' currents are the scales,
+    and the skew is fitted over a grid.
+    """
+    lags = np.random.default_rng(LOAD_SEED).uniform(-LOAD_LAG, LOAD_LAG, cycles)
+    start = 10e-9
+    text, stop = clock_levels([(1, lag) for lag in lags], corner.vdd, period, start)
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vout=f"{vout:.4f}",
+                  cin=f"{cin:.4e}", tstop=f"{stop:.6e}", waveform="fit_pump_load.txt", **text)
+    spice.run(corner.folder, "fit_pump_load", spice.fill("fit_pump_load.sp", values))
+    data = measure.read_wrdata(os.path.join(corner.folder, "fit_pump_load.txt"), ["v(xcp.gate)", "v(charge)"])
+    time = np.arange(0.0, stop, grid)
+    gate, charge = (np.interp(time, data["time"], data[name]) for name in ("v(xcp.gate)", "v(charge)"))
+    share = np.exp(-(gate - gate[0]) / replica["vslope"])
+    count = int(round(period / grid))
+    first = int(round((start - 2e-9) / grid))
+    starts = np.arange(first, first + cycles * count, count)
+    charges = (charge[starts + count] - charge[starts]) * 1e-12
+    pulse = np.add.reduceat(share * grid, starts)[:cycles] / period
+    net = charges - pump["offset"] * period
+
+    # Leave out the first cycles, in which the filter's and the replica loop's ripple builds up
+    keep = np.arange(cycles) >= LOAD_SKIP
+    skew, source, drain, residual = scale_fit(lags[keep], pulse[keep], net[keep], detector)
+    sink = pump["dn3"]
+    up_scale = float(source / (detector["ratio"] * sink))
+    dn_scale = float(drain / sink)
+    if residual > 0.05 * np.ptp(net[keep]) or not (0.5 < up_scale < 1.5 and 0.5 < dn_scale < 1.5):
+        raise measure.MeasureError(f"the pump's load fit is poor: scales {up_scale:.3f} (source) and {dn_scale:.3f} "
+                                   f"(sink), charge within {residual * 1e15:.2f} fC of {np.ptp(net) * 1e15:.1f}")
+    print(f"fit: pump in the filter's load, source {up_scale:.4f} and sink {dn_scale:.4f} of the held fits, down "
+          f"{skew * 1e12:+.1f} ps later, charge within {residual * 1e15:.2f} fC over {int(np.sum(keep))} cycles",
+          flush=True)
+    return {"replica": replica, "up_scale": up_scale, "dn_scale": dn_scale, "skew": skew}
 
 
 def qnc_fit(corner, pump, detector, vtune=MIDDLE):

@@ -310,15 +310,21 @@ def oscillator_parameters(fnom, cold, hot=None):
     return text
 
 
-class Blocks:
-    """Fitted detector, pump, cancelling DAC, bias and divider, each swappable for its cell."""
+# Parameters of the behavioural pump's replica loop, as the pump's load fit gives them
+REPLICA = ("crep", "slew", "vlin", "kick", "vslope")
 
-    def __init__(self, pump, detector, bias, divider, dac=None):
+
+class Blocks:
+    """Fitted detector, pump, cancelling DAC, bias and divider, each swappable for its cell, and the pump's
+    replica loop and currents in the filter's load."""
+
+    def __init__(self, pump, detector, bias, divider, dac=None, load=None):
         self.pump = pump
         self.detector = detector
         self.bias = bias
         self.divider = divider
         self.dac = dac if dac is not None else {"gain": 1.0, "offset": 0.0}
+        self.load = load if load is not None else {"up_scale": 1.0, "dn_scale": 1.0, "skew": 0.0, "replica": {}}
 
     def dac_units(self, gain=1.0):
         """Cancelling DAC's current a step of the word for each pump-code bit, over its pulse: the pump's
@@ -350,26 +356,47 @@ class Blocks:
             bias = spice.fill("bias_model.sp", {"parameters": (
                 f"vlow={low:.6f} vmid={middle:.6f} vhigh={high:.6f} tready={self.bias['tready']:.4e} "
                 f"rout={pump['rout']:.1f}")})
+        # Time the detector's down output with the skew that the pump's load fit found for the pair
+        load = self.load
         if "pfd" in cells:
             front = spice.fill("detector_cell.sp", {"tedge": "50p", "div_edge": "40p", "div_rout": "500"})
         else:
             front = spice.fill("detector_model.sp", {"parameters": (
-                f"tup={detector['tup']:.4e} tdn={detector['tdn']:.4e} treset={detector['treset']:.4e} "
-                f"tedge={detector['tedge']:.4e}")})
+                f"tup={detector['tup']:.4e} tdn={detector['tdn'] + load['skew']:.4e} "
+                f"treset={detector['treset']:.4e} tedge={detector['tedge']:.4e}")})
         if "cp" in cells:
             back = spice.fill("pump_cell.sp", {})
         else:
             currents = " ".join(f"dn{bit}={pump[f'dn{bit}']:.5e} up{bit}={pump[f'dn{bit}'] * detector['ratio']:.5e}"
                                 for bit in range(4))
+            replica = " ".join(f"{name}={load['replica'][name]:.4e}" for name in REPLICA if name in load["replica"])
+            if load["replica"]:
+                # Stop the trim where the source's gate meets a rail, and the source at its own limit
+                replica += (f" tlow={-pump['gate']:.4f} thigh={pump['gate_top']:.4f} "
+                            f"ilimit={pump['up_limit']:.4e}")
             back = spice.fill("pump_model.sp", {"parameters": (
                 f"{currents} gain={gain:.5f} offset={pump['offset']:.4e} vsat_up={detector['vsat_up']:.4f} "
-                f"vsat_dn={pump['vsat']:.4f} ron={pump['ron']:.1f}")})
+                f"vsat_dn={pump['vsat']:.4f} ron={pump['ron']:.1f} source={load['up_scale']:.4f} "
+                f"sink={load['dn_scale']:.4f} {replica}").rstrip()})
         return bias, front, back
 
     def icp(self, code):
-        """Up and down currents of a pump code, A."""
+        """Up and down currents of a pump code in the filter's load, A."""
         down = sum(self.pump[f"dn{bit}"] for bit in range(4) if code >> bit & 1)
-        return down * self.detector["ratio"], down
+        return down * self.detector["ratio"] * self.load["up_scale"], down * self.load["dn_scale"]
+
+    def ratio(self):
+        """Up to down ratio of the pump's currents in the filter's load."""
+        return self.detector["ratio"] * self.load["up_scale"] / self.load["dn_scale"]
+
+    def load_gain(self):
+        """Mean of the pump's currents in the filter's load against the mean of its held currents."""
+        ratio = self.detector["ratio"]
+        return 0.5 * (self.load["dn_scale"] + ratio * self.load["up_scale"]) / (0.5 * (1 + ratio))
+
+    def dac_gain(self):
+        """Cancelling DAC's charge a step against the mean of the pump's currents in the filter's load, over 64."""
+        return self.dac["gain"] / self.load_gain()
 
 
 class Run:
@@ -777,13 +804,16 @@ def quantisation_jitter(corner, loop, error, gain, state):
 
 
 def fits(corner, full=True):
-    """Oscillator fit at the corner's temperature, every band (or four, unless full), and the block fits."""
+    """Oscillator fit at the corner's temperature, every band (or four, unless full), and the block fits,
+    the pump's replica loop and its load among them."""
     progress(f"fitting the oscillator at {corner.temp:.0f} C ({'every band' if full else 'four bands'})")
     chains = fit.CHAINS if full else fit.CHAINS[1:]
     oscillators = {corner.temp: fit.oscillator_fit(corner, corner.temp, chains)}
     pump = fit.pump_fit(corner)
     detector = fit.pfd_fit(corner, pump)
-    blocks = Blocks(pump, detector, fit.bias_fit(corner), fit.divider_fit(corner), fit.qnc_fit(corner, pump, detector))
+    load = fit.pump_load_fit(corner, pump, detector, fit.replica_fit(corner, pump), oscillators[corner.temp]["cin"])
+    blocks = Blocks(pump, detector, fit.bias_fit(corner), fit.divider_fit(corner), fit.qnc_fit(corner, pump, detector),
+                    load)
     return oscillators, blocks
 
 
@@ -961,18 +991,26 @@ def model_mode():
     loop = loop_description(model, oscillator, band, icp, ratio, lock_point(oscillator, band, ratio))
     _, low, high, _, _ = noise.gain_range(corner, loop)
     noise.print_bands(corner, loop)
+
+    # Scale the calibrated gain by the pump's mean current in the filter's load against its held current,
+    # which calibration does not see
+    load = model.blocks.load_gain()
+    progress(f"pump's mean current in the filter's load {load:.4f} of the held fits, calibrated gain "
+             f"{low:.3f} to {high:.3f} of its design value taken as {low * load:.3f} to {high * load:.3f}")
+    low, high = low * load, high * load
     program = quantisation.recorder(corner.folder)
-    detector, dac = model.blocks.detector, model.blocks.dac
-    progress(f"pump up/down {detector['ratio']:.4f} with {detector['treset'] * 1e12:.0f} ps of reset, "
-             f"cancelling DAC at {dac['gain']:.4f} of the pump's step")
+    # Take the pump's up to down ratio and the DAC's gain against the pump's step in the filter's load
+    detector, ratio, dac_gain = model.blocks.detector, model.blocks.ratio(), model.blocks.dac_gain()
+    progress(f"pump up/down {ratio:.4f} in the filter's load with {detector['treset'] * 1e12:.0f} ps of reset, "
+             f"cancelling DAC at {dac_gain:.4f} of the pump's step there")
     totals = {}
     for jitter_ratio in RATIOS:
         key = "jitter" if abs(jitter_ratio - 40 / 3) < 1e-6 else f"jitter_{jitter_ratio:.2f}".replace(".", "p")
         jitter_loop = ratio_loop(model, oscillator, jitter_ratio)
         divides, words = quantisation.modulator_record(program, corner.folder, jitter_ratio)
         core = jitter_ratio * REF_FREQUENCY
-        errors = {state: quantisation.loop_error(divides, words, core, detector["ratio"], detector["treset"], gain)
-                  for state, gain in (("on", dac["gain"]), ("off", 0.0))}
+        errors = {state: quantisation.loop_error(divides, words, core, ratio, detector["treset"], gain)
+                  for state, gain in (("on", dac_gain), ("off", 0.0))}
         ends = {}
         for end, gain in (("low", low), ("high", high)):
             random_ps = float(noise.random_jitter(corner, jitter_loop, gain=gain)["rss"])

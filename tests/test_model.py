@@ -23,6 +23,20 @@ def clock_cycles(frequency, times, phase=None):
     return cycles if phase is None else cycles + phase(np.asarray(times))
 
 
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+
+def subckt_nodes(cell, name):
+    """Lines of an analog cell's file as fields, and the ports and the device nodes of one subcircuit in it."""
+    with open(os.path.join(ROOT, "analog", cell)) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
+    first = next(index for index, fields in enumerate(lines) if fields[:2] == [".subckt", name])
+    last = next(index for index in range(first, len(lines)) if lines[index][0] == ".ends")
+    ports = {port for port in lines[first][2:] if "=" not in port}
+    nodes = {node for fields in lines[first + 1:last] for node in fields[1:5]}
+    return lines, ports, nodes
+
+
 class Errors(unittest.TestCase):
     def test_ppm_sign_and_size(self):
         print("model: a clock 250 ppm fast and one 250 ppm slow read +250 and -250 ppm")
@@ -264,15 +278,9 @@ class Detector(unittest.TestCase):
 
     def test_start_names_the_flops(self):
         print("model: the detector fit's initial conditions name nodes of both flops in the schematic")
-        root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-        with open(os.path.join(root, "analog", "pfd.spice")) as handle:
-            lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
-        first = next(index for index, fields in enumerate(lines) if fields[:2] == [".subckt", "pfd_flop"])
-        last = next(index for index in range(first, len(lines)) if lines[index][0] == ".ends")
-        ports = {port for port in lines[first][2:] if "=" not in port}
-        nodes = {node for fields in lines[first + 1:last] for node in fields[1:5]}
+        lines, ports, nodes = subckt_nodes("pfd.spice", "pfd_flop")
         instances = {fields[0] for fields in lines if fields[0].startswith("x") and "pfd_flop" in fields}
-        with open(os.path.join(root, "model", "decks", "fit_pfd.sp")) as handle:
+        with open(os.path.join(ROOT, "model", "decks", "fit_pfd.sp")) as handle:
             start = [line for line in handle if line.startswith(".ic")]
         self.assertEqual(len(start), 1)
         named = [item.split("=")[0][2:-1].split(".") for item in start[0].split()[1:]]
@@ -522,3 +530,81 @@ class Breakpoints(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main(verbosity=1)
+
+
+class PumpLoad(unittest.TestCase):
+    """The pump's replica-loop and load fits, on records made from their own equations."""
+
+    GRID = 50e-12
+
+    def test_clock_spans(self):
+        print("model: the pump fits' clocks lag by each span's lag, one edge pair a cycle")
+        text, stop = fit.clock_levels(((3, 0.9e-9), (2, -0.3e-9)), 1.2, start=10e-9)
+        self.assertAlmostEqual(stop, 10e-9 + 5 * PERIOD)
+        ref = np.array(text["ref"].split(), dtype=float).reshape(-1, 2)
+        div = np.array(text["div"].split(), dtype=float).reshape(-1, 2)
+        rises = [points[1::4, 0] for points in (ref, div)]
+        self.assertEqual([len(times) for times in rises], [5, 5])
+        np.testing.assert_allclose(rises[1] - rises[0], [0.9e-9] * 3 + [-0.3e-9] * 2, atol=1e-15)
+
+    def test_amplifier_recovered(self):
+        print("model: the amplifier fit recovers slew, kick and vlin from a gate made by its own equation")
+        time = np.arange(0, 800e-9, self.GRID)
+        error = 0.06 * np.sin(2 * np.pi * time / 400e-9) + 0.02 * np.sin(2 * np.pi * time / 90e-9)
+        shape = np.tanh(error / 0.04)
+        rise = 1.2e5 * np.cumsum(shape) * self.GRID + 8e-3 * shape
+        vlin, slew, kick, residual = fit.amplifier_fit(error, rise, self.GRID)
+        self.assertAlmostEqual(vlin, 0.04, places=3)
+        self.assertAlmostEqual(slew / 1.2e5, 1, places=2)
+        self.assertAlmostEqual(kick / 8e-3, 1, places=2)
+        self.assertLess(residual, 1e-5)
+
+    def test_node_recovered(self):
+        print("model: the replica node fit recovers vslope and crep from steps made by their own equation")
+        time = np.arange(0, 600e-9, self.GRID)
+        count = int(round(PERIOD / self.GRID))
+        starts = np.arange(0, len(time) - count, count)
+        rise = 0.03 * np.sin(2 * np.pi * time / 500e-9)
+        rng = np.random.default_rng(3)
+        charges = rng.normal(0, 20e-15, len(starts))
+        kept = np.add.reduceat(85e-6 * (np.exp(-rise / 0.06) - 1) * self.GRID, starts)[:len(starts)] - charges
+        vslope, crep, residual = fit.node_fit(rise, kept / 18e-12, charges, 85e-6, starts, self.GRID)
+        self.assertAlmostEqual(vslope, 0.06, places=3)
+        self.assertAlmostEqual(crep / 18e-12, 1, places=3)
+        self.assertLess(residual, 1e-9)
+
+    def test_scales_recovered(self):
+        print("model: the load fit recovers the source's and sink's currents and the skew from charges by its formula")
+        detector = {"tup": 250e-12, "tdn": 250e-12, "treset": 540e-12}
+        rng = np.random.default_rng(1)
+        lags = rng.uniform(-0.9e-9, 0.9e-9, 50)
+        share = 1 + rng.normal(0, 0.03, 50)
+        tu = np.full(50, detector["tup"])
+        td = lags + detector["tdn"] + 20e-12
+        tf = np.maximum(tu, td) + detector["treset"]
+        net = 70e-6 * share * (tf - tu) - 75e-6 * (tf - td)
+        skew, source, drain, residual = fit.scale_fit(lags, share, net, detector)
+        self.assertAlmostEqual(skew, 20e-12, delta=0.6e-12)
+        self.assertAlmostEqual(source / 70e-6, 1, places=2)
+        self.assertAlmostEqual(drain / 75e-6, 1, places=2)
+
+    def test_probed_nodes_in_pump(self):
+        print("model: the replica fits probe the pump's replica node and source gate, inner nodes of the cell")
+        _, ports, nodes = subckt_nodes("cp.spice", "cp")
+        for deck in ("fit_replica.sp", "fit_pump_load.sp"):
+            with open(os.path.join(ROOT, "model", "decks", deck)) as handle:
+                probed = {name for line in handle if line.startswith("wrdata")
+                          for name in line.split() if name.startswith("v(xcp.")}
+            self.assertTrue(probed)
+            for name in probed:
+                node = name[len("v(xcp."):-1]
+                self.assertIn(node, nodes)
+                self.assertNotIn(node, ports)
+
+    def test_model_takes_replica_parameters(self):
+        print("model: the behavioural pump declares every replica-loop parameter that the bench passes")
+        with open(os.path.join(ROOT, "model", "behav", "cp_model.spice")) as handle:
+            text = handle.read()
+        header = text[text.index(".subckt cp_model"):text.index("\n\n", text.index(".subckt cp_model"))]
+        declared = {item.split("=")[0] for item in header.split() if "=" in item}
+        self.assertTrue(set(model_bench.REPLICA) | {"source", "sink"} <= declared)

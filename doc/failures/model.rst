@@ -398,3 +398,89 @@ because their edges fell on time points of their own.
 NumPy's BLAS first ran on every core, and its idle threads spun through the long record's products: a
 line fit of 2^22 points booked 1.06 s of CPU against 0.24 s on one thread. The model and loop benches keep
 it on one thread.
+
+Fitted pump without its replica loop and its load
+-------------------------------------------------
+
+The detector-and-pump comparison (row ``model_match``) read 28.89 % at ss_hot against 20 in the CI run of
+2f6d601, after 19.42 % before the cancelling DAC. Two faults of the model were behind it.
+
+First, the DAC's fit (``fit_qnc.sp``) integrated its charge on 1 pF with 1 GΩ, and the operating point with
+the filter's levels set by ``.ic`` left 0.954 µA in vsense at ss_hot, so the integrator started at 953.7 V
+and leaked that current through the whole run: −6.36 fC a cycle. The fit's static charge at q = 0 read
+−8.300 fC at ss_hot; with the integrator started at zero it reads −1.944 fC (−2.250 fC at tt, −3.158 fC
+at ff_cold), and the charge a step is unchanged (2.3796 against 2.3800 fC). The ``qnc`` bench holds cp_out
+without ``.ic``, and its integrator starts at 0.9 to 2.5 V (a run at ss_hot), so its figures are not
+affected. With this mend alone ``model_match`` read 22.26 % at ss_hot.
+
+Second, the transistor pump trims its source with the replica loop, and the fitted pump had fixed currents.
+A run of the settling deck at ss_hot with the pump's inner nodes written showed the replica node 40 to 70 mV
+from cp_out during the pull-in, and the amplifier moving the source's gate from its rest of 0.787 V to
+0.766 V and 0.793 V. The source works in weak inversion, about 55 to 62 mV a neper, so its current moved
+from 0.89 to 1.37 of its rest value, and the loop came back from the +900 ps of the pull-in faster than the
+fitted pump and swung past zero a second time. In a train of random phase errors in the filter's load
+(scratch deck: bias, detector, pump, DAC and ``lpf3`` at ss_hot, code 5, 75 cycles), the pair also gave
+48.4 µA a nanosecond of lag on the sinking side and 46.2 µA on the sourcing side, where the fitted pair gave
+52.9 and 54.5 µA: a pulse moves cp_out, and the sink node's own charge follows it and is made up from the
+replica node afterwards.
+
+What did not work, each against the settling run at ss_hot (scratch runs of the loop bench's settling
+comparison): the fitted pump scaled to that train alone read 36.4 % (5.58 % at tt, 12.9 % at ff_cold); a
+replica loop fitted in the free filter, where the amplifier's fit came within 10 % of the gate's range and
+put vlin at the grid's floor at tt and ff_cold, read 21.01 %; the replica loop fitted at code 5 instead of 8
+read 16.3 %. A first form of the replica node took every current that the output did not take, the
+compliance's too, so in the logic bench's reference stop it ran away and three checks failed.
+
+The behavioural pump now carries the replica loop as the cell has it: a replica node that takes each
+current while its output is low and the part of a pulse that the filter's load does not take, stopping
+0.15 V from each rail; an amplifier that moves the source's gate by the integral of slew tanh(e/vlin),
+stopping at the rails, and by its zero's kick; and a source that follows its gate as exp(−gate/vslope), up
+to its own limit. Its pulses deliver the held fits' currents times a source and a sink scale, and the
+detector's down delay moves by a fitted skew. Two fits give these at code 8: ``fit_replica.sp`` runs the
+detector and pump cells into a held output through spans of ±0.9 ns and ±0.3 ns of lag (130 cycles), and
+``fit_pump_load.sp`` runs them into the filter cell and the tune input through 60 random lags of up to
+±0.9 ns (seed 1, the first 10 left out). The model bench's runs at each corner gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted value
+     - tt
+     - ss_hot
+     - ff_cold
+   * - replica node (pF)
+     - 17.11
+     - 18.55
+     - 15.48
+   * - amplifier slew (V/µs), kick (mV), vlin (mV)
+     - 0.124, 7.49, 37.5
+     - 0.077, 5.90, 35.0
+     - 0.171, 7.27, 30.0
+   * - source's slope (mV a neper)
+     - 52.0
+     - 62.0
+     - 46.0
+   * - source's gate at rest (V), limit (µA)
+     - 0.789, 1777
+     - 0.760, 1176
+     - 0.855, 2751
+   * - source and sink in the load, of the held fits
+     - 0.878, 0.875
+     - 0.855, 0.883
+     - 0.837, 0.838
+   * - down output's skew (ps)
+     - +8.5
+     - +27.5
+     - +4.5
+
+With these, the scratch settling comparisons read 2.57 % at tt, 12.06 % at ss_hot and 11.85 % at ff_cold,
+and the logic bench passes. The two fits cost 66 to 70 s of CPU a corner.
+
+The model's phase step now swings further past zero: 31.3 % at tt, 34.9 % at ss_hot and 28.1 % at ff_cold
+on the ``step`` bench, against 30.8, 29.5 and 31.4 % before, so ``step_overshoot`` is unmet at ss_hot.
+With the replica loop and without the load's scales the step read 37.1 % at ss_hot, and with the scales and
+without the loop 29.8 %, so the replica loop's slow trim is the cause. The same step on the transistor bias,
+detector and pump in the model's deck (scratch runs) reads 34.86 % at tt, 41.43 % at ss_hot and 32.24 % at
+ff_cold: the loop itself swings past the row's 33.6 % at tt and ss_hot, and the model still reads the
+swing low. This needs the pump's replica loop to be faster or slower than the loop's crossover, a change of
+the circuit that this mend does not make.

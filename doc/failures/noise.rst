@@ -237,28 +237,31 @@ A current DAC beside the pump now cancels the error in the same reference cycle.
 difference of the second accumulator's top four bits, 16 times the divider's phase error to within one
 step, one falling edge after the divide value it belongs to, and the divider gives it a pulse of four
 core periods from the edge that ends each period. The model bench checks every word of the record against
-the phase error, fits the DAC at each corner into the filter cell held at DC only (0.92 of the fitted
-pump's step at tt, the lower bound of its in-loop gain), and folds the error by the fitted pump's own
-up/down ratio (0.964 at tt), which cancellation does not remove. The figures below are at the end of the
-calibrated gain that the row takes, with the same records and loops with cancellation off beside them
-(model bench, ``signoff sim`` at each corner).
+the phase error, fits the DAC at each corner into the filter cell held at DC only, and takes the DAC's
+charge and the pump's up/down ratio against the pump's currents in the same load (the DAC at 1.053, 1.022
+and 1.101 of the pump's step and the ratio at 0.967, 0.988 and 0.975 at tt, ss_hot and ff_cold, from the
+pump's load fit). It folds the error by that ratio, which cancellation does not remove, and scales the
+calibrated gain by the pump's mean current in the load, 0.876, 0.869 and 0.837 of the held fits. The
+figures below are at the end of the calibrated gain that the row takes, the low end at every corner, with
+the same records and loops with cancellation off beside them (model bench, ``signoff sim`` at each corner).
 
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
 | Corner  | Gain    | 13.33, cancelled    | 13.33, 1 ms       | random (ps)     | 13.33, off (ps)   |
 |         |         | deterministic (ps)  | windows (ps)      |                 |                   |
 +=========+=========+=====================+===================+=================+===================+
-| tt      | 1.331   | 1.079               | 0.533 to 1.502    | 0.677           | 6.495             |
+| tt      | 0.444   | 0.193               | 0.110 to 1.086    | 1.312           | 1.871             |
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
-| ss_hot  | 0.574   | 0.223               | 0.158 to 0.666    | 1.115           | 2.298             |
+| ss_hot  | 0.499   | 0.115               | 0.061 to 0.385    | 1.215           | 2.121             |
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
-| ff_cold | 0.460   | 0.272               | 0.153 to 1.034    | 1.171           | 1.830             |
+| ff_cold | 0.385   | 0.149               | 0.110 to 0.874    | 1.330           | 1.515             |
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
 
-``jitter`` reads 1.274, 1.137 and 1.202 ps and ``jitter_ratios`` 1.274, 1.152 and 1.202 ps. At the high
-end of the gain the cancelled part reads 0.54 ps at ss_hot and 0.84 ps at ff_cold. Most of what is left is the
-fold by the pump's up/down mismatch. A scratch run of the tt record at 13.33 through the filter script's
-nominal loop at gain 1.331, with the DAC exactly at the pump's step, reads 0.74 ps with the fitted ratio
-of 0.964 and 0.25 ps with a matched pump.
+``jitter`` reads 1.326, 1.221 and 1.338 ps and ``jitter_ratios`` 1.342, 1.234 and 1.353 ps. At the high
+end of the gain (1.167, 1.136 and 1.140) the cancelled part reads 0.445, 0.249 and 0.397 ps, and 5.57,
+5.47 and 5.07 ps with cancellation off. Most of what is left is the fold by the pump's up/down mismatch. A
+scratch run of the tt record at 13.33 through the filter script's nominal loop at gain 1.331, with the DAC
+exactly at the pump's step, reads 0.74 ps with the held fits' ratio of 0.964 and 0.25 ps with a matched
+pump.
 
 Run time of the frozen spectra
 ------------------------------

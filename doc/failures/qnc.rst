@@ -163,27 +163,25 @@ Charge falls 10 % when cp_out is free
 -------------------------------------
 
 The bench holds cp_out, as a phase-locked loop does not. With cp_out left on the filter alone (held at
-0.57 V through 1 MΩ, tt), a full-scale pulse moves cp_out by −35 mV, the switching edges kick it by up
-to 75 mV, and the charge per step falls from 3.13 fC to 2.83 fC (−9.6 %). The units' nodes follow
-cp_out through the switches in triode and hand the difference to the dump. This stays open. The
-model's fit of the DAC (``model/decks/fit_qnc.sp``) runs in this condition, so the model's jitter figures
-take the lower charge: 0.9226 of the fitted pump's mean step at tt. In the loop the pump's own pulse in
-the same cycle moves cp_out the other way, so the DAC's in-loop gain lies between this and the bench's.
+0.57 V through 1 MΩ, tt), a full-scale pulse moves cp_out by −35 mV, the switching edges kick it by up to
+75 mV, and the charge per step falls from 3.13 fC to 2.83 fC (−9.6 %). The units' nodes follow cp_out
+through the switches in triode and hand the difference to the dump. This stays open. The model's fit of
+the DAC (``model/decks/fit_qnc.sp``) runs in this condition: 0.9226 of the pump's held mean step at tt.
+The pump delivers less in the same load, so against the pump's step there the fit reads 1.053, 1.022 and
+1.101 at tt, ss_hot and ff_cold, and the model's jitter figures take those. In the loop the pump's own
+pulse in the same cycle moves cp_out the other way, which the fit does not hold.
 
-Static charge moved the loop's detector comparison
---------------------------------------------------
+Static charge at word 0
+-----------------------
 
-At q = 0 the DAC puts −2.3 fC into the free filter at tt and −8.3 fC at ss_hot every cycle (the model's
-fit), −3.1 to −10.1 fC with cp_out held (the bench). The loop answers with a static phase at the detector,
-about 150 ps at ss_hot. The loop bench's settling run compares the transistor detector and pump with the
-fitted ones from a held start whose frequency error drives the phase error to +900 ps, and there the
-transistor pump brings the loop back up to 358 ps sooner than the fitted one. The comparison (row
-``model_match``) read 19.42 % at ss_hot before the DAC and reads 29.0 % with it. The same two runs read
-20.7 % with cancellation off in both and 21.5 % with the fitted DAC's static charge set to zero (scratch
-runs of the loop bench's decks at ss_hot, made while the behavioural DAC's bits still ramped at the word's
-changes, where the comparison read 29.0 %). The row stays open: a DAC whose static charge is near zero, for
-example a fixed sink trimmed against the units' share with the dump, and a fitted pump that follows the
-transistor pump through long pulses are the levers.
+At q = 0 the DAC puts −2.25 fC into the free filter at tt, −1.94 fC at ss_hot and −3.16 fC at ff_cold every
+cycle (the model's fit), and −3.1 to −10.1 fC with cp_out held (the bench, over the corners' samples). A
+train of 75 cycles of random words and phase errors into the filter with the bias, detector and pump (scratch
+deck at ss_hot, code 5, seed 1) read −2.72 fC at q = 0 and 1.514 fC a step, and its residuals stayed within
+±0.5 fC from the first cycles to the last, so the DAC needs no settled train of its own: the fit's three
+pulses after the operating point, in the model's copy of the same train, give −2.07 fC and 1.445 fC. The
+fit read −8.30 fC at ss_hot until its charge integrator was started at zero, and that figure was behind the
+loss of ``model_match`` at ss_hot (Model failures note).
 
 Power and run time above their budgets
 --------------------------------------

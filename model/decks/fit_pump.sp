@@ -50,11 +50,25 @@ foreach bit 0 1 2 3
   alter vicp$bit dc = 0
 end
 
-* measure the rest current and the sink's compliance 0.1 V above ground at code 8
+* measure the rest current and the source's gate at code 8
 alter vicp3 dc = @vdd@
 op
 let current = i(vout)
 echo "rest = $&current"
+let level = v(xcp.gate)
+echo "gate = $&level"
+
+* Measure the source's current with up held high, where the replica loop has lost its reference and drives
+* the source to its limit
+alter vup dc = @vdd@
+alter vupb dc = 0
+op
+let current = i(vout)
+echo "up_limit = $&current"
+alter vup dc = 0
+alter vupb dc = @vdd@
+
+* measure the sink's compliance 0.1 V above ground at code 8
 alter vdn dc = @vdd@
 alter vdnb dc = 0
 alter vout dc = 0.1

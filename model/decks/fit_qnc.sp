@@ -25,7 +25,9 @@ vicp0 icp0 0 0
 
 * Load the DAC with the filter cell and the varactors, held at the level at DC only, as the loop loads it,
 * because its charge a step is 10 % lower there than with cp_out held by a source. Integrate the charge
-* through its own terminal on 1 pF.
+* through its own terminal on 1 pF, started at zero, because the operating point with the filter's levels
+* set leaves about 1 uA in vsense at ss_hot, and an integrator that starts at 1 GOhm times that current
+* then leaks it through the whole run.
 xdac vdd 0 qnc4 qnc3 qnc2 qnc1 qnc0 qnc_en qnc_clk icp3 icp2 icp1 icp0 ib_qnc dac_out qnc_dac
 vsense dac_out cp_out 0
 xlpf 0 cp_out vtune lpf3
@@ -36,6 +38,7 @@ rheld held vtune 1meg
 fcharge 0 charge vsense 1
 ccharge charge 0 1p
 rcharge charge 0 1g
+.ic v(charge)=0
 
 * enable through the logic's output resistance
 ven_source en_source 0 {vdd}
