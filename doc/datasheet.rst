@@ -438,15 +438,16 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit 2f6d601 (``.ci/run``), from the bench that the row
+Every figure comes from the clean-clone CI run of commit edf67d3 (``.ci/run``), from the bench that the row
 names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
 merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
 is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
 samples gives the worst sample at each corner. Rows marked stretch are
-printed and gate nothing. That run ended in SIGNOFF OPEN for ``signoff/sscg.toml`` and in SIGNOFF PASS
-for the two drawn cells' configurations. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
-and ``model_match`` (at ss_hot) failed, and each is listed in ``signoff/pending`` with its reason (see Open
-items).
+printed and gate nothing. That run ended in SIGNOFF PASS for the two drawn cells' configurations and in
+SIGNOFF FAIL for ``signoff/sscg.toml``. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
+and ``step_overshoot`` (at ss_hot) failed, and each is listed in ``signoff/pending`` with its reason (see Open
+items). The deliberate fault ``fault-circuit-model`` aims at ``step_overshoot``, which fails without it, so
+sign-off could not see it caught, and its row now stands in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1
@@ -832,8 +833,8 @@ items).
    * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
      - ≤ 10
      - 493.9
-     - 164.8
-     - 50.11
+     - 164.7
+     - 50.12
      - ``loop`` bench, ten-cycle run repeated on the fitted blocks
      - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
    * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
@@ -846,8 +847,8 @@ items).
    * - ``loop_lock`` frequency error at lock (ppm)
      - ≤ 100
      - −2.063
-     - −2.094
-     - −0.748
+     - −22.46
+     - 0.193
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_held`` lock detector held
@@ -860,35 +861,35 @@ items).
    * - ``loop_vtune`` vtune at lock (V)
      - 0.30–0.85
      - 0.5653
-     - 0.5853
+     - 0.5854
      - 0.5152
      - ``loop`` bench, settling run
      - as above
    * - ``model_match`` detector-and-pump comparison, phase step (%)
      - ≤ 20
-     - 2.056
-     - 28.89
-     - 7.838
+     - 2.565
+     - 12.06
+     - 11.85
      - ``loop`` bench
-     - model against the settling run, unmet at ss_hot
+     - model against the settling run
    * - ``step_overshoot`` phase-error swing past zero after a 0.5 ns step (%)
      - ≤ 33.6
-     - 30.81
-     - 29.5
-     - 31.38
+     - 31.22
+     - 34.95
+     - 28.04
      - ``step`` bench
-     - model fitted to the blocks, divider and buffer extracted
+     - model fitted to the blocks, divider and buffer extracted, unmet at ss_hot
    * - ``lock_time`` lock time from reset (µs)
      - ≤ 10
-     - 6.893
-     - 7.433
-     - 6.24
+     - 7.993
+     - 6.853
+     - 6.747
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_depth`` spread depth (%)
      - 0.45–0.55
-     - 0.5011
-     - 0.5014
+     - 0.501
+     - 0.5013
      - 0.5009
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
@@ -908,16 +909,16 @@ items).
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_off`` error after spreading off (ppm)
      - ±100
-     - −3.267
-     - −1.226
-     - 2.68
+     - −0.224
+     - 1.445
+     - 0.601
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_top`` spreading triangle's top against the word (ppm)
      - ±1000
-     - 8.01
-     - 10.31
-     - 6.54
+     - 7.86
+     - 9.993
+     - 7.347
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``model_cal_err`` cal_err from reset through spreading
@@ -943,16 +944,16 @@ items).
      - model fitted to the blocks, divider and buffer extracted
    * - ``jitter`` jitter at 13.33, 10 kHz–30 MHz (ps)
      - ≤ 3.5
-     - 1.274
-     - 1.137
-     - 1.202
+     - 1.326
+     - 1.221
+     - 1.338
      - ``model`` bench
      - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``jitter_ratios`` worst jitter of 12.94, 13.33, 13.67 (ps)
      - ≤ 3.5
-     - 1.274
-     - 1.152
-     - 1.202
+     - 1.342
+     - 1.234
+     - 1.353
      - ``model`` bench
      - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``ref_spur`` (stretch) reference spur (dBc)
@@ -1153,7 +1154,7 @@ The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` as
 reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
 activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
 
-The figures below come from the ``flow`` bench in the CI run of 2f6d601 (routed and extracted logic). The
+The figures below come from the ``flow`` bench in the CI run of edf67d3 (routed and extracted logic). The
 cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
@@ -1227,7 +1228,7 @@ Power
 The table gives the supply power of each block at tt from its own bench, the loop's total from the
 ten-cycle transistor run at tt, which holds the IP's top whole (every loop block, the cancelling DAC among
 them, and the monitor's detector, string and comparator), and the logic's from the ``flow`` bench. Every
-figure from a bench comes from the CI run of 2f6d601 unless the row names another run.
+figure from a bench comes from the CI run of edf67d3 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -1292,15 +1293,16 @@ sampled as the pump's is.
 The deterministic part comes from the modulator's own record: ``rtl/mash2.sv``, compiled by Verilator, runs
 2^22 reference cycles (28 ms) from reset at the ratio, and the divider's phase error with the cancelling
 word beside it goes through the loop that ``noise.py`` builds from the filter's simulated transimpedance
-at the lock point. Each side of the pump carries its fitted current and the DAC its fitted charge, taken
-into the filter cell with cp_out free, so the figure is the lower bound of the DAC's gain in the loop.
-The bench integrates from 10 kHz to 30 MHz at both ends of the gain that calibration leaves (Icp·Kvco at
-0.507 to 1.331 of its design value at tt), adds the random part at the same gain, and keeps the end that
-gives more. It prints the least and the worst 1 ms window beside the whole record's figure, and the same
-figures with cancellation off.
+at the lock point. Each side of the pump carries its current in the filter's load (the pump's load fit),
+and the DAC its fitted charge, taken into the filter cell with cp_out free. The bench integrates from
+10 kHz to 30 MHz at both ends of the gain that calibration leaves (Icp·Kvco at 0.507 to 1.331 of its design
+value at tt, and 0.444 to 1.167 once scaled by the pump's mean current in the filter's load, 0.876 of its
+held current), adds the random part at the same gain, and keeps the end that gives more. It prints the
+least and the worst 1 ms window beside the whole record's figure, and the same figures with cancellation
+off.
 
-The table gives each source at the ratio 13 + 1/3 and tt, at gain 1.331, the end that the row takes
-there, from the model bench in the CI run of 2f6d601. The search locked in band 5 at 0.565 V.
+The table gives each source at the ratio 13 + 1/3 and tt, at gain 0.444, the end that the row takes
+there, from the model bench in the CI run of @CIRUN@. The search locked in band 5 at 0.565 V.
 
 .. list-table::
    :header-rows: 1
@@ -1308,39 +1310,39 @@ there, from the model bench in the CI run of 2f6d601. The search locked in band 
    * - Source
      - Jitter (ps rms)
    * - cancelling DAC during its pulse
-     - 0.439
-   * - filter resistors
-     - 0.301
+     - 0.897
    * - pump current
-     - 0.282
+     - 0.605
+   * - filter resistors
+     - 0.521
    * - pump offset pair
-     - 0.183
-   * - reference
-     - 0.159
+     - 0.382
    * - oscillator (pair, tail and tank)
-     - 0.142
+     - 0.232
    * - varactor gate resistors, high section
-     - 0.081
-   * - varactor gate resistors, low section
-     - 0.059
-   * - varactor gate tap divider
-     - 0.053
-   * - cancelling DAC between pulses
-     - 0.047
+     - 0.137
+   * - reference
+     - 0.136
    * - tail filter
-     - 0.046
-   * - bias
-     - 0.008
+     - 0.135
+   * - varactor gate resistors, low section
+     - 0.098
+   * - varactor gate tap divider
+     - 0.089
+   * - cancelling DAC between pulses
+     - 0.056
    * - bias reference
-     - 0.005
+     - 0.014
+   * - bias
+     - 0.009
    * - random, root sum of squares
-     - 0.677
-   * - modulator, cancelled, whole record (1 ms windows 0.533 to 1.502)
-     - 1.079
+     - 1.311
+   * - modulator, cancelled, whole record (1 ms windows 0.110 to 1.086)
+     - 0.193
    * - in all (row ``jitter``)
-     - 1.274
-   * - modulator with cancellation off, for comparison (1 ms windows 2.711 to 7.857)
-     - 6.495
+     - 1.326
+   * - modulator with cancellation off, for comparison (1 ms windows 1.106 to 3.838)
+     - 1.871
 
 .. list-table::
    :header-rows: 1
@@ -1350,40 +1352,41 @@ there, from the model bench in the CI run of 2f6d601. The search locked in band 
      - ss_hot
      - ff_cold
    * - gain end that the row takes
-     - 1.331
-     - 0.574
-     - 0.460
+     - 0.444
+     - 0.499
+     - 0.385
    * - ``jitter`` at 13.33
-     - 1.274
-     - 1.137
-     - 1.202
+     - 1.326
+     - 1.221
+     - 1.338
    * - its modulator part, cancelled
-     - 1.079
-     - 0.223
-     - 0.272
+     - 0.193
+     - 0.115
+     - 0.149
    * - its random part
-     - 0.677
-     - 1.115
-     - 1.171
+     - 1.312
+     - 1.215
+     - 1.330
    * - ``jitter_ratios``, worst of 12.94, 13.33 and 13.67
-     - 1.274
-     - 1.152
-     - 1.202
+     - 1.342
+     - 1.234
+     - 1.353
    * - ``jitter`` with cancellation off, at the same end
-     - 6.530
-     - 2.554
-     - 2.172
+     - 2.285
+     - 2.445
+     - 2.016
 
-With cancellation off the high end of the gain gives more at every corner, 6.53, 6.00 and 6.16 ps at 13.33.
-Most of the cancelled part is the fold of the modulator's error by the pump's up/down mismatch (fitted
-ratio 0.964 at tt), which cancellation does not remove. At the low end of the gain the random terms grow
-as the pump current that the gain stands for falls, and set the row.
+At the high end of the gain (1.167, 1.136 and 1.140) the modulator's part reads 0.445, 0.249 and 0.397 ps
+cancelled and 5.57, 5.47 and 5.07 ps with cancellation off, at 13.33. Most of the cancelled part is the
+fold of the modulator's error by the pump's up/down mismatch (ratio 0.967 at tt in the filter's load),
+which cancellation does not remove. At the low end of the gain the random terms grow as the pump current
+that the gain stands for falls, and set the row at every corner.
 
 The oscillator's own phase noise at 1 MHz is −110.4 dBc/Hz in all (stretch row ``vco_pn``). The reference
 spur is −77.1 dBc at the oscillator (stretch row ``ref_spur``), from the pump's ripple at lock, without
 the DAC's pulse. The plot comes from ``make phase-noise``, a run of the model bench at tt outside CI on
-commit 354afbe, before the DAC was placed. It shows each random source's phase noise at the core clock in
-closed loop, without the modulator's quantisation.
+commit edf67d3, at the end of the gain that the row takes (0.444). It shows each random source's phase
+noise at the core clock in closed loop, without the modulator's quantisation.
 
 .. image:: phase_noise_tt.png
    :alt: Closed-loop phase noise of the core clock by source at tt
@@ -1391,10 +1394,11 @@ closed loop, without the modulator's quantisation.
 Plots
 -----
 
-The three plots were drawn outside CI on commit 354afbe, whose circuits are those of the CI run. The tuning
-curves come from ``make tuning`` (the ``vco`` bench at 12 tune points a band at tt, schematic oscillator
-with the divider's extraction on the tank). The lock from reset comes from ``make loop`` (the model at tt,
-logic co-simulated), with vtune, the band and the sequencer's state against time. Note that the tuning
+The plots were drawn outside CI, the tuning curves on commit 354afbe, whose oscillator is the one of the
+CI run, and the lock from reset on commit edf67d3. The tuning curves come from ``make tuning`` (the ``vco``
+bench at 12 tune points a band at tt, schematic oscillator with the divider's extraction on the tank). The
+lock from reset comes from ``make loop`` (the model at tt, logic co-simulated), with vtune, the band and the
+sequencer's state against time. Note that the tuning
 curves come from the ``vco`` bench's short runs, which read 1 to 2 % above the settled oscillator (see Open
 items, ``vco-bench-settling``).
 
@@ -1548,8 +1552,9 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off. The first four are rows of the specification or of the project that the CI run of 2f6d601 left
-unmet. The others are findings that no row judges, or a limit of the tools.
+signed off. The first four are rows of the specification or of the project that the CI run of edf67d3 left
+unmet, and the fifth a deliberate fault that sign-off could not see caught. The others are findings that no
+row judges, or a limit of the tools.
 
 .. list-table::
    :header-rows: 1
@@ -1570,7 +1575,7 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - The same cause as ``monitor_duty``. The row is judged at tt, the corner that a sampled row without
        its own corner list takes.
    * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
-     - 493.9, 164.8 and 50.11 % at tt, ss_hot and ff_cold against 10
+     - 493.9, 164.7 and 50.12 % at tt, ss_hot and ff_cold against 10
      - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
        fitted oscillator, held at the transistor run's vtune, runs about 6,640 ppm from the transistor's. With
        vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
@@ -1578,21 +1583,30 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
        tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
        note).
-   * - ``sscg:spec:model_match``, detector and pump against the model
-     - 28.89 % at ss_hot against 20, met at tt (2.056 %) and ff_cold (7.838 %)
-     - It read 19.42 % at ss_hot before the cancelling DAC. The DAC's static charge at word 0, −8.3 fC a
-       cycle into the free filter at ss_hot, holds the loop about 150 ps off centre, and in the pull-in
-       from the held start the transistor pump brings the loop back up to 358 ps sooner than the fitted
-       one. Scratch runs of the same decks read 20.7 % with cancellation off and 21.5 % with the fitted
-       DAC's static charge set to zero (cancelling DAC failure note).
+   * - ``sscg:spec:step_overshoot``, the model's phase step
+     - 34.95 % at ss_hot against 33.6, met at tt (31.22 %) and ff_cold (28.04 %)
+     - The behavioural pump carries the cell's replica loop, whose slow trim moved the source's current from
+       0.89 to 1.37 of its rest value in the settling run's pull-in at ss_hot. Without that loop the row read
+       29.5 % there. The same step with the transistor bias, detector and pump in the model's deck reads
+       34.86, 41.43 and 32.24 % (scratch runs), so the loop itself misses the row at tt and ss_hot. The mend
+       is a replica loop well away from the 1.5 MHz crossover, a change of the pump (Model failures note).
+   * - ``sscg:faults:fault-circuit-model``, the filter's planted fault
+     - not seen caught
+     - The planted slip of R1 aims at ``step_overshoot``, which misses at ss_hot without it, so sign-off cannot
+       see the fault caught. The fault stays as it is until the row holds again.
+   * - ``step-overshoot-cells``, the phase step on transistors
+     - 34.86, 41.43 and 32.24 % at tt, ss_hot and ff_cold, no bench
+     - No bench runs the step bench's phase step on the transistor bias, detector and pump. The row is judged
+       on the model alone, which reads the swing 3.6 to 6.5 points low.
    * - ``qnc-loop-gain``, the DAC's gain in the loop
-     - 0.9226 of the pump's step at tt into the free filter, against 1.02 with cp_out held
-     - The DAC's charge a step falls about 10 % when cp_out moves with its own pulse. The model takes the
-       lower reading, and in the loop the pump's own pulse in the same cycle moves cp_out the other way.
+     - 1.053, 1.022 and 1.101 of the pump's step in the free filter at tt, ss_hot and ff_cold
+     - The DAC's charge a step falls about 10 % when cp_out moves with its own pulse, 0.9226 of the pump's
+       held step at tt, and the pump delivers less in the same load. The model takes the fit's figures, and
+       in the loop the pump's own pulse in the same cycle moves cp_out the other way, which no fit holds.
    * - ``qnc-sense-filter``, the DAC's load on cp_out
      - 0.84 to 0.86 pF at the 1.5 MHz crossover, against C2's 0.3 pF
      - The DAC's amplifier sees cp_out through 50 kΩ and 1 pF. The noise budget and the model carry the load,
-       and ``step_overshoot`` holds, but no filter choice includes it.
+       and the model's phase step takes it, but no filter choice includes it.
    * - ``qnc-step-control``, the DAC bench's accuracy
      - ``qnc_halves`` 1.92 % converged at tt sample 19 against 1.82 % on the bench
      - The bench's step control reads the DAC's figures up to 0.3 points from converged runs, and a
@@ -1601,6 +1615,15 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - the fitted DAC in the settling run
      - The DAC's cell took the settling run from about 170 s to over 1000 s of CPU at tt, so the settling
        run holds the fitted DAC. The ten-cycle transistor run holds the cell with cancellation on.
+   * - ``noise-load-gain``, noise.py's calibrated gain
+     - 0.876, 0.869 and 0.837 of the held current in the filter's load at tt, ss_hot and ff_cold
+     - The model bench scales noise.py's calibrated gain range by the pump's mean current in the filter's
+       load before its jitter figures. noise.py's own worst gain and the gain errors it prints, and
+       ``make phase-noise``, which runs noise.py alone, take the held current.
+   * - ``jitter-replica-loop``, the pump's replica loop in the long record
+     - not measured
+     - The long record's linear loop takes the pump's currents in the filter's load but not its replica loop.
+       At lock the loop sits at its rest, and no run measures how far the modulator's pattern moves it.
    * - ``jitter-model-check``, the long record against the time-domain model
      - not built
      - The long record's linear loop is not compared edge by edge with the model's noiseless runs at 12.94
@@ -1612,7 +1635,7 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        at 4.1333 GHz with it at 0.8834 V from a start near full swing, each flat to 0.5 MHz over its last
        100 ns (scratch 300 and 150 ns transients of the fit's circuit). The steady level, set by the gate's
        leakage through the filter, is reached in no run. The model's fit reads the upper level, so in the CI
-       run of 2f6d601 its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
+       run of edf67d3 its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
        4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients
@@ -1635,7 +1658,7 @@ unmet. The others are findings that no row judges, or a limit of the tools.
        integrating loop on the mean of both phases and a replica trip point mixed into the slicers' bias
        were tried and not kept. Review finding R15 is partly fixed.
    * - ``loop-pump-steps``, pump steps of the ten-cycle comparison
-     - 54.45, 44.89 and 57.92 % at tt, ss_hot and ff_cold, no row
+     - 56.34, 54.82 and 58.86 % at tt, ss_hot and ff_cold, no row
      - The comparison also prints ``pump_step_error_pct``, which no row judges. The first step carries the
        hold's release, which the fitted pump does not model, and the fitted detector meets the fitted
        divider's edges rather than the transistor's.
@@ -1677,13 +1700,13 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - below 0.004 mV of ripple from 0.5 µs after enable
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
-   * - ``runtime``, CI over its aims
-     - 48.8 minutes and 270.8 core-minutes on 8 cores (2f6d601)
-     - The benches that the cancelling DAC did not touch cost 2.33 times what they cost in the CI run of
-       dfb98ef, so on that run's machine the whole would take about 116 core-minutes, within 120, and 21
-       minutes. The DAC's cell makes the ten-cycle transistor run about twice as long, its bench costs 18
-       core-minutes here against a line of 4, and the divider's bench, which its pulse's rows now run,
-       adds about 5. The Run time note gives each bench's cost.
+   * - ``runtime``, benches over their lines
+     - 22.0 minutes and 111.6 core-minutes on 8 cores (edf67d3), four lines over
+     - The run keeps within CI's aims of 30 minutes and 120 core-minutes, but ``qnc`` (6.6 against 4),
+       ``model`` and ``step`` (20.4 against 14), ``loop`` (25.1 against 18) and the faults (13.1 against 10)
+       are over their lines of the Benches table. The pump's replica and load fits add 15.1 core-minutes over
+       the 14 fits of a run, and the DAC's cell makes the ten-cycle transistor run about twice as long. The
+       Run time note gives each bench's cost.
    * - ``pfd-cp-transient-op``, an operating point of the pump bench
      - R1 read at −40 °C at ss_hot
      - The AC reading of R1 finds its operating point only through ngspice's transient fallback, which

@@ -14,6 +14,64 @@ CPU-seconds and core-minutes. A run whose ``cpu_s`` line is missing or unreadabl
 unbooked run never counts as zero. Signoff's own work in a configuration (netlists, DRC, LVS, extraction)
 is the stage's CPU time less its benches', about 0.3 core-minutes in each configuration.
 
+Run with the pump's load fit
+----------------------------
+
+The clean-clone run of commit edf67d3, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
+running, took 1318.4 s (22.0 minutes) of wall time and 111.6 core-minutes, within both aims, and ran 878
+tests with none failed. It exited 2, because ``signoff/sscg.toml`` ended in SIGNOFF FAIL: the deliberate
+fault ``fault-circuit-model`` aims at ``step_overshoot``, which now fails without it, and its row was not
+yet in ``signoff/pending``. This machine is faster than the ones of the runs below: the ``vco`` bench at tt
+took 62.5 s of CPU against 70.8 s in the run of dfb98ef and 155.4 s in that of 2f6d601.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget (core-min)
+     - edf67d3, tt / ss_hot / ff_cold (s)
+     - edf67d3 (core-min)
+   * - ``vco``, ``vco_startup``, ``drift``, ``fmon``
+     - 13
+     - ``vco`` 62.5 / 57.2 / 61.4, ``drift`` 60.8 / 60.5 / 57.5
+     - 6.82
+   * - ``window``
+     - 6
+     - 98.3 / 97.3 / 103.2
+     - 4.98
+   * - ``duty``, ``monitor`` and ``comp``
+     - 18
+     - ``monitor`` 85.3 / 103.1 / 83.8 (20 samples each), ``comp`` 22.8 at tt
+     - 6.30
+   * - ``qnc``
+     - 4
+     - 127.9 / 128.9 / 140.8 (20 samples each)
+     - 6.63, over
+   * - ``mmd``, ``bias`` and ``pfd_cp``
+     - 8
+     - ``mmd`` 39.9 / 38.1 / 42.8, ``pfd_cp`` 75.4 / 72.7 / 71.7
+     - 6.52
+   * - ``model`` and ``step``
+     - 14
+     - 307.1 / 295.6 / 299.4 (``model``), 110.8 / 103.5 / 109.6 (``step``)
+     - 20.44, over
+   * - ``loop``
+     - 18
+     - 565.5 / 442.4 / 498.5
+     - 25.11, over
+   * - ``logic``, ``reset``, ``flow``
+     - 17
+     - 406.0, 1.3 and 559.7 at tt
+     - 16.12
+   * - faults (``step`` at three corners, ``logic``, ``comp``)
+     - 10
+     - ``step`` 112.3 / 105.4 / 132.4, ``logic`` 414.1, ``comp`` 21.9
+     - 13.09, over
+
+The pump's replica and load fits (``fit_replica.sp``, 42 to 46 s of CPU, and ``fit_pump_load.sp``, 22 to
+25 s) run in every set of fits, 14 a run, and add 15.1 core-minutes: about 3.4 to each of ``model``,
+``step``, ``loop`` and the filter fault's ``step`` runs, and 1.1 to ``logic`` and to ``fault-logic``.
+
 Run with the cancelling DAC
 ---------------------------
 
@@ -264,19 +322,19 @@ work and the Python and RTL tests, and the table's lines are the benches' own ``
 Benches over their line
 -----------------------
 
-With the cancelling DAC, CI as a whole stays near its budget only on the machine of the earlier runs, and
-four lines are over on the same scale: ``qnc``, ``model`` and ``step``, ``loop``, and ``logic`` with the
-flow. The ``runtime`` item in ``signoff/pending`` keeps the figures.
+In the run of edf67d3 CI as a whole keeps within its aims, and four lines are over: ``qnc``, ``model`` and
+``step``, ``loop``, and the faults. The ``runtime`` item in ``signoff/pending`` keeps the figures.
 
 - The ``loop`` bench's ten-cycle transistor run holds the DAC's cell, 178 devices that switch every cycle,
   and costs about twice what it did. Its settling run holds the fitted DAC, because the cell took it past
   1000 s of CPU at tt (``settling-dac`` in the pending list).
-- The ``qnc`` bench costs 18.1 core-minutes here for its 60 runs, about 7.8 on the earlier machine, against
-  4. A cheaper step control moves its figures by more than its own error (cancelling DAC failure note).
+- The ``qnc`` bench costs 6.6 core-minutes for its 60 runs against 4. A cheaper step control moves its
+  figures by more than its own error (cancelling DAC failure note).
+- The pump's replica and load fits add about 3.4 core-minutes to each of ``model``, ``step``, ``loop`` and
+  the filter fault.
 - The ``window`` bench and ``drift`` sit where they were against their lines, scaled.
-- ``fault-logic`` reruns the whole logic bench, 618 s of CPU here, about 265 s on the earlier machine,
-  against the aim of two minutes a fault bench. The model's deck takes about a third more time points with
-  the DAC's pulses.
+- ``fault-logic`` reruns the whole logic bench, 414 s of CPU, against the aim of two minutes a fault
+  bench. The model's deck takes about a third more time points with the DAC's pulses.
 
 What brought CI down
 --------------------

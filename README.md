@@ -32,34 +32,32 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 2f6d601 (`.ci/run`, which installs what the
+Every figure below comes from the clean-clone CI run of commit edf67d3 (`.ci/run`, which installs what the
 project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
 `signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages
 run beside the main one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s`
-lines. The run took 2925.6 s (48.8 minutes) of wall time and 270.8 core-minutes on 8 cores, over CI's aims of
-30 minutes and 120 core-minutes on this machine. The benches that the cancelling DAC did not touch cost 2.33
-times what they cost in the earlier CI run of dfb98ef, so on that run's machine the whole would take about
-116 core-minutes and 21 minutes. A second clean-clone run, of bd4ec4f, took 44.2 minutes and 250.8
-core-minutes and gave every row's figure exactly as this one. The Run time note gives each bench's cost
-against its budget, and four lines are over it (`runtime` in `signoff/pending`).
+lines. The run took 1318.4 s (22.0 minutes) of wall time and 111.6 core-minutes on 8 cores, within CI's
+aims of 30 minutes and 120 core-minutes, on a machine that ran the `vco` bench at tt in 62.5 s of CPU
+against 70.8 s in the earlier CI run of dfb98ef. The Run time note gives each bench's cost against its
+budget, and four lines are over it (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 94.8 s | 1.5 min | ok |
-| python | 34.9 s | 0.6 min | ok |
-| rtl | 137.3 s | 2.3 min | ok |
-| `signoff run signoff/clkbuf.toml` | 180.2 s | 7.7 min | ok |
-| `signoff run signoff/div2_cml.toml` | 176.7 s | 3.6 min | ok |
-| `signoff run signoff/sscg.toml` | 2657.8 s | 255.1 min | ok |
-| costs | 0.3 s | 0.0 min | ok |
-| the three configurations at once | 2658.3 s | | |
-| total | 2925.6 s | 270.8 min | 871 tests passed, 0 failed, exit 0 |
+| build | 40.1 s | 0.7 min | ok |
+| python | 12.5 s | 0.3 min | ok |
+| rtl | 44.8 s | 0.7 min | ok |
+| `signoff run signoff/clkbuf.toml` | 46.8 s | 2.5 min | ok |
+| `signoff run signoff/div2_cml.toml` | 44.9 s | 1.1 min | ok |
+| `signoff run signoff/sscg.toml` | 1219.1 s | 106.3 min | exit 1 |
+| costs | 0.1 s | 0.0 min | ok |
+| the three configurations at once | 1221.0 s | | |
+| total | 1318.4 s | 111.6 min | 878 tests passed, 0 failed, exit 2 |
 
 | Configuration | Verdict of that run |
 |---|---|
 | `signoff/clkbuf.toml` | SIGNOFF PASS |
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 93 of 97 rows and the goal passed, the three deliberate faults of this configuration were caught, and the four rows that failed are listed in `signoff/pending` |
+| `signoff/sscg.toml` | SIGNOFF FAIL, which is not a sign-off: 93 of 97 rows and the goal passed, and the four rows that failed are listed in `signoff/pending`, but the deliberate fault `fault-circuit-model` aims at `step_overshoot`, which fails without it, so sign-off could not see it caught; its row now stands in `signoff/pending` |
 
 `signoff run --release`, the release bars with nothing open, was last run on each configuration outside CI
 at commit 5ae6a87, before the cancelling DAC. `signoff/clkbuf.toml` and `signoff/div2_cml.toml` ended in
@@ -73,8 +71,9 @@ schematics with the junction areas that the kit's models compute and estimated w
 figures come from the two-run form that the specification allows when the whole transistor loop would take
 over 30 minutes a corner (see the Run time note). Ten reference cycles run on transistors, the cancelling
 DAC among them, and are repeated on the fitted blocks, and a settling run in the model's deck holds the
-bias, detector, pump and filter in transistors beside the fitted DAC. The model's figures come from the fitted behavioural loop with the whole logic co-simulated,
-and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's stock OpenROAD
+bias, detector, pump and filter in transistors beside the fitted DAC. The model's figures come from the
+fitted behavioural loop, whose pump carries the cell's replica loop and the currents it delivers in the
+filter's load, with the whole logic co-simulated, and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's stock OpenROAD
 flow. A dash marks a corner at which the row is not judged, and ≥ 6.0 marks a divider that halves the top
 of its bench's sweep.
 
@@ -123,21 +122,21 @@ of its bench's sweep.
 | `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.09748 | — | — | `comp` bench | schematic |
 | `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
 | `power` whole loop power (mW) | ≤ 24 | 9.893 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 493.9 | 164.8 | 50.11 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −2.063 | −2.094 | −0.748 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 493.9 | 164.7 | 50.12 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −2.063 | −22.46 | 0.193 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
-| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5853 | 0.5152 | `loop` bench, settling run | as above |
-| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.056 | 28.89 | 7.838 | `loop` bench | model against the settling run, unmet at ss_hot |
-| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 30.81 | 29.5 | 31.38 | `step` bench | model fitted to the blocks, divider and buffer extracted |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 6.893 | 7.433 | 6.24 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5011 | 0.5014 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5854 | 0.5152 | `loop` bench, settling run | as above |
+| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.565 | 12.06 | 11.85 | `loop` bench | model against the settling run |
+| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 31.22 | 34.95 | 28.04 | `step` bench | model fitted to the blocks, divider and buffer extracted, unmet at ss_hot |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 7.993 | 6.853 | 6.747 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.501 | 0.5013 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.95 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `spread_lock` lock drops while spreading | ≤ 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_off` error after spreading off (ppm) | ±100 | −3.267 | −1.226 | 2.68 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | −0.224 | 1.445 | 0.601 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_cold_hot` lock held, calibrated cold, run hot | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_hot_cold` lock held, calibrated hot, run cold | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.274 | 1.137 | 1.202 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.274 | 1.152 | 1.202 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.326 | 1.221 | 1.338 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.342 | 1.234 | 1.353 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
 | `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −77.08 | −74.45 | −77.52 | `model` bench | noise.py estimate |
 | `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
 | `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
@@ -160,20 +159,19 @@ of its bench's sweep.
 | `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | 1.558 | 2.708 | 0.9 | `monitor` bench, the search replayed on each sample's detector and string | schematic, trips and kicks from the corner tables, unmet at tt and ss_hot |
 | `chop_residual` detector's chop residual, 20 samples (points) | ≤ 0.4 | 1.441 | — | — | `monitor` bench, detector deck | schematic, unmet |
 
-Four rows are unmet in this run: `monitor_duty`, `chop_residual`, `loop_oscillator` and `model_match` at
+Four rows are unmet in this run: `monitor_duty`, `chop_residual`, `loop_oscillator` and `step_overshoot` at
 ss_hot. Each stands in `signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows
 missed, which gates nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the tool's
 reading of the buffer, `buf_duty_tool`, at ss_hot (1.012 points against 1).
 
 `jitter` and `jitter_ratios` hold at every corner with the modulator's error cancelled. The model bench
 runs `rtl/mash2.sv` itself for 2^22 reference cycles from reset at 12.94, 13.33 and 13.67 and passes the
-divider's phase error, less the DAC's fitted charge and folded by the pump's fitted up/down ratio, through
-the loop fitted at that corner, at both ends of the gain that calibration leaves. With cancellation off the
-same records read 6.53 ps at tt at 13.33, at the high end of the gain. With it on the modulator's part reads
-1.08 ps there, and at ss_hot and ff_cold the low end of the gain, where the random estimate is largest,
-sets the row (Jitter and phase noise in the datasheet). The DAC is fitted with cp_out free on the filter,
-where its charge a step is about 8 % below the pump's, the lower bound of its gain in the loop
-(`qnc-loop-gain`).
+divider's phase error, less the DAC's fitted charge and folded by the pump's up/down ratio in the filter's
+load, through the loop fitted at that corner, at both ends of the gain that calibration leaves, scaled by
+the pump's mean current in that load. The low end of the gain, where the random estimate is largest, sets
+the row at every corner. At the high end of the gain at tt the modulator's part reads 0.445 ps, and 5.57 ps
+with cancellation off (Jitter and phase noise in the datasheet). The DAC is fitted with cp_out free on the
+filter, where its charge a step is 1.02 to 1.10 of the pump's step in the same load (`qnc-loop-gain`).
 
 The monitor's row `monitor_duty` is judged over 20 samples at each corner by replaying the search exactly on
 each sample's detector and string in transistors, with the comparator's trips and the code steps' kicks from
@@ -184,10 +182,11 @@ chop, so their mismatch reaches the reading (row `chop_residual`, see the Duty-c
 reference edges. At tt the fitted oscillator held at the transistor run's vtune runs about 6,640 ppm from
 the transistor's, and the divider corrections differ by 494 % of the transistor's largest. The transistor
 oscillator's varactor gates relax for tens of nanoseconds after any change of swing, and the fitted
-oscillator has no such pole on its tuning input (Loop failure note). The row `model_match` compares the
-settling run's transistor detector and pump with the fitted ones from the same held start. It read 19.42 %
-at ss_hot before the DAC and reads 28.89 % now, because the DAC's static charge holds the loop about 150 ps
-off centre and the two pumps part during the pull-in (cancelling DAC failure note).
+oscillator has no such pole on its tuning input (Loop failure note). The row `step_overshoot` reads the model's
+phase step, whose behavioural pump carries the cell's replica loop: at ss_hot its slow trim of the
+source makes the step swing 34.95 % past zero against 33.6, and the same step on the transistor bias,
+detector and pump swings 34.86 % at tt and 41.43 % at ss_hot (scratch runs), so the pump's replica loop
+needs a change (Model failures note). With that loop in the model, `model_match` holds at every corner.
 
 Two findings on the oscillator stand open beside the rows. The `vco` bench measures each point in 3.4 ns
 runs, and scratch 150 ns transients of its own circuit settle 1.1 % lower at tt (band 6 at 0.57 V) and
@@ -197,7 +196,7 @@ the bias block's own current on the tail, the oscillator's frequency rests on it
 behind a filter of some 26 µs and keeps the level its start gives it: band 7 at 0.30 V at ff_cold runs at
 4.0676 GHz from a small kick and at 4.1333 GHz from a start near full swing, 6 mV of tail gate apart
 (`vco-two-states`). The model's fit starts near full swing, so in this run it reads band 7 up to
-4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.19 ps. At the lower
+4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.347 ps. At the lower
 level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
 The goal `whole_power_mw` is met at 22.14 mW, the loop's 9.893 mW and the routed logic's 12.25 mW. The
@@ -205,10 +204,9 @@ ten-cycle run at tt holds the IP's top whole, so the loop's figure includes the 
 comparator and the cancelling DAC (about 0.33 mW). From its own simulated activity in LOCK the routed logic
 draws 5.32 mW (`power_lock_mw` of the `flow` bench, no row). `doc/phase_noise_tt.png` shows the random part
 of the jitter by source, `doc/tuning_tt.png` the tuning curves, and `doc/lock_tt.png` the lock from reset.
-The three plots were drawn by `make tuning`, `make loop` and `make phase-noise` at tt on commit 354afbe,
-before the cancelling DAC, so the phase-noise plot has no term of the DAC and the lock plot comes from a
-loop without it. The tuning curves come from the `vco` bench, which reads above the settled oscillator
-(`vco-bench-settling`). The motive-spread datasheet carries every
+`make loop` and `make phase-noise` drew the lock and phase-noise plots at tt on commit edf67d3, and
+`make tuning` the tuning curves on commit 354afbe, whose oscillator is the one of this run. The tuning
+curves come from the `vco` bench, which reads above the settled oscillator (`vco-bench-settling`). The motive-spread datasheet carries every
 figure, the pins, the registers and the open items.
 
 The two drawn cells pass DRC in the kit's KLayout deck and LVS by Magic and netgen in their own
