@@ -447,7 +447,9 @@ printed and gate nothing. That run ended in SIGNOFF PASS for the two drawn cells
 SIGNOFF FAIL for ``signoff/sscg.toml``. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
 and ``step_overshoot`` (at ss_hot) failed, and each is listed in ``signoff/pending`` with its reason (see Open
 items). The deliberate fault ``fault-circuit-model`` aims at ``step_overshoot``, which fails without it, so
-sign-off could not see it caught, and its row now stands in ``signoff/pending`` too.
+sign-off could not see it caught, and its row now stands in ``signoff/pending`` too. A second clean-clone
+run, of 06d9d2b, with that row listed, ended in SIGNOFF OPEN for ``signoff/sscg.toml`` with every figure as
+the run of edf67d3.
 
 .. list-table::
    :header-rows: 1

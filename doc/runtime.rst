@@ -21,7 +21,10 @@ The clean-clone run of commit edf67d3, with an empty ``HOME`` and ``CI=true`` on
 running, took 1318.4 s (22.0 minutes) of wall time and 111.6 core-minutes, within both aims, and ran 878
 tests with none failed. It exited 2, because ``signoff/sscg.toml`` ended in SIGNOFF FAIL: the deliberate
 fault ``fault-circuit-model`` aims at ``step_overshoot``, which now fails without it, and its row was not
-yet in ``signoff/pending``. This machine is faster than the ones of the runs below: the ``vco`` bench at tt
+yet in ``signoff/pending``. A second clean-clone run, of 06d9d2b, which lists that fault and changes only
+documents besides, took 1352.1 s (22.5 minutes) and 115.3 core-minutes, passed 878 tests, exited 0 with
+SIGNOFF OPEN for ``signoff/sscg.toml``, and gave every figure as the run of edf67d3. This machine is faster
+than the ones of the runs below: the ``vco`` bench at tt
 took 62.5 s of CPU against 70.8 s in the run of dfb98ef and 155.4 s in that of 2f6d601.
 
 .. list-table::

@@ -473,13 +473,14 @@ detector and pump cells into a held output through spans of ±0.9 ns and ±0.3 n
      - +27.5
      - +4.5
 
-With these, the scratch settling comparisons read 2.57 % at tt, 12.06 % at ss_hot and 11.85 % at ff_cold,
-and the logic bench passes. The two fits cost 66 to 70 s of CPU a corner.
+With these, ``model_match`` reads 2.565 % at tt, 12.06 % at ss_hot and 11.85 % at ff_cold (loop bench in
+the clean-clone CI run of edf67d3), and the logic bench passes. The two fits cost 66 to 70 s of CPU a corner.
 
-The model's phase step now swings further past zero: 31.3 % at tt, 34.9 % at ss_hot and 28.1 % at ff_cold
-on the ``step`` bench, against 30.8, 29.5 and 31.4 % before, so ``step_overshoot`` is unmet at ss_hot.
-With the replica loop and without the load's scales the step read 37.1 % at ss_hot, and with the scales and
-without the loop 29.8 %, so the replica loop's slow trim is the cause. The same step on the transistor bias,
+The model's phase step swings further past zero: 31.22 % at tt, 34.95 % at ss_hot and 28.04 % at ff_cold
+on the ``step`` bench, against 30.81, 29.5 and 31.38 % without the replica loop, so ``step_overshoot`` is
+unmet at ss_hot. In scratch runs at ss_hot with the first form of the replica node, the step read 37.1 %
+with the replica loop and without the load's scales, and 29.8 % with the scales and without the loop, so
+the replica loop's slow trim is the cause. The same step on the transistor bias,
 detector and pump in the model's deck (scratch runs) reads 34.86 % at tt, 41.43 % at ss_hot and 32.24 % at
 ff_cold: the loop itself swings past the row's 33.6 % at tt and ss_hot, and the model still reads the
 swing low. This needs the pump's replica loop to be faster or slower than the loop's crossover, a change of

@@ -38,8 +38,11 @@ project needs and calls `make test`), from the bench named in its row. `make tes
 run beside the main one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s`
 lines. The run took 1318.4 s (22.0 minutes) of wall time and 111.6 core-minutes on 8 cores, within CI's
 aims of 30 minutes and 120 core-minutes, on a machine that ran the `vco` bench at tt in 62.5 s of CPU
-against 70.8 s in the earlier CI run of dfb98ef. The Run time note gives each bench's cost against its
-budget, and four lines are over it (`runtime` in `signoff/pending`).
+against 70.8 s in the earlier CI run of dfb98ef. A second clean-clone run, of 06d9d2b, which adds the
+fault's row below to `signoff/pending` and brings the documents to this run, took 1352.1 s (22.5 minutes)
+and 115.3 core-minutes, passed 878 tests, exited 0 and ended in SIGNOFF OPEN for `signoff/sscg.toml`,
+with every figure as this one. The Run time note gives each bench's cost against its budget, and four lines
+are over it (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
