@@ -23,8 +23,11 @@ tests with none failed. It exited 2, because ``signoff/sscg.toml`` ended in SIGN
 fault ``fault-circuit-model`` aims at ``step_overshoot``, which now fails without it, and its row was not
 yet in ``signoff/pending``. A second clean-clone run, of 06d9d2b, which lists that fault and changes only
 documents besides, took 1352.1 s (22.5 minutes) and 115.3 core-minutes, passed 878 tests, exited 0 with
-SIGNOFF OPEN for ``signoff/sscg.toml``, and gave every figure as the run of edf67d3. This machine is faster
-than the ones of the runs below: the ``vco`` bench at tt
+SIGNOFF OPEN for ``signoff/sscg.toml``, and gave every figure as the run of edf67d3. A third, of 4f3baaa,
+which changes only documents, took 1515.4 s (25.3 minutes) and 132.4 core-minutes, over the aim of 120, and
+gave the same figures: its ``loop`` bench cost 31.1 core-minutes (719.3, 542.0 and 605.5 s) against 25.1,
+while the ``vco`` bench cost 2.94 against 3.02, so the same run moves by a quarter with the machine's state.
+This machine is faster than the ones of the runs below: the ``vco`` bench at tt
 took 62.5 s of CPU against 70.8 s in the run of dfb98ef and 155.4 s in that of 2f6d601.
 
 .. list-table::

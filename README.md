@@ -41,8 +41,10 @@ aims of 30 minutes and 120 core-minutes, on a machine that ran the `vco` bench a
 against 70.8 s in the earlier CI run of dfb98ef. A second clean-clone run, of 06d9d2b, which adds the
 fault's row below to `signoff/pending` and brings the documents to this run, took 1352.1 s (22.5 minutes)
 and 115.3 core-minutes, passed 878 tests, exited 0 and ended in SIGNOFF OPEN for `signoff/sscg.toml`,
-with every figure as this one. The Run time note gives each bench's cost against its budget, and four lines
-are over it (`runtime` in `signoff/pending`).
+with every figure as this one. A third, of 4f3baaa, which changes only documents, took 1515.4 s (25.3
+minutes) and 132.4 core-minutes, over the aim of 120, with the `loop` bench at 31.1 core-minutes against
+25.1, and gave every figure as the others. The Run time note gives each bench's cost against its budget,
+and four lines are over it (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
