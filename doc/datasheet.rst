@@ -1304,7 +1304,7 @@ least and the worst 1 ms window beside the whole record's figure, and the same f
 off.
 
 The table gives each source at the ratio 13 + 1/3 and tt, at gain 0.444, the end that the row takes
-there, from the model bench in the CI run of @CIRUN@. The search locked in band 5 at 0.565 V.
+there, from the model bench in the CI run of edf67d3. The search locked in band 5 at 0.565 V.
 
 .. list-table::
    :header-rows: 1

@@ -601,6 +601,22 @@ class PumpLoad(unittest.TestCase):
                 self.assertIn(node, nodes)
                 self.assertNotIn(node, ports)
 
+    def test_integrators_start_at_zero(self):
+        print("model: every fit deck that integrates a terminal's charge starts its integrator at zero")
+        folder = os.path.join(ROOT, "model", "decks")
+        integrating = 0
+        for name in sorted(os.listdir(folder)):
+            with open(os.path.join(folder, name)) as handle:
+                lines = handle.read().splitlines()
+            # Take the nodes that a current-controlled current source feeds: fname n+ n- vsource gain
+            nodes = {fields[2] for fields in (line.split() for line in lines)
+                     if len(fields) == 5 and fields[0].lower().startswith("f") and fields[3].lower().startswith("v")}
+            for node in nodes:
+                integrating += 1
+                started = [line for line in lines if line.startswith(".ic") and f"v({node})=0" in line.split()]
+                self.assertTrue(started, f"{name}: the integrator {node} has no .ic at zero")
+        self.assertGreaterEqual(integrating, 2)
+
     def test_model_takes_replica_parameters(self):
         print("model: the behavioural pump declares every replica-loop parameter that the bench passes")
         with open(os.path.join(ROOT, "model", "behav", "cp_model.spice")) as handle:

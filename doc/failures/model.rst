@@ -414,7 +414,7 @@ without ``.ic``, and its integrator starts at 0.9 to 2.5 V (a run at ss_hot), so
 affected. With this mend alone ``model_match`` read 22.26 % at ss_hot.
 
 Second, the transistor pump trims its source with the replica loop, and the fitted pump had fixed currents.
-A run of the settling deck at ss_hot with the pump's inner nodes written showed the replica node 40 to 70 mV
+A run of the settling deck at ss_hot with the pump's inner nodes written, made before the DAC fit's mend, showed the replica node 40 to 70 mV
 from cp_out during the pull-in, and the amplifier moving the source's gate from its rest of 0.787 V to
 0.766 V and 0.793 V. The source works in weak inversion, about 55 to 62 mV a neper, so its current moved
 from 0.89 to 1.37 of its rest value, and the loop came back from the +900 ps of the pull-in faster than the

@@ -16,8 +16,8 @@ xvco_load ib_vco ib_vco vdd vdd sg13_lv_pmos w=16u l=0.26u ng=4
 xdiv_load ib_div ib_div 0 0 sg13_lv_nmos w=4u l=0.5u
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.5u
 
-* Drive both clocks through 50 ohm with 50 ps edges, as the detector's fit does, in spans of one sign of
-* phase error, none, the other sign and none again, into the detector cell and the pump
+* Drive both clocks through 50 ohm with 50 ps edges, as the detector's fit does, in spans of a large and a
+* small divider lag of each sign with spans of none between, into the detector cell and the pump
 vref ref_src 0 PWL(@ref@)
 rref ref_src ref 50
 vdiv div_src 0 PWL(@div@)
@@ -38,7 +38,7 @@ xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 out hold vset ib_cp cp
 .control
 option temp=@temp@
 tran 0.1n @tstop@ 0 0.1n
-wrdata @waveform@ v(up) v(dn) v(xcp.rep) v(xcp.gate) i(vout)
+wrdata @waveform@ v(xcp.rep) v(xcp.gate) i(vout)
 quit
 .endc
 .end
