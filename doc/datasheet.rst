@@ -1620,8 +1620,9 @@ row judges, or a limit of the tools.
    * - ``noise-load-gain``, noise.py's calibrated gain
      - 0.876, 0.869 and 0.837 of the held current in the filter's load at tt, ss_hot and ff_cold
      - The model bench scales noise.py's calibrated gain range by the pump's mean current in the filter's
-       load before its jitter figures. noise.py's own worst gain and the gain errors it prints, and
-       ``make phase-noise``, which runs noise.py alone, take the held current.
+       load before its jitter figures and the phase noise by source that ``make phase-noise`` plots.
+       noise.py's own worst gain, the crossovers and gain errors it prints, and noise.py run alone take the
+       held current.
    * - ``jitter-replica-loop``, the pump's replica loop in the long record
      - not measured
      - The long record's linear loop takes the pump's currents in the filter's load but not its replica loop.

@@ -275,7 +275,11 @@ def single_chain(band):
 
 def oscillator_fit(corner, temp, chains=CHAINS, reference=None):
     """Fitted oscillator at one temperature: cubic per band for vco_phase, residuals and figures."""
-    points, capacitance, cpu = staircase(corner, temp, chains)
+    return oscillator_model(temp, *staircase(corner, temp, chains), reference)
+
+
+def oscillator_model(temp, points, capacitance, cpu, reference=None):
+    """Fitted oscillator at one temperature from its staircase's points, tune input and CPU time."""
     frequency, residual = lc_model(points, reference)
     grid = np.linspace(*WINDOW, 23)
     bands = {}

@@ -158,7 +158,7 @@ def model_fits(corner, costs):
     measured = {point["band"] for point in oscillator["points"]}
     if band not in measured:
         print(f"loop: band {band} was not measured, fitting every band", flush=True)
-        oscillator = fit.oscillator_fit(corner, corner.temp, fit.CHAINS)
+        oscillator = model_bench.oscillator_fit(corner, corner.temp, fit.CHAINS)
         oscillators[corner.temp] = oscillator
         band, code, vlock = model_bench.planned_codes(oscillator, RATIO)
     costs.stop("model fits", started)

@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import fit  # noqa: E402
+import fitstore  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import quantisation  # noqa: E402
@@ -808,13 +809,30 @@ def fits(corner, full=True):
     the pump's replica loop and its load among them."""
     progress(f"fitting the oscillator at {corner.temp:.0f} C ({'every band' if full else 'four bands'})")
     chains = fit.CHAINS if full else fit.CHAINS[1:]
-    oscillators = {corner.temp: fit.oscillator_fit(corner, corner.temp, chains)}
+    oscillators = {corner.temp: oscillator_fit(corner, corner.temp, chains)}
+    parts = fitstore.fetch(corner, "blocks", lambda: block_fits(corner))
+
+    # Key the load fit by the tune input's capacitance as its deck takes it, the one oscillator figure it reads
+    cin = f"{oscillators[corner.temp]['cin']:.4e}"
+    load = fitstore.fetch(corner, "load", lambda: fit.pump_load_fit(corner, parts["pump"], parts["detector"],
+                                                                   parts["replica"], float(cin)), cin)
+    blocks = Blocks(parts["pump"], parts["detector"], parts["bias"], parts["divider"], parts["dac"], load)
+    return oscillators, blocks
+
+
+def oscillator_fit(corner, temp, chains, reference=None):
+    """Fitted oscillator at temp from the staircase of the chains, measured once for every bench."""
+    steps = fitstore.fetch(corner, "staircase", lambda: fit.staircase(corner, temp, chains),
+                           repr((float(temp), chains)))
+    return fit.oscillator_model(temp, *steps, reference)
+
+
+def block_fits(corner):
+    """Fits of the pump, its replica loop, the detector, the bias, the divider and the cancelling DAC."""
     pump = fit.pump_fit(corner)
     detector = fit.pfd_fit(corner, pump)
-    load = fit.pump_load_fit(corner, pump, detector, fit.replica_fit(corner, pump), oscillators[corner.temp]["cin"])
-    blocks = Blocks(pump, detector, fit.bias_fit(corner), fit.divider_fit(corner), fit.qnc_fit(corner, pump, detector),
-                    load)
-    return oscillators, blocks
+    return {"pump": pump, "detector": detector, "replica": fit.replica_fit(corner, pump), "bias": fit.bias_fit(corner),
+            "divider": fit.divider_fit(corner), "dac": fit.qnc_fit(corner, pump, detector)}
 
 
 def other_fits(corner, oscillators, temperatures):
@@ -822,7 +840,7 @@ def other_fits(corner, oscillators, temperatures):
     band, _, _ = planned_codes(oscillators[corner.temp], 40 / 3)
     for temp in temperatures:
         progress(f"fitting the oscillator at {temp:.0f} C in band {band}, the bank shifted from {corner.temp:.0f} C")
-        oscillators[temp] = fit.oscillator_fit(corner, temp, fit.single_chain(band), oscillators[corner.temp])
+        oscillators[temp] = oscillator_fit(corner, temp, fit.single_chain(band), oscillators[corner.temp])
 
 
 def print_states(order, spent):
