@@ -1704,12 +1704,15 @@ row judges, or a limit of the tools.
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
    * - ``runtime``, benches over their lines
-     - 22.0 minutes and 111.6 core-minutes on 8 cores (edf67d3), four lines over
-     - The run keeps within CI's aims of 30 minutes and 120 core-minutes, but ``qnc`` (6.6 against 4),
-       ``model`` and ``step`` (20.4 against 14), ``loop`` (25.1 against 18) and the faults (13.1 against 10)
-       are over their lines of the Benches table. The pump's replica and load fits add 15.1 core-minutes over
-       the 14 fits of a run, and the DAC's cell makes the ten-cycle transistor run about twice as long. The
-       Run time note gives each bench's cost.
+     - 23.2 minutes and 130.5 core-minutes on 8 cores (b4f0afb), seven lines over
+     - The run keeps within CI's aim of 30 minutes but not within 120 core-minutes, on a machine 1.25 times
+       slower than in the run of 08611a7 (120.7 core-minutes); at that run's speed it is about 104. The fit
+       store fits each corner once for the ``model``, ``step``, ``loop`` and ``logic`` benches and saves
+       about 16 core-minutes. ``qnc`` (8.5 against 4), ``model`` and ``step`` (14.2 against 14), ``loop``
+       (34.8 against 18, with every corner's fits), the faults (13.1 against 10) and, on the slower machine,
+       ``window``, ``mmd``, ``bias`` and ``pfd_cp``, and ``logic``, ``reset`` and ``flow`` are over their
+       lines of the Benches table. The DAC's cell makes the ten-cycle transistor run about twice as long.
+       The Run time note gives each bench's cost.
    * - ``pfd-cp-transient-op``, an operating point of the pump bench
      - R1 read at −40 °C at ss_hot
      - The AC reading of R1 finds its operating point only through ngspice's transient fallback, which

@@ -14,6 +14,92 @@ CPU-seconds and core-minutes. A run whose ``cpu_s`` line is missing or unreadabl
 unbooked run never counts as zero. Signoff's own work in a configuration (netlists, DRC, LVS, extraction)
 is the stage's CPU time less its benches', about 0.3 core-minutes in each configuration.
 
+Fit store
+---------
+
+The ``model``, ``step``, ``loop`` and ``logic`` benches fit the same blocks at the same corner, and the
+filter fault and ``fault-logic`` rerun two of them. ``model/fitstore.py`` keeps each set of fits in
+``build/fits`` under a key of everything its decks read: the model's scripts, decks and behavioural
+models, the corner's header and the files of the tree it includes, the cells that the fit decks
+instantiate with every cell inside them, and the values passed in. The first bench that needs a set at a
+corner runs its decks under a lock and books their CPU time; a bench that needs the same set waits for the
+lock, spending no CPU time, and reads the figures. Three sets are stored: the oscillator's staircase (one
+for each choice of bands and temperature), the block fits (pump, replica loop, detector, bias, divider and
+cancelling DAC) and the pump's load fit (keyed also by the tune input's capacitance that its deck takes).
+The filter fault's patch changes a cell that the fit decks reach, so its runs fit afresh; ``fault-logic``
+changes only the logic and reads the stored sets.
+
+You should therefore read the ``model``, ``step``, ``loop`` and ``logic`` lines below together: which of
+them pays for a corner's fits depends on which starts first. In the run below the ``loop`` bench fitted at
+every corner, and ``step`` at tt and ss_hot read every set.
+
+The clean-clone run of commit b4f0afb, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
+running, took 1392.2 s (23.2 minutes) of wall time and 130.5 core-minutes, passed 890 tests and exited 0
+with SIGNOFF OPEN for ``signoff/sscg.toml``. Every figure of its three reports is the same as in the run of
+08611a7, the last before the store, which took 1408.3 s and 120.7 core-minutes. The machine was slower than in that run: the benches that the store does not touch cost 58.89
+core-minutes against 46.93, 1.25 times as much (``vco`` at tt 79.0 s against 60.8 s),
+so the run is over the aim of 120. The six bench lines that fit cost 68.23 core-minutes against 70.82; at
+the earlier run's speed that is about 54.4, some 16 core-minutes less, and the whole run about 104.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget (core-min)
+     - b4f0afb, tt / ss_hot / ff_cold (s)
+     - b4f0afb (core-min)
+     - 08611a7 (core-min)
+   * - ``vco``, ``vco_startup``, ``drift``, ``fmon``
+     - 13
+     - ``vco`` 79.0 / 76.4 / 78.3, ``drift`` 90.5 / 89.2 / 75.7
+     - 9.23
+     - 7.11
+   * - ``window``
+     - 6
+     - 124.8 / 125.6 / 147.6
+     - 6.63, over
+     - 5.50
+   * - ``duty``, ``monitor`` and ``comp``
+     - 18
+     - ``monitor`` 106.3 / 129.8 / 127.1 (20 samples each), ``comp`` 35.6 at tt
+     - 8.49
+     - 6.26
+   * - ``qnc``
+     - 4
+     - 177.7 / 158.5 / 173.4 (20 samples each)
+     - 8.49, over
+     - 7.64
+   * - ``mmd``, ``bias`` and ``pfd_cp``
+     - 8
+     - ``mmd`` 45.4 / 43.4 / 56.8, ``pfd_cp`` 124.3 / 108.8 / 101.0
+     - 9.20, over
+     - 6.97
+   * - ``model`` and ``step``
+     - 14
+     - 295.7 / 260.3 / 225.8 (``model``), 5.3 / 5.8 / 58.9 (``step``)
+     - 14.20, over
+     - 22.07
+   * - ``loop``
+     - 18
+     - 791.1 / 590.8 / 706.2, each with the corner's fits
+     - 34.80, over
+     - 27.77
+   * - ``logic``, ``reset``, ``flow``
+     - 17
+     - 393.5, 1.9 and 745.0 at tt
+     - 19.01, over
+     - 16.91
+   * - faults (``step`` at three corners, ``logic``, ``comp``)
+     - 10
+     - ``step`` 126.8 / 116.6 / 136.0, ``logic`` 381.0, ``comp`` 24.5
+     - 13.08, over
+     - 14.16
+   * - the drawn cells' configurations
+     - 10
+     - ``clkbuf`` 59.9 / 55.4 / 65.4 (20 samples each), ``div2`` 20.8 / 18.1 / 20.2
+     - 3.99
+     - 3.36
+
 Run with the pump's load fit
 ----------------------------
 

@@ -17,8 +17,8 @@ import re
 
 import spice
 
-STORE = os.path.join(spice.ROOT, "build", "fits")
-MODEL = os.path.join(spice.ROOT, "model")
+STORE = os.path.join(os.path.abspath(spice.ROOT), "build", "fits")
+MODEL = os.path.join(os.path.abspath(spice.ROOT), "model")
 SOURCES = ("*.py", "decks/*", "behav/*")
 ROOTS = "decks/fit_*.sp"
 INCLUDE = re.compile(r"""^\s*\.(?:include|lib)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
@@ -97,11 +97,11 @@ def header_text(path):
     so that a copy of the tree reads the same key."""
     with open(path) as handle:
         lines = handle.read().splitlines()
-    kept = []
+    root, kept = os.path.abspath(spice.ROOT), []
     for line in lines:
         match = INCLUDE.match(line)
-        if match and os.path.isfile(match[1]) and os.path.abspath(match[1]).startswith(spice.ROOT + os.sep):
-            relative = os.path.relpath(match[1], spice.ROOT)
+        if match and os.path.isfile(match[1]) and os.path.abspath(match[1]).startswith(root + os.sep):
+            relative = os.path.relpath(os.path.abspath(match[1]), root)
             kept.append(line.replace(match[1], relative) + f" sha256 {file_digest(match[1])}")
         else:
             kept.append(line)
@@ -155,7 +155,7 @@ def fetch(corner, name, compute, values=""):
         fcntl.flock(lock, fcntl.LOCK_EX)
         stored = read(path, digest)
         if stored is not None:
-            print(f"fit: {name} fits read from the store ({os.path.relpath(path, spice.ROOT)}), computed in "
+            print(f"fit: {name} fits read from the store ({path}), computed in "
                   f"{stored['folder']}", flush=True)
             return stored["fits"]
 

@@ -33,36 +33,34 @@ their extracted netlist.
 ## Results
 
 Every figure below comes from the clean-clone CI run of commit edf67d3 (`.ci/run`, which installs what the
-project needs and calls `make test`), from the bench named in its row. `make test` runs `signoff run` on
-`signoff/sscg.toml`, `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages
-run beside the main one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s`
-lines. The run took 1318.4 s (22.0 minutes) of wall time and 111.6 core-minutes on 8 cores, within CI's
-aims of 30 minutes and 120 core-minutes, on a machine that ran the `vco` bench at tt in 62.5 s of CPU
-against 70.8 s in the earlier CI run of dfb98ef. A second clean-clone run, of 06d9d2b, which adds the
-fault's row below to `signoff/pending` and brings the documents to this run, took 1352.1 s (22.5 minutes)
-and 115.3 core-minutes, passed 878 tests, exited 0 and ended in SIGNOFF OPEN for `signoff/sscg.toml`,
-with every figure as this one. A third, of 4f3baaa, which changes only documents, took 1515.4 s (25.3
-minutes) and 132.4 core-minutes, over the aim of 120, with the `loop` bench at 31.1 core-minutes against
-25.1, and gave every figure as the others. The Run time note gives each bench's cost against its budget,
-and four lines are over it (`runtime` in `signoff/pending`).
+project needs and calls `make test`), from the bench named in its row, and the clean-clone runs after it,
+up to b4f0afb, gave every figure the same. `make test` runs `signoff run` on `signoff/sscg.toml`,
+`signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main
+one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s` lines. The table
+below gives the run of b4f0afb, which adds the fit store: the benches at one corner fit the blocks once
+and read each other's fits. It took 1392.2 s (23.2 minutes) of wall time and 130.5 core-minutes on 8
+cores, within CI's aim of 30 minutes but over its aim of 120 core-minutes, on a machine that ran the
+benches the store does not touch 1.25 times slower than in the run of 08611a7 (120.7 core-minutes); at
+that run's speed it is about 104. The Run time note gives each bench's cost against its budget, and seven
+lines are over it (`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 40.1 s | 0.7 min | ok |
-| python | 12.5 s | 0.3 min | ok |
-| rtl | 44.8 s | 0.7 min | ok |
-| `signoff run signoff/clkbuf.toml` | 46.8 s | 2.5 min | ok |
-| `signoff run signoff/div2_cml.toml` | 44.9 s | 1.1 min | ok |
-| `signoff run signoff/sscg.toml` | 1219.1 s | 106.3 min | exit 1 |
+| build | 47.6 s | 0.8 min | ok |
+| python | 18.2 s | 0.4 min | ok |
+| rtl | 53.2 s | 0.9 min | ok |
+| `signoff run signoff/clkbuf.toml` | 62.6 s | 3.4 min | ok |
+| `signoff run signoff/div2_cml.toml` | 58.1 s | 1.4 min | ok |
+| `signoff run signoff/sscg.toml` | 1271.8 s | 123.6 min | ok, SIGNOFF OPEN |
 | costs | 0.1 s | 0.0 min | ok |
-| the three configurations at once | 1221.0 s | | |
-| total | 1318.4 s | 111.6 min | 878 tests passed, 0 failed, exit 2 |
+| the three configurations at once | 1273.0 s | | |
+| total | 1392.2 s | 130.5 min | 890 tests passed, 0 failed, exit 0 |
 
 | Configuration | Verdict of that run |
 |---|---|
 | `signoff/clkbuf.toml` | SIGNOFF PASS |
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF FAIL, which is not a sign-off: 93 of 97 rows and the goal passed, and the four rows that failed are listed in `signoff/pending`, but the deliberate fault `fault-circuit-model` aims at `step_overshoot`, which fails without it, so sign-off could not see it caught; its row now stands in `signoff/pending` |
+| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 93 of 97 rows and the goal passed, and the four rows that failed are listed in `signoff/pending`; 2 of 3 deliberate faults were caught, and the third, `fault-circuit-model`, aims at `step_overshoot`, which fails without it, so its row stands in `signoff/pending` |
 
 `signoff run --release`, the release bars with nothing open, was last run on each configuration outside CI
 at commit 5ae6a87, before the cancelling DAC. `signoff/clkbuf.toml` and `signoff/div2_cml.toml` ended in
@@ -288,7 +286,7 @@ packages in `/usr/bin` would otherwise shadow the machine image's own.
 | `analog/` | one SPICE subcircuit per block, the loop top `pll.spice` and the IP's analog top `sscg_analog.spice` |
 | `models/` | the coil's pi model |
 | `benches/` | ngspice testbenches of the blocks, the design window with its device benches in `benches/window/`, and the configuration of the corners outside sign-off in `benches/corners/` |
-| `model/` | the block fits, the behavioural loop, the noise budget, the model and loop benches |
+| `model/` | the block fits and their store, the behavioural loop, the noise budget, the model and loop benches |
 | `layout/` | the KLayout scripts of the drawn cells, their drawing primitives, the finger merge and the picture script |
 | `rtl/` | the logic, one module a file under `sscg_logic.sv` |
 | `flow/` | the OpenROAD flow script of the logic, its constraints and its settings |
