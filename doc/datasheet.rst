@@ -1590,8 +1590,10 @@ row judges, or a limit of the tools.
      - The behavioural pump carries the cell's replica loop, whose slow trim moved the source's current from
        0.89 to 1.37 of its rest value in the settling run's pull-in at ss_hot. Without that loop the row read
        29.5 % there. The same step with the transistor bias, detector and pump in the model's deck reads
-       34.86, 41.43 and 32.24 % (scratch runs), so the loop itself misses the row at tt and ss_hot. The mend
-       is a replica loop well away from the 1.5 MHz crossover, a change of the pump (Model failures note).
+       34.86, 41.43 and 32.24 % (scratch runs), so the loop itself misses the row at tt and ss_hot. Scratch
+       variants of the cell hold the row at ss_hot only with the trim some 300 times slower (5.64 % with an
+       ideal 1 nF more on the source's gate, 36.85 % with 12 pF of compensation), so the mend is a change
+       of the pump's topology (Model failures note).
    * - ``sscg:faults:fault-circuit-model``, the filter's planted fault
      - not seen caught
      - The planted slip of R1 aims at ``step_overshoot``, which misses at ss_hot without it, so sign-off cannot

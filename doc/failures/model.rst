@@ -483,5 +483,40 @@ with the replica loop and without the load's scales, and 29.8 % with the scales 
 the replica loop's slow trim is the cause. The same step on the transistor bias,
 detector and pump in the model's deck (scratch runs) reads 34.86 % at tt, 41.43 % at ss_hot and 32.24 % at
 ff_cold: the loop itself swings past the row's 33.6 % at tt and ss_hot, and the model still reads the
-swing low. This needs the pump's replica loop to be faster or slower than the loop's crossover, a change of
-the circuit that this mend does not make.
+swing low.
+
+Scratch variants of the pump cell in the same transistor step at ss_hot show how far the trim must move
+away from the crossover. Each takes its own fits, except the amplifier tail four times, whose replica fit
+fails, and the ideal capacitors on the source's gate, which take the fits of the cell as drawn. None of them
+is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump cell at ss_hot
+     - Swing past zero
+   * - as drawn (3 pF compensation, 0.5 µA amplifier tail, 16 pF replica node)
+     - 41.43 %
+   * - compensation 12 pF
+     - 36.85 %
+   * - amplifier tail a quarter
+     - 41.95 %, not settled within 2 % by the stop
+   * - amplifier tail four times
+     - loses lock
+   * - replica node twice
+     - 44.10 %
+   * - replica node twice and compensation 12 pF
+     - 37.16 %
+   * - an ideal 100 pF more on the source's gate
+     - 35.94 %, not settled within 2 % by the stop
+   * - an ideal 1 nF more on the source's gate
+     - 5.64 %
+   * - an ideal 10 nF more on the source's gate, the trim held at its rest
+     - 3.30 %, with a slow tail of the pump's untrimmed mismatch
+
+So the step holds the row only when the trim stays near its rest through the pull-in, with the source's
+gate some 300 times slower than now, which no capacitor of the cell's size gives. The replica node
+integrates each cycle's unsteered charge, so it follows the phase error itself, and the amplifier turns
+that into a trim of the source. The mend is a change of the pump's topology, for example a steering node
+held at vtune by a buffer with the trim taken from a replica that the phase error does not reach, which
+this mend does not make.

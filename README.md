@@ -188,8 +188,9 @@ oscillator's varactor gates relax for tens of nanoseconds after any change of sw
 oscillator has no such pole on its tuning input (Loop failure note). The row `step_overshoot` reads the model's
 phase step, whose behavioural pump carries the cell's replica loop: at ss_hot its slow trim of the
 source makes the step swing 34.95 % past zero against 33.6, and the same step on the transistor bias,
-detector and pump swings 34.86 % at tt and 41.43 % at ss_hot (scratch runs), so the pump's replica loop
-needs a change (Model failures note). With that loop in the model, `model_match` holds at every corner.
+detector and pump swings 34.86 % at tt and 41.43 % at ss_hot (scratch runs). Scratch variants of the
+pump hold the row only with a trim some 300 times slower, so the pump's topology needs a change (Model
+failures note). With that loop in the model, `model_match` holds at every corner.
 
 Two findings on the oscillator stand open beside the rows. The `vco` bench measures each point in 3.4 ns
 runs, and scratch 150 ns transients of its own circuit settle 1.1 % lower at tt (band 6 at 0.57 V) and
