@@ -21,6 +21,11 @@ LOAD_CYCLES = 60
 LOAD_SEED = 1
 LOAD_SKIP = 10
 
+# The cancelling DAC's sense node, behind 50 kOhm on its output, and the 1 pF that the model's deck carries
+# there as a plain element (qnc_model.sp)
+SENSE_NODE = "cpf"
+SENSE_C = 1e-12
+
 # Chains of band openings, one oscillator each, with the extra tune levels of each chain.
 # A chain only ever opens bank switches, because a closing switch leaves its bank node to
 # discharge through 40 kOhm, which moves the frequency by up to 100 MHz for tens of ns.
@@ -447,6 +452,15 @@ def scale_fit(lags, share, net, detector):
     return skew, float(source), float(drain), residual
 
 
+def dac_fit(words, charges):
+    """The DAC's charge a step and at word 0 from each cycle's word and the charge it adds: charge = s q + c,
+    by least squares. Returns s, c and the RMS residual."""
+    columns = np.column_stack([np.asarray(words, dtype=float), np.ones(len(words))])
+    (step, static), *_ = np.linalg.lstsq(columns, charges, rcond=None)
+    residual = float(np.sqrt(np.mean((columns @ [step, static] - charges) ** 2)))
+    return float(step), float(static), residual
+
+
 def replica_fit(corner, pump, vout=MIDDLE, grid=50e-12, period=1 / 150e6):
     """The pump's replica loop, from spans of one-sided phase errors on the detector and pump cells at code 8
     into a held output.
@@ -499,66 +513,114 @@ def replica_fit(corner, pump, vout=MIDDLE, grid=50e-12, period=1 / 150e6):
     return replica
 
 
-def pump_load_fit(corner, pump, detector, replica, cin, vout=MIDDLE, cycles=LOAD_CYCLES, grid=50e-12,
-                  period=1 / 150e6):
-    """The source's and the sink's scales in the filter's load, and the down output's skew, from a train of
-    phase errors on the detector and pump cells at code 8 into the filter cell and the tune input.
+def dac_levels(lags, words, vdd, divider, period=1 / 150e6, start=10e-9, edge=50e-12, core=0.5e-9):
+    """PWL points of the DAC's inverted pulse source, low from each divider edge plus the divider's pulse lag
+    for four core periods times its fitted scale, and of the word's five bits, two's complement, each word
+    set at the falling reference edge before its pulse."""
+    width = 4 * core * divider["pulse_scale"]
+    clock = [(0.0, vdd)]
+    for cycle, lag in enumerate(lags):
+        rise = start + cycle * period + lag + divider["pulse_lag"]
+        clock += [(rise, vdd), (rise + edge, 0.0), (rise + width, 0.0), (rise + width + edge, vdd)]
+    levels = {"clock": clock}
+    codes = [int(word) & 0x1F for word in words]
+    for bit in range(5):
+        points = [(0.0, vdd * (codes[0] >> bit & 1))]
+        for cycle in range(1, len(codes)):
+            change = start + (cycle - 0.5) * period
+            points += [(change - edge / 2, points[-1][1]), (change + edge / 2, vdd * (codes[cycle] >> bit & 1))]
+        levels[f"word{bit}"] = points
+    return {name: " ".join(f"{time:.6e} {level:.4g}" for time, level in points) for name, points in levels.items()}
 
-    Each cycle's charge into the filter is fitted as Q = a share (tf - tu) - b (tf - td) + offset T on the
-    fitted detector's timing, tu = tup, td = lag + tdn + skew and tf = max(tu, td) + treset, with share from
-    the source's gate as the replica fit gives it. a and b against the held fits' currents are the scales,
-    and the skew is fitted over a grid.
-    """
-    lags = np.random.default_rng(LOAD_SEED).uniform(-LOAD_LAG, LOAD_LAG, cycles)
-    start = 10e-9
-    text, stop = clock_levels([(1, lag) for lag in lags], corner.vdd, period, start)
-    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vout=f"{vout:.4f}",
-                  cin=f"{cin:.4e}", tstop=f"{stop:.6e}", waveform="fit_pump_load.txt", **text)
-    spice.run(corner.folder, "fit_pump_load", spice.fill("fit_pump_load.sp", values))
-    data = measure.read_wrdata(os.path.join(corner.folder, "fit_pump_load.txt"), ["v(xcp.gate)", "v(charge)"])
+
+def load_charges(corner, name, values, replica, cycles, start, stop, grid, period, sense=False):
+    """Each cycle's charge into the filter in a run of the load deck, from 2 ns before its reference edge, the
+    source's mean share in it, the DAC's pulse widths at half swing, and, with sense, the charge that the
+    model's 1 pF would take at the DAC's sense node in each cycle."""
+    probes = f"v(xdac.{SENSE_NODE})" if sense else ""
+    spice.run(corner.folder, name, spice.fill("fit_pump_load.sp", dict(values, waveform=f"{name}.txt", probes=probes)))
+    names = ["v(xcp.gate)", "v(charge)", "v(qnc_clk)"] + ([probes] if sense else [])
+    data = measure.read_wrdata(os.path.join(corner.folder, f"{name}.txt"), names)
     time = np.arange(0.0, stop, grid)
-    gate, charge = (np.interp(time, data["time"], data[name]) for name in ("v(xcp.gate)", "v(charge)"))
+    gate, charge = (np.interp(time, data["time"], data[key]) for key in names[:2])
     share = np.exp(-(gate - gate[0]) / replica["vslope"])
     count = int(round(period / grid))
     first = int(round((start - 2e-9) / grid))
     starts = np.arange(first, first + cycles * count, count)
     charges = (charge[starts + count] - charge[starts]) * 1e-12
     pulse = np.add.reduceat(share * grid, starts)[:cycles] / period
+    drawn = np.zeros(cycles)
+    if sense:
+        node = np.interp(time, data["time"], data[probes])
+        drawn = (node[starts + count] - node[starts]) * SENSE_C
+    rises = measure.crossings(data["time"], data["v(qnc_clk)"], corner.vdd / 2)
+    falls = measure.crossings(data["time"], data["v(qnc_clk)"], corner.vdd / 2, rising=False)
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if len(widths) != cycles:
+        raise measure.MeasureError(f"{name}: the DAC's clock gave {len(widths)} pulses in {cycles} cycles")
+    return charges, pulse, float(np.mean(widths)), drawn
+
+
+def pump_load_fit(corner, pump, detector, replica, divider, cin, vout=MIDDLE, cycles=LOAD_CYCLES, grid=50e-12,
+                  period=1 / 150e6):
+    """The source's and the sink's scales in the filter's load, the down output's skew, and the cancelling
+    DAC's charge a step of its word and at word 0, from a train of phase errors and words on the detector,
+    pump and DAC cells at code 8 into the filter cell and the tune input, run without and with the DAC's cell.
+
+    Without the DAC's cell, each cycle's charge into the filter is fitted as Q = a share (tf - tu) - b (tf - td)
+    + offset T on the fitted detector's timing, tu = tup, td = lag + tdn + skew and tf = max(tu, td) + treset,
+    with share from the source's gate as the replica fit gives it. a and b against the held fits' currents
+    are the scales, and the skew is fitted over a grid. The DAC's part, the charge that its cell adds to each
+    cycle, is fitted as s q + c, with q that cycle's word: s against the pump's held mean current over 64
+    across the pulse is the DAC's gain, and c over the pulse its current at q = 0. The part is taken as a
+    difference because a charge that is the same every cycle cannot be told from the skew in one train, and
+    with the charge that the cell's sense filter took in each cycle added back, 1 pF times its node's change,
+    because the model's deck carries that filter as plain elements.
+    """
+    rng = np.random.default_rng(LOAD_SEED)
+    lags = rng.uniform(-LOAD_LAG, LOAD_LAG, cycles)
+    words = rng.integers(-15, 16, cycles)
+    start = 10e-9
+    text, stop = clock_levels([(1, lag) for lag in lags], corner.vdd, period, start)
+    text.update(dac_levels(lags, words, corner.vdd, divider, period, start))
+    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vout=f"{vout:.4f}",
+                  cin=f"{cin:.4e}", tstop=f"{stop:.6e}", **text)
+
+    # Run the train with the DAC's cell, and with its input stack alone, which loads the bias as the cell
+    # does and spares the run the cell's switching
+    runs = {state: load_charges(corner, f"fit_pump_load_{state}", dict(values, dac=spice.fill(fragment, {})),
+                                replica, cycles, start, stop, grid, period, sense=state == "on")
+            for state, fragment in (("off", "fit_pump_load_stack.sp"), ("on", "fit_pump_load_dac.sp"))}
+    (charges, pulse, _, _), (dac_charges, _, width, drawn) = runs["off"], runs["on"]
     net = charges - pump["offset"] * period
 
-    # Leave out the first cycles, in which the filter's and the replica loop's ripple builds up
+    # Leave out the first cycles, in which the filter's, the replica loop's and the DAC's sense filter's
+    # ripple builds up
     keep = np.arange(cycles) >= LOAD_SKIP
     skew, source, drain, residual = scale_fit(lags[keep], pulse[keep], net[keep], detector)
     sink = pump["dn3"]
     up_scale = float(source / (detector["ratio"] * sink))
     dn_scale = float(drain / sink)
-    if residual > 0.05 * np.ptp(net[keep]) or not (0.5 < up_scale < 1.5 and 0.5 < dn_scale < 1.5):
+
+    # Fit the DAC's part, with what its sense filter took given back, because the model's deck carries that
+    # filter itself, against the pump's held mean current over 64 across the pulse
+    added = (dac_charges - charges + drawn)[keep]
+    step, static, dac_residual = dac_fit(words[keep], added)
+    unit = 0.5 * (1 + detector["ratio"]) * sink / 64 * width
+    dac = {"gain": float(step / unit), "offset": float(static / width)}
+    if (residual > 0.05 * np.ptp(net[keep]) or not (0.5 < up_scale < 1.5 and 0.5 < dn_scale < 1.5)
+            or dac_residual > 0.1 * np.ptp(added) or not 0.5 < dac["gain"] < 1.5):
         raise measure.MeasureError(f"the pump's load fit is poor: scales {up_scale:.3f} (source) and {dn_scale:.3f} "
-                                   f"(sink), charge within {residual * 1e15:.2f} fC of {np.ptp(net) * 1e15:.1f}")
+                                   f"(sink), charge within {residual * 1e15:.2f} fC of {np.ptp(net) * 1e15:.1f}, DAC "
+                                   f"gain {dac['gain']:.3f} within {dac_residual * 1e15:.2f} fC of "
+                                   f"{np.ptp(added) * 1e15:.1f}")
     print(f"fit: pump in the filter's load, source {up_scale:.4f} and sink {dn_scale:.4f} of the held fits, down "
           f"{skew * 1e12:+.1f} ps later, charge within {residual * 1e15:.2f} fC over {int(np.sum(keep))} cycles",
           flush=True)
-    return {"replica": replica, "up_scale": up_scale, "dn_scale": dn_scale, "skew": skew}
-
-
-def qnc_fit(corner, pump, detector, vtune=MIDDLE):
-    """Cancelling DAC's charge per step of the word at code 8 against the fitted pump's mean current over 64,
-    and its charge at q = 0, from pulses at q = -15, 0 and +15 into the filter cell held at vtune at DC."""
-    values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vdd=corner.vdd,
-                  vtune=f"{vtune:.4f}")
-    log, _ = spice.run(corner.folder, "fit_qnc", spice.fill("fit_qnc.sp", values))
-    low, middle, high = (spice.echoed(log, f"charge{k}") for k in range(3))
-    width = spice.echoed(log, "width")
-    if not 1.9e-9 < width < 2.1e-9:
-        raise measure.MeasureError(f"the DAC's fit pulse lasted {width * 1e9:.3f} ns")
-    step = (high - low) / 30
-    unit = 0.5 * (1 + detector["ratio"]) * pump["dn3"] / 64 * width
-    if step <= 0:
-        raise measure.MeasureError(f"the DAC's charge fell with the word ({step * 1e15:.3f} fC a step)")
-    dac = {"gain": float(step / unit), "offset": float(middle / width)}
-    print(f"fit: cancelling DAC {step * 1e15:.4f} fC a step at code 8 and {vtune:.2f} V, {dac['gain']:.4f} of the "
-          f"pump's mean over 64, {middle * 1e15:+.3f} fC at q = 0", flush=True)
-    return dac
+    print(f"fit: cancelling DAC in the same load, {step * 1e15:.4f} fC a step at code 8, {dac['gain']:.4f} of the "
+          f"pump's held mean over 64 across its {width * 1e9:.3f} ns pulse, {static * 1e15:+.3f} fC at q = 0, "
+          f"within {dac_residual * 1e15:.2f} fC of {np.ptp(added) * 1e15:.1f}", flush=True)
+    return {"replica": replica, "up_scale": up_scale, "dn_scale": dn_scale, "skew": skew, "dac": dac}
 
 
 def edge_times(data, name, level, rising=True):

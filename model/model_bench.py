@@ -806,17 +806,19 @@ def quantisation_jitter(corner, loop, error, gain, state):
 
 def fits(corner, full=True):
     """Oscillator fit at the corner's temperature, every band (or four, unless full), and the block fits,
-    the pump's replica loop and its load among them."""
+    the pump's replica loop and the pump and cancelling DAC in the filter's load among them."""
     progress(f"fitting the oscillator at {corner.temp:.0f} C ({'every band' if full else 'four bands'})")
     chains = fit.CHAINS if full else fit.CHAINS[1:]
     oscillators = {corner.temp: oscillator_fit(corner, corner.temp, chains)}
     parts = fitstore.fetch(corner, "blocks", lambda: block_fits(corner))
 
-    # Key the load fit by the tune input's capacitance as its deck takes it, the one oscillator figure it reads
-    cin = f"{oscillators[corner.temp]['cin']:.4e}"
+    # Give the load fit the tune input's capacitance to three figures, the one oscillator figure it reads, so
+    # that fits of four bands and of every band, which differ in the fourth, share one load fit
+    cin = f"{oscillators[corner.temp]['cin']:.2e}"
     load = fitstore.fetch(corner, "load", lambda: fit.pump_load_fit(corner, parts["pump"], parts["detector"],
-                                                                   parts["replica"], float(cin)), cin)
-    blocks = Blocks(parts["pump"], parts["detector"], parts["bias"], parts["divider"], parts["dac"], load)
+                                                                   parts["replica"], parts["divider"], float(cin)),
+                          cin)
+    blocks = Blocks(parts["pump"], parts["detector"], parts["bias"], parts["divider"], load["dac"], load)
     return oscillators, blocks
 
 
@@ -828,11 +830,10 @@ def oscillator_fit(corner, temp, chains, reference=None):
 
 
 def block_fits(corner):
-    """Fits of the pump, its replica loop, the detector, the bias, the divider and the cancelling DAC."""
+    """Fits of the pump, its replica loop, the detector, the bias and the divider."""
     pump = fit.pump_fit(corner)
-    detector = fit.pfd_fit(corner, pump)
-    return {"pump": pump, "detector": detector, "replica": fit.replica_fit(corner, pump), "bias": fit.bias_fit(corner),
-            "divider": fit.divider_fit(corner), "dac": fit.qnc_fit(corner, pump, detector)}
+    return {"pump": pump, "detector": fit.pfd_fit(corner, pump), "replica": fit.replica_fit(corner, pump),
+            "bias": fit.bias_fit(corner), "divider": fit.divider_fit(corner)}
 
 
 def other_fits(corner, oscillators, temperatures):

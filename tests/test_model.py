@@ -588,6 +588,36 @@ class PumpLoad(unittest.TestCase):
         self.assertAlmostEqual(source / 70e-6, 1, places=2)
         self.assertAlmostEqual(drain / 75e-6, 1, places=2)
 
+    def test_dac_recovered(self):
+        print("model: the DAC's part of the load fit recovers its charge a step and at word 0 from charges by its "
+              "formula")
+        words = np.random.default_rng(1).integers(-15, 16, 50)
+        step, static, residual = fit.dac_fit(words, 2.8e-15 * words - 1.3e-15)
+        self.assertAlmostEqual(step / 2.8e-15, 1, places=6)
+        self.assertAlmostEqual(static / -1.3e-15, 1, places=6)
+        self.assertLess(residual, 1e-20)
+
+    def test_dac_levels(self):
+        print("model: the load fit's DAC pulses follow each divider edge, and each word is set before its pulse")
+        lags = [0.5e-9, -0.4e-9, 0.0]
+        words = [-15, 7, 0]
+        divider = {"pulse_lag": 10e-12, "pulse_scale": 1.01}
+        text = fit.dac_levels(lags, words, 1.2, divider, start=10e-9)
+        clock = np.array(text["clock"].split(), dtype=float).reshape(-1, 2)
+        falls = clock[1::4, 0]
+        np.testing.assert_allclose(falls, 10e-9 + np.arange(3) * PERIOD + np.array(lags) + 10e-12, atol=1e-14)
+        # Take each pulse's width at half swing, between the midpoints of its edges
+        widths = (clock[3::4, 0] + clock[4::4, 0]) / 2 - (clock[1::4, 0] + clock[2::4, 0]) / 2
+        np.testing.assert_allclose(widths, [2.02e-9] * 3, atol=1e-14)
+        for cycle, word in enumerate(words):
+            # Read each bit's level at the cycle's pulse and rebuild the two's complement word
+            bits = []
+            for bit in range(5):
+                points = np.array(text[f"word{bit}"].split(), dtype=float).reshape(-1, 2)
+                bits.append(np.interp(falls[cycle], points[:, 0], points[:, 1]) > 0.6)
+            code = sum(1 << bit for bit, high in enumerate(bits) if high)
+            self.assertEqual(code - 32 if code & 16 else code, word)
+
     def test_probed_nodes_in_pump(self):
         print("model: the replica fits probe the pump's replica node and source gate, inner nodes of the cell")
         _, ports, nodes = subckt_nodes("cp.spice", "cp")
@@ -601,10 +631,16 @@ class PumpLoad(unittest.TestCase):
                 self.assertIn(node, nodes)
                 self.assertNotIn(node, ports)
 
+    def test_probed_node_in_dac(self):
+        print("model: the load fit probes the cancelling DAC's sense node, an inner node of the cell")
+        _, ports, nodes = subckt_nodes("qnc_dac.spice", "qnc_dac")
+        self.assertIn(fit.SENSE_NODE, nodes)
+        self.assertNotIn(fit.SENSE_NODE, ports)
+
     def test_integrators_start_at_zero(self):
         print("model: every fit deck that integrates a terminal's charge starts its integrator at zero")
         folder = os.path.join(ROOT, "model", "decks")
-        integrating = 0
+        integrating = set()
         for name in sorted(os.listdir(folder)):
             with open(os.path.join(folder, name)) as handle:
                 lines = handle.read().splitlines()
@@ -612,10 +648,10 @@ class PumpLoad(unittest.TestCase):
             nodes = {fields[2] for fields in (line.split() for line in lines)
                      if len(fields) == 5 and fields[0].lower().startswith("f") and fields[3].lower().startswith("v")}
             for node in nodes:
-                integrating += 1
+                integrating.add(name)
                 started = [line for line in lines if line.startswith(".ic") and f"v({node})=0" in line.split()]
                 self.assertTrue(started, f"{name}: the integrator {node} has no .ic at zero")
-        self.assertGreaterEqual(integrating, 2)
+        self.assertIn("fit_pump_load.sp", integrating)
 
     def test_model_takes_replica_parameters(self):
         print("model: the behavioural pump declares every replica-loop parameter that the bench passes")
