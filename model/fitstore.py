@@ -3,9 +3,10 @@
 The model, step, loop and logic benches fit the same blocks at the same corner from the same cells.
 The store keeps each set of fits under a key of everything its decks read: the model's scripts, decks
 and behavioural models, the corner's header and the files of this tree that it includes, the cells
-that the fit decks instantiate with every cell inside them, and the values passed in. The first bench
-that needs a set runs its decks; a bench that finds the set under its key reads the figures instead.
-A bench that waits for another to finish the same set holds a lock and spends no CPU time meanwhile.
+that the set's decks instantiate with every cell inside them, and the values passed in. The first bench
+that needs a set runs its decks, and fails if it fills a deck that the set does not declare; a bench
+that finds the set under its key reads the figures instead. A bench that waits for another to finish
+the same set holds a lock and spends no CPU time meanwhile.
 """
 
 import fcntl
@@ -20,7 +21,7 @@ import spice
 STORE = os.path.join(os.path.abspath(spice.ROOT), "build", "fits")
 MODEL = os.path.join(os.path.abspath(spice.ROOT), "model")
 SOURCES = ("*.py", "decks/*", "behav/*")
-ROOTS = "decks/fit_*.sp"
+DECKS = os.path.join(MODEL, "decks")
 INCLUDE = re.compile(r"""^\s*\.(?:include|lib)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
 
 
@@ -77,11 +78,11 @@ def closure(blocks, roots):
     return sorted(found)
 
 
-def fit_roots():
-    """Cells that the fit decks instantiate."""
+def fit_roots(decks):
+    """Cells that the named decks instantiate."""
     roots = set()
-    for path in sorted(glob.glob(os.path.join(MODEL, ROOTS))):
-        with open(path) as handle:
+    for name in decks:
+        with open(os.path.join(DECKS, name)) as handle:
             roots |= instances(logical_lines(handle.read()))
     return roots
 
@@ -108,12 +109,13 @@ def header_text(path):
     return "\n".join(kept)
 
 
-def key(corner, name, values=""):
-    """Key of the fits named name at the corner, with the values that the bench passes in."""
+def key(corner, name, decks, values=""):
+    """Key of the fits named name at the corner, filled from the named decks, with the values that the bench
+    passes in."""
     digest = hashlib.sha256()
 
-    # Take the name, the corner and the values passed in
-    digest.update(f"{name}\n{corner.name} {corner.vdd!r} {corner.temp!r}\n{values}\n".encode())
+    # Take the name, the decks, the corner and the values passed in
+    digest.update(f"{name}\n{' '.join(decks)}\n{corner.name} {corner.vdd!r} {corner.temp!r}\n{values}\n".encode())
     digest.update(os.environ.get("PDK_ROOT", "/opt/pdk").encode())
 
     # Take the model's scripts, decks and behavioural models
@@ -127,7 +129,7 @@ def key(corner, name, values=""):
     with open(corner.netlist) as handle:
         blocks, loose = subcircuits(handle.read())
     digest.update("\n".join(loose).encode())
-    for cell in closure(blocks, fit_roots()):
+    for cell in closure(blocks, fit_roots(decks)):
         digest.update("\n".join(blocks[cell]).encode())
     return digest.hexdigest()
 
@@ -144,10 +146,11 @@ def read(path, digest):
     return stored
 
 
-def fetch(corner, name, compute, values=""):
-    """The fits named name at the corner: read from the store under their key, or computed by compute(),
-    stored and read back, so that every bench takes the same numbers in the same types."""
-    digest = key(corner, name, values)
+def fetch(corner, name, compute, decks, values=""):
+    """The fits named name at the corner, filled from the named decks: read from the store under their key,
+    or computed by compute(), stored and read back, so that every bench takes the same numbers in the same
+    types."""
+    digest = key(corner, name, decks, values)
     os.makedirs(STORE, exist_ok=True)
     path = os.path.join(STORE, f"{name}_{corner.name}_{digest[:20]}.json")
     with open(path + ".lock", "w") as lock:
@@ -159,8 +162,13 @@ def fetch(corner, name, compute, values=""):
                   f"{stored['folder']}", flush=True)
             return stored["fits"]
 
-        # Compute the set, write it whole and read it back
+        # Compute the set, refuse it if it filled a deck outside the key, write it whole and read it back
+        first = len(spice.FILLED)
         fits = compute()
+        undeclared = sorted({os.path.relpath(path, DECKS) for path in spice.FILLED[first:]} - set(decks))
+        if undeclared:
+            raise spice.SimulationError(f"the {name} fits filled {', '.join(undeclared)}, which their store key "
+                                        f"does not take")
         text = json.dumps({"key": digest, "folder": corner.folder, "fits": fits}, allow_nan=False)
         partial = f"{path}.{os.getpid()}"
         with open(partial, "w") as handle:

@@ -804,27 +804,35 @@ def quantisation_jitter(corner, loop, error, gain, state):
     return figures
 
 
+# Decks that each stored set of fits fills; the store keys each set by the cells that they reach
+FIT_DECKS = {
+    "staircase": ("fit_tail.sp", "fit_vco.sp", "fit_vco_chain.sp"),
+    "blocks": ("fit_pump.sp", "fit_pfd.sp", "fit_replica.sp", "fit_bias.sp", "fit_tail.sp", "fit_mmd.sp"),
+    "load": ("fit_pump_load.sp", "fit_pump_load_dac.sp", "fit_pump_load_stack.sp"),
+}
+
+
 def fits(corner, full=True):
     """Oscillator fit at the corner's temperature, every band (or four, unless full), and the block fits,
     the pump's replica loop and the pump and cancelling DAC in the filter's load among them."""
     progress(f"fitting the oscillator at {corner.temp:.0f} C ({'every band' if full else 'four bands'})")
     chains = fit.CHAINS if full else fit.CHAINS[1:]
     oscillators = {corner.temp: oscillator_fit(corner, corner.temp, chains)}
-    parts = fitstore.fetch(corner, "blocks", lambda: block_fits(corner))
+    parts = fitstore.fetch(corner, "blocks", lambda: block_fits(corner), FIT_DECKS["blocks"])
 
     # Give the load fit the tune input's capacitance to three figures, the one oscillator figure it reads, so
     # that fits of four bands and of every band, which differ in the fourth, share one load fit
     cin = f"{oscillators[corner.temp]['cin']:.2e}"
     load = fitstore.fetch(corner, "load", lambda: fit.pump_load_fit(corner, parts["pump"], parts["detector"],
                                                                    parts["replica"], parts["divider"], float(cin)),
-                          cin)
+                          FIT_DECKS["load"], cin)
     blocks = Blocks(parts["pump"], parts["detector"], parts["bias"], parts["divider"], load["dac"], load)
     return oscillators, blocks
 
 
 def oscillator_fit(corner, temp, chains, reference=None):
     """Fitted oscillator at temp from the staircase of the chains, measured once for every bench."""
-    steps = fitstore.fetch(corner, "staircase", lambda: fit.staircase(corner, temp, chains),
+    steps = fitstore.fetch(corner, "staircase", lambda: fit.staircase(corner, temp, chains), FIT_DECKS["staircase"],
                            repr((float(temp), chains)))
     return fit.oscillator_model(temp, *steps, reference)
 

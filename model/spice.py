@@ -127,6 +127,10 @@ def echoed(log, name):
 
 TOKEN = re.compile(r"@(\w+)@")
 
+# Every template that fill has read in this process, in order, so that the fit store can check the decks
+# that a set of fits used
+FILLED = []
+
 
 def fill(template, values):
     """Text of a template deck with every @name@ token replaced, refusing a missing or an unused value."""
@@ -136,6 +140,7 @@ def fill(template, values):
             text = handle.read()
     except OSError as error:
         raise SimulationError(f"cannot read the template {path}: {error}") from None
+    FILLED.append(path)
     names = set(TOKEN.findall(text))
     missing = sorted(names - set(values))
     unused = sorted(set(values) - names)

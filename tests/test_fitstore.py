@@ -51,7 +51,7 @@ class Store(unittest.TestCase):
         self.addCleanup(shutil.rmtree, self.folder)
         self.saved = fitstore.STORE, fitstore.fit_roots
         fitstore.STORE = os.path.join(self.folder, "store")
-        fitstore.fit_roots = lambda: {"outer", "sg13_lv_nmos"}
+        fitstore.fit_roots = lambda decks: {"outer", "sg13_lv_nmos"}
         self.corner = Corner(self.folder)
         self.calls = 0
 
@@ -64,7 +64,7 @@ class Store(unittest.TestCase):
 
     def key_with(self, netlist=NETLIST, header="* tt\n.temp 27\n", values=""):
         folder = tempfile.mkdtemp(dir=self.folder)
-        return fitstore.key(Corner(folder, netlist, header), "blocks", values)
+        return fitstore.key(Corner(folder, netlist, header), "blocks", ("fit_a.sp",), values)
 
     def test_closure_follows_nested_cells(self):
         blocks, loose = fitstore.subcircuits(NETLIST)
@@ -106,46 +106,54 @@ class Store(unittest.TestCase):
             fitstore.spice.ROOT = saved
 
     def test_computed_once_and_read_back(self):
-        first = fitstore.fetch(self.corner, "blocks", self.compute)
-        second = fitstore.fetch(self.corner, "blocks", self.compute)
+        first = fitstore.fetch(self.corner, "blocks", self.compute, ())
+        second = fitstore.fetch(self.corner, "blocks", self.compute, ())
         self.assertEqual(self.calls, 1)
         self.assertEqual(first, second)
         self.assertEqual(first["points"], [1, 2.5])
 
     def test_corrupt_or_foreign_file_recomputed(self):
-        fitstore.fetch(self.corner, "blocks", self.compute)
+        fitstore.fetch(self.corner, "blocks", self.compute, ())
         (path,) = glob.glob(os.path.join(fitstore.STORE, "blocks_tt_*.json"))
         with open(path, "w") as handle:
             handle.write('{"key": "')
-        fitstore.fetch(self.corner, "blocks", self.compute)
+        fitstore.fetch(self.corner, "blocks", self.compute, ())
         self.assertEqual(self.calls, 2)
         with open(path) as handle:
             stored = json.load(handle)
         stored["key"] = "0" * 64
         with open(path, "w") as handle:
             json.dump(stored, handle)
-        fitstore.fetch(self.corner, "blocks", self.compute)
+        fitstore.fetch(self.corner, "blocks", self.compute, ())
         self.assertEqual(self.calls, 3)
 
     def test_failed_compute_stores_nothing(self):
         def failing():
             raise RuntimeError("deck failed")
         with self.assertRaises(RuntimeError):
-            fitstore.fetch(self.corner, "blocks", failing)
+            fitstore.fetch(self.corner, "blocks", failing, ())
         self.assertEqual(glob.glob(os.path.join(fitstore.STORE, "*.json")), [])
 
     def test_unstorable_value_fails(self):
         with self.assertRaises(ValueError):
-            fitstore.fetch(self.corner, "blocks", lambda: {"gain": float("nan")})
+            fitstore.fetch(self.corner, "blocks", lambda: {"gain": float("nan")}, ())
 
 
 class Decks(unittest.TestCase):
-    def test_roots_hold_the_fitted_cells(self):
-        roots = fitstore.fit_roots()
-        for cell in ("bias", "pfd", "cp", "lpf3", "qnc_dac", "mmd", "div2_cml", "clkbuf", "vco"):
-            self.assertIn(cell, roots)
+    def setUp(self):
+        sys.path.insert(0, os.path.join(ROOT, "model"))
+        import model_bench
+        self.decks = model_bench.FIT_DECKS
 
-    def test_filter_patch_changes_the_key(self):
+    def test_roots_hold_the_fitted_cells(self):
+        cells = {"staircase": ("bias", "vco"), "blocks": ("bias", "pfd", "cp", "mmd", "div2_cml", "clkbuf"),
+                 "load": ("bias", "pfd", "cp", "lpf3", "qnc_dac")}
+        for name, expected in cells.items():
+            roots = fitstore.fit_roots(self.decks[name])
+            for cell in expected:
+                self.assertIn(cell, roots, f"{name} fits")
+
+    def test_filter_patch_changes_the_load_key_only(self):
         # Netlist the schematic cells as the benches take them, then make the filter fault's change
         texts = []
         for path in sorted(glob.glob(os.path.join(ROOT, "analog", "*.spice"))):
@@ -159,8 +167,33 @@ class Decks(unittest.TestCase):
         patched = netlist.replace(changed[0], changed[1])
         folder = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, folder)
-        keys = [fitstore.key(Corner(tempfile.mkdtemp(dir=folder), text), "blocks") for text in (netlist, patched)]
-        self.assertNotEqual(*keys)
+        corners = [Corner(tempfile.mkdtemp(dir=folder), text) for text in (netlist, patched)]
+        for name, decks in self.decks.items():
+            keys = [fitstore.key(corner, name, decks) for corner in corners]
+            if name == "load":
+                self.assertNotEqual(*keys)
+            else:
+                self.assertEqual(*keys, f"{name} fits")
+
+    def test_undeclared_deck_fails(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        saved = fitstore.STORE
+        fitstore.STORE = os.path.join(folder, "store")
+        try:
+            with open(os.path.join(ROOT, "analog", "lpf3.spice")) as handle:
+                corner = Corner(folder, handle.read())
+
+            # Fill a deck that the set does not declare while computing it
+            def compute():
+                fitstore.spice.fill("fit_bias.sp", {name: "0" for name in ("header", "netlist", "temp", "ton",
+                                                                             "tstop", "half")})
+                return {"gain": 1.0}
+            with self.assertRaises(fitstore.spice.SimulationError):
+                fitstore.fetch(corner, "blocks", compute, ("fit_pump.sp",))
+            self.assertEqual(glob.glob(os.path.join(fitstore.STORE, "*.json")), [])
+        finally:
+            fitstore.STORE = saved
 
 
 if __name__ == "__main__":
