@@ -438,18 +438,17 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit edf67d3 (``.ci/run``), from the bench that the row
+Every figure comes from the clean-clone CI run of commit 853f382 (``.ci/run``), from the bench that the row
 names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
 merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
 is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
 samples gives the worst sample at each corner. Rows marked stretch are
 printed and gate nothing. That run ended in SIGNOFF PASS for the two drawn cells' configurations and in
-SIGNOFF FAIL for ``signoff/sscg.toml``. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
+SIGNOFF OPEN for ``signoff/sscg.toml``. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
 and ``step_overshoot`` (at ss_hot) failed, and each is listed in ``signoff/pending`` with its reason (see Open
 items). The deliberate fault ``fault-circuit-model`` aims at ``step_overshoot``, which fails without it, so
-sign-off could not see it caught, and its row now stands in ``signoff/pending`` too. A second clean-clone
-run, of 06d9d2b, with that row listed, ended in SIGNOFF OPEN for ``signoff/sscg.toml`` with every figure as
-the run of edf67d3.
+sign-off cannot see it caught, and its row stands in ``signoff/pending`` too. The figures of the benches
+that hold no fitted block are the same as in the runs since edf67d3.
 
 .. list-table::
    :header-rows: 1
@@ -835,22 +834,22 @@ the run of edf67d3.
    * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
      - ≤ 10
      - 493.9
-     - 164.7
-     - 50.12
+     - 164.8
+     - 49.64
      - ``loop`` bench, ten-cycle run repeated on the fitted blocks
      - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
    * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
      - ≤ 100
-     - −2.063
+     - −0.642
      - —
      - —
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_lock`` frequency error at lock (ppm)
      - ≤ 100
-     - −2.063
-     - −22.46
-     - 0.193
+     - −0.642
+     - −35.37
+     - 0.037
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_held`` lock detector held
@@ -869,36 +868,36 @@ the run of edf67d3.
      - as above
    * - ``model_match`` detector-and-pump comparison, phase step (%)
      - ≤ 20
-     - 2.565
-     - 12.06
-     - 11.85
+     - 2.768
+     - 12.32
+     - 11.62
      - ``loop`` bench
      - model against the settling run
    * - ``step_overshoot`` phase-error swing past zero after a 0.5 ns step (%)
      - ≤ 33.6
-     - 31.22
-     - 34.95
-     - 28.04
+     - 31.09
+     - 34.43
+     - 28.16
      - ``step`` bench
      - model fitted to the blocks, divider and buffer extracted, unmet at ss_hot
    * - ``lock_time`` lock time from reset (µs)
      - ≤ 10
-     - 7.993
+     - 7.8
      - 6.853
      - 6.747
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_depth`` spread depth (%)
      - 0.45–0.55
-     - 0.501
-     - 0.5013
+     - 0.5011
+     - 0.5014
      - 0.5009
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_rate`` spread rate (kHz)
      - 31–33
-     - 31.96
      - 31.95
+     - 31.94
      - 31.96
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
@@ -911,16 +910,16 @@ the run of edf67d3.
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_off`` error after spreading off (ppm)
      - ±100
-     - −0.224
-     - 1.445
-     - 0.601
+     - 0.236
+     - 1.712
+     - −2.412
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_top`` spreading triangle's top against the word (ppm)
      - ±1000
-     - 7.86
-     - 9.993
-     - 7.347
+     - 8.659
+     - 10.69
+     - 7.258
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``model_cal_err`` cal_err from reset through spreading
@@ -946,16 +945,16 @@ the run of edf67d3.
      - model fitted to the blocks, divider and buffer extracted
    * - ``jitter`` jitter at 13.33, 10 kHz–30 MHz (ps)
      - ≤ 3.5
-     - 1.326
-     - 1.221
-     - 1.338
+     - 1.318
+     - 1.228
+     - 1.336
      - ``model`` bench
      - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``jitter_ratios`` worst jitter of 12.94, 13.33, 13.67 (ps)
      - ≤ 3.5
-     - 1.342
-     - 1.234
-     - 1.353
+     - 1.329
+     - 1.235
+     - 1.352
      - ``model`` bench
      - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``ref_spur`` (stretch) reference spur (dBc)
@@ -1156,7 +1155,7 @@ The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` as
 reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
 activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
 
-The figures below come from the ``flow`` bench in the CI run of edf67d3 (routed and extracted logic). The
+The figures below come from the ``flow`` bench in the CI run of 853f382 (routed and extracted logic). The
 cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
@@ -1230,7 +1229,7 @@ Power
 The table gives the supply power of each block at tt from its own bench, the loop's total from the
 ten-cycle transistor run at tt, which holds the IP's top whole (every loop block, the cancelling DAC among
 them, and the monitor's detector, string and comparator), and the logic's from the ``flow`` bench. Every
-figure from a bench comes from the CI run of edf67d3 unless the row names another run.
+figure from a bench comes from the CI run of 853f382 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -1295,16 +1294,16 @@ sampled as the pump's is.
 The deterministic part comes from the modulator's own record: ``rtl/mash2.sv``, compiled by Verilator, runs
 2^22 reference cycles (28 ms) from reset at the ratio, and the divider's phase error with the cancelling
 word beside it goes through the loop that ``noise.py`` builds from the filter's simulated transimpedance
-at the lock point. Each side of the pump carries its current in the filter's load (the pump's load fit),
-and the DAC its fitted charge, taken into the filter cell with cp_out free. The bench integrates from
+at the lock point. Each side of the pump carries its current in the filter's load, and the DAC the charge
+that its cell adds to the pump's train in the same load (the pump's load fit). The bench integrates from
 10 kHz to 30 MHz at both ends of the gain that calibration leaves (Icp·Kvco at 0.507 to 1.331 of its design
-value at tt, and 0.444 to 1.167 once scaled by the pump's mean current in the filter's load, 0.876 of its
+value at tt, and 0.446 to 1.172 once scaled by the pump's mean current in the filter's load, 0.880 of its
 held current), adds the random part at the same gain, and keeps the end that gives more. It prints the
 least and the worst 1 ms window beside the whole record's figure, and the same figures with cancellation
 off.
 
-The table gives each source at the ratio 13 + 1/3 and tt, at gain 0.444, the end that the row takes
-there, from the model bench in the CI run of edf67d3. The search locked in band 5 at 0.565 V.
+The table gives each source at the ratio 13 + 1/3 and tt, at gain 0.446, the end that the row takes
+there, from the model bench in the CI run of 853f382. The search locked in band 5 at 0.565 V.
 
 .. list-table::
    :header-rows: 1
@@ -1312,13 +1311,13 @@ there, from the model bench in the CI run of edf67d3. The search locked in band 
    * - Source
      - Jitter (ps rms)
    * - cancelling DAC during its pulse
-     - 0.897
+     - 0.894
    * - pump current
-     - 0.605
+     - 0.603
    * - filter resistors
-     - 0.521
+     - 0.520
    * - pump offset pair
-     - 0.382
+     - 0.381
    * - oscillator (pair, tail and tank)
      - 0.232
    * - varactor gate resistors, high section
@@ -1326,7 +1325,7 @@ there, from the model bench in the CI run of edf67d3. The search locked in band 
    * - reference
      - 0.136
    * - tail filter
-     - 0.135
+     - 0.134
    * - varactor gate resistors, low section
      - 0.098
    * - varactor gate tap divider
@@ -1338,13 +1337,13 @@ there, from the model bench in the CI run of edf67d3. The search locked in band 
    * - bias
      - 0.009
    * - random, root sum of squares
-     - 1.311
-   * - modulator, cancelled, whole record (1 ms windows 0.110 to 1.086)
-     - 0.193
+     - 1.308
+   * - modulator, cancelled, whole record (1 ms windows 0.086 to 0.783)
+     - 0.162
    * - in all (row ``jitter``)
-     - 1.326
-   * - modulator with cancellation off, for comparison (1 ms windows 1.106 to 3.838)
-     - 1.871
+     - 1.318
+   * - modulator with cancellation off, for comparison (1 ms windows 1.101 to 3.622)
+     - 1.835
 
 .. list-table::
    :header-rows: 1
@@ -1354,40 +1353,40 @@ there, from the model bench in the CI run of edf67d3. The search locked in band 
      - ss_hot
      - ff_cold
    * - gain end that the row takes
-     - 0.444
+     - 0.446
      - 0.499
-     - 0.385
+     - 0.387
    * - ``jitter`` at 13.33
-     - 1.326
-     - 1.221
-     - 1.338
+     - 1.318
+     - 1.228
+     - 1.336
    * - its modulator part, cancelled
-     - 0.193
-     - 0.115
-     - 0.149
+     - 0.162
+     - 0.165
+     - 0.159
    * - its random part
-     - 1.312
-     - 1.215
-     - 1.330
+     - 1.308
+     - 1.216
+     - 1.327
    * - ``jitter_ratios``, worst of 12.94, 13.33 and 13.67
-     - 1.342
-     - 1.234
-     - 1.353
+     - 1.329
+     - 1.235
+     - 1.352
    * - ``jitter`` with cancellation off, at the same end
-     - 2.285
-     - 2.445
-     - 2.016
+     - 2.253
+     - 2.427
+     - 2.032
 
-At the high end of the gain (1.167, 1.136 and 1.140) the modulator's part reads 0.445, 0.249 and 0.397 ps
-cancelled and 5.57, 5.47 and 5.07 ps with cancellation off, at 13.33. Most of the cancelled part is the
-fold of the modulator's error by the pump's up/down mismatch (ratio 0.967 at tt in the filter's load),
+At the high end of the gain (1.172, 1.135 and 1.143) the modulator's part reads 0.396, 0.399 and 0.389 ps
+cancelled and 5.47, 5.42 and 5.15 ps with cancellation off, at 13.33. Most of the cancelled part is the
+fold of the modulator's error by the pump's up/down mismatch (ratio 0.977 at tt in the filter's load),
 which cancellation does not remove. At the low end of the gain the random terms grow as the pump current
 that the gain stands for falls, and set the row at every corner.
 
 The oscillator's own phase noise at 1 MHz is −110.4 dBc/Hz in all (stretch row ``vco_pn``). The reference
 spur is −77.1 dBc at the oscillator (stretch row ``ref_spur``), from the pump's ripple at lock, without
 the DAC's pulse. The plot comes from ``make phase-noise``, a run of the model bench at tt outside CI on
-commit edf67d3, at the end of the gain that the row takes (0.444). It shows each random source's phase
+commit e03bb56, at the end of the gain that the row takes (0.446). It shows each random source's phase
 noise at the core clock in closed loop, without the modulator's quantisation.
 
 .. image:: phase_noise_tt.png
@@ -1397,7 +1396,7 @@ Plots
 -----
 
 The plots were drawn outside CI, the tuning curves on commit 354afbe, whose oscillator is the one of the
-CI run, and the lock from reset on commit edf67d3. The tuning curves come from ``make tuning`` (the ``vco``
+CI run, and the lock from reset on commit e03bb56. The tuning curves come from ``make tuning`` (the ``vco``
 bench at 12 tune points a band at tt, schematic oscillator with the divider's extraction on the tank). The
 lock from reset comes from ``make loop`` (the model at tt, logic co-simulated), with vtune, the band and the
 sequencer's state against time. Note that the tuning
@@ -1554,8 +1553,8 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off. The first four are rows of the specification or of the project that the CI run of edf67d3 left
-unmet, and the fifth a deliberate fault that sign-off could not see caught. The others are findings that no
+signed off. The first four are rows of the specification or of the project that the CI run of 853f382 left
+unmet, and the fifth a deliberate fault that sign-off cannot see caught. The others are findings that no
 row judges, or a limit of the tools.
 
 .. list-table::
@@ -1577,7 +1576,7 @@ row judges, or a limit of the tools.
      - The same cause as ``monitor_duty``. The row is judged at tt, the corner that a sampled row without
        its own corner list takes.
    * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
-     - 493.9, 164.7 and 50.12 % at tt, ss_hot and ff_cold against 10
+     - 493.9, 164.8 and 49.64 % at tt, ss_hot and ff_cold against 10
      - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
        fitted oscillator, held at the transistor run's vtune, runs about 6,640 ppm from the transistor's. With
        vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
@@ -1586,7 +1585,7 @@ row judges, or a limit of the tools.
        tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
        note).
    * - ``sscg:spec:step_overshoot``, the model's phase step
-     - 34.95 % at ss_hot against 33.6, met at tt (31.22 %) and ff_cold (28.04 %)
+     - 34.43 % at ss_hot against 33.6, met at tt (31.09 %) and ff_cold (28.16 %)
      - The behavioural pump carries the cell's replica loop, whose slow trim moved the source's current from
        0.89 to 1.37 of its rest value in the settling run's pull-in at ss_hot. Without that loop the row read
        29.5 % there. The same step with the transistor bias, detector and pump in the model's deck reads
@@ -1601,12 +1600,16 @@ row judges, or a limit of the tools.
    * - ``step-overshoot-cells``, the phase step on transistors
      - 34.86, 41.43 and 32.24 % at tt, ss_hot and ff_cold, no bench
      - No bench runs the step bench's phase step on the transistor bias, detector and pump. The row is judged
-       on the model alone, which reads the swing 3.6 to 6.5 points low.
+       on the model alone, which reads the swing 3.8 to 7.0 points low.
    * - ``qnc-loop-gain``, the DAC's gain in the loop
-     - 1.053, 1.022 and 1.101 of the pump's step in the free filter at tt, ss_hot and ff_cold
-     - The DAC's charge a step falls about 10 % when cp_out moves with its own pulse, 0.9226 of the pump's
-       held step at tt, and the pump delivers less in the same load. The model takes the fit's figures, and
-       in the loop the pump's own pulse in the same cycle moves cp_out the other way, which no fit holds.
+     - 1.012, 0.958 and 1.075 of the pump's step in the filter's load at tt, ss_hot and ff_cold
+     - The DAC's charge a step falls about 10 % when cp_out moves with its own pulse: the charge its cell adds
+       to the pump's train in the filter's load is 0.8904 of the pump's held step at tt, where the ``qnc``
+       bench, which holds cp_out, reads 3.13 fC against the train's 2.741. The pump delivers less in the
+       same load, and the model takes the figures against it. The part that the cell adds also follows the
+       cycle's phase error (correlation −0.75 at tt): the cell takes a share of the pump's charge that
+       neither the model nor the settling run, which holds the fitted DAC, carries (cancelling DAC failure
+       note).
    * - ``qnc-sense-filter``, the DAC's load on cp_out
      - 0.84 to 0.86 pF at the 1.5 MHz crossover, against C2's 0.3 pF
      - The DAC's amplifier sees cp_out through 50 kΩ and 1 pF. The noise budget and the model carry the load,
@@ -1620,7 +1623,7 @@ row judges, or a limit of the tools.
      - The DAC's cell took the settling run from about 170 s to over 1000 s of CPU at tt, so the settling
        run holds the fitted DAC. The ten-cycle transistor run holds the cell with cancellation on.
    * - ``noise-load-gain``, noise.py's calibrated gain
-     - 0.876, 0.869 and 0.837 of the held current in the filter's load at tt, ss_hot and ff_cold
+     - 0.880, 0.868 and 0.840 of the held current in the filter's load at tt, ss_hot and ff_cold
      - The model bench scales noise.py's calibrated gain range by the pump's mean current in the filter's
        load before its jitter figures and the phase noise by source that ``make phase-noise`` plots.
        noise.py's own worst gain, the crossovers and gain errors it prints, and noise.py run alone take the
@@ -1640,7 +1643,7 @@ row judges, or a limit of the tools.
        at 4.1333 GHz with it at 0.8834 V from a start near full swing, each flat to 0.5 MHz over its last
        100 ns (scratch 300 and 150 ns transients of the fit's circuit). The steady level, set by the gate's
        leakage through the filter, is reached in no run. The model's fit reads the upper level, so in the CI
-       run of edf67d3 its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
+       run of 853f382 its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
        4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients
@@ -1663,7 +1666,7 @@ row judges, or a limit of the tools.
        integrating loop on the mean of both phases and a replica trip point mixed into the slicers' bias
        were tried and not kept. Review finding R15 is partly fixed.
    * - ``loop-pump-steps``, pump steps of the ten-cycle comparison
-     - 56.34, 54.82 and 58.86 % at tt, ss_hot and ff_cold, no row
+     - 56.98, 56.00 and 58.68 % at tt, ss_hot and ff_cold, no row
      - The comparison also prints ``pump_step_error_pct``, which no row judges. The first step carries the
        hold's release, which the fitted pump does not model, and the fitted detector meets the fitted
        divider's edges rather than the transistor's.

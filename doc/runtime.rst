@@ -20,14 +20,15 @@ Fit store
 The ``model``, ``step``, ``loop`` and ``logic`` benches fit the same blocks at the same corner, and the
 filter fault and ``fault-logic`` rerun two of them. ``model/fitstore.py`` keeps each set of fits in
 ``build/fits`` under a key of everything its decks read: the model's scripts, decks and behavioural
-models, the corner's header and the files of the tree it includes, the cells that the fit decks
+models, the corner's header and the files of the tree it includes, the cells that the set's own decks
 instantiate with every cell inside them, and the values passed in. The first bench that needs a set at a
-corner runs its decks under a lock and books their CPU time; a bench that needs the same set waits for the
-lock, spending no CPU time, and reads the figures. Three sets are stored: the oscillator's staircase (one
-for each choice of bands and temperature), the block fits (pump, replica loop, detector, bias, divider and
-cancelling DAC) and the pump's load fit (keyed also by the tune input's capacitance that its deck takes).
-The filter fault's patch changes a cell that the fit decks reach, so its runs fit afresh; ``fault-logic``
-changes only the logic and reads the stored sets.
+corner runs its decks under a lock and books their CPU time, and fails if it fills a deck that the set does
+not declare; a bench that needs the same set waits for the lock, spending no CPU time, and reads the
+figures. Three sets are stored: the oscillator's staircase (one for each choice of bands and temperature),
+the block fits (pump, replica loop, detector, bias and divider) and the pump's load fit with the
+cancelling DAC (keyed also by the tune input's capacitance, to three figures, that its deck takes). The
+filter fault's patch changes ``lpf3``, which only the load fit's decks reach, so its runs refit the load
+alone; ``fault-logic`` changes only the logic and reads every stored set.
 
 You should therefore read the ``model``, ``step``, ``loop`` and ``logic`` lines below together: which of
 them pays for a corner's fits depends on which starts first. In the run below the ``loop`` bench fitted at

@@ -439,7 +439,8 @@ to its own limit. Its pulses deliver the held fits' currents times a source and 
 detector's down delay moves by a fitted skew. Two fits give these at code 8: ``fit_replica.sp`` runs the
 detector and pump cells into a held output through spans of ±0.9 ns and ±0.3 ns of lag (130 cycles), and
 ``fit_pump_load.sp`` runs them into the filter cell and the tune input through 60 random lags of up to
-±0.9 ns (seed 1, the first 10 left out). The model bench's runs at each corner gave:
+±0.9 ns (seed 1, the first 10 left out), with the cancelling DAC's input stack on the bias in place of its
+cell. The model bench's runs at each corner gave:
 
 .. list-table::
    :header-rows: 1
@@ -465,20 +466,40 @@ detector and pump cells into a held output through spans of ±0.9 ns and ±0.3 n
      - 0.760, 1176
      - 0.855, 2751
    * - source and sink in the load, of the held fits
-     - 0.878, 0.875
-     - 0.855, 0.883
-     - 0.837, 0.838
+     - 0.886, 0.874
+     - 0.856, 0.881
+     - 0.837, 0.843
    * - down output's skew (ps)
-     - +8.5
-     - +27.5
      - +4.5
+     - +26.5
+     - +7.5
+   * - cancelling DAC in the load: gain, static charge at q = 0 (fC)
+     - 0.8904, −1.975
+     - 0.8318, −1.608
+     - 0.9030, −3.126
 
-With these, ``model_match`` reads 2.565 % at tt, 12.06 % at ss_hot and 11.85 % at ff_cold (loop bench in
-the clean-clone CI run of edf67d3), and the logic bench passes. The two fits cost 66 to 70 s of CPU a corner.
+The DAC is fitted in the same train. The deck runs it twice, with the DAC's cell and with its input stack
+alone, the words drawn at random from −15 to +15 with the lags and set at each falling reference edge, and
+the cell's pulse timed from each divider edge by the divider's fit. The charge that the cell adds to each of
+the last 50 cycles, with what its own sense filter took given back (1 pF times its node's change, since the
+model's deck carries that filter as plain elements), is fitted as a step times the word plus a static
+charge. Against the first form of the fit, three pulses into the free filter from 4 ns after the
+operating point, the gain falls from 0.9226, 0.8879 and 0.9217 and the static charge moves from −2.250,
+−1.944 and −3.158 fC. Two other forms did not
+work (scratch runs at the three corners): one fit of the run with the cell, the pump's currents, the skew,
+the step and the static charge together, put the skew at the grid's end (−100 ps) and the static charge at
++8.4 fC, because a charge that is the same every cycle cannot be told from the skew in one train; with the
+skew held from the run without the cell it gave the pump's currents at 0.809 and 0.815 of the held fits at
+tt, part of the pump's charge going into the cell, which the settling run, holding the fitted DAC, does not
+see, and ``model_match`` read 21.42 % at ff_cold.
 
-The model's phase step swings further past zero: 31.22 % at tt, 34.95 % at ss_hot and 28.04 % at ff_cold
-on the ``step`` bench, against 30.81, 29.5 and 31.38 % without the replica loop, so ``step_overshoot`` is
-unmet at ss_hot. In scratch runs at ss_hot with the first form of the replica node, the step read 37.1 %
+With these, ``model_match`` reads 2.768 % at tt, 12.32 % at ss_hot and 11.62 % at ff_cold (loop bench in
+the clean-clone CI run of 853f382), and the logic bench passes. The replica fit costs 43 to 47 s of CPU a
+corner and the load fit's two runs 101 to 114 s; the fit store runs them once a corner for every bench.
+
+The model's phase step swings further past zero: 31.09 % at tt, 34.43 % at ss_hot and 28.16 % at ff_cold
+on the ``step`` bench (CI run of 853f382), against 30.81, 29.5 and 31.38 % without the replica loop before
+the DAC's fit in the train, so ``step_overshoot`` is unmet at ss_hot. In scratch runs at ss_hot with the first form of the replica node, the step read 37.1 %
 with the replica loop and without the load's scales, and 29.8 % with the scales and without the loop, so
 the replica loop's slow trim is the cause. The same step on the transistor bias,
 detector and pump in the model's deck (scratch runs) reads 34.86 % at tt, 41.43 % at ss_hot and 32.24 % at

@@ -237,28 +237,29 @@ A current DAC beside the pump now cancels the error in the same reference cycle.
 difference of the second accumulator's top four bits, 16 times the divider's phase error to within one
 step, one falling edge after the divide value it belongs to, and the divider gives it a pulse of four
 core periods from the edge that ends each period. The model bench checks every word of the record against
-the phase error, fits the DAC at each corner into the filter cell held at DC only, and takes the DAC's
-charge and the pump's up/down ratio against the pump's currents in the same load (the DAC at 1.053, 1.022
-and 1.101 of the pump's step and the ratio at 0.967, 0.988 and 0.975 at tt, ss_hot and ff_cold, from the
-pump's load fit). It folds the error by that ratio, which cancellation does not remove, and scales the
-calibrated gain by the pump's mean current in the load, 0.876, 0.869 and 0.837 of the held fits. The
-figures below are at the end of the calibrated gain that the row takes, the low end at every corner, with
-the same records and loops with cancellation off beside them (model bench, ``signoff sim`` at each corner).
+the phase error, fits the DAC at each corner from the charge its cell adds to the pump's train in the
+filter's load, and takes the DAC's charge and the pump's up/down ratio against the pump's currents in the
+same load (the DAC at 1.012, 0.958 and 1.075 of the pump's step and the ratio at 0.977, 0.992 and 0.969 at
+tt, ss_hot and ff_cold, from the pump's load fit). It folds the error by that ratio, which cancellation does
+not remove, and scales the calibrated gain by the pump's mean current in the load, 0.880, 0.868 and 0.840
+of the held fits. The figures below are at the end of the calibrated gain that the row takes, the low end
+at every corner, with the same records and loops with cancellation off beside them (model bench in the
+clean-clone CI run of 853f382).
 
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
 | Corner  | Gain    | 13.33, cancelled    | 13.33, 1 ms       | random (ps)     | 13.33, off (ps)   |
 |         |         | deterministic (ps)  | windows (ps)      |                 |                   |
 +=========+=========+=====================+===================+=================+===================+
-| tt      | 0.444   | 0.193               | 0.110 to 1.086    | 1.312           | 1.871             |
+| tt      | 0.446   | 0.162               | 0.086 to 0.783    | 1.308           | 1.835             |
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
-| ss_hot  | 0.499   | 0.115               | 0.061 to 0.385    | 1.215           | 2.121             |
+| ss_hot  | 0.499   | 0.165               | 0.086 to 0.360    | 1.216           | 2.100             |
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
-| ff_cold | 0.385   | 0.149               | 0.110 to 0.874    | 1.330           | 1.515             |
+| ff_cold | 0.387   | 0.159               | 0.100 to 1.054    | 1.327           | 1.539             |
 +---------+---------+---------------------+-------------------+-----------------+-------------------+
 
-``jitter`` reads 1.326, 1.221 and 1.338 ps and ``jitter_ratios`` 1.342, 1.234 and 1.353 ps. At the high
-end of the gain (1.167, 1.136 and 1.140) the cancelled part reads 0.445, 0.249 and 0.397 ps, and 5.57,
-5.47 and 5.07 ps with cancellation off. Most of what is left is the fold by the pump's up/down mismatch. A
+``jitter`` reads 1.318, 1.228 and 1.336 ps and ``jitter_ratios`` 1.329, 1.235 and 1.352 ps. At the high
+end of the gain (1.172, 1.135 and 1.143) the cancelled part reads 0.396, 0.399 and 0.389 ps, and 5.47,
+5.42 and 5.15 ps with cancellation off. Most of what is left is the fold by the pump's up/down mismatch. A
 scratch run of the tt record at 13.33 through the filter script's nominal loop at gain 1.331, with the DAC
 exactly at the pump's step, reads 0.74 ps with the held fits' ratio of 0.964 and 0.25 ps with a matched
 pump.

@@ -165,23 +165,29 @@ Charge falls 10 % when cp_out is free
 The bench holds cp_out, as a phase-locked loop does not. With cp_out left on the filter alone (held at
 0.57 V through 1 MΩ, tt), a full-scale pulse moves cp_out by −35 mV, the switching edges kick it by up to
 75 mV, and the charge per step falls from 3.13 fC to 2.83 fC (−9.6 %). The units' nodes follow cp_out
-through the switches in triode and hand the difference to the dump. This stays open. The model's fit of
-the DAC (``model/decks/fit_qnc.sp``) runs in this condition: 0.9226 of the pump's held mean step at tt.
-The pump delivers less in the same load, so against the pump's step there the fit reads 1.053, 1.022 and
-1.101 at tt, ss_hot and ff_cold, and the model's jitter figures take those. In the loop the pump's own
-pulse in the same cycle moves cp_out the other way, which the fit does not hold.
+through the switches in triode and hand the difference to the dump. This stays open. The model fits the
+DAC in this condition and in the loop's train: the pump's load fit (``model/decks/fit_pump_load.sp``)
+drives the detector, pump and DAC cells with 60 cycles of random phase errors and words into the filter
+cell, with the DAC's cell and with its input stack alone, and takes the charge that the cell adds to each
+settled cycle, with what its own sense filter took given back (1 pF times its node's change), because the
+model's deck carries that filter as plain elements. It reads 0.8904, 0.8318 and 0.9030 of the pump's held
+mean step over 64 at tt, ss_hot and ff_cold (2.741, 2.246 and 3.286 fC a step at code 8), and the pump
+delivers less in the same load, so against the pump's step there the DAC reads 1.012, 0.958 and 1.075,
+which the model's jitter figures take. The part that the cell adds follows the word within 3.1 to 3.4 fC
+of its 73 to 104 fC span, and what is left follows the cycle's phase error (correlation −0.75 at tt): the
+cell takes a share of the pump's charge beyond its sense filter, which neither the model nor the settling
+run, holding the fitted DAC, carries. Fitted with the cell in the train, the pump's scales fall from 0.886
+and 0.874 to 0.809 and 0.815 at tt.
 
 Static charge at word 0
 -----------------------
 
-At q = 0 the DAC puts −2.25 fC into the free filter at tt, −1.94 fC at ss_hot and −3.16 fC at ff_cold every
-cycle (the model's fit), and −3.1 to −10.1 fC with cp_out held (the bench, over the corners' samples). A
-train of 75 cycles of random words and phase errors into the filter with the bias, detector and pump (scratch
-deck at ss_hot, code 5, seed 1) read −2.72 fC at q = 0 and 1.514 fC a step, and its residuals stayed within
-±0.5 fC from the first cycles to the last, so the DAC needs no settled train of its own: the fit's three
-pulses after the operating point, in the model's copy of the same train, give −2.07 fC and 1.445 fC. The
-fit read −8.30 fC at ss_hot until its charge integrator was started at zero, and that figure was behind the
-loss of ``model_match`` at ss_hot (Model failures note).
+At q = 0 the DAC's cell adds −1.975 fC to each cycle of the pump's train at tt, −1.608 fC at ss_hot and
+−3.126 fC at ff_cold (the model's load fit), and −3.1 to −10.1 fC with cp_out held (the bench, over the
+corners' samples). The first form of the model's fit, three pulses into the free filter from 4 ns after the
+operating point, read −2.25, −1.94 and −3.16 fC and 0.9226, 0.8879 and 0.9217 of the pump's mean step, and
+−8.30 fC at ss_hot until its charge integrator was started at zero, the figure behind the loss of
+``model_match`` at ss_hot (Model failures note).
 
 Power and run time above their budgets
 --------------------------------------

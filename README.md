@@ -32,9 +32,10 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit edf67d3 (`.ci/run`, which installs what the
-project needs and calls `make test`), from the bench named in its row, and the clean-clone runs after it,
-up to b4f0afb, gave every figure the same. `make test` runs `signoff run` on `signoff/sscg.toml`,
+Every figure below comes from the clean-clone CI run of commit 853f382 (`.ci/run`, which installs what the
+project needs and calls `make test`), from the bench named in its row. That commit fits the cancelling DAC
+in the pump's train in the filter's load, which moves the model's figures; every other figure is the same
+as in the runs since edf67d3. `make test` runs `signoff run` on `signoff/sscg.toml`,
 `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main
 one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s` lines. The table
 below gives the run of b4f0afb, which adds the fit store: the benches at one corner fit the blocks once
@@ -125,21 +126,21 @@ of its bench's sweep.
 | `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.09748 | — | — | `comp` bench | schematic |
 | `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
 | `power` whole loop power (mW) | ≤ 24 | 9.893 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 493.9 | 164.7 | 50.12 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −2.063 | −22.46 | 0.193 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 493.9 | 164.8 | 49.64 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −0.642 | −35.37 | 0.037 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
 | `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5854 | 0.5152 | `loop` bench, settling run | as above |
-| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.565 | 12.06 | 11.85 | `loop` bench | model against the settling run |
-| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 31.22 | 34.95 | 28.04 | `step` bench | model fitted to the blocks, divider and buffer extracted, unmet at ss_hot |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 7.993 | 6.853 | 6.747 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.501 | 0.5013 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_rate` spread rate (kHz) | 31–33 | 31.96 | 31.95 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.768 | 12.32 | 11.62 | `loop` bench | model against the settling run |
+| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 31.09 | 34.43 | 28.16 | `step` bench | model fitted to the blocks, divider and buffer extracted, unmet at ss_hot |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 7.8 | 6.853 | 6.747 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5011 | 0.5014 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_rate` spread rate (kHz) | 31–33 | 31.95 | 31.94 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `spread_lock` lock drops while spreading | ≤ 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_off` error after spreading off (ppm) | ±100 | −0.224 | 1.445 | 0.601 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | 0.236 | 1.712 | −2.412 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_cold_hot` lock held, calibrated cold, run hot | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_hot_cold` lock held, calibrated hot, run cold | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.326 | 1.221 | 1.338 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.342 | 1.234 | 1.353 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.318 | 1.228 | 1.336 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.329 | 1.235 | 1.352 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
 | `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −77.08 | −74.45 | −77.52 | `model` bench | noise.py estimate |
 | `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
 | `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
@@ -172,9 +173,10 @@ runs `rtl/mash2.sv` itself for 2^22 reference cycles from reset at 12.94, 13.33 
 divider's phase error, less the DAC's fitted charge and folded by the pump's up/down ratio in the filter's
 load, through the loop fitted at that corner, at both ends of the gain that calibration leaves, scaled by
 the pump's mean current in that load. The low end of the gain, where the random estimate is largest, sets
-the row at every corner. At the high end of the gain at tt the modulator's part reads 0.445 ps, and 5.57 ps
-with cancellation off (Jitter and phase noise in the datasheet). The DAC is fitted with cp_out free on the
-filter, where its charge a step is 1.02 to 1.10 of the pump's step in the same load (`qnc-loop-gain`).
+the row at every corner. At the high end of the gain at tt the modulator's part reads 0.396 ps, and 5.47 ps
+with cancellation off (Jitter and phase noise in the datasheet). The DAC is fitted from the charge its cell
+adds to the pump's train in the filter's load, where its charge a step is 0.96 to 1.07 of the pump's step
+(`qnc-loop-gain`).
 
 The monitor's row `monitor_duty` is judged over 20 samples at each corner by replaying the search exactly on
 each sample's detector and string in transistors, with the comparator's trips and the code steps' kicks from
@@ -187,7 +189,7 @@ the transistor's, and the divider corrections differ by 494 % of the transistor'
 oscillator's varactor gates relax for tens of nanoseconds after any change of swing, and the fitted
 oscillator has no such pole on its tuning input (Loop failure note). The row `step_overshoot` reads the model's
 phase step, whose behavioural pump carries the cell's replica loop: at ss_hot its slow trim of the
-source makes the step swing 34.95 % past zero against 33.6, and the same step on the transistor bias,
+source makes the step swing 34.43 % past zero against 33.6, and the same step on the transistor bias,
 detector and pump swings 34.86 % at tt and 41.43 % at ss_hot (scratch runs). Scratch variants of the
 pump hold the row only with a trim some 300 times slower, so the pump's topology needs a change (Model
 failures note). With that loop in the model, `model_match` holds at every corner.
@@ -200,7 +202,7 @@ the bias block's own current on the tail, the oscillator's frequency rests on it
 behind a filter of some 26 µs and keeps the level its start gives it: band 7 at 0.30 V at ff_cold runs at
 4.0676 GHz from a small kick and at 4.1333 GHz from a start near full swing, 6 mV of tail gate apart
 (`vco-two-states`). The model's fit starts near full swing, so in this run it reads band 7 up to
-4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.347 ps. At the lower
+4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.352 ps. At the lower
 level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
 The goal `whole_power_mw` is met at 22.14 mW, the loop's 9.893 mW and the routed logic's 12.25 mW. The
@@ -208,7 +210,7 @@ ten-cycle run at tt holds the IP's top whole, so the loop's figure includes the 
 comparator and the cancelling DAC (about 0.33 mW). From its own simulated activity in LOCK the routed logic
 draws 5.32 mW (`power_lock_mw` of the `flow` bench, no row). `doc/phase_noise_tt.png` shows the random part
 of the jitter by source, `doc/tuning_tt.png` the tuning curves, and `doc/lock_tt.png` the lock from reset.
-`make loop` and `make phase-noise` drew the lock and phase-noise plots at tt on commit edf67d3, and
+`make loop` and `make phase-noise` drew the lock and phase-noise plots at tt on commit e03bb56, and
 `make tuning` the tuning curves on commit 354afbe, whose oscillator is the one of this run. The tuning
 curves come from the `vco` bench, which reads above the settled oscillator (`vco-bench-settling`). The motive-spread datasheet carries every
 figure, the pins, the registers and the open items.
