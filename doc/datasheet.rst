@@ -1709,15 +1709,13 @@ row judges, or a limit of the tools.
      - Scratch transients of the bias at tt, ss_hot and ff_cold. The bias bench closes hold from the start,
        so no bench judges this start.
    * - ``runtime``, benches over their lines
-     - 23.2 minutes and 130.5 core-minutes on 8 cores (b4f0afb), seven lines over
-     - The run keeps within CI's aim of 30 minutes but not within 120 core-minutes, on a machine 1.25 times
-       slower than in the run of 08611a7 (120.7 core-minutes); at that run's speed it is about 104. The fit
-       store fits each corner once for the ``model``, ``step``, ``loop`` and ``logic`` benches and saves
-       about 16 core-minutes. ``qnc`` (8.5 against 4), ``model`` and ``step`` (14.2 against 14), ``loop``
-       (34.8 against 18, with every corner's fits), the faults (13.1 against 10) and, on the slower machine,
-       ``window``, ``mmd``, ``bias`` and ``pfd_cp``, and ``logic``, ``reset`` and ``flow`` are over their
-       lines of the Benches table. The DAC's cell makes the ten-cycle transistor run about twice as long.
-       The Run time note gives each bench's cost.
+     - 21.8 minutes and 120.3 core-minutes on 8 cores (3be7210), three lines over
+     - The run keeps within CI's aim of 30 minutes and is 0.3 core-minutes over its aim of 120. The fit
+       store fits each corner once for the ``model``, ``step``, ``loop`` and ``logic`` benches, and the
+       DAC's fit in the pump's train adds a run of the DAC's cell to each corner's fits. ``qnc`` (8.0
+       against 4), ``loop`` (35.1 against 18, with every corner's fits) and the faults (11.9 against 10)
+       are over their lines of the Benches table. The DAC's cell makes the ten-cycle transistor run about
+       twice as long. The Run time note gives each bench's cost.
    * - ``pfd-cp-transient-op``, an operating point of the pump bench
      - R1 read at −40 °C at ss_hot
      - The AC reading of R1 finds its operating point only through ngspice's transient fallback, which

@@ -32,74 +32,81 @@ alone; ``fault-logic`` changes only the logic and reads every stored set.
 
 You should therefore read the ``model``, ``step``, ``loop`` and ``logic`` lines below together: which of
 them pays for a corner's fits depends on which starts first. In the run below the ``loop`` bench fitted at
-every corner, and ``step`` at tt and ss_hot read every set.
+every corner, and the ``logic`` bench and ``step`` at tt and ss_hot read every set.
 
-The clean-clone run of commit b4f0afb, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
-running, took 1392.2 s (23.2 minutes) of wall time and 130.5 core-minutes, passed 890 tests and exited 0
+The clean-clone run of commit 3be7210, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
+running, took 1308.8 s (21.8 minutes) of wall time and 120.3 core-minutes, passed 894 tests and exited 0
 with SIGNOFF OPEN for ``signoff/sscg.toml``. Every figure of its three reports is the same as in the run of
-08611a7, the last before the store, which took 1408.3 s and 120.7 core-minutes. The machine was slower than in that run: the benches that the store does not touch cost 58.89
-core-minutes against 46.93, 1.25 times as much (``vco`` at tt 79.0 s against 60.8 s),
-so the run is over the aim of 120. The six bench lines that fit cost 68.23 core-minutes against 70.82; at
-the earlier run's speed that is about 54.4, some 16 core-minutes less, and the whole run about 104.
+853f382, whose documents this run carries. It is 0.3 core-minutes over the aim of 120. The store saves the
+refits of the blocks at each corner, but the DAC's fit in the pump's train (853f382) adds a run of the DAC's
+cell to each load fit, 72 to 83 s of CPU at each corner and again in the filter fault's copy. The same
+figures took 122.5 core-minutes in the run of 853f382, whose filter fault refitted every set (10.33
+core-minutes against 5.80 here). Before the DAC's fit in the train, the store's first form took 109.9
+core-minutes in the run of 5d87c78, and 130.5 in that of b4f0afb, on a machine that ran the benches the
+store does not touch 1.25 times slower; the last run before the store, of 08611a7, took 120.7.
 
 .. list-table::
    :header-rows: 1
 
    * - Line
      - Budget (core-min)
-     - b4f0afb, tt / ss_hot / ff_cold (s)
-     - b4f0afb (core-min)
+     - 3be7210, tt / ss_hot / ff_cold (s)
+     - 3be7210 (core-min)
      - 08611a7 (core-min)
    * - ``vco``, ``vco_startup``, ``drift``, ``fmon``
      - 13
-     - ``vco`` 79.0 / 76.4 / 78.3, ``drift`` 90.5 / 89.2 / 75.7
-     - 9.23
+     - ``vco`` 65.4 / 66.2 / 67.7, ``drift`` 68.1 / 75.8 / 65.8
+     - 7.88
      - 7.11
    * - ``window``
      - 6
-     - 124.8 / 125.6 / 147.6
-     - 6.63, over
+     - 113.7 / 109.1 / 134.8
+     - 5.96
      - 5.50
    * - ``duty``, ``monitor`` and ``comp``
      - 18
-     - ``monitor`` 106.3 / 129.8 / 127.1 (20 samples each), ``comp`` 35.6 at tt
-     - 8.49
+     - ``monitor`` 104.2 / 117.2 / 91.3 (20 samples each), ``comp`` 34.0 at tt
+     - 7.38
      - 6.26
    * - ``qnc``
      - 4
-     - 177.7 / 158.5 / 173.4 (20 samples each)
-     - 8.49, over
+     - 149.8 / 168.8 / 161.6 (20 samples each)
+     - 8.00, over
      - 7.64
    * - ``mmd``, ``bias`` and ``pfd_cp``
      - 8
-     - ``mmd`` 45.4 / 43.4 / 56.8, ``pfd_cp`` 124.3 / 108.8 / 101.0
-     - 9.20, over
+     - ``mmd`` 43.9 / 44.6 / 55.0, ``pfd_cp`` 87.2 / 78.2 / 82.8
+     - 7.62
      - 6.97
    * - ``model`` and ``step``
      - 14
-     - 295.7 / 260.3 / 225.8 (``model``), 5.3 / 5.8 / 58.9 (``step``)
-     - 14.20, over
+     - 272.1 / 254.1 / 237.4 (``model``), 5.3 / 5.5 / 28.7 (``step``)
+     - 13.39
      - 22.07
    * - ``loop``
      - 18
-     - 791.1 / 590.8 / 706.2, each with the corner's fits
-     - 34.80, over
+     - 787.0 / 614.5 / 702.8, each with the corner's fits
+     - 35.07, over
      - 27.77
    * - ``logic``, ``reset``, ``flow``
      - 17
-     - 393.5, 1.9 and 745.0 at tt
-     - 19.01, over
+     - 352.6, 2.6 and 651.7 at tt
+     - 16.78
      - 16.91
    * - faults (``step`` at three corners, ``logic``, ``comp``)
      - 10
-     - ``step`` 126.8 / 116.6 / 136.0, ``logic`` 381.0, ``comp`` 24.5
-     - 13.08, over
+     - ``step`` 115.6 / 103.6 / 128.7, ``logic`` 340.1, ``comp`` 22.7
+     - 11.85, over
      - 14.16
    * - the drawn cells' configurations
      - 10
-     - ``clkbuf`` 59.9 / 55.4 / 65.4 (20 samples each), ``div2`` 20.8 / 18.1 / 20.2
-     - 3.99
+     - ``clkbuf`` 46.3 / 48.2 / 50.0 (20 samples each), ``div2`` 15.3 / 15.8 / 16.2
+     - 3.20
      - 3.36
+
+The ``model``, ``step`` and ``loop`` lines together cost 48.46 core-minutes against their 32, and 49.84 in
+the run of 08611a7. The load fit's two runs cost 101 to 114 s of CPU a corner (28 to 31 s without the DAC's
+cell and 72 to 83 s with it), the replica fit 43 to 47 s.
 
 Run with the pump's load fit
 ----------------------------

@@ -124,7 +124,7 @@ def key(corner, name, decks, values=""):
             if os.path.isfile(path):
                 digest.update(f"{os.path.relpath(path, MODEL)} {file_digest(path)}\n".encode())
 
-    # Take the header and the cells that the fit decks reach
+    # Take the header and the cells that the set's decks reach
     digest.update(header_text(corner.header).encode())
     with open(corner.netlist) as handle:
         blocks, loose = subcircuits(handle.read())
@@ -165,7 +165,7 @@ def fetch(corner, name, compute, decks, values=""):
         # Compute the set, refuse it if it filled a deck outside the key, write it whole and read it back
         first = len(spice.FILLED)
         fits = compute()
-        undeclared = sorted({os.path.relpath(path, DECKS) for path in spice.FILLED[first:]} - set(decks))
+        undeclared = sorted({os.path.relpath(filled, DECKS) for filled in spice.FILLED[first:]} - set(decks))
         if undeclared:
             raise spice.SimulationError(f"the {name} fits filled {', '.join(undeclared)}, which their store key "
                                         f"does not take")

@@ -38,24 +38,24 @@ in the pump's train in the filter's load, which moves the model's figures; every
 as in the runs since edf67d3. `make test` runs `signoff run` on `signoff/sscg.toml`,
 `signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main
 one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s` lines. The table
-below gives the run of b4f0afb, which adds the fit store: the benches at one corner fit the blocks once
-and read each other's fits. It took 1392.2 s (23.2 minutes) of wall time and 130.5 core-minutes on 8
-cores, within CI's aim of 30 minutes but over its aim of 120 core-minutes, on a machine that ran the
-benches the store does not touch 1.25 times slower than in the run of 08611a7 (120.7 core-minutes); at
-that run's speed it is about 104. The Run time note gives each bench's cost against its budget, and seven
-lines are over it (`runtime` in `signoff/pending`).
+below gives the run of 3be7210, which carries the documents of 853f382 and gave every figure the same. It
+took 1308.8 s (21.8 minutes) of wall time and 120.3 core-minutes on 8 cores, within CI's aim of 30 minutes
+and 0.3 core-minutes over its aim of 120. The fit store lets the benches at one corner fit the blocks once
+and read each other's fits, and the DAC's fit in the pump's train adds a run of the DAC's cell to each
+corner's fits. The Run time note gives each bench's cost against its budget, and three lines are over it
+(`runtime` in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 47.6 s | 0.8 min | ok |
-| python | 18.2 s | 0.4 min | ok |
-| rtl | 53.2 s | 0.9 min | ok |
-| `signoff run signoff/clkbuf.toml` | 62.6 s | 3.4 min | ok |
-| `signoff run signoff/div2_cml.toml` | 58.1 s | 1.4 min | ok |
-| `signoff run signoff/sscg.toml` | 1271.8 s | 123.6 min | ok, SIGNOFF OPEN |
+| build | 52.5 s | 0.9 min | ok |
+| python | 14.9 s | 0.3 min | ok |
+| rtl | 48.3 s | 0.8 min | ok |
+| `signoff run signoff/clkbuf.toml` | 51.1 s | 2.7 min | ok |
+| `signoff run signoff/div2_cml.toml` | 48.1 s | 1.1 min | ok |
+| `signoff run signoff/sscg.toml` | 1192.0 s | 114.3 min | ok, SIGNOFF OPEN |
 | costs | 0.1 s | 0.0 min | ok |
-| the three configurations at once | 1273.0 s | | |
-| total | 1392.2 s | 130.5 min | 890 tests passed, 0 failed, exit 0 |
+| the three configurations at once | 1193.0 s | | |
+| total | 1308.8 s | 120.3 min | 894 tests passed, 0 failed, exit 0 |
 
 | Configuration | Verdict of that run |
 |---|---|
