@@ -1710,9 +1710,10 @@ row judges, or a limit of the tools.
        so no bench judges this start.
    * - ``runtime``, benches over their lines
      - 21.8 minutes and 120.3 core-minutes on 8 cores (3be7210), three lines over
-     - The run keeps within CI's aim of 30 minutes and is 0.3 core-minutes over its aim of 120. The fit
-       store fits each corner once for the ``model``, ``step``, ``loop`` and ``logic`` benches, and the
-       DAC's fit in the pump's train adds a run of the DAC's cell to each corner's fits. ``qnc`` (8.0
+     - The run keeps within CI's aim of 30 minutes and is 0.3 core-minutes over its aim of 120; a run of
+       d14b425, which changes only documents and a name, took 118.2 core-minutes. The fit store fits each
+       corner once for the ``model``, ``step``, ``loop`` and ``logic`` benches, and the DAC's fit in the
+       pump's train adds a run of the DAC's cell to each corner's fits. ``qnc`` (8.0
        against 4), ``loop`` (35.1 against 18, with every corner's fits) and the faults (11.9 against 10)
        are over their lines of the Benches table. The DAC's cell makes the ten-cycle transistor run about
        twice as long. The Run time note gives each bench's cost.

@@ -37,7 +37,9 @@ every corner, and the ``logic`` bench and ``step`` at tt and ss_hot read every s
 The clean-clone run of commit 3be7210, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
 running, took 1308.8 s (21.8 minutes) of wall time and 120.3 core-minutes, passed 894 tests and exited 0
 with SIGNOFF OPEN for ``signoff/sscg.toml``. Every figure of its three reports is the same as in the run of
-853f382, whose documents this run carries. It is 0.3 core-minutes over the aim of 120. The store saves the
+853f382, whose documents this run carries. It is 0.3 core-minutes over the aim of 120. A run of d14b425,
+which changes only documents and a name in the store, took 1292.5 s and 118.2 core-minutes with every
+figure the same. The store saves the
 refits of the blocks at each corner, but the DAC's fit in the pump's train (853f382) adds a run of the DAC's
 cell to each load fit, 72 to 83 s of CPU at each corner and again in the filter fault's copy. The same
 figures took 122.5 core-minutes in the run of 853f382, whose filter fault refitted every set (10.33
