@@ -592,6 +592,8 @@ def pump_load_fit(corner, pump, detector, replica, divider, cin, vout=MIDDLE, cy
                                 replica, cycles, start, stop, grid, period, sense=state == "on")
             for state, fragment in (("off", "fit_pump_load_stack.sp"), ("on", "fit_pump_load_dac.sp"))}
     (charges, pulse, _, _), (dac_charges, _, width, drawn) = runs["off"], runs["on"]
+    if not 1.9e-9 < width < 2.1e-9:
+        raise measure.MeasureError(f"the DAC's pulses in the load fit lasted {width * 1e9:.3f} ns")
     net = charges - pump["offset"] * period
 
     # Leave out the first cycles, in which the filter's, the replica loop's and the DAC's sense filter's

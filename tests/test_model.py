@@ -637,6 +637,12 @@ class PumpLoad(unittest.TestCase):
         self.assertIn(fit.SENSE_NODE, nodes)
         self.assertNotIn(fit.SENSE_NODE, ports)
 
+    def test_sense_capacitor_matches_model_deck(self):
+        print("model: the load fit gives back the sense filter's charge on the capacitor that the model's deck carries")
+        with open(os.path.join(ROOT, "model", "decks", "qnc_model.sp")) as handle:
+            fields = next(line.split() for line in handle if line.startswith("cqnc_sense"))
+        self.assertAlmostEqual(float(fields[3].rstrip("p")) * 1e-12, fit.SENSE_C, delta=1e-18)
+
     def test_integrators_start_at_zero(self):
         print("model: every fit deck that integrates a terminal's charge starts its integrator at zero")
         folder = os.path.join(ROOT, "model", "decks")
