@@ -1610,6 +1610,12 @@ row judges, or a limit of the tools.
        cycle's phase error (correlation −0.75 at tt): the cell takes a share of the pump's charge that
        neither the model nor the settling run, which holds the fitted DAC, carries (cancelling DAC failure
        note).
+   * - ``qnc-train-repeat``, the DAC's charge in a repeated train
+     - step 2.344 against 2.741 fC at tt over the train's second pass
+     - The pump's load train run twice over with the same lags and words repeats the pump's charge within
+       0.82 fC rms a cycle at tt, but the DAC's part only within 9.7 fC, and its step reads 14 to 19 % lower
+       over the second pass at tt and ss_hot (scratch runs). The DAC's charge carries a history that 60
+       cycles do not settle, so the model's DAC gain, from the first pass, is not shown at a settled level.
    * - ``qnc-sense-filter``, the DAC's load on cp_out
      - 0.84 to 0.86 pF at the 1.5 MHz crossover, against C2's 0.3 pF
      - The DAC's amplifier sees cp_out through 50 kΩ and 1 pF. The noise budget and the model carry the load,

@@ -493,6 +493,11 @@ skew held from the run without the cell it gave the pump's currents at 0.809 and
 tt, part of the pump's charge going into the cell, which the settling run, holding the fitted DAC, does not
 see, and ``model_match`` read 21.42 % at ff_cold.
 
+The train run twice over, with the same lags and words (scratch runs at tt and ss_hot), repeats the
+pump's charge within 0.82 and 1.26 fC rms a cycle, so the pump's part of the fit is at its settled level,
+but not the DAC's part, whose step reads 14 to 19 % lower over the second pass (cancelling DAC failure
+note, ``qnc-train-repeat``).
+
 With these, ``model_match`` reads 2.768 % at tt, 12.32 % at ss_hot and 11.62 % at ff_cold (loop bench in
 the clean-clone CI run of 853f382), and the logic bench passes. The replica fit costs 43 to 47 s of CPU a
 corner and the load fit's two runs 101 to 114 s; the fit store runs them once a corner for every bench.

@@ -169,7 +169,7 @@ through the switches in triode and hand the difference to the dump. This stays o
 DAC in this condition and in the loop's train: the pump's load fit (``model/decks/fit_pump_load.sp``)
 drives the detector, pump and DAC cells with 60 cycles of random phase errors and words into the filter
 cell, with the DAC's cell and with its input stack alone, and takes the charge that the cell adds to each
-settled cycle, with what its own sense filter took given back (1 pF times its node's change), because the
+cycle from the eleventh on, with what its own sense filter took given back (1 pF times its node's change), because the
 model's deck carries that filter as plain elements. It reads 0.8904, 0.8318 and 0.9030 of the pump's held
 mean step over 64 at tt, ss_hot and ff_cold (2.741, 2.246 and 3.286 fC a step at code 8), and the pump
 delivers less in the same load, so against the pump's step there the DAC reads 1.012, 0.958 and 1.075,
@@ -178,6 +178,16 @@ of its 73 to 104 fC span, and what is left follows the cycle's phase error (corr
 cell takes a share of the pump's charge beyond its sense filter, which neither the model nor the settling
 run, holding the fitted DAC, carries. Fitted with the cell in the train, the pump's scales fall from 0.886
 and 0.874 to 0.809 and 0.815 at tt.
+
+The DAC's part of the train does not repeat. The same 60 lags and words run twice over 120 cycles
+(scratch runs of the load deck at tt and ss_hot) give the pump's charge in cycle k + 60 within 0.82 and
+1.26 fC rms of cycle k from the eleventh cycle on, but the DAC's part only within 9.7 and 9.4 fC. Fitted
+over the second pass, the DAC's step reads 2.344 and 1.828 fC against 2.741 and 2.246 fC over the first,
+and its residual 11.8 and 11.3 fC against 3.3 and 3.1. Over the run cp_out rises by about 20 mV through
+the filter's 1 MΩ hold, the integrator node of the DAC's amplifier moves by about 10 mV, and at a pulse's
+start the dump sits up to 33 mV from cp_out, which the charge that the units share with the dump depends
+on. So the DAC's charge in the train carries a history that 60 cycles do not settle, and the model's gain,
+from the first pass, is not shown at a settled level (``qnc-train-repeat``). This stays open.
 
 Static charge at word 0
 -----------------------
