@@ -1381,7 +1381,10 @@ At the high end of the gain (1.172, 1.135 and 1.143) the modulator's part reads 
 cancelled and 5.47, 5.42 and 5.15 ps with cancellation off, at 13.33. Most of the cancelled part is the
 fold of the modulator's error by the pump's up/down mismatch (ratio 0.977 at tt in the filter's load),
 which cancellation does not remove. At the low end of the gain the random terms grow as the pump current
-that the gain stands for falls, and set the row at every corner.
+that the gain stands for falls, and set the row at every corner. The modulator's part, at both ends of the
+gain, takes the DAC's charge a step from one pass of the pump's load train, and a second pass of the same
+train reads that step 14 to 19 % lower at tt and ss_hot (scratch runs, open item ``qnc-train-repeat``), so
+the cancelled figures above hold for the first pass's gain only and are not a bound.
 
 The oscillator's own phase noise at 1 MHz is −110.4 dBc/Hz in all (stretch row ``vco_pn``). The reference
 spur is −77.1 dBc at the oscillator (stretch row ``ref_spur``), from the pump's ripple at lock, without

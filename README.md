@@ -176,7 +176,8 @@ the pump's mean current in that load. The low end of the gain, where the random 
 the row at every corner. At the high end of the gain at tt the modulator's part reads 0.396 ps, and 5.47 ps
 with cancellation off (Jitter and phase noise in the datasheet). The DAC is fitted from the charge its cell
 adds to the pump's train in the filter's load, where its charge a step is 0.96 to 1.07 of the pump's step
-(`qnc-loop-gain`).
+(`qnc-loop-gain`). The modulator's part takes the DAC's gain from one pass of the pump's train, which a
+second pass reads 14 to 19 % lower at tt and ss_hot (`qnc-train-repeat`), so it is not a bound.
 
 The monitor's row `monitor_duty` is judged over 20 samples at each corner by replaying the search exactly on
 each sample's detector and string in transistors, with the comparator's trips and the code steps' kicks from
