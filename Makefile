@@ -8,8 +8,9 @@ SIM := build/signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LAYOUTS := div2_cml clkbuf
 MONITOR_CORNERS := tt ss_hot ff_cold
+STEP_CORNERS := tt ss_hot ff_cold
 
-.PHONY: all loop transistor-loop tuning phase-noise monitor monitor-parts monitor-chain filter build layout layout-png test unit signoff plotting clean corners
+.PHONY: all loop transistor-loop step-cells tuning phase-noise monitor monitor-parts monitor-chain filter build layout layout-png test unit signoff plotting clean corners
 
 # Run the main job: the model's lock from reset at tt, with its plot
 all: loop
@@ -21,6 +22,17 @@ loop: build plotting
 # Run the loop bench at tt: the model, the transistor runs and their comparison
 transistor-loop: build
 	signoff sim signoff/sscg.toml loop --corner tt
+
+# Run the phase step on the transistor bias, detector, pump and cancelling DAC at each corner (about 11 CPU-minutes
+# a corner, the corners at once, not in CI)
+step-cells: build layout
+	@for corner in $(STEP_CORNERS); do \
+	  signoff sim benches/step/step_cells.toml step_cells --corner $$corner --out build/step_cells_$$corner \
+	    > build/step_cells_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(STEP_CORNERS); do grep -h "^row step_overshoot_cells" build/step_cells_$$corner.log || \
+	  { echo "step-cells: no result at $$corner (build/step_cells_$$corner.log)"; exit 1; }; done
+	@! grep -h "^row step_overshoot_cells, \(missed\|not measured\)" $(STEP_CORNERS:%=build/step_cells_%.log) >/dev/null
 
 # Draw the tuning curves at tt from a sweep of 12 tune points a band
 # The sweep prints no figures, so signoff reports the rows unmeasured and exits 1. The plot reads

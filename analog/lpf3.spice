@@ -5,11 +5,11 @@
 * cp_out  in     pump output, C2 and the R1 C1 branch
 * vtune   out    oscillator tune input, behind R3 and C3
 .subckt lpf3 vss cp_out vtune
-xzero_res cp_out nz vss rppd w=2u l=43.6u b=0 $ R1 5.67 kohm sets the 1.5 MHz crossover at the design gain
-xzero_cap nz vss cap_cmim w=70.7u l=70.7u m=8 $ C1 60 pF, the most the area allows, puts the zero at 0.47 MHz; split below the 8 pF device limit
-xripple_cap cp_out vss cap_cmim w=14.1u l=14.1u $ C2 0.3 pF, kept small because every picofarad here costs margin that R3 C3 cannot give back
-xpole_res cp_out vtune vss rppd w=1u l=7.35u b=0 $ R3 1.96 kohm, pole at 14 MHz with C3 and 1.8 pF of varactors, the lowest that keeps 45 deg at every corner
-xpole_cap vtune vss cap_cmim w=51.6u l=51.6u $ C3 4.0 pF, large against the varactors' 1.2 to 2.4 pF so their spread moves the pole little
+xzero_res cp_out nz vss rppd w=2u l=42.4u b=0 $ R1 5.51 kohm sets the 1.5 MHz crossover at the design gain with the pump's and the DAC's loads on cp_out
+xzero_cap nz vss cap_cmim w=70.7u l=70.7u m=8 $ C1 60 pF, the most the area allows, puts the zero at 0.48 MHz; split below the 8 pF device limit
+xripple_cap cp_out vss cap_cmim w=14.1u l=14.1u $ C2 0.3 pF, kept small because every picofarad here, the pump's 0.21 pF and the DAC's sense filter among them, costs margin
+xpole_res cp_out vtune vss rppd w=1u l=7.85u b=0 $ R3 2.09 kohm, pole at 20 MHz with C3 and 1.8 pF of varactors
+xpole_cap vtune vss cap_cmim w=36.5u l=36.5u $ C3 2.0 pF, the least the search tried, because with the varactors it loads cp_out below the R3 pole and takes the margin
 
 * wire loads
 cwire_out cp_out vss 5f $ estimate, pump to filter

@@ -29,8 +29,20 @@ CAREA = 1.5e-15
 CVAR = 1.8e-12
 CVAR_RANGE = (1.2e-12, 2.4e-12)
 
+# Loads beside the filter on cp_out: the pump idle, 0.21 pF at 1.5 MHz at every corner, and the cancelling DAC's
+# 50 kOhm and 1 pF sense filter, read from AC runs of the cells at 0.57 V with the pump's hold low at code 8 and the
+# DAC between pulses at word 0 (the lpf3 bench's loaded copy carries the cells themselves)
+PUMP_LOAD = 0.21e-12
+SENSE_R = 50e3
+SENSE_C = 1e-12
+
 # Spread of rppd and cap_cmim at ss_hot and ff_cold, from the lpf3 bench
 PASSIVES = ((1.0, 1.0), (1.12, 1.10), (0.89, 0.90))
+
+# Least phase margin that a candidate must keep over the gain range, the passives' spread and the varactors'
+# load, with the pump's and the DAC's loads: 3 deg above the 45 deg that the phase-step row stands for, for what
+# this linear sizing leaves out (the varactors' gate network and the sampled loop)
+MARGIN = 48.0
 
 # Gain after calibration that the filter is designed for, and the ratios judged
 GAIN_RANGE = (0.75, 1.25)
@@ -38,13 +50,16 @@ RATIOS = ((12.94, 12), (13 + 1 / 3, 13), (13.67, 13))
 FRACTION_BITS = 24
 
 
-def impedances(f, r1, c1, c2, r3, c3, cvar=CVAR):
-    """Input impedance at cp_out and transimpedance to vtune, with the varactors on vtune."""
+def impedances(f, r1, c1, c2, r3, c3, cvar=CVAR, loads=False):
+    """Input impedance at cp_out and transimpedance to vtune, with the varactors on vtune and, with loads,
+    the pump's and the cancelling DAC's loads on cp_out."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     c3 = c3 + cvar
 
-    # Y = s C2 + 1 / (R1 + 1 / s C1) + 1 / (R3 + 1 / s C3)
+    # Y = s C2 + 1 / (R1 + 1 / s C1) + 1 / (R3 + 1 / s C3), and with loads + s Cpump + 1 / (Rsense + 1 / s Csense)
     y = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    if loads:
+        y = y + s * PUMP_LOAD + 1 / (SENSE_R + 1 / (s * SENSE_C))
     zin = 1 / y
 
     # Z_t = Z_in / (1 + s R3 C3)
@@ -103,14 +118,15 @@ def grid(points=4000):
 
 
 def design_values(c1, c2_ratio, pole3, c3, cvar=CVAR, fc=FC):
-    """Filter with C1, C2 = ratio C1, R3 for the R3 (C3 + Cvar) pole, and R1 moved until G crosses at fc."""
+    """Filter with C1, C2 = ratio C1, R3 for the R3 (C3 + Cvar) pole, and R1 moved until G crosses at fc with
+    the pump's and the DAC's loads on cp_out."""
     c2 = c2_ratio * c1
     r3 = 1 / (2 * np.pi * pole3 * (c3 + cvar))
     r1 = 5e3
     f = grid()
     for _ in range(20):
         values = (r1, c1, c2, r3, c3)
-        crossing, _, _ = loop_figures(f, open_loop(f, impedances(f, *values, cvar=cvar)[1]))
+        crossing, _, _ = loop_figures(f, open_loop(f, impedances(f, *values, cvar=cvar, loads=True)[1]))
         r1 *= (fc / crossing) ** 0.9
     return (r1, c1, c2, r3, c3)
 
@@ -265,20 +281,20 @@ def modulator(fraction, integer, cycles, shaped_bits=0, seed=1):
 
 
 def extremes(values):
-    """Least margin and most peaking over the gain range, the passives' spread and the varactors' load,
-    and the linear MASH estimate at the highest gain with the heaviest load."""
+    """Least margin and most peaking over the gain range, the passives' spread and the varactors' load, with the
+    pump's and the DAC's loads on cp_out, and the linear MASH estimate at the highest gain with the heaviest load."""
     f = grid(2000)
     margin, peaking = 180.0, -100.0
     for resistance, capacitance in PASSIVES:
         r1, c1, c2, r3, c3 = values
         spread = (r1 * resistance, c1 * capacitance, c2 * capacitance, r3 * resistance, c3 * capacitance)
         for cvar in CVAR_RANGE:
-            zt = impedances(f, *spread, cvar=cvar)[1]
+            zt = impedances(f, *spread, cvar=cvar, loads=True)[1]
             for gain in GAIN_RANGE:
                 _, pm, peak = loop_figures(f, open_loop(f, zt, gain))
                 margin, peaking = min(margin, pm), max(peaking, peak)
     band = f <= BAND[1]
-    g = open_loop(f, impedances(f, *values, cvar=CVAR_RANGE[1])[1], GAIN_RANGE[1])
+    g = open_loop(f, impedances(f, *values, cvar=CVAR_RANGE[1], loads=True)[1], GAIN_RANGE[1])
     return margin, peaking, integrate(f[band], mash_density(f[band], g[band]))
 
 
@@ -291,30 +307,32 @@ def main(argv):
 
     # Search the upper poles with C1 at its largest
     print(f"filter: gain {GAIN_RANGE[0]} to {GAIN_RANGE[1]} after calibration, varactors "
-          f"{CVAR_RANGE[0] * 1e12:.1f} to {CVAR_RANGE[1] * 1e12:.1f} pF, passives at their corners; "
-          "the margin must stay >= 45 deg")
+          f"{CVAR_RANGE[0] * 1e12:.1f} to {CVAR_RANGE[1] * 1e12:.1f} pF, passives at their corners, the pump's "
+          f"{PUMP_LOAD * 1e12:.2f} pF and the DAC's {SENSE_R / 1e3:.0f} kOhm and {SENSE_C * 1e12:.0f} pF on cp_out; "
+          f"the margin must stay >= {MARGIN:.0f} deg")
     found = []
     for c2_ratio in (0.005, 0.01, 0.02):
-        for c3 in (2e-12, 4e-12, 6e-12):
+        for c3 in (2e-12, 3e-12, 4e-12, 6e-12):
             for pole3 in (7e6, 10e6, 14e6, 20e6):
                 values = design_values(60e-12, c2_ratio, pole3, c3)
                 margin, peaking, term = extremes(values)
-                if margin >= 45:
-                    found.append((term, values, margin, peaking, c2_ratio, pole3))
-    found.sort(key=lambda row: row[0])
-    print(f"filter: {len(found)} candidates keep the margin; the six lowest by the linear MASH term:")
+                if margin >= MARGIN:
+                    found.append((margin, values, term, peaking, c2_ratio, pole3))
+
+    # Rank by the least margin, because the cancelling DAC removes most of the MASH term that the time-domain
+    # patterns below show without it; the patterns carry C2 alone on cp_out, so they only compare candidates
+    found.sort(key=lambda row: -row[0])
+    print(f"filter: {len(found)} candidates keep the margin; the six with the most:")
     print("filter:  C2/C1  pole3 (MHz)  C3 (pF)  least PM (deg)  most peaking (dB)  MASH linear (ps)"
-          "  12.94  13.33  13.67 (ps, time domain, highest gain, heaviest load)")
-    best = None
-    for term, values, margin, peaking, c2_ratio, pole3 in found[:6]:
+          "  12.94  13.33  13.67 (ps, time domain, highest gain, heaviest load, no cancellation)")
+    for margin, values, term, peaking, c2_ratio, pole3 in found[:6]:
         pattern = [deviation_jitter(simulate_loop(sequences[ratio], values, GAIN_RANGE[1], cvar=CVAR_RANGE[1]))
                    * 1e12 for ratio, _ in RATIOS]
         print(f"filter:  {c2_ratio:5.3f}  {pole3 / 1e6:11.0f}  {values[4] * 1e12:7.1f}  {margin:14.1f}  "
               f"{peaking:17.2f}  {term * 1e12:16.2f}  " + "  ".join(f"{x:5.2f}" for x in pattern), flush=True)
-        if best is None or max(pattern) < best[0]:
-            best = (max(pattern), values)
-    if best is None:
-        raise ValueError("no candidate keeps a margin of 45 deg")
+    if not found:
+        raise ValueError(f"no candidate keeps a margin of {MARGIN:.0f} deg")
+    best = (found[0][0], found[0][1])
 
     # Detector and pump non-linearity on the chosen filter
     values = best[1]

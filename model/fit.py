@@ -21,6 +21,10 @@ LOAD_CYCLES = 60
 LOAD_SEED = 1
 LOAD_SKIP = 10
 
+# Largest move of the pump's trim under one-sided phase errors, as a share of the source's current, that the
+# model, which carries no trim, allows
+TRIM_LIMIT = 0.01
+
 # The cancelling DAC's sense node, behind 50 kOhm on its output, and the 1 pF that the model's deck carries
 # there as a plain element (qnc_model.sp)
 SENSE_NODE = "cpf"
@@ -359,20 +363,11 @@ def pump_fit(corner):
     pump["ron"] = max((unloaded + 0.03 - loaded) / current, 1.0)
     pump["offset"] = spice.echoed(log, "rest")
 
-    # Keep the source's gate at rest and its current at its limit, which bound the replica loop's trim
-    pump["gate"] = spice.echoed(log, "gate")
-    pump["up_limit"] = spice.echoed(log, "up_limit")
-    pump["gate_top"] = corner.vdd - pump["gate"]
-    if not 0 < pump["gate"] < corner.vdd or pump["up_limit"] <= pump["dn3"]:
-        raise measure.MeasureError(f"the pump's source gate {pump['gate']:.3f} V or its limit "
-                                   f"{pump['up_limit'] * 1e6:.1f} uA is out of range")
-
     # Express the presets as fractions of vdd, 00, 01, 10, 11
     pump["presets"] = [spice.echoed(log, f"vset{code}") / corner.vdd for code in range(4)]
     sinks = " ".join(f"{pump['dn' + str(bit)] * 1e6:.2f}" for bit in range(4))
     print(f"fit: pump sinks {sinks} uA, rest "
-          f"{pump['offset'] * 1e9:.2f} nA, vsat {pump['vsat'] * 1e3:.0f} mV, source gate {pump['gate']:.3f} V and "
-          f"limit {pump['up_limit'] * 1e6:.0f} uA, hold {pump['ron']:.0f} ohm after "
+          f"{pump['offset'] * 1e9:.2f} nA, vsat {pump['vsat'] * 1e3:.0f} mV, hold {pump['ron']:.0f} ohm after "
           f"{pump['rout']:.0f} ohm, presets {' '.join(f'{level * corner.vdd:.3f}' for level in pump['presets'])} V",
           flush=True)
     return pump
@@ -407,46 +402,16 @@ def grid_fit(values, terms, target):
     return best
 
 
-def amplifier_fit(error, rise, grid):
-    """Replica amplifier from its input error and the gate's rise, both sampled every grid seconds:
-    rise = slew * integral of tanh(error/vlin) + kick tanh(error/vlin), by least squares over a grid of vlin.
-    Returns vlin, slew, kick and the RMS residual."""
-    def terms(vlin):
-        shape = np.tanh(error / vlin)
-        return np.column_stack([np.cumsum(shape) * grid, shape])
-
-    residual, vlin, (slew, kick) = grid_fit(np.arange(0.005, 0.3, 0.0025), terms, rise)
-    return vlin, float(slew), float(kick), residual
-
-
-def node_fit(rise, steps, charges, sink, starts, grid):
-    """Source's slope and the replica node's capacitance from the gate's rise (every grid seconds) and, for the
-    cycles that start at the indices starts, the node's steps and the charges that the output took:
-    crep step = integral of sink (exp(-rise/vslope) - 1) - charge, by least squares over a grid of vslope.
-    Returns vslope, crep and the RMS residual of the steps."""
-    best = None
-    for vslope in np.arange(0.015, 0.4, 0.001):
-        kept = np.add.reduceat(sink * (np.exp(-rise / vslope) - 1) * grid, starts)[:len(starts)] - charges
-        inverse = float(np.dot(kept, steps) / np.dot(kept, kept))
-        residual = float(np.sqrt(np.mean((steps - inverse * kept) ** 2)))
-        if inverse > 0 and (best is None or residual < best[0]):
-            best = (residual, float(vslope), 1 / inverse)
-    if best is None:
-        raise measure.MeasureError("the replica node did not follow the pump's unsteered charge")
-    residual, vslope, crep = best
-    return vslope, crep, residual
-
-
-def scale_fit(lags, share, net, detector):
-    """Source and sink currents and the down output's skew from each cycle's divider lag, the source's mean
-    share and its charge less the rest current's: net = a share (tf - tu) - b (tf - td), tu = tup,
-    td = lag + tdn + skew, tf = max(tu, td) + treset, by least squares over a grid of skew.
+def scale_fit(lags, net, detector):
+    """Source and sink currents and the down output's skew from each cycle's divider lag and its charge less
+    the rest current's: net = a (tf - tu) - b (tf - td), tu = tup, td = lag + tdn + skew,
+    tf = max(tu, td) + treset, by least squares over a grid of skew.
     Returns skew, a, b and the RMS residual."""
     def terms(skew):
         tu = np.full(len(lags), detector["tup"])
         td = lags + detector["tdn"] + skew
         tf = np.maximum(tu, td) + detector["treset"]
-        return np.column_stack([share * (tf - tu), -(tf - td)])
+        return np.column_stack([tf - tu, -(tf - td)])
 
     residual, skew, (source, drain) = grid_fit(np.arange(-100e-12, 100.5e-12, 0.5e-12), terms, net)
     return skew, float(source), float(drain), residual
@@ -461,56 +426,57 @@ def dac_fit(words, charges):
     return float(step), float(static), residual
 
 
-def replica_fit(corner, pump, vout=MIDDLE, grid=50e-12, period=1 / 150e6):
-    """The pump's replica loop, from spans of one-sided phase errors on the detector and pump cells at code 8
-    into a held output.
+def trim_moved(time, current, start, stop, period):
+    """Mean of a current over the cycle that starts 2 ns before the first reference edge at start, the largest
+    change of a later cycle's mean against it as a share of it, and the number of whole cycles to stop.
+    Each cycle is averaged because the pulses' edges kick the shared gate for a few hundred picoseconds."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if len(time) < 2 or not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise measure.MeasureError("the trim record is short or not finite")
+    first = start - 2e-9
+    if time[0] > first or time[-1] < stop:
+        raise measure.MeasureError(f"the trim record spans {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns, not "
+                                   f"{first * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    cycles = int(np.floor((stop - first) / period + 1e-9))
+    if cycles < 2:
+        raise measure.MeasureError(f"the trim record holds {cycles} whole cycles")
 
-    The source's current is share Idn, share = exp(-(g - g0)/vslope) with g its gate, and the replica node
-    keeps what the source gives beyond the sink and the output does not take, crep d(rep)/dt =
-    Idn (share - 1) - i(out). The amplifier moves the gate as g - g0 = slew * integral of tanh(e/vlin) +
-    kick tanh(e/vlin), with e the replica node's rise over the output since the operating point. Each
-    relation is fitted by least squares over a grid of its one nonlinear parameter. The output is held,
-    so that the amplifier's input carries no ripple of the filter.
+    # Integrate the current and take each cycle's charge between its exact ends
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    ends = np.interp(first + period * np.arange(cycles + 1), time, charge)
+    means = np.diff(ends) / period
+    rest = float(means[0])
+    if rest <= 0:
+        raise measure.MeasureError("the replica source carries no current at the start")
+    return rest, float(np.max(np.abs(means - rest)) / rest), cycles
+
+
+def trim_check(corner, pump, vout=MIDDLE, period=1 / 150e6, limit=TRIM_LIMIT):
+    """How far the pump's trim moves the source under spans of one-sided phase errors on the detector and pump
+    cells at code 8 into the filter, as the largest change of the replica source's mean current over a
+    cycle against its mean over the first, which the model leaves out.
+
+    The replica branch carries no pulse, so only the pulses' coupling into the shared gate and the sinks' line,
+    and the filter's ripple at the amplifier's input, can reach the trim. The output drives the filter cell,
+    so that the amplifier's input carries that ripple as in the loop.
     """
     spans = ((30, LOAD_LAG), (15, 0.0), (15, LOAD_LAG / 3), (30, -LOAD_LAG), (15, 0.0), (15, -LOAD_LAG / 3), (10, 0.0))
     start = 10e-9
     text, stop = clock_levels(spans, corner.vdd, period, start)
     values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, vout=f"{vout:.4f}",
-                  tstop=f"{stop:.6e}", waveform="fit_replica.txt", **text)
-    spice.run(corner.folder, "fit_replica", spice.fill("fit_replica.sp", values))
-    names = ["v(xcp.rep)", "v(xcp.gate)", "i(vout)"]
-    data = measure.read_wrdata(os.path.join(corner.folder, "fit_replica.txt"), names)
-    time = np.arange(0.0, stop, grid)
-    rep, gate = (np.interp(time, data["time"], data[name]) for name in names[:2])
-    error = rep - rep[0]
-    rise = gate - gate[0]
-    if np.ptp(rise) < 1e-3 or np.ptp(error) < 1e-3:
-        raise measure.MeasureError(f"the replica loop did not move (gate {np.ptp(rise) * 1e3:.2f} mV, "
-                                   f"replica node {np.ptp(error) * 1e3:.2f} mV)")
-
-    # Fit the amplifier, then the source and the replica node
-    vlin, slew, kick, amp_residual = amplifier_fit(error, rise, grid)
-
-    # Integrate the output's current into each cycle's charge, and take the node's step in each cycle
-    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (data["i(vout)"][1:] + data["i(vout)"][:-1])
-                                                  * np.diff(data["time"]))])
-    charge = np.interp(time, data["time"], cumulative)
-    count = int(round(period / grid))
-    first = int(round((start - 2e-9) / grid))
-    starts = np.arange(first, len(time) - count, count)
-    steps = rep[starts + count] - rep[starts]
-    charges = charge[starts + count] - charge[starts]
-    vslope, crep, rep_residual = node_fit(rise, steps, charges, pump["dn3"], starts, grid)
-    if amp_residual > 0.2 * np.ptp(rise) or rep_residual > 0.2 * np.ptp(steps):
-        raise measure.MeasureError(f"the replica loop's fit is poor: gate {amp_residual * 1e3:.2f} mV of "
-                                   f"{np.ptp(rise) * 1e3:.2f}, node {rep_residual * 1e3:.3f} mV of "
-                                   f"{np.ptp(steps) * 1e3:.3f} a cycle")
-    replica = {"crep": crep, "slew": float(slew), "vlin": vlin, "kick": float(kick), "vslope": vslope}
-    print(f"fit: replica node {crep * 1e12:.2f} pF, amplifier {slew * 1e-6:.4f} V/us and {kick * 1e3:.2f} mV over "
-          f"{vlin * 1e3:.1f} mV, source {vslope * 1e3:.1f} mV a neper; gate within {amp_residual * 1e3:.2f} mV of "
-          f"{np.ptp(rise) * 1e3:.1f}, node within {rep_residual * 1e3:.3f} mV of {np.ptp(steps) * 1e3:.3f} a cycle",
-          flush=True)
-    return replica
+                  tstop=f"{stop:.6e}", waveform="fit_trim.txt", **text)
+    spice.run(corner.folder, "fit_trim", spice.fill("fit_trim.sp", values))
+    data = measure.read_wrdata(os.path.join(corner.folder, "fit_trim.txt"), ["trimmed", "v(out)"])
+    rest, moved, cycles = trim_moved(data["time"], np.abs(data["trimmed"]), start, stop, period)
+    if not 0.5 * pump["dn3"] < rest < 1.5 * pump["dn3"]:
+        raise measure.MeasureError(f"the replica source carries {rest * 1e6:.1f} uA at code 8, against the sinks' "
+                                   f"{pump['dn3'] * 1e6:.1f} uA")
+    print(f"fit: the trim moves the source's cycle mean by {moved * 100:.3f} % at most over {cycles} cycles of "
+          f"one-sided phase errors, from {rest * 1e6:.2f} uA", flush=True)
+    if moved > limit:
+        raise measure.MeasureError(f"the trim moves the source by {moved * 100:.2f} % under one-sided phase errors, "
+                                   f"more than the {limit * 100:.1f} % that the model, which carries no trim, allows")
+    return {"moved": moved, "rest": rest}
 
 
 def dac_levels(lags, words, vdd, divider, period=1 / 150e6, start=10e-9, edge=50e-12, core=0.5e-9):
@@ -533,22 +499,20 @@ def dac_levels(lags, words, vdd, divider, period=1 / 150e6, start=10e-9, edge=50
     return {name: " ".join(f"{time:.6e} {level:.4g}" for time, level in points) for name, points in levels.items()}
 
 
-def load_charges(corner, name, values, replica, cycles, start, stop, grid, period, sense=False):
+def load_charges(corner, name, values, cycles, start, stop, grid, period, sense=False):
     """Each cycle's charge into the filter in a run of the load deck, from 2 ns before its reference edge, the
-    source's mean share in it, the DAC's pulse widths at half swing, and, with sense, the charge that the
-    model's 1 pF would take at the DAC's sense node in each cycle."""
+    DAC's pulse widths at half swing, and, with sense, the charge that the model's 1 pF would take at the DAC's
+    sense node in each cycle."""
     probes = f"v(xdac.{SENSE_NODE})" if sense else ""
     spice.run(corner.folder, name, spice.fill("fit_pump_load.sp", dict(values, waveform=f"{name}.txt", probes=probes)))
-    names = ["v(xcp.gate)", "v(charge)", "v(qnc_clk)"] + ([probes] if sense else [])
+    names = ["v(charge)", "v(qnc_clk)"] + ([probes] if sense else [])
     data = measure.read_wrdata(os.path.join(corner.folder, f"{name}.txt"), names)
     time = np.arange(0.0, stop, grid)
-    gate, charge = (np.interp(time, data["time"], data[key]) for key in names[:2])
-    share = np.exp(-(gate - gate[0]) / replica["vslope"])
+    charge = np.interp(time, data["time"], data["v(charge)"])
     count = int(round(period / grid))
     first = int(round((start - 2e-9) / grid))
     starts = np.arange(first, first + cycles * count, count)
     charges = (charge[starts + count] - charge[starts]) * 1e-12
-    pulse = np.add.reduceat(share * grid, starts)[:cycles] / period
     drawn = np.zeros(cycles)
     if sense:
         node = np.interp(time, data["time"], data[probes])
@@ -558,18 +522,18 @@ def load_charges(corner, name, values, replica, cycles, start, stop, grid, perio
     widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
     if len(widths) != cycles:
         raise measure.MeasureError(f"{name}: the DAC's clock gave {len(widths)} pulses in {cycles} cycles")
-    return charges, pulse, float(np.mean(widths)), drawn
+    return charges, float(np.mean(widths)), drawn
 
 
-def pump_load_fit(corner, pump, detector, replica, divider, cin, vout=MIDDLE, cycles=LOAD_CYCLES, grid=50e-12,
+def pump_load_fit(corner, pump, detector, divider, cin, vout=MIDDLE, cycles=LOAD_CYCLES, grid=50e-12,
                   period=1 / 150e6):
     """The source's and the sink's scales in the filter's load, the down output's skew, and the cancelling
     DAC's charge a step of its word and at word 0, from a train of phase errors and words on the detector,
     pump and DAC cells at code 8 into the filter cell and the tune input, run without and with the DAC's cell.
 
-    Without the DAC's cell, each cycle's charge into the filter is fitted as Q = a share (tf - tu) - b (tf - td)
-    + offset T on the fitted detector's timing, tu = tup, td = lag + tdn + skew and tf = max(tu, td) + treset,
-    with share from the source's gate as the replica fit gives it. a and b against the held fits' currents
+    Without the DAC's cell, each cycle's charge into the filter is fitted as Q = a (tf - tu) - b (tf - td)
+    + offset T on the fitted detector's timing, tu = tup, td = lag + tdn + skew and tf = max(tu, td) + treset.
+    a and b against the held fits' currents
     are the scales, and the skew is fitted over a grid. The DAC's part, the charge that its cell adds to each
     cycle, is fitted as s q + c, with q that cycle's word: s against the pump's held mean current over 64
     across the pulse is the DAC's gain, and c over the pulse its current at q = 0. The part is taken as a
@@ -589,17 +553,16 @@ def pump_load_fit(corner, pump, detector, replica, divider, cin, vout=MIDDLE, cy
     # Run the train with the DAC's cell, and with its input stack alone, which loads the bias as the cell
     # does and spares the run the cell's switching
     runs = {state: load_charges(corner, f"fit_pump_load_{state}", dict(values, dac=spice.fill(fragment, {})),
-                                replica, cycles, start, stop, grid, period, sense=state == "on")
+                                cycles, start, stop, grid, period, sense=state == "on")
             for state, fragment in (("off", "fit_pump_load_stack.sp"), ("on", "fit_pump_load_dac.sp"))}
-    (charges, pulse, _, _), (dac_charges, _, width, drawn) = runs["off"], runs["on"]
+    (charges, _, _), (dac_charges, width, drawn) = runs["off"], runs["on"]
     if not 1.9e-9 < width < 2.1e-9:
         raise measure.MeasureError(f"the DAC's pulses in the load fit lasted {width * 1e9:.3f} ns")
     net = charges - pump["offset"] * period
 
-    # Leave out the first cycles, in which the filter's, the replica loop's and the DAC's sense filter's
-    # ripple builds up
+    # Leave out the first cycles, in which the filter's and the DAC's sense filter's ripple builds up
     keep = np.arange(cycles) >= LOAD_SKIP
-    skew, source, drain, residual = scale_fit(lags[keep], pulse[keep], net[keep], detector)
+    skew, source, drain, residual = scale_fit(lags[keep], net[keep], detector)
     sink = pump["dn3"]
     up_scale = float(source / (detector["ratio"] * sink))
     dn_scale = float(drain / sink)
@@ -622,7 +585,7 @@ def pump_load_fit(corner, pump, detector, replica, divider, cin, vout=MIDDLE, cy
     print(f"fit: cancelling DAC in the same load, {step * 1e15:.4f} fC a step at code 8, {dac['gain']:.4f} of the "
           f"pump's held mean over 64 across its {width * 1e9:.3f} ns pulse, {static * 1e15:+.3f} fC at q = 0, "
           f"within {dac_residual * 1e15:.2f} fC of {np.ptp(added) * 1e15:.1f}", flush=True)
-    return {"replica": replica, "up_scale": up_scale, "dn_scale": dn_scale, "skew": skew, "dac": dac}
+    return {"up_scale": up_scale, "dn_scale": dn_scale, "skew": skew, "dac": dac}
 
 
 def edge_times(data, name, level, rising=True):
@@ -725,7 +688,7 @@ def pfd_fit(corner, pump, period=2e-9):
 
 def up_compliance(corner, nominal, period, text, headroom=0.1):
     """vsat of the source side, I = I0 tanh(headroom / vsat), from the up pulse with the output
-    held headroom below vdd, where the replica loop still trims the source."""
+    held headroom below vdd, where the replica branch still trims the source."""
     values = dict(header=corner.header, netlist=corner.netlist, temp=corner.temp, ref=text["ref"],
                   div=text["div"], tstop=f"{period + 1e-9:.6e}", waveform="fit_pfd_top.txt",
                   vout=f"{corner.vdd - headroom:.4f}")

@@ -71,6 +71,10 @@ STEP_STOP = 2.8e-6
 STEP_TMAX = 1e-9
 STEP_BAND = 0.02
 
+# Transistor step: the same phase step with the bias, detector, pump and cancelling DAC as transistors
+# around the filter cell, and the fitted oscillator and dividers
+STEP_CELLS = ("bias", "pfd", "cp", "qnc")
+
 # The logic's outputs reach the blocks 100 ps after the clock, as a flop's clock to output.
 LOGIC_DELAY = 100e-12
 RELTOL = 1e-3
@@ -311,13 +315,9 @@ def oscillator_parameters(fnom, cold, hot=None):
     return text
 
 
-# Parameters of the behavioural pump's replica loop, as the pump's load fit gives them
-REPLICA = ("crep", "slew", "vlin", "kick", "vslope")
-
-
 class Blocks:
     """Fitted detector, pump, cancelling DAC, bias and divider, each swappable for its cell, and the pump's
-    replica loop and currents in the filter's load."""
+    currents in the filter's load."""
 
     def __init__(self, pump, detector, bias, divider, dac=None, load=None):
         self.pump = pump
@@ -325,7 +325,7 @@ class Blocks:
         self.bias = bias
         self.divider = divider
         self.dac = dac if dac is not None else {"gain": 1.0, "offset": 0.0}
-        self.load = load if load is not None else {"up_scale": 1.0, "dn_scale": 1.0, "skew": 0.0, "replica": {}}
+        self.load = load if load is not None else {"up_scale": 1.0, "dn_scale": 1.0, "skew": 0.0}
 
     def dac_units(self, gain=1.0):
         """Cancelling DAC's current a step of the word for each pump-code bit, over its pulse: the pump's
@@ -340,9 +340,10 @@ class Blocks:
                 f"width={8 / fnom * divider['pulse_scale']:.6e} lag={divider['pulse_lag']:.4e}")
 
     def fragments(self, cells=(), gain=1.0):
-        """Deck fragments of bias, detector, pump and the fitted cancelling DAC; cells names those of the
-        first three taken as transistors."""
-        return self.loop_fragments(cells, gain) + (self.dac_fragment(gain),)
+        """Deck fragments of bias, detector, pump and cancelling DAC; cells names those taken as
+        transistors (bias, pfd, cp, qnc), and the others are the fitted blocks."""
+        dac = spice.fill("qnc_cell.sp", {}) if "qnc" in cells else self.dac_fragment(gain)
+        return self.loop_fragments(cells, gain) + (dac,)
 
     def dac_fragment(self, gain=1.0):
         units = " ".join(f"unit{bit}={unit:.5e}" for bit, unit in enumerate(self.dac_units(gain)))
@@ -370,15 +371,10 @@ class Blocks:
         else:
             currents = " ".join(f"dn{bit}={pump[f'dn{bit}']:.5e} up{bit}={pump[f'dn{bit}'] * detector['ratio']:.5e}"
                                 for bit in range(4))
-            replica = " ".join(f"{name}={load['replica'][name]:.4e}" for name in REPLICA if name in load["replica"])
-            if load["replica"]:
-                # Stop the trim where the source's gate meets a rail, and the source at its own limit
-                replica += (f" tlow={-pump['gate']:.4f} thigh={pump['gate_top']:.4f} "
-                            f"ilimit={pump['up_limit']:.4e}")
             back = spice.fill("pump_model.sp", {"parameters": (
                 f"{currents} gain={gain:.5f} offset={pump['offset']:.4e} vsat_up={detector['vsat_up']:.4f} "
                 f"vsat_dn={pump['vsat']:.4f} ron={pump['ron']:.1f} source={load['up_scale']:.4f} "
-                f"sink={load['dn_scale']:.4f} {replica}").rstrip()})
+                f"sink={load['dn_scale']:.4f}")})
         return bias, front, back
 
     def icp(self, code):
@@ -807,14 +803,14 @@ def quantisation_jitter(corner, loop, error, gain, state):
 # Decks that each stored set of fits fills; the store keys each set by the cells that they reach
 FIT_DECKS = {
     "staircase": ("fit_tail.sp", "fit_vco.sp", "fit_vco_chain.sp"),
-    "blocks": ("fit_pump.sp", "fit_pfd.sp", "fit_replica.sp", "fit_bias.sp", "fit_tail.sp", "fit_mmd.sp"),
-    "load": ("fit_pump_load.sp", "fit_pump_load_dac.sp", "fit_pump_load_stack.sp"),
+    "blocks": ("fit_pump.sp", "fit_pfd.sp", "fit_bias.sp", "fit_tail.sp", "fit_mmd.sp"),
+    "load": ("fit_trim.sp", "fit_pump_load.sp", "fit_pump_load_dac.sp", "fit_pump_load_stack.sp"),
 }
 
 
 def fits(corner, full=True):
     """Oscillator fit at the corner's temperature, every band (or four, unless full), and the block fits,
-    the pump's replica loop and the pump and cancelling DAC in the filter's load among them."""
+    the pump's trim check and the pump and cancelling DAC in the filter's load among them."""
     progress(f"fitting the oscillator at {corner.temp:.0f} C ({'every band' if full else 'four bands'})")
     chains = fit.CHAINS if full else fit.CHAINS[1:]
     oscillators = {corner.temp: oscillator_fit(corner, corner.temp, chains)}
@@ -823,11 +819,17 @@ def fits(corner, full=True):
     # Give the load fit the tune input's capacitance to three figures, the one oscillator figure it reads, so
     # that fits of four bands and of every band, which differ in the fourth, share one load fit
     cin = f"{oscillators[corner.temp]['cin']:.2e}"
-    load = fitstore.fetch(corner, "load", lambda: fit.pump_load_fit(corner, parts["pump"], parts["detector"],
-                                                                   parts["replica"], parts["divider"], float(cin)),
-                          FIT_DECKS["load"], cin)
+    load = fitstore.fetch(corner, "load", lambda: load_fits(corner, parts, float(cin)), FIT_DECKS["load"], cin)
     blocks = Blocks(parts["pump"], parts["detector"], parts["bias"], parts["divider"], load["dac"], load)
     return oscillators, blocks
+
+
+def load_fits(corner, parts, cin):
+    """The check that the pump's trim stays still under phase errors into the filter, then the pump and the
+    cancelling DAC in the filter's load."""
+    trim = fit.trim_check(corner, parts["pump"])
+    load = fit.pump_load_fit(corner, parts["pump"], parts["detector"], parts["divider"], cin)
+    return dict(load, trim=trim)
 
 
 def oscillator_fit(corner, temp, chains, reference=None):
@@ -838,9 +840,9 @@ def oscillator_fit(corner, temp, chains, reference=None):
 
 
 def block_fits(corner):
-    """Fits of the pump, its replica loop, the detector, the bias and the divider."""
+    """Fits of the pump, the detector, the bias and the divider."""
     pump = fit.pump_fit(corner)
-    return {"pump": pump, "detector": fit.pfd_fit(corner, pump), "replica": fit.replica_fit(corner, pump),
+    return {"pump": pump, "detector": fit.pfd_fit(corner, pump),
             "bias": fit.bias_fit(corner), "divider": fit.divider_fit(corner)}
 
 
@@ -899,8 +901,9 @@ def lock_mode():
         raise measure.MeasureError("the loop did not lock, so the main job draws no plot")
 
 
-def step_mode():
-    """Phase step of the model at the corner, with the fits that it needs."""
+def step_mode(cells=()):
+    """Phase step of the model at the corner, with the fits that it needs; cells names the blocks
+    taken as transistors."""
     corner = spice.Corner()
     progress(f"step bench at {corner.name}, {corner.vdd} V, {corner.temp} C")
     built = build(corner)
@@ -927,15 +930,20 @@ def step_mode():
     # Place the reference so that the divider lags by the step at the release, then close the loop
     delay = place_step(model, oscillator, band, icp, ratio, STEP_LAG)
     progress(f"reference moved by {delay * 1e12:.0f} ps during the hold")
-    run = phase_step(model, "step", oscillator, band, icp, ratio, STEP_STOP, delay=delay, tmax=STEP_TMAX)
+    run = phase_step(model, "step", oscillator, band, icp, ratio, STEP_STOP, cells=cells, delay=delay,
+                     tmax=STEP_TMAX)
     edges, error = phase_error(run, run.handover - 4 * REF_PERIOD, run.time[-1] - 1e-12)
     step, overshoot, settle = step_response(edges, error, run.handover)
     with open(os.path.join(corner.folder, "step_response.txt"), "w") as handle:
         handle.write("time_us error_ps\n")
         for edge, value in zip(edges, error):
             handle.write(f"{(edge - run.handover) * 1e6:.5f} {value * 1e12:.3f}\n")
-    print("model: figures below from the model's phase step (fitted oscillator, detector, pump, bias and "
-          "dividers, lpf3 cell, logic co-simulated)")
+    if cells:
+        print("model: figures below from the phase step on the transistor bias, detector, pump and cancelling "
+              "DAC, with the lpf3 cell, the fitted oscillator and dividers, logic co-simulated")
+    else:
+        print("model: figures below from the model's phase step (fitted oscillator, detector, pump, bias and "
+              "dividers, lpf3 cell, logic co-simulated)")
     print(f"lag_ps = {divider_lag(run, run.handover) * 1e12:.2f}")
     print(f"start_error_ps = {step * 1e12:.2f}")
     print(f"overshoot_pct = {overshoot:.3f}")
@@ -1072,9 +1080,10 @@ def model_mode():
 
 
 if __name__ == "__main__":
-    modes = {"model": model_mode, "lock": lock_mode, "step": step_mode}
+    modes = {"model": model_mode, "lock": lock_mode, "step": step_mode,
+             "step_cells": lambda: step_mode(STEP_CELLS)}
     if len(sys.argv) != 2 or sys.argv[1] not in modes:
-        print("usage: model_bench.py model|lock|step", file=sys.stderr)
+        print("usage: model_bench.py model|lock|step|step_cells", file=sys.stderr)
         sys.exit(2)
     try:
         modes[sys.argv[1]]()

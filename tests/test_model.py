@@ -1,6 +1,7 @@
 """Model measurement tests"""
 
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -547,43 +548,37 @@ class PumpLoad(unittest.TestCase):
         self.assertEqual([len(times) for times in rises], [5, 5])
         np.testing.assert_allclose(rises[1] - rises[0], [0.9e-9] * 3 + [-0.3e-9] * 2, atol=1e-15)
 
-    def test_amplifier_recovered(self):
-        print("model: the amplifier fit recovers slew, kick and vlin from a gate made by its own equation")
-        time = np.arange(0, 800e-9, self.GRID)
-        error = 0.06 * np.sin(2 * np.pi * time / 400e-9) + 0.02 * np.sin(2 * np.pi * time / 90e-9)
-        shape = np.tanh(error / 0.04)
-        rise = 1.2e5 * np.cumsum(shape) * self.GRID + 8e-3 * shape
-        vlin, slew, kick, residual = fit.amplifier_fit(error, rise, self.GRID)
-        self.assertAlmostEqual(vlin, 0.04, places=3)
-        self.assertAlmostEqual(slew / 1.2e5, 1, places=2)
-        self.assertAlmostEqual(kick / 8e-3, 1, places=2)
-        self.assertLess(residual, 1e-5)
-
-    def test_node_recovered(self):
-        print("model: the replica node fit recovers vslope and crep from steps made by their own equation")
-        time = np.arange(0, 600e-9, self.GRID)
-        count = int(round(PERIOD / self.GRID))
-        starts = np.arange(0, len(time) - count, count)
-        rise = 0.03 * np.sin(2 * np.pi * time / 500e-9)
-        rng = np.random.default_rng(3)
-        charges = rng.normal(0, 20e-15, len(starts))
-        kept = np.add.reduceat(85e-6 * (np.exp(-rise / 0.06) - 1) * self.GRID, starts)[:len(starts)] - charges
-        vslope, crep, residual = fit.node_fit(rise, kept / 18e-12, charges, 85e-6, starts, self.GRID)
-        self.assertAlmostEqual(vslope, 0.06, places=3)
-        self.assertAlmostEqual(crep / 18e-12, 1, places=3)
-        self.assertLess(residual, 1e-9)
+    def test_trim_moved(self):
+        print("model: the trim check reads a 2 % step of the cycle mean, not the edges' kicks, and refuses a short record")
+        grid = 10e-12
+        time = np.arange(0.0, 200e-9, grid)
+        current = np.full(len(time), 100e-6)
+        # Kick every cycle's edge by 20 % for 100 ps either way, which averages out, and step the current at 60 ns
+        phase = (time - 10e-9) % PERIOD
+        current = current + 20e-6 * ((phase < 100e-12).astype(float) - ((phase >= 100e-12) & (phase < 200e-12)))
+        self.assertLess(fit.trim_moved(time, current, 10e-9, 190e-9, PERIOD)[1], 1e-3)
+        current = np.where(time >= 8e-9 + 8 * PERIOD, current * 1.02, current)
+        rest, moved, cycles = fit.trim_moved(time, current, 10e-9, 190e-9, PERIOD)
+        self.assertAlmostEqual(rest / 100e-6, 1, places=3)
+        self.assertAlmostEqual(moved, 0.02, delta=1e-3)
+        self.assertEqual(cycles, int((190e-9 - 8e-9) / PERIOD))
+        down = np.where(time >= 8e-9 + 8 * PERIOD, 100e-6 * 0.97, 100e-6)
+        self.assertAlmostEqual(fit.trim_moved(time, down, 10e-9, 190e-9, PERIOD)[1], 0.03, delta=1e-4)
+        with self.assertRaises(measure.MeasureError):
+            fit.trim_moved(time[:100], current[:100], 10e-9, 190e-9, PERIOD)
+        with self.assertRaises(measure.MeasureError):
+            fit.trim_moved(time, np.where(time > 50e-9, np.nan, current), 10e-9, 190e-9, PERIOD)
 
     def test_scales_recovered(self):
         print("model: the load fit recovers the source's and sink's currents and the skew from charges by its formula")
         detector = {"tup": 250e-12, "tdn": 250e-12, "treset": 540e-12}
         rng = np.random.default_rng(1)
         lags = rng.uniform(-0.9e-9, 0.9e-9, 50)
-        share = 1 + rng.normal(0, 0.03, 50)
         tu = np.full(50, detector["tup"])
         td = lags + detector["tdn"] + 20e-12
         tf = np.maximum(tu, td) + detector["treset"]
-        net = 70e-6 * share * (tf - tu) - 75e-6 * (tf - td)
-        skew, source, drain, residual = fit.scale_fit(lags, share, net, detector)
+        net = 70e-6 * (tf - tu) - 75e-6 * (tf - td)
+        skew, source, drain, residual = fit.scale_fit(lags, net, detector)
         self.assertAlmostEqual(skew, 20e-12, delta=0.6e-12)
         self.assertAlmostEqual(source / 70e-6, 1, places=2)
         self.assertAlmostEqual(drain / 75e-6, 1, places=2)
@@ -618,18 +613,16 @@ class PumpLoad(unittest.TestCase):
             code = sum(1 << bit for bit, high in enumerate(bits) if high)
             self.assertEqual(code - 32 if code & 16 else code, word)
 
-    def test_probed_nodes_in_pump(self):
-        print("model: the replica fits probe the pump's replica node and source gate, inner nodes of the cell")
-        _, ports, nodes = subckt_nodes("cp.spice", "cp")
-        for deck in ("fit_replica.sp", "fit_pump_load.sp"):
-            with open(os.path.join(ROOT, "model", "decks", deck)) as handle:
-                probed = {name for line in handle if line.startswith("wrdata")
-                          for name in line.split() if name.startswith("v(xcp.")}
-            self.assertTrue(probed)
-            for name in probed:
-                node = name[len("v(xcp."):-1]
-                self.assertIn(node, nodes)
-                self.assertNotIn(node, ports)
+    def test_probed_device_in_pump(self):
+        print("model: the trim check probes the pump's replica source, a device inside the cell")
+        _, _, nodes = subckt_nodes("cp.spice", "cp")
+        with open(os.path.join(ROOT, "analog", "cp.spice")) as handle:
+            devices = {line.split()[0] for line in handle if line.startswith("x")}
+        with open(os.path.join(ROOT, "model", "decks", "fit_trim.sp")) as handle:
+            probed = set(re.findall(r"@n\.xcp\.(\w+)\.", handle.read()))
+        self.assertEqual(probed, {"xrep_source"})
+        self.assertTrue(probed <= devices)
+        self.assertIn("gate", nodes)
 
     def test_probed_node_in_dac(self):
         print("model: the load fit probes the cancelling DAC's sense node, an inner node of the cell")
@@ -659,10 +652,11 @@ class PumpLoad(unittest.TestCase):
                 self.assertTrue(started, f"{name}: the integrator {node} has no .ic at zero")
         self.assertIn("fit_pump_load.sp", integrating)
 
-    def test_model_takes_replica_parameters(self):
-        print("model: the behavioural pump declares every replica-loop parameter that the bench passes")
+    def test_model_takes_load_scales(self):
+        print("model: the behavioural pump declares the load scales that the bench passes, and no trim")
         with open(os.path.join(ROOT, "model", "behav", "cp_model.spice")) as handle:
             text = handle.read()
         header = text[text.index(".subckt cp_model"):text.index("\n\n", text.index(".subckt cp_model"))]
         declared = {item.split("=")[0] for item in header.split() if "=" in item}
-        self.assertTrue(set(model_bench.REPLICA) | {"source", "sink"} <= declared)
+        self.assertTrue({"source", "sink"} <= declared)
+        self.assertFalse({"crep", "slew", "vslope"} & declared)

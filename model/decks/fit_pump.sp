@@ -35,9 +35,8 @@ option temp=@temp@
 let preset = 0
 let target = 0
 
-* Measure every bit's sink current at 0.57 V. The source is trimmed to the sinks by the
-* replica loop, which only works while the source stays on the replica node, so the up
-* current is measured from pulses in the detector run instead.
+* Measure every bit's sink current at 0.57 V. The source's current at DC with up held high would load the
+* dump's holder past its reach, so the up current is measured from pulses in the detector run instead.
 foreach bit 0 1 2 3
   alter vicp$bit dc = @vdd@
   alter vdn dc = @vdd@
@@ -50,23 +49,11 @@ foreach bit 0 1 2 3
   alter vicp$bit dc = 0
 end
 
-* measure the rest current and the source's gate at code 8
+* measure the rest current at code 8
 alter vicp3 dc = @vdd@
 op
 let current = i(vout)
 echo "rest = $&current"
-let level = v(xcp.gate)
-echo "gate = $&level"
-
-* Measure the source's current with up held high, where the replica loop has lost its reference and drives
-* the source to its limit
-alter vup dc = @vdd@
-alter vupb dc = 0
-op
-let current = i(vout)
-echo "up_limit = $&current"
-alter vup dc = 0
-alter vupb dc = @vdd@
 
 * measure the sink's compliance 0.1 V above ground at code 8
 alter vdn dc = @vdd@

@@ -68,7 +68,7 @@ rword0 word0 qnc0 1k
 .control
 option temp=@temp@
 tran 0.1n @tstop@ 0 0.1n
-wrdata @waveform@ v(xcp.gate) v(charge) v(qnc_clk) @probes@
+wrdata @waveform@ v(charge) v(qnc_clk) @probes@
 quit
 .endc
 .end

@@ -1,4 +1,4 @@
-Pump's replica loop under spans of one-sided phase errors
+Pump's trim under spans of one-sided phase errors
 
 .include "@header@"
 .include "@netlist@"
@@ -25,20 +25,26 @@ rdiv div_src div 50
 xpfd vdd 0 ref div up upb dn dnb pfd
 .ic v(xpfd.xref.qb)={vdd} v(xpfd.xdiv.qb)={vdd}
 
-* Set code 8 and hold the output at the level, so that the replica amplifier compares its node with a
-* still input
+* Set code 8 and load the pump with the filter cell and 2 pF of tune input, held at the level at DC only, so
+* that the output carries each pulse's ripple into the replica amplifier as in the loop
 vicp3 icp3 0 {vdd}
 vicp2 icp2 0 0
 vicp1 icp1 0 0
 vicp0 icp0 0 0
 vhold hold 0 0
-vout out 0 @vout@
 xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 out hold vset ib_cp cp
+xlpf 0 out vtune lpf3
+ctune vtune 0 2p
+vlevel held 0 @vout@
+rheld held vtune 1meg
+.ic v(out)=@vout@ v(vtune)=@vout@ v(xlpf.nz)=@vout@
 
 .control
 option temp=@temp@
+save v(out) @n.xcp.xrep_source.nsg13_lv_pmos[ids]
 tran 0.1n @tstop@ 0 0.1n
-wrdata @waveform@ v(xcp.rep) v(xcp.gate) i(vout)
+let trimmed = @n.xcp.xrep_source.nsg13_lv_pmos[ids]
+wrdata @waveform@ trimmed v(out)
 quit
 .endc
 .end

@@ -263,6 +263,7 @@ Other targets run single benches at tt, most of them a few minutes to a quarter 
 | `make monitor` | the `monitor` bench at tt without mismatch, the search replayed on the detector and string (about a quarter of a CPU-minute) |
 | `make monitor-parts` | the comparator's trip deck and the code steps' kick deck once at tt, ss_hot and ff_cold, written into the committed tables `benches/monitor/parts/` (about 20 CPU-minutes, the corners at once, not in CI) |
 | `make monitor-chain` | the whole monitor chain at ss_hot, straight and inverted, against the replay (about 30 CPU-minutes, not in CI) |
+| `make step-cells` | the `step` bench's phase step on the transistor bias, detector, pump and cancelling DAC at tt, ss_hot and ff_cold, judged by the row `step_overshoot_cells` of `benches/step/step_cells.toml` (about 11 CPU-minutes a corner, the corners at once, not in CI) |
 | `make corners` | the `vco`, `bias`, `duty` and `lock` benches once at each of ten corners outside sign-off, `JOBS` at once (about 60 core-minutes, not in CI) |
 | `make filter` | the loop filter's search against the modulator's own sequence |
 | `make unit` | the logic's and the measurement scripts' own tests, without sign-off |
