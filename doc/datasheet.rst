@@ -438,17 +438,16 @@ The fields, the calibration, the lock detector and the frequency monitor are des
 Performance
 -----------
 
-Every figure comes from the clean-clone CI run of commit 853f382 (``.ci/run``), from the bench that the row
+Every figure comes from the clean-clone CI run of commit fd219bc (``.ci/run``), from the bench that the row
 names. The divider's and buffer's figures, and every figure of a bench that holds them, come from their
 merged extraction at ``pre_layout=1`` unless the row says otherwise. A dash marks a corner at which the row
 is not judged, ≥ 6.0 marks a divider that halves the top of its bench's sweep, and a row of mismatch
 samples gives the worst sample at each corner. Rows marked stretch are
 printed and gate nothing. That run ended in SIGNOFF PASS for the two drawn cells' configurations and in
-SIGNOFF OPEN for ``signoff/sscg.toml``. The rows ``monitor_duty``, ``chop_residual``, ``loop_oscillator``
-and ``step_overshoot`` (at ss_hot) failed, and each is listed in ``signoff/pending`` with its reason (see Open
-items). The deliberate fault ``fault-circuit-model`` aims at ``step_overshoot``, which fails without it, so
-sign-off cannot see it caught, and its row stands in ``signoff/pending`` too. The figures of the benches
-that hold no fitted block are the same as in the runs since edf67d3.
+SIGNOFF OPEN for ``signoff/sscg.toml``. The rows ``monitor_duty``, ``chop_residual`` and ``loop_oscillator``
+failed, and each is listed in ``signoff/pending`` with its reason (see Open items). All three deliberate
+faults were caught. The figures of the benches that hold neither the pump, the filter nor a fitted block are
+the same as in the runs since edf67d3.
 
 .. list-table::
    :header-rows: 1
@@ -609,65 +608,65 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - extracted divider and buffer, missed at tt and ss_hot
    * - ``pump_current`` pump current at code 8 (µA)
      - 95–105
-     - 99.47
+     - 99.39
      - —
      - —
      - ``pfd_cp`` bench
      - schematic
    * - ``pump_mismatch`` pump up/down mismatch (%)
      - ≤ 2
-     - 1.402
-     - 1.277
-     - 1.4
+     - 0.7307
+     - 0.914
+     - 0.6271
      - ``pfd_cp`` bench
      - schematic
    * - ``icp_r1_drift`` Icp·R1 drift over temperature (%)
      - ≤ 3
-     - 0.3207
-     - 0.1171
-     - 0.6769
+     - 0.207
+     - 0.05813
+     - 0.5831
      - ``pfd_cp`` bench
      - schematic
    * - ``pfd_reset`` detector reset pulse (ps)
      - ≥ 120
      - 362.4
      - 508.2
-     - 260.4
+     - 260.7
      - ``pfd_cp`` bench
      - schematic
    * - ``pump_source_margin_low`` source above saturation, code 15 at 0.30 V (mV)
      - ≥ 50
-     - 343.9
+     - 343.8
      - 258.4
-     - 434.7
+     - 434.6
      - ``pfd_cp`` bench
      - schematic
    * - ``pump_source_margin_high`` source above saturation, code 15 at 0.85 V (mV)
      - ≥ 50
-     - 154.1
-     - 63.02
-     - 237.7
+     - 155.1
+     - 64.66
+     - 238.4
      - ``pfd_cp`` bench
      - schematic
    * - ``pump_sink_margin_low`` sinks above saturation, code 15 at 0.30 V (mV)
      - ≥ 50
-     - 112.6
-     - 64.15
-     - 140.9
+     - 110.6
+     - 61.57
+     - 139.3
      - ``pfd_cp`` bench
      - schematic
    * - ``pump_sink_margin_high`` sinks above saturation, code 15 at 0.85 V (mV)
      - ≥ 50
-     - 350.9
-     - 260.5
+     - 350.8
+     - 260.4
      - 437.8
      - ``pfd_cp`` bench
      - schematic
    * - ``qnc_gain`` cancelling DAC's step against Icp·T/16, 20 samples (%)
      - ≤ 5
-     - 4.182
-     - 4.201
-     - 4.664
+     - 4.231
+     - 4.367
+     - 4.592
      - ``qnc`` bench
      - schematic, cp_out held
    * - ``qnc_halves`` its positive against its negative words, 20 samples (%)
@@ -693,9 +692,9 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - schematic
    * - ``vset_ripple`` vset ripple with the pump open (mV)
      - ≤ 5
-     - 0.0394
-     - 0.09717
-     - 0.1622
+     - 0.03946
+     - 0.09741
+     - 0.1621
      - ``bias`` bench
      - schematic
    * - ``bias_startup`` bias starts that end ready
@@ -707,16 +706,16 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - schematic
    * - ``bias_start_vset`` vset from its settled level at a start's end (mV)
      - ≤ 5
-     - 0.2816
-     - 0.5136
-     - 0.3865
+     - 0.2683
+     - 0.4992
+     - 0.3656
      - ``bias`` bench
      - schematic
    * - ``bias_start_current`` output currents from settled at a start's end (%)
      - ≤ 1
-     - 0.0008061
-     - 0.0006446
-     - 0.001352
+     - 0.0007788
+     - 0.0006403
+     - 0.001309
      - ``bias`` bench
      - schematic
    * - ``bias_ready_time`` enable to ready (µs)
@@ -826,30 +825,30 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - every block in transistors, divider and buffer extracted
    * - ``power`` whole loop power (mW)
      - ≤ 24
-     - 9.893
+     - 10.1
      - —
      - —
      - ``loop`` bench, ten-cycle run
      - every block in transistors, divider and buffer extracted
    * - ``loop_oscillator`` fitted oscillator against transistors, ten cycles (%)
      - ≤ 10
-     - 493.9
-     - 164.8
-     - 49.64
+     - 189.9
+     - 182.5
+     - 37.36
      - ``loop`` bench, ten-cycle run repeated on the fitted blocks
      - transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet
    * - ``loop_lock_tt`` frequency error at lock, typical (ppm)
      - ≤ 100
-     - −0.642
+     - 2.27
      - —
      - —
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_lock`` frequency error at lock (ppm)
      - ≤ 100
-     - −0.642
-     - −35.37
-     - 0.037
+     - 2.27
+     - −15.98
+     - 17.83
      - ``loop`` bench, settling run
      - model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter
    * - ``loop_held`` lock detector held
@@ -862,42 +861,42 @@ that hold no fitted block are the same as in the runs since edf67d3.
    * - ``loop_vtune`` vtune at lock (V)
      - 0.30–0.85
      - 0.5653
-     - 0.5854
-     - 0.5152
+     - 0.5853
+     - 0.5151
      - ``loop`` bench, settling run
      - as above
    * - ``model_match`` detector-and-pump comparison, phase step (%)
      - ≤ 20
-     - 2.768
-     - 12.32
-     - 11.62
+     - 2.31
+     - 5.927
+     - 13.38
      - ``loop`` bench
      - model against the settling run
    * - ``step_overshoot`` phase-error swing past zero after a 0.5 ns step (%)
      - ≤ 33.6
-     - 31.09
-     - 34.43
-     - 28.16
+     - 27.14
+     - 25.06
+     - 28.84
      - ``step`` bench
-     - model fitted to the blocks, divider and buffer extracted, unmet at ss_hot
+     - model fitted to the blocks, divider and buffer extracted
    * - ``lock_time`` lock time from reset (µs)
      - ≤ 10
-     - 7.8
-     - 6.853
-     - 6.747
+     - 6.833
+     - 7.387
+     - 6.453
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_depth`` spread depth (%)
      - 0.45–0.55
-     - 0.5011
-     - 0.5014
-     - 0.5009
+     - 0.5013
+     - 0.5016
+     - 0.501
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_rate`` spread rate (kHz)
      - 31–33
      - 31.95
-     - 31.94
+     - 31.93
      - 31.96
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
@@ -910,16 +909,16 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_off`` error after spreading off (ppm)
      - ±100
-     - 0.236
-     - 1.712
-     - −2.412
+     - −0.711
+     - −1.046
+     - 2.071
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``spread_top`` spreading triangle's top against the word (ppm)
      - ±1000
-     - 8.659
-     - 10.69
-     - 7.258
+     - 9.926
+     - 12.26
+     - 7.51
      - ``model`` bench
      - model fitted to the blocks, divider and buffer extracted
    * - ``model_cal_err`` cal_err from reset through spreading
@@ -945,28 +944,28 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - model fitted to the blocks, divider and buffer extracted
    * - ``jitter`` jitter at 13.33, 10 kHz–30 MHz (ps)
      - ≤ 3.5
-     - 1.318
-     - 1.228
-     - 1.336
+     - 1.317
+     - 1.267
+     - 1.306
      - ``model`` bench
      - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``jitter_ratios`` worst jitter of 12.94, 13.33, 13.67 (ps)
      - ≤ 3.5
-     - 1.329
-     - 1.235
-     - 1.352
+     - 1.317
+     - 1.267
+     - 1.315
      - ``model`` bench
      - rtl/mash2.sv's record through the fitted loop, cancellation on, and noise.py estimate
    * - ``ref_spur`` (stretch) reference spur (dBc)
      - ≤ −45
-     - −77.08
-     - −74.45
-     - −77.52
+     - −74.53
+     - −71.75
+     - −75.11
      - ``model`` bench
      - noise.py estimate
    * - ``vco_pn`` (stretch) oscillator noise at 1 MHz (dBc/Hz)
      - ≤ −108
-     - −110.4
+     - −110.3
      - —
      - —
      - ``model`` bench
@@ -1099,7 +1098,7 @@ that hold no fitted block are the same as in the runs since edf67d3.
      - routed logic, typical Liberty, 0.2 transitions a cycle
    * - ``whole_power_mw`` (goal) loop and logic power (mW)
      - ≤ 24
-     - 22.14
+     - 22.35
      - —
      - —
      - ``power`` plus ``logic_power``
@@ -1122,7 +1121,7 @@ that hold no fitted block are the same as in the runs since edf67d3.
 Two stretch rows missed in that run, which gates nothing. ``phase_skew`` read 5.119 ps at tt and 6.034 ps at
 ss_hot against 5, and ``buf_duty_tool``, the buffer on the tool's ``pre_layout=0`` reading, read
 1.012 points at ss_hot against 1. The goal ``whole_power_mw`` is the sum of the rows ``power`` and
-``logic_power``, 9.893 and 12.25 mW, and was met at 22.14 mW.
+``logic_power``, 10.10 and 12.25 mW, and was met at 22.35 mW.
 
 Duty-cycle monitor
 ------------------
@@ -1155,7 +1154,7 @@ The power comes from the typical Liberty at 150 MHz in two ways. ``power_mw`` as
 reference cycle on every input but the clock, and ``power_lock_mw`` takes the routed netlist's own
 activity in LOCK from a gate-level simulation. The Logic flow note gives the constraints and settings.
 
-The figures below come from the ``flow`` bench in the CI run of 853f382 (routed and extracted logic). The
+The figures below come from the ``flow`` bench in the CI run of fd219bc (routed and extracted logic). The
 cell counts are Yosys's statistics after synthesis in the same run.
 
 .. list-table::
@@ -1229,7 +1228,7 @@ Power
 The table gives the supply power of each block at tt from its own bench, the loop's total from the
 ten-cycle transistor run at tt, which holds the IP's top whole (every loop block, the cancelling DAC among
 them, and the monitor's detector, string and comparator), and the logic's from the ``flow`` bench. Every
-figure from a bench comes from the CI run of 853f382 unless the row names another run.
+figure from a bench comes from the CI run of fd219bc unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -1238,7 +1237,7 @@ figure from a bench comes from the CI run of 853f382 unless the row names anothe
      - Power at tt
      - Run and source
    * - whole IP top in transistors, loop and monitor
-     - 9.89 mW
+     - 10.10 mW
      - ``loop`` bench, ten-cycle run, divider and buffer extracted (row ``power``)
    * - oscillator, 2.52 mA of tail current
      - 3.03 mW
@@ -1251,7 +1250,7 @@ figure from a bench comes from the CI run of 853f382 unless the row names anothe
      - 1.14 mW
      - ``div2`` bench of ``signoff/div2_cml.toml``, extracted
    * - phase detector and pump
-     - 0.18 mW
+     - 0.44 mW
      - ``pfd_cp`` bench, schematic
    * - cancelling DAC
      - 0.33 mW
@@ -1275,12 +1274,62 @@ figure from a bench comes from the CI run of 853f382 unless the row names anothe
      - 5.32 mW
      - ``flow`` bench, typical Liberty at 150 MHz, gate-level simulation into LOCK (no row)
    * - loop and logic
-     - 22.14 mW
+     - 22.35 mW
      - goal ``whole_power_mw``, the rows ``power`` and ``logic_power`` added, against 24 mW
 
 The block benches run each block at its own bench's conditions, so their sum differs from the loop's
 figure. OpenSTA adds each flip-flop's unconditional clock-pin power on top of its state-dependent power,
 so both logic figures are upper bounds (Logic flow note, Power).
+
+Loop response
+-------------
+
+The loop crosses over near 1.5 MHz at the design gain (Icp 100 µA, Kvco 500 MHz/V at the oscillator). Beside
+C2, cp_out carries the pump's idle output (0.21 pF at 1.5 MHz) and the cancelling DAC's 50 kΩ and 1 pF sense
+filter (0.87 pF and 4 µS). The ``lpf3`` bench reads the filter with a copy of the varactors at 0.57 V, alone
+and with the pump's and the DAC's cells on cp_out, and the ``step`` bench's 0.5 ns phase step reads the
+swing past zero, whose row ``step_overshoot`` stands for 45° of margin. ``make step-cells`` runs the same
+step on the transistor bias, detector, pump and cancelling DAC, with the fitted oscillator and dividers
+(row ``step_overshoot_cells`` of ``benches/step/step_cells.toml``, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - crossover, filter and varactors alone (MHz)
+     - 1.520
+     - 1.634
+     - 1.417
+   * - phase margin, filter and varactors alone (°)
+     - 54.6
+     - 54.7
+     - 52.5
+   * - crossover with the pump and the DAC on cp_out (MHz)
+     - 1.457
+     - 1.553
+     - 1.368
+   * - phase margin with the pump and the DAC on cp_out (°)
+     - 52.5
+     - 52.7
+     - 50.4
+   * - phase step on the model, swing past zero (%)
+     - 27.14
+     - 25.06
+     - 28.84
+   * - phase step on the transistor cells, swing past zero (%)
+     - 25.90
+     - 24.54
+     - 26.83
+
+The ``lpf3`` figures come from ``signoff sim`` at each corner on fd219bc, the model's step from the CI run
+of fd219bc and the transistor step from ``make step-cells`` on fd219bc. The step runs at the band and pump
+code that the fit plans for each corner (code 5 at every corner), with the pump's trim on its replica
+branch. At the ends of the gain that calibration leaves the margin moves: the model's step with the pump at
+half the planned code's current swings 33.90, 32.40 and 35.14 % at tt, ss_hot and ff_cold, past the row
+at tt and ff_cold (scratch runs, open item ``step-gain-range``).
 
 Jitter and phase noise
 ----------------------
@@ -1297,13 +1346,13 @@ word beside it goes through the loop that ``noise.py`` builds from the filter's 
 at the lock point. Each side of the pump carries its current in the filter's load, and the DAC the charge
 that its cell adds to the pump's train in the same load (the pump's load fit). The bench integrates from
 10 kHz to 30 MHz at both ends of the gain that calibration leaves (Icp·Kvco at 0.507 to 1.331 of its design
-value at tt, and 0.446 to 1.172 once scaled by the pump's mean current in the filter's load, 0.880 of its
+value at tt, and 0.445 to 1.169 once scaled by the pump's mean current in the filter's load, 0.878 of its
 held current), adds the random part at the same gain, and keeps the end that gives more. It prints the
 least and the worst 1 ms window beside the whole record's figure, and the same figures with cancellation
 off.
 
-The table gives each source at the ratio 13 + 1/3 and tt, at gain 0.446, the end that the row takes
-there, from the model bench in the CI run of 853f382. The search locked in band 5 at 0.565 V.
+The table gives each source at the ratio 13 + 1/3 and tt, at gain 0.445, the end that the row takes
+there, from the model bench in the CI run of fd219bc. The search locked in band 5 at 0.565 V.
 
 .. list-table::
    :header-rows: 1
@@ -1311,39 +1360,39 @@ there, from the model bench in the CI run of 853f382. The search locked in band 
    * - Source
      - Jitter (ps rms)
    * - cancelling DAC during its pulse
-     - 0.894
+     - 0.882
    * - pump current
-     - 0.603
+     - 0.598
    * - filter resistors
-     - 0.520
+     - 0.524
    * - pump offset pair
-     - 0.381
+     - 0.376
    * - oscillator (pair, tail and tank)
-     - 0.232
-   * - varactor gate resistors, high section
-     - 0.137
+     - 0.223
    * - reference
-     - 0.136
+     - 0.135
+   * - varactor gate resistors, high section
+     - 0.131
    * - tail filter
-     - 0.134
+     - 0.130
    * - varactor gate resistors, low section
-     - 0.098
+     - 0.094
    * - varactor gate tap divider
-     - 0.089
+     - 0.085
    * - cancelling DAC between pulses
-     - 0.056
+     - 0.058
+   * - bias
+     - 0.031
    * - bias reference
      - 0.014
-   * - bias
-     - 0.009
    * - random, root sum of squares
-     - 1.308
-   * - modulator, cancelled, whole record (1 ms windows 0.086 to 0.783)
-     - 0.162
+     - 1.294
+   * - modulator, cancelled, whole record (1 ms windows 0.146 to 0.848)
+     - 0.243
    * - in all (row ``jitter``)
-     - 1.318
-   * - modulator with cancellation off, for comparison (1 ms windows 1.101 to 3.622)
-     - 1.835
+     - 1.317
+   * - modulator with cancellation off, for comparison (1 ms windows 1.357 to 3.514)
+     - 2.017
 
 .. list-table::
    :header-rows: 1
@@ -1353,43 +1402,45 @@ there, from the model bench in the CI run of 853f382. The search locked in band 
      - ss_hot
      - ff_cold
    * - gain end that the row takes
-     - 0.446
-     - 0.499
-     - 0.387
+     - 0.445
+     - 0.495
+     - 0.392
    * - ``jitter`` at 13.33
-     - 1.318
-     - 1.228
-     - 1.336
+     - 1.317
+     - 1.267
+     - 1.306
    * - its modulator part, cancelled
-     - 0.162
-     - 0.165
-     - 0.159
+     - 0.243
+     - 0.382
+     - 0.141
    * - its random part
-     - 1.308
-     - 1.216
-     - 1.327
+     - 1.294
+     - 1.208
+     - 1.298
    * - ``jitter_ratios``, worst of 12.94, 13.33 and 13.67
-     - 1.329
-     - 1.235
-     - 1.352
+     - 1.317
+     - 1.267
+     - 1.315
    * - ``jitter`` with cancellation off, at the same end
-     - 2.253
-     - 2.427
-     - 2.032
+     - 2.397
+     - 2.695
+     - 2.104
 
-At the high end of the gain (1.172, 1.135 and 1.143) the modulator's part reads 0.396, 0.399 and 0.389 ps
-cancelled and 5.47, 5.42 and 5.15 ps with cancellation off, at 13.33. Most of the cancelled part is the
-fold of the modulator's error by the pump's up/down mismatch (ratio 0.977 at tt in the filter's load),
-which cancellation does not remove. At the low end of the gain the random terms grow as the pump current
-that the gain stands for falls, and set the row at every corner. The modulator's part, at both ends of the
-gain, takes the DAC's charge a step from one pass of the pump's load train, and a second pass of the same
-train reads that step 14 to 19 % lower at tt and ss_hot (scratch runs, open item ``qnc-train-repeat``), so
-the cancelled figures above hold for the first pass's gain only and are not a bound.
+At the high end of the gain (1.169, 1.126 and 1.160) the modulator's part reads 0.639, 0.913 and 0.375 ps
+cancelled and 5.79, 5.96 and 5.36 ps with cancellation off, at 13.33. The cancelled part is the fold of the
+modulator's error by the pump's up/down mismatch (ratio 0.978 at tt in the filter's load), which cancellation
+does not remove, and the DAC's step against the pump's in the same load: 0.949, 0.890 and 1.002 at tt, ss_hot
+and ff_cold, so at ss_hot 11 % of the modulator's error is left. At the low end of the gain the random terms
+grow as the pump current that the gain stands for falls, and set the row at every corner. The modulator's
+part, at both ends of the gain, takes the DAC's charge a step from one pass of the pump's load train, and a
+second pass of the same train read that step 14 to 19 % lower at tt and ss_hot with the cell before the
+pump's replica branch (scratch runs, open item ``qnc-train-repeat``), so the cancelled figures above are not
+a bound.
 
-The oscillator's own phase noise at 1 MHz is −110.4 dBc/Hz in all (stretch row ``vco_pn``). The reference
-spur is −77.1 dBc at the oscillator (stretch row ``ref_spur``), from the pump's ripple at lock, without
+The oscillator's own phase noise at 1 MHz is −110.3 dBc/Hz in all (stretch row ``vco_pn``). The reference
+spur is −74.5 dBc at the oscillator (stretch row ``ref_spur``), from the pump's ripple at lock, without
 the DAC's pulse. The plot comes from ``make phase-noise``, a run of the model bench at tt outside CI on
-commit e03bb56, at the end of the gain that the row takes (0.446). It shows each random source's phase
+commit fd219bc, at the end of the gain that the row takes (0.445). It shows each random source's phase
 noise at the core clock in closed loop, without the modulator's quantisation.
 
 .. image:: phase_noise_tt.png
@@ -1399,7 +1450,7 @@ Plots
 -----
 
 The plots were drawn outside CI, the tuning curves on commit 354afbe, whose oscillator is the one of the
-CI run, and the lock from reset on commit e03bb56. The tuning curves come from ``make tuning`` (the ``vco``
+CI run, and the lock from reset on commit fd219bc. The tuning curves come from ``make tuning`` (the ``vco``
 bench at 12 tune points a band at tt, schematic oscillator with the divider's extraction on the tank). The
 lock from reset comes from ``make loop`` (the model at tt, logic co-simulated), with vtune, the band and the
 sequencer's state against time. Note that the tuning
@@ -1476,13 +1527,16 @@ the row says otherwise. Figures from another run name it.
        L = 0.18 µm
      - reset pulse 362 ps (``pfd_cp``)
    * - Charge pump (``cp``)
-     - 51
-     - binary sinks of 6 µm by 1 µm units (12.5 µA each), source of 160 µm by 0.3 µm trimmed by a replica
-       amplifier, up switch and its replica 18 µm, down switch and its replica 9 µm, hold devices 48 µm and
-       24 µm, replica node of 16 pF, amplifier's input pair 10.4 µm against 10 µm to trim the mirror's
-       offset, preset gates to vset
-     - 99.47 µA at code 8, up and down currents within 1.402 %, source and sinks at least 112.6 mV
-       above saturation at code 15 over the tune window, 0.18 mW with the detector (``pfd_cp``)
+     - 91
+     - binary sinks of 6 µm by 1 µm units (12.5 µA each), source of 160 µm by 0.3 µm, up switch 18 µm, down
+       switch 9 µm, hold devices 48 µm and 24 µm, and preset gates to vset. The steered-off currents go to a
+       16 pF dump, which a folded amplifier with a common-source output and a feed of 50 to 75 µA holds at
+       the replica node. The source's gate is set by an amplifier that holds a replica branch (a copy of the
+       source, the switches held on and the selected sinks, 16 pF) at vtune seen through 2 MΩ and 2 pF,
+       with 4 pF of Miller compensation.
+     - 99.39 µA at code 8, up and down currents within 0.7307 %, source and sinks at least 110.6 mV
+       above saturation at code 15 over the tune window, 0.44 mW with the detector (``pfd_cp`` in the CI
+       run of fd219bc)
    * - Cancelling DAC (``qnc_dac``)
      - 173
      - one-signed: q + 16 binary units of Icp/64 sourced and a fixed 16 sunk during the 2 ns pulse, the
@@ -1496,8 +1550,9 @@ the row says otherwise. Figures from another run name it.
        of the cell between pulses)
    * - Loop filter (``lpf3``)
      - 0
-     - R1 5.67 kΩ, C1 60 pF (eight cap_cmim), C2 0.3 pF, R3 1.96 kΩ, C3 4.0 pF
-     -
+     - R1 5.51 kΩ, C1 60 pF (eight cap_cmim), C2 0.3 pF, R3 2.09 kΩ, C3 2.0 pF
+     - crossover 1.457 MHz with 52.5° of margin at the design gain with the pump's and the DAC's cells on
+       cp_out, 1.520 MHz and 54.6° without them (``lpf3``, ``signoff sim`` at tt on fd219bc)
    * - Monitor prescaler (``fmon_div``)
      - 64
      - four TSPC flops with self-correcting feedback, clock buffer with a 1.6 µm and 0.8 µm input
@@ -1556,9 +1611,8 @@ Open items
 ----------
 
 Every item below stands in ``signoff/pending`` with its reason, and sign-off prints it as open. None is
-signed off. The first four are rows of the specification or of the project that the CI run of 853f382 left
-unmet, and the fifth a deliberate fault that sign-off cannot see caught. The others are findings that no
-row judges, or a limit of the tools.
+signed off. The first three are rows of the specification or of the project that the CI run of fd219bc left
+unmet. The others are findings that no row judges, or a limit of the tools.
 
 .. list-table::
    :header-rows: 1
@@ -1579,50 +1633,30 @@ row judges, or a limit of the tools.
      - The same cause as ``monitor_duty``. The row is judged at tt, the corner that a sampled row without
        its own corner list takes.
    * - ``sscg:spec:loop_oscillator``, fitted oscillator against transistors
-     - 493.9, 164.8 and 49.64 % at tt, ss_hot and ff_cold against 10
+     - 189.9, 182.5 and 37.36 % at tt, ss_hot and ff_cold against 10
      - The ten-cycle run's divider corrections on the fitted blocks differ from the transistor run's. At tt the
-       fitted oscillator, held at the transistor run's vtune, runs about 6,640 ppm from the transistor's. With
+       fitted oscillator, held at the transistor run's vtune, runs about 6,600 ppm from the transistor's. With
        vtune held, the transistor oscillator still drifts by about 0.17 MHz a nanosecond 10 to 25 ns after
        the release, because the varactors' gates relax behind their coupling capacitors and gate resistors
        for tens of nanoseconds after any change of swing. The fitted oscillator has no such pole on its
        tuning input. With the oscillator before the tail repair the figure read 2.6 % at tt (Loop failure
        note).
-   * - ``sscg:spec:step_overshoot``, the model's phase step
-     - 34.43 % at ss_hot against 33.6, met at tt (31.09 %) and ff_cold (28.16 %)
-     - The behavioural pump carries the cell's replica loop, whose slow trim moved the source's current from
-       0.89 to 1.37 of its rest value in the settling run's pull-in at ss_hot. Without that loop the row read
-       29.5 % there. The same step with the transistor bias, detector and pump in the model's deck reads
-       34.86, 41.43 and 32.24 % (scratch runs), so the loop itself misses the row at tt and ss_hot. Scratch
-       variants of the cell hold the row at ss_hot only with the trim some 300 times slower (5.64 % with an
-       ideal 1 nF more on the source's gate, 36.85 % with 12 pF of compensation), so the mend is a change
-       of the pump's topology (Model failures note).
-   * - ``sscg:faults:fault-circuit-model``, the filter's planted fault
-     - not seen caught
-     - The planted slip of R1 aims at ``step_overshoot``, which misses at ss_hot without it, so sign-off cannot
-       see the fault caught. The fault stays as it is until the row holds again.
-   * - ``step-overshoot-cells``, the phase step on transistors
-     - 34.86, 41.43 and 32.24 % at tt, ss_hot and ff_cold, no bench
-     - No bench runs the step bench's phase step on the transistor bias, detector and pump. The row is judged
-       on the model alone, which reads the swing 3.8 to 7.0 points low.
    * - ``qnc-loop-gain``, the DAC's gain in the loop
-     - 1.012, 0.958 and 1.075 of the pump's step in the filter's load at tt, ss_hot and ff_cold
-     - The DAC's charge a step falls about 10 % when cp_out moves with its own pulse: the charge its cell adds
-       to the pump's train in the filter's load is 0.8904 of the pump's held step at tt, where the ``qnc``
-       bench, which holds cp_out, reads 3.13 fC against the train's 2.741. The pump delivers less in the
-       same load, and the model takes the figures against it. The part that the cell adds also follows the
-       cycle's phase error (correlation −0.75 at tt): the cell takes a share of the pump's charge that
-       neither the model nor the settling run, which holds the fitted DAC, carries (cancelling DAC failure
-       note).
+     - 0.949, 0.890 and 1.002 of the pump's step in the filter's load at tt, ss_hot and ff_cold
+     - The DAC's charge a step falls when cp_out moves with its own pulse: the charge its cell adds to the
+       pump's train in the filter's load is 0.8332 of the pump's held step at tt, where the ``qnc`` bench,
+       which holds cp_out, reads 3.13 fC against the train's 2.598. The model takes the figures against the
+       pump's step in the same load, so at ss_hot 11 % of the modulator's error is left. Before the pump's
+       replica branch the part that the cell adds followed the cycle's phase error (correlation −0.75 at tt),
+       a share of the pump's charge that neither the model nor the settling run carries (cancelling DAC
+       failure note).
    * - ``qnc-train-repeat``, the DAC's charge in a repeated train
      - step 2.344 against 2.741 fC at tt over the train's second pass
      - The pump's load train run twice over with the same lags and words repeats the pump's charge within
        0.82 fC rms a cycle at tt, but the DAC's part only within 9.7 fC, and its step reads 14 to 19 % lower
-       over the second pass at tt and ss_hot (scratch runs). The DAC's charge carries a history that 60
-       cycles do not settle, so the model's DAC gain, from the first pass, is not shown at a settled level.
-   * - ``qnc-sense-filter``, the DAC's load on cp_out
-     - 0.84 to 0.86 pF at the 1.5 MHz crossover, against C2's 0.3 pF
-     - The DAC's amplifier sees cp_out through 50 kΩ and 1 pF. The noise budget and the model carry the load,
-       and the model's phase step takes it, but no filter choice includes it.
+       over the second pass at tt and ss_hot (scratch runs on the pump before its replica branch, not
+       repeated since). The DAC's charge carries a history that 60 cycles do not settle, so the model's DAC
+       gain, from the first pass, is not shown at a settled level.
    * - ``qnc-step-control``, the DAC bench's accuracy
      - ``qnc_halves`` 1.92 % converged at tt sample 19 against 1.82 % on the bench
      - The bench's step control reads the DAC's figures up to 0.3 points from converged runs, and a
@@ -1632,15 +1666,27 @@ row judges, or a limit of the tools.
      - The DAC's cell took the settling run from about 170 s to over 1000 s of CPU at tt, so the settling
        run holds the fitted DAC. The ten-cycle transistor run holds the cell with cancellation on.
    * - ``noise-load-gain``, noise.py's calibrated gain
-     - 0.880, 0.868 and 0.840 of the held current in the filter's load at tt, ss_hot and ff_cold
+     - 0.878, 0.862 and 0.853 of the held current in the filter's load at tt, ss_hot and ff_cold
      - The model bench scales noise.py's calibrated gain range by the pump's mean current in the filter's
        load before its jitter figures and the phase noise by source that ``make phase-noise`` plots.
        noise.py's own worst gain, the crossovers and gain errors it prints, and noise.py run alone take the
        held current.
-   * - ``jitter-replica-loop``, the pump's replica loop in the long record
-     - not measured
-     - The long record's linear loop takes the pump's currents in the filter's load but not its replica loop.
-       At lock the loop sits at its rest, and no run measures how far the modulator's pattern moves it.
+   * - ``pump-mismatch-samples``, the pump's random mismatch
+     - σ 2.5, 1.51 and 0.92 % at codes 1, 5 and 15 at tt over 20 samples, 5 of 20 over 2 % at code 5
+     - The trim holds its own replica branch, so the random mismatch between that branch and the main source
+       and sinks is not trimmed. The cell before the replica branch gave σ 0.69 % at code 5. The row
+       ``pump_mismatch`` is judged without samples (P2 in the Design review note).
+   * - ``pump-holder-slip``, the dump holder in a cycle slip
+     - the dump at 0.10 V at 0.30 V, code 15 and ss_hot, with a 2 % frequency error
+     - The holder cannot source the sinks' current through long one-sided pulses, and the charge a
+       nanosecond of the first cycles after the slip reads up to 260 µA against about 160. The replica node
+       stays within 2 mV, so the trim does not follow it. No model or lock run carries the holder's limit.
+   * - ``step-gain-range``, the phase step at the gain's ends
+     - 33.90, 32.40 and 35.14 % at half the planned code's current at tt, ss_hot and ff_cold
+     - The step bench runs at the planned band and pump code, while calibration leaves Icp·Kvco at 0.45 to
+       1.33 of its design value. At 0.45 the filter keeps 42.8° of margin with the loads in the filter
+       search, and no candidate of the search keeps more than 43.2°. At 1.33 times the planned code's current
+       the step reads 25.20, 23.61 and 26.61 % (scratch runs of the step bench, P4 in the Design review note).
    * - ``jitter-model-check``, the long record against the time-domain model
      - not built
      - The long record's linear loop is not compared edge by edge with the model's noiseless runs at 12.94
@@ -1652,7 +1698,7 @@ row judges, or a limit of the tools.
        at 4.1333 GHz with it at 0.8834 V from a start near full swing, each flat to 0.5 MHz over its last
        100 ns (scratch 300 and 150 ns transients of the fit's circuit). The steady level, set by the gate's
        leakage through the filter, is reached in no run. The model's fit reads the upper level, so in the CI
-       run of 853f382 its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
+       run of fd219bc its loop at ratio 13.67 at ff_cold stays in band 7. At the lower level band 7 misses
        4.10 GHz at ff_cold.
    * - ``vco-bench-settling``, the oscillator bench's short runs
      - +1.1 % at tt, +1.8 % at ff_cold against settled transients

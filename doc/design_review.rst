@@ -523,3 +523,60 @@ marked in the last column.
      - minor
      - a limit on the difference of the errors at 45 % and 55 %
      - yes: at ss_hot the kept detector reads −0.87 points at 45 % and +1.07 at 55 % without mismatch
+
+Review of the pump's trim and the filter's loads
+------------------------------------------------
+
+When the phase step missed its row on the transistor cells, the pump's trim was given a replica branch and a
+dump holder of its own, and the filter was chosen again with the loads on cp_out. One reader, given only the
+requirements and the changed plan, hunted faults with failing cases in AC and transient runs of the cells. P1
+was fixed before the change landed, and P2 to P4 stand as open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - The trim loop had 14.7° of margin at 7.3 MHz at ff_cold, code 15 and 0.30 V (21.1° at code 5), because
+       the replica's second 160 µm source doubled the gate's capacitance against the 40 kΩ and 3 pF zero. A
+       20 mV step of vtune overshot by 81 % on the replica node.
+     - serious
+     - A 4 pF Miller capacitor from the gate to the replica node sets the crossover by the amplifier alone:
+       78 to 86° at 0.62 MHz at ff_cold and 81 to 88° at 0.19 MHz at ss_hot, codes 1, 5 and 15 at 0.30 and
+       0.85 V.
+     - double-injection AC runs, scratch (pump failure note)
+   * - P2
+     - The replica trims itself, not the main source and sinks, so their random mismatch is left. At tt and
+       0.57 V over 20 samples the up/down mismatch has a σ of 2.5 % at code 1, 1.51 % at code 5 and 0.92 % at
+       code 15, and 5 of 20 samples exceed 2 % at code 5, against σ 0.69 % and 1 of 20 with the old cell.
+     - moderate
+     - Not fixed. A slow trim from the dump holder's mean current needs a copy of its output stage matched far
+       better than the mismatch it would measure, and four times the source's and the sinks' area changes
+       every node that the pump's rows read.
+     - 20-sample scratch run at tt, open item ``pump-mismatch-samples``
+   * - P3
+     - During a cycle slip the dump holder cannot source the sinks' current. With a 2 % frequency error at
+       code 15 and ss_hot, the dump falls to 0.10 V at 0.30 V and to 0.43 V at 0.85 V, and the charge a
+       nanosecond of the first cycles after the slip reads up to 260 µA against about 160.
+     - moderate
+     - Not fixed. With the sink reference on the replica's sink node the replica node stays within 2 mV of
+       0.30 V through the slip (29 mV with the first form), so the trim no longer follows it.
+     - scratch acquisition run at ss_hot, open item ``pump-holder-slip``
+   * - P4
+     - The filter search covers gains of 0.75 to 1.25, but calibration leaves 0.45 to 1.33, and at 0.45 with
+       rppd at 0.89 and 2.4 pF of varactors the margin is 42.8° (40.6° with the old filter).
+     - moderate
+     - Not fixed. No candidate of the search keeps more than 43.2° over 0.45 to 1.33. The step bench runs at
+       the planned code only.
+     - ``model/filter.py``, open item ``step-gain-range``
+   * - P5
+     - The holder's tail has 0.12 V at 0.30 V at ss_hot (0.066 V at ff_cold), 46 to 50 mV below saturation,
+       and its feed is in triode at 0.85 V at ss_hot.
+     - minor
+     - Not fixed. The holder still holds the dump within 3 mV of the replica node at both window ends.
+     - operating points of the cell, scratch

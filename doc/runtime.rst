@@ -25,14 +25,88 @@ instantiate with every cell inside them, and the values passed in. The first ben
 corner runs its decks under a lock and books their CPU time, and fails if it fills a deck that the set does
 not declare; a bench that needs the same set waits for the lock, spending no CPU time, and reads the
 figures. Three sets are stored: the oscillator's staircase (one for each choice of bands and temperature),
-the block fits (pump, replica loop, detector, bias and divider) and the pump's load fit with the
-cancelling DAC (keyed also by the tune input's capacitance, to three figures, that its deck takes). The
-filter fault's patch changes ``lpf3``, which only the load fit's decks reach, so its runs refit the load
-alone; ``fault-logic`` changes only the logic and reads every stored set.
+the block fits (pump, detector, bias and divider) and the load set, the pump's trim check and load fit
+with the cancelling DAC (keyed also by the tune input's capacitance, to three figures, that its deck
+takes). The filter fault's patch changes ``lpf3``, which only the load set's decks reach, so its runs refit
+the load set alone; ``fault-logic`` changes only the logic and reads every stored set.
 
 You should therefore read the ``model``, ``step``, ``loop`` and ``logic`` lines below together: which of
-them pays for a corner's fits depends on which starts first. In the run below the ``loop`` bench fitted at
+them pays for a corner's fits depends on which starts first. In the runs below the ``loop`` bench fitted at
 every corner, and the ``logic`` bench and ``step`` at tt and ss_hot read every set.
+
+Run with the pump's replica branch
+----------------------------------
+
+The clean-clone run of commit fd219bc, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
+running, took 1103.5 s (18.4 minutes) of wall time and 100.7 core-minutes, passed 894 tests and exited 0
+with SIGNOFF OPEN for ``signoff/sscg.toml``, within both aims. This machine is faster than that of the run
+of 3be7210 below: the benches that the commit does not touch ran about 15 % faster (``vco`` 55.8 against
+65.4 s at tt). The pump's trim check now sits in the load set with the load fit, so the filter fault, whose
+patch reaches both through ``lpf3``, refits both (7.65 core-minutes for its three ``step`` runs against 5.80).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Budget (core-min)
+     - fd219bc, tt / ss_hot / ff_cold (s)
+     - fd219bc (core-min)
+     - 3be7210 (core-min)
+   * - ``vco``, ``vco_startup``, ``drift``, ``fmon``
+     - 13
+     - ``vco`` 55.8 / 54.6 / 56.8, ``drift`` 59.7 / 59.6 / 56.7
+     - 6.51
+     - 7.88
+   * - ``window``
+     - 6
+     - 96.3 / 92.8 / 101.3
+     - 4.84
+     - 5.96
+   * - ``duty``, ``monitor`` and ``comp``
+     - 18
+     - ``monitor`` 79.4 / 101.7 / 80.6 (20 samples each), ``comp`` 22.4 at tt
+     - 6.02
+     - 7.38
+   * - ``qnc``
+     - 4
+     - 148.1 / 174.4 / 202.4 (20 samples each)
+     - 8.75, over
+     - 8.00
+   * - ``mmd``, ``bias`` and ``pfd_cp``
+     - 8
+     - ``mmd`` 39.5 / 38.2 / 42.8, ``pfd_cp`` 88.6 / 85.0 / 85.5
+     - 7.16
+     - 7.62
+   * - ``model`` and ``step``
+     - 14
+     - 180.6 / 172.3 / 140.4 (``model``), 3.6 / 3.7 / 22.4 (``step``)
+     - 8.71
+     - 13.39
+   * - ``loop``
+     - 18
+     - 652.1 / 524.3 / 593.9, each with the corner's fits
+     - 29.50, over
+     - 35.07
+   * - ``logic``, ``reset``, ``flow``
+     - 17
+     - 200.2, 1.3 and 538.6 at tt
+     - 12.34
+     - 16.78
+   * - faults (``step`` at three corners, ``logic``, ``comp``)
+     - 10
+     - ``step`` 157.1 / 143.7 / 158.0, ``logic`` 214.4, ``comp`` 21.7
+     - 11.58, over
+     - 11.85
+   * - the drawn cells' configurations
+     - 10
+     - ``clkbuf`` 43.8 / 42.7 / 42.7 (20 samples each), ``div2`` 14.3 / 14.0 / 14.9
+     - 2.87
+     - 3.20
+
+The ``model``, ``step`` and ``loop`` lines together cost 38.21 core-minutes against their 32.
+
+Run with the DAC fitted in the pump's train
+-------------------------------------------
 
 The clean-clone run of commit 3be7210, with an empty ``HOME`` and ``CI=true`` on 8 cores with nothing else
 running, took 1308.8 s (21.8 minutes) of wall time and 120.3 core-minutes, passed 894 tests and exited 0
@@ -424,19 +498,17 @@ work and the Python and RTL tests, and the table's lines are the benches' own ``
 Benches over their line
 -----------------------
 
-In the run of edf67d3 CI as a whole keeps within its aims, and four lines are over: ``qnc``, ``model`` and
-``step``, ``loop``, and the faults. The ``runtime`` item in ``signoff/pending`` keeps the figures.
+In the run of fd219bc CI as a whole keeps within its aims, and three lines are over: ``qnc``, ``loop``, and
+the faults. The ``runtime`` item in ``signoff/pending`` keeps the figures.
 
-- The ``loop`` bench's ten-cycle transistor run holds the DAC's cell, 178 devices that switch every cycle,
-  and costs about twice what it did. Its settling run holds the fitted DAC, because the cell took it past
-  1000 s of CPU at tt (``settling-dac`` in the pending list).
-- The ``qnc`` bench costs 6.6 core-minutes for its 60 runs against 4. A cheaper step control moves its
+- The ``loop`` bench fits every corner for the others, and its ten-cycle transistor run holds the DAC's
+  cell, 178 devices that switch every cycle. Its settling run holds the fitted DAC, because the cell took it
+  past 1000 s of CPU at tt (``settling-dac`` in the pending list).
+- The ``qnc`` bench costs 8.75 core-minutes for its 60 runs against 4. A cheaper step control moves its
   figures by more than its own error (cancelling DAC failure note).
-- The pump's replica and load fits add about 3.4 core-minutes to each of ``model``, ``step``, ``loop`` and
-  the filter fault.
-- The ``window`` bench and ``drift`` sit where they were against their lines, scaled.
-- ``fault-logic`` reruns the whole logic bench, 414 s of CPU, against the aim of two minutes a fault
-  bench. The model's deck takes about a third more time points with the DAC's pulses.
+- The filter fault refits the pump's load set, the trim check and the load fit with the DAC's cell, in its
+  three ``step`` runs, 7.65 core-minutes.
+- ``fault-logic`` reruns the whole logic bench, 214 s of CPU, against the aim of two minutes a fault bench.
 
 What brought CI down
 --------------------
@@ -514,3 +586,9 @@ figures of the sign-off runs named there. ``make corners`` runs the ``vco``, ``b
 benches at ten corners outside sign-off, about 60 core-minutes (Corners outside sign-off). ``make
 monitor-parts`` writes the monitor's corner tables in about 20 CPU-minutes, and ``make monitor-chain`` runs
 the whole monitor chain at ss_hot in about 30 (Duty-cycle monitor note).
+
+``make step-cells`` runs the ``step`` bench's phase step on the transistor bias, detector, pump and cancelling
+DAC at tt, ss_hot and ff_cold at once (``benches/step/step_cells.toml``, row ``step_overshoot_cells``). On
+fd219bc the stepped run took 481 to 524 s of CPU a corner, and a corner whose fits were not yet stored 722 s
+in all, about 30 core-minutes for the three with the fits, so it stays out of CI. It read 25.90, 24.54 and
+26.83 % at tt, ss_hot and ff_cold.

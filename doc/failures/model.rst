@@ -546,3 +546,18 @@ integrates each cycle's unsteered charge, so it follows the phase error itself, 
 that into a trim of the source. The mend is a change of the pump's topology, for example a steering node
 held at vtune by a buffer with the trim taken from a replica that the phase error does not reach, which
 this mend does not make.
+
+Fitted pump without a trim
+--------------------------
+
+The pump's trim now holds a replica branch of its own, which no pulse reaches (pump failure note), so the
+behavioural pump no longer carries a replica loop. Its pulses deliver the held fits' currents times the
+source and sink scales of the load fit, as before. In place of the replica fit, ``fit_trim.sp`` runs the
+detector and pump cells through the same one-sided spans into the filter cell and 2 pF of tune input, and
+the model fails if the replica source's mean current over a cycle moves by more than 1 % of its first
+cycle's: 0.40, 0.32 and 0.53 % at tt, ss_hot and ff_cold. The check sits in the load set with the load
+fit, because its deck reaches ``lpf3``, and the filter fault then refits it. Against the transistor step
+(``make step-cells`` on fd219bc: 25.90, 24.54 and 26.83 % at tt, ss_hot and ff_cold) the model's phase step
+reads 27.14, 25.06 and 28.84 % (clean-clone CI run of fd219bc), 0.5 to 2.0 points high, and ``model_match``
+reads 2.31, 5.93 and 13.38 %. Before the replica branch the cells read 36.2 and 41.1 % at tt and ss_hot
+against the model's 31.09 and 34.43 %.

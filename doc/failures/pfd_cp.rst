@@ -255,3 +255,42 @@ preset run reset it. R1 reads the same to 1e-6, and the run took 141 s of CPU ag
 (``pfd_cp`` bench, schematic). Going straight to gmin stepping (``noopiter``) saved a further 1 %, within
 the machine's noise, and KLU saved nothing (118.1 against 116.4 s over three runs of a shortened deck taken
 in turn with Sparse), so neither was kept.
+
+Trim followed the phase error
+-----------------------------
+
+The step bench's phase step on the transistor bias, detector, pump and cancelling DAC in the model's deck
+(fitted oscillator and dividers, ``make step-cells``) swung 36.2 % past zero at tt and 41.1 % at ss_hot
+against the row's 33.6 %. The source and the sinks dumped their steered-off current into the replica node,
+and the amplifier held that node at vtune by moving the source's gate. Each cycle the node took minus the
+charge given to the filter, so the trim integrated the phase error and moved the source from 0.89 to 1.37
+of its rest current in the pull-in at ss_hot (model failure note).
+
+The trim now holds a replica branch of its own at vtune: a copy of the source on the same gate, the vtune
+path's switches held on and a copy of the four binary sinks with their enables. No pulse reaches it. The
+steered-off currents go to a dump node, which a follower holds at the replica node. Three more faults showed
+on the way, each in scratch runs of the same step or of the trim check (one-sided spans of up to 0.9 ns at
+code 8 into the filter, the replica source's mean current over each cycle against the first):
+
+- A plain folded follower (tail 30 µA) held the dump only to within 2.1, 3.2 and 1.4 kΩ at tt, ss_hot and
+  ff_cold, so a 13.5 µA step of dump current moved it by 29 to 42 mV, and the sink node's mean, which the
+  sink reference followed, moved nbias with it. A folded stage with a common-source output, a feed of 50 to 75 µA into
+  the dump and a 30 kΩ and 2 pF zero brings the output impedance to 119, 277 and 55 Ω at 1.5 MHz and the
+  same step to 1.5, 2.9 and 0.4 mV.
+- With the dump held, the step read 33.7 % at tt and 36.1 % at ss_hot with the old filter, higher than the
+  32.9 and 34.5 % with the weak follower, and with the new filter the trim check, its output on the filter
+  cell, read 17.6 % at ss_hot. The amplifier saw cp_out itself, whose mean over a cycle carries R1 times the
+  pump's mean current. It now sees vtune through 2 MΩ and 2 pF (4 µs), and the sink reference averages the
+  replica's sink node instead of the main one, which also keeps the replica node within 2 mV through a cycle
+  slip (29 mV before).
+- A second 160 µm source on the gate line halved the pole of the 40 kΩ and 3 pF compensation, and a loop-gain
+  run at ff_cold, code 15 and 0.30 V gave the trim 14.7° of margin at 7.3 MHz. A 4 pF Miller capacitor from the
+  gate to the replica node now sets the crossover by the amplifier alone: 0.62 to 0.63 MHz with 78 to 86° at
+  ff_cold and 0.19 to 0.20 MHz with 81 to 88° at ss_hot, over codes 1, 5 and 15 at 0.30 and 0.85 V
+  (double-injection AC runs with the loop broken at the amplifier's input).
+
+The trim check then reads 0.40, 0.32 and 0.53 % at tt, ss_hot and ff_cold, against 1 % that the model,
+which carries no trim, allows, and the pump bench's mismatch 0.73, 0.91 and 0.63 % (clean-clone CI run of
+fd219bc). On fd219bc ``make step-cells`` reads 25.90, 24.54 and 26.83 %. The replica's own random mismatch
+against the main path is not trimmed (``pump-mismatch-samples``), and the holder cannot source the sinks'
+current through a cycle slip (``pump-holder-slip``).

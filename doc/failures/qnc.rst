@@ -179,6 +179,13 @@ cell takes a share of the pump's charge beyond its sense filter, which neither t
 run, holding the fitted DAC, carries. Fitted with the cell in the train, the pump's scales fall from 0.886
 and 0.874 to 0.809 and 0.815 at tt.
 
+With the pump's trim on its own replica branch and the filter's C3 at 2 pF, the train gives 0.8332, 0.7665
+and 0.8546 of the pump's held mean step at tt, ss_hot and ff_cold (2.598, 2.088 and 3.153 fC a step at code
+8), and against the pump's step in the same load 0.949, 0.890 and 1.002 (clean-clone CI run of fd219bc), so
+at ss_hot 11 % of the modulator's error is left uncancelled. The DAC's step in the train fell by 5 to 8 % from
+0.8904, 0.8318 and 0.9030, and no run has split that between the pump's change and the filter's. The train
+was not run twice over on this cell.
+
 The DAC's part of the train does not repeat. The same 60 lags and words run twice over 120 cycles
 (scratch runs of the load deck at tt and ss_hot) give the pump's charge in cycle k + 60 within 0.82 and
 1.26 fC rms of cycle k from the eleventh cycle on, but the DAC's part only within 9.7 and 9.4 fC. Fitted

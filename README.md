@@ -32,36 +32,35 @@ their extracted netlist.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 853f382 (`.ci/run`, which installs what the
-project needs and calls `make test`), from the bench named in its row. That commit fits the cancelling DAC
-in the pump's train in the filter's load, which moves the model's figures; every other figure is the same
-as in the runs since edf67d3. `make test` runs `signoff run` on `signoff/sscg.toml`,
-`signoff/div2_cml.toml` and `signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main
-one, and then prints each bench's CPU time at each corner from the runs' own `cpu_s` lines. The table
-below gives the run of 3be7210, which carries the documents of 853f382 and gave every figure the same. It
-took 1308.8 s (21.8 minutes) of wall time and 120.3 core-minutes on 8 cores, within CI's aim of 30 minutes
-and 0.3 core-minutes over its aim of 120. The fit store lets the benches at one corner fit the blocks once
-and read each other's fits, and the DAC's fit in the pump's train adds a run of the DAC's cell to each
-corner's fits. The Run time note gives each bench's cost against its budget, and three lines are over it
-(`runtime` in `signoff/pending`).
+Every figure below comes from the clean-clone CI run of commit fd219bc (`.ci/run`, which installs what the
+project needs and calls `make test`), from the bench named in its row. That commit gives the pump's trim a
+replica branch and chooses the filter again with the pump's and the DAC's loads on cp_out, which moves the
+pump's, the filter's, the loop's and the model's figures; every other figure is the same as in the runs
+since edf67d3. `make test` runs `signoff run` on `signoff/sscg.toml`, `signoff/div2_cml.toml` and
+`signoff/clkbuf.toml` at once, so the drawn cells' stages run beside the main one, and then prints each
+bench's CPU time at each corner from the runs' own `cpu_s` lines. The run took 1103.5 s (18.4 minutes) of
+wall time and 100.7 core-minutes on 8 cores with nothing else running, within CI's aims of 30 minutes and
+120 core-minutes. The fit store lets the benches at one corner fit the blocks once and read each other's
+fits. The Run time note gives each bench's cost against its budget, and three lines are over it (`runtime`
+in `signoff/pending`).
 
 | Stage | Wall time | CPU time | Result |
 |---|---|---|---|
-| build | 52.5 s | 0.9 min | ok |
-| python | 14.9 s | 0.3 min | ok |
-| rtl | 48.3 s | 0.8 min | ok |
-| `signoff run signoff/clkbuf.toml` | 51.1 s | 2.7 min | ok |
-| `signoff run signoff/div2_cml.toml` | 48.1 s | 1.1 min | ok |
-| `signoff run signoff/sscg.toml` | 1192.0 s | 114.3 min | ok, SIGNOFF OPEN |
+| build | 34.5 s | 0.6 min | ok |
+| python | 11.2 s | 0.3 min | ok |
+| rtl | 44.4 s | 0.7 min | ok |
+| `signoff run signoff/clkbuf.toml` | 46.5 s | 2.4 min | ok |
+| `signoff run signoff/div2_cml.toml` | 44.7 s | 1.0 min | ok |
+| `signoff run signoff/sscg.toml` | 1012.1 s | 95.7 min | ok, SIGNOFF OPEN |
 | costs | 0.1 s | 0.0 min | ok |
-| the three configurations at once | 1193.0 s | | |
-| total | 1308.8 s | 120.3 min | 894 tests passed, 0 failed, exit 0 |
+| the three configurations at once | 1013.3 s | | |
+| total | 1103.5 s | 100.7 min | 894 tests passed, 0 failed, exit 0 |
 
 | Configuration | Verdict of that run |
 |---|---|
 | `signoff/clkbuf.toml` | SIGNOFF PASS |
 | `signoff/div2_cml.toml` | SIGNOFF PASS |
-| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 93 of 97 rows and the goal passed, and the four rows that failed are listed in `signoff/pending`; 2 of 3 deliberate faults were caught, and the third, `fault-circuit-model`, aims at `step_overshoot`, which fails without it, so its row stands in `signoff/pending` |
+| `signoff/sscg.toml` | SIGNOFF OPEN, which is not a sign-off: 94 of 97 rows and the goal passed, and the three rows that failed are listed in `signoff/pending`; 3 of 3 deliberate faults were caught |
 
 `signoff run --release`, the release bars with nothing open, was last run on each configuration outside CI
 at commit 5ae6a87, before the cancelling DAC. `signoff/clkbuf.toml` and `signoff/div2_cml.toml` ended in
@@ -76,8 +75,8 @@ figures come from the two-run form that the specification allows when the whole 
 over 30 minutes a corner (see the Run time note). Ten reference cycles run on transistors, the cancelling
 DAC among them, and are repeated on the fitted blocks, and a settling run in the model's deck holds the
 bias, detector, pump and filter in transistors beside the fitted DAC. The model's figures come from the
-fitted behavioural loop, whose pump carries the cell's replica loop and the currents it delivers in the
-filter's load, with the whole logic co-simulated, and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's stock OpenROAD
+fitted behavioural loop, whose pump delivers the currents that its cell delivers in the filter's load,
+with the whole logic co-simulated, and its jitter, spur and phase noise are estimates. The logic's figures come from the kit's stock OpenROAD
 flow. A dash marks a corner at which the row is not judged, and ≥ 6.0 marks a divider that halves the top
 of its bench's sweep.
 
@@ -104,45 +103,45 @@ of its bench's sweep.
 | `duty_low` least duty cycle, 20 samples (%) | ≥ 48 | 49.41 | 49.18 | 49.45 | `duty` bench | extracted divider and buffer |
 | `duty_high` greatest duty cycle, 20 samples (%) | ≤ 52 | 50.21 | 49.91 | 50.26 | `duty` bench | extracted divider and buffer |
 | `phase_skew` (stretch) worst phase skew, 20 samples (ps) | ≤ 5 | 5.119 | 6.034 | 4.115 | `duty` bench | extracted divider and buffer, missed at tt and ss_hot |
-| `pump_current` pump current at code 8 (µA) | 95–105 | 99.47 | — | — | `pfd_cp` bench | schematic |
-| `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 1.402 | 1.277 | 1.4 | `pfd_cp` bench | schematic |
-| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.3207 | 0.1171 | 0.6769 | `pfd_cp` bench | schematic |
-| `pfd_reset` detector reset pulse (ps) | ≥ 120 | 362.4 | 508.2 | 260.4 | `pfd_cp` bench | schematic |
-| `pump_source_margin_low` source above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 343.9 | 258.4 | 434.7 | `pfd_cp` bench | schematic |
-| `pump_source_margin_high` source above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 154.1 | 63.02 | 237.7 | `pfd_cp` bench | schematic |
-| `pump_sink_margin_low` sinks above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 112.6 | 64.15 | 140.9 | `pfd_cp` bench | schematic |
-| `pump_sink_margin_high` sinks above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 350.9 | 260.5 | 437.8 | `pfd_cp` bench | schematic |
-| `qnc_gain` cancelling DAC's step against Icp·T/16, 20 samples (%) | ≤ 5 | 4.182 | 4.201 | 4.664 | `qnc` bench | schematic, cp_out held |
+| `pump_current` pump current at code 8 (µA) | 95–105 | 99.39 | — | — | `pfd_cp` bench | schematic |
+| `pump_mismatch` pump up/down mismatch (%) | ≤ 2 | 0.7307 | 0.914 | 0.6271 | `pfd_cp` bench | schematic |
+| `icp_r1_drift` Icp·R1 drift over temperature (%) | ≤ 3 | 0.207 | 0.05813 | 0.5831 | `pfd_cp` bench | schematic |
+| `pfd_reset` detector reset pulse (ps) | ≥ 120 | 362.4 | 508.2 | 260.7 | `pfd_cp` bench | schematic |
+| `pump_source_margin_low` source above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 343.8 | 258.4 | 434.6 | `pfd_cp` bench | schematic |
+| `pump_source_margin_high` source above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 155.1 | 64.66 | 238.4 | `pfd_cp` bench | schematic |
+| `pump_sink_margin_low` sinks above saturation, code 15 at 0.30 V (mV) | ≥ 50 | 110.6 | 61.57 | 139.3 | `pfd_cp` bench | schematic |
+| `pump_sink_margin_high` sinks above saturation, code 15 at 0.85 V (mV) | ≥ 50 | 350.8 | 260.4 | 437.8 | `pfd_cp` bench | schematic |
+| `qnc_gain` cancelling DAC's step against Icp·T/16, 20 samples (%) | ≤ 5 | 4.231 | 4.367 | 4.592 | `qnc` bench | schematic, cp_out held |
 | `qnc_halves` its positive against its negative words, 20 samples (%) | ≤ 2 | 1.823 | 1.843 | 1.818 | `qnc` bench | schematic, cp_out held |
 | `qnc_pulse` cancelling pulse against four core periods (ps) | ≤ 25 | 2.244 | 7.417 | 3.461 | `mmd` bench | schematic |
 | `qnc_pulses` cancelling pulses checked over every divide value | ≥ 12 | 18 | 18 | 19 | `mmd` bench | schematic |
-| `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.0394 | 0.09717 | 0.1622 | `bias` bench | schematic |
+| `vset_ripple` vset ripple with the pump open (mV) | ≤ 5 | 0.03946 | 0.09741 | 0.1621 | `bias` bench | schematic |
 | `bias_startup` bias starts that end ready | ≥ 1 | 1 | 1 | 1 | `bias` bench | schematic |
-| `bias_start_vset` vset from its settled level at a start's end (mV) | ≤ 5 | 0.2816 | 0.5136 | 0.3865 | `bias` bench | schematic |
-| `bias_start_current` output currents from settled at a start's end (%) | ≤ 1 | 0.0008061 | 0.0006446 | 0.001352 | `bias` bench | schematic |
+| `bias_start_vset` vset from its settled level at a start's end (mV) | ≤ 5 | 0.2683 | 0.4992 | 0.3656 | `bias` bench | schematic |
+| `bias_start_current` output currents from settled at a start's end (%) | ≤ 1 | 0.0007788 | 0.0006403 | 0.001309 | `bias` bench | schematic |
 | `bias_ready_time` enable to ready (µs) | ≤ 0.98 | 0.3891 | 0.4298 | 0.3423 | `bias` bench | schematic |
 | `bias_ready_margin` ready after the currents settle (µs) | ≥ 0 | 0.106 | 0.089 | 0.092 | `bias` bench | schematic |
 | `fmon_reach` prescaler starts reaching the sequence | ≥ 16 | 16 | 16 | 16 | `fmon` bench | schematic |
 | `comp_swap` comparator offset left after the swap, 5 samples (mV) | ±0.5 | −0.09748 | — | — | `comp` bench | schematic |
 | `loop_count` divider counts wrong, ten cycles | ≤ 0 | 0 | 0 | 0 | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `power` whole loop power (mW) | ≤ 24 | 9.893 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
-| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 493.9 | 164.8 | 49.64 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
-| `loop_lock` frequency error at lock (ppm) | ≤ 100 | −0.642 | −35.37 | 0.037 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
+| `power` whole loop power (mW) | ≤ 24 | 10.1 | — | — | `loop` bench, ten-cycle run | every block in transistors, divider and buffer extracted |
+| `loop_oscillator` fitted oscillator against transistors, ten cycles (%) | ≤ 10 | 189.9 | 182.5 | 37.36 | `loop` bench, ten-cycle run repeated on the fitted blocks | transistor run (schematic oscillator, extracted divider and buffer) against the fitted blocks, unmet |
+| `loop_lock` frequency error at lock (ppm) | ≤ 100 | 2.27 | −15.98 | 17.83 | `loop` bench, settling run | model deck: fits of the extracted divider and buffer, transistor bias, detector, pump, filter |
 | `loop_held` lock detector held | ≥ 1 | 1 | 1 | 1 | `loop` bench, settling run | as above, logic co-simulated |
-| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5854 | 0.5152 | `loop` bench, settling run | as above |
-| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.768 | 12.32 | 11.62 | `loop` bench | model against the settling run |
-| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 31.09 | 34.43 | 28.16 | `step` bench | model fitted to the blocks, divider and buffer extracted, unmet at ss_hot |
-| `lock_time` lock time from reset (µs) | ≤ 10 | 7.8 | 6.853 | 6.747 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5011 | 0.5014 | 0.5009 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_rate` spread rate (kHz) | 31–33 | 31.95 | 31.94 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `loop_vtune` vtune at lock (V) | 0.30–0.85 | 0.5653 | 0.5853 | 0.5151 | `loop` bench, settling run | as above |
+| `model_match` detector-and-pump comparison, phase step (%) | ≤ 20 | 2.31 | 5.927 | 13.38 | `loop` bench | model against the settling run |
+| `step_overshoot` phase-error swing past zero after a 0.5 ns step (%) | ≤ 33.6 | 27.14 | 25.06 | 28.84 | `step` bench | model fitted to the blocks, divider and buffer extracted |
+| `lock_time` lock time from reset (µs) | ≤ 10 | 6.833 | 7.387 | 6.453 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_depth` spread depth (%) | 0.45–0.55 | 0.5013 | 0.5016 | 0.501 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_rate` spread rate (kHz) | 31–33 | 31.95 | 31.93 | 31.96 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `spread_lock` lock drops while spreading | ≤ 0 | 0 | 0 | 0 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `spread_off` error after spreading off (ppm) | ±100 | 0.236 | 1.712 | −2.412 | `model` bench | model fitted to the blocks, divider and buffer extracted |
+| `spread_off` error after spreading off (ppm) | ±100 | −0.711 | −1.046 | 2.071 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_cold_hot` lock held, calibrated cold, run hot | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
 | `drift_hot_cold` lock held, calibrated hot, run cold | ≥ 1 | 1 | 1 | 1 | `model` bench | model fitted to the blocks, divider and buffer extracted |
-| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.318 | 1.228 | 1.336 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
-| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.329 | 1.235 | 1.352 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
-| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −77.08 | −74.45 | −77.52 | `model` bench | noise.py estimate |
-| `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.4 | — | — | `model` bench | noise.py estimate |
+| `jitter` jitter at 13.33, 10 kHz–30 MHz (ps) | ≤ 3.5 | 1.317 | 1.267 | 1.306 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `jitter_ratios` worst jitter of 12.94, 13.33, 13.67 (ps) | ≤ 3.5 | 1.317 | 1.267 | 1.315 | `model` bench | rtl/mash2.sv record through the fitted loop, cancellation on, and noise.py estimate |
+| `ref_spur` (stretch) reference spur (dBc) | ≤ −45 | −74.53 | −71.75 | −75.11 | `model` bench | noise.py estimate |
+| `vco_pn` (stretch) oscillator noise at 1 MHz (dBc/Hz) | ≤ −108 | −110.3 | — | — | `model` bench | noise.py estimate |
 | `logic_bench` logic bench failed checks | ≤ 0 | 0 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `logic_checks` logic bench checks made | ≥ 20 | 185 | — | — | `logic` bench | RTL in the model fitted at tt |
 | `reset_unknowns` unknown outputs after reset | ≤ 0 | 0 | — | — | `reset` bench | RTL, Icarus |
@@ -159,12 +158,12 @@ of its bench's sweep.
 | `flow_gating_hold_fast` clock-gating hold slack, fast corner (ns) | ≥ 0 | 0.3499 | — | — | `flow` bench | routed logic, OpenSTA |
 | `flow_*_slow`, `flow_*_fast` check_setup warnings, seven classes at slow and fast (14 rows) | 0 | 0 | — | — | `flow` bench | routed logic, OpenSTA |
 | `logic_power` routed logic power (mW) | ≤ 24 | 12.25 | — | — | `flow` bench | routed logic, typical Liberty, 0.2 transitions a cycle |
-| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.14 | — | — | `power` plus `logic_power` | as the two rows |
+| `whole_power_mw` (goal) loop and logic power (mW) | ≤ 24 | 22.35 | — | — | `power` plus `logic_power` | as the two rows |
 | `monitor_duty` monitor's duty reading error, 20 samples (points) | ≤ 1 | 1.558 | 2.708 | 0.9 | `monitor` bench, the search replayed on each sample's detector and string | schematic, trips and kicks from the corner tables, unmet at tt and ss_hot |
 | `chop_residual` detector's chop residual, 20 samples (points) | ≤ 0.4 | 1.441 | — | — | `monitor` bench, detector deck | schematic, unmet |
 
-Four rows are unmet in this run: `monitor_duty`, `chop_residual`, `loop_oscillator` and `step_overshoot` at
-ss_hot. Each stands in `signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows
+Three rows are unmet in this run: `monitor_duty`, `chop_residual` and `loop_oscillator`. Each stands in
+`signoff/pending` with its reason, and sign-off prints it as open. Two stretch rows
 missed, which gates nothing: `phase_skew` at tt and ss_hot (5.119 and 6.034 ps against 5) and the tool's
 reading of the buffer, `buf_duty_tool`, at ss_hot (1.012 points against 1).
 
@@ -173,11 +172,12 @@ runs `rtl/mash2.sv` itself for 2^22 reference cycles from reset at 12.94, 13.33 
 divider's phase error, less the DAC's fitted charge and folded by the pump's up/down ratio in the filter's
 load, through the loop fitted at that corner, at both ends of the gain that calibration leaves, scaled by
 the pump's mean current in that load. The low end of the gain, where the random estimate is largest, sets
-the row at every corner. At the high end of the gain at tt the modulator's part reads 0.396 ps, and 5.47 ps
+the row at every corner. At the high end of the gain at tt the modulator's part reads 0.639 ps, and 5.79 ps
 with cancellation off (Jitter and phase noise in the datasheet). The DAC is fitted from the charge its cell
-adds to the pump's train in the filter's load, where its charge a step is 0.96 to 1.07 of the pump's step
+adds to the pump's train in the filter's load, where its charge a step is 0.89 to 1.00 of the pump's step
 (`qnc-loop-gain`). The modulator's part takes the DAC's gain from one pass of the pump's train, which a
-second pass reads 14 to 19 % lower at tt and ss_hot (`qnc-train-repeat`), so it is not a bound.
+second pass read 14 to 19 % lower at tt and ss_hot with the cell before the pump's replica branch
+(`qnc-train-repeat`), so it is not a bound.
 
 The monitor's row `monitor_duty` is judged over 20 samples at each corner by replaying the search exactly on
 each sample's detector and string in transistors, with the comparator's trips and the code steps' kicks from
@@ -189,11 +189,13 @@ reference edges. At tt the fitted oscillator held at the transistor run's vtune 
 the transistor's, and the divider corrections differ by 494 % of the transistor's largest. The transistor
 oscillator's varactor gates relax for tens of nanoseconds after any change of swing, and the fitted
 oscillator has no such pole on its tuning input (Loop failure note). The row `step_overshoot` reads the model's
-phase step, whose behavioural pump carries the cell's replica loop: at ss_hot its slow trim of the
-source makes the step swing 34.43 % past zero against 33.6, and the same step on the transistor bias,
-detector and pump swings 34.86 % at tt and 41.43 % at ss_hot (scratch runs). Scratch variants of the
-pump hold the row only with a trim some 300 times slower, so the pump's topology needs a change (Model
-failures note). With that loop in the model, `model_match` holds at every corner.
+phase step: 27.14, 25.06 and 28.84 % past zero at tt, ss_hot and ff_cold against 33.6. `make step-cells` runs
+the same step on the transistor bias, detector, pump and cancelling DAC outside CI and read 25.90, 24.54 and
+26.83 % on fd219bc (row `step_overshoot_cells` of `benches/step/step_cells.toml`). The pump's trim holds a
+replica branch that no pulse reaches, and the filter is chosen with the pump's and the DAC's loads on
+cp_out, with which the `lpf3` bench reads 52.5, 52.7 and 50.4° of margin at the design gain (Loop response
+in the datasheet). At half the planned pump code's current the model's step swings past the row at tt and
+ff_cold (`step-gain-range`).
 
 Two findings on the oscillator stand open beside the rows. The `vco` bench measures each point in 3.4 ns
 runs, and scratch 150 ns transients of its own circuit settle 1.1 % lower at tt (band 6 at 0.57 V) and
@@ -203,15 +205,15 @@ the bias block's own current on the tail, the oscillator's frequency rests on it
 behind a filter of some 26 µs and keeps the level its start gives it: band 7 at 0.30 V at ff_cold runs at
 4.0676 GHz from a small kick and at 4.1333 GHz from a start near full swing, 6 mV of tail gate apart
 (`vco-two-states`). The model's fit starts near full swing, so in this run it reads band 7 up to
-4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.352 ps. At the lower
+4.133 GHz at ff_cold, and its loop at ratio 13.67 there stays in band 7 and reads 1.305 ps. At the lower
 level band 7 does not reach the 4.10 GHz of `osc_high` at ff_cold.
 
-The goal `whole_power_mw` is met at 22.14 mW, the loop's 9.893 mW and the routed logic's 12.25 mW. The
+The goal `whole_power_mw` is met at 22.35 mW, the loop's 10.10 mW and the routed logic's 12.25 mW. The
 ten-cycle run at tt holds the IP's top whole, so the loop's figure includes the monitor's string and
 comparator and the cancelling DAC (about 0.33 mW). From its own simulated activity in LOCK the routed logic
 draws 5.32 mW (`power_lock_mw` of the `flow` bench, no row). `doc/phase_noise_tt.png` shows the random part
 of the jitter by source, `doc/tuning_tt.png` the tuning curves, and `doc/lock_tt.png` the lock from reset.
-`make loop` and `make phase-noise` drew the lock and phase-noise plots at tt on commit e03bb56, and
+`make loop` and `make phase-noise` drew the lock and phase-noise plots at tt on commit fd219bc, and
 `make tuning` the tuning curves on commit 354afbe, whose oscillator is the one of this run. The tuning
 curves come from the `vco` bench, which reads above the settled oscillator (`vco-bench-settling`). The motive-spread datasheet carries every
 figure, the pins, the registers and the open items.
