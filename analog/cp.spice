@@ -111,7 +111,7 @@ xreplica_c rep vss cap_cmim w=73u l=73u m=2 $ 16 pF, the replica loop's integrat
 * Replica amplifier
 * The amplifier sees vtune through a 4 us filter, because vtune's mean over a cycle carries R1 times the pump's
 * mean current, and a trim that followed it would follow the phase error again.
-xtrim_r vtune vtf vss rppd w=0.5u l=97u b=39 $ 2 MOhm, which loads vtune by 0.5 uS at the crossover
+xtrim_r vtune vtf vss rppd w=0.5u l=97u b=39 $ 2 MOhm, which loads vtune by 0.6 uS and, with its own body, 0.18 pF at the crossover
 xtrim_c vtf vss cap_cmim w=36.5u l=36.5u $ 2 pF
 xamp_tail tail nbias vss vss sg13_lv_nmos w=0.5u l=2u $ 0.5 uA tail keeps the loop gain low
 xamp_replica fold1 rep tail vss sg13_lv_nmos w=10.4u l=0.5u $ weak inversion so the tail works at 0.3 V, 4 % wider than xamp_tune to cancel the mirror's offset

@@ -1285,7 +1285,7 @@ Loop response
 -------------
 
 The loop crosses over near 1.5 MHz at the design gain (Icp 100 µA, Kvco 500 MHz/V at the oscillator). Beside
-C2, cp_out carries the pump's idle output (0.21 pF at 1.5 MHz) and the cancelling DAC's 50 kΩ and 1 pF sense
+C2, cp_out carries the pump's idle output (0.39 pF at 1.5 MHz) and the cancelling DAC's 50 kΩ and 1 pF sense
 filter (0.87 pF and 4 µS). The ``lpf3`` bench reads the filter with a copy of the varactors at 0.57 V, alone
 and with the pump's and the DAC's cells on cp_out, and the ``step`` bench's 0.5 ns phase step reads the
 swing past zero, whose row ``step_overshoot`` stands for 45° of margin. ``make step-cells`` runs the same
@@ -1324,8 +1324,9 @@ step on the transistor bias, detector, pump and cancelling DAC, with the fitted 
      - 24.54
      - 26.83
 
-The ``lpf3`` figures come from ``signoff sim`` at each corner on fd219bc, the model's step from the CI run
-of fd219bc and the transistor step from ``make step-cells`` on fd219bc. The step runs at the band and pump
+The ``lpf3`` figures come from ``signoff sim`` of the schematic at each corner on fd219bc, the model's step
+from the CI run of fd219bc (fitted blocks, divider and buffer extracted) and the transistor step from ``make
+step-cells`` on fd219bc (schematic bias, detector, pump, DAC and filter, fitted oscillator and dividers). The step runs at the band and pump
 code that the fit plans for each corner (code 5 at every corner), with the pump's trim on its replica
 branch. At the ends of the gain that calibration leaves the margin moves: the model's step with the pump at
 half the planned code's current swings 33.90, 32.40 and 35.14 % at tt, ss_hot and ff_cold, past the row
@@ -1680,12 +1681,12 @@ unmet. The others are findings that no row judges, or a limit of the tools.
      - the dump at 0.10 V at 0.30 V, code 15 and ss_hot, with a 2 % frequency error
      - The holder cannot source the sinks' current through long one-sided pulses, and the charge a
        nanosecond of the first cycles after the slip reads up to 260 µA against about 160. The replica node
-       stays within 2 mV, so the trim does not follow it. No model or lock run carries the holder's limit.
+       stays within 2.4 mV, so the trim does not follow it. No model or lock run carries the holder's limit.
    * - ``step-gain-range``, the phase step at the gain's ends
      - 33.90, 32.40 and 35.14 % at half the planned code's current at tt, ss_hot and ff_cold
      - The step bench runs at the planned band and pump code, while calibration leaves Icp·Kvco at 0.45 to
-       1.33 of its design value. At 0.45 the filter keeps 42.8° of margin with the loads in the filter
-       search, and no candidate of the search keeps more than 43.2°. At 1.33 times the planned code's current
+       1.33 of its design value. At 0.45 the filter keeps 42.6° of margin with the loads in the filter
+       search, and no candidate of the search keeps more than 43.1°. At 1.33 times the planned code's current
        the step reads 25.20, 23.61 and 26.61 % (scratch runs of the step bench, P4 in the Design review note).
    * - ``jitter-model-check``, the long record against the time-domain model
      - not built

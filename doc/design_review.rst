@@ -39,7 +39,9 @@ settling and the monitor. The rows below hold the findings that are answered so 
      - The filter values are computed for PM ≥ 45° and peaking ≤ 3 dB after gain calibration.
      - ``lpf3`` bench prints crossover, margin and peaking from the kit devices; the model bench repeats it
        per band and corner
-     - partly (``lpf3`` bench: 55.8°, 49.9° and 52.7° at tt, ss_hot and ff_cold)
+     - partly (``lpf3`` bench, schematic on fd219bc: 54.6°, 54.7° and 52.5° at tt, ss_hot and ff_cold for the
+       filter and varactors, 52.5°, 52.7° and 50.4° with the pump's and the DAC's cells on cp_out, at the
+       design gain; the drawn filter keeps 48.7° in the search at gains 0.75 to 1.25, and 42.6° at 0.45, ``step-gain-range``)
    * - R3
      - With a 2 % band step and a 4 % fine range, the residual, the count and the down-spread leave
        0.1–0.16 % for drift, while the varactor moves the band 0.9 % from −40 to 125 °C.
@@ -564,14 +566,15 @@ was fixed before the change landed, and P2 to P4 stand as open items.
        code 15 and ss_hot, the dump falls to 0.10 V at 0.30 V and to 0.43 V at 0.85 V, and the charge a
        nanosecond of the first cycles after the slip reads up to 260 µA against about 160.
      - moderate
-     - Not fixed. With the sink reference on the replica's sink node the replica node stays within 2 mV of
-       0.30 V through the slip (29 mV with the first form), so the trim no longer follows it.
+     - Not fixed. With the sink reference on the replica's sink node the replica node stays within 1.0 mV of
+       0.30 V and 2.4 mV of 0.85 V through the slip (29 mV at 0.30 V with the first form), so the trim no
+       longer follows it.
      - scratch acquisition run at ss_hot, open item ``pump-holder-slip``
    * - P4
      - The filter search covers gains of 0.75 to 1.25, but calibration leaves 0.45 to 1.33, and at 0.45 with
-       rppd at 0.89 and 2.4 pF of varactors the margin is 42.8° (40.6° with the old filter).
+       rppd at 0.89 and 2.4 pF of varactors the margin is 42.7° at 0.446 (40.6° with the old filter).
      - moderate
-     - Not fixed. No candidate of the search keeps more than 43.2° over 0.45 to 1.33. The step bench runs at
+     - Not fixed. No candidate of the search keeps more than 43.1° over 0.45 to 1.33. The step bench runs at
        the planned code only.
      - ``model/filter.py``, open item ``step-gain-range``
    * - P5

@@ -29,10 +29,11 @@ CAREA = 1.5e-15
 CVAR = 1.8e-12
 CVAR_RANGE = (1.2e-12, 2.4e-12)
 
-# Loads beside the filter on cp_out: the pump idle, 0.21 pF at 1.5 MHz at every corner, and the cancelling DAC's
-# 50 kOhm and 1 pF sense filter, read from AC runs of the cells at 0.57 V with the pump's hold low at code 8 and the
-# DAC between pulses at word 0 (the lpf3 bench's loaded copy carries the cells themselves)
-PUMP_LOAD = 0.21e-12
+# Loads beside the filter on cp_out: the pump idle, 0.39 pF at 1.5 MHz at every corner (0.18 pF of it the trim
+# filter's 2 MOhm), and the cancelling DAC's 50 kOhm and 1 pF sense filter, read from AC runs of the cells at 0.57 V
+# with the pump's hold low at code 8 and the DAC between pulses at word 0 (the lpf3 bench's loaded copy carries the
+# cells themselves)
+PUMP_LOAD = 0.39e-12
 SENSE_R = 50e3
 SENSE_C = 1e-12
 

@@ -184,21 +184,25 @@ Filter chosen without the loads on cp_out
 -----------------------------------------
 
 The search and the ``lpf3`` bench took the filter and the varactors alone. Beside C2 (0.3 pF), cp_out
-carries the pump's idle output, 0.21 pF at 1.5 MHz, and the cancelling DAC's 50 kΩ and 1 pF sense filter,
-0.87 pF and 4 µS at 1.5 MHz (AC runs of the cells at 0.57 V, the pump's hold low at code 8 and the DAC between
-pulses at word 0, at tt, ss_hot and ff_cold). With them the old filter's least margin in the search fell
-below 45°, and the bench read 47.6, 46.7 and 46.6° at tt, ss_hot and ff_cold at the design gain. The bench
+carries the pump's idle output and the cancelling DAC's 50 kΩ and 1 pF sense filter, 0.87 pF and 4 µS at
+1.5 MHz (AC runs of the cells at 0.57 V, the pump's hold low at code 8 and the DAC between pulses at word 0,
+at tt, ss_hot and ff_cold). The pump's output read 0.21 pF in the first form of its replica branch and reads
+0.39 pF as built, because the trim filter's 2 MΩ carries 0.18 pF of its own. With these loads the old filter's
+least margin in the search fell below 45°, and the bench read 47.6, 46.7 and 46.6° at tt, ss_hot and
+ff_cold at the design gain, with the pump's first replica form on cp_out. The bench
 itself held its copies at 0.57 V through 1 GΩ, and the varactors' leakage pulled them to 0.38 V, so its
 figures without the loads (52.7° at tt) were read at the wrong varactor bias.
 
 The search now carries both loads, takes C3 of 2, 3, 4 or 6 pF, keeps the candidates whose least margin is
 at least 48° over gains of 0.75 to 1.25, the passives' spread and 1.2 to 2.4 pF of varactors, and takes the
-one with the most. That is R1 5.51 kΩ, C1 60 pF, C2 0.3 pF, R3 2.09 kΩ and C3 2.0 pF, with the zero at
-0.48 MHz and the R3 pole at 20 MHz, at 49.0° (``python3 model/filter.py``, 29 s of CPU). C3 is halved
+one with the most. With 0.21 pF for the pump that was R1 5.51 kΩ, C1 60 pF, C2 0.3 pF, R3 2.09 kΩ and C3
+2.0 pF, with the zero at 0.48 MHz and the R3 pole at 20 MHz, at 49.0° (``python3 model/filter.py``, 29 s of
+CPU), and the cell is drawn so. With the pump's 0.39 pF as built the search takes the same candidate at
+48.8°, with R1 5.54 kΩ, so the drawn R1 sits 0.5 % low and the crossover about as much low. C3 is halved
 because with the varactors it loads cp_out below the R3 pole and sets the second pole of the loop. The
-bench holds its copies through 1 kH, and with the pump's and the DAC's cells on cp_out it reads 52.8, 53.0
-and 50.6° at tt, ss_hot and ff_cold. Over the gain that calibration really leaves, 0.45 to 1.33, no candidate
-keeps more than 43.2° in the search, and the chosen filter keeps 42.8° at 0.45 (open item
+bench holds its copies through 1 kH, and with the pump's and the DAC's cells on cp_out it reads 52.5, 52.7
+and 50.4° at tt, ss_hot and ff_cold (schematic, ``signoff sim`` on fd219bc). Over the gain that calibration really leaves, 0.45 to 1.33, no candidate
+keeps more than 43.1° in the search, and the chosen filter keeps 42.6° at 0.45 (open item
 ``step-gain-range``).
 
 Random terms

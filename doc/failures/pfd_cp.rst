@@ -281,8 +281,8 @@ code 8 into the filter, the replica source's mean current over each cycle agains
   32.9 and 34.5 % with the weak follower, and with the new filter the trim check, its output on the filter
   cell, read 17.6 % at ss_hot. The amplifier saw cp_out itself, whose mean over a cycle carries R1 times the
   pump's mean current. It now sees vtune through 2 MΩ and 2 pF (4 µs), and the sink reference averages the
-  replica's sink node instead of the main one, which also keeps the replica node within 2 mV through a cycle
-  slip (29 mV before).
+  replica's sink node instead of the main one, which also keeps the replica node within 1.0 mV at 0.30 V and 2.4 mV at 0.85 V
+  through a cycle slip (29 mV at 0.30 V before).
 - A second 160 µm source on the gate line halved the pole of the 40 kΩ and 3 pF compensation, and a loop-gain
   run at ff_cold, code 15 and 0.30 V gave the trim 14.7° of margin at 7.3 MHz. A 4 pF Miller capacitor from the
   gate to the replica node now sets the crossover by the amplifier alone: 0.62 to 0.63 MHz with 78 to 86° at
